@@ -1,0 +1,89 @@
+// ----------------------------------------------------------------------------
+// constraint.cpp -- setup and hold searches at one slew point
+// ----------------------------------------------------------------------------
+#include "characterize/constraint.h"
+
+namespace slipcq::characterize {
+
+Windows windows(const Frame& frame, const SlewPair& slews) {
+    double data_ramp = frame.ramp(slews.data);
+    double clock_ramp = frame.ramp(slews.clock);
+    Windows window;
+    window.setup_lo = -(0.5e-9 + clock_ramp);
+    window.setup_hi = 1e-9 + data_ramp;
+    window.hold_lo = -(0.5e-9 + data_ramp + clock_ramp);
+    window.hold_hi = 1e-9 + data_ramp;
+    return window;
+}
+
+ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edge edge,
+                                   const SlewPair& slews) {
+    ConstraintPoint point;
+    point.pin = pin;
+    point.edge = edge;
+    point.slews = slews;
+    auto window = windows(bench.setup().frame, slews);
+
+    auto note = [&](const std::string& what, const search::Result& result) {
+        if (!result.ok && point.error.empty()) point.error = what + ": " + result.error;
+    };
+
+    // Reference clock-to-Q
+    int before = bench.runs();
+    try {
+        point.tccq = bench.tccq(pin, edge, slews);
+    } catch (const std::exception& error) {
+        point.error = std::string("tccq: ") + error.what();
+        return point;
+    }
+    point.tccq_runs = bench.runs() - before;
+    double tccq = point.tccq;
+
+    // Capture boundary seeds the sweep
+    point.boundary = search::bisect(
+        [&](double setup) { return bench.capture(pin, edge, slews, setup, tccq).captured; },
+        window.setup_lo, window.setup_hi);
+    note("capture boundary", point.boundary);
+
+    // Least D-to-Q delay
+    if (point.boundary.ok) {
+        point.setup = search::narrowing_sweep(
+            [&](double setup) -> std::optional<double> {
+                auto run = bench.capture(pin, edge, slews, setup, tccq);
+                if (!run.captured) return std::nullopt;
+                return run.data_to_q;
+            },
+            point.boundary.offset, {}, point.sweep);
+        note("min_dq setup", point.setup);
+    }
+    if (point.setup.ok) {
+        try {
+            auto run = bench.capture(pin, edge, slews, point.setup.offset, tccq);
+            if (run.captured) point.tpcq = run.clock_to_q;
+            else if (point.error.empty()) point.error = "tpcq: no capture at the min_dq setup";
+        } catch (const std::exception& error) {
+            if (point.error.empty()) point.error = std::string("tpcq: ") + error.what();
+        }
+    }
+
+    // Glitch hold
+    point.hold = search::bisect(
+        [&](double hold) { return !bench.glitch(pin, edge, slews, hold, tccq).disturbed; },
+        window.hold_lo, window.hold_hi);
+    note("glitch hold", point.hold);
+    if (point.hold.ok) {
+        try {
+            // A capture of the opposite level can fail at the glitch hold, because
+            // the slave's old charge pulls a marginal master back. That is a
+            // finding about the criterion, reported, not an error of the point.
+            auto run = bench.pulse(pin, edge, slews, point.hold.offset, tccq);
+            if (run.captured) point.hold_clock_to_q = run.clock_to_q;
+            else point.hold_clock_to_q_missing = true;
+        } catch (const std::exception& error) {
+            if (point.error.empty()) point.error = std::string("hold clock-to-Q: ") + error.what();
+        }
+    }
+    return point;
+}
+
+}  // namespace slipcq::characterize

@@ -1,0 +1,43 @@
+// ----------------------------------------------------------------------------
+// constraint.h -- setup and hold searches at one slew point
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "characterize/flop.h"
+#include "search/search.h"
+
+namespace slipcq::characterize {
+
+// Criteria of the reference notes, Parts IIIa and IIIb
+struct ConstraintPoint {
+    std::string pin;
+    Edge edge = Edge::rise;       // data edge; the late edge for holds
+    SlewPair slews;
+
+    double tccq = 0;              // s
+    int tccq_runs = 0;
+    search::Result boundary;      // least setup that still captures
+    search::Result setup;         // min_dq
+    std::optional<double> tpcq;   // clock-to-Q at the min_dq setup
+    search::Result hold;          // 5 % glitch
+    std::optional<double> hold_clock_to_q;  // pulse capture closing at the hold
+    bool hold_clock_to_q_missing = false;   // no Q edge within the observation window
+    std::vector<search::SweepSample> sweep;
+    std::string error;            // first failure, empty when every figure stands
+};
+
+// Search windows of the plan, from the slews of the point
+struct Windows {
+    double setup_lo, setup_hi;    // capture boundary bracket
+    double hold_lo, hold_hi;      // glitch hold bracket
+};
+Windows windows(const Frame& frame, const SlewPair& slews);
+
+ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edge edge,
+                                   const SlewPair& slews);
+
+}  // namespace slipcq::characterize

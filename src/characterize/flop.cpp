@@ -1,0 +1,300 @@
+// ----------------------------------------------------------------------------
+// flop.cpp -- flip-flop benches on one ngspice session
+// ----------------------------------------------------------------------------
+#include "characterize/flop.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace slipcq::characterize {
+
+namespace {
+
+std::string lower(std::string text) {
+    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string node(const std::string& pin) { return lower(pin); }
+std::string source(const std::string& pin) { return "v" + lower(pin); }
+std::string load(const std::string& pin) { return "c" + lower(pin); }
+
+std::string number(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+std::string replace_all(std::string text, const std::string& key, const std::string& value) {
+    for (size_t at = text.find(key); at != std::string::npos; at = text.find(key, at + value.size()))
+        text.replace(at, key.size(), value);
+    return text;
+}
+
+spice::Points constant(double level) { return {{0.0, level}, {1e-9, level}}; }
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Deck templates
+// ----------------------------------------------------------------------------
+
+std::vector<std::string> instantiate(const std::string& template_path, const CellDescription& cell,
+                                     const BenchSetup& setup, const std::vector<std::string>& saves) {
+    std::ifstream in(template_path);
+    if (!in) throw std::runtime_error(template_path + ": cannot open deck template");
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    std::string text = buffer.str();
+
+    // Ports in subcircuit order
+    std::string ports;
+    for (const auto& port : cell.ports) {
+        std::string name;
+        if (port == "VDD") name = "vdd";
+        else if (port == "VSS") name = "0";
+        else name = node(cell.pin(port).name);
+        ports += (ports.empty() ? "" : " ") + name;
+    }
+    for (const auto& pin : cell.pins)
+        if (std::find(cell.ports.begin(), cell.ports.end(), pin.name) == cell.ports.end())
+            throw std::runtime_error(cell.file + ": pin " + pin.name + " is not a port of " + cell.name);
+
+    std::string sources, loads;
+    for (const auto* pin : cell.inputs()) {
+        auto side = cell.side.find(pin->name);
+        double level = side != cell.side.end() && side->second ? setup.frame.vdd : 0.0;
+        sources += source(pin->name) + " " + node(pin->name) + " 0 pwl(0 " + number(level) +
+                   " 1n " + number(level) + ")\n";
+    }
+    for (const auto* pin : cell.outputs())
+        loads += load(pin->name) + " " + node(pin->name) + " 0 " + number(setup.constraint_load) + "\n";
+
+    std::string save_list;
+    for (const auto& save : saves) save_list += (save_list.empty() ? "" : " ") + save;
+
+    std::string data = cell.constrained.empty() ? "" : cell.constrained.front();
+    text = replace_all(text, "{cell}", cell.name);
+    text = replace_all(text, "{data}", data);
+    text = replace_all(text, "{clock}", cell.clock);
+    text = replace_all(text, "{models}", setup.models);
+    text = replace_all(text, "{netlist}", setup.netlist);
+    text = replace_all(text, "{temp}", number(setup.temperature));
+    text = replace_all(text, "{vdd}", number(setup.frame.vdd));
+    text = replace_all(text, "{sources}", sources);
+    text = replace_all(text, "{ports}", ports);
+    text = replace_all(text, "{loads}", loads);
+    text = replace_all(text, "{saves}", save_list);
+    if (text.find('{') != std::string::npos)
+        throw std::runtime_error(template_path + ": unfilled placeholder");
+
+    std::vector<std::string> lines;
+    std::istringstream split(text);
+    for (std::string line; std::getline(split, line);) lines.push_back(line);
+    return lines;
+}
+
+// ----------------------------------------------------------------------------
+// Bench setup
+// ----------------------------------------------------------------------------
+
+FlopBench::FlopBench(spice::Session& session, const CellDescription& cell, const BenchSetup& setup)
+    : session_(session), cell_(cell), setup_(setup) {
+    for (const auto* output : cell.outputs())
+        if (output->follows == cell.constrained.front()) follower_ = output->name;
+    if (follower_.empty())
+        throw std::runtime_error(cell.file + ": no output follows " + cell.constrained.front());
+
+    std::vector<std::string> outputs, currents;
+    for (const auto* pin : cell.outputs()) outputs.push_back("v(" + node(pin->name) + ")");
+    for (const auto* pin : cell.inputs()) currents.push_back("i(" + source(pin->name) + ")");
+
+    auto path = [&](const char* name) { return setup.decks + "/" + name; };
+    capture_ = {session.load(instantiate(path("capture.sp"), cell, setup, {"v(" + node(follower_) + ")"})),
+                "capture"};
+    hold_ = {session.load(instantiate(path("hold.sp"), cell, setup, {"v(" + node(follower_) + ")"})),
+             "hold"};
+    delay_ = {session.load(instantiate(path("delay.sp"), cell, setup, outputs)), "delay"};
+    pincap_ = {session.load(instantiate(path("pincap.sp"), cell, setup, currents)), "pincap"};
+}
+
+void FlopBench::select(const Circuit& circuit) {
+    if (selected_ == circuit.number) return;
+    session_.select(circuit.number);
+    selected_ = circuit.number;
+}
+
+spice::Run FlopBench::run(const Stimulus& stimulus, const std::string& data_pin,
+                          const std::vector<std::string>& nodes) {
+    check_stimulus(setup_.frame, stimulus);
+    session_.alter_pwl(source(cell_.clock), stimulus.clock);
+    session_.alter_pwl(source(data_pin), stimulus.data);
+    return session_.tran(setup_.max_step, stimulus.stop, nodes);
+}
+
+double FlopBench::reference_observe(const SlewPair& slews) const {
+    // Long enough for the slowest clock-to-Q of the grid at the search load
+    return setup_.frame.after_edge + 3e-9 + setup_.frame.ramp(slews.clock) / 2;
+}
+
+// ----------------------------------------------------------------------------
+// Capture bench
+// ----------------------------------------------------------------------------
+
+CaptureRun FlopBench::capture(const std::string& pin, Edge data_edge, const SlewPair& slews,
+                              double setup, double tccq) {
+    select(capture_);
+    double observe = tccq > 0 ? setup_.frame.after_edge + 3 * tccq : reference_observe(slews);
+    auto stimulus = build_stimulus(setup_.frame, slews.clock, data_edge == Edge::fall,
+                                   {{-setup, data_edge, slews.data}}, observe);
+    auto result = run(stimulus, pin, {node(follower_)});
+
+    measure::Waveform q{result.time, result.at(node(follower_))};
+    auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd, data_edge,
+                                      stimulus.test_start);
+    CaptureRun capture;
+    if (!crossing) return capture;
+    capture.captured = true;
+    capture.clock_to_q = *crossing - stimulus.test_edge;
+    capture.data_to_q = *crossing - (stimulus.test_edge - setup);
+    return capture;
+}
+
+double FlopBench::tccq(const std::string& pin, Edge data_edge, const SlewPair& slews) {
+    double early = setup_.frame.settle + setup_.frame.ramp(slews.data);
+    auto reference = capture(pin, data_edge, slews, early, 0);
+    if (!reference.captured)
+        throw spice::SimulationError("no capture with D " + std::to_string(early * 1e12) +
+                                     " ps ahead of the clock");
+    return reference.clock_to_q;
+}
+
+// ----------------------------------------------------------------------------
+// Hold benches
+// ----------------------------------------------------------------------------
+
+GlitchRun FlopBench::glitch(const std::string& pin, Edge late_edge, const SlewPair& slews,
+                            double hold, double tccq) {
+    select(hold_);
+    bool initial = late_edge == Edge::fall;
+    auto stimulus = build_stimulus(setup_.frame, slews.clock, initial,
+                                   {{hold, late_edge, slews.data}},
+                                   setup_.frame.after_edge + 3 * tccq);
+    auto result = run(stimulus, pin, {node(follower_)});
+
+    measure::Waveform q{result.time, result.at(node(follower_))};
+    double rail = initial ? setup_.frame.vdd : 0.0;
+    GlitchRun glitch;
+    glitch.height = measure::glitch_height(q, rail, stimulus.test_start, result.time.back());
+    glitch.disturbed = measure::glitch_disturbed(q, rail, setup_.frame.vdd, stimulus.test_start,
+                                                 result.time.back());
+    return glitch;
+}
+
+CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPair& slews,
+                            double hold, double tccq) {
+    select(hold_);
+    bool initial = late_edge == Edge::rise;
+    double early = setup_.frame.settle + setup_.frame.ramp(slews.data);
+    Edge captured_edge = measure::opposite(late_edge);
+    auto stimulus = build_stimulus(setup_.frame, slews.clock, initial,
+                                   {{-early, captured_edge, slews.data}, {hold, late_edge, slews.data}},
+                                   setup_.frame.after_edge + 3 * tccq);
+    auto result = run(stimulus, pin, {node(follower_)});
+
+    measure::Waveform q{result.time, result.at(node(follower_))};
+    auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd, captured_edge,
+                                      stimulus.test_start);
+    CaptureRun capture;
+    if (!crossing) return capture;
+    capture.captured = true;
+    capture.clock_to_q = *crossing - stimulus.test_edge;
+    capture.data_to_q = *crossing - (stimulus.test_edge - early);
+    return capture;
+}
+
+// ----------------------------------------------------------------------------
+// Delay bench
+// ----------------------------------------------------------------------------
+
+DelayRun FlopBench::delay(const std::string& output, Edge output_edge, double clock_slew,
+                          double load_value) {
+    select(delay_);
+    const auto& pin = cell_.pin(output);
+    if (pin.direction != "output") throw std::runtime_error(output + " is not an output");
+    bool inverted = pin.follows.rfind("!", 0) == 0;
+    std::string data = inverted ? pin.follows.substr(1) : pin.follows;
+    Edge data_edge = inverted ? measure::opposite(output_edge) : output_edge;
+
+    // Only the measured output carries the table's load
+    for (const auto* other : cell_.outputs())
+        session_.alter(load(other->name), other->name == output ? load_value : setup_.constraint_load);
+
+    double fast = setup_.frame.fast_slew;
+    double early = setup_.frame.settle + setup_.frame.ramp(fast);
+    double observe = setup_.frame.after_edge + setup_.frame.ramp(clock_slew) / 2 + 1e-9 +
+                     load_value * 1.2e4;
+    auto stimulus = build_stimulus(setup_.frame, clock_slew, data_edge == Edge::fall,
+                                   {{-early, data_edge, fast}}, observe);
+    auto result = run(stimulus, data, {node(output)});
+
+    measure::Waveform wave{result.time, result.at(node(output))};
+    double vdd = setup_.frame.vdd;
+    auto crossing = measure::crossing(wave, setup_.delay_threshold * vdd, output_edge,
+                                      stimulus.test_start);
+    auto transition = measure::transition(wave, vdd, setup_.slew_lower, setup_.slew_upper,
+                                          output_edge, stimulus.test_start,
+                                          setup_.frame.slew_derate);
+    if (!crossing || !transition)
+        throw spice::SimulationError(output + " " + measure::edge_name(output_edge) +
+                                     " incomplete by the end of the delay run");
+    return {*crossing - stimulus.test_edge, *transition};
+}
+
+// ----------------------------------------------------------------------------
+// Input capacitance
+// ----------------------------------------------------------------------------
+
+double FlopBench::capacitance(const std::string& pin, Edge edge) {
+    select(pincap_);
+    const auto& frame = setup_.frame;
+    double vdd = frame.vdd;
+    double ramp = frame.ramp(frame.fast_slew);
+    double start = frame.lead + frame.settle;
+    double window = ramp + 0.5e-9;
+
+    // Every other input holds its side level, the clock low
+    for (const auto* input : cell_.inputs()) {
+        if (input->name == pin) continue;
+        auto side = cell_.side.find(input->name);
+        double level = side != cell_.side.end() && side->second ? vdd : 0.0;
+        session_.alter_pwl(source(input->name), constant(level));
+    }
+    double from = edge == Edge::rise ? 0.0 : vdd;
+    double to = vdd - from;
+    session_.alter_pwl(source(pin), {{0.0, from}, {start, from}, {start + ramp, to}});
+    std::string current = source(pin) + "#branch";
+    auto result = session_.tran(setup_.max_step / 4, start + window, {current});
+
+    // Charge drawn from the source across the ramp and its settling
+    const auto& time = result.time;
+    const auto& amps = result.at(current);
+    double charge = 0;
+    for (size_t i = 1; i < time.size(); ++i) {
+        if (time[i] <= start) continue;
+        double t0 = std::max(time[i - 1], start);
+        double a0 = amps[i - 1] + (amps[i] - amps[i - 1]) * (t0 - time[i - 1]) / (time[i] - time[i - 1]);
+        charge += 0.5 * (a0 + amps[i]) * (time[i] - t0);
+    }
+    // The source's branch current is negative while it charges the pin
+    double value = (edge == Edge::rise ? -charge : charge) / vdd;
+    if (!(value > 0))
+        throw spice::SimulationError("pin " + pin + " " + measure::edge_name(edge) +
+                                     " capacitance is not positive");
+    return value;
+}
+
+}  // namespace slipcq::characterize

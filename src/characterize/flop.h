@@ -1,0 +1,108 @@
+// ----------------------------------------------------------------------------
+// flop.h -- flip-flop benches on one ngspice session
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "characterize/cell.h"
+#include "characterize/stimulus.h"
+#include "spice/session.h"
+
+namespace slipcq::characterize {
+
+// Slews of one constraint point, as Liberty index values in seconds
+struct SlewPair {
+    double data = 0;
+    double clock = 0;
+};
+
+struct CaptureRun {
+    bool captured = false;
+    double clock_to_q = 0;   // s, from the clock's 50 % to Q's
+    double data_to_q = 0;    // s, from D's 50 % to Q's
+};
+
+struct GlitchRun {
+    bool disturbed = false;
+    double height = 0;       // V, largest excursion from the held rail
+};
+
+struct DelayRun {
+    double delay = 0;        // s
+    double transition = 0;   // s, by the slew thresholds and derate
+};
+
+struct BenchSetup {
+    Frame frame;
+    double temperature = 25;
+    std::string models;          // .lib line
+    std::string netlist;         // kit SPICE
+    std::string decks;           // folder of deck templates
+    double constraint_load = 0;  // F, on every output during searches
+    double max_step = 10e-12;
+    double delay_threshold = 0.5;
+    double slew_lower = 0.2;
+    double slew_upper = 0.8;
+};
+
+// Deck text for a template, with the cell's sources, ports and loads filled in
+std::vector<std::string> instantiate(const std::string& template_path, const CellDescription& cell,
+                                     const BenchSetup& setup, const std::vector<std::string>& saves);
+
+class FlopBench {
+public:
+    FlopBench(spice::Session& session, const CellDescription& cell, const BenchSetup& setup);
+
+    // Output that follows the constrained pin without inversion
+    const std::string& follower() const { return follower_; }
+
+    // Capture bench: one D edge 'setup' ahead of the test edge. 'tccq' sets
+    // the stop time; a zero tccq runs the long reference window.
+    CaptureRun capture(const std::string& pin, Edge data_edge, const SlewPair& slews, double setup,
+                       double tccq);
+    double tccq(const std::string& pin, Edge data_edge, const SlewPair& slews);
+
+    // Glitch bench: D holds its old level across the test edge and makes its
+    // late edge 'hold' after it. Q must stay within the glitch threshold.
+    GlitchRun glitch(const std::string& pin, Edge late_edge, const SlewPair& slews, double hold,
+                     double tccq);
+
+    // Pulse bench: D takes the captured level 1 ns plus one ramp ahead of the
+    // test edge and leaves it 'hold' after it. Returns the capture.
+    CaptureRun pulse(const std::string& pin, Edge late_edge, const SlewPair& slews, double hold,
+                     double tccq);
+
+    // Delay bench: clock-to-output at one clock slew and output load
+    DelayRun delay(const std::string& output, Edge output_edge, double clock_slew, double load);
+
+    // Rise or fall input capacitance by charge over swing, in F
+    double capacitance(const std::string& pin, Edge edge);
+
+    int runs() const { return session_.runs(); }
+    const BenchSetup& setup() const { return setup_; }
+
+private:
+    struct Circuit {
+        int number = 0;
+        std::string name;
+    };
+
+    void select(const Circuit& circuit);
+    void hold_inputs(const std::string& except_a, const std::string& except_b);
+    void set_loads(double load, const std::string& only = "", double others = 0);
+    spice::Run run(const Stimulus& stimulus, const std::string& data_pin,
+                   const std::vector<std::string>& nodes);
+    double reference_observe(const SlewPair& slews) const;
+
+    spice::Session& session_;
+    const CellDescription& cell_;
+    BenchSetup setup_;
+    std::string follower_;
+    Circuit capture_, hold_, delay_, pincap_;
+    int selected_ = 0;
+};
+
+}  // namespace slipcq::characterize

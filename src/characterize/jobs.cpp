@@ -1,0 +1,324 @@
+// ----------------------------------------------------------------------------
+// jobs.cpp -- job list, result records and worker pool
+// ----------------------------------------------------------------------------
+#include "characterize/jobs.h"
+
+#include <fcntl.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <cstring>
+#include <fstream>
+#include <memory>
+#include <sstream>
+#include <stdexcept>
+
+#include "characterize/constraint.h"
+
+namespace slipcq::characterize {
+
+namespace {
+
+std::string number17(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.17g", value);
+    return text;
+}
+
+const char* kind_name(JobKind kind) {
+    switch (kind) {
+    case JobKind::constraint: return "constraint";
+    case JobKind::delay: return "delay";
+    case JobKind::capacitance: return "capacitance";
+    }
+    return "?";
+}
+
+void put(Record& record, const std::string& prefix, const search::Result& result) {
+    record.set(prefix + "_ok", result.ok ? "1" : "0");
+    record.set(prefix, result.offset);
+    record.set(prefix + "_at_window_end", result.at_window_end ? "1" : "0");
+    record.set(prefix + "_runs", result.runs);
+    record.set(prefix + "_steps", result.steps);
+    record.set(prefix + "_rounds", result.rounds);
+    record.set(prefix + "_moves", result.moves);
+    record.set(prefix + "_widenings", result.widenings);
+    if (!result.error.empty()) record.set(prefix + "_error", result.error);
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Jobs
+// ----------------------------------------------------------------------------
+
+std::string Job::key() const {
+    std::ostringstream text;
+    text << kind_name(kind) << ' ' << pin;
+    if (kind == JobKind::constraint) text << ' ' << measure::edge_name(edge);
+    if (kind != JobKind::capacitance) text << ' ' << number17(x) << ' ' << number17(y);
+    return text.str();
+}
+
+std::vector<Job> job_list(const CellDescription& cell, const Grid& grid) {
+    std::vector<Job> jobs;
+    for (const auto& pin : cell.constrained)
+        for (Edge edge : {Edge::rise, Edge::fall})
+            for (double data : grid.constraint)
+                for (double clock : grid.constraint)
+                    jobs.push_back({JobKind::constraint, pin, edge, data, clock});
+    for (const auto* output : cell.outputs())
+        for (double slew : grid.delay_slew)
+            for (double load : grid.delay_load)
+                jobs.push_back({JobKind::delay, output->name, Edge::rise, slew, load});
+    for (const auto* input : cell.inputs())
+        jobs.push_back({JobKind::capacitance, input->name, Edge::rise, 0, 0});
+    return jobs;
+}
+
+// ----------------------------------------------------------------------------
+// Records
+// ----------------------------------------------------------------------------
+
+void Record::set(const std::string& name, double value) { fields[name] = number17(value); }
+
+void Record::set(const std::string& name, const std::string& value) {
+    std::string clean = value;
+    for (auto& c : clean)
+        if (c == '\t' || c == '\n' || c == '\r') c = ' ';
+    fields[name] = clean;
+}
+
+double Record::number(const std::string& name) const {
+    auto found = fields.find(name);
+    if (found == fields.end()) throw std::runtime_error(key + ": no field '" + name + "'");
+    char* end = nullptr;
+    double value = std::strtod(found->second.c_str(), &end);
+    if (end == found->second.c_str() || *end != '\0' || !std::isfinite(value))
+        throw std::runtime_error(key + ": field '" + name + "' is not a number: " + found->second);
+    return value;
+}
+
+std::string Record::text(const std::string& name) const {
+    auto found = fields.find(name);
+    if (found == fields.end()) throw std::runtime_error(key + ": no field '" + name + "'");
+    return found->second;
+}
+
+std::string Record::line() const {
+    std::string out = key;
+    for (const auto& [name, value] : fields) out += "\t" + name + "=" + value;
+    return out;
+}
+
+Record Record::parse(const std::string& line) {
+    std::istringstream split(line);
+    Record record;
+    std::string part;
+    if (!std::getline(split, record.key, '\t') || record.key.empty())
+        throw std::runtime_error("garbled record: '" + line + "'");
+    while (std::getline(split, part, '\t')) {
+        auto equal = part.find('=');
+        if (equal == std::string::npos || equal == 0)
+            throw std::runtime_error("garbled field '" + part + "' in record " + record.key);
+        record.fields[part.substr(0, equal)] = part.substr(equal + 1);
+    }
+    return record;
+}
+
+// ----------------------------------------------------------------------------
+// One job
+// ----------------------------------------------------------------------------
+
+Record run_job(FlopBench& bench, const Job& job) {
+    Record record;
+    record.key = job.key();
+    int before = bench.runs();
+    try {
+        if (job.kind == JobKind::constraint) {
+            auto point = characterize_point(bench, job.pin, job.edge, {job.x, job.y});
+            record.set("tccq", point.tccq);
+            record.set("tccq_runs", point.tccq_runs);
+            put(record, "boundary", point.boundary);
+            put(record, "setup", point.setup);
+            put(record, "hold", point.hold);
+            if (point.tpcq) record.set("tpcq", *point.tpcq);
+            if (point.hold_clock_to_q) record.set("hold_clock_to_q", *point.hold_clock_to_q);
+            if (point.hold_clock_to_q_missing) record.set("hold_clock_to_q_missing", "1");
+            std::string sweep;
+            for (const auto& sample : point.sweep)
+                sweep += (sweep.empty() ? "" : " ") + number17(sample.offset) + ":" +
+                         (sample.value ? number17(*sample.value) : std::string("inf")) + ":" +
+                         std::to_string(sample.round);
+            record.set("sweep", sweep);
+            if (!point.error.empty()) record.set("error", point.error);
+        } else if (job.kind == JobKind::delay) {
+            for (Edge edge : {Edge::rise, Edge::fall}) {
+                auto run = bench.delay(job.pin, edge, job.x, job.y);
+                std::string name = measure::edge_name(edge);
+                record.set("cell_" + name, run.delay);
+                record.set(name + "_transition", run.transition);
+            }
+        } else {
+            record.set("rise_capacitance", bench.capacitance(job.pin, Edge::rise));
+            record.set("fall_capacitance", bench.capacitance(job.pin, Edge::fall));
+        }
+    } catch (const std::exception& error) {
+        record.set("error", error.what());
+    }
+    record.set("runs", bench.runs() - before);
+    return record;
+}
+
+// ----------------------------------------------------------------------------
+// Worker processes
+// ----------------------------------------------------------------------------
+
+namespace {
+
+void prepare_folder(const WorkerSetup& setup, const std::filesystem::path& folder) {
+    std::filesystem::create_directories(folder);
+    std::filesystem::copy_file(setup.spiceinit, folder / ".spiceinit",
+                               std::filesystem::copy_options::overwrite_existing);
+    std::filesystem::remove(folder / "records.tsv");
+}
+
+// Runs jobs handed out by 'next' until it returns false; a dead session is
+// started again and the job in hand fails.
+template <typename Next>
+void work(const WorkerSetup& setup, const std::vector<Job>& jobs,
+          const std::filesystem::path& folder, Next next) {
+    setenv("PDK", setup.kit.c_str(), 1);
+    setenv("OMP_NUM_THREADS", "1", 1);
+    std::ofstream log(folder / "ngspice.log");
+    std::ofstream records(folder / "records.tsv");
+
+    std::unique_ptr<spice::Session> session;
+    std::unique_ptr<FlopBench> bench;
+    auto start = [&] {
+        bench.reset();
+        session.reset();
+        session = std::make_unique<spice::Session>(folder, log);
+        bench = std::make_unique<FlopBench>(*session, setup.cell, setup.bench);
+    };
+    start();
+
+    size_t index = 0;
+    while (next(index)) {
+        if (index >= jobs.size()) throw std::runtime_error("job index out of range");
+        Record record = run_job(*bench, jobs[index]);
+        if (!session->alive()) {
+            if (!record.has("error")) record.set("error", "ngspice session died");
+            start();
+        }
+        records << record.line() << '\n' << std::flush;
+    }
+}
+
+std::map<std::string, Record> collect(const std::vector<Job>& jobs,
+                                      const std::vector<std::filesystem::path>& folders) {
+    std::map<std::string, Record> merged;
+    for (const auto& folder : folders) {
+        std::ifstream in(folder / "records.tsv");
+        std::string line;
+        while (std::getline(in, line)) {
+            if (line.empty()) continue;
+            Record record = Record::parse(line);
+            merged[record.key] = record;
+        }
+    }
+    for (const auto& job : jobs)
+        if (!merged.count(job.key())) {
+            Record missing;
+            missing.key = job.key();
+            missing.set("error", "worker returned no record");
+            merged[missing.key] = missing;
+        }
+    return merged;
+}
+
+}  // namespace
+
+std::map<std::string, Record> run_here(const WorkerSetup& setup, const std::vector<Job>& jobs,
+                                       const std::filesystem::path& folder) {
+    auto home = std::filesystem::current_path();
+    prepare_folder(setup, folder);
+    size_t cursor = 0;
+    work(setup, jobs, folder, [&](size_t& index) {
+        if (cursor >= jobs.size()) return false;
+        index = cursor++;
+        return true;
+    });
+    std::filesystem::current_path(home);
+    return collect(jobs, {folder});
+}
+
+std::map<std::string, Record> run_pool(const WorkerSetup& setup, const std::vector<Job>& jobs,
+                                       int workers) {
+    if (workers < 1) throw std::invalid_argument("at least one worker");
+    std::vector<std::filesystem::path> folders;
+    for (int k = 0; k < workers; ++k) {
+        folders.push_back(setup.run_root / ("w" + std::to_string(k)));
+        prepare_folder(setup, folders.back());
+    }
+
+    int channel[2];
+    if (pipe(channel) != 0) throw std::runtime_error(std::string("pipe: ") + std::strerror(errno));
+
+    std::vector<pid_t> children;
+    for (int k = 0; k < workers; ++k) {
+        pid_t child = fork();
+        if (child < 0) throw std::runtime_error(std::string("fork: ") + std::strerror(errno));
+        if (child == 0) {
+            close(channel[1]);
+            int status = 0;
+            try {
+                work(setup, jobs, folders[k], [&](size_t& index) {
+                    uint32_t value = 0;
+                    // Reads of at most PIPE_BUF bytes are atomic, so each job goes to one worker
+                    ssize_t got = read(channel[0], &value, sizeof value);
+                    if (got == 0) return false;
+                    if (got != sizeof value) throw std::runtime_error("short read from job pipe");
+                    index = value;
+                    return true;
+                });
+            } catch (const std::exception& error) {
+                std::ofstream(folders[k] / "worker.err") << error.what() << '\n';
+                status = 3;
+            }
+            _exit(status);
+        }
+        children.push_back(child);
+    }
+
+    close(channel[0]);
+    for (uint32_t index = 0; index < jobs.size(); ++index)
+        if (write(channel[1], &index, sizeof index) != sizeof index)
+            throw std::runtime_error(std::string("job pipe: ") + std::strerror(errno));
+    close(channel[1]);
+
+    std::string failures;
+    for (size_t k = 0; k < children.size(); ++k) {
+        int status = 0;
+        waitpid(children[k], &status, 0);
+        if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+            std::ifstream in(folders[k] / "worker.err");
+            std::string reason;
+            std::getline(in, reason);
+            failures += "worker w" + std::to_string(k) + " failed" +
+                        (reason.empty() ? std::string() : ": " + reason) + "\n";
+        }
+    }
+    auto merged = collect(jobs, folders);
+    if (!failures.empty()) {
+        for (auto& [key, record] : merged)
+            if (record.has("error") && record.text("error") == "worker returned no record")
+                record.set("error", "worker returned no record; " + failures);
+    }
+    return merged;
+}
+
+}  // namespace slipcq::characterize

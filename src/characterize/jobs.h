@@ -1,0 +1,75 @@
+// ----------------------------------------------------------------------------
+// jobs.h -- job list, result records and worker pool
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "characterize/cell.h"
+#include "characterize/flop.h"
+
+namespace slipcq::characterize {
+
+enum class JobKind { constraint, delay, capacitance };
+
+// One unit of work. Constraint: pin, data edge, x = data slew, y = clock
+// slew. Delay: output pin, both edges, x = clock slew, y = load.
+// Capacitance: input pin, both edges.
+struct Job {
+    JobKind kind = JobKind::constraint;
+    std::string pin;
+    Edge edge = Edge::rise;
+    double x = 0;
+    double y = 0;
+    std::string key() const;
+};
+
+struct Grid {
+    std::vector<double> constraint;   // s, both axes
+    std::vector<double> delay_slew;   // s
+    std::vector<double> delay_load;   // F
+};
+
+std::vector<Job> job_list(const CellDescription& cell, const Grid& grid);
+
+// Result of a job as named fields. Numbers are kept as text written with
+// 17 significant digits, so merged files do not depend on the worker.
+struct Record {
+    std::string key;
+    std::map<std::string, std::string> fields;
+
+    void set(const std::string& name, double value);
+    void set(const std::string& name, const std::string& value);
+    bool has(const std::string& name) const { return fields.count(name) > 0; }
+    double number(const std::string& name) const;   // throws when absent or garbled
+    std::string text(const std::string& name) const;
+    std::string line() const;
+    static Record parse(const std::string& line);   // throws on a garbled line
+};
+
+Record run_job(FlopBench& bench, const Job& job);
+
+// Everything a worker needs to start its own session
+struct WorkerSetup {
+    std::filesystem::path run_root;     // build/run
+    std::filesystem::path spiceinit;    // the kit's
+    std::string kit;                    // PDK value, e.g. ihp-sg13g2
+    CellDescription cell;
+    BenchSetup bench;
+};
+
+// Forks 'workers' processes, each with its own run folder wK and session,
+// hands out jobs through a pipe and merges the records by key. Every job
+// must come back; a job that failed comes back with an 'error' field.
+std::map<std::string, Record> run_pool(const WorkerSetup& setup, const std::vector<Job>& jobs,
+                                       int workers);
+
+// Runs jobs in this process on a session of its own (single-point commands)
+std::map<std::string, Record> run_here(const WorkerSetup& setup, const std::vector<Job>& jobs,
+                                       const std::filesystem::path& folder);
+
+}  // namespace slipcq::characterize

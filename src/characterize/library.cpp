@@ -1,0 +1,236 @@
+// ----------------------------------------------------------------------------
+// library.cpp -- Liberty models from characterization records
+// ----------------------------------------------------------------------------
+#include "characterize/library.h"
+
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+
+namespace slipcq::characterize {
+
+namespace {
+
+const char* constraint_name = "slipcq_constraint";
+const char* delay_name = "slipcq_delay";
+
+bool same_index(const std::vector<double>& a, const std::vector<double>& b) {
+    if (a.size() != b.size()) return false;
+    for (size_t i = 0; i < a.size(); ++i)
+        if (std::fabs(a[i] - b[i]) > 1e-9 * std::max(1.0, std::fabs(b[i]))) return false;
+    return true;
+}
+
+std::vector<double> scaled(const std::vector<double>& values, double unit) {
+    std::vector<double> out;
+    for (double value : values) out.push_back(value / unit);
+    return out;
+}
+
+std::string size_name(const std::string& base, size_t rows, size_t columns) {
+    return base + "_" + std::to_string(rows) + "x" + std::to_string(columns);
+}
+
+const Record* lookup(const Characterization& cell, const Job& job) {
+    auto found = cell.records.find(job.key());
+    return found == cell.records.end() ? nullptr : &found->second;
+}
+
+std::string problem(const Record* record, const std::string& field) {
+    if (!record) return "no record";
+    if (record->has(field + "_ok")) {
+        if (record->text(field + "_ok") != "1")
+            return record->has(field + "_error") ? record->text(field + "_error") : "search failed";
+        if (record->text(field + "_at_window_end") == "1") return "result at a window end";
+        return "";
+    }
+    if (record->has("error")) return record->text("error");
+    if (!record->has(field)) return "no " + field;
+    return "";
+}
+
+}  // namespace
+
+Criteria notes_criteria() {
+    return {"notes", "setup", "hold",
+            "Setup by least D-to-Q delay (narrowing sweep to a span of 50 ps or less); hold by "
+            "5 % Q glitch. Characterized by Slipcq on plain netlists with ngspice."};
+}
+
+std::vector<liberty::Template> grid_templates(const liberty::Header& header, const Grid& grid,
+                                              const std::string& constraint_template,
+                                              const std::string& delay_template) {
+    auto shipped = [&](const std::string& name) -> const liberty::Template& {
+        auto found = header.templates.find(name);
+        if (found == header.templates.end())
+            throw std::runtime_error(header.file + ": no template " + name);
+        return found->second;
+    };
+    const auto& constraint = shipped(constraint_template);
+    const auto& delay = shipped(delay_template);
+
+    std::vector<liberty::Template> templates;
+    auto constraint_index = scaled(grid.constraint, header.time_unit);
+    liberty::Template written = constraint;
+    written.kind = "lu_table_template";
+    if (!(same_index(constraint.index.at(0), constraint_index) &&
+          same_index(constraint.index.at(1), constraint_index))) {
+        written.name = size_name(constraint_name, constraint_index.size(), constraint_index.size());
+        written.index = {constraint_index, constraint_index};
+    }
+    templates.push_back(written);
+
+    auto slews = scaled(grid.delay_slew, header.time_unit);
+    auto loads = scaled(grid.delay_load, header.capacitance_unit);
+    written = delay;
+    written.kind = "lu_table_template";
+    if (!(same_index(delay.index.at(0), slews) && same_index(delay.index.at(1), loads))) {
+        written.name = size_name(delay_name, slews.size(), loads.size());
+        written.index = {slews, loads};
+    }
+    templates.push_back(written);
+    return templates;
+}
+
+Built build_library(const liberty::Header& header, const std::string& name,
+                    const Criteria& criteria, const std::vector<Characterization>& cells,
+                    const std::string& constraint_template, const std::string& delay_template) {
+    Built built;
+    built.model.name = name;
+    built.model.comment = criteria.comment;
+    built.model.header = &header;
+    double ns = header.time_unit;
+    double pf = header.capacitance_unit;
+
+    for (const auto& cell : cells) {
+        auto templates = grid_templates(header, cell.grid, constraint_template, delay_template);
+        for (const auto& candidate : templates) {
+            bool known = false;
+            for (const auto& existing : built.templates) known |= existing.name == candidate.name;
+            if (!known) built.templates.push_back(candidate);
+        }
+        const auto& constraint = templates[0];
+        const auto& delay = templates[1];
+
+        liberty::CellModel model;
+        model.name = cell.cell.name;
+        model.area = cell.cell.area;
+
+        for (const auto& pin : cell.cell.pins) {
+            liberty::PinModel out;
+            out.name = pin.name;
+            out.direction = pin.direction;
+            out.clock = pin.clock;
+            out.nextstate_type = pin.nextstate_type;
+            out.function = pin.function;
+
+            if (pin.direction == "input") {
+                out.max_transition = cell.grid.constraint.back() / ns;
+                const Record* record = lookup(cell,
+                                              {JobKind::capacitance, pin.name, Edge::rise, 0, 0});
+                std::string why = problem(record, "rise_capacitance");
+                if (why.empty()) {
+                    double rise = record->number("rise_capacitance") / pf;
+                    double fall = record->number("fall_capacitance") / pf;
+                    out.rise_capacitance = rise;
+                    out.fall_capacitance = fall;
+                    out.capacitance = 0.5 * (rise + fall);
+                } else {
+                    built.omitted.push_back({cell.cell.name + "/" + pin.name + "/capacitance", why});
+                }
+            } else {
+                out.max_capacitance = cell.grid.delay_load.back() / pf;
+            }
+
+            // Setup and hold on constrained pins
+            bool constrained = false;
+            for (const auto& name_of : cell.cell.constrained) constrained |= name_of == pin.name;
+            if (constrained) {
+                struct Kind {
+                    const char* timing_type;
+                    std::string field;
+                };
+                for (const Kind& kind : {Kind{"setup_rising", criteria.setup_field},
+                                         Kind{"hold_rising", criteria.hold_field}}) {
+                    liberty::TimingModel timing;
+                    timing.related_pin = cell.cell.clock;
+                    timing.timing_type = kind.timing_type;
+                    std::string why;
+                    for (Edge edge : {Edge::rise, Edge::fall}) {
+                        liberty::Table table;
+                        table.template_name = constraint.name;
+                        table.index = constraint.index;
+                        for (double data : cell.grid.constraint) {
+                            std::vector<double> row;
+                            for (double clock : cell.grid.constraint) {
+                                const Record* record = lookup(cell, {JobKind::constraint, pin.name, edge, data, clock});
+                                std::string trouble = problem(record, kind.field);
+                                if (!trouble.empty()) {
+                                    if (why.empty()) {
+                                        std::ostringstream text;
+                                        text << measure::edge_name(edge) << " at " << data / ns << "/"
+                                             << clock / ns << " ns: " << trouble;
+                                        why = text.str();
+                                    }
+                                    row.push_back(0);
+                                    continue;
+                                }
+                                row.push_back(record->number(kind.field) / ns);
+                            }
+                            table.values.push_back(row);
+                        }
+                        timing.tables.emplace_back(edge == Edge::rise ? "rise_constraint" : "fall_constraint",
+                                                   table);
+                    }
+                    if (why.empty()) out.timings.push_back(timing);
+                    else built.omitted.push_back({cell.cell.name + "/" + pin.name + "/" + kind.timing_type, why});
+                }
+            }
+
+            // Clock-to-output tables
+            if (pin.direction == "output") {
+                liberty::TimingModel timing;
+                timing.related_pin = cell.cell.clock;
+                timing.timing_type = "rising_edge";
+                timing.timing_sense = "non_unate";
+                std::string why;
+                const char* names[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+                for (const char* table_name : names) {
+                    liberty::Table table;
+                    table.template_name = delay.name;
+                    table.index = delay.index;
+                    for (double slew : cell.grid.delay_slew) {
+                        std::vector<double> row;
+                        for (double load : cell.grid.delay_load) {
+                            const Record* record = lookup(cell, {JobKind::delay, pin.name, Edge::rise, slew, load});
+                            std::string trouble = problem(record, table_name);
+                            if (!trouble.empty()) {
+                                if (why.empty()) why = trouble;
+                                row.push_back(0);
+                                continue;
+                            }
+                            row.push_back(record->number(table_name) / ns);
+                        }
+                        table.values.push_back(row);
+                    }
+                    timing.tables.emplace_back(table_name, table);
+                }
+                if (why.empty()) out.timings.push_back(timing);
+                else built.omitted.push_back({cell.cell.name + "/" + pin.name + "/rising_edge", why});
+            }
+            model.pins.push_back(out);
+        }
+
+        liberty::SequentialModel ff;
+        ff.group = "ff";
+        ff.state = cell.cell.ff_state;
+        ff.state_negated = cell.cell.ff_state_negated;
+        ff.attributes = cell.cell.ff;
+        model.sequential = ff;
+        built.model.cells.push_back(model);
+    }
+    built.model.templates = built.templates;
+    return built;
+}
+
+}  // namespace slipcq::characterize

@@ -1,0 +1,56 @@
+// ----------------------------------------------------------------------------
+// library.h -- Liberty models from characterization records
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterize/jobs.h"
+#include "liberty/liberty.h"
+#include "liberty/writer.h"
+
+namespace slipcq::characterize {
+
+// Criteria written by one library
+struct Criteria {
+    std::string suffix;          // notes, pushout
+    std::string setup_field;     // record field of the setup offset
+    std::string hold_field;
+    std::string comment;
+};
+
+Criteria notes_criteria();
+
+// One characterized cell at one grid
+struct Characterization {
+    CellDescription cell;
+    Grid grid;
+    std::map<std::string, Record> records;
+};
+
+// An item left out of the written library, with its reason
+struct Omission {
+    std::string item;            // cell/pin/timing_type or cell/pin/capacitance
+    std::string reason;
+};
+
+struct Built {
+    liberty::LibraryModel model;
+    std::vector<liberty::Template> templates;
+    std::vector<Omission> omitted;
+};
+
+// Templates of a grid: the shipped ones where the grid equals their index
+std::vector<liberty::Template> grid_templates(const liberty::Header& header, const Grid& grid,
+                                              const std::string& constraint_template,
+                                              const std::string& delay_template);
+
+// Builds the library. A table with any failed or window-end point is left
+// out and listed in 'omitted'.
+Built build_library(const liberty::Header& header, const std::string& name,
+                    const Criteria& criteria, const std::vector<Characterization>& cells,
+                    const std::string& constraint_template, const std::string& delay_template);
+
+}  // namespace slipcq::characterize

@@ -1,0 +1,128 @@
+// ----------------------------------------------------------------------------
+// stimulus.cpp -- bench timelines and their checks
+// ----------------------------------------------------------------------------
+#include "characterize/stimulus.h"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+namespace slipcq::characterize {
+
+namespace {
+
+std::string picoseconds(double seconds) {
+    std::ostringstream text;
+    text.precision(6);
+    text << seconds * 1e12 << " ps";
+    return text.str();
+}
+
+}  // namespace
+
+Stimulus build_stimulus(const Frame& frame, double clock_slew, bool initial,
+                        const std::vector<DataEdge>& edges, double observe) {
+    if (clock_slew <= 0 || frame.fast_slew <= 0 || frame.vdd <= 0)
+        throw BenchError("bench needs positive slews and supply");
+    double fast = frame.ramp(frame.fast_slew);
+    double clock_ramp = frame.ramp(clock_slew);
+
+    // Clock relative to the test edge at 0
+    double test_start = -clock_ramp / 2;
+    double fall_end = test_start - frame.settle;
+    double fall_start = fall_end - fast;
+    double prep_end = fall_start - frame.high_time;
+
+    double first_data = 0, last_data = 0;
+    bool any = false;
+    for (const auto& edge : edges) {
+        double start = edge.time - frame.ramp(edge.slew) / 2;
+        first_data = any ? std::min(first_data, start) : start;
+        last_data = any ? std::max(last_data, edge.time) : edge.time;
+        any = true;
+    }
+    if (any) prep_end = std::min(prep_end, first_data - frame.settle);
+    double prep_start = prep_end - fast;
+
+    // Shift so that the first ramp starts after the quiet lead
+    double shift = frame.lead - prep_start;
+    Stimulus stimulus;
+    stimulus.test_edge = shift;
+    stimulus.test_start = shift + test_start;
+
+    double high = frame.vdd;
+    stimulus.clock = {
+        {0.0, 0.0},
+        {shift + prep_start, 0.0},
+        {shift + prep_end, high},
+        {shift + fall_start, high},
+        {shift + fall_end, 0.0},
+        {shift + test_start, 0.0},
+        {shift + clock_ramp / 2, high},
+    };
+
+    double level = initial ? high : 0.0;
+    stimulus.data = {{0.0, level}};
+    std::vector<DataEdge> ordered = edges;
+    std::sort(ordered.begin(), ordered.end(),
+              [](const DataEdge& a, const DataEdge& b) { return a.time < b.time; });
+    for (const auto& edge : ordered) {
+        double ramp = frame.ramp(edge.slew);
+        double target = edge.edge == Edge::rise ? high : 0.0;
+        if (target == level)
+            throw BenchError("data edge " + std::string(measure::edge_name(edge.edge)) +
+                             " does not change the level");
+        stimulus.data.emplace_back(shift + edge.time - ramp / 2, level);
+        stimulus.data.emplace_back(shift + edge.time + ramp / 2, target);
+        level = target;
+    }
+
+    // Observation runs from the later 50 % point of the test and data edges
+    double latest = std::max(0.0, any ? last_data : 0.0);
+    stimulus.stop = shift + latest + observe;
+    return stimulus;
+}
+
+void check_stimulus(const Frame& frame, const Stimulus& stimulus) {
+    auto increasing = [](const spice::Points& points, const char* name) {
+        if (points.empty() || points.front().first != 0.0)
+            throw BenchError(std::string(name) + " source must start at time 0");
+        for (size_t i = 1; i < points.size(); ++i)
+            if (!(points[i].first > points[i - 1].first))
+                throw BenchError(std::string(name) + " source times are not increasing at point " +
+                                 std::to_string(i) + " (" + picoseconds(points[i].first) + ")");
+    };
+    increasing(stimulus.clock, "clock");
+    increasing(stimulus.data, "data");
+
+    // Both rails before the test ramp, and a quiet low phase
+    double tolerance = 1e-15;
+    bool high = false, low_after_high = false;
+    double fall_end = -1;
+    for (const auto& [time, value] : stimulus.clock) {
+        if (time > stimulus.test_start + tolerance) break;
+        if (std::fabs(value - frame.vdd) < 1e-9) high = true;
+        if (high && std::fabs(value) < 1e-9 && !low_after_high) {
+            low_after_high = true;
+            fall_end = time;
+        }
+    }
+    if (!high || !low_after_high)
+        throw BenchError("clock does not reach both rails before the test edge");
+    if (stimulus.test_start - fall_end < frame.settle - tolerance)
+        throw BenchError("clock fall ends " + picoseconds(stimulus.test_start - fall_end) +
+                         " before the test ramp, less than " + picoseconds(frame.settle));
+
+    // Preparatory edge ahead of every data edge
+    double prep_end = stimulus.clock.at(2).first;
+    if (stimulus.data.size() > 1) {
+        double first_data = stimulus.data.at(1).first;
+        if (first_data - prep_end < frame.settle - tolerance)
+            throw BenchError("preparatory edge ends " + picoseconds(first_data - prep_end) +
+                             " before the first data edge, less than " + picoseconds(frame.settle));
+    }
+    if (stimulus.stop <= stimulus.test_edge)
+        throw BenchError("run stops before the test edge");
+}
+
+}  // namespace slipcq::characterize

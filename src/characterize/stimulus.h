@@ -1,0 +1,66 @@
+// ----------------------------------------------------------------------------
+// stimulus.h -- bench timelines and their checks
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "measure/waveform.h"
+#include "spice/session.h"
+
+namespace slipcq::characterize {
+
+using measure::Edge;
+
+// Bench that breaks the rules of a valid timeline, found before any run
+struct BenchError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Electrical frame shared by every bench of a corner
+struct Frame {
+    double vdd = 0;
+    double slew_span = 0.6;      // (upper - lower) threshold share of the swing
+    double slew_derate = 1.0;
+    double fast_slew = 0;        // smallest index transition, seconds
+    double lead = 0.2e-9;        // quiet time before the first edge
+    double settle = 1e-9;        // data or clock quiet before an edge
+    double high_time = 0.5e-9;   // preparatory clock pulse width
+    double after_edge = 0.5e-9;  // observation beyond the test edge, plus 3 Tccq
+
+    // Full rail-to-rail ramp of a straight edge whose measured slew is 'slew'
+    double ramp(double slew) const { return slew * slew_derate / slew_span; }
+};
+
+// A data transition, timed at its 50 % point
+struct DataEdge {
+    double time;   // relative to the test edge
+    Edge edge;
+    double slew;
+};
+
+// Source points of one run, with the absolute test edge time
+struct Stimulus {
+    spice::Points clock;
+    spice::Points data;
+    double test_edge = 0;        // 50 % of the clock's test edge
+    double test_start = 0;       // start of its ramp
+    double stop = 0;
+};
+
+// Builds clock and data sources for a rising test edge with the given clock
+// slew, preceded by a fast preparatory rise and fall. 'initial' is D before
+// its first edge. 'observe' is how long after the later of the test edge's
+// and the last data edge's 50 % points the run goes on.
+Stimulus build_stimulus(const Frame& frame, double clock_slew, bool initial,
+                        const std::vector<DataEdge>& edges, double observe);
+
+// Throws BenchError when source times are not increasing, when the clock
+// does not reach both rails before the test edge, when the clock's fall ends
+// less than 'settle' before the test ramp, or when the preparatory edge is less
+// than 'settle' before the first data edge.
+void check_stimulus(const Frame& frame, const Stimulus& stimulus);
+
+}  // namespace slipcq::characterize

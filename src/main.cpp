@@ -1,0 +1,410 @@
+// ----------------------------------------------------------------------------
+// main.cpp -- slipcq command line
+// ----------------------------------------------------------------------------
+#include <CLI/CLI.hpp>
+#include <unistd.h>
+
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+
+#include "characterize/constraint.h"
+#include "characterize/corner.h"
+#include "characterize/jobs.h"
+#include "characterize/library.h"
+#include "liberty/liberty.h"
+#include "liberty/writer.h"
+#include "report/report.h"
+
+namespace fs = std::filesystem;
+using namespace slipcq;
+using namespace slipcq::characterize;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Setup shared by every command
+// ----------------------------------------------------------------------------
+
+struct Context {
+    CornerConfig corner;
+    liberty::Group shipped;
+    liberty::Header header;
+    WorkerSetup worker;
+};
+
+std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
+
+Context load(const std::string& corner_file, const std::string& cell_file, const std::string& run_root) {
+    Context context;
+    context.corner = read_corner(corner_file);
+    const auto& corner = context.corner;
+    context.shipped = liberty::read_file(corner.liberty);
+    context.header = liberty::read_header(context.shipped, corner.liberty);
+    const auto& header = context.header;
+    if (header.input_threshold_rise != 50 || header.input_threshold_fall != 50 ||
+        header.output_threshold_rise != 50 || header.output_threshold_fall != 50)
+        throw std::runtime_error(corner.liberty + ": delay thresholds other than 50 % are not built yet");
+
+    auto& worker = context.worker;
+    worker.run_root = absolute(run_root);
+    worker.spiceinit = corner.spiceinit;
+    worker.kit = corner.kit;
+    worker.cell = read_cell(cell_file);
+    worker.cell.ports = read_ports(corner.netlist, worker.cell.name);
+    worker.cell.area = read_area(corner.lef, worker.cell.name);
+
+    auto& bench = worker.bench;
+    auto delay = header.templates.find(corner.delay_template);
+    if (delay == header.templates.end())
+        throw std::runtime_error(corner.liberty + ": no template " + corner.delay_template);
+    const auto& loads = delay->second.index.at(1);
+    if (corner.load_index < 0 || corner.load_index >= static_cast<int>(loads.size()))
+        throw std::runtime_error(corner.file + ": load_index outside the delay template");
+    bench.frame.vdd = header.nom_voltage;
+    bench.frame.slew_span = (header.slew_upper_rise - header.slew_lower_rise) / 100;
+    bench.frame.slew_derate = header.slew_derate;
+    bench.frame.fast_slew = delay->second.index.at(0).front() * header.time_unit;
+    bench.temperature = header.nom_temperature;
+    bench.models = corner.models;
+    bench.netlist = corner.netlist;
+    bench.decks = absolute(std::string(SLIPCQ_SOURCE_DIR) + "/decks");
+    bench.constraint_load = loads[corner.load_index] * header.capacitance_unit;
+    bench.max_step = corner.max_step;
+    bench.delay_threshold = header.output_threshold_rise / 100;
+    bench.slew_lower = header.slew_lower_rise / 100;
+    bench.slew_upper = header.slew_upper_rise / 100;
+    return context;
+}
+
+Grid make_grid(const Context& context, const std::string& name) {
+    auto found = context.corner.grids.find(name);
+    if (found == context.corner.grids.end())
+        throw std::runtime_error(context.corner.file + ": no grid '" + name + "'");
+    const auto& spec = found->second;
+    const auto& delay = context.header.templates.at(context.corner.delay_template);
+    double ns = context.header.time_unit, pf = context.header.capacitance_unit;
+    Grid grid;
+    for (double value : spec.constraint) grid.constraint.push_back(value * ns);
+    for (double value : spec.delay_slew.empty() ? delay.index.at(0) : spec.delay_slew)
+        grid.delay_slew.push_back(value * ns);
+    for (double value : spec.delay_load.empty() ? delay.index.at(1) : spec.delay_load)
+        grid.delay_load.push_back(value * pf);
+    return grid;
+}
+
+int default_workers() {
+    long count = sysconf(_SC_NPROCESSORS_ONLN);
+    return count > 0 ? static_cast<int>(count) : 1;
+}
+
+void write_file(const fs::path& path, const std::string& text) {
+    if (path.has_parent_path()) fs::create_directories(path.parent_path());
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error(path.string() + ": cannot write");
+}
+
+void print_ps(const std::string& name, double seconds) {
+    std::cout << name << " = " << std::fixed << std::setprecision(3) << seconds * 1e12
+              << std::defaultfloat << '\n';
+}
+
+long resident_kib() {
+    std::ifstream in("/proc/self/status");
+    std::string line;
+    while (std::getline(in, line))
+        if (line.rfind("VmRSS:", 0) == 0) return std::stol(line.substr(6));
+    throw std::runtime_error("no VmRSS in /proc/self/status");
+}
+
+// ----------------------------------------------------------------------------
+// Commands
+// ----------------------------------------------------------------------------
+
+int characterize_command(const std::string& corner_file, const std::vector<std::string>& cell_files,
+                         const std::string& grid_name, const std::string& out, const std::string& report_dir,
+                         const std::string& run_root, int workers) {
+    std::vector<Characterization> cells;
+    Context context;
+    for (const auto& cell_file : cell_files) {
+        context = load(corner_file, cell_file, run_root);
+        Characterization cell;
+        cell.cell = context.worker.cell;
+        cell.grid = make_grid(context, grid_name);
+        auto jobs = job_list(cell.cell, cell.grid);
+        auto start = std::chrono::steady_clock::now();
+        std::cerr << cell.cell.name << ": " << jobs.size() << " jobs on " << workers << " workers\n";
+        cell.records = run_pool(context.worker, jobs, workers);
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        std::cerr << cell.cell.name << ": done in " << std::fixed << std::setprecision(1) << seconds << " s\n";
+        cells.push_back(cell);
+    }
+
+    std::string name = context.corner.library + "_" + notes_criteria().suffix;
+    auto built = build_library(context.header, name, notes_criteria(), cells,
+                               context.corner.constraint_template, context.corner.delay_template);
+    write_file(fs::path(out) / (name + ".lib"), liberty::write_library(built.model));
+
+    int failures = 0;
+    std::string omitted;
+    for (const auto& item : built.omitted) {
+        omitted += item.item + "\t" + item.reason + "\n";
+        ++failures;
+    }
+    write_file(fs::path(report_dir) / (name + ".omitted.tsv"), omitted);
+    for (const auto& cell : cells) {
+        std::string base = (fs::path(report_dir) / cell.cell.name).string();
+        write_file(base + ".points.csv", report::points_csv(cell, context.shipped, context.header));
+        write_file(base + ".delays.csv", report::delays_csv(cell, context.shipped, context.header));
+        std::string records;
+        for (const auto& [key, record] : cell.records) records += record.line() + "\n";
+        write_file(fs::path(run_root) / (cell.cell.name + "." + grid_name + ".records.tsv"), records);
+        write_file(base + ".summary.txt",
+                   report::summary(cell, context.shipped, context.header, built.omitted,
+                                   context.worker.bench.constraint_load));
+    }
+    std::cout << "wrote " << (fs::path(out) / (name + ".lib")).string() << '\n';
+    for (const auto& item : built.omitted) std::cout << "left out " << item.item << ": " << item.reason << '\n';
+    return 0;
+}
+
+int point_command(const std::string& corner_file, const std::string& cell_file, const std::string& run_root,
+                  const std::string& pin, const std::string& edge_name, double data_slew,
+                  double clock_slew) {
+    Context context = load(corner_file, cell_file, run_root);
+    Edge edge = edge_name == "rise" ? Edge::rise : Edge::fall;
+    double ns = context.header.time_unit;
+    Job job{JobKind::constraint, pin, edge, data_slew * ns, clock_slew * ns};
+    auto records = run_here(context.worker, {job}, fs::path(run_root) / "point");
+    const auto& record = records.at(job.key());
+
+    std::cout << "data_slew_ns = " << data_slew << "\nclock_slew_ns = " << clock_slew << "\nedge = "
+              << edge_name << '\n';
+    auto print_search = [&](const std::string& field) {
+        print_ps(field + "_ps", record.number(field));
+        std::cout << field << "_ok = " << record.text(field + "_ok") << '\n'
+                  << field << "_at_window_end = " << record.text(field + "_at_window_end") << '\n'
+                  << field << "_runs = " << record.text(field + "_runs") << '\n';
+    };
+    if (record.has("tccq")) print_ps("tccq_ps", record.number("tccq"));
+    if (record.has("boundary")) print_search("boundary");
+    if (record.has("setup")) print_search("setup");
+    if (record.has("tpcq")) print_ps("tpcq_ps", record.number("tpcq"));
+    if (record.has("hold")) print_search("hold");
+    if (record.has("hold_clock_to_q")) print_ps("hold_clock_to_q_ps", record.number("hold_clock_to_q"));
+    if (record.has("hold_clock_to_q_missing")) std::cout << "hold_clock_to_q_missing = 1\n";
+    std::cout << "runs = " << record.text("runs") << '\n';
+    if (record.has("error")) {
+        std::cerr << "error: " << record.text("error") << '\n';
+        return 1;
+    }
+    return 0;
+}
+
+int delay_command(const std::string& corner_file, const std::string& cell_file, const std::string& run_root,
+                  const std::vector<std::string>& outputs, double slew, double load_value) {
+    Context context = load(corner_file, cell_file, run_root);
+    std::vector<Job> jobs;
+    for (const auto& output : outputs)
+        jobs.push_back({JobKind::delay, output, Edge::rise, slew * context.header.time_unit,
+                        load_value * context.header.capacitance_unit});
+    auto records = run_here(context.worker, jobs, fs::path(run_root) / "delay");
+    int status = 0;
+    for (const auto& job : jobs) {
+        const auto& record = records.at(job.key());
+        if (record.has("error")) {
+            std::cerr << "error: " << job.pin << ": " << record.text("error") << '\n';
+            status = 1;
+            continue;
+        }
+        for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+            print_ps(job.pin + "_" + name + "_ps", record.number(name));
+    }
+    return status;
+}
+
+int capacitance_command(const std::string& corner_file, const std::string& cell_file,
+                        const std::string& run_root) {
+    Context context = load(corner_file, cell_file, run_root);
+    std::vector<Job> jobs;
+    for (const auto* input : context.worker.cell.inputs())
+        jobs.push_back({JobKind::capacitance, input->name, Edge::rise, 0, 0});
+    auto records = run_here(context.worker, jobs, fs::path(run_root) / "capacitance");
+    int status = 0;
+    for (const auto& job : jobs) {
+        const auto& record = records.at(job.key());
+        if (record.has("error")) {
+            std::cerr << "error: " << job.pin << ": " << record.text("error") << '\n';
+            status = 1;
+            continue;
+        }
+        for (const char* name : {"rise_capacitance", "fall_capacitance"})
+            std::cout << "cap_" << job.pin << "_" << std::string(name).substr(0, 4) << "_ff = " << std::fixed
+                      << std::setprecision(4) << record.number(name) * 1e15 << std::defaultfloat << '\n';
+    }
+    return status;
+}
+
+int memory_command(const std::string& corner_file, const std::string& cell_file, const std::string& run_root,
+                   int runs) {
+    Context context = load(corner_file, cell_file, run_root);
+    fs::path folder = fs::absolute(fs::path(run_root) / "memory");
+    fs::create_directories(folder);
+    fs::copy_file(context.worker.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
+    setenv("PDK", context.worker.kit.c_str(), 1);
+    setenv("OMP_NUM_THREADS", "1", 1);
+    std::ofstream log(folder / "ngspice.log");
+    spice::Session session(folder, log);
+    FlopBench bench(session, context.worker.cell, context.worker.bench);
+    SlewPair slews{context.worker.bench.frame.fast_slew, context.worker.bench.frame.fast_slew};
+    double tccq = bench.tccq("D", Edge::rise, slews);
+    bench.capture("D", Edge::rise, slews, 0.2e-9, tccq);
+    long first = resident_kib();
+    for (int i = 0; i < runs; ++i) bench.capture("D", Edge::rise, slews, 0.2e-9 - i * 1e-12, tccq);
+    long last = resident_kib();
+    std::cout << "runs = " << runs << "\nresident_after_first_kib = " << first
+              << "\nresident_after_runs_kib = " << last << "\ngrowth_kib = " << last - first << '\n';
+    return 0;
+}
+
+int convergence_command(const std::string& corner_file, const std::string& cell_file,
+                        const std::string& run_root, const std::vector<double>& steps_ps) {
+    Context context = load(corner_file, cell_file, run_root);
+    fs::path folder = fs::absolute(fs::path(run_root) / "convergence");
+    fs::create_directories(folder);
+    fs::copy_file(context.worker.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
+    setenv("PDK", context.worker.kit.c_str(), 1);
+    setenv("OMP_NUM_THREADS", "1", 1);
+    std::ofstream log(folder / "ngspice.log");
+    spice::Session session(folder, log);
+
+    const auto& grid = context.corner.grids.begin()->second.constraint;
+    double ns = context.header.time_unit;
+    std::vector<SlewPair> pairs = {{grid.front() * ns, grid.front() * ns}, {grid.back() * ns, grid.back() * ns}};
+    const double reference_step = 0.1e-12;
+    const double bound = 0.2e-12;
+
+    // Crossing times at each step: Tccq, and clock-to-Q 20 ps short of the
+    // capture boundary's neighbourhood, where timing is most sensitive
+    std::cout << "step_ps  slews_ns  edge  tccq_ps  cq_near_boundary_ps  seconds_per_run\n";
+    std::map<double, double> worst;
+    std::vector<double> steps = steps_ps;
+    steps.push_back(reference_step * 1e12);
+    std::map<std::string, std::pair<double, double>> reference;
+    for (auto it = steps.rbegin(); it != steps.rend(); ++it) {
+        double step = *it * 1e-12;
+        auto setup = context.worker.bench;
+        setup.max_step = step;
+        FlopBench bench(session, context.worker.cell, setup);
+        for (const auto& slews : pairs)
+            for (Edge edge : {Edge::rise, Edge::fall}) {
+                auto start = std::chrono::steady_clock::now();
+                double tccq = bench.tccq("D", edge, slews);
+                double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+                auto windows_of = windows(setup.frame, slews);
+                // A setup 150 ps above the window's low end at the fast pair
+                // captures with a visible pushout
+                double setup_point = windows_of.setup_hi * 0.25;
+                auto near = bench.capture("D", edge, slews, setup_point, tccq);
+                std::string key = std::to_string(slews.data) + measure::edge_name(edge);
+                if (step == reference_step) reference[key] = {tccq, near.captured ? near.clock_to_q : 0};
+                double error = std::max(std::fabs(tccq - reference[key].first),
+                                        std::fabs((near.captured ? near.clock_to_q : 0) - reference[key].second));
+                worst[*it] = std::max(worst[*it], error);
+                std::cout << std::setw(7) << *it << "  " << slews.data * 1e9 << "  " << measure::edge_name(edge)
+                          << "  " << std::fixed << std::setprecision(3) << tccq * 1e12 << "  "
+                          << (near.captured ? near.clock_to_q * 1e12 : -1) << "  " << std::setprecision(2)
+                          << seconds << std::defaultfloat << '\n';
+            }
+    }
+    double chosen = 0;
+    for (double step : steps_ps)
+        if (worst[step] <= bound && step > chosen) chosen = step;
+    for (double step : steps_ps)
+        std::cout << "worst_error_ps[" << step << "] = " << worst[step] * 1e12 << '\n';
+    if (chosen == 0) {
+        std::cerr << "error: no step within " << bound * 1e12 << " ps of the reference\n";
+        return 1;
+    }
+    std::cout << "chosen_step_ps = " << chosen << '\n';
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    CLI::App app{"Slipcq: setup, hold and clock-to-Q characterization of sequential cells"};
+    app.require_subcommand(1);
+
+    std::string corner = "corners/typ.toml", run_root = "build/run";
+    std::vector<std::string> cells = {"cells/sg13g2_dfrbp_1.toml"};
+
+    auto* characterize = app.add_subcommand("characterize", "characterize cells into a Liberty library");
+    std::string grid = "refined", out = "lib/typ", report_dir = "reports/typ";
+    int workers = default_workers();
+    characterize->add_option("--corner", corner)->check(CLI::ExistingFile);
+    characterize->add_option("--cell", cells)->check(CLI::ExistingFile);
+    characterize->add_option("--grid", grid);
+    characterize->add_option("--out", out);
+    characterize->add_option("--report", report_dir);
+    characterize->add_option("--run-root", run_root);
+    characterize->add_option("--workers", workers)->check(CLI::PositiveNumber);
+
+    auto* point = app.add_subcommand("point", "searches at one slew point, printed as name = value");
+    std::string cell = cells.front(), pin = "D", edge = "rise";
+    double data_slew = 0, clock_slew = 0;
+    point->add_option("--corner", corner)->check(CLI::ExistingFile);
+    point->add_option("--cell", cell)->check(CLI::ExistingFile);
+    point->add_option("--run-root", run_root);
+    point->add_option("--pin", pin);
+    point->add_option("--edge", edge)->check(CLI::IsMember({"rise", "fall"}));
+    point->add_option("--data-slew", data_slew, "ns")->required()->check(CLI::PositiveNumber);
+    point->add_option("--clock-slew", clock_slew, "ns")->required()->check(CLI::PositiveNumber);
+
+    auto* delay = app.add_subcommand("delay", "clock-to-output delay and slew at one point");
+    std::vector<std::string> outputs = {"Q", "Q_N"};
+    double slew = 0, load_value = 0;
+    delay->add_option("--corner", corner)->check(CLI::ExistingFile);
+    delay->add_option("--cell", cell)->check(CLI::ExistingFile);
+    delay->add_option("--run-root", run_root);
+    delay->add_option("--output", outputs);
+    delay->add_option("--slew", slew, "ns")->required()->check(CLI::PositiveNumber);
+    delay->add_option("--load", load_value, "pF")->required()->check(CLI::PositiveNumber);
+
+    auto* capacitance = app.add_subcommand("capacitance", "input capacitance by charge over swing");
+    capacitance->add_option("--corner", corner)->check(CLI::ExistingFile);
+    capacitance->add_option("--cell", cell)->check(CLI::ExistingFile);
+    capacitance->add_option("--run-root", run_root);
+
+    auto* memory = app.add_subcommand("memory", "resident size of one session after a count of runs");
+    int runs = 40;
+    memory->add_option("--corner", corner)->check(CLI::ExistingFile);
+    memory->add_option("--cell", cell)->check(CLI::ExistingFile);
+    memory->add_option("--run-root", run_root);
+    memory->add_option("--runs", runs)->check(CLI::PositiveNumber);
+
+    auto* convergence = app.add_subcommand("convergence", "transient step study");
+    std::vector<double> steps = {1, 2, 5, 10, 20};
+    convergence->add_option("--corner", corner)->check(CLI::ExistingFile);
+    convergence->add_option("--cell", cell)->check(CLI::ExistingFile);
+    convergence->add_option("--run-root", run_root);
+    convergence->add_option("--steps", steps, "ps");
+
+    CLI11_PARSE(app, argc, argv);
+    try {
+        if (*characterize) return characterize_command(corner, cells, grid, out, report_dir, run_root, workers);
+        if (*point) return point_command(corner, cell, run_root, pin, edge, data_slew, clock_slew);
+        if (*delay) return delay_command(corner, cell, run_root, outputs, slew, load_value);
+        if (*capacitance) return capacitance_command(corner, cell, run_root);
+        if (*memory) return memory_command(corner, cell, run_root, runs);
+        if (*convergence) return convergence_command(corner, cell, run_root, steps);
+    } catch (const std::exception& error) {
+        std::cerr << "slipcq: " << error.what() << '\n';
+        return 2;
+    }
+    return 2;
+}

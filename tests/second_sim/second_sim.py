@@ -1,0 +1,745 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# second_sim.py -- plain ngspice decks confirming one Slipcq point
+# ----------------------------------------------------------------------------
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+# ----------------------------------------------------------------------------
+# Corner and bench constants
+# ----------------------------------------------------------------------------
+VDD          = 1.2        # V
+HALF         = VDD / 2    # V, delay threshold
+TEMP         = 25         # C
+MODELS       = ".lib cornerMOSlv.lib mos_tt"
+NETLIST      = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SPICEINIT    = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+LOAD_FF      = 23.4       # fF on Q and Q_N
+SLEW_SPAN    = 0.6        # 20-80 % share of a straight ramp
+FAST_SLEW_NS = 0.0186     # ns, preparatory clock edges
+STEP_NS      = 0.01       # ns, print and maximum step
+PREP_START   = 0.2        # ns, start of the preparatory clock rise
+SETTLE_NS    = 1.0        # ns, quiet time ahead of the test ramp and data
+HIGH_GAP_NS  = 0.5        # ns, preparatory rise end to clock fall start
+AFTER_NS     = 0.5        # ns, observation past the edge, before 3 Tccq
+TCCQ_SETUP   = 1.0        # ns, Tccq setup less the data ramp
+TCCQ_WAIT_NS = 3.0        # ns, Tccq run observation in place of 3 Tccq
+
+# ----------------------------------------------------------------------------
+# Pass limits
+# ----------------------------------------------------------------------------
+TIME_LIMIT_PS = 1.0       # direct timing against Slipcq
+NEIGHBOUR_PS  = 10.0      # min_dq neighbours either side
+NOISE_PS      = 0.3       # D-to-Q noise allowed at a neighbour
+GLITCH_SHARE  = 0.05      # of VDD, Q excursion that counts as disturbed
+BACK_PS       = 3.0       # step below a boundary or hold that must fail
+CAP_LIMIT     = 0.25      # relative, AC average against Slipcq's mean
+PLAN_LIMIT_PS = 0.05      # measured source crossing against its plan
+
+# Small-signal capacitance
+# Near the trip point D's capacitance peaks sharply (about 9 fF at 0.6 V, 1.3
+# fF a tenth of a volt away). At 100 MHz that peak is already cut by the
+# internal node's own pole, and a 0.3 V bias step overstates the average by
+# half, so the sweep runs at 10 MHz in 5 mV steps.
+CAP_FREQUENCY = 10e6      # Hz
+CAP_BIAS_STEP = 0.005     # V
+CAP_SHOWN     = (0.0, 0.3, 0.6, 0.9, 1.2)
+
+VALUE_NAMES = (
+    "data_slew_ns", "clock_slew_ns", "edge", "tccq_ps", "boundary_ps",
+    "setup_ps", "setup_at_window_end", "tpcq_ps", "hold_ps",
+    "hold_at_window_end", "hold_clock_to_q_ps", "cap_D_rise_ff",
+    "cap_D_fall_ff",
+)
+FLAG_NAMES = ("setup_at_window_end", "hold_at_window_end")
+
+
+class ValuesError(Exception):
+    pass
+
+
+class SimError(Exception):
+    pass
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Values file
+# ----------------------------------------------------------------------------
+LINE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def parse_values(text, source="values"):
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = LINE_RE.match(line)
+        if not match:
+            raise ValuesError(f"{source}:{number}: unparsed line '{line}'")
+        name, raw = match.groups()
+        if name in values:
+            raise ValuesError(f"{source}:{number}: '{name}' given twice")
+        if name == "edge":
+            if raw not in ("rise", "fall"):
+                raise ValuesError(f"{source}:{number}: edge '{raw}' is not rise or fall")
+            values[name] = raw
+            continue
+        try:
+            number_value = float(raw)
+        except ValueError:
+            raise ValuesError(f"{source}:{number}: '{name}' has no number: '{raw}'")
+        if not math.isfinite(number_value):
+            raise ValuesError(f"{source}:{number}: '{name}' is not finite")
+        if name in FLAG_NAMES and number_value not in (0.0, 1.0):
+            raise ValuesError(f"{source}:{number}: flag '{name}' is not 0 or 1")
+        values[name] = number_value
+
+    missing = [name for name in VALUE_NAMES if name not in values]
+    if missing:
+        raise ValuesError(f"{source}: missing {', '.join(missing)}")
+    for name in ("data_slew_ns", "clock_slew_ns"):
+        if values[name] <= 0:
+            raise ValuesError(f"{source}: '{name}' must be positive")
+    return values
+
+
+def read_values(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValuesError(f"cannot read values file: {error}")
+    return parse_values(text, str(path))
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+MEAS_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+FAILED_RE = re.compile(r"^\s*\.meas\w*\s+\w+\s+([A-Za-z_][A-Za-z0-9_]*)\b.*failed",
+                       re.IGNORECASE)
+MEAS_ERROR_RE = re.compile(r"^\s*error:\s*measure\s+([A-Za-z_][A-Za-z0-9_]*)\s",
+                           re.IGNORECASE)
+ERROR_RE = re.compile(r"^\s*(error\b|.*\berror:)|timestep too small|"
+                      r"simulation interrupted|aborted", re.IGNORECASE)
+
+
+def parse_measures(text, names, optional=()):
+    """Measure results by name. A measure in 'optional' that did not trigger
+    gives None, every other failure raises."""
+    found = {}
+    for line in text.splitlines():
+        if "failed" in line.lower():
+            failed = FAILED_RE.match(line)
+            name = failed.group(1).lower() if failed else None
+            if name is None:
+                match = MEAS_RE.match(line)
+                name = match.group(1).lower() if match else None
+            if name in optional and name not in found:
+                found[name] = None
+                continue
+            raise SimError(f"measure failed: {line.strip()}")
+        match = MEAS_RE.match(line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        if name in found:
+            raise SimError(f"measure '{name}' reported twice")
+        try:
+            found[name] = float(match.group(2))
+        except ValueError:
+            raise SimError(f"measure '{name}' unparsed: {line.strip()}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimError(f"no result for measure {', '.join(missing)}")
+    return found
+
+
+def check_log(text, optional=()):
+    for line in text.splitlines():
+        measure = MEAS_ERROR_RE.match(line)
+        if measure and measure.group(1).lower() in optional:
+            continue
+        if ERROR_RE.search(line):
+            raise SimError(f"ngspice reported: {line.strip()}")
+
+
+def parse_cap_points(text, biases):
+    points = []
+    for line in text.splitlines():
+        if not line.startswith("cap_point"):
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise SimError(f"unparsed capacitance line: {line.strip()}")
+        try:
+            bias, real, imag = (float(field) for field in fields[1:])
+        except ValueError:
+            raise SimError(f"unparsed capacitance line: {line.strip()}")
+        points.append((bias, real, imag))
+    if len(points) != len(biases):
+        raise SimError(f"{len(points)} capacitance points for {len(biases)} biases")
+    for (bias, _, imag), planned in zip(points, biases):
+        if abs(bias - planned) > 1e-9:
+            raise SimError(f"capacitance point at {bias} V, planned {planned} V")
+        if imag <= 0:
+            raise SimError(f"current at {bias} V is not capacitive (imag {imag:.4g} A)")
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Comparisons
+# ----------------------------------------------------------------------------
+class Result:
+    def __init__(self, name, passed, detail):
+        self.name = name
+        self.passed = passed
+        self.detail = detail
+
+    def line(self):
+        return f"{'PASS' if self.passed else 'FAIL'} {self.name} {self.detail}"
+
+
+def flag_note(flagged):
+    return " (at window end)" if flagged else ""
+
+
+def compare_time(name, measured_ps, expected_ps, limit_ps=TIME_LIMIT_PS, flagged=False):
+    difference = measured_ps - expected_ps
+    passed = abs(difference) <= limit_ps
+    return Result(name, passed,
+                  f"second {measured_ps:.3f} ps, slipcq {expected_ps:.3f} ps, "
+                  f"diff {difference:+.3f} ps, limit {limit_ps:g} ps"
+                  f"{flag_note(flagged)}")
+
+
+def compare_min_dq(name, below_ps, centre_ps, above_ps, setup_ps,
+                   noise_ps=NOISE_PS, flagged=False):
+    """A neighbour given as None did not capture, so its D-to-Q counts as
+    unbounded."""
+    def shown(value):
+        return "no capture" if value is None else f"{value:.3f}"
+
+    bound = lambda value: math.inf if value is None else value
+    passed = (centre_ps <= bound(below_ps) + noise_ps and
+              centre_ps <= bound(above_ps) + noise_ps)
+    return Result(name, passed,
+                  f"D-to-Q {shown(below_ps)} / {centre_ps:.3f} / {shown(above_ps)} ps "
+                  f"at setup {setup_ps - NEIGHBOUR_PS:.3f} / {setup_ps:.3f} / "
+                  f"{setup_ps + NEIGHBOUR_PS:.3f} ps, noise {noise_ps:g} ps"
+                  f"{flag_note(flagged)}")
+
+
+def compare_glitch(name, held_excursion, back_excursion, hold_ps,
+                   limit_v=GLITCH_SHARE * VDD, flagged=False):
+    passed = held_excursion < limit_v and back_excursion >= limit_v
+    return Result(name, passed,
+                  f"Q excursion {held_excursion * 1e3:.2f} mV at hold {hold_ps:.3f} ps "
+                  f"(must be below {limit_v * 1e3:.0f} mV), "
+                  f"{back_excursion * 1e3:.2f} mV at {hold_ps - BACK_PS:.3f} ps "
+                  f"(must reach it){flag_note(flagged)}")
+
+
+def compare_boundary(name, inside, outside, boundary_ps, flagged=False):
+    passed = inside is not None and outside is None
+    at_boundary = ("no Q crossing" if inside is None
+                   else f"clock-to-Q {inside['clock_to_q_ps']:.3f} ps")
+    below = ("no Q crossing" if outside is None
+             else f"clock-to-Q {outside['clock_to_q_ps']:.3f} ps")
+    return Result(name, passed,
+                  f"{at_boundary} at setup {boundary_ps:.3f} ps (must capture), "
+                  f"{below} at {boundary_ps - BACK_PS:.3f} ps (must not){flag_note(flagged)}")
+
+
+def compare_cap(name, measured_ff, rise_ff, fall_ff, limit=CAP_LIMIT):
+    expected = 0.5 * (rise_ff + fall_ff)
+    if expected <= 0:
+        return Result(name, False, f"slipcq mean {expected:.4f} fF is not positive")
+    ratio = measured_ff / expected
+    passed = abs(ratio - 1.0) <= limit
+    return Result(name, passed,
+                  f"second {measured_ff:.4f} fF, slipcq mean {expected:.4f} fF "
+                  f"(rise {rise_ff:.4f}, fall {fall_ff:.4f}), ratio {ratio:.3f}, "
+                  f"limit {limit:.0%}")
+
+
+def trapezoid_average(points):
+    if len(points) < 2:
+        raise SimError("capacitance average needs two bias points")
+    area = 0.0
+    for (v0, c0), (v1, c1) in zip(points, points[1:]):
+        if v1 <= v0:
+            raise SimError("capacitance biases are not increasing")
+        area += 0.5 * (c0 + c1) * (v1 - v0)
+    return area / (points[-1][0] - points[0][0])
+
+
+# ----------------------------------------------------------------------------
+# Bench timeline
+# ----------------------------------------------------------------------------
+def ramp_of(slew_ns):
+    return slew_ns / SLEW_SPAN
+
+
+def stop_time(stop_ns, step_ns=STEP_NS):
+    # A stop time on a whole multiple of the maximum step can end in
+    # 'timestep too small' (ngspice 45), so it is moved half a step past one.
+    return (math.ceil(stop_ns / step_ns - 1e-9) + 0.5) * step_ns
+
+
+class Bench:
+    """Clock and data source points in ns. Ramps are given relative to the
+    test edge's 50 % point and placed so that the preparatory clock rise
+    starts at PREP_START."""
+
+    def __init__(self, clock_slew_ns, initial, ramps, end_ns):
+        fast = ramp_of(FAST_SLEW_NS)
+        clock_ramp = ramp_of(clock_slew_ns)
+        ramps = sorted(ramps)
+
+        fall_end = -clock_ramp / 2 - SETTLE_NS
+        fall_start = fall_end - fast
+        first_data = min(centre - ramp / 2 for centre, ramp, _ in ramps)
+        prep_end = min(fall_start - HIGH_GAP_NS, first_data - SETTLE_NS)
+        prep_start = prep_end - fast
+        shift = PREP_START - prep_start
+
+        self.test_edge = shift
+        self.test_start = shift - clock_ramp / 2
+        edges = [(prep_start, 0.0), (prep_end, VDD), (fall_start, VDD),
+                 (fall_end, 0.0), (-clock_ramp / 2, 0.0), (clock_ramp / 2, VDD)]
+        self.clock = [(0.0, 0.0)] + [(t + shift, v) for t, v in edges]
+
+        self.data = [(0.0, initial)]
+        self.data_edges = []
+        level = initial
+        for centre, ramp, target in ramps:
+            start = centre - ramp / 2 + shift
+            if start <= self.data[-1][0]:
+                raise BenchError("data ramps overlap or start before time zero")
+            self.data += [(start, level), (start + ramp, target)]
+            self.data_edges.append(centre + shift)
+            level = target
+
+        # The run may stop inside a slow clock ramp (3 Tccq can be shorter
+        # than half of it), but never before the last data edge settles.
+        self.end = end_ns + shift
+        self.stop = stop_time(self.end)
+        for points in (self.clock, self.data):
+            times = [t for t, _ in points]
+            if any(b <= a for a, b in zip(times, times[1:])):
+                raise BenchError("source times are not increasing")
+        if self.data[-1][0] >= self.end:
+            raise BenchError("the last data ramp ends after the observation window")
+
+
+def pwl(points):
+    return " ".join(f"{t:.6f}n {v:g}" for t, v in points)
+
+
+def ns(value):
+    return f"{value:.6f}n"
+
+
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def old_level(edge):
+    return 0.0 if edge == "rise" else VDD
+
+
+def new_level(edge):
+    return VDD if edge == "rise" else 0.0
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def template(name):
+    path = HERE / name
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read deck template: {error}")
+
+
+def fill(text, fields):
+    try:
+        deck = text.format(**fields)
+    except (KeyError, IndexError, ValueError) as error:
+        raise BenchError(f"deck template placeholder not filled: {error}")
+    return deck
+
+
+def common_fields(pdk_root):
+    return {
+        "models": MODELS,
+        "netlist": str(Path(pdk_root) / NETLIST),
+        "temp": TEMP,
+        "vdd": f"{VDD:g}",
+        "half": f"{HALF:g}",
+        "load": f"{LOAD_FF:g}f",
+        "step": ns(STEP_NS),
+    }
+
+
+def capture_deck(pdk_root, edge, data_slew, clock_slew, setup_ns, end_ns):
+    ramp = ramp_of(data_slew)
+    bench = Bench(clock_slew, old_level(edge), [(-setup_ns, ramp, new_level(edge))], end_ns)
+    fields = common_fields(pdk_root)
+    fields.update(clock=pwl(bench.clock), data=pwl(bench.data), stop=ns(bench.stop),
+                  data_cross=edge, q_cross=edge,
+                  test_start=ns(bench.test_start))
+    return fill(template("capture.sp"), fields), bench
+
+
+def glitch_deck(pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns):
+    ramp = ramp_of(data_slew)
+    end = max(0.0, hold_ns) + AFTER_NS + 3 * tccq_ns
+    bench = Bench(clock_slew, old_level(edge), [(hold_ns, ramp, new_level(edge))], end)
+    fields = common_fields(pdk_root)
+    fields.update(clock=pwl(bench.clock), data=pwl(bench.data), stop=ns(bench.stop),
+                  data_cross=edge, window_start=ns(bench.test_start),
+                  window_end=ns(bench.end))
+    return fill(template("glitch.sp"), fields), bench
+
+
+def pulse_deck(pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns):
+    ramp = ramp_of(data_slew)
+    end = max(0.0, hold_ns) + AFTER_NS + 3 * tccq_ns
+    ramps = [(-(TCCQ_SETUP + ramp), ramp, old_level(edge)),
+             (hold_ns, ramp, new_level(edge))]
+    bench = Bench(clock_slew, new_level(edge), ramps, end)
+    fields = common_fields(pdk_root)
+    fields.update(clock=pwl(bench.clock), data=pwl(bench.data), stop=ns(bench.stop),
+                  data_cross=edge, q_cross=opposite(edge),
+                  test_start=ns(bench.test_start))
+    return fill(template("pulse.sp"), fields), bench
+
+
+def cap_biases():
+    count = round(VDD / CAP_BIAS_STEP)
+    return [round(k * CAP_BIAS_STEP, 6) for k in range(count + 1)]
+
+
+def cap_deck(pdk_root):
+    fields = common_fields(pdk_root)
+    fields.update(biases=" ".join(f"{bias:g}" for bias in cap_biases()),
+                  frequency=f"{CAP_FREQUENCY:g}")
+    return fill(template("ac_cap.sp"), fields)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+class Runner:
+    def __init__(self, work, pdk_root, ngspice):
+        self.work = Path(work)
+        self.pdk_root = pdk_root
+        self.ngspice = ngspice
+
+    def prepare(self):
+        spiceinit = Path(self.pdk_root) / SPICEINIT
+        if not spiceinit.is_file():
+            raise SimError(f"kit spiceinit not found under PDK_ROOT ({spiceinit.name})")
+        if shutil.which(self.ngspice) is None:
+            raise SimError(f"ngspice not found ({self.ngspice})")
+        self.work.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(spiceinit, self.work / ".spiceinit")
+
+    def run(self, tag, deck, optional=()):
+        deck_path = self.work / f"{tag}.sp"
+        log_path = self.work / f"{tag}.log"
+        deck_path.write_text(deck)
+        # The machine's own PDK setting breaks the kit's spiceinit, and .meas
+        # prints five digits unless told otherwise.
+        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(self.pdk_root),
+                           OMP_NUM_THREADS="1", NGSPICE_MEAS_PRECISION="12")
+        try:
+            done = subprocess.run([self.ngspice, "-b", deck_path.name], cwd=self.work,
+                                  env=environment, capture_output=True, text=True)
+        except OSError as error:
+            raise SimError(f"{tag}: ngspice did not start: {error}")
+        text = done.stdout + done.stderr
+        log_path.write_text(text)
+        if done.returncode != 0:
+            raise SimError(f"{tag}: ngspice exit status {done.returncode} (see {log_path.name})")
+        try:
+            check_log(text, optional)
+        except SimError as error:
+            raise SimError(f"{tag}: {error}")
+        return text
+
+    def measure(self, tag, deck, names, optional=()):
+        text = self.run(tag, deck, optional)
+        try:
+            return parse_measures(text, names, optional)
+        except SimError as error:
+            raise SimError(f"{tag}: {error}")
+
+
+def check_plan(tag, measured_ns, planned_ns):
+    if abs(measured_ns - planned_ns) * 1e3 > PLAN_LIMIT_PS:
+        raise BenchError(f"{tag}: source crossing at {measured_ns:.6f} ns, "
+                         f"planned {planned_ns:.6f} ns")
+
+
+def capture_run(runner, tag, edge, data_slew, clock_slew, setup_ns, end_ns, may_miss=False):
+    """Clock-to-Q and D-to-Q in ps. With may_miss, a Q that never crosses
+    gives None in place of a failure."""
+    deck, bench = capture_deck(runner.pdk_root, edge, data_slew, clock_slew, setup_ns, end_ns)
+    optional = ("t_q",) if may_miss else ()
+    found = runner.measure(tag, deck, ("t_clock", "t_data", "t_q"), optional)
+    check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
+    check_plan(tag, found["t_data"] * 1e9, bench.data_edges[0])
+    if found["t_q"] is None:
+        return None
+    clock_ns, data_ns, q_ns = (found[name] * 1e9 for name in ("t_clock", "t_data", "t_q"))
+    return {"clock_to_q_ps": (q_ns - clock_ns) * 1e3, "d_to_q_ps": (q_ns - data_ns) * 1e3}
+
+
+def excursion(q_max, q_min, rail):
+    return max(abs(q_max - rail), abs(q_min - rail))
+
+
+def glitch_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
+    deck, bench = glitch_deck(runner.pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns)
+    found = runner.measure(tag, deck, ("t_clock", "t_data", "q_max", "q_min"))
+    check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
+    check_plan(tag, found["t_data"] * 1e9, bench.data_edges[0])
+    return excursion(found["q_max"], found["q_min"], old_level(edge))
+
+
+def pulse_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
+    deck, bench = pulse_deck(runner.pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns)
+    found = runner.measure(tag, deck, ("t_clock", "t_late", "t_q"), ("t_q",))
+    check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
+    check_plan(tag, found["t_late"] * 1e9, bench.data_edges[1])
+    if found["t_q"] is None:
+        raise SimError(f"{tag}: Q never crosses {HALF:g} V, the pulse is not captured "
+                       f"at hold {hold_ns * 1e3:.3f} ps")
+    return (found["t_q"] - found["t_clock"]) * 1e12
+
+
+def tccq_run(runner, tag, edge, data_slew, clock_slew):
+    setup = TCCQ_SETUP + ramp_of(data_slew)
+    end = AFTER_NS + TCCQ_WAIT_NS + ramp_of(clock_slew) / 2
+    return capture_run(runner, tag, edge, data_slew, clock_slew, setup, end)["clock_to_q_ps"]
+
+
+def cap_run(runner, tag="cap_D"):
+    biases = cap_biases()
+    text = runner.run(tag, cap_deck(runner.pdk_root))
+    try:
+        points = parse_cap_points(text, biases)
+    except SimError as error:
+        raise SimError(f"{tag}: {error}")
+    caps = [(bias, imag / (2 * math.pi * CAP_FREQUENCY) * 1e15) for bias, _, imag in points]
+    return caps, trapezoid_average(caps)
+
+
+# ----------------------------------------------------------------------------
+# Checks of one values file
+# ----------------------------------------------------------------------------
+def point_checks(runner, values, cap, jobs, say):
+    edge = values["edge"]
+    data_slew = values["data_slew_ns"]
+    clock_slew = values["clock_slew_ns"]
+    prefix = edge
+    results = []
+
+    def guarded(name, work):
+        try:
+            result = work()
+        except (SimError, BenchError) as error:
+            result = Result(name, False, f"error: {error}")
+        say(result.line())
+        results.append(result)
+        return result
+
+    def cap_check():
+        if isinstance(cap, Exception):
+            raise cap
+        caps, average = cap
+        return compare_cap(f"cap_D.{edge}", average, values["cap_D_rise_ff"],
+                           values["cap_D_fall_ff"])
+
+    # Tccq first, its value sets every other stop time
+    tccq = {}
+
+    def tccq_check():
+        tccq["ps"] = tccq_run(runner, f"{prefix}_tccq", edge, data_slew, clock_slew)
+        return compare_time(f"tccq.{edge}", tccq["ps"], values["tccq_ps"])
+
+    guarded(f"tccq.{edge}", tccq_check)
+    if "ps" not in tccq:
+        for name in ("boundary", "min_dq", "tpcq", "hold", "hold_clock_to_q"):
+            guarded(f"{name}.{edge}", lambda: Result(f"{name}.{edge}", False,
+                                                     "error: no Tccq for the stop time"))
+        guarded(f"cap_D.{edge}", cap_check)
+        return results
+    tccq_ns = tccq["ps"] * 1e-3
+    capture_end = AFTER_NS + 3 * tccq_ns
+
+    setup_ns = values["setup_ps"] * 1e-3
+    hold_ns = values["hold_ps"] * 1e-3
+    step_ns = NEIGHBOUR_PS * 1e-3
+    back_ns = BACK_PS * 1e-3
+    boundary_ns = values["boundary_ps"] * 1e-3
+    tasks = {
+        "inside": lambda: capture_run(runner, f"{prefix}_boundary", edge, data_slew,
+                                      clock_slew, boundary_ns, capture_end, may_miss=True),
+        "outside": lambda: capture_run(runner, f"{prefix}_boundary_back", edge, data_slew,
+                                       clock_slew, boundary_ns - back_ns, capture_end,
+                                       may_miss=True),
+        "below": lambda: capture_run(runner, f"{prefix}_setup_below", edge, data_slew,
+                                     clock_slew, setup_ns - step_ns, capture_end,
+                                     may_miss=True),
+        "centre": lambda: capture_run(runner, f"{prefix}_setup", edge, data_slew,
+                                      clock_slew, setup_ns, capture_end),
+        "above": lambda: capture_run(runner, f"{prefix}_setup_above", edge, data_slew,
+                                     clock_slew, setup_ns + step_ns, capture_end),
+        "held": lambda: glitch_run(runner, f"{prefix}_hold", edge, data_slew,
+                                   clock_slew, hold_ns, tccq_ns),
+        "back": lambda: glitch_run(runner, f"{prefix}_hold_back", edge, data_slew,
+                                   clock_slew, hold_ns - back_ns, tccq_ns),
+        "pulse": lambda: pulse_run(runner, f"{prefix}_pulse", edge, data_slew,
+                                   clock_slew, hold_ns, tccq_ns),
+    }
+    outcome = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(work) for key, work in tasks.items()}
+        for key, future in futures.items():
+            try:
+                outcome[key] = future.result()
+            except (SimError, BenchError) as error:
+                outcome[key] = error
+
+    def need(*keys):
+        for key in keys:
+            if isinstance(outcome[key], Exception):
+                raise outcome[key]
+        return [outcome[key] for key in keys]
+
+    setup_flag = values["setup_at_window_end"] == 1.0
+    hold_flag = values["hold_at_window_end"] == 1.0
+
+    def boundary_check():
+        inside, outside = need("inside", "outside")
+        return compare_boundary(f"boundary.{edge}", inside, outside, values["boundary_ps"])
+
+    def min_dq_check():
+        below, centre, above = need("below", "centre", "above")
+        return compare_min_dq(f"min_dq.{edge}", below and below["d_to_q_ps"],
+                              centre["d_to_q_ps"], above["d_to_q_ps"], values["setup_ps"],
+                              flagged=setup_flag)
+
+    def tpcq_check():
+        (centre,) = need("centre")
+        return compare_time(f"tpcq.{edge}", centre["clock_to_q_ps"], values["tpcq_ps"],
+                            flagged=setup_flag)
+
+    def hold_check():
+        held, back = need("held", "back")
+        return compare_glitch(f"hold.{edge}", held, back, values["hold_ps"], flagged=hold_flag)
+
+    def pulse_check():
+        (clock_to_q,) = need("pulse")
+        return compare_time(f"hold_clock_to_q.{edge}", clock_to_q,
+                            values["hold_clock_to_q_ps"], flagged=hold_flag)
+
+    guarded(f"boundary.{edge}", boundary_check)
+    guarded(f"min_dq.{edge}", min_dq_check)
+    guarded(f"tpcq.{edge}", tpcq_check)
+    guarded(f"hold.{edge}", hold_check)
+    guarded(f"hold_clock_to_q.{edge}", pulse_check)
+    guarded(f"cap_D.{edge}", cap_check)
+    return results
+
+
+def show_caps(cap, say):
+    if isinstance(cap, Exception):
+        return
+    caps, average = cap
+    shown = [(bias, value) for bias, value in caps
+             if any(abs(bias - mark) < 1e-9 for mark in CAP_SHOWN)]
+    say("D capacitance by bias: " +
+        ", ".join(f"{bias:g} V {value:.4f} fF" for bias, value in shown) +
+        f"; peak {max(value for _, value in caps):.4f} fF; "
+        f"average over {len(caps)} biases {average:.4f} fF")
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Confirm one Slipcq point with plain ngspice decks.")
+    parser.add_argument("--work", required=True, help="run folder for decks and logs")
+    parser.add_argument("--values", required=True, action="append",
+                        help="'slipcq point' output, once per data edge")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
+    parser.add_argument("--ngspice", default="ngspice")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+
+    results = []
+    say = lambda line: print(line, flush=True)
+
+    def fail(name, detail):
+        result = Result(name, False, detail)
+        say(result.line())
+        results.append(result)
+
+    point_values = []
+    for path in args.values:
+        try:
+            point_values.append(read_values(path))
+        except ValuesError as error:
+            fail("values", f"error: {error}")
+
+    runner = None
+    if not args.pdk_root:
+        fail("setup", "error: PDK_ROOT is not set")
+    else:
+        runner = Runner(args.work, args.pdk_root, args.ngspice)
+        try:
+            runner.prepare()
+        except SimError as error:
+            fail("setup", f"error: {error}")
+            runner = None
+
+    if runner is not None and point_values:
+        try:
+            cap = cap_run(runner)
+        except (SimError, BenchError) as error:
+            cap = error
+        show_caps(cap, say)
+        for values in point_values:
+            say(f"point: data slew {values['data_slew_ns']:g} ns, clock slew "
+                f"{values['clock_slew_ns']:g} ns, data edge {values['edge']}")
+            results += point_checks(runner, values, cap, max(1, args.jobs), say)
+
+    passed = sum(1 for result in results if result.passed)
+    failed = len(results) - passed
+    if not results:
+        failed = 1
+    print(f"{passed} passed, {failed} failed")
+    return 0 if failed == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
