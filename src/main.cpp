@@ -18,6 +18,7 @@
 #include "liberty/liberty.h"
 #include "liberty/writer.h"
 #include "report/report.h"
+#include "search/search.h"
 
 namespace fs = std::filesystem;
 using namespace slipcq;
@@ -73,6 +74,7 @@ Context load(const std::string& corner_file, const std::string& cell_file, const
     bench.netlist = corner.netlist;
     bench.decks = absolute(std::string(SLIPCQ_SOURCE_DIR) + "/decks");
     bench.constraint_load = loads[corner.load_index] * header.capacitance_unit;
+    bench.least_load = loads.front() * header.capacitance_unit;
     bench.max_step = corner.max_step;
     bench.delay_threshold = header.output_threshold_rise / 100;
     bench.slew_lower = header.slew_lower_rise / 100;
@@ -282,50 +284,68 @@ int convergence_command(const std::string& corner_file, const std::string& cell_
     std::ofstream log(folder / "ngspice.log");
     spice::Session session(folder, log);
 
-    const auto& grid = context.corner.grids.begin()->second.constraint;
+    const auto& grid = context.corner.grids.at("refined").constraint;
     double ns = context.header.time_unit;
     std::vector<SlewPair> pairs = {{grid.front() * ns, grid.front() * ns}, {grid.back() * ns, grid.back() * ns}};
     const double reference_step = 0.1e-12;
     const double bound = 0.2e-12;
+    const double above_boundary = 20e-12;
 
-    // Crossing times at each step: Tccq, and clock-to-Q 20 ps short of the
-    // capture boundary's neighbourhood, where timing is most sensitive
-    std::cout << "step_ps  slews_ns  edge  tccq_ps  cq_near_boundary_ps  seconds_per_run\n";
-    std::map<double, double> worst;
-    std::vector<double> steps = steps_ps;
-    steps.push_back(reference_step * 1e12);
-    std::map<std::string, std::pair<double, double>> reference;
-    for (auto it = steps.rbegin(); it != steps.rend(); ++it) {
-        double step = *it * 1e-12;
-        auto setup = context.worker.bench;
-        setup.max_step = step;
-        FlopBench bench(session, context.worker.cell, setup);
+    // Offsets fixed with the configured step: the capture boundary of each
+    // pair and edge, plus 20 ps, where clock-to-Q is already pushed out
+    struct Case {
+        SlewPair slews;
+        Edge edge;
+        double setup;
+    };
+    std::vector<Case> cases;
+    {
+        FlopBench bench(session, context.worker.cell, context.worker.bench);
         for (const auto& slews : pairs)
             for (Edge edge : {Edge::rise, Edge::fall}) {
-                auto start = std::chrono::steady_clock::now();
                 double tccq = bench.tccq("D", edge, slews);
-                double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-                auto windows_of = windows(setup.frame, slews);
-                // A setup 150 ps above the window's low end at the fast pair
-                // captures with a visible pushout
-                double setup_point = windows_of.setup_hi * 0.25;
-                auto near = bench.capture("D", edge, slews, setup_point, tccq);
-                std::string key = std::to_string(slews.data) + measure::edge_name(edge);
-                if (step == reference_step) reference[key] = {tccq, near.captured ? near.clock_to_q : 0};
-                double error = std::max(std::fabs(tccq - reference[key].first),
-                                        std::fabs((near.captured ? near.clock_to_q : 0) - reference[key].second));
-                worst[*it] = std::max(worst[*it], error);
-                std::cout << std::setw(7) << *it << "  " << slews.data * 1e9 << "  " << measure::edge_name(edge)
-                          << "  " << std::fixed << std::setprecision(3) << tccq * 1e12 << "  "
-                          << (near.captured ? near.clock_to_q * 1e12 : -1) << "  " << std::setprecision(2)
-                          << seconds << std::defaultfloat << '\n';
+                auto window = windows(context.worker.bench.frame, slews);
+                auto boundary = search::bisect(
+                    [&](double setup) { return bench.capture("D", edge, slews, setup, tccq).captured; },
+                    window.setup_lo, window.setup_hi);
+                if (!boundary.ok) throw std::runtime_error("convergence: " + boundary.error);
+                cases.push_back({slews, edge, boundary.offset + above_boundary});
             }
     }
+
+    std::cout << "step_ps  data_ns  clock_ns  edge  tccq_ps  cq_boundary_20ps_ps  seconds_per_run\n";
+    std::vector<double> steps = {reference_step * 1e12};
+    steps.insert(steps.end(), steps_ps.begin(), steps_ps.end());
+    std::vector<std::pair<double, double>> reference(cases.size());
+    std::map<double, double> worst;
+    for (double step_ps : steps) {
+        auto setup = context.worker.bench;
+        setup.max_step = step_ps * 1e-12;
+        FlopBench bench(session, context.worker.cell, setup);
+        for (size_t k = 0; k < cases.size(); ++k) {
+            const auto& item = cases[k];
+            auto start = std::chrono::steady_clock::now();
+            double tccq = bench.tccq("D", item.edge, item.slews);
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            auto pushed = bench.capture("D", item.edge, item.slews, item.setup, tccq);
+            if (!pushed.captured) throw std::runtime_error("convergence: no capture 20 ps above the boundary");
+            if (step_ps == steps.front()) reference[k] = {tccq, pushed.clock_to_q};
+            double error = std::max(std::fabs(tccq - reference[k].first),
+                                    std::fabs(pushed.clock_to_q - reference[k].second));
+            worst[step_ps] = std::max(worst[step_ps], error);
+            std::cout << std::setw(7) << step_ps << "  " << std::setw(7) << item.slews.data / ns << "  "
+                      << std::setw(8) << item.slews.clock / ns << "  " << std::setw(4)
+                      << measure::edge_name(item.edge) << "  " << std::fixed << std::setprecision(3)
+                      << tccq * 1e12 << "  " << pushed.clock_to_q * 1e12 << "  " << std::setprecision(2)
+                      << seconds << std::defaultfloat << '\n';
+        }
+    }
+
     double chosen = 0;
-    for (double step : steps_ps)
-        if (worst[step] <= bound && step > chosen) chosen = step;
-    for (double step : steps_ps)
+    for (double step : steps_ps) {
         std::cout << "worst_error_ps[" << step << "] = " << worst[step] * 1e12 << '\n';
+        if (worst[step] <= bound && step > chosen) chosen = step;
+    }
     if (chosen == 0) {
         std::cerr << "error: no step within " << bound * 1e12 << " ps of the reference\n";
         return 1;

@@ -162,10 +162,19 @@ std::vector<std::string> read_ports(const std::string& netlist, const std::strin
         std::string keyword, name;
         words >> keyword >> name;
         if (upper(keyword) != ".SUBCKT" || name != cell) continue;
+
+        // Header with its '+' continuation lines
+        std::string header = line;
+        while (in.peek() == '+' && std::getline(in, line)) {
+            ++number;
+            header += " " + line.substr(1);
+        }
+        std::istringstream all(header);
+        all >> keyword >> name;
         std::vector<std::string> ports;
         std::string port;
-        while (words >> port) {
-            if (port.find('=') != std::string::npos) break;
+        while (all >> port) {
+            if (port.find('=') != std::string::npos || upper(port) == "PARAMS:") break;
             ports.push_back(port);
         }
         if (ports.empty()) throw std::runtime_error(netlist + ":" + std::to_string(number) +

@@ -66,11 +66,22 @@ ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edg
         }
     }
 
-    // Glitch hold
-    point.hold = search::bisect(
+    // Glitch hold from both levels of Q. With Q already at the captured level
+    // the slave's charge helps a marginal master, so that search alone can
+    // return a hold at which a capture of the other level still fails.
+    point.hold_held = search::bisect(
         [&](double hold) { return !bench.glitch(pin, edge, slews, hold, tccq).disturbed; },
         window.hold_lo, window.hold_hi);
-    note("glitch hold", point.hold);
+    note("glitch hold, Q held", point.hold_held);
+    point.hold_other = search::bisect(
+        [&](double hold) { return !bench.glitch_from_other(pin, edge, slews, hold, tccq).disturbed; },
+        window.hold_lo, window.hold_hi);
+    note("glitch hold, Q from the other level", point.hold_other);
+    point.hold = point.hold_held.offset >= point.hold_other.offset ? point.hold_held : point.hold_other;
+    point.hold.runs = point.hold_held.runs + point.hold_other.runs;
+    point.hold.ok = point.hold_held.ok && point.hold_other.ok;
+    if (!point.hold.ok && point.hold.error.empty())
+        point.hold.error = point.hold_held.ok ? point.hold_other.error : point.hold_held.error;
     if (point.hold.ok) {
         try {
             // A capture of the opposite level can fail at the glitch hold, because

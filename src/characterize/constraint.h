@@ -23,7 +23,9 @@ struct ConstraintPoint {
     search::Result boundary;      // least setup that still captures
     search::Result setup;         // min_dq
     std::optional<double> tpcq;   // clock-to-Q at the min_dq setup
-    search::Result hold;          // 5 % glitch
+    search::Result hold;          // 5 % glitch, the later of the two below
+    search::Result hold_held;     // Q already at the captured level
+    search::Result hold_other;    // Q starting at the other level
     std::optional<double> hold_clock_to_q;  // pulse capture closing at the hold
     bool hold_clock_to_q_missing = false;   // no Q edge within the observation window
     std::vector<search::SweepSample> sweep;

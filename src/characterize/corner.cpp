@@ -34,6 +34,7 @@ std::vector<double> numbers(toml::node_view<toml::node> node, const std::string&
     for (const auto& entry : *array) {
         auto value = entry.value<double>();
         if (!value) fail(file, what + " holds a non-number");
+        if (!(*value > 0)) fail(file, what + " holds a value that is not positive");
         if (!values.empty() && !(*value > values.back())) fail(file, what + " is not increasing");
         values.push_back(*value);
     }

@@ -36,6 +36,10 @@ std::string replace_all(std::string text, const std::string& key, const std::str
 
 spice::Points constant(double level) { return {{0.0, level}, {1e-9, level}}; }
 
+// Time for a loaded output to settle, per farad of load (about three 20-80 %
+// transitions of these output stages)
+const double output_settle = 1.2e4;
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -194,25 +198,48 @@ GlitchRun FlopBench::glitch(const std::string& pin, Edge late_edge, const SlewPa
     return glitch;
 }
 
-CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPair& slews,
-                            double hold, double tccq) {
-    select(hold_);
+Stimulus FlopBench::pulse_stimulus(Edge late_edge, const SlewPair& slews, double hold,
+                                   double tccq) const {
+    // The captured level arrives a settle time and one ramp ahead of the test
+    // edge, or of the late edge where that comes first, so the bracket's far
+    // end still gives a valid pulse (one that cannot capture)
     bool initial = late_edge == Edge::rise;
     double early = setup_.frame.settle + setup_.frame.ramp(slews.data);
-    Edge captured_edge = measure::opposite(late_edge);
-    auto stimulus = build_stimulus(setup_.frame, slews.clock, initial,
-                                   {{-early, captured_edge, slews.data}, {hold, late_edge, slews.data}},
-                                   setup_.frame.after_edge + 3 * tccq);
+    double arrival = std::min(0.0, hold) - early;
+    return build_stimulus(setup_.frame, slews.clock, initial,
+                          {{arrival, measure::opposite(late_edge), slews.data}, {hold, late_edge, slews.data}},
+                          setup_.frame.after_edge + 3 * tccq);
+}
+
+GlitchRun FlopBench::glitch_from_other(const std::string& pin, Edge late_edge, const SlewPair& slews,
+                                       double hold, double tccq) {
+    select(hold_);
+    auto stimulus = pulse_stimulus(late_edge, slews, hold, tccq);
     auto result = run(stimulus, pin, {node(follower_)});
 
     measure::Waveform q{result.time, result.at(node(follower_))};
-    auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd, captured_edge,
-                                      stimulus.test_start);
+    double rail = late_edge == Edge::rise ? 0.0 : setup_.frame.vdd;
+    GlitchRun glitch;
+    glitch.disturbed = measure::settled_glitch_disturbed(q, rail, setup_.frame.vdd,
+                                                         stimulus.test_start, result.time.back());
+    return glitch;
+}
+
+CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPair& slews,
+                            double hold, double tccq) {
+    select(hold_);
+    auto stimulus = pulse_stimulus(late_edge, slews, hold, tccq);
+    auto result = run(stimulus, pin, {node(follower_)});
+
+    measure::Waveform q{result.time, result.at(node(follower_))};
+    auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd,
+                                      measure::opposite(late_edge), stimulus.test_start);
     CaptureRun capture;
     if (!crossing) return capture;
+    double arrival = std::min(0.0, hold) - setup_.frame.settle - setup_.frame.ramp(slews.data);
     capture.captured = true;
     capture.clock_to_q = *crossing - stimulus.test_edge;
-    capture.data_to_q = *crossing - (stimulus.test_edge - early);
+    capture.data_to_q = *crossing - (stimulus.test_edge + arrival);
     return capture;
 }
 
@@ -221,7 +248,7 @@ CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPa
 // ----------------------------------------------------------------------------
 
 DelayRun FlopBench::delay(const std::string& output, Edge output_edge, double clock_slew,
-                          double load_value) {
+                          double load_value, double other_load) {
     select(delay_);
     const auto& pin = cell_.pin(output);
     if (pin.direction != "output") throw std::runtime_error(output + " is not an output");
@@ -229,15 +256,19 @@ DelayRun FlopBench::delay(const std::string& output, Edge output_edge, double cl
     std::string data = inverted ? pin.follows.substr(1) : pin.follows;
     Edge data_edge = inverted ? measure::opposite(output_edge) : output_edge;
 
-    // Only the measured output carries the table's load
     for (const auto* other : cell_.outputs())
-        session_.alter(load(other->name), other->name == output ? load_value : setup_.constraint_load);
+        session_.alter(load(other->name), other->name == output ? load_value : other_load);
 
-    double fast = setup_.frame.fast_slew;
-    double early = setup_.frame.settle + setup_.frame.ramp(fast);
-    double observe = setup_.frame.after_edge + setup_.frame.ramp(clock_slew) / 2 + 1e-9 +
-                     load_value * 1.2e4;
-    auto stimulus = build_stimulus(setup_.frame, clock_slew, data_edge == Edge::fall,
+    // The preparatory capture must finish slewing the loaded outputs before
+    // the test edge, or the measured edge starts from a moving node
+    double settle = std::max(load_value, other_load) * output_settle;
+    Frame frame = setup_.frame;
+    frame.high_time += settle;
+
+    double fast = frame.fast_slew;
+    double early = frame.settle + frame.ramp(fast);
+    double observe = frame.after_edge + frame.ramp(clock_slew) / 2 + 1e-9 + settle;
+    auto stimulus = build_stimulus(frame, clock_slew, data_edge == Edge::fall,
                                    {{-early, data_edge, fast}}, observe);
     auto result = run(stimulus, data, {node(output)});
 

@@ -27,7 +27,7 @@ struct CaptureRun {
 
 struct GlitchRun {
     bool disturbed = false;
-    double height = 0;       // V, largest excursion from the held rail
+    double height = 0;       // V, largest excursion from the held rail (Q held only)
 };
 
 struct DelayRun {
@@ -42,6 +42,7 @@ struct BenchSetup {
     std::string netlist;         // kit SPICE
     std::string decks;           // folder of deck templates
     double constraint_load = 0;  // F, on every output during searches
+    double least_load = 0;       // F, first load of the delay template
     double max_step = 10e-12;
     double delay_threshold = 0.5;
     double slew_lower = 0.2;
@@ -70,18 +71,26 @@ public:
     GlitchRun glitch(const std::string& pin, Edge late_edge, const SlewPair& slews, double hold,
                      double tccq);
 
+    // Glitch from the other level: Q starts at the opposite rail and must
+    // settle within the glitch threshold of the captured level and stay there
+    GlitchRun glitch_from_other(const std::string& pin, Edge late_edge, const SlewPair& slews,
+                                double hold, double tccq);
+
     // Pulse bench: D takes the captured level 1 ns plus one ramp ahead of the
     // test edge and leaves it 'hold' after it. Returns the capture.
     CaptureRun pulse(const std::string& pin, Edge late_edge, const SlewPair& slews, double hold,
                      double tccq);
 
-    // Delay bench: clock-to-output at one clock slew and output load
-    DelayRun delay(const std::string& output, Edge output_edge, double clock_slew, double load);
+    // Delay bench: clock-to-output at one clock slew and output load, with
+    // every other output at 'other_load'
+    DelayRun delay(const std::string& output, Edge output_edge, double clock_slew, double load,
+                   double other_load);
 
     // Rise or fall input capacitance by charge over swing, in F
     double capacitance(const std::string& pin, Edge edge);
 
     int runs() const { return session_.runs(); }
+    double least_load() const { return setup_.least_load; }
     const BenchSetup& setup() const { return setup_; }
 
 private:
@@ -92,7 +101,7 @@ private:
 
     void select(const Circuit& circuit);
     void hold_inputs(const std::string& except_a, const std::string& except_b);
-    void set_loads(double load, const std::string& only = "", double others = 0);
+    Stimulus pulse_stimulus(Edge late_edge, const SlewPair& slews, double hold, double tccq) const;
     spice::Run run(const Stimulus& stimulus, const std::string& data_pin,
                    const std::vector<std::string>& nodes);
     double reference_observe(const SlewPair& slews) const;

@@ -145,6 +145,8 @@ Record run_job(FlopBench& bench, const Job& job) {
             put(record, "boundary", point.boundary);
             put(record, "setup", point.setup);
             put(record, "hold", point.hold);
+            put(record, "hold_held", point.hold_held);
+            put(record, "hold_other", point.hold_other);
             if (point.tpcq) record.set("tpcq", *point.tpcq);
             if (point.hold_clock_to_q) record.set("hold_clock_to_q", *point.hold_clock_to_q);
             if (point.hold_clock_to_q_missing) record.set("hold_clock_to_q_missing", "1");
@@ -156,11 +158,18 @@ Record run_job(FlopBench& bench, const Job& job) {
             record.set("sweep", sweep);
             if (!point.error.empty()) record.set("error", point.error);
         } else if (job.kind == JobKind::delay) {
+            // Slowest of the other outputs' loads that sign-off simulates:
+            // the same load, the grid's least load, and none
             for (Edge edge : {Edge::rise, Edge::fall}) {
-                auto run = bench.delay(job.pin, edge, job.x, job.y);
+                DelayRun slowest;
+                for (double other : {job.y, bench.least_load(), 0.0}) {
+                    auto run = bench.delay(job.pin, edge, job.x, job.y, other);
+                    slowest.delay = std::max(slowest.delay, run.delay);
+                    slowest.transition = std::max(slowest.transition, run.transition);
+                }
                 std::string name = measure::edge_name(edge);
-                record.set("cell_" + name, run.delay);
-                record.set(name + "_transition", run.transition);
+                record.set("cell_" + name, slowest.delay);
+                record.set(name + "_transition", slowest.transition);
             }
         } else {
             record.set("rise_capacitance", bench.capacitance(job.pin, Edge::rise));

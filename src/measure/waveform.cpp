@@ -145,6 +145,22 @@ bool glitch_disturbed(const Waveform& wave, double rail, double vdd, double t_fr
     return glitch_height(wave, rail, t_from, t_to) >= glitch_fraction * vdd;
 }
 
+bool settled_glitch_disturbed(const Waveform& wave, double rail, double vdd, double t_from,
+                              double t_to) {
+    if (!(vdd > 0.0))
+        throw std::invalid_argument("glitch check: vdd must be positive");
+    check_waveform(wave);
+    double limit = glitch_fraction * vdd;
+
+    // First sample inside the band around the captured rail
+    for (std::size_t i = 0; i < wave.time.size(); ++i) {
+        if (wave.time[i] < t_from || wave.time[i] > t_to) continue;
+        if (std::fabs(wave.value[i] - rail) < limit)
+            return glitch_height(wave, rail, wave.time[i], t_to) >= limit;
+    }
+    return true;
+}
+
 namespace {
 
 bool parse_number(const std::string& field, double& number) {

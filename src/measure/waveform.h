@@ -44,6 +44,11 @@ extern const double glitch_fraction;
 bool glitch_disturbed(const Waveform& wave, double rail, double vdd, double t_from,
                       double t_to);
 
+// Same threshold for an output that starts at the other rail: disturbed
+// unless it enters the band around rail within the window and stays there
+bool settled_glitch_disturbed(const Waveform& wave, double rail, double vdd, double t_from,
+                              double t_to);
+
 // Two-column CSV (time in s, value in V), '#' comments allowed.
 // Throws std::runtime_error naming file and line on a garbled line.
 Waveform read_csv(const std::string& path);

@@ -91,7 +91,8 @@ std::string points_csv(const Characterization& cell, const liberty::Group& shipp
                        const liberty::Header& header) {
     std::ostringstream text;
     text << "pin,edge,data_slew_ns,clock_slew_ns,tccq_ps,boundary_ps,min_dq_setup_ps,setup_at_window_end,"
-            "tpcq_ps,glitch_hold_ps,hold_at_window_end,hold_clock_to_q_ps,runs_tccq,runs_boundary,"
+            "tpcq_ps,glitch_hold_ps,hold_at_window_end,hold_q_held_ps,hold_q_other_ps,hold_clock_to_q_ps,"
+            "runs_tccq,runs_boundary,"
             "runs_setup,runs_hold,runs_total,shipped_setup_ps,setup_error_ps,shipped_hold_ps,"
             "hold_error_ps,error\n";
     for (const auto& pin : cell.cell.constrained)
@@ -117,7 +118,10 @@ std::string points_csv(const Characterization& cell, const liberty::Group& shipp
                          << ps(field(record, "boundary"), 2) << ',' << ps(setup, 2) << ','
                          << runs("setup_at_window_end") << ',' << ps(field(record, "tpcq"), 2) << ','
                          << ps(hold, 2) << ',' << runs("hold_at_window_end") << ','
-                         << ps(field(record, "hold_clock_to_q"), 2) << ',' << runs("tccq_runs") << ','
+                         << ps(field(record, "hold_held"), 2) << ',' << ps(field(record, "hold_other"), 2)
+                         << ',' << (record && record->has("hold_clock_to_q_missing")
+                                        ? std::string("none")
+                                        : ps(field(record, "hold_clock_to_q"), 2)) << ',' << runs("tccq_runs") << ','
                          << runs("boundary_runs") << ',' << runs("setup_runs") << ','
                          << runs("hold_runs") << ',' << runs("runs") << ',' << ps(kit_setup, 2) << ','
                          << ps(difference(setup, kit_setup), 2) << ',' << ps(kit_hold, 2) << ','
@@ -146,9 +150,12 @@ std::string delays_csv(const Characterization& cell, const liberty::Group& shipp
                          << ',' << ps(value, 2) << ',' << ps(kit, 2) << ',';
                     if (value && kit) {
                         text << ps(*value - *kit, 2) << ',';
-                        if (std::fabs(*kit) >= relative_floor)
-                            text << std::fixed << std::setprecision(2)
-                                 << 100 * (*value - *kit) / std::fabs(*kit) << std::defaultfloat;
+                        if (std::fabs(*kit) >= relative_floor) {
+                            std::ostringstream percent;
+                            percent << std::fixed << std::setprecision(2)
+                                    << 100 * (*value - *kit) / std::fabs(*kit);
+                            text << percent.str();
+                        }
                     } else {
                         text << "-,";
                     }
@@ -220,9 +227,8 @@ std::string summary(const Characterization& cell, const liberty::Group& shipped,
                 }
     text << "\nMedian absolute error against the shipped tables, at shipped index points\n";
     for (const auto& [name, list] : errors)
-        text << "  " << std::left << std::setw(24) << name << std::right << std::setw(10) << std::fixed
-             << std::setprecision(2) << median(list) << std::defaultfloat << "  (" << list.size()
-             << " points)\n";
+        text << "  " << std::left << std::setw(24) << name << std::right << std::setw(10)
+             << ps(median(list) * 1e-12, 2) << "  (" << list.size() << " points)\n";
 
     text << "\nLeft out of the written library\n";
     if (omitted.empty()) text << "  none\n";

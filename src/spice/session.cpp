@@ -7,6 +7,7 @@
 #include <unistd.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <cstring>
 #include <sstream>
@@ -49,6 +50,7 @@ bool is_error_line(const std::string& line) {
         "error",          "Error",         "ERROR",          "Timestep too small",
         "singular matrix", "not converge", "aborted",        "no such vector",
         "Warning: gmin stepping failed", "source stepping failed",
+        "ignored",  // an unreadable element line is dropped, and the rest would run
     };
     for (const char* marker : markers)
         if (line.find(marker) != std::string::npos) return true;
@@ -64,6 +66,8 @@ const std::vector<double>& Run::at(const std::string& node) const {
 }
 
 double safe_stop(double stop, double max_step) {
+    if (!(max_step > 0) || !(stop > 0))
+        throw std::invalid_argument("transient needs a positive stop time and step");
     double steps = std::ceil(stop / max_step);
     return (steps + 0.5) * max_step;
 }
@@ -169,11 +173,38 @@ void Session::alter(const std::string& device, double value) {
     command("alter " + device + " = " + format_number(value));
 }
 
+namespace {
+
+// Time named by a 'timestep too small' message, or a negative value
+double failure_time(const std::string& message) {
+    if (message.find("Timestep too small") == std::string::npos) return -1;
+    auto at = message.find("time = ");
+    if (at == std::string::npos) return -1;
+    return std::strtod(message.c_str() + at + 7, nullptr);
+}
+
+}  // namespace
+
 Run Session::tran(double max_step, double stop, const std::vector<std::string>& nodes) {
+    // ngspice 45 can fail with 'timestep too small' exactly at the stop time,
+    // by rounding of the last step. Where that happens the run is repeated
+    // once with the stop moved by 0.3 of a step; any other failure stands.
     double end = safe_stop(stop, max_step);
-    command("tran " + format_number(max_step) + " " + format_number(end) + " 0 " +
-            format_number(max_step));
-    ++runs_;
+    for (int attempt = 0;; ++attempt) {
+        try {
+            command("tran " + format_number(max_step) + " " + format_number(end) + " 0 " +
+                    format_number(max_step));
+            ++runs_;
+            break;
+        } catch (const SimulationError& error) {
+            ++runs_;
+            double at = failure_time(error.what());
+            bool at_stop = at > 0 && std::fabs(at - end) < 1e-3 * max_step;
+            if (attempt > 0 || !at_stop || !alive_) throw;
+            command("destroy all");
+            end += 0.3 * max_step;
+        }
+    }
 
     Run run;
     auto copy = [&](const std::string& name) {

@@ -29,4 +29,14 @@ cqn qn 0 {load}
 .meas tran t_clock when v(clk)={half} rise=2
 .meas tran t_late  when v(d)={half} {data_cross}=1
 .meas tran t_q     when v(q)={half} {q_cross}=1 td={test_start}
+
+* Q samples for the band check
+* Batch mode runs the netlist's analysis again after a control section, so
+* the section ends with quit to keep it to one run.
+.control
+run
+set wr_singlescale
+wrdata {wave} v(q)
+quit
+.endc
 .end

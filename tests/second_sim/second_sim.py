@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
 
 # ----------------------------------------------------------------------------
 # Corner and bench constants
@@ -54,13 +55,31 @@ CAP_FREQUENCY = 10e6      # Hz
 CAP_BIAS_STEP = 0.005     # V
 CAP_SHOWN     = (0.0, 0.3, 0.6, 0.9, 1.2)
 
+# ----------------------------------------------------------------------------
+# Value names
+# ----------------------------------------------------------------------------
+# The hold's clock-to-Q is either a value or 'hold_clock_to_q_missing = 1', so
+# it is checked apart from these lists.
 VALUE_NAMES = (
     "data_slew_ns", "clock_slew_ns", "edge", "tccq_ps", "boundary_ps",
     "setup_ps", "setup_at_window_end", "tpcq_ps", "hold_ps",
-    "hold_at_window_end", "hold_clock_to_q_ps", "cap_D_rise_ff",
-    "cap_D_fall_ff",
+    "hold_at_window_end", "cap_D_rise_ff", "cap_D_fall_ff",
 )
-FLAG_NAMES = ("setup_at_window_end", "hold_at_window_end")
+POINT_NAMES = (
+    "data_slew_ns", "clock_slew_ns", "edge", "tccq_ps",
+    "boundary_ps", "boundary_ok", "boundary_at_window_end", "boundary_runs",
+    "setup_ps", "setup_ok", "setup_at_window_end", "setup_runs", "tpcq_ps",
+    "hold_ps", "hold_ok", "hold_at_window_end", "hold_runs", "runs",
+)
+CAP_NAMES = (
+    "cap_CLK_rise_ff", "cap_CLK_fall_ff", "cap_D_rise_ff", "cap_D_fall_ff",
+    "cap_RESET_B_rise_ff", "cap_RESET_B_fall_ff",
+)
+FLAG_NAMES = (
+    "boundary_ok", "boundary_at_window_end", "setup_ok", "setup_at_window_end",
+    "hold_ok", "hold_at_window_end", "hold_clock_to_q_missing",
+)
+EDGES = ("rise", "fall")
 
 
 class ValuesError(Exception):
@@ -75,13 +94,17 @@ class BenchError(Exception):
     pass
 
 
+class SlipcqError(Exception):
+    pass
+
+
 # ----------------------------------------------------------------------------
 # Values file
 # ----------------------------------------------------------------------------
 LINE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-def parse_values(text, source="values"):
+def parse_values(text, source="values", required=VALUE_NAMES, point=True):
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -107,12 +130,20 @@ def parse_values(text, source="values"):
             raise ValuesError(f"{source}:{number}: flag '{name}' is not 0 or 1")
         values[name] = number_value
 
-    missing = [name for name in VALUE_NAMES if name not in values]
+    missing = [name for name in required if name not in values]
     if missing:
         raise ValuesError(f"{source}: missing {', '.join(missing)}")
+    if not point:
+        return values
+
     for name in ("data_slew_ns", "clock_slew_ns"):
         if values[name] <= 0:
             raise ValuesError(f"{source}: '{name}' must be positive")
+    given = "hold_clock_to_q_ps" in values
+    absent = values.get("hold_clock_to_q_missing") == 1.0
+    if given == absent:
+        raise ValuesError(f"{source}: give exactly one of hold_clock_to_q_ps and "
+                          f"hold_clock_to_q_missing = 1")
     return values
 
 
@@ -199,6 +230,82 @@ def parse_cap_points(text, biases):
     return points
 
 
+def parse_wave(text, source="wave"):
+    """Time and value columns as written by wrdata, in file order."""
+    samples = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            time, value = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise SimError(f"{source}:{number}: unparsed sample '{line.strip()}'")
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise SimError(f"{source}:{number}: sample is not finite")
+        if samples and time < samples[-1][0]:
+            raise SimError(f"{source}:{number}: time runs backwards")
+        samples.append((time, value))
+    if len(samples) < 2:
+        raise SimError(f"{source}: {len(samples)} samples, a waveform needs two")
+    return samples
+
+
+def value_at(samples, time):
+    for (t0, v0), (t1, v1) in zip(samples, samples[1:]):
+        if t0 <= time <= t1:
+            if t1 == t0:
+                return v1
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    raise SimError(f"time {time:.6g} lies outside the waveform")
+
+
+class Settled:
+    """Q's first sample inside the band around the captured rail, and its
+    largest distance from that rail from then to the window end."""
+
+    def __init__(self, entry_ps, peak_v):
+        self.entry_ps = entry_ps
+        self.peak_v = peak_v
+
+    def disturbed(self, limit_v):
+        return self.entry_ps is None or self.peak_v >= limit_v
+
+    def shown(self):
+        if self.entry_ps is None:
+            return "never in the band"
+        return f"in the band from {self.entry_ps:.1f} ps, peak {self.peak_v * 1e3:.2f} mV"
+
+
+def settle(samples, rail, start, end, edge_time, limit_v=GLITCH_SHARE * VDD):
+    """Times in the unit of the samples. The entry is given relative to
+    edge_time, in ps when the samples are in ns."""
+    if not (start <= end):
+        raise SimError("band window starts after it ends")
+    if start < samples[0][0] or end > samples[-1][0]:
+        raise SimError(f"band window {start:.6g} to {end:.6g} is not covered by the "
+                       f"waveform ({samples[0][0]:.6g} to {samples[-1][0]:.6g})")
+
+    entry, peak = None, 0.0
+    for time, value in samples:
+        if time < start:
+            continue
+        if time > end:
+            break
+        distance = abs(value - rail)
+        if entry is None:
+            if distance < limit_v:
+                entry, peak = time, distance
+            continue
+        peak = max(peak, distance)
+    if entry is None:
+        return Settled(None, None)
+    peak = max(peak, abs(value_at(samples, end) - rail))
+    return Settled((entry - edge_time) * 1e3, peak)
+
+
 # ----------------------------------------------------------------------------
 # Comparisons
 # ----------------------------------------------------------------------------
@@ -242,14 +349,45 @@ def compare_min_dq(name, below_ps, centre_ps, above_ps, setup_ps,
                   f"{flag_note(flagged)}")
 
 
-def compare_glitch(name, held_excursion, back_excursion, hold_ps,
-                   limit_v=GLITCH_SHARE * VDD, flagged=False):
-    passed = held_excursion < limit_v and back_excursion >= limit_v
-    return Result(name, passed,
-                  f"Q excursion {held_excursion * 1e3:.2f} mV at hold {hold_ps:.3f} ps "
-                  f"(must be below {limit_v * 1e3:.0f} mV), "
-                  f"{back_excursion * 1e3:.2f} mV at {hold_ps - BACK_PS:.3f} ps "
-                  f"(must reach it){flag_note(flagged)}")
+def compare_hold(name, held, other, held_back, other_back, hold_ps,
+                 limit_v=GLITCH_SHARE * VDD, flagged=False):
+    """held and held_back are Q excursions of the glitch bench, other and
+    other_back Settled results of the pulse bench. Every one must be given."""
+    if None in (held, other, held_back, other_back):
+        return Result(name, False, "error: both hold benches must run at the hold and "
+                                   f"{BACK_PS:g} ps earlier")
+    undisturbed = held < limit_v and not other.disturbed(limit_v)
+    disturbed_back = held_back >= limit_v or other_back.disturbed(limit_v)
+    return Result(name, undisturbed and disturbed_back,
+                  f"at hold {hold_ps:.3f} ps Q held {held * 1e3:.2f} mV, "
+                  f"Q from the other level {other.shown()} (both must stay below "
+                  f"{limit_v * 1e3:.0f} mV), at {hold_ps - BACK_PS:.3f} ps Q held "
+                  f"{held_back * 1e3:.2f} mV, Q from the other level {other_back.shown()} "
+                  f"(one must be disturbed){flag_note(flagged)}")
+
+
+def compare_hold_clock_to_q(name, clock_to_q_ps, values, flagged=False):
+    """clock_to_q_ps is None where the pulse bench does not capture."""
+    hold_ps = values["hold_ps"]
+    if values.get("hold_clock_to_q_missing") == 1.0:
+        if clock_to_q_ps is None:
+            return Result(name, True, f"no capture at hold {hold_ps:.3f} ps, slipcq "
+                                      f"reports none{flag_note(flagged)}")
+        return Result(name, False, f"second {clock_to_q_ps:.3f} ps at hold {hold_ps:.3f} ps, "
+                                   f"slipcq reports no capture{flag_note(flagged)}")
+    expected = values["hold_clock_to_q_ps"]
+    if clock_to_q_ps is None:
+        return Result(name, False, f"no capture at hold {hold_ps:.3f} ps, slipcq "
+                                   f"{expected:.3f} ps{flag_note(flagged)}")
+    return compare_time(name, clock_to_q_ps, expected, flagged=flagged)
+
+
+def search_failed(result, values, search):
+    """Fails a result whose search slipcq itself reports as failed."""
+    if values.get(f"{search}_ok") == 0.0:
+        result.passed = False
+        result.detail += f", slipcq reports {search}_ok = 0"
+    return result
 
 
 def compare_boundary(name, inside, outside, boundary_ps, flagged=False):
@@ -417,16 +555,18 @@ def glitch_deck(pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns):
     return fill(template("glitch.sp"), fields), bench
 
 
-def pulse_deck(pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns):
+def pulse_deck(pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns, wave):
+    # The captured level arrives ahead of the test edge or of a late edge
+    # that comes first, so a negative hold still gives a pulse.
     ramp = ramp_of(data_slew)
     end = max(0.0, hold_ns) + AFTER_NS + 3 * tccq_ns
-    ramps = [(-(TCCQ_SETUP + ramp), ramp, old_level(edge)),
+    ramps = [(min(0.0, hold_ns) - (TCCQ_SETUP + ramp), ramp, old_level(edge)),
              (hold_ns, ramp, new_level(edge))]
     bench = Bench(clock_slew, new_level(edge), ramps, end)
     fields = common_fields(pdk_root)
     fields.update(clock=pwl(bench.clock), data=pwl(bench.data), stop=ns(bench.stop),
                   data_cross=edge, q_cross=opposite(edge),
-                  test_start=ns(bench.test_start))
+                  test_start=ns(bench.test_start), wave=wave)
     return fill(template("pulse.sp"), fields), bench
 
 
@@ -524,14 +664,31 @@ def glitch_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
 
 
 def pulse_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
-    deck, bench = pulse_deck(runner.pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns)
+    """Clock-to-Q in ps (None without a capture) and Q's settling into the
+    band around the captured rail."""
+    wave_path = runner.work / f"{tag}.wave"
+    if wave_path.exists():
+        wave_path.unlink()
+    deck, bench = pulse_deck(runner.pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns,
+                             wave_path.name)
     found = runner.measure(tag, deck, ("t_clock", "t_late", "t_q"), ("t_q",))
     check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
     check_plan(tag, found["t_late"] * 1e9, bench.data_edges[1])
-    if found["t_q"] is None:
-        raise SimError(f"{tag}: Q never crosses {HALF:g} V, the pulse is not captured "
-                       f"at hold {hold_ns * 1e3:.3f} ps")
-    return (found["t_q"] - found["t_clock"]) * 1e12
+
+    try:
+        text = wave_path.read_text()
+    except OSError as error:
+        raise SimError(f"{tag}: no Q samples: {error}")
+    samples = [(time * 1e9, value) for time, value in parse_wave(text, wave_path.name)]
+    try:
+        settled = settle(samples, old_level(edge), bench.test_start, bench.end, bench.test_edge)
+    except SimError as error:
+        raise SimError(f"{tag}: {error}")
+
+    clock_to_q = None
+    if found["t_q"] is not None:
+        clock_to_q = (found["t_q"] - found["t_clock"]) * 1e12
+    return {"clock_to_q_ps": clock_to_q, "settled": settled}
 
 
 def tccq_run(runner, tag, edge, data_slew, clock_slew):
@@ -618,6 +775,8 @@ def point_checks(runner, values, cap, jobs, say):
                                    clock_slew, hold_ns - back_ns, tccq_ns),
         "pulse": lambda: pulse_run(runner, f"{prefix}_pulse", edge, data_slew,
                                    clock_slew, hold_ns, tccq_ns),
+        "pulse_back": lambda: pulse_run(runner, f"{prefix}_pulse_back", edge, data_slew,
+                                        clock_slew, hold_ns - back_ns, tccq_ns),
     }
     outcome = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -639,13 +798,15 @@ def point_checks(runner, values, cap, jobs, say):
 
     def boundary_check():
         inside, outside = need("inside", "outside")
-        return compare_boundary(f"boundary.{edge}", inside, outside, values["boundary_ps"])
+        return search_failed(compare_boundary(f"boundary.{edge}", inside, outside,
+                                              values["boundary_ps"]), values, "boundary")
 
     def min_dq_check():
         below, centre, above = need("below", "centre", "above")
-        return compare_min_dq(f"min_dq.{edge}", below and below["d_to_q_ps"],
-                              centre["d_to_q_ps"], above["d_to_q_ps"], values["setup_ps"],
-                              flagged=setup_flag)
+        return search_failed(compare_min_dq(f"min_dq.{edge}", below and below["d_to_q_ps"],
+                                            centre["d_to_q_ps"], above["d_to_q_ps"],
+                                            values["setup_ps"], flagged=setup_flag),
+                             values, "setup")
 
     def tpcq_check():
         (centre,) = need("centre")
@@ -653,13 +814,15 @@ def point_checks(runner, values, cap, jobs, say):
                             flagged=setup_flag)
 
     def hold_check():
-        held, back = need("held", "back")
-        return compare_glitch(f"hold.{edge}", held, back, values["hold_ps"], flagged=hold_flag)
+        held, back, pulse, pulse_back = need("held", "back", "pulse", "pulse_back")
+        return search_failed(compare_hold(f"hold.{edge}", held, pulse["settled"], back,
+                                          pulse_back["settled"], values["hold_ps"],
+                                          flagged=hold_flag), values, "hold")
 
     def pulse_check():
-        (clock_to_q,) = need("pulse")
-        return compare_time(f"hold_clock_to_q.{edge}", clock_to_q,
-                            values["hold_clock_to_q_ps"], flagged=hold_flag)
+        (pulse,) = need("pulse")
+        return compare_hold_clock_to_q(f"hold_clock_to_q.{edge}", pulse["clock_to_q_ps"],
+                                       values, flagged=hold_flag)
 
     guarded(f"boundary.{edge}", boundary_check)
     guarded(f"min_dq.{edge}", min_dq_check)
@@ -683,14 +846,132 @@ def show_caps(cap, say):
 
 
 # ----------------------------------------------------------------------------
+# Slipcq runs
+# ----------------------------------------------------------------------------
+def parse_point(text):
+    fields = text.split(",")
+    try:
+        if len(fields) != 2:
+            raise ValueError
+        data, clock = (float(field) for field in fields)
+    except ValueError:
+        raise ValuesError(f"--point '{text}' is not DATA,CLOCK in ns")
+    if not all(math.isfinite(slew) and slew > 0 for slew in (data, clock)):
+        raise ValuesError(f"--point '{text}' needs two positive slews")
+    return data, clock
+
+
+def parse_edges(text):
+    edges = [edge.strip() for edge in text.split(",")]
+    if any(edge not in EDGES for edge in edges) or len(set(edges)) != len(edges):
+        raise ValuesError(f"--edges '{text}' is not a list of rise and fall")
+    return edges
+
+
+def run_slipcq(binary, arguments, work, tag, pdk_root):
+    """Standard output of one Slipcq run. Both streams are kept under work as
+    tag.txt and tag.err."""
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run([binary, *arguments], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise SlipcqError(f"{tag}: slipcq did not start: {error}")
+    (work / f"{tag}.txt").write_text(done.stdout)
+    (work / f"{tag}.err").write_text(done.stderr)
+    if done.returncode != 0:
+        lines = [line.strip() for line in done.stderr.splitlines() if line.strip()]
+        last = f": {lines[-1]}" if lines else ""
+        raise SlipcqError(f"{tag}: exit status {done.returncode}{last}")
+    return done.stdout
+
+
+def slipcq_values(binary, point, edges, work, pdk_root, jobs, say):
+    """Runs 'point' per edge and 'capacitance' once, and writes one values
+    file per edge. Gives the files and the results of the runs."""
+    data_slew, clock_slew = point
+    binary = shutil.which(binary) or binary
+    if os.sep in binary:
+        binary = str(Path(binary).resolve())
+    runs = {}
+    for edge in edges:
+        tag = f"slipcq_point_{edge}"
+        runs[tag] = ["point", "--data-slew", repr(data_slew), "--clock-slew", repr(clock_slew),
+                     "--edge", edge, "--run-root", str((work / tag).resolve())]
+    runs["slipcq_capacitance"] = ["capacitance", "--run-root",
+                                  str((work / "slipcq_capacitance").resolve())]
+
+    outputs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {tag: pool.submit(run_slipcq, binary, arguments, work, tag, pdk_root)
+                   for tag, arguments in runs.items()}
+        for tag, future in futures.items():
+            try:
+                outputs[tag] = future.result()
+            except SlipcqError as error:
+                outputs[tag] = error
+
+    results = []
+
+    def record(name, passed, detail):
+        result = Result(name, passed, detail)
+        say(result.line())
+        results.append(result)
+
+    # Capacitance
+    cap_text = outputs["slipcq_capacitance"]
+    if isinstance(cap_text, Exception):
+        record("slipcq.capacitance", False, f"error: {cap_text}")
+        cap_text = ""
+    else:
+        try:
+            parse_values(cap_text, "slipcq_capacitance.txt", CAP_NAMES, point=False)
+            record("slipcq.capacitance", True, f"{len(CAP_NAMES)} capacitances")
+        except ValuesError as error:
+            record("slipcq.capacitance", False, f"error: {error}")
+
+    # Points, each joined with the capacitances
+    files = []
+    for edge in edges:
+        tag = f"slipcq_point_{edge}"
+        text = outputs[tag]
+        if isinstance(text, Exception):
+            record(f"slipcq.point.{edge}", False, f"error: {text}")
+            continue
+        try:
+            values = parse_values(text, f"{tag}.txt", POINT_NAMES)
+        except ValuesError as error:
+            record(f"slipcq.point.{edge}", False, f"error: {error}")
+            continue
+        asked = {"data_slew_ns": data_slew, "clock_slew_ns": clock_slew}
+        wrong = [name for name, value in asked.items()
+                 if not math.isclose(values[name], value, rel_tol=1e-5)]
+        if values["edge"] != edge:
+            wrong.append("edge")
+        if wrong:
+            record(f"slipcq.point.{edge}", False,
+                   f"error: {', '.join(wrong)} differ from the request")
+            continue
+        record(f"slipcq.point.{edge}", True, f"{values['runs']:g} runs")
+        path = work / f"values_{edge}.txt"
+        path.write_text(text + cap_text)
+        files.append(path)
+    return files, results
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Confirm one Slipcq point with plain ngspice decks.")
     parser.add_argument("--work", required=True, help="run folder for decks and logs")
-    parser.add_argument("--values", required=True, action="append",
-                        help="'slipcq point' output, once per data edge")
+    parser.add_argument("--values", action="append", default=[],
+                        help="'slipcq point' output joined with 'slipcq capacitance' "
+                             "output, once per data edge")
+    parser.add_argument("--slipcq", help="Slipcq binary that gives the values itself")
+    parser.add_argument("--point", help="DATA,CLOCK slews in ns, with --slipcq")
+    parser.add_argument("--edges", default="rise,fall", help="data edges, with --slipcq")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--jobs", type=int, default=4)
@@ -698,18 +979,27 @@ def main(argv=None):
 
     results = []
     say = lambda line: print(line, flush=True)
+    jobs = max(1, args.jobs)
 
     def fail(name, detail):
         result = Result(name, False, detail)
         say(result.line())
         results.append(result)
 
-    point_values = []
-    for path in args.values:
+    # Values source
+    paths = list(args.values)
+    point = edges = None
+    if bool(args.values) == bool(args.slipcq):
+        fail("arguments", "error: give either --values or --slipcq")
+    elif args.slipcq:
         try:
-            point_values.append(read_values(path))
+            if args.point is None:
+                raise ValuesError("--slipcq needs --point DATA,CLOCK")
+            point, edges = parse_point(args.point), parse_edges(args.edges)
         except ValuesError as error:
-            fail("values", f"error: {error}")
+            fail("arguments", f"error: {error}")
+    elif args.point is not None:
+        fail("arguments", "error: --point needs --slipcq")
 
     runner = None
     if not args.pdk_root:
@@ -718,9 +1008,27 @@ def main(argv=None):
         runner = Runner(args.work, args.pdk_root, args.ngspice)
         try:
             runner.prepare()
-        except SimError as error:
+        except (SimError, OSError) as error:
             fail("setup", f"error: {error}")
             runner = None
+
+    if args.pdk_root and point is not None:
+        work = Path(args.work)
+        try:
+            work.mkdir(parents=True, exist_ok=True)
+            files, runs = slipcq_values(args.slipcq, point, edges, work, args.pdk_root,
+                                        jobs, say)
+            paths += files
+            results += runs
+        except OSError as error:
+            fail("slipcq", f"error: {error}")
+
+    point_values = []
+    for path in paths:
+        try:
+            point_values.append(read_values(path))
+        except ValuesError as error:
+            fail("values", f"error: {error}")
 
     if runner is not None and point_values:
         try:
@@ -731,7 +1039,7 @@ def main(argv=None):
         for values in point_values:
             say(f"point: data slew {values['data_slew_ns']:g} ns, clock slew "
                 f"{values['clock_slew_ns']:g} ns, data edge {values['edge']}")
-            results += point_checks(runner, values, cap, max(1, args.jobs), say)
+            results += point_checks(runner, values, cap, jobs, say)
 
     passed = sum(1 for result in results if result.passed)
     failed = len(results) - passed

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before the first build. The table below holds each
+finding, its severity, the fix, and the test or run that covers it. Rows 11
+to 13 were found during the first characterization and changed the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Hold bracket started at minus one clock ramp. At D 2.5074 ns, CLK
+       0.0186 ns both ends passed and no hold was found.
+     - high
+     - Bracket from minus (0.5 ns plus one data ramp plus one clock ramp) to
+       1 ns plus one data ramp. Both ends are simulated first, with at most
+       three counted widenings.
+     - Sample run, point D 2.5074 ns, CLK 0.0186 ns: hold below -200 ps
+       (reports/sample). Bisection widening tests in test_search.cpp.
+   * - 2
+     - Least D-to-Q on the latch falls on a random point of the plateau.
+     - high
+     - Not built yet. The latch stands in signoff/pending.
+     - None yet.
+   * - 3
+     - The two hold criteria constrained opposite D edges.
+     - high
+     - Every hold bench is keyed on its late D edge. A hold
+       rise_constraint is the late rising edge.
+     - Second simulation of the glitch hold with the late D edge rising
+       and falling at D 0.0186 ns, CLK 2.5074 ns
+       (tests/second_sim/second_sim.py). The pushout hold is not built yet.
+   * - 4
+     - CI budget overran by hours.
+     - high
+     - Fast preparatory edges, runs that stop 0.5 ns plus 3 Tccq after the
+       later edge, a sweep seeded at the capture boundary, a step from the
+       convergence study, a 2 by 2 constraint sample.
+     - reports/typ/budget.txt (runs per point, seconds per run, CI wall time
+       on 2 cores).
+   * - 5
+     - A slow clock could not complete a cycle before the test edge.
+     - medium
+     - Only the test edge has the index slew. A bench with non-increasing
+       times or a clock that misses a rail is an error before any run.
+     - StimulusBuild and StimulusCheck tests at D 0.0186 ns, CLK 2.5074 ns.
+   * - 6
+     - Session memory grew by 3 MB per run.
+     - high
+     - Only measured nodes are saved, and each plot is destroyed after its
+       vectors are copied.
+     - SessionTest.PlotsAreFreed (40 runs), and reports/typ/memory.txt.
+   * - 7
+     - A 95 % glitch threshold cannot be caught by a simulated hold.
+     - high
+     - The fault is caught by the glitch measurement on a Q waveform that
+       humps to 25 % of VDD.
+     - MeasureGlitch.HumpOfQuarterSupplyIsDisturbed, run by the
+       glitch_threshold_95 fault of signoff/sample.toml.
+   * - 8
+     - A wrong-half bisection ended on an error, not a value.
+     - high
+     - Every search returns its offset with a window-end flag.
+     - Bisection tests with a known root. The planted fault is not built
+       yet (signoff/pending).
+   * - 9
+     - The shipped 4 by 4 constraint grid misses 5 ps between points.
+     - high
+     - Constraint tables use the refined grid that splits the first interval
+       of each axis in three.
+     - Unseen-point gate (tests/gates/unseen.py) with points in the first
+       interval of each axis and the last interval on both.
+   * - 10
+     - The latch's pushout hold had nothing to measure.
+     - high
+     - Not built yet (latch and pushout stand in signoff/pending).
+     - None yet.
+   * - 11
+     - The glitch hold searched only with Q already at the captured level.
+       At D 0.0186 ns, CLK 0.0186 ns it gave -93.7 ps, and sign-off's own
+       simulation found the cell still failing at -88.6 ps from the other
+       level of Q, because the slave's charge helps a marginal master.
+     - high
+     - The glitch hold is searched from both levels of Q, and the later is
+       written. From the other level, Q must enter the 5 % band around the
+       captured level inside the window and stay there.
+     - signoff run signoff/sample.toml (arcs, hold items) and the second
+       simulation of both levels.
+   * - 12
+     - The delay bench measured the test edge while the outputs were still
+       slewing from the preparatory capture into loads above 100 fF (CLK-Q
+       fall 707 ps against 732 ps at 135 ps, 240 fF).
+     - high
+     - The clock stays high after the preparatory edge for 12 ns per pF of
+       the largest output load, and each delay is the slowest of the other
+       outputs' loads that sign-off simulates (same load, least load, none).
+     - signoff run signoff/sample.toml (arcs, delay items).
+   * - 13
+     - A 2 by 2 delay table misses sign-off's 5 % bound between points by
+       up to 16 %.
+     - medium
+     - The sample keeps the shipped 7 by 7 delay grid and samples only the
+       constraint grid.
+     - signoff run signoff/sample.toml (arcs, between-point items).

@@ -1,0 +1,591 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# unseen.py -- direct runs against OpenSTA between grid points
+# ----------------------------------------------------------------------------
+import argparse
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+CONSTRAINT_CASES  = ROOT / "tests" / "cases" / "unseen_constraint.csv"
+DELAY_CASES       = ROOT / "tests" / "cases" / "unseen_delay.csv"
+QUERY_CONSTRAINTS = ROOT / "sta" / "query_constraints.tcl"
+QUERY_DELAYS      = ROOT / "sta" / "query_delays.tcl"
+CORNER            = ROOT / "corners" / "typ.toml"
+CELL_FILE         = ROOT / "cells" / "sg13g2_dfrbp_1.toml"
+
+CELL        = "sg13g2_dfrbp_1"
+CLOCK_PIN   = "CLK"
+DATA_PIN    = "D"
+OUTPUT_PINS = ("Q", "Q_N")
+
+# ----------------------------------------------------------------------------
+# Pass limits
+# ----------------------------------------------------------------------------
+CONSTRAINT_BOUND_PS = Decimal("5")      # min_dq setup and glitch hold
+DELAY_SHARE         = Decimal("0.05")   # of the direct delay or transition
+DELAY_FLOOR_PS      = Decimal("2")
+
+SLIPCQ_TIME_LIMIT = 1800   # s for one slipcq run
+STA_TIME_LIMIT    = 300    # s for one OpenSTA run
+
+# slipcq search, criterion and Liberty check
+SEARCHES = (
+    ("setup", "min_dq", "setup"),
+    ("hold",  "glitch", "hold"),
+)
+CHECK_NAMES      = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+DELAY_QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+EDGES            = ("rise", "fall")
+
+CONSTRAINT_COLUMNS = ("data_slew_ns", "clock_slew_ns", "edge")
+DELAY_COLUMNS      = ("slew_ns", "load_pf")
+
+PS_PER_NS = Decimal(1000)
+
+
+class GateError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------------
+NUMBER_RE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+def number(text, what):
+    """Plain decimal number kept exact, so that a bound holds to the digit."""
+    if not NUMBER_RE.fullmatch(text):
+        raise GateError(f"{what} '{text}' is not a number")
+    return Decimal(text)
+
+
+def same_value(seen, wanted):
+    # slipcq echoes slews at six significant digits
+    return abs(seen - wanted) <= Decimal("1e-6") * abs(wanted)
+
+
+# ----------------------------------------------------------------------------
+# Point files
+# ----------------------------------------------------------------------------
+class ConstraintPoint:
+    def __init__(self, data, clock, edge):
+        self.data = data
+        self.clock = clock
+        self.edge = edge
+
+    def label(self):
+        return f"{self.data},{self.clock}"
+
+
+class DelayPoint:
+    def __init__(self, slew, load):
+        self.slew = slew
+        self.load = load
+
+    def label(self):
+        return f"{self.slew},{self.load}"
+
+
+def table_rows(text, columns, source):
+    lines = text.splitlines()
+    if not lines:
+        raise GateError(f"{source}: empty file")
+    header = [field.strip() for field in lines[0].split(",")]
+    if header != list(columns):
+        raise GateError(f"{source}: header '{lines[0]}' is not '{','.join(columns)}'")
+
+    rows = []
+    for index, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            raise GateError(f"{source}:{index}: blank line")
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != len(columns):
+            raise GateError(f"{source}:{index}: {len(fields)} fields where "
+                            f"{len(columns)} are expected")
+        rows.append((f"{source}:{index}", dict(zip(columns, fields))))
+    if not rows:
+        raise GateError(f"{source}: no point")
+    return rows
+
+
+def positive(text, what):
+    value = number(text, what)
+    if value <= 0:
+        raise GateError(f"{what} '{text}' is not positive")
+    return value
+
+
+def parse_constraint_cases(text, source="constraint points"):
+    points = []
+    for where, row in table_rows(text, CONSTRAINT_COLUMNS, source):
+        data = positive(row["data_slew_ns"], f"{where}: data slew")
+        clock = positive(row["clock_slew_ns"], f"{where}: clock slew")
+        if row["edge"] not in EDGES:
+            raise GateError(f"{where}: edge '{row['edge']}' is not rise or fall")
+        point = ConstraintPoint(data, clock, row["edge"])
+        if any((p.data, p.clock, p.edge) == (data, clock, point.edge) for p in points):
+            raise GateError(f"{where}: point given twice")
+        points.append(point)
+    return points
+
+
+def parse_delay_cases(text, source="delay points"):
+    points = []
+    for where, row in table_rows(text, DELAY_COLUMNS, source):
+        slew = positive(row["slew_ns"], f"{where}: slew")
+        load = positive(row["load_pf"], f"{where}: load")
+        if any((p.slew, p.load) == (slew, load) for p in points):
+            raise GateError(f"{where}: point given twice")
+        points.append(DelayPoint(slew, load))
+    return points
+
+
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise GateError(f"cannot read {what} {path}: {error.strerror}")
+
+
+# ----------------------------------------------------------------------------
+# slipcq output
+# ----------------------------------------------------------------------------
+VALUE_RE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)")
+
+
+def parse_values(text, source):
+    values = {}
+    for index, line in enumerate(text.splitlines(), 1):
+        match = VALUE_RE.fullmatch(line.strip())
+        if not match:
+            raise GateError(f"{source} line {index}: unparsed '{line}'")
+        name, raw = match.groups()
+        if name in values:
+            raise GateError(f"{source}: '{name}' given twice")
+        values[name] = raw
+    return values
+
+
+def flag(values, name):
+    if name not in values:
+        raise GateError(f"no {name}")
+    if values[name] not in ("0", "1"):
+        raise GateError(f"{name} '{values[name]}' is not 0 or 1")
+    return values[name] == "1"
+
+
+def check_echo(values, point):
+    for name, wanted in (("data_slew_ns", point.data), ("clock_slew_ns", point.clock)):
+        if name not in values:
+            raise GateError(f"no {name}")
+        if not same_value(number(values[name], name), wanted):
+            raise GateError(f"{name} {values[name]} differs from {wanted}")
+    if values.get("edge") != point.edge:
+        raise GateError(f"edge '{values.get('edge')}' differs from {point.edge}")
+
+
+def search_value(values, search):
+    """One search result in ps. A failed search or one that stopped at the
+    end of its window raises, with the reason."""
+    key = f"{search}_ps"
+    if key not in values:
+        raise GateError(f"no {key}")
+    value = number(values[key], key)
+    if not flag(values, f"{search}_ok"):
+        raise GateError(f"{search} search failed")
+    if flag(values, f"{search}_at_window_end"):
+        raise GateError(f"{search} search at window end")
+    return value
+
+
+def delay_values(values, outputs=OUTPUT_PINS):
+    wanted = {f"{output}_{quantity}_ps": (output, quantity)
+              for output in outputs for quantity in DELAY_QUANTITIES}
+    unknown = sorted(set(values) - set(wanted))
+    if unknown:
+        raise GateError(f"unexpected {', '.join(unknown)}")
+    missing = [key for key in wanted if key not in values]
+    if missing:
+        raise GateError(f"no {', '.join(missing)}")
+    return {wanted[key]: number(raw, key) for key, raw in values.items()}
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA output
+# ----------------------------------------------------------------------------
+def named_fields(words, names, line):
+    if len(words) != 2 * len(names) or tuple(words[0::2]) != tuple(names):
+        raise GateError(f"unparsed OpenSTA line '{line}'")
+    return {name: number(raw, name) * PS_PER_NS for name, raw in zip(words[0::2], words[1::2])}
+
+
+def report_lines(text, count):
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) != count:
+        raise GateError(f"{len(lines)} OpenSTA result lines where {count} are expected")
+    return lines
+
+
+def parse_sta_constraints(text, points):
+    """Setup and hold in ps per point, keyed by Liberty check name."""
+    results = []
+    for line, point in zip(report_lines(text, len(points)), points):
+        words = line.split()
+        if len(words) < 3 or words[0] != "point":
+            raise GateError(f"unparsed OpenSTA line '{line}'")
+        echoed = (number(words[1], "data slew"), number(words[2], "clock slew"))
+        if echoed != (point.data, point.clock):
+            raise GateError(f"OpenSTA line '{line}' is not for point {point.label()}")
+        results.append(named_fields(words[3:], CHECK_NAMES, line))
+    return results
+
+
+def parse_sta_delays(text, points, outputs=OUTPUT_PINS):
+    """Delays and transitions in ps per point, keyed by (output, quantity)."""
+    lines = iter(report_lines(text, len(points) * len(outputs)))
+    results = []
+    for point in points:
+        found = {}
+        for output in outputs:
+            line = next(lines)
+            words = line.split()
+            if len(words) < 4 or words[:2] != ["delay", output]:
+                raise GateError(f"unparsed OpenSTA line '{line}'")
+            echoed = (number(words[2], "slew"), number(words[3], "load"))
+            if echoed != (point.slew, point.load):
+                raise GateError(f"OpenSTA line '{line}' is not for point {point.label()}")
+            for quantity, value in named_fields(words[4:], DELAY_QUANTITIES, line).items():
+                found[(output, quantity)] = value
+        results.append(found)
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Comparisons
+# ----------------------------------------------------------------------------
+class Figure:
+    """One compared number. A figure with a problem, or without either
+    value, fails."""
+
+    def __init__(self, criterion, name, point, direct=None, sta=None, problem=None):
+        self.criterion = criterion
+        self.name = name
+        self.point = point
+        self.direct = direct
+        self.sta = sta
+        self.problem = problem
+
+
+class Verdict:
+    def __init__(self, passed, error=None, bound=None, percent=None, problem=None):
+        self.passed = passed
+        self.error = error
+        self.bound = bound
+        self.percent = percent
+        self.problem = problem
+
+
+def delay_bound(direct_ps):
+    return max(DELAY_SHARE * abs(direct_ps), DELAY_FLOOR_PS)
+
+
+def judge(figure):
+    if figure.problem:
+        return Verdict(False, problem=figure.problem)
+    if figure.direct is None or figure.sta is None:
+        return Verdict(False, problem="value missing")
+
+    error = figure.direct - figure.sta
+    if figure.criterion == "delay":
+        if figure.direct <= 0:
+            return Verdict(False, error=error, problem="direct value is not positive")
+        bound = delay_bound(figure.direct)
+        percent = abs(error) / figure.direct * 100
+        return Verdict(abs(error) <= bound, error, bound, percent)
+    return Verdict(abs(error) <= CONSTRAINT_BOUND_PS, error, CONSTRAINT_BOUND_PS)
+
+
+def worst(errors):
+    """Greatest magnitude among the errors, None for an empty list."""
+    magnitudes = [abs(error) for error in errors]
+    return max(magnitudes) if magnitudes else None
+
+
+def shown(value, sign=False):
+    if value is None:
+        return "-"
+    return f"{value:+.3f}" if sign else f"{value:.3f}"
+
+
+def result_line(figure, verdict):
+    line = (f"{'PASS' if verdict.passed else 'FAIL'} {figure.name} {figure.point} "
+            f"{shown(figure.direct)} {shown(figure.sta)} {shown(verdict.error, True)} "
+            f"{shown(verdict.bound)}")
+    if verdict.problem:
+        line += f" ({verdict.problem})"
+    return line
+
+
+def worst_line(criterion, unit, judged):
+    mine = [(figure, verdict) for figure, verdict in judged if figure.criterion == criterion]
+    if criterion == "delay":
+        errors = [verdict.percent for _, verdict in mine if verdict.percent is not None]
+    else:
+        errors = [verdict.error for _, verdict in mine
+                  if verdict.error is not None and not verdict.problem]
+    value = worst(errors)
+    line = f"worst {criterion} {shown(value)} {unit}"
+    if len(errors) < len(mine):
+        line += f" ({len(mine) - len(errors)} of {len(mine)} figures without a value)"
+    return line
+
+
+def report(figures, out=None):
+    out = out or sys.stdout
+    judged = [(figure, judge(figure)) for figure in figures]
+    for figure, verdict in judged:
+        print(result_line(figure, verdict), file=out)
+    for criterion, unit in (("min_dq", "ps"), ("glitch", "ps"), ("delay", "%")):
+        print(worst_line(criterion, unit, judged), file=out)
+    passed = sum(1 for _, verdict in judged if verdict.passed)
+    failed = len(judged) - passed
+    print(f"{passed} passed, {failed} failed", file=out)
+    return passed, failed
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+class Run:
+    def __init__(self, returncode, stdout, stderr):
+        self.returncode = returncode
+        self.stdout = stdout
+        self.stderr = stderr
+
+    def reason(self, tool):
+        last = [line.strip() for line in self.stderr.splitlines() if line.strip()]
+        detail = f": {last[-1]}" if last else ""
+        return f"{tool} exit {self.returncode}{detail}"
+
+
+def run(command, log_base, time_limit, env=None):
+    try:
+        result = subprocess.run([str(part) for part in command], cwd=ROOT, env=env,
+                                capture_output=True, text=True, timeout=time_limit,
+                                stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise GateError(f"{Path(command[0]).name} timed out after {time_limit} s")
+    except OSError as error:
+        raise GateError(f"cannot start {command[0]}: {error.strerror}")
+    Path(f"{log_base}.out").write_text(result.stdout)
+    Path(f"{log_base}.err").write_text(result.stderr)
+    return Run(result.returncode, result.stdout, result.stderr)
+
+
+def sta_environment(liberty, points, **extra):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("STA_")}
+    env.update({
+        "STA_LIBERTY":   str(liberty),
+        "STA_CELL":      CELL,
+        "STA_CLOCK_PIN": CLOCK_PIN,
+        "STA_POINTS":    " ".join(points),
+    })
+    env.update(extra)
+    return env
+
+
+def sta_constraints(liberty, points, work):
+    env = sta_environment(liberty, [point.label() for point in points],
+                          STA_DATA_PIN=DATA_PIN)
+    result = run(["sta", "-no_init", "-no_splash", "-exit", QUERY_CONSTRAINTS],
+                 work / "sta_constraints", STA_TIME_LIMIT, env)
+    if result.returncode != 0:
+        raise GateError(result.reason("OpenSTA"))
+    return parse_sta_constraints(result.stdout, points)
+
+
+def sta_delays(liberty, points, work):
+    env = sta_environment(liberty, [point.label() for point in points],
+                          STA_OUTPUT_PINS=" ".join(OUTPUT_PINS))
+    result = run(["sta", "-no_init", "-no_splash", "-exit", QUERY_DELAYS],
+                 work / "sta_delays", STA_TIME_LIMIT, env)
+    if result.returncode != 0:
+        raise GateError(result.reason("OpenSTA"))
+    return parse_sta_delays(result.stdout, points)
+
+
+def slipcq_point(slipcq, point, folder):
+    """Search values in ps by slipcq search name; a failure becomes the
+    message in place of a value."""
+    result = run([slipcq, "point", "--corner", CORNER, "--cell", CELL_FILE,
+                  "--pin", DATA_PIN, "--edge", point.edge,
+                  "--data-slew", point.data, "--clock-slew", point.clock,
+                  "--run-root", folder], folder, SLIPCQ_TIME_LIMIT)
+    if result.returncode != 0:
+        raise GateError(result.reason("slipcq"))
+    values = parse_values(result.stdout, "slipcq point")
+    check_echo(values, point)
+    found = {}
+    for search, _, _ in SEARCHES:
+        try:
+            found[search] = search_value(values, search)
+        except GateError as error:
+            found[search] = str(error)
+    return found
+
+
+def slipcq_delay(slipcq, point, folder):
+    result = run([slipcq, "delay", "--corner", CORNER, "--cell", CELL_FILE,
+                  "--slew", point.slew, "--load", point.load, "--run-root", folder,
+                  "--output", *OUTPUT_PINS], folder, SLIPCQ_TIME_LIMIT)
+    if result.returncode != 0:
+        raise GateError(result.reason("slipcq"))
+    return delay_values(parse_values(result.stdout, "slipcq delay"))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def outcome(future):
+    """Value of a finished run, or a GateError as the failure text."""
+    try:
+        return future.result(), None
+    except GateError as error:
+        return None, str(error)
+
+
+def constraint_figures(points, direct_runs, sta_run):
+    sta_values, sta_problem = outcome(sta_run)
+    figures = []
+    for index, point in enumerate(points):
+        direct, direct_problem = outcome(direct_runs[index])
+        for search, criterion, check in SEARCHES:
+            name = f"{check}_{point.edge}"
+            figure = Figure(criterion, name, point.label())
+            if direct_problem:
+                figure.problem = direct_problem
+            elif not isinstance(direct[search], Decimal):
+                figure.problem = direct[search]
+            else:
+                figure.direct = direct[search]
+            if sta_problem:
+                figure.problem = figure.problem or sta_problem
+            else:
+                figure.sta = sta_values[index][name]
+            figures.append(figure)
+    return figures
+
+
+def delay_figures(points, direct_runs, sta_run):
+    sta_values, sta_problem = outcome(sta_run)
+    figures = []
+    for index, point in enumerate(points):
+        direct, direct_problem = outcome(direct_runs[index])
+        for output in OUTPUT_PINS:
+            for quantity in DELAY_QUANTITIES:
+                figure = Figure("delay", f"{output}_{quantity}", point.label())
+                if direct_problem:
+                    figure.problem = direct_problem
+                else:
+                    figure.direct = direct[(output, quantity)]
+                if sta_problem:
+                    figure.problem = figure.problem or sta_problem
+                else:
+                    figure.sta = sta_values[index][(output, quantity)]
+                figures.append(figure)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def positive_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number")
+    if value < 1:
+        raise argparse.ArgumentTypeError("at least one job")
+    return value
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(
+        description="Compares direct slipcq searches and transients with OpenSTA "
+                    "lookups in a library at points between its grid points.")
+    parser.add_argument("--slipcq", required=True, help="slipcq binary")
+    parser.add_argument("--liberty", required=True, help="library under test")
+    parser.add_argument("--work", required=True, help="folder for run roots and logs")
+    parser.add_argument("--jobs", type=positive_count, default=os.cpu_count() or 1,
+                        help="slipcq runs at a time")
+    parser.add_argument("--constraint-cases", default=CONSTRAINT_CASES)
+    parser.add_argument("--delay-cases", default=DELAY_CASES)
+    return parser.parse_args(argv)
+
+
+def prepare(options):
+    constraint_points = parse_constraint_cases(
+        read_text(options.constraint_cases, "constraint points"), str(options.constraint_cases))
+    delay_points = parse_delay_cases(
+        read_text(options.delay_cases, "delay points"), str(options.delay_cases))
+
+    liberty = Path(options.liberty).resolve()
+    if not liberty.is_file() or not os.access(liberty, os.R_OK):
+        raise GateError(f"cannot read library {options.liberty}")
+    slipcq = Path(options.slipcq).resolve()
+    if not slipcq.is_file() or not os.access(slipcq, os.X_OK):
+        raise GateError(f"slipcq binary {options.slipcq} is not an executable file")
+    if shutil.which("sta") is None:
+        raise GateError("sta is not on PATH")
+    for script in (QUERY_CONSTRAINTS, QUERY_DELAYS):
+        if not script.is_file():
+            raise GateError(f"OpenSTA script {script.name} is missing")
+
+    work = Path(options.work).resolve()
+    try:
+        work.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise GateError(f"cannot make work folder {options.work}: {error.strerror}")
+    return constraint_points, delay_points, liberty, slipcq, work
+
+
+def gate(options, out=None):
+    constraint_points, delay_points, liberty, slipcq, work = prepare(options)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        sta_constraint_run = pool.submit(sta_constraints, liberty, constraint_points, work)
+        sta_delay_run = pool.submit(sta_delays, liberty, delay_points, work)
+        point_runs = [pool.submit(slipcq_point, slipcq, point,
+                                  work / f"constraint_{index}_{point.edge}")
+                      for index, point in enumerate(constraint_points, 1)]
+        delay_runs = [pool.submit(slipcq_delay, slipcq, point, work / f"delay_{index}")
+                      for index, point in enumerate(delay_points, 1)]
+
+        figures = (constraint_figures(constraint_points, point_runs, sta_constraint_run)
+                   + delay_figures(delay_points, delay_runs, sta_delay_run))
+
+    passed, failed = report(figures, out)
+    return 0 if failed == 0 and passed > 0 else 1
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        return gate(options)
+    except GateError as error:
+        print(f"unseen: {error}", file=sys.stderr)
+        print("0 passed, 1 failed")
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,329 @@
+// ----------------------------------------------------------------------------
+// test_cell.cpp -- cell descriptions and kit views
+// ----------------------------------------------------------------------------
+#include "characterize/cell.h"
+
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace slipcq::characterize;
+namespace fs = std::filesystem;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Helpers
+// ----------------------------------------------------------------------------
+
+const std::string cell_name = "sg13g2_dfrbp_1";
+
+std::string source_path(const std::string& relative) {
+    return std::string(SLIPCQ_SOURCE_DIR) + "/" + relative;
+}
+
+std::string description_path() { return source_path("cells/" + cell_name + ".toml"); }
+
+std::string case_path(const std::string& name) {
+    return source_path("tests/cases/characterize/" + name);
+}
+
+std::string file_text(const std::string& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::size_t count_of(const std::string& text, const std::string& needle) {
+    std::size_t count = 0;
+    for (auto at = text.find(needle); at != std::string::npos; at = text.find(needle, at + 1))
+        ++count;
+    return count;
+}
+
+std::string replace_once(std::string text, const std::string& from, const std::string& to) {
+    if (count_of(text, from) != 1)
+        throw std::logic_error("expected exactly one '" + from + "' in the case text");
+    return text.replace(text.find(from), from.size(), to);
+}
+
+std::string drop_line(const std::string& text, const std::string& needle) {
+    if (count_of(text, needle) != 1)
+        throw std::logic_error("expected exactly one '" + needle + "' in the case text");
+    const auto at = text.find(needle);
+    const auto begin = text.rfind('\n', at) + 1;
+    const auto end = text.find('\n', at);
+    return text.substr(0, begin) + text.substr(end + 1);
+}
+
+int line_of(const std::string& text, const std::string& needle) {
+    if (count_of(text, needle) != 1)
+        throw std::logic_error("expected exactly one '" + needle + "' in the case text");
+    const auto at = text.find(needle);
+    return 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
+}
+
+// Fresh file under the temp folder, named after the running test
+std::string scratch_file(const std::string& text, const std::string& extension) {
+    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
+    const fs::path folder = fs::temp_directory_path() /
+                            ("slipcq_unit_" + std::to_string(getpid()));
+    fs::create_directories(folder);
+    const fs::path path = folder / (std::string(info->test_suite_name()) + "_" + info->name() +
+                                    extension);
+    std::ofstream(path, std::ios::binary) << text;
+    return path.string();
+}
+
+std::string failure(const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+// Reads an edited copy of the real description and returns the message
+struct Rejected {
+    std::string path;
+    std::string message;
+};
+
+Rejected read_edited(const std::string& text) {
+    Rejected rejected;
+    rejected.path = scratch_file(text, ".toml");
+    rejected.message = failure([&] { read_cell(rejected.path); });
+    return rejected;
+}
+
+void expect_named_failure(const Rejected& rejected, const std::string& phrase) {
+    ASSERT_FALSE(rejected.message.empty()) << "no error for " << rejected.path;
+    EXPECT_NE(rejected.message.find(rejected.path), std::string::npos) << rejected.message;
+    EXPECT_NE(rejected.message.find(phrase), std::string::npos) << rejected.message;
+}
+
+std::string pdk_root() {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
+    return root;
+}
+
+std::string kit_netlist() {
+    return pdk_root() + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+}
+
+std::string kit_lef() {
+    return pdk_root() + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+}
+
+}  // namespace
+
+// ============================================================================
+// Cell description
+// ============================================================================
+
+TEST(CellRead, RealDescription) {
+    const CellDescription cell = read_cell(description_path());
+    EXPECT_EQ(cell.file, description_path());
+    EXPECT_EQ(cell.name, cell_name);
+    EXPECT_EQ(cell.kind, "flip_flop");
+    EXPECT_EQ(cell.clock, "CLK");
+    EXPECT_EQ(cell.clock_edge, "rise");
+    EXPECT_EQ(cell.constrained, std::vector<std::string>{"D"});
+    EXPECT_EQ(cell.side, (std::map<std::string, int>{{"RESET_B", 1}}));
+
+    // Pins in file order
+    std::vector<std::string> names;
+    for (const auto& pin : cell.pins) names.push_back(pin.name);
+    EXPECT_EQ(names, (std::vector<std::string>{"CLK", "D", "RESET_B", "Q", "Q_N"}));
+    EXPECT_TRUE(cell.pin("CLK").clock);
+    EXPECT_FALSE(cell.pin("D").clock);
+    EXPECT_EQ(cell.pin("D").nextstate_type, "data");
+    EXPECT_EQ(cell.pin("RESET_B").nextstate_type, "clear");
+    EXPECT_EQ(cell.pin("Q").function, "IQ");
+    EXPECT_EQ(cell.pin("Q").follows, "D");
+    EXPECT_EQ(cell.pin("Q_N").function, "IQN");
+    EXPECT_EQ(cell.pin("Q_N").follows, "!D");
+
+    ASSERT_EQ(cell.outputs().size(), 2u);
+    EXPECT_EQ(cell.outputs()[0]->name, "Q");
+    EXPECT_EQ(cell.outputs()[1]->name, "Q_N");
+    ASSERT_EQ(cell.inputs().size(), 3u);
+    EXPECT_EQ(cell.inputs()[0]->name, "CLK");
+    EXPECT_EQ(cell.inputs()[2]->name, "RESET_B");
+
+    // Storage group
+    EXPECT_EQ(cell.ff_state, "IQ");
+    EXPECT_EQ(cell.ff_state_negated, "IQN");
+    // toml++ keeps a table's keys sorted, so the file order is not kept
+    std::vector<std::pair<std::string, std::string>> ff = cell.ff;
+    std::sort(ff.begin(), ff.end());
+    const std::vector<std::pair<std::string, std::string>> expected = {
+        {"clear", "!RESET_B"}, {"clocked_on", "CLK"}, {"next_state", "D"}};
+    EXPECT_EQ(ff, expected);
+}
+
+TEST(CellRead, UnknownPinThrows) {
+    const CellDescription cell = read_cell(description_path());
+    const std::string message = failure([&] { cell.pin("SCE"); });
+    EXPECT_NE(message.find(description_path()), std::string::npos) << message;
+}
+
+TEST(CellRead, MissingFileIsNamed) {
+    const std::string path = case_path("nokit_absent.toml");
+    const std::string message = failure([&] { read_cell(path); });
+    ASSERT_FALSE(message.empty());
+    EXPECT_NE(message.find(path), std::string::npos) << message;
+}
+
+TEST(CellRead, GarbledLineIsNamed) {
+    const std::string text = file_text(description_path());
+    const std::string garbled = replace_once(text, "kind        = \"flip_flop\"",
+                                             "kind        = \"flip_flop");
+    const Rejected rejected = read_edited(garbled);
+    expect_named_failure(rejected, rejected.path + ":" +
+                                       std::to_string(line_of(text, "kind        =")) + ":");
+}
+
+TEST(CellRead, UnknownKeyThrows) {
+    const std::string text = file_text(description_path());
+    expect_named_failure(read_edited("speed = 1\n" + text), "unknown key 'speed'");
+    expect_named_failure(read_edited(replace_once(text, "follows        = \"D\"",
+                                                  "follows        = \"D\"\nspeed          = 1")),
+                         "unknown key 'speed'");
+    expect_named_failure(read_edited(replace_once(text, "clear         = \"!RESET_B\"",
+                                                  "preclear      = \"!RESET_B\"")),
+                         "unknown key 'preclear'");
+}
+
+TEST(CellRead, MissingConstrainedThrows) {
+    const std::string text = file_text(description_path());
+    expect_named_failure(read_edited(drop_line(text, "constrained =")), "constrained");
+    expect_named_failure(read_edited(replace_once(text, "constrained = [\"D\"]", "constrained = []")),
+                         "constrained");
+}
+
+TEST(CellRead, OutputWithoutFollowsThrows) {
+    const std::string text = file_text(description_path());
+    expect_named_failure(read_edited(drop_line(text, "follows        = \"!D\"")), "output Q_N");
+    expect_named_failure(read_edited(drop_line(text, "function       = \"IQ\"")), "output Q needs");
+}
+
+TEST(CellRead, SideLevelLimits) {
+    const std::string text = file_text(description_path());
+    expect_named_failure(read_edited(replace_once(text, "RESET_B = 1", "RESET_B = 2")), "RESET_B");
+    expect_named_failure(read_edited(replace_once(text, "RESET_B = 1", "RESET_B = -1")), "RESET_B");
+    expect_named_failure(read_edited(replace_once(text, "RESET_B = 1", "RESET_B = \"1\"")), "RESET_B");
+
+    const std::string low = scratch_file(replace_once(text, "RESET_B = 1", "RESET_B = 0"), ".toml");
+    EXPECT_EQ(read_cell(low).side.at("RESET_B"), 0);
+}
+
+TEST(CellRead, ConstrainedPinMustExist) {
+    const std::string text = file_text(description_path());
+    expect_named_failure(read_edited(replace_once(text, "constrained = [\"D\"]", "constrained = [\"E\"]")),
+                         "no pin E");
+    expect_named_failure(read_edited(replace_once(text, "RESET_B = 1", "SET_B = 1")), "no pin SET_B");
+}
+
+TEST(CellRead, UnbuiltKindThrows) {
+    const std::string text = file_text(description_path());
+    expect_named_failure(read_edited(replace_once(text, "\"flip_flop\"", "\"latch\"")), "latch");
+    expect_named_failure(read_edited(replace_once(text, "clock_edge  = \"rise\"", "clock_edge  = \"fall\"")),
+                         "fall");
+}
+
+// ============================================================================
+// Kit views
+// ============================================================================
+
+TEST(CellKit, PortsFromKitNetlist) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT") && *std::getenv("PDK_ROOT")) << "PDK_ROOT is not set";
+    EXPECT_EQ(read_ports(kit_netlist(), cell_name),
+              (std::vector<std::string>{"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"}));
+}
+
+TEST(CellKit, UnknownSubcircuitThrows) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT") && *std::getenv("PDK_ROOT")) << "PDK_ROOT is not set";
+    const std::string message = failure([] { read_ports(kit_netlist(), "nokit_dff"); });
+    EXPECT_NE(message.find("nokit_dff"), std::string::npos) << message;
+    EXPECT_NE(message.find(kit_netlist()), std::string::npos) << message;
+    EXPECT_THROW(read_ports(case_path("nokit_absent.spice"), "nokit_dff"), std::runtime_error);
+}
+
+TEST(CellKit, PortsStopAtParameters) {
+    EXPECT_EQ(read_ports(case_path("ports.spice"), "nokit_inv"),
+              (std::vector<std::string>{"A", "Y", "VDD", "VSS"}));
+    EXPECT_THROW(read_ports(case_path("ports.spice"), "nokit_bare"), std::runtime_error);
+}
+
+// A SPICE '+' line continues the port list; reading only the first line
+// leaves a deck with too few ports.
+TEST(CellKit, PortsOnContinuationLine) {
+    EXPECT_EQ(read_ports(case_path("ports.spice"), "nokit_dff"),
+              (std::vector<std::string>{"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"}));
+}
+
+TEST(CellKit, AreaFromKitLef) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT") && *std::getenv("PDK_ROOT")) << "PDK_ROOT is not set";
+    EXPECT_NEAR(read_area(kit_lef(), cell_name), 13.92 * 3.78, 1e-9);
+    EXPECT_THROW(read_area(kit_lef(), "nokit_dff"), std::runtime_error);
+}
+
+TEST(CellKit, GarbledSizeNamesLine) {
+    const std::string path = case_path("sizes.lef");
+    const std::string text = file_text(path);
+    const std::string message = failure([&] { read_area(path, "nokit_garbled"); });
+    const std::string line = std::to_string(line_of(text, "SIZE 1.0 X 2.0"));
+    EXPECT_NE(message.find(path + ":" + line + ":"), std::string::npos) << message;
+
+    EXPECT_DOUBLE_EQ(read_area(path, "nokit_good"), 1.5 * 2.0);
+    EXPECT_THROW(read_area(path, "nokit_zero"), std::runtime_error);
+    EXPECT_THROW(read_area(path, "nokit_short"), std::runtime_error);
+    EXPECT_THROW(read_area(path, "nokit_sizeless"), std::runtime_error);
+    EXPECT_THROW(read_area(case_path("nokit_absent.lef"), "nokit_good"), std::runtime_error);
+}
+
+// ============================================================================
+// Environment expansion
+// ============================================================================
+
+TEST(CellExpand, ExpandsBothForms) {
+    setenv("SLIPCQ_UNIT_ROOT", "alpha", 1);
+    EXPECT_EQ(expand("$SLIPCQ_UNIT_ROOT/lib"), "alpha/lib");
+    EXPECT_EQ(expand("${SLIPCQ_UNIT_ROOT}beta"), "alphabeta");
+    EXPECT_EQ(expand("plain"), "plain");
+    unsetenv("SLIPCQ_UNIT_ROOT");
+}
+
+TEST(CellExpand, UnsetVariableThrows) {
+    unsetenv("SLIPCQ_UNIT_UNSET");
+    const std::string message = failure([] { expand("$SLIPCQ_UNIT_UNSET/lib"); });
+    EXPECT_NE(message.find("SLIPCQ_UNIT_UNSET"), std::string::npos) << message;
+    EXPECT_THROW(expand("${SLIPCQ_UNIT_UNSET}"), std::runtime_error);
+
+    setenv("SLIPCQ_UNIT_EMPTY", "", 1);
+    EXPECT_THROW(expand("$SLIPCQ_UNIT_EMPTY"), std::runtime_error);
+    unsetenv("SLIPCQ_UNIT_EMPTY");
+}
+
+TEST(CellExpand, GarbledReferenceThrows) {
+    setenv("SLIPCQ_UNIT_ROOT", "alpha", 1);
+    EXPECT_THROW(expand("${SLIPCQ_UNIT_ROOT"), std::runtime_error);
+    EXPECT_THROW(expand("cost $"), std::runtime_error);
+    EXPECT_THROW(expand("${}"), std::runtime_error);
+    unsetenv("SLIPCQ_UNIT_ROOT");
+}

@@ -1,0 +1,468 @@
+// ----------------------------------------------------------------------------
+// test_library.cpp -- Liberty models from synthetic records
+// ----------------------------------------------------------------------------
+#include "characterize/library.h"
+#include "report/report.h"
+
+#include <gtest/gtest.h>
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace slipcq::characterize;
+namespace liberty = slipcq::liberty;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Synthetic characterization
+// ----------------------------------------------------------------------------
+
+constexpr double ns = 1e-9;
+constexpr double ps = 1e-12;
+constexpr double pf = 1e-12;
+constexpr double tolerance = 1e-12;   // ns or pF, after unit scaling
+
+const std::string cell_name           = "sg13g2_dfrbp_1";
+const std::string constraint_template = "CONSTRAINT_4x4";
+const std::string delay_template      = "TIMING_DELAY_7x7ds1";
+
+std::string source_path(const std::string& relative) {
+    return std::string(SLIPCQ_SOURCE_DIR) + "/" + relative;
+}
+
+liberty::Header case_header() {
+    const std::string path = source_path("tests/cases/characterize/header.lib");
+    return liberty::read_header(liberty::read_file(path), path);
+}
+
+// Shipped constraint index, a 2 x 2 delay grid
+Grid test_grid() {
+    Grid grid;
+    for (double value : {0.0186, 0.51636, 1.263, 2.5074}) grid.constraint.push_back(value * ns);
+    for (double value : {0.0186, 2.5074}) grid.delay_slew.push_back(value * ns);
+    for (double value : {0.001, 0.3}) grid.delay_load.push_back(value * pf);
+    return grid;
+}
+
+// Unequal along both axes and between the edges
+double setup_value(Edge edge, size_t data, size_t clock) {
+    return (edge == Edge::rise ? 100 : 200) * ps + 10 * ps * data + 1 * ps * clock;
+}
+
+double hold_value(Edge edge, size_t data, size_t clock) {
+    return (edge == Edge::rise ? -30 : -60) * ps + 2 * ps * data + 0.5 * ps * clock;
+}
+
+double delay_value(const std::string& table, const std::string& pin, size_t slew, size_t load) {
+    double base = table == "cell_rise" ? 300 : table == "rise_transition" ? 40
+                : table == "cell_fall" ? 350 : 45;
+    return (base + (pin == "Q_N" ? 1000 : 0) + 20 * slew + 3 * load) * ps;
+}
+
+double capacitance_value(const std::string& pin, Edge edge) {
+    double base = pin == "CLK" ? 2.0 : pin == "D" ? 1.5 : 1.0;
+    return (base + (edge == Edge::fall ? 0.25 : 0.0)) * 1e-15;
+}
+
+Record constraint_record(Edge edge, size_t data, size_t clock, const Grid& grid) {
+    Record record;
+    record.key = Job{JobKind::constraint, "D", edge, grid.constraint[data], grid.constraint[clock]}.key();
+    record.set("setup_ok", "1");
+    record.set("setup", setup_value(edge, data, clock));
+    record.set("setup_at_window_end", "0");
+    record.set("hold_ok", "1");
+    record.set("hold", hold_value(edge, data, clock));
+    record.set("hold_at_window_end", "0");
+    record.set("tccq", 150 * ps);
+    return record;
+}
+
+Characterization synthetic() {
+    Characterization cell;
+    cell.cell = read_cell(source_path("cells/" + cell_name + ".toml"));
+    cell.cell.area = 13.92 * 3.78;
+    cell.grid = test_grid();
+    const Grid& grid = cell.grid;
+
+    for (Edge edge : {Edge::rise, Edge::fall})
+        for (size_t i = 0; i < grid.constraint.size(); ++i)
+            for (size_t j = 0; j < grid.constraint.size(); ++j) {
+                Record record = constraint_record(edge, i, j, grid);
+                cell.records[record.key] = record;
+            }
+    for (const char* pin : {"Q", "Q_N"})
+        for (size_t s = 0; s < grid.delay_slew.size(); ++s)
+            for (size_t l = 0; l < grid.delay_load.size(); ++l) {
+                Record record;
+                record.key = Job{JobKind::delay, pin, Edge::rise, grid.delay_slew[s], grid.delay_load[l]}.key();
+                for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+                    record.set(table, delay_value(table, pin, s, l));
+                cell.records[record.key] = record;
+            }
+    for (const char* pin : {"CLK", "D", "RESET_B"}) {
+        Record record;
+        record.key = Job{JobKind::capacitance, pin, Edge::rise, 0, 0}.key();
+        record.set("rise_capacitance", capacitance_value(pin, Edge::rise));
+        record.set("fall_capacitance", capacitance_value(pin, Edge::fall));
+        cell.records[record.key] = record;
+    }
+    return cell;
+}
+
+Record& constraint_at(Characterization& cell, Edge edge, size_t data, size_t clock) {
+    return cell.records.at(
+        Job{JobKind::constraint, "D", edge, cell.grid.constraint[data], cell.grid.constraint[clock]}.key());
+}
+
+Built build(const liberty::Header& header, const Characterization& cell) {
+    return build_library(header, "nokit_built", notes_criteria(), {cell}, constraint_template,
+                         delay_template);
+}
+
+// ----------------------------------------------------------------------------
+// Model lookups
+// ----------------------------------------------------------------------------
+
+const liberty::PinModel* find_pin(const Built& built, const std::string& name) {
+    for (const auto& pin : built.model.cells.at(0).pins)
+        if (pin.name == name) return &pin;
+    return nullptr;
+}
+
+const liberty::TimingModel* find_timing(const Built& built, const std::string& pin,
+                                        const std::string& timing_type) {
+    const auto* model = find_pin(built, pin);
+    if (!model) return nullptr;
+    for (const auto& timing : model->timings)
+        if (timing.timing_type == timing_type) return &timing;
+    return nullptr;
+}
+
+const liberty::Table* find_table(const liberty::TimingModel& timing, const std::string& name) {
+    for (const auto& [table_name, table] : timing.tables)
+        if (table_name == name) return &table;
+    return nullptr;
+}
+
+const Omission* find_omission(const Built& built, const std::string& item) {
+    for (const auto& omission : built.omitted)
+        if (omission.item == item) return &omission;
+    return nullptr;
+}
+
+std::string omission_list(const Built& built) {
+    std::string text;
+    for (const auto& omission : built.omitted) text += omission.item + ": " + omission.reason + "\n";
+    return text;
+}
+
+void expect_constraint_table(const liberty::TimingModel& timing, const std::string& table_name,
+                             Edge edge, double (*value)(Edge, size_t, size_t), size_t size) {
+    const liberty::Table* table = find_table(timing, table_name);
+    ASSERT_NE(table, nullptr) << table_name;
+    EXPECT_EQ(table->template_name, constraint_template);
+    ASSERT_EQ(table->values.size(), size);
+    for (size_t i = 0; i < size; ++i) {
+        ASSERT_EQ(table->values[i].size(), size);
+        for (size_t j = 0; j < size; ++j)
+            EXPECT_NEAR(table->values[i][j], value(edge, i, j) / ns, tolerance)
+                << timing.timing_type << " " << table_name << " [" << i << "][" << j << "]";
+    }
+}
+
+}  // namespace
+
+// ============================================================================
+// Library from good records
+// ============================================================================
+
+TEST(LibraryBuild, AllPointsGood) {
+    const liberty::Header header = case_header();
+    const Characterization cell = synthetic();
+    const Built built = build(header, cell);
+    EXPECT_TRUE(built.omitted.empty()) << omission_list(built);
+
+    ASSERT_EQ(built.model.cells.size(), 1u);
+    EXPECT_EQ(built.model.cells[0].name, cell_name);
+    EXPECT_DOUBLE_EQ(built.model.cells[0].area, 13.92 * 3.78);
+
+    // Setup and hold on D
+    const size_t size = cell.grid.constraint.size();
+    const auto* setup = find_timing(built, "D", "setup_rising");
+    const auto* hold = find_timing(built, "D", "hold_rising");
+    ASSERT_NE(setup, nullptr);
+    ASSERT_NE(hold, nullptr);
+    EXPECT_EQ(setup->related_pin, "CLK");
+    expect_constraint_table(*setup, "rise_constraint", Edge::rise, setup_value, size);
+    expect_constraint_table(*setup, "fall_constraint", Edge::fall, setup_value, size);
+    expect_constraint_table(*hold, "rise_constraint", Edge::rise, hold_value, size);
+    expect_constraint_table(*hold, "fall_constraint", Edge::fall, hold_value, size);
+    EXPECT_EQ(find_timing(built, "CLK", "setup_rising"), nullptr);
+    EXPECT_EQ(find_timing(built, "RESET_B", "hold_rising"), nullptr);
+
+    // Clock-to-output tables
+    for (const char* pin : {"Q", "Q_N"}) {
+        const auto* timing = find_timing(built, pin, "rising_edge");
+        ASSERT_NE(timing, nullptr) << pin;
+        EXPECT_EQ(timing->timing_sense, "non_unate");
+        for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+            const liberty::Table* table = find_table(*timing, name);
+            ASSERT_NE(table, nullptr) << pin << " " << name;
+            EXPECT_EQ(table->template_name, "slipcq_delay_2x2");
+            for (size_t s = 0; s < 2; ++s)
+                for (size_t l = 0; l < 2; ++l)
+                    EXPECT_NEAR(table->values.at(s).at(l), delay_value(name, pin, s, l) / ns, tolerance)
+                        << pin << " " << name << " [" << s << "][" << l << "]";
+        }
+        EXPECT_NEAR(*find_pin(built, pin)->max_capacitance, 0.3, tolerance);
+    }
+
+    // Input capacitance in pF
+    for (const char* pin : {"CLK", "D", "RESET_B"}) {
+        const auto* model = find_pin(built, pin);
+        ASSERT_TRUE(model->rise_capacitance && model->fall_capacitance && model->capacitance) << pin;
+        EXPECT_NEAR(*model->rise_capacitance, capacitance_value(pin, Edge::rise) / pf, tolerance);
+        EXPECT_NEAR(*model->fall_capacitance, capacitance_value(pin, Edge::fall) / pf, tolerance);
+        EXPECT_NEAR(*model->capacitance,
+                    0.5 * (capacitance_value(pin, Edge::rise) + capacitance_value(pin, Edge::fall)) / pf,
+                    tolerance);
+        EXPECT_NEAR(*model->max_transition, 2.5074, tolerance);
+    }
+
+    // Storage group
+    ASSERT_TRUE(built.model.cells[0].sequential.has_value());
+    EXPECT_EQ(built.model.cells[0].sequential->state, "IQ");
+    EXPECT_EQ(built.model.cells[0].sequential->attributes.size(), 3u);
+
+    // Templates: the shipped constraint index is kept under its name
+    ASSERT_EQ(built.templates.size(), 2u);
+    EXPECT_EQ(built.templates[0].name, constraint_template);
+    EXPECT_EQ(built.templates[1].name, "slipcq_delay_2x2");
+    const std::string text = liberty::write_library(built.model);
+    EXPECT_NE(text.find("setup_rising"), std::string::npos);
+    EXPECT_NE(text.find("lu_table_template (CONSTRAINT_4x4)"), std::string::npos);
+}
+
+TEST(LibraryBuild, SwappedEdgeIsCaught) {
+    const liberty::Header header = case_header();
+    Characterization cell = synthetic();
+    const Built good = build(header, cell);
+    const auto* setup = find_timing(good, "D", "setup_rising");
+    ASSERT_NE(setup, nullptr);
+    EXPECT_NE(find_table(*setup, "rise_constraint")->values,
+              find_table(*setup, "fall_constraint")->values);
+
+    // Records filed under the other edge change the tables
+    for (size_t i = 0; i < 4; ++i)
+        for (size_t j = 0; j < 4; ++j)
+            std::swap(constraint_at(cell, Edge::rise, i, j).fields,
+                      constraint_at(cell, Edge::fall, i, j).fields);
+    const Built swapped = build(header, cell);
+    const auto* turned = find_timing(swapped, "D", "setup_rising");
+    ASSERT_NE(turned, nullptr);
+    EXPECT_EQ(find_table(*turned, "rise_constraint")->values,
+              find_table(*setup, "fall_constraint")->values);
+}
+
+// ============================================================================
+// Omitted arcs and pins
+// ============================================================================
+
+TEST(LibraryBuild, WindowEndOmitsArc) {
+    const liberty::Header header = case_header();
+    Characterization cell = synthetic();
+    constraint_at(cell, Edge::rise, 1, 2).set("setup_at_window_end", "1");
+    const Built built = build(header, cell);
+
+    EXPECT_EQ(find_timing(built, "D", "setup_rising"), nullptr);
+    EXPECT_NE(find_timing(built, "D", "hold_rising"), nullptr);
+    ASSERT_EQ(built.omitted.size(), 1u) << omission_list(built);
+    const Omission* omission = find_omission(built, cell_name + "/D/setup_rising");
+    ASSERT_NE(omission, nullptr) << omission_list(built);
+    EXPECT_NE(omission->reason.find("rise at 0.51636/1.263 ns"), std::string::npos) << omission->reason;
+    EXPECT_NE(omission->reason.find("window end"), std::string::npos) << omission->reason;
+}
+
+TEST(LibraryBuild, WindowEndOnFallEdgeOmitsHold) {
+    const liberty::Header header = case_header();
+    Characterization cell = synthetic();
+    constraint_at(cell, Edge::fall, 3, 0).set("hold_at_window_end", "1");
+    const Built built = build(header, cell);
+
+    EXPECT_NE(find_timing(built, "D", "setup_rising"), nullptr);
+    EXPECT_EQ(find_timing(built, "D", "hold_rising"), nullptr);
+    const Omission* omission = find_omission(built, cell_name + "/D/hold_rising");
+    ASSERT_NE(omission, nullptr) << omission_list(built);
+    EXPECT_NE(omission->reason.find("fall at 2.5074/0.0186 ns"), std::string::npos) << omission->reason;
+}
+
+TEST(LibraryBuild, FailedSearchOmitsArc) {
+    const liberty::Header header = case_header();
+    Characterization cell = synthetic();
+    constraint_at(cell, Edge::fall, 2, 1).set("setup_ok", "0");
+    Built built = build(header, cell);
+
+    EXPECT_EQ(find_timing(built, "D", "setup_rising"), nullptr);
+    EXPECT_NE(find_timing(built, "D", "hold_rising"), nullptr);
+    const Omission* omission = find_omission(built, cell_name + "/D/setup_rising");
+    ASSERT_NE(omission, nullptr) << omission_list(built);
+    EXPECT_NE(omission->reason.find("fall at 1.263/0.51636 ns"), std::string::npos) << omission->reason;
+
+    // The search's own message is carried
+    constraint_at(cell, Edge::fall, 2, 1).set("setup_error", "no capture within the window");
+    built = build(header, cell);
+    omission = find_omission(built, cell_name + "/D/setup_rising");
+    ASSERT_NE(omission, nullptr);
+    EXPECT_NE(omission->reason.find("no capture within the window"), std::string::npos) << omission->reason;
+}
+
+TEST(LibraryBuild, FirstTroubleNamesEarliestPoint) {
+    const liberty::Header header = case_header();
+    Characterization cell = synthetic();
+    constraint_at(cell, Edge::rise, 3, 3).set("setup_ok", "0");
+    constraint_at(cell, Edge::rise, 0, 1).set("setup_at_window_end", "1");
+    const Built built = build(header, cell);
+    const Omission* omission = find_omission(built, cell_name + "/D/setup_rising");
+    ASSERT_NE(omission, nullptr) << omission_list(built);
+    EXPECT_NE(omission->reason.find("rise at 0.0186/0.51636 ns"), std::string::npos) << omission->reason;
+    EXPECT_EQ(built.omitted.size(), 1u) << omission_list(built);
+}
+
+TEST(LibraryBuild, MissingConstraintRecordOmitsBothArcs) {
+    const liberty::Header header = case_header();
+    Characterization cell = synthetic();
+    cell.records.erase(constraint_at(cell, Edge::fall, 0, 0).key);
+    const Built built = build(header, cell);
+    EXPECT_EQ(find_timing(built, "D", "setup_rising"), nullptr);
+    EXPECT_EQ(find_timing(built, "D", "hold_rising"), nullptr);
+    const Omission* omission = find_omission(built, cell_name + "/D/hold_rising");
+    ASSERT_NE(omission, nullptr) << omission_list(built);
+    EXPECT_NE(omission->reason.find("no record"), std::string::npos) << omission->reason;
+}
+
+TEST(LibraryBuild, MissingCapacitanceOmitsPinCapacitance) {
+    const liberty::Header header = case_header();
+    Characterization cell = synthetic();
+    cell.records.erase(Job{JobKind::capacitance, "D", Edge::rise, 0, 0}.key());
+    const Built built = build(header, cell);
+
+    const auto* d = find_pin(built, "D");
+    ASSERT_NE(d, nullptr);
+    EXPECT_FALSE(d->capacitance.has_value());
+    EXPECT_FALSE(d->rise_capacitance.has_value());
+    EXPECT_FALSE(d->fall_capacitance.has_value());
+    EXPECT_TRUE(find_pin(built, "CLK")->capacitance.has_value());
+    EXPECT_NE(find_timing(built, "D", "setup_rising"), nullptr);
+
+    ASSERT_EQ(built.omitted.size(), 1u) << omission_list(built);
+    EXPECT_EQ(built.omitted[0].item, cell_name + "/D/capacitance");
+    EXPECT_NE(built.omitted[0].reason.find("no record"), std::string::npos);
+}
+
+TEST(LibraryBuild, FailedDelayOmitsClockToOutput) {
+    const liberty::Header header = case_header();
+    Characterization cell = synthetic();
+    const Grid& grid = cell.grid;
+    Record& record = cell.records.at(
+        Job{JobKind::delay, "Q_N", Edge::rise, grid.delay_slew[1], grid.delay_load[0]}.key());
+    record.fields.erase("fall_transition");
+    record.set("error", "Q_N fall incomplete by the end of the delay run");
+    const Built built = build(header, cell);
+
+    EXPECT_NE(find_timing(built, "Q", "rising_edge"), nullptr);
+    EXPECT_EQ(find_timing(built, "Q_N", "rising_edge"), nullptr);
+    const Omission* omission = find_omission(built, cell_name + "/Q_N/rising_edge");
+    ASSERT_NE(omission, nullptr) << omission_list(built);
+    EXPECT_NE(omission->reason.find("incomplete"), std::string::npos) << omission->reason;
+}
+
+TEST(LibraryBuild, GarbledRecordThrows) {
+    const liberty::Header header = case_header();
+    Characterization cell = synthetic();
+    constraint_at(cell, Edge::rise, 0, 0).set("setup", std::string("fast"));
+    EXPECT_THROW(build(header, cell), std::runtime_error);
+}
+
+// ============================================================================
+// Templates
+// ============================================================================
+
+TEST(LibraryTemplates, ShippedIndexKeepsName) {
+    const liberty::Header header = case_header();
+    Grid grid = test_grid();
+    grid.delay_slew.clear();
+    grid.delay_load.clear();
+    for (double value : header.templates.at(delay_template).index[0]) grid.delay_slew.push_back(value * ns);
+    for (double value : header.templates.at(delay_template).index[1]) grid.delay_load.push_back(value * pf);
+
+    const auto templates = grid_templates(header, grid, constraint_template, delay_template);
+    ASSERT_EQ(templates.size(), 2u);
+    EXPECT_EQ(templates[0].name, constraint_template);
+    EXPECT_EQ(templates[1].name, delay_template);
+    EXPECT_EQ(templates[1].index, header.templates.at(delay_template).index);
+}
+
+TEST(LibraryTemplates, OtherGridGetsOwnName) {
+    const liberty::Header header = case_header();
+    Grid grid = test_grid();
+    grid.constraint = {0.0186 * ns, 2.5074 * ns};
+    const auto templates = grid_templates(header, grid, constraint_template, delay_template);
+    ASSERT_EQ(templates.size(), 2u);
+    EXPECT_EQ(templates[0].name, "slipcq_constraint_2x2");
+    ASSERT_EQ(templates[0].index.size(), 2u);
+    EXPECT_NEAR(templates[0].index[0][1], 2.5074, tolerance);
+    EXPECT_EQ(templates[0].index[0], templates[0].index[1]);
+    EXPECT_EQ(templates[0].variables, header.templates.at(constraint_template).variables);
+    EXPECT_EQ(templates[1].name, "slipcq_delay_2x2");
+    EXPECT_NEAR(templates[1].index[1][1], 0.3, tolerance);
+
+    // One shipped index point moved by 1 fs is another grid
+    grid = test_grid();
+    grid.constraint[2] += 1e-15;
+    EXPECT_EQ(grid_templates(header, grid, constraint_template, delay_template)[0].name,
+              "slipcq_constraint_4x4");
+}
+
+TEST(LibraryTemplates, UnknownTemplateThrows) {
+    const liberty::Header header = case_header();
+    EXPECT_THROW(grid_templates(header, test_grid(), "CONSTRAINT_5x5", delay_template), std::runtime_error);
+    EXPECT_THROW(grid_templates(header, test_grid(), constraint_template, "nokit_delay"), std::runtime_error);
+}
+
+// ============================================================================
+// Report helpers
+// ============================================================================
+
+TEST(LibraryMedian, EmptyListThrows) {
+    EXPECT_THROW(slipcq::report::median({}), std::invalid_argument);
+}
+
+TEST(LibraryMedian, OddAndEvenInAnyOrder) {
+    using slipcq::report::median;
+    EXPECT_DOUBLE_EQ(median({3, 1, 2}), 2.0);
+    EXPECT_DOUBLE_EQ(median({1, 2, 3}), 2.0);
+    EXPECT_DOUBLE_EQ(median({2, 3, 1}), 2.0);
+    EXPECT_DOUBLE_EQ(median({1, 2, 3, 4}), 2.5);
+    EXPECT_DOUBLE_EQ(median({4, 3, 2, 1}), 2.5);
+    EXPECT_DOUBLE_EQ(median({3, 1, 4, 2}), 2.5);
+    EXPECT_DOUBLE_EQ(median({7}), 7.0);
+}
+
+TEST(LibraryDataTable, RowsFollowDataEdge) {
+    const Characterization cell = synthetic();
+    const std::string table = slipcq::report::data_table(cell, cell.grid.constraint[0],
+                                                         cell.grid.constraint[0]);
+    const auto rising = table.find("Rising");
+    const auto falling = table.find("Falling");
+    ASSERT_NE(rising, std::string::npos) << table;
+    ASSERT_NE(falling, std::string::npos) << table;
+    const std::string rise_row = table.substr(rising, table.find('\n', rising) - rising);
+    const std::string fall_row = table.substr(falling, table.find('\n', falling) - falling);
+    EXPECT_NE(rise_row.find("100.0"), std::string::npos) << rise_row;
+    EXPECT_NE(rise_row.find("-30.0"), std::string::npos) << rise_row;
+    EXPECT_NE(fall_row.find("200.0"), std::string::npos) << fall_row;
+    EXPECT_NE(fall_row.find("-60.0"), std::string::npos) << fall_row;
+    EXPECT_NE(fall_row.find(" - "), std::string::npos) << fall_row;
+}

@@ -1,0 +1,181 @@
+// ----------------------------------------------------------------------------
+// test_records.cpp -- result records and the job list
+// ----------------------------------------------------------------------------
+#include "characterize/jobs.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace slipcq::characterize;
+
+namespace {
+
+constexpr double ns = 1e-9;
+constexpr double pf = 1e-12;
+
+std::string description_path() {
+    return std::string(SLIPCQ_SOURCE_DIR) + "/cells/sg13g2_dfrbp_1.toml";
+}
+
+// First and last index on every axis, in seconds and farads
+Grid sample_grid() {
+    Grid grid;
+    for (double value : {0.0186, 2.5074}) grid.constraint.push_back(value * ns);
+    for (double value : {0.0186, 2.5074}) grid.delay_slew.push_back(value * ns);
+    for (double value : {0.001, 0.3}) grid.delay_load.push_back(value * pf);
+    return grid;
+}
+
+Record sample_record() {
+    Record record;
+    record.key = "constraint D rise 1.86e-11 2.5074e-09";
+    record.set("setup", 123.456e-12);
+    record.set("hold", -1.0 / 3.0 * 1e-10);
+    record.set("setup_ok", "1");
+    record.set("runs", 17);
+    return record;
+}
+
+}  // namespace
+
+// ============================================================================
+// Records
+// ============================================================================
+
+TEST(RecordLine, RoundTrip) {
+    const Record record = sample_record();
+    const Record back = Record::parse(record.line());
+    EXPECT_EQ(back.key, record.key);
+    EXPECT_EQ(back.fields, record.fields);
+    EXPECT_EQ(back.number("setup"), 123.456e-12);
+    EXPECT_EQ(back.number("hold"), -1.0 / 3.0 * 1e-10);
+    EXPECT_EQ(back.number("runs"), 17.0);
+    EXPECT_EQ(back.text("setup_ok"), "1");
+    EXPECT_EQ(back.line(), record.line());
+}
+
+TEST(RecordLine, KeyOnlyAndEmptyValue) {
+    Record record;
+    record.key = "capacitance D";
+    EXPECT_EQ(Record::parse(record.line()).fields.size(), 0u);
+
+    record.set("error", "");
+    const Record back = Record::parse(record.line());
+    EXPECT_TRUE(back.has("error"));
+    EXPECT_EQ(back.text("error"), "");
+}
+
+TEST(RecordLine, TextKeepsOneLine) {
+    Record record = sample_record();
+    record.set("error", "tran failed\n\tTimestep too small\r");
+    EXPECT_EQ(record.line().find('\n'), std::string::npos);
+    const Record back = Record::parse(record.line());
+    EXPECT_EQ(back.text("error"), "tran failed  Timestep too small ");
+    EXPECT_EQ(back.fields.size(), record.fields.size());
+}
+
+TEST(RecordLine, ValueMayHoldEquals) {
+    Record record = sample_record();
+    record.set("error", "stop=5.2e-09 step=1e-11");
+    EXPECT_EQ(Record::parse(record.line()).text("error"), "stop=5.2e-09 step=1e-11");
+}
+
+TEST(RecordLine, GarbledLineThrows) {
+    EXPECT_THROW(Record::parse(""), std::runtime_error);
+    EXPECT_THROW(Record::parse("\tsetup=1"), std::runtime_error);
+    EXPECT_THROW(Record::parse("constraint D rise 1 2\tsetup"), std::runtime_error);
+    EXPECT_THROW(Record::parse("constraint D rise 1 2\t=1"), std::runtime_error);
+    EXPECT_THROW(Record::parse("constraint D rise 1 2\tsetup=1\thold"), std::runtime_error);
+}
+
+TEST(RecordNumber, MissingOrGarbledFieldThrows) {
+    Record record = sample_record();
+    EXPECT_THROW(record.number("tccq"), std::runtime_error);
+    EXPECT_THROW(record.text("tccq"), std::runtime_error);
+    for (const char* garbled : {"", "abc", "1.5e-10x", " ", "inf", "nan", "1e400"}) {
+        record.set("tccq", std::string(garbled));
+        EXPECT_THROW(record.number("tccq"), std::runtime_error) << "'" << garbled << "'";
+    }
+    record.set("tccq", std::string("-4.5e-11"));
+    EXPECT_DOUBLE_EQ(record.number("tccq"), -4.5e-11);
+}
+
+// ============================================================================
+// Job list
+// ============================================================================
+
+TEST(JobsList, SampleGridOrderAndCount) {
+    const CellDescription cell = read_cell(description_path());
+    const Grid grid = sample_grid();
+    const std::vector<Job> jobs = job_list(cell, grid);
+
+    // 2 edges x 4 points, 2 x 2 per output, one per input
+    ASSERT_EQ(jobs.size(), 8u + 2 * 4u + 3u);
+    const auto& c = grid.constraint;
+    size_t n = 0;
+    for (Edge edge : {Edge::rise, Edge::fall})
+        for (double data : c)
+            for (double clock : c) {
+                const Job& job = jobs[n++];
+                EXPECT_EQ(job.kind, JobKind::constraint);
+                EXPECT_EQ(job.pin, "D");
+                EXPECT_EQ(job.edge, edge);
+                EXPECT_EQ(job.x, data);
+                EXPECT_EQ(job.y, clock);
+            }
+    for (const char* output : {"Q", "Q_N"})
+        for (double slew : grid.delay_slew)
+            for (double load : grid.delay_load) {
+                const Job& job = jobs[n++];
+                EXPECT_EQ(job.kind, JobKind::delay);
+                EXPECT_EQ(job.pin, output);
+                EXPECT_EQ(job.x, slew);
+                EXPECT_EQ(job.y, load);
+            }
+    for (const char* input : {"CLK", "D", "RESET_B"}) {
+        const Job& job = jobs[n++];
+        EXPECT_EQ(job.kind, JobKind::capacitance);
+        EXPECT_EQ(job.pin, input);
+    }
+}
+
+TEST(JobsList, KeysAreUnique) {
+    const std::vector<Job> jobs = job_list(read_cell(description_path()), sample_grid());
+    std::set<std::string> keys;
+    for (const auto& job : jobs) keys.insert(job.key());
+    EXPECT_EQ(keys.size(), jobs.size());
+}
+
+TEST(JobsKey, RiseAndFallDiffer) {
+    const double fast = 0.0186 * ns, slow = 2.5074 * ns;
+    const Job rise{JobKind::constraint, "D", Edge::rise, fast, slow};
+    const Job fall{JobKind::constraint, "D", Edge::fall, fast, slow};
+    EXPECT_NE(rise.key(), fall.key());
+    EXPECT_EQ(rise.key().rfind("constraint D rise ", 0), 0u) << rise.key();
+    EXPECT_EQ(fall.key().rfind("constraint D fall ", 0), 0u) << fall.key();
+
+    // Data and clock slews in both orders
+    const Job swapped{JobKind::constraint, "D", Edge::rise, slow, fast};
+    EXPECT_NE(rise.key(), swapped.key());
+}
+
+TEST(JobsKey, KeyHoldsFullPrecision) {
+    const double x = 0.0186 * ns;
+    const double next = std::nextafter(x, 1.0);
+    const Job a{JobKind::delay, "Q", Edge::rise, x, 0.001 * pf};
+    const Job b{JobKind::delay, "Q", Edge::rise, next, 0.001 * pf};
+    EXPECT_NE(a.key(), b.key());
+    EXPECT_EQ(a.key().rfind("delay Q ", 0), 0u) << a.key();
+}
+
+TEST(JobsKey, CapacitanceKeyIsPinOnly) {
+    const Job rise{JobKind::capacitance, "D", Edge::rise, 0, 0};
+    const Job fall{JobKind::capacitance, "D", Edge::fall, 1, 2};
+    EXPECT_EQ(rise.key(), "capacitance D");
+    EXPECT_EQ(rise.key(), fall.key());
+}

@@ -1,0 +1,54 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# check.sh -- every test and sign-off run of the project
+# ----------------------------------------------------------------------------
+set -uo pipefail
+cd "$(dirname "$0")/.."
+bash tools/setup.sh || { echo "0 passed, 1 failed"; exit 1; }
+
+jobs=$(nproc)
+library=slipcq_sg13g2_typ_1p20V_25C_notes.lib
+passed=0
+failed=0
+failures=""
+
+step() {
+    local name=$1
+    shift
+    local start=$SECONDS
+    echo "=== $name"
+    if "$@"; then
+        passed=$((passed + 1))
+        echo "=== PASS $name ($((SECONDS - start)) s)"
+    else
+        failed=$((failed + 1))
+        failures="$failures $name"
+        echo "=== FAIL $name ($((SECONDS - start)) s)"
+    fi
+}
+
+# Unit tests and script tests
+step unit ctest --test-dir build/main -j "$jobs" --output-on-failure
+
+# CI sample, characterized afresh
+step sample build/main/slipcq characterize --grid sample --out build/sample \
+    --report build/sample/reports --run-root build/run --workers "$jobs"
+
+# Unseen points against the committed full library
+step unseen python3 tests/gates/unseen.py --slipcq build/main/slipcq \
+    --liberty "lib/typ/$library" --work build/unseen --jobs "$jobs"
+
+# Second simulation of each figure that sign-off does not simulate
+step second_simulation python3 tests/second_sim/second_sim.py --slipcq build/main/slipcq \
+    --point 0.0186,2.5074 --edges rise,fall --work build/second_sim --jobs "$jobs"
+
+# Sign-off: the fresh sample whole, the committed full library read and compared
+step signoff_sample signoff run signoff/sample.toml
+step signoff_full signoff run signoff/typ.toml --only liberty,reference
+
+# Open items
+step pending python3 tools/check_pending.py signoff/pending
+
+echo "steps failed:${failures:- none}"
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,15 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# point_check.sh -- one-point second simulation on a fresh build
+# ----------------------------------------------------------------------------
+# A build folder of its own, because a CMake cache holds absolute paths and a
+# copied cache would compile the original sources.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+edges=${1:-rise,fall}
+build=build/point_check
+
+cmake -S . -B "$build" -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+cmake --build "$build" --target slipcq -j"$(nproc)" >/dev/null
+python3 tests/second_sim/second_sim.py --slipcq "$build/slipcq" --point 0.0186,2.5074 \
+    --edges "$edges" --work "$build/second_sim" --jobs "$(nproc)"
