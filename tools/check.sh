@@ -38,6 +38,9 @@ step sample build/main/slipcq characterize --grid sample --out build/sample \
 step unseen python3 tests/gates/unseen.py --slipcq build/main/slipcq \
     --liberty "lib/typ/$library" --work build/unseen --jobs "$jobs"
 
+# Yosys mapping on every written library
+step mapping python3 tests/gates/mapping.py build/sample/*.lib lib/typ/*.lib
+
 # Second simulation of each figure that sign-off does not simulate
 step second_simulation python3 tests/second_sim/second_sim.py --slipcq build/main/slipcq \
     --point 0.0186,2.5074 --edges rise,fall --work build/second_sim --jobs "$jobs"

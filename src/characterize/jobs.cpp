@@ -140,8 +140,10 @@ Record run_job(FlopBench& bench, const Job& job) {
     try {
         if (job.kind == JobKind::constraint) {
             auto point = characterize_point(bench, job.pin, job.edge, {job.x, job.y});
-            record.set("tccq", point.tccq);
-            record.set("tccq_runs", point.tccq_runs);
+            if (point.tccq_runs > 0) {
+                record.set("tccq", point.tccq);
+                record.set("tccq_runs", point.tccq_runs);
+            }
             put(record, "boundary", point.boundary);
             put(record, "setup", point.setup);
             put(record, "hold", point.hold);

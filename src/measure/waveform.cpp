@@ -150,6 +150,8 @@ bool settled_glitch_disturbed(const Waveform& wave, double rail, double vdd, dou
     if (!(vdd > 0.0))
         throw std::invalid_argument("glitch check: vdd must be positive");
     check_waveform(wave);
+    if (!(t_from <= t_to) || t_from < wave.time.front() || t_to > wave.time.back())
+        throw std::invalid_argument("settled glitch window is reversed or not covered by the waveform");
     double limit = glitch_fraction * vdd;
 
     // First sample inside the band around the captured rail

@@ -42,6 +42,12 @@ std::string ps(std::optional<double> seconds, int digits = 1) {
     return text.str();
 }
 
+std::string quoted(const std::string& text) {
+    std::string out = "\"";
+    for (char c : text) out += c == '"' ? std::string("\"\"") : std::string(1, c);
+    return out + "\"";
+}
+
 bool on_index(const std::vector<double>& index, double value) {
     for (double entry : index)
         if (std::fabs(entry - value) < 1e-9 * std::max(1.0, std::fabs(entry))) return true;
@@ -126,7 +132,7 @@ std::string points_csv(const Characterization& cell, const liberty::Group& shipp
                          << runs("hold_runs") << ',' << runs("runs") << ',' << ps(kit_setup, 2) << ','
                          << ps(difference(setup, kit_setup), 2) << ',' << ps(kit_hold, 2) << ','
                          << ps(difference(hold, kit_hold), 2) << ','
-                         << (record && record->has("error") ? '"' + record->text("error") + '"' : "")
+                         << (record && record->has("error") ? quoted(record->text("error")) : "")
                          << '\n';
                 }
     return text.str();

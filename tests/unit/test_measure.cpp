@@ -229,6 +229,90 @@ TEST(MeasureGlitch, UncoveredWindowThrows) {
 }
 
 // ============================================================================
+// Settling glitch
+// ============================================================================
+
+namespace {
+
+// Q leaves the far rail at 1 ns and reaches the near one at 1.1 ns. A bounce
+// of the given size toward the far rail peaks at 2.1 ns.
+Waveform settle(double far, double near, double bounce) {
+    const double toward = far > near ? 1.0 : -1.0;
+    return {{0.0, 1.0 * ns, 1.1 * ns, 2.0 * ns, 2.1 * ns, 2.2 * ns, 4.0 * ns},
+            {far, far, near, near, near + toward * bounce, near, near}};
+}
+
+}  // namespace
+
+TEST(MeasureSettled, FallThatStaysIsUndisturbed) {
+    EXPECT_FALSE(settled_glitch_disturbed(settle(vdd, 0.0, 0.0), 0.0, vdd, 0.0, 4.0 * ns));
+}
+
+TEST(MeasureSettled, BounceLimitAtSixtyMillivolts) {
+    EXPECT_TRUE(settled_glitch_disturbed(settle(vdd, 0.0, 0.0601), 0.0, vdd, 0.0, 4.0 * ns));
+    EXPECT_FALSE(settled_glitch_disturbed(settle(vdd, 0.0, 0.0599), 0.0, vdd, 0.0, 4.0 * ns));
+}
+
+TEST(MeasureSettled, NeverInBandIsDisturbed) {
+    const Waveform held{{0.0, 4.0 * ns}, {vdd, vdd}};
+    EXPECT_TRUE(settled_glitch_disturbed(held, 0.0, vdd, 0.0, 4.0 * ns));
+
+    // A fall that stops 1 mV short of the band
+    EXPECT_TRUE(settled_glitch_disturbed(settle(vdd, 0.061, 0.0), 0.0, vdd, 0.0, 4.0 * ns));
+    EXPECT_FALSE(settled_glitch_disturbed(settle(vdd, 0.059, 0.0), 0.0, vdd, 0.0, 4.0 * ns));
+}
+
+TEST(MeasureSettled, BandReachedAfterWindowIsDisturbed) {
+    const Waveform late{{0.0, 4.0 * ns, 4.1 * ns, 6.0 * ns}, {vdd, vdd, 0.0, 0.0}};
+    EXPECT_TRUE(settled_glitch_disturbed(late, 0.0, vdd, 0.0, 4.0 * ns));
+    EXPECT_FALSE(settled_glitch_disturbed(late, 0.0, vdd, 0.0, 4.1 * ns));
+
+    // Settled before the window opens counts from the window start
+    EXPECT_FALSE(settled_glitch_disturbed(settle(vdd, 0.0, 0.0), 0.0, vdd, 1.5 * ns, 4.0 * ns));
+    EXPECT_FALSE(settled_glitch_disturbed(settle(vdd, 0.0, 0.0601), 0.0, vdd, 2.2 * ns, 4.0 * ns));
+}
+
+TEST(MeasureSettled, RiseToUpperRail) {
+    EXPECT_FALSE(settled_glitch_disturbed(settle(0.0, vdd, 0.0), vdd, vdd, 0.0, 4.0 * ns));
+    EXPECT_TRUE(settled_glitch_disturbed(settle(0.0, vdd, 0.0601), vdd, vdd, 0.0, 4.0 * ns));
+    EXPECT_FALSE(settled_glitch_disturbed(settle(0.0, vdd, 0.0599), vdd, vdd, 0.0, 4.0 * ns));
+
+    const Waveform held{{0.0, 4.0 * ns}, {0.0, 0.0}};
+    EXPECT_TRUE(settled_glitch_disturbed(held, vdd, vdd, 0.0, 4.0 * ns));
+    const Waveform late{{0.0, 4.0 * ns, 4.1 * ns, 6.0 * ns}, {0.0, 0.0, vdd, vdd}};
+    EXPECT_TRUE(settled_glitch_disturbed(late, vdd, vdd, 0.0, 4.0 * ns));
+}
+
+TEST(MeasureSettled, SwappedRailIsCaught) {
+    EXPECT_TRUE(settled_glitch_disturbed(settle(vdd, 0.0, 0.0), vdd, vdd, 0.0, 4.0 * ns));
+    EXPECT_TRUE(settled_glitch_disturbed(settle(0.0, vdd, 0.0), 0.0, vdd, 0.0, 4.0 * ns));
+}
+
+TEST(MeasureSettled, GarbledInputThrows) {
+    const Waveform wave = settle(vdd, 0.0, 0.0);
+    EXPECT_THROW(settled_glitch_disturbed(wave, 0.0, 0.0, 0.0, 4.0 * ns), std::invalid_argument);
+    EXPECT_THROW(settled_glitch_disturbed(wave, 0.0, -vdd, 0.0, 4.0 * ns), std::invalid_argument);
+    EXPECT_THROW(settled_glitch_disturbed(wave, 0.0, std::nan(""), 0.0, 4.0 * ns),
+                 std::invalid_argument);
+    EXPECT_THROW(settled_glitch_disturbed({{0.0, 1.0}, {0.0}}, 0.0, vdd, 0.0, 1.0),
+                 std::invalid_argument);
+    EXPECT_THROW(settled_glitch_disturbed({}, 0.0, vdd, 0.0, 1.0), std::invalid_argument);
+}
+
+// A window the waveform does not cover, or one that ends before it starts,
+// must throw as it does for glitch_disturbed
+TEST(MeasureSettled, UncoveredWindowThrows) {
+    const Waveform wave = settle(vdd, 0.0, 0.0);
+    EXPECT_THROW(settled_glitch_disturbed(wave, 0.0, vdd, -1.0 * ns, 4.0 * ns),
+                 std::invalid_argument);
+    EXPECT_THROW(settled_glitch_disturbed(wave, 0.0, vdd, 3.0 * ns, 1.0 * ns),
+                 std::invalid_argument);
+
+    const Waveform held{{0.0, 4.0 * ns}, {vdd, vdd}};
+    EXPECT_THROW(settled_glitch_disturbed(held, 0.0, vdd, 0.0, 5.0 * ns), std::invalid_argument);
+}
+
+// ============================================================================
 // CSV input
 // ============================================================================
 

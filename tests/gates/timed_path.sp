@@ -1,0 +1,41 @@
+Timed path bench: {cell} launching into {cell}
+* ----------------------------------------------------------------------------
+* timed_path.sp -- launch flop Q driving the capture flop D
+* ----------------------------------------------------------------------------
+{models}
+.include {netlist}
+.temp {temp}
+.option method=trap
+
+* Supplies
+vvdd vdd 0 {vdd}
+
+* Stimulus
+vclk clk  0 pwl({clock})
+vd   data 0 pwl({data})
+
+* Launch and capture flops, clear tied high, Q_N open
+xff1 stage ff1_qn clk data  vdd vdd 0 {cell}
+xff2 ff2_q ff2_qn clk stage vdd vdd 0 {cell}
+
+* Wire load
+{wire}
+
+.tran {step} {stop} 0 {step}
+
+* Measurements
+.meas tran t_clock     when v(clk)={half} rise={test_rise}
+.meas tran t_stage     when v(stage)={half} {cross}=1 td={test_start}
+.meas tran t_low       when v(stage)={low} {cross}=1 td={test_start}
+.meas tran t_high      when v(stage)={high} {cross}=1 td={test_start}
+.meas tran stage_start find v(stage) at={test_start}
+.meas tran stage_end   find v(stage) at={end}
+.meas tran ff2_start   find v(ff2_q) at={test_start}
+.meas tran ff2_end     find v(ff2_q) at={end}
+
+* Batch mode runs the transient after this block, so the thread count set
+* here holds for it.
+.control
+set num_threads=1
+.endc
+.end
