@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before the first build. The table below holds each
 finding, its severity, the fix, and the test or run that covers it. Rows 11
-to 13 were found during the first characterization and changed the design.
+to 15 were found during the first characterization and changed the design.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +108,23 @@ to 13 were found during the first characterization and changed the design.
      - The sample keeps the shipped 7 by 7 delay grid and samples only the
        constraint grid.
      - signoff run signoff/sample.toml (arcs, between-point items).
+   * - 14
+     - The convergence study checked 50 % crossings at the search load only.
+       At 1 fF and the fastest clock, the 5 ps step left the output slews
+       up to 0.52 ps from a 1 ps-step run.
+     - medium
+     - The delay bench's step scales with the output load (1 ps per 10 fF,
+       at least 0.5 ps, at most the searches' step). The study also checks
+       the 20, 50 and 80 % crossings of the delay bench at the least and the
+       search load against a 0.1 ps step.
+     - slipcq convergence (reports/typ/convergence.txt, delay part).
+   * - 15
+     - Flip-flop to flip-flop path with no wire load: the slew at the
+       capture flop's D pin from OpenSTA is 17 to 24 % above ngspice of the
+       same path, because the real pin slows the edge less than its
+       charge-over-swing capacitance does.
+     - low
+     - None in the characterizer. One Liberty capacitance per pin cannot
+       model it. The arrival, which is the timed figure, meets 10 %. The
+       slew stays in the gate as a listed miss in signoff/pending.
+     - tests/gates/timed_paths.py (MISS lines).

@@ -273,8 +273,49 @@ int memory_command(const std::string& corner_file, const std::string& cell_file,
     return 0;
 }
 
+// Delay bench: the load-scaled step against a 0.1 ps step at the least and
+// the search load, fastest and slowest clock, each slew threshold crossing
+int delay_convergence(const Context& context, spice::Session& session) {
+    const auto& delay = context.header.templates.at(context.corner.delay_template);
+    double ns = context.header.time_unit, pf = context.header.capacitance_unit;
+    const double bound = 0.2e-12;
+    auto reference_setup = context.worker.bench;
+    reference_setup.max_step = reference_setup.least_step = 0.1e-12;
+    FlopBench reference(session, context.worker.cell, reference_setup);
+    FlopBench ruled(session, context.worker.cell, context.worker.bench);
+
+    std::cout << "\ndelay bench: load-scaled step against a 0.1 ps step\n"
+              << "output  slew_ns  load_pf  edge  step_ps  first_ps  delay_ps  last_ps  error_ps\n";
+    double worst = 0;
+    for (double slew : {delay.index.at(0).front(), delay.index.at(0).back()})
+        for (double load : {delay.index.at(1).front(), delay.index.at(1).at(context.corner.load_index)})
+            for (const auto* output : context.worker.cell.outputs())
+                for (Edge edge : {Edge::rise, Edge::fall}) {
+                    auto fine = reference.delay(output->name, edge, slew * ns, load * pf, load * pf);
+                    auto coarse = ruled.delay(output->name, edge, slew * ns, load * pf, load * pf);
+                    double error = std::max({std::fabs(coarse.first - fine.first),
+                                             std::fabs(coarse.delay - fine.delay),
+                                             std::fabs(coarse.first + coarse.transition -
+                                                       fine.first - fine.transition)});
+                    worst = std::max(worst, error);
+                    std::cout << std::defaultfloat << std::setprecision(6) << output->name << "  " << slew
+                              << "  " << load << "  " << measure::edge_name(edge) << "  "
+                              << ruled.delay_step(load * pf) * 1e12 << std::fixed << std::setprecision(3)
+                              << "  " << coarse.first * 1e12 << "  " << coarse.delay * 1e12 << "  "
+                              << (coarse.first + coarse.transition) * 1e12 << "  " << error * 1e12
+                              << std::defaultfloat << '\n';
+                }
+    std::cout << "delay_worst_error_ps = " << worst * 1e12 << '\n';
+    if (worst > bound) {
+        std::cerr << "error: the delay bench's step rule misses " << bound * 1e12 << " ps\n";
+        return 1;
+    }
+    return 0;
+}
+
 int convergence_command(const std::string& corner_file, const std::string& cell_file,
-                        const std::string& run_root, const std::vector<double>& steps_ps) {
+                        const std::string& run_root, const std::vector<double>& steps_ps,
+                        bool searches) {
     Context context = load(corner_file, cell_file, run_root);
     fs::path folder = fs::absolute(fs::path(run_root) / "convergence");
     fs::create_directories(folder);
@@ -299,7 +340,7 @@ int convergence_command(const std::string& corner_file, const std::string& cell_
         double setup;
     };
     std::vector<Case> cases;
-    {
+    if (searches) {
         FlopBench bench(session, context.worker.cell, context.worker.bench);
         for (const auto& slews : pairs)
             for (Edge edge : {Edge::rise, Edge::fall}) {
@@ -318,7 +359,7 @@ int convergence_command(const std::string& corner_file, const std::string& cell_
     steps.insert(steps.end(), steps_ps.begin(), steps_ps.end());
     std::vector<std::pair<double, double>> reference(cases.size());
     std::map<double, double> worst;
-    for (double step_ps : steps) {
+    for (double step_ps : searches ? steps : std::vector<double>{}) {
         auto setup = context.worker.bench;
         setup.max_step = step_ps * 1e-12;
         FlopBench bench(session, context.worker.cell, setup);
@@ -333,12 +374,18 @@ int convergence_command(const std::string& corner_file, const std::string& cell_
             double error = std::max(std::fabs(tccq - reference[k].first),
                                     std::fabs(pushed.clock_to_q - reference[k].second));
             worst[step_ps] = std::max(worst[step_ps], error);
-            std::cout << std::setw(7) << step_ps << "  " << std::setw(7) << item.slews.data / ns << "  "
-                      << std::setw(8) << item.slews.clock / ns << "  " << std::setw(4)
+            std::cout << std::defaultfloat << std::setprecision(6) << std::setw(7) << step_ps << "  "
+                      << std::setw(7) << item.slews.data / ns << "  " << std::setw(8)
+                      << item.slews.clock / ns << "  " << std::setw(4)
                       << measure::edge_name(item.edge) << "  " << std::fixed << std::setprecision(3)
                       << tccq * 1e12 << "  " << pushed.clock_to_q * 1e12 << "  " << std::setprecision(2)
                       << seconds << std::defaultfloat << '\n';
         }
+    }
+
+    if (!searches) {
+        std::cout << "searches not run\n";
+        return delay_convergence(context, session);
     }
 
     double chosen = 0;
@@ -351,7 +398,7 @@ int convergence_command(const std::string& corner_file, const std::string& cell_
         return 1;
     }
     std::cout << "chosen_step_ps = " << chosen << '\n';
-    return 0;
+    return delay_convergence(context, session);
 }
 
 }  // namespace
@@ -413,6 +460,8 @@ int main(int argc, char** argv) {
     convergence->add_option("--cell", cell)->check(CLI::ExistingFile);
     convergence->add_option("--run-root", run_root);
     convergence->add_option("--steps", steps, "ps");
+    bool delay_only = false;
+    convergence->add_flag("--delay-only", delay_only, "study the delay bench's step rule alone");
 
     CLI11_PARSE(app, argc, argv);
     try {
@@ -421,7 +470,7 @@ int main(int argc, char** argv) {
         if (*delay) return delay_command(corner, cell, run_root, outputs, slew, load_value);
         if (*capacitance) return capacitance_command(corner, cell, run_root);
         if (*memory) return memory_command(corner, cell, run_root, runs);
-        if (*convergence) return convergence_command(corner, cell, run_root, steps);
+        if (*convergence) return convergence_command(corner, cell, run_root, steps, !delay_only);
     } catch (const std::exception& error) {
         std::cerr << "slipcq: " << error.what() << '\n';
         return 2;

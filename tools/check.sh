@@ -38,6 +38,10 @@ step sample build/main/slipcq characterize --grid sample --out build/sample \
 step unseen python3 tests/gates/unseen.py --slipcq build/main/slipcq \
     --liberty "lib/typ/$library" --work build/unseen --jobs "$jobs"
 
+# Flip-flop to flip-flop paths against ngspice of the same path
+step timed_paths python3 tests/gates/timed_paths.py --liberty "lib/typ/$library" \
+    --work build/timed_paths --jobs "$jobs"
+
 # Yosys mapping on every written library
 step mapping python3 tests/gates/mapping.py build/sample/*.lib lib/typ/*.lib
 

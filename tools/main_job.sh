@@ -7,9 +7,6 @@ cd "$(dirname "$0")/.."
 bash tools/setup.sh
 jobs=$(nproc)
 
-# Transient step study
-build/main/slipcq convergence --run-root build/run > reports/typ/convergence.txt
-
 # Refined grid, committed in lib/typ
 build/main/slipcq characterize --grid refined --out lib/typ --report reports/typ \
     --run-root build/run --workers "$jobs"

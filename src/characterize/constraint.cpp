@@ -16,6 +16,17 @@ Windows windows(const Frame& frame, const SlewPair& slews) {
     return window;
 }
 
+search::Result later_hold(const search::Result& held, const search::Result& other) {
+    search::Result hold = held.offset >= other.offset ? held : other;
+    hold.ok = held.ok && other.ok;
+    hold.at_window_end = held.at_window_end || other.at_window_end;
+    hold.runs = held.runs + other.runs;
+    hold.steps = held.steps + other.steps;
+    hold.widenings = held.widenings + other.widenings;
+    if (!hold.ok && hold.error.empty()) hold.error = held.ok ? other.error : held.error;
+    return hold;
+}
+
 ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edge edge,
                                    const SlewPair& slews) {
     ConstraintPoint point;
@@ -77,11 +88,7 @@ ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edg
         [&](double hold) { return !bench.glitch_from_other(pin, edge, slews, hold, tccq).disturbed; },
         window.hold_lo, window.hold_hi);
     note("glitch hold, Q from the other level", point.hold_other);
-    point.hold = point.hold_held.offset >= point.hold_other.offset ? point.hold_held : point.hold_other;
-    point.hold.runs = point.hold_held.runs + point.hold_other.runs;
-    point.hold.ok = point.hold_held.ok && point.hold_other.ok;
-    if (!point.hold.ok && point.hold.error.empty())
-        point.hold.error = point.hold_held.ok ? point.hold_other.error : point.hold_held.error;
+    point.hold = later_hold(point.hold_held, point.hold_other);
     if (point.hold.ok) {
         try {
             // A capture of the opposite level can fail at the glitch hold, because

@@ -39,6 +39,11 @@ struct Windows {
 };
 Windows windows(const Frame& frame, const SlewPair& slews);
 
+// The later of the two glitch holds. A failure or a window-end flag of
+// either level carries over, because the other level's value alone may be
+// the optimistic one.
+search::Result later_hold(const search::Result& held, const search::Result& other);
+
 ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edge edge,
                                    const SlewPair& slews);
 

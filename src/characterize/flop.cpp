@@ -36,6 +36,17 @@ std::string replace_all(std::string text, const std::string& key, const std::str
 
 spice::Points constant(double level) { return {{0.0, level}, {1e-9, level}}; }
 
+// Outputs must sit on their rail when the test ramp starts
+const double settled_share = 1e-3;
+
+void check_settled(const measure::Waveform& wave, double rail, double vdd, double at,
+                   const std::string& output) {
+    auto value = measure::value_at(wave, at);
+    if (std::fabs(value - rail) > settled_share * vdd)
+        throw spice::SimulationError(output + " is at " + std::to_string(value) +
+                                     " V when the test ramp starts, not settled on its rail");
+}
+
 // Time for a loaded output to settle, per farad of load (about three 20-80 %
 // transitions of these output stages)
 const double output_settle = 1.2e4;
@@ -132,11 +143,15 @@ void FlopBench::select(const Circuit& circuit) {
 }
 
 spice::Run FlopBench::run(const Stimulus& stimulus, const std::string& data_pin,
-                          const std::vector<std::string>& nodes) {
+                          const std::vector<std::string>& nodes, double step) {
     check_stimulus(setup_.frame, stimulus);
     session_.alter_pwl(source(cell_.clock), stimulus.clock);
     session_.alter_pwl(source(data_pin), stimulus.data);
-    return session_.tran(setup_.max_step, stimulus.stop, nodes);
+    return session_.tran(step, stimulus.stop, nodes);
+}
+
+double FlopBench::delay_step(double load_value) const {
+    return std::clamp(load_value * setup_.delay_step_per_farad, setup_.least_step, setup_.max_step);
 }
 
 double FlopBench::reference_observe(const SlewPair& slews) const {
@@ -154,9 +169,11 @@ CaptureRun FlopBench::capture(const std::string& pin, Edge data_edge, const Slew
     double observe = tccq > 0 ? setup_.frame.after_edge + 3 * tccq : reference_observe(slews);
     auto stimulus = build_stimulus(setup_.frame, slews.clock, data_edge == Edge::fall,
                                    {{-setup, data_edge, slews.data}}, observe);
-    auto result = run(stimulus, pin, {node(follower_)});
+    auto result = run(stimulus, pin, {node(follower_)}, setup_.max_step);
 
     measure::Waveform q{result.time, result.at(node(follower_))};
+    check_settled(q, data_edge == Edge::rise ? 0.0 : setup_.frame.vdd, setup_.frame.vdd,
+                  stimulus.test_start, follower_);
     auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd, data_edge,
                                       stimulus.test_start);
     CaptureRun capture;
@@ -187,10 +204,11 @@ GlitchRun FlopBench::glitch(const std::string& pin, Edge late_edge, const SlewPa
     auto stimulus = build_stimulus(setup_.frame, slews.clock, initial,
                                    {{hold, late_edge, slews.data}},
                                    setup_.frame.after_edge + 3 * tccq);
-    auto result = run(stimulus, pin, {node(follower_)});
+    auto result = run(stimulus, pin, {node(follower_)}, setup_.max_step);
 
     measure::Waveform q{result.time, result.at(node(follower_))};
     double rail = initial ? setup_.frame.vdd : 0.0;
+    check_settled(q, rail, setup_.frame.vdd, stimulus.test_start, follower_);
     GlitchRun glitch;
     glitch.height = measure::glitch_height(q, rail, stimulus.test_start, result.time.back());
     glitch.disturbed = measure::glitch_disturbed(q, rail, setup_.frame.vdd, stimulus.test_start,
@@ -198,40 +216,35 @@ GlitchRun FlopBench::glitch(const std::string& pin, Edge late_edge, const SlewPa
     return glitch;
 }
 
-Stimulus FlopBench::pulse_stimulus(Edge late_edge, const SlewPair& slews, double hold,
-                                   double tccq) const {
-    // The captured level arrives a settle time and one ramp ahead of the test
-    // edge, or of the late edge where that comes first, so the bracket's far
-    // end still gives a valid pulse (one that cannot capture)
-    bool initial = late_edge == Edge::rise;
-    double early = setup_.frame.settle + setup_.frame.ramp(slews.data);
-    double arrival = std::min(0.0, hold) - early;
-    return build_stimulus(setup_.frame, slews.clock, initial,
-                          {{arrival, measure::opposite(late_edge), slews.data}, {hold, late_edge, slews.data}},
-                          setup_.frame.after_edge + 3 * tccq);
-}
-
 GlitchRun FlopBench::glitch_from_other(const std::string& pin, Edge late_edge, const SlewPair& slews,
                                        double hold, double tccq) {
     select(hold_);
-    auto stimulus = pulse_stimulus(late_edge, slews, hold, tccq);
-    auto result = run(stimulus, pin, {node(follower_)});
+    auto stimulus = characterize::pulse_stimulus(setup_.frame, slews.data, slews.clock, late_edge, hold,
+                                                 setup_.frame.after_edge + 3 * tccq);
+    auto result = run(stimulus, pin, {node(follower_)}, setup_.max_step);
 
     measure::Waveform q{result.time, result.at(node(follower_))};
     double rail = late_edge == Edge::rise ? 0.0 : setup_.frame.vdd;
+    check_settled(q, setup_.frame.vdd - rail, setup_.frame.vdd, stimulus.test_start, follower_);
     GlitchRun glitch;
+    // Q must be inside the band one Tccq before the window ends, so the
+    // written hold does not sit where the capture only just completes
     glitch.disturbed = measure::settled_glitch_disturbed(q, rail, setup_.frame.vdd,
-                                                         stimulus.test_start, result.time.back());
+                                                         stimulus.test_start, result.time.back(),
+                                                         result.time.back() - tccq);
     return glitch;
 }
 
 CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPair& slews,
                             double hold, double tccq) {
     select(hold_);
-    auto stimulus = pulse_stimulus(late_edge, slews, hold, tccq);
-    auto result = run(stimulus, pin, {node(follower_)});
+    auto stimulus = characterize::pulse_stimulus(setup_.frame, slews.data, slews.clock, late_edge, hold,
+                                                 setup_.frame.after_edge + 3 * tccq);
+    auto result = run(stimulus, pin, {node(follower_)}, setup_.max_step);
 
     measure::Waveform q{result.time, result.at(node(follower_))};
+    check_settled(q, late_edge == Edge::rise ? setup_.frame.vdd : 0.0, setup_.frame.vdd,
+                  stimulus.test_start, follower_);
     auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd,
                                       measure::opposite(late_edge), stimulus.test_start);
     CaptureRun capture;
@@ -270,19 +283,22 @@ DelayRun FlopBench::delay(const std::string& output, Edge output_edge, double cl
     double observe = frame.after_edge + frame.ramp(clock_slew) / 2 + 1e-9 + settle;
     auto stimulus = build_stimulus(frame, clock_slew, data_edge == Edge::fall,
                                    {{-early, data_edge, fast}}, observe);
-    auto result = run(stimulus, data, {node(output)});
+    auto result = run(stimulus, data, {node(output)}, delay_step(load_value));
 
     measure::Waveform wave{result.time, result.at(node(output))};
     double vdd = setup_.frame.vdd;
+    check_settled(wave, output_edge == Edge::rise ? 0.0 : vdd, vdd, stimulus.test_start, output);
     auto crossing = measure::crossing(wave, setup_.delay_threshold * vdd, output_edge,
                                       stimulus.test_start);
     auto transition = measure::transition(wave, vdd, setup_.slew_lower, setup_.slew_upper,
                                           output_edge, stimulus.test_start,
                                           setup_.frame.slew_derate);
-    if (!crossing || !transition)
+    auto first = measure::crossing(wave, (output_edge == Edge::rise ? setup_.slew_lower : setup_.slew_upper) * vdd,
+                                   output_edge, stimulus.test_start);
+    if (!crossing || !transition || !first)
         throw spice::SimulationError(output + " " + measure::edge_name(output_edge) +
                                      " incomplete by the end of the delay run");
-    return {*crossing - stimulus.test_edge, *transition};
+    return {*crossing - stimulus.test_edge, *transition, *first - stimulus.test_edge};
 }
 
 // ----------------------------------------------------------------------------

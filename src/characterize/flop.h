@@ -33,6 +33,7 @@ struct GlitchRun {
 struct DelayRun {
     double delay = 0;        // s
     double transition = 0;   // s, by the slew thresholds and derate
+    double first = 0;        // s, first slew threshold crossing after the clock's 50 %
 };
 
 struct BenchSetup {
@@ -44,6 +45,8 @@ struct BenchSetup {
     double constraint_load = 0;  // F, on every output during searches
     double least_load = 0;       // F, first load of the delay template
     double max_step = 10e-12;
+    double delay_step_per_farad = 1e2;  // delay bench step per farad of output load
+    double least_step = 0.5e-12;
     double delay_threshold = 0.5;
     double slew_lower = 0.2;
     double slew_upper = 0.8;
@@ -86,6 +89,10 @@ public:
     DelayRun delay(const std::string& output, Edge output_edge, double clock_slew, double load,
                    double other_load);
 
+    // Step of the delay bench at a load: fast edges into small loads need a
+    // finer step than the searches, whose loads are fixed
+    double delay_step(double load) const;
+
     // Rise or fall input capacitance by charge over swing, in F
     double capacitance(const std::string& pin, Edge edge);
 
@@ -101,9 +108,8 @@ private:
 
     void select(const Circuit& circuit);
     void hold_inputs(const std::string& except_a, const std::string& except_b);
-    Stimulus pulse_stimulus(Edge late_edge, const SlewPair& slews, double hold, double tccq) const;
     spice::Run run(const Stimulus& stimulus, const std::string& data_pin,
-                   const std::vector<std::string>& nodes);
+                   const std::vector<std::string>& nodes, double step);
     double reference_observe(const SlewPair& slews) const;
 
     spice::Session& session_;

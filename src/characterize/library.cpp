@@ -54,7 +54,8 @@ std::string problem(const Record* record, const std::string& field) {
 Criteria notes_criteria() {
     return {"notes", "setup", "hold",
             "Setup by least D-to-Q delay (narrowing sweep to a span of 50 ps or less); hold by "
-            "5 % Q glitch. Characterized by Slipcq on plain netlists with ngspice."};
+            "5 % Q glitch, the later of Q held at the captured level and Q captured from the "
+            "other level. Characterized by Slipcq on plain netlists with ngspice."};
 }
 
 std::vector<liberty::Template> grid_templates(const liberty::Header& header, const Grid& grid,

@@ -83,6 +83,18 @@ Stimulus build_stimulus(const Frame& frame, double clock_slew, bool initial,
     return stimulus;
 }
 
+Stimulus pulse_stimulus(const Frame& frame, double data_slew, double clock_slew, Edge late_edge,
+                        double hold, double observe) {
+    // At the bracket's far end the late edge comes first, and the pulse
+    // still has to be valid (one that cannot capture)
+    bool initial = late_edge == Edge::rise;
+    double early = frame.settle + frame.ramp(data_slew);
+    double arrival = std::min(0.0, hold) - early;
+    return build_stimulus(frame, clock_slew, initial,
+                          {{arrival, measure::opposite(late_edge), data_slew}, {hold, late_edge, data_slew}},
+                          observe);
+}
+
 void check_stimulus(const Frame& frame, const Stimulus& stimulus) {
     auto increasing = [](const spice::Points& points, const char* name) {
         if (points.empty() || points.front().first != 0.0)

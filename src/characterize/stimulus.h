@@ -57,6 +57,12 @@ struct Stimulus {
 Stimulus build_stimulus(const Frame& frame, double clock_slew, bool initial,
                         const std::vector<DataEdge>& edges, double observe);
 
+// Pulse timeline keyed on the late edge: D takes the captured level a settle
+// time and one ramp ahead of the test edge, or of the late edge where that
+// comes first, and leaves it with the late edge at 'hold'
+Stimulus pulse_stimulus(const Frame& frame, double data_slew, double clock_slew, Edge late_edge,
+                        double hold, double observe);
+
 // Throws BenchError when source times are not increasing, when the clock
 // does not reach both rails before the test edge, when the clock's fall ends
 // less than 'settle' before the test ramp, or when the preparatory edge is less

@@ -68,7 +68,7 @@ std::vector<double> crossings(const Waveform& wave, double level, Edge edge) {
 }
 
 // Value at time t, linear between samples; t must lie inside the waveform
-double value_at(const Waveform& wave, double t) {
+double interpolated(const Waveform& wave, double t) {
     const auto upper = std::lower_bound(wave.time.begin(), wave.time.end(), t);
     const std::size_t i = upper - wave.time.begin();
     if (wave.time[i] == t)
@@ -130,8 +130,8 @@ double glitch_height(const Waveform& wave, double rail, double t_from, double t_
         throw std::invalid_argument(text.str());
     }
 
-    double height = std::max(std::fabs(value_at(wave, t_from) - rail),
-                             std::fabs(value_at(wave, t_to) - rail));
+    double height = std::max(std::fabs(interpolated(wave, t_from) - rail),
+                             std::fabs(interpolated(wave, t_to) - rail));
     for (std::size_t i = 0; i < wave.time.size(); ++i)
         if (wave.time[i] >= t_from && wave.time[i] <= t_to)
             height = std::max(height, std::fabs(wave.value[i] - rail));
@@ -145,8 +145,20 @@ bool glitch_disturbed(const Waveform& wave, double rail, double vdd, double t_fr
     return glitch_height(wave, rail, t_from, t_to) >= glitch_fraction * vdd;
 }
 
+double value_at(const Waveform& wave, double time) {
+    check_waveform(wave);
+    if (time < wave.time.front() || time > wave.time.back())
+        throw std::invalid_argument("time outside the waveform");
+    return interpolated(wave, time);
+}
+
 bool settled_glitch_disturbed(const Waveform& wave, double rail, double vdd, double t_from,
                               double t_to) {
+    return settled_glitch_disturbed(wave, rail, vdd, t_from, t_to, t_to);
+}
+
+bool settled_glitch_disturbed(const Waveform& wave, double rail, double vdd, double t_from,
+                              double t_to, double enter_by) {
     if (!(vdd > 0.0))
         throw std::invalid_argument("glitch check: vdd must be positive");
     check_waveform(wave);
@@ -156,7 +168,7 @@ bool settled_glitch_disturbed(const Waveform& wave, double rail, double vdd, dou
 
     // First sample inside the band around the captured rail
     for (std::size_t i = 0; i < wave.time.size(); ++i) {
-        if (wave.time[i] < t_from || wave.time[i] > t_to) continue;
+        if (wave.time[i] < t_from || wave.time[i] > std::min(t_to, enter_by)) continue;
         if (std::fabs(wave.value[i] - rail) < limit)
             return glitch_height(wave, rail, wave.time[i], t_to) >= limit;
     }

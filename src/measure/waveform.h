@@ -34,6 +34,9 @@ std::optional<double> transition(const Waveform& wave, double vdd, double lower,
                                  double upper, Edge edge, double t_from,
                                  double derate = 1.0);
 
+// Value at a time inside the waveform, linearly interpolated; throws outside
+double value_at(const Waveform& wave, double time);
+
 // Largest excursion from rail over [t_from, t_to], in volts
 double glitch_height(const Waveform& wave, double rail, double t_from, double t_to);
 
@@ -48,6 +51,10 @@ bool glitch_disturbed(const Waveform& wave, double rail, double vdd, double t_fr
 // unless it enters the band around rail within the window and stays there
 bool settled_glitch_disturbed(const Waveform& wave, double rail, double vdd, double t_from,
                               double t_to);
+
+// The same, where Q must also be inside the band by 'enter_by'
+bool settled_glitch_disturbed(const Waveform& wave, double rail, double vdd, double t_from,
+                              double t_to, double enter_by);
 
 // Two-column CSV (time in s, value in V), '#' comments allowed.
 // Throws std::runtime_error naming file and line on a garbled line.

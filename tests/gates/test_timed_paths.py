@@ -133,6 +133,24 @@ class WorstTest(unittest.TestCase):
                       lines)
         self.assertIn("worst slew - %", lines)
 
+    def test_slew_over_bound_is_a_listed_miss(self):
+        slow = figure("110.01", "100", "slew_rise/a")
+        (passed, failed), lines = self.report_of([slow, figure("101", "100")])
+        self.assertEqual((passed, failed), (1, 0))
+        self.assertIn("MISS slew_rise/a 110.010 100.000 +10.01 10%", lines)
+        self.assertIn("1 listed misses (slew at the capture pin, design review row 15)", lines)
+
+    def test_arrival_over_bound_is_never_a_miss(self):
+        late = figure("89.99", "100", "arrival_fall/a")
+        (passed, failed), lines = self.report_of([late, figure("101", "100", "slew_fall/a")])
+        self.assertEqual((passed, failed), (1, 1))
+        self.assertIn("FAIL arrival_fall/a 89.990 100.000 -10.01 10%", lines)
+
+    def test_slew_without_value_still_fails(self):
+        lost = timed_paths.Figure("slew_rise/b", problem="ngspice: s_stage failed")
+        (passed, failed), _ = self.report_of([lost])
+        self.assertEqual((passed, failed), (0, 1))
+
     def test_no_figure_fails(self):
         (passed, failed), lines = self.report_of([])
         self.assertEqual((passed, failed), (0, 1))

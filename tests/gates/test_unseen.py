@@ -26,8 +26,10 @@ KIT_LIB = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
 CONSTRAINT_GRID = [D("0.0186"), D("0.1846"), D("0.3505"), D("0.51636"), D("1.263"), D("2.5074")]
 DELAY_SLEWS     = [D("0.0186"), D("0.0966"), D("0.174"), D("0.3294"), D("0.6408"),
                    D("1.263"), D("2.5074")]
-DELAY_LOADS     = [D("0.001"), D("0.0234"), D("0.039"), D("0.0648"), D("0.108"),
-                   D("0.18"), D("0.3")]
+DELAY_LOADS     = [D("0.001"), D("0.0085"), D("0.016"), D("0.0234"), D("0.039"), D("0.0648"),
+                   D("0.108"), D("0.18"), D("0.3")]
+SHIPPED_LOADS   = [D("0.001"), D("0.0234"), D("0.039"), D("0.0648"), D("0.108"), D("0.18"),
+                   D("0.3")]
 
 CONSTRAINT_TEXT = """\
 data_slew_ns,clock_slew_ns,edge
@@ -456,12 +458,18 @@ class PlacementTest(unittest.TestCase):
 
     def test_delay_points(self):
         points = unseen.parse_delay_cases(unseen.DELAY_CASES.read_text())
-        self.assertEqual(len(points), 3)
-        first, second, last = points
+        self.assertEqual(len(points), 4)
+        first, second, last, fourth = points
         self.assertEqual(first.slew, middle(DELAY_SLEWS, 0))
         self.assertIn(first.load, DELAY_LOADS)
         self.assertIn(second.slew, DELAY_SLEWS)
-        self.assertEqual(second.load, middle(DELAY_LOADS, 0))
+
+        # The middle of the shipped first load interval, which missed there,
+        # stays off the refined grid
+        self.assertEqual(second.load, middle(SHIPPED_LOADS, 0))
+        self.assertNotIn(second.load, DELAY_LOADS)
+        self.assertIn(fourth.slew, DELAY_SLEWS)
+        self.assertEqual(fourth.load, middle(DELAY_LOADS, 0))
         self.assertEqual(interval_of(DELAY_SLEWS, last.slew), len(DELAY_SLEWS) - 2)
         self.assertEqual(interval_of(DELAY_LOADS, last.load), len(DELAY_LOADS) - 2)
         self.assertEqual(last.slew, middle(DELAY_SLEWS, len(DELAY_SLEWS) - 2))
@@ -559,8 +567,8 @@ class GateTest(unittest.TestCase):
     def test_values_inside_bounds_pass(self):
         status, lines = self.run_gate(self.answers())
         self.assertEqual(status, 0, lines)
-        self.assertEqual(lines[-1], "30 passed, 0 failed")
-        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 30)
+        self.assertEqual(lines[-1], "38 passed, 0 failed")
+        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 38)
         self.assertTrue(any(line.startswith("worst min_dq 4.0") for line in lines))
         self.assertTrue(any(line.startswith("worst glitch 3.0") for line in lines))
         self.assertTrue(any(line.startswith("worst delay 3.84") for line in lines))
@@ -573,7 +581,7 @@ class GateTest(unittest.TestCase):
             "hold_at_window_end = 0", "hold_at_window_end = 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "29 passed, 1 failed")
+        self.assertEqual(lines[-1], "37 passed, 1 failed")
         self.assertTrue(any(line.startswith(f"FAIL hold_{point.edge} {point.label()} ")
                             and "window end" in line for line in lines))
 
@@ -584,7 +592,7 @@ class GateTest(unittest.TestCase):
             "stdout": "", "stderr": "error: Q: timestep too small\n", "status": 1}
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "22 passed, 8 failed")
+        self.assertEqual(lines[-1], "30 passed, 8 failed")
         self.assertTrue(any("timestep too small" in line for line in lines))
 
     def test_garbled_slipcq_output_fails_gate(self):
@@ -594,12 +602,12 @@ class GateTest(unittest.TestCase):
         answers[key]["stdout"] = answers[key]["stdout"].replace("setup_ok = 1", "setup_ok 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "28 passed, 2 failed")
+        self.assertEqual(lines[-1], "36 passed, 2 failed")
 
     def test_failing_sta_script_fails_gate(self):
         status, lines = self.run_gate(self.answers(), liberty=GARBLED)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "0 passed, 30 failed")
+        self.assertEqual(lines[-1], "0 passed, 38 failed")
 
     def test_missing_library_fails_gate(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -48,10 +48,14 @@ HIGH_NS       = 2.0      # ns, clock high between ramps
 LOW_NS        = 4.0      # ns, clock low between ramps
 DATA_LEAD_NS  = 1.0      # ns, clock fall end to launch data ramp start
 AFTER_NS      = 3.0      # ns, observation after the test ramp ends
-STEP_NS       = 0.001    # ns, print and maximum step
 PREP_EDGES    = 2        # clock rises ahead of the test edge
 SETTLED_SHARE = 0.05     # of VDD, distance from a rail that counts as settled
 PLAN_LIMIT_PS = 0.05     # measured clock crossing against its plan
+
+# Without a wire load the capture pin sees transitions of 16 to 20 ps, which a
+# 10 ps step overstates by 1 to 2 ps, so the step is 1 ps (a 0.5 ps step moves
+# them by less than 0.1 ps).
+STEP_NS       = 0.001    # ns, print and maximum step
 
 # ----------------------------------------------------------------------------
 # Pass limit
@@ -232,7 +236,7 @@ def row_values(line, spans, description_start):
 def parse_path(text, edge, clock_slew):
     """Arrival and slew at the capture flop's D in ps, with the load that
     the launch flop's Q was looked up at."""
-    lines = [line for line in text.splitlines()]
+    lines = text.splitlines()
     arrow = "^" if edge == "rise" else "v"
     wanted_heads = {
         "Startpoint": f"ff1 {FLOP_LINE}",
@@ -243,7 +247,7 @@ def parse_path(text, edge, clock_slew):
 
     index = 0
     heads = {}
-    while index < len(lines) and not lines[index].split()[:1] == ["Cap"]:
+    while index < len(lines) and lines[index].split()[:1] != ["Cap"]:
         line = lines[index]
         index += 1
         if not line.strip():
@@ -571,8 +575,26 @@ def shown(value, places=3, sign=False):
     return f"{value:+.{places}f}" if sign else f"{value:.{places}f}"
 
 
+# The slew at the capture pin is a listed miss (design review, row 15): the real D
+# pin slows the edge less than its charge-over-swing capacitance does, which
+# a single Liberty capacitance cannot model. An over-bound slew is printed as
+# MISS and does not fail the gate; a slew without a value still fails.
+LISTED_MISSES = ("slew_",)
+
+
+def listed_miss(figure, verdict):
+    return (not verdict.passed and verdict.problem is None
+            and figure.name.startswith(LISTED_MISSES))
+
+
+def status(figure, verdict):
+    if verdict.passed:
+        return "PASS"
+    return "MISS" if listed_miss(figure, verdict) else "FAIL"
+
+
 def result_line(figure, verdict):
-    line = (f"{'PASS' if verdict.passed else 'FAIL'} {figure.name} {shown(figure.sta)} "
+    line = (f"{status(figure, verdict)} {figure.name} {shown(figure.sta)} "
             f"{shown(figure.spice)} {shown(verdict.percent, 2, True)} {float(BOUND) * 100:g}%")
     if verdict.problem:
         line += f" ({verdict.problem})"
@@ -602,9 +624,12 @@ def report(figures, out=None):
     for quantity in QUANTITIES:
         print(worst_line(quantity, judged), file=out)
     passed = sum(1 for _, verdict in judged if verdict.passed)
-    failed = len(judged) - passed
+    missed = sum(1 for figure, verdict in judged if listed_miss(figure, verdict))
+    failed = len(judged) - passed - missed
     if not judged:
         failed = 1
+    if missed:
+        print(f"{missed} listed misses (slew at the capture pin, design review row 15)", file=out)
     print(f"{passed} passed, {failed} failed", file=out)
     return passed, failed
 
