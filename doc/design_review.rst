@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before the first build. The table below holds each
 finding, its severity, the fix, and the test or run that covers it. Rows 11
 to 15 were found during the first characterization and changed the design.
+Rows 16 to 22 come from a review of those changes by a reviewer who was
+given only the requirements and the plan.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +127,57 @@ to 15 were found during the first characterization and changed the design.
        charge-over-swing capacitance does.
      - low
      - None in the characterizer. One Liberty capacitance per pin cannot
-       model it. The arrival, which is the timed figure, meets 10 %. The
-       slew stays in the gate as a listed miss in signoff/pending.
+       model it. The arrival, which is the timed figure, meets 10 % and
+       fails CI when it misses. The slew stays in the gate as a listed miss
+       that the gate prints as MISS, and does not fail CI.
      - tests/gates/timed_paths.py (MISS lines).
+   * - 16
+     - The other-level glitch run used the pulse's early edge at a fixed
+       1 ns plus one data ramp ahead of the clock, so at the bracket's far
+       end the late edge came first and the bench was rejected.
+     - high
+     - The captured level arrives a settle time and one ramp ahead of the
+       earlier of the test edge and the late edge.
+     - HoldPulse.ValidAcrossTheBracketAtTheSlowestPair (both ends and three
+       widenings at D and CLK 2.5074 ns), and the sample run with holds at
+       every point.
+   * - 17
+     - CI budget with the second hold search, the refined delay grid and
+       the slowest-of-three delay rule.
+     - high
+     - Measured on 2 cores rather than estimated. The determinism check is
+       not built (signoff/pending).
+     - reports/typ/budget.md (wall time of .ci/run on 2 cores).
+   * - 18
+     - The other-level hold could sit where Q only just enters the band
+       before the window ends, so the window set the value.
+     - medium
+     - Q must enter the band one Tccq before the window ends. The second
+       simulation applies the same rule.
+     - HoldSettled.EnteringAfterTheLimitIsDisturbed, and the second
+       simulation's hold checks at D 0.0186 ns, CLK 2.5074 ns.
+   * - 19
+     - The unseen glitch gate must use both levels.
+     - medium
+     - No change needed. The gate runs the same constraint job, which
+       writes the later level.
+     - tests/gates/unseen.py.
+   * - 20
+     - A bench could measure an edge that starts from a node still moving.
+     - medium
+     - Every bench checks that the measured output is within 0.1 % of VDD
+       of its rail when the test ramp starts, else the run fails.
+     - Every characterization run (no sample point failed it).
+   * - 21
+     - The slowest-of-three rule named delays only.
+     - low
+     - Delays and transitions each take their own slowest variant. The
+       unseen-delay gate's direct runs use the same rule.
+     - tests/gates/unseen.py, delay part.
+   * - 22
+     - A flag or failure of the earlier hold level was dropped when the
+       later level was written.
+     - low
+     - A failure or window-end flag of either level carries over to the
+       written hold.
+     - HoldLater tests, both orders.

@@ -254,14 +254,8 @@ int capacitance_command(const std::string& corner_file, const std::string& cell_
 int memory_command(const std::string& corner_file, const std::string& cell_file, const std::string& run_root,
                    int runs) {
     Context context = load(corner_file, cell_file, run_root);
-    fs::path folder = fs::absolute(fs::path(run_root) / "memory");
-    fs::create_directories(folder);
-    fs::copy_file(context.worker.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
-    setenv("PDK", context.worker.kit.c_str(), 1);
-    setenv("OMP_NUM_THREADS", "1", 1);
-    std::ofstream log(folder / "ngspice.log");
-    spice::Session session(folder, log);
-    FlopBench bench(session, context.worker.cell, context.worker.bench);
+    LocalSession local(context.worker, fs::path(run_root) / "memory");
+    FlopBench bench(local.session(), context.worker.cell, context.worker.bench);
     SlewPair slews{context.worker.bench.frame.fast_slew, context.worker.bench.frame.fast_slew};
     double tccq = bench.tccq("D", Edge::rise, slews);
     bench.capture("D", Edge::rise, slews, 0.2e-9, tccq);
@@ -317,13 +311,8 @@ int convergence_command(const std::string& corner_file, const std::string& cell_
                         const std::string& run_root, const std::vector<double>& steps_ps,
                         bool searches) {
     Context context = load(corner_file, cell_file, run_root);
-    fs::path folder = fs::absolute(fs::path(run_root) / "convergence");
-    fs::create_directories(folder);
-    fs::copy_file(context.worker.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
-    setenv("PDK", context.worker.kit.c_str(), 1);
-    setenv("OMP_NUM_THREADS", "1", 1);
-    std::ofstream log(folder / "ngspice.log");
-    spice::Session session(folder, log);
+    LocalSession local(context.worker, fs::path(run_root) / "convergence");
+    auto& session = local.session();
 
     const auto& grid = context.corner.grids.at("refined").constraint;
     double ns = context.header.time_unit;

@@ -190,6 +190,11 @@ Record run_job(FlopBench& bench, const Job& job) {
 
 namespace {
 
+void start_environment(const WorkerSetup& setup) {
+    setenv("PDK", setup.kit.c_str(), 1);
+    setenv("OMP_NUM_THREADS", "1", 1);
+}
+
 void prepare_folder(const WorkerSetup& setup, const std::filesystem::path& folder) {
     std::filesystem::create_directories(folder);
     std::filesystem::copy_file(setup.spiceinit, folder / ".spiceinit",
@@ -202,8 +207,7 @@ void prepare_folder(const WorkerSetup& setup, const std::filesystem::path& folde
 template <typename Next>
 void work(const WorkerSetup& setup, const std::vector<Job>& jobs,
           const std::filesystem::path& folder, Next next) {
-    setenv("PDK", setup.kit.c_str(), 1);
-    setenv("OMP_NUM_THREADS", "1", 1);
+    start_environment(setup);
     std::ofstream log(folder / "ngspice.log");
     std::ofstream records(folder / "records.tsv");
 
@@ -252,6 +256,14 @@ std::map<std::string, Record> collect(const std::vector<Job>& jobs,
 }
 
 }  // namespace
+
+LocalSession::LocalSession(const WorkerSetup& setup, const std::filesystem::path& folder) {
+    auto absolute = std::filesystem::absolute(folder);
+    prepare_folder(setup, absolute);
+    start_environment(setup);
+    log_.open(absolute / "ngspice.log");
+    session_ = std::make_unique<spice::Session>(absolute, log_);
+}
 
 std::map<std::string, Record> run_here(const WorkerSetup& setup, const std::vector<Job>& jobs,
                                        const std::filesystem::path& folder) {

@@ -4,6 +4,8 @@
 #pragma once
 
 #include <filesystem>
+#include <fstream>
+#include <memory>
 #include <map>
 #include <optional>
 #include <string>
@@ -67,6 +69,18 @@ struct WorkerSetup {
 // must come back; a job that failed comes back with an 'error' field.
 std::map<std::string, Record> run_pool(const WorkerSetup& setup, const std::vector<Job>& jobs,
                                        int workers);
+
+// A session of this process in its own run folder, with the kit's
+// .spiceinit, PDK and one thread
+class LocalSession {
+public:
+    LocalSession(const WorkerSetup& setup, const std::filesystem::path& folder);
+    spice::Session& session() { return *session_; }
+
+private:
+    std::ofstream log_;
+    std::unique_ptr<spice::Session> session_;
+};
 
 // Runs jobs in this process on a session of its own (single-point commands)
 std::map<std::string, Record> run_here(const WorkerSetup& setup, const std::vector<Job>& jobs,

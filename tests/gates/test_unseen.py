@@ -23,7 +23,9 @@ KIT_LIB = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
                "sg13g2_stdcell_typ_1p20V_25C.lib")
 
 # Full library grids (ns, pF)
-CONSTRAINT_GRID = [D("0.0186"), D("0.1846"), D("0.3505"), D("0.51636"), D("1.263"), D("2.5074")]
+CONSTRAINT_GRID = [D("0.0186"), D("0.0739"), D("0.1293"), D("0.1846"), D("0.3505"), D("0.51636"),
+                   D("1.263"), D("2.5074")]
+EARLIER_GRID    = [D("0.0186"), D("0.1846"), D("0.3505"), D("0.51636"), D("1.263"), D("2.5074")]
 DELAY_SLEWS     = [D("0.0186"), D("0.0966"), D("0.174"), D("0.3294"), D("0.6408"),
                    D("1.263"), D("2.5074")]
 DELAY_LOADS     = [D("0.001"), D("0.0085"), D("0.016"), D("0.0234"), D("0.039"), D("0.0648"),
@@ -445,12 +447,21 @@ def middle(axis, index):
 class PlacementTest(unittest.TestCase):
     def test_constraint_points(self):
         points = unseen.parse_constraint_cases(unseen.CONSTRAINT_CASES.read_text())
-        self.assertEqual(len(points), 3)
-        first, second, last = points
-        self.assertEqual(first.data, middle(CONSTRAINT_GRID, 0))
+        self.assertEqual(len(points), 5)
+        first, second, last, fourth, fifth = points
+
+        # The first two were the first interval's middles of the earlier
+        # grid, where the falling setup missed; they stay, off the grid
+        self.assertEqual(first.data, middle(EARLIER_GRID, 0))
+        self.assertEqual(second.clock, middle(EARLIER_GRID, 0))
+        self.assertNotIn(first.data, CONSTRAINT_GRID)
+        self.assertNotIn(second.clock, CONSTRAINT_GRID)
         self.assertIn(first.clock, CONSTRAINT_GRID)
         self.assertIn(second.data, CONSTRAINT_GRID)
-        self.assertEqual(second.clock, middle(CONSTRAINT_GRID, 0))
+        self.assertEqual(fourth.data, middle(CONSTRAINT_GRID, 0))
+        self.assertIn(fourth.clock, CONSTRAINT_GRID)
+        self.assertIn(fifth.data, CONSTRAINT_GRID)
+        self.assertEqual(fifth.clock, middle(CONSTRAINT_GRID, 0))
         last_interval = len(CONSTRAINT_GRID) - 2
         self.assertEqual(last.data, middle(CONSTRAINT_GRID, last_interval))
         self.assertEqual(last.clock, middle(CONSTRAINT_GRID, last_interval))
@@ -567,8 +578,8 @@ class GateTest(unittest.TestCase):
     def test_values_inside_bounds_pass(self):
         status, lines = self.run_gate(self.answers())
         self.assertEqual(status, 0, lines)
-        self.assertEqual(lines[-1], "38 passed, 0 failed")
-        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 38)
+        self.assertEqual(lines[-1], "42 passed, 0 failed")
+        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 42)
         self.assertTrue(any(line.startswith("worst min_dq 4.0") for line in lines))
         self.assertTrue(any(line.startswith("worst glitch 3.0") for line in lines))
         self.assertTrue(any(line.startswith("worst delay 3.84") for line in lines))
@@ -581,7 +592,7 @@ class GateTest(unittest.TestCase):
             "hold_at_window_end = 0", "hold_at_window_end = 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "37 passed, 1 failed")
+        self.assertEqual(lines[-1], "41 passed, 1 failed")
         self.assertTrue(any(line.startswith(f"FAIL hold_{point.edge} {point.label()} ")
                             and "window end" in line for line in lines))
 
@@ -592,7 +603,7 @@ class GateTest(unittest.TestCase):
             "stdout": "", "stderr": "error: Q: timestep too small\n", "status": 1}
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "30 passed, 8 failed")
+        self.assertEqual(lines[-1], "34 passed, 8 failed")
         self.assertTrue(any("timestep too small" in line for line in lines))
 
     def test_garbled_slipcq_output_fails_gate(self):
@@ -602,12 +613,12 @@ class GateTest(unittest.TestCase):
         answers[key]["stdout"] = answers[key]["stdout"].replace("setup_ok = 1", "setup_ok 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "36 passed, 2 failed")
+        self.assertEqual(lines[-1], "40 passed, 2 failed")
 
     def test_failing_sta_script_fails_gate(self):
         status, lines = self.run_gate(self.answers(), liberty=GARBLED)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "0 passed, 38 failed")
+        self.assertEqual(lines[-1], "0 passed, 42 failed")
 
     def test_missing_library_fails_gate(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -13,6 +13,10 @@ import sys
 from decimal import Decimal
 from pathlib import Path
 
+from gate_common import (EDGES, NUMBER_RE, PS_PER_NS, GateError, data_lines, last_line,
+                         number, positive_count, read_text, readable_library, row_fields,
+                         run_gate, sta_environment)
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 
@@ -65,28 +69,12 @@ BOUND = Decimal("0.10")  # of the ngspice value, arrival and slew alike
 STA_TIME_LIMIT   = 300   # s for the OpenSTA run
 SPICE_TIME_LIMIT = 900   # s for one ngspice run
 
-EDGES      = ("rise", "fall")
 QUANTITIES = ("arrival", "slew")
-PS_PER_NS  = Decimal(1000)
-
-
-class GateError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
 # Numbers
 # ----------------------------------------------------------------------------
-NUMBER_RE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-
-
-def number(text, what):
-    """Plain decimal number kept exact, so that the bound holds to the digit."""
-    if not NUMBER_RE.fullmatch(text):
-        raise GateError(f"{what} '{text}' is not a number")
-    return Decimal(text)
-
-
 def close(seen, wanted, tolerance):
     return abs(seen - wanted) <= tolerance
 
@@ -110,20 +98,10 @@ class Case:
 
 
 def parse_cases(text, source="cases"):
-    lines = text.splitlines()
-    if not lines:
-        raise GateError(f"{source}: empty file")
-    header = [field.strip() for field in lines[0].split(",")]
-    if header != list(CASE_COLUMNS):
-        raise GateError(f"{source}: header '{lines[0]}' is not '{','.join(CASE_COLUMNS)}'")
-
     cases = []
-    for index, line in enumerate(lines[1:], 2):
+    for index, line in enumerate(data_lines(text, CASE_COLUMNS, source), 2):
         where = f"{source}:{index}"
-        fields = [field.strip() for field in line.split(",")]
-        if len(fields) != len(CASE_COLUMNS):
-            raise GateError(f"{where}: {len(fields)} fields where {len(CASE_COLUMNS)} "
-                            f"are expected")
+        fields = row_fields(line, CASE_COLUMNS, where)
         slew = number(fields[0], f"{where}: clock slew")
         load = number(fields[1], f"{where}: wire load")
         if slew <= 0:
@@ -136,13 +114,6 @@ def parse_cases(text, source="cases"):
     if not cases:
         raise GateError(f"{source}: no case")
     return cases
-
-
-def read_text(path, what):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise GateError(f"cannot read {what} {path}: {error.strerror}")
 
 
 # ----------------------------------------------------------------------------
@@ -659,22 +630,10 @@ def figures_of(cases, sta_values, sta_problem, spice_runs):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def last_line(text):
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return f": {lines[-1]}" if lines else ""
-
-
 def run_sta(sta, liberty, cases, work):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("STA_")}
-    env.update({
-        "STA_LIBERTY":    str(liberty),
-        "STA_CELL":       CELL,
-        "STA_CLOCK_PIN":  CLOCK_PIN,
-        "STA_DATA_PIN":   DATA_PIN,
-        "STA_OUTPUT_PIN": OUTPUT_PIN,
-        "STA_TIE_HIGH":   " ".join(TIE_HIGH),
-        "STA_POINTS":     " ".join(case.point() for case in cases),
-    })
+    env = sta_environment(liberty, CELL, CLOCK_PIN, [case.point() for case in cases],
+                          STA_DATA_PIN=DATA_PIN, STA_OUTPUT_PIN=OUTPUT_PIN,
+                          STA_TIE_HIGH=" ".join(TIE_HIGH))
     try:
         done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
                               cwd=work, env=env, capture_output=True, text=True,
@@ -733,16 +692,6 @@ def check_subcircuit(netlist_text):
     raise GateError(f"no subcircuit {CELL} in the kit netlist")
 
 
-def positive_count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number")
-    if value < 1:
-        raise argparse.ArgumentTypeError("at least one job")
-    return value
-
-
 def arguments(argv):
     parser = argparse.ArgumentParser(
         description="Times a flop-to-flop path in OpenSTA with a library under test "
@@ -772,9 +721,7 @@ class Setup:
 def prepare(options):
     cases = parse_cases(read_text(options.cases, "cases"), str(options.cases))
 
-    liberty = Path(options.liberty).resolve()
-    if not liberty.is_file() or not os.access(liberty, os.R_OK):
-        raise GateError(f"cannot read library {options.liberty}")
+    liberty = readable_library(options.liberty)
     sta = shutil.which(options.sta)
     if sta is None:
         raise GateError(f"{options.sta} is not on PATH")
@@ -831,18 +778,11 @@ def gate(options, out=None):
                 spice_runs[key] = str(error)
 
     figures = figures_of(cases, sta_values, sta_problem, spice_runs)
-    passed, failed = report(figures, out)
-    return 0 if failed == 0 and passed > 0 else 1
+    return report(figures, out)
 
 
 def main(argv=None):
-    options = arguments(argv)
-    try:
-        return gate(options)
-    except GateError as error:
-        print(f"timed_paths: {error}", file=sys.stderr)
-        print("0 passed, 1 failed")
-        return 2
+    return run_gate("timed_paths", gate, arguments(argv))
 
 
 if __name__ == "__main__":

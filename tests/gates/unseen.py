@@ -12,6 +12,10 @@ import sys
 from decimal import Decimal
 from pathlib import Path
 
+from gate_common import (EDGES, PS_PER_NS, GateError, data_lines, last_line, number,
+                         positive_count, read_text, readable_library, row_fields, run_gate,
+                         sta_environment)
+
 ROOT = Path(__file__).resolve().parents[2]
 
 CONSTRAINT_CASES  = ROOT / "tests" / "cases" / "unseen_constraint.csv"
@@ -43,31 +47,14 @@ SEARCHES = (
 )
 CHECK_NAMES      = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 DELAY_QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-EDGES            = ("rise", "fall")
 
 CONSTRAINT_COLUMNS = ("data_slew_ns", "clock_slew_ns", "edge")
 DELAY_COLUMNS      = ("slew_ns", "load_pf")
-
-PS_PER_NS = Decimal(1000)
-
-
-class GateError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
 # Numbers
 # ----------------------------------------------------------------------------
-NUMBER_RE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-
-
-def number(text, what):
-    """Plain decimal number kept exact, so that a bound holds to the digit."""
-    if not NUMBER_RE.fullmatch(text):
-        raise GateError(f"{what} '{text}' is not a number")
-    return Decimal(text)
-
-
 def same_value(seen, wanted):
     # slipcq echoes slews at six significant digits
     return abs(seen - wanted) <= Decimal("1e-6") * abs(wanted)
@@ -96,21 +83,11 @@ class DelayPoint:
 
 
 def table_rows(text, columns, source):
-    lines = text.splitlines()
-    if not lines:
-        raise GateError(f"{source}: empty file")
-    header = [field.strip() for field in lines[0].split(",")]
-    if header != list(columns):
-        raise GateError(f"{source}: header '{lines[0]}' is not '{','.join(columns)}'")
-
     rows = []
-    for index, line in enumerate(lines[1:], 2):
+    for index, line in enumerate(data_lines(text, columns, source), 2):
         if not line.strip():
             raise GateError(f"{source}:{index}: blank line")
-        fields = [field.strip() for field in line.split(",")]
-        if len(fields) != len(columns):
-            raise GateError(f"{source}:{index}: {len(fields)} fields where "
-                            f"{len(columns)} are expected")
+        fields = row_fields(line, columns, f"{source}:{index}")
         rows.append((f"{source}:{index}", dict(zip(columns, fields))))
     if not rows:
         raise GateError(f"{source}: no point")
@@ -147,13 +124,6 @@ def parse_delay_cases(text, source="delay points"):
             raise GateError(f"{where}: point given twice")
         points.append(DelayPoint(slew, load))
     return points
-
-
-def read_text(path, what):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise GateError(f"cannot read {what} {path}: {error.strerror}")
 
 
 # ----------------------------------------------------------------------------
@@ -372,9 +342,7 @@ class Run:
         self.stderr = stderr
 
     def reason(self, tool):
-        last = [line.strip() for line in self.stderr.splitlines() if line.strip()]
-        detail = f": {last[-1]}" if last else ""
-        return f"{tool} exit {self.returncode}{detail}"
+        return f"{tool} exit {self.returncode}{last_line(self.stderr)}"
 
 
 def run(command, log_base, time_limit, env=None):
@@ -391,20 +359,8 @@ def run(command, log_base, time_limit, env=None):
     return Run(result.returncode, result.stdout, result.stderr)
 
 
-def sta_environment(liberty, points, **extra):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("STA_")}
-    env.update({
-        "STA_LIBERTY":   str(liberty),
-        "STA_CELL":      CELL,
-        "STA_CLOCK_PIN": CLOCK_PIN,
-        "STA_POINTS":    " ".join(points),
-    })
-    env.update(extra)
-    return env
-
-
 def sta_constraints(liberty, points, work):
-    env = sta_environment(liberty, [point.label() for point in points],
+    env = sta_environment(liberty, CELL, CLOCK_PIN, [point.label() for point in points],
                           STA_DATA_PIN=DATA_PIN)
     result = run(["sta", "-no_init", "-no_splash", "-exit", QUERY_CONSTRAINTS],
                  work / "sta_constraints", STA_TIME_LIMIT, env)
@@ -414,7 +370,7 @@ def sta_constraints(liberty, points, work):
 
 
 def sta_delays(liberty, points, work):
-    env = sta_environment(liberty, [point.label() for point in points],
+    env = sta_environment(liberty, CELL, CLOCK_PIN, [point.label() for point in points],
                           STA_OUTPUT_PINS=" ".join(OUTPUT_PINS))
     result = run(["sta", "-no_init", "-no_splash", "-exit", QUERY_DELAYS],
                  work / "sta_delays", STA_TIME_LIMIT, env)
@@ -508,16 +464,6 @@ def delay_figures(points, direct_runs, sta_run):
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-def positive_count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number")
-    if value < 1:
-        raise argparse.ArgumentTypeError("at least one job")
-    return value
-
-
 def arguments(argv):
     parser = argparse.ArgumentParser(
         description="Compares direct slipcq searches and transients with OpenSTA "
@@ -538,9 +484,7 @@ def prepare(options):
     delay_points = parse_delay_cases(
         read_text(options.delay_cases, "delay points"), str(options.delay_cases))
 
-    liberty = Path(options.liberty).resolve()
-    if not liberty.is_file() or not os.access(liberty, os.R_OK):
-        raise GateError(f"cannot read library {options.liberty}")
+    liberty = readable_library(options.liberty)
     slipcq = Path(options.slipcq).resolve()
     if not slipcq.is_file() or not os.access(slipcq, os.X_OK):
         raise GateError(f"slipcq binary {options.slipcq} is not an executable file")
@@ -573,18 +517,11 @@ def gate(options, out=None):
         figures = (constraint_figures(constraint_points, point_runs, sta_constraint_run)
                    + delay_figures(delay_points, delay_runs, sta_delay_run))
 
-    passed, failed = report(figures, out)
-    return 0 if failed == 0 and passed > 0 else 1
+    return report(figures, out)
 
 
 def main(argv=None):
-    options = arguments(argv)
-    try:
-        return gate(options)
-    except GateError as error:
-        print(f"unseen: {error}", file=sys.stderr)
-        print("0 passed, 1 failed")
-        return 2
+    return run_gate("unseen", gate, arguments(argv))
 
 
 if __name__ == "__main__":

@@ -279,9 +279,12 @@ class Settled:
         return f"in the band from {self.entry_ps:.1f} ps, peak {self.peak_v * 1e3:.2f} mV"
 
 
-def settle(samples, rail, start, end, edge_time, limit_v=GLITCH_SHARE * VDD):
+def settle(samples, rail, start, end, edge_time, limit_v=GLITCH_SHARE * VDD, enter_by=None):
     """Times in the unit of the samples. The entry is given relative to
-    edge_time, in ps when the samples are in ns."""
+    edge_time, in ps when the samples are in ns. Q must enter the band by
+    enter_by (default: the window end)."""
+    if enter_by is None:
+        enter_by = end
     if not (start <= end):
         raise SimError("band window starts after it ends")
     if start < samples[0][0] or end > samples[-1][0]:
@@ -296,7 +299,7 @@ def settle(samples, rail, start, end, edge_time, limit_v=GLITCH_SHARE * VDD):
             break
         distance = abs(value - rail)
         if entry is None:
-            if distance < limit_v:
+            if distance < limit_v and time <= enter_by:
                 entry, peak = time, distance
             continue
         peak = max(peak, distance)
@@ -681,7 +684,9 @@ def pulse_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
         raise SimError(f"{tag}: no Q samples: {error}")
     samples = [(time * 1e9, value) for time, value in parse_wave(text, wave_path.name)]
     try:
-        settled = settle(samples, old_level(edge), bench.test_start, bench.end, bench.test_edge)
+        # Entry one Tccq before the window end, as Slipcq requires
+        settled = settle(samples, old_level(edge), bench.test_start, bench.end, bench.test_edge,
+                         enter_by=bench.end - tccq_ns)
     except SimError as error:
         raise SimError(f"{tag}: {error}")
 

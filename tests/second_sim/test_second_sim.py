@@ -290,6 +290,11 @@ class WaveTest(unittest.TestCase):
         late = [(0.0, 1.2), (5.5, 1.2), (5.6, 0.0), (6.0, 0.0)]
         self.assertTrue(ss.settle(late, 0.0, 0.5, 5.0, 1.0).disturbed(0.06))
 
+    def test_entry_after_the_entry_limit_is_disturbed(self):
+        falls_at_3 = [(0.0, 1.2), (2.9, 1.2), (3.0, 0.0), (6.0, 0.0)]
+        self.assertTrue(ss.settle(falls_at_3, 0.0, 0.5, 5.0, 1.0, enter_by=2.99).disturbed(0.06))
+        self.assertFalse(ss.settle(falls_at_3, 0.0, 0.5, 5.0, 1.0, enter_by=3.0).disturbed(0.06))
+
     def test_band_before_the_window_start_is_ignored(self):
         early_dip = [(0.0, 0.0), (0.4, 0.0), (0.6, 1.2), (6.0, 1.2)]
         self.assertTrue(ss.settle(early_dip, 0.0, 0.5, 5.0, 1.0).disturbed(0.06))
