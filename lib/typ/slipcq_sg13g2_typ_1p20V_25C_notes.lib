@@ -1,5 +1,5 @@
 library (slipcq_sg13g2_typ_1p20V_25C_notes) {
-  comment : "Setup by least D-to-Q delay (narrowing sweep to a span of 50 ps or less); hold by 5 % Q glitch. Characterized by Slipcq on plain netlists with ngspice.";
+  comment : "Setup by least D-to-Q delay (narrowing sweep to a span of 50 ps or less); hold by 5 % Q glitch, the later of Q held at the captured level and Q captured from the other level. Characterized by Slipcq on plain netlists with ngspice.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -25,11 +25,11 @@ library (slipcq_sg13g2_typ_1p20V_25C_notes) {
     voltage : 1.2;
   }
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
-  lu_table_template (slipcq_constraint_6x6) {
+  lu_table_template (slipcq_constraint_8x8) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0739, 0.1293, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.0739, 0.1293, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
   }
   lu_table_template (slipcq_delay_7x9) {
     variable_1 : input_net_transition;
@@ -57,56 +57,64 @@ library (slipcq_sg13g2_typ_1p20V_25C_notes) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (slipcq_constraint_6x6) {
-          index_1 ("0.0186, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
+        rise_constraint (slipcq_constraint_8x8) {
+          index_1 ("0.0186, 0.0739, 0.1293, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0739, 0.1293, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.117074, 0.0824344, 0.0681018, 0.0569628, 0.0188231, -0.0256621", \
-            "0.18017, 0.144551, 0.128847, 0.116951, 0.0776338, 0.032343", \
-            "0.233513, 0.194972, 0.177451, 0.164343, 0.122857, 0.0768476", \
-            "0.275409, 0.234525, 0.215113, 0.201161, 0.157662, 0.111245", \
-            "0.400209, 0.355753, 0.332884, 0.316312, 0.266573, 0.217336", \
-            "0.521284, 0.477976, 0.453968, 0.436276, 0.383672, 0.331951" \
+            "0.117074, 0.0988187, 0.0891371, 0.0824344, 0.0681018, 0.0569628, 0.0188231, -0.0256621", \
+            "0.138258, 0.120021, 0.110395, 0.103527, 0.0889636, 0.0776874, 0.0393754, -0.00529293", \
+            "0.159646, 0.141453, 0.131677, 0.124588, 0.109505, 0.0979937, 0.0592693, 0.0142709", \
+            "0.18017, 0.161984, 0.151903, 0.144551, 0.128847, 0.116951, 0.0776338, 0.032343", \
+            "0.233513, 0.214959, 0.203377, 0.194972, 0.177451, 0.164343, 0.122857, 0.0768476", \
+            "0.275409, 0.256173, 0.243744, 0.234525, 0.215113, 0.201161, 0.157662, 0.111245", \
+            "0.400209, 0.38067, 0.366446, 0.355753, 0.332884, 0.316312, 0.266573, 0.217336", \
+            "0.521284, 0.502814, 0.488824, 0.477976, 0.453968, 0.436276, 0.383672, 0.331951" \
           );
         }
-        fall_constraint (slipcq_constraint_6x6) {
-          index_1 ("0.0186, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
+        fall_constraint (slipcq_constraint_8x8) {
+          index_1 ("0.0186, 0.0739, 0.1293, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0739, 0.1293, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.122808, 0.0629365, 0.0271789, 0.000623258, -0.077578, -0.157463", \
-            "0.192641, 0.133431, 0.0979129, 0.0708457, -0.0093004, -0.090247", \
-            "0.252219, 0.194168, 0.159014, 0.131895, 0.0504493, -0.0319098", \
-            "0.30025, 0.243267, 0.208748, 0.181954, 0.100536, 0.0173707", \
-            "0.449812, 0.395841, 0.363644, 0.33881, 0.260787, 0.177925", \
-            "0.61086, 0.558164, 0.528057, 0.505328, 0.434089, 0.355386" \
+            "0.122808, 0.0984492, 0.078632, 0.0629365, 0.0271789, 0.000623258, -0.077578, -0.157463", \
+            "0.146506, 0.122123, 0.102355, 0.0867144, 0.0510665, 0.0243933, -0.054114, -0.134237", \
+            "0.170044, 0.145753, 0.126076, 0.110545, 0.0750366, 0.0481921, -0.0310377, -0.111444", \
+            "0.192641, 0.168465, 0.148909, 0.133431, 0.0979129, 0.0708457, -0.0093004, -0.090247", \
+            "0.252219, 0.22868, 0.209446, 0.194168, 0.159014, 0.131895, 0.0504493, -0.0319098", \
+            "0.30025, 0.277195, 0.258263, 0.243267, 0.208748, 0.181954, 0.100536, 0.0173707", \
+            "0.449812, 0.427653, 0.409923, 0.395841, 0.363644, 0.33881, 0.260787, 0.177925", \
+            "0.61086, 0.588836, 0.571631, 0.558164, 0.528057, 0.505328, 0.434089, 0.355386" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (slipcq_constraint_6x6) {
-          index_1 ("0.0186, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
+        rise_constraint (slipcq_constraint_8x8) {
+          index_1 ("0.0186, 0.0739, 0.1293, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0739, 0.1293, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0696323, -0.0407718, -0.0263643, -0.015284, 0.0184568, 0.0554785", \
-            "-0.132829, -0.101412, -0.0855811, -0.0742243, -0.0395223, -0.00160384", \
-            "-0.180022, -0.146505, -0.130225, -0.118268, -0.0828874, -0.0449169", \
-            "-0.215695, -0.180388, -0.163788, -0.151401, -0.115269, -0.0779778", \
-            "-0.317735, -0.284345, -0.267204, -0.254091, -0.216757, -0.177853", \
-            "-0.31898, -0.358012, -0.367764, -0.357591, -0.322052, -0.283641" \
+            "-0.0696323, -0.0559654, -0.0469565, -0.0407718, -0.0263643, -0.015284, 0.0184568, 0.0554785", \
+            "-0.0909395, -0.0763075, -0.0675359, -0.0617948, -0.0466351, -0.035824, -0.00139258, 0.0353125", \
+            "-0.112299, -0.097943, -0.0888551, -0.0820085, -0.0672596, -0.0555776, -0.0211162, 0.0161738", \
+            "-0.132829, -0.117628, -0.108132, -0.101412, -0.0855811, -0.0742243, -0.0395223, -0.00160384", \
+            "-0.180022, -0.163928, -0.153456, -0.146505, -0.130225, -0.118268, -0.0828874, -0.0449169", \
+            "-0.215695, -0.199419, -0.188331, -0.180388, -0.163788, -0.151401, -0.115269, -0.0779778", \
+            "-0.317735, -0.30219, -0.29247, -0.284345, -0.267204, -0.254091, -0.216757, -0.177853", \
+            "-0.31898, -0.331842, -0.345931, -0.358012, -0.367764, -0.357591, -0.322052, -0.283641" \
           );
         }
-        fall_constraint (slipcq_constraint_6x6) {
-          index_1 ("0.0186, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
+        fall_constraint (slipcq_constraint_8x8) {
+          index_1 ("0.0186, 0.0739, 0.1293, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0739, 0.1293, 0.1846, 0.3505, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.05252, 0.000309733, 0.0317959, 0.056282, 0.129469, 0.205451", \
-            "-0.122873, -0.0694681, -0.0368109, -0.0117413, 0.0619677, 0.139773", \
-            "-0.179363, -0.125435, -0.0921096, -0.0674362, 0.00801107, 0.0871484", \
-            "-0.222841, -0.169188, -0.135917, -0.111539, -0.0359485, 0.0439738", \
-            "-0.354878, -0.304179, -0.272583, -0.248476, -0.174781, -0.095767", \
-            "-0.420381, -0.439913, -0.418751, -0.39619, -0.326433, -0.251085" \
+            "-0.05252, -0.0304575, -0.0131077, 0.000309733, 0.0317959, 0.056282, 0.129469, 0.205451", \
+            "-0.0761862, -0.0543993, -0.0368822, -0.0236834, 0.00855497, 0.0322771, 0.105798, 0.182144", \
+            "-0.0998447, -0.0783843, -0.0610806, -0.0470293, -0.0150649, 0.00985049, 0.0833311, 0.160123", \
+            "-0.122873, -0.101233, -0.0836633, -0.0694681, -0.0368109, -0.0117413, 0.0619677, 0.139773", \
+            "-0.179363, -0.157795, -0.139374, -0.125435, -0.0921096, -0.0674362, 0.00801107, 0.0871484", \
+            "-0.222841, -0.201052, -0.183297, -0.169188, -0.135917, -0.111539, -0.0359485, 0.0439738", \
+            "-0.354878, -0.334233, -0.317786, -0.304179, -0.272583, -0.248476, -0.174781, -0.095767", \
+            "-0.420381, -0.429314, -0.436927, -0.439913, -0.418751, -0.39619, -0.326433, -0.251085" \
           );
         }
       }
