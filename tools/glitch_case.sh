@@ -6,6 +6,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 build=build/glitch_case
 
-cmake -S . -B "$build" -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
-cmake --build "$build" --target slipcq_tests -j"$(nproc)" >/dev/null
-"$build/slipcq_tests" --gtest_filter=MeasureGlitch.HumpOfQuarterSupplyIsDisturbed
+. tools/cache.sh
+cmake -S . -B "$build" -DCMAKE_BUILD_TYPE=RelWithDebInfo $SLIPCQ_CMAKE_CACHE >/dev/null
+cmake --build "$build" --target slipcq_glitch_case -j"$(nproc)" >/dev/null
+"$build/slipcq_glitch_case" --gtest_filter=MeasureGlitch.HumpOfQuarterSupplyIsDisturbed

@@ -9,7 +9,8 @@ cd "$(dirname "$0")/.."
 edges=${1:-rise,fall}
 build=build/point_check
 
-cmake -S . -B "$build" -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+. tools/cache.sh
+cmake -S . -B "$build" -DCMAKE_BUILD_TYPE=RelWithDebInfo $SLIPCQ_CMAKE_CACHE >/dev/null
 cmake --build "$build" --target slipcq -j"$(nproc)" >/dev/null
 python3 tests/second_sim/second_sim.py --slipcq "$build/slipcq" --point 0.0186,2.5074 \
     --edges "$edges" --work "$build/second_sim" --jobs "$(nproc)"

@@ -6,7 +6,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # Packages
-packages="cmake g++ pkg-config libcli11-dev libtomlplusplus-dev libgtest-dev python3 patch"
+packages="cmake g++ pkg-config ccache libcli11-dev libtomlplusplus-dev libgtest-dev python3 patch"
 missing=""
 for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
@@ -25,5 +25,6 @@ pkg-config --exists ngspice || { echo "setup: libngspice (pkg-config ngspice) is
 [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 in $PDK_ROOT" >&2; exit 1; }
 
 # Build
-cmake -S . -B build/main -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+. tools/cache.sh
+cmake -S . -B build/main -DCMAKE_BUILD_TYPE=RelWithDebInfo $SLIPCQ_CMAKE_CACHE >/dev/null
 cmake --build build/main -j"$(nproc)"

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mapping  # noqa: E402
 
 ROOT   = Path(__file__).resolve().parents[2]
-SAMPLE = ROOT / "build" / "sample" / "slipcq_sg13g2_typ_1p20V_25C_notes.lib"
+SAMPLE = ROOT / "lib" / "sample" / "slipcq_sg13g2_typ_1p20V_25C_notes.lib"
 
 CELL        = "sg13g2_dfrbp_1"
 FF_GROUP_RE = re.compile(r"\n[ \t]*ff[ \t]*\([^)]*\)[ \t]*\{[^}]*\}")
