@@ -107,7 +107,6 @@ private:
     };
 
     void select(const Circuit& circuit);
-    void hold_inputs(const std::string& except_a, const std::string& except_b);
     spice::Run run(const Stimulus& stimulus, const std::string& data_pin,
                    const std::vector<std::string>& nodes, double step);
     double reference_observe(const SlewPair& slews) const;

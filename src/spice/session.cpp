@@ -228,19 +228,4 @@ Run Session::tran(double max_step, double stop, const std::vector<std::string>& 
     return run;
 }
 
-std::map<std::string, double> Session::op(const std::vector<std::string>& vectors) {
-    command("op");
-    std::map<std::string, double> values;
-    for (const auto& name : vectors) {
-        pvector_info info = ngGet_Vec_Info(const_cast<char*>(name.c_str()));
-        if (!info || !info->v_realdata || info->v_length < 1) {
-            command("destroy all");
-            throw SimulationError("op: no vector '" + name + "'");
-        }
-        values[name] = info->v_realdata[0];
-    }
-    command("destroy all");
-    return values;
-}
-
 }  // namespace slipcq::spice

@@ -49,9 +49,6 @@ public:
     // the plot. Throws SimulationError on any failure.
     Run tran(double max_step, double stop, const std::vector<std::string>& nodes);
 
-    // DC operating point; returns the named vectors' single values
-    std::map<std::string, double> op(const std::vector<std::string>& vectors);
-
     bool alive() const { return alive_; }
     int runs() const { return runs_; }
 
