@@ -27,7 +27,7 @@ struct CellDescription {
     std::vector<std::string> constrained;
     std::map<std::string, int> side;   // held levels, 0 or 1
     std::vector<Pin> pins;
-    std::vector<std::pair<std::string, std::string>> ff;  // in file order
+    std::vector<std::pair<std::string, std::string>> ff;  // sorted by key, as TOML tables are read
     std::string ff_state;
     std::string ff_state_negated;
 

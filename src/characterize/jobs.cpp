@@ -267,16 +267,25 @@ LocalSession::LocalSession(const WorkerSetup& setup, const std::filesystem::path
 
 std::map<std::string, Record> run_here(const WorkerSetup& setup, const std::vector<Job>& jobs,
                                        const std::filesystem::path& folder) {
-    auto home = std::filesystem::current_path();
-    prepare_folder(setup, folder);
+    // The session starts in its run folder; the caller's folder comes back
+    // however the jobs end
+    struct Return {
+        std::filesystem::path home;
+        ~Return() {
+            std::error_code ignored;
+            std::filesystem::current_path(home, ignored);
+        }
+    } back{std::filesystem::current_path()};
+
+    auto absolute = std::filesystem::absolute(folder);
+    prepare_folder(setup, absolute);
     size_t cursor = 0;
-    work(setup, jobs, folder, [&](size_t& index) {
+    work(setup, jobs, absolute, [&](size_t& index) {
         if (cursor >= jobs.size()) return false;
         index = cursor++;
         return true;
     });
-    std::filesystem::current_path(home);
-    return collect(jobs, {folder});
+    return collect(jobs, {absolute});
 }
 
 std::map<std::string, Record> run_pool(const WorkerSetup& setup, const std::vector<Job>& jobs,
