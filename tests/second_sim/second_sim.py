@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -27,8 +28,25 @@ SPICEINIT    = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 LOAD_FF      = 23.4       # fF on Q and Q_N
 SLEW_SPAN    = 0.6        # 20-80 % share of a straight ramp
 FAST_SLEW_NS = 0.0186     # ns, preparatory clock edges
-STEP_NS      = 0.01       # ns, print and maximum step
 PREP_START   = 0.2        # ns, start of the preparatory clock rise
+
+# The maximum step is the corner's, because at a hold on the edge of
+# capture the clock-to-Q moves by tens of ps between steps
+CORNER       = Path(__file__).resolve().parents[2] / "corners" / "typ.toml"
+
+
+def corner_step_ns(path=CORNER):
+    try:
+        with open(path, "rb") as handle:
+            step_ps = tomllib.load(handle)["search"]["max_step_ps"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"second_sim: no maximum step in {path}: {error}")
+    if not isinstance(step_ps, (int, float)) or step_ps <= 0:
+        raise SystemExit(f"second_sim: maximum step in {path} is not positive")
+    return step_ps / 1000
+
+
+STEP_NS      = corner_step_ns()
 SETTLE_NS    = 1.0        # ns, quiet time ahead of the test ramp and data
 HIGH_GAP_NS  = 0.5        # ns, preparatory rise end to clock fall start
 AFTER_NS     = 0.5        # ns, observation past the edge, before 3 Tccq

@@ -463,9 +463,15 @@ class CompareTest(unittest.TestCase):
 # ----------------------------------------------------------------------------
 class BenchTest(unittest.TestCase):
     def test_stop_is_never_a_whole_step_multiple(self):
-        self.assertAlmostEqual(ss.stop_time(5.0), 5.005)
-        self.assertAlmostEqual(ss.stop_time(5.003), 5.015)
-        self.assertAlmostEqual(ss.stop_time(5.01), 5.015)
+        self.assertAlmostEqual(ss.stop_time(5.0, 0.01), 5.005)
+        self.assertAlmostEqual(ss.stop_time(5.003, 0.01), 5.015)
+        self.assertAlmostEqual(ss.stop_time(5.01, 0.01), 5.015)
+        self.assertAlmostEqual(ss.stop_time(5.0, 0.005), 5.0025)
+
+    def test_step_comes_from_the_corner(self):
+        self.assertAlmostEqual(ss.STEP_NS, ss.corner_step_ns())
+        with self.assertRaises(SystemExit):
+            ss.corner_step_ns(Path(__file__).parent / "no_such_corner.toml")
 
     def test_capture_timeline(self):
         ramp = 0.0186 / 0.6
