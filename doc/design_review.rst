@@ -23,8 +23,9 @@ given only the requirements and the plan.
      - Bracket from minus (0.5 ns plus one data ramp plus one clock ramp) to
        1 ns plus one data ramp. Both ends are simulated first, with at most
        three counted widenings.
-     - Sample run, point D 2.5074 ns, CLK 0.0186 ns: hold below -200 ps
-       (reports/sample). Bisection widening tests in test_search.cpp.
+     - The case tests/cases/hold_bracket.csv, checked on the fresh sample
+       by tests/gates/hold_bracket.py (D 2.5074 ns, CLK 0.0186 ns, both
+       edges below -200 ps). Bisection widening tests in test_search.cpp.
    * - 2
      - Least D-to-Q on the latch falls on a random point of the plateau.
      - high

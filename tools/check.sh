@@ -34,6 +34,9 @@ step unit ctest --test-dir build/main -j "$jobs" --output-on-failure
 step sample build/main/slipcq characterize --grid sample --out build/sample \
     --report build/sample/reports --run-root build/run --workers "$jobs"
 
+# Holds that need the full hold bracket, on the fresh sample
+step hold_bracket python3 tests/gates/hold_bracket.py build/sample/reports/sg13g2_dfrbp_1.points.csv
+
 # Unseen points against the committed full library
 step unseen python3 tests/gates/unseen.py --slipcq build/main/slipcq \
     --liberty "lib/typ/$library" --work build/unseen --jobs "$jobs"
