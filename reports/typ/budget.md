@@ -32,7 +32,7 @@ The figures below are the wall time of one `slipcq point` run on one otherwise i
 
 The main job's refined grid (257 jobs: 128 constraint points, 126 delay points, 3 pin capacitances) took 1302 s on 6 workers of an 8-core machine.
 
-The table below gives the steps of one run of `.ci/run` in a clean clone of commit 1c3a223, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME and CI=true. The whole run took 25 min 5 s (1505 s), against the 60 min limit. Set-up and the build, with a cold compiler cache, took the remaining 86 s. The hold-bracket step was added after this run.
+The table below gives the steps of one run of `.ci/run` in a clean clone of commit 1c3a223, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME and CI=true. The whole run took 25 min 5 s (1505 s), against the 60 min limit. Set-up and the build, with a cold compiler cache, took the remaining 94 s. The hold-bracket step was added after this run.
 
 | Step                                   | Seconds |
 |----------------------------------------|---------|
