@@ -216,35 +216,39 @@ GlitchRun FlopBench::glitch(const std::string& pin, Edge late_edge, const SlewPa
     return glitch;
 }
 
-GlitchRun FlopBench::glitch_from_other(const std::string& pin, Edge late_edge, const SlewPair& slews,
-                                       double hold, double tccq) {
+measure::Waveform FlopBench::pulse_run(const std::string& pin, Edge late_edge, const SlewPair& slews,
+                                       double hold, double tccq, Stimulus& stimulus) {
     select(hold_);
-    auto stimulus = characterize::pulse_stimulus(setup_.frame, slews.data, slews.clock, late_edge, hold,
-                                                 setup_.frame.after_edge + 3 * tccq);
+    stimulus = characterize::pulse_stimulus(setup_.frame, slews.data, slews.clock, late_edge, hold,
+                                            setup_.frame.after_edge + 3 * tccq);
     auto result = run(stimulus, pin, {node(follower_)}, setup_.max_step);
 
+    // Q starts at the level opposite to the one the pulse captures
     measure::Waveform q{result.time, result.at(node(follower_))};
+    check_settled(q, late_edge == Edge::rise ? setup_.frame.vdd : 0.0, setup_.frame.vdd,
+                  stimulus.test_start, follower_);
+    return q;
+}
+
+GlitchRun FlopBench::glitch_from_other(const std::string& pin, Edge late_edge, const SlewPair& slews,
+                                       double hold, double tccq) {
+    Stimulus stimulus;
+    auto q = pulse_run(pin, late_edge, slews, hold, tccq, stimulus);
     double rail = late_edge == Edge::rise ? 0.0 : setup_.frame.vdd;
-    check_settled(q, setup_.frame.vdd - rail, setup_.frame.vdd, stimulus.test_start, follower_);
-    GlitchRun glitch;
+    double end = q.time.back();
+
     // Q must be inside the band one Tccq before the window ends, so the
     // written hold does not sit where the capture only just completes
+    GlitchRun glitch;
     glitch.disturbed = measure::settled_glitch_disturbed(q, rail, setup_.frame.vdd,
-                                                         stimulus.test_start, result.time.back(),
-                                                         result.time.back() - tccq);
+                                                         stimulus.test_start, end, end - tccq);
     return glitch;
 }
 
 CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPair& slews,
                             double hold, double tccq) {
-    select(hold_);
-    auto stimulus = characterize::pulse_stimulus(setup_.frame, slews.data, slews.clock, late_edge, hold,
-                                                 setup_.frame.after_edge + 3 * tccq);
-    auto result = run(stimulus, pin, {node(follower_)}, setup_.max_step);
-
-    measure::Waveform q{result.time, result.at(node(follower_))};
-    check_settled(q, late_edge == Edge::rise ? setup_.frame.vdd : 0.0, setup_.frame.vdd,
-                  stimulus.test_start, follower_);
+    Stimulus stimulus;
+    auto q = pulse_run(pin, late_edge, slews, hold, tccq, stimulus);
     auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd,
                                       measure::opposite(late_edge), stimulus.test_start);
     CaptureRun capture;

@@ -110,6 +110,8 @@ private:
     spice::Run run(const Stimulus& stimulus, const std::string& data_pin,
                    const std::vector<std::string>& nodes, double step);
     double reference_observe(const SlewPair& slews) const;
+    measure::Waveform pulse_run(const std::string& pin, Edge late_edge, const SlewPair& slews,
+                                double hold, double tccq, Stimulus& stimulus);
 
     spice::Session& session_;
     const CellDescription& cell_;
