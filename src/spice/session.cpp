@@ -200,8 +200,19 @@ Run Session::tran(double max_step, double stop, const std::vector<std::string>& 
             ++runs_;
             double at = failure_time(error.what());
             bool at_stop = at > 0 && std::fabs(at - end) < 1e-3 * max_step;
-            if (attempt > 0 || !at_stop || !alive_) throw;
-            command("destroy all");
+            bool retry = attempt == 0 && at_stop && alive_;
+
+            // The failed run's partial plot goes too, or a session that meets
+            // many failures keeps their vectors. The run's own error is the
+            // one reported, so a failure of this cleanup is passed over.
+            if (alive_) {
+                try {
+                    command("destroy all");
+                } catch (const SimulationError&) {
+                    if (retry) throw;
+                }
+            }
+            if (!retry) throw;
             end += 0.3 * max_step;
         }
     }

@@ -4,6 +4,7 @@
 #include "spice/session.h"
 
 #include <gtest/gtest.h>
+#include <ngspice/sharedspice.h>
 #include <unistd.h>
 
 #include <cmath>
@@ -211,6 +212,28 @@ TEST_F(SessionTest, SyntaxErrorNeverReturnsData) {
     // The session still runs a good deck afterwards
     session().load(rc_deck(0.8));
     EXPECT_NEAR(session().tran(step, stop, {"out"}).at("out").back(), 0.8, 1e-3);
+}
+
+// A run that fails leaves no plot behind, or a session that meets many
+// failures keeps their vectors
+TEST_F(SessionTest, FailedRunLeavesNoPlot) {
+    auto plots = [] {
+        int count = 0;
+        for (char** name = ngSpice_AllPlots(); name && *name; ++name) ++count;
+        return count;
+    };
+    session().load(rc_deck(1.2));
+    session().tran(step, stop, {"out"});
+    const int before = plots();
+
+    // Two sources forcing one node to different levels
+    session().load({"* source loop", "v1 a 0 1", "v2 a 0 2", "r1 a 0 1k", ".end"});
+    for (int i = 0; i < 3; ++i) EXPECT_THROW(session().tran(step, stop, {"a"}), SimulationError);
+    EXPECT_EQ(plots(), before);
+    ASSERT_TRUE(session().alive());
+
+    session().load(rc_deck(0.6));
+    EXPECT_NEAR(session().tran(step, stop, {"out"}).at("out").back(), 0.6, 1e-3);
 }
 
 TEST_F(SessionTest, PlotsAreFreed) {
