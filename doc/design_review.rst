@@ -5,7 +5,9 @@ The plan was reviewed before the first build. The table below holds each
 finding, its severity, the fix, and the test or run that covers it. Rows 11
 to 15 were found during the first characterization and changed the design.
 Rows 16 to 22 come from a review of those changes by a reviewer who was
-given only the requirements and the plan.
+given only the requirements and the plan. Rows 23 to 26 are the cases of the
+second review of the plan, taken with the pushout criterion. Each was checked
+against the plan and the code, and by the shortest run named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -36,16 +38,17 @@ given only the requirements and the plan.
      - high
      - Every hold bench is keyed on its late D edge. A hold
        rise_constraint is the late rising edge.
-     - Second simulation of the glitch hold with the late D edge rising
-       and falling at D 0.0186 ns, CLK 2.5074 ns
-       (tests/second_sim/second_sim.py). The pushout hold is not built yet.
+     - Second simulation of the glitch hold and the pushout hold with the
+       late D edge rising and falling at D 0.0186 ns, CLK 2.5074 ns
+       (tests/second_sim/second_sim.py), where the shipped rise and fall
+       holds differ.
    * - 4
      - CI budget overran by hours.
      - high
      - Fast preparatory edges, runs that stop 0.5 ns plus 3 Tccq after the
        later edge, a sweep seeded at the capture boundary, a step from the
        convergence study, a 2 by 2 constraint sample.
-     - reports/typ/budget.txt (runs per point, seconds per run, CI wall time
+     - reports/typ/budget.md (runs per point, seconds per run, CI wall time
        on 2 cores).
    * - 5
      - A slow clock could not complete a cycle before the test edge.
@@ -70,8 +73,11 @@ given only the requirements and the plan.
      - A wrong-half bisection ended on an error, not a value.
      - high
      - Every search returns its offset with a window-end flag.
-     - Bisection tests with a known root. The planted fault is not built
-       yet (signoff/pending).
+     - Bisection tests with a known root (SearchBisect.FindsKnownRoot,
+       PushoutSearch.FindsKnownRootWithItsClockToQ). The planted fault
+       bisection_wrong_half of signoff/sample.toml runs both these tests and
+       the one-point pushout second simulation, which compares the returned
+       offset whether or not it is flagged.
    * - 9
      - The shipped 4 by 4 constraint grid misses 5 ps between points.
      - high
@@ -182,3 +188,45 @@ given only the requirements and the plan.
      - A failure or window-end flag of either level carries over to the
        written hold.
      - HoldLater tests, both orders.
+   * - 23
+     - Reset-to-Q and set-to-Q delay arcs were neither planned nor pending,
+       so a reset path through Q would be untimed in OpenSTA with every
+       listed check passing.
+     - high
+     - The plan now writes clear and preset arcs, typed by the output's new
+       level. They are not built yet and stand in signoff/pending (clear
+       and preset of sg13g2_dfrbp_1, and in the rows of the other cells).
+     - None yet. The pending rows keep the list from emptying without them.
+   * - 24
+     - A capture counted on a 50 % crossing alone, so an output that
+       crossed and fell back (a latch closing on a marginal storage node)
+       would give a setup at which the data is lost.
+     - high
+     - Every capture, on the capture bench and the data-pulse bench, now
+       also needs Q to end the run within 5 % of VDD of the new level. On
+       sg13g2_dfrbp_1 no written value moved (the sample's min_dq and glitch
+       values before and after agree). The latch itself is not built yet.
+     - CaptureHeld tests (4.9 % and 5.1 %, both edges, a crossing that falls
+       back), and the stays-captured check of the second simulation.
+   * - 25
+     - Only a few points of one cell are checked against direct runs, so a
+       wrong or stale constraint of a cell outside the sample would ship.
+     - high
+     - The plan now has a per-arc unseen-point record for every written arc
+       of lib/typ. It is not built yet, because the other cells are not
+       built either. It is an accuracy check, so it cannot stand in
+       signoff/pending.
+     - None yet. The unseen-point gate covers sg13g2_dfrbp_1 by all three
+       criteria at its fixed points.
+   * - 26
+     - A preparatory clock edge tied to 1 ns before the data edge leaves a
+       high pulse of 69 ps at the fastest slews and a 100 ps setup, and the
+       search would find where that pulse starts to work.
+     - medium
+     - Already handled by the bench. The preparatory pulse is high for at
+       least 0.5 ns and moves earlier with the data edge, and every run
+       fails unless Q sits on the old level when the test ramp starts. The
+       bench check now also rejects a high phase below 0.5 ns.
+     - StimulusCheck.PreparatoryHighTimeLimit (0.500 and 0.499 ns) and
+       StimulusBuild.PreparatoryPulseKeepsItsHighTimeAtFastestSlews (setups
+       of 100, 0 and -400 ps); every point of the main job's refined grid.

@@ -37,9 +37,10 @@ step sample build/main/slipcq characterize --grid sample --out build/sample \
 # Holds that need the full hold bracket, on the fresh sample
 step hold_bracket python3 tests/gates/hold_bracket.py build/sample/reports/sg13g2_dfrbp_1.points.csv
 
-# Unseen points against the committed full library
+# Unseen points against the committed full libraries
 step unseen python3 tests/gates/unseen.py --slipcq build/main/slipcq \
-    --liberty "lib/typ/$library" --work build/unseen --jobs "$jobs"
+    --liberty "lib/typ/$library" --pushout-liberty "lib/typ/slipcq_sg13g2_typ_1p20V_25C_pushout.lib" \
+    --work build/unseen --jobs "$jobs"
 
 # Flip-flop to flip-flop paths against ngspice of the same path
 step timed_paths python3 tests/gates/timed_paths.py --liberty "lib/typ/$library" \
@@ -52,9 +53,11 @@ step mapping python3 tests/gates/mapping.py build/sample/*.lib lib/typ/*.lib
 step second_simulation python3 tests/second_sim/second_sim.py --slipcq build/main/slipcq \
     --point 0.0186,2.5074 --edges rise,fall --work build/second_sim --jobs "$jobs"
 
-# Sign-off: the fresh sample whole, the committed full library read and compared
+# Sign-off: the fresh sample whole, the committed full libraries read and compared
 step signoff_sample signoff run signoff/sample.toml
+step signoff_sample_pushout signoff run signoff/sample_pushout.toml
 step signoff_full signoff run signoff/typ.toml --only liberty,reference
+step signoff_full_pushout signoff run signoff/typ_pushout.toml --only liberty,reference
 
 # Open items
 step pending python3 tools/check_pending.py signoff/pending

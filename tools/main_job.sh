@@ -18,5 +18,6 @@ build/main/slipcq characterize --grid sample --out lib/sample --report reports/s
 # Session memory after a fixed count of runs
 build/main/slipcq memory --runs 40 --run-root build/run > reports/typ/memory.txt
 
-# Sign-off of the full library, whole
+# Sign-off of the full libraries, whole
 signoff run signoff/typ.toml | tee reports/typ/signoff.txt
+signoff run signoff/typ_pushout.toml | tee reports/typ/signoff_pushout.txt

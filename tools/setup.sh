@@ -6,7 +6,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # Packages
-packages="cmake g++ pkg-config ccache libcli11-dev libtomlplusplus-dev libgtest-dev python3 patch"
+packages="cmake g++ pkg-config ccache libcli11-dev libtomlplusplus-dev libgtest-dev python3 python3-matplotlib patch"
 missing=""
 for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"

@@ -3,7 +3,39 @@
 // ----------------------------------------------------------------------------
 #include "characterize/constraint.h"
 
+#include <cmath>
+#include <map>
+#include <stdexcept>
+
 namespace slipcq::characterize {
+
+const double pushout_ratio = 1.10;
+
+bool pushed_out(double clock_to_q, double reference) {
+    if (!(reference > 0) || !std::isfinite(reference) || !std::isfinite(clock_to_q))
+        throw std::invalid_argument("pushout needs a positive reference and a finite clock-to-Q");
+    return clock_to_q > pushout_ratio * reference;
+}
+
+PushoutResult pushout_search(const CaptureProbe& probe, double reference, double lo, double hi) {
+    PushoutResult pushout;
+    if (!(reference > 0) || !std::isfinite(reference)) {
+        pushout.search.error = "pushout: reference clock-to-Q is not positive";
+        return pushout;
+    }
+    std::map<double, double> clock_to_q;
+    pushout.search = search::bisect(
+        [&](double offset) {
+            auto run = probe(offset);
+            if (!run.captured) return false;
+            clock_to_q[offset] = run.clock_to_q;
+            return !pushed_out(run.clock_to_q, reference);
+        },
+        lo, hi);
+    auto found = clock_to_q.find(pushout.search.offset);
+    if (found != clock_to_q.end()) pushout.clock_to_q = found->second;
+    return pushout;
+}
 
 Windows windows(const Frame& frame, const SlewPair& slews) {
     double data_ramp = frame.ramp(slews.data);
@@ -77,6 +109,14 @@ ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edg
         }
     }
 
+    // Clock-to-Q pushout setup
+    auto setup_pushout = pushout_search(
+        [&](double setup) { return bench.capture(pin, edge, slews, setup, tccq); }, tccq,
+        window.setup_lo, window.setup_hi);
+    point.pushout_setup = setup_pushout.search;
+    point.pushout_setup_clock_to_q = setup_pushout.clock_to_q;
+    note("pushout setup", point.pushout_setup);
+
     // Glitch hold from both levels of Q. With Q already at the captured level
     // the slave's charge helps a marginal master, so that search alone can
     // return a hold at which a capture of the other level still fails.
@@ -100,6 +140,27 @@ ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edg
         } catch (const std::exception& error) {
             if (point.error.empty()) point.error = std::string("hold clock-to-Q: ") + error.what();
         }
+    }
+
+    // Clock-to-Q pushout hold on the pulse bench, against the pulse's own
+    // clock-to-Q with the late edge a settle time and one ramp after the clock
+    try {
+        double far = bench.setup().frame.settle + bench.setup().frame.ramp(slews.data);
+        auto reference = bench.pulse(pin, edge, slews, far, tccq);
+        if (reference.captured) point.hold_reference = reference.clock_to_q;
+        else if (point.error.empty()) point.error = "hold reference: no capture with the late edge far after the clock";
+    } catch (const std::exception& error) {
+        if (point.error.empty()) point.error = std::string("hold reference: ") + error.what();
+    }
+    if (point.hold_reference) {
+        auto hold_pushout = pushout_search(
+            [&](double hold) { return bench.pulse(pin, edge, slews, hold, tccq); },
+            *point.hold_reference, window.hold_lo, window.hold_hi);
+        point.pushout_hold = hold_pushout.search;
+        point.pushout_hold_clock_to_q = hold_pushout.clock_to_q;
+        note("pushout hold", point.pushout_hold);
+    } else {
+        point.pushout_hold.error = "no hold reference clock-to-Q";
     }
     return point;
 }

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <optional>
 #include <string>
 #include <vector>
@@ -12,7 +13,8 @@
 
 namespace slipcq::characterize {
 
-// Criteria of the reference notes, Parts IIIa and IIIb
+// Criteria of the reference notes, Parts IIIa and IIIb, and the clock-to-Q
+// pushout criterion
 struct ConstraintPoint {
     std::string pin;
     Edge edge = Edge::rise;       // data edge; the late edge for holds
@@ -28,9 +30,32 @@ struct ConstraintPoint {
     search::Result hold_other;    // Q starting at the other level
     std::optional<double> hold_clock_to_q;  // pulse capture closing at the hold
     bool hold_clock_to_q_missing = false;   // no Q edge within the observation window
+    search::Result pushout_setup;                   // clock-to-Q at 1.10 Tccq
+    std::optional<double> pushout_setup_clock_to_q;
+    std::optional<double> hold_reference;           // pulse clock-to-Q, late edge far after
+    search::Result pushout_hold;                    // pulse clock-to-Q at 1.10 the reference
+    std::optional<double> pushout_hold_clock_to_q;
     std::vector<search::SweepSample> sweep;
     std::string error;            // first failure, empty when every figure stands
 };
+
+// Pushout limit as a share of the reference clock-to-Q
+extern const double pushout_ratio;
+
+// True where a clock-to-Q lies beyond pushout_ratio times the reference
+bool pushed_out(double clock_to_q, double reference);
+
+// Bisection for the offset at which a capture's clock-to-Q reaches the
+// pushout limit of 'reference'. Passing runs keep their clock-to-Q, so the
+// passing end gives the implied delay without another run.
+using CaptureProbe = std::function<CaptureRun(double offset)>;
+
+struct PushoutResult {
+    search::Result search;
+    std::optional<double> clock_to_q;   // at the returned offset, where it was a capture
+};
+
+PushoutResult pushout_search(const CaptureProbe& probe, double reference, double lo, double hi);
 
 // Search windows of the plan, from the slews of the point
 struct Windows {

@@ -8,6 +8,7 @@
 #include <cmath>
 #include <fstream>
 #include <sstream>
+#include <stdexcept>
 
 namespace slipcq::characterize {
 
@@ -52,6 +53,14 @@ void check_settled(const measure::Waveform& wave, double rail, double vdd, doubl
 const double output_settle = 1.2e4;
 
 }  // namespace
+
+const double captured_fraction = 0.05;
+
+bool held_new_level(const measure::Waveform& q, Edge edge, double vdd) {
+    if (q.value.empty()) throw std::invalid_argument("capture check on a waveform with no samples");
+    double rail = edge == Edge::rise ? vdd : 0.0;
+    return std::fabs(q.value.back() - rail) <= captured_fraction * vdd;
+}
 
 // ----------------------------------------------------------------------------
 // Deck templates
@@ -177,7 +186,7 @@ CaptureRun FlopBench::capture(const std::string& pin, Edge data_edge, const Slew
     auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd, data_edge,
                                       stimulus.test_start);
     CaptureRun capture;
-    if (!crossing) return capture;
+    if (!crossing || !held_new_level(q, data_edge, setup_.frame.vdd)) return capture;
     capture.captured = true;
     capture.clock_to_q = *crossing - stimulus.test_edge;
     capture.data_to_q = *crossing - (stimulus.test_edge - setup);
@@ -252,12 +261,48 @@ CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPa
     auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd,
                                       measure::opposite(late_edge), stimulus.test_start);
     CaptureRun capture;
-    if (!crossing) return capture;
+    if (!crossing || !held_new_level(q, measure::opposite(late_edge), setup_.frame.vdd))
+        return capture;
     double arrival = std::min(0.0, hold) - setup_.frame.settle - setup_.frame.ramp(slews.data);
     capture.captured = true;
     capture.clock_to_q = *crossing - stimulus.test_edge;
     capture.data_to_q = *crossing - (stimulus.test_edge + arrival);
     return capture;
+}
+
+// ----------------------------------------------------------------------------
+// Hold bench traces
+// ----------------------------------------------------------------------------
+
+BenchTrace FlopBench::glitch_trace(const std::string& pin, Edge late_edge, const SlewPair& slews,
+                                   double hold, double tccq) {
+    select(hold_);
+    bool initial = late_edge == Edge::fall;
+    BenchTrace trace;
+    trace.stimulus = build_stimulus(setup_.frame, slews.clock, initial,
+                                    {{hold, late_edge, slews.data}},
+                                    setup_.frame.after_edge + 3 * tccq);
+    auto result = run(trace.stimulus, pin, {node(follower_)}, setup_.max_step);
+
+    trace.q = {result.time, result.at(node(follower_))};
+    double rail = initial ? setup_.frame.vdd : 0.0;
+    double start = trace.stimulus.test_start;
+    check_settled(trace.q, rail, setup_.frame.vdd, start, follower_);
+    trace.glitch.height = measure::glitch_height(trace.q, rail, start, result.time.back());
+    trace.glitch.disturbed =
+        measure::glitch_disturbed(trace.q, rail, setup_.frame.vdd, start, result.time.back());
+    return trace;
+}
+
+BenchTrace FlopBench::glitch_from_other_trace(const std::string& pin, Edge late_edge,
+                                              const SlewPair& slews, double hold, double tccq) {
+    BenchTrace trace;
+    trace.q = pulse_run(pin, late_edge, slews, hold, tccq, trace.stimulus);
+    double rail = late_edge == Edge::rise ? 0.0 : setup_.frame.vdd;
+    double end = trace.q.time.back();
+    trace.glitch.disturbed = measure::settled_glitch_disturbed(
+        trace.q, rail, setup_.frame.vdd, trace.stimulus.test_start, end, end - tccq);
+    return trace;
 }
 
 // ----------------------------------------------------------------------------

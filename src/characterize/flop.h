@@ -30,6 +30,13 @@ struct GlitchRun {
     double height = 0;       // V, largest excursion from the held rail (Q held only)
 };
 
+// One hold bench run as sampled, with its sources and verdict
+struct BenchTrace {
+    Stimulus stimulus;
+    measure::Waveform q;
+    GlitchRun glitch;
+};
+
 struct DelayRun {
     double delay = 0;        // s
     double transition = 0;   // s, by the slew thresholds and derate
@@ -51,6 +58,12 @@ struct BenchSetup {
     double slew_lower = 0.2;
     double slew_upper = 0.8;
 };
+
+// A capture counts only where Q ends the run within this share of VDD of
+// the new level, because an output that crosses 50 % and falls back has lost
+// the data
+extern const double captured_fraction;
+bool held_new_level(const measure::Waveform& q, Edge edge, double vdd);
 
 // Deck text for a template, with the cell's sources, ports and loads filled in
 std::vector<std::string> instantiate(const std::string& template_path, const CellDescription& cell,
@@ -95,6 +108,13 @@ public:
 
     // Rise or fall input capacitance by charge over swing, in F
     double capacitance(const std::string& pin, Edge edge);
+
+    // The two glitch benches as glitch() and glitch_from_other() run them,
+    // returning Q and the stimulus for plots
+    BenchTrace glitch_trace(const std::string& pin, Edge late_edge, const SlewPair& slews, double hold,
+                            double tccq);
+    BenchTrace glitch_from_other_trace(const std::string& pin, Edge late_edge, const SlewPair& slews,
+                                       double hold, double tccq);
 
     int runs() const { return session_.runs(); }
     double least_load() const { return setup_.least_load; }

@@ -152,6 +152,13 @@ Record run_job(FlopBench& bench, const Job& job) {
             if (point.tpcq) record.set("tpcq", *point.tpcq);
             if (point.hold_clock_to_q) record.set("hold_clock_to_q", *point.hold_clock_to_q);
             if (point.hold_clock_to_q_missing) record.set("hold_clock_to_q_missing", "1");
+            put(record, "pushout_setup", point.pushout_setup);
+            if (point.pushout_setup_clock_to_q)
+                record.set("pushout_setup_clock_to_q", *point.pushout_setup_clock_to_q);
+            if (point.hold_reference) record.set("hold_reference", *point.hold_reference);
+            put(record, "pushout_hold", point.pushout_hold);
+            if (point.pushout_hold_clock_to_q)
+                record.set("pushout_hold_clock_to_q", *point.pushout_hold_clock_to_q);
             std::string sweep;
             for (const auto& sample : point.sweep)
                 sweep += (sweep.empty() ? "" : " ") + number17(sample.offset) + ":" +

@@ -58,6 +58,15 @@ Criteria notes_criteria() {
             "other level. Characterized by Slipcq on plain netlists with ngspice."};
 }
 
+Criteria pushout_criteria() {
+    return {"pushout", "pushout_setup", "pushout_hold",
+            "Setup and hold by clock-to-Q pushout: the offset at which clock-to-Q reaches "
+            "1.10 times its reference (Tccq with D 1 ns plus one data ramp ahead of the clock "
+            "for setup; the data pulse's clock-to-Q with the late edge 1 ns plus one data ramp "
+            "after the clock for hold), bisected to 1 ps. Characterized by Slipcq on plain "
+            "netlists with ngspice."};
+}
+
 std::vector<liberty::Template> grid_templates(const liberty::Header& header, const Grid& grid,
                                               const std::string& constraint_template,
                                               const std::string& delay_template) {

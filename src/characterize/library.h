@@ -22,6 +22,7 @@ struct Criteria {
 };
 
 Criteria notes_criteria();
+Criteria pushout_criteria();
 
 // One characterized cell at one grid
 struct Characterization {

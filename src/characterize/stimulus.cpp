@@ -125,8 +125,14 @@ void check_stimulus(const Frame& frame, const Stimulus& stimulus) {
         throw BenchError("clock fall ends " + picoseconds(stimulus.test_start - fall_end) +
                          " before the test ramp, less than " + picoseconds(frame.settle));
 
-    // Preparatory edge ahead of every data edge
+    // Preparatory pulse wide enough to store the old value
     double prep_end = stimulus.clock.at(2).first;
+    double high_phase = stimulus.clock.at(3).first - prep_end;
+    if (high_phase < frame.high_time - tolerance)
+        throw BenchError("preparatory clock pulse is high for " + picoseconds(high_phase) +
+                         ", less than " + picoseconds(frame.high_time));
+
+    // Preparatory edge ahead of every data edge
     if (stimulus.data.size() > 1) {
         double first_data = stimulus.data.at(1).first;
         if (first_data - prep_end < frame.settle - tolerance)

@@ -65,8 +65,9 @@ Stimulus pulse_stimulus(const Frame& frame, double data_slew, double clock_slew,
 
 // Throws BenchError when source times are not increasing, when the clock
 // does not reach both rails before the test edge, when the clock's fall ends
-// less than 'settle' before the test ramp, or when the preparatory edge is less
-// than 'settle' before the first data edge.
+// less than 'settle' before the test ramp, when the preparatory pulse is high
+// for less than 'high_time', or when the preparatory edge is less than
+// 'settle' before the first data edge.
 void check_stimulus(const Frame& frame, const Stimulus& stimulus);
 
 }  // namespace slipcq::characterize

@@ -24,15 +24,48 @@ namespace {
 // is at least this far from zero
 const double relative_floor = 10e-12;
 
+// Histogram bins, ps for errors and % for relative errors
+const double bin_low   = -100;
+const double bin_high  = 100;
+const double bin_width = 10;
+const int bar_limit    = 50;
+
+// ============================================================================
+// Record access
+// ============================================================================
+
 const Record* find(const Characterization& cell, const Job& job) {
     auto found = cell.records.find(job.key());
     return found == cell.records.end() ? nullptr : &found->second;
+}
+
+bool ok(const Record* record, const std::string& name) {
+    return record && record->has(name + "_ok") && record->text(name + "_ok") == "1";
 }
 
 std::optional<double> field(const Record* record, const std::string& name) {
     if (!record || !record->has(name)) return std::nullopt;
     if (record->has(name + "_ok") && record->text(name + "_ok") != "1") return std::nullopt;
     return record->number(name);
+}
+
+// Window-end flag of a search; anything but 0 or 1 is garbled
+std::optional<bool> window_end(const Record* record, const std::string& search) {
+    const std::string name = search + "_at_window_end";
+    if (!record || !record->has(name)) return std::nullopt;
+    const std::string flag = record->text(name);
+    if (flag != "0" && flag != "1")
+        throw std::runtime_error(record->key + ": field '" + name + "' is neither 0 nor 1: " + flag);
+    return flag == "1";
+}
+
+std::string flag_text(std::optional<bool> flag) {
+    return flag ? (*flag ? "1" : "0") : "-";
+}
+
+std::optional<long> count(const Record* record, const std::string& name) {
+    if (!record || !record->has(name)) return std::nullopt;
+    return std::lround(record->number(name));
 }
 
 std::string ps(std::optional<double> seconds, int digits = 1) {
@@ -42,10 +75,20 @@ std::string ps(std::optional<double> seconds, int digits = 1) {
     return text.str();
 }
 
+std::string fixed(double value, int digits = 2) {
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(digits) << value;
+    return text.str();
+}
+
 std::string quoted(const std::string& text) {
     std::string out = "\"";
     for (char c : text) out += c == '"' ? std::string("\"\"") : std::string(1, c);
     return out + "\"";
+}
+
+std::optional<double> difference(std::optional<double> a, std::optional<double> b) {
+    return a && b ? std::optional<double>(*a - *b) : std::nullopt;
 }
 
 bool on_index(const std::vector<double>& index, double value) {
@@ -67,7 +110,234 @@ std::optional<double> shipped_value(const liberty::Group& shipped, const liberty
     return liberty::interpolate(*table, xs, ys) * header.time_unit;
 }
 
+const char* table_kind(Edge edge) {
+    return edge == Edge::rise ? "rise_constraint" : "fall_constraint";
+}
+
+// ============================================================================
+// Criteria
+// ============================================================================
+
+struct Criterion {
+    const char* criterion;     // min_dq, glitch, pushout
+    const char* constraint;    // setup, hold
+    const char* field;         // record field of the offset
+    const char* implied;       // record field of its clock-to-Q
+    const char* timing_type;   // shipped table it is compared with
+    std::string name() const { return std::string(criterion) + " " + constraint; }
+};
+
+const Criterion min_dq_setup  = {"min_dq",  "setup", "setup",         "tpcq",                     "setup_rising"};
+const Criterion glitch_hold   = {"glitch",  "hold",  "hold",          "hold_clock_to_q",          "hold_rising"};
+const Criterion pushout_setup = {"pushout", "setup", "pushout_setup", "pushout_setup_clock_to_q", "setup_rising"};
+const Criterion pushout_hold  = {"pushout", "hold",  "pushout_hold",  "pushout_hold_clock_to_q",  "hold_rising"};
+
+// Implied clock-to-Q, none where the glitch hold's pulse did not capture
+std::string implied_ps(const Record* record, const Criterion& criterion, int digits) {
+    if (record && std::string(criterion.implied) == "hold_clock_to_q" && record->has("hold_clock_to_q_missing"))
+        return "none";
+    return ps(field(record, criterion.implied), digits);
+}
+
+// Transient runs behind one criterion at one point. A clock-to-Q run after
+// a search is counted only where the search succeeded, because only then
+// is it made. A point whose Tccq failed ran no search and has no count.
+std::optional<long> criterion_runs(const Record* record, const Criterion& criterion) {
+    auto tccq = count(record, "tccq_runs");
+    auto search = count(record, std::string(criterion.field) + "_runs");
+    if (!tccq || !search) return std::nullopt;
+    const std::string name = criterion.field;
+    if (name == "setup") {
+        auto boundary = count(record, "boundary_runs");
+        if (!boundary) return std::nullopt;
+        return *tccq + *boundary + *search + (ok(record, "setup") ? 1 : 0);
+    }
+    if (name == "hold") return *search + (ok(record, "hold") ? 1 : 0);
+    if (name == "pushout_setup") return *tccq + *search;
+
+    // Pushout hold and its hold reference run
+    return *search + 1;
+}
+
+std::string runs_text(std::optional<long> runs) {
+    return runs ? std::to_string(*runs) : std::string("-");
+}
+
+std::optional<double> shipped_constraint(const Characterization& cell, const liberty::Group& shipped,
+                                         const liberty::Header& header, const std::string& pin,
+                                         const char* timing_type, Edge edge, double data, double clock) {
+    return shipped_value(shipped, header, cell.cell.name, pin, cell.cell.clock, timing_type, table_kind(edge),
+                         data, clock, header.time_unit);
+}
+
+// ============================================================================
+// Error statistics
+// ============================================================================
+
+struct Tally {
+    int shipped_points = 0;
+    int failed = 0;
+    int flagged = 0;
+    int missing = 0;
+    int near_zero = 0;
+    std::vector<double> errors;     // ps
+    std::vector<double> relative;   // %
+
+    void add(const Tally& other) {
+        shipped_points += other.shipped_points;
+        failed += other.failed;
+        flagged += other.flagged;
+        missing += other.missing;
+        near_zero += other.near_zero;
+        errors.insert(errors.end(), other.errors.begin(), other.errors.end());
+        relative.insert(relative.end(), other.relative.begin(), other.relative.end());
+    }
+};
+
+// Errors are rounded to 1e-6 of their unit, so a difference of two decimal
+// table values lands in the bin its printed value names.
+double clean(double value) {
+    return std::round(value * 1e6) / 1e6;
+}
+
+Tally tally(const Characterization& cell, const liberty::Group& shipped, const liberty::Header& header,
+            const Criterion& criterion, Edge edge) {
+    Tally result;
+    for (const auto& pin : cell.cell.constrained)
+        for (double data : cell.grid.constraint)
+            for (double clock : cell.grid.constraint) {
+                auto kit = shipped_constraint(cell, shipped, header, pin, criterion.timing_type, edge, data, clock);
+                if (!kit) continue;
+                ++result.shipped_points;
+                const Record* record = find(cell, {JobKind::constraint, pin, edge, data, clock});
+                if (!record) {
+                    ++result.missing;
+                    continue;
+                }
+                auto value = field(record, criterion.field);
+                if (!value) {
+                    ++result.failed;
+                    continue;
+                }
+                auto flag = window_end(record, criterion.field);
+                if (!flag)
+                    throw std::runtime_error(record->key + ": no field '" + criterion.field + "_at_window_end'");
+                if (*flag) {
+                    ++result.flagged;
+                    continue;
+                }
+                result.errors.push_back(clean((*value - *kit) * 1e12));
+                if (std::fabs(*kit) >= relative_floor)
+                    result.relative.push_back(clean(100 * (*value - *kit) / std::fabs(*kit)));
+                else
+                    ++result.near_zero;
+            }
+    return result;
+}
+
+std::vector<double> absolute(std::vector<double> values) {
+    for (double& value : values) value = std::fabs(value);
+    return values;
+}
+
+void line(std::ostream& text, const std::string& label, const std::string& value) {
+    text << "  " << std::left << std::setw(40) << label << std::right << std::setw(10) << value << '\n';
+}
+
+void print_tally(std::ostream& text, const std::string& title, const Tally& result) {
+    text << title << '\n';
+    line(text, "shipped index points", std::to_string(result.shipped_points));
+    line(text, "left out, search failed", std::to_string(result.failed));
+    line(text, "left out, at a window end", std::to_string(result.flagged));
+    line(text, "left out, no record", std::to_string(result.missing));
+
+    line(text, "error points", std::to_string(result.errors.size()));
+    if (result.errors.empty()) {
+        text << "  no points\n";
+    } else {
+        line(text, "median |error| (ps)", fixed(median(absolute(result.errors))));
+        line(text, "median error (ps)", fixed(median(result.errors)));
+        text << draw(histogram(result.errors, bin_low, bin_high, bin_width), "ps");
+    }
+
+    line(text, "relative error points", std::to_string(result.relative.size()));
+    line(text, "left out, |shipped| below 10 ps", std::to_string(result.near_zero));
+    if (result.relative.empty()) {
+        text << "  no points\n";
+    } else {
+        line(text, "median |relative error| (%)", fixed(median(absolute(result.relative))));
+        text << draw(histogram(result.relative, bin_low, bin_high, bin_width), "%");
+    }
+    text << '\n';
+}
+
+void print_statistics(std::ostream& text, const std::vector<const Characterization*>& cells,
+                      const liberty::Group& shipped, const liberty::Header& header, const std::string& scope) {
+    text << std::string(80, '=') << '\n'
+         << "Error against the shipped tables, " << scope << '\n'
+         << std::string(80, '=') << "\n\n";
+    for (const Criterion* criterion : {&min_dq_setup, &pushout_setup, &glitch_hold, &pushout_hold}) {
+        Tally both;
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            Tally kind;
+            for (const auto* cell : cells) kind.add(tally(*cell, shipped, header, *criterion, edge));
+            print_tally(text, criterion->name() + " against " + criterion->timing_type + " " + table_kind(edge) +
+                                  ", " + scope, kind);
+            both.add(kind);
+        }
+        print_tally(text, criterion->name() + " against " + criterion->timing_type +
+                              " rise_constraint and fall_constraint, " + scope, both);
+    }
+}
+
+// ============================================================================
+// Per-point table
+// ============================================================================
+
+std::string offset_text(const Record* record, const Criterion& criterion) {
+    auto value = field(record, criterion.field);
+    if (!value) return "-";
+    auto flag = window_end(record, criterion.field);
+    return ps(value, 2) + (flag && *flag ? "*" : "");
+}
+
+void print_points(std::ostream& text, const Characterization& cell) {
+    const Criterion* order[] = {&min_dq_setup, &pushout_setup, &glitch_hold, &pushout_hold};
+    const char* implied[] = {"Tpcq", "clock-to-Q", "clock-to-Q", "clock-to-Q"};
+
+    text << std::string(80, '=') << '\n'
+         << "Criteria at every point, " << cell.cell.name << " (ps)\n"
+         << std::string(80, '=') << "\n\n";
+    text << std::setw(30) << "";
+    for (const Criterion* criterion : order) text << std::setw(28) << criterion->name();
+    text << '\n';
+    text << std::left << std::setw(6) << "pin" << std::setw(6) << "edge" << std::right << std::setw(9)
+         << "D (ns)" << std::setw(9) << "CLK (ns)";
+    for (size_t i = 0; i < 4; ++i)
+        text << std::setw(11) << order[i]->constraint << std::setw(11) << implied[i] << std::setw(6) << "runs";
+    text << '\n';
+
+    for (const auto& pin : cell.cell.constrained)
+        for (Edge edge : {Edge::rise, Edge::fall})
+            for (double data : cell.grid.constraint)
+                for (double clock : cell.grid.constraint) {
+                    const Record* record = find(cell, {JobKind::constraint, pin, edge, data, clock});
+                    text << std::left << std::setw(6) << pin << std::setw(6) << measure::edge_name(edge)
+                         << std::right << std::setw(9) << data * 1e9 << std::setw(9) << clock * 1e9;
+                    for (const Criterion* criterion : order)
+                        text << std::setw(11) << offset_text(record, *criterion) << std::setw(11)
+                             << implied_ps(record, *criterion, 2) << std::setw(6)
+                             << runs_text(criterion_runs(record, *criterion));
+                    text << (record ? "" : "  no record") << '\n';
+                }
+    text << '\n';
+}
+
 }  // namespace
+
+// ============================================================================
+// Helpers
+// ============================================================================
 
 double median(std::vector<double> values) {
     if (values.empty()) throw std::invalid_argument("median of an empty list");
@@ -76,19 +346,85 @@ double median(std::vector<double> values) {
     return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
 }
 
+Histogram histogram(const std::vector<double>& values, double low, double high, double width) {
+    if (!(width > 0) || !(high > low)) throw std::invalid_argument("histogram needs a positive width and range");
+    Histogram bins;
+    bins.low = low;
+    bins.width = width;
+    bins.counts.assign(static_cast<size_t>(std::lround((high - low) / width)), 0);
+    const double top = low + width * bins.counts.size();
+    for (double value : values) {
+        if (!std::isfinite(value)) throw std::invalid_argument("histogram of a value that is not finite");
+        if (value < low) {
+            ++bins.under;
+        } else if (value >= top) {
+            ++bins.over;
+        } else {
+            auto index = static_cast<size_t>(std::floor((value - low) / width));
+            ++bins.counts[std::min(index, bins.counts.size() - 1)];
+        }
+    }
+    return bins;
+}
+
+std::string draw(const Histogram& bins, const std::string& unit) {
+    std::vector<std::pair<std::string, int>> rows;
+    const double top = bins.low + bins.width * bins.counts.size();
+    auto number = [](double value) {
+        std::ostringstream text;
+        text << value;
+        return text.str();
+    };
+    rows.emplace_back("below " + number(bins.low) + " " + unit, bins.under);
+    for (size_t i = 0; i < bins.counts.size(); ++i)
+        rows.emplace_back("[" + number(bins.low + bins.width * i) + ", " + number(bins.low + bins.width * (i + 1)) +
+                              ") " + unit,
+                          bins.counts[i]);
+    rows.emplace_back(number(top) + " " + unit + " and above", bins.over);
+
+    size_t first = 0, last = rows.size();
+    while (first < rows.size() && rows[first].second == 0) ++first;
+    while (last > first && rows[last - 1].second == 0) --last;
+    int most = 0;
+    for (const auto& row : rows) most = std::max(most, row.second);
+    const int per_mark = std::max(1, (most + bar_limit - 1) / bar_limit);
+
+    std::ostringstream text;
+    if (per_mark > 1) text << "    each # is " << per_mark << " points\n";
+    for (size_t i = first; i < last; ++i) {
+        text << "    " << std::left << std::setw(18) << rows[i].first << std::right << std::setw(6)
+             << rows[i].second;
+        if (rows[i].second > 0) text << "  " << std::string((rows[i].second + per_mark - 1) / per_mark, '#');
+        text << '\n';
+    }
+    return text.str();
+}
+
+// ============================================================================
+// Tables
+// ============================================================================
+
 std::string data_table(const Characterization& cell, double data_slew, double clock_slew) {
     std::ostringstream text;
     text << "Characterization Data Table, " << cell.cell.name << ", D " << data_slew * 1e9
          << " ns, " << cell.cell.clock << " " << clock_slew * 1e9 << " ns (ps)\n";
-    text << std::left << std::setw(18) << "Output direction" << std::right << std::setw(10) << "Tccq"
-         << std::setw(10) << "Tpcq" << std::setw(10) << "Tsetup" << std::setw(10) << "Thold" << '\n';
+    text << std::setw(18) << "" << std::setw(40) << "reference notes" << std::setw(10) << "glitch"
+         << std::setw(20) << "pushout setup" << std::setw(20) << "pushout hold" << '\n';
+    text << std::left << std::setw(18) << "Output direction" << std::right;
+    for (const char* name : {"Tccq", "Tpcq", "Tsetup", "Thold", "Tcq", "Tsetup", "Tcq", "Thold", "Tcq"})
+        text << std::setw(10) << name;
+    text << '\n';
     for (Edge edge : {Edge::rise, Edge::fall}) {
         const Record* record = find(cell, {JobKind::constraint, cell.cell.constrained.front(), edge,
                                            data_slew, clock_slew});
         text << std::left << std::setw(18) << (edge == Edge::rise ? "Rising" : "Falling") << std::right
              << std::setw(10) << ps(field(record, "tccq")) << std::setw(10) << ps(field(record, "tpcq"))
              << std::setw(10) << ps(field(record, "setup")) << std::setw(10) << ps(field(record, "hold"))
-             << '\n';
+             << std::setw(10) << implied_ps(record, glitch_hold, 1)
+             << std::setw(10) << ps(field(record, "pushout_setup"))
+             << std::setw(10) << implied_ps(record, pushout_setup, 1)
+             << std::setw(10) << ps(field(record, "pushout_hold"))
+             << std::setw(10) << implied_ps(record, pushout_hold, 1) << '\n';
     }
     return text.str();
 }
@@ -100,38 +436,42 @@ std::string points_csv(const Characterization& cell, const liberty::Group& shipp
             "tpcq_ps,glitch_hold_ps,hold_at_window_end,hold_q_held_ps,hold_q_other_ps,hold_clock_to_q_ps,"
             "runs_tccq,runs_boundary,"
             "runs_setup,runs_hold,runs_total,shipped_setup_ps,setup_error_ps,shipped_hold_ps,"
-            "hold_error_ps,error\n";
+            "hold_error_ps,pushout_setup_ps,pushout_setup_at_window_end,pushout_setup_clock_to_q_ps,"
+            "hold_reference_ps,pushout_hold_ps,pushout_hold_at_window_end,pushout_hold_clock_to_q_ps,"
+            "runs_pushout_setup,runs_pushout_hold,pushout_setup_error_ps,pushout_hold_error_ps,error\n";
     for (const auto& pin : cell.cell.constrained)
         for (Edge edge : {Edge::rise, Edge::fall})
             for (double data : cell.grid.constraint)
                 for (double clock : cell.grid.constraint) {
                     const Record* record = find(cell, {JobKind::constraint, pin, edge, data, clock});
-                    std::string table = edge == Edge::rise ? "rise_constraint" : "fall_constraint";
                     auto setup = field(record, "setup");
                     auto hold = field(record, "hold");
-                    auto kit_setup = shipped_value(shipped, header, cell.cell.name, pin, cell.cell.clock,
-                                                   "setup_rising", table, data, clock, header.time_unit);
-                    auto kit_hold = shipped_value(shipped, header, cell.cell.name, pin, cell.cell.clock,
-                                                  "hold_rising", table, data, clock, header.time_unit);
-                    auto difference = [](std::optional<double> a, std::optional<double> b) {
-                        return a && b ? std::optional<double>(*a - *b) : std::nullopt;
-                    };
+                    auto late_setup = field(record, "pushout_setup");
+                    auto late_hold = field(record, "pushout_hold");
+                    auto kit_setup = shipped_constraint(cell, shipped, header, pin, "setup_rising", edge, data, clock);
+                    auto kit_hold = shipped_constraint(cell, shipped, header, pin, "hold_rising", edge, data, clock);
                     auto runs = [&](const char* name) {
                         return record && record->has(name) ? record->text(name) : std::string("-");
                     };
                     text << pin << ',' << measure::edge_name(edge) << ',' << data * 1e9 << ','
                          << clock * 1e9 << ',' << ps(field(record, "tccq"), 2) << ','
                          << ps(field(record, "boundary"), 2) << ',' << ps(setup, 2) << ','
-                         << runs("setup_at_window_end") << ',' << ps(field(record, "tpcq"), 2) << ','
-                         << ps(hold, 2) << ',' << runs("hold_at_window_end") << ','
+                         << flag_text(window_end(record, "setup")) << ',' << ps(field(record, "tpcq"), 2)
+                         << ',' << ps(hold, 2) << ',' << flag_text(window_end(record, "hold")) << ','
                          << ps(field(record, "hold_held"), 2) << ',' << ps(field(record, "hold_other"), 2)
-                         << ',' << (record && record->has("hold_clock_to_q_missing")
-                                        ? std::string("none")
-                                        : ps(field(record, "hold_clock_to_q"), 2)) << ',' << runs("tccq_runs") << ','
+                         << ',' << implied_ps(record, glitch_hold, 2) << ',' << runs("tccq_runs") << ','
                          << runs("boundary_runs") << ',' << runs("setup_runs") << ','
                          << runs("hold_runs") << ',' << runs("runs") << ',' << ps(kit_setup, 2) << ','
                          << ps(difference(setup, kit_setup), 2) << ',' << ps(kit_hold, 2) << ','
-                         << ps(difference(hold, kit_hold), 2) << ','
+                         << ps(difference(hold, kit_hold), 2) << ',';
+
+                    // Pushout criterion
+                    text << ps(late_setup, 2) << ',' << flag_text(window_end(record, "pushout_setup")) << ','
+                         << implied_ps(record, pushout_setup, 2) << ',' << ps(field(record, "hold_reference"), 2)
+                         << ',' << ps(late_hold, 2) << ',' << flag_text(window_end(record, "pushout_hold")) << ','
+                         << implied_ps(record, pushout_hold, 2) << ',' << runs("pushout_setup_runs") << ','
+                         << runs("pushout_hold_runs") << ',' << ps(difference(late_setup, kit_setup), 2) << ','
+                         << ps(difference(late_hold, kit_hold), 2) << ','
                          << (record && record->has("error") ? quoted(record->text("error")) : "")
                          << '\n';
                 }
@@ -156,12 +496,8 @@ std::string delays_csv(const Characterization& cell, const liberty::Group& shipp
                          << ',' << ps(value, 2) << ',' << ps(kit, 2) << ',';
                     if (value && kit) {
                         text << ps(*value - *kit, 2) << ',';
-                        if (std::fabs(*kit) >= relative_floor) {
-                            std::ostringstream percent;
-                            percent << std::fixed << std::setprecision(2)
-                                    << 100 * (*value - *kit) / std::fabs(*kit);
-                            text << percent.str();
-                        }
+                        if (std::fabs(*kit) >= relative_floor)
+                            text << fixed(100 * (*value - *kit) / std::fabs(*kit));
                     } else {
                         text << "-,";
                     }
@@ -169,6 +505,10 @@ std::string delays_csv(const Characterization& cell, const liberty::Group& shipp
                 }
     return text.str();
 }
+
+// ============================================================================
+// Summary
+// ============================================================================
 
 std::string summary(const Characterization& cell, const liberty::Group& shipped,
                     const liberty::Header& header,
@@ -179,15 +519,21 @@ std::string summary(const Characterization& cell, const liberty::Group& shipped,
     text << "Cell " << cell.cell.name << ", constraint load " << load * 1e15 << " fF on every output.\n\n";
 
     // Data tables at the fastest and slowest slew pairs
+    text << "Tcq is the clock-to-Q at the offset of the criterion named above it, and none marks a glitch\n"
+            "hold whose pulse did not capture.\n\n";
     for (double data : {grid.constraint.front(), grid.constraint.back()})
         for (double clock : {grid.constraint.front(), grid.constraint.back()})
             text << data_table(cell, data, clock) << '\n';
 
     // Runs per point
-    text << "Simulations per constraint point (both data edges, each search)\n";
+    text << "Simulations per constraint point (both data edges, each search). The total also counts\n"
+            "Tpcq, the glitch hold's clock-to-Q run and the hold reference run.\n";
+    text << std::setw(50) << "" << std::setw(8) << "min_dq" << std::setw(8) << "glitch" << std::setw(10)
+         << "pushout" << std::setw(10) << "pushout" << '\n';
     text << std::left << std::setw(24) << "slew pair (ns)" << std::right << std::setw(8) << "edge"
-         << std::setw(8) << "tccq" << std::setw(10) << "boundary" << std::setw(8) << "min_dq"
-         << std::setw(8) << "glitch" << std::setw(8) << "total" << '\n';
+         << std::setw(8) << "tccq" << std::setw(10) << "boundary" << std::setw(8) << "setup"
+         << std::setw(8) << "hold" << std::setw(10) << "setup" << std::setw(10) << "hold" << std::setw(8)
+         << "total" << '\n';
     for (double data : {grid.constraint.front(), grid.constraint.back()})
         for (double clock : {grid.constraint.front(), grid.constraint.back()})
             for (Edge edge : {Edge::rise, Edge::fall}) {
@@ -200,7 +546,8 @@ std::string summary(const Characterization& cell, const liberty::Group& shipped,
                 text << std::left << std::setw(24) << pair.str() << std::right << std::setw(8)
                      << measure::edge_name(edge) << std::setw(8) << runs("tccq_runs") << std::setw(10)
                      << runs("boundary_runs") << std::setw(8) << runs("setup_runs") << std::setw(8)
-                     << runs("hold_runs") << std::setw(8) << runs("runs") << '\n';
+                     << runs("hold_runs") << std::setw(10) << runs("pushout_setup_runs") << std::setw(10)
+                     << runs("pushout_hold_runs") << std::setw(8) << runs("runs") << '\n';
             }
 
     // Kit medians
@@ -209,13 +556,13 @@ std::string summary(const Characterization& cell, const liberty::Group& shipped,
         for (double data : grid.constraint)
             for (double clock : grid.constraint) {
                 const Record* record = find(cell, {JobKind::constraint, pin, edge, data, clock});
-                std::string table = edge == Edge::rise ? "rise_constraint" : "fall_constraint";
-                for (auto [kind, name] : {std::pair<const char*, const char*>{"setup_rising", "setup"},
-                                          {"hold_rising", "hold"}}) {
-                    auto value = field(record, name);
-                    auto kit = shipped_value(shipped, header, cell.cell.name, pin, cell.cell.clock, kind,
-                                             table, data, clock, header.time_unit);
-                    if (value && kit) errors[std::string(kind) + " (ps)"].push_back(std::fabs(*value - *kit) * 1e12);
+                for (const Criterion* criterion : {&min_dq_setup, &glitch_hold, &pushout_setup, &pushout_hold}) {
+                    auto value = field(record, criterion->field);
+                    auto kit = shipped_constraint(cell, shipped, header, pin, criterion->timing_type, edge, data,
+                                                  clock);
+                    if (value && kit)
+                        errors[std::string(criterion->timing_type) + " " + criterion->criterion + " (ps)"]
+                            .push_back(std::fabs(*value - *kit) * 1e12);
                 }
             }
     const char* names[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
@@ -233,12 +580,90 @@ std::string summary(const Characterization& cell, const liberty::Group& shipped,
                 }
     text << "\nMedian absolute error against the shipped tables, at shipped index points\n";
     for (const auto& [name, list] : errors)
-        text << "  " << std::left << std::setw(24) << name << std::right << std::setw(10)
-             << ps(median(list) * 1e-12, 2) << "  (" << list.size() << " points)\n";
+        text << "  " << std::left << std::setw(28) << name << std::right << std::setw(10) << fixed(median(list))
+             << "  (" << list.size() << " points)\n";
 
     text << "\nLeft out of the written library\n";
     if (omitted.empty()) text << "  none\n";
     for (const auto& item : omitted) text << "  " << item.item << ": " << item.reason << '\n';
+    return text.str();
+}
+
+// ============================================================================
+// Comparison
+// ============================================================================
+
+std::string comparison_text(const std::vector<Characterization>& cells, const liberty::Group& shipped,
+                            const liberty::Header& header, std::optional<double> load) {
+    std::ostringstream text;
+    std::ostringstream loaded;
+    if (load)
+        loaded << "with every output loaded by " << *load * 1e15 << " fF";
+    else
+        loaded << "with every output loaded by the constraint load stated in each cell's summary";
+    text << "Setup and hold were found by three criteria, least D-to-Q delay (min_dq) for setup, a Q glitch of "
+            "5 % of VDD for hold, and clock-to-Q pushout to 1.10 times its reference for both, "
+         << loaded.str() << ".\n\n";
+
+    text << "Values are in ps. A value marked * lies at a window end, and - marks a failed search or a\n"
+            "missing record. The runs column counts the transient simulations behind each criterion at\n"
+            "the point. The min_dq setup counts Tccq, the capture boundary bisection, the narrowing sweep\n"
+            "and the Tpcq run. The pushout setup counts Tccq and its bisection, whose last passing run\n"
+            "gives its clock-to-Q. The glitch hold counts both bisections (Q held and Q from the other\n"
+            "level) and its clock-to-Q run. The pushout hold counts its bisection and the hold reference\n"
+            "run. A clock-to-Q run after a search is counted only where the search succeeded, because\n"
+            "only then is it made, and Tccq is counted under both setup criteria.\n\n"
+            "Errors are Slipcq minus shipped, taken at the shipped index points only, with setup\n"
+            "criteria against setup_rising and hold criteria against hold_rising. The rising data edge\n"
+            "is compared with rise_constraint and the falling edge with fall_constraint. The relative\n"
+            "error is the error divided by |shipped|, and it is left out where |shipped| is below 10 ps.\n"
+            "Failed searches, results at a window end and missing records are left out of the\n"
+            "statistics and counted. Histogram bins are 10 ps (or 10 %) wide from -100 to 100 with an\n"
+            "underflow and an overflow bin. A value on an edge is counted in the bin above it, and empty\n"
+            "bins at either end are not printed.\n\n";
+
+    for (const auto& cell : cells) print_points(text, cell);
+
+    std::vector<const Characterization*> all;
+    for (const auto& cell : cells) all.push_back(&cell);
+    if (cells.size() > 1)
+        for (const auto& cell : cells) print_statistics(text, {&cell}, shipped, header, cell.cell.name);
+    std::string scope = "all cells";
+    if (cells.size() == 1) scope += " (" + cells.front().cell.name + ")";
+    print_statistics(text, all, shipped, header, scope);
+    return text.str();
+}
+
+std::string comparison_csv(const Characterization& cell, const liberty::Group& shipped,
+                           const liberty::Header& header) {
+    std::ostringstream text;
+    text << "cell,pin,edge,data_slew_ns,clock_slew_ns,criterion,constraint,value_ps,at_window_end,"
+            "implied_clock_to_q_ps,runs,shipped_ps,error_ps,error_pct\n";
+    for (const auto& pin : cell.cell.constrained)
+        for (Edge edge : {Edge::rise, Edge::fall})
+            for (double data : cell.grid.constraint)
+                for (double clock : cell.grid.constraint) {
+                    const Record* record = find(cell, {JobKind::constraint, pin, edge, data, clock});
+                    for (const Criterion* criterion : {&min_dq_setup, &glitch_hold, &pushout_setup, &pushout_hold}) {
+                        auto value = field(record, criterion->field);
+                        auto kit = shipped_constraint(cell, shipped, header, pin, criterion->timing_type, edge,
+                                                      data, clock);
+                        text << cell.cell.name << ',' << pin << ',' << measure::edge_name(edge) << ','
+                             << data * 1e9 << ',' << clock * 1e9 << ',' << criterion->criterion << ','
+                             << criterion->constraint << ',' << ps(value, 2) << ','
+                             << flag_text(window_end(record, criterion->field)) << ','
+                             << implied_ps(record, *criterion, 2) << ','
+                             << runs_text(criterion_runs(record, *criterion)) << ',' << ps(kit, 2) << ',';
+                        if (value && kit) {
+                            text << ps(*value - *kit, 2) << ',';
+                            if (std::fabs(*kit) >= relative_floor)
+                                text << fixed(100 * (*value - *kit) / std::fabs(*kit));
+                        } else {
+                            text << "-,-";
+                        }
+                        text << '\n';
+                    }
+                }
     return text.str();
 }
 

@@ -49,22 +49,33 @@ POINT_VALUES = """\
 data_slew_ns = 0.1016
 clock_slew_ns = 0.0186
 edge = rise
-tccq_ps = 237.077
+tccq_ps = 237.176
 boundary_ps = 126.551
 boundary_ok = 1
 boundary_at_window_end = 0
 boundary_runs = 13
-setup_ps = 149.016
+setup_ps = 149.002
 setup_ok = 1
 setup_at_window_end = 0
 setup_runs = 26
-tpcq_ps = 258.053
-hold_ps = -102.369
+tpcq_ps = 258.014
+hold_ps = -101.456
 hold_ok = 1
 hold_at_window_end = 0
 hold_runs = 26
-hold_clock_to_q_ps = 419.735
-runs = 68
+hold_clock_to_q_ps = 400.642
+pushout_setup_ps = 146.477
+pushout_setup_ok = 1
+pushout_setup_at_window_end = 0
+pushout_setup_runs = 13
+pushout_setup_clock_to_q_ps = 260.753
+hold_reference_ps = 209.764
+pushout_hold_ps = -79.546
+pushout_hold_ok = 1
+pushout_hold_at_window_end = 0
+pushout_hold_runs = 13
+pushout_hold_clock_to_q_ps = 229.853
+runs = 95
 """
 
 DELAY_VALUES = """\
@@ -109,27 +120,56 @@ def finished(value=None, error=None):
     return future
 
 
+CONSTRAINT_CRITERIA = ("min_dq", "glitch", "pushout_setup", "pushout_hold")
+SEARCH_NAMES        = ("setup", "hold", "pushout_setup", "pushout_hold")
+
+
+def searches(setup="100", hold="-50", pushout_setup="98", pushout_hold="-40"):
+    return {"setup": D(setup), "hold": D(hold),
+            "pushout_setup": D(pushout_setup), "pushout_hold": D(pushout_hold)}
+
+
+def lookups(setup="100", hold="-50"):
+    return [{"setup_rise": D(setup), "setup_fall": D(setup),
+             "hold_rise": D(hold), "hold_fall": D(hold)}]
+
+
+def library_runs(notes=None, pushout=None):
+    return {"notes": notes or finished(lookups()),
+            "pushout": pushout or finished(lookups("98", "-40"))}
+
+
 # ----------------------------------------------------------------------------
 # Bounds
 # ----------------------------------------------------------------------------
 class ConstraintBoundTest(unittest.TestCase):
     def test_error_at_bound_passes(self):
-        for criterion in ("min_dq", "glitch"):
+        for criterion in CONSTRAINT_CRITERIA:
             for direct, sta in (("135.0", "130.0"), ("125.0", "130.0")):
                 with self.subTest(criterion=criterion, direct=direct):
                     result = verdict(criterion, direct, sta)
                     self.assertTrue(result.passed)
                     self.assertEqual(abs(result.error), D("5.0"))
 
+    def test_error_just_inside_bound_passes(self):
+        for criterion in CONSTRAINT_CRITERIA:
+            for direct, sta in (("134.99", "130.0"), ("-44.01", "-49.0")):
+                with self.subTest(criterion=criterion, direct=direct):
+                    result = verdict(criterion, direct, sta)
+                    self.assertTrue(result.passed)
+                    self.assertEqual(abs(result.error), D("4.99"))
+
     def test_error_past_bound_fails(self):
-        for criterion in ("min_dq", "glitch"):
+        for criterion in CONSTRAINT_CRITERIA:
             for direct, sta in (("135.01", "130.0"), ("124.99", "130.0")):
                 with self.subTest(criterion=criterion, direct=direct):
                     self.assertFalse(verdict(criterion, direct, sta).passed)
+        self.assertFalse(verdict("pushout_hold", "-54.01", "-49.0").passed)
 
     def test_bound_does_not_scale_with_value(self):
         self.assertFalse(verdict("min_dq", "1005.01", "1000.0").passed)
         self.assertTrue(verdict("glitch", "-1005.0", "-1000.0").passed)
+        self.assertFalse(verdict("pushout_setup", "1005.01", "1000.0").passed)
 
 
 class DelayBoundTest(unittest.TestCase):
@@ -195,6 +235,28 @@ class WorstTest(unittest.TestCase):
             self.assertEqual((passed, failed), (6, 0))
             self.assertEqual(lines[-1], "6 passed, 0 failed")
 
+    def test_pushout_worst_lines_in_both_orders(self):
+        setup_small = unseen.Figure("pushout_setup", "pushout_setup_rise", "a",
+                                    D("115.5"), D("114.25"))
+        setup_large = unseen.Figure("pushout_setup", "pushout_setup_rise", "b",
+                                    D("110.0"), D("113.75"))
+        hold_small = unseen.Figure("pushout_hold", "pushout_hold_fall", "a",
+                                   D("-48.5"), D("-49.0"))
+        hold_large = unseen.Figure("pushout_hold", "pushout_hold_fall", "b",
+                                   D("-44.0"), D("-48.5"))
+        for figures in ([setup_small, setup_large, hold_small, hold_large],
+                        [setup_large, setup_small, hold_large, hold_small]):
+            (passed, failed), lines = self.report_of(figures)
+            self.assertIn("worst pushout_setup 3.750 ps", lines)
+            self.assertIn("worst pushout_hold 4.500 ps", lines)
+            self.assertIn("worst min_dq - ps", lines)
+            self.assertEqual((passed, failed), (4, 0))
+
+    def test_worst_line_order(self):
+        _, lines = self.report_of([])
+        self.assertEqual([line.split()[1] for line in lines if line.startswith("worst ")],
+                         ["min_dq", "glitch", "pushout_setup", "pushout_hold", "delay"])
+
     def test_figure_without_value_is_counted(self):
         good = unseen.Figure("min_dq", "setup_rise", "a", D("101"), D("100"))
         lost = unseen.Figure("min_dq", "setup_rise", "b", problem="slipcq exit 1")
@@ -213,56 +275,80 @@ class DirectValueTest(unittest.TestCase):
 
     def test_good_search_values(self):
         values = self.values()
-        self.assertEqual(unseen.search_value(values, "setup"), D("149.016"))
-        self.assertEqual(unseen.search_value(values, "hold"), D("-102.369"))
+        self.assertEqual(unseen.search_value(values, "setup"), D("149.002"))
+        self.assertEqual(unseen.search_value(values, "hold"), D("-101.456"))
+        self.assertEqual(unseen.search_value(values, "pushout_setup"), D("146.477"))
+        self.assertEqual(unseen.search_value(values, "pushout_hold"), D("-79.546"))
 
     def test_flagged_search_fails(self):
-        for search in ("setup", "hold"):
+        for search in SEARCH_NAMES:
             values = self.values(replaced(POINT_VALUES, f"{search}_at_window_end", "1"))
             with self.subTest(search=search), self.assertRaisesRegex(unseen.GateError,
                                                                      "window end"):
                 unseen.search_value(values, search)
 
     def test_failed_search_fails(self):
-        values = self.values(replaced(POINT_VALUES, "setup_ok", "0"))
-        with self.assertRaisesRegex(unseen.GateError, "failed"):
-            unseen.search_value(values, "setup")
+        for search in SEARCH_NAMES:
+            values = self.values(replaced(POINT_VALUES, f"{search}_ok", "0"))
+            with self.subTest(search=search), self.assertRaisesRegex(unseen.GateError,
+                                                                     "failed"):
+                unseen.search_value(values, search)
 
     def test_garbled_flag_fails(self):
-        for name, raw in (("hold_ok", "yes"), ("hold_at_window_end", "2")):
-            values = self.values(replaced(POINT_VALUES, name, raw))
-            with self.subTest(name=name), self.assertRaises(unseen.GateError):
-                unseen.search_value(values, "hold")
+        for search in ("hold", "pushout_setup", "pushout_hold"):
+            for name, raw in ((f"{search}_ok", "yes"), (f"{search}_at_window_end", "2")):
+                values = self.values(replaced(POINT_VALUES, name, raw))
+                with self.subTest(name=name), self.assertRaises(unseen.GateError):
+                    unseen.search_value(values, search)
 
     def test_missing_search_fields_fail(self):
-        for name in ("setup_ps", "setup_ok", "setup_at_window_end"):
-            text = "".join(line + "\n" for line in POINT_VALUES.splitlines()
-                           if not line.startswith(name + " "))
-            with self.subTest(name=name), self.assertRaises(unseen.GateError):
-                unseen.search_value(self.values(text), "setup")
+        for search in SEARCH_NAMES:
+            for name in (f"{search}_ps", f"{search}_ok", f"{search}_at_window_end"):
+                text = "".join(line + "\n" for line in POINT_VALUES.splitlines()
+                               if not line.startswith(name + " "))
+                with self.subTest(name=name), self.assertRaisesRegex(unseen.GateError,
+                                                                     f"no {name}"):
+                    unseen.search_value(self.values(text), search)
 
     def test_garbled_search_value_fails(self):
-        values = self.values(replaced(POINT_VALUES, "setup_ps", "nan"))
-        with self.assertRaises(unseen.GateError):
-            unseen.search_value(values, "setup")
+        for name, raw in (("setup_ps", "nan"), ("pushout_setup_ps", "115.0x"),
+                          ("pushout_hold_ps", "-"), ("pushout_hold_ps", "inf")):
+            values = self.values(replaced(POINT_VALUES, name, raw))
+            with self.subTest(name=name, raw=raw), self.assertRaisesRegex(
+                    unseen.GateError, "not a number"):
+                unseen.search_value(values, name[:-len("_ps")])
 
     def test_flagged_figure_fails_inside_bound(self):
-        futures = [finished({"setup": "setup search at window end", "hold": D("-50")})]
-        sta = finished([{"setup_rise": D("100"), "setup_fall": D("100"),
-                         "hold_rise": D("-50"), "hold_fall": D("-50")}])
         point = unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "rise")
-        figures = unseen.constraint_figures([point], futures, sta)
-        verdicts = {figure.name: unseen.judge(figure) for figure in figures}
-        self.assertFalse(verdicts["setup_rise"].passed)
-        self.assertIn("window end", verdicts["setup_rise"].problem)
-        self.assertTrue(verdicts["hold_rise"].passed)
+        for search in SEARCH_NAMES:
+            direct = searches()
+            direct[search] = f"{search} search at window end"
+            figures = unseen.constraint_figures([point], [finished(direct)], library_runs())
+            verdicts = {figure.name: unseen.judge(figure) for figure in figures}
+            for name, result in verdicts.items():
+                with self.subTest(search=search, name=name):
+                    if name == f"{search}_rise":
+                        self.assertFalse(result.passed)
+                        self.assertIn("window end", result.problem)
+                    else:
+                        self.assertTrue(result.passed)
+
+    def test_pushout_figures_use_pushout_library(self):
+        point = unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "fall")
+        sta = library_runs(finished(lookups("130", "-60")), finished(lookups("120", "-45")))
+        figures = unseen.constraint_figures([point], [finished(searches())], sta)
+        self.assertEqual([(figure.name, figure.criterion, figure.sta) for figure in figures],
+                         [("setup_fall", "min_dq", D("130")),
+                          ("hold_fall", "glitch", D("-60")),
+                          ("pushout_setup_fall", "pushout_setup", D("120")),
+                          ("pushout_hold_fall", "pushout_hold", D("-45"))])
 
     def test_failed_run_fails_every_figure(self):
         point = unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "fall")
-        sta = finished([{"setup_rise": D("100"), "setup_fall": D("100"),
-                         "hold_rise": D("-50"), "hold_fall": D("-50")}])
-        figures = unseen.constraint_figures([point], [finished(error="slipcq exit 1")], sta)
-        self.assertEqual([figure.name for figure in figures], ["setup_fall", "hold_fall"])
+        figures = unseen.constraint_figures([point], [finished(error="slipcq exit 1")],
+                                            library_runs())
+        self.assertEqual([figure.name for figure in figures],
+                         ["setup_fall", "hold_fall", "pushout_setup_fall", "pushout_hold_fall"])
         self.assertFalse(any(unseen.judge(figure).passed for figure in figures))
 
         delay_point = unseen.DelayPoint(D("0.0576"), D("0.0648"))
@@ -275,10 +361,23 @@ class DirectValueTest(unittest.TestCase):
 
     def test_failed_sta_run_fails_every_figure(self):
         point = unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "rise")
-        direct = finished({"setup": D("100"), "hold": D("-50")})
-        figures = unseen.constraint_figures([point], [direct],
-                                            finished(error="OpenSTA exit 1"))
+        failed = finished(error="OpenSTA exit 1")
+        figures = unseen.constraint_figures([point], [finished(searches())],
+                                            library_runs(failed, failed))
+        self.assertEqual(len(figures), 4)
         self.assertFalse(any(unseen.judge(figure).passed for figure in figures))
+
+    def test_failed_pushout_sta_run_fails_pushout_figures_only(self):
+        point = unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "rise")
+        figures = unseen.constraint_figures(
+            [point], [finished(searches())],
+            library_runs(pushout=finished(error="OpenSTA exit 1: cannot read")))
+        verdicts = {figure.name: unseen.judge(figure) for figure in figures}
+        self.assertTrue(verdicts["setup_rise"].passed)
+        self.assertTrue(verdicts["hold_rise"].passed)
+        for name in ("pushout_setup_rise", "pushout_hold_rise"):
+            self.assertFalse(verdicts[name].passed)
+            self.assertIn("pushout library: OpenSTA exit 1", verdicts[name].problem)
 
     def test_missing_value_fails(self):
         self.assertFalse(unseen.judge(unseen.Figure("delay", "n", "p", D("10"), None)).passed)
@@ -290,7 +389,7 @@ class DirectValueTest(unittest.TestCase):
 # ----------------------------------------------------------------------------
 class SlipcqOutputTest(unittest.TestCase):
     def test_garbled_line_fails(self):
-        for line in ("setup_ps: 149.016", "setup_ps = 149.016 ps", "Segmentation fault"):
+        for line in ("setup_ps: 149.002", "setup_ps = 149.002 ps", "Segmentation fault"):
             with self.subTest(line=line), self.assertRaises(unseen.GateError):
                 unseen.parse_values(POINT_VALUES + line + "\n", "slipcq point")
 
@@ -524,12 +623,13 @@ def kit_library():
 
 
 class GateTest(unittest.TestCase):
-    """Runs the gate on the kit library with slipcq replaced by a script
-    that answers OpenSTA's own values plus a set offset."""
+    """Runs the gate on the kit library, as notes and as pushout library, with
+    slipcq replaced by a script that answers OpenSTA's own values plus a set
+    offset."""
 
-    SETUP_OFFSET = D("4.0")
-    HOLD_OFFSET  = D("-3.0")
-    DELAY_SCALE  = D("1.04")
+    OFFSETS = {"setup": D("4.0"), "hold": D("-3.0"),
+               "pushout_setup": D("2.5"), "pushout_hold": D("-1.5")}
+    DELAY_SCALE = D("1.04")
 
     @classmethod
     def setUpClass(cls):
@@ -542,16 +642,17 @@ class GateTest(unittest.TestCase):
                                                          Path(folder))
             cls.sta_delays = unseen.sta_delays(cls.liberty, cls.delay_points, Path(folder))
 
-    def answers(self):
+    def answers(self, **offsets):
+        offsets = {**self.OFFSETS, **{name: D(value) for name, value in offsets.items()}}
         found = {}
         for point, sta in zip(self.constraint_points, self.sta_constraints):
-            setup = sta[f"setup_{point.edge}"] + self.SETUP_OFFSET
-            hold = sta[f"hold_{point.edge}"] + self.HOLD_OFFSET
             text = (f"data_slew_ns = {point.data}\nclock_slew_ns = {point.clock}\n"
-                    f"edge = {point.edge}\n"
-                    f"setup_ps = {setup:.3f}\nsetup_ok = 1\nsetup_at_window_end = 0\n"
-                    f"hold_ps = {hold:.3f}\nhold_ok = 1\nhold_at_window_end = 0\nruns = 40\n")
-            found[f"point {point.data} {point.clock} {point.edge}"] = text
+                    f"edge = {point.edge}\n")
+            for search, _, check, _ in unseen.SEARCHES:
+                value = sta[f"{check}_{point.edge}"] + offsets[search]
+                text += (f"{search}_ps = {value:.3f}\n{search}_ok = 1\n"
+                         f"{search}_at_window_end = 0\n")
+            found[f"point {point.data} {point.clock} {point.edge}"] = text + "runs = 60\n"
         for point, sta in zip(self.delay_points, self.sta_delays):
             text = "".join(f"{output}_{quantity}_ps = "
                            f"{sta[(output, quantity)] * self.DELAY_SCALE:.3f}\n"
@@ -561,7 +662,11 @@ class GateTest(unittest.TestCase):
         return {key: {"stdout": text, "stderr": "", "status": 0}
                 for key, text in found.items()}
 
-    def run_gate(self, answers, liberty=None, extra=()):
+    def point_answer(self, answers, index):
+        point = self.constraint_points[index]
+        return point, answers[f"point {point.data} {point.clock} {point.edge}"]
+
+    def run_gate(self, answers, liberty=None, pushout_liberty=None, extra=()):
         with tempfile.TemporaryDirectory() as folder:
             fake = Path(folder) / "slipcq"
             fake.write_text(f"#!{sys.executable}\n" + FAKE_SLIPCQ)
@@ -571,30 +676,88 @@ class GateTest(unittest.TestCase):
             with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
                 status = unseen.main(["--slipcq", str(fake),
                                       "--liberty", str(liberty or self.liberty),
+                                      "--pushout-liberty", str(pushout_liberty or self.liberty),
                                       "--work", str(Path(folder) / "work"),
                                       "--jobs", "3", *extra])
             return status, out.getvalue().splitlines()
 
+    def assertFailLine(self, lines, name, point, reason):
+        self.assertTrue(any(line.startswith(f"FAIL {name} {point.label()} ") and reason in line
+                            for line in lines), lines)
+
     def test_values_inside_bounds_pass(self):
         status, lines = self.run_gate(self.answers())
         self.assertEqual(status, 0, lines)
-        self.assertEqual(lines[-1], "42 passed, 0 failed")
-        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 42)
+        self.assertEqual(lines[-1], "52 passed, 0 failed")
+        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 52)
         self.assertTrue(any(line.startswith("worst min_dq 4.0") for line in lines))
         self.assertTrue(any(line.startswith("worst glitch 3.0") for line in lines))
+        self.assertTrue(any(line.startswith("worst pushout_setup 2.5") for line in lines))
+        self.assertTrue(any(line.startswith("worst pushout_hold 1.5") for line in lines))
         self.assertTrue(any(line.startswith("worst delay 3.84") for line in lines))
+
+    def test_pushout_just_inside_bound_passes(self):
+        status, lines = self.run_gate(self.answers(pushout_setup="4.99", pushout_hold="-4.99"))
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines[-1], "52 passed, 0 failed")
+        self.assertTrue(any(line.startswith("worst pushout_setup 4.99") for line in lines))
+        self.assertTrue(any(line.startswith("worst pushout_hold 4.99") for line in lines))
+
+    def test_pushout_just_past_bound_fails(self):
+        for search, offset in (("pushout_setup", "5.01"), ("pushout_setup", "-5.01"),
+                               ("pushout_hold", "5.01"), ("pushout_hold", "-5.01")):
+            with self.subTest(search=search, offset=offset):
+                status, lines = self.run_gate(self.answers(**{search: offset}))
+                self.assertEqual(status, 1)
+                self.assertEqual(lines[-1], "47 passed, 5 failed")
+                failed = [line for line in lines if line.startswith("FAIL ")]
+                self.assertTrue(all(line.startswith(f"FAIL {search}_") for line in failed))
+                self.assertTrue(any(line.startswith(f"worst {search} 5.01") for line in lines))
 
     def test_flagged_search_fails_gate(self):
         answers = self.answers()
-        point = self.constraint_points[2]
-        key = f"point {point.data} {point.clock} {point.edge}"
-        answers[key]["stdout"] = answers[key]["stdout"].replace(
-            "hold_at_window_end = 0", "hold_at_window_end = 1")
+        point, answer = self.point_answer(answers, 2)
+        answer["stdout"] = answer["stdout"].replace(
+            "\nhold_at_window_end = 0", "\nhold_at_window_end = 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "41 passed, 1 failed")
-        self.assertTrue(any(line.startswith(f"FAIL hold_{point.edge} {point.label()} ")
-                            and "window end" in line for line in lines))
+        self.assertEqual(lines[-1], "51 passed, 1 failed")
+        self.assertFailLine(lines, f"hold_{point.edge}", point, "window end")
+
+    def test_failed_or_flagged_pushout_search_fails_gate(self):
+        cases = ((0, "pushout_setup", "ok", "0", "search failed"),
+                 (1, "pushout_hold", "ok", "0", "search failed"),
+                 (3, "pushout_setup", "at_window_end", "1", "window end"),
+                 (4, "pushout_hold", "at_window_end", "1", "window end"))
+        for index, search, field, raw, reason in cases:
+            with self.subTest(search=search, field=field):
+                answers = self.answers()
+                point, answer = self.point_answer(answers, index)
+                answer["stdout"] = replaced(answer["stdout"], f"{search}_{field}", raw)
+                status, lines = self.run_gate(answers)
+                self.assertEqual(status, 1)
+                self.assertEqual(lines[-1], "51 passed, 1 failed")
+                self.assertFailLine(lines, f"{search}_{point.edge}", point, reason)
+
+    def test_missing_pushout_value_fails_gate(self):
+        answers = self.answers()
+        point, answer = self.point_answer(answers, 1)
+        answer["stdout"] = "".join(line + "\n" for line in answer["stdout"].splitlines()
+                                   if not line.startswith("pushout_setup_ps "))
+        status, lines = self.run_gate(answers)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "51 passed, 1 failed")
+        self.assertFailLine(lines, f"pushout_setup_{point.edge}", point, "no pushout_setup_ps")
+        self.assertIn("worst pushout_setup 2.500 ps (1 of 5 figures without a value)", lines)
+
+    def test_garbled_pushout_value_fails_gate(self):
+        answers = self.answers()
+        point, answer = self.point_answer(answers, 3)
+        answer["stdout"] = replaced(answer["stdout"], "pushout_hold_ps", "-48.6.3")
+        status, lines = self.run_gate(answers)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "51 passed, 1 failed")
+        self.assertFailLine(lines, f"pushout_hold_{point.edge}", point, "not a number")
 
     def test_failed_slipcq_run_fails_gate(self):
         answers = self.answers()
@@ -603,28 +766,57 @@ class GateTest(unittest.TestCase):
             "stdout": "", "stderr": "error: Q: timestep too small\n", "status": 1}
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "34 passed, 8 failed")
+        self.assertEqual(lines[-1], "44 passed, 8 failed")
         self.assertTrue(any("timestep too small" in line for line in lines))
 
     def test_garbled_slipcq_output_fails_gate(self):
         answers = self.answers()
-        point = self.constraint_points[0]
-        key = f"point {point.data} {point.clock} {point.edge}"
-        answers[key]["stdout"] = answers[key]["stdout"].replace("setup_ok = 1", "setup_ok 1")
+        point, answer = self.point_answer(answers, 0)
+        answer["stdout"] = answer["stdout"].replace("\nsetup_ok = 1", "\nsetup_ok 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "40 passed, 2 failed")
+        self.assertEqual(lines[-1], "48 passed, 4 failed")
 
     def test_failing_sta_script_fails_gate(self):
-        status, lines = self.run_gate(self.answers(), liberty=GARBLED)
+        status, lines = self.run_gate(self.answers(), liberty=GARBLED, pushout_liberty=GARBLED)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "0 passed, 42 failed")
+        self.assertEqual(lines[-1], "0 passed, 52 failed")
+
+    def test_failing_sta_on_pushout_library_only(self):
+        status, lines = self.run_gate(self.answers(), pushout_liberty=GARBLED)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "42 passed, 10 failed")
+        failed = [line for line in lines if line.startswith("FAIL ")]
+        self.assertEqual(len(failed), 10)
+        self.assertTrue(all(line.startswith("FAIL pushout_") and "pushout library: OpenSTA"
+                            in line for line in failed), failed)
+        self.assertTrue(any(line.startswith("worst min_dq 4.0") for line in lines))
+        self.assertTrue(any(line.startswith("worst glitch 3.0") for line in lines))
+        self.assertIn("worst pushout_setup - ps (5 of 5 figures without a value)", lines)
+        self.assertIn("worst pushout_hold - ps (5 of 5 figures without a value)", lines)
 
     def test_missing_library_fails_gate(self):
         with tempfile.TemporaryDirectory() as folder:
             status, lines = self.run_gate(self.answers(), liberty=Path(folder) / "absent.lib")
         self.assertNotEqual(status, 0)
         self.assertEqual(lines[-1], "0 passed, 1 failed")
+
+    def test_missing_pushout_library_fails_gate(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, lines = self.run_gate(self.answers(),
+                                          pushout_liberty=Path(folder) / "absent.lib")
+        self.assertNotEqual(status, 0)
+        self.assertEqual(lines, ["0 passed, 1 failed"])
+
+    def test_pushout_library_option_is_required(self):
+        with tempfile.TemporaryDirectory() as folder, \
+                contextlib.redirect_stderr(io.StringIO()) as err:
+            with self.assertRaises(SystemExit) as stop:
+                unseen.main(["--slipcq", str(Path(folder) / "slipcq"),
+                             "--liberty", str(self.liberty),
+                             "--work", str(Path(folder) / "work")])
+        self.assertNotEqual(stop.exception.code, 0)
+        self.assertIn("--pushout-liberty", err.getvalue())
 
     def test_garbled_point_file_fails_gate(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -640,6 +832,7 @@ class GateTest(unittest.TestCase):
             with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
                 status = unseen.main(["--slipcq", str(Path(folder) / "absent"),
                                       "--liberty", str(self.liberty),
+                                      "--pushout-liberty", str(self.liberty),
                                       "--work", str(Path(folder) / "work")])
         self.assertNotEqual(status, 0)
         self.assertEqual(out.getvalue().splitlines()[-1], "0 passed, 1 failed")

@@ -33,18 +33,23 @@ OUTPUT_PINS = ("Q", "Q_N")
 # ----------------------------------------------------------------------------
 # Pass limits
 # ----------------------------------------------------------------------------
-CONSTRAINT_BOUND_PS = Decimal("5")      # min_dq setup and glitch hold
+CONSTRAINT_BOUND_PS = Decimal("5")      # every setup and hold criterion
 DELAY_SHARE         = Decimal("0.05")   # of the direct delay or transition
 DELAY_FLOOR_PS      = Decimal("2")
 
 SLIPCQ_TIME_LIMIT = 1800   # s for one slipcq run
 STA_TIME_LIMIT    = 300    # s for one OpenSTA run
 
-# slipcq search, criterion and Liberty check
+# slipcq search, criterion, Liberty check and library
 SEARCHES = (
-    ("setup", "min_dq", "setup"),
-    ("hold",  "glitch", "hold"),
+    ("setup",         "min_dq",        "setup", "notes"),
+    ("hold",          "glitch",        "hold",  "notes"),
+    ("pushout_setup", "pushout_setup", "setup", "pushout"),
+    ("pushout_hold",  "pushout_hold",  "hold",  "pushout"),
 )
+LIBRARIES = ("notes", "pushout")
+CRITERIA  = (("min_dq", "ps"), ("glitch", "ps"), ("pushout_setup", "ps"),
+             ("pushout_hold", "ps"), ("delay", "%"))
 CHECK_NAMES      = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 DELAY_QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -324,7 +329,7 @@ def report(figures, out=None):
     judged = [(figure, judge(figure)) for figure in figures]
     for figure, verdict in judged:
         print(result_line(figure, verdict), file=out)
-    for criterion, unit in (("min_dq", "ps"), ("glitch", "ps"), ("delay", "%")):
+    for criterion, unit in CRITERIA:
         print(worst_line(criterion, unit, judged), file=out)
     passed = sum(1 for _, verdict in judged if verdict.passed)
     failed = len(judged) - passed
@@ -359,11 +364,11 @@ def run(command, log_base, time_limit, env=None):
     return Run(result.returncode, result.stdout, result.stderr)
 
 
-def sta_constraints(liberty, points, work):
+def sta_constraints(liberty, points, work, log_name="sta_constraints"):
     env = sta_environment(liberty, CELL, CLOCK_PIN, [point.label() for point in points],
                           STA_DATA_PIN=DATA_PIN)
     result = run(["sta", "-no_init", "-no_splash", "-exit", QUERY_CONSTRAINTS],
-                 work / "sta_constraints", STA_TIME_LIMIT, env)
+                 work / log_name, STA_TIME_LIMIT, env)
     if result.returncode != 0:
         raise GateError(result.reason("OpenSTA"))
     return parse_sta_constraints(result.stdout, points)
@@ -391,7 +396,7 @@ def slipcq_point(slipcq, point, folder):
     values = parse_values(result.stdout, "slipcq point")
     check_echo(values, point)
     found = {}
-    for search, _, _ in SEARCHES:
+    for search, _, _, _ in SEARCHES:
         try:
             found[search] = search_value(values, search)
         except GateError as error:
@@ -419,24 +424,26 @@ def outcome(future):
         return None, str(error)
 
 
-def constraint_figures(points, direct_runs, sta_run):
-    sta_values, sta_problem = outcome(sta_run)
+def constraint_figures(points, direct_runs, sta_runs):
+    """Figures of every search at every point. sta_runs holds one OpenSTA
+    run per library, so that a failed run fails only its own figures."""
+    sta_results = {library: outcome(sta_runs[library]) for library in LIBRARIES}
     figures = []
     for index, point in enumerate(points):
         direct, direct_problem = outcome(direct_runs[index])
-        for search, criterion, check in SEARCHES:
-            name = f"{check}_{point.edge}"
-            figure = Figure(criterion, name, point.label())
+        for search, criterion, check, library in SEARCHES:
+            figure = Figure(criterion, f"{search}_{point.edge}", point.label())
             if direct_problem:
                 figure.problem = direct_problem
             elif not isinstance(direct[search], Decimal):
                 figure.problem = direct[search]
             else:
                 figure.direct = direct[search]
+            sta_values, sta_problem = sta_results[library]
             if sta_problem:
-                figure.problem = figure.problem or sta_problem
+                figure.problem = figure.problem or f"{library} library: {sta_problem}"
             else:
-                figure.sta = sta_values[index][name]
+                figure.sta = sta_values[index][f"{check}_{point.edge}"]
             figures.append(figure)
     return figures
 
@@ -467,9 +474,13 @@ def delay_figures(points, direct_runs, sta_run):
 def arguments(argv):
     parser = argparse.ArgumentParser(
         description="Compares direct slipcq searches and transients with OpenSTA "
-                    "lookups in a library at points between its grid points.")
+                    "lookups in the notes and pushout libraries at points between "
+                    "their grid points.")
     parser.add_argument("--slipcq", required=True, help="slipcq binary")
-    parser.add_argument("--liberty", required=True, help="library under test")
+    parser.add_argument("--liberty", required=True,
+                        help="notes library (min_dq setup, glitch hold and delays)")
+    parser.add_argument("--pushout-liberty", required=True,
+                        help="pushout library (pushout setup and hold)")
     parser.add_argument("--work", required=True, help="folder for run roots and logs")
     parser.add_argument("--jobs", type=positive_count, default=os.cpu_count() or 1,
                         help="slipcq runs at a time")
@@ -484,7 +495,8 @@ def prepare(options):
     delay_points = parse_delay_cases(
         read_text(options.delay_cases, "delay points"), str(options.delay_cases))
 
-    liberty = readable_library(options.liberty)
+    libraries = {"notes":   readable_library(options.liberty),
+                 "pushout": readable_library(options.pushout_liberty)}
     slipcq = Path(options.slipcq).resolve()
     if not slipcq.is_file() or not os.access(slipcq, os.X_OK):
         raise GateError(f"slipcq binary {options.slipcq} is not an executable file")
@@ -499,22 +511,26 @@ def prepare(options):
         work.mkdir(parents=True, exist_ok=True)
     except OSError as error:
         raise GateError(f"cannot make work folder {options.work}: {error.strerror}")
-    return constraint_points, delay_points, liberty, slipcq, work
+    return constraint_points, delay_points, libraries, slipcq, work
 
 
 def gate(options, out=None):
-    constraint_points, delay_points, liberty, slipcq, work = prepare(options)
+    constraint_points, delay_points, libraries, slipcq, work = prepare(options)
 
+    # Delays come from the notes library only, since both carry the same tables
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        sta_constraint_run = pool.submit(sta_constraints, liberty, constraint_points, work)
-        sta_delay_run = pool.submit(sta_delays, liberty, delay_points, work)
+        sta_constraint_runs = {
+            library: pool.submit(sta_constraints, libraries[library], constraint_points, work,
+                                 f"sta_constraints_{library}")
+            for library in LIBRARIES}
+        sta_delay_run = pool.submit(sta_delays, libraries["notes"], delay_points, work)
         point_runs = [pool.submit(slipcq_point, slipcq, point,
                                   work / f"constraint_{index}_{point.edge}")
                       for index, point in enumerate(constraint_points, 1)]
         delay_runs = [pool.submit(slipcq_delay, slipcq, point, work / f"delay_{index}")
                       for index, point in enumerate(delay_points, 1)]
 
-        figures = (constraint_figures(constraint_points, point_runs, sta_constraint_run)
+        figures = (constraint_figures(constraint_points, point_runs, sta_constraint_runs)
                    + delay_figures(delay_points, delay_runs, sta_delay_run))
 
     return report(figures, out)

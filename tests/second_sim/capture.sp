@@ -29,4 +29,5 @@ cqn qn 0 {load}
 .meas tran t_clock when v(clk)={half} rise=2
 .meas tran t_data  when v(d)={half} {data_cross}=1
 .meas tran t_q     when v(q)={half} {q_cross}=1 td={test_start}
+.meas tran q_end   find v(q) at={window_end}
 .end

@@ -56,13 +56,23 @@ TCCQ_WAIT_NS = 3.0        # ns, Tccq run observation in place of 3 Tccq
 # ----------------------------------------------------------------------------
 # Pass limits
 # ----------------------------------------------------------------------------
-TIME_LIMIT_PS = 1.0       # direct timing against Slipcq
-NEIGHBOUR_PS  = 10.0      # min_dq neighbours either side
-NOISE_PS      = 0.3       # D-to-Q noise allowed at a neighbour
-GLITCH_SHARE  = 0.05      # of VDD, Q excursion that counts as disturbed
-BACK_PS       = 3.0       # step below a boundary or hold that must fail
-CAP_LIMIT     = 0.25      # relative, AC average against Slipcq's mean
-PLAN_LIMIT_PS = 0.05      # measured source crossing against its plan
+TIME_LIMIT_PS  = 1.0       # direct timing against Slipcq
+NEIGHBOUR_PS   = 10.0      # min_dq neighbours either side
+NOISE_PS       = 0.3       # D-to-Q noise allowed at a neighbour
+GLITCH_SHARE   = 0.05      # of VDD, Q excursion that counts as disturbed
+BACK_PS        = 3.0       # step below a boundary or hold that must fail
+CAP_LIMIT      = 0.25      # relative, AC average against Slipcq's mean
+PLAN_LIMIT_PS  = 0.05      # measured source crossing against its plan
+CAPTURED_SHARE = 0.05      # of VDD, Q's distance from the captured rail at the end
+PUSHOUT_RATIO  = 1.10      # clock-to-Q over its reference at a pushout
+
+# The pushout limit is 1.10 times a reference that the two simulations may
+# give TIME_LIMIT_PS apart, so a clock-to-Q at the pushout may pass the
+# second simulation's limit by 1.10 times that.
+PUSHOUT_SLACK_PS = PUSHOUT_RATIO * TIME_LIMIT_PS
+
+# Hold reference: late edge this far past the clock, plus one data ramp
+REFERENCE_HOLD_NS = 1.0
 
 # Small-signal capacitance
 # Near the trip point D's capacitance peaks sharply (about 9 fF at 0.6 V, 1.3
@@ -87,7 +97,11 @@ POINT_NAMES = (
     "data_slew_ns", "clock_slew_ns", "edge", "tccq_ps",
     "boundary_ps", "boundary_ok", "boundary_at_window_end", "boundary_runs",
     "setup_ps", "setup_ok", "setup_at_window_end", "setup_runs", "tpcq_ps",
-    "hold_ps", "hold_ok", "hold_at_window_end", "hold_runs", "runs",
+    "hold_ps", "hold_ok", "hold_at_window_end", "hold_runs",
+    "pushout_setup_ps", "pushout_setup_ok", "pushout_setup_at_window_end",
+    "pushout_setup_runs", "pushout_setup_clock_to_q_ps", "hold_reference_ps",
+    "pushout_hold_ps", "pushout_hold_ok", "pushout_hold_at_window_end",
+    "pushout_hold_runs", "pushout_hold_clock_to_q_ps", "runs",
 )
 CAP_NAMES = (
     "cap_CLK_rise_ff", "cap_CLK_fall_ff", "cap_D_rise_ff", "cap_D_fall_ff",
@@ -96,6 +110,8 @@ CAP_NAMES = (
 FLAG_NAMES = (
     "boundary_ok", "boundary_at_window_end", "setup_ok", "setup_at_window_end",
     "hold_ok", "hold_at_window_end", "hold_clock_to_q_missing",
+    "pushout_setup_ok", "pushout_setup_at_window_end",
+    "pushout_hold_ok", "pushout_hold_at_window_end",
 )
 EDGES = ("rise", "fall")
 
@@ -116,37 +132,62 @@ class SlipcqError(Exception):
     pass
 
 
+class FigureError(Exception):
+    pass
+
+
+CHECK_ERRORS = (SimError, BenchError, FigureError)
+
+
 # ----------------------------------------------------------------------------
 # Values file
 # ----------------------------------------------------------------------------
 LINE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
+class Figures(dict):
+    """Values by name, and the reason for each name whose value is unusable"""
+
+    def __init__(self):
+        super().__init__()
+        self.garbled = {}
+
+
+def value_of(name, raw):
+    if name == "edge":
+        if raw not in EDGES:
+            raise ValuesError(f"edge '{raw}' is not rise or fall")
+        return raw
+    try:
+        number = float(raw)
+    except ValueError:
+        raise ValuesError(f"'{name}' has no number: '{raw}'")
+    if not math.isfinite(number):
+        raise ValuesError(f"'{name}' is not finite")
+    if name in FLAG_NAMES and number not in (0.0, 1.0):
+        raise ValuesError(f"flag '{name}' is not 0 or 1")
+    return number
+
+
+def value_lines(text):
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.strip() and not line.lstrip().startswith("#"):
+            yield number, line
+
+
 def parse_values(text, source="values", required=VALUE_NAMES, point=True):
     values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
+    for number, line in value_lines(text):
         match = LINE_RE.match(line)
         if not match:
             raise ValuesError(f"{source}:{number}: unparsed line '{line}'")
         name, raw = match.groups()
         if name in values:
             raise ValuesError(f"{source}:{number}: '{name}' given twice")
-        if name == "edge":
-            if raw not in ("rise", "fall"):
-                raise ValuesError(f"{source}:{number}: edge '{raw}' is not rise or fall")
-            values[name] = raw
-            continue
         try:
-            number_value = float(raw)
-        except ValueError:
-            raise ValuesError(f"{source}:{number}: '{name}' has no number: '{raw}'")
-        if not math.isfinite(number_value):
-            raise ValuesError(f"{source}:{number}: '{name}' is not finite")
-        if name in FLAG_NAMES and number_value not in (0.0, 1.0):
-            raise ValuesError(f"{source}:{number}: flag '{name}' is not 0 or 1")
-        values[name] = number_value
+            values[name] = value_of(name, raw)
+        except ValuesError as error:
+            raise ValuesError(f"{source}:{number}: {error}")
 
     missing = [name for name in required if name not in values]
     if missing:
@@ -163,6 +204,37 @@ def parse_values(text, source="values", required=VALUE_NAMES, point=True):
         raise ValuesError(f"{source}: give exactly one of hold_clock_to_q_ps and "
                           f"hold_clock_to_q_missing = 1")
     return values
+
+
+def parse_output(text, source):
+    """Figures of a Slipcq output, kept line by line. Gives the figures and a
+    list of problems. A name whose line is garbled or given twice is held
+    back with its reason, so only the checks that need it fail."""
+    figures, problems = Figures(), []
+    for number, line in value_lines(text):
+        match = LINE_RE.match(line)
+        if not match:
+            problems.append(f"{source}:{number}: unparsed line '{line}'")
+            continue
+        name, raw = match.groups()
+        if name in figures or name in figures.garbled:
+            problems.append(f"{source}:{number}: '{name}' given twice")
+            figures.pop(name, None)
+            figures.garbled[name] = f"'{name}' given twice in {source}"
+            continue
+        try:
+            figures[name] = value_of(name, raw)
+        except ValuesError as error:
+            problems.append(f"{source}:{number}: {error}")
+            figures.garbled[name] = f"{error} in {source}"
+    return figures, problems
+
+
+def figure(values, name):
+    if name in values:
+        return values[name]
+    reason = getattr(values, "garbled", {}).get(name)
+    raise FigureError(reason or f"{name} not printed")
 
 
 def read_values(path):
@@ -389,25 +461,67 @@ def compare_hold(name, held, other, held_back, other_back, hold_ps,
 
 def compare_hold_clock_to_q(name, clock_to_q_ps, values, flagged=False):
     """clock_to_q_ps is None where the pulse bench does not capture."""
-    hold_ps = values["hold_ps"]
+    hold_ps = figure(values, "hold_ps")
     if values.get("hold_clock_to_q_missing") == 1.0:
+        if "hold_clock_to_q_ps" in values:
+            return Result(name, False, "error: slipcq gives both a hold clock-to-Q and none")
         if clock_to_q_ps is None:
             return Result(name, True, f"no capture at hold {hold_ps:.3f} ps, slipcq "
                                       f"reports none{flag_note(flagged)}")
         return Result(name, False, f"second {clock_to_q_ps:.3f} ps at hold {hold_ps:.3f} ps, "
                                    f"slipcq reports no capture{flag_note(flagged)}")
-    expected = values["hold_clock_to_q_ps"]
+    return compare_clock_to_q(name, clock_to_q_ps, figure(values, "hold_clock_to_q_ps"),
+                              f"hold {hold_ps:.3f} ps", flagged)
+
+
+def compare_clock_to_q(name, clock_to_q_ps, expected_ps, where, flagged=False):
+    """clock_to_q_ps is None where the bench does not capture."""
     if clock_to_q_ps is None:
-        return Result(name, False, f"no capture at hold {hold_ps:.3f} ps, slipcq "
-                                   f"{expected:.3f} ps{flag_note(flagged)}")
-    return compare_time(name, clock_to_q_ps, expected, flagged=flagged)
+        return Result(name, False, f"no capture at {where}, slipcq {expected_ps:.3f} ps"
+                                   f"{flag_note(flagged)}")
+    result = compare_time(name, clock_to_q_ps, expected_ps)
+    result.detail += f", at {where}{flag_note(flagged)}"
+    return result
+
+
+def compare_pushout(name, offset_ps, at_ps, back_ps, implied_ps, reference_ps, reference,
+                    slack_ps=PUSHOUT_SLACK_PS, flagged=False, implied_missing="not printed"):
+    """at_ps and back_ps are the second simulation's clock-to-Q at the
+    pushout offset and BACK_PS before it, None without a capture. Both that
+    clock-to-Q and Slipcq's own must keep within the limit plus slack_ps,
+    and the earlier run must miss or pass the limit. Without Slipcq's
+    clock-to-Q (implied_ps None, for the reason implied_missing) the check
+    fails and still shows the runs."""
+    def shown(value):
+        return "no capture" if value is None else f"clock-to-Q {value:.3f} ps"
+
+    limit = PUSHOUT_RATIO * reference_ps
+    within = (at_ps is not None and implied_ps is not None and
+              max(at_ps, implied_ps) <= limit + slack_ps)
+    pushed = back_ps is None or back_ps > limit
+    implied = (f"slipcq {implied_ps:.3f} ps" if implied_ps is not None
+               else f"slipcq clock-to-Q {implied_missing}")
+    return Result(name, within and pushed,
+                  f"{shown(at_ps)} at {offset_ps:.3f} ps, {implied} (both "
+                  f"at most {limit:.3f} + {slack_ps:g} ps, {PUSHOUT_RATIO:.2f} x second "
+                  f"{reference} {reference_ps:.3f} ps), {shown(back_ps)} at "
+                  f"{offset_ps - BACK_PS:.3f} ps (must miss or exceed {limit:.3f} ps)"
+                  f"{flag_note(flagged)}")
+
+
+def stays_captured(end_v, rail, share=CAPTURED_SHARE):
+    return abs(end_v - rail) <= share * VDD
 
 
 def search_failed(result, values, search):
     """Fails a result whose search slipcq itself reports as failed."""
-    if values.get(f"{search}_ok") == 0.0:
+    name = f"{search}_ok"
+    if values.get(name) == 0.0:
         result.passed = False
-        result.detail += f", slipcq reports {search}_ok = 0"
+        result.detail += f", slipcq reports {name} = 0"
+    elif name in getattr(values, "garbled", {}):
+        result.passed = False
+        result.detail += f", {values.garbled[name]}"
     return result
 
 
@@ -556,12 +670,14 @@ def common_fields(pdk_root):
 
 
 def capture_deck(pdk_root, edge, data_slew, clock_slew, setup_ns, end_ns):
+    """end_ns counts from the test edge, or from a data edge that comes later."""
     ramp = ramp_of(data_slew)
-    bench = Bench(clock_slew, old_level(edge), [(-setup_ns, ramp, new_level(edge))], end_ns)
+    end = max(0.0, -setup_ns) + end_ns
+    bench = Bench(clock_slew, old_level(edge), [(-setup_ns, ramp, new_level(edge))], end)
     fields = common_fields(pdk_root)
     fields.update(clock=pwl(bench.clock), data=pwl(bench.data), stop=ns(bench.stop),
                   data_cross=edge, q_cross=edge,
-                  test_start=ns(bench.test_start))
+                  test_start=ns(bench.test_start), window_end=ns(bench.end))
     return fill(template("capture.sp"), fields), bench
 
 
@@ -659,15 +775,28 @@ def check_plan(tag, measured_ns, planned_ns):
 
 
 def capture_run(runner, tag, edge, data_slew, clock_slew, setup_ns, end_ns, may_miss=False):
-    """Clock-to-Q and D-to-Q in ps. With may_miss, a Q that never crosses
+    """Clock-to-Q and D-to-Q in ps. With may_miss, a run without a capture
     gives None in place of a failure."""
     deck, bench = capture_deck(runner.pdk_root, edge, data_slew, clock_slew, setup_ns, end_ns)
     optional = ("t_q",) if may_miss else ()
-    found = runner.measure(tag, deck, ("t_clock", "t_data", "t_q"), optional)
+    found = runner.measure(tag, deck, ("t_clock", "t_data", "t_q", "q_end"), optional)
+    return capture_outcome(tag, edge, bench, found, may_miss)
+
+
+def capture_outcome(tag, edge, bench, found, may_miss=False):
+    """found holds the measures in seconds and volts, t_q None where Q did
+    not cross."""
     check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
     check_plan(tag, found["t_data"] * 1e9, bench.data_edges[0])
     if found["t_q"] is None:
         return None
+
+    # Q that crosses and falls back has not captured
+    if not stays_captured(found["q_end"], new_level(edge)):
+        if may_miss:
+            return None
+        raise SimError(f"{tag}: Q crosses {HALF:g} V but ends at {found['q_end']:.4f} V, "
+                       f"more than {CAPTURED_SHARE:.0%} of VDD from the captured rail")
     clock_ns, data_ns, q_ns = (found[name] * 1e9 for name in ("t_clock", "t_data", "t_q"))
     return {"clock_to_q_ps": (q_ns - clock_ns) * 1e3, "d_to_q_ps": (q_ns - data_ns) * 1e3}
 
@@ -693,23 +822,30 @@ def pulse_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
     deck, bench = pulse_deck(runner.pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns,
                              wave_path.name)
     found = runner.measure(tag, deck, ("t_clock", "t_late", "t_q"), ("t_q",))
-    check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
-    check_plan(tag, found["t_late"] * 1e9, bench.data_edges[1])
-
     try:
         text = wave_path.read_text()
     except OSError as error:
         raise SimError(f"{tag}: no Q samples: {error}")
     samples = [(time * 1e9, value) for time, value in parse_wave(text, wave_path.name)]
+    return pulse_outcome(tag, edge, bench, found, samples, tccq_ns)
+
+
+def pulse_outcome(tag, edge, bench, found, samples, tccq_ns):
+    """found holds the measures in seconds, samples Q in ns and volts."""
+    check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
+    check_plan(tag, found["t_late"] * 1e9, bench.data_edges[1])
+    rail = old_level(edge)
     try:
         # Entry one Tccq before the window end, as Slipcq requires
-        settled = settle(samples, old_level(edge), bench.test_start, bench.end, bench.test_edge,
+        settled = settle(samples, rail, bench.test_start, bench.end, bench.test_edge,
                          enter_by=bench.end - tccq_ns)
+        end_v = value_at(samples, bench.end)
     except SimError as error:
         raise SimError(f"{tag}: {error}")
 
+    # Q that crosses and falls back has not captured
     clock_to_q = None
-    if found["t_q"] is not None:
+    if found["t_q"] is not None and stays_captured(end_v, rail):
         clock_to_q = (found["t_q"] - found["t_clock"]) * 1e12
     return {"clock_to_q_ps": clock_to_q, "settled": settled}
 
@@ -732,19 +868,77 @@ def cap_run(runner, tag="cap_D"):
 
 
 # ----------------------------------------------------------------------------
-# Checks of one values file
+# Checks of one point
 # ----------------------------------------------------------------------------
-def point_checks(runner, values, cap, jobs, say):
+def outcome_of(future):
+    """A deck's result, or the exception that stopped it."""
+    try:
+        return future.result()
+    except CHECK_ERRORS as error:
+        return error
+
+
+def point_runs(runner, values, tccq_ps, pool):
+    """Submits every deck of one point to the pool. Gives the futures by
+    deck. A deck whose figure Slipcq did not print fails in its future."""
     edge = values["edge"]
     data_slew = values["data_slew_ns"]
     clock_slew = values["clock_slew_ns"]
-    prefix = edge
+    tccq_ns = tccq_ps * 1e-3
+    capture_end = AFTER_NS + 3 * tccq_ns
+    back_ns = BACK_PS * 1e-3
+    step_ns = NEIGHBOUR_PS * 1e-3
+
+    def capture(tag, name, shift_ns=0.0, may_miss=True):
+        return lambda: capture_run(runner, f"{edge}_{tag}", edge, data_slew, clock_slew,
+                                   figure(values, name) * 1e-3 + shift_ns, capture_end,
+                                   may_miss=may_miss)
+
+    def glitch(tag, shift_ns=0.0):
+        return lambda: glitch_run(runner, f"{edge}_{tag}", edge, data_slew, clock_slew,
+                                  figure(values, "hold_ps") * 1e-3 + shift_ns, tccq_ns)
+
+    def pulse(tag, name, shift_ns=0.0):
+        return lambda: pulse_run(runner, f"{edge}_{tag}", edge, data_slew, clock_slew,
+                                 figure(values, name) * 1e-3 + shift_ns, tccq_ns)
+
+    reference_ns = REFERENCE_HOLD_NS + ramp_of(data_slew)
+    tasks = {
+        "inside":             capture("boundary", "boundary_ps"),
+        "outside":            capture("boundary_back", "boundary_ps", -back_ns),
+        "below":              capture("setup_below", "setup_ps", -step_ns),
+        "centre":             capture("setup", "setup_ps", may_miss=False),
+        "above":              capture("setup_above", "setup_ps", step_ns, may_miss=False),
+        "held":               glitch("hold"),
+        "back":               glitch("hold_back", -back_ns),
+        "pulse":              pulse("pulse", "hold_ps"),
+        "pulse_back":         pulse("pulse_back", "hold_ps", -back_ns),
+        "pushout_setup":      capture("pushout_setup", "pushout_setup_ps"),
+        "pushout_setup_back": capture("pushout_setup_back", "pushout_setup_ps", -back_ns),
+        "hold_reference":     lambda: pulse_run(runner, f"{edge}_hold_reference", edge,
+                                                data_slew, clock_slew, reference_ns, tccq_ns),
+        "pushout_hold":       pulse("pushout_hold", "pushout_hold_ps"),
+        "pushout_hold_back":  pulse("pushout_hold_back", "pushout_hold_ps", -back_ns),
+    }
+    return {key: pool.submit(work) for key, work in tasks.items()}
+
+
+CHECK_NAMES = ("boundary", "min_dq", "tpcq", "hold", "hold_clock_to_q", "pushout_setup",
+               "pushout_setup_clock_to_q", "hold_reference", "pushout_hold",
+               "pushout_hold_clock_to_q")
+
+
+def point_checks(values, tccq, outcome, cap, say):
+    """Result lines of one point. tccq is the second simulation's Tccq in ps,
+    outcome maps each deck of point_runs to its result and cap is the D
+    capacitance run, each possibly the exception that stopped it."""
+    edge = values["edge"]
     results = []
 
     def guarded(name, work):
         try:
             result = work()
-        except (SimError, BenchError) as error:
+        except CHECK_ERRORS as error:
             result = Result(name, False, f"error: {error}")
         say(result.line())
         results.append(result)
@@ -754,105 +948,149 @@ def point_checks(runner, values, cap, jobs, say):
         if isinstance(cap, Exception):
             raise cap
         caps, average = cap
-        return compare_cap(f"cap_D.{edge}", average, values["cap_D_rise_ff"],
-                           values["cap_D_fall_ff"])
-
-    # Tccq first, its value sets every other stop time
-    tccq = {}
+        return compare_cap(f"cap_D.{edge}", average, figure(values, "cap_D_rise_ff"),
+                           figure(values, "cap_D_fall_ff"))
 
     def tccq_check():
-        tccq["ps"] = tccq_run(runner, f"{prefix}_tccq", edge, data_slew, clock_slew)
-        return compare_time(f"tccq.{edge}", tccq["ps"], values["tccq_ps"])
+        if isinstance(tccq, Exception):
+            raise tccq
+        return compare_time(f"tccq.{edge}", tccq, figure(values, "tccq_ps"))
 
+    # Tccq first, its value sets every other stop time
     guarded(f"tccq.{edge}", tccq_check)
-    if "ps" not in tccq:
-        for name in ("boundary", "min_dq", "tpcq", "hold", "hold_clock_to_q"):
+    if isinstance(tccq, Exception):
+        for name in CHECK_NAMES:
             guarded(f"{name}.{edge}", lambda: Result(f"{name}.{edge}", False,
                                                      "error: no Tccq for the stop time"))
         guarded(f"cap_D.{edge}", cap_check)
         return results
-    tccq_ns = tccq["ps"] * 1e-3
-    capture_end = AFTER_NS + 3 * tccq_ns
-
-    setup_ns = values["setup_ps"] * 1e-3
-    hold_ns = values["hold_ps"] * 1e-3
-    step_ns = NEIGHBOUR_PS * 1e-3
-    back_ns = BACK_PS * 1e-3
-    boundary_ns = values["boundary_ps"] * 1e-3
-    tasks = {
-        "inside": lambda: capture_run(runner, f"{prefix}_boundary", edge, data_slew,
-                                      clock_slew, boundary_ns, capture_end, may_miss=True),
-        "outside": lambda: capture_run(runner, f"{prefix}_boundary_back", edge, data_slew,
-                                       clock_slew, boundary_ns - back_ns, capture_end,
-                                       may_miss=True),
-        "below": lambda: capture_run(runner, f"{prefix}_setup_below", edge, data_slew,
-                                     clock_slew, setup_ns - step_ns, capture_end,
-                                     may_miss=True),
-        "centre": lambda: capture_run(runner, f"{prefix}_setup", edge, data_slew,
-                                      clock_slew, setup_ns, capture_end),
-        "above": lambda: capture_run(runner, f"{prefix}_setup_above", edge, data_slew,
-                                     clock_slew, setup_ns + step_ns, capture_end),
-        "held": lambda: glitch_run(runner, f"{prefix}_hold", edge, data_slew,
-                                   clock_slew, hold_ns, tccq_ns),
-        "back": lambda: glitch_run(runner, f"{prefix}_hold_back", edge, data_slew,
-                                   clock_slew, hold_ns - back_ns, tccq_ns),
-        "pulse": lambda: pulse_run(runner, f"{prefix}_pulse", edge, data_slew,
-                                   clock_slew, hold_ns, tccq_ns),
-        "pulse_back": lambda: pulse_run(runner, f"{prefix}_pulse_back", edge, data_slew,
-                                        clock_slew, hold_ns - back_ns, tccq_ns),
-    }
-    outcome = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(work) for key, work in tasks.items()}
-        for key, future in futures.items():
-            try:
-                outcome[key] = future.result()
-            except (SimError, BenchError) as error:
-                outcome[key] = error
 
     def need(*keys):
         for key in keys:
+            if key not in outcome:
+                raise SimError(f"deck '{key}' did not run")
             if isinstance(outcome[key], Exception):
                 raise outcome[key]
         return [outcome[key] for key in keys]
 
-    setup_flag = values["setup_at_window_end"] == 1.0
-    hold_flag = values["hold_at_window_end"] == 1.0
+    def flagged(search):
+        return values.get(f"{search}_at_window_end") == 1.0
+
+    def clock_to_q(run):
+        return None if run is None else run["clock_to_q_ps"]
 
     def boundary_check():
         inside, outside = need("inside", "outside")
         return search_failed(compare_boundary(f"boundary.{edge}", inside, outside,
-                                              values["boundary_ps"]), values, "boundary")
+                                              figure(values, "boundary_ps")), values, "boundary")
 
     def min_dq_check():
         below, centre, above = need("below", "centre", "above")
         return search_failed(compare_min_dq(f"min_dq.{edge}", below and below["d_to_q_ps"],
                                             centre["d_to_q_ps"], above["d_to_q_ps"],
-                                            values["setup_ps"], flagged=setup_flag),
+                                            figure(values, "setup_ps"),
+                                            flagged=flagged("setup")),
                              values, "setup")
 
     def tpcq_check():
         (centre,) = need("centre")
-        return compare_time(f"tpcq.{edge}", centre["clock_to_q_ps"], values["tpcq_ps"],
-                            flagged=setup_flag)
+        return compare_time(f"tpcq.{edge}", centre["clock_to_q_ps"], figure(values, "tpcq_ps"),
+                            flagged=flagged("setup"))
 
     def hold_check():
         held, back, pulse, pulse_back = need("held", "back", "pulse", "pulse_back")
         return search_failed(compare_hold(f"hold.{edge}", held, pulse["settled"], back,
-                                          pulse_back["settled"], values["hold_ps"],
-                                          flagged=hold_flag), values, "hold")
+                                          pulse_back["settled"], figure(values, "hold_ps"),
+                                          flagged=flagged("hold")), values, "hold")
 
     def pulse_check():
         (pulse,) = need("pulse")
         return compare_hold_clock_to_q(f"hold_clock_to_q.{edge}", pulse["clock_to_q_ps"],
-                                       values, flagged=hold_flag)
+                                       values, flagged=flagged("hold"))
+
+    def implied(name):
+        """Slipcq's clock-to-Q at a pushout and, without one, the reason"""
+        try:
+            return {"implied_ps": figure(values, name)}
+        except FigureError as error:
+            return {"implied_ps": None, "implied_missing": str(error)}
+
+    def pushout_setup_check():
+        at, back = need("pushout_setup", "pushout_setup_back")
+        result = compare_pushout(f"pushout_setup.{edge}", figure(values, "pushout_setup_ps"),
+                                 clock_to_q(at), clock_to_q(back), reference_ps=tccq,
+                                 reference="Tccq", flagged=flagged("pushout_setup"),
+                                 **implied("pushout_setup_clock_to_q_ps"))
+        return search_failed(result, values, "pushout_setup")
+
+    def pushout_setup_clock_to_q_check():
+        (at,) = need("pushout_setup")
+        setup_ps = figure(values, "pushout_setup_ps")
+        return compare_clock_to_q(f"pushout_setup_clock_to_q.{edge}", clock_to_q(at),
+                                  figure(values, "pushout_setup_clock_to_q_ps"),
+                                  f"setup {setup_ps:.3f} ps", flagged("pushout_setup"))
+
+    def reference_check():
+        (reference,) = need("hold_reference")
+        hold_ps = (REFERENCE_HOLD_NS + ramp_of(values["data_slew_ns"])) * 1e3
+        return compare_clock_to_q(f"hold_reference.{edge}", reference["clock_to_q_ps"],
+                                  figure(values, "hold_reference_ps"), f"hold {hold_ps:.3f} ps")
+
+    def pushout_hold_check():
+        at, back, reference = need("pushout_hold", "pushout_hold_back", "hold_reference")
+        if reference["clock_to_q_ps"] is None:
+            raise SimError("no second hold reference, its pulse does not capture")
+        result = compare_pushout(f"pushout_hold.{edge}", figure(values, "pushout_hold_ps"),
+                                 at["clock_to_q_ps"], back["clock_to_q_ps"],
+                                 reference_ps=reference["clock_to_q_ps"],
+                                 reference="hold reference", flagged=flagged("pushout_hold"),
+                                 **implied("pushout_hold_clock_to_q_ps"))
+        return search_failed(result, values, "pushout_hold")
+
+    def pushout_hold_clock_to_q_check():
+        (at,) = need("pushout_hold")
+        hold_ps = figure(values, "pushout_hold_ps")
+        return compare_clock_to_q(f"pushout_hold_clock_to_q.{edge}", at["clock_to_q_ps"],
+                                  figure(values, "pushout_hold_clock_to_q_ps"),
+                                  f"hold {hold_ps:.3f} ps", flagged("pushout_hold"))
 
     guarded(f"boundary.{edge}", boundary_check)
     guarded(f"min_dq.{edge}", min_dq_check)
     guarded(f"tpcq.{edge}", tpcq_check)
     guarded(f"hold.{edge}", hold_check)
     guarded(f"hold_clock_to_q.{edge}", pulse_check)
+    guarded(f"pushout_setup.{edge}", pushout_setup_check)
+    guarded(f"pushout_setup_clock_to_q.{edge}", pushout_setup_clock_to_q_check)
+    guarded(f"hold_reference.{edge}", reference_check)
+    guarded(f"pushout_hold.{edge}", pushout_hold_check)
+    guarded(f"pushout_hold_clock_to_q.{edge}", pushout_hold_clock_to_q_check)
     guarded(f"cap_D.{edge}", cap_check)
+    return results
+
+
+def check_points(runner, point_values, jobs, say):
+    """Every deck of every point on one pool of jobs workers. Each point's
+    decks are queued as soon as its Tccq is known, and the lines are given
+    point by point."""
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        cap_future = pool.submit(cap_run, runner)
+        tccq_futures = [pool.submit(tccq_run, runner, f"{values['edge']}_tccq", values["edge"],
+                                    values["data_slew_ns"], values["clock_slew_ns"])
+                        for values in point_values]
+        pending = []
+        for values, future in zip(point_values, tccq_futures):
+            tccq = outcome_of(future)
+            runs = {} if isinstance(tccq, Exception) else point_runs(runner, values, tccq, pool)
+            pending.append((values, tccq, runs))
+
+        cap = outcome_of(cap_future)
+        show_caps(cap, say)
+        for values, tccq, runs in pending:
+            outcome = {key: outcome_of(future) for key, future in runs.items()}
+            say(f"point: data slew {values['data_slew_ns']:g} ns, clock slew "
+                f"{values['clock_slew_ns']:g} ns, data edge {values['edge']}")
+            results += point_checks(values, tccq, outcome, cap, say)
     return results
 
 
@@ -892,8 +1130,8 @@ def parse_edges(text):
 
 
 def run_slipcq(binary, arguments, work, tag, pdk_root):
-    """Standard output of one Slipcq run. Both streams are kept under work as
-    tag.txt and tag.err."""
+    """Standard output of one Slipcq run and, where it exits non-zero, the
+    reason. Both streams are kept under work as tag.txt and tag.err."""
     environment = dict(os.environ, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run([binary, *arguments], cwd=ROOT, env=environment,
@@ -902,16 +1140,23 @@ def run_slipcq(binary, arguments, work, tag, pdk_root):
         raise SlipcqError(f"{tag}: slipcq did not start: {error}")
     (work / f"{tag}.txt").write_text(done.stdout)
     (work / f"{tag}.err").write_text(done.stderr)
-    if done.returncode != 0:
-        lines = [line.strip() for line in done.stderr.splitlines() if line.strip()]
-        last = f": {lines[-1]}" if lines else ""
-        raise SlipcqError(f"{tag}: exit status {done.returncode}{last}")
-    return done.stdout
+    if done.returncode == 0:
+        return done.stdout, None
+    lines = [line.strip() for line in done.stderr.splitlines() if line.strip()]
+    last = f": {lines[-1]}" if lines else ""
+    return done.stdout, f"{tag}: exit status {done.returncode}{last}"
+
+
+def missing_names(figures, names, source):
+    absent = [name for name in names if name not in figures and name not in figures.garbled]
+    return [f"{source}: missing {', '.join(absent)}"] if absent else []
 
 
 def slipcq_values(binary, point, edges, work, pdk_root, jobs, say):
-    """Runs 'point' per edge and 'capacitance' once, and writes one values
-    file per edge. Gives the files and the results of the runs."""
+    """Runs 'point' per edge and 'capacitance' once. Gives the figures of
+    every point run that printed the requested point, joined with the
+    capacitances, and the results of the runs. A run that exits non-zero or
+    leaves a figure out fails here, and what it did print is still checked."""
     data_slew, clock_slew = point
     binary = shutil.which(binary) or binary
     if os.sep in binary:
@@ -936,50 +1181,55 @@ def slipcq_values(binary, point, edges, work, pdk_root, jobs, say):
 
     results = []
 
-    def record(name, passed, detail):
-        result = Result(name, passed, detail)
+    def record(name, problems, passed_detail):
+        result = Result(name, not problems,
+                        "error: " + "; ".join(problems) if problems else passed_detail)
         say(result.line())
         results.append(result)
 
     # Capacitance
-    cap_text = outputs["slipcq_capacitance"]
-    if isinstance(cap_text, Exception):
-        record("slipcq.capacitance", False, f"error: {cap_text}")
-        cap_text = ""
+    caps, cap_text = Figures(), ""
+    output = outputs["slipcq_capacitance"]
+    if isinstance(output, Exception):
+        record("slipcq.capacitance", [str(output)], "")
     else:
-        try:
-            parse_values(cap_text, "slipcq_capacitance.txt", CAP_NAMES, point=False)
-            record("slipcq.capacitance", True, f"{len(CAP_NAMES)} capacitances")
-        except ValuesError as error:
-            record("slipcq.capacitance", False, f"error: {error}")
+        cap_text, status = output
+        caps, problems = parse_output(cap_text, "slipcq_capacitance.txt")
+        problems = ([status] if status else []) + problems
+        problems += missing_names(caps, CAP_NAMES, "slipcq_capacitance.txt")
+        record("slipcq.capacitance", problems, f"{len(CAP_NAMES)} capacitances")
 
     # Points, each joined with the capacitances
-    files = []
+    point_values = []
     for edge in edges:
         tag = f"slipcq_point_{edge}"
-        text = outputs[tag]
-        if isinstance(text, Exception):
-            record(f"slipcq.point.{edge}", False, f"error: {text}")
+        output = outputs[tag]
+        if isinstance(output, Exception):
+            record(f"slipcq.point.{edge}", [str(output)], "")
             continue
-        try:
-            values = parse_values(text, f"{tag}.txt", POINT_NAMES)
-        except ValuesError as error:
-            record(f"slipcq.point.{edge}", False, f"error: {error}")
-            continue
-        asked = {"data_slew_ns": data_slew, "clock_slew_ns": clock_slew}
+        text, status = output
+        values, problems = parse_output(text, f"{tag}.txt")
+        problems = ([status] if status else []) + problems
+        problems += missing_names(values, POINT_NAMES, f"{tag}.txt")
+
+        # Without the requested point nothing printed can be checked
+        asked = {"data_slew_ns": data_slew, "clock_slew_ns": clock_slew, "edge": edge}
         wrong = [name for name, value in asked.items()
-                 if not math.isclose(values[name], value, rel_tol=1e-5)]
-        if values["edge"] != edge:
-            wrong.append("edge")
+                 if name not in values or
+                 (values[name] != value if name == "edge" else
+                  not math.isclose(values[name], value, rel_tol=1e-5))]
         if wrong:
-            record(f"slipcq.point.{edge}", False,
-                   f"error: {', '.join(wrong)} differ from the request")
+            record(f"slipcq.point.{edge}",
+                   [f"{', '.join(wrong)} differ from the request", *problems], "")
             continue
-        record(f"slipcq.point.{edge}", True, f"{values['runs']:g} runs")
-        path = work / f"values_{edge}.txt"
-        path.write_text(text + cap_text)
-        files.append(path)
-    return files, results
+        record(f"slipcq.point.{edge}", problems,
+               f"{values['runs']:g} runs" if "runs" in values else "")
+
+        values.update(caps)
+        values.garbled.update(caps.garbled)
+        (work / f"values_{edge}.txt").write_text(text + cap_text)
+        point_values.append(values)
+    return point_values, results
 
 
 # ----------------------------------------------------------------------------
@@ -1035,34 +1285,33 @@ def main(argv=None):
             fail("setup", f"error: {error}")
             runner = None
 
+    point_values = []
     if args.pdk_root and point is not None:
         work = Path(args.work)
         try:
             work.mkdir(parents=True, exist_ok=True)
-            files, runs = slipcq_values(args.slipcq, point, edges, work, args.pdk_root,
-                                        jobs, say)
-            paths += files
+            point_values, runs = slipcq_values(args.slipcq, point, edges, work,
+                                               args.pdk_root, jobs, say)
             results += runs
         except OSError as error:
             fail("slipcq", f"error: {error}")
 
-    point_values = []
     for path in paths:
         try:
             point_values.append(read_values(path))
         except ValuesError as error:
             fail("values", f"error: {error}")
 
+    # Decks are named by edge, so an edge is checked once
+    seen = set()
+    for values in list(point_values):
+        if values["edge"] in seen:
+            fail("values", f"error: {values['edge']} edge given twice")
+            point_values.remove(values)
+        seen.add(values["edge"])
+
     if runner is not None and point_values:
-        try:
-            cap = cap_run(runner)
-        except (SimError, BenchError) as error:
-            cap = error
-        show_caps(cap, say)
-        for values in point_values:
-            say(f"point: data slew {values['data_slew_ns']:g} ns, clock slew "
-                f"{values['clock_slew_ns']:g} ns, data edge {values['edge']}")
-            results += point_checks(runner, values, cap, jobs, say)
+        results += check_points(runner, point_values, jobs, say)
 
     passed = sum(1 for result in results if result.passed)
     failed = len(results) - passed

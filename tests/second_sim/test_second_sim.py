@@ -9,6 +9,7 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -30,26 +31,38 @@ cap_D_rise_ff       = 1.72
 cap_D_fall_ff       = 1.70
 """
 
+# Figures of the stand-in flip-flop of FakeBenches below
 POINT_OUTPUT = """\
 data_slew_ns = 0.0186
 clock_slew_ns = 2.5074
 edge = {edge}
 tccq_ps = 584.176
-boundary_ps = -40.708
+boundary_ps = -45.000
 boundary_ok = 1
 boundary_at_window_end = 0
 boundary_runs = 18
-setup_ps = -25.892
+setup_ps = -25.000
 setup_ok = 1
 setup_at_window_end = 0
 setup_runs = 24
-tpcq_ps = 604.236
+tpcq_ps = 584.236
 hold_ps = 48.120
 hold_ok = 1
 hold_at_window_end = 0
 hold_runs = 36
-hold_clock_to_q_ps = 512.300
-runs = 90
+hold_clock_to_q_ps = 567.520
+pushout_setup_ps = -39.000
+pushout_setup_ok = 1
+pushout_setup_at_window_end = 0
+pushout_setup_runs = 15
+pushout_setup_clock_to_q_ps = 640.000
+hold_reference_ps = 520.000
+pushout_hold_ps = 48.000
+pushout_hold_ok = 1
+pushout_hold_at_window_end = 0
+pushout_hold_runs = 15
+pushout_hold_clock_to_q_ps = 568.000
+runs = 105
 """
 
 CAP_OUTPUT = """\
@@ -82,6 +95,16 @@ Error: measure  t_q  when(WHEN) : out of interval
 t_clock             =   3.851500000000e-09
 t_data              =   2.820500000000e-09
 """
+
+
+def output_without(name, text=POINT_OUTPUT):
+    return "".join(line + "\n" for line in text.splitlines()
+                   if not line.startswith(name + " "))
+
+
+def output_with(name, raw, text=POINT_OUTPUT):
+    return "".join((f"{name} = {raw}" if line.startswith(name + " ") else line) + "\n"
+                   for line in text.splitlines())
 
 
 def without(name):
@@ -458,6 +481,162 @@ class CompareTest(unittest.TestCase):
         self.assertFalse(ss.compare_cap("c", 1.5, 2.0, 4.0).passed)
 
 
+class PushoutCompareTest(unittest.TestCase):
+    # 1.10 x 580 ps is 638 ps, and 639.1 ps with the slack
+    REFERENCE = 580.0
+
+    def pushout(self, at, back, implied=638.5, **options):
+        return ss.compare_pushout("p", -36.8, at, back, implied, self.REFERENCE, "Tccq",
+                                  **options)
+
+    def test_slack_is_stated_from_the_time_limit(self):
+        self.assertAlmostEqual(ss.PUSHOUT_SLACK_PS, 1.1)
+
+    def test_clock_to_q_just_inside_limit_passes(self):
+        self.assertTrue(self.pushout(639.09, 638.01).passed)
+        self.assertTrue(self.pushout(638.5, 650.0, implied=639.09).passed)
+
+    def test_clock_to_q_just_past_limit_fails_in_both_orders(self):
+        self.assertFalse(self.pushout(639.11, 650.0, implied=638.5).passed)
+        self.assertFalse(self.pushout(638.5, 650.0, implied=639.11).passed)
+
+    def test_no_capture_at_the_pushout_fails(self):
+        result = self.pushout(None, None)
+        self.assertFalse(result.passed)
+        self.assertIn("no capture at -36.800 ps", result.line())
+
+    def test_earlier_run_must_miss_or_pass_the_limit(self):
+        self.assertTrue(self.pushout(638.5, None).passed)
+        self.assertTrue(self.pushout(638.5, 638.01).passed)
+        self.assertFalse(self.pushout(638.5, 637.99).passed)
+        self.assertFalse(self.pushout(638.5, 584.0).passed)
+
+    def test_missing_slipcq_clock_to_q_fails_and_shows_the_runs(self):
+        result = ss.compare_pushout("p", -36.8, 638.5, None, None, self.REFERENCE, "Tccq",
+                                    implied_missing="x not printed")
+        self.assertFalse(result.passed)
+        self.assertIn("clock-to-Q 638.500 ps at -36.800 ps, slipcq clock-to-Q x not printed",
+                      result.line())
+
+    def test_earlier_run_is_back_ps_before(self):
+        self.assertIn("at -39.800 ps", self.pushout(638.5, None).line())
+
+    def test_flagged_pushout_is_compared(self):
+        result = self.pushout(638.5, 584.0, flagged=True)
+        self.assertFalse(result.passed)
+        self.assertIn("window end", result.line())
+
+    def test_search_slipcq_reports_failed_fails_the_pushout(self):
+        values = ss.parse_values(GOOD_VALUES + "pushout_hold_ok = 0\n")
+        self.assertFalse(ss.search_failed(self.pushout(638.5, None), values,
+                                          "pushout_hold").passed)
+        self.assertTrue(ss.search_failed(self.pushout(638.5, None), values,
+                                         "pushout_setup").passed)
+
+    def test_garbled_search_flag_fails_the_pushout(self):
+        figures, _ = ss.parse_output("pushout_setup_ok = yes\n", "point.txt")
+        result = ss.search_failed(self.pushout(638.5, None), figures, "pushout_setup")
+        self.assertFalse(result.passed)
+        self.assertIn("pushout_setup_ok", result.line())
+
+    def test_clock_to_q_within_one_ps(self):
+        self.assertTrue(ss.compare_clock_to_q("c", 640.999, 640.0, "setup -36.8 ps").passed)
+        self.assertTrue(ss.compare_clock_to_q("c", 639.001, 640.0, "setup -36.8 ps").passed)
+        self.assertFalse(ss.compare_clock_to_q("c", 641.001, 640.0, "setup -36.8 ps").passed)
+        self.assertFalse(ss.compare_clock_to_q("c", 638.999, 640.0, "setup -36.8 ps").passed)
+
+    def test_clock_to_q_without_capture_fails(self):
+        result = ss.compare_clock_to_q("c", None, 640.0, "hold 64.6 ps")
+        self.assertFalse(result.passed)
+        self.assertIn("no capture at hold 64.6 ps", result.line())
+
+    def test_hold_clock_to_q_value_and_none_together_fail(self):
+        values = {"hold_ps": 48.1, "hold_clock_to_q_ps": 510.0, "hold_clock_to_q_missing": 1.0}
+        self.assertFalse(ss.compare_hold_clock_to_q("c", None, values).passed)
+
+
+class CapturedTest(unittest.TestCase):
+    """Q that crosses 50 % must end within 5 % of VDD of the captured rail."""
+    SIX, FOUR = 0.06 * 1.2, 0.04 * 1.2
+
+    def test_rule_in_both_directions_of_both_rails(self):
+        for rail in (0.0, 1.2):
+            for sign in (1, -1):
+                with self.subTest(rail=rail, sign=sign):
+                    self.assertFalse(ss.stays_captured(rail + sign * self.SIX, rail))
+                    self.assertTrue(ss.stays_captured(rail + sign * self.FOUR, rail))
+
+    def capture(self, edge, q_end, may_miss=True):
+        _, bench = ss.capture_deck("pdk", edge, 0.0186, 2.5074, 0.05, 3.0)
+        found = {"t_clock": bench.test_edge * 1e-9, "t_data": bench.data_edges[0] * 1e-9,
+                 "t_q": (bench.test_edge + 0.584) * 1e-9, "q_end": q_end}
+        return ss.capture_outcome("c", edge, bench, found, may_miss)
+
+    def test_capture_that_falls_back_is_no_capture(self):
+        self.assertIsNone(self.capture("rise", 1.2 - self.SIX))
+        self.assertIsNone(self.capture("fall", self.SIX))
+        with self.assertRaises(ss.SimError):
+            self.capture("rise", 1.2 - self.SIX, may_miss=False)
+
+    def test_capture_that_stays_counts(self):
+        self.assertAlmostEqual(self.capture("rise", 1.2 - self.FOUR)["clock_to_q_ps"], 584.0,
+                               places=6)
+        self.assertAlmostEqual(self.capture("fall", self.FOUR, may_miss=False)["clock_to_q_ps"],
+                               584.0, places=6)
+
+    def test_capture_deck_measures_q_at_the_window_end(self):
+        deck, bench = ss.capture_deck("pdk", "rise", 0.0186, 2.5074, 0.05, 3.0)
+        self.assertIn(f"find v(q) at={bench.end:.6f}n", deck)
+
+    def pulse(self, edge, end_v):
+        _, bench = ss.pulse_deck("pdk", edge, 0.0186, 2.5074, 0.048, 0.584, "p.wave")
+        start, captured = (1.2, 0.0) if edge == "rise" else (0.0, 1.2)
+        samples = [(0.0, start), (bench.test_edge + 0.5, start), (bench.test_edge + 0.6, captured),
+                   (bench.end - 0.7, captured), (bench.end, end_v), (bench.stop, end_v)]
+        found = {"t_clock": bench.test_edge * 1e-9, "t_late": bench.data_edges[1] * 1e-9,
+                 "t_q": (bench.test_edge + 0.55) * 1e-9}
+        return ss.pulse_outcome("p", edge, bench, found, samples, 0.584)
+
+    def test_pulse_that_falls_back_is_no_capture(self):
+        self.assertIsNone(self.pulse("rise", self.SIX)["clock_to_q_ps"])
+        self.assertIsNone(self.pulse("fall", 1.2 - self.SIX)["clock_to_q_ps"])
+
+    def test_pulse_that_stays_counts(self):
+        self.assertAlmostEqual(self.pulse("rise", self.FOUR)["clock_to_q_ps"], 550.0, places=6)
+        self.assertAlmostEqual(self.pulse("fall", 1.2 - self.FOUR)["clock_to_q_ps"], 550.0,
+                               places=6)
+
+
+class OutputTest(unittest.TestCase):
+    RISE = POINT_OUTPUT.format(edge="rise")
+
+    def test_garbled_figure_is_held_back_with_its_reason(self):
+        text = output_with("pushout_setup_ps", "-39.0x0", self.RISE)
+        figures, problems = ss.parse_output(text, "p.txt")
+        self.assertNotIn("pushout_setup_ps", figures)
+        self.assertEqual(len(problems), 1)
+        with self.assertRaisesRegex(ss.FigureError, "has no number"):
+            ss.figure(figures, "pushout_setup_ps")
+        self.assertAlmostEqual(ss.figure(figures, "pushout_hold_ps"), 48.0)
+
+    def test_missing_figure_is_not_printed(self):
+        figures, problems = ss.parse_output(output_without("hold_reference_ps", self.RISE), "p.txt")
+        self.assertEqual(problems, [])
+        with self.assertRaisesRegex(ss.FigureError, "hold_reference_ps not printed"):
+            ss.figure(figures, "hold_reference_ps")
+
+    def test_figure_given_twice_is_held_back(self):
+        text = self.RISE + "pushout_hold_ps = 50.000\n"
+        figures, problems = ss.parse_output(text, "p.txt")
+        self.assertEqual(len(problems), 1)
+        with self.assertRaisesRegex(ss.FigureError, "given twice"):
+            ss.figure(figures, "pushout_hold_ps")
+
+    def test_unparsed_line_is_a_problem(self):
+        _, problems = ss.parse_output(self.RISE + "pushout hold 50\n", "p.txt")
+        self.assertEqual(len(problems), 1)
+
+
 # ----------------------------------------------------------------------------
 # Bench timeline
 # ----------------------------------------------------------------------------
@@ -501,6 +680,12 @@ class BenchTest(unittest.TestCase):
         self.assertAlmostEqual(early.data_edges[1], early.test_edge - 0.2)
         self.assertEqual([v for _, v in early.data], [1.2, 1.2, 0.0, 0.0, 1.2])
 
+    def test_capture_window_counts_from_a_late_data_edge(self):
+        early = ss.capture_deck("pdk", "rise", 0.0186, 2.5074, 0.05, 2.25)[1]
+        late = ss.capture_deck("pdk", "rise", 0.0186, 2.5074, -4.678, 2.25)[1]
+        self.assertAlmostEqual(early.end - early.test_edge, 2.25)
+        self.assertAlmostEqual(late.end - late.data_edges[0], 2.25)
+
     def test_overlapping_data_ramps_fail(self):
         with self.assertRaises(ss.BenchError):
             ss.Bench(2.5074, 1.2, [(-0.01, 0.031, 0.0), (0.0, 0.031, 1.2)], 3.0)
@@ -542,32 +727,47 @@ class MainTest(unittest.TestCase):
         self.assertNotEqual(status, 0)
         self.assertIn("FAIL values", out)
 
+    def test_edge_given_twice_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "values.txt"
+            path.write_text(GOOD_VALUES)
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                status = ss.main(["--work", str(Path(folder) / "run"), "--values", str(path),
+                                  "--values", str(path), "--ngspice", "no-such-ngspice"])
+            self.assertNotEqual(status, 0)
+            self.assertIn("FAIL values error: rise edge given twice", out.getvalue())
+
     def test_missing_ngspice_exits_non_zero(self):
         status, out = self.run_main(GOOD_VALUES, ["--ngspice", "no-such-ngspice"])
         self.assertNotEqual(status, 0)
         self.assertIn("FAIL setup", out)
 
 
+def fake_slipcq(folder, point=POINT_OUTPUT, cap=CAP_OUTPUT, status=0, edge=None):
+    script = Path(folder) / "fake_slipcq"
+    script.write_text(
+        f"#!{sys.executable}\n"
+        "import sys\n"
+        f"point, cap, status, edge = {point!r}, {cap!r}, {status!r}, {edge!r}\n"
+        "args = sys.argv[1:]\n"
+        "if args[0] == 'point':\n"
+        "    print(point.format(edge=edge or args[args.index('--edge') + 1]), end='')\n"
+        "else:\n"
+        "    print(cap, end='')\n"
+        "if status:\n"
+        "    print('error: hold: no bracket', file=sys.stderr)\n"
+        "sys.exit(status)\n")
+    script.chmod(0o755)
+    return str(script)
+
+
 class SlipcqTest(unittest.TestCase):
     """A stand-in binary prints fixed outputs, and ngspice is absent, so only
     the Slipcq runs and the values files are checked."""
 
-    def fake(self, folder, point=POINT_OUTPUT, cap=CAP_OUTPUT, status=0, edge=None):
-        script = Path(folder) / "fake_slipcq"
-        script.write_text(
-            f"#!{sys.executable}\n"
-            "import sys\n"
-            f"point, cap, status, edge = {point!r}, {cap!r}, {status!r}, {edge!r}\n"
-            "args = sys.argv[1:]\n"
-            "if args[0] == 'point':\n"
-            "    print(point.format(edge=edge or args[args.index('--edge') + 1]), end='')\n"
-            "else:\n"
-            "    print(cap, end='')\n"
-            "if status:\n"
-            "    print('error: hold: no bracket', file=sys.stderr)\n"
-            "sys.exit(status)\n")
-        script.chmod(0o755)
-        return str(script)
+    def fake(self, folder, **options):
+        return fake_slipcq(folder, **options)
 
     def run_main(self, folder, binary, extra=("--point", "0.0186,2.5074")):
         out = io.StringIO()
@@ -617,12 +817,12 @@ class SlipcqTest(unittest.TestCase):
             cap = CAP_OUTPUT.replace("cap_D_rise_ff = 1.7200\n", "")
             status, out = self.run_main(folder, self.fake(folder, cap=cap))
             self.assertNotEqual(status, 0)
-            self.assertIn("FAIL slipcq.capacitance", out)
-            self.assertIn("FAIL values", out)
+            self.assertIn("FAIL slipcq.capacitance error: slipcq_capacitance.txt: missing "
+                          "cap_D_rise_ff", out)
 
     def test_garbled_output_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            point = POINT_OUTPUT.replace("tpcq_ps = 604.236", "tpcq_ps = 604.2.36")
+            point = POINT_OUTPUT.replace("tpcq_ps = 584.236", "tpcq_ps = 584.2.36")
             status, out = self.run_main(folder, self.fake(folder, point=point))
             self.assertNotEqual(status, 0)
             self.assertIn("FAIL slipcq.point.rise", out)
@@ -673,6 +873,163 @@ class SlipcqTest(unittest.TestCase):
                 status = ss.main(["--work", str(Path(folder) / "run"), "--pdk-root", folder])
             self.assertNotEqual(status, 0)
             self.assertIn("FAIL arguments", out.getvalue())
+
+
+class FakeBenches:
+    """Stand-in flip-flop in place of the ngspice decks, times in ps. The
+    capture bench captures from a setup of -45 with clock-to-Q 584 plus 4
+    per ps of setup below -25. The pulse bench captures from a hold of 40
+    with clock-to-Q 520 plus 4 per ps of hold below 60, and Q held is
+    disturbed below a hold of 47."""
+
+    def capture(self, runner, tag, edge, data_slew, clock_slew, setup_ns, end_ns,
+                may_miss=False):
+        setup = setup_ns * 1e3
+        if setup < -45.0 - 1e-6:
+            if may_miss:
+                return None
+            raise ss.SimError(f"{tag}: no capture")
+        clock_to_q = 584.0 + 4 * max(0.0, -25.0 - setup)
+        return {"clock_to_q_ps": clock_to_q, "d_to_q_ps": clock_to_q + setup}
+
+    def tccq(self, runner, tag, edge, data_slew, clock_slew):
+        return 584.0
+
+    def glitch(self, runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
+        return 0.001 if hold_ns * 1e3 >= 47.0 else 1.2
+
+    def pulse(self, runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
+        hold = hold_ns * 1e3
+        if hold < 40.0:
+            return {"clock_to_q_ps": None, "settled": ss.Settled(None, None)}
+        clock_to_q = 520.0 + 4 * max(0.0, 60.0 - hold)
+        return {"clock_to_q_ps": clock_to_q, "settled": ss.Settled(clock_to_q, 0.001)}
+
+    def cap(self, runner, tag="cap_D"):
+        return [(0.0, 1.70), (1.2, 1.72)], 1.71
+
+
+# Slipcq's output with a bisection that keeps the wrong half: both pushout
+# searches end at the late end of their windows and the min_dq sweep fails
+WRONG_HALF = POINT_OUTPUT
+for name, raw in (("setup_ok", "0"), ("pushout_setup_ps", "1031.000"),
+                  ("pushout_setup_at_window_end", "1"), ("pushout_setup_clock_to_q_ps", "584.000"),
+                  ("pushout_hold_ps", "1031.000"), ("pushout_hold_at_window_end", "1"),
+                  ("pushout_hold_clock_to_q_ps", "520.000")):
+    WRONG_HALF = output_with(name, raw, WRONG_HALF)
+WRONG_HALF = output_without("tpcq_ps", WRONG_HALF)
+
+
+class FakeBenchTest(unittest.TestCase):
+    """Stand-in Slipcq and stand-in decks, so every check runs without
+    ngspice."""
+
+    def run_main(self, point=POINT_OUTPUT, status=0, edges="rise,fall"):
+        benches = FakeBenches()
+        with tempfile.TemporaryDirectory() as folder, contextlib.ExitStack() as stack:
+            spiceinit = Path(folder) / ss.SPICEINIT
+            spiceinit.parent.mkdir(parents=True)
+            spiceinit.write_text("")
+            for name, fake in (("capture_run", benches.capture), ("tccq_run", benches.tccq),
+                               ("glitch_run", benches.glitch), ("pulse_run", benches.pulse),
+                               ("cap_run", benches.cap)):
+                stack.enter_context(mock.patch.object(ss, name, fake))
+            out = io.StringIO()
+            arguments = ["--work", str(Path(folder) / "run"),
+                         "--slipcq", fake_slipcq(folder, point=point, status=status),
+                         "--point", "0.0186,2.5074", "--edges", edges, "--pdk-root", folder,
+                         "--ngspice", sys.executable, "--jobs", "2"]
+            with contextlib.redirect_stdout(out):
+                status = ss.main(arguments)
+            return status, out.getvalue()
+
+    def line(self, out, name):
+        lines = [line for line in out.splitlines() if line.split()[1:2] == [name]]
+        self.assertEqual(len(lines), 1, f"{name} in {out}")
+        return lines[0]
+
+    def test_consistent_point_passes_every_check(self):
+        status, out = self.run_main()
+        self.assertEqual(status, 0, out)
+        for edge in ("rise", "fall"):
+            for name in ss.CHECK_NAMES + ("tccq", "cap_D"):
+                self.assertTrue(self.line(out, f"{name}.{edge}").startswith("PASS"))
+        self.assertRegex(out.splitlines()[-1], r"^\d+ passed, 0 failed$")
+
+    def test_non_zero_exit_still_checks_what_was_printed(self):
+        status, out = self.run_main(WRONG_HALF, status=1, edges="rise")
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL slipcq.point.rise error: slipcq_point_rise: exit status 1", out)
+        self.assertIn("FAIL tpcq.rise error: tpcq_ps not printed", out)
+        self.assertIn("slipcq reports setup_ok = 0", self.line(out, "min_dq.rise"))
+
+        # The wrong pushouts fail on their values, not on an error
+        setup = self.line(out, "pushout_setup.rise")
+        self.assertTrue(setup.startswith("FAIL pushout_setup.rise clock-to-Q 584.000 ps"), setup)
+        self.assertIn("(at window end)", setup)
+        hold = self.line(out, "pushout_hold.rise")
+        self.assertTrue(hold.startswith("FAIL pushout_hold.rise clock-to-Q 520.000 ps"), hold)
+        for name in ("hold", "hold_reference", "pushout_setup_clock_to_q",
+                     "pushout_hold_clock_to_q"):
+            self.assertTrue(self.line(out, f"{name}.rise").startswith("PASS"))
+
+    def test_missing_pushout_line_fails_its_checks(self):
+        status, out = self.run_main(output_without("pushout_hold_clock_to_q_ps"), edges="rise")
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL slipcq.point.rise error: slipcq_point_rise.txt: missing "
+                      "pushout_hold_clock_to_q_ps", out)
+        self.assertIn("FAIL pushout_hold_clock_to_q.rise error: pushout_hold_clock_to_q_ps "
+                      "not printed", out)
+        self.assertIn("slipcq clock-to-Q pushout_hold_clock_to_q_ps not printed",
+                      self.line(out, "pushout_hold.rise"))
+        self.assertTrue(self.line(out, "pushout_hold.rise").startswith("FAIL"))
+        self.assertTrue(self.line(out, "pushout_setup.rise").startswith("PASS"))
+
+    def test_non_zero_exit_with_searches_at_the_early_end(self):
+        # The other way a wrong half ends: every search at the early end of its
+        # window, where no run captures, so Slipcq has no pushout clock-to-Q
+        point = WRONG_HALF
+        for name, raw in (("pushout_setup_ps", "-4678.303"), ("pushout_hold_ps", "-4709.299")):
+            point = output_with(name, raw, point)
+        for name in ("pushout_setup_clock_to_q_ps", "pushout_hold_clock_to_q_ps"):
+            point = output_without(name, point)
+        status, out = self.run_main(point, status=1, edges="rise")
+        self.assertNotEqual(status, 0)
+        self.assertTrue(self.line(out, "pushout_setup.rise").startswith(
+            "FAIL pushout_setup.rise no capture at -4678.303 ps"))
+        self.assertTrue(self.line(out, "pushout_hold.rise").startswith(
+            "FAIL pushout_hold.rise no capture at -4709.299 ps"))
+        self.assertIn("FAIL pushout_setup_clock_to_q.rise error: pushout_setup_clock_to_q_ps "
+                      "not printed", out)
+
+    def test_missing_hold_reference_fails_only_its_check(self):
+        status, out = self.run_main(output_without("hold_reference_ps"), edges="rise")
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL hold_reference.rise error: hold_reference_ps not printed", out)
+        self.assertTrue(self.line(out, "pushout_hold.rise").startswith("PASS"))
+
+    def test_garbled_pushout_value_fails_its_checks(self):
+        status, out = self.run_main(output_with("pushout_setup_ps", "-39.0x0"), edges="rise")
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL slipcq.point.rise error: slipcq_point_rise.txt:", out)
+        for name in ("pushout_setup", "pushout_setup_clock_to_q"):
+            self.assertIn(f"FAIL {name}.rise error: 'pushout_setup_ps' has no number", out)
+        self.assertTrue(self.line(out, "pushout_hold.rise").startswith("PASS"))
+
+    def test_pushout_past_the_limit_fails(self):
+        # Slipcq's own clock-to-Q at the pushout setup above 1.10 x 584 + 1.1 ps
+        point = output_with("pushout_setup_clock_to_q_ps", "643.600")
+        _, out = self.run_main(point, edges="rise")
+        self.assertTrue(self.line(out, "pushout_setup.rise").startswith("FAIL"))
+        self.assertTrue(self.line(out, "pushout_setup_clock_to_q.rise").startswith("FAIL"))
+
+    def test_pushout_hold_one_step_late_fails(self):
+        # At 51 ps the hold 3 ps earlier still captures within 1.10 x 520 ps
+        point = output_with("pushout_hold_clock_to_q_ps", "556.000",
+                            output_with("pushout_hold_ps", "51.000"))
+        _, out = self.run_main(point, edges="rise")
+        self.assertTrue(self.line(out, "pushout_hold.rise").startswith("FAIL"))
+        self.assertTrue(self.line(out, "pushout_hold_clock_to_q.rise").startswith("PASS"))
 
 
 def main():

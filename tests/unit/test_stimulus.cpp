@@ -311,6 +311,37 @@ TEST(StimulusCheck, PreparatoryEdgeSettleLimit) {
     EXPECT_NE(bench_error(frame, with_gap(0.999 * ns)).find("preparatory edge"), std::string::npos);
 }
 
+TEST(StimulusCheck, PreparatoryHighTimeLimit) {
+    const Frame frame = typical_frame();
+    auto with_high = [&](double high) {
+        Stimulus stimulus = setup_bench(Edge::rise);
+        const double rise = stimulus.clock[2].first - stimulus.clock[1].first;
+        stimulus.clock[2].first = stimulus.clock[3].first - high;
+        stimulus.clock[1].first = stimulus.clock[2].first - rise;
+        return stimulus;
+    };
+
+    EXPECT_EQ(bench_error(frame, with_high(0.500 * ns)), "");
+    EXPECT_NE(bench_error(frame, with_high(0.499 * ns)).find("preparatory clock pulse"),
+              std::string::npos);
+}
+
+// The second review's case: fastest slews and a 100 ps setup, where a
+// preparatory edge tied to the data edge would leave a pulse of 69 ps
+TEST(StimulusBuild, PreparatoryPulseKeepsItsHighTimeAtFastestSlews) {
+    const Frame frame = typical_frame();
+    const double fastest = 0.0186 * ns;
+    for (double setup : {0.1 * ns, 0.0 * ns, -0.4 * ns}) {
+        SCOPED_TRACE(setup);
+        const Stimulus stimulus = build_stimulus(frame, fastest, false,
+                                                 {{-setup, Edge::rise, fastest}}, observe);
+        EXPECT_NO_THROW(check_stimulus(frame, stimulus));
+        EXPECT_GE(stimulus.clock[3].first - stimulus.clock[2].first, frame.high_time - tiny);
+        EXPECT_GE(first_data_start(stimulus.data) - stimulus.clock[2].first, frame.settle - tiny);
+        EXPECT_GE(stimulus.test_start - stimulus.clock[4].first, frame.settle - tiny);
+    }
+}
+
 TEST(StimulusCheck, RejectsStopNotAfterTestEdge) {
     const Frame frame = typical_frame();
     const Stimulus early_stop = build_stimulus(frame, clock_slew, false,

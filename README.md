@@ -13,7 +13,16 @@ The notes library follows the reference notes (Lab 6: Sequential circuit element
 | Tpcq   | clock-to-Q at the min_dq setup                                                                  | one transient                            |
 | Thold  | least clock-to-D offset at which Q moves less than 5 % of VDD after the late D edge, with Q held at the captured level and with Q captured from the other level | two bisections to 1 ps, the later is written |
 
-The library also holds the clock-to-Q and clock-to-Q_N delay and slew tables and the pin capacitances. The clock-to-Q pushout criterion, the other four cells of the plan and the other corners are not built yet. They are listed, with every other open item, in `signoff/pending`.
+The pushout library holds the industrial criterion, kept for comparison with the notes library.
+
+| Figure         | Definition                                                                                   | Search               |
+|----------------|----------------------------------------------------------------------------------------------|----------------------|
+| Tsetup pushout | D-to-clock offset at which clock-to-Q reaches 1.10 times Tccq                                | bisection to 1 ps    |
+| Thold pushout  | clock-to-D offset of the late D edge at which the data pulse's clock-to-Q reaches 1.10 times its clock-to-Q with the late edge 1 ns plus one data ramp after the clock | bisection to 1 ps |
+
+Each criterion also reports the clock-to-Q that it implies: Tpcq for min_dq, the clock-to-Q of a capture whose data window closes at the glitch hold, and the measured clock-to-Q at each pushout point. A capture counts only when Q crosses 50 % of VDD and ends the run within 5 % of VDD of the new level.
+
+Both libraries also hold the clock-to-Q and clock-to-Q_N delay and slew tables and the pin capacitances, which are the same in each. The other four cells of the plan, the asynchronous arcs and the other corners are not built yet. They are listed, with every other open item, in `signoff/pending`.
 
 ## 2 Outputs
 
@@ -21,9 +30,9 @@ The outputs listed below are committed. Each report names the run that made it.
 
 | Path                       | Contents                                                              |
 |----------------------------|-----------------------------------------------------------------------|
-| `lib/typ/`                 | notes library on the refined grids (main job)                         |
-| `lib/sample/`              | notes library on the CI sample grid (main job)                        |
-| `reports/typ/`             | per-point criteria, kit comparison, data tables, sign-off, budget     |
+| `lib/typ/`                 | notes and pushout libraries on the refined grids (main job)           |
+| `lib/sample/`              | both libraries on the CI sample grid (main job), a CI artifact on a 2 by 2 constraint sub-grid and not a library for timing |
+| `reports/typ/`             | per-point criteria, three-way comparison with histograms, kit comparison, data tables, sign-off, budget |
 | `doc/design_review.rst`    | design review table                                                   |
 
 ## 3 Use
@@ -36,11 +45,23 @@ The second runs the tests, as CI does. It builds, runs the unit and script tests
 
     bash tools/check.sh
 
+The plots of the reference notes are drawn as PNG into `build/plots/` and are not committed. They are the error histograms of each criterion against the shipped tables (from `reports/typ/sg13g2_dfrbp_1.comparison.csv`), the D-to-Q delay against setup offset at D and CLK 0.0186 ns with the three criteria marked, and the glitch waveforms at that point's hold. They use Debian's python3-matplotlib, which `tools/setup.sh` installs.
+
+    make plots
+
 The machine must have ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, the kit in `$PDK_ROOT/ihp-sg13g2`, and `signoff`.
 
 ## 4 Sign-off
 
-The project's sign-off is the machine's `signoff` command (kind `models`, kit `ihp-sg13g2`), configured in `signoff/sample.toml` and `signoff/typ.toml`. Slipcq needs it and writes none of its checks. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
+The project's sign-off is the machine's `signoff` command (kind `models`, kit `ihp-sg13g2`). Slipcq needs it and writes none of its checks. Sign-off judges each cell once per corner, so each library has its own configuration, as listed below.
+
+| Configuration                  | Library                               | Run                                         |
+|--------------------------------|---------------------------------------|---------------------------------------------|
+| `signoff/sample.toml`          | fresh sample, notes                   | whole in CI, with `[[rebuilt]]` and the planted faults |
+| `signoff/sample_pushout.toml`  | fresh sample, pushout                 | whole in CI                                 |
+| `signoff/typ.toml`             | `lib/typ/`, notes                     | whole in the main job, liberty and reference in CI |
+| `signoff/typ_pushout.toml`     | `lib/typ/`, pushout                   | whole in the main job, liberty and reference in CI |
+ Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
 
 ## 5 Single points
 
@@ -49,3 +70,4 @@ Each search can be run alone at any slew pair, printed as `name = value`:
     build/main/slipcq point --data-slew 0.0186 --clock-slew 2.5074 --edge rise
     build/main/slipcq delay --slew 0.3294 --load 0.0648
     build/main/slipcq capacitance
+    build/main/slipcq curve --data-slew 0.0186 --clock-slew 0.0186 --from-ps 80 --to-ps 140 --count 40
