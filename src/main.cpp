@@ -128,24 +128,6 @@ long resident_kib() {
 // Commands
 // ----------------------------------------------------------------------------
 
-// Records of an earlier run, one per job of the list; a missing or garbled
-// file or a missing job is an error
-std::map<std::string, Record> read_records(const fs::path& path, const std::vector<Job>& jobs) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error(path.string() + ": cannot read stored records");
-    std::map<std::string, Record> records;
-    std::string line;
-    while (std::getline(in, line)) {
-        if (line.empty()) continue;
-        Record record = Record::parse(line);
-        records[record.key] = record;
-    }
-    for (const auto& job : jobs)
-        if (!records.count(job.key()))
-            throw std::runtime_error(path.string() + ": no record for job '" + job.key() + "'");
-    return records;
-}
-
 int characterize_command(const std::string& corner_file, const std::vector<std::string>& cell_files,
                          const std::string& grid_name, const std::string& out, const std::string& report_dir,
                          const std::string& run_root, int workers, bool reuse) {

@@ -27,11 +27,6 @@ void write_text(const std::filesystem::path& path, const std::string& text) {
     if (!out) throw std::runtime_error(path.string() + ": cannot write");
 }
 
-void check_verdict(const char* name, const GlitchRun& bench, const GlitchRun& trace) {
-    if (bench.disturbed != trace.disturbed || std::fabs(bench.height - trace.height) > 1e-9)
-        throw std::runtime_error(std::string(name) + " trace differs from its bench run");
-}
-
 }  // namespace
 
 const int curve_limit = 1000;
@@ -108,9 +103,7 @@ void write_glitch_waves(FlopBench& bench, const CurveRequest& request, double ho
     double vdd = bench.setup().frame.vdd;
 
     auto held = bench.glitch_trace(pin, edge, slews, hold, tccq);
-    check_verdict("held", bench.glitch(pin, edge, slews, hold, tccq), held.glitch);
     auto other = bench.glitch_from_other_trace(pin, edge, slews, hold, tccq);
-    check_verdict("other", bench.glitch_from_other(pin, edge, slews, hold, tccq), other.glitch);
 
     std::filesystem::create_directories(folder);
     write_text(folder / "held.csv", trace_csv(held));
@@ -139,15 +132,8 @@ int curve_command(const WorkerSetup& setup, const CurveRequest& request, std::os
     if (request.hold && request.waves.empty())
         throw std::invalid_argument("curve: a hold offset needs a folder for the waveforms");
 
-    // The session starts in its run folder, so paths are fixed beforehand and
-    // the caller's folder comes back however the runs end
-    struct Return {
-        std::filesystem::path home;
-        ~Return() {
-            std::error_code ignored;
-            std::filesystem::current_path(home, ignored);
-        }
-    } back{std::filesystem::current_path()};
+    // Paths are fixed before the session moves into its run folder
+    ReturnToFolder back;
     auto waves = request.waves.empty() ? request.waves : std::filesystem::absolute(request.waves);
 
     LocalSession local(setup, setup.run_root / "curve");

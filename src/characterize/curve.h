@@ -50,8 +50,7 @@ double source_at(const spice::Points& points, double time);
 std::string trace_csv(const BenchTrace& trace);
 
 // Both glitch benches at 'hold': held.csv, other.csv and glitch.csv (verdicts)
-// in 'folder'. Each verdict is checked against the bench's own glitch() or
-// glitch_from_other() run, and a difference is an error.
+// in 'folder'
 void write_glitch_waves(FlopBench& bench, const CurveRequest& request, double hold, double tccq,
                         const std::filesystem::path& folder);
 

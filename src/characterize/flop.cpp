@@ -208,21 +208,7 @@ double FlopBench::tccq(const std::string& pin, Edge data_edge, const SlewPair& s
 
 GlitchRun FlopBench::glitch(const std::string& pin, Edge late_edge, const SlewPair& slews,
                             double hold, double tccq) {
-    select(hold_);
-    bool initial = late_edge == Edge::fall;
-    auto stimulus = build_stimulus(setup_.frame, slews.clock, initial,
-                                   {{hold, late_edge, slews.data}},
-                                   setup_.frame.after_edge + 3 * tccq);
-    auto result = run(stimulus, pin, {node(follower_)}, setup_.max_step);
-
-    measure::Waveform q{result.time, result.at(node(follower_))};
-    double rail = initial ? setup_.frame.vdd : 0.0;
-    check_settled(q, rail, setup_.frame.vdd, stimulus.test_start, follower_);
-    GlitchRun glitch;
-    glitch.height = measure::glitch_height(q, rail, stimulus.test_start, result.time.back());
-    glitch.disturbed = measure::glitch_disturbed(q, rail, setup_.frame.vdd, stimulus.test_start,
-                                                 result.time.back());
-    return glitch;
+    return glitch_trace(pin, late_edge, slews, hold, tccq).glitch;
 }
 
 measure::Waveform FlopBench::pulse_run(const std::string& pin, Edge late_edge, const SlewPair& slews,
@@ -241,17 +227,7 @@ measure::Waveform FlopBench::pulse_run(const std::string& pin, Edge late_edge, c
 
 GlitchRun FlopBench::glitch_from_other(const std::string& pin, Edge late_edge, const SlewPair& slews,
                                        double hold, double tccq) {
-    Stimulus stimulus;
-    auto q = pulse_run(pin, late_edge, slews, hold, tccq, stimulus);
-    double rail = late_edge == Edge::rise ? 0.0 : setup_.frame.vdd;
-    double end = q.time.back();
-
-    // Q must be inside the band one Tccq before the window ends, so the
-    // written hold does not sit where the capture only just completes
-    GlitchRun glitch;
-    glitch.disturbed = measure::settled_glitch_disturbed(q, rail, setup_.frame.vdd,
-                                                         stimulus.test_start, end, end - tccq);
-    return glitch;
+    return glitch_from_other_trace(pin, late_edge, slews, hold, tccq).glitch;
 }
 
 CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPair& slews,
@@ -269,10 +245,6 @@ CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPa
     capture.data_to_q = *crossing - (stimulus.test_edge + arrival);
     return capture;
 }
-
-// ----------------------------------------------------------------------------
-// Hold bench traces
-// ----------------------------------------------------------------------------
 
 BenchTrace FlopBench::glitch_trace(const std::string& pin, Edge late_edge, const SlewPair& slews,
                                    double hold, double tccq) {
@@ -300,6 +272,9 @@ BenchTrace FlopBench::glitch_from_other_trace(const std::string& pin, Edge late_
     trace.q = pulse_run(pin, late_edge, slews, hold, tccq, trace.stimulus);
     double rail = late_edge == Edge::rise ? 0.0 : setup_.frame.vdd;
     double end = trace.q.time.back();
+
+    // Q must be inside the band one Tccq before the window ends, so the
+    // written hold does not sit where the capture only just completes
     trace.glitch.disturbed = measure::settled_glitch_disturbed(
         trace.q, rail, setup_.frame.vdd, trace.stimulus.test_start, end, end - tccq);
     return trace;

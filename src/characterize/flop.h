@@ -109,8 +109,7 @@ public:
     // Rise or fall input capacitance by charge over swing, in F
     double capacitance(const std::string& pin, Edge edge);
 
-    // The two glitch benches as glitch() and glitch_from_other() run them,
-    // returning Q and the stimulus for plots
+    // The two glitch benches with Q and the stimulus kept, for plots
     BenchTrace glitch_trace(const std::string& pin, Edge late_edge, const SlewPair& slews, double hold,
                             double tccq);
     BenchTrace glitch_from_other_trace(const std::string& pin, Edge late_edge, const SlewPair& slews,

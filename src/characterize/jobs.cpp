@@ -129,6 +129,23 @@ Record Record::parse(const std::string& line) {
     return record;
 }
 
+std::map<std::string, Record> read_records(const std::filesystem::path& path,
+                                           const std::vector<Job>& jobs) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path.string() + ": cannot read stored records");
+    std::map<std::string, Record> records;
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty()) continue;
+        Record record = Record::parse(line);
+        records[record.key] = record;
+    }
+    for (const auto& job : jobs)
+        if (!records.count(job.key()))
+            throw std::runtime_error(path.string() + ": no record for job '" + job.key() + "'");
+    return records;
+}
+
 // ----------------------------------------------------------------------------
 // One job
 // ----------------------------------------------------------------------------
@@ -274,15 +291,7 @@ LocalSession::LocalSession(const WorkerSetup& setup, const std::filesystem::path
 
 std::map<std::string, Record> run_here(const WorkerSetup& setup, const std::vector<Job>& jobs,
                                        const std::filesystem::path& folder) {
-    // The session starts in its run folder; the caller's folder comes back
-    // however the jobs end
-    struct Return {
-        std::filesystem::path home;
-        ~Return() {
-            std::error_code ignored;
-            std::filesystem::current_path(home, ignored);
-        }
-    } back{std::filesystem::current_path()};
+    ReturnToFolder back;
 
     auto absolute = std::filesystem::absolute(folder);
     prepare_folder(setup, absolute);

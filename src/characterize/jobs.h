@@ -55,6 +55,11 @@ struct Record {
 
 Record run_job(FlopBench& bench, const Job& job);
 
+// Records of an earlier run, one per job of the list. A missing or garbled
+// file, or a job without a record, throws.
+std::map<std::string, Record> read_records(const std::filesystem::path& path,
+                                           const std::vector<Job>& jobs);
+
 // Everything a worker needs to start its own session
 struct WorkerSetup {
     std::filesystem::path run_root;     // build/run
@@ -80,6 +85,20 @@ public:
 private:
     std::ofstream log_;
     std::unique_ptr<spice::Session> session_;
+};
+
+// Brings the process back to the folder it was in, however the scope ends,
+// because a session starts in its own run folder
+class ReturnToFolder {
+public:
+    ReturnToFolder() : home_(std::filesystem::current_path()) {}
+    ~ReturnToFolder() {
+        std::error_code ignored;
+        std::filesystem::current_path(home_, ignored);
+    }
+
+private:
+    std::filesystem::path home_;
 };
 
 // Runs jobs in this process on a session of its own (single-point commands)

@@ -6,6 +6,8 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
+#include <fstream>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -178,4 +180,53 @@ TEST(JobsKey, CapacitanceKeyIsPinOnly) {
     const Job fall{JobKind::capacitance, "D", Edge::fall, 1, 2};
     EXPECT_EQ(rise.key(), "capacitance D");
     EXPECT_EQ(rise.key(), fall.key());
+}
+
+// ----------------------------------------------------------------------------
+// Stored records
+// ----------------------------------------------------------------------------
+
+namespace {
+
+std::filesystem::path stored_file(const std::string& name, const std::string& text) {
+    auto folder = std::filesystem::temp_directory_path() / "slipcq_test_records";
+    std::filesystem::create_directories(folder);
+    auto path = folder / name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+std::vector<Job> two_jobs() {
+    return {{JobKind::constraint, "D", Edge::rise, 0.0186 * ns, 0.0186 * ns},
+            {JobKind::capacitance, "CLK", Edge::rise, 0, 0}};
+}
+
+}  // namespace
+
+TEST(RecordsStored, EveryJobFoundInAnyOrder) {
+    auto jobs = two_jobs();
+    Record first, second;
+    first.key = jobs[1].key();
+    first.set("rise_capacitance", 1.7e-15);
+    second.key = jobs[0].key();
+    second.set("tccq", 237e-12);
+    auto path = stored_file("good.tsv", first.line() + "\n\n" + second.line() + "\n");
+    auto records = read_records(path, jobs);
+    ASSERT_EQ(records.size(), 2u);
+    EXPECT_DOUBLE_EQ(records.at(jobs[0].key()).number("tccq"), 237e-12);
+}
+
+TEST(RecordsStored, MissingJobThrows) {
+    auto jobs = two_jobs();
+    Record only;
+    only.key = jobs[0].key();
+    auto path = stored_file("short.tsv", only.line() + "\n");
+    EXPECT_THROW(read_records(path, jobs), std::runtime_error);
+}
+
+TEST(RecordsStored, MissingOrGarbledFileThrows) {
+    EXPECT_THROW(read_records(stored_file("x", "") / "absent.tsv", two_jobs()), std::runtime_error);
+    auto jobs = two_jobs();
+    auto path = stored_file("garbled.tsv", jobs[0].key() + "\tno_equals\n" + jobs[1].key() + "\n");
+    EXPECT_THROW(read_records(path, jobs), std::runtime_error);
 }
