@@ -6,7 +6,8 @@ finding, its severity, the fix, and the test or run that covers it. Rows 11
 to 15 were found during the first characterization and changed the design.
 Rows 16 to 22 come from a review of those changes by a reviewer who was
 given only the requirements and the plan. Rows 23 to 26 are the cases of the
-second review of the plan, taken with the pushout criterion. Each was checked
+second review of the plan, taken with the pushout criterion, and row 27 was
+found while the pushout library was signed off. Each was checked
 against the plan and the code, and by the shortest run named in its row.
 
 .. list-table::
@@ -230,3 +231,15 @@ against the plan and the code, and by the shortest run named in its row.
      - StimulusCheck.PreparatoryHighTimeLimit (0.500 and 0.499 ns) and
        StimulusBuild.PreparatoryPulseKeepsItsHighTimeAtFastestSlews (setups
        of 100, 0 and -400 ps); every point of the main job's refined grid.
+   * - 27
+     - Both libraries in one sign-off configuration. Sign-off stopped with
+       an error, because the corner held sg13g2_dfrbp_1 twice, once in each
+       library.
+     - medium
+     - One configuration per library (sample.toml and sample_pushout.toml,
+       typ.toml and typ_pushout.toml). The rebuilt comparison of both
+       sample libraries and the planted faults stand once, in sample.toml.
+     - signoff run of all four configurations (reports/typ/signoff.txt and
+       signoff_pushout.txt, both SIGNOFF PASS), and the CI steps
+       signoff_sample, signoff_sample_pushout, signoff_full and
+       signoff_full_pushout.
