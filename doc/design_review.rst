@@ -205,8 +205,9 @@ against the plan and the code, and by the shortest run named in its row.
      - high
      - Every capture, on the capture bench and the data-pulse bench, now
        also needs Q to end the run within 5 % of VDD of the new level. On
-       sg13g2_dfrbp_1 no written value moved (the sample's min_dq and glitch
-       values before and after agree). The latch itself is not built yet.
+       sg13g2_dfrbp_1 no written value moved: the notes libraries of the
+       refined grid and the sample are byte-identical to the earlier build's.
+       The latch itself is not built yet.
      - CaptureHeld tests (4.9 % and 5.1 %, both edges, a crossing that falls
        back), and the stays-captured check of the second simulation.
    * - 25
@@ -230,7 +231,9 @@ against the plan and the code, and by the shortest run named in its row.
        bench check now also rejects a high phase below 0.5 ns.
      - StimulusCheck.PreparatoryHighTimeLimit (0.500 and 0.499 ns) and
        StimulusBuild.PreparatoryPulseKeepsItsHighTimeAtFastestSlews (setups
-       of 100, 0 and -400 ps); every point of the main job's refined grid.
+       of 100, 0 and -400 ps). No point of the main job's refined grid failed
+       the settled check; that run was made before the high-phase check was
+       added, and the CI sample runs with it.
    * - 27
      - Both libraries in one sign-off configuration. Sign-off stopped with
        an error, because the corner held sg13g2_dfrbp_1 twice, once in each
