@@ -49,3 +49,5 @@ The table below gives the steps of one run of `.ci/run` in a clean clone of comm
 | Pending list                                  | 1       |
 
 The first build's run (commit 1c3a223, before the pushout criterion) took 1505 s. Against it, the sample took 103 s more with the pushout searches and the second simulation 150 s more with the pushout checks. Sign-off's planted faults took 731 s against 225 s, because one of the two new faults runs the one-point second simulation on a fresh build of a faulted copy, and the existing point-check fault now also runs the pushout decks.
+
+A second run of the same kind, on commit 4e02993 (the same searches after a refactor of the plot benches), took 2519 s. Its longest steps took 651 s (sample), 202 s (unseen points), 691 s (second simulation) and 766 s (sign-off on the sample), so the same work varies by up to 200 s a step between runs.
