@@ -129,17 +129,26 @@ Record Record::parse(const std::string& line) {
     return record;
 }
 
-std::map<std::string, Record> read_records(const std::filesystem::path& path,
-                                           const std::vector<Job>& jobs) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error(path.string() + ": cannot read stored records");
-    std::map<std::string, Record> records;
+namespace {
+
+// Records of a file, one a line, merged by key; a garbled line throws
+void merge_records(std::istream& in, std::map<std::string, Record>& records) {
     std::string line;
     while (std::getline(in, line)) {
         if (line.empty()) continue;
         Record record = Record::parse(line);
         records[record.key] = record;
     }
+}
+
+}  // namespace
+
+std::map<std::string, Record> read_records(const std::filesystem::path& path,
+                                           const std::vector<Job>& jobs) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path.string() + ": cannot read stored records");
+    std::map<std::string, Record> records;
+    merge_records(in, records);
     for (const auto& job : jobs)
         if (!records.count(job.key()))
             throw std::runtime_error(path.string() + ": no record for job '" + job.key() + "'");
@@ -262,12 +271,7 @@ std::map<std::string, Record> collect(const std::vector<Job>& jobs,
     std::map<std::string, Record> merged;
     for (const auto& folder : folders) {
         std::ifstream in(folder / "records.tsv");
-        std::string line;
-        while (std::getline(in, line)) {
-            if (line.empty()) continue;
-            Record record = Record::parse(line);
-            merged[record.key] = record;
-        }
+        merge_records(in, merged);
     }
     for (const auto& job : jobs)
         if (!merged.count(job.key())) {
