@@ -7,7 +7,9 @@ to 15 were found during the first characterization and changed the design.
 Rows 16 to 22 come from a review of those changes by a reviewer who was
 given only the requirements and the plan. Rows 23 to 26 are the cases of the
 second review of the plan, taken with the pushout criterion, and row 27 was
-found while the pushout library was signed off. Each was checked
+found while the pushout library was signed off. Rows 28 to 31 are findings
+12 to 15 of that review, taken with sg13g2_dfrbp_2 and sg13g2_dfrbpq_1, and
+rows 32 and 33 were found while those cells were added. Each was checked
 against the plan and the code, and by the shortest run named in its row.
 
 .. list-table::
@@ -130,9 +132,11 @@ against the plan and the code, and by the shortest run named in its row.
      - slipcq convergence (reports/typ/convergence.txt, delay part).
    * - 15
      - Flip-flop to flip-flop path with no wire load: the slew at the
-       capture flop's D pin from OpenSTA is 17 to 24 % above ngspice of the
-       same path, because the real pin slows the edge less than its
-       charge-over-swing capacitance does.
+       capture flop's D pin from OpenSTA is above ngspice of the same path
+       (17 to 24 % in the first build, +12.3 % with the 1 ps step of the
+       current gate, +10.8 % from sg13g2_dfrbpq_1 into sg13g2_dfrbp_2),
+       because the real pin slows the edge less than its charge-over-swing
+       capacitance does.
      - low
      - None in the characterizer. One Liberty capacitance per pin cannot
        model it. The arrival, which is the timed figure, meets 10 % and
@@ -214,12 +218,13 @@ against the plan and the code, and by the shortest run named in its row.
      - Only a few points of one cell are checked against direct runs, so a
        wrong or stale constraint of a cell outside the sample would ship.
      - high
-     - The plan now has a per-arc unseen-point record for every written arc
-       of lib/typ. It is not built yet, because the other cells are not
-       built either. It is an accuracy check, so it cannot stand in
-       signoff/pending.
-     - None yet. The unseen-point gate covers sg13g2_dfrbp_1 by all three
-       criteria at its fixed points.
+     - The main job checks every written arc of lib/typ at its three kinds
+       of unseen point and commits one row per arc with its worst error,
+       bound and hash (lib/typ/arc_record.tsv). Its first record missed on
+       the falling pushout hold at D and CLK 1.8852 ns (sg13g2_dfrbp_1
+       -5.09 ps, sg13g2_dfrbp_2 -5.33 ps), so the constraint grid gained
+       1.8852 ns. CI checks the record against the committed libraries.
+     - The arc_record step of tools/check.sh, and test_arc_record.py.
    * - 26
      - A preparatory clock edge tied to 1 ns before the data edge leaves a
        high pulse of 69 ps at the fastest slews and a 100 ps setup, and the
@@ -246,3 +251,56 @@ against the plan and the code, and by the shortest run named in its row.
        signoff_pushout.txt, both SIGNOFF PASS), and the CI steps
        signoff_sample, signoff_sample_pushout, signoff_full and
        signoff_full_pushout.
+   * - 28
+     - A capacitance matched to a driver's slew could reach neither OpenSTA
+       (a range is read at its maximum) nor sign-off (charge over swing
+       within a factor of 1.35).
+     - high
+     - One charge-over-swing value per edge stays. Fanout paths are timed
+       against ngspice, and the method changes only where one misses 10 %
+       on its arrival. None does. The clock arrival at four CLK pins behind
+       sg13g2_buf_1 is the closest, at +8.28 %, because the four pins load
+       the buffer like 10.8 fF against the 15.0 fF written.
+     - Fanout cases of tests/gates/timed_paths.py (a kit buffer into four D
+       pins and into four CLK pins).
+   * - 29
+     - A per-library checksum made the per-arc record stale whenever an arc
+       was left out, and could not judge a delay arc held by both
+       libraries.
+     - medium
+     - Each row holds the hash of its own table group (template, indices,
+       values, criterion). A delay row's hash must match the group in each
+       library. A left-out arc stands in signoff/pending by name with its
+       error.
+     - test_arc_record.py (a changed arc, a missing row, a left-out arc, an
+       arc shared by both libraries), and ArcMisses tests of the writer.
+   * - 30
+     - The CI budget had no room for determinism, the new cells' second
+       simulations and the new timed paths.
+     - high
+     - Each was measured on 2 cores. The second simulations share one pool
+       of workers, and determinism reruns four jobs on one worker against
+       the sample's records.
+     - reports/typ/budget.md.
+   * - 31
+     - Nothing in CI ran the benches of a cell outside the sample.
+     - medium
+     - CI's fixed unseen list holds one constraint point and one delay
+       point of sg13g2_dfrbpq_1. The points of the scan, clear and preset
+       arc classes come with those arcs (signoff/pending).
+     - The unseen step of tools/check.sh.
+   * - 32
+     - Two cells whose delay grids have the same size but other load axes
+       would share one template name.
+     - medium
+     - A template of the same size on other indices is written under a
+       name of its own (slipcq_delay_7x9_1 for sg13g2_dfrbp_2's 0.6 pF
+       axis).
+     - LibraryTemplates.SameSizeOnOtherLoadsGetsVariantName.
+   * - 33
+     - Yosys 0.69 dfflibmap stops with "cannot be legalized" on every scan
+       flip-flop of the kit's own Liberty, so the per-cell mapping check
+       will fail once sg13g2_sdfbbp_1 is written.
+     - medium
+     - Not built. The scan cell stands in signoff/pending with this reason.
+     - None yet.

@@ -94,8 +94,8 @@ Grid make_grid(const Context& context, const std::string& name) {
     for (double value : spec.constraint) grid.constraint.push_back(value * ns);
     for (double value : spec.delay_slew.empty() ? delay.index.at(0) : spec.delay_slew)
         grid.delay_slew.push_back(value * ns);
-    for (double value : spec.delay_load.empty() ? delay.index.at(1) : spec.delay_load)
-        grid.delay_load.push_back(value * pf);
+    const auto& loads = spec.load_axis(context.worker.cell.name);
+    for (double value : loads.empty() ? delay.index.at(1) : loads) grid.delay_load.push_back(value * pf);
     return grid;
 }
 
@@ -130,7 +130,10 @@ long resident_kib() {
 
 int characterize_command(const std::string& corner_file, const std::vector<std::string>& cell_files,
                          const std::string& grid_name, const std::string& out, const std::string& report_dir,
-                         const std::string& run_root, int workers, bool reuse) {
+                         const std::string& run_root, int workers, bool reuse, bool resume,
+                         const std::string& arc_record) {
+    LeftOutArcs left_out_arcs;
+    if (!arc_record.empty()) left_out_arcs = read_arc_misses(arc_record);
     std::vector<Characterization> cells;
     Context context;
     for (const auto& cell_file : cell_files) {
@@ -144,6 +147,20 @@ int characterize_command(const std::string& corner_file, const std::vector<std::
         if (reuse) {
             std::cerr << cell.cell.name << ": " << jobs.size() << " jobs read from " << stored.string() << "\n";
             cell.records = read_records(stored, jobs);
+        } else if (resume) {
+            // Stored records of jobs still on the list are kept, the rest run
+            auto stored_records = fs::exists(stored) ? read_stored_records(stored)
+                                                     : std::map<std::string, Record>{};
+            std::vector<Job> missing;
+            for (const auto& job : jobs) {
+                auto found = stored_records.find(job.key());
+                if (found == stored_records.end()) missing.push_back(job);
+                else cell.records[job.key()] = found->second;
+            }
+            std::cerr << cell.cell.name << ": " << cell.records.size() << " jobs read from " << stored.string()
+                      << ", " << missing.size() << " on " << workers << " workers\n";
+            if (!missing.empty())
+                for (auto& [key, record] : run_pool(context.worker, missing, workers)) cell.records[key] = record;
         } else {
             std::cerr << cell.cell.name << ": " << jobs.size() << " jobs on " << workers << " workers\n";
             cell.records = run_pool(context.worker, jobs, workers);
@@ -156,10 +173,13 @@ int characterize_command(const std::string& corner_file, const std::vector<std::
     // One library per criterion pair, the same delays and capacitances in each
     std::vector<Omission> left_out;
     std::vector<std::string> written;
-    for (const auto& criteria : {notes_criteria(), pushout_criteria()}) {
+    const auto& note = context.corner.grids.at(grid_name).note;
+    for (auto criteria : {notes_criteria(), pushout_criteria()}) {
+        if (!note.empty()) criteria.comment += " " + note;
         std::string name = context.corner.library + "_" + criteria.suffix;
         auto built = build_library(context.header, name, criteria, cells,
-                                   context.corner.constraint_template, context.corner.delay_template);
+                                   context.corner.constraint_template, context.corner.delay_template,
+                                   left_out_arcs);
         write_file(fs::path(out) / (name + ".lib"), liberty::write_library(built.model));
         written.push_back((fs::path(out) / (name + ".lib")).string());
 
@@ -193,6 +213,24 @@ int characterize_command(const std::string& corner_file, const std::vector<std::
     for (const auto& path : written) std::cout << "wrote " << path << '\n';
     for (const auto& item : left_out) std::cout << "left out " << item.item << ": " << item.reason << '\n';
     return 0;
+}
+
+// Chosen jobs of a grid on a pool of its own, their records printed by key
+int rerun_command(const std::string& corner_file, const std::string& cell_file, const std::string& grid_name,
+                  const std::string& jobs_file, const std::string& run_root, int workers) {
+    Context context = load(corner_file, cell_file, run_root);
+    auto grid = make_grid(context, grid_name);
+    std::ifstream in(jobs_file);
+    if (!in) throw std::runtime_error(jobs_file + ": cannot read");
+    auto jobs = pick_jobs(in, job_list(context.worker.cell, grid), context.header.time_unit,
+                          context.header.capacitance_unit, jobs_file);
+    auto records = run_pool(context.worker, jobs, workers);
+    int status = 0;
+    for (const auto& [key, record] : records) {
+        std::cout << record.line() << '\n';
+        if (record.has("error")) status = 1;
+    }
+    return status;
 }
 
 int point_command(const std::string& corner_file, const std::string& cell_file, const std::string& run_root,
@@ -456,8 +494,16 @@ int main(int argc, char** argv) {
     characterize->add_option("--run-root", run_root);
     characterize->add_option("--workers", workers)->check(CLI::PositiveNumber);
     bool reuse = false;
-    characterize->add_flag("--reuse", reuse,
-                           "write libraries and reports from the records of an earlier run in --run-root");
+    auto* reuse_flag = characterize->add_flag(
+        "--reuse", reuse, "write libraries and reports from the records of an earlier run in --run-root");
+    bool resume = false;
+    characterize->add_flag("--resume", resume,
+                           "keep the records of an earlier run in --run-root and run only the jobs they lack")
+        ->excludes(reuse_flag);
+    std::string arc_record;
+    characterize->add_option("--leave-out-misses", arc_record,
+                             "per-arc unseen-point record whose missed arcs are left out")
+        ->check(CLI::ExistingFile);
 
     auto* point = app.add_subcommand("point", "searches at one slew point, printed as name = value");
     std::string cell = cells.front(), pin = "D", edge = "rise";
@@ -469,6 +515,15 @@ int main(int argc, char** argv) {
     point->add_option("--edge", edge)->check(CLI::IsMember({"rise", "fall"}));
     point->add_option("--data-slew", data_slew, "ns")->required()->check(CLI::PositiveNumber);
     point->add_option("--clock-slew", clock_slew, "ns")->required()->check(CLI::PositiveNumber);
+
+    auto* rerun = app.add_subcommand("rerun", "chosen jobs of a grid, their records printed by key");
+    std::string jobs_file;
+    rerun->add_option("--corner", corner)->check(CLI::ExistingFile);
+    rerun->add_option("--cell", cell)->check(CLI::ExistingFile);
+    rerun->add_option("--grid", grid);
+    rerun->add_option("--jobs", jobs_file, "job list file")->required()->check(CLI::ExistingFile);
+    rerun->add_option("--run-root", run_root);
+    rerun->add_option("--workers", workers)->check(CLI::PositiveNumber);
 
     auto* delay = app.add_subcommand("delay", "clock-to-output delay and slew at one point");
     std::vector<std::string> outputs = {"Q", "Q_N"};
@@ -522,7 +577,9 @@ int main(int argc, char** argv) {
 
     CLI11_PARSE(app, argc, argv);
     try {
-        if (*characterize) return characterize_command(corner, cells, grid, out, report_dir, run_root, workers, reuse);
+        if (*characterize) return characterize_command(corner, cells, grid, out, report_dir, run_root, workers, reuse,
+                                        resume, arc_record);
+        if (*rerun) return rerun_command(corner, cell, grid, jobs_file, run_root, workers);
         if (*point) return point_command(corner, cell, run_root, pin, edge, data_slew, clock_slew);
         if (*delay) return delay_command(corner, cell, run_root, outputs, slew, load_value);
         if (*capacitance) return capacitance_command(corner, cell, run_root);

@@ -62,11 +62,36 @@ proc check_value {report kind path_type edge data_pin data_slew clock_slew} {
 
 # Arguments come from the environment, so that file names need no Tcl quoting.
 # STA_POINTS holds data,clock transition pairs in ns, such as "0.2673,0.8 2,2".
+# STA_CHECKS, if set, names the checks to report, so that a library without
+# one of the groups can still be read for the others.
 set liberty    [require_env STA_LIBERTY]
 set cell_name  [require_env STA_CELL]
 set clock_pin  [require_env STA_CLOCK_PIN]
 set data_pin   [require_env STA_DATA_PIN]
 set points     [parse_points [require_env STA_POINTS] "data,clock" "a transition in ns"]
+
+set all_checks {
+    setup_rise  setup  max  rise
+    setup_fall  setup  max  fall
+    hold_rise   hold   min  rise
+    hold_fall   hold   min  fall
+}
+set labels {}
+foreach {label kind path_type edge} $all_checks {
+    lappend labels $label
+}
+set wanted $labels
+if {[info exists ::env(STA_CHECKS)]} {
+    set wanted [regexp -all -inline {\S+} $::env(STA_CHECKS)]
+    if {[llength $wanted] == 0} {
+        fail "STA_CHECKS names no check"
+    }
+    foreach label $wanted {
+        if {[lsearch -exact $labels $label] < 0} {
+            fail "STA_CHECKS holds '$label', not one of $labels"
+        }
+    }
+}
 
 require_identifiers [list $cell_name $clock_pin $data_pin]
 
@@ -98,13 +123,6 @@ captured "create_clock" {
 # Points
 # ----------------------------------------------------------------------------
 
-set checks {
-    setup_rise  setup  max  rise
-    setup_fall  setup  max  fall
-    hold_rise   hold   min  rise
-    hold_fall   hold   min  fall
-}
-
 foreach point $points {
     lassign $point data_slew clock_slew
 
@@ -114,7 +132,10 @@ foreach point $points {
     }
 
     set line "point $data_slew $clock_slew"
-    foreach {label kind path_type edge} $checks {
+    foreach {label kind path_type edge} $all_checks {
+        if {[lsearch -exact $wanted $label] < 0} {
+            continue
+        }
         set report [captured "report_checks" {
             report_checks -path_delay $path_type \
                 -${edge}_to [get_pins dut/$data_pin] \

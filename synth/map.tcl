@@ -13,6 +13,15 @@ set design  $::env(SLIPCQ_DESIGN)
 set top     $::env(SLIPCQ_TOP)
 set liberty $::env(SLIPCQ_LIBERTY)
 
+# Flip-flop cells barred from mapping, which may be none
+if {![info exists ::env(SLIPCQ_DONT_USE)]} {
+    error "map.tcl: SLIPCQ_DONT_USE is not set"
+}
+set barred {}
+foreach cell $::env(SLIPCQ_DONT_USE) {
+    lappend barred -dont_use $cell
+}
+
 # Generic netlist
 read_verilog $design
 synth -top $top -flatten -noabc
@@ -20,7 +29,7 @@ write_json $::env(SLIPCQ_GENERIC)
 
 # Flip-flops onto the library, logic onto abc gates
 read_liberty -lib $liberty
-dfflibmap -liberty $liberty
+dfflibmap {*}$barred -liberty $liberty
 abc -g AND,NAND,OR,NOR,XOR,XNOR,ANDNOT,ORNOT,MUX
 opt_clean
 stat

@@ -31,6 +31,11 @@ case("kit median row fails", run("slipcq:reference:typ  median 30 %\n") == 1)
 case("unseen gate row fails", run("slipcq:check:unseen_points  not met\n") == 1)
 case("timed paths in the reason fails", run("slipcq:check:x  timed paths at 12 %\n") == 1)
 case("sign-off arcs row fails", run("sample:arcs:sg13g2_dfrbp_1/typ/delay  6 % off\n") == 1)
+case("left-out arc with its unseen-point error passes",
+     run("slipcq:arc:c/D/CLK/setup_rising/rise_constraint/min_dq  left out: unseen-point error +6.1 ps\n") == 0)
+case("arc key naming a gate fails", run("slipcq:arc:unseen_points  not met\n") == 1)
+case("check row with the same reason fails",
+     run("slipcq:check:c_setup  left out: unseen-point error +6.1 ps\n") == 1)
 case("garbled row fails", run("just-one-word\n") == 1)
 case("key without a check fails", run("slipcq  reason\n") == 1)
 case("missing file fails", check_pending.main(["check_pending", "no/such/pending"]) == 1)

@@ -34,15 +34,25 @@ step unit ctest --test-dir build/main -j "$jobs" --output-on-failure
 step sample build/main/slipcq characterize --grid sample --out build/sample \
     --report build/sample/reports --run-root build/run --workers "$jobs"
 
+# Fixed jobs on one worker against the two-worker sample, byte for byte
+step determinism python3 tests/gates/determinism.py --slipcq build/main/slipcq \
+    --records build/run/sg13g2_dfrbp_1.sample.records.tsv --work build/determinism
+
 # Holds that need the full hold bracket, on the fresh sample
 step hold_bracket python3 tests/gates/hold_bracket.py build/sample/reports/sg13g2_dfrbp_1.points.csv
+
+# Per-arc unseen-point record against the committed full libraries
+step arc_record python3 tests/gates/arc_record.py check \
+    --liberty "lib/typ/$library" lib/typ/slipcq_sg13g2_typ_1p20V_25C_pushout.lib \
+    --record lib/typ/arc_record.tsv --pending signoff/pending --work build/arc_record_check
 
 # Unseen points against the committed full libraries
 step unseen python3 tests/gates/unseen.py --slipcq build/main/slipcq \
     --liberty "lib/typ/$library" --pushout-liberty "lib/typ/slipcq_sg13g2_typ_1p20V_25C_pushout.lib" \
     --work build/unseen --jobs "$jobs"
 
-# Flip-flop to flip-flop paths against ngspice of the same path
+# Timed paths between the three flip-flops and through kit buffer fanouts,
+# against ngspice of the same path
 step timed_paths python3 tests/gates/timed_paths.py --liberty "lib/typ/$library" \
     --work build/timed_paths --jobs "$jobs"
 
@@ -51,7 +61,8 @@ step mapping python3 tests/gates/mapping.py build/sample/*.lib lib/typ/*.lib
 
 # Second simulation of each figure that sign-off does not simulate
 step second_simulation python3 tests/second_sim/second_sim.py --slipcq build/main/slipcq \
-    --point 0.0186,2.5074 --edges rise,fall --work build/second_sim --jobs "$jobs"
+    --point 0.0186,2.5074 --edges rise,fall --cases tests/cases/second_sim/new_cells.toml \
+    --work build/second_sim --jobs "$jobs"
 
 # Sign-off: the fresh sample whole, the committed full libraries read and compared
 step signoff_sample signoff run signoff/sample.toml

@@ -7,7 +7,7 @@ import sys
 
 # Accuracy gates never stand on the list: kit median, unseen points, timed
 # paths, and sign-off's delay, slew and reference checks
-GATES = re.compile(r"(^|[:/_ ])(reference|median|unseen|timed[ _]?paths?)($|[:/_ ])",
+GATES = re.compile(r"(^|[:/_ -])(reference|median|unseen|timed[ _-]?paths?)($|[:/_ -])",
                    re.IGNORECASE)
 GATE_CHECKS = {"reference", "arcs"}
 KEY = re.compile(r"^[A-Za-z0-9_.*-]+(:[A-Za-z0-9_.*/-]+){1,2}$")
@@ -26,10 +26,21 @@ def read_rows(text):
     return rows
 
 
+# A model part left out of the written library (a cell, arc or corner)
+# stands on the list with its measured error, which may name the gate that
+# it missed; the gate itself never does.
+LEFT_OUT = {"cell", "arc", "corner"}
+
+
 def gate_rows(rows):
-    return [(number, key, reason) for number, key, reason in rows
-            if key.split(":")[1].lower() in GATE_CHECKS or GATES.search(key)
-            or GATES.search(reason)]
+    bad = []
+    for number, key, reason in rows:
+        check = key.split(":")[1].lower()
+        if check in GATE_CHECKS or GATES.search(key):
+            bad.append((number, key, reason))
+        elif check not in LEFT_OUT and GATES.search(reason):
+            bad.append((number, key, reason))
+    return bad
 
 
 def main(argv):

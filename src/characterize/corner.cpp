@@ -43,6 +43,11 @@ std::vector<double> numbers(toml::node_view<toml::node> node, const std::string&
 
 }  // namespace
 
+const std::vector<double>& GridSpec::load_axis(const std::string& cell) const {
+    auto found = cell_delay_load.find(cell);
+    return found == cell_delay_load.end() ? delay_load : found->second;
+}
+
 CornerConfig read_corner(const std::string& path) {
     toml::table root;
     try {
@@ -82,7 +87,8 @@ CornerConfig read_corner(const std::string& path) {
         for (const auto& [key, value] : *table) {
             (void)value;
             std::string text(key.str());
-            if (text != "constraint" && text != "delay_slew" && text != "delay_load")
+            if (text != "constraint" && text != "delay_slew" && text != "delay_load" &&
+                text != "cell_delay_load" && text != "note")
                 fail(path, "unknown key '" + text + "' in " + where);
         }
         GridSpec grid;
@@ -90,6 +96,22 @@ CornerConfig read_corner(const std::string& path) {
         if (grid.constraint.empty()) fail(path, where + ".constraint must list its indices");
         grid.delay_slew = numbers((*table)["delay_slew"], where + ".delay_slew", path);
         grid.delay_load = numbers((*table)["delay_load"], where + ".delay_load", path);
+        if (table->contains("note")) {
+            auto note = (*table)["note"].value<std::string>();
+            if (!note || note->empty()) fail(path, where + ".note must be text");
+            grid.note = *note;
+        }
+        if (auto* cells = (*table)["cell_delay_load"].as_table()) {
+            for (const auto& [cell, loads] : *cells) {
+                (void)loads;
+                std::string what = where + ".cell_delay_load." + std::string(cell.str());
+                auto axis = numbers((*cells)[cell.str()], what, path);
+                if (axis.empty()) fail(path, what + " must list its loads");
+                grid.cell_delay_load[std::string(cell.str())] = axis;
+            }
+        } else if ((*table).contains("cell_delay_load")) {
+            fail(path, where + ".cell_delay_load is not a table");
+        }
         corner.grids[std::string(name.str())] = grid;
     }
 

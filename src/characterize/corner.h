@@ -15,6 +15,11 @@ struct GridSpec {
     std::vector<double> constraint;   // ns
     std::vector<double> delay_slew;   // ns, empty for the template's
     std::vector<double> delay_load;   // pF, empty for the template's
+    std::map<std::string, std::vector<double>> cell_delay_load;   // pF, by cell name
+    std::string note;                 // added to the comment of libraries on this grid
+
+    // The cell's own load axis where one is given, else delay_load
+    const std::vector<double>& load_axis(const std::string& cell) const;
 };
 
 struct CornerConfig {

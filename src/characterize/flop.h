@@ -72,6 +72,7 @@ std::vector<std::string> instantiate(const std::string& template_path, const Cel
 class FlopBench {
 public:
     FlopBench(spice::Session& session, const CellDescription& cell, const BenchSetup& setup);
+    const CellDescription& cell() const { return cell_; }
 
     // Output that follows the constrained pin without inversion
     const std::string& follower() const { return follower_; }

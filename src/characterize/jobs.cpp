@@ -79,6 +79,52 @@ std::vector<Job> job_list(const CellDescription& cell, const Grid& grid) {
     return jobs;
 }
 
+std::vector<Job> pick_jobs(std::istream& in, const std::vector<Job>& list, double time_unit,
+                           double capacitance_unit, const std::string& source) {
+    std::vector<Job> picked;
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number) {
+        auto where = source + ":" + std::to_string(number);
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream split(line);
+        std::vector<std::string> words;
+        for (std::string word; split >> word;) words.push_back(word);
+        if (words.empty()) continue;
+
+        auto value = [&](const std::string& text, double unit) {
+            char* end = nullptr;
+            double parsed = std::strtod(text.c_str(), &end);
+            if (end == text.c_str() || *end != '\0' || !(parsed > 0))
+                throw std::runtime_error(where + ": '" + text + "' is not a positive number");
+            return parsed * unit;
+        };
+        Job job;
+        if (words[0] == "constraint" && words.size() == 5) {
+            if (words[2] != "rise" && words[2] != "fall")
+                throw std::runtime_error(where + ": edge '" + words[2] + "' is not rise or fall");
+            job = {JobKind::constraint, words[1], words[2] == "rise" ? Edge::rise : Edge::fall,
+                   value(words[3], time_unit), value(words[4], time_unit)};
+        } else if (words[0] == "delay" && words.size() == 4) {
+            job = {JobKind::delay, words[1], Edge::rise, value(words[2], time_unit),
+                   value(words[3], capacitance_unit)};
+        } else if (words[0] == "capacitance" && words.size() == 2) {
+            job = {JobKind::capacitance, words[1], Edge::rise, 0, 0};
+        } else {
+            throw std::runtime_error(where + ": garbled job '" + line + "'");
+        }
+
+        bool known = false;
+        for (const auto& candidate : list) known |= candidate.key() == job.key();
+        if (!known) throw std::runtime_error(where + ": '" + job.key() + "' is not a job of the grid");
+        for (const auto& earlier : picked)
+            if (earlier.key() == job.key()) throw std::runtime_error(where + ": job named twice");
+        picked.push_back(job);
+    }
+    if (picked.empty()) throw std::runtime_error(source + ": no job");
+    return picked;
+}
+
 // ----------------------------------------------------------------------------
 // Records
 // ----------------------------------------------------------------------------
@@ -143,12 +189,17 @@ void merge_records(std::istream& in, std::map<std::string, Record>& records) {
 
 }  // namespace
 
-std::map<std::string, Record> read_records(const std::filesystem::path& path,
-                                           const std::vector<Job>& jobs) {
+std::map<std::string, Record> read_stored_records(const std::filesystem::path& path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error(path.string() + ": cannot read stored records");
     std::map<std::string, Record> records;
     merge_records(in, records);
+    return records;
+}
+
+std::map<std::string, Record> read_records(const std::filesystem::path& path,
+                                           const std::vector<Job>& jobs) {
+    auto records = read_stored_records(path);
     for (const auto& job : jobs)
         if (!records.count(job.key()))
             throw std::runtime_error(path.string() + ": no record for job '" + job.key() + "'");
@@ -197,7 +248,9 @@ Record run_job(FlopBench& bench, const Job& job) {
             // the same load, the grid's least load, and none
             for (Edge edge : {Edge::rise, Edge::fall}) {
                 DelayRun slowest;
-                for (double other : {job.y, bench.least_load(), 0.0}) {
+                std::vector<double> others = {job.y, bench.least_load(), 0.0};
+                if (bench.cell().outputs().size() == 1) others.resize(1);
+                for (double other : others) {
                     auto run = bench.delay(job.pin, edge, job.x, job.y, other);
                     slowest.delay = std::max(slowest.delay, run.delay);
                     slowest.transition = std::max(slowest.transition, run.transition);

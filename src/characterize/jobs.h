@@ -38,6 +38,15 @@ struct Grid {
 
 std::vector<Job> job_list(const CellDescription& cell, const Grid& grid);
 
+// Jobs named one a line as they are written by hand, in the header's units:
+//   constraint PIN rise|fall DATA_SLEW CLOCK_SLEW
+//   delay OUTPUT CLOCK_SLEW LOAD
+//   capacitance PIN
+// Blank lines and lines from '#' are skipped. Each job must be one of 'list'
+// and named once; a garbled line, an unknown job or an empty list throws.
+std::vector<Job> pick_jobs(std::istream& in, const std::vector<Job>& list, double time_unit,
+                           double capacitance_unit, const std::string& source);
+
 // Result of a job as named fields. Numbers are kept as text written with
 // 17 significant digits, so merged files do not depend on the worker.
 struct Record {
@@ -59,6 +68,9 @@ Record run_job(FlopBench& bench, const Job& job);
 // file, or a job without a record, throws.
 std::map<std::string, Record> read_records(const std::filesystem::path& path,
                                            const std::vector<Job>& jobs);
+
+// Every record of a stored file, whatever job list it came from
+std::map<std::string, Record> read_stored_records(const std::filesystem::path& path);
 
 // Everything a worker needs to start its own session
 struct WorkerSetup {

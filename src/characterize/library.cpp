@@ -4,6 +4,7 @@
 #include "characterize/library.h"
 
 #include <cmath>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -55,7 +56,8 @@ Criteria notes_criteria() {
     return {"notes", "setup", "hold",
             "Setup by least D-to-Q delay (narrowing sweep to a span of 50 ps or less); hold by "
             "5 % Q glitch, the later of Q held at the captured level and Q captured from the "
-            "other level. Characterized by Slipcq on plain netlists with ngspice."};
+            "other level. Characterized by Slipcq on plain netlists with ngspice.",
+            "min_dq", "glitch"};
 }
 
 Criteria pushout_criteria() {
@@ -64,7 +66,44 @@ Criteria pushout_criteria() {
             "1.10 times its reference (Tccq with D 1 ns plus one data ramp ahead of the clock "
             "for setup; the data pulse's clock-to-Q with the late edge 1 ns plus one data ramp "
             "after the clock for hold), bisected to 1 ps. Characterized by Slipcq on plain "
-            "netlists with ngspice."};
+            "netlists with ngspice.",
+            "pushout", "pushout"};
+}
+
+LeftOutArcs read_arc_misses(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path + ": cannot read the per-arc record");
+    auto split = [](const std::string& line) {
+        std::vector<std::string> fields;
+        std::string field;
+        std::istringstream parts(line);
+        while (std::getline(parts, field, '\t')) fields.push_back(field);
+        return fields;
+    };
+
+    LeftOutArcs misses;
+    std::map<std::string, size_t> column;
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number) {
+        if (line.empty() || line[0] == '#') continue;
+        auto fields = split(line);
+        std::string where = path + ":" + std::to_string(number);
+        if (column.empty()) {
+            for (size_t i = 0; i < fields.size(); ++i) column[fields[i]] = i;
+            for (const char* name : {"arc", "criterion", "worst_error", "unit", "verdict"})
+                if (!column.count(name)) throw std::runtime_error(where + ": header names no '" + name + "'");
+            continue;
+        }
+        if (fields.size() != column.size()) throw std::runtime_error(where + ": garbled row");
+        const auto& verdict = fields[column["verdict"]];
+        if (verdict == "pass") continue;
+        if (verdict != "miss") throw std::runtime_error(where + ": verdict '" + verdict + "'");
+        misses[fields[column["arc"]] + " " + fields[column["criterion"]]] =
+            "unseen-point error " + fields[column["worst_error"]] + " " + fields[column["unit"]] +
+            " over its bound";
+    }
+    if (column.empty()) throw std::runtime_error(path + ": no header row");
+    return misses;
 }
 
 std::vector<liberty::Template> grid_templates(const liberty::Header& header, const Grid& grid,
@@ -104,7 +143,8 @@ std::vector<liberty::Template> grid_templates(const liberty::Header& header, con
 
 Built build_library(const liberty::Header& header, const std::string& name,
                     const Criteria& criteria, const std::vector<Characterization>& cells,
-                    const std::string& constraint_template, const std::string& delay_template) {
+                    const std::string& constraint_template, const std::string& delay_template,
+                    const LeftOutArcs& left_out) {
     Built built;
     built.model.name = name;
     built.model.comment = criteria.comment;
@@ -113,11 +153,24 @@ Built build_library(const liberty::Header& header, const std::string& name,
     double pf = header.capacitance_unit;
 
     for (const auto& cell : cells) {
+        // A grid of the same size on other indices gets a name of its own
         auto templates = grid_templates(header, cell.grid, constraint_template, delay_template);
-        for (const auto& candidate : templates) {
-            bool known = false;
-            for (const auto& existing : built.templates) known |= existing.name == candidate.name;
-            if (!known) built.templates.push_back(candidate);
+        for (auto& candidate : templates) {
+            std::string base = candidate.name;
+            for (int variant = 1;; ++variant) {
+                const liberty::Template* same = nullptr;
+                for (const auto& existing : built.templates)
+                    if (existing.name == candidate.name) same = &existing;
+                if (!same) {
+                    built.templates.push_back(candidate);
+                    break;
+                }
+                bool equal = same->index.size() == candidate.index.size();
+                for (size_t axis = 0; equal && axis < candidate.index.size(); ++axis)
+                    equal = same_index(same->index[axis], candidate.index[axis]);
+                if (equal) break;
+                candidate.name = base + "_" + std::to_string(variant);
+            }
         }
         const auto& constraint = templates[0];
         const auto& delay = templates[1];
@@ -159,9 +212,10 @@ Built build_library(const liberty::Header& header, const std::string& name,
                 struct Kind {
                     const char* timing_type;
                     std::string field;
+                    std::string criterion;
                 };
-                for (const Kind& kind : {Kind{"setup_rising", criteria.setup_field},
-                                         Kind{"hold_rising", criteria.hold_field}}) {
+                for (const Kind& kind : {Kind{"setup_rising", criteria.setup_field, criteria.setup_criterion},
+                                         Kind{"hold_rising", criteria.hold_field, criteria.hold_criterion}}) {
                     liberty::TimingModel timing;
                     timing.related_pin = cell.cell.clock;
                     timing.timing_type = kind.timing_type;
@@ -189,11 +243,19 @@ Built build_library(const liberty::Header& header, const std::string& name,
                             }
                             table.values.push_back(row);
                         }
-                        timing.tables.emplace_back(edge == Edge::rise ? "rise_constraint" : "fall_constraint",
-                                                   table);
+                        std::string table_name = edge == Edge::rise ? "rise_constraint" : "fall_constraint";
+                        std::string arc = cell.cell.name + "/" + pin.name + "/" + cell.cell.clock + "/" +
+                                          kind.timing_type + "/" + table_name;
+                        auto miss = left_out.find(arc + " " + kind.criterion);
+                        if (miss != left_out.end())
+                            built.omitted.push_back({arc, kind.criterion + " " + miss->second});
+                        else
+                            timing.tables.emplace_back(table_name, table);
                     }
-                    if (why.empty()) out.timings.push_back(timing);
-                    else built.omitted.push_back({cell.cell.name + "/" + pin.name + "/" + kind.timing_type, why});
+                    if (!why.empty())
+                        built.omitted.push_back({cell.cell.name + "/" + pin.name + "/" + kind.timing_type, why});
+                    else if (!timing.tables.empty())
+                        out.timings.push_back(timing);
                 }
             }
 
@@ -223,10 +285,16 @@ Built build_library(const liberty::Header& header, const std::string& name,
                         }
                         table.values.push_back(row);
                     }
-                    timing.tables.emplace_back(table_name, table);
+                    std::string arc = cell.cell.name + "/" + pin.name + "/" + cell.cell.clock + "/rising_edge/" +
+                                      table_name;
+                    auto miss = left_out.find(arc + " delay");
+                    if (miss != left_out.end()) built.omitted.push_back({arc, "delay " + miss->second});
+                    else timing.tables.emplace_back(table_name, table);
                 }
-                if (why.empty()) out.timings.push_back(timing);
-                else built.omitted.push_back({cell.cell.name + "/" + pin.name + "/rising_edge", why});
+                if (!why.empty())
+                    built.omitted.push_back({cell.cell.name + "/" + pin.name + "/rising_edge", why});
+                else if (!timing.tables.empty())
+                    out.timings.push_back(timing);
             }
             model.pins.push_back(out);
         }

@@ -19,7 +19,19 @@ struct Criteria {
     std::string setup_field;     // record field of the setup offset
     std::string hold_field;
     std::string comment;
+    std::string setup_criterion; // criterion name in the per-arc record
+    std::string hold_criterion;
 };
+
+// Arcs left out because they missed their unseen-point bound, keyed by
+// "cell/pin/related_pin/timing_type/table criterion", with the reason
+using LeftOutArcs = std::map<std::string, std::string>;
+
+// Rows of the per-arc unseen-point record whose verdict is not pass. The
+// file is tab-separated with a header row naming at least arc, criterion,
+// worst_error, unit and verdict; lines from '#' are comments. A missing
+// file, a garbled row or an unknown verdict throws.
+LeftOutArcs read_arc_misses(const std::string& path);
 
 Criteria notes_criteria();
 Criteria pushout_criteria();
@@ -49,9 +61,10 @@ std::vector<liberty::Template> grid_templates(const liberty::Header& header, con
                                               const std::string& delay_template);
 
 // Builds the library. A table with any failed or window-end point is left
-// out and listed in 'omitted'.
+// out and listed in 'omitted', and so is every table named in 'left_out'.
 Built build_library(const liberty::Header& header, const std::string& name,
                     const Criteria& criteria, const std::vector<Characterization>& cells,
-                    const std::string& constraint_template, const std::string& delay_template);
+                    const std::string& constraint_template, const std::string& delay_template,
+                    const LeftOutArcs& left_out = {});
 
 }  // namespace slipcq::characterize

@@ -102,7 +102,7 @@ def count_generic(text, top, what="generic netlist"):
 
 
 def count_mapped(text, top, what="mapped netlist"):
-    """Generic storage bits left and library cell instances after mapping."""
+    """Generic storage bits left, and library cell instances by type."""
     modules = parse_netlist(text, what)
     module = top_module(modules, top, what)
     library_cells = {name for name, body in modules.items()
@@ -111,7 +111,7 @@ def count_mapped(text, top, what="mapped netlist"):
         raise GateError(f"{what}: no library cells were read")
 
     unmapped = 0
-    mapped = 0
+    instances = {}
     for name, cell in module["cells"].items():
         if not isinstance(cell, dict) or not isinstance(cell.get("type"), str):
             raise GateError(f"{what}: cell '{name}' has no type")
@@ -120,32 +120,159 @@ def count_mapped(text, top, what="mapped netlist"):
         if bits:
             unmapped += bits
         elif kind in library_cells:
-            mapped += 1
+            instances[kind] = instances.get(kind, 0) + 1
         elif kind not in ABC_GATES and kind not in IGNORED_TYPES:
             raise GateError(f"{what}: cell '{name}' has unknown type {kind}")
-    return unmapped, mapped
+    return unmapped, instances
 
 
-def judge(design_flops, unmapped, mapped):
+def judge(design_flops, unmapped, instances, cell):
+    """Every flip-flop of the design on the chosen cell, and no other
+    library cell used."""
     if design_flops <= 0:
         raise GateError("the design holds no flip-flops")
-    return unmapped == 0 and mapped == design_flops
+    return unmapped == 0 and instances == {cell: design_flops}
+
+
+# ----------------------------------------------------------------------------
+# Liberty cells
+# ----------------------------------------------------------------------------
+LIBERTY_TOKEN_RE = re.compile(
+    r'\s+|/\*.*?\*/|"(?:[^"\\\n]|\\.)*"|\\\n|[{}();:,]|[^\s{}();:,"\\]+', re.S)
+PUNCTUATION = set("{}();:,")
+
+
+class Group:
+    def __init__(self, kind, names):
+        self.kind = kind
+        self.names = names
+        self.attributes = {}
+        self.groups = []
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+def liberty_tokens(text, what):
+    tokens = []
+    position = 0
+    while position < len(text):
+        match = LIBERTY_TOKEN_RE.match(text, position)
+        if not match:
+            line = text.count("\n", 0, position) + 1
+            raise GateError(f"{what}:{line}: unreadable text")
+        token = match.group()
+        position = match.end()
+        if token.isspace() or token.startswith("/*") or token == "\\\n":
+            continue
+        tokens.append(token)
+    return tokens
+
+
+def unquoted(token):
+    return token[1:-1] if token.startswith('"') and token.endswith('"') else token
+
+
+def parse_liberty(text, what="library"):
+    """The library group with its groups and simple attributes. Complex
+    attributes are passed over."""
+    tokens = liberty_tokens(text, what)
+    root = Group("", [])
+    stack = [root]
+    index = 0
+
+    def take():
+        nonlocal index
+        if index >= len(tokens):
+            raise GateError(f"{what}: ends inside a statement")
+        index += 1
+        return tokens[index - 1]
+
+    while index < len(tokens):
+        token = take()
+        if token == "}":
+            if len(stack) == 1:
+                raise GateError(f"{what}: '}}' without its group")
+            stack.pop()
+            continue
+        if token in PUNCTUATION:
+            raise GateError(f"{what}: unexpected '{token}'")
+
+        after = take()
+        if after == ":":
+            value = []
+            while True:
+                part = take()
+                if part == ";":
+                    break
+                if part in PUNCTUATION:
+                    raise GateError(f"{what}: attribute '{token}' has no ';'")
+                value.append(unquoted(part))
+            stack[-1].attributes[token] = " ".join(value)
+        elif after == "(":
+            names = []
+            while True:
+                part = take()
+                if part == ")":
+                    break
+                if part in PUNCTUATION - {","}:
+                    raise GateError(f"{what}: '{token}' has no ')'")
+                if part != ",":
+                    names.append(unquoted(part))
+            end = take()
+            if end == "{":
+                group = Group(token, names)
+                stack[-1].groups.append(group)
+                stack.append(group)
+            elif end != ";":
+                raise GateError(f"{what}: '{token} (...)' is followed by '{end}'")
+        else:
+            raise GateError(f"{what}: '{token}' is followed by '{after}'")
+
+    if len(stack) != 1:
+        raise GateError(f"{what}: {len(stack) - 1} groups are not closed")
+    libraries = root.children("library")
+    if len(libraries) != 1 or len(root.groups) != 1:
+        raise GateError(f"{what}: not one library group")
+    return libraries[0]
+
+
+def flip_flop_cells(text, what="library"):
+    """Cells with an ff group, and the reason each other clocked cell cannot
+    hold a flip-flop."""
+    library = parse_liberty(text, what)
+    cells, broken = [], {}
+    for cell in library.children("cell"):
+        if len(cell.names) != 1:
+            raise GateError(f"{what}: cell group without one name")
+        name = cell.names[0]
+        if cell.children("ff"):
+            cells.append(name)
+            continue
+        # Clock gates keep their state in a statetable
+        clocked = any(pin.attributes.get("clock") == "true" for pin in cell.children("pin"))
+        other_state = (cell.children("latch") or cell.children("statetable") or
+                       "clock_gating_integrated_cell" in cell.attributes)
+        if clocked and not other_state:
+            broken[name] = "clock pin without an ff or latch group"
+    return cells, broken
 
 
 # ----------------------------------------------------------------------------
 # Yosys run
 # ----------------------------------------------------------------------------
-def yosys_environment(liberty, generic, mapped):
+def yosys_environment(liberty, dont_use, generic, mapped):
     environment = dict(os.environ)
     # abc can hang under a long TMPDIR, so give it the system default when unset
     if not environment.get("TMPDIR"):
         environment["TMPDIR"] = "/tmp"
     environment.update({
-        "SLIPCQ_DESIGN":  str(DESIGN),
-        "SLIPCQ_TOP":     TOP,
-        "SLIPCQ_LIBERTY": str(liberty),
-        "SLIPCQ_GENERIC": str(generic),
-        "SLIPCQ_MAPPED":  str(mapped),
+        "SLIPCQ_DESIGN":   str(DESIGN),
+        "SLIPCQ_TOP":      TOP,
+        "SLIPCQ_LIBERTY":  str(liberty),
+        "SLIPCQ_DONT_USE": " ".join(dont_use),
+        "SLIPCQ_GENERIC":  str(generic),
+        "SLIPCQ_MAPPED":   str(mapped),
     })
     return environment
 
@@ -158,7 +285,9 @@ def first_error(output):
     return lines[-1] if lines else "no output"
 
 
-def map_library(yosys, liberty):
+def map_library(yosys, liberty, dont_use=()):
+    """Flip-flops of the design, generic storage bits left and library cell
+    instances by type, with the cells in dont_use barred."""
     if not liberty.is_file():
         raise GateError("library not found")
     for needed in (DESIGN, MAP_SCRIPT):
@@ -171,7 +300,7 @@ def map_library(yosys, liberty):
         try:
             result = subprocess.run(
                 [yosys, "-q", "-c", str(MAP_SCRIPT)],
-                env=yosys_environment(liberty.resolve(), generic, mapped),
+                env=yosys_environment(liberty.resolve(), dont_use, generic, mapped),
                 cwd=folder, capture_output=True, text=True,
                 timeout=YOSYS_TIME_LIMIT)
         except FileNotFoundError:
@@ -190,11 +319,31 @@ def map_library(yosys, liberty):
     return design_flops, unmapped, instances
 
 
+def shown(instances):
+    return ",".join(f"{kind}:{count}" for kind, count in sorted(instances.items())) or "none"
+
+
+def map_cell(yosys, liberty, cell, others):
+    """Result line of one cell, the library's other flip-flops barred."""
+    try:
+        design_flops, unmapped, instances = map_library(yosys, liberty, others)
+        verdict = judge(design_flops, unmapped, instances, cell)
+    except GateError as error:
+        print(f"mapping: {liberty}: {cell}: {error}", file=sys.stderr)
+        return False, f"FAIL mapping {liberty} {cell} unmapped=- mapped=-"
+    if not verdict:
+        print(f"mapping: {liberty}: {cell}: design holds {design_flops} flip-flops, "
+              f"library cells used {shown(instances)}", file=sys.stderr)
+    return verdict, (f"{'PASS' if verdict else 'FAIL'} mapping {liberty} {cell} "
+                     f"unmapped={unmapped} mapped={instances.get(cell, 0)}")
+
+
 # ----------------------------------------------------------------------------
 # Gate
 # ----------------------------------------------------------------------------
 def arguments(argv):
-    parser = argparse.ArgumentParser(description="Map the test design onto each library.")
+    parser = argparse.ArgumentParser(
+        description="Map the test design onto each flip-flop cell of each library.")
     parser.add_argument("libraries", nargs="+", type=Path)
     parser.add_argument("--yosys", default="yosys")
     return parser.parse_args(argv)
@@ -207,20 +356,26 @@ def main(argv=None):
 
     for liberty in options.libraries:
         try:
-            design_flops, unmapped, instances = map_library(options.yosys, liberty)
-            verdict = judge(design_flops, unmapped, instances)
-        except GateError as error:
+            text = liberty.read_text()
+            cells, broken = flip_flop_cells(text, str(liberty))
+            if not cells and not broken:
+                raise GateError("no cell with an ff group")
+        except (OSError, UnicodeDecodeError, GateError) as error:
             print(f"mapping: {liberty}: {error}", file=sys.stderr)
-            print(f"FAIL mapping {liberty} unmapped=- mapped=-")
+            print(f"FAIL mapping {liberty} - unmapped=- mapped=-")
             failed += 1
             continue
 
-        if not verdict:
-            print(f"mapping: {liberty}: design holds {design_flops} flip-flops", file=sys.stderr)
-        print(f"{'PASS' if verdict else 'FAIL'} mapping {liberty} "
-              f"unmapped={unmapped} mapped={instances}")
-        passed += verdict
-        failed += not verdict
+        for cell, reason in broken.items():
+            print(f"mapping: {liberty}: {cell}: {reason}", file=sys.stderr)
+            print(f"FAIL mapping {liberty} {cell} unmapped=- mapped=-")
+            failed += 1
+        for cell in cells:
+            others = [other for other in cells if other != cell]
+            verdict, line = map_cell(options.yosys, liberty, cell, others)
+            print(line)
+            passed += verdict
+            failed += not verdict
 
     print(f"{passed} passed, {failed} failed")
     return 0 if failed == 0 and passed > 0 else 1

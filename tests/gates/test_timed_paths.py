@@ -6,6 +6,7 @@ import contextlib
 import io
 import json
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -20,16 +21,49 @@ import timed_paths  # noqa: E402
 ROOT    = Path(__file__).resolve().parents[2]
 GARBLED = ROOT / "tests" / "cases" / "sta" / "garbled.lib"
 REPORT  = ROOT / "tests" / "cases" / "sta" / "timed_path_report.txt"
-KIT_LIB = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
-               "sg13g2_stdcell_typ_1p20V_25C.lib")
+
+REFERENCE = "sg13g2_dfrbp_1"
+DOUBLE    = "sg13g2_dfrbp_2"
+Q_ONLY    = "sg13g2_dfrbpq_1"
+BUFFER    = "sg13g2_buf_1"
+
+
+def case(slew, load, kind="flop", launch=REFERENCE, capture=REFERENCE, buffer="none"):
+    return timed_paths.Case(D(slew), D(load), kind, launch, capture, buffer)
+
 
 # Cases of the recorded report
-REPORT_CASES = [timed_paths.Case(D("0.25"), D("0")), timed_paths.Case(D("1.0"), D("0.05"))]
+REPORT_CASES = [
+    case("0.25", "0"),
+    case("1.0", "0.05"),
+    case("0.25", "0.01", "data_fanout", buffer=BUFFER),
+    case("0.5", "0", "clock_fanout", buffer=BUFFER),
+]
 
 CASES_TEXT = """\
-clock_slew_ns,wire_load_pf
-0.25,0
-1.0,0.05
+path,launch,capture,buffer,clock_slew_ns,wire_load_pf
+flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.25,0
+flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,1.0,0.05
+flop,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,none,0.25,0
+data_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_buf_1,0.25,0
+clock_fanout,sg13g2_dfrbpq_1,sg13g2_dfrbp_2,sg13g2_buf_1,0.25,0
+"""
+
+LIBERTY_TEXT = """\
+/* header { with a brace } */
+library (demo) {
+  time_unit : "1ns";
+  lu_table_template (delay) {
+    variable_1 : "input_net_transition";
+  }
+  cell (alpha) {
+    area : 1.0;
+    pin (A) { direction : input; }
+  }
+  cell ("beta") {
+    pin (B) { function : "{odd}"; }
+  }
+}
 """
 
 
@@ -52,10 +86,26 @@ def kit_root():
     return Path(pdk_root)
 
 
-def kit_library():
-    path = kit_root() / KIT_LIB
+def kit_text():
+    path = kit_root() / timed_paths.KIT_LIBERTY
     if not path.is_file():
-        raise AssertionError(f"kit library {KIT_LIB} is not under PDK_ROOT")
+        raise AssertionError(f"kit library {timed_paths.KIT_LIBERTY} is not under PDK_ROOT")
+    return path.read_text()
+
+
+def kit_flop_library(folder):
+    """The kit's three flip-flops alone, renamed so that they stand beside
+    the kit's buffer library. It serves as a library under test."""
+    text = timed_paths.cell_library(kit_text(), list(timed_paths.FLOPS))
+    text = re.sub(r"^library \(\w+\)", "library (kit_flops)", text, count=1, flags=re.M)
+    path = Path(folder) / "kit_flops.lib"
+    path.write_text(text)
+    return path
+
+
+def kit_buffer_library(folder):
+    path = Path(folder) / "kit_buffers.lib"
+    path.write_text(timed_paths.cell_library(kit_text(), [BUFFER]))
     return path
 
 
@@ -69,7 +119,7 @@ class BoundTest(unittest.TestCase):
                 self.assertTrue(verdict(sta, "100.0").passed)
 
     def test_just_past_fails(self):
-        for sta in ("110.01", "89.99"):
+        for sta in ("110.001", "89.999", "110.01", "89.99"):
             with self.subTest(sta=sta):
                 self.assertFalse(verdict(sta, "100.0").passed)
 
@@ -117,11 +167,26 @@ class WorstTest(unittest.TestCase):
             self.assertEqual((passed, failed), (4, 0))
             self.assertEqual(lines[-1], "4 passed, 0 failed")
 
+    def test_worst_arrival_spans_new_paths_in_both_orders(self):
+        reference = figure("263", "262", "arrival_rise/0.25ns/0fF")
+        clock = figure("161", "148", "arrival_rise/clock-buf_1-4xdfrbp_1/CLK/0.25ns/0fF")
+        for figures in ([reference, clock], [clock, reference]):
+            (passed, failed), lines = self.report_of(figures)
+            self.assertIn("worst arrival +8.78 % "
+                          "arrival_rise/clock-buf_1-4xdfrbp_1/CLK/0.25ns/0fF", lines)
+            self.assertEqual((passed, failed), (2, 0))
+
     def test_result_lines(self):
         (_, _), lines = self.report_of([figure("110.01", "100"), figure("104", "100")])
         self.assertEqual(lines[0], "FAIL arrival_rise/a 110.010 100.000 +10.01 10%")
         self.assertEqual(lines[1], "PASS arrival_rise/a 104.000 100.000 +4.00 10%")
         self.assertEqual(lines[-1], "1 passed, 1 failed")
+
+    def test_fanout_arrival_just_past_bound_fails(self):
+        name = "arrival_fall/dfrbp_1-buf_1-4xdfrbp_1/0.25ns/0fF"
+        (passed, failed), lines = self.report_of([figure("110.001", "100", name)])
+        self.assertEqual((passed, failed), (0, 1))
+        self.assertEqual(lines[0], f"FAIL {name} 110.001 100.000 +10.00 10%")
 
     def test_figure_without_value_is_counted(self):
         good = figure("101", "100")
@@ -155,18 +220,40 @@ class WorstTest(unittest.TestCase):
         (passed, failed), lines = self.report_of([])
         self.assertEqual((passed, failed), (0, 1))
 
-    def test_failed_runs_fail_their_figures(self):
-        cases = REPORT_CASES
-        sta = timed_paths.parse_sta(recorded(), cases)
-        runs = {(index, edge): (D("250"), D("20")) for index in range(2)
-                for edge in timed_paths.EDGES}
-        runs[(1, "fall")] = "path_2_fall: measure failed"
-        figures = timed_paths.figures_of(cases, sta, None, runs)
-        self.assertEqual(len(figures), 8)
-        failed = [item.name for item in figures if item.problem]
-        self.assertEqual(failed, ["arrival_fall/1ns/50fF", "slew_fall/1ns/50fF"])
+    def test_later_clock_in_both_orders(self):
+        early = (D("360"), D("20"), D("148.4"))
+        late = (D("340"), D("16"), D("148.5"))
+        self.assertEqual(timed_paths.later_clock([early, late]), D("148.5"))
+        self.assertEqual(timed_paths.later_clock([late, early]), D("148.5"))
+        self.assertEqual(timed_paths.later_clock([early, "path_8_fall: failed"]),
+                         "path_8_fall: failed")
 
-        figures = timed_paths.figures_of(cases, None, "exit status 1", runs)
+    def test_failed_runs_fail_their_figures(self):
+        sta = timed_paths.parse_sta(recorded(), REPORT_CASES)
+        runs = {(index, edge): (D("250"), D("20"), D("190") if index == 3 else None)
+                for index in range(4) for edge in timed_paths.EDGES}
+        runs[(1, "fall")] = "path_2_fall: measure failed"
+        runs[(3, "rise")] = "path_4_rise: measure failed"
+        figures = timed_paths.figures_of(REPORT_CASES, sta, None, runs)
+        self.assertEqual([item.name for item in figures], [
+            "arrival_rise/0.25ns/0fF", "slew_rise/0.25ns/0fF",
+            "arrival_fall/0.25ns/0fF", "slew_fall/0.25ns/0fF",
+            "arrival_rise/1ns/50fF", "slew_rise/1ns/50fF",
+            "arrival_fall/1ns/50fF", "slew_fall/1ns/50fF",
+            "arrival_rise/dfrbp_1-buf_1-4xdfrbp_1/0.25ns/10fF",
+            "arrival_fall/dfrbp_1-buf_1-4xdfrbp_1/0.25ns/10fF",
+            "arrival_rise/clock-buf_1-4xdfrbp_1/CLK/0.5ns/0fF",
+            "arrival_rise/clock-buf_1-4xdfrbp_1/Q/0.5ns/0fF",
+            "arrival_fall/clock-buf_1-4xdfrbp_1/Q/0.5ns/0fF",
+        ])
+        failed = [item.name for item in figures if item.problem]
+        self.assertEqual(failed, ["arrival_fall/1ns/50fF", "slew_fall/1ns/50fF",
+                                  "arrival_rise/clock-buf_1-4xdfrbp_1/CLK/0.5ns/0fF",
+                                  "arrival_rise/clock-buf_1-4xdfrbp_1/Q/0.5ns/0fF"])
+        clock = figures[10]
+        self.assertEqual(clock.sta, D("200.406"))
+
+        figures = timed_paths.figures_of(REPORT_CASES, None, "exit status 1", runs)
         self.assertTrue(all(item.problem for item in figures))
 
 
@@ -182,84 +269,136 @@ class StaReportTest(unittest.TestCase):
         self.assertIn(old, text)
         return text.replace(old, new, count)
 
+    def fails(self, text, pattern=""):
+        with self.assertRaisesRegex(timed_paths.GateError, pattern):
+            self.parsed(text)
+
     def test_recorded_report(self):
         found = self.parsed(recorded())
-        self.assertEqual(found[(0, "rise")].arrival_ps, D("263.094"))
-        self.assertEqual(found[(0, "rise")].slew_ps, D("23.040"))
-        self.assertEqual(found[(0, "fall")].arrival_ps, D("241.348"))
-        self.assertEqual(found[(1, "rise")].arrival_ps, D("529.159"))
-        self.assertEqual(found[(1, "fall")].slew_ps, D("161.529"))
-        self.assertEqual(found[(1, "fall")].cap_pf, D("0.051721"))
+        self.assertEqual(found[(0, "rise")].arrival_ps, D("263.034"))
+        self.assertEqual(found[(0, "rise")].slew_ps, D("21.668"))
+        self.assertEqual(found[(0, "fall")].arrival_ps, D("241.010"))
+        self.assertEqual(found[(1, "rise")].arrival_ps, D("528.960"))
+        self.assertEqual(found[(1, "fall")].slew_ps, D("161.427"))
+        self.assertEqual(found[(1, "fall")].caps, {"stage": D("0.051721")})
+        self.assertIsNone(found[(1, "fall")].clock_ps)
+
+    def test_recorded_fanouts(self):
+        found = self.parsed(recorded())
+        self.assertEqual(found[(2, "rise")].arrival_ps, D("380.345"))
+        self.assertEqual(found[(2, "fall")].arrival_ps, D("348.041"))
+        self.assertEqual(found[(2, "rise")].caps, {"stage": D("0.012450"),
+                                                  "fanout": D("0.006881")})
+        self.assertEqual(found[(3, "rise")].arrival_ps, D("410.123"))
+        self.assertEqual(found[(3, "fall")].arrival_ps, D("389.129"))
+        self.assertEqual(found[(3, "rise")].clock_ps, D("200.406"))
+        self.assertEqual(found[(3, "fall")].caps["tree"], D("0.014993"))
 
     def test_garbled_number_fails(self):
-        text = self.garbled("0.263094 ^ ff2/D", "0.26309x ^ ff2/D")
-        with self.assertRaisesRegex(timed_paths.GateError, "unparsed OpenSTA line"):
-            self.parsed(text)
+        self.fails(self.garbled("0.263034 ^ ff2/D", "0.26303x ^ ff2/D"), "unparsed OpenSTA line")
 
     def test_missing_row_fails(self):
-        text = self.garbled("               0.023040    0.000000    0.263094 ^ ff2/D "
-                            "(sg13g2_dfrbp_1)\n", "")
-        with self.assertRaises(timed_paths.GateError):
-            self.parsed(text)
+        self.fails(self.garbled("               0.021668    0.000000    0.263034 ^ ff2/D "
+                                "(sg13g2_dfrbp_1)\n", ""))
+
+    def test_missing_buffer_row_fails(self):
+        self.fails(self.garbled("   0.006881    0.039509    0.084539    0.380345 ^ buf0/X "
+                                "(sg13g2_buf_1)\n", ""), "buf0/X")
+
+    def test_missing_clock_tree_row_fails(self):
+        self.fails(self.garbled("   0.014993    0.080211    0.200406    0.200406 ^ buf0/X "
+                                "(sg13g2_buf_1)\n", ""), "buf0/X")
 
     def test_wrong_edge_fails(self):
-        text = self.garbled("0.263094 ^ ff1/Q", "0.263094 v ff1/Q")
-        with self.assertRaises(timed_paths.GateError):
-            self.parsed(text)
+        self.fails(self.garbled("0.263034 ^ ff1/Q", "0.263034 v ff1/Q"))
+
+    def test_wrong_cell_fails(self):
+        self.fails(self.garbled("^ ff2/D (sg13g2_dfrbp_1)", "^ ff2/D (sg13g2_dfrbp_2)"),
+                   "ff2/D")
 
     def test_unknown_line_fails(self):
-        text = self.garbled("Path Type: max", "Path Type: max\nPath Note: odd")
-        with self.assertRaisesRegex(timed_paths.GateError, "unparsed OpenSTA line"):
-            self.parsed(text)
+        self.fails(self.garbled("Path Type: max", "Path Type: max\nPath Note: odd"),
+                   "unparsed OpenSTA line")
 
     def test_no_path_fails(self):
         start = recorded().index("Startpoint")
-        end = recorded().index("=== path 0.25 0 fall")
-        text = recorded()[:start] + "No paths found.\n\n" + recorded()[end:]
-        with self.assertRaises(timed_paths.GateError):
-            self.parsed(text)
+        end = recorded().index("=== path 1 0.25 0 fall")
+        self.fails(recorded()[:start] + "No paths found.\n\n" + recorded()[end:])
 
     def test_text_ahead_of_first_marker_fails(self):
-        with self.assertRaisesRegex(timed_paths.GateError, "unparsed OpenSTA line"):
-            self.parsed("Warning: stray\n" + recorded())
+        self.fails("Warning: stray\n" + recorded(), "unparsed OpenSTA line")
 
     def test_truncated_output_fails(self):
-        text = recorded().replace("=== end\n", "")
-        with self.assertRaisesRegex(timed_paths.GateError, "ends early"):
-            self.parsed(text)
+        self.fails(recorded().replace("=== end\n", ""), "ends early")
+
+    def test_missing_net_section_fails(self):
+        start = recorded().index("=== net 3 fanout")
+        end = recorded().index("=== path 4 0.5 0 rise")
+        self.fails(recorded()[:start] + recorded()[end:], "marker")
+
+    def test_missing_clock_fanout_section_fails(self):
+        start = recorded().index("=== path 4 0.5 0 fall")
+        end = recorded().index("=== net 4 stage")
+        self.fails(recorded()[:start] + recorded()[end:], "marker")
 
     def test_marker_for_other_case_fails(self):
-        text = self.garbled("=== path 1.0 0.05 rise", "=== path 1.0 0.04 rise")
-        with self.assertRaisesRegex(timed_paths.GateError, "marker"):
-            self.parsed(text)
+        self.fails(self.garbled("=== path 2 1.0 0.05 rise", "=== path 2 1.0 0.04 rise"),
+                   "marker")
 
     def test_marker_out_of_order_fails(self):
-        text = self.garbled("=== path 0.25 0 rise", "=== path 0.25 0 fall")
-        with self.assertRaisesRegex(timed_paths.GateError, "marker"):
-            self.parsed(text)
+        self.fails(self.garbled("=== path 1 0.25 0 rise", "=== path 1 0.25 0 fall"), "marker")
+
+    def test_net_marker_for_other_net_fails(self):
+        self.fails(self.garbled("=== net 3 fanout", "=== net 3 tree"), "marker")
 
     def test_clock_slew_must_match(self):
-        cases = [timed_paths.Case(D("0.25"), D("0")), timed_paths.Case(D("1.0"), D("0.05"))]
-        text = self.garbled("               0.250000    0.000000    0.000000 ^ ff1/CLK",
-                            "               0.240000    0.000000    0.000000 ^ ff1/CLK")
-        with self.assertRaisesRegex(timed_paths.GateError, "clock slew"):
-            timed_paths.parse_sta(text, cases)
+        self.fails(self.garbled("               0.250000    0.000000    0.000000 ^ ff1/CLK",
+                                "               0.240000    0.000000    0.000000 ^ ff1/CLK"),
+                   "clock slew")
+
+    def test_clock_port_slew_must_match(self):
+        self.fails(self.garbled("   0.002450    0.500000    0.000000    0.000000 ^ clock (in)",
+                                "   0.002450    0.400000    0.000000    0.000000 ^ clock (in)"),
+                   "clock slew")
+
+    def test_clock_pin_must_follow_buffer(self):
+        self.fails(self.garbled("               0.080211    0.000000    0.200406 ^ ff1/CLK",
+                                "               0.080211    0.000000    0.200506 ^ ff1/CLK"),
+                   "buffer output")
+
+    def test_clock_arrival_must_agree_between_reports(self):
+        text = recorded()
+        fall = text.index("=== path 4 0.5 0 fall")
+        head, tail = text[:fall], text[fall:]
+        for old, new in (("0.200406    0.200406 ^ buf0/X", "0.200416    0.200416 ^ buf0/X"),
+                         ("0.000000    0.200406 ^ ff1/CLK", "0.000000    0.200416 ^ ff1/CLK")):
+            self.assertIn(old, tail)
+            tail = tail.replace(old, new, 1)
+        self.fails(head + tail, "differs between its two reports")
 
     def test_lookup_load_must_match_net(self):
-        text = self.garbled("   0.051720    0.215248", "   0.041720    0.215248")
-        with self.assertRaisesRegex(timed_paths.GateError, "looked up"):
-            self.parsed(text)
+        self.fails(self.garbled("   0.051720    0.215204", "   0.041720    0.215204"),
+                   "looked up")
+
+    def test_fanout_lookup_load_must_match_net(self):
+        self.fails(self.garbled("   0.006881    0.039509", "   0.005881    0.039509"),
+                   "looked up")
 
     def test_wire_load_must_match(self):
-        text = self.garbled(" Wire capacitance: 0.050000001", " Wire capacitance: 0.040000001")
-        with self.assertRaisesRegex(timed_paths.GateError, "wire capacitance"):
-            self.parsed(text)
+        self.fails(self.garbled(" Wire capacitance: 0.050000001",
+                                " Wire capacitance: 0.040000001"), "wire capacitance")
 
-    def test_capture_slew_must_match_launch(self):
-        text = self.garbled("               0.023040    0.000000    0.263094 ^ ff2/D",
-                            "               0.025040    0.000000    0.263094 ^ ff2/D")
-        with self.assertRaisesRegex(timed_paths.GateError, "slew at the capture"):
-            self.parsed(text)
+    def test_fanout_load_count_must_match(self):
+        self.fails(self.garbled(" ff5/D input (sg13g2_dfrbp_1) 0.001720160-0.001720660\n", ""),
+                   "loads")
+
+    def test_clock_tree_load_pins_must_match(self):
+        self.fails(self.garbled(" ff4/CLK input", " ff4/D input"), "loads")
+
+    def test_capture_slew_must_match_driver(self):
+        self.fails(self.garbled("               0.021668    0.000000    0.263034 ^ ff2/D",
+                                "               0.023668    0.000000    0.263034 ^ ff2/D"),
+                   "slew at the capture")
 
 
 # ----------------------------------------------------------------------------
@@ -268,34 +407,85 @@ class StaReportTest(unittest.TestCase):
 GOOD_MEASURES = """\
   Measurements for Transient Analysis
 
-t_clock             =   1.407500000000e-08
-t_stage             =   1.433783003196e-08
-t_low               =   1.432824390262e-08
-t_high              =   1.434754473925e-08
+t_clock             =   5.199000000000e-09
+t_stage             =   5.461861175232e-09
+t_low               =   5.452284262810e-09
+t_high              =   5.471586050340e-09
 stage_start         =  6.015406e-08
 stage_end           =  1.199999e+00
 ff2_start           =  5.430467e-08
 ff2_end             =  5.430001e-08
 """
 
+DATA_FANOUT_MEASURES = GOOD_MEASURES.replace("t_low", "t_fanout            =   "
+                                             "5.527426855857e-09\nt_low") + """\
+fanout_start        =  1.20e-07
+fanout_end          =  1.199999e+00
+"""
+
+CLOCK_FANOUT_MEASURES = GOOD_MEASURES.replace("t_stage", "t_tree              =   "
+                                              "5.347441635552e-09\nt_stage") + """\
+tree_start          =  1.32e-07
+tree_end            =  1.200000e+00
+"""
+
 
 class MeasureTest(unittest.TestCase):
-    def bench(self):
-        bench = timed_paths.Bench(0.25, "rise")
-        self.assertAlmostEqual(bench.test_edge, 14.075, places=9)
+    def bench(self, edge="rise"):
+        bench = timed_paths.Bench(0.25, edge)
+        self.assertAlmostEqual(bench.test_edge, 5.199, places=9)
         return bench
+
+    def measures(self, kind, text):
+        return timed_paths.parse_measures(text, timed_paths.MEASURES[kind])
 
     def test_good_measures(self):
         found = timed_paths.parse_measures(GOOD_MEASURES)
-        arrival, slew = timed_paths.spice_result(found, self.bench(), "rise")
-        self.assertEqual(round(arrival, 6), D("262.830032"))
-        self.assertEqual(round(slew, 6), D("19.300837"))
+        arrival, slew, clock = timed_paths.spice_result(found, self.bench(), "rise")
+        self.assertEqual(round(arrival, 6), D("262.861175"))
+        self.assertEqual(round(slew, 6), D("19.301788"))
+        self.assertIsNone(clock)
+
+    def test_data_fanout_ends_at_fanout(self):
+        found = self.measures("data_fanout", DATA_FANOUT_MEASURES)
+        arrival, _, clock = timed_paths.spice_result(found, self.bench(), "rise", "data_fanout")
+        self.assertEqual(round(arrival, 6), D("328.426856"))
+        self.assertIsNone(clock)
+
+    def test_clock_fanout_gives_clock_arrival(self):
+        found = self.measures("clock_fanout", CLOCK_FANOUT_MEASURES)
+        arrival, _, clock = timed_paths.spice_result(found, self.bench(), "rise",
+                                                     "clock_fanout")
+        self.assertEqual(round(arrival, 6), D("262.861175"))
+        self.assertEqual(round(clock, 6), D("148.441636"))
+
+    def test_clock_fanout_measures_are_required(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "t_tree, tree_start, tree_end"):
+            self.measures("clock_fanout", GOOD_MEASURES)
+
+    def test_unsettled_clock_tree_fails(self):
+        found = self.measures("clock_fanout", CLOCK_FANOUT_MEASURES.replace(
+            "tree_end            =  1.200000e+00", "tree_end            =  1.0e+00"))
+        with self.assertRaisesRegex(timed_paths.GateError, "tree_end"):
+            timed_paths.spice_result(found, self.bench(), "rise", "clock_fanout")
+
+    def test_clock_arrival_after_data_fails(self):
+        found = self.measures("clock_fanout", CLOCK_FANOUT_MEASURES.replace(
+            "5.347441635552e-09", "5.497441635552e-09"))
+        with self.assertRaisesRegex(timed_paths.GateError, "clock arrival"):
+            timed_paths.spice_result(found, self.bench(), "rise", "clock_fanout")
+
+    def test_unsettled_fanout_fails(self):
+        found = self.measures("data_fanout", DATA_FANOUT_MEASURES.replace(
+            "fanout_end          =  1.199999e+00", "fanout_end          =  6.0e-01"))
+        with self.assertRaisesRegex(timed_paths.GateError, "fanout_end"):
+            timed_paths.spice_result(found, self.bench(), "rise", "data_fanout")
 
     def test_failed_measure_fails(self):
         text = GOOD_MEASURES.replace(
-            "t_stage             =   1.433783003196e-08\n",
+            "t_stage             =   5.461861175232e-09\n",
             "Error: measure  t_stage  when(WHEN) : out of interval\n"
-            " .meas tran t_stage when v(stage)=0.6 rise=1 td=13.866667n failed!\n")
+            " .meas tran t_stage when v(stage)=0.6 rise=1 td=4.990667n failed!\n")
         with self.assertRaisesRegex(timed_paths.GateError, "t_stage"):
             timed_paths.parse_measures(text)
 
@@ -305,21 +495,21 @@ class MeasureTest(unittest.TestCase):
             timed_paths.parse_measures(text)
 
     def test_missing_measure_fails(self):
-        text = GOOD_MEASURES.replace("t_low               =   1.432824390262e-08\n", "")
+        text = GOOD_MEASURES.replace("t_low               =   5.452284262810e-09\n", "")
         with self.assertRaisesRegex(timed_paths.GateError, "no result for measure t_low"):
             timed_paths.parse_measures(text)
 
     def test_measure_twice_fails(self):
         with self.assertRaisesRegex(timed_paths.GateError, "twice"):
-            timed_paths.parse_measures(GOOD_MEASURES + "t_low = 1.4e-08\n")
+            timed_paths.parse_measures(GOOD_MEASURES + "t_low = 5.4e-09\n")
 
     def test_garbled_measure_fails(self):
-        text = GOOD_MEASURES.replace("1.407500000000e-08", "1.4075000O0000e-08")
+        text = GOOD_MEASURES.replace("5.199000000000e-09", "5.1990000O0000e-09")
         with self.assertRaisesRegex(timed_paths.GateError, "not a number"):
             timed_paths.parse_measures(text)
 
     def test_timestep_too_small_fails(self):
-        text = GOOD_MEASURES + ("doAnalyses: TRAN:  Timestep too small; time = 1.71345e-08, "
+        text = GOOD_MEASURES + ("doAnalyses: TRAN:  Timestep too small; time = 5.71345e-09, "
                                 "timestep = 1.25e-22: trouble with node \"stage\"\n")
         with self.assertRaisesRegex(timed_paths.GateError, "Timestep too small"):
             timed_paths.parse_measures(text)
@@ -338,14 +528,14 @@ class MeasureTest(unittest.TestCase):
 
     def test_clock_off_plan_fails(self):
         found = timed_paths.parse_measures(GOOD_MEASURES.replace(
-            "1.407500000000e-08", "1.407510000000e-08"))
+            "5.199000000000e-09", "5.199100000000e-09"))
         with self.assertRaisesRegex(timed_paths.GateError, "planned"):
             timed_paths.spice_result(found, self.bench(), "rise")
 
     def test_edge_in_wrong_direction_fails(self):
         found = timed_paths.parse_measures(GOOD_MEASURES)
         with self.assertRaises(timed_paths.GateError):
-            timed_paths.spice_result(found, timed_paths.Bench(0.25, "fall"), "fall")
+            timed_paths.spice_result(found, self.bench("fall"), "fall")
 
 
 # ----------------------------------------------------------------------------
@@ -353,6 +543,7 @@ class MeasureTest(unittest.TestCase):
 # ----------------------------------------------------------------------------
 class BenchTest(unittest.TestCase):
     def test_timeline(self):
+        fast = timed_paths.FAST_SLEW_NS / 0.6
         for slew in (0.25, 1.0):
             for edge in timed_paths.EDGES:
                 with self.subTest(slew=slew, edge=edge):
@@ -360,15 +551,20 @@ class BenchTest(unittest.TestCase):
                     for points in (bench.clock, bench.data):
                         times = [time for time, _ in points]
                         self.assertTrue(all(b > a for a, b in zip(times, times[1:])))
-                    rises = [time for (time, value), (_, before)
-                             in zip(bench.clock[1:], bench.clock) if value > before]
-                    self.assertEqual(len(rises), timed_paths.PREP_EDGES + 1)
-                    self.assertEqual(bench.test_rise, len(rises))
+                    ramps = [b - a for (a, low), (b, high)
+                             in zip(bench.clock, bench.clock[1:]) if high > low]
+                    self.assertEqual(len(ramps), timed_paths.PREP_EDGES + 1)
+                    self.assertEqual(bench.test_rise, len(ramps))
+                    for ramp in ramps[:-1]:
+                        self.assertAlmostEqual(ramp, fast, places=9)
+                    self.assertAlmostEqual(ramps[-1], slew / 0.6, places=9)
                     self.assertAlmostEqual(bench.test_edge - bench.test_start,
                                            slew / 0.6 / 2, places=9)
 
-                    # Launch data settles 2 ns ahead of the test ramp
-                    self.assertGreaterEqual(bench.test_start - bench.data[-1][0], 2.0)
+                    # Launch data settles 1 ns ahead of the test ramp, after
+                    # the last preparatory fall
+                    self.assertGreaterEqual(bench.test_start - bench.data[-1][0], 1.0 - 1e-9)
+                    self.assertGreater(bench.data[1][0], bench.clock[-3][0])
                     self.assertEqual(bench.data[0][1], timed_paths.old_level(edge))
                     self.assertEqual(bench.data[-1][1], timed_paths.new_level(edge))
 
@@ -378,44 +574,137 @@ class BenchTest(unittest.TestCase):
         self.assertGreater(bench.stop, bench.end)
         self.assertAlmostEqual(steps - int(steps), 0.5, places=6)
 
-    def test_deck_fills_template(self):
-        template = timed_paths.TEMPLATE.read_text()
-        text, bench = timed_paths.deck(template, "kit", timed_paths.Case(D("1.0"), D("0.05")),
-                                       "fall")
+    def deck_of(self, test_case, edge="rise"):
+        template = timed_paths.TEMPLATES[test_case.kind].read_text()
+        text, _ = timed_paths.deck(template, "kit", test_case, edge)
         self.assertNotIn("{", text)
+        self.assertIn("set num_threads=1", text)
+        return text
+
+    def instances(self, text):
+        return [line.split() for line in text.splitlines() if line.startswith("x")]
+
+    def test_flop_deck(self):
+        text = self.deck_of(case("1.0", "0.05"), "fall")
+        self.assertTrue(text.startswith("Timed path bench: sg13g2_dfrbp_1 launching into "
+                                        "sg13g2_dfrbp_1\n"))
         self.assertIn("cwire stage 0 50f", text)
         self.assertIn("fall=1 td=", text)
-        self.assertIn("set num_threads=1", text)
-        text, _ = timed_paths.deck(template, "kit", timed_paths.Case(D("0.25"), D("0")), "rise")
-        self.assertNotIn("cwire", text)
+        self.assertEqual(self.instances(text), [
+            "xff1 stage ff1_q_n clk data vdd vdd 0 sg13g2_dfrbp_1".split(),
+            "xff2 ff2_q ff2_q_n clk stage vdd vdd 0 sg13g2_dfrbp_1".split(),
+        ])
+        self.assertNotIn("cwire", self.deck_of(case("0.25", "0")))
+
+    def test_q_only_cell_names_no_q_n(self):
+        for test_case in (case("0.25", "0", launch=DOUBLE, capture=Q_ONLY),
+                          case("0.25", "0", launch=Q_ONLY, capture=DOUBLE),
+                          case("0.25", "0", "data_fanout", Q_ONLY, Q_ONLY, BUFFER),
+                          case("0.25", "0", "clock_fanout", Q_ONLY, Q_ONLY, BUFFER)):
+            with self.subTest(path=test_case.label()):
+                text = self.deck_of(test_case)
+                for words in self.instances(text):
+                    if words[-1] == Q_ONLY:
+                        self.assertEqual(len(words), 8)
+                        self.assertFalse(any("q_n" in word.lower() for word in words))
+                    if words[-1] == DOUBLE:
+                        self.assertEqual(len(words), 9)
+
+    def test_data_fanout_deck(self):
+        text = self.deck_of(case("0.25", "0.01", "data_fanout", buffer=BUFFER))
+        self.assertIn("cwire stage 0 10f", text)
+        self.assertEqual(self.instances(text), [
+            "xff1 stage ff1_q_n clk data vdd vdd 0 sg13g2_dfrbp_1".split(),
+            "xbuf0 fanout stage vdd 0 sg13g2_buf_1".split(),
+            "xff2 ff2_q ff2_q_n clk fanout vdd vdd 0 sg13g2_dfrbp_1".split(),
+            "xff3 ff3_q ff3_q_n clk fanout vdd vdd 0 sg13g2_dfrbp_1".split(),
+            "xff4 ff4_q ff4_q_n clk fanout vdd vdd 0 sg13g2_dfrbp_1".split(),
+            "xff5 ff5_q ff5_q_n clk fanout vdd vdd 0 sg13g2_dfrbp_1".split(),
+        ])
+
+    def test_clock_fanout_deck(self):
+        text = self.deck_of(case("0.25", "0", "clock_fanout", REFERENCE, DOUBLE, BUFFER))
+        self.assertIn("v(tree)=0.6 rise=3", text)
+        self.assertEqual(self.instances(text), [
+            "xbuf0 tree clk vdd 0 sg13g2_buf_1".split(),
+            "xff1 stage ff1_q_n tree data vdd vdd 0 sg13g2_dfrbp_1".split(),
+            "xff2 ff2_q ff2_q_n tree stage vdd vdd 0 sg13g2_dfrbp_2".split(),
+            "xff3 ff3_q ff3_q_n tree data vdd vdd 0 sg13g2_dfrbp_2".split(),
+            "xff4 ff4_q ff4_q_n tree data vdd vdd 0 sg13g2_dfrbp_2".split(),
+        ])
+
+    def test_unconnected_input_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "input D"):
+            timed_paths.instance_line("ff1", REFERENCE, {"CLK": "clk", "RESET_B": "vdd"})
+        with self.assertRaisesRegex(timed_paths.GateError, "no port Q_N"):
+            timed_paths.instance_line("ff1", Q_ONLY, {"CLK": "clk", "D": "d", "RESET_B": "vdd",
+                                                      "Q_N": "qn"})
 
     def test_broken_template_fails(self):
         with self.assertRaisesRegex(timed_paths.GateError, "placeholder"):
-            timed_paths.deck("{unknown}", "kit", timed_paths.Case(D("1.0"), D("0")), "rise")
+            timed_paths.deck("{unknown}", "kit", case("1.0", "0"), "rise")
 
     def test_port_order_is_checked(self):
-        good = ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n"
-        timed_paths.check_subcircuit(good)
+        good = (".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n"
+                ".subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS\n"
+                ".subckt sg13g2_buf_1 X A VDD VSS\n")
+        for cell in (REFERENCE, Q_ONLY, BUFFER):
+            timed_paths.check_subcircuit(good, cell)
         with self.assertRaisesRegex(timed_paths.GateError, "ports"):
-            timed_paths.check_subcircuit(".subckt sg13g2_dfrbp_1 Q_N Q CLK D RESET_B VDD VSS\n")
+            timed_paths.check_subcircuit(
+                ".subckt sg13g2_dfrbp_1 Q_N Q CLK D RESET_B VDD VSS\n", REFERENCE)
+        with self.assertRaisesRegex(timed_paths.GateError, "ports"):
+            timed_paths.check_subcircuit(
+                ".subckt sg13g2_dfrbpq_1 Q Q_N CLK D RESET_B VDD VSS\n", Q_ONLY)
         with self.assertRaisesRegex(timed_paths.GateError, "no subcircuit"):
-            timed_paths.check_subcircuit(".subckt sg13g2_dfrbp_2 Q Q_N CLK D RESET_B VDD VSS\n")
+            timed_paths.check_subcircuit(good, DOUBLE)
+
+    def test_kit_netlist_ports(self):
+        netlist = (kit_root() / timed_paths.NETLIST).read_text()
+        for cell in list(timed_paths.FLOPS) + list(timed_paths.BUFFERS):
+            timed_paths.check_subcircuit(netlist, cell)
 
 
 class CaseFileTest(unittest.TestCase):
     def test_good_file(self):
         cases = timed_paths.parse_cases(CASES_TEXT)
-        self.assertEqual([(case.slew, case.load) for case in cases],
-                         [(D("0.25"), D("0")), (D("1.0"), D("0.05"))])
-        self.assertEqual(cases[1].label(), "1ns/50fF")
+        self.assertEqual([(item.kind, item.slew, item.load) for item in cases], [
+            ("flop", D("0.25"), D("0")), ("flop", D("1.0"), D("0.05")),
+            ("flop", D("0.25"), D("0")), ("data_fanout", D("0.25"), D("0")),
+            ("clock_fanout", D("0.25"), D("0"))])
+        self.assertEqual([item.label() for item in cases], [
+            "0.25ns/0fF", "1ns/50fF", "dfrbp_2-dfrbpq_1/0.25ns/0fF",
+            "dfrbp_1-buf_1-4xdfrbp_1/0.25ns/0fF", "clock-buf_1-dfrbpq_1+3xdfrbp_2/0.25ns/0fF"])
+        self.assertEqual(cases[4].label("CLK"), "clock-buf_1-dfrbpq_1+3xdfrbp_2/CLK/0.25ns/0fF")
+        self.assertEqual(cases[3].sta_path(),
+                         "data_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_buf_1")
 
     def test_committed_file(self):
-        self.assertEqual(len(timed_paths.parse_cases(timed_paths.CASES.read_text())), 4)
+        cases = timed_paths.parse_cases(timed_paths.CASES.read_text())
+        reference = [(item.slew, item.load) for item in cases if item.path_name() is None]
+        self.assertEqual(reference, [(D("0.25"), D("0")), (D("0.25"), D("0.05")),
+                                     (D("1.0"), D("0")), (D("1.0"), D("0.05"))])
+        flops = {(item.launch, item.capture) for item in cases if item.kind == "flop"}
+        self.assertIn((DOUBLE, Q_ONLY), flops)
+        self.assertIn((Q_ONLY, DOUBLE), flops)
+        kinds = [item.kind for item in cases]
+        self.assertEqual(kinds.count("data_fanout"), 1)
+        self.assertEqual(kinds.count("clock_fanout"), 1)
 
     def test_bad_files_fail(self):
-        for text in ("", "slew,load\n0.25,0\n", CASES_TEXT + "0.5\n", CASES_TEXT + "0.5,-0.01\n",
-                     CASES_TEXT + "0,0.01\n", CASES_TEXT + "0.25,0\n", CASES_TEXT + "0.5,x\n",
-                     "clock_slew_ns,wire_load_pf\n"):
+        head = CASES_TEXT.splitlines()[0] + "\n"
+        for text in ("", "clock_slew_ns,wire_load_pf\n0.25,0\n", head,
+                     CASES_TEXT + "flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.5\n",
+                     CASES_TEXT + "flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.5,-0.01\n",
+                     CASES_TEXT + "flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0,0.01\n",
+                     CASES_TEXT + "flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.25,0\n",
+                     CASES_TEXT + "flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.5,x\n",
+                     head + "chain,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.25,0\n",
+                     head + "flop,sg13g2_dlhq_1,sg13g2_dfrbp_1,none,0.25,0\n",
+                     head + "flop,sg13g2_dfrbp_1,nokit_dff,none,0.25,0\n",
+                     head + "flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_buf_1,0.25,0\n",
+                     head + "data_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.25,0\n",
+                     head + "clock_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_inv_1,0.25,0\n"):
             with self.subTest(text=text):
                 with self.assertRaises(timed_paths.GateError):
                     timed_paths.parse_cases(text)
@@ -427,14 +716,65 @@ class CaseFileTest(unittest.TestCase):
 
 
 # ----------------------------------------------------------------------------
+# Kit buffer library
+# ----------------------------------------------------------------------------
+class CellLibraryTest(unittest.TestCase):
+    def test_named_cells_only(self):
+        text = timed_paths.cell_library(LIBERTY_TEXT, ["beta"])
+        self.assertIn("lu_table_template (delay)", text)
+        self.assertIn('cell ("beta")', text)
+        self.assertNotIn("alpha", text)
+        self.assertTrue(text.rstrip().endswith("}"))
+        self.assertEqual(len(timed_paths.top_groups(text)), 2)
+
+    def test_order_follows_request(self):
+        text = timed_paths.cell_library(LIBERTY_TEXT, ["beta", "alpha"])
+        self.assertLess(text.index("beta"), text.index("alpha"))
+
+    def test_missing_cell_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "0 cell groups gamma"):
+            timed_paths.cell_library(LIBERTY_TEXT, ["gamma"])
+
+    def test_cell_twice_fails(self):
+        text = LIBERTY_TEXT.replace('cell ("beta")', "cell (alpha)")
+        with self.assertRaisesRegex(timed_paths.GateError, "2 cell groups alpha"):
+            timed_paths.cell_library(text, ["alpha"])
+
+    def test_garbled_text_fails(self):
+        for text in (LIBERTY_TEXT.rstrip().removesuffix("}"),
+                     LIBERTY_TEXT + "}\n",
+                     LIBERTY_TEXT.replace('"{odd}"', '"{odd}'),
+                     LIBERTY_TEXT.replace("*/", ""),
+                     LIBERTY_TEXT + "cell (late) { }\n",
+                     "library (empty) {\n}\n",
+                     LIBERTY_TEXT.replace("  cell (alpha) {", "  group (late) { }\n"
+                                          "  cell (alpha) {").replace(
+                         "  cell (\"beta\")", "  group (later) { }\n  cell (\"beta\")")):
+            with self.subTest(text=text[-40:]):
+                with self.assertRaises(timed_paths.GateError):
+                    timed_paths.cell_library(text, ["alpha"])
+
+    def test_kit_buffer(self):
+        text = timed_paths.cell_library(kit_text(), [BUFFER])
+        heads = [timed_paths.CELL_HEAD_RE.fullmatch(head)
+                 for head, _, _ in timed_paths.top_groups(text)]
+        names = [match.group(1) for match in heads if match]
+        self.assertEqual(names, [BUFFER])
+
+
+# ----------------------------------------------------------------------------
 # OpenSTA script
 # ----------------------------------------------------------------------------
 class StaScriptTest(unittest.TestCase):
-    def run_script(self, liberty):
+    def run_script(self, liberty, paths="flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none",
+                   points="0.25,0", buffers=None):
         env = {key: value for key, value in os.environ.items() if not key.startswith("STA_")}
-        env.update(STA_LIBERTY=str(liberty), STA_CELL="sg13g2_dfrbp_1", STA_CLOCK_PIN="CLK",
+        env.update(STA_LIBERTY=str(liberty), STA_CELL=REFERENCE, STA_CLOCK_PIN="CLK",
                    STA_DATA_PIN="D", STA_OUTPUT_PIN="Q", STA_TIE_HIGH="RESET_B",
-                   STA_POINTS="0.25,0")
+                   STA_POINTS=points, STA_PATHS=paths)
+        if buffers:
+            env.update(STA_BUFFER_LIBERTY=str(buffers), STA_BUFFER_INPUT="A",
+                       STA_BUFFER_OUTPUT="X")
         return subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
                                str(timed_paths.SCRIPT)], env=env, capture_output=True,
                               text=True, timeout=timed_paths.STA_TIME_LIMIT,
@@ -451,10 +791,43 @@ class StaScriptTest(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
 
     def test_kit_library_parses(self):
-        done = self.run_script(kit_library())
+        done = self.run_script(kit_root() / timed_paths.KIT_LIBERTY)
         self.assertEqual(done.returncode, 0, done.stderr)
-        found = timed_paths.parse_sta(done.stdout, [timed_paths.Case(D("0.25"), D("0"))])
+        found = timed_paths.parse_sta(done.stdout, [case("0.25", "0")])
         self.assertGreater(found[(0, "rise")].arrival_ps, 0)
+
+    def test_every_kind_parses(self):
+        cases = [case("0.25", "0", launch=DOUBLE, capture=Q_ONLY),
+                 case("0.25", "0", "data_fanout", Q_ONLY, DOUBLE, BUFFER),
+                 case("0.25", "0.01", "clock_fanout", REFERENCE, Q_ONLY, BUFFER)]
+        with tempfile.TemporaryDirectory() as folder:
+            done = self.run_script(kit_flop_library(folder),
+                                   " ".join(item.sta_path() for item in cases),
+                                   " ".join(item.point() for item in cases),
+                                   kit_buffer_library(folder))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        found = timed_paths.parse_sta(done.stdout, cases)
+        self.assertGreater(found[(2, "fall")].clock_ps, 0)
+
+    def test_fanout_without_buffer_library_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = self.run_script(kit_flop_library(folder),
+                                   "data_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_buf_1")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("STA_BUFFER_LIBERTY", done.stderr)
+
+    def test_buffer_also_in_library_under_test_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = self.run_script(kit_root() / timed_paths.KIT_LIBERTY,
+                                   "data_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_buf_1",
+                                   buffers=kit_buffer_library(folder))
+        self.assertNotEqual(done.returncode, 0)
+
+    def test_points_and_paths_must_pair(self):
+        done = self.run_script(kit_root() / timed_paths.KIT_LIBERTY,
+                               points="0.25,0 1.0,0")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("2 points", done.stderr)
 
 
 # ----------------------------------------------------------------------------
@@ -472,43 +845,59 @@ sys.exit(answer["status"])
 
 
 class GateTest(unittest.TestCase):
-    """Runs the gate on the kit library with ngspice replaced by a script
-    that answers OpenSTA's own values divided by a set scale."""
+    """Runs the gate on the kit's flip-flops with ngspice replaced by a
+    script that answers OpenSTA's own values divided by a set scale."""
 
     SCALE = D("1.05")
 
     @classmethod
     def setUpClass(cls):
-        cls.liberty = kit_library()
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.liberty = kit_flop_library(cls.folder.name)
         cls.cases = timed_paths.parse_cases(timed_paths.CASES.read_text())
-        with tempfile.TemporaryDirectory() as folder:
-            cls.sta = timed_paths.run_sta("sta", cls.liberty, cls.cases, Path(folder))
+        work = Path(cls.folder.name)
+        cls.sta = timed_paths.run_sta("sta", cls.liberty, cls.cases, work,
+                                      kit_buffer_library(work))
+        per_case = {"flop": 4, "data_fanout": 2, "clock_fanout": 3}
+        cls.figures = sum(per_case[item.kind] for item in cls.cases)
 
-    def answers(self):
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def answers(self, scale=None):
+        scale = scale or {}
         found = {}
-        for index, case in enumerate(self.cases):
+        for index, test_case in enumerate(self.cases):
             for edge in timed_paths.EDGES:
-                bench = timed_paths.Bench(float(case.slew), edge)
+                bench = timed_paths.Bench(float(test_case.slew), edge)
                 path = self.sta[(index, edge)]
+                factor = scale.get(index, self.SCALE)
                 clock = D(f"{bench.test_edge:.9f}") * D("1e-9")
-                arrival = path.arrival_ps / self.SCALE * D("1e-12")
-                slew = path.slew_ps / self.SCALE * D("1e-12")
+                arrival = path.arrival_ps / factor * D("1e-12")
+                slew = path.slew_ps / factor * D("1e-12")
                 first, second = ("t_low", "t_high") if edge == "rise" else ("t_high", "t_low")
                 old, new = timed_paths.old_level(edge), timed_paths.new_level(edge)
+                end = timed_paths.END_MEASURE[test_case.kind]
                 values = {
                     "t_clock": clock,
                     "t_stage": clock + arrival,
+                    end: clock + arrival,
                     first: clock + arrival - slew / 2,
                     second: clock + arrival + slew / 2,
                     "stage_start": old, "stage_end": new,
+                    "fanout_start": old, "fanout_end": new,
                     "ff2_start": old, "ff2_end": old,
+                    "tree_start": 0, "tree_end": timed_paths.VDD,
                 }
+                if test_case.kind == "clock_fanout":
+                    values["t_tree"] = clock + path.clock_ps / factor * D("1e-12")
                 text = "".join(f"{name} = {values[name]:.6e}\n"
-                               for name in timed_paths.MEASURES)
+                               for name in timed_paths.MEASURES[test_case.kind])
                 found[f"path_{index + 1}_{edge}.sp"] = {"stdout": text, "status": 0}
         return found
 
-    def run_gate(self, answers, liberty=None, ngspice=None):
+    def run_gate(self, answers, liberty=None, ngspice=None, sta="sta"):
         with tempfile.TemporaryDirectory() as folder:
             fake = Path(folder) / "ngspice"
             fake.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE)
@@ -518,41 +907,61 @@ class GateTest(unittest.TestCase):
             with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
                 status = timed_paths.main(["--liberty", str(liberty or self.liberty),
                                            "--work", str(Path(folder) / "work"),
-                                           "--ngspice", str(ngspice or fake),
+                                           "--ngspice", str(ngspice or fake), "--sta", sta,
                                            "--pdk-root", str(kit_root()), "--jobs", "2"])
             return status, out.getvalue().splitlines()
+
+    def index_of(self, kind):
+        return next(index for index, item in enumerate(self.cases) if item.kind == kind)
 
     def test_values_inside_bound_pass(self):
         status, lines = self.run_gate(self.answers())
         self.assertEqual(status, 0, lines)
-        self.assertEqual(lines[-1], "16 passed, 0 failed")
+        self.assertEqual(lines[-1], f"{self.figures} passed, 0 failed")
         self.assertTrue(any(line.startswith("worst arrival +5.00 %") for line in lines))
+        self.assertTrue(any(line.startswith("PASS arrival_rise/clock-buf_1-4xdfrbp_1/CLK/")
+                            for line in lines), lines)
+
+    def test_fanout_arrival_over_bound_fails_gate(self):
+        for kind in ("data_fanout", "clock_fanout"):
+            with self.subTest(kind=kind):
+                index = self.index_of(kind)
+                status, lines = self.run_gate(self.answers({index: D("1.12")}))
+                self.assertEqual(status, 1)
+                failed = [line for line in lines if line.startswith("FAIL ")]
+                self.assertEqual(len(failed), 2 if kind == "data_fanout" else 3, lines)
+                self.assertTrue(all(self.cases[index].path_name() in line for line in failed))
+                self.assertTrue(any(line.startswith("worst arrival +12.00 %")
+                                    for line in lines))
 
     def test_failed_measure_fails_gate(self):
         answers = self.answers()
         answer = answers["path_3_rise.sp"]
         answer["stdout"] = "\n".join(
-            " .meas tran t_stage when v(stage)=0.6 rise=1 td=18.866667n failed!"
+            " .meas tran t_stage when v(stage)=0.6 rise=1 td=5.6n failed!"
             if line.startswith("t_stage") else line
             for line in answer["stdout"].splitlines())
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "14 passed, 2 failed")
+        self.assertEqual(lines[-1], f"{self.figures - 2} passed, 2 failed")
         self.assertTrue(any(line.startswith("FAIL arrival_rise/1ns/0fF ")
                             and " - - 10% (ngspice: path_3_rise: " in line
                             and line.endswith("failed!)") for line in lines), lines)
 
-    def test_ngspice_exit_status_fails_gate(self):
+    def test_clock_fanout_run_failure_fails_clock_figure(self):
+        index = self.index_of("clock_fanout")
         answers = self.answers()
-        answers["path_1_fall.sp"]["status"] = 1
+        answers[f"path_{index + 1}_fall.sp"]["status"] = 1
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "14 passed, 2 failed")
+        self.assertEqual(lines[-1], f"{self.figures - 2} passed, 2 failed")
+        self.assertTrue(any(line.startswith("FAIL arrival_rise/clock-") and "/CLK/" in line
+                            for line in lines), lines)
 
     def test_garbled_library_fails_gate(self):
         status, lines = self.run_gate(self.answers(), liberty=GARBLED)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "0 passed, 16 failed")
+        self.assertEqual(lines[-1], f"0 passed, {self.figures} failed")
 
     def test_missing_library_fails_gate(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -563,6 +972,12 @@ class GateTest(unittest.TestCase):
     def test_missing_ngspice_fails_gate(self):
         with tempfile.TemporaryDirectory() as folder:
             status, lines = self.run_gate(self.answers(), ngspice=Path(folder) / "absent")
+        self.assertNotEqual(status, 0)
+        self.assertEqual(lines[-1], "0 passed, 1 failed")
+
+    def test_missing_sta_fails_gate(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, lines = self.run_gate(self.answers(), sta=str(Path(folder) / "absent"))
         self.assertNotEqual(status, 0)
         self.assertEqual(lines[-1], "0 passed, 1 failed")
 

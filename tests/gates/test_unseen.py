@@ -9,6 +9,7 @@ import json
 import os
 import sys
 import tempfile
+import tomllib
 import unittest
 from decimal import Decimal as D
 from pathlib import Path
@@ -23,8 +24,11 @@ KIT_LIB = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
                "sg13g2_stdcell_typ_1p20V_25C.lib")
 
 # Full library grids (ns, pF)
-CONSTRAINT_GRID = [D("0.0186"), D("0.0739"), D("0.1293"), D("0.1846"), D("0.3505"), D("0.51636"),
-                   D("1.263"), D("2.5074")]
+# The refined constraint axis as the corner gives it, read as text so that
+# every index keeps its decimal digits
+with open(ROOT / "corners" / "typ.toml", "rb") as corner:
+    CONSTRAINT_GRID = [D(str(value)) for value in
+                       tomllib.load(corner, parse_float=str)["grid"]["refined"]["constraint"]]
 EARLIER_GRID    = [D("0.0186"), D("0.1846"), D("0.3505"), D("0.51636"), D("1.263"), D("2.5074")]
 DELAY_SLEWS     = [D("0.0186"), D("0.0966"), D("0.174"), D("0.3294"), D("0.6408"),
                    D("1.263"), D("2.5074")]
@@ -33,16 +37,21 @@ DELAY_LOADS     = [D("0.001"), D("0.0085"), D("0.016"), D("0.0234"), D("0.039"),
 SHIPPED_LOADS   = [D("0.001"), D("0.0234"), D("0.039"), D("0.0648"), D("0.108"), D("0.18"),
                    D("0.3")]
 
+FLOP    = "sg13g2_dfrbp_1"
+Q_ONLY  = "sg13g2_dfrbpq_1"
+OUTPUTS = ("Q", "Q_N")
+CELLS   = {name: unseen.read_cell(name) for name in (FLOP, Q_ONLY)}
+
 CONSTRAINT_TEXT = """\
-data_slew_ns,clock_slew_ns,edge
-0.1016,0.0186,rise
-0.0186,0.1016,fall
+cell,data_slew_ns,clock_slew_ns,edge
+sg13g2_dfrbp_1,0.1016,0.0186,rise
+sg13g2_dfrbp_1,0.0186,0.1016,fall
 """
 
 DELAY_TEXT = """\
-slew_ns,load_pf
-0.0576,0.0648
-0.3294,0.0122
+cell,slew_ns,load_pf
+sg13g2_dfrbp_1,0.0576,0.0648
+sg13g2_dfrbp_1,0.3294,0.0122
 """
 
 POINT_VALUES = """\
@@ -134,9 +143,10 @@ def lookups(setup="100", hold="-50"):
              "hold_rise": D(hold), "hold_fall": D(hold)}]
 
 
-def library_runs(notes=None, pushout=None):
-    return {"notes": notes or finished(lookups()),
-            "pushout": pushout or finished(lookups("98", "-40"))}
+def library_values(notes=None, pushout=None):
+    """OpenSTA values of one point per library, as (values, problem)."""
+    return {"notes": [notes or (lookups()[0], None)],
+            "pushout": [pushout or (lookups("98", "-40")[0], None)]}
 
 
 # ----------------------------------------------------------------------------
@@ -319,11 +329,11 @@ class DirectValueTest(unittest.TestCase):
                 unseen.search_value(values, name[:-len("_ps")])
 
     def test_flagged_figure_fails_inside_bound(self):
-        point = unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "rise")
+        point = unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "rise")
         for search in SEARCH_NAMES:
             direct = searches()
             direct[search] = f"{search} search at window end"
-            figures = unseen.constraint_figures([point], [finished(direct)], library_runs())
+            figures = unseen.constraint_figures([point], [finished(direct)], library_values())
             verdicts = {figure.name: unseen.judge(figure) for figure in figures}
             for name, result in verdicts.items():
                 with self.subTest(search=search, name=name):
@@ -334,8 +344,8 @@ class DirectValueTest(unittest.TestCase):
                         self.assertTrue(result.passed)
 
     def test_pushout_figures_use_pushout_library(self):
-        point = unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "fall")
-        sta = library_runs(finished(lookups("130", "-60")), finished(lookups("120", "-45")))
+        point = unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "fall")
+        sta = library_values((lookups("130", "-60")[0], None), (lookups("120", "-45")[0], None))
         figures = unseen.constraint_figures([point], [finished(searches())], sta)
         self.assertEqual([(figure.name, figure.criterion, figure.sta) for figure in figures],
                          [("setup_fall", "min_dq", D("130")),
@@ -344,34 +354,35 @@ class DirectValueTest(unittest.TestCase):
                           ("pushout_hold_fall", "pushout_hold", D("-45"))])
 
     def test_failed_run_fails_every_figure(self):
-        point = unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "fall")
+        point = unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "fall")
         figures = unseen.constraint_figures([point], [finished(error="slipcq exit 1")],
-                                            library_runs())
+                                            library_values())
         self.assertEqual([figure.name for figure in figures],
                          ["setup_fall", "hold_fall", "pushout_setup_fall", "pushout_hold_fall"])
         self.assertFalse(any(unseen.judge(figure).passed for figure in figures))
 
-        delay_point = unseen.DelayPoint(D("0.0576"), D("0.0648"))
-        sta_delays = finished(unseen.parse_sta_delays(STA_DELAYS, [delay_point,
-                              unseen.DelayPoint(D("0.3294"), D("0.0122"))])[:1])
-        figures = unseen.delay_figures([delay_point], [finished(error="slipcq exit 1")],
-                                       sta_delays)
+        delay_point = unseen.DelayPoint(FLOP, D("0.0576"), D("0.0648"))
+        sta_delays = unseen.parse_sta_delays(STA_DELAYS, [delay_point,
+                                             unseen.DelayPoint(FLOP, D("0.3294"), D("0.0122"))],
+                                             OUTPUTS)[:1]
+        figures = unseen.delay_figures([delay_point], CELLS, [finished(error="slipcq exit 1")],
+                                       [(sta_delays[0], None)])
         self.assertEqual(len(figures), 8)
         self.assertFalse(any(unseen.judge(figure).passed for figure in figures))
 
     def test_failed_sta_run_fails_every_figure(self):
-        point = unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "rise")
-        failed = finished(error="OpenSTA exit 1")
+        point = unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "rise")
+        failed = (None, "OpenSTA exit 1")
         figures = unseen.constraint_figures([point], [finished(searches())],
-                                            library_runs(failed, failed))
+                                            library_values(failed, failed))
         self.assertEqual(len(figures), 4)
         self.assertFalse(any(unseen.judge(figure).passed for figure in figures))
 
     def test_failed_pushout_sta_run_fails_pushout_figures_only(self):
-        point = unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "rise")
+        point = unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "rise")
         figures = unseen.constraint_figures(
             [point], [finished(searches())],
-            library_runs(pushout=finished(error="OpenSTA exit 1: cannot read")))
+            library_values(pushout=(None, "OpenSTA exit 1: cannot read")))
         verdicts = {figure.name: unseen.judge(figure) for figure in figures}
         self.assertTrue(verdicts["setup_rise"].passed)
         self.assertTrue(verdicts["hold_rise"].passed)
@@ -399,15 +410,15 @@ class SlipcqOutputTest(unittest.TestCase):
 
     def test_echo_must_match_point(self):
         values = unseen.parse_values(POINT_VALUES, "slipcq point")
-        unseen.check_echo(values, unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "rise"))
-        for point in (unseen.ConstraintPoint(D("0.1017"), D("0.0186"), "rise"),
-                      unseen.ConstraintPoint(D("0.1016"), D("0.0187"), "rise"),
-                      unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "fall")):
+        unseen.check_echo(values, unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "rise"))
+        for point in (unseen.ConstraintPoint(FLOP, D("0.1017"), D("0.0186"), "rise"),
+                      unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0187"), "rise"),
+                      unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "fall")):
             with self.subTest(point=point.label()), self.assertRaises(unseen.GateError):
                 unseen.check_echo(values, point)
 
     def test_delay_values(self):
-        found = unseen.delay_values(unseen.parse_values(DELAY_VALUES, "slipcq delay"))
+        found = unseen.delay_values(unseen.parse_values(DELAY_VALUES, "slipcq delay"), OUTPUTS)
         self.assertEqual(len(found), 8)
         self.assertEqual(found[("Q_N", "fall_transition")], D("210.991"))
 
@@ -417,17 +428,17 @@ class SlipcqOutputTest(unittest.TestCase):
         extra = DELAY_VALUES + "Q_cell_lift_ps = 3.0\n"
         for text in (missing, extra, ""):
             with self.assertRaises(unseen.GateError):
-                unseen.delay_values(unseen.parse_values(text, "slipcq delay"))
+                unseen.delay_values(unseen.parse_values(text, "slipcq delay"), OUTPUTS)
 
 
 # ----------------------------------------------------------------------------
 # OpenSTA output
 # ----------------------------------------------------------------------------
 class StaOutputTest(unittest.TestCase):
-    CONSTRAINT_POINTS = [unseen.ConstraintPoint(D("0.1016"), D("0.0186"), "rise"),
-                         unseen.ConstraintPoint(D("0.0186"), D("0.1016"), "fall")]
-    DELAY_POINTS = [unseen.DelayPoint(D("0.0576"), D("0.0648")),
-                    unseen.DelayPoint(D("0.3294"), D("0.0122"))]
+    CONSTRAINT_POINTS = [unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "rise"),
+                         unseen.ConstraintPoint(FLOP, D("0.0186"), D("0.1016"), "fall")]
+    DELAY_POINTS = [unseen.DelayPoint(FLOP, D("0.0576"), D("0.0648")),
+                    unseen.DelayPoint(FLOP, D("0.3294"), D("0.0122"))]
 
     def test_constraints_in_ps(self):
         found = unseen.parse_sta_constraints(STA_CONSTRAINTS, self.CONSTRAINT_POINTS)
@@ -435,7 +446,7 @@ class StaOutputTest(unittest.TestCase):
         self.assertEqual(found[1]["hold_fall"], D("-43.91682148"))
 
     def test_delays_in_ps(self):
-        found = unseen.parse_sta_delays(STA_DELAYS, self.DELAY_POINTS)
+        found = unseen.parse_sta_delays(STA_DELAYS, self.DELAY_POINTS, OUTPUTS)
         self.assertEqual(found[1][("Q_N", "fall_transition")], D("66.97909534"))
 
     def test_garbled_constraint_output_fails(self):
@@ -453,6 +464,17 @@ class StaOutputTest(unittest.TestCase):
             with self.subTest(text=text), self.assertRaises(unseen.GateError):
                 unseen.parse_sta_constraints(text, self.CONSTRAINT_POINTS)
 
+    def test_chosen_checks_in_ps(self):
+        text = ("point 0.1016 0.0186 setup_rise 0.1302126646 hold_fall -0.06480805576\n"
+                "point 0.0186 0.1016 setup_rise 0.1119614691 hold_fall -0.04391682148\n")
+        for checks in (("setup_rise", "hold_fall"), ("hold_fall", "setup_rise")):
+            found = unseen.parse_sta_constraints(text, self.CONSTRAINT_POINTS, checks)
+            self.assertEqual(found[1], {"setup_rise": D("111.9614691"),
+                                        "hold_fall": D("-43.91682148")})
+        for checks in (("setup_rise",), ("setup_rise", "hold_rise"), unseen.CHECK_NAMES):
+            with self.subTest(checks=checks), self.assertRaises(unseen.GateError):
+                unseen.parse_sta_constraints(text, self.CONSTRAINT_POINTS, checks)
+
     def test_garbled_delay_output_fails(self):
         lines = STA_DELAYS.splitlines()
         cases = [
@@ -463,7 +485,7 @@ class StaOutputTest(unittest.TestCase):
         ]
         for text in cases:
             with self.subTest(text=text), self.assertRaises(unseen.GateError):
-                unseen.parse_sta_delays(text, self.DELAY_POINTS)
+                unseen.parse_sta_delays(text, self.DELAY_POINTS, OUTPUTS)
 
 
 # ----------------------------------------------------------------------------
@@ -472,24 +494,27 @@ class StaOutputTest(unittest.TestCase):
 class PointFileTest(unittest.TestCase):
     def test_good_files_parse(self):
         points = unseen.parse_constraint_cases(CONSTRAINT_TEXT)
-        self.assertEqual([(p.data, p.clock, p.edge) for p in points],
-                         [(D("0.1016"), D("0.0186"), "rise"), (D("0.0186"), D("0.1016"), "fall")])
+        self.assertEqual([(p.cell, p.data, p.clock, p.edge) for p in points],
+                         [(FLOP, D("0.1016"), D("0.0186"), "rise"),
+                          (FLOP, D("0.0186"), D("0.1016"), "fall")])
         points = unseen.parse_delay_cases(DELAY_TEXT)
-        self.assertEqual([(p.slew, p.load) for p in points],
-                         [(D("0.0576"), D("0.0648")), (D("0.3294"), D("0.0122"))])
+        self.assertEqual([(p.cell, p.slew, p.load) for p in points],
+                         [(FLOP, D("0.0576"), D("0.0648")), (FLOP, D("0.3294"), D("0.0122"))])
 
     def test_garbled_line_fails(self):
-        for line in ("0.1016;0.0186;rise", "fast,0.0186,rise", "0.1016,0.0186,rise,",
-                     "0.1016,,rise", "0.1016,inf,rise"):
+        for line in ("sg13g2_dfrbp_1,0.1016;0.0186;rise", "sg13g2_dfrbp_1,fast,0.0186,rise",
+                     "sg13g2_dfrbp_1,0.1016,0.0186,rise,", "sg13g2_dfrbp_1,0.1016,,rise",
+                     "sg13g2_dfrbp_1,0.1016,inf,rise"):
             with self.subTest(line=line), self.assertRaises(unseen.GateError):
                 unseen.parse_constraint_cases(CONSTRAINT_TEXT + line + "\n")
-        for line in ("0.0576 0.0648", "0.0576,0.0648,0.1", "0.0576,nan"):
+        for line in ("sg13g2_dfrbp_1,0.0576 0.0648", "sg13g2_dfrbp_1,0.0576,0.0648,0.1",
+                     "sg13g2_dfrbp_1,0.0576,nan"):
             with self.subTest(line=line), self.assertRaises(unseen.GateError):
                 unseen.parse_delay_cases(DELAY_TEXT + line + "\n")
 
     def test_missing_column_fails(self):
         cases = [
-            CONSTRAINT_TEXT + "0.1016,rise\n",
+            CONSTRAINT_TEXT + "sg13g2_dfrbp_1,0.1016,rise\n",
             CONSTRAINT_TEXT.replace("clock_slew_ns,", ""),
             CONSTRAINT_TEXT.replace(",edge", ""),
         ]
@@ -497,26 +522,79 @@ class PointFileTest(unittest.TestCase):
             with self.subTest(text=text), self.assertRaises(unseen.GateError):
                 unseen.parse_constraint_cases(text)
         with self.assertRaises(unseen.GateError):
-            unseen.parse_delay_cases(DELAY_TEXT + "0.0576\n")
+            unseen.parse_delay_cases(DELAY_TEXT + "sg13g2_dfrbp_1,0.0576\n")
         with self.assertRaises(unseen.GateError):
             unseen.parse_delay_cases(DELAY_TEXT.replace(",load_pf", ""))
+
+    def test_missing_cell_fails(self):
+        # The header without its cell column, and rows with an empty cell
+        for text in ("data_slew_ns,clock_slew_ns,edge\n0.1016,0.0186,rise\n",
+                     CONSTRAINT_TEXT.replace("cell,", ""),
+                     CONSTRAINT_TEXT + ",0.2,0.2,rise\n",
+                     CONSTRAINT_TEXT + "0.2,0.2,rise\n"):
+            with self.subTest(text=text), self.assertRaises(unseen.GateError):
+                unseen.parse_constraint_cases(text)
+        for text in ("slew_ns,load_pf\n0.0576,0.0648\n", DELAY_TEXT + ",0.0576,0.0122\n"):
+            with self.subTest(text=text), self.assertRaises(unseen.GateError):
+                unseen.parse_delay_cases(text)
+
+    def test_garbled_cell_fails(self):
+        for cell in ("sg13g2 dfrbp_1", "../sg13g2_dfrbp_1", "cells/sg13g2_dfrbp_1.toml",
+                     "1dff", "sg13g2_dfrbp_1;"):
+            with self.subTest(cell=cell), self.assertRaisesRegex(unseen.GateError,
+                                                                 "not a plain cell name"):
+                unseen.parse_constraint_cases(CONSTRAINT_TEXT + f"{cell},0.2,0.2,rise\n")
+            with self.subTest(cell=cell), self.assertRaisesRegex(unseen.GateError,
+                                                                 "not a plain cell name"):
+                unseen.parse_delay_cases(DELAY_TEXT + f"{cell},0.0576,0.0122\n")
+
+    def test_unknown_cell_fails(self):
+        points = unseen.parse_constraint_cases(CONSTRAINT_TEXT + "nokit_dff,0.2,0.2,rise\n")
+        with self.assertRaisesRegex(unseen.GateError, "nokit_dff has no description"):
+            unseen.read_cells(points)
+
+    def test_garbled_cell_description_fails(self):
+        good = unseen.CELLS / f"{FLOP}.toml"
+        cases = {
+            "broken": "name = \"nokit_dff\"\n[[pin]\n",
+            "renamed": good.read_text(),
+            "no clock": good.read_text().replace('clock       = "CLK"', ""),
+            "no outputs": good.read_text().replace('direction      = "output"',
+                                                   'direction      = "input"'),
+        }
+        for what, text in cases.items():
+            with self.subTest(what=what), tempfile.TemporaryDirectory() as folder:
+                (Path(folder) / "nokit_dff.toml").write_text(text)
+                with self.assertRaises(unseen.GateError):
+                    unseen.read_cell("nokit_dff", folder)
+
+    def test_outputs_follow_cell_file(self):
+        self.assertEqual(CELLS[FLOP].outputs, ("Q", "Q_N"))
+        self.assertEqual(CELLS[Q_ONLY].outputs, ("Q",))
+        self.assertEqual(unseen.data_pin(CELLS[Q_ONLY]), "D")
+        self.assertEqual(CELLS[Q_ONLY].path, unseen.CELLS / f"{Q_ONLY}.toml")
+
+    def test_same_slews_on_two_cells_are_two_points(self):
+        points = unseen.parse_constraint_cases(CONSTRAINT_TEXT
+                                               + "sg13g2_dfrbpq_1,0.1016,0.0186,rise\n")
+        self.assertEqual([p.cell for p in points], [FLOP, FLOP, Q_ONLY])
 
     def test_unknown_edge_fails(self):
         for edge in ("both", "Rise", ""):
             with self.subTest(edge=edge), self.assertRaises(unseen.GateError):
-                unseen.parse_constraint_cases(CONSTRAINT_TEXT + f"0.2,0.2,{edge}\n")
+                unseen.parse_constraint_cases(CONSTRAINT_TEXT + f"sg13g2_dfrbp_1,0.2,0.2,{edge}\n")
 
     def test_non_positive_slew_or_load_fails(self):
-        for line in ("0,0.0186,rise", "0.1016,-0.0186,rise"):
+        for line in ("sg13g2_dfrbp_1,0,0.0186,rise", "sg13g2_dfrbp_1,0.1016,-0.0186,rise"):
             with self.subTest(line=line), self.assertRaises(unseen.GateError):
                 unseen.parse_constraint_cases(CONSTRAINT_TEXT + line + "\n")
         with self.assertRaises(unseen.GateError):
-            unseen.parse_delay_cases(DELAY_TEXT + "0.0576,0\n")
+            unseen.parse_delay_cases(DELAY_TEXT + "sg13g2_dfrbp_1,0.0576,0\n")
 
     def test_empty_blank_or_repeated_fails(self):
-        cases = ["", "data_slew_ns,clock_slew_ns,edge\n",
-                 CONSTRAINT_TEXT + "\n0.2,0.2,rise\n",
-                 CONSTRAINT_TEXT + "0.1016,0.0186,rise\n"]
+        cases = ["", "cell,data_slew_ns,clock_slew_ns,edge\n",
+                 CONSTRAINT_TEXT + "\nsg13g2_dfrbp_1,0.2,0.2,rise\n",
+                 CONSTRAINT_TEXT + "sg13g2_dfrbp_1,0.1016,0.0186,rise\n"]
         for text in cases:
             with self.subTest(text=text), self.assertRaises(unseen.GateError):
                 unseen.parse_constraint_cases(text)
@@ -525,6 +603,42 @@ class PointFileTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(unseen.GateError):
                 unseen.read_text(Path(folder) / "absent.csv", "points")
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA runs per cell
+# ----------------------------------------------------------------------------
+class PerCellTest(unittest.TestCase):
+    POINTS = [unseen.DelayPoint(FLOP, D("0.0576"), D("0.0648")),
+              unseen.DelayPoint(Q_ONLY, D("0.0576"), D("0.0122")),
+              unseen.DelayPoint(FLOP, D("0.3294"), D("0.0122"))]
+
+    def test_points_group_by_cell_in_order(self):
+        self.assertEqual(unseen.by_cell(self.POINTS), {FLOP: [0, 2], Q_ONLY: [1]})
+        self.assertEqual({cell: [p.load for p in mine]
+                          for cell, mine in unseen.cell_points(self.POINTS).items()},
+                         {FLOP: [D("0.0648"), D("0.0122")], Q_ONLY: [D("0.0122")]})
+
+    def test_values_return_to_their_points(self):
+        spread = unseen.per_point(self.POINTS, {FLOP: finished(["first", "third"]),
+                                                Q_ONLY: finished(["second"])})
+        self.assertEqual(spread, [("first", None), ("second", None), ("third", None)])
+
+    def test_failed_run_fails_its_cell_only(self):
+        spread = unseen.per_point(self.POINTS, {FLOP: finished(["first", "third"]),
+                                                Q_ONLY: finished(error="OpenSTA exit 1")})
+        self.assertEqual(spread, [("first", None), (None, "OpenSTA exit 1"), ("third", None)])
+
+    def test_q_only_cell_gets_q_figures(self):
+        sta = [({(output, quantity): D("100") for output in ("Q", "Q_N")
+                 for quantity in unseen.DELAY_QUANTITIES}, None),
+               ({("Q", quantity): D("100") for quantity in unseen.DELAY_QUANTITIES}, None)]
+        direct = [finished(values) for values, _ in sta]
+        figures = unseen.delay_figures(self.POINTS[:2], CELLS, direct, sta)
+        self.assertEqual([figure.name for figure in figures[8:]],
+                         ["Q_cell_rise", "Q_cell_fall", "Q_rise_transition", "Q_fall_transition"])
+        self.assertEqual(len(figures), 12)
+        self.assertTrue(all(unseen.judge(figure).passed for figure in figures))
 
 
 # ----------------------------------------------------------------------------
@@ -546,8 +660,9 @@ def middle(axis, index):
 class PlacementTest(unittest.TestCase):
     def test_constraint_points(self):
         points = unseen.parse_constraint_cases(unseen.CONSTRAINT_CASES.read_text())
-        self.assertEqual(len(points), 5)
-        first, second, last, fourth, fifth = points
+        self.assertEqual(len(points), 6)
+        first, second, last, fourth, fifth, sixth = points
+        self.assertEqual([point.cell for point in points], [FLOP] * 5 + [Q_ONLY])
 
         # The first two were the first interval's middles of the earlier
         # grid, where the falling setup missed; they stay, off the grid
@@ -566,10 +681,16 @@ class PlacementTest(unittest.TestCase):
         self.assertEqual(last.clock, middle(CONSTRAINT_GRID, last_interval))
         self.assertEqual({point.edge for point in points}, {"rise", "fall"})
 
+        # The Q-only cell at the middle of its first data interval
+        self.assertEqual(sixth.data, middle(CONSTRAINT_GRID, 0))
+        self.assertEqual(sixth.clock, CONSTRAINT_GRID[0])
+        self.assertEqual(sixth.edge, "fall")
+
     def test_delay_points(self):
         points = unseen.parse_delay_cases(unseen.DELAY_CASES.read_text())
-        self.assertEqual(len(points), 4)
-        first, second, last, fourth = points
+        self.assertEqual(len(points), 5)
+        first, second, last, fourth, fifth = points
+        self.assertEqual([point.cell for point in points], [FLOP] * 4 + [Q_ONLY])
         self.assertEqual(first.slew, middle(DELAY_SLEWS, 0))
         self.assertIn(first.load, DELAY_LOADS)
         self.assertIn(second.slew, DELAY_SLEWS)
@@ -584,6 +705,10 @@ class PlacementTest(unittest.TestCase):
         self.assertEqual(interval_of(DELAY_LOADS, last.load), len(DELAY_LOADS) - 2)
         self.assertEqual(last.slew, middle(DELAY_SLEWS, len(DELAY_SLEWS) - 2))
         self.assertEqual(last.load, middle(DELAY_LOADS, len(DELAY_LOADS) - 2))
+
+        # The Q-only cell between grid points on both axes
+        self.assertEqual(fifth.slew, middle(DELAY_SLEWS, 0))
+        self.assertEqual(interval_of(DELAY_LOADS, fifth.load), 1)
 
 
 # ----------------------------------------------------------------------------
@@ -601,10 +726,19 @@ def option(name):
     return arguments[arguments.index(name) + 1]
 
 
+# The key holds the cell and, for a delay run, every output asked for, so a
+# run that names an output the cell lacks finds no answer
+cell = Path(option("--cell")).stem
 if arguments[0] == "point":
-    key = " ".join(["point", option("--data-slew"), option("--clock-slew"), option("--edge")])
+    key = " ".join(["point", cell, option("--pin"), option("--data-slew"),
+                    option("--clock-slew"), option("--edge")])
 else:
-    key = " ".join(["delay", option("--slew"), option("--load")])
+    outputs = []
+    for word in arguments[arguments.index("--output") + 1:]:
+        if word.startswith("--"):
+            break
+        outputs.append(word)
+    key = " ".join(["delay", cell, option("--slew"), option("--load"), *outputs])
 answer = json.loads((Path(__file__).parent / "answers.json").read_text())[key]
 sys.stdout.write(answer["stdout"])
 sys.stderr.write(answer["stderr"])
@@ -637,10 +771,26 @@ class GateTest(unittest.TestCase):
         cls.constraint_points = unseen.parse_constraint_cases(
             unseen.CONSTRAINT_CASES.read_text())
         cls.delay_points = unseen.parse_delay_cases(unseen.DELAY_CASES.read_text())
+        cls.cells = unseen.read_cells(cls.constraint_points + cls.delay_points)
         with tempfile.TemporaryDirectory() as folder:
-            cls.sta_constraints = unseen.sta_constraints(cls.liberty, cls.constraint_points,
-                                                         Path(folder))
-            cls.sta_delays = unseen.sta_delays(cls.liberty, cls.delay_points, Path(folder))
+            cls.sta_constraints = cls.lookups(cls.constraint_points, Path(folder),
+                                              lambda cell, points, work, name:
+                                              unseen.sta_constraints(cls.liberty, cell, "D",
+                                                                     points, work, name))
+            cls.sta_delays = cls.lookups(cls.delay_points, Path(folder),
+                                         lambda cell, points, work, name:
+                                         unseen.sta_delays(cls.liberty, cell, cell.outputs,
+                                                           points, work, name))
+
+    @classmethod
+    def lookups(cls, points, work, query):
+        found = [None] * len(points)
+        for cell, indices in unseen.by_cell(points).items():
+            values = query(cls.cells[cell], [points[index] for index in indices], work,
+                           f"sta_{cell}")
+            for index, value in zip(indices, values):
+                found[index] = value
+        return found
 
     def answers(self, **offsets):
         offsets = {**self.OFFSETS, **{name: D(value) for name, value in offsets.items()}}
@@ -652,19 +802,28 @@ class GateTest(unittest.TestCase):
                 value = sta[f"{check}_{point.edge}"] + offsets[search]
                 text += (f"{search}_ps = {value:.3f}\n{search}_ok = 1\n"
                          f"{search}_at_window_end = 0\n")
-            found[f"point {point.data} {point.clock} {point.edge}"] = text + "runs = 60\n"
+            found[self.point_key(point)] = text + "runs = 60\n"
         for point, sta in zip(self.delay_points, self.sta_delays):
+            outputs = self.cells[point.cell].outputs
             text = "".join(f"{output}_{quantity}_ps = "
                            f"{sta[(output, quantity)] * self.DELAY_SCALE:.3f}\n"
-                           for output in unseen.OUTPUT_PINS
+                           for output in outputs
                            for quantity in unseen.DELAY_QUANTITIES)
-            found[f"delay {point.slew} {point.load}"] = text
+            found[self.delay_key(point)] = text
         return {key: {"stdout": text, "stderr": "", "status": 0}
                 for key, text in found.items()}
 
+    @staticmethod
+    def point_key(point):
+        return f"point {point.cell} D {point.data} {point.clock} {point.edge}"
+
+    def delay_key(self, point):
+        outputs = " ".join(self.cells[point.cell].outputs)
+        return f"delay {point.cell} {point.slew} {point.load} {outputs}"
+
     def point_answer(self, answers, index):
         point = self.constraint_points[index]
-        return point, answers[f"point {point.data} {point.clock} {point.edge}"]
+        return point, answers[self.point_key(point)]
 
     def run_gate(self, answers, liberty=None, pushout_liberty=None, extra=()):
         with tempfile.TemporaryDirectory() as folder:
@@ -688,8 +847,8 @@ class GateTest(unittest.TestCase):
     def test_values_inside_bounds_pass(self):
         status, lines = self.run_gate(self.answers())
         self.assertEqual(status, 0, lines)
-        self.assertEqual(lines[-1], "52 passed, 0 failed")
-        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 52)
+        self.assertEqual(lines[-1], "60 passed, 0 failed")
+        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 60)
         self.assertTrue(any(line.startswith("worst min_dq 4.0") for line in lines))
         self.assertTrue(any(line.startswith("worst glitch 3.0") for line in lines))
         self.assertTrue(any(line.startswith("worst pushout_setup 2.5") for line in lines))
@@ -699,7 +858,7 @@ class GateTest(unittest.TestCase):
     def test_pushout_just_inside_bound_passes(self):
         status, lines = self.run_gate(self.answers(pushout_setup="4.99", pushout_hold="-4.99"))
         self.assertEqual(status, 0, lines)
-        self.assertEqual(lines[-1], "52 passed, 0 failed")
+        self.assertEqual(lines[-1], "60 passed, 0 failed")
         self.assertTrue(any(line.startswith("worst pushout_setup 4.99") for line in lines))
         self.assertTrue(any(line.startswith("worst pushout_hold 4.99") for line in lines))
 
@@ -709,7 +868,7 @@ class GateTest(unittest.TestCase):
             with self.subTest(search=search, offset=offset):
                 status, lines = self.run_gate(self.answers(**{search: offset}))
                 self.assertEqual(status, 1)
-                self.assertEqual(lines[-1], "47 passed, 5 failed")
+                self.assertEqual(lines[-1], "54 passed, 6 failed")
                 failed = [line for line in lines if line.startswith("FAIL ")]
                 self.assertTrue(all(line.startswith(f"FAIL {search}_") for line in failed))
                 self.assertTrue(any(line.startswith(f"worst {search} 5.01") for line in lines))
@@ -721,7 +880,7 @@ class GateTest(unittest.TestCase):
             "\nhold_at_window_end = 0", "\nhold_at_window_end = 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "51 passed, 1 failed")
+        self.assertEqual(lines[-1], "59 passed, 1 failed")
         self.assertFailLine(lines, f"hold_{point.edge}", point, "window end")
 
     def test_failed_or_flagged_pushout_search_fails_gate(self):
@@ -736,7 +895,7 @@ class GateTest(unittest.TestCase):
                 answer["stdout"] = replaced(answer["stdout"], f"{search}_{field}", raw)
                 status, lines = self.run_gate(answers)
                 self.assertEqual(status, 1)
-                self.assertEqual(lines[-1], "51 passed, 1 failed")
+                self.assertEqual(lines[-1], "59 passed, 1 failed")
                 self.assertFailLine(lines, f"{search}_{point.edge}", point, reason)
 
     def test_missing_pushout_value_fails_gate(self):
@@ -746,9 +905,9 @@ class GateTest(unittest.TestCase):
                                    if not line.startswith("pushout_setup_ps "))
         status, lines = self.run_gate(answers)
         self.assertEqual(status, 1)
-        self.assertEqual(lines[-1], "51 passed, 1 failed")
+        self.assertEqual(lines[-1], "59 passed, 1 failed")
         self.assertFailLine(lines, f"pushout_setup_{point.edge}", point, "no pushout_setup_ps")
-        self.assertIn("worst pushout_setup 2.500 ps (1 of 5 figures without a value)", lines)
+        self.assertIn("worst pushout_setup 2.500 ps (1 of 6 figures without a value)", lines)
 
     def test_garbled_pushout_value_fails_gate(self):
         answers = self.answers()
@@ -756,17 +915,17 @@ class GateTest(unittest.TestCase):
         answer["stdout"] = replaced(answer["stdout"], "pushout_hold_ps", "-48.6.3")
         status, lines = self.run_gate(answers)
         self.assertEqual(status, 1)
-        self.assertEqual(lines[-1], "51 passed, 1 failed")
+        self.assertEqual(lines[-1], "59 passed, 1 failed")
         self.assertFailLine(lines, f"pushout_hold_{point.edge}", point, "not a number")
 
     def test_failed_slipcq_run_fails_gate(self):
         answers = self.answers()
         point = self.delay_points[0]
-        answers[f"delay {point.slew} {point.load}"] = {
+        answers[self.delay_key(point)] = {
             "stdout": "", "stderr": "error: Q: timestep too small\n", "status": 1}
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "44 passed, 8 failed")
+        self.assertEqual(lines[-1], "52 passed, 8 failed")
         self.assertTrue(any("timestep too small" in line for line in lines))
 
     def test_garbled_slipcq_output_fails_gate(self):
@@ -775,25 +934,36 @@ class GateTest(unittest.TestCase):
         answer["stdout"] = answer["stdout"].replace("\nsetup_ok = 1", "\nsetup_ok 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "48 passed, 4 failed")
+        self.assertEqual(lines[-1], "56 passed, 4 failed")
 
     def test_failing_sta_script_fails_gate(self):
         status, lines = self.run_gate(self.answers(), liberty=GARBLED, pushout_liberty=GARBLED)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "0 passed, 52 failed")
+        self.assertEqual(lines[-1], "0 passed, 60 failed")
 
     def test_failing_sta_on_pushout_library_only(self):
         status, lines = self.run_gate(self.answers(), pushout_liberty=GARBLED)
         self.assertEqual(status, 1)
-        self.assertEqual(lines[-1], "42 passed, 10 failed")
+        self.assertEqual(lines[-1], "48 passed, 12 failed")
         failed = [line for line in lines if line.startswith("FAIL ")]
-        self.assertEqual(len(failed), 10)
+        self.assertEqual(len(failed), 12)
         self.assertTrue(all(line.startswith("FAIL pushout_") and "pushout library: OpenSTA"
                             in line for line in failed), failed)
         self.assertTrue(any(line.startswith("worst min_dq 4.0") for line in lines))
         self.assertTrue(any(line.startswith("worst glitch 3.0") for line in lines))
-        self.assertIn("worst pushout_setup - ps (5 of 5 figures without a value)", lines)
-        self.assertIn("worst pushout_hold - ps (5 of 5 figures without a value)", lines)
+        self.assertIn("worst pushout_setup - ps (6 of 6 figures without a value)", lines)
+        self.assertIn("worst pushout_hold - ps (6 of 6 figures without a value)", lines)
+
+    def test_chosen_checks_from_opensta(self):
+        point = self.constraint_points[0]
+        with tempfile.TemporaryDirectory() as folder:
+            found = unseen.sta_constraints(self.liberty, self.cells[point.cell], "D", [point],
+                                           Path(folder), "chosen", ("hold_fall",))
+            self.assertEqual(list(found[0]), ["hold_fall"])
+            self.assertEqual(found[0]["hold_fall"], self.sta_constraints[0]["hold_fall"])
+            with self.assertRaisesRegex(unseen.GateError, "nokit_check"):
+                unseen.sta_constraints(self.liberty, self.cells[point.cell], "D", [point],
+                                       Path(folder), "unknown", ("nokit_check",))
 
     def test_missing_library_fails_gate(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -821,10 +991,39 @@ class GateTest(unittest.TestCase):
     def test_garbled_point_file_fails_gate(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "points.csv"
-            path.write_text(CONSTRAINT_TEXT + "0.1016,0.0186,sideways\n")
+            path.write_text(CONSTRAINT_TEXT + "sg13g2_dfrbp_1,0.1016,0.0186,sideways\n")
             status, lines = self.run_gate(self.answers(), extra=["--constraint-cases", str(path)])
         self.assertNotEqual(status, 0)
         self.assertEqual(lines[-1], "0 passed, 1 failed")
+
+    def test_point_file_without_cell_column_fails_gate(self):
+        old = "data_slew_ns,clock_slew_ns,edge\n0.1016,0.0186,rise\n"
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "points.csv"
+            path.write_text(old)
+            status, lines = self.run_gate(self.answers(), extra=["--constraint-cases", str(path)])
+        self.assertEqual(status, 2)
+        self.assertEqual(lines, ["0 passed, 1 failed"])
+
+    def test_unknown_cell_fails_gate(self):
+        for option, text in (("--constraint-cases", CONSTRAINT_TEXT + "nokit_dff,0.2,0.2,rise\n"),
+                             ("--delay-cases", DELAY_TEXT + "nokit_dff,0.0576,0.0122\n")):
+            with self.subTest(option=option), tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / "points.csv"
+                path.write_text(text)
+                err = io.StringIO()
+                with contextlib.redirect_stderr(err):
+                    status, lines = self.run_gate(self.answers(), extra=[option, str(path)])
+                self.assertEqual(status, 2)
+                self.assertEqual(lines, ["0 passed, 1 failed"])
+
+    def test_q_only_cell_names_no_q_n(self):
+        status, lines = self.run_gate(self.answers())
+        self.assertEqual(status, 0, lines)
+        mine = [line for line in lines if f" {Q_ONLY}:" in line]
+        self.assertEqual(len(mine), 8)
+        self.assertFalse(any(" Q_N_" in line for line in mine), mine)
+        self.assertEqual(sum(line.startswith("PASS Q_") for line in mine), 4)
 
     def test_missing_slipcq_fails_gate(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -1,4 +1,4 @@
-Timed path bench: {cell} launching into {cell}
+Timed path bench: {launch} launching into {capture}
 * ----------------------------------------------------------------------------
 * timed_path.sp -- launch flop Q driving the capture flop D
 * ----------------------------------------------------------------------------
@@ -14,9 +14,8 @@ vvdd vdd 0 {vdd}
 vclk clk  0 pwl({clock})
 vd   data 0 pwl({data})
 
-* Launch and capture flops, clear tied high, Q_N open
-xff1 stage ff1_qn clk data  vdd vdd 0 {cell}
-xff2 ff2_q ff2_qn clk stage vdd vdd 0 {cell}
+* Launch flop ff1 into capture flop ff2 over stage, clear tied high
+{instances}
 
 * Wire load
 {wire}

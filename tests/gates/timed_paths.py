@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# timed_paths.py -- flop-to-flop path in OpenSTA against ngspice
+# timed_paths.py -- timed flip-flop paths in OpenSTA against ngspice
 # ----------------------------------------------------------------------------
 import argparse
 import concurrent.futures
@@ -10,35 +10,56 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from decimal import Decimal
 from pathlib import Path
 
-from gate_common import (EDGES, NUMBER_RE, PS_PER_NS, GateError, data_lines, last_line,
-                         number, positive_count, read_text, readable_library, row_fields,
-                         run_gate, sta_environment)
+from gate_common import (EDGES, NUMBER_RE, PS_PER_NS, GateError, last_line, number,
+                         positive_count, read_text, readable_library, row_fields, run_gate,
+                         sta_environment)
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 
-CASES    = ROOT / "tests" / "cases" / "timed_paths.csv"
-SCRIPT   = ROOT / "sta" / "timed_path.tcl"
-TEMPLATE = HERE / "timed_path.sp"
+CASES  = ROOT / "tests" / "cases" / "timed_paths.csv"
+SCRIPT = ROOT / "sta" / "timed_path.tcl"
 
 # ----------------------------------------------------------------------------
-# Cell and corner
+# Cells
 # ----------------------------------------------------------------------------
-CELL       = "sg13g2_dfrbp_1"
-PORTS      = ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS")
-CLOCK_PIN  = "CLK"
-DATA_PIN   = "D"
-OUTPUT_PIN = "Q"
-TIE_HIGH   = ("RESET_B",)
+# Ports in the order of the kit's subcircuits. The kit ships no clock buffer,
+# so a clock fanout uses one of its plain buffers too.
+FLOPS = {
+    "sg13g2_dfrbp_1":  ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
+    "sg13g2_dfrbp_2":  ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
+    "sg13g2_dfrbpq_1": ("Q", "CLK", "D", "RESET_B", "VDD", "VSS"),
+}
+BUFFERS = {
+    "sg13g2_buf_1":  ("X", "A", "VDD", "VSS"),
+    "sg13g2_buf_2":  ("X", "A", "VDD", "VSS"),
+    "sg13g2_buf_4":  ("X", "A", "VDD", "VSS"),
+}
+REFERENCE = "sg13g2_dfrbp_1"
+NO_BUFFER = "none"
 
-MODELS    = ".lib cornerMOSlv.lib mos_tt"
-NETLIST   = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-VDD       = 1.2      # V
-TEMP      = 25       # C
+CLOCK_PIN     = "CLK"
+DATA_PIN      = "D"
+OUTPUT_PIN    = "Q"
+TIE_HIGH      = ("RESET_B",)
+BUFFER_INPUT  = "A"
+BUFFER_OUTPUT = "X"
+SUPPLIES      = {"VDD": "vdd", "VSS": "0"}
+FANOUT        = 4
+
+# ----------------------------------------------------------------------------
+# Kit and corner
+# ----------------------------------------------------------------------------
+MODELS      = ".lib cornerMOSlv.lib mos_tt"
+NETLIST     = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SPICEINIT   = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+VDD         = 1.2      # V
+TEMP        = 25       # C
 
 # ----------------------------------------------------------------------------
 # Bench timeline
@@ -46,15 +67,21 @@ TEMP      = 25       # C
 SLEW_SPAN     = 0.6      # 20-80 % share of a straight ramp
 LOW_SHARE     = 0.2      # of VDD, slew thresholds
 HIGH_SHARE    = 0.8
+FAST_SLEW_NS  = 0.0186   # ns, preparatory clock edges and clock falls
 DATA_SLEW_NS  = 0.1      # ns, launch flop D, off the timed path
 START_NS      = 0.2      # ns, clock low ahead of the first rise
-HIGH_NS       = 2.0      # ns, clock high between ramps
-LOW_NS        = 4.0      # ns, clock low between ramps
-DATA_LEAD_NS  = 1.0      # ns, clock fall end to launch data ramp start
-AFTER_NS      = 3.0      # ns, observation after the test ramp ends
+HIGH_NS       = 1.0      # ns, clock high
+LOW_NS        = 1.0      # ns, clock low between preparatory rises
+DATA_LEAD_NS  = 0.5      # ns, clock fall end to launch data ramp start
+SETTLE_NS     = 1.0      # ns, launch data settled ahead of the test ramp
+AFTER_NS      = 1.5      # ns, observation after the test ramp ends
 PREP_EDGES    = 2        # clock rises ahead of the test edge
 SETTLED_SHARE = 0.05     # of VDD, distance from a rail that counts as settled
 PLAN_LIMIT_PS = 0.05     # measured clock crossing against its plan
+
+# Launch data that settles 1 ns ahead of the test ramp still delays the
+# launch clock-to-Q by about 0.03 ps against 2.5 ns ahead, which is left as it
+# is to keep the runs short.
 
 # Without a wire load the capture pin sees transitions of 16 to 20 ps, which a
 # 10 ps step overstates by 1 to 2 ps, so the step is 1 ps (a 0.5 ps step moves
@@ -80,40 +107,197 @@ def close(seen, wanted, tolerance):
 
 
 # ----------------------------------------------------------------------------
+# Paths
+# ----------------------------------------------------------------------------
+# flop: launch Q drives the capture D over the net 'stage'.
+# data_fanout: launch Q drives the buffer over 'stage', and the buffer drives
+#   the D pins of four capture flops over 'fanout'.
+# clock_fanout: the ideal clock drives the buffer, whose output 'tree' clocks
+#   the launch flop and three capture flops. The launch Q drives one capture D
+#   over 'stage'.
+# Every path ends at ff2's D pin, and the wire load sits on 'stage'.
+KINDS = ("flop", "data_fanout", "clock_fanout")
+NETS = {
+    "flop":         ("stage",),
+    "data_fanout":  ("stage", "fanout"),
+    "clock_fanout": ("stage", "tree"),
+}
+TEMPLATES = {
+    "flop":         HERE / "timed_path.sp",
+    "data_fanout":  HERE / "timed_path_data_fanout.sp",
+    "clock_fanout": HERE / "timed_path_clock_fanout.sp",
+}
+
+
+def short(cell):
+    return cell.removeprefix("sg13g2_")
+
+
+# ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
-CASE_COLUMNS = ("clock_slew_ns", "wire_load_pf")
+CASE_COLUMNS = ("path", "launch", "capture", "buffer", "clock_slew_ns", "wire_load_pf")
 
 
 class Case:
-    def __init__(self, slew, load):
+    def __init__(self, slew, load, kind="flop", launch=REFERENCE, capture=REFERENCE,
+                 buffer=NO_BUFFER):
         self.slew = slew
         self.load = load
+        self.kind = kind
+        self.launch = launch
+        self.capture = capture
+        self.buffer = buffer
 
-    def label(self):
-        return f"{float(self.slew):g}ns/{float(self.load) * 1e3:g}fF"
+    def key(self):
+        return (self.kind, self.launch, self.capture, self.buffer, self.slew, self.load)
+
+    def path_name(self):
+        """None for the reference flop path, whose figures keep their
+        original names."""
+        if self.kind == "flop":
+            if self.launch == self.capture == REFERENCE:
+                return None
+            return f"{short(self.launch)}-{short(self.capture)}"
+        if self.kind == "data_fanout":
+            return f"{short(self.launch)}-{short(self.buffer)}-{FANOUT}x{short(self.capture)}"
+        if self.launch == self.capture:
+            return f"clock-{short(self.buffer)}-{FANOUT}x{short(self.capture)}"
+        return (f"clock-{short(self.buffer)}-{short(self.launch)}"
+                f"+{FANOUT - 1}x{short(self.capture)}")
+
+    def label(self, pin=None):
+        point = f"{float(self.slew):g}ns/{float(self.load) * 1e3:g}fF"
+        parts = [part for part in (self.path_name(), pin) if part]
+        return "/".join(parts + [point])
 
     def point(self):
         return f"{self.slew},{self.load}"
 
+    def sta_path(self):
+        return f"{self.kind},{self.launch},{self.capture},{self.buffer}"
+
+    def cells(self):
+        names = [self.launch, self.capture]
+        return names + ([self.buffer] if self.buffer != NO_BUFFER else [])
+
 
 def parse_cases(text, source="cases"):
+    lines = text.splitlines()
+    if not lines:
+        raise GateError(f"{source}: empty file")
+    header = [field.strip() for field in lines[0].split(",")]
+    if header != list(CASE_COLUMNS):
+        raise GateError(f"{source}: header '{lines[0]}' is not '{','.join(CASE_COLUMNS)}'")
+
     cases = []
-    for index, line in enumerate(data_lines(text, CASE_COLUMNS, source), 2):
+    for index, line in enumerate(lines[1:], 2):
         where = f"{source}:{index}"
-        fields = row_fields(line, CASE_COLUMNS, where)
-        slew = number(fields[0], f"{where}: clock slew")
-        load = number(fields[1], f"{where}: wire load")
+        kind, launch, capture, buffer, slew_text, load_text = \
+            row_fields(line, CASE_COLUMNS, where)
+        if kind not in KINDS:
+            raise GateError(f"{where}: path '{kind}' is not one of {', '.join(KINDS)}")
+        for role, cell in (("launch", launch), ("capture", capture)):
+            if cell not in FLOPS:
+                raise GateError(f"{where}: {role} cell '{cell}' is not one of "
+                                f"{', '.join(FLOPS)}")
+        if kind == "flop" and buffer != NO_BUFFER:
+            raise GateError(f"{where}: a flop path has buffer '{NO_BUFFER}', not '{buffer}'")
+        if kind != "flop" and buffer not in BUFFERS:
+            raise GateError(f"{where}: buffer '{buffer}' is not one of {', '.join(BUFFERS)}")
+        slew = number(slew_text, f"{where}: clock slew")
+        load = number(load_text, f"{where}: wire load")
         if slew <= 0:
-            raise GateError(f"{where}: clock slew '{fields[0]}' is not positive")
+            raise GateError(f"{where}: clock slew '{slew_text}' is not positive")
         if load < 0:
-            raise GateError(f"{where}: wire load '{fields[1]}' is negative")
-        if any((case.slew, case.load) == (slew, load) for case in cases):
+            raise GateError(f"{where}: wire load '{load_text}' is negative")
+        case = Case(slew, load, kind, launch, capture, buffer)
+        if any(other.key() == case.key() for other in cases):
             raise GateError(f"{where}: case given twice")
-        cases.append(Case(slew, load))
+        cases.append(case)
     if not cases:
         raise GateError(f"{source}: no case")
     return cases
+
+
+# ----------------------------------------------------------------------------
+# Kit buffer library
+# ----------------------------------------------------------------------------
+CELL_HEAD_RE = re.compile(r"\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)\s*")
+
+
+def top_groups(text):
+    """(head, start, end) of every group directly inside the library group.
+    Comments and strings are skipped, and the library group must close at
+    the end of the text."""
+    groups = []
+    depth = 0
+    statement = 0
+    head = None
+    index = 0
+    closed = False
+    while index < len(text) and not closed:
+        if text.startswith("/*", index):
+            end = text.find("*/", index + 2)
+            if end < 0:
+                raise GateError("Liberty text has an unclosed comment")
+            index = end + 2
+            continue
+        char = text[index]
+        if char == '"':
+            end = index + 1
+            while end < len(text) and text[end] != '"':
+                end += 2 if text[end] == "\\" else 1
+            if end >= len(text):
+                raise GateError("Liberty text has an unclosed string")
+            index = end + 1
+            continue
+        if char == "{":
+            depth += 1
+            if depth == 2:
+                head = (text[statement:index], statement)
+        elif char == "}":
+            if depth == 0:
+                raise GateError("Liberty text closes a group it never opened")
+            if depth == 2:
+                groups.append((head[0], head[1], index + 1))
+            depth -= 1
+            closed = depth == 0
+        if char in "{};" and depth <= 1:
+            statement = index + 1
+        index += 1
+    if not closed:
+        raise GateError("Liberty text ends inside a group")
+    if text[index:].strip():
+        raise GateError("Liberty text goes on after its library group")
+    return groups
+
+
+def cell_library(text, names):
+    """The header of a Liberty library and the named cell groups, as a
+    library that holds no other cell."""
+    groups = top_groups(text)
+    cells = []
+    for head, start, end in groups:
+        match = CELL_HEAD_RE.fullmatch(head)
+        if match:
+            cells.append((match.group(1), start, end))
+    if not cells:
+        raise GateError("Liberty text holds no cell group")
+    header_end = cells[0][1]
+    if any(not CELL_HEAD_RE.fullmatch(head) and start > header_end
+           for head, start, _ in groups):
+        raise GateError("Liberty text holds a group other than a cell after its first cell")
+
+    parts = [text[:header_end]]
+    for name in names:
+        found = [(start, end) for cell, start, end in cells if cell == name]
+        if len(found) != 1:
+            raise GateError(f"Liberty text holds {len(found)} cell groups {name}, not one")
+        start, end = found[0]
+        parts.append(text[start:end])
+    parts.append("\n}\n")
+    return "".join(parts)
 
 
 # ----------------------------------------------------------------------------
@@ -130,20 +314,27 @@ WIRE_TOLERANCE   = Decimal("1e-6")   # pF, OpenSTA keeps loads in single precisi
 
 
 class PathReport:
-    def __init__(self, arrival_ps, slew_ps, cap_pf):
+    """Arrival and slew at ff2's D in ps, the clock arrival at the clock
+    pins in ps on a clock fanout, and the load each driver row was looked
+    up at by net."""
+
+    def __init__(self, arrival_ps, slew_ps, caps, clock_ps=None):
         self.arrival_ps = arrival_ps
         self.slew_ps = slew_ps
-        self.cap_pf = cap_pf
+        self.caps = caps
+        self.clock_ps = clock_ps
 
 
 def split_sections(text, cases):
-    """Report text by ('path', case index, edge) and ('net', case index). The
-    markers must come in the order the script writes them."""
+    """Report text by ('path', case index, edge) and ('net', case index,
+    net). The markers must come in the order the script writes them."""
     expected = []
     for index, case in enumerate(cases):
         for edge in EDGES:
-            expected.append((("path", index, edge), ["path", case.slew, case.load, edge]))
-        expected.append((("net", index), ["net", case.slew, case.load]))
+            expected.append((("path", index, edge),
+                             ["path", str(index + 1), case.slew, case.load, edge]))
+        for net in NETS[case.kind]:
+            expected.append((("net", index, net), ["net", str(index + 1), net]))
     expected.append((("end",), ["end"]))
 
     sections = {}
@@ -155,15 +346,15 @@ def split_sections(text, cases):
             if key is None:
                 raise GateError(f"OpenSTA marker '{line}' after the end")
             seen = line[len(MARKER):].split()
-            if len(seen) != len(words) or seen[0] != words[0] or \
-                    (words[0] == "path" and seen[3] != words[3]):
-                raise GateError(f"OpenSTA marker '{line}' where "
-                                f"'{' '.join(map(str, words))}' is expected")
-            if words[0] in ("path", "net"):
-                echoed = (number(seen[1], "slew"), number(seen[2], "load"))
-                if echoed != (words[1], words[2]):
+            wanted = " ".join(map(str, words))
+            if len(seen) != len(words) or seen[0] != words[0] or seen[1:2] != words[1:2] \
+                    or seen[-1] != words[-1]:
+                raise GateError(f"OpenSTA marker '{line}' where '{wanted}' is expected")
+            if words[0] == "path":
+                echoed = (number(seen[2], "slew"), number(seen[3], "load"))
+                if echoed != (words[2], words[3]):
                     raise GateError(f"OpenSTA marker '{line}' is not for "
-                                    f"{words[1]},{words[2]}")
+                                    f"{words[2]},{words[3]}")
             current = key
             sections[key] = []
             continue
@@ -204,11 +395,42 @@ def row_values(line, spans, description_start):
     return dict(zip(COLUMNS, values)), line[description_start:].strip()
 
 
-def parse_path(text, edge, clock_slew):
-    """Arrival and slew at the capture flop's D in ps, with the load that
-    the launch flop's Q was looked up at."""
-    lines = text.splitlines()
+DRIVER = ("Cap", "Slew", "Delay", "Time")
+PIN    = ("Slew", "Time")
+TIME   = ("Time",)
+
+
+def path_rows(case, edge):
+    """(role, description, needed columns) of the data path rows, in order."""
     arrow = "^" if edge == "rise" else "v"
+    launch, capture, buffer = case.launch, case.capture, case.buffer
+    if case.kind == "clock_fanout":
+        rows = [
+            ("edge",    "clock clock (rise edge)",           TIME),
+            ("latency", "clock source latency",              TIME),
+            ("source",  "^ clock (in)",                      PIN),
+            ("tree",    f"^ buf0/{BUFFER_OUTPUT} ({buffer})", DRIVER),
+        ]
+    else:
+        rows = [
+            ("edge",    "clock clock (rise edge)",           TIME),
+            ("latency", "clock network delay (ideal)",       TIME),
+        ]
+    rows += [
+        ("clock_pin", f"^ ff1/{CLOCK_PIN} ({launch})",       PIN),
+        ("launch",    f"{arrow} ff1/{OUTPUT_PIN} ({launch})", DRIVER),
+    ]
+    if case.kind == "data_fanout":
+        rows.append(("buffer", f"{arrow} buf0/{BUFFER_OUTPUT} ({buffer})", DRIVER))
+    rows += [
+        ("capture", f"{arrow} ff2/{DATA_PIN} ({capture})",   PIN),
+        ("arrival", "data arrival time",                     TIME),
+    ]
+    return rows
+
+
+def parse_path(text, case, edge):
+    lines = text.splitlines()
     wanted_heads = {
         "Startpoint": f"ff1 {FLOP_LINE}",
         "Endpoint":   f"ff2 {FLOP_LINE}",
@@ -238,16 +460,8 @@ def parse_path(text, edge, clock_slew):
     index += 2
 
     # Data path rows, in order
-    rows = [
-        ("clock clock (rise edge)",          ("Time",)),
-        ("clock network delay (ideal)",      ("Time",)),
-        (f"^ ff1/{CLOCK_PIN} ({CELL})",      ("Slew", "Time")),
-        (f"{arrow} ff1/{OUTPUT_PIN} ({CELL})", ("Cap", "Slew", "Delay", "Time")),
-        (f"{arrow} ff2/{DATA_PIN} ({CELL})", ("Slew", "Time")),
-        ("data arrival time",                ("Time",)),
-    ]
-    found = []
-    for description, needed in rows:
+    found = {}
+    for role, description, needed in path_rows(case, edge):
         if index >= len(lines):
             raise GateError(f"OpenSTA path report ends before '{description}'")
         line = lines[index]
@@ -259,21 +473,37 @@ def parse_path(text, edge, clock_slew):
         for column in needed:
             if values[column] is None:
                 raise GateError(f"OpenSTA path row '{line.strip()}' has no {column}")
-        found.append(values)
-    clock, network, clock_pin, launch, capture, arrival = found
+        found[role] = values
 
-    for values, what in ((clock, "clock edge"), (network, "clock network"),
-                         (clock_pin, "launch clock pin")):
-        if values["Time"] != 0:
-            raise GateError(f"OpenSTA {what} at {values['Time']} ns, not at zero")
-    if not close(clock_pin["Slew"], clock_slew, REPORT_TOLERANCE):
-        raise GateError(f"OpenSTA clock slew {clock_pin['Slew']} ns, not {clock_slew} ns")
-    if not close(capture["Time"], launch["Time"], REPORT_TOLERANCE) \
+    # The clock edge, at its pin or at the clock port
+    for role, what in (("edge", "clock edge"), ("latency", "clock latency")):
+        if found[role]["Time"] != 0:
+            raise GateError(f"OpenSTA {what} at {found[role]['Time']} ns, not at zero")
+    source = found["source" if case.kind == "clock_fanout" else "clock_pin"]
+    if source["Time"] != 0:
+        raise GateError(f"OpenSTA clock source at {source['Time']} ns, not at zero")
+    if not close(source["Slew"], case.slew, REPORT_TOLERANCE):
+        raise GateError(f"OpenSTA clock slew {source['Slew']} ns, not {case.slew} ns")
+
+    clock_ps = None
+    if case.kind == "clock_fanout":
+        tree, pin = found["tree"], found["clock_pin"]
+        if not close(pin["Time"], tree["Time"], REPORT_TOLERANCE) \
+                or not close(pin["Slew"], tree["Slew"], REPORT_TOLERANCE):
+            raise GateError("OpenSTA clock at the launch flop differs from the buffer output")
+        if tree["Time"] <= 0:
+            raise GateError("OpenSTA clock arrival at the clock pins is not positive")
+        clock_ps = pin["Time"] * PS_PER_NS
+
+    # No wire delay between the last driver and the capture pin
+    last = found["buffer" if case.kind == "data_fanout" else "launch"]
+    capture, arrival = found["capture"], found["arrival"]
+    if not close(capture["Time"], last["Time"], REPORT_TOLERANCE) \
             or not close(arrival["Time"], capture["Time"], REPORT_TOLERANCE):
-        raise GateError("OpenSTA arrival at the capture flop differs from the launch")
-    if not close(capture["Slew"], launch["Slew"], REPORT_TOLERANCE):
-        raise GateError("OpenSTA slew at the capture flop differs from the launch")
-    if launch["Time"] <= 0 or capture["Slew"] <= 0:
+        raise GateError("OpenSTA arrival at the capture flop differs from its driver")
+    if not close(capture["Slew"], last["Slew"], REPORT_TOLERANCE):
+        raise GateError("OpenSTA slew at the capture flop differs from its driver")
+    if last["Time"] <= 0 or capture["Slew"] <= 0:
         raise GateError("OpenSTA arrival or slew is not positive")
 
     # Required side, read up to its slack only
@@ -281,8 +511,13 @@ def parse_path(text, edge, clock_slew):
     if not rest or not re.fullmatch(r"\S+\s+slack \((MET|VIOLATED)\)", rest[-1]):
         raise GateError("OpenSTA path report has no slack line")
 
-    return PathReport(arrival["Time"] * PS_PER_NS, capture["Slew"] * PS_PER_NS,
-                      launch["Cap"])
+    caps = {"stage": found["launch"]["Cap"]}
+    if case.kind == "data_fanout":
+        caps["fanout"] = found["buffer"]["Cap"]
+    if case.kind == "clock_fanout":
+        caps["tree"] = found["tree"]["Cap"]
+    return PathReport(arrival["Time"] * PS_PER_NS, capture["Slew"] * PS_PER_NS, caps,
+                      clock_ps)
 
 
 def capacitance_range(text, what):
@@ -294,8 +529,24 @@ def capacitance_range(text, what):
     return low, high
 
 
-def parse_net(text, wire_load):
-    """Least and greatest total capacitance of the net 'stage' in pF."""
+def net_pins(case, net):
+    """Driver pin and load pins of a net as report_net names them."""
+    launch, capture, buffer = case.launch, case.capture, case.buffer
+    launch_q = f"ff1/{OUTPUT_PIN} output ({launch})"
+    if net == "stage" and case.kind == "data_fanout":
+        return launch_q, [f"buf0/{BUFFER_INPUT} input ({buffer})"]
+    if net == "stage":
+        return launch_q, [f"ff2/{DATA_PIN} input ({capture})"]
+    driver = f"buf0/{BUFFER_OUTPUT} output ({buffer})"
+    if net == "fanout":
+        return driver, [f"ff{index}/{DATA_PIN} input ({capture})"
+                        for index in range(2, FANOUT + 2)]
+    return driver, [f"ff1/{CLOCK_PIN} input ({launch})"] + \
+        [f"ff{index}/{CLOCK_PIN} input ({capture})" for index in range(2, FANOUT + 1)]
+
+
+def parse_net(text, case, net):
+    """Least and greatest total capacitance of a net in pF."""
     values = {}
     lists = {"Driver pins": [], "Load pins": []}
     current = None
@@ -305,7 +556,7 @@ def parse_net(text, wire_load):
         if not stripped:
             current = None
             continue
-        if stripped == "Net stage" and not named:
+        if stripped == f"Net {net}" and not named:
             named = True
             continue
         if stripped in lists:
@@ -320,54 +571,77 @@ def parse_net(text, wire_load):
         values[name] = value.strip()
 
     if not named:
-        raise GateError("OpenSTA net report is not for net stage")
+        raise GateError(f"OpenSTA net report is not for net {net}")
     for name in ("Pin capacitance", "Wire capacitance", "Total capacitance",
                  "Number of drivers", "Number of loads"):
         if name not in values:
             raise GateError(f"OpenSTA net report has no {name}")
+    wire_load = case.load if net == "stage" else Decimal(0)
     wire = number(values["Wire capacitance"], "wire capacitance")
     if not close(wire, wire_load, WIRE_TOLERANCE):
-        raise GateError(f"OpenSTA wire capacitance {wire} pF, not {wire_load} pF")
-    if values["Number of drivers"] != "1" or values["Number of loads"] != "1":
-        raise GateError("net stage does not have one driver and one load")
-    if lists["Driver pins"] != [f"ff1/{OUTPUT_PIN} output ({CELL})"]:
-        raise GateError(f"net stage driven by {lists['Driver pins']}")
-    if len(lists["Load pins"]) != 1 or \
-            not lists["Load pins"][0].startswith(f"ff2/{DATA_PIN} input ({CELL}) "):
-        raise GateError(f"net stage loads {lists['Load pins']}")
-    pin_low, pin_high = capacitance_range(values["Pin capacitance"], "pin capacitance")
+        raise GateError(f"OpenSTA wire capacitance {wire} pF on {net}, not {wire_load} pF")
+
+    driver, loads = net_pins(case, net)
+    if values["Number of drivers"] != "1" or values["Number of loads"] != str(len(loads)):
+        raise GateError(f"net {net} does not have one driver and {len(loads)} loads")
+    if lists["Driver pins"] != [driver]:
+        raise GateError(f"net {net} driven by {lists['Driver pins']}")
+    seen = sorted(lists["Load pins"])
+    if len(seen) != len(loads) or \
+            not all(line.startswith(load + " ") for line, load in zip(seen, sorted(loads))):
+        raise GateError(f"net {net} loads {lists['Load pins']}")
+    pin_low, _ = capacitance_range(values["Pin capacitance"], "pin capacitance")
     if pin_low <= 0:
-        raise GateError("OpenSTA sees no pin capacitance on net stage")
+        raise GateError(f"OpenSTA sees no pin capacitance on net {net}")
     return capacitance_range(values["Total capacitance"], "total capacitance")
 
 
 def parse_sta(text, cases):
-    """Path reports by (case index, edge). The load each lookup used must be
-    the capture pin plus the wire load."""
+    """Path reports by (case index, edge). The load each driver row used
+    must be the capacitance of the net it drives."""
     sections = split_sections(text, cases)
     results = {}
     for index, case in enumerate(cases):
-        low, high = parse_net(sections[("net", index)], case.load)
+        ranges = {net: parse_net(sections[("net", index, net)], case, net)
+                  for net in NETS[case.kind]}
         for edge in EDGES:
-            path = parse_path(sections[("path", index, edge)], edge, case.slew)
-            if not low - REPORT_TOLERANCE <= path.cap_pf <= high + REPORT_TOLERANCE:
-                raise GateError(f"OpenSTA looked up {path.cap_pf} pF for {case.label()} "
-                                f"{edge}, the net holds {low} to {high} pF")
+            path = parse_path(sections[("path", index, edge)], case, edge)
+            for net, cap in path.caps.items():
+                low, high = ranges[net]
+                if not low - REPORT_TOLERANCE <= cap <= high + REPORT_TOLERANCE:
+                    raise GateError(f"OpenSTA looked up {cap} pF on {net} for "
+                                    f"{case.label()} {edge}, the net holds {low} to "
+                                    f"{high} pF")
             results[(index, edge)] = path
+        if case.kind == "clock_fanout" and \
+                results[(index, "rise")].clock_ps != results[(index, "fall")].clock_ps:
+            raise GateError(f"OpenSTA clock arrival of {case.label()} differs between "
+                            f"its two reports")
     return results
 
 
 # ----------------------------------------------------------------------------
 # ngspice output
 # ----------------------------------------------------------------------------
-MEASURES = ("t_clock", "t_stage", "t_low", "t_high",
-            "stage_start", "stage_end", "ff2_start", "ff2_end")
+MEASURES = {
+    "flop": ("t_clock", "t_stage", "t_low", "t_high",
+             "stage_start", "stage_end", "ff2_start", "ff2_end"),
+    "data_fanout": ("t_clock", "t_stage", "t_fanout", "t_low", "t_high",
+                    "stage_start", "stage_end", "fanout_start", "fanout_end",
+                    "ff2_start", "ff2_end"),
+    "clock_fanout": ("t_clock", "t_tree", "t_stage", "t_low", "t_high",
+                     "tree_start", "tree_end", "stage_start", "stage_end",
+                     "ff2_start", "ff2_end"),
+}
+# Node whose crossing ends the timed path
+END_MEASURE = {"flop": "t_stage", "data_fanout": "t_fanout", "clock_fanout": "t_stage"}
+
 MEAS_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 TROUBLE_RE = re.compile(r"\berror\b|\bfailed\b|timestep too small|"
                         r"simulation interrupted|aborted|doAnalyses", re.IGNORECASE)
 
 
-def parse_measures(text, names=MEASURES):
+def parse_measures(text, names=MEASURES["flop"]):
     """Measure results by name. Every measure must be reported once, and a
     failed measure or an ngspice error fails the run."""
     found = {}
@@ -409,28 +683,33 @@ def new_level(edge):
 
 
 class Bench:
-    """Source points in ns. The preparatory rises load the old level into
-    both flops, so the capture flop holds it through the test edge."""
+    """Source points in ns. Only the test rise has the case's slew. The
+    preparatory rises load the old level into every flop, so the capture
+    flops hold it through the test edge."""
 
     def __init__(self, clock_slew_ns, edge):
+        fast = ramp_of(FAST_SLEW_NS)
         ramp = ramp_of(clock_slew_ns)
-        period = 2 * ramp + HIGH_NS + LOW_NS
-        rises = [START_NS + count * period for count in range(PREP_EDGES + 1)]
+        period = 2 * fast + HIGH_NS + LOW_NS
+        rises = [START_NS + count * period for count in range(PREP_EDGES)]
+        last_fall = rises[-1] + 2 * fast + HIGH_NS
+        data_start = last_fall + DATA_LEAD_NS
+        data_end = data_start + ramp_of(DATA_SLEW_NS)
+        test_start = data_end + SETTLE_NS
 
         self.clock = [(0.0, 0.0)]
-        for start in rises[:-1]:
-            self.clock += [(start, 0.0), (start + ramp, VDD),
-                           (start + ramp + HIGH_NS, VDD), (start + 2 * ramp + HIGH_NS, 0.0)]
-        self.clock += [(rises[-1], 0.0), (rises[-1] + ramp, VDD)]
-        self.test_rise = len(rises)
-        self.test_start = rises[-1]
-        self.test_edge = rises[-1] + ramp / 2
+        for start in rises:
+            self.clock += [(start, 0.0), (start + fast, VDD),
+                           (start + fast + HIGH_NS, VDD), (start + 2 * fast + HIGH_NS, 0.0)]
+        self.clock += [(test_start, 0.0), (test_start + ramp, VDD)]
+        self.test_rise = PREP_EDGES + 1
+        self.test_start = test_start
+        self.test_edge = test_start + ramp / 2
 
-        data_start = rises[-2] + 2 * ramp + HIGH_NS + DATA_LEAD_NS
         self.data = [(0.0, old_level(edge)), (data_start, old_level(edge)),
-                     (data_start + ramp_of(DATA_SLEW_NS), new_level(edge))]
+                     (data_end, new_level(edge))]
 
-        self.end = rises[-1] + ramp + AFTER_NS
+        self.end = test_start + ramp + AFTER_NS
         self.stop = stop_time(self.end)
 
 
@@ -442,12 +721,65 @@ def ns(value):
     return f"{value:.6f}n"
 
 
+def connections(case):
+    """(instance, cell, pin to node) of every cell on the bench, as
+    timed_path.tcl builds the same path for OpenSTA. An output left out is
+    open."""
+    def flop(name, cell, clock, data, output):
+        pins = {CLOCK_PIN: clock, DATA_PIN: data}
+        pins.update({pin: "vdd" for pin in TIE_HIGH})
+        if output:
+            pins[OUTPUT_PIN] = output
+        return (name, cell, pins)
+
+    launch, capture, buffer = case.launch, case.capture, case.buffer
+    if case.kind == "flop":
+        return [flop("ff1", launch, "clk", "data", "stage"),
+                flop("ff2", capture, "clk", "stage", "ff2_q")]
+    if case.kind == "data_fanout":
+        return [flop("ff1", launch, "clk", "data", "stage"),
+                ("buf0", buffer, {BUFFER_INPUT: "stage", BUFFER_OUTPUT: "fanout"}),
+                flop("ff2", capture, "clk", "fanout", "ff2_q")] + \
+            [flop(f"ff{index}", capture, "clk", "fanout", None)
+             for index in range(3, FANOUT + 2)]
+    return [("buf0", buffer, {BUFFER_INPUT: "clk", BUFFER_OUTPUT: "tree"}),
+            flop("ff1", launch, "tree", "data", "stage"),
+            flop("ff2", capture, "tree", "stage", "ff2_q")] + \
+        [flop(f"ff{index}", capture, "tree", "data", None) for index in range(3, FANOUT + 1)]
+
+
+def ports_of(cell):
+    return FLOPS.get(cell) or BUFFERS[cell]
+
+
+def instance_line(name, cell, pins):
+    """Nodes in the kit's port order. Only an output may be left open, and
+    an open output gets a node of its own."""
+    nodes = []
+    for port in ports_of(cell):
+        if port in pins:
+            nodes.append(pins[port])
+        elif port in SUPPLIES:
+            nodes.append(SUPPLIES[port])
+        elif port in (CLOCK_PIN, DATA_PIN, BUFFER_INPUT) + TIE_HIGH:
+            raise GateError(f"input {port} of {name} ({cell}) is not connected")
+        else:
+            nodes.append(f"{name}_{port.lower()}")
+    unknown = set(pins) - set(ports_of(cell))
+    if unknown:
+        raise GateError(f"{cell} has no port {', '.join(sorted(unknown))}")
+    return f"x{name} {' '.join(nodes)} {cell}"
+
+
 def deck(template, pdk_root, case, edge):
     bench = Bench(float(case.slew), edge)
     load_ff = float(case.load) * 1e3
     wire = f"cwire stage 0 {load_ff:g}f" if case.load > 0 else "* none"
+    instances = "\n".join(instance_line(*item) for item in connections(case))
     fields = {
-        "cell": CELL,
+        "launch": case.launch,
+        "capture": case.capture,
+        "buffer": case.buffer,
         "models": MODELS,
         "netlist": str(Path(pdk_root) / NETLIST),
         "temp": TEMP,
@@ -457,6 +789,7 @@ def deck(template, pdk_root, case, edge):
         "high": f"{VDD * HIGH_SHARE:g}",
         "clock": pwl(bench.clock),
         "data": pwl(bench.data),
+        "instances": instances,
         "wire": wire,
         "step": ns(STEP_NS),
         "stop": ns(bench.stop),
@@ -476,27 +809,41 @@ def settled(value, rail):
     return abs(float(value) - rail) < SETTLED_SHARE * VDD
 
 
-def spice_result(found, bench, edge):
-    """Arrival and slew at the capture flop's D in ps from one run's
-    measures. A bench that did not behave as planned raises."""
+def spice_result(found, bench, edge, kind="flop"):
+    """Arrival and slew at ff2's D in ps, and on a clock fanout the clock
+    arrival at the clock pins in ps, from one run's measures. A bench that
+    did not behave as planned raises."""
     clock_ns = float(found["t_clock"]) * 1e9
     if abs(clock_ns - bench.test_edge) * 1e3 > PLAN_LIMIT_PS:
         raise GateError(f"test clock edge at {clock_ns:.6f} ns, planned "
                         f"{bench.test_edge:.6f} ns")
-    for name, rail in (("stage_start", old_level(edge)), ("stage_end", new_level(edge)),
-                       ("ff2_start", old_level(edge)), ("ff2_end", old_level(edge))):
+    rails = [("stage_start", old_level(edge)), ("stage_end", new_level(edge)),
+             ("ff2_start", old_level(edge)), ("ff2_end", old_level(edge))]
+    if kind == "data_fanout":
+        rails += [("fanout_start", old_level(edge)), ("fanout_end", new_level(edge))]
+    if kind == "clock_fanout":
+        rails += [("tree_start", 0.0), ("tree_end", VDD)]
+    for name, rail in rails:
         if not settled(found[name], rail):
             raise GateError(f"{name} is {float(found[name]):.4f} V, not near {rail:g} V")
 
-    arrival = (found["t_stage"] - found["t_clock"]) * PS_PER_NS * Decimal("1e9")
+    to_ps = PS_PER_NS * Decimal("1e9")
+    arrival = (found[END_MEASURE[kind]] - found["t_clock"]) * to_ps
     if edge == "rise":
         slew = found["t_high"] - found["t_low"]
     else:
         slew = found["t_low"] - found["t_high"]
-    slew *= PS_PER_NS * Decimal("1e9")
+    slew *= to_ps
     if arrival <= 0 or slew <= 0:
         raise GateError("arrival or slew at the capture flop is not positive")
-    return arrival, slew
+    if kind != "clock_fanout":
+        return arrival, slew, None
+
+    clock = (found["t_tree"] - found["t_clock"]) * to_ps
+    if not 0 < clock < arrival:
+        raise GateError(f"clock arrival {clock:.3f} ps at the clock pins is not between "
+                        f"zero and the data arrival")
+    return arrival, slew, clock
 
 
 # ----------------------------------------------------------------------------
@@ -605,35 +952,63 @@ def report(figures, out=None):
     return passed, failed
 
 
+def later_clock(runs):
+    """Greatest clock arrival of a clock fanout's runs, or the first failure
+    text. The data level on the flops moves the clock pins' charge a little,
+    so the runs differ slightly and the late analysis takes the later."""
+    for run in runs:
+        if isinstance(run, str):
+            return run
+    return max(run[2] for run in runs)
+
+
 def figures_of(cases, sta_values, sta_problem, spice_runs):
-    """spice_runs maps (case index, edge) to (arrival, slew) or a failure
-    text."""
+    """spice_runs maps (case index, edge) to (arrival, slew, clock) or a
+    failure text. Flop paths compare arrival and slew at the capture pin,
+    fanout paths their arrivals only."""
+    def compared(name, spice_value, index, edge, attribute):
+        figure = Figure(name)
+        if isinstance(spice_value, str):
+            figure.problem = f"ngspice: {spice_value}"
+        else:
+            figure.spice = spice_value
+        if sta_problem:
+            figure.problem = figure.problem or f"OpenSTA: {sta_problem}"
+        else:
+            figure.sta = getattr(sta_values[(index, edge)], attribute)
+        return figure
+
     figures = []
     for index, case in enumerate(cases):
+        quantities = QUANTITIES if case.kind == "flop" else ("arrival",)
+        pin = None
+        if case.kind == "clock_fanout":
+            clock = later_clock([spice_runs[(index, edge)] for edge in EDGES])
+            figures.append(compared(f"arrival_rise/{case.label(CLOCK_PIN)}", clock,
+                                    index, "rise", "clock_ps"))
+            pin = OUTPUT_PIN
         for edge in EDGES:
             spice = spice_runs[(index, edge)]
-            for position, quantity in enumerate(QUANTITIES):
-                figure = Figure(f"{quantity}_{edge}/{case.label()}")
-                if isinstance(spice, str):
-                    figure.problem = f"ngspice: {spice}"
-                else:
-                    figure.spice = spice[position]
-                if sta_problem:
-                    figure.problem = figure.problem or f"OpenSTA: {sta_problem}"
-                else:
-                    path = sta_values[(index, edge)]
-                    figure.sta = path.arrival_ps if quantity == "arrival" else path.slew_ps
-                figures.append(figure)
+            for position, quantity in enumerate(quantities):
+                value = spice if isinstance(spice, str) else spice[position]
+                figures.append(compared(f"{quantity}_{edge}/{case.label(pin)}", value,
+                                        index, edge, f"{quantity}_ps"))
     return figures
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run_sta(sta, liberty, cases, work):
-    env = sta_environment(liberty, CELL, CLOCK_PIN, [case.point() for case in cases],
+def run_sta(sta, liberty, cases, work, buffer_liberty=None):
+    extra = {}
+    if buffer_liberty:
+        extra = {"STA_BUFFER_LIBERTY": str(buffer_liberty),
+                 "STA_BUFFER_INPUT": BUFFER_INPUT, "STA_BUFFER_OUTPUT": BUFFER_OUTPUT}
+    env = sta_environment(liberty, cases[0].launch, CLOCK_PIN,
+                          [case.point() for case in cases],
+                          STA_PATHS=" ".join(case.sta_path() for case in cases),
                           STA_DATA_PIN=DATA_PIN, STA_OUTPUT_PIN=OUTPUT_PIN,
-                          STA_TIE_HIGH=" ".join(TIE_HIGH))
+                          STA_TIE_HIGH=" ".join(TIE_HIGH), **extra)
     try:
         done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
                               cwd=work, env=env, capture_output=True, text=True,
@@ -670,7 +1045,7 @@ def run_spice(ngspice, pdk_root, template, case, edge, work, tag):
     if done.returncode != 0:
         raise GateError(f"{tag} exit status {done.returncode}{last_line(done.stderr)}")
     try:
-        return spice_result(parse_measures(log), bench, edge)
+        return spice_result(parse_measures(log, MEASURES[case.kind]), bench, edge, case.kind)
     except GateError as error:
         raise GateError(f"{tag}: {error}")
 
@@ -678,24 +1053,25 @@ def run_spice(ngspice, pdk_root, template, case, edge, work, tag):
 # ----------------------------------------------------------------------------
 # Setup
 # ----------------------------------------------------------------------------
-def check_subcircuit(netlist_text):
-    """The benches connect the cell by position, so its port order must be
+def check_subcircuit(netlist_text, cell):
+    """The benches connect each cell by position, so its port order must be
     the one they were written for."""
-    wanted = [CELL.lower()] + [port.lower() for port in PORTS]
+    ports = ports_of(cell)
+    wanted = [cell.lower()] + [port.lower() for port in ports]
     for line in netlist_text.splitlines():
         words = line.lower().split()
-        if words[:2] == [".subckt", CELL.lower()]:
+        if words[:2] == [".subckt", cell.lower()]:
             if words[1:] != wanted:
-                raise GateError(f"{CELL} ports in the kit netlist are "
-                                f"'{' '.join(line.split()[2:])}', not '{' '.join(PORTS)}'")
+                raise GateError(f"{cell} ports in the kit netlist are "
+                                f"'{' '.join(line.split()[2:])}', not '{' '.join(ports)}'")
             return
-    raise GateError(f"no subcircuit {CELL} in the kit netlist")
+    raise GateError(f"no subcircuit {cell} in the kit netlist")
 
 
 def arguments(argv):
     parser = argparse.ArgumentParser(
-        description="Times a flop-to-flop path in OpenSTA with a library under test "
-                    "and compares it with ngspice of the same path.")
+        description="Times flip-flop paths in OpenSTA with a library under test "
+                    "and compares them with ngspice of the same paths.")
     parser.add_argument("--liberty", required=True, help="library under test")
     parser.add_argument("--work", required=True, help="folder for decks and logs")
     parser.add_argument("--jobs", type=positive_count, default=os.cpu_count() or 1,
@@ -708,18 +1084,23 @@ def arguments(argv):
 
 
 class Setup:
-    def __init__(self, cases, liberty, sta, ngspice, pdk_root, template, work):
+    def __init__(self, cases, liberty, sta, ngspice, pdk_root, templates, work,
+                 buffer_liberty):
         self.cases = cases
         self.liberty = liberty
         self.sta = sta
         self.ngspice = ngspice
         self.pdk_root = pdk_root
-        self.template = template
+        self.templates = templates
         self.work = work
+        self.buffer_liberty = buffer_liberty
 
 
 def prepare(options):
     cases = parse_cases(read_text(options.cases, "cases"), str(options.cases))
+    kinds = sorted({case.kind for case in cases}, key=KINDS.index)
+    cells = sorted({cell for case in cases for cell in case.cells()})
+    buffers = sorted({case.buffer for case in cases if case.buffer != NO_BUFFER})
 
     liberty = readable_library(options.liberty)
     sta = shutil.which(options.sta)
@@ -730,7 +1111,7 @@ def prepare(options):
         raise GateError(f"{options.ngspice} is not on PATH")
     if not SCRIPT.is_file():
         raise GateError(f"OpenSTA script {SCRIPT.name} is missing")
-    template = read_text(TEMPLATE, "deck template")
+    templates = {kind: read_text(TEMPLATES[kind], "deck template") for kind in kinds}
 
     if not options.pdk_root:
         raise GateError("PDK_ROOT is not set")
@@ -738,15 +1119,24 @@ def prepare(options):
     spiceinit = pdk_root / SPICEINIT
     if not spiceinit.is_file():
         raise GateError(f"kit spiceinit not found under PDK_ROOT ({SPICEINIT})")
-    check_subcircuit(read_text(pdk_root / NETLIST, "kit netlist"))
+    netlist = read_text(pdk_root / NETLIST, "kit netlist")
+    for cell in cells:
+        check_subcircuit(netlist, cell)
+    kit_text = read_text(pdk_root / KIT_LIBERTY, "kit Liberty") if buffers else None
 
+    # The buffer cells' extract of the kit's Liberty is a run-time copy, so it
+    # is written outside the project and removed after the run
     work = Path(options.work).resolve()
+    buffer_liberty = None
     try:
         work.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(spiceinit, work / ".spiceinit")
+        if buffers:
+            buffer_liberty = Path(tempfile.mkdtemp(prefix="slipcq_kit_")) / "kit_buffers.lib"
+            buffer_liberty.write_text(cell_library(kit_text, buffers))
     except OSError as error:
         raise GateError(f"cannot prepare work folder {options.work}: {error.strerror}")
-    return Setup(cases, liberty, sta, ngspice, pdk_root, template, work)
+    return Setup(cases, liberty, sta, ngspice, pdk_root, templates, work, buffer_liberty)
 
 
 # ----------------------------------------------------------------------------
@@ -754,22 +1144,34 @@ def prepare(options):
 # ----------------------------------------------------------------------------
 def gate(options, out=None):
     setup = prepare(options)
+    try:
+        return timed(setup, options, out)
+    finally:
+        if setup.buffer_liberty:
+            shutil.rmtree(setup.buffer_liberty.parent, ignore_errors=True)
+
+
+def timed(setup, options, out):
     cases = setup.cases
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs + 1) as pool:
-        sta_run = pool.submit(run_sta, setup.sta, setup.liberty, cases, setup.work)
+    # Largest benches first, so that the last runs to finish are short ones
+    runs = [(index, edge) for index in range(len(cases)) for edge in EDGES]
+    runs.sort(key=lambda run: (-len(connections(cases[run[0]])),
+                               -Bench(float(cases[run[0]].slew), run[1]).stop))
+
+    sta_values, sta_problem = None, None
+    try:
+        sta_values = run_sta(setup.sta, setup.liberty, cases, setup.work, setup.buffer_liberty)
+    except GateError as error:
+        sta_problem = str(error)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
         spice_futures = {
             (index, edge): pool.submit(run_spice, setup.ngspice, setup.pdk_root,
-                                       setup.template, case, edge, setup.work,
-                                       f"path_{index + 1}_{edge}")
-            for index, case in enumerate(cases) for edge in EDGES
+                                       setup.templates[cases[index].kind], cases[index],
+                                       edge, setup.work, f"path_{index + 1}_{edge}")
+            for index, edge in runs
         }
-
-        sta_values, sta_problem = None, None
-        try:
-            sta_values = sta_run.result()
-        except GateError as error:
-            sta_problem = str(error)
         spice_runs = {}
         for key, future in spice_futures.items():
             try:

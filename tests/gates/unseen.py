@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from decimal import Decimal
 from pathlib import Path
 
@@ -23,12 +24,7 @@ DELAY_CASES       = ROOT / "tests" / "cases" / "unseen_delay.csv"
 QUERY_CONSTRAINTS = ROOT / "sta" / "query_constraints.tcl"
 QUERY_DELAYS      = ROOT / "sta" / "query_delays.tcl"
 CORNER            = ROOT / "corners" / "typ.toml"
-CELL_FILE         = ROOT / "cells" / "sg13g2_dfrbp_1.toml"
-
-CELL        = "sg13g2_dfrbp_1"
-CLOCK_PIN   = "CLK"
-DATA_PIN    = "D"
-OUTPUT_PINS = ("Q", "Q_N")
+CELLS             = ROOT / "cells"
 
 # ----------------------------------------------------------------------------
 # Pass limits
@@ -53,8 +49,10 @@ CRITERIA  = (("min_dq", "ps"), ("glitch", "ps"), ("pushout_setup", "ps"),
 CHECK_NAMES      = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 DELAY_QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-CONSTRAINT_COLUMNS = ("data_slew_ns", "clock_slew_ns", "edge")
-DELAY_COLUMNS      = ("slew_ns", "load_pf")
+CONSTRAINT_COLUMNS = ("cell", "data_slew_ns", "clock_slew_ns", "edge")
+DELAY_COLUMNS      = ("cell", "slew_ns", "load_pf")
+
+IDENTIFIER_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 # ----------------------------------------------------------------------------
@@ -66,25 +64,98 @@ def same_value(seen, wanted):
 
 
 # ----------------------------------------------------------------------------
+# Cell descriptions
+# ----------------------------------------------------------------------------
+class Cell:
+    def __init__(self, name, path, clock, constrained, outputs):
+        self.name = name
+        self.path = path
+        self.clock = clock
+        self.constrained = constrained
+        self.outputs = outputs
+
+
+def cell_name(text, where):
+    if not IDENTIFIER_RE.fullmatch(text):
+        raise GateError(f"{where}: cell '{text}' is not a plain cell name")
+    return text
+
+
+def read_cell(name, folder=None):
+    """Clock, constrained pins and outputs of cells/<name>.toml."""
+    path = Path(folder or CELLS) / f"{name}.toml"
+    if not path.is_file():
+        raise GateError(f"cell {name} has no description {path.name} in {path.parent}")
+    try:
+        description = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise GateError(f"cannot read cell description {path}: {error}")
+
+    if description.get("name") != name:
+        raise GateError(f"{path} describes '{description.get('name')}', not {name}")
+    clock = description.get("clock")
+    constrained = description.get("constrained")
+    pins = description.get("pin")
+    if not isinstance(clock, str) or not IDENTIFIER_RE.fullmatch(clock):
+        raise GateError(f"{path}: no clock pin")
+    if (not isinstance(constrained, list) or not constrained
+            or not all(isinstance(pin, str) and IDENTIFIER_RE.fullmatch(pin)
+                       for pin in constrained)):
+        raise GateError(f"{path}: no constrained pin")
+    if not isinstance(pins, list) or not all(isinstance(pin, dict) for pin in pins):
+        raise GateError(f"{path}: no pin list")
+    outputs = []
+    for pin in pins:
+        pin_name = pin.get("name")
+        if not isinstance(pin_name, str) or not IDENTIFIER_RE.fullmatch(pin_name):
+            raise GateError(f"{path}: pin without a plain name")
+        if pin.get("direction") == "output":
+            outputs.append(pin_name)
+    if not outputs:
+        raise GateError(f"{path}: no output pin")
+    return Cell(name, path, clock, tuple(constrained), tuple(outputs))
+
+
+def read_cells(points, folder=None):
+    return {name: read_cell(name, folder) for name in sorted({point.cell for point in points})}
+
+
+def data_pin(cell):
+    # The point files name no pin, so a cell must constrain exactly one
+    if len(cell.constrained) != 1:
+        raise GateError(f"cell {cell.name} constrains {', '.join(cell.constrained)}, "
+                        "and a point names no pin")
+    return cell.constrained[0]
+
+
+# ----------------------------------------------------------------------------
 # Point files
 # ----------------------------------------------------------------------------
 class ConstraintPoint:
-    def __init__(self, data, clock, edge):
+    def __init__(self, cell, data, clock, edge):
+        self.cell = cell
         self.data = data
         self.clock = clock
         self.edge = edge
 
-    def label(self):
+    def slews(self):
         return f"{self.data},{self.clock}"
+
+    def label(self):
+        return f"{self.cell}:{self.slews()}"
 
 
 class DelayPoint:
-    def __init__(self, slew, load):
+    def __init__(self, cell, slew, load):
+        self.cell = cell
         self.slew = slew
         self.load = load
 
-    def label(self):
+    def slews(self):
         return f"{self.slew},{self.load}"
+
+    def label(self):
+        return f"{self.cell}:{self.slews()}"
 
 
 def table_rows(text, columns, source):
@@ -109,12 +180,14 @@ def positive(text, what):
 def parse_constraint_cases(text, source="constraint points"):
     points = []
     for where, row in table_rows(text, CONSTRAINT_COLUMNS, source):
+        cell = cell_name(row["cell"], where)
         data = positive(row["data_slew_ns"], f"{where}: data slew")
         clock = positive(row["clock_slew_ns"], f"{where}: clock slew")
         if row["edge"] not in EDGES:
             raise GateError(f"{where}: edge '{row['edge']}' is not rise or fall")
-        point = ConstraintPoint(data, clock, row["edge"])
-        if any((p.data, p.clock, p.edge) == (data, clock, point.edge) for p in points):
+        point = ConstraintPoint(cell, data, clock, row["edge"])
+        if any((p.cell, p.data, p.clock, p.edge) == (cell, data, clock, point.edge)
+               for p in points):
             raise GateError(f"{where}: point given twice")
         points.append(point)
     return points
@@ -123,11 +196,12 @@ def parse_constraint_cases(text, source="constraint points"):
 def parse_delay_cases(text, source="delay points"):
     points = []
     for where, row in table_rows(text, DELAY_COLUMNS, source):
+        cell = cell_name(row["cell"], where)
         slew = positive(row["slew_ns"], f"{where}: slew")
         load = positive(row["load_pf"], f"{where}: load")
-        if any((p.slew, p.load) == (slew, load) for p in points):
+        if any((p.cell, p.slew, p.load) == (cell, slew, load) for p in points):
             raise GateError(f"{where}: point given twice")
-        points.append(DelayPoint(slew, load))
+        points.append(DelayPoint(cell, slew, load))
     return points
 
 
@@ -182,7 +256,7 @@ def search_value(values, search):
     return value
 
 
-def delay_values(values, outputs=OUTPUT_PINS):
+def delay_values(values, outputs):
     wanted = {f"{output}_{quantity}_ps": (output, quantity)
               for output in outputs for quantity in DELAY_QUANTITIES}
     unknown = sorted(set(values) - set(wanted))
@@ -210,8 +284,9 @@ def report_lines(text, count):
     return lines
 
 
-def parse_sta_constraints(text, points):
-    """Setup and hold in ps per point, keyed by Liberty check name."""
+def parse_sta_constraints(text, points, checks=CHECK_NAMES):
+    """Setup and hold in ps per point, keyed by Liberty check name. The
+    checks come in the order of CHECK_NAMES."""
     results = []
     for line, point in zip(report_lines(text, len(points)), points):
         words = line.split()
@@ -220,11 +295,12 @@ def parse_sta_constraints(text, points):
         echoed = (number(words[1], "data slew"), number(words[2], "clock slew"))
         if echoed != (point.data, point.clock):
             raise GateError(f"OpenSTA line '{line}' is not for point {point.label()}")
-        results.append(named_fields(words[3:], CHECK_NAMES, line))
+        results.append(named_fields(words[3:], [name for name in CHECK_NAMES
+                                                if name in checks], line))
     return results
 
 
-def parse_sta_delays(text, points, outputs=OUTPUT_PINS):
+def parse_sta_delays(text, points, outputs):
     """Delays and transitions in ps per point, keyed by (output, quantity)."""
     lines = iter(report_lines(text, len(points) * len(outputs)))
     results = []
@@ -364,31 +440,31 @@ def run(command, log_base, time_limit, env=None):
     return Run(result.returncode, result.stdout, result.stderr)
 
 
-def sta_constraints(liberty, points, work, log_name="sta_constraints"):
-    env = sta_environment(liberty, CELL, CLOCK_PIN, [point.label() for point in points],
-                          STA_DATA_PIN=DATA_PIN)
+def sta_constraints(liberty, cell, pin, points, work, log_name, checks=CHECK_NAMES):
+    env = sta_environment(liberty, cell.name, cell.clock, [point.slews() for point in points],
+                          STA_DATA_PIN=pin, STA_CHECKS=" ".join(checks))
     result = run(["sta", "-no_init", "-no_splash", "-exit", QUERY_CONSTRAINTS],
                  work / log_name, STA_TIME_LIMIT, env)
     if result.returncode != 0:
         raise GateError(result.reason("OpenSTA"))
-    return parse_sta_constraints(result.stdout, points)
+    return parse_sta_constraints(result.stdout, points, checks)
 
 
-def sta_delays(liberty, points, work):
-    env = sta_environment(liberty, CELL, CLOCK_PIN, [point.label() for point in points],
-                          STA_OUTPUT_PINS=" ".join(OUTPUT_PINS))
+def sta_delays(liberty, cell, outputs, points, work, log_name):
+    env = sta_environment(liberty, cell.name, cell.clock, [point.slews() for point in points],
+                          STA_OUTPUT_PINS=" ".join(outputs))
     result = run(["sta", "-no_init", "-no_splash", "-exit", QUERY_DELAYS],
-                 work / "sta_delays", STA_TIME_LIMIT, env)
+                 work / log_name, STA_TIME_LIMIT, env)
     if result.returncode != 0:
         raise GateError(result.reason("OpenSTA"))
-    return parse_sta_delays(result.stdout, points)
+    return parse_sta_delays(result.stdout, points, outputs)
 
 
-def slipcq_point(slipcq, point, folder):
+def slipcq_point(slipcq, cell, pin, point, folder):
     """Search values in ps by slipcq search name; a failure becomes the
     message in place of a value."""
-    result = run([slipcq, "point", "--corner", CORNER, "--cell", CELL_FILE,
-                  "--pin", DATA_PIN, "--edge", point.edge,
+    result = run([slipcq, "point", "--corner", CORNER, "--cell", cell.path,
+                  "--pin", pin, "--edge", point.edge,
                   "--data-slew", point.data, "--clock-slew", point.clock,
                   "--run-root", folder], folder, SLIPCQ_TIME_LIMIT)
     if result.returncode != 0:
@@ -404,13 +480,13 @@ def slipcq_point(slipcq, point, folder):
     return found
 
 
-def slipcq_delay(slipcq, point, folder):
-    result = run([slipcq, "delay", "--corner", CORNER, "--cell", CELL_FILE,
+def slipcq_delay(slipcq, cell, point, folder):
+    result = run([slipcq, "delay", "--corner", CORNER, "--cell", cell.path,
                   "--slew", point.slew, "--load", point.load, "--run-root", folder,
-                  "--output", *OUTPUT_PINS], folder, SLIPCQ_TIME_LIMIT)
+                  "--output", *cell.outputs], folder, SLIPCQ_TIME_LIMIT)
     if result.returncode != 0:
         raise GateError(result.reason("slipcq"))
-    return delay_values(parse_values(result.stdout, "slipcq delay"))
+    return delay_values(parse_values(result.stdout, "slipcq delay"), cell.outputs)
 
 
 # ----------------------------------------------------------------------------
@@ -424,10 +500,33 @@ def outcome(future):
         return None, str(error)
 
 
-def constraint_figures(points, direct_runs, sta_runs):
-    """Figures of every search at every point. sta_runs holds one OpenSTA
-    run per library, so that a failed run fails only its own figures."""
-    sta_results = {library: outcome(sta_runs[library]) for library in LIBRARIES}
+def by_cell(points):
+    """Point indices per cell, in point order."""
+    groups = {}
+    for index, point in enumerate(points):
+        groups.setdefault(point.cell, []).append(index)
+    return groups
+
+
+def cell_points(points):
+    return {cell: [points[index] for index in indices]
+            for cell, indices in by_cell(points).items()}
+
+
+def per_point(points, runs):
+    """Spreads one OpenSTA run per cell over the points, in point order, as
+    (values, problem) pairs. A failed run fails the points of its cell only."""
+    spread = [None] * len(points)
+    for cell, indices in by_cell(points).items():
+        values, problem = outcome(runs[cell])
+        for position, index in enumerate(indices):
+            spread[index] = (None, problem) if problem else (values[position], None)
+    return spread
+
+
+def constraint_figures(points, direct_runs, sta_values):
+    """Figures of every search at every point. sta_values holds, per
+    library, one (values, problem) pair per point."""
     figures = []
     for index, point in enumerate(points):
         direct, direct_problem = outcome(direct_runs[index])
@@ -439,21 +538,21 @@ def constraint_figures(points, direct_runs, sta_runs):
                 figure.problem = direct[search]
             else:
                 figure.direct = direct[search]
-            sta_values, sta_problem = sta_results[library]
+            values, sta_problem = sta_values[library][index]
             if sta_problem:
                 figure.problem = figure.problem or f"{library} library: {sta_problem}"
             else:
-                figure.sta = sta_values[index][f"{check}_{point.edge}"]
+                figure.sta = values[f"{check}_{point.edge}"]
             figures.append(figure)
     return figures
 
 
-def delay_figures(points, direct_runs, sta_run):
-    sta_values, sta_problem = outcome(sta_run)
+def delay_figures(points, cells, direct_runs, sta_values):
     figures = []
     for index, point in enumerate(points):
         direct, direct_problem = outcome(direct_runs[index])
-        for output in OUTPUT_PINS:
+        values, sta_problem = sta_values[index]
+        for output in cells[point.cell].outputs:
             for quantity in DELAY_QUANTITIES:
                 figure = Figure("delay", f"{output}_{quantity}", point.label())
                 if direct_problem:
@@ -463,7 +562,7 @@ def delay_figures(points, direct_runs, sta_run):
                 if sta_problem:
                     figure.problem = figure.problem or sta_problem
                 else:
-                    figure.sta = sta_values[index][(output, quantity)]
+                    figure.sta = values[(output, quantity)]
                 figures.append(figure)
     return figures
 
@@ -489,49 +588,71 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
-def prepare(options):
-    constraint_points = parse_constraint_cases(
-        read_text(options.constraint_cases, "constraint points"), str(options.constraint_cases))
-    delay_points = parse_delay_cases(
-        read_text(options.delay_cases, "delay points"), str(options.delay_cases))
-
-    libraries = {"notes":   readable_library(options.liberty),
-                 "pushout": readable_library(options.pushout_liberty)}
-    slipcq = Path(options.slipcq).resolve()
+def require_tools(slipcq_name):
+    slipcq = Path(slipcq_name).resolve()
     if not slipcq.is_file() or not os.access(slipcq, os.X_OK):
-        raise GateError(f"slipcq binary {options.slipcq} is not an executable file")
+        raise GateError(f"slipcq binary {slipcq_name} is not an executable file")
     if shutil.which("sta") is None:
         raise GateError("sta is not on PATH")
     for script in (QUERY_CONSTRAINTS, QUERY_DELAYS):
         if not script.is_file():
             raise GateError(f"OpenSTA script {script.name} is missing")
+    return slipcq
 
-    work = Path(options.work).resolve()
+
+def work_folder(name):
+    work = Path(name).resolve()
     try:
         work.mkdir(parents=True, exist_ok=True)
     except OSError as error:
-        raise GateError(f"cannot make work folder {options.work}: {error.strerror}")
-    return constraint_points, delay_points, libraries, slipcq, work
+        raise GateError(f"cannot make work folder {name}: {error.strerror}")
+    return work
+
+
+def prepare(options):
+    constraint_points = parse_constraint_cases(
+        read_text(options.constraint_cases, "constraint points"), str(options.constraint_cases))
+    delay_points = parse_delay_cases(
+        read_text(options.delay_cases, "delay points"), str(options.delay_cases))
+    cells = read_cells(constraint_points + delay_points)
+    for name in {point.cell for point in constraint_points}:
+        data_pin(cells[name])
+
+    libraries = {"notes":   readable_library(options.liberty),
+                 "pushout": readable_library(options.pushout_liberty)}
+    slipcq = require_tools(options.slipcq)
+    work = work_folder(options.work)
+    return constraint_points, delay_points, cells, libraries, slipcq, work
 
 
 def gate(options, out=None):
-    constraint_points, delay_points, libraries, slipcq, work = prepare(options)
+    constraint_points, delay_points, cells, libraries, slipcq, work = prepare(options)
 
     # Delays come from the notes library only, since both carry the same tables
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
         sta_constraint_runs = {
-            library: pool.submit(sta_constraints, libraries[library], constraint_points, work,
-                                 f"sta_constraints_{library}")
+            library: {name: pool.submit(sta_constraints, libraries[library], cells[name],
+                                        data_pin(cells[name]), mine, work,
+                                        f"sta_constraints_{library}_{name}")
+                      for name, mine in cell_points(constraint_points).items()}
             for library in LIBRARIES}
-        sta_delay_run = pool.submit(sta_delays, libraries["notes"], delay_points, work)
-        point_runs = [pool.submit(slipcq_point, slipcq, point,
+        sta_delay_runs = {name: pool.submit(sta_delays, libraries["notes"], cells[name],
+                                            cells[name].outputs, mine, work,
+                                            f"sta_delays_{name}")
+                          for name, mine in cell_points(delay_points).items()}
+        point_runs = [pool.submit(slipcq_point, slipcq, cells[point.cell],
+                                  data_pin(cells[point.cell]), point,
                                   work / f"constraint_{index}_{point.edge}")
                       for index, point in enumerate(constraint_points, 1)]
-        delay_runs = [pool.submit(slipcq_delay, slipcq, point, work / f"delay_{index}")
+        delay_runs = [pool.submit(slipcq_delay, slipcq, cells[point.cell], point,
+                                  work / f"delay_{index}")
                       for index, point in enumerate(delay_points, 1)]
 
-        figures = (constraint_figures(constraint_points, point_runs, sta_constraint_runs)
-                   + delay_figures(delay_points, delay_runs, sta_delay_run))
+        sta_constraint_values = {library: per_point(constraint_points, runs)
+                                 for library, runs in sta_constraint_runs.items()}
+        figures = (constraint_figures(constraint_points, point_runs, sta_constraint_values)
+                   + delay_figures(delay_points, cells, delay_runs,
+                                   per_point(delay_points, sta_delay_runs)))
 
     return report(figures, out)
 

@@ -15,14 +15,13 @@ vvss vss 0 0
 * holds state against the bias sweep.
 vclk clk 0 0
 vd   d   0 dc 0 ac 1
-vrst rst 0 {vdd}
+{side}
 
 * Device under test
-xdut q qn clk d rst vdd vss sg13g2_dfrbp_1
+{dut}
 
 * Loads
-cq  q  0 {load}
-cqn qn 0 {load}
+{loads}
 
 * Bias sweep
 * ngspice counts a source's current from its positive node through the

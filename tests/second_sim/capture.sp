@@ -14,14 +14,13 @@ vvss vss 0 0
 * Stimulus
 vclk clk 0 pwl({clock})
 vd   d   0 pwl({data})
-vrst rst 0 {vdd}
+{side}
 
 * Device under test
-xdut q qn clk d rst vdd vss sg13g2_dfrbp_1
+{dut}
 
 * Loads
-cq  q  0 {load}
-cqn qn 0 {load}
+{loads}
 
 .tran {step} {stop} 0 {step}
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# second_sim.py -- plain ngspice decks confirming one Slipcq point
+# second_sim.py -- plain ngspice decks confirming Slipcq points and delays
 # ----------------------------------------------------------------------------
 import argparse
 import concurrent.futures
@@ -53,6 +53,15 @@ AFTER_NS     = 0.5        # ns, observation past the edge, before 3 Tccq
 TCCQ_SETUP   = 1.0        # ns, Tccq setup less the data ramp
 TCCQ_WAIT_NS = 3.0        # ns, Tccq run observation in place of 3 Tccq
 
+# Delay bench, as Slipcq builds it
+OUTPUT_SETTLE_NS = 12.0     # ns per pF of the larger output load
+DELAY_STEP_NS    = 0.1      # ns per pF of the measured output's load
+LEAST_STEP_NS    = 0.0005   # ns
+DELAY_WAIT_NS    = 1.0      # ns, observation past the clock ramp and the settling
+SLEW_LOWER       = 0.2      # of VDD
+SLEW_UPPER       = 0.8      # of VDD
+SETTLED_SHARE    = 1e-3     # of VDD, output distance from its rail at the test ramp
+
 # ----------------------------------------------------------------------------
 # Pass limits
 # ----------------------------------------------------------------------------
@@ -65,6 +74,7 @@ CAP_LIMIT      = 0.25      # relative, AC average against Slipcq's mean
 PLAN_LIMIT_PS  = 0.05      # measured source crossing against its plan
 CAPTURED_SHARE = 0.05      # of VDD, Q's distance from the captured rail at the end
 PUSHOUT_RATIO  = 1.10      # clock-to-Q over its reference at a pushout
+DELAY_LIMIT_PS = 1.0       # delay and transition against Slipcq
 
 # The pushout limit is 1.10 times a reference that the two simulations may
 # give TIME_LIMIT_PS apart, so a clock-to-Q at the pushout may pass the
@@ -137,6 +147,132 @@ class FigureError(Exception):
 
 
 CHECK_ERRORS = (SimError, BenchError, FigureError)
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+DEFAULT_CELL = ROOT / "cells" / "sg13g2_dfrbp_1.toml"
+SUPPLY_NODES = {"VDD": "vdd", "VSS": "vss"}
+
+
+class Cell:
+    """Nodes of one cell in the decks. The clock, the data pin and the output
+    that follows it take the nodes clk, d and q that the measurements name,
+    every other pin its own name in lower case."""
+
+    def __init__(self, name, ports, clock, data, outputs, side):
+        self.name = name
+        self.ports = list(ports)
+        self.clock = clock
+        self.data = data
+        self.outputs = dict(outputs)
+        self.side = dict(side)
+
+        followers = [pin for pin, follows in self.outputs.items() if follows == data]
+        if len(followers) != 1:
+            raise BenchError(f"{name}: {len(followers)} outputs follow {data}, one is needed")
+        self.follower = followers[0]
+
+        pins = [clock, data, *self.outputs, *self.side]
+        if len(set(pins)) != len(pins):
+            raise BenchError(f"{name}: a pin has two roles")
+        missing = [pin for pin in pins if pin not in self.ports]
+        if missing:
+            raise BenchError(f"{name}: {', '.join(missing)} not a port of the subcircuit")
+        unknown = [port for port in self.ports if port not in pins and port not in SUPPLY_NODES]
+        if unknown:
+            raise BenchError(f"{name}: port {', '.join(unknown)} has no pin or side level")
+        nodes = [self.node(port) for port in self.ports]
+        if len(set(nodes)) != len(nodes):
+            raise BenchError(f"{name}: two ports share a node")
+
+    def node(self, pin):
+        if pin in SUPPLY_NODES:
+            return SUPPLY_NODES[pin]
+        roles = {self.clock: "clk", self.data: "d", self.follower: "q"}
+        return roles.get(pin, pin.lower())
+
+    def inverted(self, output):
+        """Whether an output follows the data pin inverted"""
+        follows = self.outputs.get(output)
+        if follows == self.data:
+            return False
+        if follows == "!" + self.data:
+            return True
+        raise BenchError(f"{self.name}: {output} is not an output that follows {self.data}")
+
+    def dut(self):
+        return "xdut " + " ".join(self.node(port) for port in self.ports) + " " + self.name
+
+    def side_sources(self):
+        return "\n".join(f"v{self.node(pin)} {self.node(pin)} 0 {VDD if level else 0.0:g}"
+                         for pin, level in self.side.items())
+
+    def loads(self, load_ff):
+        """Capacitor lines, load_ff a value for every output or one by name.
+        An output without load gets no capacitor."""
+        lines = []
+        for output in self.outputs:
+            value = load_ff[output] if isinstance(load_ff, dict) else load_ff
+            if value > 0:
+                lines.append(f"c{self.node(output)} {self.node(output)} 0 {value:g}f")
+        return "\n".join(lines)
+
+
+def subckt_ports(netlist_text, name):
+    ports = None
+    lines = netlist_text.splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) < 2 or fields[0].lower() != ".subckt" or fields[1] != name:
+            continue
+        if ports is not None:
+            raise BenchError(f"subcircuit {name} defined twice in the kit netlist")
+        ports = fields[2:]
+        for more in lines[number + 1:]:
+            if not more.startswith("+"):
+                break
+            ports += more[1:].split()
+    if ports is None:
+        raise BenchError(f"no subcircuit {name} in the kit netlist")
+    return [port for port in ports if "=" not in port]
+
+
+def load_cell(path, netlist_text):
+    """The deck view of a Slipcq cell description."""
+    try:
+        with open(path, "rb") as handle:
+            description = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read cell description: {error}")
+    try:
+        name = description["name"]
+        clock = description["clock"]
+        (data,) = description["constrained"]
+        pins = description["pin"]
+        side = description.get("side", {})
+        outputs = {pin["name"]: pin.get("follows") for pin in pins
+                   if pin.get("direction") == "output"}
+        inputs = [pin["name"] for pin in pins if pin.get("direction") == "input"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path}: incomplete cell description ({error!r})")
+    if description.get("kind") != "flip_flop":
+        raise BenchError(f"{path}: not a flip-flop")
+    unset = [pin for pin in inputs if pin not in (clock, data) and pin not in side]
+    if unset:
+        raise BenchError(f"{path}: no side level for {', '.join(unset)}")
+    if any(level not in (0, 1) for level in side.values()):
+        raise BenchError(f"{path}: side levels must be 0 or 1")
+    return Cell(name, subckt_ports(netlist_text, name), clock, data, outputs, side)
+
+
+def kit_cell(pdk_root, path):
+    try:
+        netlist = (Path(pdk_root) / NETLIST).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the kit netlist: {error}")
+    return load_cell(path, netlist)
 
 
 # ----------------------------------------------------------------------------
@@ -577,7 +713,8 @@ class Bench:
     test edge's 50 % point and placed so that the preparatory clock rise
     starts at PREP_START."""
 
-    def __init__(self, clock_slew_ns, initial, ramps, end_ns):
+    def __init__(self, clock_slew_ns, initial, ramps, end_ns, high_ns=HIGH_GAP_NS,
+                 step_ns=STEP_NS):
         fast = ramp_of(FAST_SLEW_NS)
         clock_ramp = ramp_of(clock_slew_ns)
         ramps = sorted(ramps)
@@ -585,7 +722,7 @@ class Bench:
         fall_end = -clock_ramp / 2 - SETTLE_NS
         fall_start = fall_end - fast
         first_data = min(centre - ramp / 2 for centre, ramp, _ in ramps)
-        prep_end = min(fall_start - HIGH_GAP_NS, first_data - SETTLE_NS)
+        prep_end = min(fall_start - high_ns, first_data - SETTLE_NS)
         prep_start = prep_end - fast
         shift = PREP_START - prep_start
 
@@ -609,7 +746,7 @@ class Bench:
         # The run may stop inside a slow clock ramp (3 Tccq can be shorter
         # than half of it), but never before the last data edge settles.
         self.end = end_ns + shift
-        self.stop = stop_time(self.end)
+        self.stop = stop_time(self.end, step_ns)
         for points in (self.clock, self.data):
             times = [t for t, _ in points]
             if any(b <= a for a, b in zip(times, times[1:])):
@@ -657,42 +794,44 @@ def fill(text, fields):
     return deck
 
 
-def common_fields(pdk_root):
+def common_fields(pdk_root, cell):
     return {
         "models": MODELS,
         "netlist": str(Path(pdk_root) / NETLIST),
         "temp": TEMP,
         "vdd": f"{VDD:g}",
         "half": f"{HALF:g}",
-        "load": f"{LOAD_FF:g}f",
+        "side": cell.side_sources(),
+        "dut": cell.dut(),
+        "loads": cell.loads(LOAD_FF),
         "step": ns(STEP_NS),
     }
 
 
-def capture_deck(pdk_root, edge, data_slew, clock_slew, setup_ns, end_ns):
+def capture_deck(pdk_root, cell, edge, data_slew, clock_slew, setup_ns, end_ns):
     """end_ns counts from the test edge, or from a data edge that comes later."""
     ramp = ramp_of(data_slew)
     end = max(0.0, -setup_ns) + end_ns
     bench = Bench(clock_slew, old_level(edge), [(-setup_ns, ramp, new_level(edge))], end)
-    fields = common_fields(pdk_root)
+    fields = common_fields(pdk_root, cell)
     fields.update(clock=pwl(bench.clock), data=pwl(bench.data), stop=ns(bench.stop),
                   data_cross=edge, q_cross=edge,
                   test_start=ns(bench.test_start), window_end=ns(bench.end))
     return fill(template("capture.sp"), fields), bench
 
 
-def glitch_deck(pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns):
+def glitch_deck(pdk_root, cell, edge, data_slew, clock_slew, hold_ns, tccq_ns):
     ramp = ramp_of(data_slew)
     end = max(0.0, hold_ns) + AFTER_NS + 3 * tccq_ns
     bench = Bench(clock_slew, old_level(edge), [(hold_ns, ramp, new_level(edge))], end)
-    fields = common_fields(pdk_root)
+    fields = common_fields(pdk_root, cell)
     fields.update(clock=pwl(bench.clock), data=pwl(bench.data), stop=ns(bench.stop),
                   data_cross=edge, window_start=ns(bench.test_start),
                   window_end=ns(bench.end))
     return fill(template("glitch.sp"), fields), bench
 
 
-def pulse_deck(pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns, wave):
+def pulse_deck(pdk_root, cell, edge, data_slew, clock_slew, hold_ns, tccq_ns, wave):
     # The captured level arrives ahead of the test edge or of a late edge
     # that comes first, so a negative hold still gives a pulse.
     ramp = ramp_of(data_slew)
@@ -700,7 +839,7 @@ def pulse_deck(pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns, wave):
     ramps = [(min(0.0, hold_ns) - (TCCQ_SETUP + ramp), ramp, old_level(edge)),
              (hold_ns, ramp, new_level(edge))]
     bench = Bench(clock_slew, new_level(edge), ramps, end)
-    fields = common_fields(pdk_root)
+    fields = common_fields(pdk_root, cell)
     fields.update(clock=pwl(bench.clock), data=pwl(bench.data), stop=ns(bench.stop),
                   data_cross=edge, q_cross=opposite(edge),
                   test_start=ns(bench.test_start), wave=wave)
@@ -712,21 +851,76 @@ def cap_biases():
     return [round(k * CAP_BIAS_STEP, 6) for k in range(count + 1)]
 
 
-def cap_deck(pdk_root):
-    fields = common_fields(pdk_root)
+def cap_deck(pdk_root, cell):
+    fields = common_fields(pdk_root, cell)
     fields.update(biases=" ".join(f"{bias:g}" for bias in cap_biases()),
                   frequency=f"{CAP_FREQUENCY:g}")
     return fill(template("ac_cap.sp"), fields)
+
+
+def delay_step_ns(load_pf):
+    return min(max(load_pf * DELAY_STEP_NS, LEAST_STEP_NS), STEP_NS)
+
+
+def delay_deck(pdk_root, cell, output, edge, slew, load_pf, other_pf):
+    """edge is the output's edge, and every other output carries other_pf.
+    The preparatory capture is held longer by the loads' settling time, and
+    the data edge uses the fastest ramp, as in Slipcq's delay bench."""
+    data_edge = opposite(edge) if cell.inverted(output) else edge
+    fast = ramp_of(FAST_SLEW_NS)
+    settle = max(load_pf, other_pf) * OUTPUT_SETTLE_NS
+    end = AFTER_NS + ramp_of(slew) / 2 + DELAY_WAIT_NS + settle
+    step = delay_step_ns(load_pf)
+    bench = Bench(slew, old_level(data_edge), [(-(SETTLE_NS + fast), fast, new_level(data_edge))],
+                  end, high_ns=HIGH_GAP_NS + settle, step_ns=step)
+
+    loads = {name: (load_pf if name == output else other_pf) * 1e3 for name in cell.outputs}
+    first, second = (SLEW_LOWER, SLEW_UPPER) if edge == "rise" else (SLEW_UPPER, SLEW_LOWER)
+    fields = common_fields(pdk_root, cell)
+    fields.update(loads=cell.loads(loads), step=ns(step), clock=pwl(bench.clock),
+                  data=pwl(bench.data), stop=ns(bench.stop), data_cross=data_edge,
+                  output=cell.node(output), out_cross=edge, test_start=ns(bench.test_start),
+                  first=f"{first * VDD:g}", second=f"{second * VDD:g}")
+    return fill(template("delay.sp"), fields), bench
+
+
+LOAD_INDEX_RE = re.compile(r'index_2\s*\(\s*"([^"]*)"')
+CAP_VARIABLE_RE = re.compile(r"variable_2\s*:\s*total_output_net_capacitance\s*;")
+
+
+def least_load_pf(pdk_root, corner=CORNER):
+    """First load of the corner's delay template, from the kit's Liberty
+    header, which Slipcq gives every other output in one of its runs."""
+    try:
+        with open(corner, "rb") as handle:
+            settings = tomllib.load(handle)
+        name = settings["delay_template"]
+        text = Path(settings["liberty"].replace("$PDK_ROOT", str(pdk_root))).read_text()
+    except (OSError, KeyError, AttributeError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"no delay template: {error!r}")
+    match = re.search(r"lu_table_template\s*\(\s*" + re.escape(name) + r"\s*\)\s*\{([^}]*)\}",
+                      text)
+    if not match or not CAP_VARIABLE_RE.search(match.group(1)):
+        raise BenchError(f"no template {name} with a load axis in the kit's Liberty")
+    index = LOAD_INDEX_RE.search(match.group(1))
+    try:
+        least = float(index.group(1).split(",")[0])
+    except (AttributeError, ValueError):
+        raise BenchError(f"template {name} has no readable load index")
+    if not (math.isfinite(least) and least > 0):
+        raise BenchError(f"template {name} starts at a load of {least} pF")
+    return least
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 class Runner:
-    def __init__(self, work, pdk_root, ngspice):
+    def __init__(self, work, pdk_root, ngspice, cell=None):
         self.work = Path(work)
         self.pdk_root = pdk_root
         self.ngspice = ngspice
+        self.cell = cell
 
     def prepare(self):
         spiceinit = Path(self.pdk_root) / SPICEINIT
@@ -777,7 +971,8 @@ def check_plan(tag, measured_ns, planned_ns):
 def capture_run(runner, tag, edge, data_slew, clock_slew, setup_ns, end_ns, may_miss=False):
     """Clock-to-Q and D-to-Q in ps. With may_miss, a run without a capture
     gives None in place of a failure."""
-    deck, bench = capture_deck(runner.pdk_root, edge, data_slew, clock_slew, setup_ns, end_ns)
+    deck, bench = capture_deck(runner.pdk_root, runner.cell, edge, data_slew, clock_slew,
+                               setup_ns, end_ns)
     optional = ("t_q",) if may_miss else ()
     found = runner.measure(tag, deck, ("t_clock", "t_data", "t_q", "q_end"), optional)
     return capture_outcome(tag, edge, bench, found, may_miss)
@@ -806,7 +1001,8 @@ def excursion(q_max, q_min, rail):
 
 
 def glitch_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
-    deck, bench = glitch_deck(runner.pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns)
+    deck, bench = glitch_deck(runner.pdk_root, runner.cell, edge, data_slew, clock_slew,
+                              hold_ns, tccq_ns)
     found = runner.measure(tag, deck, ("t_clock", "t_data", "q_max", "q_min"))
     check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
     check_plan(tag, found["t_data"] * 1e9, bench.data_edges[0])
@@ -819,8 +1015,8 @@ def pulse_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
     wave_path = runner.work / f"{tag}.wave"
     if wave_path.exists():
         wave_path.unlink()
-    deck, bench = pulse_deck(runner.pdk_root, edge, data_slew, clock_slew, hold_ns, tccq_ns,
-                             wave_path.name)
+    deck, bench = pulse_deck(runner.pdk_root, runner.cell, edge, data_slew, clock_slew,
+                             hold_ns, tccq_ns, wave_path.name)
     found = runner.measure(tag, deck, ("t_clock", "t_late", "t_q"), ("t_q",))
     try:
         text = wave_path.read_text()
@@ -858,13 +1054,32 @@ def tccq_run(runner, tag, edge, data_slew, clock_slew):
 
 def cap_run(runner, tag="cap_D"):
     biases = cap_biases()
-    text = runner.run(tag, cap_deck(runner.pdk_root))
+    text = runner.run(tag, cap_deck(runner.pdk_root, runner.cell))
     try:
         points = parse_cap_points(text, biases)
     except SimError as error:
         raise SimError(f"{tag}: {error}")
     caps = [(bias, imag / (2 * math.pi * CAP_FREQUENCY) * 1e15) for bias, _, imag in points]
     return caps, trapezoid_average(caps)
+
+
+def delay_run(runner, tag, output, edge, slew, load_pf, other_pf):
+    """Delay and transition in ps of the output's edge."""
+    deck, bench = delay_deck(runner.pdk_root, runner.cell, output, edge, slew, load_pf, other_pf)
+    found = runner.measure(tag, deck, ("t_clock", "t_data", "v_start", "t_out", "t_first",
+                                       "t_second"))
+    return delay_outcome(tag, edge, bench, found)
+
+
+def delay_outcome(tag, edge, bench, found):
+    """found holds the measures in seconds and volts."""
+    check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
+    check_plan(tag, found["t_data"] * 1e9, bench.data_edges[0])
+    if abs(found["v_start"] - old_level(edge)) > SETTLED_SHARE * VDD:
+        raise SimError(f"{tag}: output at {found['v_start']:.4f} V when the test ramp starts, "
+                       f"not settled on its rail")
+    return {"cell_ps": (found["t_out"] - found["t_clock"]) * 1e12,
+            "transition_ps": (found["t_second"] - found["t_first"]) * 1e12}
 
 
 # ----------------------------------------------------------------------------
@@ -878,9 +1093,31 @@ def outcome_of(future):
         return error
 
 
-def point_runs(runner, values, tccq_ps, pool):
-    """Submits every deck of one point to the pool. Gives the futures by
-    deck. A deck whose figure Slipcq did not print fails in its future."""
+# Decks that each check reads
+CHECK_DECKS = {
+    "boundary":                 ("inside", "outside"),
+    "min_dq":                   ("below", "centre", "above"),
+    "tpcq":                     ("centre",),
+    "hold":                     ("held", "back", "pulse", "pulse_back"),
+    "hold_clock_to_q":          ("pulse",),
+    "pushout_setup":            ("pushout_setup", "pushout_setup_back"),
+    "pushout_setup_clock_to_q": ("pushout_setup",),
+    "hold_reference":           ("hold_reference",),
+    "pushout_hold":             ("pushout_hold", "pushout_hold_back", "hold_reference"),
+    "pushout_hold_clock_to_q":  ("pushout_hold",),
+}
+CHECK_NAMES = tuple(CHECK_DECKS)
+
+# A point of another cell checks both setups and the glitch hold, with the
+# clock-to-Q that their own decks give
+CASE_CHECKS = ("min_dq", "tpcq", "hold", "hold_clock_to_q", "pushout_setup",
+               "pushout_setup_clock_to_q")
+
+
+def point_runs(runner, values, tccq_ps, pool, checks=CHECK_NAMES):
+    """Submits the decks of one point that the checks read. Gives the
+    futures by deck. A deck whose figure Slipcq did not print fails in its
+    future."""
     edge = values["edge"]
     data_slew = values["data_slew_ns"]
     clock_slew = values["clock_slew_ns"]
@@ -920,20 +1157,20 @@ def point_runs(runner, values, tccq_ps, pool):
         "pushout_hold":       pulse("pushout_hold", "pushout_hold_ps"),
         "pushout_hold_back":  pulse("pushout_hold_back", "pushout_hold_ps", -back_ns),
     }
-    return {key: pool.submit(work) for key, work in tasks.items()}
+    needed = {deck for check in checks for deck in CHECK_DECKS[check]}
+    return {key: pool.submit(work) for key, work in tasks.items() if key in needed}
 
 
-CHECK_NAMES = ("boundary", "min_dq", "tpcq", "hold", "hold_clock_to_q", "pushout_setup",
-               "pushout_setup_clock_to_q", "hold_reference", "pushout_hold",
-               "pushout_hold_clock_to_q")
-
-
-def point_checks(values, tccq, outcome, cap, say):
+def point_checks(values, tccq, outcome, cap, say, checks=CHECK_NAMES, prefix=""):
     """Result lines of one point. tccq is the second simulation's Tccq in ps,
     outcome maps each deck of point_runs to its result and cap is the D
-    capacitance run, each possibly the exception that stopped it."""
+    capacitance run, each possibly the exception that stopped it. Without a
+    capacitance run (cap None) the capacitance is not checked."""
     edge = values["edge"]
     results = []
+
+    def label(name):
+        return f"{prefix}{name}.{edge}"
 
     def guarded(name, work):
         try:
@@ -948,21 +1185,22 @@ def point_checks(values, tccq, outcome, cap, say):
         if isinstance(cap, Exception):
             raise cap
         caps, average = cap
-        return compare_cap(f"cap_D.{edge}", average, figure(values, "cap_D_rise_ff"),
+        return compare_cap(label("cap_D"), average, figure(values, "cap_D_rise_ff"),
                            figure(values, "cap_D_fall_ff"))
 
     def tccq_check():
         if isinstance(tccq, Exception):
             raise tccq
-        return compare_time(f"tccq.{edge}", tccq, figure(values, "tccq_ps"))
+        return compare_time(label("tccq"), tccq, figure(values, "tccq_ps"))
 
     # Tccq first, its value sets every other stop time
-    guarded(f"tccq.{edge}", tccq_check)
+    guarded(label("tccq"), tccq_check)
     if isinstance(tccq, Exception):
-        for name in CHECK_NAMES:
-            guarded(f"{name}.{edge}", lambda: Result(f"{name}.{edge}", False,
-                                                     "error: no Tccq for the stop time"))
-        guarded(f"cap_D.{edge}", cap_check)
+        for name in checks:
+            guarded(label(name), lambda: Result(label(name), False,
+                                                "error: no Tccq for the stop time"))
+        if cap is not None:
+            guarded(label("cap_D"), cap_check)
         return results
 
     def need(*keys):
@@ -981,12 +1219,12 @@ def point_checks(values, tccq, outcome, cap, say):
 
     def boundary_check():
         inside, outside = need("inside", "outside")
-        return search_failed(compare_boundary(f"boundary.{edge}", inside, outside,
+        return search_failed(compare_boundary(label("boundary"), inside, outside,
                                               figure(values, "boundary_ps")), values, "boundary")
 
     def min_dq_check():
         below, centre, above = need("below", "centre", "above")
-        return search_failed(compare_min_dq(f"min_dq.{edge}", below and below["d_to_q_ps"],
+        return search_failed(compare_min_dq(label("min_dq"), below and below["d_to_q_ps"],
                                             centre["d_to_q_ps"], above["d_to_q_ps"],
                                             figure(values, "setup_ps"),
                                             flagged=flagged("setup")),
@@ -994,18 +1232,18 @@ def point_checks(values, tccq, outcome, cap, say):
 
     def tpcq_check():
         (centre,) = need("centre")
-        return compare_time(f"tpcq.{edge}", centre["clock_to_q_ps"], figure(values, "tpcq_ps"),
+        return compare_time(label("tpcq"), centre["clock_to_q_ps"], figure(values, "tpcq_ps"),
                             flagged=flagged("setup"))
 
     def hold_check():
         held, back, pulse, pulse_back = need("held", "back", "pulse", "pulse_back")
-        return search_failed(compare_hold(f"hold.{edge}", held, pulse["settled"], back,
+        return search_failed(compare_hold(label("hold"), held, pulse["settled"], back,
                                           pulse_back["settled"], figure(values, "hold_ps"),
                                           flagged=flagged("hold")), values, "hold")
 
     def pulse_check():
         (pulse,) = need("pulse")
-        return compare_hold_clock_to_q(f"hold_clock_to_q.{edge}", pulse["clock_to_q_ps"],
+        return compare_hold_clock_to_q(label("hold_clock_to_q"), pulse["clock_to_q_ps"],
                                        values, flagged=flagged("hold"))
 
     def implied(name):
@@ -1017,7 +1255,7 @@ def point_checks(values, tccq, outcome, cap, say):
 
     def pushout_setup_check():
         at, back = need("pushout_setup", "pushout_setup_back")
-        result = compare_pushout(f"pushout_setup.{edge}", figure(values, "pushout_setup_ps"),
+        result = compare_pushout(label("pushout_setup"), figure(values, "pushout_setup_ps"),
                                  clock_to_q(at), clock_to_q(back), reference_ps=tccq,
                                  reference="Tccq", flagged=flagged("pushout_setup"),
                                  **implied("pushout_setup_clock_to_q_ps"))
@@ -1026,21 +1264,21 @@ def point_checks(values, tccq, outcome, cap, say):
     def pushout_setup_clock_to_q_check():
         (at,) = need("pushout_setup")
         setup_ps = figure(values, "pushout_setup_ps")
-        return compare_clock_to_q(f"pushout_setup_clock_to_q.{edge}", clock_to_q(at),
+        return compare_clock_to_q(label("pushout_setup_clock_to_q"), clock_to_q(at),
                                   figure(values, "pushout_setup_clock_to_q_ps"),
                                   f"setup {setup_ps:.3f} ps", flagged("pushout_setup"))
 
     def reference_check():
         (reference,) = need("hold_reference")
         hold_ps = (REFERENCE_HOLD_NS + ramp_of(values["data_slew_ns"])) * 1e3
-        return compare_clock_to_q(f"hold_reference.{edge}", reference["clock_to_q_ps"],
+        return compare_clock_to_q(label("hold_reference"), reference["clock_to_q_ps"],
                                   figure(values, "hold_reference_ps"), f"hold {hold_ps:.3f} ps")
 
     def pushout_hold_check():
         at, back, reference = need("pushout_hold", "pushout_hold_back", "hold_reference")
         if reference["clock_to_q_ps"] is None:
             raise SimError("no second hold reference, its pulse does not capture")
-        result = compare_pushout(f"pushout_hold.{edge}", figure(values, "pushout_hold_ps"),
+        result = compare_pushout(label("pushout_hold"), figure(values, "pushout_hold_ps"),
                                  at["clock_to_q_ps"], back["clock_to_q_ps"],
                                  reference_ps=reference["clock_to_q_ps"],
                                  reference="hold reference", flagged=flagged("pushout_hold"),
@@ -1050,47 +1288,26 @@ def point_checks(values, tccq, outcome, cap, say):
     def pushout_hold_clock_to_q_check():
         (at,) = need("pushout_hold")
         hold_ps = figure(values, "pushout_hold_ps")
-        return compare_clock_to_q(f"pushout_hold_clock_to_q.{edge}", at["clock_to_q_ps"],
+        return compare_clock_to_q(label("pushout_hold_clock_to_q"), at["clock_to_q_ps"],
                                   figure(values, "pushout_hold_clock_to_q_ps"),
                                   f"hold {hold_ps:.3f} ps", flagged("pushout_hold"))
 
-    guarded(f"boundary.{edge}", boundary_check)
-    guarded(f"min_dq.{edge}", min_dq_check)
-    guarded(f"tpcq.{edge}", tpcq_check)
-    guarded(f"hold.{edge}", hold_check)
-    guarded(f"hold_clock_to_q.{edge}", pulse_check)
-    guarded(f"pushout_setup.{edge}", pushout_setup_check)
-    guarded(f"pushout_setup_clock_to_q.{edge}", pushout_setup_clock_to_q_check)
-    guarded(f"hold_reference.{edge}", reference_check)
-    guarded(f"pushout_hold.{edge}", pushout_hold_check)
-    guarded(f"pushout_hold_clock_to_q.{edge}", pushout_hold_clock_to_q_check)
-    guarded(f"cap_D.{edge}", cap_check)
-    return results
-
-
-def check_points(runner, point_values, jobs, say):
-    """Every deck of every point on one pool of jobs workers. Each point's
-    decks are queued as soon as its Tccq is known, and the lines are given
-    point by point."""
-    results = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        cap_future = pool.submit(cap_run, runner)
-        tccq_futures = [pool.submit(tccq_run, runner, f"{values['edge']}_tccq", values["edge"],
-                                    values["data_slew_ns"], values["clock_slew_ns"])
-                        for values in point_values]
-        pending = []
-        for values, future in zip(point_values, tccq_futures):
-            tccq = outcome_of(future)
-            runs = {} if isinstance(tccq, Exception) else point_runs(runner, values, tccq, pool)
-            pending.append((values, tccq, runs))
-
-        cap = outcome_of(cap_future)
-        show_caps(cap, say)
-        for values, tccq, runs in pending:
-            outcome = {key: outcome_of(future) for key, future in runs.items()}
-            say(f"point: data slew {values['data_slew_ns']:g} ns, clock slew "
-                f"{values['clock_slew_ns']:g} ns, data edge {values['edge']}")
-            results += point_checks(values, tccq, outcome, cap, say)
+    work = {
+        "boundary":                 boundary_check,
+        "min_dq":                   min_dq_check,
+        "tpcq":                     tpcq_check,
+        "hold":                     hold_check,
+        "hold_clock_to_q":          pulse_check,
+        "pushout_setup":            pushout_setup_check,
+        "pushout_setup_clock_to_q": pushout_setup_clock_to_q_check,
+        "hold_reference":           reference_check,
+        "pushout_hold":             pushout_hold_check,
+        "pushout_hold_clock_to_q":  pushout_hold_clock_to_q_check,
+    }
+    for name in checks:
+        guarded(label(name), work[name])
+    if cap is not None:
+        guarded(label("cap_D"), cap_check)
     return results
 
 
@@ -1104,6 +1321,54 @@ def show_caps(cap, say):
         ", ".join(f"{bias:g} V {value:.4f} fF" for bias, value in shown) +
         f"; peak {max(value for _, value in caps):.4f} fF; "
         f"average over {len(caps)} biases {average:.4f} fF")
+
+
+# ----------------------------------------------------------------------------
+# Checks of one delay
+# ----------------------------------------------------------------------------
+DELAY_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def compare_delay(name, runs_ps, expected_ps, other_loads_pf, limit_ps=DELAY_LIMIT_PS):
+    """Slipcq gives the slowest of its runs with the other outputs at each
+    load of other_loads_pf, so the slowest of runs_ps, run by run in the
+    same order, is compared."""
+    if len(runs_ps) != len(other_loads_pf) or not runs_ps:
+        return Result(name, False, f"error: {len(runs_ps)} runs for "
+                                   f"{len(other_loads_pf)} loads of the other outputs")
+    result = compare_time(name, max(runs_ps), expected_ps, limit_ps)
+    if len(runs_ps) > 1:
+        result.detail += (", slowest of " + " / ".join(f"{value:.3f}" for value in runs_ps) +
+                          " ps with the other outputs at " +
+                          " / ".join(f"{load:g}" for load in other_loads_pf) + " pF")
+    return result
+
+
+def delay_checks(figures, output, runs, other_loads_pf, say, prefix=""):
+    """Result lines of one output's delays. runs maps each output edge to
+    the outcome of its run at each load of other_loads_pf, in that order,
+    each possibly the exception that stopped it."""
+    results = []
+    for edge in EDGES:
+        for quantity, key in ((f"cell_{edge}", "cell_ps"), (f"{edge}_transition", "transition_ps")):
+            name = f"{prefix}{output}.{quantity}"
+            try:
+                failed = [run for run in runs[edge] if isinstance(run, Exception)]
+                if failed:
+                    raise failed[0]
+                result = compare_delay(name, [run[key] for run in runs[edge]],
+                                       figure(figures, f"{output}_{quantity}_ps"), other_loads_pf)
+            except CHECK_ERRORS as error:
+                result = Result(name, False, f"error: {error}")
+            say(result.line())
+            results.append(result)
+    return results
+
+
+def other_loads(cell, load_pf, least_pf):
+    """Loads of the other outputs in Slipcq's delay runs: the same load, the
+    least load of the template, and none."""
+    return (load_pf,) if len(cell.outputs) == 1 else (load_pf, least_pf, 0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -1129,6 +1394,13 @@ def parse_edges(text):
     return edges
 
 
+def slipcq_binary(binary):
+    binary = shutil.which(binary) or binary
+    if os.sep in binary:
+        binary = str(Path(binary).resolve())
+    return binary
+
+
 def run_slipcq(binary, arguments, work, tag, pdk_root):
     """Standard output of one Slipcq run and, where it exits non-zero, the
     reason. Both streams are kept under work as tag.txt and tag.err."""
@@ -1147,97 +1419,258 @@ def run_slipcq(binary, arguments, work, tag, pdk_root):
     return done.stdout, f"{tag}: exit status {done.returncode}{last}"
 
 
+def slipcq_output(future):
+    """A Slipcq run's text and status, or the error that stopped it."""
+    try:
+        return future.result()
+    except (SlipcqError, OSError) as error:
+        return SlipcqError(str(error))
+
+
 def missing_names(figures, names, source):
     absent = [name for name in names if name not in figures and name not in figures.garbled]
     return [f"{source}: missing {', '.join(absent)}"] if absent else []
 
 
-def slipcq_values(binary, point, edges, work, pdk_root, jobs, say):
-    """Runs 'point' per edge and 'capacitance' once. Gives the figures of
-    every point run that printed the requested point, joined with the
-    capacitances, and the results of the runs. A run that exits non-zero or
-    leaves a figure out fails here, and what it did print is still checked."""
-    data_slew, clock_slew = point
-    binary = shutil.which(binary) or binary
-    if os.sep in binary:
-        binary = str(Path(binary).resolve())
-    runs = {}
-    for edge in edges:
-        tag = f"slipcq_point_{edge}"
-        runs[tag] = ["point", "--data-slew", repr(data_slew), "--clock-slew", repr(clock_slew),
-                     "--edge", edge, "--run-root", str((work / tag).resolve())]
-    runs["slipcq_capacitance"] = ["capacitance", "--run-root",
-                                  str((work / "slipcq_capacitance").resolve())]
+def slipcq_result(name, problems, detail):
+    return Result(name, not problems,
+                  "error: " + "; ".join(problems) if problems else detail)
 
-    outputs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {tag: pool.submit(run_slipcq, binary, arguments, work, tag, pdk_root)
-                   for tag, arguments in runs.items()}
-        for tag, future in futures.items():
-            try:
-                outputs[tag] = future.result()
-            except SlipcqError as error:
-                outputs[tag] = error
 
-    results = []
-
-    def record(name, problems, passed_detail):
-        result = Result(name, not problems,
-                        "error: " + "; ".join(problems) if problems else passed_detail)
-        say(result.line())
-        results.append(result)
-
-    # Capacitance
-    caps, cap_text = Figures(), ""
-    output = outputs["slipcq_capacitance"]
+def capacitance_figures(output, tag="slipcq_capacitance"):
+    """Figures and text of a 'slipcq capacitance' run, with its result."""
     if isinstance(output, Exception):
-        record("slipcq.capacitance", [str(output)], "")
-    else:
-        cap_text, status = output
-        caps, problems = parse_output(cap_text, "slipcq_capacitance.txt")
-        problems = ([status] if status else []) + problems
-        problems += missing_names(caps, CAP_NAMES, "slipcq_capacitance.txt")
-        record("slipcq.capacitance", problems, f"{len(CAP_NAMES)} capacitances")
+        return Figures(), "", slipcq_result("slipcq.capacitance", [str(output)], "")
+    text, status = output
+    caps, problems = parse_output(text, f"{tag}.txt")
+    problems = ([status] if status else []) + problems
+    problems += missing_names(caps, CAP_NAMES, f"{tag}.txt")
+    return caps, text, slipcq_result("slipcq.capacitance", problems,
+                                     f"{len(CAP_NAMES)} capacitances")
 
-    # Points, each joined with the capacitances
-    point_values = []
-    for edge in edges:
-        tag = f"slipcq_point_{edge}"
-        output = outputs[tag]
-        if isinstance(output, Exception):
-            record(f"slipcq.point.{edge}", [str(output)], "")
-            continue
-        text, status = output
-        values, problems = parse_output(text, f"{tag}.txt")
-        problems = ([status] if status else []) + problems
-        problems += missing_names(values, POINT_NAMES, f"{tag}.txt")
 
-        # Without the requested point nothing printed can be checked
-        asked = {"data_slew_ns": data_slew, "clock_slew_ns": clock_slew, "edge": edge}
-        wrong = [name for name, value in asked.items()
-                 if name not in values or
-                 (values[name] != value if name == "edge" else
-                  not math.isclose(values[name], value, rel_tol=1e-5))]
-        if wrong:
-            record(f"slipcq.point.{edge}",
-                   [f"{', '.join(wrong)} differ from the request", *problems], "")
-            continue
-        record(f"slipcq.point.{edge}", problems,
-               f"{values['runs']:g} runs" if "runs" in values else "")
+def point_figures(output, name, tag, request):
+    """Figures of a 'slipcq point' run, None where it did not print the
+    requested point, with its result. A run that exits non-zero or leaves a
+    figure out fails here, and what it did print is still checked."""
+    if isinstance(output, Exception):
+        return None, slipcq_result(name, [str(output)], "")
+    text, status = output
+    values, problems = parse_output(text, f"{tag}.txt")
+    problems = ([status] if status else []) + problems
+    problems += missing_names(values, POINT_NAMES, f"{tag}.txt")
 
-        values.update(caps)
-        values.garbled.update(caps.garbled)
-        (work / f"values_{edge}.txt").write_text(text + cap_text)
-        point_values.append(values)
-    return point_values, results
+    # Without the requested point nothing printed can be checked
+    wrong = [key for key, value in request.items()
+             if key not in values or
+             (values[key] != value if key == "edge" else
+              not math.isclose(values[key], value, rel_tol=1e-5))]
+    if wrong:
+        return None, slipcq_result(name, [f"{', '.join(wrong)} differ from the request",
+                                          *problems], "")
+    return values, slipcq_result(name, problems,
+                                 f"{values['runs']:g} runs" if "runs" in values else "")
+
+
+def delay_figures(output, name, tag, pin):
+    """Figures of a 'slipcq delay' run of one output, with its result."""
+    if isinstance(output, Exception):
+        return Figures(), slipcq_result(name, [str(output)], "")
+    text, status = output
+    figures, problems = parse_output(text, f"{tag}.txt")
+    problems = ([status] if status else []) + problems
+    names = [f"{pin}_{quantity}_ps" for quantity in DELAY_NAMES]
+    problems += missing_names(figures, names, f"{tag}.txt")
+    extra = sorted(set(figures) - set(names))
+    if extra:
+        problems.append(f"{tag}.txt: other figures {', '.join(extra)}")
+    return figures, slipcq_result(name, problems, f"{len(names)} figures")
+
+
+# ----------------------------------------------------------------------------
+# Cases of other cells
+# ----------------------------------------------------------------------------
+class PointCase:
+    KEYS = ("cell", "data_slew", "clock_slew", "edge")
+
+    def __init__(self, cell, data_slew, clock_slew, edge):
+        self.cell = cell
+        self.request = {"data_slew_ns": data_slew, "clock_slew_ns": clock_slew, "edge": edge}
+        self.tag = f"{Path(cell).stem}_point_{edge}"
+
+
+class DelayCase:
+    KEYS = ("cell", "output", "slew", "load")
+
+    def __init__(self, cell, output, slew, load):
+        self.cell = cell
+        self.output = output
+        self.slew = slew
+        self.load = load
+        self.tag = f"{Path(cell).stem}_delay_{output}"
+
+
+def case_number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValuesError(f"{what} is not a number")
+    if not (math.isfinite(value) and value > 0):
+        raise ValuesError(f"{what} must be positive")
+    return float(value)
+
+
+def case_cell(value, what):
+    if not isinstance(value, str) or not (ROOT / value).is_file():
+        raise ValuesError(f"{what}: cell description '{value}' not found")
+    return value
+
+
+def read_cases(path):
+    """Point and delay cases of a cases file. Cell paths are relative to
+    the repository, as Slipcq takes them."""
+    try:
+        with open(path, "rb") as handle:
+            cases = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValuesError(f"cannot read cases file: {error}")
+    unknown = sorted(set(cases) - {"point", "delay"})
+    if unknown:
+        raise ValuesError(f"{path}: unknown table {', '.join(unknown)}")
+
+    def entries(kind, keys):
+        listed = cases.get(kind, [])
+        if not isinstance(listed, list):
+            raise ValuesError(f"{path}: '{kind}' is not an array of tables")
+        for number, entry in enumerate(listed, 1):
+            what = f"{path}: {kind} {number}"
+            if not isinstance(entry, dict) or sorted(entry) != sorted(keys):
+                raise ValuesError(f"{what} needs exactly {', '.join(keys)}")
+            yield what, entry
+
+    points = []
+    for what, entry in entries("point", PointCase.KEYS):
+        if entry["edge"] not in EDGES:
+            raise ValuesError(f"{what}: edge '{entry['edge']}' is not rise or fall")
+        points.append(PointCase(case_cell(entry["cell"], what),
+                                case_number(entry["data_slew"], f"{what}: data_slew"),
+                                case_number(entry["clock_slew"], f"{what}: clock_slew"),
+                                entry["edge"]))
+    delays = []
+    for what, entry in entries("delay", DelayCase.KEYS):
+        if not isinstance(entry["output"], str) or not entry["output"]:
+            raise ValuesError(f"{what}: output is not a pin name")
+        delays.append(DelayCase(case_cell(entry["cell"], what), entry["output"],
+                                case_number(entry["slew"], f"{what}: slew"),
+                                case_number(entry["load"], f"{what}: load")))
+
+    if not points and not delays:
+        raise ValuesError(f"{path}: no case")
+    tags = [case.tag for case in points + delays]
+    if len(set(tags)) != len(tags):
+        raise ValuesError(f"{path}: a cell's edge or output is given twice")
+    return points, delays
+
+
+# ----------------------------------------------------------------------------
+# Schedule
+# ----------------------------------------------------------------------------
+class Schedule:
+    """Work on one pool of threads. A follow-up runs in the calling thread
+    once every future that it needs is done and may queue more work, so no
+    worker ever waits on another."""
+
+    def __init__(self, pool):
+        self.pool = pool
+        self.waiting = []
+
+    def submit(self, work, *arguments, **options):
+        return self.pool.submit(work, *arguments, **options)
+
+    def after(self, futures, follow_up):
+        self.waiting.append((list(futures), follow_up))
+
+    def run(self):
+        while self.waiting:
+            ready = [entry for entry in self.waiting
+                     if all(future.done() for future in entry[0])]
+            if not ready:
+                pending = {future for futures, _ in self.waiting for future in futures
+                           if not future.done()}
+                concurrent.futures.wait(pending, return_when=concurrent.futures.FIRST_COMPLETED)
+                continue
+            for entry in ready:
+                self.waiting.remove(entry)
+                entry[1]()
+
+
+class Point:
+    """One point to check: the request, Slipcq's figures once known, the
+    Tccq deck and the other decks. Without values the figures come from
+    the Slipcq run of that tag."""
+
+    def __init__(self, runner, request, checks=CHECK_NAMES, prefix="", values=None, tag=None):
+        self.runner = runner
+        self.request = request
+        self.checks = checks
+        self.prefix = prefix
+        self.values = values
+        self.tag = tag
+        self.name = f"slipcq.{prefix}point.{request['edge']}"
+        self.slipcq = None
+        self.text = ""
+        self.tccq = None
+        self.runs = {}
+
+    def start_tccq(self, schedule):
+        request = self.request
+        self.tccq = schedule.submit(tccq_run, self.runner, f"{request['edge']}_tccq",
+                                    request["edge"], request["data_slew_ns"],
+                                    request["clock_slew_ns"])
+
+    def start_decks(self, schedule, outputs):
+        if self.tag is not None:
+            output = slipcq_output(outputs[self.tag])
+            self.values, self.slipcq = point_figures(output, self.name, self.tag, self.request)
+            if self.values is not None:
+                self.text = output[0]
+        if self.values is None or self.tccq is None:
+            return
+        tccq = outcome_of(self.tccq)
+        if not isinstance(tccq, Exception):
+            self.runs = point_runs(self.runner, self.values, tccq, schedule.pool, self.checks)
+
+    def needs(self, outputs):
+        futures = [outputs[self.tag]] if self.tag is not None else []
+        return futures + ([self.tccq] if self.tccq is not None else [])
+
+    def checks_of(self, cap, say):
+        outcome = {key: outcome_of(future) for key, future in self.runs.items()}
+        return point_checks(self.values, outcome_of(self.tccq), outcome, cap, say,
+                            self.checks, self.prefix)
+
+
+def point_arguments(work, tag, request, cell=None):
+    arguments = ["point"]
+    if cell is not None:
+        arguments += ["--cell", cell]
+    return arguments + ["--data-slew", repr(request["data_slew_ns"]),
+                        "--clock-slew", repr(request["clock_slew_ns"]),
+                        "--edge", request["edge"], "--run-root", str((work / tag).resolve())]
 
 
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+def case_runner(work, pdk_root, ngspice, cell_path):
+    """A runner of its own folder for one cell of the cases."""
+    cell = kit_cell(pdk_root, ROOT / cell_path)
+    runner = Runner(Path(work) / cell.name, pdk_root, ngspice, cell)
+    runner.prepare()
+    return runner
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Confirm one Slipcq point with plain ngspice decks.")
+        description="Confirm Slipcq points and delays with plain ngspice decks.")
     parser.add_argument("--work", required=True, help="run folder for decks and logs")
     parser.add_argument("--values", action="append", default=[],
                         help="'slipcq point' output joined with 'slipcq capacitance' "
@@ -1245,6 +1678,8 @@ def main(argv=None):
     parser.add_argument("--slipcq", help="Slipcq binary that gives the values itself")
     parser.add_argument("--point", help="DATA,CLOCK slews in ns, with --slipcq")
     parser.add_argument("--edges", default="rise,fall", help="data edges, with --slipcq")
+    parser.add_argument("--cases", help="TOML file of points and delays of other cells, "
+                                        "with --slipcq")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--jobs", type=int, default=4)
@@ -1259,9 +1694,13 @@ def main(argv=None):
         say(result.line())
         results.append(result)
 
+    def record(result):
+        say(result.line())
+        results.append(result)
+
     # Values source
-    paths = list(args.values)
     point = edges = None
+    case_points, case_delays = [], []
     if bool(args.values) == bool(args.slipcq):
         fail("arguments", "error: give either --values or --slipcq")
     elif args.slipcq:
@@ -1269,49 +1708,184 @@ def main(argv=None):
             if args.point is None:
                 raise ValuesError("--slipcq needs --point DATA,CLOCK")
             point, edges = parse_point(args.point), parse_edges(args.edges)
+            if args.cases is not None:
+                case_points, case_delays = read_cases(args.cases)
         except ValuesError as error:
             fail("arguments", f"error: {error}")
+            point = edges = None
+            case_points, case_delays = [], []
     elif args.point is not None:
         fail("arguments", "error: --point needs --slipcq")
+    elif args.cases is not None:
+        fail("arguments", "error: --cases needs --slipcq")
 
+    # Runners, one per cell
     runner = None
+    runners = {}
     if not args.pdk_root:
         fail("setup", "error: PDK_ROOT is not set")
     else:
-        runner = Runner(args.work, args.pdk_root, args.ngspice)
         try:
+            runner = Runner(args.work, args.pdk_root, args.ngspice,
+                            kit_cell(args.pdk_root, DEFAULT_CELL))
             runner.prepare()
-        except (SimError, OSError) as error:
+        except (SimError, BenchError, OSError) as error:
             fail("setup", f"error: {error}")
             runner = None
+        for cell_path in dict.fromkeys(case.cell for case in case_points + case_delays):
+            try:
+                runners[cell_path] = case_runner(args.work, args.pdk_root, args.ngspice,
+                                                 cell_path)
+            except (SimError, BenchError, OSError) as error:
+                fail(f"setup.{Path(cell_path).stem}", f"error: {error}")
 
-    point_values = []
-    if args.pdk_root and point is not None:
-        work = Path(args.work)
+    # Values files, each edge once because decks are named by edge
+    points = []
+    points_left = []
+    for path in args.values:
         try:
-            work.mkdir(parents=True, exist_ok=True)
-            point_values, runs = slipcq_values(args.slipcq, point, edges, work,
-                                               args.pdk_root, jobs, say)
-            results += runs
-        except OSError as error:
-            fail("slipcq", f"error: {error}")
-
-    for path in paths:
-        try:
-            point_values.append(read_values(path))
+            values = read_values(path)
         except ValuesError as error:
             fail("values", f"error: {error}")
-
-    # Decks are named by edge, so an edge is checked once
-    seen = set()
-    for values in list(point_values):
-        if values["edge"] in seen:
+            continue
+        if values["edge"] in (known.values["edge"] for known in points):
             fail("values", f"error: {values['edge']} edge given twice")
-            point_values.remove(values)
-        seen.add(values["edge"])
+            continue
+        request = {key: values[key] for key in ("data_slew_ns", "clock_slew_ns", "edge")}
+        points.append(Point(runner, request, values=values))
 
-    if runner is not None and point_values:
-        results += check_points(runner, point_values, jobs, say)
+    least = None
+    if case_delays and args.pdk_root:
+        try:
+            least = least_load_pf(args.pdk_root)
+        except BenchError as error:
+            fail("setup.delay", f"error: {error}")
+
+    work = Path(args.work)
+    binary = slipcq_binary(args.slipcq) if args.slipcq else None
+    slipcq = {}
+    cap_future = None
+    case_items = []
+    delay_runs = {}
+    try:
+        if point is not None and args.pdk_root:
+            work.mkdir(parents=True, exist_ok=True)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            schedule = Schedule(pool)
+
+            def start_slipcq(tag, arguments):
+                slipcq[tag] = schedule.submit(run_slipcq, binary, arguments, work, tag,
+                                              args.pdk_root)
+
+            # Slipcq runs first, the longest ahead
+            if point is not None and args.pdk_root:
+                for edge in edges:
+                    request = {"data_slew_ns": point[0], "clock_slew_ns": point[1], "edge": edge}
+                    tag = f"slipcq_point_{edge}"
+                    start_slipcq(tag, point_arguments(work, tag, request))
+                    points.append(Point(runner, request, tag=tag))
+                for case in case_points:
+                    tag = f"slipcq_{case.tag}"
+                    start_slipcq(tag, point_arguments(work, tag, case.request, case.cell))
+                    if case.cell in runners:
+                        case_items.append(Point(runners[case.cell], case.request, CASE_CHECKS,
+                                                f"{Path(case.cell).stem}.", tag=tag))
+                    else:
+                        points_left.append((tag, case))
+                start_slipcq("slipcq_capacitance",
+                             ["capacitance", "--run-root",
+                              str((work / "slipcq_capacitance").resolve())])
+                for case in case_delays:
+                    tag = f"slipcq_{case.tag}"
+                    start_slipcq(tag, ["delay", "--cell", case.cell, "--output", case.output,
+                                       "--slew", repr(case.slew), "--load", repr(case.load),
+                                       "--run-root", str((work / tag).resolve())])
+
+            # Decks that need no Slipcq figure
+            if runner is not None and points:
+                cap_future = schedule.submit(cap_run, runner)
+            for item in points + case_items:
+                if item.runner is not None:
+                    item.start_tccq(schedule)
+            for case in case_delays:
+                if case.cell not in runners or least is None:
+                    continue
+                cell_runner = runners[case.cell]
+                try:
+                    cell_runner.cell.inverted(case.output)
+                except BenchError as error:
+                    fail(f"setup.{case.tag}", f"error: {error}")
+                    continue
+                loads = other_loads(cell_runner.cell, case.load, least)
+                delay_runs[case.tag] = (loads, {
+                    edge: [schedule.submit(delay_run, cell_runner, f"{case.tag}_{edge}_{index}",
+                                           case.output, edge, case.slew, case.load, other)
+                           for index, other in enumerate(loads)]
+                    for edge in EDGES})
+
+            # Decks that need Slipcq's figures, queued as those arrive
+            for item in points + case_items:
+                schedule.after(item.needs(slipcq),
+                               lambda item=item: item.start_decks(schedule, slipcq))
+            schedule.run()
+    except OSError as error:
+        fail("slipcq", f"error: {error}")
+
+    # Slipcq's own runs of the first cell
+    caps, cap_text = Figures(), ""
+    if "slipcq_capacitance" in slipcq:
+        caps, cap_text, result = capacitance_figures(slipcq_output(slipcq["slipcq_capacitance"]))
+        record(result)
+    for item in points:
+        if item.slipcq is not None:
+            record(item.slipcq)
+        if item.values is not None and "slipcq_capacitance" in slipcq:
+            item.values.update(caps)
+            item.values.garbled.update(caps.garbled)
+            (work / f"values_{item.request['edge']}.txt").write_text(item.text + cap_text)
+
+    # Decks of the first cell
+    checked = [item for item in points if item.values is not None and item.tccq is not None]
+    cap = outcome_of(cap_future) if cap_future is not None else None
+    if checked:
+        show_caps(cap, say)
+    for item in checked:
+        values = item.values
+        say(f"point: data slew {values['data_slew_ns']:g} ns, clock slew "
+            f"{values['clock_slew_ns']:g} ns, data edge {values['edge']}")
+        results += item.checks_of(cap, say)
+
+    # Points of other cells
+    for tag, case in points_left:
+        _, result = point_figures(slipcq_output(slipcq[tag]),
+                                  f"slipcq.{Path(case.cell).stem}.point.{case.request['edge']}",
+                                  tag, case.request)
+        record(result)
+    for item in case_items:
+        record(item.slipcq)
+        if item.values is None:
+            continue
+        request = item.request
+        say(f"point: {item.runner.cell.name}, data slew {request['data_slew_ns']:g} ns, "
+            f"clock slew {request['clock_slew_ns']:g} ns, data edge {request['edge']}")
+        results += item.checks_of(None, say)
+
+    # Delays of other cells
+    for case in case_delays:
+        tag = f"slipcq_{case.tag}"
+        if tag not in slipcq:
+            continue
+        stem = Path(case.cell).stem
+        figures, result = delay_figures(slipcq_output(slipcq[tag]),
+                                        f"slipcq.{stem}.delay.{case.output}", tag, case.output)
+        record(result)
+        if case.tag not in delay_runs:
+            continue
+        loads, runs = delay_runs[case.tag]
+        say(f"delay: {stem} {case.output}, clock slew {case.slew:g} ns, load {case.load:g} pF")
+        outcomes = {edge: [outcome_of(future) for future in futures]
+                    for edge, futures in runs.items()}
+        results += delay_checks(figures, case.output, outcomes, loads, say, f"{stem}.")
 
     passed = sum(1 for result in results if result.passed)
     failed = len(results) - passed

@@ -5,6 +5,7 @@
 import contextlib
 import io
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -14,6 +15,44 @@ from unittest import mock
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import second_sim as ss  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# Subcircuit lines of the kit netlist, in its port order
+NETLIST = """\
+.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
+.ends
+.subckt sg13g2_dfrbp_2 Q Q_N CLK D RESET_B VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
+"""
+
+# Delay template of the kit's Liberty header
+LIBERTY = """\
+library (sg13g2_stdcell_typ_1p20V_25C) {
+  lu_table_template (TIMING_DELAY_7x7ds1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+}
+"""
+
+FLOP   = ss.load_cell(ROOT / "cells" / "sg13g2_dfrbp_1.toml", NETLIST)
+DOUBLE = ss.load_cell(ROOT / "cells" / "sg13g2_dfrbp_2.toml", NETLIST)
+Q_ONLY = ss.load_cell(ROOT / "cells" / "sg13g2_dfrbpq_1.toml", NETLIST)
+
+
+def fake_kit(folder, netlist=NETLIST, liberty=LIBERTY):
+    """spiceinit, netlist and Liberty header of a stand-in kit"""
+    for name, text in ((ss.SPICEINIT, ""), (ss.NETLIST, netlist),
+                       ("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/"
+                        "sg13g2_stdcell_typ_1p20V_25C.lib", liberty)):
+        path = Path(folder) / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
 
 GOOD_VALUES = """\
 data_slew_ns        = 0.0186
@@ -567,7 +606,7 @@ class CapturedTest(unittest.TestCase):
                     self.assertTrue(ss.stays_captured(rail + sign * self.FOUR, rail))
 
     def capture(self, edge, q_end, may_miss=True):
-        _, bench = ss.capture_deck("pdk", edge, 0.0186, 2.5074, 0.05, 3.0)
+        _, bench = ss.capture_deck("pdk", FLOP, edge, 0.0186, 2.5074, 0.05, 3.0)
         found = {"t_clock": bench.test_edge * 1e-9, "t_data": bench.data_edges[0] * 1e-9,
                  "t_q": (bench.test_edge + 0.584) * 1e-9, "q_end": q_end}
         return ss.capture_outcome("c", edge, bench, found, may_miss)
@@ -585,11 +624,11 @@ class CapturedTest(unittest.TestCase):
                                584.0, places=6)
 
     def test_capture_deck_measures_q_at_the_window_end(self):
-        deck, bench = ss.capture_deck("pdk", "rise", 0.0186, 2.5074, 0.05, 3.0)
+        deck, bench = ss.capture_deck("pdk", FLOP, "rise", 0.0186, 2.5074, 0.05, 3.0)
         self.assertIn(f"find v(q) at={bench.end:.6f}n", deck)
 
     def pulse(self, edge, end_v):
-        _, bench = ss.pulse_deck("pdk", edge, 0.0186, 2.5074, 0.048, 0.584, "p.wave")
+        _, bench = ss.pulse_deck("pdk", FLOP, edge, 0.0186, 2.5074, 0.048, 0.584, "p.wave")
         start, captured = (1.2, 0.0) if edge == "rise" else (0.0, 1.2)
         samples = [(0.0, start), (bench.test_edge + 0.5, start), (bench.test_edge + 0.6, captured),
                    (bench.end - 0.7, captured), (bench.end, end_v), (bench.stop, end_v)]
@@ -673,16 +712,16 @@ class BenchTest(unittest.TestCase):
 
     def test_pulse_before_a_negative_hold(self):
         ramp = 0.0186 / 0.6
-        late = ss.pulse_deck("pdk", "rise", 0.0186, 2.5074, 0.048, 0.584, "p.wave")[1]
-        early = ss.pulse_deck("pdk", "rise", 0.0186, 2.5074, -0.2, 0.584, "p.wave")[1]
+        late = ss.pulse_deck("pdk", FLOP, "rise", 0.0186, 2.5074, 0.048, 0.584, "p.wave")[1]
+        early = ss.pulse_deck("pdk", FLOP, "rise", 0.0186, 2.5074, -0.2, 0.584, "p.wave")[1]
         self.assertAlmostEqual(late.data_edges[0], late.test_edge - 1.0 - ramp)
         self.assertAlmostEqual(early.data_edges[0], early.test_edge - 0.2 - 1.0 - ramp)
         self.assertAlmostEqual(early.data_edges[1], early.test_edge - 0.2)
         self.assertEqual([v for _, v in early.data], [1.2, 1.2, 0.0, 0.0, 1.2])
 
     def test_capture_window_counts_from_a_late_data_edge(self):
-        early = ss.capture_deck("pdk", "rise", 0.0186, 2.5074, 0.05, 2.25)[1]
-        late = ss.capture_deck("pdk", "rise", 0.0186, 2.5074, -4.678, 2.25)[1]
+        early = ss.capture_deck("pdk", FLOP, "rise", 0.0186, 2.5074, 0.05, 2.25)[1]
+        late = ss.capture_deck("pdk", FLOP, "rise", 0.0186, 2.5074, -4.678, 2.25)[1]
         self.assertAlmostEqual(early.end - early.test_edge, 2.25)
         self.assertAlmostEqual(late.end - late.data_edges[0], 2.25)
 
@@ -744,15 +783,21 @@ class MainTest(unittest.TestCase):
         self.assertIn("FAIL setup", out)
 
 
-def fake_slipcq(folder, point=POINT_OUTPUT, cap=CAP_OUTPUT, status=0, edge=None):
+def fake_slipcq(folder, point=POINT_OUTPUT, cap=CAP_OUTPUT, status=0, edge=None,
+                case_point=None, delay=None):
+    """A point run with --cell prints case_point, one without it point."""
     script = Path(folder) / "fake_slipcq"
     script.write_text(
         f"#!{sys.executable}\n"
         "import sys\n"
         f"point, cap, status, edge = {point!r}, {cap!r}, {status!r}, {edge!r}\n"
+        f"case_point, delay = {case_point!r}, {delay!r}\n"
         "args = sys.argv[1:]\n"
         "if args[0] == 'point':\n"
-        "    print(point.format(edge=edge or args[args.index('--edge') + 1]), end='')\n"
+        "    text = case_point if '--cell' in args else point\n"
+        "    print(text.format(edge=edge or args[args.index('--edge') + 1]), end='')\n"
+        "elif args[0] == 'delay':\n"
+        "    print(delay, end='')\n"
         "else:\n"
         "    print(cap, end='')\n"
         "if status:\n"
@@ -927,9 +972,7 @@ class FakeBenchTest(unittest.TestCase):
     def run_main(self, point=POINT_OUTPUT, status=0, edges="rise,fall"):
         benches = FakeBenches()
         with tempfile.TemporaryDirectory() as folder, contextlib.ExitStack() as stack:
-            spiceinit = Path(folder) / ss.SPICEINIT
-            spiceinit.parent.mkdir(parents=True)
-            spiceinit.write_text("")
+            fake_kit(folder)
             for name, fake in (("capture_run", benches.capture), ("tccq_run", benches.tccq),
                                ("glitch_run", benches.glitch), ("pulse_run", benches.pulse),
                                ("cap_run", benches.cap)):
@@ -1030,6 +1073,471 @@ class FakeBenchTest(unittest.TestCase):
         _, out = self.run_main(point, edges="rise")
         self.assertTrue(self.line(out, "pushout_hold.rise").startswith("FAIL"))
         self.assertTrue(self.line(out, "pushout_hold_clock_to_q.rise").startswith("PASS"))
+
+
+# ----------------------------------------------------------------------------
+# Cells in the decks
+# ----------------------------------------------------------------------------
+class CellTest(unittest.TestCase):
+    def test_instance_follows_the_subcircuit_port_order(self):
+        self.assertEqual(FLOP.dut(), "xdut q q_n clk d reset_b vdd vss sg13g2_dfrbp_1")
+        self.assertEqual(Q_ONLY.dut(), "xdut q clk d reset_b vdd vss sg13g2_dfrbpq_1")
+        self.assertEqual(FLOP.side_sources(), "vreset_b reset_b 0 1.2")
+
+    def test_q_only_decks_name_no_q_n(self):
+        decks = [
+            ss.capture_deck("pdk", Q_ONLY, "fall", 0.0186, 1.263, -0.079, 2.0)[0],
+            ss.glitch_deck("pdk", Q_ONLY, "fall", 0.0186, 1.263, 0.127, 0.415)[0],
+            ss.pulse_deck("pdk", Q_ONLY, "fall", 0.0186, 1.263, 0.127, 0.415, "p.wave")[0],
+            ss.cap_deck("pdk", Q_ONLY),
+            ss.delay_deck("pdk", Q_ONLY, "Q", "rise", 0.3294, 0.108, 0.108)[0],
+        ]
+        for deck in decks:
+            self.assertIn("sg13g2_dfrbpq_1", deck)
+            self.assertNotIn("q_n", deck.lower())
+            self.assertNotIn("qn", deck.lower())
+        self.assertIn("cq_n q_n 0 23.4f", ss.capture_deck("pdk", FLOP, "rise", 0.0186, 1.263,
+                                                           0.05, 2.0)[0])
+
+    def test_delay_deck_loads_each_output(self):
+        deck = ss.delay_deck("pdk", DOUBLE, "Q", "fall", 0.3294, 0.216, 0.001)[0]
+        self.assertIn("cq q 0 216f", deck)
+        self.assertIn("cq_n q_n 0 1f", deck)
+        unloaded = ss.delay_deck("pdk", DOUBLE, "Q", "fall", 0.3294, 0.216, 0.0)[0]
+        self.assertNotIn("cq_n", unloaded)
+        self.assertIn("v(q)=0.96 fall=1", deck)
+        self.assertIn("v(q)=0.24 fall=1", deck)
+        self.assertIn("v(d)=0.6 fall=1", deck)
+
+    def test_inverted_output_takes_the_other_data_edge(self):
+        deck = ss.delay_deck("pdk", DOUBLE, "Q_N", "rise", 0.3294, 0.216, 0.216)[0]
+        self.assertIn("v(d)=0.6 fall=1", deck)
+        self.assertIn("v(q_n)=0.6 rise=1", deck)
+        with self.assertRaises(ss.BenchError):
+            ss.delay_deck("pdk", Q_ONLY, "Q_N", "rise", 0.3294, 0.216, 0.216)
+
+    def test_delay_bench_holds_the_capture_while_the_loads_settle(self):
+        _, light = ss.delay_deck("pdk", DOUBLE, "Q", "rise", 0.3294, 0.001, 0.0)
+        _, heavy = ss.delay_deck("pdk", DOUBLE, "Q", "rise", 0.3294, 0.216, 0.0)
+        high = lambda bench: bench.clock[3][0] - bench.clock[2][0]
+        self.assertGreaterEqual(high(light), 0.5 + 0.012)
+        self.assertAlmostEqual(high(heavy), 0.5 + 2.592)
+        self.assertAlmostEqual(heavy.end - heavy.test_edge, 0.5 + 0.3294 / 1.2 + 1.0 + 2.592)
+        self.assertAlmostEqual(heavy.data_edges[0], heavy.test_edge - 1.0 - 0.0186 / 0.6)
+
+    def test_delay_step_follows_the_load(self):
+        self.assertAlmostEqual(ss.delay_step_ns(0.001), 0.0005)
+        self.assertAlmostEqual(ss.delay_step_ns(0.0234), 0.00234)
+        self.assertAlmostEqual(ss.delay_step_ns(0.216), ss.STEP_NS)
+
+    def test_other_loads(self):
+        self.assertEqual(ss.other_loads(DOUBLE, 0.216, 0.001), (0.216, 0.001, 0.0))
+        self.assertEqual(ss.other_loads(Q_ONLY, 0.108, 0.001), (0.108,))
+
+    def test_missing_subcircuit_fails(self):
+        with self.assertRaises(ss.BenchError):
+            ss.load_cell(ROOT / "cells" / "sg13g2_dfrbp_2.toml",
+                         NETLIST.replace("sg13g2_dfrbp_2 ", "sg13g2_dfrbp_4 "))
+
+    def test_subcircuit_given_twice_fails(self):
+        with self.assertRaises(ss.BenchError):
+            ss.load_cell(ROOT / "cells" / "sg13g2_dfrbp_1.toml", NETLIST + NETLIST)
+
+    def test_port_without_pin_fails(self):
+        netlist = NETLIST.replace("sg13g2_dfrbpq_1 Q CLK", "sg13g2_dfrbpq_1 Q Q_N CLK")
+        with self.assertRaises(ss.BenchError):
+            ss.load_cell(ROOT / "cells" / "sg13g2_dfrbpq_1.toml", netlist)
+
+    def test_pin_without_port_fails(self):
+        netlist = NETLIST.replace("sg13g2_dfrbp_1 Q Q_N CLK", "sg13g2_dfrbp_1 Q CLK")
+        with self.assertRaises(ss.BenchError):
+            ss.load_cell(ROOT / "cells" / "sg13g2_dfrbp_1.toml", netlist)
+
+    def test_input_without_side_level_fails(self):
+        text = (ROOT / "cells" / "sg13g2_dfrbp_1.toml").read_text()
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cell.toml"
+            path.write_text(text.replace("RESET_B = 1\n", ""))
+            with self.assertRaises(ss.BenchError):
+                ss.load_cell(path, NETLIST)
+
+    def test_garbled_cell_description_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cell.toml"
+            path.write_text('name = "sg13g2_dfrbp_1\n')
+            with self.assertRaises(ss.BenchError):
+                ss.load_cell(path, NETLIST)
+            with self.assertRaises(ss.BenchError):
+                ss.load_cell(Path(folder) / "absent.toml", NETLIST)
+
+    def test_least_load_from_the_kit_header(self):
+        with tempfile.TemporaryDirectory() as folder:
+            fake_kit(folder)
+            self.assertAlmostEqual(ss.least_load_pf(folder), 0.001)
+            fake_kit(folder, liberty=LIBERTY.replace("TIMING_DELAY_7x7ds1", "OTHER"))
+            with self.assertRaises(ss.BenchError):
+                ss.least_load_pf(folder)
+            fake_kit(folder, liberty=LIBERTY.replace('"0.001,', '"fast,'))
+            with self.assertRaises(ss.BenchError):
+                ss.least_load_pf(folder)
+            fake_kit(folder, liberty=LIBERTY.replace("total_output_net_capacitance",
+                                                     "input_net_transition"))
+            with self.assertRaises(ss.BenchError):
+                ss.least_load_pf(folder)
+
+
+# ----------------------------------------------------------------------------
+# Delays
+# ----------------------------------------------------------------------------
+# Figures of the stand-in double-drive flip-flop of FakeDelays below
+DELAY_OUTPUT = """\
+Q_cell_rise_ps = 626.386
+Q_rise_transition_ps = 439.732
+Q_cell_fall_ps = 534.342
+Q_fall_transition_ps = 329.521
+"""
+DELAY_SWAPPED = """\
+Q_cell_rise_ps = 534.342
+Q_rise_transition_ps = 329.521
+Q_cell_fall_ps = 626.386
+Q_fall_transition_ps = 439.732
+"""
+LOADS = (0.216, 0.001, 0.0)
+
+
+class FakeDelays:
+    """Stand-in delay bench: the delay and transition of DELAY_OUTPUT with
+    the other output unloaded, each less by 100 and 10 ps per pF of it."""
+    BASE = {"rise": (626.386, 439.732), "fall": (534.342, 329.521)}
+
+    def __init__(self):
+        self.cells = set()
+
+    def run(self, runner, tag, output, edge, slew, load_pf, other_pf):
+        self.cells.add(runner.cell.name)
+        cell, transition = self.BASE[edge]
+        return {"cell_ps": cell - 100 * other_pf, "transition_ps": transition - 10 * other_pf}
+
+
+class DelayCompareTest(unittest.TestCase):
+    def test_delay_just_inside_limit_passes(self):
+        self.assertTrue(ss.compare_delay("d", [600.0, 626.999], 626.0, (0.1, 0.0)).passed)
+        self.assertTrue(ss.compare_delay("d", [625.001, 600.0], 626.0, (0.1, 0.0)).passed)
+
+    def test_delay_just_past_limit_fails(self):
+        self.assertFalse(ss.compare_delay("d", [600.0, 627.001], 626.0, (0.1, 0.0)).passed)
+        self.assertFalse(ss.compare_delay("d", [624.999, 600.0], 626.0, (0.1, 0.0)).passed)
+
+    def test_slowest_run_is_compared_in_both_orders(self):
+        for runs in ([605.374, 625.588, 626.386], [626.386, 625.588, 605.374]):
+            with self.subTest(runs=runs):
+                result = ss.compare_delay("d", runs, 626.386, LOADS)
+                self.assertTrue(result.passed)
+                self.assertIn("slowest of", result.line())
+                self.assertFalse(ss.compare_delay("d", runs, 605.374, LOADS).passed)
+
+    def test_factor_of_two_fails(self):
+        self.assertFalse(ss.compare_delay("d", [626.386], 2 * 626.386, (0.1,)).passed)
+        self.assertFalse(ss.compare_delay("d", [626.386], 626.386 / 2, (0.1,)).passed)
+
+    def test_run_count_other_than_load_count_fails(self):
+        self.assertFalse(ss.compare_delay("d", [626.386], 626.386, LOADS).passed)
+        self.assertFalse(ss.compare_delay("d", [], 626.386, ()).passed)
+
+    def test_run_with_error_fails_its_checks(self):
+        figures, _ = ss.parse_output(DELAY_OUTPUT, "d.txt")
+        good = {"cell_ps": 626.386, "transition_ps": 439.732}
+        runs = {"rise": [good, ss.SimError("d: no result for measure t_out"), good],
+                "fall": [{"cell_ps": 534.342, "transition_ps": 329.521}] * 3}
+        results = ss.delay_checks(figures, "Q", runs, LOADS, lambda line: None)
+        self.assertEqual([result.passed for result in results], [False, False, True, True])
+        self.assertIn("t_out", results[0].line())
+
+    def outcome(self, edge="rise", start=0.0, clock_shift=0.0):
+        _, bench = ss.delay_deck("pdk", DOUBLE, "Q", edge, 0.3294, 0.216, 0.0)
+        found = {"t_clock": (bench.test_edge + clock_shift) * 1e-9,
+                 "t_data": bench.data_edges[0] * 1e-9, "v_start": start,
+                 "t_out": (bench.test_edge + 0.626) * 1e-9,
+                 "t_first": (bench.test_edge + 0.4) * 1e-9,
+                 "t_second": (bench.test_edge + 0.84) * 1e-9}
+        return ss.delay_outcome("d", edge, bench, found)
+
+    def test_delay_outcome(self):
+        outcome = self.outcome()
+        self.assertAlmostEqual(outcome["cell_ps"], 626.0, places=6)
+        self.assertAlmostEqual(outcome["transition_ps"], 440.0, places=6)
+
+    def test_output_off_its_rail_at_the_test_ramp_fails(self):
+        self.assertAlmostEqual(self.outcome(start=0.0011)["cell_ps"], 626.0, places=6)
+        with self.assertRaises(ss.SimError):
+            self.outcome(start=0.0013)
+        with self.assertRaises(ss.SimError):
+            self.outcome("fall", start=0.0)
+        self.assertAlmostEqual(self.outcome("fall", start=1.1989)["cell_ps"], 626.0, places=6)
+
+    def test_clock_off_its_plan_fails(self):
+        with self.assertRaises(ss.BenchError):
+            self.outcome(clock_shift=0.0001)
+
+
+# ----------------------------------------------------------------------------
+# Cases file
+# ----------------------------------------------------------------------------
+CASES = """\
+[[point]]
+cell       = "cells/sg13g2_dfrbpq_1.toml"
+data_slew  = 0.0186
+clock_slew = 1.263
+edge       = "fall"
+
+[[delay]]
+cell   = "cells/sg13g2_dfrbp_2.toml"
+output = "Q"
+slew   = 0.3294
+load   = 0.216
+"""
+
+
+class CasesTest(unittest.TestCase):
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cases.toml"
+            path.write_text(text)
+            return ss.read_cases(path)
+
+    def test_committed_cases_parse(self):
+        points, delays = ss.read_cases(ROOT / "tests" / "cases" / "second_sim" /
+                                       "new_cells.toml")
+        self.assertEqual([case.cell for case in points], ["cells/sg13g2_dfrbpq_1.toml"])
+        self.assertEqual([(case.cell, case.output) for case in delays],
+                         [("cells/sg13g2_dfrbp_2.toml", "Q")])
+
+    def test_cases_parse(self):
+        points, delays = self.read(CASES)
+        self.assertEqual(points[0].request, {"data_slew_ns": 0.0186, "clock_slew_ns": 1.263,
+                                             "edge": "fall"})
+        self.assertEqual((delays[0].slew, delays[0].load), (0.3294, 0.216))
+
+    def test_bad_cases_fail(self):
+        cases = {
+            "edge":       CASES.replace('"fall"', '"up"'),
+            "slew":       CASES.replace("0.3294", "-0.3294"),
+            "text slew":  CASES.replace("0.3294", '"fast"'),
+            "zero load":  CASES.replace("0.216", "0"),
+            "cell":       CASES.replace("sg13g2_dfrbp_2.toml", "sg13g2_dfrbp_4.toml"),
+            "extra key":  CASES + 'corner = "typ"\n',
+            "missing":    CASES.replace('output = "Q"\n', ""),
+            "table":      CASES + "[[latch]]\n",
+            "twice":      CASES + CASES.split("[[delay]]")[1].join(["[[delay]]", ""]),
+            "garbled":    CASES.replace("[[delay]]", "[[delay]"),
+            "empty":      "",
+        }
+        for name, text in cases.items():
+            with self.subTest(name=name), self.assertRaises(ss.ValuesError):
+                self.read(text)
+
+    def test_missing_cases_file_fails(self):
+        with self.assertRaises(ss.ValuesError):
+            ss.read_cases("/nonexistent/cases.toml")
+
+
+# ----------------------------------------------------------------------------
+# Other cells through the command line
+# ----------------------------------------------------------------------------
+def shifted(text, setup_ps, hold_ps):
+    """Point output with every setup figure moved by setup_ps and every hold
+    figure by hold_ps"""
+    for name, shift in (("boundary_ps", setup_ps), ("setup_ps", setup_ps),
+                        ("pushout_setup_ps", setup_ps), ("hold_ps", hold_ps),
+                        ("pushout_hold_ps", hold_ps)):
+        value = float(re.search(rf"^{name} = (\S+)$", text, re.M).group(1))
+        text = output_with(name, f"{value + shift:.3f}", text)
+    return text
+
+
+class EdgeBenches(FakeBenches):
+    """FakeBenches for a rising D. A falling D captures 100 ps earlier and
+    needs 100 ps more hold."""
+    SHIFT_NS = 0.1
+
+    def __init__(self):
+        self.cells = set()
+
+    def capture(self, runner, tag, edge, data_slew, clock_slew, setup_ns, end_ns,
+                may_miss=False):
+        self.cells.add(runner.cell.name)
+        shift = self.SHIFT_NS if edge == "fall" else 0.0
+        run = super().capture(runner, tag, edge, data_slew, clock_slew, setup_ns + shift,
+                              end_ns, may_miss)
+        if run is not None:
+            run["d_to_q_ps"] -= shift * 1e3
+        return run
+
+    def glitch(self, runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
+        shift = self.SHIFT_NS if edge == "fall" else 0.0
+        return super().glitch(runner, tag, edge, data_slew, clock_slew, hold_ns - shift, tccq_ns)
+
+    def pulse(self, runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
+        shift = self.SHIFT_NS if edge == "fall" else 0.0
+        return super().pulse(runner, tag, edge, data_slew, clock_slew, hold_ns - shift, tccq_ns)
+
+
+RISE_CASE = output_with("clock_slew_ns", "1.263", POINT_OUTPUT)
+FALL_CASE = shifted(RISE_CASE, -100.0, 100.0)
+CASE_PREFIX = "sg13g2_dfrbpq_1."
+DELAY_PREFIX = "sg13g2_dfrbp_2.Q."
+
+
+class CaseTest(unittest.TestCase):
+    """Stand-in Slipcq and stand-in decks, with the cases of the committed
+    cases file."""
+
+    def run_main(self, case_point=FALL_CASE, delay=DELAY_OUTPUT, point=POINT_OUTPUT,
+                 cases=ROOT / "tests" / "cases" / "second_sim" / "new_cells.toml",
+                 netlist=NETLIST):
+        self.benches, self.delays = EdgeBenches(), FakeDelays()
+        with tempfile.TemporaryDirectory() as folder, contextlib.ExitStack() as stack:
+            fake_kit(folder, netlist=netlist)
+            for name, fake in (("capture_run", self.benches.capture),
+                               ("tccq_run", self.benches.tccq),
+                               ("glitch_run", self.benches.glitch),
+                               ("pulse_run", self.benches.pulse),
+                               ("cap_run", self.benches.cap), ("delay_run", self.delays.run)):
+                stack.enter_context(mock.patch.object(ss, name, fake))
+            out = io.StringIO()
+            arguments = ["--work", str(Path(folder) / "run"),
+                         "--slipcq", fake_slipcq(folder, point=point, case_point=case_point,
+                                                 delay=delay),
+                         "--point", "0.0186,2.5074", "--edges", "rise", "--cases", str(cases),
+                         "--pdk-root", folder, "--ngspice", sys.executable, "--jobs", "2"]
+            with contextlib.redirect_stdout(out):
+                status = ss.main(arguments)
+            return status, out.getvalue()
+
+    def line(self, out, name):
+        lines = [line for line in out.splitlines() if line.split()[1:2] == [name]]
+        self.assertEqual(len(lines), 1, f"{name} in {out}")
+        return lines[0]
+
+    def passed(self, out, name):
+        return self.line(out, name).startswith("PASS")
+
+    def test_consistent_cases_pass(self):
+        status, out = self.run_main()
+        self.assertEqual(status, 0, out)
+        self.assertTrue(self.passed(out, "slipcq.sg13g2_dfrbpq_1.point.fall"))
+        for name in ("tccq",) + ss.CASE_CHECKS:
+            self.assertTrue(self.passed(out, f"{CASE_PREFIX}{name}.fall"), name)
+        for name in ("boundary", "hold_reference", "pushout_hold", "cap_D"):
+            self.assertNotIn(f"{CASE_PREFIX}{name}", out)
+        self.assertTrue(self.passed(out, "slipcq.sg13g2_dfrbp_2.delay.Q"))
+        for name in ss.DELAY_NAMES:
+            self.assertTrue(self.passed(out, DELAY_PREFIX + name), name)
+        self.assertIn("sg13g2_dfrbpq_1", self.benches.cells)
+        self.assertEqual(self.delays.cells, {"sg13g2_dfrbp_2"})
+        for name in ss.CHECK_NAMES + ("tccq", "cap_D"):
+            self.assertTrue(self.passed(out, f"{name}.rise"), name)
+
+    def test_rise_figures_for_a_falling_point_fail(self):
+        status, out = self.run_main(case_point=RISE_CASE)
+        self.assertNotEqual(status, 0)
+        for name in ("min_dq", "hold", "pushout_setup"):
+            self.assertFalse(self.passed(out, f"{CASE_PREFIX}{name}.fall"), name)
+
+    def test_swapped_delays_fail(self):
+        status, out = self.run_main(delay=DELAY_SWAPPED)
+        self.assertNotEqual(status, 0)
+        for name in ss.DELAY_NAMES:
+            self.assertFalse(self.passed(out, DELAY_PREFIX + name), name)
+
+    def test_doubled_delay_fails(self):
+        delay = output_with("Q_cell_rise_ps", "1252.772", DELAY_OUTPUT)
+        status, out = self.run_main(delay=delay)
+        self.assertNotEqual(status, 0)
+        self.assertFalse(self.passed(out, DELAY_PREFIX + "cell_rise"))
+        self.assertTrue(self.passed(out, DELAY_PREFIX + "cell_fall"))
+
+    def test_delay_just_past_limit_fails(self):
+        for value, verdict in (("627.385", True), ("627.387", False), ("625.387", True),
+                               ("625.385", False)):
+            with self.subTest(value=value):
+                _, out = self.run_main(delay=output_with("Q_cell_rise_ps", value, DELAY_OUTPUT))
+                self.assertEqual(self.passed(out, DELAY_PREFIX + "cell_rise"), verdict)
+
+    def test_missing_delay_line_fails(self):
+        status, out = self.run_main(delay=output_without("Q_fall_transition_ps", DELAY_OUTPUT))
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL slipcq.sg13g2_dfrbp_2.delay.Q error: slipcq_sg13g2_dfrbp_2_delay_Q"
+                      ".txt: missing Q_fall_transition_ps", out)
+        self.assertIn(f"FAIL {DELAY_PREFIX}fall_transition error: Q_fall_transition_ps not "
+                      "printed", out)
+        self.assertTrue(self.passed(out, DELAY_PREFIX + "cell_fall"))
+
+    def test_garbled_delay_output_fails(self):
+        status, out = self.run_main(delay=output_with("Q_cell_fall_ps", "534.3.42", DELAY_OUTPUT))
+        self.assertNotEqual(status, 0)
+        self.assertFalse(self.passed(out, "slipcq.sg13g2_dfrbp_2.delay.Q"))
+        self.assertFalse(self.passed(out, DELAY_PREFIX + "cell_fall"))
+        status, out = self.run_main(delay=DELAY_OUTPUT + "Q cell rise 626\n")
+        self.assertNotEqual(status, 0)
+        self.assertFalse(self.passed(out, "slipcq.sg13g2_dfrbp_2.delay.Q"))
+
+    def test_empty_delay_output_fails(self):
+        status, out = self.run_main(delay="")
+        self.assertNotEqual(status, 0)
+        for name in ss.DELAY_NAMES:
+            self.assertFalse(self.passed(out, DELAY_PREFIX + name), name)
+
+    def test_figures_of_another_output_fail(self):
+        extra = DELAY_OUTPUT + "Q_N_cell_rise_ps = 548.400\n"
+        status, out = self.run_main(delay=extra)
+        self.assertNotEqual(status, 0)
+        self.assertIn("other figures Q_N_cell_rise_ps", out)
+
+    def test_missing_case_point_line_fails_its_checks(self):
+        status, out = self.run_main(case_point=output_without("pushout_setup_ps", FALL_CASE))
+        self.assertNotEqual(status, 0)
+        self.assertFalse(self.passed(out, "slipcq.sg13g2_dfrbpq_1.point.fall"))
+        self.assertFalse(self.passed(out, f"{CASE_PREFIX}pushout_setup.fall"))
+        self.assertTrue(self.passed(out, f"{CASE_PREFIX}min_dq.fall"))
+
+    def test_garbled_case_point_fails(self):
+        status, out = self.run_main(case_point=output_with("hold_ps", "148.1x", FALL_CASE))
+        self.assertNotEqual(status, 0)
+        self.assertFalse(self.passed(out, "slipcq.sg13g2_dfrbpq_1.point.fall"))
+        self.assertFalse(self.passed(out, f"{CASE_PREFIX}hold.fall"))
+
+    def test_case_point_for_the_other_edge_fails(self):
+        status, out = self.run_main(case_point=FALL_CASE.replace("edge = {edge}", "edge = rise"))
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL slipcq.sg13g2_dfrbpq_1.point.fall error: edge differ", out)
+        self.assertNotIn(f"{CASE_PREFIX}min_dq", out)
+
+    def test_cell_missing_from_the_kit_fails(self):
+        status, out = self.run_main(netlist=NETLIST.replace("sg13g2_dfrbpq_1", "other"))
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL setup.sg13g2_dfrbpq_1 error: no subcircuit", out)
+        self.assertTrue(self.passed(out, DELAY_PREFIX + "cell_rise"))
+
+    def test_cases_without_slipcq_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "values.txt"
+            path.write_text(GOOD_VALUES)
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                status = ss.main(["--work", str(Path(folder) / "run"), "--values", str(path),
+                                  "--cases", str(path), "--ngspice", "no-such-ngspice"])
+            self.assertNotEqual(status, 0)
+            self.assertIn("FAIL arguments error: --cases needs --slipcq", out.getvalue())
+
+    def test_garbled_cases_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cases.toml"
+            path.write_text(CASES.replace("[[delay]]", "[[delay]"))
+            status, out = self.run_main(cases=path)
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL arguments error: cannot read cases file", out)
+        self.assertNotIn("slipcq.point", out)
 
 
 def main():

@@ -147,6 +147,44 @@ TEST(CornerRead, CaseCorner) {
     EXPECT_EQ(small.delay_load, (std::vector<double>{0.001, 0.3}));
 }
 
+TEST(CornerRead, CellLoadAxis) {
+    const std::string text = file_text(case_path());
+    const std::string small = "delay_load = [0.001, 0.3]\n";
+    auto corner_of = [&](const std::string& extra) {
+        std::string path;
+        EXPECT_EQ(rejection(replace_once(text, small, small + extra), &path), "");
+        return read_corner(path);
+    };
+    auto corner = corner_of("\n[grid.small.cell_delay_load]\nnokit_dff_2 = [0.001, 0.6]\n");
+    const GridSpec& grid = corner.grids.at("small");
+    EXPECT_EQ(grid.load_axis("nokit_dff_2"), (std::vector<double>{0.001, 0.6}));
+    EXPECT_EQ(grid.load_axis("nokit_dff_1"), (std::vector<double>{0.001, 0.3}));
+    EXPECT_TRUE(corner.grids.at("shipped").load_axis("nokit_dff_2").empty());
+
+    expect_rejected(replace_once(text, small, small + "cell_delay_load = [0.001]\n"), "not a table");
+    expect_rejected(replace_once(text, small, small + "\n[grid.small.cell_delay_load]\nnokit_dff_2 = [0.6, 0.001]\n"),
+                    "not increasing");
+    expect_rejected(replace_once(text, small, small + "\n[grid.small.cell_delay_load]\nnokit_dff_2 = []\n"),
+                    "cell_delay_load.nokit_dff_2");
+}
+
+TEST(CornerRead, GridNote) {
+    const std::string text = file_text(case_path());
+    const std::string small = "[grid.small]\n";
+    std::string path;
+    ASSERT_EQ(rejection(replace_once(text, small, small + "note = \"CI artifact\"\n"), &path), "");
+    EXPECT_EQ(read_corner(path).grids.at("small").note, "CI artifact");
+    EXPECT_TRUE(read_corner(case_path()).grids.at("small").note.empty());
+    expect_rejected(replace_once(text, small, small + "note = 3\n"), "note must be text");
+    expect_rejected(replace_once(text, small, small + "note = \"\"\n"), "note must be text");
+}
+
+TEST(CornerTyp, SampleSaysItIsNoLibraryForTiming) {
+    ASSERT_TRUE(kit_set()) << "PDK_ROOT is not set";
+    const auto note = read_corner(corner_path()).grids.at("sample").note;
+    EXPECT_NE(note.find("CI artifact on a 2 by 2 constraint sub-grid, not a library for timing"), std::string::npos);
+}
+
 TEST(CornerRead, UnknownKeyThrows) {
     const std::string text = file_text(case_path());
     expect_rejected("voltage = 1.2\n" + text, "unknown key 'voltage'");

@@ -5,7 +5,11 @@
 #include "report/report.h"
 
 #include <gtest/gtest.h>
+#include <unistd.h>
 
+#include <filesystem>
+#include <fstream>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -423,6 +427,133 @@ TEST(LibraryTemplates, OtherGridGetsOwnName) {
     grid.constraint[2] += 1e-15;
     EXPECT_EQ(grid_templates(header, grid, constraint_template, delay_template)[0].name,
               "slipcq_constraint_4x4");
+}
+
+TEST(LibraryTemplates, SameSizeOnOtherLoadsGetsVariantName) {
+    const liberty::Header header = case_header();
+    Characterization first = synthetic();
+    Characterization second = synthetic();
+    second.cell.name = "nokit_dff_2";
+    for (double& load : second.grid.delay_load) load *= 2;
+    Characterization third = synthetic();
+    third.cell.name = "nokit_dff_3";
+    auto remap = [](Characterization& cell, const Grid& from) {
+        std::map<std::string, Record> records;
+        for (const char* pin : {"Q", "Q_N"})
+            for (size_t s = 0; s < from.delay_slew.size(); ++s)
+                for (size_t l = 0; l < from.delay_load.size(); ++l) {
+                    Record record = cell.records.at(
+                        Job{JobKind::delay, pin, Edge::rise, from.delay_slew[s], from.delay_load[l]}.key());
+                    record.key = Job{JobKind::delay, pin, Edge::rise, cell.grid.delay_slew[s],
+                                     cell.grid.delay_load[l]}.key();
+                    records[record.key] = record;
+                }
+        for (const auto& [key, record] : cell.records)
+            if (key.rfind("delay", 0) != 0) records[key] = record;
+        cell.records = records;
+    };
+    remap(second, first.grid);
+
+    const Built built = build_library(header, "nokit_built", notes_criteria(), {first, second, third},
+                                      constraint_template, delay_template);
+    EXPECT_TRUE(built.omitted.empty()) << omission_list(built);
+    ASSERT_EQ(built.templates.size(), 3u);
+    EXPECT_EQ(built.templates[1].name, "slipcq_delay_2x2");
+    EXPECT_EQ(built.templates[2].name, "slipcq_delay_2x2_1");
+    EXPECT_NEAR(built.templates[2].index[1][1], 2 * built.templates[1].index[1][1], tolerance);
+
+    // The second cell's tables name the variant, the third cell's the first
+    auto table_template = [&](size_t cell) {
+        for (const auto& pin : built.model.cells.at(cell).pins)
+            for (const auto& timing : pin.timings)
+                if (timing.timing_type == "rising_edge") return timing.tables.at(0).second.template_name;
+        return std::string();
+    };
+    EXPECT_EQ(table_template(0), "slipcq_delay_2x2");
+    EXPECT_EQ(table_template(1), "slipcq_delay_2x2_1");
+    EXPECT_EQ(table_template(2), "slipcq_delay_2x2");
+}
+
+TEST(LibraryBuild, QOnlyCellHasNoQN) {
+    const liberty::Header header = case_header();
+    Characterization cell = synthetic();
+    cell.cell = read_cell(source_path("cells/sg13g2_dfrbpq_1.toml"));
+    const Built built = build(header, cell);
+    EXPECT_TRUE(built.omitted.empty()) << omission_list(built);
+    EXPECT_NE(find_timing(built, "Q", "rising_edge"), nullptr);
+    EXPECT_EQ(find_pin(built, "Q_N"), nullptr);
+    EXPECT_EQ(liberty::write_library(built.model).find("Q_N"), std::string::npos);
+}
+
+// ============================================================================
+// Arcs left out by the per-arc record
+// ============================================================================
+
+namespace {
+
+std::string record_file(const std::string& name, const std::string& text) {
+    auto path = std::filesystem::temp_directory_path() / ("slipcq_unit_" + std::to_string(getpid()) + "_" + name);
+    std::ofstream(path) << text;
+    return path.string();
+}
+
+const std::string record_header = "# generated\narc\tcriterion\tworst_error\tunit\tbound\tverdict\thash\n";
+
+}  // namespace
+
+TEST(ArcMisses, OnlyMissedRowsAreLeftOut) {
+    auto misses = read_arc_misses(record_file(
+        "misses.tsv", record_header + "c/D/CLK/setup_rising/rise_constraint\tmin_dq\t+6.100\tps\t5\tmiss\tab\n"
+                                      "c/D/CLK/setup_rising/fall_constraint\tmin_dq\t-4.990\tps\t5\tpass\tcd\n"
+                                      "c/Q/CLK/rising_edge/cell_rise\tdelay\t5.200\t%\t5\tmiss\tef\n"));
+    ASSERT_EQ(misses.size(), 2u);
+    EXPECT_EQ(misses.count("c/D/CLK/setup_rising/rise_constraint min_dq"), 1u);
+    EXPECT_NE(misses.at("c/Q/CLK/rising_edge/cell_rise delay").find("5.200 %"), std::string::npos);
+}
+
+TEST(ArcMisses, GarbledRecordThrows) {
+    EXPECT_THROW(read_arc_misses("/nonexistent/record.tsv"), std::runtime_error);
+    EXPECT_THROW(read_arc_misses(record_file("empty.tsv", "# only a comment\n")), std::runtime_error);
+    EXPECT_THROW(read_arc_misses(record_file("noverdict.tsv", "arc\tcriterion\tworst_error\tunit\n")),
+                 std::runtime_error);
+    EXPECT_THROW(read_arc_misses(record_file("short.tsv", record_header + "c/D\tmin_dq\t1\tps\n")),
+                 std::runtime_error);
+    EXPECT_THROW(read_arc_misses(record_file(
+                     "verdict.tsv", record_header + "c/D/CLK/setup_rising/rise_constraint\tmin_dq\t1\tps\t5\tok\tab\n")),
+                 std::runtime_error);
+}
+
+TEST(ArcMisses, LeftOutTablesLeaveTheRest) {
+    const liberty::Header header = case_header();
+    const Characterization cell = synthetic();
+    const std::string setup_rise = cell_name + "/D/CLK/setup_rising/rise_constraint";
+    LeftOutArcs left_out = {{setup_rise + " min_dq", "unseen-point error +6.1 ps over its bound"},
+                            {cell_name + "/Q/CLK/rising_edge/cell_rise delay", "unseen-point error 5.2 % over its bound"}};
+    Built built = build_library(header, "nokit_built", notes_criteria(), {cell}, constraint_template,
+                                delay_template, left_out);
+    const auto* setup = find_timing(built, "D", "setup_rising");
+    ASSERT_NE(setup, nullptr);
+    EXPECT_EQ(find_table(*setup, "rise_constraint"), nullptr);
+    EXPECT_NE(find_table(*setup, "fall_constraint"), nullptr);
+    const auto* clock_to_q = find_timing(built, "Q", "rising_edge");
+    ASSERT_NE(clock_to_q, nullptr);
+    EXPECT_EQ(find_table(*clock_to_q, "cell_rise"), nullptr);
+    EXPECT_NE(find_table(*clock_to_q, "cell_fall"), nullptr);
+    ASSERT_NE(find_omission(built, setup_rise), nullptr);
+    EXPECT_NE(find_omission(built, setup_rise)->reason.find("+6.1 ps"), std::string::npos);
+
+    // Another criterion's library keeps the table
+    built = build_library(header, "nokit_built", pushout_criteria(), {cell}, constraint_template,
+                          delay_template, {{setup_rise + " min_dq", "miss"}});
+    EXPECT_EQ(find_omission(built, setup_rise), nullptr);
+
+    // Both tables left out drop the group
+    left_out = {{setup_rise + " min_dq", "miss"},
+                {cell_name + "/D/CLK/setup_rising/fall_constraint min_dq", "miss"}};
+    built = build_library(header, "nokit_built", notes_criteria(), {cell}, constraint_template,
+                          delay_template, left_out);
+    EXPECT_EQ(find_timing(built, "D", "setup_rising"), nullptr);
+    EXPECT_NE(find_timing(built, "D", "hold_rising"), nullptr);
 }
 
 TEST(LibraryTemplates, UnknownTemplateThrows) {

@@ -9,6 +9,7 @@
 #include <filesystem>
 #include <fstream>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -229,4 +230,44 @@ TEST(RecordsStored, MissingOrGarbledFileThrows) {
     auto jobs = two_jobs();
     auto path = stored_file("garbled.tsv", jobs[0].key() + "\tno_equals\n" + jobs[1].key() + "\n");
     EXPECT_THROW(read_records(path, jobs), std::runtime_error);
+}
+
+// ============================================================================
+// Jobs picked by hand
+// ============================================================================
+
+namespace {
+
+std::vector<Job> picked(const std::string& text) {
+    auto cell = read_cell(description_path());
+    std::istringstream in(text);
+    return pick_jobs(in, job_list(cell, sample_grid()), ns, pf, "case");
+}
+
+}  // namespace
+
+TEST(PickJobs, EachKindByItsGridValues) {
+    auto jobs = picked("# chosen jobs\n\nconstraint D fall 2.5074 0.0186\ndelay Q_N 0.0186 0.3  # load\n"
+                       "capacitance RESET_B\n");
+    ASSERT_EQ(jobs.size(), 3u);
+    EXPECT_EQ(jobs[0].key(), (Job{JobKind::constraint, "D", Edge::fall, 2.5074 * ns, 0.0186 * ns}.key()));
+    EXPECT_EQ(jobs[1].key(), (Job{JobKind::delay, "Q_N", Edge::rise, 0.0186 * ns, 0.3 * pf}.key()));
+    EXPECT_EQ(jobs[2].key(), (Job{JobKind::capacitance, "RESET_B", Edge::rise, 0, 0}.key()));
+}
+
+TEST(PickJobs, JobOffTheGridThrows) {
+    EXPECT_THROW(picked("constraint D rise 0.0187 0.0186\n"), std::runtime_error);
+    EXPECT_THROW(picked("delay Q 0.0186 0.0234\n"), std::runtime_error);
+    EXPECT_THROW(picked("constraint Q rise 0.0186 0.0186\n"), std::runtime_error);
+    EXPECT_THROW(picked("capacitance Q\n"), std::runtime_error);
+}
+
+TEST(PickJobs, GarbledRepeatedOrEmptyThrows) {
+    EXPECT_THROW(picked("constraint D rise 0.0186\n"), std::runtime_error);
+    EXPECT_THROW(picked("constraint D up 0.0186 0.0186\n"), std::runtime_error);
+    EXPECT_THROW(picked("delay Q 0.0186 fast\n"), std::runtime_error);
+    EXPECT_THROW(picked("delay Q -0.0186 0.3\n"), std::runtime_error);
+    EXPECT_THROW(picked("transient Q 0.0186 0.3\n"), std::runtime_error);
+    EXPECT_THROW(picked("delay Q 0.0186 0.3\ndelay Q 0.0186 0.3\n"), std::runtime_error);
+    EXPECT_THROW(picked("# nothing\n\n"), std::runtime_error);
 }

@@ -1,0 +1,829 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# test_arc_record.py -- tests of the per-arc record and its check
+# ----------------------------------------------------------------------------
+import contextlib
+import io
+import json
+import os
+import sys
+import tempfile
+import unittest
+from decimal import Decimal as D
+from pathlib import Path
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import arc_record  # noqa: E402
+import unseen      # noqa: E402
+
+ROOT    = Path(__file__).resolve().parents[2]
+CASES   = ROOT / "tests" / "cases" / "arc_record"
+NOTES   = CASES / "case_notes.lib"
+PUSHOUT = CASES / "case_pushout.lib"
+CLEAR   = CASES / "clear_rise_only_notes.lib"
+CELLS   = CASES / "cells"
+GARBLED = ROOT / "tests" / "cases" / "sta" / "garbled.lib"
+
+SETUP_RISE = "case_dff/D/CLK/setup_rising/rise_constraint"
+HOLD_FALL  = "case_dff/D/CLK/hold_rising/fall_constraint"
+CELL_RISE  = "case_dff/Q/CLK/rising_edge/cell_rise"
+
+
+def edited(text, old, new):
+    if text.count(old) != 1:
+        raise AssertionError(f"'{old}' is not in the case text exactly once")
+    return text.replace(old, new)
+
+
+def without_table(text, timing_type, table):
+    """Case text with one table group of one timing group taken out."""
+    lines = text.splitlines(keepends=True)
+    start = next(index for index, line in enumerate(lines)
+                 if f"timing_type : {timing_type};" in line)
+    first = next(index for index in range(start, len(lines))
+                 if lines[index].strip().startswith(f"{table} ("))
+    indent = lines[first][:len(lines[first]) - len(lines[first].lstrip())]
+    last = next(index for index in range(first, len(lines)) if lines[index] == indent + "}\n")
+    return "".join(lines[:first] + lines[last + 1:])
+
+
+def without_group(text, timing_type):
+    """Case text with one timing group taken out."""
+    lines = text.splitlines(keepends=True)
+    marker = next(index for index, line in enumerate(lines)
+                  if f"timing_type : {timing_type};" in line)
+    first = max(index for index in range(marker) if lines[index].strip() == "timing () {")
+    indent = lines[first][:len(lines[first]) - len(lines[first].lstrip())]
+    last = next(index for index in range(marker, len(lines)) if lines[index] == indent + "}\n")
+    return "".join(lines[:first] + lines[last + 1:])
+
+
+def passing_rows(libraries, errors=None):
+    """One passing row per written arc, with the worst error given per arc
+    (1 ps or 1 % by default)."""
+    errors = errors or {}
+    rows = []
+    for (arc, criterion), tables in sorted(arc_record.written_arcs(libraries).items()):
+        table = tables[0]
+        rows.append(arc_record.Row(
+            arc, criterion, errors.get((arc, criterion), "+1.000"),
+            arc_record.unit_of(criterion), "5.000", "pass",
+            arc_record.points_text(arc_record.unseen_points(*table.axes())), table.hash, "-"))
+    return rows
+
+
+def libraries_of(*paths):
+    return arc_record.read_libraries([str(path) for path in paths])
+
+
+# ----------------------------------------------------------------------------
+# Points between grid points
+# ----------------------------------------------------------------------------
+class UnseenPointTest(unittest.TestCase):
+    def test_intervals_that_all_differ(self):
+        axis_1 = [D("0.01"), D("0.04"), D("0.2"), D("1.0")]
+        axis_2 = [D("0.02"), D("0.05"), D("0.3"), D("0.31")]
+        self.assertEqual(arc_record.unseen_points(axis_1, axis_2),
+                         [(D("0.025"), D("0.02")),
+                          (D("0.01"), D("0.035")),
+                          (D("0.6"), D("0.305"))])
+
+    def test_first_and_last_interval_are_told_apart(self):
+        axis = [D("1"), D("2"), D("4"), D("8"), D("16")]
+        first, second, last = arc_record.unseen_points(axis, axis)
+        self.assertEqual(first, (D("1.5"), D("1")))
+        self.assertEqual(second, (D("1"), D("1.5")))
+        self.assertEqual(last, (D("12"), D("12")))
+
+    def test_refined_grid(self):
+        axis = [D(text) for text in
+                "0.0186 0.0739 0.1293 0.1846 0.3505 0.51636 1.263 2.5074".split()]
+        points = arc_record.unseen_points(axis, axis)
+        self.assertEqual(points[0], (D("0.04625"), D("0.0186")))
+        self.assertEqual(points[1], (D("0.0186"), D("0.04625")))
+        self.assertEqual(points[2], (D("1.8852"), D("1.8852")))
+
+    def test_two_point_axes_share_their_interval(self):
+        axis = [D("0.0186"), D("2.5074")]
+        self.assertEqual(arc_record.unseen_points(axis, axis),
+                         [(D("1.263"), D("0.0186")), (D("0.0186"), D("1.263")),
+                          (D("1.263"), D("1.263"))])
+
+    def test_short_or_unordered_axis_fails(self):
+        good = [D("0.1"), D("0.2")]
+        for axis in ([D("0.1")], [], [D("0.2"), D("0.1")], [D("0.1"), D("0.1")]):
+            with self.subTest(axis=axis), self.assertRaises(arc_record.GateError):
+                arc_record.unseen_points(axis, good)
+            with self.subTest(axis=axis), self.assertRaises(arc_record.GateError):
+                arc_record.unseen_points(good, axis)
+
+    def test_points_follow_template_variables(self):
+        table = arc_record.Table(None, "c", "D", "CLK", "setup_rising", "rise_constraint", 1)
+        table.variables = ("related_pin_transition", "constrained_pin_transition")
+        self.assertEqual(arc_record.mapped(table, (D("0.3"), D("0.1"))), (D("0.1"), D("0.3")))
+        table.variables = ("constrained_pin_transition", "related_pin_transition")
+        self.assertEqual(arc_record.mapped(table, (D("0.3"), D("0.1"))), (D("0.3"), D("0.1")))
+        delay = arc_record.Table(None, "c", "Q", "CLK", "rising_edge", "cell_rise", 1)
+        delay.variables = ("total_output_net_capacitance", "input_net_transition")
+        self.assertEqual(arc_record.mapped(delay, (D("0.01"), D("0.2"))), (D("0.2"), D("0.01")))
+
+
+# ----------------------------------------------------------------------------
+# Liberty reading and hashes
+# ----------------------------------------------------------------------------
+class LibertyTest(unittest.TestCase):
+    def test_case_libraries(self):
+        notes, pushout = libraries_of(NOTES, PUSHOUT)
+        self.assertEqual((notes.kind, pushout.kind), ("notes", "pushout"))
+        self.assertEqual(len(notes.tables), 8)
+        criteria = {(table.arc, table.criterion) for table in notes.tables + pushout.tables}
+        self.assertIn((SETUP_RISE, "min_dq"), criteria)
+        self.assertIn((SETUP_RISE, "pushout"), criteria)
+        self.assertIn((HOLD_FALL, "glitch"), criteria)
+        self.assertIn((HOLD_FALL, "pushout"), criteria)
+        self.assertIn((CELL_RISE, "delay"), criteria)
+        arcs = arc_record.written_arcs([notes, pushout])
+        self.assertEqual(len(arcs), 12)
+        self.assertEqual(len(arcs[(CELL_RISE, "delay")]), 2)
+        self.assertEqual(len(arcs[(SETUP_RISE, "min_dq")]), 1)
+
+    def test_written_numbers_are_kept(self):
+        notes, = libraries_of(NOTES)
+        table = next(table for table in notes.tables if table.arc == SETUP_RISE)
+        self.assertEqual(table.index, [["0.01", "0.04", "0.2"], ["0.02", "0.05", "0.3"]])
+        self.assertEqual(table.values[1], ["0.13", "0.12", "0.1"])
+        self.assertEqual(table.template, "case_constraint_3x3")
+
+    def test_hash_covers_each_part(self):
+        index = [["0.01", "0.04"], ["0.02", "0.05"]]
+        values = [["0.1", "0.2"], ["0.3", "0.4"]]
+        base = arc_record.group_hash("min_dq", "t", index, values)
+        self.assertRegex(base, "^[0-9a-f]{16}$")
+        changed = [
+            arc_record.group_hash("pushout", "t", index, values),
+            arc_record.group_hash("min_dq", "u", index, values),
+            arc_record.group_hash("min_dq", "t", [["0.01", "0.05"], index[1]], values),
+            arc_record.group_hash("min_dq", "t", [index[0], ["0.02", "0.06"]], values),
+            arc_record.group_hash("min_dq", "t", index, [["0.1", "0.2"], ["0.3", "0.41"]]),
+            arc_record.group_hash("min_dq", "t", index, [["0.10", "0.2"], ["0.3", "0.4"]]),
+            arc_record.group_hash("min_dq", "t", [index[1], index[0]], values),
+        ]
+        for other in changed:
+            self.assertNotEqual(other, base)
+
+    def test_layout_does_not_change_hash(self):
+        text = NOTES.read_text()
+        relaid = text.replace("          values ( \\\n            ", "values (").replace(
+            ", ", ",")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "case_notes.lib"
+            path.write_text(relaid)
+            first, = libraries_of(NOTES)
+            second, = libraries_of(path)
+        self.assertEqual([table.hash for table in first.tables],
+                         [table.hash for table in second.tables])
+
+    def test_index_from_template(self):
+        text = edited(NOTES.read_text(),
+                      '        cell_rise (case_delay_3x3) {\n'
+                      '          index_1 ("0.01, 0.05, 0.25");\n'
+                      '          index_2 ("0.001, 0.01, 0.1");\n',
+                      '        cell_rise (case_delay_3x3) {\n')
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "case_notes.lib"
+            path.write_text(text)
+            library, = libraries_of(path)
+        table = next(table for table in library.tables if table.arc == CELL_RISE)
+        self.assertEqual(table.index, [["0.01", "0.05", "0.25"], ["0.001", "0.01", "0.1"]])
+
+    def read_text_as_library(self, text, name="case_notes.lib"):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / name
+            path.write_text(text)
+            return arc_record.read_library(str(path))
+
+    def test_bad_libraries_fail(self):
+        text = NOTES.read_text()
+        cases = {
+            "suffix": edited(text, "library (arc_case_typ_notes)", "library (arc_case_typ)"),
+            "shape": edited(text, '"0.13, 0.12, 0.1"', '"0.13, 0.12"'),
+            "value": edited(text, '"0.13, 0.12, 0.1"', '"0.13, fast, 0.1"'),
+            "template": text.replace("rise_constraint (case_constraint_3x3)",
+                                     "rise_constraint (nokit_3x3)", 1),
+            "twice": edited(text, "timing_type : hold_rising;", "timing_type : setup_rising;"),
+            "related": edited(text,
+                              '        related_pin : "CLK";\n        timing_type : rising_edge;',
+                              "        timing_type : rising_edge;"),
+            "unclosed": text.rstrip()[:-1],
+            "trailing": text + "}\n",
+            "recovery": edited(text, "timing_type : hold_rising;",
+                               "timing_type : recovery_rising;"),
+            "no table": edited(text, "      nextstate_type : clear;\n",
+                               "      nextstate_type : clear;\n      timing () {\n"
+                               "        related_pin : \"CLK\";\n      }\n"),
+            "bus": edited(text, "    area : 40;\n", "    area : 40;\n    bus (A) {\n    }\n"),
+        }
+        for what, case in cases.items():
+            with self.subTest(what=what), self.assertRaises(arc_record.GateError):
+                self.read_text_as_library(case)
+
+    def test_unreadable_files_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(arc_record.GateError, "cannot read library"):
+                arc_record.read_library(str(Path(folder) / "absent_notes.lib"))
+        with self.assertRaises(arc_record.GateError):
+            arc_record.read_library(str(GARBLED))
+
+    def test_two_libraries_of_one_kind_fail(self):
+        with self.assertRaisesRegex(arc_record.GateError, "2 notes libraries"):
+            libraries_of(NOTES, CLEAR)
+
+
+# ----------------------------------------------------------------------------
+# Rows from figures
+# ----------------------------------------------------------------------------
+def figure(criterion, direct, sta, point="p", problem=None):
+    return unseen.Figure(criterion, "name", point, D(direct) if direct else None,
+                         D(sta) if sta else None, problem)
+
+
+def row_of(criterion, figures, problems=()):
+    return arc_record.summarize("c/D/CLK/setup_rising/rise_constraint", criterion, figures,
+                                "1,1;1,1;1,1", "0" * 16, problems)
+
+
+class SummaryTest(unittest.TestCase):
+    def test_constraint_worst_in_both_orders(self):
+        small = figure("min_dq", "101.5", "100", "a")
+        large = figure("min_dq", "96.75", "100", "b")
+        for figures in ([small, large], [large, small]):
+            row = row_of("min_dq", figures)
+            self.assertEqual((row.worst_error, row.unit, row.bound, row.verdict, row.reason),
+                             ("-3.250", "ps", "5.000", "pass", "-"))
+
+    def test_delay_worst_is_largest_against_its_bound(self):
+        # 6 % of 30 ps stays inside the 2 ps floor, while 4.9 % of 400 ps
+        # is closer to its 5 % bound
+        floor_case = figure("delay", "30", "28.2", "a")
+        share_case = figure("delay", "400", "380.4", "b")
+        for figures in ([floor_case, share_case], [share_case, floor_case]):
+            row = row_of("delay", figures)
+            self.assertEqual((row.worst_error, row.unit, row.bound, row.verdict),
+                             ("+4.900", "%", "5.000", "pass"))
+
+    def test_delay_floor_bound_in_percent(self):
+        row = row_of("delay", [figure("delay", "30", "28.5")])
+        self.assertEqual((row.worst_error, row.bound, row.verdict), ("+5.000", "6.667", "pass"))
+        row = row_of("delay", [figure("delay", "30", "28")])
+        self.assertEqual((row.worst_error, row.bound, row.verdict), ("+6.667", "6.667", "pass"))
+        row = row_of("delay", [figure("delay", "30", "27.99")])
+        self.assertEqual(row.verdict, "miss")
+        self.assertIn("+6.700 % at p against 6.667 %", row.reason)
+
+    def test_constraint_just_past_bound_misses(self):
+        self.assertEqual(row_of("glitch", [figure("glitch", "-45", "-50")]).verdict, "pass")
+        for direct in ("-44.999", "-55.001"):
+            row = row_of("glitch", [figure("glitch", direct, "-50")])
+            self.assertEqual(row.verdict, "miss")
+            self.assertIn("5.001 ps at p against 5.000 ps", row.reason)
+
+    def test_error_is_rounded_away_from_zero(self):
+        row = row_of("pushout", [figure("pushout", "105.0001", "100")])
+        self.assertEqual((row.worst_error, row.verdict), ("+5.001", "miss"))
+        row = row_of("pushout", [figure("pushout", "94.9999", "100")])
+        self.assertEqual((row.worst_error, row.verdict), ("-5.001", "miss"))
+
+    def test_failed_or_flagged_search_is_a_miss(self):
+        good = figure("min_dq", "100.5", "100", "a")
+        for problem in ("setup search at window end", "setup search failed", "slipcq exit 1"):
+            flagged = figure("min_dq", None, None, "b", problem)
+            for figures in ([good, flagged], [flagged, good]):
+                row = row_of("min_dq", figures)
+                self.assertEqual(row.verdict, "miss")
+                self.assertIn(f"b: {problem}", row.reason)
+                self.assertEqual(row.worst_error, "+0.500")
+
+    def test_row_without_any_value(self):
+        row = row_of("delay", [], ["no direct run for timing type clear"])
+        self.assertEqual((row.worst_error, row.bound, row.verdict),
+                         ("-", "-", "miss"))
+        self.assertEqual(row.reason, "no direct run for timing type clear")
+        self.assertEqual(row_of("delay", []).verdict, "miss")
+
+    def test_report_worst_per_criterion_in_both_orders(self):
+        small = arc_record.Row("a/D/CLK/setup_rising/rise_constraint", "min_dq", "+1.000", "ps",
+                               "5.000", "pass", "-", "0" * 16, "-")
+        large = arc_record.Row("b/D/CLK/setup_rising/rise_constraint", "min_dq", "-3.000", "ps",
+                               "5.000", "pass", "-", "0" * 16, "-")
+        for rows in ([small, large], [large, small]):
+            out = io.StringIO()
+            self.assertEqual(arc_record.report_rows(rows, out), (2, 0))
+            lines = out.getvalue().splitlines()
+            self.assertIn("worst min_dq -3.000 ps b/D/CLK/setup_rising/rise_constraint", lines)
+            self.assertIn("worst delay - %", lines)
+            self.assertEqual(lines[-1], "2 arcs, 0 missed")
+
+
+# ----------------------------------------------------------------------------
+# Record file
+# ----------------------------------------------------------------------------
+class RecordFileTest(unittest.TestCase):
+    def setUp(self):
+        self.rows = passing_rows(libraries_of(NOTES, PUSHOUT))
+        self.text = arc_record.record_text(self.rows)
+
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "record.tsv"
+            path.write_text(text)
+            return arc_record.read_record(path)
+
+    def test_round_trip(self):
+        rows = self.read(self.text)
+        self.assertEqual(len(rows), 12)
+        self.assertEqual([row.fields() for row in rows.values()],
+                         [row.fields() for row in self.rows])
+        self.assertTrue(self.text.startswith(arc_record.GENERATED + "\n"))
+
+    def test_garbled_lines_fail(self):
+        line = next(line for line in self.text.splitlines() if line.startswith(SETUP_RISE))
+        fields = line.split("\t")
+
+        def changed(index, value):
+            return "\t".join(fields[:index] + [value] + fields[index + 1:])
+
+        cases = {
+            "fields":    "\t".join(fields[:-1]),
+            "spaces":    " ".join(fields),
+            "arc":       changed(0, "case_dff/D/setup_rising/rise_constraint"),
+            "criterion": changed(1, "min-dq"),
+            "error":     changed(2, "+1.0.0"),
+            "unit":      changed(3, "%"),
+            "bound":     changed(4, "-5"),
+            "verdict":   changed(5, "ok"),
+            "points":    changed(6, "0.025,0.02;0.01,0.035"),
+            "hash":      changed(7, "12345"),
+            "reason":    changed(8, ""),
+            "one dash":  changed(4, "-"),
+            "blank":     "",
+        }
+        for what, bad in cases.items():
+            with self.subTest(what=what), self.assertRaises(arc_record.GateError):
+                self.read(self.text.replace(line, bad))
+
+    def test_header_and_first_line_fail(self):
+        lines = self.text.splitlines(keepends=True)
+        header = next(index for index, line in enumerate(lines) if line.startswith("arc\t"))
+        cases = {
+            "no generated line": "".join(lines[1:]),
+            "edited generated line": lines[0].replace("Do not edit", "Edit") + "".join(lines[1:]),
+            "header": "".join(lines[:header] + ["arc\tcriterion\n"] + lines[header + 1:]),
+            "no header": "".join(lines[:header]),
+            "twice": self.text + lines[-1],
+            "empty": "",
+        }
+        for what, bad in cases.items():
+            with self.subTest(what=what), self.assertRaises(arc_record.GateError):
+                self.read(bad)
+
+    def test_missing_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(arc_record.GateError):
+                arc_record.read_record(Path(folder) / "absent.tsv")
+
+
+# ----------------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------------
+PENDING_TEXT = "# case pending list\nslipcq:cell:nokit_cell  not characterized yet\n"
+
+
+def run_check(libraries, rows=None, record=None, pending=None, extra=()):
+    """Runs check on libraries given as paths or as (file name, text)."""
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        paths = []
+        for library in libraries:
+            if isinstance(library, tuple):
+                path = folder / library[0]
+                path.write_text(library[1])
+            else:
+                path = library
+            paths.append(str(path))
+        if record is None:
+            record = arc_record.record_text(
+                rows if rows is not None else passing_rows(libraries_of(*paths)))
+        (folder / "record.tsv").write_text(record)
+        (folder / "pending").write_text(PENDING_TEXT if pending is None else pending)
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+            status = arc_record.main(["check", "--liberty", *paths,
+                                      "--record", str(folder / "record.tsv"),
+                                      "--pending", str(folder / "pending"),
+                                      "--work", str(folder / "work"), *extra])
+        return status, out.getvalue().splitlines()
+
+
+class CheckTest(unittest.TestCase):
+    PENDING = PENDING_TEXT
+
+    def run_check(self, *args, **kwargs):
+        return run_check(*args, **kwargs)
+
+    def assertFails(self, lines, arc, criterion, reason):
+        self.assertTrue(any(line.startswith(f"FAIL {arc} {criterion}: ") and reason in line
+                            for line in lines), lines)
+
+    def test_matching_record_passes(self):
+        status, lines = self.run_check([NOTES, PUSHOUT])
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines, ["12 arcs, 0 failed"])
+
+    def test_changed_arc_fails(self):
+        rows = passing_rows(libraries_of(NOTES, PUSHOUT))
+        changed = ("case_notes.lib", edited(NOTES.read_text(), '"0.13, 0.12, 0.1"',
+                                            '"0.13, 0.121, 0.1"'))
+        status, lines = self.run_check([changed, PUSHOUT], rows)
+        self.assertEqual(status, 1)
+        self.assertFails(lines, SETUP_RISE, "min_dq", "differs from the row's")
+        self.assertEqual(lines[-1], "12 arcs, 1 failed")
+
+    def test_rewritten_number_is_a_change(self):
+        rows = passing_rows(libraries_of(NOTES, PUSHOUT))
+        changed = ("case_notes.lib", edited(NOTES.read_text(), '"0.13, 0.12, 0.1"',
+                                            '"0.13, 0.120, 0.1"'))
+        status, lines = self.run_check([changed, PUSHOUT], rows)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "12 arcs, 1 failed")
+
+    def test_missing_row_fails(self):
+        rows = [row for row in passing_rows(libraries_of(NOTES, PUSHOUT))
+                if row.key != (HOLD_FALL, "glitch")]
+        status, lines = self.run_check([NOTES, PUSHOUT], rows)
+        self.assertEqual(status, 1)
+        self.assertFails(lines, HOLD_FALL, "glitch", "written arc has no row")
+        self.assertEqual(lines[-1], "12 arcs, 1 failed")
+
+    def left_out(self):
+        """The pushout hold fall table left out, and its row a miss."""
+        pushout = ("case_pushout.lib", without_table(PUSHOUT.read_text(), "hold_rising",
+                                                     "fall_constraint"))
+        rows = passing_rows(libraries_of(NOTES, PUSHOUT))
+        for row in rows:
+            if row.key == (HOLD_FALL, "pushout"):
+                row.worst_error, row.verdict = "+7.250", "miss"
+                row.reason = "+7.250 ps at 0.01,0.035 against 5.000 ps"
+        return pushout, rows
+
+    def test_left_out_arc_passes_with_its_pending_row(self):
+        pushout, rows = self.left_out()
+        pending = self.PENDING + ("slipcq:arc:case_dff/D/CLK/hold_rising/fall_constraint/pushout"
+                                  "  left out, +7.250 ps between grid points against 5 ps\n")
+        status, lines = self.run_check([NOTES, pushout], rows, pending=pending)
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines, ["12 arcs, 0 failed"])
+
+    def test_left_out_arc_without_pending_row_fails(self):
+        pushout, rows = self.left_out()
+        status, lines = self.run_check([NOTES, pushout], rows)
+        self.assertEqual(status, 1)
+        self.assertFails(lines, HOLD_FALL, "pushout", "is not pending")
+        self.assertEqual(lines[-1], "12 arcs, 1 failed")
+
+    def test_pending_row_must_quote_the_error(self):
+        pushout, rows = self.left_out()
+        for reason in ("left out, misses its bound", "left out, +7.25 ps", "left out, -7.250 ps"):
+            pending = self.PENDING + ("slipcq:arc:case_dff/D/CLK/hold_rising/fall_constraint/"
+                                      f"pushout  {reason}\n")
+            with self.subTest(reason=reason):
+                status, lines = self.run_check([NOTES, pushout], rows, pending=pending)
+                self.assertEqual(status, 1)
+                self.assertFails(lines, HOLD_FALL, "pushout", "does not quote")
+
+    def test_left_out_arc_without_value_quotes_its_reason(self):
+        pushout, rows = self.left_out()
+        for row in rows:
+            if row.key == (HOLD_FALL, "pushout"):
+                row.worst_error, row.bound = "-", "-"
+                row.reason = "0.01,0.035: pushout_hold search at window end"
+        key = "slipcq:arc:case_dff/D/CLK/hold_rising/fall_constraint/pushout"
+        good = self.PENDING + f"{key}  left out, 0.01,0.035: pushout_hold search at window end\n"
+        status, lines = self.run_check([NOTES, pushout], rows, pending=good)
+        self.assertEqual(status, 0, lines)
+        status, lines = self.run_check([NOTES, pushout], rows,
+                                       pending=self.PENDING + f"{key}  left out\n")
+        self.assertEqual(status, 1)
+
+    def test_shared_delay_arc(self):
+        rows = passing_rows(libraries_of(NOTES, PUSHOUT))
+        self.assertEqual(sum(row.arc == CELL_RISE for row in rows), 1)
+        changed = ("case_pushout.lib", edited(PUSHOUT.read_text(), '"0.22, 0.26, 0.62"',
+                                              '"0.22, 0.261, 0.62"'))
+        status, lines = self.run_check([NOTES, changed], rows)
+        self.assertEqual(status, 1)
+        self.assertFails(lines, CELL_RISE, "delay", "in arc_case_typ_pushout differs")
+        self.assertFalse(any("arc_case_typ_notes differs" in line for line in lines))
+        self.assertEqual(lines[-1], "12 arcs, 1 failed")
+
+    def test_row_at_and_past_bound(self):
+        libraries = libraries_of(NOTES, PUSHOUT)
+        for error, status in (("+5.000", 0), ("-5.000", 0), ("+5.001", 1), ("-5.001", 1)):
+            with self.subTest(error=error):
+                rows = passing_rows(libraries, {(SETUP_RISE, "pushout"): error})
+                result, lines = self.run_check([NOTES, PUSHOUT], rows)
+                self.assertEqual(result, status, lines)
+                if status:
+                    self.assertFails(lines, SETUP_RISE, "pushout", "over its bound")
+
+    def test_delay_row_at_and_past_bound(self):
+        libraries = libraries_of(NOTES, PUSHOUT)
+        for error, bound, status in (("+6.667", "6.667", 0), ("-6.668", "6.667", 1),
+                                     ("+5.000", "5.000", 0), ("+5.001", "5.000", 1),
+                                     ("+4.000", "4.999", 1)):
+            with self.subTest(error=error, bound=bound):
+                rows = passing_rows(libraries, {(CELL_RISE, "delay"): error})
+                for row in rows:
+                    if row.key == (CELL_RISE, "delay"):
+                        row.bound = bound
+                result, lines = self.run_check([NOTES, PUSHOUT], rows)
+                self.assertEqual(result, status, lines)
+
+    def test_widened_constraint_bound_fails(self):
+        rows = passing_rows(libraries_of(NOTES, PUSHOUT))
+        rows[0].bound = "5.500"
+        status, lines = self.run_check([NOTES, PUSHOUT], rows)
+        self.assertEqual(status, 1)
+        self.assertFails(lines, rows[0].arc, rows[0].criterion, "is not 5 ps")
+
+    def test_missed_row_of_written_arc_fails(self):
+        rows = passing_rows(libraries_of(NOTES, PUSHOUT))
+        rows[3].verdict, rows[3].reason = "miss", "0.01,0.035: hold search at window end"
+        status, lines = self.run_check([NOTES, PUSHOUT], rows)
+        self.assertEqual(status, 1)
+        self.assertFails(lines, rows[3].arc, rows[3].criterion, "window end")
+
+    def test_garbled_record_fails(self):
+        text = arc_record.record_text(passing_rows(libraries_of(NOTES, PUSHOUT)))
+        status, lines = self.run_check([NOTES, PUSHOUT], record=text.replace("\tpass\t",
+                                                                             "\tpassed\t", 1))
+        self.assertEqual((status, lines), (2, ["0 arcs, 1 failed"]))
+
+    def test_missing_or_unreadable_input_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            absent = Path(folder) / "absent_notes.lib"
+            status, lines = self.run_check([absent, PUSHOUT],
+                                           record=arc_record.record_text([]))
+            self.assertEqual((status, lines), (2, ["0 arcs, 1 failed"]))
+        for library in (GARBLED, ("odd.lib", NOTES.read_text().replace("typ_notes", "typ"))):
+            with self.subTest(library=library):
+                status, lines = self.run_check([library], record=arc_record.record_text([]))
+                self.assertEqual((status, lines), (2, ["0 arcs, 1 failed"]))
+
+    def test_missing_pending_list_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, lines = self.run_check(
+                [NOTES, PUSHOUT], extra=["--pending", str(Path(folder) / "absent")])
+        self.assertEqual((status, lines), (2, ["0 arcs, 1 failed"]))
+
+    def test_missing_sta_fails(self):
+        saved = os.environ["PATH"]
+        try:
+            os.environ["PATH"] = "/nonexistent"
+            status, lines = self.run_check([NOTES, PUSHOUT])
+        finally:
+            os.environ["PATH"] = saved
+        self.assertEqual((status, lines), (2, ["0 arcs, 1 failed"]))
+
+    def test_row_without_its_library_fails(self):
+        rows = passing_rows(libraries_of(NOTES, PUSHOUT))
+        status, lines = self.run_check([NOTES], rows)
+        self.assertEqual(status, 1)
+        self.assertFails(lines, SETUP_RISE, "pushout", "no pushout library is given")
+
+    def test_wrong_type_group_has_no_opensta_arc(self):
+        status, lines = self.run_check([CLEAR])
+        self.assertEqual(status, 1)
+        failed = [line for line in lines if line.startswith("FAIL ")]
+        self.assertEqual(len(failed), 2, lines)
+        for table in ("cell_rise", "rise_transition"):
+            self.assertFails(lines, f"case_dff/Q_N/RESET_B/clear/{table}", "delay",
+                             "OpenSTA builds no arc from RESET_B to Q_N for the clear group")
+        self.assertEqual(lines[-1], "10 arcs, 2 failed")
+
+    def test_right_type_group_has_an_opensta_arc(self):
+        preset = ("fixed_notes.lib", edited(CLEAR.read_text(), "timing_type : clear;",
+                                            "timing_type : preset;"))
+        status, lines = self.run_check([preset])
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines, ["10 arcs, 0 failed"])
+
+
+# ----------------------------------------------------------------------------
+# Record with a stand-in slipcq
+# ----------------------------------------------------------------------------
+FAKE_SLIPCQ = """\
+import json
+import sys
+from pathlib import Path
+
+arguments = sys.argv[1:]
+
+
+def option(name):
+    return arguments[arguments.index(name) + 1]
+
+
+cell = Path(option("--cell")).stem
+if arguments[0] == "point":
+    key = " ".join(["point", cell, option("--pin"), option("--edge"), option("--data-slew"),
+                    option("--clock-slew")])
+else:
+    outputs = []
+    for word in arguments[arguments.index("--output") + 1:]:
+        if word.startswith("--"):
+            break
+        outputs.append(word)
+    key = " ".join(["delay", cell, option("--slew"), option("--load"), *outputs])
+answer = json.loads((Path(__file__).parent / "answers.json").read_text())[key]
+sys.stdout.write(answer["stdout"])
+sys.exit(answer["status"])
+"""
+
+
+class RecordTest(unittest.TestCase):
+    """Runs record on the case libraries, with slipcq replaced by a script that
+    answers OpenSTA's own values plus a set offset."""
+
+    OFFSETS = {"setup": D("2"), "hold": D("-3"), "pushout_setup": D("4"),
+               "pushout_hold": D("-1")}
+    DELAY_SCALE = D("1.03")
+
+    @classmethod
+    def setUpClass(cls):
+        cls.libraries = libraries_of(NOTES, PUSHOUT)
+        cls.cell = unseen.read_cell("case_dff", CELLS)
+        plan, _ = arc_record.plan_rows(arc_record.written_arcs(cls.libraries),
+                                       {"case_dff": cls.cell})
+        cls.point_runs = sorted(plan.point_runs)
+        cls.delay_runs = sorted(plan.delay_runs)
+        pairs = sorted({(data, clock) for _, _, _, data, clock in cls.point_runs})
+        loads = [(slew, load) for _, slew, load in cls.delay_runs]
+        with tempfile.TemporaryDirectory() as folder:
+            cls.constraints = {
+                library.kind: dict(zip(pairs, unseen.sta_constraints(
+                    library.path, cls.cell, "D",
+                    [unseen.ConstraintPoint("case_dff", data, clock, None)
+                     for data, clock in pairs], Path(folder), f"c_{library.kind}")))
+                for library in cls.libraries}
+            cls.delays = dict(zip(loads, unseen.sta_delays(
+                NOTES, cls.cell, ("Q",),
+                [unseen.DelayPoint("case_dff", slew, load) for slew, load in loads],
+                Path(folder), "d")))
+
+    def answers(self):
+        found = {}
+        for cell, pin, edge, data, clock in self.point_runs:
+            text = f"data_slew_ns = {data}\nclock_slew_ns = {clock}\nedge = {edge}\n"
+            for search, kind, check in (("setup", "notes", "setup"), ("hold", "notes", "hold"),
+                                        ("pushout_setup", "pushout", "setup"),
+                                        ("pushout_hold", "pushout", "hold")):
+                value = self.constraints[kind][(data, clock)][f"{check}_{edge}"]
+                text += (f"{search}_ps = {value + self.OFFSETS[search]}\n{search}_ok = 1\n"
+                         f"{search}_at_window_end = 0\n")
+            found[f"point {cell} {pin} {edge} {data} {clock}"] = text
+        for cell, slew, load in self.delay_runs:
+            values = self.delays[(slew, load)]
+            found[f"delay {cell} {slew} {load} Q"] = "".join(
+                f"Q_{quantity}_ps = {values[('Q', quantity)] * self.DELAY_SCALE}\n"
+                for quantity in unseen.DELAY_QUANTITIES)
+        return {key: {"stdout": text, "status": 0} for key, text in found.items()}
+
+    def run_record(self, answers, libraries=(NOTES, PUSHOUT)):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            fake = folder / "slipcq"
+            fake.write_text(f"#!{sys.executable}\n" + FAKE_SLIPCQ)
+            fake.chmod(0o755)
+            (folder / "answers.json").write_text(json.dumps(answers))
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+                status = arc_record.main(["record", "--slipcq", str(fake),
+                                          "--liberty", *map(str, libraries),
+                                          "--work", str(folder / "work"), "--jobs", "2",
+                                          "--out", str(folder / "record.tsv"),
+                                          "--cells", str(CELLS)])
+            record = folder / "record.tsv"
+            text = record.read_text() if record.exists() else None
+            return status, out.getvalue().splitlines(), text
+
+    def test_record_passes_and_checks(self):
+        status, lines, text = self.run_record(self.answers())
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines[-1], "12 arcs, 0 missed")
+        self.assertIn("worst min_dq +2.000 ps case_dff/D/CLK/setup_rising/fall_constraint",
+                      lines)
+        self.assertIn("worst glitch -3.000 ps case_dff/D/CLK/hold_rising/fall_constraint", lines)
+        self.assertIn("worst pushout +4.000 ps case_dff/D/CLK/setup_rising/fall_constraint",
+                      lines)
+        self.assertTrue(any(line.startswith("worst delay +2.913 % ") for line in lines), lines)
+        self.assertEqual(len(self.point_runs), 6)
+        self.assertEqual(len(self.delay_runs), 3)
+
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "record.tsv"
+            path.write_text(text)
+            rows = list(arc_record.read_record(path).values())
+        self.assertEqual(len(rows), 12)
+        self.assertTrue(all(row.verdict == "pass" for row in rows))
+        self.assertEqual({row.points for row in rows if row.criterion != "delay"},
+                         {"0.025,0.02;0.01,0.035;0.12,0.175"})
+        self.assertEqual({row.points for row in rows if row.criterion == "delay"},
+                         {"0.03,0.001;0.01,0.0055;0.15,0.055"})
+
+        status, lines = run_check([NOTES, PUSHOUT], record=text)
+        self.assertEqual(status, 0, lines)
+
+    def test_flagged_search_is_a_miss(self):
+        answers = self.answers()
+        cell, pin, edge, data, clock = self.point_runs[0]
+        key = f"point {cell} {pin} {edge} {data} {clock}"
+        answers[key]["stdout"] = answers[key]["stdout"].replace(
+            "pushout_hold_at_window_end = 0", "pushout_hold_at_window_end = 1")
+        status, lines, text = self.run_record(answers)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "12 arcs, 1 missed")
+        missed = [line for line in lines if line.startswith("MISS ")]
+        self.assertEqual(len(missed), 1)
+        self.assertIn(f"/hold_rising/{edge}_constraint pushout", missed[0])
+        self.assertIn("window end", missed[0])
+
+    def test_failed_delay_run_misses_every_delay_arc(self):
+        answers = self.answers()
+        cell, slew, load = self.delay_runs[0]
+        answers[f"delay {cell} {slew} {load} Q"] = {"stdout": "", "status": 1}
+        status, lines, text = self.run_record(answers)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "12 arcs, 4 missed")
+        self.assertTrue(all(" delay " in line for line in lines if line.startswith("MISS ")))
+
+    def test_values_past_bound_miss(self):
+        answers = self.answers()
+        for key, answer in answers.items():
+            if key.startswith("delay "):
+                answer["stdout"] = "".join(
+                    f"{name} = {D(value) * D('1.03'):.3f}\n" for name, value in
+                    (line.split(" = ") for line in answer["stdout"].splitlines()))
+        status, lines, text = self.run_record(answers)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "12 arcs, 4 missed")
+
+    def test_library_without_a_group_is_read_for_the_others(self):
+        with tempfile.TemporaryDirectory() as folder:
+            pushout = Path(folder) / "case_pushout.lib"
+            pushout.write_text(without_group(PUSHOUT.read_text(), "hold_rising"))
+            status, lines, text = self.run_record(self.answers(), (NOTES, pushout))
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines[-1], "10 arcs, 0 missed")
+        self.assertFalse(any("hold_rising" in line and " pushout " in line for line in lines))
+
+    def test_delay_group_that_differs_between_libraries_is_a_miss(self):
+        with tempfile.TemporaryDirectory() as folder:
+            pushout = Path(folder) / "case_pushout.lib"
+            pushout.write_text(edited(PUSHOUT.read_text(), '"0.22, 0.26, 0.62"',
+                                      '"0.22, 0.261, 0.62"'))
+            status, lines, text = self.run_record(self.answers(), (NOTES, pushout))
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "12 arcs, 1 missed")
+        self.assertTrue(any(line.startswith(f"MISS {CELL_RISE} delay ")
+                            and "group differs between arc_case_typ_notes and "
+                                "arc_case_typ_pushout" in line for line in lines), lines)
+
+    def test_arc_without_direct_run_is_a_miss(self):
+        status, lines, text = self.run_record(self.answers(), (CLEAR,))
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "10 arcs, 2 missed")
+        for table in ("cell_rise", "rise_transition"):
+            self.assertIn(f"MISS case_dff/Q_N/RESET_B/clear/{table} delay - % bound - "
+                          "(no direct run for timing type clear)", lines)
+        self.assertIn("\tmiss\t-\t", text)
+
+    def test_unknown_library_fails_without_record(self):
+        with tempfile.TemporaryDirectory() as folder:
+            odd = Path(folder) / "odd.lib"
+            odd.write_text(NOTES.read_text().replace("typ_notes", "typ"))
+            status, lines, text = self.run_record(self.answers(), (odd,))
+        self.assertEqual((status, lines, text), (2, ["0 arcs, 1 failed"], None))
+
+
+def main():
+    suite = unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__])
+    result = unittest.TextTestRunner(stream=sys.stdout, verbosity=1).run(suite)
+    failed = len(result.failures) + len(result.errors) + len(result.skipped)
+    passed = result.testsRun - failed
+    print(f"{passed} passed, {failed} failed")
+    return 0 if failed == 0 and passed > 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+Timed path bench: {buffer} clocking {launch} and three {capture}
+* ----------------------------------------------------------------------------
+* timed_path_clock_fanout.sp -- buffered clock into four flops
+* ----------------------------------------------------------------------------
+{models}
+.include {netlist}
+.temp {temp}
+.option method=trap
+
+* Supplies
+vvdd vdd 0 {vdd}
+
+* Stimulus
+vclk clk  0 pwl({clock})
+vd   data 0 pwl({data})
+
+* Buffer buf0 drives tree, which clocks ff1 to ff4. Launch flop ff1 into
+* capture flop ff2 over stage, clear tied high
+{instances}
+
+* Wire load
+{wire}
+
+.tran {step} {stop} 0 {step}
+
+* Measurements
+.meas tran t_clock     when v(clk)={half} rise={test_rise}
+.meas tran t_tree      when v(tree)={half} rise={test_rise}
+.meas tran t_stage     when v(stage)={half} {cross}=1 td={test_start}
+.meas tran t_low       when v(stage)={low} {cross}=1 td={test_start}
+.meas tran t_high      when v(stage)={high} {cross}=1 td={test_start}
+.meas tran tree_start  find v(tree) at={test_start}
+.meas tran tree_end    find v(tree) at={end}
+.meas tran stage_start find v(stage) at={test_start}
+.meas tran stage_end   find v(stage) at={end}
+.meas tran ff2_start   find v(ff2_q) at={test_start}
+.meas tran ff2_end     find v(ff2_q) at={end}
+
+* Batch mode runs the transient after this block, so the thread count set
+* here holds for it.
+.control
+set num_threads=1
+.endc
+.end

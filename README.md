@@ -22,7 +22,15 @@ The pushout library holds the industrial criterion, kept for comparison with the
 
 Each criterion also reports the clock-to-Q that it implies: Tpcq for min_dq, the clock-to-Q of a capture whose data window closes at the glitch hold, and the measured clock-to-Q at each pushout point. A capture counts only when Q crosses 50 % of VDD and ends the run within 5 % of VDD of the new level.
 
-Both libraries also hold the clock-to-Q and clock-to-Q_N delay and slew tables and the pin capacitances, which are the same in each. The other four cells of the plan, the asynchronous arcs and the other corners are not built yet. They are listed, with every other open item, in `signoff/pending`.
+Both libraries hold three flip-flops with active-low clear, listed below. Each has its setup and hold tables on the refined constraint grid, the clock-to-output delay and slew tables of every output, and every input pin's capacitance, and the delays and capacitances are the same in both libraries.
+
+| Cell              | Outputs  | Load axis of the delay tables (pF)  |
+|-------------------|----------|-------------------------------------|
+| `sg13g2_dfrbp_1`  | Q, Q_N   | 0.001 to 0.3                        |
+| `sg13g2_dfrbp_2`  | Q, Q_N   | 0.001 to 0.6 (double drive)         |
+| `sg13g2_dfrbpq_1` | Q        | 0.001 to 0.3                        |
+
+The scan flip-flop and the latch of the plan, the asynchronous clear and preset arcs, recovery, removal, pulse width and the other corners are not built yet. They are listed, with every other open item, in `signoff/pending`.
 
 ## 2 Outputs
 
@@ -30,18 +38,18 @@ The outputs listed below are committed. Each report names the run that made it.
 
 | Path                       | Contents                                                              |
 |----------------------------|-----------------------------------------------------------------------|
-| `lib/typ/`                 | notes and pushout libraries on the refined grids (main job)           |
+| `lib/typ/`                 | notes and pushout libraries on the refined grids (main job), and `arc_record.tsv`, the worst unseen-point error of every written arc |
 | `lib/sample/`              | both libraries on the CI sample grid (main job), a CI artifact on a 2 by 2 constraint sub-grid and not a library for timing |
 | `reports/typ/`             | per-point criteria, three-way comparison with histograms, kit comparison, data tables, sign-off, budget |
 | `doc/design_review.rst`    | design review table                                                   |
 
 ## 3 Use
 
-Two commands set up a fresh machine (Debian packages, the build) and run everything. The first is the main job. It characterizes the refined grid into `lib/typ/` with its reports in `reports/typ/`, rewrites the committed sample in `lib/sample/`, and runs sign-off on the full library.
+Two commands set up a fresh machine (Debian packages, the build) and run everything. The first is the main job. It characterizes the three cells on the refined grid into `lib/typ/` with their reports in `reports/typ/`, checks every written arc at its unseen points against direct runs into `lib/typ/arc_record.tsv` and writes the libraries again with any arc that missed left out, rewrites the committed sample in `lib/sample/`, and runs sign-off on the full library.
 
     bash tools/main_job.sh
 
-The second runs the tests, as CI does. It builds, runs the unit and script tests, characterizes the 2 by 2 sample afresh into `build/sample/`, runs the unseen-point gates, the timed flip-flop paths, the Yosys mapping and the second simulation, runs sign-off, and prints the pending list.
+The second runs the tests, as CI does. It builds, runs the unit and script tests, characterizes the 2 by 2 sample afresh into `build/sample/`, reruns a fixed job list on one worker against it byte for byte, checks the per-arc record against the committed libraries, runs the unseen-point gates, the timed paths, the Yosys mapping and the second simulation, runs sign-off, and prints the pending list. The per-arc record check fails when a written arc has no row, when a row's hash differs from the written arc, when a row is over its bound, or when OpenSTA builds no arc for a written timing group.
 
     bash tools/check.sh
 
