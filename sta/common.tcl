@@ -113,10 +113,14 @@ proc read_cell {liberty cell_name} {
     if {[llength $lib_cells] != 1} {
         fail "cell $cell_name is not in $liberty"
     }
+    return [lib_cell_pins [lindex $lib_cells 0]]
+}
 
+# Input and output pin names of a library cell, in library order
+proc lib_cell_pins {lib_cell} {
     set inputs  {}
     set outputs {}
-    foreach lib_pin [get_lib_pins [get_full_name [lindex $lib_cells 0]]/*] {
+    foreach lib_pin [get_lib_pins [get_full_name $lib_cell]/*] {
         set pin_name [get_name $lib_pin]
         switch -- [get_property $lib_pin direction] {
             input   { lappend inputs  $pin_name }

@@ -73,17 +73,7 @@ proc cell_pins {cell_name} {
     } elseif {[llength $lib_cells] > 1} {
         fail "cell $cell_name is in [llength $lib_cells] libraries"
     }
-    set inputs  {}
-    set outputs {}
-    foreach lib_pin [get_lib_pins [get_full_name [lindex $lib_cells 0]]/*] {
-        set pin_name [get_name $lib_pin]
-        switch -- [get_property $lib_pin direction] {
-            input   { lappend inputs  $pin_name }
-            output  -
-            inout   { lappend outputs $pin_name }
-        }
-    }
-    return [list $inputs $outputs]
+    return [lib_cell_pins [lindex $lib_cells 0]]
 }
 
 proc library_of {cell_name} {

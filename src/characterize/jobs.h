@@ -38,7 +38,7 @@ struct Grid {
 
 std::vector<Job> job_list(const CellDescription& cell, const Grid& grid);
 
-// Jobs named one a line as they are written by hand, in the header's units:
+// Jobs named one a line in a job list file, in the header's units:
 //   constraint PIN rise|fall DATA_SLEW CLOCK_SLEW
 //   delay OUTPUT CLOCK_SLEW LOAD
 //   capacitance PIN

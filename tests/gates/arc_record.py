@@ -16,7 +16,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import unseen  # noqa: E402
-from gate_common import GateError, number, positive_count, read_text  # noqa: E402
+from gate_common import GateError, number, positive_count, read_text, run_gate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -1045,13 +1045,7 @@ def arguments(argv):
 def main(argv=None):
     options = arguments(argv)
     action = record if options.command == "record" else check
-    try:
-        passed, failed = action(options)
-    except GateError as error:
-        print(f"arc_record {options.command}: {error}", file=sys.stderr)
-        print("0 arcs, 1 failed")
-        return 2
-    return 0 if failed == 0 and passed > 0 else 1
+    return run_gate(f"arc_record {options.command}", action, options, "0 arcs, 1 failed")
 
 
 if __name__ == "__main__":

@@ -99,13 +99,13 @@ def positive_count(text):
     return value
 
 
-def run_gate(name, gate, options):
+def run_gate(name, gate, options, start_failure="0 passed, 1 failed"):
     """Exit status of a gate, which returns its passed and failed counts.
     A gate that cannot start is reported as one failure with status 2."""
     try:
         passed, failed = gate(options)
     except GateError as error:
         print(f"{name}: {error}", file=sys.stderr)
-        print("0 passed, 1 failed")
+        print(start_failure)
         return 2
     return 0 if failed == 0 and passed > 0 else 1

@@ -233,7 +233,7 @@ TEST(RecordsStored, MissingOrGarbledFileThrows) {
 }
 
 // ============================================================================
-// Jobs picked by hand
+// Jobs picked from a list
 // ============================================================================
 
 namespace {
