@@ -151,12 +151,7 @@ int characterize_command(const std::string& corner_file, const std::vector<std::
             // Stored records of jobs still on the list are kept, the rest run
             auto stored_records = fs::exists(stored) ? read_stored_records(stored)
                                                      : std::map<std::string, Record>{};
-            std::vector<Job> missing;
-            for (const auto& job : jobs) {
-                auto found = stored_records.find(job.key());
-                if (found == stored_records.end()) missing.push_back(job);
-                else cell.records[job.key()] = found->second;
-            }
+            auto missing = jobs_to_run(jobs, stored_records, cell.records);
             std::cerr << cell.cell.name << ": " << cell.records.size() << " jobs read from " << stored.string()
                       << ", " << missing.size() << " on " << workers << " workers\n";
             if (!missing.empty())

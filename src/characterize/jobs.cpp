@@ -197,6 +197,17 @@ std::map<std::string, Record> read_stored_records(const std::filesystem::path& p
     return records;
 }
 
+std::vector<Job> jobs_to_run(const std::vector<Job>& jobs, const std::map<std::string, Record>& stored,
+                             std::map<std::string, Record>& kept) {
+    std::vector<Job> missing;
+    for (const auto& job : jobs) {
+        auto found = stored.find(job.key());
+        if (found == stored.end()) missing.push_back(job);
+        else kept[job.key()] = found->second;
+    }
+    return missing;
+}
+
 std::map<std::string, Record> read_records(const std::filesystem::path& path,
                                            const std::vector<Job>& jobs) {
     auto records = read_stored_records(path);

@@ -72,6 +72,12 @@ std::map<std::string, Record> read_records(const std::filesystem::path& path,
 // Every record of a stored file, whatever job list it came from
 std::map<std::string, Record> read_stored_records(const std::filesystem::path& path);
 
+// Splits a job list against stored records: the records of listed jobs go
+// to 'kept', and the jobs without one are returned in list order. Records
+// of jobs no longer on the list are dropped.
+std::vector<Job> jobs_to_run(const std::vector<Job>& jobs, const std::map<std::string, Record>& stored,
+                             std::map<std::string, Record>& kept);
+
 // Everything a worker needs to start its own session
 struct WorkerSetup {
     std::filesystem::path run_root;     // build/run

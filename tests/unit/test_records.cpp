@@ -8,6 +8,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -270,4 +271,40 @@ TEST(PickJobs, GarbledRepeatedOrEmptyThrows) {
     EXPECT_THROW(picked("transient Q 0.0186 0.3\n"), std::runtime_error);
     EXPECT_THROW(picked("delay Q 0.0186 0.3\ndelay Q 0.0186 0.3\n"), std::runtime_error);
     EXPECT_THROW(picked("# nothing\n\n"), std::runtime_error);
+}
+
+// ============================================================================
+// Jobs left to run after a stored run
+// ============================================================================
+
+TEST(JobsToRun, StoredRecordsAreKeptAndTheRestRun) {
+    auto cell = read_cell(description_path());
+    auto jobs = job_list(cell, sample_grid());
+    std::map<std::string, Record> stored;
+    for (size_t i = 0; i < jobs.size(); i += 2) {
+        Record record;
+        record.key = jobs[i].key();
+        record.set("runs", static_cast<double>(i));
+        stored[record.key] = record;
+    }
+    Record stale;
+    stale.key = "constraint D rise 1 1";
+    stored[stale.key] = stale;
+
+    std::map<std::string, Record> kept;
+    auto missing = jobs_to_run(jobs, stored, kept);
+    EXPECT_EQ(kept.size(), (jobs.size() + 1) / 2);
+    EXPECT_EQ(kept.count(stale.key), 0u);
+    ASSERT_EQ(missing.size(), jobs.size() / 2);
+    for (size_t i = 0; i < missing.size(); ++i) EXPECT_EQ(missing[i].key(), jobs[2 * i + 1].key());
+    EXPECT_EQ(kept.at(jobs[2].key()).text("runs"), stored.at(jobs[2].key()).text("runs"));
+
+    // Nothing stored runs everything, everything stored runs nothing
+    kept.clear();
+    EXPECT_EQ(jobs_to_run(jobs, {}, kept).size(), jobs.size());
+    EXPECT_TRUE(kept.empty());
+    std::map<std::string, Record> all;
+    for (const auto& job : jobs) all[job.key()] = Record{job.key(), {}};
+    EXPECT_TRUE(jobs_to_run(jobs, all, kept).empty());
+    EXPECT_EQ(kept.size(), jobs.size());
 }

@@ -79,3 +79,5 @@ Each search can be run alone at any slew pair, printed as `name = value`:
     build/main/slipcq delay --slew 0.3294 --load 0.0648
     build/main/slipcq capacitance
     build/main/slipcq curve --data-slew 0.0186 --clock-slew 0.0186 --from-ps 80 --to-ps 140 --count 40
+
+Every command takes `--cell cells/<name>.toml` (default `sg13g2_dfrbp_1`). A job list of a grid, one job a line as in `tests/cases/determinism/jobs.txt`, is run and printed as records by `slipcq rerun --grid sample --jobs FILE`. A characterization that was stopped, or whose grid gained points, is completed by `slipcq characterize --resume`, which keeps the stored records in `--run-root` and runs only the jobs they lack. It must only be used where the benches and searches have not changed since the stored records were made, because nothing in a record names the code that made it.
