@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+import unittest
 from decimal import Decimal
 from pathlib import Path
 
@@ -108,4 +109,15 @@ def run_gate(name, gate, options, start_failure="0 passed, 1 failed"):
         print(f"{name}: {error}", file=sys.stderr)
         print(start_failure)
         return 2
+    return 0 if failed == 0 and passed > 0 else 1
+
+
+def run_tests(module):
+    """Runs a test module's cases and prints its tally. A skipped case
+    counts as failed, and a module without cases fails."""
+    suite = unittest.defaultTestLoader.loadTestsFromModule(module)
+    result = unittest.TextTestRunner(stream=sys.stdout, verbosity=1).run(suite)
+    failed = len(result.failures) + len(result.errors) + len(result.skipped)
+    passed = result.testsRun - failed
+    print(f"{passed} passed, {failed} failed")
     return 0 if failed == 0 and passed > 0 else 1

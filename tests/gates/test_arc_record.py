@@ -15,6 +15,7 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import arc_record  # noqa: E402
+from gate_common import run_tests  # noqa: E402
 import unseen      # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[2]
@@ -817,12 +818,7 @@ class RecordTest(unittest.TestCase):
 
 
 def main():
-    suite = unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__])
-    result = unittest.TextTestRunner(stream=sys.stdout, verbosity=1).run(suite)
-    failed = len(result.failures) + len(result.errors) + len(result.skipped)
-    passed = result.testsRun - failed
-    print(f"{passed} passed, {failed} failed")
-    return 0 if failed == 0 and passed > 0 else 1
+    return run_tests(sys.modules[__name__])
 
 
 if __name__ == "__main__":

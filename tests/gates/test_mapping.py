@@ -14,6 +14,7 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mapping  # noqa: E402
+from gate_common import run_tests  # noqa: E402
 
 ROOT   = Path(__file__).resolve().parents[2]
 SAMPLE = ROOT / "lib" / "sample" / "slipcq_sg13g2_typ_1p20V_25C_notes.lib"
@@ -322,12 +323,7 @@ class GateTest(unittest.TestCase):
 
 
 def main():
-    suite = unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__])
-    result = unittest.TextTestRunner(stream=sys.stdout, verbosity=1).run(suite)
-    failed = len(result.failures) + len(result.errors) + len(result.skipped)
-    passed = result.testsRun - failed
-    print(f"{passed} passed, {failed} failed")
-    return 0 if failed == 0 and passed > 0 else 1
+    return run_tests(sys.modules[__name__])
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import timed_paths  # noqa: E402
+from gate_common import run_tests  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[2]
 GARBLED = ROOT / "tests" / "cases" / "sta" / "garbled.lib"
@@ -983,12 +984,7 @@ class GateTest(unittest.TestCase):
 
 
 def main():
-    suite = unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__])
-    result = unittest.TextTestRunner(stream=sys.stdout, verbosity=1).run(suite)
-    failed = len(result.failures) + len(result.errors) + len(result.skipped)
-    passed = result.testsRun - failed
-    print(f"{passed} passed, {failed} failed")
-    return 0 if failed == 0 and passed > 0 else 1
+    return run_tests(sys.modules[__name__])
 
 
 if __name__ == "__main__":
