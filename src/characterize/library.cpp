@@ -175,6 +175,16 @@ Built build_library(const liberty::Header& header, const std::string& name,
         const auto& constraint = templates[0];
         const auto& delay = templates[1];
 
+        // Reason that a table missed its unseen-point bound, or none
+        auto missed = [&](const std::string& pin, const std::string& timing_type, const std::string& table,
+                          const std::string& criterion) -> const std::string* {
+            std::string arc = cell.cell.name + "/" + pin + "/" + cell.cell.clock + "/" + timing_type + "/" + table;
+            auto found = left_out.find(arc + " " + criterion);
+            if (found == left_out.end()) return nullptr;
+            built.omitted.push_back({arc, criterion + " " + found->second});
+            return &found->second;
+        };
+
         liberty::CellModel model;
         model.name = cell.cell.name;
         model.area = cell.cell.area;
@@ -244,12 +254,7 @@ Built build_library(const liberty::Header& header, const std::string& name,
                             table.values.push_back(row);
                         }
                         std::string table_name = edge == Edge::rise ? "rise_constraint" : "fall_constraint";
-                        std::string arc = cell.cell.name + "/" + pin.name + "/" + cell.cell.clock + "/" +
-                                          kind.timing_type + "/" + table_name;
-                        auto miss = left_out.find(arc + " " + kind.criterion);
-                        if (miss != left_out.end())
-                            built.omitted.push_back({arc, kind.criterion + " " + miss->second});
-                        else
+                        if (!missed(pin.name, kind.timing_type, table_name, kind.criterion))
                             timing.tables.emplace_back(table_name, table);
                     }
                     if (!why.empty())
@@ -285,11 +290,7 @@ Built build_library(const liberty::Header& header, const std::string& name,
                         }
                         table.values.push_back(row);
                     }
-                    std::string arc = cell.cell.name + "/" + pin.name + "/" + cell.cell.clock + "/rising_edge/" +
-                                      table_name;
-                    auto miss = left_out.find(arc + " delay");
-                    if (miss != left_out.end()) built.omitted.push_back({arc, "delay " + miss->second});
-                    else timing.tables.emplace_back(table_name, table);
+                    if (!missed(pin.name, "rising_edge", table_name, "delay")) timing.tables.emplace_back(table_name, table);
                 }
                 if (!why.empty())
                     built.omitted.push_back({cell.cell.name + "/" + pin.name + "/rising_edge", why});
