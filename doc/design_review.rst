@@ -9,8 +9,13 @@ given only the requirements and the plan. Rows 23 to 26 are the cases of the
 second review of the plan, taken with the pushout criterion, and row 27 was
 found while the pushout library was signed off. Rows 28 to 31 are findings
 12 to 15 of that review, taken with sg13g2_dfrbp_2 and sg13g2_dfrbpq_1, and
-rows 32 and 33 were found while those cells were added. Each was checked
-against the plan and the code, and by the shortest run named in its row.
+rows 32 and 33 were found while those cells were added. Rows 34 to 43 come
+with the scan flip-flop and the clear and preset arcs: row 34 is finding 11
+of the second review, rows 35, 36 and 38 to 42 are findings of a review of this
+work by a reviewer given only the requirements and the plan, and rows 37 and
+43 were found while the build ran. Rows 23, 31 and 33 were updated. Each was
+checked against the plan and the code, and by the shortest run named in its
+row.
 
 .. list-table::
    :header-rows: 1
@@ -198,10 +203,14 @@ against the plan and the code, and by the shortest run named in its row.
        so a reset path through Q would be untimed in OpenSTA with every
        listed check passing.
      - high
-     - The plan now writes clear and preset arcs, typed by the output's new
-       level. They are not built yet and stand in signoff/pending (clear
-       and preset of sg13g2_dfrbp_1, and in the rows of the other cells).
-     - None yet. The pending rows keep the list from emptying without them.
+     - Every flip-flop now has its clear and preset arcs from RESET_B (and
+       SET_B on sg13g2_sdfbbp_1) to each output, measured with the clock
+       idle from the state in which the output changes, on the cell's delay
+       grid.
+     - Reset and set paths of tests/gates/timed_paths.py (through Q and
+       Q_N, with sta_preset_clear_arcs_enabled set and "No paths found" a
+       failure), the clear and preset points of the unseen step, and the
+       per-arc record.
    * - 24
      - A capture counted on a 50 % crossing alone, so an output that
        crossed and fell back (a latch closing on a marginal storage node)
@@ -286,8 +295,9 @@ against the plan and the code, and by the shortest run named in its row.
      - Nothing in CI ran the benches of a cell outside the sample.
      - medium
      - CI's fixed unseen list holds one constraint point and one delay
-       point of sg13g2_dfrbpq_1. The points of the scan, clear and preset
-       arc classes come with those arcs (signoff/pending).
+       point of sg13g2_dfrbpq_1, one point each of SCD and of both SCE
+       states of sg13g2_sdfbbp_1 (the larger of the two states against
+       OpenSTA), and one clear and one preset point.
      - The unseen step of tools/check.sh.
    * - 32
      - Two cells whose delay grids have the same size but other load axes
@@ -298,9 +308,122 @@ against the plan and the code, and by the shortest run named in its row.
        axis).
      - LibraryTemplates.SameSizeOnOtherLoadsGetsVariantName.
    * - 33
-     - Yosys 0.69 dfflibmap stops with "cannot be legalized" on every scan
-       flip-flop of the kit's own Liberty, so the per-cell mapping check
-       will fail once sg13g2_sdfbbp_1 is written.
+     - Yosys 0.69 dfflibmap stops with "cannot be legalized" on a flip-flop
+       whose next_state is the scan mux, so the per-cell mapping check
+       would fail once sg13g2_sdfbbp_1 is written.
      - medium
-     - Not built. The scan cell stands in signoff/pending with this reason.
-     - None yet.
+     - The scan cell is written with a test_cell group (next_state D with
+       SCE low). The mapping gate maps through that view and ties SCE and
+       SCD low on every instance, after checking the view against the ff
+       group with the scan enable idle.
+     - tests/gates/mapping.py on every written library, test_mapping.py.
+   * - 34
+     - Asynchronous arcs typed by pin (finding 11 of the second review):
+       RESET_B falling drives Q_N high, so a `clear` group on Q_N yields no
+       OpenSTA arc and no warning, and four arcs vanish.
+     - high
+     - The timing type follows the output's new level (RESET_B to Q
+       `clear`, RESET_B to Q_N `preset`, the reverse for SET_B), with the
+       sense from whether pin and output move alike. The per-arc record's
+       check fails a written group for which OpenSTA builds no arc, or builds
+       it from the wrong edge of the pin.
+     - CellAsync and LibraryAsync tests, the clear-on-a-rising-output cases
+       of test_arc_record.py, and the timed reset paths through Q_N.
+   * - 35
+     - The scan cell's four constraint states cost four times a flip-flop's
+       searches at about 1.6 times its transient cost, which did not fit the
+       main job's run time on the corner's 9-point axis.
+     - medium
+     - sg13g2_sdfbbp_1 has its own 6-point axis (every shipped index, and
+       0.0739 and 0.1846 ns). The per-arc record also judges each of its
+       constraint tables at the indices of the 9-point axis that it leaves
+       out (0.1293, 0.3505 and 1.8852 ns on the diagonal), where its merged
+       intervals would hide an interpolation error (third review, finding
+       1). A table that misses is left out and listed.
+     - arc_record.py omitted_points tests, and the scan cell's record rows.
+   * - 36
+     - SCE's output polarity depends on D and SCD, and "the later setup"
+       could be read as the smaller of the two states (finding 15). A CI
+       point per state compared alone with OpenSTA would fail a correct
+       build or pass a build that writes the smaller state.
+     - medium
+     - The library writes the larger setup and the larger hold of the two
+       states at each point; a failed or flagged state leaves the table out.
+       The unseen step and the record run both states and compare the
+       larger with OpenSTA, printing both.
+     - LibraryStates tests (either state larger), the both-orders tests of
+       test_unseen.py and test_arc_record.py, and the SCE point of the
+       unseen step.
+   * - 37
+     - The earlier build's run folders were lost, so the three earlier
+       cells' constraint and clock-to-Q tables could not be written again
+       from records, and rerunning them did not fit the run time.
+     - medium
+     - tools/carry_records.py rebuilds their records from the committed
+       libraries (exact table values) and per-point reports, each marked
+       carried, and only their new clear and preset jobs were simulated. The
+       bench changes of this issue (side sources altered and saved) do not
+       move a value: the CI sample, characterized afresh with the new code,
+       must match the committed sample through `[[rebuilt]]`.
+     - test_carry_records.py (the rebuilt libraries are byte-identical to
+       the committed ones), the sample's `[[rebuilt]]`, and the per-arc
+       record's direct runs of every carried arc.
+   * - 38
+     - A clear or preset run of the scan cell could leave SCE, SCD or the
+       other asynchronous pin at a level from an earlier job, so that the
+       stored value or the arc is not the one intended (third review,
+       finding 4).
+     - medium
+     - Every clear and preset run sets every other input to its side level
+       (SCE and SCD low, the other asynchronous pin released) and fails when
+       a saved side node leaves its level by more than 0.1 % of VDD.
+     - SideLevels tests; the side check runs on every clear and preset job.
+   * - 39
+     - D is searched with SCD low and SCD with D low. If the unused mux leg
+       loaded the used one, the other level would be the slower state
+       (third review, finding 5).
+     - medium
+     - Measured at D and CLK 0.0186 ns. D with SCD high moved no value by
+       more than 0.02 ps, because SCD's leg is cut off from the mux node by
+       the SCE-gated transistor. SCD with D high moved the glitch hold by
+       +4.67 ps (rise) and -1.56 ps (fall), the pushout hold by +4.67 and
+       -2.33 ps, and the setups by -1.7 to -3.1 ps, because D's transistor
+       next to the mux node connects an inner node of the unused leg. The
+       second SCD state (D high) is not built yet and stands in
+       signoff/pending with these figures. CLK to Q with SCE high moved no
+       delay or slew by more than 0.6 ps (0.2 %).
+     - The other-level runs (slipcq point and delay with an edited copy of
+       the cell description), figures in the closing note of the issue.
+   * - 40
+     - The CI sample leaves out sg13g2_dfrbp_1's clear and preset arcs, so
+       CI does not rebuild them (third review, finding 6).
+     - medium
+     - None in CI. The plan's section 9 counts clear and preset among the
+       arc classes that no sample cell exercises. Their 588 runs on the
+       sample's 7 by 7 grid at the fine delay step would add about 25 min
+       on 2 cores. CI re-simulates one clear and one preset point instead,
+       and signoff/pending holds the row.
+     - The clear and preset points of the unseen step.
+   * - 41
+     - Side levels checked at two instants would miss a pulse on a side pin
+       between them (third review, finding 7).
+     - low
+     - Every saved sample of every side node is checked over the run.
+     - SideLevels.WithinATenthOfAPercentPassesAndJustPastFails.
+   * - 42
+     - The state of a clear or preset point was chosen by delay, so a larger
+       slew of another state was thrown away (third review, finding 8).
+     - low
+     - The written slew is the largest of every run of the point. The
+       earlier cells' clear and preset points run before this fix keep the
+       slew of the slowest-delay state (see the closing note of the issue).
+     - The scan cell's clear and preset records.
+   * - 43
+     - A clear or preset point ran four side states at each of three other
+       loads, twelve runs at the fine delay step, which did not fit the run
+       time.
+     - medium
+     - The slowest side state is taken with the other output at the same
+       load, and only that state is run at the other two loads (six runs).
+     - The records' slowest_state field, and sign-off's arcs check of the
+       clear and preset tables.

@@ -91,7 +91,8 @@ Grid make_grid(const Context& context, const std::string& name) {
     const auto& delay = context.header.templates.at(context.corner.delay_template);
     double ns = context.header.time_unit, pf = context.header.capacitance_unit;
     Grid grid;
-    for (double value : spec.constraint) grid.constraint.push_back(value * ns);
+    grid.async_arcs = spec.async_arcs;
+    for (double value : spec.constraint_axis(context.worker.cell.name)) grid.constraint.push_back(value * ns);
     for (double value : spec.delay_slew.empty() ? delay.index.at(0) : spec.delay_slew)
         grid.delay_slew.push_back(value * ns);
     const auto& loads = spec.load_axis(context.worker.cell.name);
@@ -196,6 +197,8 @@ int characterize_command(const std::string& corner_file, const std::vector<std::
         std::string base = (fs::path(report_dir) / cell.cell.name).string();
         write_file(base + ".points.csv", report::points_csv(cell, context.shipped, context.header));
         write_file(base + ".delays.csv", report::delays_csv(cell, context.shipped, context.header));
+        if (!cell.cell.async_arcs.empty() && cell.grid.async_arcs)
+            write_file(base + ".async.csv", report::async_csv(cell, context.shipped, context.header));
         std::string records;
         for (const auto& [key, record] : cell.records) records += record.line() + "\n";
         if (!reuse)
@@ -226,6 +229,12 @@ int rerun_command(const std::string& corner_file, const std::string& cell_file, 
         if (record.has("error")) status = 1;
     }
     return status;
+}
+
+int jobs_command(const std::string& corner_file, const std::string& cell_file, const std::string& grid_name) {
+    Context context = load(corner_file, cell_file, "build/run");
+    for (const auto& job : job_list(context.worker.cell, make_grid(context, grid_name))) std::cout << job.key() << '\n';
+    return 0;
 }
 
 int point_command(const std::string& corner_file, const std::string& cell_file, const std::string& run_root,
@@ -269,12 +278,13 @@ int point_command(const std::string& corner_file, const std::string& cell_file, 
 }
 
 int delay_command(const std::string& corner_file, const std::string& cell_file, const std::string& run_root,
-                  const std::vector<std::string>& outputs, double slew, double load_value) {
+                  const std::vector<std::string>& outputs, double slew, double load_value,
+                  const std::string& related) {
     Context context = load(corner_file, cell_file, run_root);
     std::vector<Job> jobs;
     for (const auto& output : outputs)
-        jobs.push_back({JobKind::delay, output, Edge::rise, slew * context.header.time_unit,
-                        load_value * context.header.capacitance_unit});
+        jobs.push_back({related.empty() ? JobKind::delay : JobKind::async, output, Edge::rise,
+                        slew * context.header.time_unit, load_value * context.header.capacitance_unit, related});
     auto records = run_here(context.worker, jobs, fs::path(run_root) / "delay");
     int status = 0;
     for (const auto& job : jobs) {
@@ -285,7 +295,8 @@ int delay_command(const std::string& corner_file, const std::string& cell_file, 
             continue;
         }
         for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
-            print_ps(job.pin + "_" + name + "_ps", record.number(name));
+            if (record.has(name)) print_ps(job.pin + "_" + name + "_ps", record.number(name));
+        if (record.has("slowest_state")) std::cout << job.pin << "_slowest_state = " << record.text("slowest_state") << '\n';
     }
     return status;
 }
@@ -520,9 +531,16 @@ int main(int argc, char** argv) {
     rerun->add_option("--run-root", run_root);
     rerun->add_option("--workers", workers)->check(CLI::PositiveNumber);
 
-    auto* delay = app.add_subcommand("delay", "clock-to-output delay and slew at one point");
+    auto* jobs = app.add_subcommand("jobs", "job keys of a cell's grid, one a line");
+    jobs->add_option("--corner", corner)->check(CLI::ExistingFile);
+    jobs->add_option("--cell", cell)->check(CLI::ExistingFile);
+    jobs->add_option("--grid", grid);
+
+    auto* delay = app.add_subcommand("delay", "clock-to-output, clear or preset delay and slew at one point");
     std::vector<std::string> outputs = {"Q", "Q_N"};
+    std::string related;
     double slew = 0, load_value = 0;
+    delay->add_option("--related", related, "clear or preset pin, for its arc to each output");
     delay->add_option("--corner", corner)->check(CLI::ExistingFile);
     delay->add_option("--cell", cell)->check(CLI::ExistingFile);
     delay->add_option("--run-root", run_root);
@@ -574,9 +592,10 @@ int main(int argc, char** argv) {
     try {
         if (*characterize) return characterize_command(corner, cells, grid, out, report_dir, run_root, workers, reuse,
                                         resume, arc_record);
+        if (*jobs) return jobs_command(corner, cell, grid);
         if (*rerun) return rerun_command(corner, cell, grid, jobs_file, run_root, workers);
         if (*point) return point_command(corner, cell, run_root, pin, edge, data_slew, clock_slew);
-        if (*delay) return delay_command(corner, cell, run_root, outputs, slew, load_value);
+        if (*delay) return delay_command(corner, cell, run_root, outputs, slew, load_value, related);
         if (*capacitance) return capacitance_command(corner, cell, run_root);
         if (*memory) return memory_command(corner, cell, run_root, runs);
         if (*convergence) return convergence_command(corner, cell, run_root, steps, !delay_only);

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# query_delays.tcl -- clock-to-output delay and slew from OpenSTA
+# query_delays.tcl -- clock, clear and preset delays and slews from OpenSTA
 # ----------------------------------------------------------------------------
 
 set script_name "query_delays"
@@ -73,27 +73,102 @@ proc clock_arcs {report clock_pin output slew load} {
     return $arcs
 }
 
+# Returns the one clear or preset arc from an asynchronous pin to the output
+# as {pin_edge output_edge delay slew}. The pin's edge is reported rather than
+# checked, because only the caller knows the level at which the pin asserts.
+proc async_arc {report related output slew load} {
+    set found    {}
+    set arc_type ""
+    set inside   0
+    foreach line [split $report "\n"] {
+        if {[regexp {^Arc type: (.*\S)\s*$} $line -> arc_type]} {
+            continue
+        }
+        if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$} $line \
+                 -> from from_arrow to to_arrow]} {
+            set inside 0
+            if {$arc_type ne "Reg Set/Clr"} {
+                continue
+            }
+            if {$from ne $related || $to ne $output} {
+                fail "unexpected arc '$line' in report:\n$report"
+            }
+            if {[dict size $found] > 0} {
+                fail "two clear or preset arcs from $related to $output in report:\n$report"
+            }
+            set inside 1
+            dict set found pin_edge    [expr {$from_arrow eq "^" ? "rise" : "fall"}]
+            dict set found output_edge [expr {$to_arrow eq "^" ? "rise" : "fall"}]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp {input_net_transition = (\S+)} $line -> seen]} {
+            if {![string is double -strict $seen] || ![same_value $seen $slew]} {
+                fail "$related to $output arc looked up slew $seen, not $slew"
+            }
+            dict set found slew_seen 1
+        }
+        if {[regexp {total_output_net_capacitance = (\S+)} $line -> seen]} {
+            if {![string is double -strict $seen] || ![same_value $seen $load]} {
+                fail "$related to $output arc looked up load $seen, not $load"
+            }
+            dict set found load_seen 1
+        }
+        if {[regexp {^(Delay|Slew) = (\S+)\s*$} $line -> quantity value]} {
+            if {![string is double -strict $value]} {
+                fail "$related to $output $quantity '$value' is not a number"
+            }
+            if {[dict exists $found $quantity]} {
+                fail "two $quantity lines for $related to $output in report:\n$report"
+            }
+            dict set found $quantity $value
+        }
+    }
+
+    if {[dict size $found] == 0} {
+        fail "no clear or preset arc from $related to $output in report:\n$report"
+    }
+    foreach key {slew_seen load_seen Delay Slew} {
+        if {![dict exists $found $key]} {
+            fail "$related to $output arc lacks $key in report:\n$report"
+        }
+    }
+    return [list [dict get $found pin_edge] [dict get $found output_edge] \
+                [dict get $found Delay] [dict get $found Slew]]
+}
+
 # ----------------------------------------------------------------------------
 # Arguments
 # ----------------------------------------------------------------------------
 
 # Arguments come from the environment, so that file names need no Tcl quoting.
-# STA_OUTPUT_PINS is a list of output pins, and STA_POINTS holds clock slew,
-# output load pairs in ns and pF, such as "0.25,0.05 2,0.25".
+# STA_OUTPUT_PINS is a list of output pins, and STA_POINTS holds slew,
+# output load pairs in ns and pF, such as "0.25,0.05 2,0.25". With
+# STA_RELATED_PIN set, the arcs are the clear or preset arcs from that pin,
+# whose slew is its input transition, in place of the clock arcs.
 set liberty      [require_env STA_LIBERTY]
 set cell_name    [require_env STA_CELL]
 set clock_pin    [require_env STA_CLOCK_PIN]
 set output_pins  [regexp -all -inline {\S+} [require_env STA_OUTPUT_PINS]]
 set points       [parse_points [require_env STA_POINTS] "slew,load" "a slew or load"]
+set related_pin  ""
+if {[info exists ::env(STA_RELATED_PIN)]} {
+    set related_pin [require_env STA_RELATED_PIN]
+    if {$related_pin eq $clock_pin} {
+        fail "STA_RELATED_PIN is the clock $clock_pin"
+    }
+}
 
-require_identifiers [concat [list $cell_name $clock_pin] $output_pins]
+require_identifiers [concat [list $cell_name $clock_pin] $related_pin $output_pins]
 
 # ----------------------------------------------------------------------------
 # Library and cell
 # ----------------------------------------------------------------------------
 
 lassign [read_cell $liberty $cell_name] inputs outputs
-require_pins $cell_name input  [list $clock_pin] $inputs
+require_pins $cell_name input  [concat [list $clock_pin] $related_pin] $inputs
 require_pins $cell_name output $output_pins      $outputs
 
 # ----------------------------------------------------------------------------
@@ -117,6 +192,25 @@ captured "create_clock" {
 
 foreach point $points {
     lassign $point slew load
+
+    if {$related_pin ne ""} {
+        captured "slew and load" {
+            set_input_transition $slew [get_ports $related_pin]
+            set_load $load [get_ports $outputs]
+        }
+        foreach output $output_pins {
+            set report [captured "report_dcalc" {
+                report_dcalc -from [get_pins dut/$related_pin] \
+                    -to [get_pins dut/$output] -max -digits 12
+            }]
+            lassign [async_arc $report $related_pin $output $slew $load] \
+                pin_edge output_edge delay transition
+            puts [format "async %s %s %s %s %s %s cell_%s %.10g %s_transition %.10g" \
+                      $output $related_pin $slew $load $pin_edge $output_edge \
+                      $output_edge $delay $output_edge $transition]
+        }
+        continue
+    }
 
     captured "slew and load" {
         set_clock_transition $slew [get_clocks clock]

@@ -9,20 +9,31 @@ source [file join [file dirname [info script]] common.tcl]
 # Arguments
 # ----------------------------------------------------------------------------
 
-# STA_POINTS holds clock slew, wire load pairs in ns and pF, such as
-# "0.25,0 1.0,0.05". STA_PATHS holds one kind,launch,capture,buffer entry
-# for each point, such as "flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none".
-# STA_TIE_HIGH lists inputs tied to logic 1 and may be left out.
-# STA_BUFFER_LIBERTY is needed only when a path holds a buffer.
+# STA_POINTS holds launch slew, wire load pairs in ns and pF, such as
+# "0.25,0 1.0,0.05". The launch slew is the clock's, or on an asynchronous
+# path the set or clear pin's. STA_PATHS holds one kind,launch,capture,buffer
+# entry for each point, such as "flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none",
+# and an asynchronous path adds its pin and output, such as
+# "async,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_inv_1,RESET_B,Q_N".
+# STA_TIE_HIGH and STA_TIE_LOW list inputs tied to logic 1 and 0 wherever a
+# cell has them, and may be left out. STA_BUFFER_LIBERTY is needed only when
+# a path holds a buffer or gate, and the scan pins only on a scan path.
 set liberty     [require_env STA_LIBERTY]
 set cell_name   [require_env STA_CELL]
 set clock_pin   [require_env STA_CLOCK_PIN]
 set data_pin    [require_env STA_DATA_PIN]
 set output_pin  [require_env STA_OUTPUT_PIN]
 set points      [parse_points [require_env STA_POINTS] "slew,load" "a slew or load" 1]
-set tied_high   {}
-if {[info exists ::env(STA_TIE_HIGH)]} {
-    set tied_high [regexp -all -inline {\S+} $::env(STA_TIE_HIGH)]
+foreach {name variable} {tied_high STA_TIE_HIGH tied_low STA_TIE_LOW} {
+    set $name {}
+    if {[info exists ::env($variable)]} {
+        set $name [regexp -all -inline {\S+} $::env($variable)]
+    }
+}
+foreach pin $tied_high {
+    if {[lsearch -exact $tied_low $pin] >= 0} {
+        fail "input $pin is tied both high and low"
+    }
 }
 
 set paths   {}
@@ -30,15 +41,23 @@ set flops   [list $cell_name]
 set buffers {}
 foreach token [regexp -all -inline {\S+} [require_env STA_PATHS]] {
     set fields [split $token ","]
-    if {[llength $fields] != 4} {
+    set kind   [lindex $fields 0]
+    if {$kind eq "async" && [llength $fields] != 6} {
+        fail "path '$token' is not of the form async,launch,capture,gate,pin,output"
+    } elseif {$kind ne "async" && [llength $fields] != 4} {
         fail "path '$token' is not of the form kind,launch,capture,buffer"
     }
     lassign $fields kind launch capture buffer
     switch -- $kind {
-        flop {
+        flop -
+        scan {
             if {$buffer ne "none"} {
-                fail "path '$token' is a flop path with a buffer"
+                fail "path '$token' is a $kind path with a buffer"
             }
+        }
+        async {
+            require_identifiers [lrange $fields 3 5]
+            lappend buffers $buffer
         }
         data_fanout -
         clock_fanout {
@@ -59,7 +78,17 @@ if {[llength $paths] != [llength $points]} {
 set flops   [lsort -unique $flops]
 set buffers [lsort -unique $buffers]
 
-require_identifiers [concat [list $cell_name $clock_pin $data_pin $output_pin] $tied_high]
+require_identifiers [concat [list $cell_name $clock_pin $data_pin $output_pin] \
+                         $tied_high $tied_low]
+if {[lsearch -exact -index 0 $paths scan] >= 0} {
+    set scan_data_pin   [require_env STA_SCAN_DATA_PIN]
+    set scan_enable_pin [require_env STA_SCAN_ENABLE_PIN]
+    require_identifiers [list $scan_data_pin $scan_enable_pin]
+}
+
+# Without this, OpenSTA times no path through a clear or preset arc and
+# reports none found.
+set sta_preset_clear_arcs_enabled 1
 
 # ----------------------------------------------------------------------------
 # Libraries and cells
@@ -85,12 +114,9 @@ set library [library_of $cell_name]
 
 # The kit library also holds the flip-flops, and OpenSTA times a cell found
 # in two libraries with the one read last. So the buffer library must hold
-# the buffers alone, which the flip-flop checks below confirm.
+# the buffers and gates alone, which the flip-flop checks below confirm.
 if {[llength $buffers] > 0} {
     set buffer_liberty [require_env STA_BUFFER_LIBERTY]
-    set buffer_input   [require_env STA_BUFFER_INPUT]
-    set buffer_output  [require_env STA_BUFFER_OUTPUT]
-    require_identifiers [list $buffer_input $buffer_output]
     if {![file isfile $buffer_liberty] || ![file readable $buffer_liberty]} {
         fail "cannot read Liberty file $buffer_liberty"
     }
@@ -102,85 +128,122 @@ foreach flop $flops {
     if {[library_of $flop] ne $library} {
         fail "cell $flop is not in $liberty"
     }
-    require_pins $flop input  [concat [list $clock_pin $data_pin] $tied_high] $inputs
+    require_pins $flop input  [list $clock_pin $data_pin] $inputs
     require_pins $flop output [list $output_pin] $outputs
     set flop_inputs($flop)  $inputs
     set flop_outputs($flop) $outputs
 }
 foreach buffer $buffers {
     lassign [cell_pins $buffer] inputs outputs
-    if {$inputs ne [list $buffer_input] || $outputs ne [list $buffer_output]} {
+    if {[llength $inputs] != 1 || [llength $outputs] != 1} {
         fail "buffer $buffer has inputs '$inputs' and outputs '$outputs'"
     }
     if {[library_of $buffer] eq $library} {
         fail "buffer $buffer is in the library under test"
     }
+    set buffer_pins($buffer) [concat $inputs $outputs]
 }
 
 # ----------------------------------------------------------------------------
 # Path netlists
 # ----------------------------------------------------------------------------
 
-# Every output other than the timed one is left open, so it carries no load.
-# An empty output net leaves the timed output open as well.
-proc flop_connections {cell clock data output} {
-    global flop_inputs flop_outputs clock_pin data_pin output_pin tied_high
-    set list {}
-    foreach pin $flop_inputs($cell) {
-        if {$pin eq $clock_pin} {
-            lappend list ".$pin\($clock\)"
-        } elseif {$pin eq $data_pin} {
-            lappend list ".$pin\($data\)"
-        } elseif {[lsearch -exact $tied_high $pin] >= 0} {
-            lappend list ".$pin\(1'b1\)"
-        } else {
-            fail "input $pin of $cell is neither clock, data nor tied high"
+# Pins named in the list are connected to the given nets, inputs not named
+# are tied, and outputs not named are left open, so they carry no load.
+proc flop_connections {cell named} {
+    global flop_inputs flop_outputs tied_high tied_low
+    foreach {pin net} $named {
+        if {[lsearch -exact [concat $flop_inputs($cell) $flop_outputs($cell)] $pin] < 0} {
+            fail "$cell has no pin $pin"
         }
     }
-    foreach pin $flop_outputs($cell) {
-        if {$pin eq $output_pin} {
-            lappend list ".$pin\($output\)"
-        } else {
+    set list {}
+    foreach pin [concat $flop_inputs($cell) $flop_outputs($cell)] {
+        if {[dict exists $named $pin]} {
+            lappend list ".$pin\([dict get $named $pin]\)"
+        } elseif {[lsearch -exact $flop_outputs($cell) $pin] >= 0} {
             lappend list ".$pin\(\)"
+        } elseif {[lsearch -exact $tied_high $pin] >= 0} {
+            lappend list ".$pin\(1'b1\)"
+        } elseif {[lsearch -exact $tied_low $pin] >= 0} {
+            lappend list ".$pin\(1'b0\)"
+        } else {
+            fail "input $pin of $cell is neither clock, data nor tied"
         }
     }
     return [join $list {, }]
 }
 
-proc buffer_connections {input output} {
-    global buffer_input buffer_output
+# The clocked flop of a plain path, with its data pin and the timed output
+proc clocked {cell clock data output} {
+    global clock_pin data_pin output_pin
+    set named [list $clock_pin $clock $data_pin $data]
+    if {$output ne ""} {
+        lappend named $output_pin $output
+    }
+    return [flop_connections $cell $named]
+}
+
+proc buffer_connections {cell input output} {
+    global buffer_pins
+    lassign $buffer_pins($cell) buffer_input buffer_output
     return ".$buffer_input\($input\), .$buffer_output\($output\)"
 }
 
 # ff1 launches over the net 'stage' and ff2 captures. A data fanout puts the
 # buffer on 'stage' and ff2 to ff5 on its output 'fanout'. A clock fanout
-# drives the clock pins of ff1 to ff4 from the buffer's output 'tree'.
-proc path_netlist {top kind launch capture buffer} {
-    set lines [list "module $top (clock, data, captured);" \
-                    "  input clock, data;" \
+# drives the clock pins of ff1 to ff4 from the buffer's output 'tree'. A scan
+# path shifts through SCD with SCE high and D low. An asynchronous path
+# drives the set or clear pin of ff1 from an input port of the pin's name,
+# and the named output into gate0, whose output 'gated' feeds ff2's D.
+proc path_netlist {top path} {
+    global clock_pin data_pin output_pin scan_data_pin scan_enable_pin
+    lassign $path kind launch capture buffer pin output
+    set ports "clock, data"
+    if {$kind eq "async"} {
+        set port [string tolower $pin]
+        append ports ", $port"
+    }
+    set lines [list "module $top ($ports, captured);" \
+                    "  input $ports;" \
                     "  output captured;"]
     switch -- $kind {
         flop {
             lappend lines "  wire stage;" \
-                "  $launch ff1 ([flop_connections $launch clock data stage]);" \
-                "  $capture ff2 ([flop_connections $capture clock stage captured]);"
+                "  $launch ff1 ([clocked $launch clock data stage]);" \
+                "  $capture ff2 ([clocked $capture clock stage captured]);"
+        }
+        scan {
+            set shift [list $clock_pin clock $data_pin 1'b0 $scan_enable_pin 1'b1]
+            lappend lines "  wire stage;" \
+                "  $launch ff1 ([flop_connections $launch [concat $shift \
+                    [list $scan_data_pin data $output_pin stage]]]);" \
+                "  $capture ff2 ([flop_connections $capture [concat $shift \
+                    [list $scan_data_pin stage $output_pin captured]]]);"
+        }
+        async {
+            set named [list $clock_pin clock $data_pin data $pin $port $output stage]
+            lappend lines "  wire stage, gated;" \
+                "  $launch ff1 ([flop_connections $launch $named]);" \
+                "  $buffer gate0 ([buffer_connections $buffer stage gated]);" \
+                "  $capture ff2 ([clocked $capture clock gated captured]);"
         }
         data_fanout {
             lappend lines "  wire stage, fanout;" \
-                "  $launch ff1 ([flop_connections $launch clock data stage]);" \
-                "  $buffer buf0 ([buffer_connections stage fanout]);" \
-                "  $capture ff2 ([flop_connections $capture clock fanout captured]);"
+                "  $launch ff1 ([clocked $launch clock data stage]);" \
+                "  $buffer buf0 ([buffer_connections $buffer stage fanout]);" \
+                "  $capture ff2 ([clocked $capture clock fanout captured]);"
             foreach index {3 4 5} {
-                lappend lines "  $capture ff$index ([flop_connections $capture clock fanout {}]);"
+                lappend lines "  $capture ff$index ([clocked $capture clock fanout {}]);"
             }
         }
         clock_fanout {
             lappend lines "  wire tree, stage;" \
-                "  $buffer buf0 ([buffer_connections clock tree]);" \
-                "  $launch ff1 ([flop_connections $launch tree data stage]);" \
-                "  $capture ff2 ([flop_connections $capture tree stage captured]);"
+                "  $buffer buf0 ([buffer_connections $buffer clock tree]);" \
+                "  $launch ff1 ([clocked $launch tree data stage]);" \
+                "  $capture ff2 ([clocked $capture tree stage captured]);"
             foreach index {3 4} {
-                lappend lines "  $capture ff$index ([flop_connections $capture tree data {}]);"
+                lappend lines "  $capture ff$index ([clocked $capture tree data {}]);"
             }
         }
     }
@@ -198,9 +261,9 @@ set number 0
 foreach point $points path $paths {
     incr number
     lassign $point slew load
-    lassign $path kind launch capture buffer
+    lassign $path kind launch capture buffer pin output
 
-    link_netlist path_$number [path_netlist path_$number $kind $launch $capture $buffer]
+    link_netlist path_$number [path_netlist path_$number $path]
 
     # OpenSTA ignores set_clock_transition on a propagated clock, so the
     # buffered clock takes its slew from the clock port.
@@ -211,6 +274,9 @@ foreach point $points path $paths {
         if {$kind eq "clock_fanout"} {
             set_propagated_clock [get_clocks clock]
             set_input_transition $slew [get_ports clock]
+        } elseif {$kind eq "async"} {
+            set_input_delay 0 -clock clock [get_ports [string tolower $pin]]
+            set_input_transition $slew [get_ports [string tolower $pin]]
         } else {
             set_clock_transition $slew [get_clocks clock]
         }
@@ -219,20 +285,37 @@ foreach point $points path $paths {
 
     set format full
     set nets   {stage}
+    set end    $data_pin
     if {$kind eq "data_fanout"} {
         lappend nets fanout
     } elseif {$kind eq "clock_fanout"} {
         set format full_clock_expanded
         lappend nets tree
+    } elseif {$kind eq "async"} {
+        lappend nets gated
+    } elseif {$kind eq "scan"} {
+        set end $scan_data_pin
     }
 
-    foreach edge {rise fall} {
+    # Both asynchronous pins are active low, so their paths start on a fall
+    # and take one report. "No paths found" goes to the gate, which fails it.
+    if {$kind eq "async"} {
         set report [captured "report_checks" {
-            report_checks -path_delay max -${edge}_to [get_pins ff2/$data_pin] \
+            report_checks -path_delay max -fall_from [get_ports [string tolower $pin]] \
+                -through [get_pins ff1/$output] -to [get_pins ff2/$end] \
                 -format $format -fields {slew cap} -digits 6
         }]
-        puts "=== path $number $slew $load $edge"
+        puts "=== path $number $slew $load assert"
         puts -nonewline $report
+    } else {
+        foreach edge {rise fall} {
+            set report [captured "report_checks" {
+                report_checks -path_delay max -${edge}_to [get_pins ff2/$end] \
+                    -format $format -fields {slew cap} -digits 6
+            }]
+            puts "=== path $number $slew $load $edge"
+            puts -nonewline $report
+        }
     }
 
     foreach net $nets {

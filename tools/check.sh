@@ -51,17 +51,20 @@ step unseen python3 tests/gates/unseen.py --slipcq build/main/slipcq \
     --liberty "lib/typ/$library" --pushout-liberty "lib/typ/slipcq_sg13g2_typ_1p20V_25C_pushout.lib" \
     --work build/unseen --jobs "$jobs"
 
-# Timed paths between the three flip-flops and through kit buffer fanouts,
+# Timed paths between the flip-flops, through kit buffer fanouts, from
+# RESET_B and SET_B through clear and preset arcs, and along a scan chain,
 # against ngspice of the same path
 step timed_paths python3 tests/gates/timed_paths.py --liberty "lib/typ/$library" \
     --work build/timed_paths --jobs "$jobs"
 
 # Yosys mapping on every written library
-step mapping python3 tests/gates/mapping.py build/sample/*.lib lib/typ/*.lib
+step mapping python3 tests/gates/mapping.py --pending signoff/pending build/sample/*.lib lib/typ/*.lib
 
 # Second simulation of each figure that sign-off does not simulate
 step second_simulation python3 tests/second_sim/second_sim.py --slipcq build/main/slipcq \
     --point 0.0186,2.5074 --edges rise,fall --cases tests/cases/second_sim/new_cells.toml \
+    --cases tests/cases/second_sim/scan_cell.toml --liberty "lib/typ/$library" \
+    --pushout-liberty lib/typ/slipcq_sg13g2_typ_1p20V_25C_pushout.lib \
     --work build/second_sim --jobs "$jobs"
 
 # Sign-off: the fresh sample whole, the committed full libraries read and compared

@@ -6,7 +6,8 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 bash tools/setup.sh
 jobs=$(nproc)
-cells=(--cell cells/sg13g2_dfrbp_1.toml --cell cells/sg13g2_dfrbp_2.toml --cell cells/sg13g2_dfrbpq_1.toml)
+cells=(--cell cells/sg13g2_dfrbp_1.toml --cell cells/sg13g2_dfrbp_2.toml --cell cells/sg13g2_dfrbpq_1.toml
+       --cell cells/sg13g2_sdfbbp_1.toml)
 
 # Refined grid, committed in lib/typ
 build/main/slipcq characterize --grid refined "${cells[@]}" --out lib/typ --report reports/typ \

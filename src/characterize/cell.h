@@ -16,6 +16,27 @@ struct Pin {
     std::string nextstate_type;
     std::string function;        // outputs
     std::string follows;         // outputs: "D" or "!D"
+    std::string signal_type;     // test_scan_in, test_scan_enable, ... of the test_cell group
+};
+
+// Side levels of one constrained pin's searches. A pin with several states
+// is searched in each, and the larger setup and hold are written.
+struct ConstraintState {
+    std::string label;           // the pin, or PIN(A=1,B=0) where the pin has several states
+    std::string pin;
+    std::map<std::string, int> side;   // every input but the pin and the clock
+    std::string output;          // output of the ff state, measured by the searches
+    bool inverted = false;       // the output moves against the pin
+};
+
+// Asynchronous delay arc from a clear or preset pin to one output
+struct AsyncArc {
+    std::string pin;             // RESET_B, SET_B
+    std::string output;
+    bool asserted_high = false;  // level at which the pin acts
+    bool output_rises = false;   // new level of the output
+    std::string timing_type;     // clear where the output falls, preset where it rises
+    std::string timing_sense;    // positive_unate where pin and output move alike
 };
 
 struct CellDescription {
@@ -30,6 +51,9 @@ struct CellDescription {
     std::vector<std::pair<std::string, std::string>> ff;  // sorted by key, as TOML tables are read
     std::string ff_state;
     std::string ff_state_negated;
+    std::string test_next_state;      // next_state of the test_cell group, empty for none
+    std::vector<ConstraintState> states;
+    std::vector<AsyncArc> async_arcs;
 
     // Filled from the kit
     std::vector<std::string> ports;   // subcircuit port order
@@ -38,7 +62,15 @@ struct CellDescription {
     const Pin& pin(const std::string& name) const;
     std::vector<const Pin*> outputs() const;
     std::vector<const Pin*> inputs() const;
+    const ConstraintState& state(const std::string& label) const;
+    std::vector<const ConstraintState*> states_of(const std::string& pin) const;
+    std::string ff_attribute(const std::string& key) const;   // empty where absent
 };
+
+// Value of a Liberty function ('!', postfix "'", '*', '&', '+', '|', '^',
+// parentheses, 0 and 1) at the given levels. An unknown name or a garbled
+// expression throws.
+bool evaluate(const std::string& function, const std::map<std::string, int>& levels);
 
 // Throws std::runtime_error naming the file on a missing or unknown key
 CellDescription read_cell(const std::string& path);

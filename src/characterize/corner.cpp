@@ -48,6 +48,11 @@ const std::vector<double>& GridSpec::load_axis(const std::string& cell) const {
     return found == cell_delay_load.end() ? delay_load : found->second;
 }
 
+const std::vector<double>& GridSpec::constraint_axis(const std::string& cell) const {
+    auto found = cell_constraint.find(cell);
+    return found == cell_constraint.end() ? constraint : found->second;
+}
+
 CornerConfig read_corner(const std::string& path) {
     toml::table root;
     try {
@@ -88,7 +93,8 @@ CornerConfig read_corner(const std::string& path) {
             (void)value;
             std::string text(key.str());
             if (text != "constraint" && text != "delay_slew" && text != "delay_load" &&
-                text != "cell_delay_load" && text != "note")
+                text != "cell_delay_load" && text != "cell_constraint" && text != "note" &&
+                text != "async_arcs")
                 fail(path, "unknown key '" + text + "' in " + where);
         }
         GridSpec grid;
@@ -96,21 +102,29 @@ CornerConfig read_corner(const std::string& path) {
         if (grid.constraint.empty()) fail(path, where + ".constraint must list its indices");
         grid.delay_slew = numbers((*table)["delay_slew"], where + ".delay_slew", path);
         grid.delay_load = numbers((*table)["delay_load"], where + ".delay_load", path);
+        if (table->contains("async_arcs")) {
+            auto* flag = (*table)["async_arcs"].as_boolean();
+            if (!flag) fail(path, where + ".async_arcs must be true or false");
+            grid.async_arcs = flag->get();
+        }
         if (table->contains("note")) {
             auto note = (*table)["note"].value<std::string>();
             if (!note || note->empty()) fail(path, where + ".note must be text");
             grid.note = *note;
         }
-        if (auto* cells = (*table)["cell_delay_load"].as_table()) {
-            for (const auto& [cell, loads] : *cells) {
-                (void)loads;
-                std::string what = where + ".cell_delay_load." + std::string(cell.str());
-                auto axis = numbers((*cells)[cell.str()], what, path);
-                if (axis.empty()) fail(path, what + " must list its loads");
-                grid.cell_delay_load[std::string(cell.str())] = axis;
+        for (const char* key : {"cell_delay_load", "cell_constraint"}) {
+            auto& axes = std::string(key) == "cell_delay_load" ? grid.cell_delay_load : grid.cell_constraint;
+            if (auto* cells = (*table)[key].as_table()) {
+                for (const auto& [cell, values] : *cells) {
+                    (void)values;
+                    std::string what = where + "." + key + "." + std::string(cell.str());
+                    auto axis = numbers((*cells)[cell.str()], what, path);
+                    if (axis.empty()) fail(path, what + " must list its indices");
+                    axes[std::string(cell.str())] = axis;
+                }
+            } else if ((*table).contains(key)) {
+                fail(path, where + "." + key + " is not a table");
             }
-        } else if ((*table).contains("cell_delay_load")) {
-            fail(path, where + ".cell_delay_load is not a table");
         }
         corner.grids[std::string(name.str())] = grid;
     }

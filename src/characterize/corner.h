@@ -16,10 +16,13 @@ struct GridSpec {
     std::vector<double> delay_slew;   // ns, empty for the template's
     std::vector<double> delay_load;   // pF, empty for the template's
     std::map<std::string, std::vector<double>> cell_delay_load;   // pF, by cell name
+    std::map<std::string, std::vector<double>> cell_constraint;   // ns, by cell name
     std::string note;                 // added to the comment of libraries on this grid
+    bool async_arcs = true;           // clear and preset arcs
 
     // The cell's own load axis where one is given, else delay_load
     const std::vector<double>& load_axis(const std::string& cell) const;
+    const std::vector<double>& constraint_axis(const std::string& cell) const;
 };
 
 struct CornerConfig {

@@ -56,6 +56,25 @@ const double output_settle = 1.2e4;
 
 const double captured_fraction = 0.05;
 
+void check_side_levels(const ConstraintState& state, const std::map<std::string, measure::Waveform>& nodes,
+                       double vdd, double from) {
+    for (const auto& [name, level] : state.side) {
+        auto found = nodes.find(name);
+        if (found == nodes.end()) throw spice::SimulationError(state.label + ": side pin " + name + " was not saved");
+        const auto& wave = found->second;
+        if (wave.time.empty()) throw spice::SimulationError(state.label + ": side pin " + name + " has no samples");
+
+        // Every sample from 'from' on, and the level at 'from' itself
+        double worst = measure::value_at(wave, std::max(from, wave.time.front()));
+        for (size_t i = 0; i < wave.time.size(); ++i)
+            if (wave.time[i] >= from && std::fabs(wave.value[i] - (level ? vdd : 0.0)) > std::fabs(worst - (level ? vdd : 0.0)))
+                worst = wave.value[i];
+        if (std::fabs(worst - (level ? vdd : 0.0)) > settled_share * vdd)
+            throw spice::SimulationError(state.label + ": side pin " + name + " reaches " + std::to_string(worst) +
+                                         " V, not at the state's level " + std::to_string(level));
+    }
+}
+
 bool held_new_level(const measure::Waveform& q, Edge edge, double vdd) {
     if (q.value.empty()) throw std::invalid_argument("capture check on a waveform with no samples");
     double rail = edge == Edge::rise ? vdd : 0.0;
@@ -127,21 +146,33 @@ std::vector<std::string> instantiate(const std::string& template_path, const Cel
 
 FlopBench::FlopBench(spice::Session& session, const CellDescription& cell, const BenchSetup& setup)
     : session_(session), cell_(cell), setup_(setup) {
-    for (const auto* output : cell.outputs())
-        if (output->follows == cell.constrained.front()) follower_ = output->name;
-    if (follower_.empty())
-        throw std::runtime_error(cell.file + ": no output follows " + cell.constrained.front());
+    if (cell.states.empty()) throw std::runtime_error(cell.file + ": no constrained state");
 
-    std::vector<std::string> outputs, currents;
-    for (const auto* pin : cell.outputs()) outputs.push_back("v(" + node(pin->name) + ")");
-    for (const auto* pin : cell.inputs()) currents.push_back("i(" + source(pin->name) + ")");
+    // Searches save the measured outputs and every held input, which each
+    // run checks against its state
+    std::vector<std::string> measured, outputs, currents;
+    for (const auto* pin : cell.outputs()) {
+        outputs.push_back("v(" + node(pin->name) + ")");
+        for (const auto& state : cell.states)
+            if (state.output == pin->name) {
+                measured.push_back(outputs.back());
+                break;
+            }
+    }
+    for (const auto* pin : cell.inputs()) {
+        currents.push_back("i(" + source(pin->name) + ")");
+        if (pin->name != cell.clock) measured.push_back("v(" + node(pin->name) + ")");
+    }
 
     auto path = [&](const char* name) { return setup.decks + "/" + name; };
-    capture_ = {session.load(instantiate(path("capture.sp"), cell, setup, {"v(" + node(follower_) + ")"})),
-                "capture"};
-    hold_ = {session.load(instantiate(path("hold.sp"), cell, setup, {"v(" + node(follower_) + ")"})),
-             "hold"};
+    capture_ = {session.load(instantiate(path("capture.sp"), cell, setup, measured)), "capture"};
+    hold_ = {session.load(instantiate(path("hold.sp"), cell, setup, measured)), "hold"};
     delay_ = {session.load(instantiate(path("delay.sp"), cell, setup, outputs)), "delay"};
+    if (!cell.async_arcs.empty()) {
+        std::vector<std::string> async_saves = outputs;
+        for (const auto* pin : cell.inputs()) async_saves.push_back("v(" + node(pin->name) + ")");
+        async_ = {session.load(instantiate(path("async.sp"), cell, setup, async_saves)), "async"};
+    }
     pincap_ = {session.load(instantiate(path("pincap.sp"), cell, setup, currents)), "pincap"};
 }
 
@@ -154,9 +185,47 @@ void FlopBench::select(const Circuit& circuit) {
 spice::Run FlopBench::run(const Stimulus& stimulus, const std::string& data_pin,
                           const std::vector<std::string>& nodes, double step) {
     check_stimulus(setup_.frame, stimulus);
-    session_.alter_pwl(source(cell_.clock), stimulus.clock);
-    session_.alter_pwl(source(data_pin), stimulus.data);
+    drive(cell_.clock, stimulus.clock);
+    drive(data_pin, stimulus.data);
     return session_.tran(step, stimulus.stop, nodes);
+}
+
+void FlopBench::drive(const std::string& pin, const spice::Points& points) {
+    session_.alter_pwl(source(pin), points);
+    held_[selected_].erase(pin);
+}
+
+void FlopBench::hold_side(const std::map<std::string, int>& side) {
+    // Sources keep their points between runs, so only a changed level is altered
+    auto& held = held_[selected_];
+    for (const auto& [name, level] : side) {
+        auto found = held.find(name);
+        if (found != held.end() && found->second == level) continue;
+        session_.alter_pwl(source(name), constant(level ? setup_.frame.vdd : 0.0));
+        held[name] = level;
+    }
+}
+
+spice::Run FlopBench::run_state(const ConstraintState& state, const Stimulus& stimulus, double step) {
+    hold_side(state.side);
+    std::vector<std::string> nodes = {node(state.output)};
+    for (const auto& [name, level] : state.side) nodes.push_back(node(name));
+    auto result = run(stimulus, state.pin, nodes, step);
+    check_side(state, result, 0.0);
+    return result;
+}
+
+void FlopBench::check_side(const ConstraintState& state, const spice::Run& result, double from) const {
+    std::map<std::string, measure::Waveform> nodes;
+    for (const auto& [name, level] : state.side) nodes[name] = {result.time, result.at(node(name))};
+    check_side_levels(state, nodes, setup_.frame.vdd, from);
+}
+
+std::string FlopBench::side_text(const std::string& label) const {
+    std::string text;
+    for (const auto& [name, level] : cell_.state(label).side)
+        text += (text.empty() ? "" : " ") + name + "=" + std::to_string(level);
+    return text;
 }
 
 double FlopBench::delay_step(double load_value) const {
@@ -175,18 +244,20 @@ double FlopBench::reference_observe(const SlewPair& slews) const {
 CaptureRun FlopBench::capture(const std::string& pin, Edge data_edge, const SlewPair& slews,
                               double setup, double tccq) {
     select(capture_);
+    const auto& state = cell_.state(pin);
+    Edge q_edge = state.inverted ? measure::opposite(data_edge) : data_edge;
     double observe = tccq > 0 ? setup_.frame.after_edge + 3 * tccq : reference_observe(slews);
     auto stimulus = build_stimulus(setup_.frame, slews.clock, data_edge == Edge::fall,
                                    {{-setup, data_edge, slews.data}}, observe);
-    auto result = run(stimulus, pin, {node(follower_)}, setup_.max_step);
+    auto result = run_state(state, stimulus, setup_.max_step);
 
-    measure::Waveform q{result.time, result.at(node(follower_))};
-    check_settled(q, data_edge == Edge::rise ? 0.0 : setup_.frame.vdd, setup_.frame.vdd,
-                  stimulus.test_start, follower_);
-    auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd, data_edge,
+    measure::Waveform q{result.time, result.at(node(state.output))};
+    check_settled(q, q_edge == Edge::rise ? 0.0 : setup_.frame.vdd, setup_.frame.vdd,
+                  stimulus.test_start, state.output);
+    auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd, q_edge,
                                       stimulus.test_start);
     CaptureRun capture;
-    if (!crossing || !held_new_level(q, data_edge, setup_.frame.vdd)) return capture;
+    if (!crossing || !held_new_level(q, q_edge, setup_.frame.vdd)) return capture;
     capture.captured = true;
     capture.clock_to_q = *crossing - stimulus.test_edge;
     capture.data_to_q = *crossing - (stimulus.test_edge - setup);
@@ -214,14 +285,15 @@ GlitchRun FlopBench::glitch(const std::string& pin, Edge late_edge, const SlewPa
 measure::Waveform FlopBench::pulse_run(const std::string& pin, Edge late_edge, const SlewPair& slews,
                                        double hold, double tccq, Stimulus& stimulus) {
     select(hold_);
+    const auto& state = cell_.state(pin);
     stimulus = characterize::pulse_stimulus(setup_.frame, slews.data, slews.clock, late_edge, hold,
                                             setup_.frame.after_edge + 3 * tccq);
-    auto result = run(stimulus, pin, {node(follower_)}, setup_.max_step);
+    auto result = run_state(state, stimulus, setup_.max_step);
 
     // Q starts at the level opposite to the one the pulse captures
-    measure::Waveform q{result.time, result.at(node(follower_))};
-    check_settled(q, late_edge == Edge::rise ? setup_.frame.vdd : 0.0, setup_.frame.vdd,
-                  stimulus.test_start, follower_);
+    measure::Waveform q{result.time, result.at(node(state.output))};
+    bool high = (late_edge == Edge::rise) != state.inverted;
+    check_settled(q, high ? setup_.frame.vdd : 0.0, setup_.frame.vdd, stimulus.test_start, state.output);
     return q;
 }
 
@@ -234,11 +306,11 @@ CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPa
                             double hold, double tccq) {
     Stimulus stimulus;
     auto q = pulse_run(pin, late_edge, slews, hold, tccq, stimulus);
-    auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd,
-                                      measure::opposite(late_edge), stimulus.test_start);
+    Edge q_edge = cell_.state(pin).inverted ? late_edge : measure::opposite(late_edge);
+    auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd, q_edge,
+                                      stimulus.test_start);
     CaptureRun capture;
-    if (!crossing || !held_new_level(q, measure::opposite(late_edge), setup_.frame.vdd))
-        return capture;
+    if (!crossing || !held_new_level(q, q_edge, setup_.frame.vdd)) return capture;
     double arrival = std::min(0.0, hold) - setup_.frame.settle - setup_.frame.ramp(slews.data);
     capture.captured = true;
     capture.clock_to_q = *crossing - stimulus.test_edge;
@@ -249,17 +321,18 @@ CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPa
 BenchTrace FlopBench::glitch_trace(const std::string& pin, Edge late_edge, const SlewPair& slews,
                                    double hold, double tccq) {
     select(hold_);
+    const auto& state = cell_.state(pin);
     bool initial = late_edge == Edge::fall;
     BenchTrace trace;
     trace.stimulus = build_stimulus(setup_.frame, slews.clock, initial,
                                     {{hold, late_edge, slews.data}},
                                     setup_.frame.after_edge + 3 * tccq);
-    auto result = run(trace.stimulus, pin, {node(follower_)}, setup_.max_step);
+    auto result = run_state(state, trace.stimulus, setup_.max_step);
 
-    trace.q = {result.time, result.at(node(follower_))};
-    double rail = initial ? setup_.frame.vdd : 0.0;
+    trace.q = {result.time, result.at(node(state.output))};
+    double rail = initial != state.inverted ? setup_.frame.vdd : 0.0;
     double start = trace.stimulus.test_start;
-    check_settled(trace.q, rail, setup_.frame.vdd, start, follower_);
+    check_settled(trace.q, rail, setup_.frame.vdd, start, state.output);
     trace.glitch.height = measure::glitch_height(trace.q, rail, start, result.time.back());
     trace.glitch.disturbed =
         measure::glitch_disturbed(trace.q, rail, setup_.frame.vdd, start, result.time.back());
@@ -270,7 +343,7 @@ BenchTrace FlopBench::glitch_from_other_trace(const std::string& pin, Edge late_
                                               const SlewPair& slews, double hold, double tccq) {
     BenchTrace trace;
     trace.q = pulse_run(pin, late_edge, slews, hold, tccq, trace.stimulus);
-    double rail = late_edge == Edge::rise ? 0.0 : setup_.frame.vdd;
+    double rail = (late_edge == Edge::rise) != cell_.state(pin).inverted ? 0.0 : setup_.frame.vdd;
     double end = trace.q.time.back();
 
     // Q must be inside the band one Tccq before the window ends, so the
@@ -326,6 +399,91 @@ DelayRun FlopBench::delay(const std::string& output, Edge output_edge, double cl
 }
 
 // ----------------------------------------------------------------------------
+// Clear and preset bench
+// ----------------------------------------------------------------------------
+
+DelayRun FlopBench::async_delay(const AsyncArc& arc, int clock_level, int data_level, double slew,
+                                double load_value, double other_load) {
+    select(async_);
+    const auto& pin = cell_.pin(arc.output);
+    bool inverted = pin.follows.rfind("!", 0) == 0;
+    std::string data = inverted ? pin.follows.substr(1) : pin.follows;
+    bool before = !arc.output_rises;
+    int stored = before != inverted ? 1 : 0;
+
+    // Every other input at its side level, the arc's own pin released
+    std::map<std::string, int> side;
+    for (const auto* input : cell_.inputs()) {
+        if (input->name == cell_.clock || input->name == data || input->name == arc.pin) continue;
+        auto found = cell_.side.find(input->name);
+        side[input->name] = found == cell_.side.end() ? 0 : found->second;
+    }
+    auto released = cell_.side.find(arc.pin);
+    if (released == cell_.side.end() || released->second != (arc.asserted_high ? 0 : 1))
+        throw std::runtime_error(cell_.file + ": [side] must hold " + arc.pin + " released");
+    hold_side(side);
+    for (const auto* other : cell_.outputs())
+        session_.alter(load(other->name), other->name == arc.output ? load_value : other_load);
+
+    // Fast store, the clock left at its idle level, D moved to its level,
+    // then the asserting edge with the index slew
+    const auto& frame = setup_.frame;
+    double vdd = frame.vdd;
+    double fast = frame.ramp(frame.fast_slew);
+    double settle = std::max(load_value, other_load) * output_settle;
+    double rise = frame.lead;
+    double high_end = rise + fast + frame.high_time + settle;
+    spice::Points clock = {{0.0, 0.0}, {rise, 0.0}, {rise + fast, vdd}};
+    double quiet = high_end;
+    if (clock_level == 0) {
+        clock.emplace_back(high_end, vdd);
+        clock.emplace_back(high_end + fast, 0.0);
+        quiet = high_end + fast;
+    }
+    spice::Points data_points = {{0.0, stored ? vdd : 0.0}};
+    if (data_level != stored) {
+        double move = quiet + frame.settle;
+        data_points.emplace_back(move, stored ? vdd : 0.0);
+        data_points.emplace_back(move + fast, data_level ? vdd : 0.0);
+        quiet = move + fast;
+    }
+    double ramp = frame.ramp(slew);
+    double test_start = quiet + frame.settle;
+    double test_edge = test_start + ramp / 2;
+    double idle = arc.asserted_high ? 0.0 : vdd;
+    spice::Points asserted = {{0.0, idle}, {test_start, idle}, {test_start + ramp, vdd - idle}};
+    double stop = test_edge + ramp / 2 + frame.after_edge + 1e-9 + settle;
+
+    drive(cell_.clock, clock);
+    drive(data, data_points);
+    drive(arc.pin, asserted);
+    std::vector<std::string> nodes = {node(arc.output)};
+    for (const auto& [name, level] : side) nodes.push_back(node(name));
+    auto result = session_.tran(delay_step(load_value), stop, nodes);
+
+    // Every other input stays at its side level through the run
+    ConstraintState held;
+    held.label = arc.pin + " to " + arc.output;
+    held.side = side;
+    std::map<std::string, measure::Waveform> levels;
+    for (const auto& [name, level] : side) levels[name] = {result.time, result.at(node(name))};
+    check_side_levels(held, levels, setup_.frame.vdd, 0.0);
+
+    measure::Waveform wave{result.time, result.at(node(arc.output))};
+    Edge edge = arc.output_rises ? Edge::rise : Edge::fall;
+    check_settled(wave, arc.output_rises ? 0.0 : vdd, vdd, test_start, arc.output);
+    auto crossing = measure::crossing(wave, setup_.delay_threshold * vdd, edge, test_start);
+    auto transition = measure::transition(wave, vdd, setup_.slew_lower, setup_.slew_upper, edge, test_start,
+                                          frame.slew_derate);
+    auto first = measure::crossing(wave, (arc.output_rises ? setup_.slew_lower : setup_.slew_upper) * vdd, edge,
+                                   test_start);
+    if (!crossing || !transition || !first)
+        throw spice::SimulationError(arc.pin + " to " + arc.output + " " + measure::edge_name(edge) +
+                                     " incomplete by the end of the run");
+    return {*crossing - test_edge, *transition, *first - test_edge};
+}
+
+// ----------------------------------------------------------------------------
 // Input capacitance
 // ----------------------------------------------------------------------------
 
@@ -342,11 +500,11 @@ double FlopBench::capacitance(const std::string& pin, Edge edge) {
         if (input->name == pin) continue;
         auto side = cell_.side.find(input->name);
         double level = side != cell_.side.end() && side->second ? vdd : 0.0;
-        session_.alter_pwl(source(input->name), constant(level));
+        drive(input->name, constant(level));
     }
     double from = edge == Edge::rise ? 0.0 : vdd;
     double to = vdd - from;
-    session_.alter_pwl(source(pin), {{0.0, from}, {start, from}, {start + ramp, to}});
+    drive(pin, {{0.0, from}, {start, from}, {start + ramp, to}});
     std::string current = source(pin) + "#branch";
     auto result = session_.tran(setup_.max_step / 4, start + window, {current});
 

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -65,6 +66,11 @@ struct BenchSetup {
 extern const double captured_fraction;
 bool held_new_level(const measure::Waveform& q, Edge edge, double vdd);
 
+// Throws spice::SimulationError naming the pin where a side node of the
+// state is more than 0.1 % of VDD off its level anywhere from 'from' on
+void check_side_levels(const ConstraintState& state, const std::map<std::string, measure::Waveform>& nodes,
+                       double vdd, double from);
+
 // Deck text for a template, with the cell's sources, ports and loads filled in
 std::vector<std::string> instantiate(const std::string& template_path, const CellDescription& cell,
                                      const BenchSetup& setup, const std::vector<std::string>& saves);
@@ -74,8 +80,9 @@ public:
     FlopBench(spice::Session& session, const CellDescription& cell, const BenchSetup& setup);
     const CellDescription& cell() const { return cell_; }
 
-    // Output that follows the constrained pin without inversion
-    const std::string& follower() const { return follower_; }
+    // Every bench below takes a constrained state's label (the pin, or
+    // PIN(A=1,...) where the pin has several states), holds its side levels
+    // and measures its output, whose edge follows the state's sense.
 
     // Capture bench: one D edge 'setup' ahead of the test edge. 'tccq' sets
     // the stop time; a zero tccq runs the long reference window.
@@ -103,6 +110,15 @@ public:
     DelayRun delay(const std::string& output, Edge output_edge, double clock_slew, double load,
                    double other_load);
 
+    // Clear or preset arc: the clock idle at 'clock_level', the output
+    // stored at the level it leaves, the data pin of the output at
+    // 'data_level', and the asynchronous pin asserted with 'slew'
+    DelayRun async_delay(const AsyncArc& arc, int clock_level, int data_level, double slew, double load,
+                         double other_load);
+
+    // Side levels of the last constraint run, as NAME=LEVEL words
+    std::string side_text(const std::string& label) const;
+
     // Step of the delay bench at a load: fast edges into small loads need a
     // finer step than the searches, whose loads are fixed
     double delay_step(double load) const;
@@ -129,6 +145,10 @@ private:
     void select(const Circuit& circuit);
     spice::Run run(const Stimulus& stimulus, const std::string& data_pin,
                    const std::vector<std::string>& nodes, double step);
+    spice::Run run_state(const ConstraintState& state, const Stimulus& stimulus, double step);
+    void hold_side(const std::map<std::string, int>& side);
+    void drive(const std::string& pin, const spice::Points& points);
+    void check_side(const ConstraintState& state, const spice::Run& result, double from) const;
     double reference_observe(const SlewPair& slews) const;
     measure::Waveform pulse_run(const std::string& pin, Edge late_edge, const SlewPair& slews,
                                 double hold, double tccq, Stimulus& stimulus);
@@ -136,9 +156,9 @@ private:
     spice::Session& session_;
     const CellDescription& cell_;
     BenchSetup setup_;
-    std::string follower_;
-    Circuit capture_, hold_, delay_, pincap_;
+    Circuit capture_, hold_, delay_, async_, pincap_;
     int selected_ = 0;
+    std::map<int, std::map<std::string, int>> held_;   // side levels on each circuit's sources
 };
 
 }  // namespace slipcq::characterize

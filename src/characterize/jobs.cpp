@@ -33,6 +33,7 @@ const char* kind_name(JobKind kind) {
     case JobKind::constraint: return "constraint";
     case JobKind::delay: return "delay";
     case JobKind::capacitance: return "capacitance";
+    case JobKind::async: return "async";
     }
     return "?";
 }
@@ -58,6 +59,7 @@ void put(Record& record, const std::string& prefix, const search::Result& result
 std::string Job::key() const {
     std::ostringstream text;
     text << kind_name(kind) << ' ' << pin;
+    if (kind == JobKind::async) text << ' ' << related;
     if (kind == JobKind::constraint) text << ' ' << measure::edge_name(edge);
     if (kind != JobKind::capacitance) text << ' ' << number17(x) << ' ' << number17(y);
     return text.str();
@@ -65,17 +67,22 @@ std::string Job::key() const {
 
 std::vector<Job> job_list(const CellDescription& cell, const Grid& grid) {
     std::vector<Job> jobs;
-    for (const auto& pin : cell.constrained)
+    for (const auto& state : cell.states)
         for (Edge edge : {Edge::rise, Edge::fall})
             for (double data : grid.constraint)
                 for (double clock : grid.constraint)
-                    jobs.push_back({JobKind::constraint, pin, edge, data, clock});
+                    jobs.push_back({JobKind::constraint, state.label, edge, data, clock});
     for (const auto* output : cell.outputs())
         for (double slew : grid.delay_slew)
             for (double load : grid.delay_load)
                 jobs.push_back({JobKind::delay, output->name, Edge::rise, slew, load});
     for (const auto* input : cell.inputs())
         jobs.push_back({JobKind::capacitance, input->name, Edge::rise, 0, 0});
+    if (grid.async_arcs)
+        for (const auto& arc : cell.async_arcs)
+            for (double slew : grid.delay_slew)
+                for (double load : grid.delay_load)
+                    jobs.push_back({JobKind::async, arc.output, Edge::rise, slew, load, arc.pin});
     return jobs;
 }
 
@@ -110,6 +117,9 @@ std::vector<Job> pick_jobs(std::istream& in, const std::vector<Job>& list, doubl
                    value(words[3], capacitance_unit)};
         } else if (words[0] == "capacitance" && words.size() == 2) {
             job = {JobKind::capacitance, words[1], Edge::rise, 0, 0};
+        } else if (words[0] == "async" && words.size() == 5) {
+            job = {JobKind::async, words[1], Edge::rise, value(words[3], time_unit),
+                   value(words[4], capacitance_unit), words[2]};
         } else {
             throw std::runtime_error(where + ": garbled job '" + line + "'");
         }
@@ -227,6 +237,7 @@ Record run_job(FlopBench& bench, const Job& job) {
     int before = bench.runs();
     try {
         if (job.kind == JobKind::constraint) {
+            record.set("side", bench.side_text(job.pin));
             auto point = characterize_point(bench, job.pin, job.edge, {job.x, job.y});
             if (point.tccq_runs > 0) {
                 record.set("tccq", point.tccq);
@@ -270,6 +281,43 @@ Record run_job(FlopBench& bench, const Job& job) {
                 record.set("cell_" + name, slowest.delay);
                 record.set(name + "_transition", slowest.transition);
             }
+        } else if (job.kind == JobKind::async) {
+            // The slowest side state (clock idle low or high, data low or
+            // high) with the other output at the same load, then the
+            // slowest of the other outputs' loads in that state. The slew is
+            // the largest of every run.
+            const AsyncArc* arc = nullptr;
+            for (const auto& candidate : bench.cell().async_arcs)
+                if (candidate.pin == job.related && candidate.output == job.pin) arc = &candidate;
+            if (!arc) throw std::runtime_error("no clear or preset arc from " + job.related + " to " + job.pin);
+            DelayRun slowest;
+            double largest_transition = 0;
+            int slowest_clock = 0, slowest_data = 0;
+            bool first = true;
+            for (int clock : {0, 1})
+                for (int data : {0, 1}) {
+                    auto run = bench.async_delay(*arc, clock, data, job.x, job.y, job.y);
+                    largest_transition = std::max(largest_transition, run.transition);
+                    if (first || run.delay > slowest.delay) {
+                        slowest = run;
+                        slowest_clock = clock;
+                        slowest_data = data;
+                        first = false;
+                    }
+                }
+            slowest.transition = largest_transition;
+            std::vector<double> others = {bench.least_load(), 0.0};
+            if (bench.cell().outputs().size() == 1) others.clear();
+            for (double other : others) {
+                auto run = bench.async_delay(*arc, slowest_clock, slowest_data, job.x, job.y, other);
+                slowest.delay = std::max(slowest.delay, run.delay);
+                slowest.transition = std::max(slowest.transition, run.transition);
+            }
+            std::string slowest_state = "CLK=" + std::to_string(slowest_clock) + " data=" + std::to_string(slowest_data);
+            std::string name = arc->output_rises ? "rise" : "fall";
+            record.set("cell_" + name, slowest.delay);
+            record.set(name + "_transition", slowest.transition);
+            record.set("slowest_state", slowest_state);
         } else {
             record.set("rise_capacitance", bench.capacitance(job.pin, Edge::rise));
             record.set("fall_capacitance", bench.capacitance(job.pin, Edge::fall));

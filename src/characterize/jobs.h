@@ -9,6 +9,7 @@
 #include <map>
 #include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "characterize/cell.h"
@@ -16,24 +17,31 @@
 
 namespace slipcq::characterize {
 
-enum class JobKind { constraint, delay, capacitance };
+enum class JobKind { constraint, delay, capacitance, async };
 
-// One unit of work. Constraint: pin, data edge, x = data slew, y = clock
-// slew. Delay: output pin, both edges, x = clock slew, y = load.
-// Capacitance: input pin, both edges.
+// One unit of work. Constraint: state label, data edge, x = data slew,
+// y = clock slew. Delay: output pin, both edges, x = clock slew, y = load.
+// Capacitance: input pin, both edges. Async: output pin, related clear or
+// preset pin, x = its slew, y = load.
 struct Job {
+    Job() = default;
+    Job(JobKind kind_, std::string pin_, Edge edge_, double x_, double y_, std::string related_ = "")
+        : kind(kind_), pin(std::move(pin_)), edge(edge_), x(x_), y(y_), related(std::move(related_)) {}
+
     JobKind kind = JobKind::constraint;
     std::string pin;
     Edge edge = Edge::rise;
     double x = 0;
     double y = 0;
+    std::string related;
     std::string key() const;
 };
 
 struct Grid {
     std::vector<double> constraint;   // s, both axes
-    std::vector<double> delay_slew;   // s
+    std::vector<double> delay_slew;   // s, also the clear and preset pins' slews
     std::vector<double> delay_load;   // F
+    bool async_arcs = true;           // clear and preset arcs on this grid
 };
 
 std::vector<Job> job_list(const CellDescription& cell, const Grid& grid);
@@ -42,6 +50,7 @@ std::vector<Job> job_list(const CellDescription& cell, const Grid& grid);
 //   constraint PIN rise|fall DATA_SLEW CLOCK_SLEW
 //   delay OUTPUT CLOCK_SLEW LOAD
 //   capacitance PIN
+//   async OUTPUT PIN SLEW LOAD
 // Blank lines and lines from '#' are skipped. Each job must be one of 'list'
 // and named once; a garbled line, an unknown job or an empty list throws.
 std::vector<Job> pick_jobs(std::istream& in, const std::vector<Job>& list, double time_unit,

@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <fstream>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 
@@ -176,13 +177,33 @@ Built build_library(const liberty::Header& header, const std::string& name,
         const auto& delay = templates[1];
 
         // Reason that a table missed its unseen-point bound, or none
-        auto missed = [&](const std::string& pin, const std::string& timing_type, const std::string& table,
-                          const std::string& criterion) -> const std::string* {
-            std::string arc = cell.cell.name + "/" + pin + "/" + cell.cell.clock + "/" + timing_type + "/" + table;
+        auto missed = [&](const std::string& pin, const std::string& related, const std::string& timing_type,
+                          const std::string& table, const std::string& criterion) -> const std::string* {
+            std::string arc = cell.cell.name + "/" + pin + "/" + related + "/" + timing_type + "/" + table;
             auto found = left_out.find(arc + " " + criterion);
             if (found == left_out.end()) return nullptr;
             built.omitted.push_back({arc, criterion + " " + found->second});
             return &found->second;
+        };
+
+        // Delay or slew table of one output on the cell's delay grid; the
+        // first point without a value names the trouble in 'why'
+        auto delay_table = [&](const std::string& table_name, JobKind kind, const std::string& output,
+                               const std::string& related, std::string& why) {
+            liberty::Table table;
+            table.template_name = delay.name;
+            table.index = delay.index;
+            for (double slew : cell.grid.delay_slew) {
+                std::vector<double> row;
+                for (double load : cell.grid.delay_load) {
+                    const Record* record = lookup(cell, {kind, output, Edge::rise, slew, load, related});
+                    std::string trouble = problem(record, table_name);
+                    if (!trouble.empty() && why.empty()) why = trouble;
+                    row.push_back(trouble.empty() ? record->number(table_name) / ns : 0);
+                }
+                table.values.push_back(row);
+            }
+            return table;
         };
 
         liberty::CellModel model;
@@ -234,27 +255,37 @@ Built build_library(const liberty::Header& header, const std::string& name,
                         liberty::Table table;
                         table.template_name = constraint.name;
                         table.index = constraint.index;
+                        // The larger value of the pin's side states
                         for (double data : cell.grid.constraint) {
                             std::vector<double> row;
                             for (double clock : cell.grid.constraint) {
-                                const Record* record = lookup(cell, {JobKind::constraint, pin.name, edge, data, clock});
-                                std::string trouble = problem(record, kind.field);
-                                if (!trouble.empty()) {
-                                    if (why.empty()) {
-                                        std::ostringstream text;
-                                        text << measure::edge_name(edge) << " at " << data / ns << "/"
-                                             << clock / ns << " ns: " << trouble;
-                                        why = text.str();
+                                double larger = 0;
+                                bool complete = true;
+                                bool first = true;
+                                for (const auto* state : cell.cell.states_of(pin.name)) {
+                                    const Record* record =
+                                        lookup(cell, {JobKind::constraint, state->label, edge, data, clock});
+                                    std::string trouble = problem(record, kind.field);
+                                    if (!trouble.empty()) {
+                                        if (why.empty()) {
+                                            std::ostringstream text;
+                                            text << state->label << " " << measure::edge_name(edge) << " at "
+                                                 << data / ns << "/" << clock / ns << " ns: " << trouble;
+                                            why = text.str();
+                                        }
+                                        complete = false;
+                                        break;
                                     }
-                                    row.push_back(0);
-                                    continue;
+                                    double value = record->number(kind.field);
+                                    larger = first ? value : std::max(larger, value);
+                                    first = false;
                                 }
-                                row.push_back(record->number(kind.field) / ns);
+                                row.push_back(complete ? larger / ns : 0);
                             }
                             table.values.push_back(row);
                         }
                         std::string table_name = edge == Edge::rise ? "rise_constraint" : "fall_constraint";
-                        if (!missed(pin.name, kind.timing_type, table_name, kind.criterion))
+                        if (!missed(pin.name, cell.cell.clock, kind.timing_type, table_name, kind.criterion))
                             timing.tables.emplace_back(table_name, table);
                     }
                     if (!why.empty())
@@ -271,31 +302,39 @@ Built build_library(const liberty::Header& header, const std::string& name,
                 timing.timing_type = "rising_edge";
                 timing.timing_sense = "non_unate";
                 std::string why;
-                const char* names[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
-                for (const char* table_name : names) {
-                    liberty::Table table;
-                    table.template_name = delay.name;
-                    table.index = delay.index;
-                    for (double slew : cell.grid.delay_slew) {
-                        std::vector<double> row;
-                        for (double load : cell.grid.delay_load) {
-                            const Record* record = lookup(cell, {JobKind::delay, pin.name, Edge::rise, slew, load});
-                            std::string trouble = problem(record, table_name);
-                            if (!trouble.empty()) {
-                                if (why.empty()) why = trouble;
-                                row.push_back(0);
-                                continue;
-                            }
-                            row.push_back(record->number(table_name) / ns);
-                        }
-                        table.values.push_back(row);
-                    }
-                    if (!missed(pin.name, "rising_edge", table_name, "delay")) timing.tables.emplace_back(table_name, table);
+                for (const char* table_name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+                    auto table = delay_table(table_name, JobKind::delay, pin.name, "", why);
+                    if (!missed(pin.name, cell.cell.clock, "rising_edge", table_name, "delay"))
+                        timing.tables.emplace_back(table_name, table);
                 }
                 if (!why.empty())
                     built.omitted.push_back({cell.cell.name + "/" + pin.name + "/rising_edge", why});
                 else if (!timing.tables.empty())
                     out.timings.push_back(timing);
+            }
+            // Clear and preset arcs into this output
+            if (pin.direction == "output") {
+                for (const auto& arc : cell.cell.async_arcs) {
+                    if (arc.output != pin.name) continue;
+                    liberty::TimingModel timing;
+                    timing.related_pin = arc.pin;
+                    timing.timing_type = arc.timing_type;
+                    timing.timing_sense = arc.timing_sense;
+                    std::string edge = arc.output_rises ? "rise" : "fall";
+                    std::string why;
+                    for (const std::string& table_name : {"cell_" + edge, edge + "_transition"}) {
+                        auto table = delay_table(table_name, JobKind::async, pin.name, arc.pin, why);
+                        if (!missed(pin.name, arc.pin, arc.timing_type, table_name, "delay"))
+                            timing.tables.emplace_back(table_name, table);
+                    }
+                    std::string item = cell.cell.name + "/" + pin.name + "/" + arc.pin + "/" + arc.timing_type;
+                    if (!cell.grid.async_arcs)
+                        built.omitted.push_back({item, "not on this grid"});
+                    else if (!why.empty())
+                        built.omitted.push_back({item, why});
+                    else if (!timing.tables.empty())
+                        out.timings.push_back(timing);
+                }
             }
             model.pins.push_back(out);
         }
@@ -306,6 +345,21 @@ Built build_library(const liberty::Header& header, const std::string& name,
         ff.state_negated = cell.cell.ff_state_negated;
         ff.attributes = cell.cell.ff;
         model.sequential = ff;
+        if (!cell.cell.test_next_state.empty()) {
+            liberty::TestCellModel test;
+            for (const auto& pin : cell.cell.pins) {
+                liberty::PinModel view;
+                view.name = pin.name;
+                view.direction = pin.direction;
+                view.function = pin.function;
+                view.signal_type = pin.signal_type;
+                test.pins.push_back(view);
+            }
+            test.sequential = ff;
+            for (auto& [name, value] : test.sequential.attributes)
+                if (name == "next_state") value = cell.cell.test_next_state;
+            model.test_cell = test;
+        }
         built.model.cells.push_back(model);
     }
     built.model.templates = built.templates;

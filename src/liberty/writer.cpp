@@ -304,8 +304,31 @@ private:
             write_pin(cell, pin, pins);
 
         if (cell.sequential)
-            write_sequential(*cell.sequential, what);
+            write_sequential(*cell.sequential, what, 2);
+        if (cell.test_cell)
+            write_test_cell(*cell.test_cell, what, pins);
         line(1, "}");
+    }
+
+    void write_test_cell(const TestCellModel& test, const std::string& cell_what, const std::set<std::string>& pins) {
+        const std::string what = cell_what + " test_cell";
+        line(2, "test_cell () {");
+        for (const auto& pin : test.pins) {
+            const std::string pin_what = what + " pin '" + pin.name + "'";
+            if (!pins.count(pin.name))
+                throw std::invalid_argument(pin_what + " is not a pin of the cell");
+            if (!directions.count(pin.direction))
+                throw std::invalid_argument(pin_what + " has unknown direction '" + pin.direction + "'");
+            line(3, "pin (" + group_name(pin.name, "pin name") + ") {");
+            simple(4, "direction", pin.direction);
+            if (!pin.function.empty())
+                simple(4, "function", quoted(pin.function, pin_what + " function"));
+            if (!pin.signal_type.empty())
+                simple(4, "signal_type", group_name(pin.signal_type, pin_what + " signal_type"));
+            line(3, "}");
+        }
+        write_sequential(test.sequential, what, 3);
+        line(2, "}");
     }
 
     void write_pin(const CellModel& cell, const PinModel& pin, const std::set<std::string>& pins) {
@@ -393,7 +416,7 @@ private:
         line(4, "}");
     }
 
-    void write_sequential(const SequentialModel& sequential, const std::string& cell_what) {
+    void write_sequential(const SequentialModel& sequential, const std::string& cell_what, int depth) {
         const std::string what = cell_what + " " + sequential.group + " group";
         const auto allowed = sequential_attributes.find(sequential.group);
         if (allowed == sequential_attributes.end())
@@ -416,10 +439,10 @@ private:
             if (!seen.count(name))
                 throw std::invalid_argument(what + " lacks attribute '" + name + "'");
 
-        line(2, sequential.group + " (" + names + ") {");
+        line(depth, sequential.group + " (" + names + ") {");
         for (const auto& [name, value] : sequential.attributes)
-            simple(3, name, quoted(value, what + " " + name));
-        line(2, "}");
+            simple(depth + 1, name, quoted(value, what + " " + name));
+        line(depth, "}");
     }
 
     const LibraryModel& library_;

@@ -26,6 +26,7 @@ struct PinModel {
     std::string function;        // outputs only
     bool clock = false;
     std::string nextstate_type;  // data, clear, preset, ... (inputs of a sequential cell)
+    std::string signal_type;     // test_scan_in, ... (pins of a test_cell group only)
     std::optional<double> capacitance;       // pF
     std::optional<double> rise_capacitance;  // pF
     std::optional<double> fall_capacitance;  // pF
@@ -41,12 +42,20 @@ struct SequentialModel {
     std::vector<std::pair<std::string, std::string>> attributes;  // clocked_on, next_state, clear, ...
 };
 
+// Non-scan view of a scan cell: its pins' roles and the storage group with
+// scan disabled
+struct TestCellModel {
+    std::vector<PinModel> pins;  // name, direction, function and signal_type only
+    SequentialModel sequential;
+};
+
 struct CellModel {
     std::string name;
     double area = 0;
     std::string comment;
     std::vector<PinModel> pins;
     std::optional<SequentialModel> sequential;
+    std::optional<TestCellModel> test_cell;
 };
 
 struct LibraryModel {

@@ -87,6 +87,11 @@ std::string quoted(const std::string& text) {
     return out + "\"";
 }
 
+// A CSV field, quoted only where it holds a comma or a quote
+std::string csv_text(const std::string& text) {
+    return text.find_first_of(",\"") == std::string::npos ? text : quoted(text);
+}
+
 std::optional<double> difference(std::optional<double> a, std::optional<double> b) {
     return a && b ? std::optional<double>(*a - *b) : std::nullopt;
 }
@@ -170,6 +175,39 @@ std::optional<double> shipped_constraint(const Characterization& cell, const lib
                          data, clock, header.time_unit);
 }
 
+// Value a library writes at a point: the larger over the pin's states, with
+// the window-end flag of any state. Empty where a state has no value.
+struct Written {
+    std::optional<double> value;
+    bool flagged = false;
+    bool missing = false;
+};
+
+Written written_value(const Characterization& cell, const std::string& pin, const char* name, Edge edge,
+                      double data, double clock) {
+    Written result;
+    bool first = true;
+    for (const auto* state : cell.cell.states_of(pin)) {
+        const Record* record = find(cell, {JobKind::constraint, state->label, edge, data, clock});
+        if (!record) {
+            result.missing = true;
+            result.value.reset();
+            return result;
+        }
+        auto value = field(record, name);
+        if (!value) {
+            result.value.reset();
+            return result;
+        }
+        auto flag = window_end(record, name);
+        if (!flag) throw std::runtime_error(record->key + ": no field '" + std::string(name) + "_at_window_end'");
+        result.flagged |= *flag;
+        result.value = first ? *value : std::max(*result.value, *value);
+        first = false;
+    }
+    return result;
+}
+
 // ============================================================================
 // Error statistics
 // ============================================================================
@@ -209,20 +247,17 @@ Tally tally(const Characterization& cell, const liberty::Group& shipped, const l
                 auto kit = shipped_constraint(cell, shipped, header, pin, criterion.timing_type, edge, data, clock);
                 if (!kit) continue;
                 ++result.shipped_points;
-                const Record* record = find(cell, {JobKind::constraint, pin, edge, data, clock});
-                if (!record) {
+                auto written = written_value(cell, pin, criterion.field, edge, data, clock);
+                if (written.missing) {
                     ++result.missing;
                     continue;
                 }
-                auto value = field(record, criterion.field);
+                auto value = written.value;
                 if (!value) {
                     ++result.failed;
                     continue;
                 }
-                auto flag = window_end(record, criterion.field);
-                if (!flag)
-                    throw std::runtime_error(record->key + ": no field '" + criterion.field + "_at_window_end'");
-                if (*flag) {
+                if (written.flagged) {
                     ++result.flagged;
                     continue;
                 }
@@ -311,18 +346,18 @@ void print_points(std::ostream& text, const Characterization& cell) {
     text << std::setw(30) << "";
     for (const Criterion* criterion : order) text << std::setw(28) << criterion->name();
     text << '\n';
-    text << std::left << std::setw(6) << "pin" << std::setw(6) << "edge" << std::right << std::setw(9)
+    text << std::left << std::setw(6) << "state" << std::setw(6) << "edge" << std::right << std::setw(9)
          << "D (ns)" << std::setw(9) << "CLK (ns)";
     for (size_t i = 0; i < 4; ++i)
         text << std::setw(11) << order[i]->constraint << std::setw(11) << implied[i] << std::setw(6) << "runs";
     text << '\n';
 
-    for (const auto& pin : cell.cell.constrained)
+    for (const auto& state : cell.cell.states)
         for (Edge edge : {Edge::rise, Edge::fall})
             for (double data : cell.grid.constraint)
                 for (double clock : cell.grid.constraint) {
-                    const Record* record = find(cell, {JobKind::constraint, pin, edge, data, clock});
-                    text << std::left << std::setw(6) << pin << std::setw(6) << measure::edge_name(edge)
+                    const Record* record = find(cell, {JobKind::constraint, state.label, edge, data, clock});
+                    text << std::left << std::setw(6) << state.label << std::setw(6) << measure::edge_name(edge)
                          << std::right << std::setw(9) << data * 1e9 << std::setw(9) << clock * 1e9;
                     for (const Criterion* criterion : order)
                         text << std::setw(11) << offset_text(record, *criterion) << std::setw(11)
@@ -404,9 +439,11 @@ std::string draw(const Histogram& bins, const std::string& unit) {
 // Tables
 // ============================================================================
 
-std::string data_table(const Characterization& cell, double data_slew, double clock_slew) {
+std::string data_table(const Characterization& cell, double data_slew, double clock_slew,
+                       const std::string& label) {
+    const std::string& state = label.empty() ? cell.cell.states.front().label : label;
     std::ostringstream text;
-    text << "Characterization Data Table, " << cell.cell.name << ", D " << data_slew * 1e9
+    text << "Characterization Data Table, " << cell.cell.name << ", " << state << " " << data_slew * 1e9
          << " ns, " << cell.cell.clock << " " << clock_slew * 1e9 << " ns (ps)\n";
     text << std::setw(18) << "" << std::setw(40) << "reference notes" << std::setw(10) << "glitch"
          << std::setw(20) << "pushout setup" << std::setw(20) << "pushout hold" << '\n';
@@ -415,9 +452,9 @@ std::string data_table(const Characterization& cell, double data_slew, double cl
         text << std::setw(10) << name;
     text << '\n';
     for (Edge edge : {Edge::rise, Edge::fall}) {
-        const Record* record = find(cell, {JobKind::constraint, cell.cell.constrained.front(), edge,
-                                           data_slew, clock_slew});
-        text << std::left << std::setw(18) << (edge == Edge::rise ? "Rising" : "Falling") << std::right
+        const Record* record = find(cell, {JobKind::constraint, state, edge, data_slew, clock_slew});
+        bool rising = (edge == Edge::rise) != cell.cell.state(state).inverted;
+        text << std::left << std::setw(18) << (rising ? "Rising" : "Falling") << std::right
              << std::setw(10) << ps(field(record, "tccq")) << std::setw(10) << ps(field(record, "tpcq"))
              << std::setw(10) << ps(field(record, "setup")) << std::setw(10) << ps(field(record, "hold"))
              << std::setw(10) << implied_ps(record, glitch_hold, 1)
@@ -439,11 +476,12 @@ std::string points_csv(const Characterization& cell, const liberty::Group& shipp
             "hold_error_ps,pushout_setup_ps,pushout_setup_at_window_end,pushout_setup_clock_to_q_ps,"
             "hold_reference_ps,pushout_hold_ps,pushout_hold_at_window_end,pushout_hold_clock_to_q_ps,"
             "runs_pushout_setup,runs_pushout_hold,pushout_setup_error_ps,pushout_hold_error_ps,error\n";
-    for (const auto& pin : cell.cell.constrained)
+    for (const auto& state : cell.cell.states)
         for (Edge edge : {Edge::rise, Edge::fall})
             for (double data : cell.grid.constraint)
                 for (double clock : cell.grid.constraint) {
-                    const Record* record = find(cell, {JobKind::constraint, pin, edge, data, clock});
+                    const auto& pin = state.pin;
+                    const Record* record = find(cell, {JobKind::constraint, state.label, edge, data, clock});
                     auto setup = field(record, "setup");
                     auto hold = field(record, "hold");
                     auto late_setup = field(record, "pushout_setup");
@@ -453,7 +491,7 @@ std::string points_csv(const Characterization& cell, const liberty::Group& shipp
                     auto runs = [&](const char* name) {
                         return record && record->has(name) ? record->text(name) : std::string("-");
                     };
-                    text << pin << ',' << measure::edge_name(edge) << ',' << data * 1e9 << ','
+                    text << csv_text(state.label) << ',' << measure::edge_name(edge) << ',' << data * 1e9 << ','
                          << clock * 1e9 << ',' << ps(field(record, "tccq"), 2) << ','
                          << ps(field(record, "boundary"), 2) << ',' << ps(setup, 2) << ','
                          << flag_text(window_end(record, "setup")) << ',' << ps(field(record, "tpcq"), 2)
@@ -506,6 +544,59 @@ std::string delays_csv(const Characterization& cell, const liberty::Group& shipp
     return text.str();
 }
 
+namespace {
+
+struct AsyncRow {
+    std::string table;
+    double slew = 0;
+    double load = 0;
+    std::optional<double> value;
+    std::optional<double> kit;
+    std::string state;
+};
+
+// Every table point of one clear or preset arc, with the shipped value of
+// the same arc where the point is a shipped index
+std::vector<AsyncRow> async_rows(const Characterization& cell, const liberty::Group& shipped,
+                                 const liberty::Header& header, const characterize::AsyncArc& arc) {
+    std::vector<AsyncRow> rows;
+    std::string edge = arc.output_rises ? "rise" : "fall";
+    for (const std::string& table : {"cell_" + edge, edge + "_transition"})
+        for (double slew : cell.grid.delay_slew)
+            for (double load : cell.grid.delay_load) {
+                const Record* record = find(cell, {JobKind::async, arc.output, Edge::rise, slew, load, arc.pin});
+                AsyncRow row{table, slew, load, field(record, table),
+                             shipped_value(shipped, header, cell.cell.name, arc.output, arc.pin, arc.timing_type,
+                                           table, slew, load, header.capacitance_unit),
+                             record && record->has("slowest_state") ? record->text("slowest_state") : ""};
+                rows.push_back(row);
+            }
+    return rows;
+}
+
+}  // namespace
+
+std::string async_csv(const Characterization& cell, const liberty::Group& shipped,
+                      const liberty::Header& header) {
+    std::ostringstream text;
+    text << "related_pin,output,timing_type,table,slew_ns,load_pf,slipcq_ps,shipped_ps,error_ps,error_pct,"
+            "slowest_state\n";
+    for (const auto& arc : cell.cell.async_arcs)
+        for (const auto& row : async_rows(cell, shipped, header, arc)) {
+            text << arc.pin << ',' << arc.output << ',' << arc.timing_type << ',' << row.table << ','
+                 << row.slew * 1e9 << ',' << row.load * 1e12 << ',' << ps(row.value, 2) << ',' << ps(row.kit, 2)
+                 << ',';
+            if (row.value && row.kit) {
+                text << ps(*row.value - *row.kit, 2) << ',';
+                if (std::fabs(*row.kit) >= relative_floor) text << fixed(100 * (*row.value - *row.kit) / std::fabs(*row.kit));
+            } else {
+                text << "-,";
+            }
+            text << ',' << row.state << '\n';
+        }
+    return text.str();
+}
+
 // ============================================================================
 // Summary
 // ============================================================================
@@ -515,56 +606,65 @@ std::string summary(const Characterization& cell, const liberty::Group& shipped,
                     const std::vector<characterize::Omission>& omitted, double load) {
     std::ostringstream text;
     const auto& grid = cell.grid;
-    const auto& pin = cell.cell.constrained.front();
     text << "Cell " << cell.cell.name << ", constraint load " << load * 1e15 << " fF on every output.\n\n";
+
+    // Side levels of each constrained state
+    text << "Side levels held by the searches of each constrained state\n";
+    for (const auto& state : cell.cell.states) {
+        text << "  " << std::left << std::setw(18) << state.label << std::right;
+        for (const auto& [name, level] : state.side) text << " " << name << "=" << level;
+        text << "  (" << state.output << (state.inverted ? " moves against " : " follows ") << state.pin << ")\n";
+    }
+    text << '\n';
 
     // Data tables at the fastest and slowest slew pairs
     text << "Tcq is the clock-to-Q at the offset of the criterion named above it, and none marks a glitch\n"
             "hold whose pulse did not capture.\n\n";
-    for (double data : {grid.constraint.front(), grid.constraint.back()})
-        for (double clock : {grid.constraint.front(), grid.constraint.back()})
-            text << data_table(cell, data, clock) << '\n';
+    for (const auto& state : cell.cell.states)
+        for (double data : {grid.constraint.front(), grid.constraint.back()})
+            for (double clock : {grid.constraint.front(), grid.constraint.back()})
+                text << data_table(cell, data, clock, state.label) << '\n';
 
     // Runs per point
     text << "Simulations per constraint point (both data edges, each search). The total also counts\n"
             "Tpcq, the glitch hold's clock-to-Q run and the hold reference run.\n";
-    text << std::setw(50) << "" << std::setw(8) << "min_dq" << std::setw(8) << "glitch" << std::setw(10)
+    text << std::setw(68) << "" << std::setw(8) << "min_dq" << std::setw(8) << "glitch" << std::setw(10)
          << "pushout" << std::setw(10) << "pushout" << '\n';
-    text << std::left << std::setw(24) << "slew pair (ns)" << std::right << std::setw(8) << "edge"
-         << std::setw(8) << "tccq" << std::setw(10) << "boundary" << std::setw(8) << "setup"
+    text << std::left << std::setw(18) << "state" << std::setw(24) << "slew pair (ns)" << std::right << std::setw(8)
+         << "edge" << std::setw(8) << "tccq" << std::setw(10) << "boundary" << std::setw(8) << "setup"
          << std::setw(8) << "hold" << std::setw(10) << "setup" << std::setw(10) << "hold" << std::setw(8)
          << "total" << '\n';
-    for (double data : {grid.constraint.front(), grid.constraint.back()})
-        for (double clock : {grid.constraint.front(), grid.constraint.back()})
-            for (Edge edge : {Edge::rise, Edge::fall}) {
-                const Record* record = find(cell, {JobKind::constraint, pin, edge, data, clock});
-                auto runs = [&](const char* name) {
-                    return record && record->has(name) ? record->text(name) : std::string("-");
-                };
-                std::ostringstream pair;
-                pair << data * 1e9 << " / " << clock * 1e9;
-                text << std::left << std::setw(24) << pair.str() << std::right << std::setw(8)
-                     << measure::edge_name(edge) << std::setw(8) << runs("tccq_runs") << std::setw(10)
-                     << runs("boundary_runs") << std::setw(8) << runs("setup_runs") << std::setw(8)
-                     << runs("hold_runs") << std::setw(10) << runs("pushout_setup_runs") << std::setw(10)
-                     << runs("pushout_hold_runs") << std::setw(8) << runs("runs") << '\n';
-            }
-
-    // Kit medians
-    std::map<std::string, std::vector<double>> errors;
-    for (Edge edge : {Edge::rise, Edge::fall})
-        for (double data : grid.constraint)
-            for (double clock : grid.constraint) {
-                const Record* record = find(cell, {JobKind::constraint, pin, edge, data, clock});
-                for (const Criterion* criterion : {&min_dq_setup, &glitch_hold, &pushout_setup, &pushout_hold}) {
-                    auto value = field(record, criterion->field);
-                    auto kit = shipped_constraint(cell, shipped, header, pin, criterion->timing_type, edge, data,
-                                                  clock);
-                    if (value && kit)
-                        errors[std::string(criterion->timing_type) + " " + criterion->criterion + " (ps)"]
-                            .push_back(std::fabs(*value - *kit) * 1e12);
+    for (const auto& state : cell.cell.states)
+        for (double data : {grid.constraint.front(), grid.constraint.back()})
+            for (double clock : {grid.constraint.front(), grid.constraint.back()})
+                for (Edge edge : {Edge::rise, Edge::fall}) {
+                    const Record* record = find(cell, {JobKind::constraint, state.label, edge, data, clock});
+                    auto runs = [&](const char* name) {
+                        return record && record->has(name) ? record->text(name) : std::string("-");
+                    };
+                    std::ostringstream pair;
+                    pair << data * 1e9 << " / " << clock * 1e9;
+                    text << std::left << std::setw(18) << state.label << std::setw(24) << pair.str() << std::right
+                         << std::setw(8) << measure::edge_name(edge) << std::setw(8) << runs("tccq_runs")
+                         << std::setw(10) << runs("boundary_runs") << std::setw(8) << runs("setup_runs")
+                         << std::setw(8) << runs("hold_runs") << std::setw(10) << runs("pushout_setup_runs")
+                         << std::setw(10) << runs("pushout_hold_runs") << std::setw(8) << runs("runs") << '\n';
                 }
-            }
+
+    // Kit medians of the written values, per pin
+    std::map<std::string, std::vector<double>> errors;
+    for (const auto& pin : cell.cell.constrained)
+        for (Edge edge : {Edge::rise, Edge::fall})
+            for (double data : grid.constraint)
+                for (double clock : grid.constraint)
+                    for (const Criterion* criterion : {&min_dq_setup, &glitch_hold, &pushout_setup, &pushout_hold}) {
+                        auto value = written_value(cell, pin, criterion->field, edge, data, clock).value;
+                        auto kit = shipped_constraint(cell, shipped, header, pin, criterion->timing_type, edge,
+                                                      data, clock);
+                        if (value && kit)
+                            errors[pin + " " + criterion->timing_type + " " + criterion->criterion + " (ps)"]
+                                .push_back(std::fabs(*value - *kit) * 1e12);
+                    }
     const char* names[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
     for (const auto* output : cell.cell.outputs())
         for (const char* name : names)
@@ -578,6 +678,11 @@ std::string summary(const Characterization& cell, const liberty::Group& shipped,
                     if (value && kit && std::fabs(*kit) >= relative_floor)
                         errors["delays and slews (%)"].push_back(100 * std::fabs(*value - *kit) / std::fabs(*kit));
                 }
+    for (const auto& arc : cell.cell.async_arcs)
+        for (const auto& row : async_rows(cell, shipped, header, arc))
+            if (row.value && row.kit && std::fabs(*row.kit) >= relative_floor)
+                errors[arc.timing_type + " arcs (%)"].push_back(100 * std::fabs(*row.value - *row.kit) /
+                                                                std::fabs(*row.kit));
     text << "\nMedian absolute error against the shipped tables, at shipped index points\n";
     for (const auto& [name, list] : errors)
         text << "  " << std::left << std::setw(28) << name << std::right << std::setw(10) << fixed(median(list))
@@ -639,16 +744,17 @@ std::string comparison_csv(const Characterization& cell, const liberty::Group& s
     std::ostringstream text;
     text << "cell,pin,edge,data_slew_ns,clock_slew_ns,criterion,constraint,value_ps,at_window_end,"
             "implied_clock_to_q_ps,runs,shipped_ps,error_ps,error_pct\n";
-    for (const auto& pin : cell.cell.constrained)
+    for (const auto& state : cell.cell.states)
         for (Edge edge : {Edge::rise, Edge::fall})
             for (double data : cell.grid.constraint)
                 for (double clock : cell.grid.constraint) {
-                    const Record* record = find(cell, {JobKind::constraint, pin, edge, data, clock});
+                    const auto& pin = state.pin;
+                    const Record* record = find(cell, {JobKind::constraint, state.label, edge, data, clock});
                     for (const Criterion* criterion : {&min_dq_setup, &glitch_hold, &pushout_setup, &pushout_hold}) {
                         auto value = field(record, criterion->field);
                         auto kit = shipped_constraint(cell, shipped, header, pin, criterion->timing_type, edge,
                                                       data, clock);
-                        text << cell.cell.name << ',' << pin << ',' << measure::edge_name(edge) << ','
+                        text << cell.cell.name << ',' << csv_text(state.label) << ',' << measure::edge_name(edge) << ','
                              << data * 1e9 << ',' << clock * 1e9 << ',' << criterion->criterion << ','
                              << criterion->constraint << ',' << ps(value, 2) << ','
                              << flag_text(window_end(record, criterion->field)) << ','

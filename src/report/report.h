@@ -17,7 +17,8 @@ using characterize::Characterization;
 // The reference notes' Characterization Data Table at one slew point, one
 // row per output direction (rising output from the rising data edge),
 // followed by the glitch hold's clock-to-Q and the pushout criterion
-std::string data_table(const Characterization& cell, double data_slew, double clock_slew);
+std::string data_table(const Characterization& cell, double data_slew, double clock_slew,
+                       const std::string& state = "");
 
 // Every constraint point: criteria, implied clock-to-Q, runs, and the
 // shipped value where the point is a shipped index
@@ -27,6 +28,11 @@ std::string points_csv(const Characterization& cell, const liberty::Group& shipp
 // Delay and slew tables against the shipped ones at shipped index points
 std::string delays_csv(const Characterization& cell, const liberty::Group& shipped,
                        const liberty::Header& header);
+
+// Clear and preset tables against the shipped ones, with the slowest side
+// state of each point
+std::string async_csv(const Characterization& cell, const liberty::Group& shipped,
+                      const liberty::Header& header);
 
 // Runs per point of each search, medians of the kit errors and omissions
 std::string summary(const Characterization& cell, const liberty::Group& shipped,

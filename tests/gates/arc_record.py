@@ -39,6 +39,9 @@ NOTES = (
     "unrounded values, and error and bound are written rounded up to 0.001.",
     "# points are index_1,index_2 pairs. reason says why a row misses, and is '-' for "
     "a pass.",
+    "# A pin with several side states is searched in each, and the larger value is "
+    "compared, as the library holds it. Clear and preset rows come from slipcq delay "
+    "--related.",
     "# hash is the first 16 hex digits of the sha256 of the arc's table group "
     "(template, indices and values as written, criterion). A left-out arc stands in "
     "the pending list as slipcq:arc:<arc>/<criterion> with its worst error quoted.",
@@ -80,6 +83,7 @@ TABLE_EDGES = {"rise_constraint": "rise", "cell_rise": "rise", "rise_transition"
 
 HASH_RE     = re.compile(r"[0-9a-f]{%d}" % HASH_DIGITS)
 ARC_PART_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
+ASSERT_RE   = re.compile(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*(')?\s*")
 
 
 # ----------------------------------------------------------------------------
@@ -250,6 +254,7 @@ class Library:
         self.name = name
         self.kind = kind
         self.tables = []
+        self.asserting = {}   # (cell, pin) -> edge at which a clear or preset pin asserts
 
 
 def library_kind(name, source):
@@ -326,6 +331,23 @@ def read_table(table, group, templates, source):
         raise GateError(f"{where}: values are not {rows} by {columns}")
 
 
+def asserting_edges(cell_group, source):
+    """Edge at which each clear and preset pin of the ff and latch groups
+    asserts. An expression of more than one pin is left out, so that its
+    arcs fail the check."""
+    edges = {}
+    for group in cell_group.children("ff") + cell_group.children("latch"):
+        for key in ("clear", "preset"):
+            expression = (group.attribute(key, source) or "").strip()
+            if expression.startswith("(") and expression.endswith(")"):
+                expression = expression[1:-1]
+            match = ASSERT_RE.fullmatch(expression)
+            if match:
+                low = bool(match.group(1)) != bool(match.group(3))
+                edges[match.group(2)] = "fall" if low else "rise"
+    return edges
+
+
 def read_library(name):
     """Every table of every timing group. An unreadable file, an unknown
     library kind or a table that does not parse fails."""
@@ -343,6 +365,8 @@ def read_library(name):
             raise GateError(f"{source}:{cell_group.line}: cell without a single name")
         if cell_group.children("bus") or cell_group.children("bundle"):
             raise GateError(f"{source}:{cell_group.line}: bus and bundle pins are not read")
+        for pin, edge in asserting_edges(cell_group, source).items():
+            library.asserting[(cell, pin)] = edge
         for pin_group in cell_group.children("pin"):
             for pin in pin_group.args:
                 for timing in pin_group.children("timing"):
@@ -406,6 +430,38 @@ def unseen_points(axis_1, axis_2):
     return [(middle(axis_1, 0), axis_2[0]),
             (axis_1[0], middle(axis_2, 0)),
             (middle(axis_1, len(axis_1) - 2), middle(axis_2, len(axis_2) - 2))]
+
+
+def omitted_points(axis_1, axis_2, reference):
+    """Diagonal points at the indices of the corner's refined constraint axis
+    that a cell's own axis leaves out, inside its range. A cell on a coarser
+    axis is then judged where its interior intervals were merged, not only
+    in its first and last intervals."""
+    points = []
+    for value in reference:
+        inside = all(axis[0] < value < axis[-1] and value not in axis for axis in (axis_1, axis_2))
+        if inside and (value, value) not in points:
+            points.append((value, value))
+    return points
+
+
+def reference_axis(path):
+    """The refined constraint axis of a corner file, in ns as Decimal."""
+    import tomllib
+    try:
+        with open(path, "rb") as handle:
+            corner = tomllib.load(handle)
+        axis = corner["grid"]["refined"]["constraint"]
+    except OSError as error:
+        raise GateError(f"cannot read corner {path}: {error.strerror}")
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise GateError(f"{path}: no [grid.refined] constraint axis ({error})")
+    if not isinstance(axis, list) or len(axis) < 2 or not all(isinstance(v, (int, float)) for v in axis):
+        raise GateError(f"{path}: [grid.refined] constraint is not a list of numbers")
+    values = [Decimal(repr(float(v))) for v in axis]
+    if any(low >= high for low, high in zip(values, values[1:])):
+        raise GateError(f"{path}: [grid.refined] constraint does not increase")
+    return values
 
 
 def plain(value):
@@ -484,7 +540,8 @@ def summarize(arc, criterion, figures, points, hash_, problems=()):
             error = error_text(verdict.error)
             bound = f"{verdict.bound:.3f}"
         if not verdict.passed:
-            reasons.append(f"{error} {unit} at {figure.point} against {bound} {unit}")
+            reasons.append(f"{error} {unit} at {figure.point} against {bound} {unit}"
+                           + (f" ({figure.detail})" if figure.detail else ""))
 
     passed = not reasons and all(verdict.passed for _, verdict in judged) and bool(judged)
     reason = "-" if passed else " ".join("; ".join(reasons).split())
@@ -505,8 +562,8 @@ def parse_points(text, where):
     if text == "-":
         return text
     pairs = text.split(";")
-    if len(pairs) != 3:
-        raise GateError(f"{where}: points '{text}' are not three pairs")
+    if len(pairs) < 3:
+        raise GateError(f"{where}: points '{text}' are fewer than three pairs")
     for pair in pairs:
         values = pair.split(",")
         if len(values) != 2:
@@ -594,16 +651,16 @@ class Plan:
     """Direct runs and OpenSTA queries that the rows need, each once."""
 
     def __init__(self):
-        self.point_runs = {}    # (cell, pin, edge, data, clock)
-        self.delay_runs = {}    # (cell, slew, load)
-        self.constraint_queries = {}   # (library name, cell, pin) -> ([checks], [(data, clock)])
-        self.delay_queries = {}        # (library name, cell) -> ([outputs], [(slew, load)])
+        self.point_runs = {}           # (cell, pin, state label, edge, data, clock)
+        self.delay_runs = {}           # (cell, related pin, slew, load)
+        self.constraint_queries = {}   # (library, cell, pin) -> ([checks], [(data, clock)])
+        self.delay_queries = {}        # (library, cell, related pin) -> ([outputs], [(slew, load)])
 
-    def add_point(self, cell, pin, edge, data, clock):
-        self.point_runs.setdefault((cell, pin, edge, data, clock), None)
+    def add_point(self, cell, pin, label, edge, data, clock):
+        self.point_runs.setdefault((cell, pin, label, edge, data, clock), None)
 
-    def add_delay(self, cell, slew, load):
-        self.delay_runs.setdefault((cell, slew, load), None)
+    def add_delay(self, cell, related, slew, load):
+        self.delay_runs.setdefault((cell, related, slew, load), None)
 
 
 class Job:
@@ -615,6 +672,25 @@ class Job:
         self.first = tables[0]
         self.points = []
         self.problems = []
+
+
+def async_support(table, cell):
+    """Why a clear or preset table has no direct run, or None. The cell
+    description decides the arc's type and the output's edge."""
+    if table.name not in DELAY_TABLES:
+        return f"no direct value for {table.name} of {table.timing_type}"
+    if table.pin not in cell.outputs:
+        return f"{table.pin} is not an output of {table.cell}"
+    arc = cell.async_arc(table.related_pin, table.pin)
+    if arc is None:
+        return f"{table.cell} has no clear or preset arc from {table.related_pin} to {table.pin}"
+    if arc.timing_type != table.timing_type:
+        return (f"{table.related_pin} to {table.pin} is a {arc.timing_type} arc, because "
+                f"{table.pin} {arc.edge}s when {table.related_pin} asserts")
+    if TABLE_EDGES[table.name] != arc.edge:
+        return (f"no direct value for {table.name}, because {table.pin} {arc.edge}s when "
+                f"{table.related_pin} asserts")
+    return None
 
 
 def direct_support(table, cells):
@@ -634,9 +710,14 @@ def direct_support(table, cells):
         if table.pin not in cell.outputs:
             return f"{table.pin} is not an output of {table.cell}"
         axes = DELAY_AXES
+    elif table.timing_type in ("clear", "preset"):
+        why = async_support(table, cell)
+        if why:
+            return why
+        axes = DELAY_AXES
     else:
         return f"no direct run for timing type {table.timing_type}"
-    if table.related_pin != cell.clock:
+    if table.timing_type not in ("clear", "preset") and table.related_pin != cell.clock:
         return f"related pin {table.related_pin} is not the clock {cell.clock} of {table.cell}"
     if sorted(table.variables) != sorted(axes) or len(table.index) != 2:
         return f"template {table.template} is not a two-axis table of {', '.join(sorted(axes))}"
@@ -657,7 +738,7 @@ def mapped(table, point):
     return values["slew"], values["load"]
 
 
-def plan_rows(arcs, cells):
+def plan_rows(arcs, cells, reference=()):
     plan = Plan()
     jobs = []
     for key in sorted(arcs):
@@ -677,13 +758,16 @@ def plan_rows(arcs, cells):
         except GateError as error:
             job.problems.append(str(error))
             continue
+        if table.name in CONSTRAINT_TABLES:
+            points += [point for point in omitted_points(*table.axes(), reference) if point not in points]
         job.points = points
 
         for point in points:
             first, second = mapped(table, point)
             if table.name in CONSTRAINT_TABLES:
                 edge = CONSTRAINT_TABLES[table.name]
-                plan.add_point(table.cell, table.pin, edge, first, second)
+                for state in cells[table.cell].states[table.pin]:
+                    plan.add_point(table.cell, table.pin, state.label, edge, first, second)
                 for other in job.tables:
                     checks, query = plan.constraint_queries.setdefault(
                         (other.library.name, table.cell, table.pin), ([], []))
@@ -692,10 +776,10 @@ def plan_rows(arcs, cells):
                     if (first, second) not in query:
                         query.append((first, second))
             else:
-                plan.add_delay(table.cell, first, second)
+                plan.add_delay(table.cell, table.related_pin, first, second)
                 for other in job.tables:
                     outputs, query = plan.delay_queries.setdefault(
-                        (other.library.name, table.cell), ([], []))
+                        (other.library.name, table.cell, table.related_pin), ([], []))
                     if table.pin not in outputs:
                         outputs.append(table.pin)
                     if (first, second) not in query:
@@ -713,30 +797,31 @@ def submit_runs(pool, plan, cells, libraries, slipcq, work):
     # OpenSTA first, since its runs are short
     for number_, ((library, cell, pin), (checks, pairs)) in enumerate(
             sorted(plan.constraint_queries.items()), 1):
-        points = [unseen.ConstraintPoint(cell, data, clock, None) for data, clock in pairs]
+        points = [unseen.ConstraintPoint(cell, pin, data, clock, None) for data, clock in pairs]
         futures[("sta_constraints", library, cell, pin)] = (pairs, pool.submit(
             unseen.sta_constraints, by_name[library].path.resolve(), cells[cell], pin,
             points, work, f"sta_constraints_{number_}_{library}_{cell}_{pin}", checks))
-    for number_, ((library, cell), (outputs, pairs)) in enumerate(
+    for number_, ((library, cell, related), (outputs, pairs)) in enumerate(
             sorted(plan.delay_queries.items()), 1):
         ordered = [output for output in cells[cell].outputs if output in outputs]
-        points = [unseen.DelayPoint(cell, slew, load) for slew, load in pairs]
-        futures[("sta_delays", library, cell)] = (pairs, pool.submit(
+        points = [unseen.DelayPoint(cell, related, slew, load) for slew, load in pairs]
+        futures[("sta_delays", library, cell, related)] = (pairs, pool.submit(
             unseen.sta_delays, by_name[library].path.resolve(), cells[cell], ordered, points,
-            work, f"sta_delays_{number_}_{library}_{cell}"))
+            work, f"sta_delays_{number_}_{library}_{cell}_{related}", related))
 
+    # State labels hold parentheses and commas, so folders are numbered
     for number_, key in enumerate(sorted(plan.point_runs), 1):
-        cell, pin, edge, data, clock = key
+        cell, pin, label, edge, data, clock = key
         folder = work / f"point_{number_}_{cell}_{pin}_{edge}"
         futures[("point",) + key] = pool.submit(
-            unseen.slipcq_point, slipcq, cells[cell], pin,
-            unseen.ConstraintPoint(cell, data, clock, edge), folder)
+            unseen.slipcq_point, slipcq, cells[cell], label,
+            unseen.ConstraintPoint(cell, pin, data, clock, edge), folder)
     for number_, key in enumerate(sorted(plan.delay_runs), 1):
-        cell, slew, load = key
-        folder = work / f"delay_{number_}_{cell}"
+        cell, related, slew, load = key
+        folder = work / f"delay_{number_}_{cell}_{related}"
         futures[("delay",) + key] = pool.submit(
-            unseen.slipcq_delay, slipcq, cells[cell], unseen.DelayPoint(cell, slew, load),
-            folder)
+            unseen.slipcq_delay, slipcq, cells[cell],
+            unseen.DelayPoint(cell, related, slew, load), folder)
     return futures
 
 
@@ -748,7 +833,9 @@ def sta_value(futures, key, pair):
     return values[pairs.index(pair)], None
 
 
-def figures_of(job, futures):
+def figures_of(job, futures, cells):
+    """Figures of a row at each of its points. A constraint's direct value
+    is the larger of its pin's states, as the library holds it."""
     table = job.first
     figures = []
     for point in job.points:
@@ -758,33 +845,36 @@ def figures_of(job, futures):
             edge = CONSTRAINT_TABLES[table.name]
             check = check_of(table)
             search = SEARCHES[(table.criterion, check)]
-            direct, direct_problem = unseen.outcome(
-                futures[("point", table.cell, table.pin, edge, first, second)])
-            if not direct_problem and not isinstance(direct[search], Decimal):
-                direct_problem = direct[search]
+            results = [(state.label, unseen.outcome(futures[(
+                           "point", table.cell, table.pin, state.label, edge, first, second)]))
+                       for state in cells[table.cell].states[table.pin]]
+            direct, detail, direct_problem = unseen.larger_of(results, search)
             for other in job.tables:
                 values, sta_problem = sta_value(
                     futures, ("sta_constraints", other.library.name, table.cell, table.pin),
                     (first, second))
-                figure = unseen.Figure(table.criterion, search, label)
+                figure = unseen.Figure(table.criterion, search, label, detail=detail)
                 figure.problem = direct_problem or (
                     f"{other.library.name}: {sta_problem}" if sta_problem else None)
                 if not figure.problem:
-                    figure.direct = direct[search]
+                    figure.direct = direct
                     figure.sta = values[f"{check}_{edge}"]
                 figures.append(figure)
         else:
             direct, direct_problem = unseen.outcome(
-                futures[("delay", table.cell, first, second)])
+                futures[("delay", table.cell, table.related_pin, first, second)])
             for other in job.tables:
                 values, sta_problem = sta_value(
-                    futures, ("sta_delays", other.library.name, table.cell), (first, second))
+                    futures, ("sta_delays", other.library.name, table.cell, table.related_pin),
+                    (first, second))
                 figure = unseen.Figure("delay", table.name, label)
                 figure.problem = direct_problem or (
                     f"{other.library.name}: {sta_problem}" if sta_problem else None)
                 if not figure.problem:
                     figure.direct = direct[(table.pin, table.name)]
                     figure.sta = values[(table.pin, table.name)]
+                    if (table.pin, "slowest_state") in direct and table.name.startswith("cell_"):
+                        figure.detail = f"slowest {direct[(table.pin, 'slowest_state')]}"
                 figures.append(figure)
     return figures
 
@@ -820,7 +910,7 @@ def record(options, out=None):
     slipcq = unseen.require_tools(options.slipcq)
     work = unseen.work_folder(options.work)
     cells = read_cells_of(arcs, options.cells)
-    plan, jobs = plan_rows(arcs, cells)
+    plan, jobs = plan_rows(arcs, cells, reference_axis(options.corner))
 
     runnable = {name: cell for name, cell in cells.items() if not isinstance(cell, str)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
@@ -828,7 +918,7 @@ def record(options, out=None):
         rows = []
         for job in jobs:
             table = job.first
-            figures = figures_of(job, futures) if job.points else []
+            figures = figures_of(job, futures, runnable) if job.points else []
             rows.append(summarize(table.arc, table.criterion, figures,
                                   points_text(job.points) if job.points else "-",
                                   table.hash, job.problems))
@@ -898,8 +988,10 @@ def sta_arcs(library, work):
 
 
 def missing_arc(table, arcs):
-    """Why OpenSTA built no arc for a written table, or None."""
-    roles, clock_edge = ROLES.get(table.timing_type, (None, None))
+    """Why OpenSTA built no arc for a written table, or None. A clear or
+    preset arc must start on the edge at which its pin asserts, as the ff
+    group gives it, and no arc of the group may start on the other edge."""
+    roles, from_edge = ROLES.get(table.timing_type, (None, None))
     mine = [arc for arc in arcs.get(table.cell, [])
             if arc.from_pin == table.related_pin and arc.to_pin == table.pin]
     group = [arc for arc in mine if roles is None or arc.role in roles]
@@ -907,9 +999,21 @@ def missing_arc(table, arcs):
         return (f"OpenSTA builds no arc from {table.related_pin} to {table.pin} for the "
                 f"{table.timing_type} group in {table.library.name}")
     edge = TABLE_EDGES.get(table.name)
+    if table.timing_type in ("clear", "preset"):
+        from_edge = table.library.asserting.get((table.cell, table.related_pin))
+        if from_edge is None:
+            return (f"no ff or latch group of {table.cell} in {table.library.name} names "
+                    f"{table.related_pin} as one clear or preset pin, so the edge at which it "
+                    "asserts is unknown")
+        wrong = [arc for arc in group if arc.from_edge != from_edge
+                 and (edge is None or arc.to_edge == edge)]
+        if wrong:
+            return (f"OpenSTA builds the {table.timing_type} arc for {table.name} from "
+                    f"{table.related_pin} {wrong[0].from_edge}, which does not assert it, in "
+                    f"{table.library.name}")
     used = [arc for arc in group
             if (edge is None or arc.to_edge == edge)
-            and (clock_edge is None or arc.from_edge == clock_edge)]
+            and (from_edge is None or arc.from_edge == from_edge)]
     if not used:
         return (f"OpenSTA builds no arc for {table.name} of the {table.timing_type} group "
                 f"in {table.library.name}")
@@ -1030,6 +1134,8 @@ def arguments(argv):
                         help="runs at a time")
     making.add_argument("--out", default=RECORD, help="record file written")
     making.add_argument("--cells", default=unseen.CELLS, help="folder of cell descriptions")
+    making.add_argument("--corner", default=ROOT / "corners" / "typ.toml",
+                        help="corner whose refined constraint axis names the points a coarser axis leaves out")
 
     checking = commands.add_parser(
         "check", help="compare written libraries with the record, without simulation")

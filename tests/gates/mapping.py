@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# mapping.py -- flip-flop mapping of a test design with Yosys
+# mapping.py -- flip-flop mapping of the test designs with Yosys
 # ----------------------------------------------------------------------------
 import argparse
 import json
@@ -13,11 +13,29 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 
-DESIGN     = ROOT / "synth" / "counter.v"
-TOP        = "counter"
-MAP_SCRIPT = ROOT / "synth" / "map.tcl"
+MAP_SCRIPT     = ROOT / "synth" / "map.tcl"
+PENDING        = ROOT / "signoff" / "pending"
+PENDING_PREFIX = "slipcq:mapping:"
 
-YOSYS_TIME_LIMIT = 300   # s for one library
+YOSYS_TIME_LIMIT = 300   # s for one run
+
+
+class Design:
+    def __init__(self, file_name, top, needs=()):
+        self.path = ROOT / "synth" / file_name
+        self.top = top
+        self.needs = needs
+
+
+# Test designs, each mapped onto every flip-flop whose ff group has the
+# attributes it needs
+DESIGNS = (
+    Design("counter.v",   "counter"),
+    Design("set_clear.v", "set_clear", needs=("clear", "preset")),
+)
+
+# Yosys refusal that makes a cell miss rather than fail
+LEGALIZE_RE = re.compile(r"^ERROR: .* cannot be legalized")
 
 # abc -g gate set, NOT and BUF included
 ABC_GATES = {
@@ -40,6 +58,10 @@ MEMORY_TYPES = {"$mem", "$mem_v2"}
 
 class GateError(Exception):
     pass
+
+
+class Miss(Exception):
+    """Yosys ran and could not put the design's flip-flops on the cell."""
 
 
 # ----------------------------------------------------------------------------
@@ -101,11 +123,39 @@ def count_generic(text, top, what="generic netlist"):
     return bits
 
 
-def count_mapped(text, top, what="mapped netlist"):
-    """Generic storage bits left, and library cell instances by type."""
+def input_ports(module, kind, what):
+    ports = module.get("ports")
+    if not isinstance(ports, dict):
+        raise GateError(f"{what}: library cell {kind} has no ports")
+    return [port for port, body in ports.items()
+            if isinstance(body, dict) and body.get("direction") == "input"]
+
+
+def check_inputs(cell, name, ports, ties, what):
+    """Every input of a library cell instance driven, and each tied pin at
+    its level."""
+    connections = cell.get("connections")
+    if not isinstance(connections, dict):
+        raise GateError(f"{what}: cell '{name}' has no connections")
+    for port in ties:
+        if port not in ports:
+            raise GateError(f"{what}: tied pin {port} is not an input of cell '{name}'")
+    for port in ports:
+        bits = connections.get(port)
+        if not isinstance(bits, list) or not bits or any(bit in ("x", "z") for bit in bits):
+            raise GateError(f"{what}: input {port} of cell '{name}' is not driven")
+        if port in ties and bits != [str(ties[port])] * len(bits):
+            raise GateError(f"{what}: input {port} of cell '{name}' is not tied to {ties[port]}")
+
+
+def count_mapped(text, top, ties=None, what="mapped netlist"):
+    """Generic storage bits left, and library cell instances by type. Every
+    input of a library cell must be driven, and ties gives the pins of each
+    cell type that must be held at a level."""
+    ties = ties or {}
     modules = parse_netlist(text, what)
     module = top_module(modules, top, what)
-    library_cells = {name for name, body in modules.items()
+    library_cells = {name: body for name, body in modules.items()
                      if isinstance(body, dict) and is_blackbox(body)}
     if not library_cells:
         raise GateError(f"{what}: no library cells were read")
@@ -120,6 +170,8 @@ def count_mapped(text, top, what="mapped netlist"):
         if bits:
             unmapped += bits
         elif kind in library_cells:
+            ports = input_ports(library_cells[kind], kind, what)
+            check_inputs(cell, name, ports, ties.get(kind, {}), what)
             instances[kind] = instances.get(kind, 0) + 1
         elif kind not in ABC_GATES and kind not in IGNORED_TYPES:
             raise GateError(f"{what}: cell '{name}' has unknown type {kind}")
@@ -238,8 +290,8 @@ def parse_liberty(text, what="library"):
 
 
 def flip_flop_cells(text, what="library"):
-    """Cells with an ff group, and the reason each other clocked cell cannot
-    hold a flip-flop."""
+    """Cell groups with an ff group, and the reason each other clocked cell
+    cannot hold a flip-flop."""
     library = parse_liberty(text, what)
     cells, broken = [], {}
     for cell in library.children("cell"):
@@ -247,7 +299,7 @@ def flip_flop_cells(text, what="library"):
             raise GateError(f"{what}: cell group without one name")
         name = cell.names[0]
         if cell.children("ff"):
-            cells.append(name)
+            cells.append(cell)
             continue
         # Clock gates keep their state in a statetable
         clocked = any(pin.attributes.get("clock") == "true" for pin in cell.children("pin"))
@@ -258,21 +310,278 @@ def flip_flop_cells(text, what="library"):
     return cells, broken
 
 
+def one_group(parent, kind, what):
+    groups = parent.children(kind)
+    if len(groups) != 1:
+        raise GateError(f"{what}: {len(groups)} {kind} groups where one is expected")
+    return groups[0]
+
+
+def pin_groups(parent, what):
+    pins = {}
+    for pin in parent.children("pin"):
+        if len(pin.names) != 1 or pin.names[0] in pins:
+            raise GateError(f"{what}: pin group without one name of its own")
+        pins[pin.names[0]] = pin
+    return pins
+
+
+# ----------------------------------------------------------------------------
+# Liberty functions
+# ----------------------------------------------------------------------------
+FUNCTION_TOKEN_RE = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!'*&+|^()])")
+OPERAND_START = set("!(01")
+
+
+class Function:
+    """Boolean function of a Liberty attribute. Precedence from high to low:
+    ' and !, then ^, then * & and a blank, then + and |."""
+
+    def __init__(self, text, what):
+        self.text = text
+        self.what = what
+        self.tokens = []
+        position = 0
+        while text[position:].strip():
+            match = FUNCTION_TOKEN_RE.match(text, position)
+            if not match:
+                raise GateError(f"{what}: '{text}' is not a function")
+            self.tokens.append(match.group(1))
+            position = match.end()
+        self.index = 0
+        self.names = set()
+        self.tree = self.either()
+        if self.index != len(self.tokens):
+            raise GateError(f"{what}: '{text}' has text after its end")
+
+    def peek(self):
+        return self.tokens[self.index] if self.index < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        if token is None:
+            raise GateError(f"{self.what}: '{self.text}' ends early")
+        self.index += 1
+        return token
+
+    def either(self):
+        tree = self.both()
+        while self.peek() in ("+", "|"):
+            self.take()
+            tree = ("or", tree, self.both())
+        return tree
+
+    def both(self):
+        tree = self.differ()
+        while True:
+            token = self.peek()
+            if token in ("*", "&"):
+                self.take()
+            elif token is None or not (token[0].isalpha() or token[0] == "_"
+                                       or token in OPERAND_START):
+                return tree
+            tree = ("and", tree, self.differ())
+
+    def differ(self):
+        tree = self.unary()
+        while self.peek() == "^":
+            self.take()
+            tree = ("xor", tree, self.unary())
+        return tree
+
+    def unary(self):
+        if self.peek() == "!":
+            self.take()
+            return ("not", self.unary())
+        tree = self.operand()
+        while self.peek() == "'":
+            self.take()
+            tree = ("not", tree)
+        return tree
+
+    def operand(self):
+        token = self.take()
+        if token == "(":
+            tree = self.either()
+            if self.take() != ")":
+                raise GateError(f"{self.what}: '{self.text}' has no ')'")
+            return tree
+        if token in ("0", "1"):
+            return ("constant", token == "1")
+        if token[0].isalpha() or token[0] == "_":
+            self.names.add(token)
+            return ("name", token)
+        raise GateError(f"{self.what}: '{self.text}' has '{token}' where a name is expected")
+
+    def value(self, values, tree=None):
+        tree = tree or self.tree
+        kind = tree[0]
+        if kind == "constant":
+            return tree[1]
+        if kind == "name":
+            return values[tree[1]]
+        if kind == "not":
+            return not self.value(values, tree[1])
+        first, second = self.value(values, tree[1]), self.value(values, tree[2])
+        if kind == "and":
+            return first and second
+        if kind == "or":
+            return first or second
+        return first != second
+
+
+def same_function(first, second, state, held):
+    """Whether two next-state functions agree at every input, with the pins
+    in held at their levels. state names the stored value and its
+    complement."""
+    negated = state[1]
+    free = sorted((first.names | second.names) - set(held) - {negated})
+    for levels in range(1 << len(free)):
+        values = {name: bool(levels >> index & 1) for index, name in enumerate(free)}
+        values.update({name: bool(level) for name, level in held.items()})
+        values[negated] = not values.get(state[0], False)
+        if first.value(values) != second.value(values):
+            return False
+    return True
+
+
+# ----------------------------------------------------------------------------
+# Scan cells
+# ----------------------------------------------------------------------------
+# Idle level of a scan enable, by its test_cell signal_type
+SCAN_ENABLES = {"test_scan_enable": 0, "test_scan_enable_inverted": 1}
+SCAN_INPUTS  = {"test_scan_in", "test_scan_in_inverted"}
+FF_CONTROLS  = ("clocked_on", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+
+
+class ScanView:
+    def __init__(self, cell, text, ff, ties):
+        self.cell = cell
+        self.text = text
+        self.ff = ff
+        self.ties = ties
+
+    def shown(self):
+        return ",".join(f"{pin}:{level}" for pin, level in sorted(self.ties.items()))
+
+
+def squeezed(text):
+    return re.sub(r"\s+", "", text or "")
+
+
+def scan_ties(test_pins, pins, what):
+    """Scan pins of a test_cell and the level each is tied to. The scan
+    data pins are tied low, which the idle scan enable makes a don't-care."""
+    ties = {}
+    enables = 0
+    for name, pin in test_pins.items():
+        kind = pin.attributes.get("signal_type")
+        if kind is None or pins[name].attributes.get("direction") != "input":
+            continue
+        if kind in SCAN_ENABLES:
+            ties[name] = SCAN_ENABLES[kind]
+            enables += 1
+        elif kind in SCAN_INPUTS:
+            ties[name] = 0
+        else:
+            raise GateError(f"{what}: input {name} has signal_type {kind}, "
+                            f"which this gate does not tie")
+    if enables != 1:
+        raise GateError(f"{what}: {enables} scan enables where one is expected")
+    return ties
+
+
+def view_text(name, cell, pins, ff, ties):
+    """Library with the one cell, its scan pins left out and its test_cell
+    storage group in place of its own."""
+    lines = ["library (slipcq_mapping_view) {", f"  cell ({name}) {{"]
+    for key in ("area", "dont_use"):
+        if key in cell.attributes:
+            lines.append(f"    {key} : {cell.attributes[key]};")
+    for pin_name, pin in pins.items():
+        if pin_name in ties:
+            continue
+        lines.append(f"    pin ({pin_name}) {{")
+        lines.append(f"      direction : {pin.attributes['direction']};")
+        if pin.attributes.get("clock") == "true":
+            lines.append("      clock : true;")
+        if "function" in pin.attributes:
+            lines.append(f"      function : \"{pin.attributes['function']}\";")
+        lines.append("    }")
+    lines.append(f"    ff ({','.join(ff.names)}) {{")
+    for key, value in ff.attributes.items():
+        lines.append(f"      {key} : \"{value}\";")
+    lines += ["    }", "  }", "}"]
+    return "\n".join(lines) + "\n"
+
+
+def scan_view(cell, what="cell"):
+    """The cell as dfflibmap can take it, from its test_cell group, or None
+    for a cell without one. The test_cell must describe the cell's own
+    storage with the scan enable idle."""
+    name = cell.names[0]
+    what = f"{what} {name}"
+    if not cell.children("test_cell"):
+        return None
+    test = one_group(cell, "test_cell", what)
+    pins = pin_groups(cell, what)
+    test_pins = pin_groups(test, f"{what} test_cell")
+    for pin_name, pin in pins.items():
+        if pin.attributes.get("direction") not in ("input", "output", "inout", "internal"):
+            raise GateError(f"{what}: pin {pin_name} has no direction")
+    for pin_name in test_pins:
+        if pin_name not in pins:
+            raise GateError(f"{what}: test_cell pin {pin_name} is not a pin of the cell")
+    ties = scan_ties(test_pins, pins, f"{what} test_cell")
+
+    ff = one_group(cell, "ff", what)
+    test_ff = one_group(test, "ff", f"{what} test_cell")
+    if len(ff.names) != 2 or test_ff.names != ff.names:
+        raise GateError(f"{what}: test_cell ff ({','.join(test_ff.names)}) "
+                        f"is not ff ({','.join(ff.names)})")
+    for key in FF_CONTROLS:
+        if squeezed(ff.attributes.get(key)) != squeezed(test_ff.attributes.get(key)):
+            raise GateError(f"{what}: test_cell ff {key} differs from the cell's")
+
+    known = set(pins) | set(ff.names)
+    functions = []
+    for group, where in ((ff, what), (test_ff, f"{what} test_cell")):
+        if "next_state" not in group.attributes:
+            raise GateError(f"{where}: ff without next_state")
+        function = Function(group.attributes["next_state"], f"{where} next_state")
+        unknown = function.names - known
+        if unknown:
+            raise GateError(f"{where}: next_state names {', '.join(sorted(unknown))}, "
+                            f"which are not pins")
+        functions.append(function)
+    if functions[1].names & set(ties):
+        raise GateError(f"{what}: test_cell next_state depends on a scan pin")
+    if not same_function(functions[0], functions[1], ff.names, ties):
+        raise GateError(f"{what}: next_state with "
+                        f"{' '.join(f'{pin}={level}' for pin, level in sorted(ties.items()))} "
+                        f"is not the test_cell's '{test_ff.attributes['next_state']}'")
+    return ScanView(name, view_text(name, cell, pins, test_ff, ties), test_ff, ties)
+
+
 # ----------------------------------------------------------------------------
 # Yosys run
 # ----------------------------------------------------------------------------
-def yosys_environment(liberty, dont_use, generic, mapped):
+def yosys_environment(design, liberty, map_liberty, dont_use, view, generic, mapped):
     environment = dict(os.environ)
     # abc can hang under a long TMPDIR, so give it the system default when unset
     if not environment.get("TMPDIR"):
         environment["TMPDIR"] = "/tmp"
     environment.update({
-        "SLIPCQ_DESIGN":   str(DESIGN),
-        "SLIPCQ_TOP":      TOP,
-        "SLIPCQ_LIBERTY":  str(liberty),
-        "SLIPCQ_DONT_USE": " ".join(dont_use),
-        "SLIPCQ_GENERIC":  str(generic),
-        "SLIPCQ_MAPPED":   str(mapped),
+        "SLIPCQ_DESIGN":      str(design.path),
+        "SLIPCQ_TOP":         design.top,
+        "SLIPCQ_LIBERTY":     str(liberty),
+        "SLIPCQ_MAP_LIBERTY": str(map_liberty),
+        "SLIPCQ_DONT_USE":    " ".join(dont_use),
+        "SLIPCQ_TIE_CELL":    view.cell if view else "",
+        "SLIPCQ_TIE":         " ".join(f"{pin} {level}" for pin, level in
+                                       sorted(view.ties.items())) if view else "",
+        "SLIPCQ_GENERIC":     str(generic),
+        "SLIPCQ_MAPPED":      str(mapped),
     })
     return environment
 
@@ -285,37 +594,45 @@ def first_error(output):
     return lines[-1] if lines else "no output"
 
 
-def map_library(yosys, liberty, dont_use=()):
+def map_library(yosys, liberty, design, dont_use=(), view=None):
     """Flip-flops of the design, generic storage bits left and library cell
-    instances by type, with the cells in dont_use barred."""
+    instances by type, with the cells in dont_use barred. With a scan view,
+    dfflibmap reads the view and the view's scan pins are tied."""
     if not liberty.is_file():
         raise GateError("library not found")
-    for needed in (DESIGN, MAP_SCRIPT):
+    for needed in (design.path, MAP_SCRIPT):
         if not needed.is_file():
             raise GateError(f"{needed.relative_to(ROOT)} not found")
 
     with tempfile.TemporaryDirectory(prefix="mapping.") as folder:
         generic = Path(folder) / "generic.json"
         mapped = Path(folder) / "mapped.json"
+        map_liberty = liberty.resolve()
+        if view:
+            map_liberty = Path(folder) / "view.lib"
+            map_liberty.write_text(view.text)
+        environment = yosys_environment(design, liberty.resolve(), map_liberty, dont_use,
+                                        view, generic, mapped)
         try:
             result = subprocess.run(
-                [yosys, "-q", "-c", str(MAP_SCRIPT)],
-                env=yosys_environment(liberty.resolve(), dont_use, generic, mapped),
-                cwd=folder, capture_output=True, text=True,
-                timeout=YOSYS_TIME_LIMIT)
+                [yosys, "-q", "-c", str(MAP_SCRIPT)], env=environment,
+                cwd=folder, capture_output=True, text=True, timeout=YOSYS_TIME_LIMIT)
         except FileNotFoundError:
             raise GateError(f"yosys '{yosys}' not found") from None
         except subprocess.TimeoutExpired:
             raise GateError(f"yosys ran past {YOSYS_TIME_LIMIT} s") from None
         if result.returncode != 0:
-            raise GateError(f"yosys failed with status {result.returncode}: "
-                            f"{first_error(result.stdout + result.stderr)}")
+            error = first_error(result.stdout + result.stderr)
+            if result.returncode == 1 and LEGALIZE_RE.match(error):
+                raise Miss(error)
+            raise GateError(f"yosys failed with status {result.returncode}: {error}")
         for written in (generic, mapped):
             if not written.is_file():
                 raise GateError(f"yosys wrote no {written.name}")
 
-        design_flops = count_generic(generic.read_text(), TOP)
-        unmapped, instances = count_mapped(mapped.read_text(), TOP)
+        design_flops = count_generic(generic.read_text(), design.top)
+        ties = {view.cell: view.ties} if view else {}
+        unmapped, instances = count_mapped(mapped.read_text(), design.top, ties)
     return design_flops, unmapped, instances
 
 
@@ -323,62 +640,171 @@ def shown(instances):
     return ",".join(f"{kind}:{count}" for kind, count in sorted(instances.items())) or "none"
 
 
-def map_cell(yosys, liberty, cell, others):
-    """Result line of one cell, the library's other flip-flops barred."""
+def map_cell(yosys, liberty, cell, design, others, view=None):
+    """Outcome of one design on one cell, the library's other flip-flops
+    barred: pass, miss (Yosys left flip-flops off the cell) or fail, with
+    the counts of the result line."""
+    where = f"mapping: {liberty}: {cell}: {design.top}"
     try:
-        design_flops, unmapped, instances = map_library(yosys, liberty, others)
+        design_flops, unmapped, instances = map_library(yosys, liberty, design, others, view)
         verdict = judge(design_flops, unmapped, instances, cell)
+    except Miss as error:
+        print(f"{where}: {error}", file=sys.stderr)
+        return "miss", "unmapped=- mapped=-"
     except GateError as error:
-        print(f"mapping: {liberty}: {cell}: {error}", file=sys.stderr)
-        return False, f"FAIL mapping {liberty} {cell} unmapped=- mapped=-"
-    if not verdict:
-        print(f"mapping: {liberty}: {cell}: design holds {design_flops} flip-flops, "
-              f"library cells used {shown(instances)}", file=sys.stderr)
-    return verdict, (f"{'PASS' if verdict else 'FAIL'} mapping {liberty} {cell} "
-                     f"unmapped={unmapped} mapped={instances.get(cell, 0)}")
+        print(f"{where}: {error}", file=sys.stderr)
+        return "fail", "unmapped=- mapped=-"
+    counts = f"unmapped={unmapped} mapped={instances.get(cell, 0)}"
+    if verdict:
+        return "pass", counts
+    print(f"{where}: design holds {design_flops} flip-flops, {unmapped} left unmapped, "
+          f"library cells used {shown(instances)}", file=sys.stderr)
+    return ("miss" if unmapped else "fail"), counts
+
+
+# ----------------------------------------------------------------------------
+# Pending list
+# ----------------------------------------------------------------------------
+CELL_NAME_RE = re.compile(r"[A-Za-z0-9_]+")
+
+
+def read_pending(text, what="pending list"):
+    """Cells whose miss is listed, from rows keyed slipcq:mapping:<cell>.
+    Every other line must still read as 'KEY reason' or as a comment."""
+    listed = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        parts = stripped.split(None, 1)
+        if len(parts) != 2:
+            raise GateError(f"{what}:{number}: not 'KEY reason'")
+        key = parts[0]
+        if not key.startswith(PENDING_PREFIX):
+            continue
+        cell = key[len(PENDING_PREFIX):]
+        if not CELL_NAME_RE.fullmatch(cell):
+            raise GateError(f"{what}:{number}: '{key}' does not name one cell")
+        if cell in listed:
+            raise GateError(f"{what}:{number}: {key} is given twice")
+        listed[cell] = parts[1]
+    return listed
 
 
 # ----------------------------------------------------------------------------
 # Gate
 # ----------------------------------------------------------------------------
+def designs_for(ff):
+    return [design for design in DESIGNS
+            if all(key in ff.attributes for key in design.needs)]
+
+
+class Gate:
+    """Result lines over every library, and the cells seen, missing and
+    failing, which decide whether each pending row stands."""
+
+    def __init__(self, yosys, listed):
+        self.yosys = yosys
+        self.listed = listed
+        self.passed = 0
+        self.failed = 0
+        self.missed = 0
+        self.seen = set()
+        self.missing = set()
+        self.failing = set()
+
+    def line(self, status, text):
+        print(f"{status} mapping {text}")
+        self.passed += status == "PASS"
+        self.failed += status == "FAIL"
+        self.missed += status == "MISS"
+
+    def fail_cell(self, liberty, name, message):
+        print(f"mapping: {liberty}: {message}", file=sys.stderr)
+        self.line("FAIL", f"{liberty} {name} - unmapped=- mapped=-")
+        self.failing.add(name)
+
+    def library(self, liberty):
+        try:
+            cells, broken = flip_flop_cells(liberty.read_text(), str(liberty))
+            if not cells and not broken:
+                raise GateError("no cell with an ff group")
+        except (OSError, UnicodeDecodeError, GateError) as error:
+            print(f"mapping: {liberty}: {error}", file=sys.stderr)
+            self.line("FAIL", f"{liberty} - - unmapped=- mapped=-")
+            return
+
+        self.seen.update(broken)
+        for name, reason in broken.items():
+            self.fail_cell(liberty, name, f"{name}: {reason}")
+
+        names = [cell.names[0] for cell in cells]
+        self.seen.update(names)
+        for cell, name in zip(cells, names):
+            try:
+                view = scan_view(cell)
+            except GateError as error:
+                self.fail_cell(liberty, name, error)
+                continue
+            others = [other for other in names if other != name]
+            tied = f" tied={view.shown()}" if view else ""
+            for design in designs_for(view.ff if view else cell.children("ff")[0]):
+                outcome, counts = map_cell(self.yosys, liberty, name, design, others, view)
+                if outcome == "pass":
+                    status = "PASS"
+                elif outcome == "miss":
+                    self.missing.add(name)
+                    status = "MISS" if name in self.listed else "FAIL"
+                else:
+                    self.failing.add(name)
+                    status = "FAIL"
+                self.line(status, f"{liberty} {name} {design.top} {counts}{tied}")
+
+    def stale_rows(self, pending):
+        """A row stands only while its cell misses somewhere."""
+        for cell in sorted(set(self.listed) - self.missing):
+            if cell not in self.seen:
+                reason = "is in none of the libraries"
+            elif cell in self.failing:
+                reason = "fails where it does not map, and a row covers only a miss"
+            else:
+                reason = "maps in every library, so its row must be removed"
+            print(f"mapping: {pending}: {PENDING_PREFIX}{cell}: {cell} {reason}",
+                  file=sys.stderr)
+            self.line("FAIL", f"{pending} {cell} - unmapped=- mapped=-")
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(
-        description="Map the test design onto each flip-flop cell of each library.")
+        description="Map the test designs onto each flip-flop cell of each library.")
     parser.add_argument("libraries", nargs="+", type=Path)
     parser.add_argument("--yosys", default="yosys")
+    parser.add_argument("--pending", type=Path, default=PENDING,
+                        help="pending list, whose slipcq:mapping rows list the cells that miss")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     options = arguments(argv)
-    passed = 0
-    failed = 0
+    try:
+        listed = read_pending(options.pending.read_text(), str(options.pending))
+    except (OSError, UnicodeDecodeError, GateError) as error:
+        print(f"mapping: {options.pending}: {error}", file=sys.stderr)
+        print(f"FAIL mapping {options.pending} - - unmapped=- mapped=-")
+        print("0 passed, 1 failed")
+        return 2
 
+    gate = Gate(options.yosys, listed)
     for liberty in options.libraries:
-        try:
-            text = liberty.read_text()
-            cells, broken = flip_flop_cells(text, str(liberty))
-            if not cells and not broken:
-                raise GateError("no cell with an ff group")
-        except (OSError, UnicodeDecodeError, GateError) as error:
-            print(f"mapping: {liberty}: {error}", file=sys.stderr)
-            print(f"FAIL mapping {liberty} - unmapped=- mapped=-")
-            failed += 1
-            continue
+        gate.library(liberty)
+    gate.stale_rows(options.pending)
 
-        for cell, reason in broken.items():
-            print(f"mapping: {liberty}: {cell}: {reason}", file=sys.stderr)
-            print(f"FAIL mapping {liberty} {cell} unmapped=- mapped=-")
-            failed += 1
-        for cell in cells:
-            others = [other for other in cells if other != cell]
-            verdict, line = map_cell(options.yosys, liberty, cell, others)
-            print(line)
-            passed += verdict
-            failed += not verdict
-
-    print(f"{passed} passed, {failed} failed")
-    return 0 if failed == 0 and passed > 0 else 1
+    if gate.missed:
+        keys = ", ".join(f"{PENDING_PREFIX}{cell}"
+                         for cell in sorted(gate.missing & set(listed)))
+        print(f"{gate.missed} listed misses ({keys})")
+    print(f"{gate.passed} passed, {gate.failed} failed")
+    return 0 if gate.failed == 0 and gate.passed > 0 else 1
 
 
 if __name__ == "__main__":

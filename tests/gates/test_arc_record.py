@@ -24,11 +24,27 @@ NOTES   = CASES / "case_notes.lib"
 PUSHOUT = CASES / "case_pushout.lib"
 CLEAR   = CASES / "clear_rise_only_notes.lib"
 CELLS   = CASES / "cells"
+CASE_CORNER = CASES / "corner.toml"
 GARBLED = ROOT / "tests" / "cases" / "sta" / "garbled.lib"
+
+SCAN_NOTES   = CASES / "case_scan_notes.lib"
+SCAN_PUSHOUT = CASES / "case_scan_pushout.lib"
 
 SETUP_RISE = "case_dff/D/CLK/setup_rising/rise_constraint"
 HOLD_FALL  = "case_dff/D/CLK/hold_rising/fall_constraint"
 CELL_RISE  = "case_dff/Q/CLK/rising_edge/cell_rise"
+
+SCE_SETUP_RISE = "case_sdff/SCE/CLK/setup_rising/rise_constraint"
+RESET_Q        = "case_sdff/Q/RESET_B/clear"
+RESET_Q_N      = "case_sdff/Q_N/RESET_B/preset"
+SET_Q          = "case_sdff/Q/SET_B/preset"
+SET_Q_N        = "case_sdff/Q_N/SET_B/clear"
+
+# The RESET_B groups of the scan case, as written
+RESET_Q_GROUP   = ('related_pin : "RESET_B";\n        timing_type : clear;\n'
+                   '        timing_sense : positive_unate;')
+RESET_Q_N_GROUP = ('related_pin : "RESET_B";\n        timing_type : preset;\n'
+                   '        timing_sense : negative_unate;')
 
 
 def edited(text, old, new):
@@ -128,6 +144,36 @@ class UnseenPointTest(unittest.TestCase):
         delay = arc_record.Table(None, "c", "Q", "CLK", "rising_edge", "cell_rise", 1)
         delay.variables = ("total_output_net_capacitance", "input_net_transition")
         self.assertEqual(arc_record.mapped(delay, (D("0.01"), D("0.2"))), (D("0.2"), D("0.01")))
+
+    def test_coarser_axis_gains_the_refined_indices_it_leaves_out(self):
+        reference = [D(text) for text in
+                     "0.0186 0.0739 0.1293 0.1846 0.3505 0.51636 1.263 1.8852 2.5074".split()]
+        scan = [D(text) for text in "0.0186 0.0739 0.1846 0.51636 1.263 2.5074".split()]
+        self.assertEqual(arc_record.omitted_points(scan, scan, reference),
+                         [(D("0.1293"), D("0.1293")), (D("0.3505"), D("0.3505")),
+                          (D("1.8852"), D("1.8852"))])
+        self.assertEqual(arc_record.omitted_points(reference, reference, reference), [])
+
+        # An index outside either axis' range, or on one of them, is no point
+        short = [D("0.0186"), D("0.1846"), D("0.51636")]
+        self.assertEqual(arc_record.omitted_points(short, scan, reference),
+                         [(D("0.1293"), D("0.1293")), (D("0.3505"), D("0.3505"))])
+        self.assertEqual(arc_record.omitted_points(scan, reference, reference), [])
+
+    def test_reference_axis_of_the_corner(self):
+        axis = arc_record.reference_axis(arc_record.ROOT / "corners" / "typ.toml")
+        self.assertEqual(axis[0], D("0.0186"))
+        self.assertIn(D("0.3505"), axis)
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in (("garbled.toml", "[grid.refined\n"), ("none.toml", "[grid.sample]\nconstraint = [1]\n"),
+                               ("words.toml", "[grid.refined]\nconstraint = ['a', 'b']\n"),
+                               ("down.toml", "[grid.refined]\nconstraint = [0.2, 0.1]\n")):
+                path = Path(folder) / name
+                path.write_text(text)
+                with self.subTest(name=name), self.assertRaises(arc_record.GateError):
+                    arc_record.reference_axis(path)
+            with self.assertRaises(arc_record.GateError):
+                arc_record.reference_axis(Path(folder) / "absent.toml")
 
 
 # ----------------------------------------------------------------------------
@@ -239,6 +285,40 @@ class LibertyTest(unittest.TestCase):
     def test_two_libraries_of_one_kind_fail(self):
         with self.assertRaisesRegex(arc_record.GateError, "2 notes libraries"):
             libraries_of(NOTES, CLEAR)
+
+    def test_scan_case_arcs(self):
+        notes, pushout = libraries_of(SCAN_NOTES, SCAN_PUSHOUT)
+        self.assertEqual(len(notes.tables), 28)
+        arcs = arc_record.written_arcs([notes, pushout])
+        self.assertEqual(len(arcs), 40)
+        for arc, table in ((RESET_Q, "cell_fall"), (RESET_Q_N, "cell_rise"),
+                           (SET_Q, "rise_transition"), (SET_Q_N, "fall_transition")):
+            self.assertEqual(len(arcs[(f"{arc}/{table}", "delay")]), 2)
+        self.assertEqual(notes.asserting, {("case_sdff", "RESET_B"): "fall",
+                                           ("case_sdff", "SET_B"): "fall"})
+
+    def test_own_constraint_index_gives_the_points(self):
+        notes, = libraries_of(SCAN_NOTES)
+        table = next(table for table in notes.tables if table.arc == SCE_SETUP_RISE)
+        self.assertEqual(table.index, [["0.01", "0.06", "0.4"], ["0.02", "0.08", "0.5"]])
+        self.assertEqual(arc_record.unseen_points(*table.axes()),
+                         [(D("0.035"), D("0.02")), (D("0.01"), D("0.05")),
+                          (D("0.23"), D("0.29"))])
+
+    def test_asserting_edges(self):
+        cases = {'"!RESET_B"': "fall", "\"RESET_B'\"": "fall", '"RESET_B"': "rise",
+                 '"(!RESET_B)"': "fall", '" ! RESET_B "': "fall"}
+        text = SCAN_NOTES.read_text()
+        for expression, edge in cases.items():
+            case = edited(text, 'clear : "!RESET_B";', f"clear : {expression};")
+            with self.subTest(expression=expression):
+                library = self.read_text_as_library(case, "case_scan_notes.lib")
+                self.assertEqual(library.asserting[("case_sdff", "RESET_B")], edge)
+        for expression in ('"!RESET_B & !SET_B"', '"!RESET_B + D"'):
+            case = edited(text, 'clear : "!RESET_B";', f"clear : {expression};")
+            with self.subTest(expression=expression):
+                library = self.read_text_as_library(case, "case_scan_notes.lib")
+                self.assertNotIn(("case_sdff", "RESET_B"), library.asserting)
 
 
 # ----------------------------------------------------------------------------
@@ -620,6 +700,68 @@ class CheckTest(unittest.TestCase):
         self.assertEqual(lines, ["10 arcs, 0 failed"])
 
 
+class ScanCheckTest(unittest.TestCase):
+    """Check on the scan case, whose clear and preset groups form a pair on
+    each asynchronous pin."""
+
+    assertFails = CheckTest.assertFails
+
+    def run_edited(self, old, new):
+        notes = ("case_scan_notes.lib", edited(SCAN_NOTES.read_text(), old, new))
+        pushout = ("case_scan_pushout.lib", edited(SCAN_PUSHOUT.read_text(), old, new))
+        return run_check([notes, pushout])
+
+    def test_scan_case_passes(self):
+        status, lines = run_check([SCAN_NOTES, SCAN_PUSHOUT])
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines, ["40 arcs, 0 failed"])
+
+    def test_clear_group_on_rising_output_fails(self):
+        # RESET_B to Q_N typed clear, as by pin, beside a right RESET_B to Q
+        status, lines = self.run_edited(RESET_Q_N_GROUP, RESET_Q_N_GROUP.replace(
+            "timing_type : preset", "timing_type : clear"))
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "40 arcs, 2 failed")
+        for table in ("cell_rise", "rise_transition"):
+            self.assertFails(lines, f"case_sdff/Q_N/RESET_B/clear/{table}", "delay",
+                             "OpenSTA builds no arc from RESET_B to Q_N for the clear group")
+        self.assertFalse(any(line.startswith(f"FAIL {RESET_Q}/") for line in lines), lines)
+
+    def test_preset_group_on_falling_output_fails(self):
+        old = ('related_pin : "SET_B";\n        timing_type : clear;\n'
+               '        timing_sense : positive_unate;')
+        status, lines = self.run_edited(old, old.replace("timing_type : clear",
+                                                         "timing_type : preset"))
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "40 arcs, 2 failed")
+        for table in ("cell_fall", "fall_transition"):
+            self.assertFails(lines, f"case_sdff/Q_N/SET_B/preset/{table}", "delay",
+                             "OpenSTA builds no arc")
+
+    def test_arc_from_edge_that_does_not_assert_fails(self):
+        status, lines = self.run_edited(RESET_Q_GROUP, RESET_Q_GROUP.replace(
+            "positive_unate", "negative_unate"))
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "40 arcs, 2 failed")
+        for table in ("cell_fall", "fall_transition"):
+            self.assertFails(lines, f"{RESET_Q}/{table}", "delay",
+                             "from RESET_B rise, which does not assert it")
+
+    def test_arc_from_both_edges_fails(self):
+        status, lines = self.run_edited(RESET_Q_GROUP, RESET_Q_GROUP.replace(
+            "\n        timing_sense : positive_unate;", ""))
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "40 arcs, 2 failed")
+        self.assertFails(lines, f"{RESET_Q}/cell_fall", "delay", "which does not assert it")
+
+    def test_unknown_asserting_edge_fails(self):
+        status, lines = self.run_edited('clear : "!RESET_B";', 'clear : "!RESET_B & !SCE";')
+        self.assertEqual(status, 1, lines)
+        self.assertEqual(lines[-1], "40 arcs, 4 failed")
+        self.assertFails(lines, f"{RESET_Q_N}/cell_rise", "delay",
+                         "edge at which it asserts is unknown")
+
+
 # ----------------------------------------------------------------------------
 # Record with a stand-in slipcq
 # ----------------------------------------------------------------------------
@@ -645,7 +787,8 @@ else:
         if word.startswith("--"):
             break
         outputs.append(word)
-    key = " ".join(["delay", cell, option("--slew"), option("--load"), *outputs])
+    related = option("--related") if "--related" in arguments else "-"
+    key = " ".join(["delay", cell, related, option("--slew"), option("--load"), *outputs])
 answer = json.loads((Path(__file__).parent / "answers.json").read_text())[key]
 sys.stdout.write(answer["stdout"])
 sys.exit(answer["status"])
@@ -668,23 +811,23 @@ class RecordTest(unittest.TestCase):
                                        {"case_dff": cls.cell})
         cls.point_runs = sorted(plan.point_runs)
         cls.delay_runs = sorted(plan.delay_runs)
-        pairs = sorted({(data, clock) for _, _, _, data, clock in cls.point_runs})
-        loads = [(slew, load) for _, slew, load in cls.delay_runs]
+        pairs = sorted({(data, clock) for *_, data, clock in cls.point_runs})
+        loads = [(slew, load) for _, _, slew, load in cls.delay_runs]
         with tempfile.TemporaryDirectory() as folder:
             cls.constraints = {
                 library.kind: dict(zip(pairs, unseen.sta_constraints(
                     library.path, cls.cell, "D",
-                    [unseen.ConstraintPoint("case_dff", data, clock, None)
+                    [unseen.ConstraintPoint("case_dff", "D", data, clock, None)
                      for data, clock in pairs], Path(folder), f"c_{library.kind}")))
                 for library in cls.libraries}
             cls.delays = dict(zip(loads, unseen.sta_delays(
                 NOTES, cls.cell, ("Q",),
-                [unseen.DelayPoint("case_dff", slew, load) for slew, load in loads],
+                [unseen.DelayPoint("case_dff", "CLK", slew, load) for slew, load in loads],
                 Path(folder), "d")))
 
     def answers(self):
         found = {}
-        for cell, pin, edge, data, clock in self.point_runs:
+        for cell, pin, label, edge, data, clock in self.point_runs:
             text = f"data_slew_ns = {data}\nclock_slew_ns = {clock}\nedge = {edge}\n"
             for search, kind, check in (("setup", "notes", "setup"), ("hold", "notes", "hold"),
                                         ("pushout_setup", "pushout", "setup"),
@@ -692,10 +835,10 @@ class RecordTest(unittest.TestCase):
                 value = self.constraints[kind][(data, clock)][f"{check}_{edge}"]
                 text += (f"{search}_ps = {value + self.OFFSETS[search]}\n{search}_ok = 1\n"
                          f"{search}_at_window_end = 0\n")
-            found[f"point {cell} {pin} {edge} {data} {clock}"] = text
-        for cell, slew, load in self.delay_runs:
+            found[f"point {cell} {label} {edge} {data} {clock}"] = text
+        for cell, related, slew, load in self.delay_runs:
             values = self.delays[(slew, load)]
-            found[f"delay {cell} {slew} {load} Q"] = "".join(
+            found[f"delay {cell} - {slew} {load} Q"] = "".join(
                 f"Q_{quantity}_ps = {values[('Q', quantity)] * self.DELAY_SCALE}\n"
                 for quantity in unseen.DELAY_QUANTITIES)
         return {key: {"stdout": text, "status": 0} for key, text in found.items()}
@@ -713,7 +856,7 @@ class RecordTest(unittest.TestCase):
                                           "--liberty", *map(str, libraries),
                                           "--work", str(folder / "work"), "--jobs", "2",
                                           "--out", str(folder / "record.tsv"),
-                                          "--cells", str(CELLS)])
+                                          "--cells", str(CELLS), "--corner", str(CASE_CORNER)])
             record = folder / "record.tsv"
             text = record.read_text() if record.exists() else None
             return status, out.getvalue().splitlines(), text
@@ -747,8 +890,8 @@ class RecordTest(unittest.TestCase):
 
     def test_flagged_search_is_a_miss(self):
         answers = self.answers()
-        cell, pin, edge, data, clock = self.point_runs[0]
-        key = f"point {cell} {pin} {edge} {data} {clock}"
+        cell, pin, label, edge, data, clock = self.point_runs[0]
+        key = f"point {cell} {label} {edge} {data} {clock}"
         answers[key]["stdout"] = answers[key]["stdout"].replace(
             "pushout_hold_at_window_end = 0", "pushout_hold_at_window_end = 1")
         status, lines, text = self.run_record(answers)
@@ -761,8 +904,8 @@ class RecordTest(unittest.TestCase):
 
     def test_failed_delay_run_misses_every_delay_arc(self):
         answers = self.answers()
-        cell, slew, load = self.delay_runs[0]
-        answers[f"delay {cell} {slew} {load} Q"] = {"stdout": "", "status": 1}
+        cell, related, slew, load = self.delay_runs[0]
+        answers[f"delay {cell} - {slew} {load} Q"] = {"stdout": "", "status": 1}
         status, lines, text = self.run_record(answers)
         self.assertEqual(status, 1)
         self.assertEqual(lines[-1], "12 arcs, 4 missed")
@@ -806,7 +949,7 @@ class RecordTest(unittest.TestCase):
         self.assertEqual(lines[-1], "10 arcs, 2 missed")
         for table in ("cell_rise", "rise_transition"):
             self.assertIn(f"MISS case_dff/Q_N/RESET_B/clear/{table} delay - % bound - "
-                          "(no direct run for timing type clear)", lines)
+                          "(Q_N is not an output of case_dff)", lines)
         self.assertIn("\tmiss\t-\t", text)
 
     def test_unknown_library_fails_without_record(self):
@@ -816,6 +959,243 @@ class RecordTest(unittest.TestCase):
             status, lines, text = self.run_record(self.answers(), (odd,))
         self.assertEqual((status, lines, text), (2, ["0 arcs, 1 failed"], None))
 
+
+class ScanRecordTest(unittest.TestCase):
+    """Record on the scan case. SCE is searched in two states and the larger
+    value is compared, and the clear and preset arcs come from slipcq delay
+    --related."""
+
+    OFFSETS = RecordTest.OFFSETS
+    DELAY_SCALE = D("1.02")
+
+    # Every state but the larger answers this much less, which would miss
+    # the bound if record took it
+    STATE_GAP = D("12")
+
+    run_record = RecordTest.run_record
+
+    @classmethod
+    def setUpClass(cls):
+        cls.libraries = libraries_of(SCAN_NOTES, SCAN_PUSHOUT)
+        cls.cell = unseen.read_cell("case_sdff", CELLS)
+        plan, _ = arc_record.plan_rows(arc_record.written_arcs(cls.libraries),
+                                       {"case_sdff": cls.cell})
+        cls.point_runs = sorted(plan.point_runs)
+        cls.delay_runs = sorted(plan.delay_runs)
+        cls.constraints = {}
+        cls.delays = {}
+        with tempfile.TemporaryDirectory() as folder:
+            for pin in cls.cell.constrained:
+                pairs = sorted({(data, clock) for _, mine, _, _, data, clock in cls.point_runs
+                                if mine == pin})
+                points = [unseen.ConstraintPoint("case_sdff", pin, data, clock, None)
+                          for data, clock in pairs]
+                for library in cls.libraries:
+                    cls.constraints[(library.kind, pin)] = dict(zip(pairs, unseen.sta_constraints(
+                        library.path, cls.cell, pin, points, Path(folder),
+                        f"c_{library.kind}_{pin}")))
+            for related in ("CLK", "RESET_B", "SET_B"):
+                loads = [(slew, load) for _, mine, slew, load in cls.delay_runs
+                         if mine == related]
+                cls.delays[related] = dict(zip(loads, unseen.sta_delays(
+                    SCAN_NOTES, cls.cell, ("Q", "Q_N"),
+                    [unseen.DelayPoint("case_sdff", related, slew, load) for slew, load in loads],
+                    Path(folder), f"d_{related}", related)))
+
+    def answers(self, larger=0, extra=None, scales=None):
+        """State number 'larger' of SCE answers OpenSTA's value plus the
+        offset and any extra of its search, the other STATE_GAP less. Delay
+        tables answer OpenSTA's value times DELAY_SCALE, or their own scale."""
+        extra = extra or {}
+        scales = scales or {}
+        found = {}
+        for cell, pin, label, edge, data, clock in self.point_runs:
+            labels = [state.label for state in self.cell.states[pin]]
+            number_ = labels.index(label) if len(labels) > 1 else larger
+            text = f"data_slew_ns = {data}\nclock_slew_ns = {clock}\nedge = {edge}\n"
+            for search, kind, check in (("setup", "notes", "setup"), ("hold", "notes", "hold"),
+                                        ("pushout_setup", "pushout", "setup"),
+                                        ("pushout_hold", "pushout", "hold")):
+                value = (self.constraints[(kind, pin)][(data, clock)][f"{check}_{edge}"]
+                         + self.OFFSETS[search])
+                if number_ != larger:
+                    value -= self.STATE_GAP
+                elif pin == "SCE":
+                    value += extra.get(search, 0)
+                text += (f"{search}_ps = {value}\n{search}_ok = 1\n"
+                         f"{search}_at_window_end = 0\n")
+            found[f"point {cell} {label} {edge} {data} {clock}"] = text
+        for cell, related, slew, load in self.delay_runs:
+            values = self.delays[related][(slew, load)]
+            text = ""
+            for output in ("Q", "Q_N"):
+                arc = self.cell.async_arc(related, output)
+                for quantity in arc.quantities if arc else unseen.DELAY_QUANTITIES:
+                    scale = scales.get((related, output, quantity), self.DELAY_SCALE)
+                    text += f"{output}_{quantity}_ps = {values[(output, quantity)] * scale}\n"
+                if arc:
+                    text += f"{output}_slowest_state = CLK=0 data=1\n"
+            name = "-" if related == "CLK" else related
+            found[f"delay {cell} {name} {slew} {load} Q Q_N"] = text
+        return {key: {"stdout": text, "status": 0} for key, text in found.items()}
+
+    def record(self, answers, libraries=(SCAN_NOTES, SCAN_PUSHOUT)):
+        return self.run_record(answers, libraries)
+
+    def test_runs_per_state_and_related_pin(self):
+        labels = {label for _, pin, label, *_ in self.point_runs if pin == "SCE"}
+        self.assertEqual(labels, {"SCE(D=1,SCD=0)", "SCE(D=0,SCD=1)"})
+        self.assertEqual({label for _, pin, label, *_ in self.point_runs if pin == "SCD"},
+                         {"SCD"})
+        # Three pins, two edges, three points, and SCE twice
+        self.assertEqual(len(self.point_runs), 24)
+        self.assertEqual(sorted({related for _, related, _, _ in self.delay_runs}),
+                         ["CLK", "RESET_B", "SET_B"])
+        self.assertEqual(len(self.delay_runs), 9)
+
+    def test_bounds_in_both_state_orders(self):
+        # The larger SCE state answers OpenSTA plus 5 ps or 5.001 ps, the
+        # first state in one run and the second in the other. The clear and
+        # preset delays are 150 ps and more, so 5 % of the direct value is
+        # above the 2 ps floor: 1.0526 and 0.9524 times OpenSTA's value are
+        # inside it, 1.0527 and 0.9523 times just past it.
+        inside = {("RESET_B", "Q", "cell_fall"): D("1.0526"),
+                  ("SET_B", "Q", "cell_rise"): D("0.9524")}
+        status, lines, text = self.record(self.answers(0, {"setup": D("3")}, inside))
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines[-1], "40 arcs, 0 missed")
+        self.assertIn(f"PASS {SCE_SETUP_RISE} min_dq +5.000 ps bound 5.000", lines)
+        self.assertIn(f"PASS {RESET_Q}/cell_fall delay +4.998 % bound 5.000", lines)
+        self.assertIn(f"PASS {SET_Q}/cell_rise delay -4.998 % bound 5.000", lines)
+        status, lines = run_check([SCAN_NOTES, SCAN_PUSHOUT], record=text)
+        self.assertEqual(status, 0, lines)
+
+        past = {("RESET_B", "Q", "cell_fall"): D("1.0527"),
+                ("SET_B", "Q", "cell_rise"): D("0.9523"),
+                ("SET_B", "Q_N", "cell_fall"): D("0.9523")}
+        status, lines, text = self.record(self.answers(1, {"setup": D("3.001")}, past))
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "40 arcs, 5 missed")
+        missed = [line for line in lines if line.startswith("MISS ")]
+        setups = [line for line in missed if "/SCE/" in line]
+        self.assertEqual(len(setups), 2, missed)
+        self.assertTrue(all("/setup_rising/" in line and " min_dq +5.001 ps " in line
+                            and "SCE(D=1,SCD=0)" in line and "SCE(D=0,SCD=1)" in line
+                            for line in setups), setups)
+        for arc, table, error in ((RESET_Q, "cell_fall", "+5.007"),
+                                  (SET_Q, "cell_rise", "-5.009"),
+                                  (SET_Q_N, "cell_fall", "-5.009")):
+            self.assertTrue(any(line.startswith(f"MISS {arc}/{table} delay {error} % ")
+                                and "slowest CLK=0 data=1" in line for line in missed), missed)
+
+    def changed_answer(self, answers, prefix, old, new):
+        key = next(key for key in sorted(answers) if key.startswith(prefix))
+        self.assertIn(old, answers[key]["stdout"])
+        answers[key]["stdout"] = answers[key]["stdout"].replace(old, new, 1)
+
+    def test_failed_state_and_async_output_without_state(self):
+        # Every run of the second SCE state fails, and one SET_B run prints
+        # no slowest state for Q_N
+        answers = self.answers()
+        for key in answers:
+            if "SCE(D=0,SCD=1)" in key:
+                answers[key] = {"stdout": "", "status": 1}
+        self.changed_answer(answers, "delay case_sdff SET_B ",
+                            "Q_N_slowest_state = CLK=0 data=1\n", "")
+        status, lines, text = self.record(answers)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "40 arcs, 12 missed")
+        missed = [line for line in lines if line.startswith("MISS ")]
+        scan_enable = [line for line in missed if line.startswith("MISS case_sdff/SCE/")]
+        self.assertEqual(len(scan_enable), 8, missed)
+        self.assertTrue(all("SCE(D=0,SCD=1): slipcq exit 1" in line for line in scan_enable))
+        set_pin = [line for line in missed if "/SET_B/" in line]
+        self.assertEqual(len(set_pin), 4, missed)
+        self.assertTrue(all("no Q_N_slowest_state" in line for line in set_pin), set_pin)
+
+    def test_flagged_state_and_garbled_async_value(self):
+        answers = self.answers(larger=1)
+        cell, pin, label, edge, data, clock = next(run for run in self.point_runs
+                                                   if run[2] == "SCE(D=1,SCD=0)")
+        key = f"point {cell} {label} {edge} {data} {clock}"
+        answers[key]["stdout"] = answers[key]["stdout"].replace(
+            "\nhold_at_window_end = 0", "\nhold_at_window_end = 1")
+        self.changed_answer(answers, "delay case_sdff RESET_B ", "Q_cell_fall_ps = ",
+                            "Q_cell_fall_ps = x")
+        status, lines, text = self.record(answers)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "40 arcs, 5 missed")
+        self.assertTrue(any(line.startswith(f"MISS case_sdff/SCE/CLK/hold_rising/{edge}_"
+                                            "constraint glitch")
+                            and "SCE(D=1,SCD=0): hold search at window end" in line
+                            for line in lines), lines)
+        reset_pin = [line for line in lines if line.startswith("MISS ") and "/RESET_B/" in line]
+        self.assertEqual(len(reset_pin), 4, lines)
+        self.assertTrue(all("is not a number" in line for line in reset_pin), reset_pin)
+
+    def test_missing_or_garbled_description_misses_every_row(self):
+        good = (CELLS / "case_sdff.toml").read_text()
+        cases = {
+            "missing": None,
+            "state of an unconstrained pin": good.replace('pin  = "SCD"', 'pin  = "SCX"'),
+            "state level": good.replace("side = { D = 1, SCD = 0 }", "side = { D = 2, SCD = 0 }"),
+            "same state twice": good.replace("side = { D = 0, SCD = 1 }",
+                                             "side = { SCD = 0, D = 1 }"),
+            "clear": good.replace('clear             = "!RESET_B"',
+                                  'clear             = "!RESET_B & !SCE"'),
+        }
+        for what, description in cases.items():
+            with self.subTest(what=what), tempfile.TemporaryDirectory() as folder:
+                if description is not None:
+                    (Path(folder) / "case_sdff.toml").write_text(description)
+                answers = self.answers()
+                with contextlib.redirect_stdout(io.StringIO()):
+                    status, lines, text = self.run_record_in(answers, folder)
+                self.assertEqual(status, 1)
+                self.assertEqual(lines[-1], "40 arcs, 40 missed")
+
+    def run_record_in(self, answers, cells):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            fake = folder / "slipcq"
+            fake.write_text(f"#!{sys.executable}\n" + FAKE_SLIPCQ)
+            fake.chmod(0o755)
+            (folder / "answers.json").write_text(json.dumps(answers))
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+                status = arc_record.main(["record", "--slipcq", str(fake),
+                                          "--liberty", str(SCAN_NOTES), str(SCAN_PUSHOUT),
+                                          "--work", str(folder / "work"), "--jobs", "2",
+                                          "--out", str(folder / "record.tsv"),
+                                          "--cells", str(cells), "--corner", str(CASE_CORNER)])
+            record = folder / "record.tsv"
+            text = record.read_text() if record.exists() else None
+            return status, out.getvalue().splitlines(), text
+
+    def test_wrong_type_and_wrong_edge(self):
+        # RESET_B to Q_N typed clear has no direct run, and SET_B to Q with
+        # the wrong sense makes OpenSTA's SET_B arcs start on the rising edge
+        set_q = ('related_pin : "SET_B";\n        timing_type : preset;\n'
+                 '        timing_sense : negative_unate;')
+        libraries = []
+        with tempfile.TemporaryDirectory() as folder:
+            for path in (SCAN_NOTES, SCAN_PUSHOUT):
+                changed = edited(path.read_text(), RESET_Q_N_GROUP, RESET_Q_N_GROUP.replace(
+                    "timing_type : preset", "timing_type : clear"))
+                changed = edited(changed, set_q, set_q.replace("negative", "positive"))
+                libraries.append(Path(folder) / path.name)
+                libraries[-1].write_text(changed)
+            status, lines, text = self.record(self.answers(), libraries)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "40 arcs, 6 missed")
+        for table in ("cell_rise", "rise_transition"):
+            self.assertIn(f"MISS case_sdff/Q_N/RESET_B/clear/{table} delay - % bound - "
+                          "(RESET_B to Q_N is a preset arc, because Q_N rises when RESET_B "
+                          "asserts)", lines)
+        set_pin = [line for line in lines if line.startswith("MISS ") and "/SET_B/" in line]
+        self.assertEqual(len(set_pin), 4, lines)
+        self.assertTrue(all("arc from SET_B to Q starts on its rise edge" in line
+                            for line in set_pin), set_pin)
 
 def main():
     return run_tests(sys.modules[__name__])

@@ -16,14 +16,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mapping  # noqa: E402
 from gate_common import run_tests  # noqa: E402
 
-ROOT   = Path(__file__).resolve().parents[2]
-SAMPLE = ROOT / "lib" / "sample" / "slipcq_sg13g2_typ_1p20V_25C_notes.lib"
+ROOT      = Path(__file__).resolve().parents[2]
+SAMPLE    = ROOT / "lib" / "sample" / "slipcq_sg13g2_typ_1p20V_25C_notes.lib"
+SCAN_FOUR = ROOT / "tests" / "cases" / "mapping" / "scan_four.lib"
 
 CELL        = "sg13g2_dfrbp_1"
 CLONE       = "sg13g2_dfrbp_2"
+SCAN        = "sg13g2_sdfbbp_1"
+SCAN_ROW    = f"slipcq:mapping:{SCAN}"
+TOP         = "counter"
 FF_GROUP_RE = re.compile(r"\n[ \t]*ff[ \t]*\([^)]*\)[ \t]*\{[^}]*\}")
 
-DESIGN_FLOPS = 5   # synth/counter.v
+DESIGN_FLOPS    = 5   # synth/counter.v
+SET_CLEAR_FLOPS = 4   # synth/set_clear.v
+
+PENDING_HEAD = "# Open items of a test\nslipcq:cell:other   not characterized yet\n"
 
 
 def group_span(text, head):
@@ -53,32 +60,60 @@ def without_group(text, head):
     return text[:start] + text[end:]
 
 
-def one_flop(text):
-    """The library header with CELL as its only cell"""
-    start, end = group_span(text, f"  cell ({CELL})")
+def one_flop(text, cell=CELL):
+    """The library header with cell as its only cell"""
+    start, end = group_span(text, f"  cell ({cell})")
     return text[:text.index("\n  cell (")] + "\n" + text[start:end] + "\n}\n"
+
+
+def scan_only(text):
+    return one_flop(text, SCAN)
+
+
+def without_test_cell(text):
+    return without_group(text, "    test_cell ()")
 
 
 # ----------------------------------------------------------------------------
 # Netlist reports
 # ----------------------------------------------------------------------------
-def gate_cell(kind):
-    return {"type": kind, "parameters": {}, "connections": {}}
+BLACKBOX  = {"blackbox": "00000000000000000000000000000001"}
+FLOP_PINS = {"CLK": "input", "D": "input", "RESET_B": "input", "Q": "output", "Q_N": "output"}
+SCAN_PINS = dict(FLOP_PINS, SCD="input", SCE="input", SET_B="input")
 
 
-def report(library_cells, generic_flops, extra=()):
+def gate_cell(kind, connections=None):
+    return {"type": kind, "parameters": {}, "connections": connections or {}}
+
+
+def library_module(pins):
+    ports = {pin: {"direction": direction, "bits": [index + 2]}
+             for index, (pin, direction) in enumerate(pins.items())}
+    return {"attributes": BLACKBOX, "ports": ports, "cells": {}, "netnames": {}}
+
+
+def wired(pins, **levels):
+    """Connections of an instance, each pin on a net of its own unless given
+    a level"""
+    return {pin: [levels[pin]] if pin in levels else [index + 10]
+            for index, pin in enumerate(pins)}
+
+
+def report(library_cells, generic_flops, extra=(), scan_cells=()):
     cells = {}
     for index in range(library_cells):
-        cells[f"count_reg_{index}"] = gate_cell(CELL)
+        cells[f"count_reg_{index}"] = gate_cell(CELL, wired(FLOP_PINS))
     for index in range(generic_flops):
         cells[f"left_reg_{index}"] = gate_cell("$_DFF_PN0_")
+    for index, connections in enumerate(scan_cells):
+        cells[f"scan_reg_{index}"] = gate_cell(SCAN, connections)
     for index, kind in enumerate(("$_XOR_", "$_ANDNOT_", "$_MUX_", "$_NOT_") + tuple(extra)):
         cells[f"logic_{index}"] = gate_cell(kind)
     modules = {
-        mapping.TOP: {"attributes": {"top": "00000000000000000000000000000001"},
-                      "ports": {}, "cells": cells, "netnames": {}},
-        CELL: {"attributes": {"blackbox": "00000000000000000000000000000001"},
-               "ports": {}, "cells": {}, "netnames": {}},
+        TOP: {"attributes": {"top": "00000000000000000000000000000001"},
+              "ports": {}, "cells": cells, "netnames": {}},
+        CELL: library_module(FLOP_PINS),
+        SCAN: library_module(SCAN_PINS),
     }
     return json.dumps({"creator": "Yosys", "modules": modules})
 
@@ -86,17 +121,17 @@ def report(library_cells, generic_flops, extra=()):
 class CountTest(unittest.TestCase):
 
     def test_one_unmapped_flop_fails(self):
-        unmapped, instances = mapping.count_mapped(report(DESIGN_FLOPS - 1, 1), mapping.TOP)
+        unmapped, instances = mapping.count_mapped(report(DESIGN_FLOPS - 1, 1), TOP)
         self.assertEqual((unmapped, instances), (1, {CELL: DESIGN_FLOPS - 1}))
         self.assertFalse(mapping.judge(DESIGN_FLOPS, unmapped, instances, CELL))
 
     def test_zero_unmapped_flops_pass(self):
-        unmapped, instances = mapping.count_mapped(report(DESIGN_FLOPS, 0), mapping.TOP)
+        unmapped, instances = mapping.count_mapped(report(DESIGN_FLOPS, 0), TOP)
         self.assertEqual((unmapped, instances), (0, {CELL: DESIGN_FLOPS}))
         self.assertTrue(mapping.judge(DESIGN_FLOPS, unmapped, instances, CELL))
 
     def test_one_flop_short_fails(self):
-        unmapped, instances = mapping.count_mapped(report(DESIGN_FLOPS - 1, 0), mapping.TOP)
+        unmapped, instances = mapping.count_mapped(report(DESIGN_FLOPS - 1, 0), TOP)
         self.assertFalse(mapping.judge(DESIGN_FLOPS, unmapped, instances, CELL))
 
     def test_flops_on_another_cell_fail(self):
@@ -108,16 +143,16 @@ class CountTest(unittest.TestCase):
 
     def test_coarse_flop_counts_its_width(self):
         netlist = json.loads(report(0, 0))
-        netlist["modules"][mapping.TOP]["cells"]["count"] = {
+        netlist["modules"][TOP]["cells"]["count"] = {
             "type": "$adff",
             "parameters": {"WIDTH": "00000000000000000000000000000100"},
             "connections": {}}
-        self.assertEqual(mapping.count_mapped(json.dumps(netlist), mapping.TOP), (4, {}))
-        self.assertEqual(mapping.count_generic(json.dumps(netlist), mapping.TOP), 4)
+        self.assertEqual(mapping.count_mapped(json.dumps(netlist), TOP), (4, {}))
+        self.assertEqual(mapping.count_generic(json.dumps(netlist), TOP), 4)
 
     def test_latch_counts_as_unmapped(self):
         unmapped, _ = mapping.count_mapped(report(DESIGN_FLOPS, 0, ("$_DLATCH_P_",)),
-                                           mapping.TOP)
+                                           TOP)
         self.assertEqual(unmapped, 1)
 
     def test_design_without_flops_fails(self):
@@ -126,7 +161,7 @@ class CountTest(unittest.TestCase):
 
     def test_garbled_report_fails(self):
         with self.assertRaises(mapping.GateError):
-            mapping.count_mapped(report(DESIGN_FLOPS, 0)[:-40], mapping.TOP)
+            mapping.count_mapped(report(DESIGN_FLOPS, 0)[:-40], TOP)
 
     def test_report_without_top_fails(self):
         with self.assertRaises(mapping.GateError):
@@ -135,19 +170,70 @@ class CountTest(unittest.TestCase):
     def test_report_without_library_cells_fails(self):
         netlist = json.loads(report(DESIGN_FLOPS, 0))
         del netlist["modules"][CELL]
+        del netlist["modules"][SCAN]
         with self.assertRaises(mapping.GateError):
-            mapping.count_mapped(json.dumps(netlist), mapping.TOP)
+            mapping.count_mapped(json.dumps(netlist), TOP)
 
     def test_unknown_cell_type_fails(self):
         with self.assertRaises(mapping.GateError):
-            mapping.count_mapped(report(DESIGN_FLOPS, 0, ("$_AOI3_",)), mapping.TOP)
+            mapping.count_mapped(report(DESIGN_FLOPS, 0, ("$_AOI3_",)), TOP)
+
+    def test_driven_inputs_pass(self):
+        self.assertEqual(mapping.count_mapped(report(DESIGN_FLOPS, 0), TOP),
+                         (0, {CELL: DESIGN_FLOPS}))
+
+    def test_undriven_input_fails(self):
+        for pin in ("CLK", "RESET_B"):
+            for connections in ({}, {pin: []}, {pin: ["x"]}, {pin: ["z"]}):
+                netlist = json.loads(report(DESIGN_FLOPS, 0))
+                cell = netlist["modules"][TOP]["cells"]["count_reg_1"]
+                cell["connections"] = dict(wired(FLOP_PINS), **connections)
+                if not connections:
+                    del cell["connections"][pin]
+                with self.subTest(pin=pin, connections=connections), \
+                        self.assertRaises(mapping.GateError):
+                    mapping.count_mapped(json.dumps(netlist), TOP)
+
+    def test_unconnected_output_passes(self):
+        netlist = json.loads(report(DESIGN_FLOPS, 0))
+        del netlist["modules"][TOP]["cells"]["count_reg_0"]["connections"]["Q_N"]
+        self.assertEqual(mapping.count_mapped(json.dumps(netlist), TOP),
+                         (0, {CELL: DESIGN_FLOPS}))
+
+    def test_tied_scan_pins_pass(self):
+        text = report(0, 0, scan_cells=[wired(SCAN_PINS, SCD="0", SCE="0")] * 2)
+        ties = {SCAN: {"SCD": 0, "SCE": 0}}
+        self.assertEqual(mapping.count_mapped(text, TOP, ties), (0, {SCAN: 2}))
+
+    def test_scan_pin_off_its_level_fails(self):
+        ties = {SCAN: {"SCD": 0, "SCE": 0}}
+        cases = {
+            "high":     wired(SCAN_PINS, SCD="0", SCE="1"),
+            "net":      wired(SCAN_PINS, SCD="0"),
+            "floating": wired(SCAN_PINS, SCD="0", SCE="x"),
+        }
+        for name, connections in cases.items():
+            text = report(0, 0, scan_cells=[wired(SCAN_PINS, SCD="0", SCE="0"), connections])
+            with self.subTest(name=name), self.assertRaises(mapping.GateError):
+                mapping.count_mapped(text, TOP, ties)
+
+    def test_tie_of_a_pin_the_cell_lacks_fails(self):
+        text = report(0, 0, scan_cells=[wired(SCAN_PINS, SCD="0", SCE="0")])
+        with self.assertRaises(mapping.GateError):
+            mapping.count_mapped(text, TOP, {SCAN: {"SCD": 0, "SCE": 0, "TE": 0}})
+
+    def test_library_cell_without_ports_fails(self):
+        netlist = json.loads(report(DESIGN_FLOPS, 0))
+        del netlist["modules"][CELL]["ports"]
+        with self.assertRaises(mapping.GateError):
+            mapping.count_mapped(json.dumps(netlist), TOP)
 
     def test_garbled_width_fails(self):
         netlist = json.loads(report(0, 0))
-        netlist["modules"][mapping.TOP]["cells"]["count"] = {
+        netlist["modules"][TOP]["cells"]["count"] = {
             "type": "$dff", "parameters": {"WIDTH": "four"}, "connections": {}}
         with self.assertRaises(mapping.GateError):
-            mapping.count_mapped(json.dumps(netlist), mapping.TOP)
+            mapping.count_mapped(json.dumps(netlist), TOP)
 
 
 # ----------------------------------------------------------------------------
@@ -179,10 +265,15 @@ library (test) {
 """
 
 
+def names(cells):
+    return [cell.names[0] for cell in cells]
+
+
 class LibertyTest(unittest.TestCase):
 
     def test_cells_with_an_ff_group(self):
-        self.assertEqual(mapping.flip_flop_cells(LIBRARY), (["flop"], {}))
+        cells, broken = mapping.flip_flop_cells(LIBRARY)
+        self.assertEqual((names(cells), broken), (["flop"], {}))
 
     def test_clocked_cell_without_ff_group_is_broken(self):
         text = LIBRARY.replace('ff (IQ,IQN) { clocked_on : "CLK"; next_state : "D"; }', "")
@@ -192,8 +283,24 @@ class LibertyTest(unittest.TestCase):
 
     def test_sample_library_holds_the_first_flip_flop(self):
         cells, broken = mapping.flip_flop_cells(SAMPLE.read_text())
-        self.assertIn(CELL, cells)
+        self.assertIn(CELL, names(cells))
         self.assertEqual(broken, {})
+
+    def test_test_cell_storage_is_not_a_cell(self):
+        cells, broken = mapping.flip_flop_cells(SCAN_FOUR.read_text())
+        self.assertEqual(names(cells), [CELL, CLONE, "sg13g2_dfrbpq_1", SCAN])
+        self.assertEqual(broken, {})
+
+    def test_designs_follow_the_storage_group(self):
+        cells = {cell.names[0]: cell for cell in mapping.flip_flop_cells(SCAN_FOUR.read_text())[0]}
+        tops = lambda name: [design.top for design in
+                             mapping.designs_for(cells[name].children("ff")[0])]
+        self.assertEqual(tops(CELL), ["counter"])
+        self.assertEqual(tops(SCAN), ["counter", "set_clear"])
+        preset_only = mapping.Group("ff", ["IQ", "IQN"])
+        preset_only.attributes = {"preset": "!SET_B", "next_state": "D"}
+        self.assertEqual([design.top for design in mapping.designs_for(preset_only)],
+                         ["counter"])
 
     def test_garbled_libraries_fail(self):
         cases = {
@@ -212,14 +319,204 @@ class LibertyTest(unittest.TestCase):
 
 
 # ----------------------------------------------------------------------------
+# Functions
+# ----------------------------------------------------------------------------
+SCAN_NEXT = "(SCE*SCD)+(!SCE*D)"
+
+
+def truth(text, order):
+    """Values of a function over every input, the first name of order as the
+    lowest bit"""
+    function = mapping.Function(text, "test")
+    table = []
+    for index in range(1 << len(order)):
+        values = {name: bool(index >> bit & 1) for bit, name in enumerate(order)}
+        table.append(int(function.value(values)))
+    return table
+
+
+class FunctionTest(unittest.TestCase):
+
+    def test_scan_mux(self):
+        function = mapping.Function(SCAN_NEXT, "test")
+        self.assertEqual(function.names, {"SCE", "SCD", "D"})
+        self.assertEqual(truth(SCAN_NEXT, ("D", "SCD", "SCE")), [0, 1, 0, 1, 0, 0, 1, 1])
+
+    def test_operators(self):
+        self.assertEqual(truth("A B", "AB"), [0, 0, 0, 1])
+        self.assertEqual(truth("A&B", "AB"), [0, 0, 0, 1])
+        self.assertEqual(truth("A|B", "AB"), [0, 1, 1, 1])
+        self.assertEqual(truth("A^B", "AB"), [0, 1, 1, 0])
+        self.assertEqual(truth("A'", "A"), [1, 0])
+        self.assertEqual(truth("!!A", "A"), [0, 1])
+        self.assertEqual(truth("A*1+0", "A"), [0, 1])
+
+    def test_precedence(self):
+        self.assertEqual(truth("A+B*C", "ABC"), truth("A+(B*C)", "ABC"))
+        self.assertEqual(truth("!A*B", "AB"), truth("(!A)*B", "AB"))
+        self.assertEqual(truth("A*B^C", "ABC"), truth("A*(B^C)", "ABC"))
+        self.assertEqual(truth("(A+B)'", "AB"), [1, 0, 0, 0])
+        self.assertNotEqual(truth("A+B*C", "ABC"), truth("(A+B)*C", "ABC"))
+
+    def test_garbled_functions_fail(self):
+        for text in ("", "(A*B", "A*B)", "A+", "A**B", "A#B", "+A", "!", "()"):
+            with self.subTest(text=text), self.assertRaises(mapping.GateError):
+                mapping.Function(text, "test")
+
+    def test_same_function_with_the_scan_enable_idle(self):
+        scan = mapping.Function(SCAN_NEXT, "test")
+        plain = mapping.Function("D", "test")
+        state = ["IQ", "IQN"]
+        self.assertTrue(mapping.same_function(scan, plain, state, {"SCE": 0, "SCD": 0}))
+        self.assertFalse(mapping.same_function(scan, plain, state, {"SCE": 1, "SCD": 0}))
+        swapped = mapping.Function("(SCE*D)+(!SCE*SCD)", "test")
+        self.assertFalse(mapping.same_function(swapped, plain, state, {"SCE": 0, "SCD": 0}))
+        self.assertFalse(mapping.same_function(plain, swapped, state, {"SCE": 0, "SCD": 0}))
+
+    def test_same_function_reads_the_stored_state(self):
+        state = ["IQ", "IQN"]
+        enable = mapping.Function("(EN*D)+(!EN*IQ)", "test")
+        negated = mapping.Function("(EN*D)+(!EN*!IQN)", "test")
+        self.assertTrue(mapping.same_function(enable, negated, state, {}))
+        self.assertFalse(mapping.same_function(enable, mapping.Function("D", "test"), state, {}))
+
+
+# ----------------------------------------------------------------------------
+# Scan cells
+# ----------------------------------------------------------------------------
+def scan_cell(text):
+    cells, _ = mapping.flip_flop_cells(text)
+    return {cell.names[0]: cell for cell in cells}[SCAN]
+
+
+def scan_text(old, new, count=1):
+    text = SCAN_FOUR.read_text()
+    start, end = group_span(text, f"  cell ({SCAN})")
+    cell = text[start:end]
+    if cell.count(old) < count:
+        raise ValueError(f"'{old}' is not in the scan cell {count} times")
+    return text[:start] + cell.replace(old, new, count) + text[end:]
+
+
+class ScanViewTest(unittest.TestCase):
+
+    def test_view_of_the_scan_cell(self):
+        view = mapping.scan_view(scan_cell(SCAN_FOUR.read_text()))
+        self.assertEqual(view.cell, SCAN)
+        self.assertEqual(view.ties, {"SCD": 0, "SCE": 0})
+        self.assertEqual(view.shown(), "SCD:0,SCE:0")
+        self.assertEqual(view.ff.attributes["next_state"], "D")
+        self.assertNotIn("SCE", view.text)
+        self.assertNotIn("SCD", view.text)
+        library = mapping.parse_liberty(view.text, "view")
+        cell = library.children("cell")[0]
+        self.assertEqual(list(mapping.pin_groups(cell, "view")),
+                         ["CLK", "D", "RESET_B", "SET_B", "Q", "Q_N"])
+        ff = cell.children("ff")[0]
+        self.assertEqual(ff.attributes, {
+            "clear": "!RESET_B", "clear_preset_var1": "H", "clear_preset_var2": "L",
+            "clocked_on": "CLK", "next_state": "D", "preset": "!SET_B"})
+        self.assertEqual(cell.attributes, {"area": "63.504"})
+
+    def test_view_keeps_dont_use(self):
+        text = scan_text("    area : 63.504;", "    area : 63.504;\n    dont_use : true;")
+        cell = mapping.parse_liberty(mapping.scan_view(scan_cell(text)).text).children("cell")[0]
+        self.assertEqual(cell.attributes, {"area": "63.504", "dont_use": "true"})
+
+    def test_cells_without_test_cell_have_no_view(self):
+        cells, _ = mapping.flip_flop_cells(SCAN_FOUR.read_text())
+        for cell in cells[:3]:
+            self.assertIsNone(mapping.scan_view(cell))
+        self.assertIsNone(mapping.scan_view(scan_cell(without_test_cell(SCAN_FOUR.read_text()))))
+
+    def test_inverted_scan_enable_is_tied_high(self):
+        text = scan_text("signal_type : test_scan_enable;",
+                         "signal_type : test_scan_enable_inverted;")
+        text = text.replace(SCAN_NEXT, "(!SCE*SCD)+(SCE*D)")
+        self.assertEqual(mapping.scan_view(scan_cell(text)).ties, {"SCD": 0, "SCE": 1})
+
+    def test_inconsistent_test_cells_fail(self):
+        cases = {
+            "enable inverted": scan_text("signal_type : test_scan_enable;",
+                                         "signal_type : test_scan_enable_inverted;"),
+            "data swapped":    scan_text(SCAN_NEXT, "(SCE*D)+(!SCE*SCD)"),
+            "test on SCD":     scan_text('next_state : "D";', 'next_state : "SCD";'),
+            "test inverted":   scan_text('next_state : "D";', 'next_state : "!D";'),
+            "clear differs":   scan_text('clear : "!RESET_B";', 'clear : "RESET_B";'),
+            "no test clear":   scan_text('        clear : "!RESET_B";\n', ""),
+            "preset var":      scan_text('clear_preset_var1 : "H";', 'clear_preset_var1 : "L";'),
+            "ff names":        scan_text("      ff (IQ,IQN) {", "      ff (IQX,IQN) {"),
+            "no enable":       scan_text("signal_type : test_scan_enable;", ""),
+            "two enables":     scan_text("signal_type : test_scan_in;",
+                                         "signal_type : test_scan_enable;"),
+            "unknown type":    scan_text("signal_type : test_scan_in;",
+                                         "signal_type : test_scan_clock;"),
+            "foreign pin":     scan_text("      pin (SET_B) {", "      pin (TE) {"),
+            "unknown name":    scan_text(SCAN_NEXT, "(SCE*SCD)+(!SCE*DATA)"),
+            "garbled":         scan_text(SCAN_NEXT, "(SCE*SCD)+(!SCE*D"),
+            "no next_state":   scan_text('        next_state : "D";\n', ""),
+            "two test cells":  scan_text("    test_cell () {\n",
+                                         "    test_cell () {\n    }\n    test_cell () {\n"),
+            "no direction":    scan_text("      direction : input;\n      nextstate_type : data;",
+                                         "      nextstate_type : data;"),
+        }
+        for name, text in cases.items():
+            with self.subTest(name=name), self.assertRaises(mapping.GateError):
+                mapping.scan_view(scan_cell(text))
+
+
+# ----------------------------------------------------------------------------
+# Pending list
+# ----------------------------------------------------------------------------
+class PendingTest(unittest.TestCase):
+
+    def test_mapping_rows(self):
+        text = PENDING_HEAD + f"{SCAN_ROW}   Yosys cannot legalize\n\n# end\n"
+        self.assertEqual(mapping.read_pending(text), {SCAN: "Yosys cannot legalize"})
+
+    def test_list_without_mapping_rows(self):
+        self.assertEqual(mapping.read_pending(PENDING_HEAD), {})
+        self.assertEqual(mapping.read_pending(""), {})
+
+    def test_committed_list_reads(self):
+        mapping.read_pending(mapping.PENDING.read_text())
+
+    def test_garbled_lists_fail(self):
+        cases = {
+            "key alone":     PENDING_HEAD + f"{SCAN_ROW}\n",
+            "other alone":   PENDING_HEAD + "slipcq:corner:slow\n",
+            "no cell":       PENDING_HEAD + "slipcq:mapping:   reason\n",
+            "two parts":     PENDING_HEAD + f"{SCAN_ROW}/counter   reason\n",
+            "twice":         PENDING_HEAD + f"{SCAN_ROW}   one\n{SCAN_ROW}   two\n",
+        }
+        for name, text in cases.items():
+            with self.subTest(name=name), self.assertRaises(mapping.GateError):
+                mapping.read_pending(text)
+
+
+# ----------------------------------------------------------------------------
 # Yosys runs
 # ----------------------------------------------------------------------------
+def passed(cell, top="counter", flops=DESIGN_FLOPS, tied=""):
+    return f"PASS mapping LIB {cell} {top} unmapped=0 mapped={flops}{tied}"
+
+
+SCAN_PASSES = [passed(SCAN, tied=" tied=SCD:0,SCE:0"),
+               passed(SCAN, "set_clear", SET_CLEAR_FLOPS, " tied=SCD:0,SCE:0")]
+FLOP_PASSES = [passed(CELL), passed(CLONE), passed("sg13g2_dfrbpq_1")]
+
+
 class GateTest(unittest.TestCase):
 
-    def run_gate(self, *arguments):
+    def run_gate(self, *arguments, pending=PENDING_HEAD):
         out = io.StringIO()
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
-            status = mapping.main([str(argument) for argument in arguments])
+        with tempfile.TemporaryDirectory() as folder:
+            listed = Path(folder) / "pending"
+            if pending is not None:
+                listed.write_text(pending)
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+                status = mapping.main([str(argument) for argument in arguments] +
+                                      ["--pending", str(listed)])
         return status, out.getvalue().splitlines()
 
     def sample_text(self):
@@ -227,46 +524,43 @@ class GateTest(unittest.TestCase):
         self.assertTrue(SAMPLE.is_file(), f"{SAMPLE.relative_to(ROOT)} not found")
         return one_flop(SAMPLE.read_text())
 
-    def run_text(self, text):
+    def run_text(self, text, pending=PENDING_HEAD):
         with tempfile.TemporaryDirectory() as folder:
             liberty = Path(folder) / "test.lib"
             liberty.write_text(text)
-            status, lines = self.run_gate(liberty)
+            status, lines = self.run_gate(liberty, pending=pending)
         return status, [line.replace(str(liberty), "LIB") for line in lines]
 
     def test_library_with_one_flip_flop_passes(self):
         status, lines = self.run_text(self.sample_text())
         self.assertEqual(status, 0)
-        self.assertEqual(lines, [f"PASS mapping LIB {CELL} unmapped=0 mapped={DESIGN_FLOPS}",
-                                 "1 passed, 0 failed"])
+        self.assertEqual(lines, [passed(CELL), "1 passed, 0 failed"])
 
     def test_committed_sample_passes(self):
         self.sample_text()
         status, lines = self.run_gate(SAMPLE)
         self.assertEqual(status, 0)
-        self.assertIn(f"PASS mapping {SAMPLE} {CELL} unmapped=0 mapped={DESIGN_FLOPS}", lines)
+        self.assertIn(passed(CELL).replace("LIB", str(SAMPLE)), lines)
 
     def test_each_flip_flop_is_mapped_alone(self):
         status, lines = self.run_text(with_clone(self.sample_text()))
         self.assertEqual(status, 0)
-        self.assertEqual(lines, [f"PASS mapping LIB {CELL} unmapped=0 mapped={DESIGN_FLOPS}",
-                                 f"PASS mapping LIB {CLONE} unmapped=0 mapped={DESIGN_FLOPS}",
-                                 "2 passed, 0 failed"])
+        self.assertEqual(lines, [passed(CELL), passed(CLONE), "2 passed, 0 failed"])
 
     def test_cell_without_its_ff_group_fails(self):
         status, lines = self.run_text(with_clone(self.sample_text(),
                                                  lambda cell: FF_GROUP_RE.sub("", cell)))
         self.assertNotEqual(status, 0)
-        self.assertIn(f"FAIL mapping LIB {CLONE} unmapped=- mapped=-", lines)
-        self.assertIn(f"PASS mapping LIB {CELL} unmapped=0 mapped={DESIGN_FLOPS}", lines)
+        self.assertIn(f"FAIL mapping LIB {CLONE} - unmapped=- mapped=-", lines)
+        self.assertIn(passed(CELL), lines)
         self.assertEqual(lines[-1], "1 passed, 1 failed")
 
     def test_cell_without_its_clear_pin_fails(self):
         change = lambda cell: without_group(cell, "    pin (RESET_B)")
         status, lines = self.run_text(with_clone(self.sample_text(), change))
         self.assertNotEqual(status, 0)
-        self.assertIn(f"FAIL mapping LIB {CLONE} unmapped=- mapped=-", lines)
-        self.assertIn(f"PASS mapping LIB {CELL} unmapped=0 mapped={DESIGN_FLOPS}", lines)
+        self.assertIn(f"FAIL mapping LIB {CLONE} counter unmapped=- mapped=-", lines)
+        self.assertIn(passed(CELL), lines)
         self.assertEqual(lines[-1], "1 passed, 1 failed")
 
     def test_first_cell_without_its_clock_pin_fails(self):
@@ -276,28 +570,28 @@ class GateTest(unittest.TestCase):
         text = text[:start] + change(text[start:end]) + text[end:]
         status, lines = self.run_text(text)
         self.assertNotEqual(status, 0)
-        self.assertIn(f"FAIL mapping LIB {CELL} unmapped=- mapped=-", lines)
-        self.assertIn(f"PASS mapping LIB {CLONE} unmapped=0 mapped={DESIGN_FLOPS}", lines)
+        self.assertIn(f"FAIL mapping LIB {CELL} counter unmapped=- mapped=-", lines)
+        self.assertIn(passed(CLONE), lines)
 
     def test_library_without_ff_group_fails(self):
         text, removed = FF_GROUP_RE.subn("", self.sample_text())
         self.assertEqual(removed, 1)
         status, lines = self.run_text(text)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines, [f"FAIL mapping LIB {CELL} unmapped=- mapped=-",
+        self.assertEqual(lines, [f"FAIL mapping LIB {CELL} - unmapped=- mapped=-",
                                  "0 passed, 1 failed"])
 
     def test_library_without_flip_flops_fails(self):
         start, end = group_span(self.sample_text(), f"  cell ({CELL})")
         status, lines = self.run_text(self.sample_text()[:start] + self.sample_text()[end:])
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines, ["FAIL mapping LIB - unmapped=- mapped=-", "0 passed, 1 failed"])
+        self.assertEqual(lines, ["FAIL mapping LIB - - unmapped=- mapped=-", "0 passed, 1 failed"])
 
     def test_garbled_library_fails(self):
         text = self.sample_text()
         status, lines = self.run_text(text[: len(text) // 2])
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines, ["FAIL mapping LIB - unmapped=- mapped=-", "0 passed, 1 failed"])
+        self.assertEqual(lines, ["FAIL mapping LIB - - unmapped=- mapped=-", "0 passed, 1 failed"])
 
     def test_missing_library_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -320,6 +614,93 @@ class GateTest(unittest.TestCase):
             status, lines = self.run_gate(liberty, "--yosys", Path(folder) / "absent")
         self.assertNotEqual(status, 0)
         self.assertEqual(lines[-1], "0 passed, 1 failed")
+
+    # Scan flip-flop
+
+    def test_scan_cell_maps_through_its_test_cell(self):
+        status, lines = self.run_text(SCAN_FOUR.read_text())
+        self.assertEqual(status, 0)
+        self.assertEqual(lines, FLOP_PASSES + SCAN_PASSES + ["5 passed, 0 failed"])
+
+    def test_scan_cell_marked_dont_use_fails(self):
+        text = scan_text("    area : 63.504;", "    area : 63.504;\n    dont_use : true;")
+        status, lines = self.run_text(scan_only(text))
+        self.assertNotEqual(status, 0)
+        self.assertEqual(lines, [
+            f"FAIL mapping LIB {SCAN} counter unmapped=- mapped=- tied=SCD:0,SCE:0",
+            f"FAIL mapping LIB {SCAN} set_clear unmapped=- mapped=- tied=SCD:0,SCE:0",
+            "0 passed, 2 failed"])
+
+    def test_row_of_a_scan_cell_that_maps_fails(self):
+        status, lines = self.run_text(scan_only(SCAN_FOUR.read_text()),
+                                      PENDING_HEAD + f"{SCAN_ROW}   does not map\n")
+        self.assertNotEqual(status, 0)
+        self.assertEqual(lines[:2], SCAN_PASSES)
+        self.assertRegex(lines[2], rf"^FAIL mapping \S+pending {SCAN} - unmapped=- mapped=-$")
+        self.assertEqual(lines[3:], ["2 passed, 1 failed"])
+
+    def test_scan_cell_without_test_cell_fails_unlisted(self):
+        status, lines = self.run_text(without_test_cell(SCAN_FOUR.read_text()))
+        self.assertNotEqual(status, 0)
+        self.assertEqual(lines, FLOP_PASSES + [
+            f"FAIL mapping LIB {SCAN} counter unmapped=- mapped=-",
+            f"FAIL mapping LIB {SCAN} set_clear unmapped=- mapped=-",
+            "3 passed, 2 failed"])
+
+    def test_scan_cell_without_test_cell_is_a_listed_miss(self):
+        status, lines = self.run_text(without_test_cell(SCAN_FOUR.read_text()),
+                                      PENDING_HEAD + f"{SCAN_ROW}   does not map\n")
+        self.assertEqual(status, 0)
+        self.assertEqual(lines, FLOP_PASSES + [
+            f"MISS mapping LIB {SCAN} counter unmapped=- mapped=-",
+            f"MISS mapping LIB {SCAN} set_clear unmapped=- mapped=-",
+            f"2 listed misses ({SCAN_ROW})",
+            "3 passed, 0 failed"])
+
+    def test_row_stands_while_one_library_misses(self):
+        with tempfile.TemporaryDirectory() as folder:
+            first, second = Path(folder) / "first.lib", Path(folder) / "second.lib"
+            first.write_text(scan_only(SCAN_FOUR.read_text()))
+            second.write_text(without_test_cell(scan_only(SCAN_FOUR.read_text())))
+            status, lines = self.run_gate(first, second,
+                                          pending=PENDING_HEAD + f"{SCAN_ROW}   misses\n")
+        self.assertEqual(status, 0)
+        self.assertEqual(lines[-2:], [f"2 listed misses ({SCAN_ROW})", "2 passed, 0 failed"])
+
+    def test_row_of_a_cell_in_no_library_fails(self):
+        status, lines = self.run_text(self.sample_text(),
+                                      PENDING_HEAD + f"{SCAN_ROW}   does not map\n")
+        self.assertNotEqual(status, 0)
+        self.assertEqual(lines[0], passed(CELL))
+        self.assertRegex(lines[1], rf"^FAIL mapping \S+pending {SCAN} - ")
+        self.assertEqual(lines[2:], ["1 passed, 1 failed"])
+
+    def test_row_does_not_cover_a_yosys_that_cannot_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            liberty = Path(folder) / "test.lib"
+            liberty.write_text(without_test_cell(SCAN_FOUR.read_text()))
+            status, lines = self.run_gate(liberty, "--yosys", Path(folder) / "absent",
+                                          pending=PENDING_HEAD + f"{SCAN_ROW}   misses\n")
+        self.assertNotEqual(status, 0)
+        self.assertFalse([line for line in lines if line.startswith(("MISS", "PASS"))])
+        self.assertEqual(lines[-1], "0 passed, 6 failed")
+
+    def test_row_does_not_cover_an_inconsistent_test_cell(self):
+        text = scan_only(scan_text(SCAN_NEXT, "(SCE*D)+(!SCE*SCD)"))
+        status, lines = self.run_text(text, PENDING_HEAD + f"{SCAN_ROW}   does not map\n")
+        self.assertNotEqual(status, 0)
+        self.assertEqual(lines[0], f"FAIL mapping LIB {SCAN} - unmapped=- mapped=-")
+        self.assertRegex(lines[1], rf"^FAIL mapping \S+pending {SCAN} - ")
+        self.assertEqual(lines[2:], ["0 passed, 2 failed"])
+
+    def test_garbled_pending_list_fails(self):
+        for name, pending in {"garbled": PENDING_HEAD + f"{SCAN_ROW}\n", "missing": None}.items():
+            with self.subTest(name=name):
+                status, lines = self.run_text(SCAN_FOUR.read_text(), pending)
+                self.assertNotEqual(status, 0)
+                self.assertEqual(len(lines), 2)
+                self.assertRegex(lines[0], r"^FAIL mapping \S+pending - - ")
+                self.assertEqual(lines[1], "0 passed, 1 failed")
 
 
 def main():

@@ -3,6 +3,7 @@
 # test_timed_paths.py -- parsing and comparison tests of the timed-path gate
 # ----------------------------------------------------------------------------
 import contextlib
+import functools
 import io
 import json
 import os
@@ -22,11 +23,14 @@ from gate_common import run_tests  # noqa: E402
 ROOT    = Path(__file__).resolve().parents[2]
 GARBLED = ROOT / "tests" / "cases" / "sta" / "garbled.lib"
 REPORT  = ROOT / "tests" / "cases" / "sta" / "timed_path_report.txt"
+ASYNC_REPORT = ROOT / "tests" / "cases" / "sta" / "timed_path_scan_async_report.txt"
 
 REFERENCE = "sg13g2_dfrbp_1"
 DOUBLE    = "sg13g2_dfrbp_2"
 Q_ONLY    = "sg13g2_dfrbpq_1"
+SCAN      = "sg13g2_sdfbbp_1"
 BUFFER    = "sg13g2_buf_1"
+INVERTER  = "sg13g2_inv_1"
 
 
 def case(slew, load, kind="flop", launch=REFERENCE, capture=REFERENCE, buffer="none"):
@@ -41,13 +45,25 @@ REPORT_CASES = [
     case("0.5", "0", "clock_fanout", buffer=BUFFER),
 ]
 
+# Cases of the recorded report of scan and asynchronous paths, which the
+# script wrote from the kit's own flip-flops, buffer and inverter
+ASYNC_CASES = [
+    case("0.25", "0", "scan", SCAN, SCAN),
+    case("0.25", "0.01", "reset_q", buffer=INVERTER),
+    case("0.25", "0", "reset_q_n", buffer=INVERTER),
+    case("0.5", "0", "set_q_n", SCAN, REFERENCE, BUFFER),
+]
+
 CASES_TEXT = """\
-path,launch,capture,buffer,clock_slew_ns,wire_load_pf
+path,launch,capture,buffer,launch_slew_ns,wire_load_pf
 flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.25,0
 flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,1.0,0.05
 flop,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,none,0.25,0
 data_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_buf_1,0.25,0
 clock_fanout,sg13g2_dfrbpq_1,sg13g2_dfrbp_2,sg13g2_buf_1,0.25,0
+scan,sg13g2_sdfbbp_1,sg13g2_sdfbbp_1,none,0.25,0
+reset_q_n,sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_inv_1,0.5,0.01
+set_q,sg13g2_sdfbbp_1,sg13g2_dfrbpq_1,sg13g2_buf_1,0.25,0
 """
 
 LIBERTY_TEXT = """\
@@ -94,11 +110,21 @@ def kit_text():
     return path.read_text()
 
 
-def kit_flop_library(folder):
-    """The kit's three flip-flops alone, renamed so that they stand beside
-    the kit's buffer library. It serves as a library under test."""
-    text = timed_paths.cell_library(kit_text(), list(timed_paths.FLOPS))
+# Extracts of the kit library are made once, because reading it takes
+# about a second
+@functools.cache
+def kit_extract(cells):
+    return timed_paths.cell_library(kit_text(), list(cells))
+
+
+def kit_flop_library(folder, edit=None):
+    """The kit's four flip-flops alone, renamed so that they stand beside
+    the kit's buffer library. It serves as a library under test, and edit
+    may change its text."""
+    text = kit_extract(tuple(timed_paths.FLOPS))
     text = re.sub(r"^library \(\w+\)", "library (kit_flops)", text, count=1, flags=re.M)
+    if edit:
+        text = edit(text)
     path = Path(folder) / "kit_flops.lib"
     path.write_text(text)
     return path
@@ -106,8 +132,19 @@ def kit_flop_library(folder):
 
 def kit_buffer_library(folder):
     path = Path(folder) / "kit_buffers.lib"
-    path.write_text(timed_paths.cell_library(kit_text(), [BUFFER]))
+    path.write_text(kit_extract((BUFFER, INVERTER)))
     return path
+
+
+def typed_by_pin(text):
+    """The kit's RESET_B to Q_N group of sg13g2_dfrbp_1 typed clear after its
+    pin instead of its output's new level. OpenSTA builds no arc from it."""
+    start = re.search(r'cell \("?sg13g2_dfrbp_1"?\)', text).end()
+    output = re.compile(r'pin \("?Q_N"?\)').search(text, start).end()
+    found = re.compile(r'timing_type : "?preset"?;').search(text, output)
+    if not found or text.find("cell (", start, found.start()) >= 0:
+        raise AssertionError("no preset group on Q_N of sg13g2_dfrbp_1 in the kit library")
+    return text[:found.start()] + "timing_type : clear;" + text[found.end():]
 
 
 # ----------------------------------------------------------------------------
@@ -188,6 +225,61 @@ class WorstTest(unittest.TestCase):
         (passed, failed), lines = self.report_of([figure("110.001", "100", name)])
         self.assertEqual((passed, failed), (0, 1))
         self.assertEqual(lines[0], f"FAIL {name} 110.001 100.000 +10.00 10%")
+
+    def test_asynchronous_arrivals_just_past_bound_fail(self):
+        output = "arrival_rise/RESET_B-dfrbp_1-Q_N-inv_1-dfrbp_1/Q_N/0.25ns/0fF"
+        capture = "arrival_fall/RESET_B-dfrbp_1-Q_N-inv_1-dfrbp_1/D/0.25ns/0fF"
+        for sta in ("110.001", "89.999"):
+            with self.subTest(sta=sta):
+                (passed, failed), lines = self.report_of([figure(sta, "100", output),
+                                                          figure("110", "100", capture)])
+                self.assertEqual((passed, failed), (1, 1))
+                self.assertTrue(lines[0].startswith(f"FAIL {output} {sta} 100.000 "))
+                self.assertTrue(lines[1].startswith(f"PASS {capture} "))
+
+    def test_scan_arrival_just_past_bound_fails(self):
+        name = "arrival_rise/scan-sdfbbp_1-sdfbbp_1/0.25ns/0fF"
+        (passed, failed), lines = self.report_of([figure("90", "100", name),
+                                                  figure("110.001", "100", name)])
+        self.assertEqual((passed, failed), (1, 1))
+        self.assertIn(f"worst arrival +10.00 % {name}", lines)
+
+    def test_worst_arrival_spans_asynchronous_paths_in_both_orders(self):
+        reference = figure("263", "262", "arrival_rise/0.25ns/0fF")
+        reset = figure("319.8", "291", "arrival_rise/RESET_B-dfrbp_1-Q_N-inv_1-dfrbp_1/Q_N/"
+                                       "0.25ns/0fF")
+        for figures in ([reference, reset], [reset, reference]):
+            (passed, failed), lines = self.report_of(figures)
+            self.assertIn("worst arrival +9.90 % arrival_rise/RESET_B-dfrbp_1-Q_N-inv_1-"
+                          "dfrbp_1/Q_N/0.25ns/0fF", lines)
+            self.assertEqual((passed, failed), (2, 0))
+
+    def test_asynchronous_figures(self):
+        sta = timed_paths.parse_sta(ASYNC_REPORT.read_text(), ASYNC_CASES)
+        runs = {(0, "rise"): (D("360"), D("20"), None), (0, "fall"): (D("310"), D("18"), None),
+                (1, "assert"): (D("380"), D("350")), (2, "assert"): "path_3_assert: failed",
+                (3, "assert"): (D("280"), D("220"))}
+        figures = timed_paths.figures_of(ASYNC_CASES, sta, None, runs)
+        self.assertEqual([item.name for item in figures], [
+            "arrival_rise/scan-sdfbbp_1-sdfbbp_1/0.25ns/0fF",
+            "slew_rise/scan-sdfbbp_1-sdfbbp_1/0.25ns/0fF",
+            "arrival_fall/scan-sdfbbp_1-sdfbbp_1/0.25ns/0fF",
+            "slew_fall/scan-sdfbbp_1-sdfbbp_1/0.25ns/0fF",
+            "arrival_fall/RESET_B-dfrbp_1-Q-inv_1-dfrbp_1/Q/0.25ns/10fF",
+            "arrival_rise/RESET_B-dfrbp_1-Q-inv_1-dfrbp_1/D/0.25ns/10fF",
+            "arrival_rise/RESET_B-dfrbp_1-Q_N-inv_1-dfrbp_1/Q_N/0.25ns/0fF",
+            "arrival_fall/RESET_B-dfrbp_1-Q_N-inv_1-dfrbp_1/D/0.25ns/0fF",
+            "arrival_fall/SET_B-sdfbbp_1-Q_N-buf_1-dfrbp_1/Q_N/0.5ns/0fF",
+            "arrival_fall/SET_B-sdfbbp_1-Q_N-buf_1-dfrbp_1/D/0.5ns/0fF",
+        ])
+        self.assertEqual([(item.sta, item.spice) for item in figures[4:6]],
+                         [(D("377.241"), D("350")), (D("407.656"), D("380"))])
+        self.assertEqual([item.name for item in figures if item.problem],
+                         [item.name for item in figures[6:8]])
+
+        figures = timed_paths.figures_of(ASYNC_CASES, None, "found no path", runs)
+        self.assertTrue(all(item.problem for item in figures))
+        self.assertFalse(any(timed_paths.judge(item).passed for item in figures))
 
     def test_figure_without_value_is_counted(self):
         good = figure("101", "100")
@@ -402,6 +494,119 @@ class StaReportTest(unittest.TestCase):
                    "slew at the capture")
 
 
+class AsyncReportTest(unittest.TestCase):
+    def parsed(self, text):
+        return timed_paths.parse_sta(text, ASYNC_CASES)
+
+    def garbled(self, old, new):
+        text = ASYNC_REPORT.read_text()
+        self.assertIn(old, text)
+        return text.replace(old, new, 1)
+
+    def fails(self, text, pattern=""):
+        with self.assertRaisesRegex(timed_paths.GateError, pattern):
+            self.parsed(text)
+
+    def section(self, start, end):
+        """The recorded report with the text from one marker to the next
+        cut out, and that text."""
+        text = ASYNC_REPORT.read_text()
+        first, last = text.index(start), text.index(end)
+        return text[:first], text[first:last], text[last:]
+
+    def test_recorded_scan_path(self):
+        found = self.parsed(ASYNC_REPORT.read_text())
+        self.assertEqual(found[(0, "rise")].arrival_ps, D("390.113"))
+        self.assertEqual(found[(0, "fall")].arrival_ps, D("334.299"))
+        self.assertEqual(found[(0, "fall")].slew_ps, D("20.053"))
+        self.assertIsNone(found[(0, "rise")].output_ps)
+
+    def test_recorded_asynchronous_paths(self):
+        found = self.parsed(ASYNC_REPORT.read_text())
+        self.assertEqual(sorted(found), [(0, "fall"), (0, "rise"), (1, "assert"),
+                                         (2, "assert"), (3, "assert")])
+        self.assertEqual(found[(1, "assert")].output_ps, D("377.241"))
+        self.assertEqual(found[(1, "assert")].arrival_ps, D("407.656"))
+        self.assertEqual(found[(1, "assert")].caps, {"stage": D("0.013245"),
+                                                    "gated": D("0.001604")})
+        self.assertEqual(found[(2, "assert")].output_ps, D("319.810"))
+        self.assertEqual(found[(2, "assert")].arrival_ps, D("348.124"))
+        self.assertEqual(found[(3, "assert")].output_ps, D("232.869"))
+        self.assertEqual(found[(3, "assert")].arrival_ps, D("299.073"))
+
+    def test_no_path_through_q_n_fails(self):
+        head, path, tail = self.section("=== path 3 0.25 0 assert", "=== net 3 stage")
+        marker = path.splitlines()[0]
+        self.fails(head + marker + "\nNo paths found.\n\n" + tail,
+                   "found no path for RESET_B-dfrbp_1-Q_N-inv_1-dfrbp_1")
+
+    def test_no_path_on_scan_fails(self):
+        head, path, tail = self.section("=== path 1 0.25 0 fall", "=== net 1 stage")
+        self.fails(head + path.splitlines()[0] + "\nNo paths found.\n" + tail,
+                   "found no path")
+
+    def test_empty_asynchronous_section_fails(self):
+        head, path, tail = self.section("=== path 4 0.5 0 assert", "=== net 4 stage")
+        self.fails(head + path.splitlines()[0] + "\n" + tail, "Startpoint")
+
+    def test_missing_asynchronous_section_fails(self):
+        head, _, tail = self.section("=== path 2 0.25 0.01 assert", "=== net 2 stage")
+        self.fails(head + tail, "marker")
+
+    def test_missing_gated_net_fails(self):
+        head, _, tail = self.section("=== net 3 gated", "=== path 4 0.5 0 assert")
+        self.fails(head + tail, "marker")
+
+    def test_clocked_marker_on_asynchronous_path_fails(self):
+        self.fails(self.garbled("=== path 3 0.25 0 assert", "=== path 3 0.25 0 fall"), "marker")
+
+    def test_garbled_number_fails(self):
+        self.fails(self.garbled("0.319810 ^ ff1/Q_N", "0.3198l0 ^ ff1/Q_N"),
+                   "unparsed OpenSTA line")
+
+    def test_missing_gate_row_fails(self):
+        self.fails(self.garbled("   0.002652    0.018230    0.028313    0.348124 v gate0/Y "
+                                "(sg13g2_inv_1)\n", ""), "gate0/Y")
+
+    def test_wrong_output_edge_fails(self):
+        self.fails(self.garbled("0.319810 ^ ff1/Q_N", "0.319810 v ff1/Q_N"), "ff1/Q_N")
+
+    def test_path_through_other_output_fails(self):
+        self.fails(self.garbled("0.319810 ^ ff1/Q_N", "0.319810 ^ ff1/Q "), "ff1/Q_N")
+
+    def test_wrong_startpoint_fails(self):
+        self.fails(self.garbled("Startpoint: set_b (input", "Startpoint: reset_b (input"),
+                   "Startpoint")
+
+    def test_port_slew_must_match(self):
+        self.fails(self.garbled("   0.005527    0.500000    0.000000    0.000000 v set_b (in)",
+                                "   0.005527    0.400000    0.000000    0.000000 v set_b (in)"),
+                   "SET_B port slew")
+
+    def test_input_delay_must_be_zero(self):
+        text = ASYNC_REPORT.read_text()
+        old = "                           0.000000    0.000000 v input external delay"
+        new = "                           0.100000    0.100000 v input external delay"
+        self.assertIn(old, text)
+        self.fails(text.replace(old, new), "input delay")
+
+    def test_capture_must_follow_gate(self):
+        self.fails(self.garbled("               0.018230    0.000000    0.348124 v ff2/D",
+                                "               0.018230    0.000000    0.349124 v ff2/D"),
+                   "differs from its driver")
+
+    def test_gate_lookup_load_must_match_net(self):
+        self.fails(self.garbled("   0.001604    0.021773", "   0.003604    0.021773"),
+                   "looked up")
+
+    def test_gate_load_pin_must_match(self):
+        self.fails(self.garbled(" ff2/D input (sg13g2_dfrbp_1) 0.001332910",
+                                " ff2/SCD input (sg13g2_dfrbp_1) 0.001332910"), "loads")
+
+    def test_scan_capture_at_d_fails(self):
+        self.fails(self.garbled("0.390113 ^ ff2/SCD", "0.390113 ^ ff2/D"), "ff2/SCD")
+
+
 # ----------------------------------------------------------------------------
 # ngspice measures
 # ----------------------------------------------------------------------------
@@ -539,6 +744,78 @@ class MeasureTest(unittest.TestCase):
             timed_paths.spice_result(found, self.bench("fall"), "fall")
 
 
+# RESET_B of sg13g2_dfrbp_1 through Q and the kit inverter, 0.25 ns, no wire
+ASYNC_MEASURES = """\
+t_source            =   2.470333500000e-09
+t_stage             =   2.799443556022e-09
+t_gated             =   2.821992278941e-09
+stage_start         =  1.200000e+00
+stage_end           =  7.233693e-08
+gated_start         =  6.467486e-08
+gated_end           =  1.200000e+00
+"""
+
+
+class AsyncMeasureTest(unittest.TestCase):
+    CASE = case("0.25", "0", "reset_q", buffer=INVERTER)
+
+    def result(self, text, test_case=None):
+        test_case = test_case or self.CASE
+        found = timed_paths.parse_measures(text, timed_paths.MEASURES[test_case.kind])
+        bench = timed_paths.bench_of(test_case, "assert")
+        return timed_paths.async_result(found, bench, test_case)
+
+    def garbled(self, old, new):
+        self.assertIn(old, ASYNC_MEASURES)
+        return ASYNC_MEASURES.replace(old, new)
+
+    def test_good_measures(self):
+        arrival, output = self.result(ASYNC_MEASURES)
+        self.assertEqual(round(arrival, 6), D("351.658779"))
+        self.assertEqual(round(output, 6), D("329.110056"))
+
+    def test_clocked_measures_are_not_enough(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "t_source, t_gated"):
+            self.result(GOOD_MEASURES)
+
+    def test_missing_gate_measure_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "no result for measure t_gated"):
+            self.result(self.garbled("t_gated             =   2.821992278941e-09\n", ""))
+
+    def test_failed_measure_fails(self):
+        text = self.garbled("t_gated             =   2.821992278941e-09\n",
+                            " .meas tran t_gated when v(gated)=0.6 rise=1 td=2.262n failed!\n")
+        with self.assertRaisesRegex(timed_paths.GateError, "t_gated"):
+            self.result(text)
+
+    def test_source_off_plan_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "RESET_B edge"):
+            self.result(self.garbled("2.470333500000e-09", "2.470433500000e-09"))
+
+    def test_output_that_did_not_change_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "stage_end"):
+            self.result(self.garbled("stage_end           =  7.233693e-08",
+                                     "stage_end           =  1.1e+00"))
+
+    def test_gate_that_did_not_change_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "gated_end"):
+            self.result(self.garbled("gated_end           =  1.200000e+00",
+                                     "gated_end           =  5.0e-01"))
+
+    def test_other_gate_polarity_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "gated_start"):
+            self.result(ASYNC_MEASURES, case("0.25", "0", "reset_q", buffer=BUFFER))
+
+    def test_output_after_gate_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "not between"):
+            self.result(self.garbled("2.799443556022e-09", "2.831992278941e-09"))
+
+    def test_timestep_too_small_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "Timestep too small"):
+            self.result(ASYNC_MEASURES + "doAnalyses: TRAN:  Timestep too small; "
+                                         "time = 2.5e-09\n")
+
+
 # ----------------------------------------------------------------------------
 # Bench and deck
 # ----------------------------------------------------------------------------
@@ -634,6 +911,86 @@ class BenchTest(unittest.TestCase):
             "xff4 ff4_q ff4_q_n tree data vdd vdd 0 sg13g2_dfrbp_2".split(),
         ])
 
+    def test_async_timeline(self):
+        fast = timed_paths.FAST_SLEW_NS / 0.6
+        for slew in (0.25, 1.0):
+            for kind in timed_paths.ASYNC:
+                with self.subTest(slew=slew, kind=kind):
+                    item = case(str(slew), "0", kind, SCAN, REFERENCE, INVERTER)
+                    bench = timed_paths.bench_of(item, "assert")
+                    for points in (bench.clock, bench.source):
+                        times = [time for time, _ in points]
+                        self.assertTrue(all(b > a for a, b in zip(times, times[1:])))
+
+                    # One fast clock rise and fall, then idle low at least
+                    # 1 ns ahead of the pin's ramp
+                    self.assertEqual([value for _, value in bench.clock], [0, 0, 1.2, 1.2, 0])
+                    self.assertAlmostEqual(bench.clock[2][0] - bench.clock[1][0], fast,
+                                           places=9)
+                    self.assertAlmostEqual(bench.clock[4][0] - bench.clock[3][0], fast,
+                                           places=9)
+                    self.assertGreaterEqual(bench.test_start - bench.clock[-1][0], 1.0 - 1e-9)
+
+                    # The pin falls once with the case's slew
+                    self.assertEqual([value for _, value in bench.source], [1.2, 1.2, 0])
+                    self.assertEqual(bench.source[1][0], bench.test_start)
+                    self.assertAlmostEqual(bench.source[2][0] - bench.source[1][0],
+                                           slew / 0.6, places=9)
+                    self.assertAlmostEqual(bench.test_edge - bench.test_start,
+                                           slew / 0.6 / 2, places=9)
+                    self.assertGreater(bench.stop, bench.end)
+
+                    # The clocked level is the one the pin changes
+                    stored = 1.2 if kind.startswith("reset") else 0.0
+                    self.assertEqual(bench.data, [(0.0, stored)])
+                    if item.output == "Q":
+                        stored_output = stored
+                    else:
+                        stored_output = 1.2 - stored
+                    self.assertEqual(timed_paths.old_level(item.launch_edge()), stored_output)
+
+    def test_async_deck(self):
+        text = self.deck_of(case("0.25", "0.01", "reset_q_n", buffer=INVERTER))
+        self.assertTrue(text.startswith("Timed path bench: RESET_B of sg13g2_dfrbp_1 through "
+                                        "Q_N and sg13g2_inv_1 into sg13g2_dfrbp_1\n"))
+        self.assertIn("cwire stage 0 10f", text)
+        self.assertIn("v(stage)=0.6 rise=1 td=2.262000n", text)
+        self.assertIn("v(gated)=0.6 fall=1 td=2.262000n", text)
+        self.assertIn("vasync async_pin 0 pwl(0.000000n 1.2 2.262000n 1.2 2.678667n 0)", text)
+        self.assertEqual(self.instances(text), [
+            "xff1 ff1_q stage clk data async_pin vdd 0 sg13g2_dfrbp_1".split(),
+            "xgate0 gated stage vdd 0 sg13g2_inv_1".split(),
+            "xff2 ff2_q ff2_q_n clk gated vdd vdd 0 sg13g2_dfrbp_1".split(),
+        ])
+
+    def test_async_deck_of_scan_flop(self):
+        text = self.deck_of(case("0.25", "0", "set_q", SCAN, Q_ONLY, BUFFER))
+        self.assertIn("v(stage)=0.6 rise=1", text)
+        self.assertIn("v(gated)=0.6 rise=1", text)
+        self.assertIn("vd     data      0 pwl(0.000000n 0)", text)
+        self.assertEqual(self.instances(text), [
+            "xff1 stage ff1_q_n clk data vdd 0 0 async_pin vdd 0 sg13g2_sdfbbp_1".split(),
+            "xgate0 gated stage vdd 0 sg13g2_buf_1".split(),
+            "xff2 ff2_q clk gated vdd vdd 0 sg13g2_dfrbpq_1".split(),
+        ])
+
+    def test_scan_deck(self):
+        text = self.deck_of(case("0.25", "0", "scan", SCAN, SCAN), "fall")
+        self.assertTrue(text.startswith("Timed path bench: sg13g2_sdfbbp_1 shifting into "
+                                        "sg13g2_sdfbbp_1\n"))
+        self.assertIn("v(stage)=0.6 fall=1", text)
+        self.assertEqual(self.instances(text), [
+            "xff1 stage ff1_q_n clk 0 vdd data vdd vdd vdd 0 sg13g2_sdfbbp_1".split(),
+            "xff2 ff2_q ff2_q_n clk 0 vdd stage vdd vdd vdd 0 sg13g2_sdfbbp_1".split(),
+        ])
+
+    def test_scan_flop_on_plain_path_shifts_nothing(self):
+        text = self.deck_of(case("0.25", "0", launch=SCAN, capture=SCAN))
+        self.assertEqual(self.instances(text), [
+            "xff1 stage ff1_q_n clk data vdd 0 0 vdd vdd 0 sg13g2_sdfbbp_1".split(),
+            "xff2 ff2_q ff2_q_n clk stage vdd 0 0 vdd vdd 0 sg13g2_sdfbbp_1".split(),
+        ])
+
     def test_unconnected_input_fails(self):
         with self.assertRaisesRegex(timed_paths.GateError, "input D"):
             timed_paths.instance_line("ff1", REFERENCE, {"CLK": "clk", "RESET_B": "vdd"})
@@ -648,9 +1005,14 @@ class BenchTest(unittest.TestCase):
     def test_port_order_is_checked(self):
         good = (".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n"
                 ".subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS\n"
-                ".subckt sg13g2_buf_1 X A VDD VSS\n")
-        for cell in (REFERENCE, Q_ONLY, BUFFER):
+                ".subckt sg13g2_sdfbbp_1 Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS\n"
+                ".subckt sg13g2_buf_1 X A VDD VSS\n"
+                ".subckt sg13g2_inv_1 Y A VDD VSS\n")
+        for cell in (REFERENCE, Q_ONLY, SCAN, BUFFER, INVERTER):
             timed_paths.check_subcircuit(good, cell)
+        with self.assertRaisesRegex(timed_paths.GateError, "ports"):
+            timed_paths.check_subcircuit(
+                ".subckt sg13g2_sdfbbp_1 Q Q_N CLK D RESET_B SCE SCD SET_B VDD VSS\n", SCAN)
         with self.assertRaisesRegex(timed_paths.GateError, "ports"):
             timed_paths.check_subcircuit(
                 ".subckt sg13g2_dfrbp_1 Q_N Q CLK D RESET_B VDD VSS\n", REFERENCE)
@@ -662,7 +1024,7 @@ class BenchTest(unittest.TestCase):
 
     def test_kit_netlist_ports(self):
         netlist = (kit_root() / timed_paths.NETLIST).read_text()
-        for cell in list(timed_paths.FLOPS) + list(timed_paths.BUFFERS):
+        for cell in list(timed_paths.FLOPS) + list(timed_paths.GATES):
             timed_paths.check_subcircuit(netlist, cell)
 
 
@@ -672,13 +1034,34 @@ class CaseFileTest(unittest.TestCase):
         self.assertEqual([(item.kind, item.slew, item.load) for item in cases], [
             ("flop", D("0.25"), D("0")), ("flop", D("1.0"), D("0.05")),
             ("flop", D("0.25"), D("0")), ("data_fanout", D("0.25"), D("0")),
-            ("clock_fanout", D("0.25"), D("0"))])
+            ("clock_fanout", D("0.25"), D("0")), ("scan", D("0.25"), D("0")),
+            ("reset_q_n", D("0.5"), D("0.01")), ("set_q", D("0.25"), D("0"))])
         self.assertEqual([item.label() for item in cases], [
             "0.25ns/0fF", "1ns/50fF", "dfrbp_2-dfrbpq_1/0.25ns/0fF",
-            "dfrbp_1-buf_1-4xdfrbp_1/0.25ns/0fF", "clock-buf_1-dfrbpq_1+3xdfrbp_2/0.25ns/0fF"])
+            "dfrbp_1-buf_1-4xdfrbp_1/0.25ns/0fF", "clock-buf_1-dfrbpq_1+3xdfrbp_2/0.25ns/0fF",
+            "scan-sdfbbp_1-sdfbbp_1/0.25ns/0fF",
+            "RESET_B-dfrbp_1-Q_N-inv_1-dfrbp_2/0.5ns/10fF",
+            "SET_B-sdfbbp_1-Q-buf_1-dfrbpq_1/0.25ns/0fF"])
         self.assertEqual(cases[4].label("CLK"), "clock-buf_1-dfrbpq_1+3xdfrbp_2/CLK/0.25ns/0fF")
         self.assertEqual(cases[3].sta_path(),
                          "data_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_buf_1")
+        self.assertEqual(cases[5].sta_path(), "scan,sg13g2_sdfbbp_1,sg13g2_sdfbbp_1,none")
+        self.assertEqual(cases[6].sta_path(),
+                         "async,sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_inv_1,RESET_B,Q_N")
+        self.assertEqual([item.edges() for item in cases[4:]],
+                         [("rise", "fall"), ("rise", "fall"), ("assert",), ("assert",)])
+
+    def test_asynchronous_edges(self):
+        # Output edge by the output's new level, capture edge through the gate
+        wanted = {("reset_q", BUFFER): ("fall", "fall"), ("reset_q", INVERTER): ("fall", "rise"),
+                  ("reset_q_n", BUFFER): ("rise", "rise"),
+                  ("reset_q_n", INVERTER): ("rise", "fall"),
+                  ("set_q", BUFFER): ("rise", "rise"), ("set_q", INVERTER): ("rise", "fall"),
+                  ("set_q_n", BUFFER): ("fall", "fall"), ("set_q_n", INVERTER): ("fall", "rise")}
+        for (kind, gate), edges in wanted.items():
+            with self.subTest(kind=kind, gate=gate):
+                item = case("0.25", "0", kind, SCAN, REFERENCE, gate)
+                self.assertEqual((item.launch_edge(), item.capture_edge("assert")), edges)
 
     def test_committed_file(self):
         cases = timed_paths.parse_cases(timed_paths.CASES.read_text())
@@ -691,6 +1074,16 @@ class CaseFileTest(unittest.TestCase):
         kinds = [item.kind for item in cases]
         self.assertEqual(kinds.count("data_fanout"), 1)
         self.assertEqual(kinds.count("clock_fanout"), 1)
+
+        # A clear arc and a preset arc of the reference flop, a set arc of the
+        # scan flop, and one scan path
+        paths = {(item.kind, item.launch) for item in cases}
+        for path in (("reset_q", REFERENCE), ("reset_q_n", REFERENCE), ("scan", SCAN)):
+            self.assertIn(path, paths)
+        self.assertTrue(any(kind.startswith("set_") and launch == SCAN
+                            for kind, launch in paths))
+        scan = [item for item in cases if item.kind == "scan"]
+        self.assertTrue(all(item.capture == SCAN for item in scan))
 
     def test_bad_files_fail(self):
         head = CASES_TEXT.splitlines()[0] + "\n"
@@ -705,7 +1098,16 @@ class CaseFileTest(unittest.TestCase):
                      head + "flop,sg13g2_dfrbp_1,nokit_dff,none,0.25,0\n",
                      head + "flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_buf_1,0.25,0\n",
                      head + "data_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.25,0\n",
-                     head + "clock_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_inv_1,0.25,0\n"):
+                     head + "clock_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_inv_1,0.25,0\n",
+                     head + "scan,sg13g2_sdfbbp_1,sg13g2_sdfbbp_1,sg13g2_buf_1,0.25,0\n",
+                     head + "scan,sg13g2_dfrbp_1,sg13g2_sdfbbp_1,none,0.25,0\n",
+                     head + "scan,sg13g2_sdfbbp_1,sg13g2_dfrbp_1,none,0.25,0\n",
+                     head + "reset_q,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.25,0\n",
+                     head + "reset_q,sg13g2_dfrbp_1,sg13g2_dfrbp_1,nokit_inv,0.25,0\n",
+                     head + "reset_q_n,sg13g2_dfrbpq_1,sg13g2_dfrbp_1,sg13g2_inv_1,0.25,0\n",
+                     head + "set_q,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_inv_1,0.25,0\n",
+                     head + "reset_qn,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_inv_1,0.25,0\n",
+                     head + "reset_q,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_inv_1,0,0\n"):
             with self.subTest(text=text):
                 with self.assertRaises(timed_paths.GateError):
                     timed_paths.parse_cases(text)
@@ -768,14 +1170,18 @@ class CellLibraryTest(unittest.TestCase):
 # ----------------------------------------------------------------------------
 class StaScriptTest(unittest.TestCase):
     def run_script(self, liberty, paths="flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none",
-                   points="0.25,0", buffers=None):
+                   points="0.25,0", buffers=None, **settings):
         env = {key: value for key, value in os.environ.items() if not key.startswith("STA_")}
         env.update(STA_LIBERTY=str(liberty), STA_CELL=REFERENCE, STA_CLOCK_PIN="CLK",
                    STA_DATA_PIN="D", STA_OUTPUT_PIN="Q", STA_TIE_HIGH="RESET_B",
                    STA_POINTS=points, STA_PATHS=paths)
         if buffers:
-            env.update(STA_BUFFER_LIBERTY=str(buffers), STA_BUFFER_INPUT="A",
-                       STA_BUFFER_OUTPUT="X")
+            env.update(STA_BUFFER_LIBERTY=str(buffers))
+        for name, value in settings.items():
+            if value is None:
+                env.pop(name, None)
+            else:
+                env[name] = value
         return subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
                                str(timed_paths.SCRIPT)], env=env, capture_output=True,
                               text=True, timeout=timed_paths.STA_TIME_LIMIT,
@@ -809,6 +1215,72 @@ class StaScriptTest(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         found = timed_paths.parse_sta(done.stdout, cases)
         self.assertGreater(found[(2, "fall")].clock_ps, 0)
+
+    SCAN_SETTINGS = {"STA_TIE_HIGH": "RESET_B SET_B", "STA_TIE_LOW": "SCD SCE",
+                     "STA_SCAN_DATA_PIN": "SCD", "STA_SCAN_ENABLE_PIN": "SCE"}
+
+    def run_kit(self, cases, edit=None, **settings):
+        with tempfile.TemporaryDirectory() as folder:
+            return self.run_script(kit_flop_library(folder, edit),
+                                   " ".join(item.sta_path() for item in cases),
+                                   " ".join(item.point() for item in cases),
+                                   kit_buffer_library(folder),
+                                   **dict(self.SCAN_SETTINGS, **settings))
+
+    def test_scan_and_asynchronous_paths_parse(self):
+        done = self.run_kit(ASYNC_CASES)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        found = timed_paths.parse_sta(done.stdout, ASYNC_CASES)
+        self.assertGreater(found[(0, "rise")].arrival_ps, 0)
+        self.assertGreater(found[(3, "assert")].output_ps, 0)
+
+    def test_every_asynchronous_kind_parses(self):
+        cases = [case("0.25", "0", kind, SCAN, REFERENCE, INVERTER) for kind in timed_paths.ASYNC]
+        done = self.run_kit(cases)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        found = timed_paths.parse_sta(done.stdout, cases)
+        self.assertEqual(len(found), 4)
+
+    def test_q_n_arc_typed_clear_gives_no_path(self):
+        # The library still reads, and its Q arc still times
+        cases = [case("0.25", "0", "reset_q", buffer=INVERTER),
+                 case("0.25", "0", "reset_q_n", buffer=INVERTER)]
+        done = self.run_kit(cases, typed_by_pin)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(done.stdout.count(timed_paths.NO_PATHS), 1)
+        with self.assertRaisesRegex(timed_paths.GateError,
+                                    "found no path for RESET_B-dfrbp_1-Q_N-inv_1-dfrbp_1"):
+            timed_paths.parse_sta(done.stdout, cases)
+        done = self.run_kit(cases[:1], typed_by_pin)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        timed_paths.parse_sta(done.stdout, cases[:1])
+
+    def test_scan_without_scan_pins_fails(self):
+        done = self.run_kit(ASYNC_CASES[:1], STA_SCAN_DATA_PIN=None)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("STA_SCAN_DATA_PIN", done.stderr)
+
+    def test_scan_flop_without_ties_fails(self):
+        done = self.run_kit(ASYNC_CASES[3:], STA_TIE_LOW=None)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("neither clock, data nor tied", done.stderr)
+
+    def test_pin_tied_both_ways_fails(self):
+        done = self.run_kit(ASYNC_CASES[:1], STA_TIE_LOW="SCD SCE SET_B")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("tied both high and low", done.stderr)
+
+    def test_asynchronous_path_without_pin_fails(self):
+        done = self.run_kit([case("0.25", "0", "reset_q", buffer=INVERTER)],
+                            STA_PATHS="async,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_inv_1")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("async,launch,capture,gate,pin,output", done.stderr)
+
+    def test_asynchronous_pin_missing_on_cell_fails(self):
+        done = self.run_kit([case("0.25", "0", "reset_q", buffer=INVERTER)],
+                            STA_PATHS="async,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_inv_1,SET_B,Q")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("sg13g2_dfrbp_1 has no pin SET_B", done.stderr)
 
     def test_fanout_without_buffer_library_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -859,8 +1331,8 @@ class GateTest(unittest.TestCase):
         work = Path(cls.folder.name)
         cls.sta = timed_paths.run_sta("sta", cls.liberty, cls.cases, work,
                                       kit_buffer_library(work))
-        per_case = {"flop": 4, "data_fanout": 2, "clock_fanout": 3}
-        cls.figures = sum(per_case[item.kind] for item in cls.cases)
+        per_case = {"flop": 4, "scan": 4, "data_fanout": 2, "clock_fanout": 3}
+        cls.figures = sum(per_case.get(item.kind, 2) for item in cls.cases)
 
     @classmethod
     def tearDownClass(cls):
@@ -870,6 +1342,10 @@ class GateTest(unittest.TestCase):
         scale = scale or {}
         found = {}
         for index, test_case in enumerate(self.cases):
+            if test_case.asynchronous():
+                found[f"path_{index + 1}_assert.sp"] = self.async_answer(
+                    test_case, self.sta[(index, "assert")], scale.get(index, self.SCALE))
+                continue
             for edge in timed_paths.EDGES:
                 bench = timed_paths.Bench(float(test_case.slew), edge)
                 path = self.sta[(index, edge)]
@@ -897,6 +1373,25 @@ class GateTest(unittest.TestCase):
                                for name in timed_paths.MEASURES[test_case.kind])
                 found[f"path_{index + 1}_{edge}.sp"] = {"stdout": text, "status": 0}
         return found
+
+    @staticmethod
+    def async_answer(test_case, path, factor):
+        bench = timed_paths.bench_of(test_case, "assert")
+        source = D(f"{bench.test_edge:.9f}") * D("1e-9")
+        launched = test_case.launch_edge()
+        captured = test_case.capture_edge("assert")
+        values = {
+            "t_source": source,
+            "t_stage": source + path.output_ps / factor * D("1e-12"),
+            "t_gated": source + path.arrival_ps / factor * D("1e-12"),
+            "stage_start": timed_paths.old_level(launched),
+            "stage_end": timed_paths.new_level(launched),
+            "gated_start": timed_paths.old_level(captured),
+            "gated_end": timed_paths.new_level(captured),
+        }
+        text = "".join(f"{name} = {values[name]:.6e}\n"
+                       for name in timed_paths.MEASURES[test_case.kind])
+        return {"stdout": text, "status": 0}
 
     def run_gate(self, answers, liberty=None, ngspice=None, sta="sta"):
         with tempfile.TemporaryDirectory() as folder:
@@ -934,6 +1429,48 @@ class GateTest(unittest.TestCase):
                 self.assertTrue(all(self.cases[index].path_name() in line for line in failed))
                 self.assertTrue(any(line.startswith("worst arrival +12.00 %")
                                     for line in lines))
+
+    def test_arrival_just_past_bound_fails_gate(self):
+        # OpenSTA 10.01 % above ngspice on the scan and asynchronous paths
+        indexes = [index for index, item in enumerate(self.cases)
+                   if item.kind == "scan" or item.asynchronous()]
+        self.assertEqual(len(indexes), 4)
+        status, lines = self.run_gate(self.answers({index: D("1.1001") for index in indexes}))
+        self.assertEqual(status, 1)
+        failed = [line for line in lines if line.startswith("FAIL ")]
+        self.assertEqual(len(failed), 8, lines)
+        self.assertTrue(all(" +10.01 10%" in line for line in failed), failed)
+        for index in indexes:
+            name = self.cases[index].path_name()
+            self.assertEqual(sum(1 for line in failed if f"/{name}/" in line), 2, name)
+
+    def test_arrival_just_inside_bound_passes_gate(self):
+        index = self.index_of("reset_q_n")
+        status, lines = self.run_gate(self.answers({index: D("1.0999")}))
+        self.assertEqual(status, 0, lines)
+        self.assertTrue(any(line.startswith("worst arrival +9.99 %") and "Q_N" in line
+                            for line in lines), lines)
+
+    def test_untimed_q_n_path_fails_gate(self):
+        with tempfile.TemporaryDirectory() as folder:
+            liberty = kit_flop_library(folder, typed_by_pin)
+            status, lines = self.run_gate(self.answers(), liberty=liberty)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], f"0 passed, {self.figures} failed")
+        self.assertTrue(any(line.startswith("FAIL arrival_rise/RESET_B-dfrbp_1-Q_N-")
+                            and "found no path for RESET_B-dfrbp_1-Q_N-" in line
+                            for line in lines), lines)
+
+    def test_failed_asynchronous_run_fails_its_figures(self):
+        index = self.index_of("reset_q")
+        answers = self.answers()
+        answers[f"path_{index + 1}_assert.sp"]["status"] = 1
+        status, lines = self.run_gate(answers)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], f"{self.figures - 2} passed, 2 failed")
+        failed = [line for line in lines if line.startswith("FAIL ")]
+        self.assertTrue(all("RESET_B-dfrbp_1-Q-" in line and "exit status 1" in line
+                            for line in failed), failed)
 
     def test_failed_measure_fails_gate(self):
         answers = self.answers()

@@ -19,8 +19,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import unseen  # noqa: E402
 from gate_common import run_tests  # noqa: E402
 
-ROOT    = Path(__file__).resolve().parents[2]
-GARBLED = ROOT / "tests" / "cases" / "sta" / "garbled.lib"
+ROOT       = Path(__file__).resolve().parents[2]
+GARBLED    = ROOT / "tests" / "cases" / "sta" / "garbled.lib"
+SCAN_CASE  = ROOT / "tests" / "cases" / "arc_record" / "case_scan_notes.lib"
+CASE_CELLS = ROOT / "tests" / "cases" / "arc_record" / "cells"
 KIT_LIB = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
                "sg13g2_stdcell_typ_1p20V_25C.lib")
 
@@ -28,8 +30,9 @@ KIT_LIB = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
 # The refined constraint axis as the corner gives it, read as text so that
 # every index keeps its decimal digits
 with open(ROOT / "corners" / "typ.toml", "rb") as corner:
-    CONSTRAINT_GRID = [D(str(value)) for value in
-                       tomllib.load(corner, parse_float=str)["grid"]["refined"]["constraint"]]
+    REFINED = tomllib.load(corner, parse_float=str)["grid"]["refined"]
+CONSTRAINT_GRID = [D(str(value)) for value in REFINED["constraint"]]
+SCAN_GRID       = [D(str(value)) for value in REFINED["cell_constraint"]["sg13g2_sdfbbp_1"]]
 EARLIER_GRID    = [D("0.0186"), D("0.1846"), D("0.3505"), D("0.51636"), D("1.263"), D("2.5074")]
 DELAY_SLEWS     = [D("0.0186"), D("0.0966"), D("0.174"), D("0.3294"), D("0.6408"),
                    D("1.263"), D("2.5074")]
@@ -40,19 +43,21 @@ SHIPPED_LOADS   = [D("0.001"), D("0.0234"), D("0.039"), D("0.0648"), D("0.108"),
 
 FLOP    = "sg13g2_dfrbp_1"
 Q_ONLY  = "sg13g2_dfrbpq_1"
+SCAN    = "sg13g2_sdfbbp_1"
+SAMPLE  = (FLOP,)
 OUTPUTS = ("Q", "Q_N")
-CELLS   = {name: unseen.read_cell(name) for name in (FLOP, Q_ONLY)}
+CELLS   = {name: unseen.read_cell(name) for name in (FLOP, Q_ONLY, SCAN)}
 
 CONSTRAINT_TEXT = """\
-cell,data_slew_ns,clock_slew_ns,edge
-sg13g2_dfrbp_1,0.1016,0.0186,rise
-sg13g2_dfrbp_1,0.0186,0.1016,fall
+cell,pin,data_slew_ns,clock_slew_ns,edge
+sg13g2_dfrbp_1,D,0.1016,0.0186,rise
+sg13g2_dfrbp_1,D,0.0186,0.1016,fall
 """
 
 DELAY_TEXT = """\
-cell,slew_ns,load_pf
-sg13g2_dfrbp_1,0.0576,0.0648
-sg13g2_dfrbp_1,0.3294,0.0122
+cell,related_pin,outputs,slew_ns,load_pf
+sg13g2_dfrbp_1,CLK,Q Q_N,0.0576,0.0648
+sg13g2_dfrbp_1,CLK,Q Q_N,0.3294,0.0122
 """
 
 POINT_VALUES = """\
@@ -86,6 +91,16 @@ pushout_hold_at_window_end = 0
 pushout_hold_runs = 13
 pushout_hold_clock_to_q_ps = 229.853
 runs = 95
+"""
+
+# slipcq delay --related SET_B of the scan cell, in its print order
+ASYNC_VALUES = """\
+Q_cell_rise_ps = 301.250
+Q_rise_transition_ps = 88.125
+Q_slowest_state = CLK=0 data=0
+Q_N_cell_fall_ps = 355.500
+Q_N_fall_transition_ps = 97.750
+Q_N_slowest_state = CLK=1 data=0
 """
 
 DELAY_VALUES = """\
@@ -330,11 +345,12 @@ class DirectValueTest(unittest.TestCase):
                 unseen.search_value(values, name[:-len("_ps")])
 
     def test_flagged_figure_fails_inside_bound(self):
-        point = unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "rise")
+        point = unseen.ConstraintPoint(FLOP, "D", D("0.1016"), D("0.0186"), "rise")
         for search in SEARCH_NAMES:
             direct = searches()
             direct[search] = f"{search} search at window end"
-            figures = unseen.constraint_figures([point], [finished(direct)], library_values())
+            figures = unseen.constraint_figures([point], [[("D", finished(direct))]],
+                                                library_values())
             verdicts = {figure.name: unseen.judge(figure) for figure in figures}
             for name, result in verdicts.items():
                 with self.subTest(search=search, name=name):
@@ -345,9 +361,9 @@ class DirectValueTest(unittest.TestCase):
                         self.assertTrue(result.passed)
 
     def test_pushout_figures_use_pushout_library(self):
-        point = unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "fall")
+        point = unseen.ConstraintPoint(FLOP, "D", D("0.1016"), D("0.0186"), "fall")
         sta = library_values((lookups("130", "-60")[0], None), (lookups("120", "-45")[0], None))
-        figures = unseen.constraint_figures([point], [finished(searches())], sta)
+        figures = unseen.constraint_figures([point], [[("D", finished(searches()))]], sta)
         self.assertEqual([(figure.name, figure.criterion, figure.sta) for figure in figures],
                          [("setup_fall", "min_dq", D("130")),
                           ("hold_fall", "glitch", D("-60")),
@@ -355,34 +371,33 @@ class DirectValueTest(unittest.TestCase):
                           ("pushout_hold_fall", "pushout_hold", D("-45"))])
 
     def test_failed_run_fails_every_figure(self):
-        point = unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "fall")
-        figures = unseen.constraint_figures([point], [finished(error="slipcq exit 1")],
+        point = unseen.ConstraintPoint(FLOP, "D", D("0.1016"), D("0.0186"), "fall")
+        figures = unseen.constraint_figures([point], [[("D", finished(error="slipcq exit 1"))]],
                                             library_values())
         self.assertEqual([figure.name for figure in figures],
                          ["setup_fall", "hold_fall", "pushout_setup_fall", "pushout_hold_fall"])
         self.assertFalse(any(unseen.judge(figure).passed for figure in figures))
 
-        delay_point = unseen.DelayPoint(FLOP, D("0.0576"), D("0.0648"))
-        sta_delays = unseen.parse_sta_delays(STA_DELAYS, [delay_point,
-                                             unseen.DelayPoint(FLOP, D("0.3294"), D("0.0122"))],
-                                             OUTPUTS)[:1]
+        delay_point = unseen.DelayPoint(FLOP, "CLK", D("0.0576"), D("0.0648"))
+        other = unseen.DelayPoint(FLOP, "CLK", D("0.3294"), D("0.0122"))
+        sta_delays = unseen.parse_sta_delays(STA_DELAYS, [delay_point, other], OUTPUTS)[:1]
         figures = unseen.delay_figures([delay_point], CELLS, [finished(error="slipcq exit 1")],
                                        [(sta_delays[0], None)])
         self.assertEqual(len(figures), 8)
         self.assertFalse(any(unseen.judge(figure).passed for figure in figures))
 
     def test_failed_sta_run_fails_every_figure(self):
-        point = unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "rise")
+        point = unseen.ConstraintPoint(FLOP, "D", D("0.1016"), D("0.0186"), "rise")
         failed = (None, "OpenSTA exit 1")
-        figures = unseen.constraint_figures([point], [finished(searches())],
+        figures = unseen.constraint_figures([point], [[("D", finished(searches()))]],
                                             library_values(failed, failed))
         self.assertEqual(len(figures), 4)
         self.assertFalse(any(unseen.judge(figure).passed for figure in figures))
 
     def test_failed_pushout_sta_run_fails_pushout_figures_only(self):
-        point = unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "rise")
+        point = unseen.ConstraintPoint(FLOP, "D", D("0.1016"), D("0.0186"), "rise")
         figures = unseen.constraint_figures(
-            [point], [finished(searches())],
+            [point], [[("D", finished(searches()))]],
             library_values(pushout=(None, "OpenSTA exit 1: cannot read")))
         verdicts = {figure.name: unseen.judge(figure) for figure in figures}
         self.assertTrue(verdicts["setup_rise"].passed)
@@ -394,6 +409,77 @@ class DirectValueTest(unittest.TestCase):
     def test_missing_value_fails(self):
         self.assertFalse(unseen.judge(unseen.Figure("delay", "n", "p", D("10"), None)).passed)
         self.assertFalse(unseen.judge(unseen.Figure("min_dq", "n", "p", None, D("10"))).passed)
+
+
+# ----------------------------------------------------------------------------
+# Larger of a pin's states
+# ----------------------------------------------------------------------------
+STATE_A = "SCE(D=1,SCD=0)"
+STATE_B = "SCE(D=0,SCD=1)"
+
+
+class StateTest(unittest.TestCase):
+    POINT = unseen.ConstraintPoint(SCAN, "SCE", D("0.04625"), D("0.04625"), "rise")
+
+    def test_larger_state_in_both_orders(self):
+        small = (searches("120.5", "-60.25"), None)
+        large = (searches("131.75", "-48.5"), None)
+        for results, detail in (([(STATE_A, large), (STATE_B, small)],
+                                 f"{STATE_A} 131.750, {STATE_B} 120.500"),
+                                ([(STATE_A, small), (STATE_B, large)],
+                                 f"{STATE_A} 120.500, {STATE_B} 131.750")):
+            with self.subTest(detail=detail):
+                self.assertEqual(unseen.larger_of(results, "setup"), (D("131.75"), detail, None))
+                value, _, problem = unseen.larger_of(results, "hold")
+                self.assertEqual((value, problem), (D("-48.5"), None))
+
+    def test_single_state_has_no_detail(self):
+        self.assertEqual(unseen.larger_of([("D", (searches(), None))], "setup"),
+                         (D("100"), None, None))
+        self.assertEqual(unseen.larger_of([("D", (None, "slipcq exit 1"))], "setup"),
+                         (None, None, "slipcq exit 1"))
+
+    def test_state_without_value_leaves_no_value(self):
+        flagged = searches("140")
+        flagged["setup"] = "setup search at window end"
+        for results in ([(STATE_A, (searches(), None)), (STATE_B, (flagged, None))],
+                        [(STATE_A, (flagged, None)), (STATE_B, (searches(), None))],
+                        [(STATE_A, (searches(), None)), (STATE_B, (None, "slipcq exit 1"))]):
+            with self.subTest(results=results):
+                value, detail, problem = unseen.larger_of(results, "setup")
+                self.assertIsNone(value)
+                self.assertRegex(problem, r"^SCE\(D=[01],SCD=[01]\): ")
+        value, _, problem = unseen.larger_of([(STATE_A, (searches(), None)),
+                                              (STATE_B, (flagged, None))], "hold")
+        self.assertEqual((value, problem), (D("-50"), None))
+
+    def figures(self, first, second):
+        runs = [[(STATE_A, finished(first)), (STATE_B, finished(second))]]
+        return {figure.name: figure for figure in unseen.constraint_figures(
+            [self.POINT], runs, library_values((lookups("125", "-52")[0], None)))}
+
+    def test_larger_state_is_compared_in_both_orders(self):
+        # OpenSTA 125 ps: the larger state is 5 ps off, the smaller 10 ps
+        for first, second in ((searches("130"), searches("115")),
+                              (searches("115"), searches("130"))):
+            figure = self.figures(first, second)["setup_rise"]
+            self.assertEqual(figure.direct, D("130"))
+            self.assertTrue(unseen.judge(figure).passed)
+            self.assertIn(f"{STATE_A} ", figure.detail)
+            self.assertIn(f"{STATE_B} ", figure.detail)
+
+    def test_larger_state_just_past_bound_fails(self):
+        for first, second in ((searches("130.001"), searches("124")),
+                              (searches("124"), searches("130.001"))):
+            figure = self.figures(first, second)["setup_rise"]
+            self.assertEqual(figure.direct, D("130.001"))
+            self.assertFalse(unseen.judge(figure).passed)
+
+    def test_detail_is_printed(self):
+        figure = self.figures(searches("130"), searches("115"))["setup_rise"]
+        line = unseen.result_line(figure, unseen.judge(figure))
+        self.assertEqual(line, f"PASS setup_rise {SCAN}/SCE:0.04625,0.04625 130.000 125.000 "
+                               f"+5.000 5.000 [{STATE_A} 130.000, {STATE_B} 115.000]")
 
 
 # ----------------------------------------------------------------------------
@@ -411,10 +497,11 @@ class SlipcqOutputTest(unittest.TestCase):
 
     def test_echo_must_match_point(self):
         values = unseen.parse_values(POINT_VALUES, "slipcq point")
-        unseen.check_echo(values, unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "rise"))
-        for point in (unseen.ConstraintPoint(FLOP, D("0.1017"), D("0.0186"), "rise"),
-                      unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0187"), "rise"),
-                      unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "fall")):
+        unseen.check_echo(values,
+                          unseen.ConstraintPoint(FLOP, "D", D("0.1016"), D("0.0186"), "rise"))
+        for point in (unseen.ConstraintPoint(FLOP, "D", D("0.1017"), D("0.0186"), "rise"),
+                      unseen.ConstraintPoint(FLOP, "D", D("0.1016"), D("0.0187"), "rise"),
+                      unseen.ConstraintPoint(FLOP, "D", D("0.1016"), D("0.0186"), "fall")):
             with self.subTest(point=point.label()), self.assertRaises(unseen.GateError):
                 unseen.check_echo(values, point)
 
@@ -422,6 +509,39 @@ class SlipcqOutputTest(unittest.TestCase):
         found = unseen.delay_values(unseen.parse_values(DELAY_VALUES, "slipcq delay"), OUTPUTS)
         self.assertEqual(len(found), 8)
         self.assertEqual(found[("Q_N", "fall_transition")], D("210.991"))
+
+    def test_async_values(self):
+        arcs = CELLS[SCAN].arcs_from("SET_B")
+        found = unseen.async_values(unseen.parse_values(ASYNC_VALUES, "slipcq delay"), arcs)
+        self.assertEqual(found, {("Q", "cell_rise"): D("301.250"),
+                                 ("Q", "rise_transition"): D("88.125"),
+                                 ("Q", "slowest_state"): "CLK=0 data=0",
+                                 ("Q_N", "cell_fall"): D("355.500"),
+                                 ("Q_N", "fall_transition"): D("97.750"),
+                                 ("Q_N", "slowest_state"): "CLK=1 data=0"})
+
+    def test_garbled_async_values_fail(self):
+        arcs = CELLS[SCAN].arcs_from("SET_B")
+        cases = {
+            "missing state": ASYNC_VALUES.replace("Q_N_slowest_state = CLK=1 data=0\n", ""),
+            "missing table": ASYNC_VALUES.replace("Q_rise_transition_ps = 88.125\n", ""),
+            "other edge": ASYNC_VALUES.replace("Q_cell_rise_ps", "Q_cell_fall_ps"),
+            "clock arc tables": ASYNC_VALUES + "Q_cell_fall_ps = 300.000\n",
+            "number": ASYNC_VALUES.replace("355.500", "355.5.0"),
+            "empty state": ASYNC_VALUES.replace("= CLK=1 data=0", "="),
+            "empty": "",
+        }
+        for what, text in cases.items():
+            with self.subTest(what=what), self.assertRaises(unseen.GateError):
+                unseen.async_values(unseen.parse_values(text, "slipcq delay"), arcs)
+
+    def test_only_a_slowest_state_holds_spaces(self):
+        values = unseen.parse_values("Q_slowest_state = CLK=0 data=1\n", "slipcq delay")
+        self.assertEqual(values, {"Q_slowest_state": "CLK=0 data=1"})
+        for line in ("Q_cell_fall_ps = 1.0 2.0", "Q_state = CLK=0 data=1",
+                     "Q_slowest_state = CLK=0  data=1"):
+            with self.subTest(line=line), self.assertRaises(unseen.GateError):
+                unseen.parse_values(line + "\n", "slipcq delay")
 
     def test_delay_value_missing_or_unknown_fails(self):
         missing = "".join(line + "\n" for line in DELAY_VALUES.splitlines()
@@ -436,10 +556,10 @@ class SlipcqOutputTest(unittest.TestCase):
 # OpenSTA output
 # ----------------------------------------------------------------------------
 class StaOutputTest(unittest.TestCase):
-    CONSTRAINT_POINTS = [unseen.ConstraintPoint(FLOP, D("0.1016"), D("0.0186"), "rise"),
-                         unseen.ConstraintPoint(FLOP, D("0.0186"), D("0.1016"), "fall")]
-    DELAY_POINTS = [unseen.DelayPoint(FLOP, D("0.0576"), D("0.0648")),
-                    unseen.DelayPoint(FLOP, D("0.3294"), D("0.0122"))]
+    CONSTRAINT_POINTS = [unseen.ConstraintPoint(FLOP, "D", D("0.1016"), D("0.0186"), "rise"),
+                         unseen.ConstraintPoint(FLOP, "D", D("0.0186"), D("0.1016"), "fall")]
+    DELAY_POINTS = [unseen.DelayPoint(FLOP, "CLK", D("0.0576"), D("0.0648")),
+                    unseen.DelayPoint(FLOP, "CLK", D("0.3294"), D("0.0122"))]
 
     def test_constraints_in_ps(self):
         found = unseen.parse_sta_constraints(STA_CONSTRAINTS, self.CONSTRAINT_POINTS)
@@ -489,6 +609,101 @@ class StaOutputTest(unittest.TestCase):
                 unseen.parse_sta_delays(text, self.DELAY_POINTS, OUTPUTS)
 
 
+class StaAsyncTest(unittest.TestCase):
+    """Clear and preset arcs from query_delays.tcl on the scan record case,
+    whose tables have differing corners."""
+
+    CELL = unseen.read_cell("case_sdff", CASE_CELLS)
+    POINTS = [unseen.DelayPoint("case_sdff", "RESET_B", D("0.01"), D("0.001")),
+              unseen.DelayPoint("case_sdff", "RESET_B", D("0.15"), D("0.055")),
+              unseen.DelayPoint("case_sdff", "RESET_B", D("0.25"), D("0.1")),
+              unseen.DelayPoint("case_sdff", "RESET_B", D("0.03"), D("0.0055"))]
+    TEXT = """\
+async Q RESET_B 0.01 0.001 fall fall cell_fall 0.15 fall_transition 0.021
+async Q_N RESET_B 0.01 0.001 fall rise cell_rise 0.167 rise_transition 0.0227
+"""
+
+    def query(self, related="RESET_B", liberty=SCAN_CASE, points=None):
+        with tempfile.TemporaryDirectory() as folder:
+            return unseen.sta_delays(liberty, self.CELL, ("Q", "Q_N"), points or self.POINTS,
+                                     Path(folder), "async", related)
+
+    def test_grid_and_last_interval_values(self):
+        found = self.query()
+        # Corners of the RESET_B tables, and the middles of the first and
+        # last intervals, each the mean of its four corners
+        self.assertAlmostEqual(found[0][("Q", "cell_fall")], D("150"), places=4)
+        self.assertAlmostEqual(found[0][("Q_N", "rise_transition")], D("22.7"), places=4)
+        self.assertAlmostEqual(found[2][("Q", "cell_fall")], D("312"), places=4)
+        self.assertAlmostEqual(found[1][("Q", "cell_fall")], D("265.5"), places=4)
+        self.assertAlmostEqual(found[3][("Q", "cell_fall")], D("184.5"), places=4)
+        self.assertAlmostEqual(found[3][("Q_N", "cell_rise")], D("201.5"), places=4)
+        self.assertEqual(set(found[1]), {("Q", "cell_fall"), ("Q", "fall_transition"),
+                                         ("Q_N", "cell_rise"), ("Q_N", "rise_transition")})
+
+    def test_set_pin_arcs(self):
+        found = self.query("SET_B", points=[unseen.DelayPoint("case_sdff", "SET_B", D("0.01"),
+                                                              D("0.001"))])
+        self.assertEqual(set(found[0]), {("Q", "cell_rise"), ("Q", "rise_transition"),
+                                         ("Q_N", "cell_fall"), ("Q_N", "fall_transition")})
+        self.assertAlmostEqual(found[0][("Q", "cell_rise")], D("156"), places=4)
+
+    def test_arc_missing_from_opensta_fails(self):
+        text = SCAN_CASE.read_text()
+        group = 'related_pin : "RESET_B";\n        timing_type : preset;'
+        self.assertEqual(text.count(group), 1)
+        with tempfile.TemporaryDirectory() as folder:
+            liberty = Path(folder) / "case_scan_notes.lib"
+            liberty.write_text(text.replace(group, group.replace("preset", "clear")))
+            with self.assertRaisesRegex(unseen.GateError, "OpenSTA exit 1: query_delays: "
+                                        "no clear or preset arc from RESET_B to Q_N"):
+                self.query(liberty=liberty)
+
+    def test_arc_from_other_edge_fails(self):
+        text = SCAN_CASE.read_text()
+        group = ('related_pin : "RESET_B";\n        timing_type : clear;\n'
+                 '        timing_sense : positive_unate;')
+        self.assertEqual(text.count(group), 1)
+        with tempfile.TemporaryDirectory() as folder:
+            liberty = Path(folder) / "case_scan_notes.lib"
+            liberty.write_text(text.replace(group, group.replace("positive", "negative")))
+            with self.assertRaisesRegex(unseen.GateError, "starts on its rise edge, but RESET_B "
+                                                          "asserts low"):
+                self.query(liberty=liberty)
+
+    def test_clock_or_unknown_related_pin_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            env = unseen.sta_environment(SCAN_CASE, "case_sdff", "CLK", ["0.01,0.001"],
+                                         STA_OUTPUT_PINS="Q", STA_RELATED_PIN="CLK")
+            result = unseen.run(["sta", "-no_init", "-no_splash", "-exit", unseen.QUERY_DELAYS],
+                                Path(folder) / "clock", unseen.STA_TIME_LIMIT, env)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("STA_RELATED_PIN is the clock", result.stderr)
+            self.assertEqual(result.stdout.strip(), "")
+        with self.assertRaisesRegex(unseen.GateError, "no clear or preset arc from D"):
+            self.query("D")
+
+    def test_parsed_lines(self):
+        arcs = self.CELL.arcs_from("RESET_B")
+        found = unseen.parse_sta_async(self.TEXT, self.POINTS[:1], arcs)
+        self.assertEqual(found[0][("Q_N", "rise_transition")], D("22.7"))
+        lines = self.TEXT.splitlines()
+        cases = {
+            "pin edge": self.TEXT.replace("0.001 fall fall", "0.001 rise fall"),
+            "output edge": self.TEXT.replace("0.001 fall rise cell_rise",
+                                             "0.001 fall fall cell_rise"),
+            "other tables": self.TEXT.replace("cell_fall", "cell_rise"),
+            "order": "\n".join(reversed(lines)),
+            "one line": lines[0],
+            "point": self.TEXT.replace("0.01 0.001", "0.01 0.002"),
+            "pin": self.TEXT.replace("RESET_B", "SET_B"),
+            "value": self.TEXT.replace("0.167", "fast"),
+        }
+        for what, text in cases.items():
+            with self.subTest(what=what), self.assertRaises(unseen.GateError):
+                unseen.parse_sta_async(text, self.POINTS[:1], arcs)
+
+
 # ----------------------------------------------------------------------------
 # Point files
 # ----------------------------------------------------------------------------
@@ -499,23 +714,30 @@ class PointFileTest(unittest.TestCase):
                          [(FLOP, D("0.1016"), D("0.0186"), "rise"),
                           (FLOP, D("0.0186"), D("0.1016"), "fall")])
         points = unseen.parse_delay_cases(DELAY_TEXT)
-        self.assertEqual([(p.cell, p.slew, p.load) for p in points],
-                         [(FLOP, D("0.0576"), D("0.0648")), (FLOP, D("0.3294"), D("0.0122"))])
+        self.assertEqual([(p.cell, p.pin, p.outputs, p.slew, p.load) for p in points],
+                         [(FLOP, "CLK", ("Q", "Q_N"), D("0.0576"), D("0.0648")),
+                          (FLOP, "CLK", ("Q", "Q_N"), D("0.3294"), D("0.0122"))])
 
     def test_garbled_line_fails(self):
-        for line in ("sg13g2_dfrbp_1,0.1016;0.0186;rise", "sg13g2_dfrbp_1,fast,0.0186,rise",
-                     "sg13g2_dfrbp_1,0.1016,0.0186,rise,", "sg13g2_dfrbp_1,0.1016,,rise",
-                     "sg13g2_dfrbp_1,0.1016,inf,rise"):
+        for line in ("sg13g2_dfrbp_1,D,0.1016;0.0186;rise", "sg13g2_dfrbp_1,D,fast,0.0186,rise",
+                     "sg13g2_dfrbp_1,D,0.1016,0.0186,rise,", "sg13g2_dfrbp_1,D,0.1016,,rise",
+                     "sg13g2_dfrbp_1,D,0.1016,inf,rise", "sg13g2_dfrbp_1,,0.1016,0.0186,rise",
+                     "sg13g2_dfrbp_1,D+,0.1016,0.0186,rise"):
             with self.subTest(line=line), self.assertRaises(unseen.GateError):
                 unseen.parse_constraint_cases(CONSTRAINT_TEXT + line + "\n")
-        for line in ("sg13g2_dfrbp_1,0.0576 0.0648", "sg13g2_dfrbp_1,0.0576,0.0648,0.1",
-                     "sg13g2_dfrbp_1,0.0576,nan"):
+        for line in ("sg13g2_dfrbp_1,CLK,Q,0.0576 0.0648", "sg13g2_dfrbp_1,CLK,Q,0.0576,0.0648,0.1",
+                     "sg13g2_dfrbp_1,CLK,Q,0.0576,nan", "sg13g2_dfrbp_1,,Q,0.0576,0.0648",
+                     "sg13g2_dfrbp_1,RESET_B(,Q,0.0576,0.0648", "sg13g2_dfrbp_1,CLK,,0.0576,0.0648",
+                     "sg13g2_dfrbp_1,CLK,Q Q,0.0576,0.0648",
+                     "sg13g2_dfrbp_1,CLK,Q;Q_N,0.0576,0.0648"):
             with self.subTest(line=line), self.assertRaises(unseen.GateError):
                 unseen.parse_delay_cases(DELAY_TEXT + line + "\n")
 
     def test_missing_column_fails(self):
         cases = [
-            CONSTRAINT_TEXT + "sg13g2_dfrbp_1,0.1016,rise\n",
+            CONSTRAINT_TEXT + "sg13g2_dfrbp_1,D,0.1016,rise\n",
+            CONSTRAINT_TEXT + "sg13g2_dfrbp_1,0.1016,0.0186,rise\n",
+            CONSTRAINT_TEXT.replace("pin,", ""),
             CONSTRAINT_TEXT.replace("clock_slew_ns,", ""),
             CONSTRAINT_TEXT.replace(",edge", ""),
         ]
@@ -523,19 +745,23 @@ class PointFileTest(unittest.TestCase):
             with self.subTest(text=text), self.assertRaises(unseen.GateError):
                 unseen.parse_constraint_cases(text)
         with self.assertRaises(unseen.GateError):
-            unseen.parse_delay_cases(DELAY_TEXT + "sg13g2_dfrbp_1,0.0576\n")
-        with self.assertRaises(unseen.GateError):
-            unseen.parse_delay_cases(DELAY_TEXT.replace(",load_pf", ""))
+            unseen.parse_delay_cases(DELAY_TEXT + "sg13g2_dfrbp_1,CLK,Q,0.0576\n")
+        for text in (DELAY_TEXT.replace(",load_pf", ""), DELAY_TEXT.replace("related_pin,", ""),
+                     DELAY_TEXT.replace("outputs,", ""),
+                     DELAY_TEXT + "sg13g2_dfrbp_1,CLK,0.0576,0.0648\n"):
+            with self.subTest(text=text), self.assertRaises(unseen.GateError):
+                unseen.parse_delay_cases(text)
 
     def test_missing_cell_fails(self):
         # The header without its cell column, and rows with an empty cell
-        for text in ("data_slew_ns,clock_slew_ns,edge\n0.1016,0.0186,rise\n",
+        for text in ("pin,data_slew_ns,clock_slew_ns,edge\nD,0.1016,0.0186,rise\n",
                      CONSTRAINT_TEXT.replace("cell,", ""),
-                     CONSTRAINT_TEXT + ",0.2,0.2,rise\n",
-                     CONSTRAINT_TEXT + "0.2,0.2,rise\n"):
+                     CONSTRAINT_TEXT + ",D,0.2,0.2,rise\n",
+                     CONSTRAINT_TEXT + "D,0.2,0.2,rise\n"):
             with self.subTest(text=text), self.assertRaises(unseen.GateError):
                 unseen.parse_constraint_cases(text)
-        for text in ("slew_ns,load_pf\n0.0576,0.0648\n", DELAY_TEXT + ",0.0576,0.0122\n"):
+        for text in ("related_pin,outputs,slew_ns,load_pf\nCLK,Q,0.0576,0.0648\n",
+                     DELAY_TEXT + ",CLK,Q,0.0576,0.0122\n"):
             with self.subTest(text=text), self.assertRaises(unseen.GateError):
                 unseen.parse_delay_cases(text)
 
@@ -544,13 +770,13 @@ class PointFileTest(unittest.TestCase):
                      "1dff", "sg13g2_dfrbp_1;"):
             with self.subTest(cell=cell), self.assertRaisesRegex(unseen.GateError,
                                                                  "not a plain cell name"):
-                unseen.parse_constraint_cases(CONSTRAINT_TEXT + f"{cell},0.2,0.2,rise\n")
+                unseen.parse_constraint_cases(CONSTRAINT_TEXT + f"{cell},D,0.2,0.2,rise\n")
             with self.subTest(cell=cell), self.assertRaisesRegex(unseen.GateError,
                                                                  "not a plain cell name"):
-                unseen.parse_delay_cases(DELAY_TEXT + f"{cell},0.0576,0.0122\n")
+                unseen.parse_delay_cases(DELAY_TEXT + f"{cell},CLK,Q,0.0576,0.0122\n")
 
     def test_unknown_cell_fails(self):
-        points = unseen.parse_constraint_cases(CONSTRAINT_TEXT + "nokit_dff,0.2,0.2,rise\n")
+        points = unseen.parse_constraint_cases(CONSTRAINT_TEXT + "nokit_dff,D,0.2,0.2,rise\n")
         with self.assertRaisesRegex(unseen.GateError, "nokit_dff has no description"):
             unseen.read_cells(points)
 
@@ -569,33 +795,102 @@ class PointFileTest(unittest.TestCase):
                 with self.assertRaises(unseen.GateError):
                     unseen.read_cell("nokit_dff", folder)
 
+    def test_states_and_labels(self):
+        cell = unseen.read_cell(SCAN)
+        self.assertEqual({pin: [state.label for state in states]
+                          for pin, states in cell.states.items()},
+                         {"D": ["D"], "SCD": ["SCD"], "SCE": [STATE_A, STATE_B]})
+        self.assertEqual(cell.states["SCE"][1].side, {"D": 0, "SCD": 1})
+        self.assertEqual([state.label for state in CELLS[FLOP].states["D"]], ["D"])
+
+    def test_clear_and_preset_arcs(self):
+        found = {(arc.pin, arc.output): (arc.timing_type, arc.edge, arc.pin_edge)
+                 for arc in unseen.read_cell(SCAN).async_arcs}
+        self.assertEqual(found, {("RESET_B", "Q"): ("clear", "fall", "fall"),
+                                 ("RESET_B", "Q_N"): ("preset", "rise", "fall"),
+                                 ("SET_B", "Q"): ("preset", "rise", "fall"),
+                                 ("SET_B", "Q_N"): ("clear", "fall", "fall")})
+        self.assertEqual([(arc.output, arc.timing_type) for arc in CELLS[Q_ONLY].async_arcs],
+                         [("Q", "clear")])
+
+    def test_garbled_states_and_arcs_fail(self):
+        good = (unseen.CELLS / f"{SCAN}.toml").read_text().replace(SCAN, "nokit_dff")
+        cases = {
+            "unconstrained pin": good.replace('pin  = "SCD"', 'pin  = "RESET_B"'),
+            "no pin": good.replace('pin  = "SCD"\n', ""),
+            "no side": good.replace("side = { SCE = 1, D = 0 }\n", ""),
+            "side is a level": good.replace("side = { SCE = 1, D = 0 }", "side = 1"),
+            "level 2": good.replace("side = { D = 1, SCD = 0 }", "side = { D = 2, SCD = 0 }"),
+            "level true": good.replace("side = { D = 1, SCD = 0 }",
+                                       "side = { D = true, SCD = 0 }"),
+            "clock level": good.replace("side = { D = 1, SCD = 0 }",
+                                        "side = { D = 1, SCD = 0, CLK = 0 }"),
+            "own level": good.replace("side = { D = 1, SCD = 0 }",
+                                      "side = { D = 1, SCD = 0, SCE = 1 }"),
+            "unknown pin": good.replace("side = { D = 1, SCD = 0 }",
+                                        "side = { D = 1, NOKIT_PIN = 0 }"),
+            "same state": good.replace("side = { D = 0, SCD = 1 }", "side = { SCD = 0, D = 1 }"),
+            "unknown key": good.replace('pin  = "SCD"', 'pin  = "SCD"\nlevel = 1'),
+            "clear": good.replace('clear             = "!RESET_B"',
+                                  'clear             = "!RESET_B & !SCE"'),
+            "clear pin": good.replace('clear             = "!RESET_B"',
+                                      'clear             = "!NOKIT_PIN"'),
+            "function": good.replace('function       = "IQN"', 'function       = "IQX"'),
+            "direction": good.replace('direction      = "output"\nfunction       = "IQN"',
+                                      'direction      = "inout"\nfunction       = "IQN"'),
+        }
+        for what, text in cases.items():
+            self.assertNotEqual(text, good, what)
+            with self.subTest(what=what), tempfile.TemporaryDirectory() as folder:
+                (Path(folder) / "nokit_dff.toml").write_text(text)
+                with self.assertRaises(unseen.GateError):
+                    unseen.read_cell("nokit_dff", folder)
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "nokit_dff.toml").write_text(good)
+            self.assertEqual(len(unseen.read_cell("nokit_dff", folder).async_arcs), 4)
+
+    def test_point_pins_must_belong_to_the_cell(self):
+        cells = {SCAN: CELLS[SCAN], FLOP: CELLS[FLOP], Q_ONLY: CELLS[Q_ONLY]}
+        unseen.check_pins([unseen.ConstraintPoint(SCAN, "SCE", D("0.1"), D("0.1"), "rise"),
+                           unseen.DelayPoint(SCAN, "SET_B", D("0.1"), D("0.01")),
+                           unseen.DelayPoint(SCAN, "CLK", D("0.1"), D("0.01"))], cells)
+        for point in (unseen.ConstraintPoint(FLOP, "SCE", D("0.1"), D("0.1"), "rise"),
+                      unseen.ConstraintPoint(SCAN, "RESET_B", D("0.1"), D("0.1"), "rise"),
+                      unseen.DelayPoint(FLOP, "SET_B", D("0.1"), D("0.01")),
+                      unseen.DelayPoint(SCAN, "D", D("0.1"), D("0.01")),
+                      unseen.DelayPoint(SCAN, "SET_B", D("0.1"), D("0.01"), ("Q", "QX")),
+                      unseen.DelayPoint(Q_ONLY, "CLK", D("0.1"), D("0.01"), ("Q_N",))):
+            with self.subTest(point=point.label()), self.assertRaises(unseen.GateError):
+                unseen.check_pins([point], cells)
+
     def test_outputs_follow_cell_file(self):
         self.assertEqual(CELLS[FLOP].outputs, ("Q", "Q_N"))
         self.assertEqual(CELLS[Q_ONLY].outputs, ("Q",))
-        self.assertEqual(unseen.data_pin(CELLS[Q_ONLY]), "D")
+        self.assertEqual(CELLS[Q_ONLY].constrained, ("D",))
         self.assertEqual(CELLS[Q_ONLY].path, unseen.CELLS / f"{Q_ONLY}.toml")
 
     def test_same_slews_on_two_cells_are_two_points(self):
         points = unseen.parse_constraint_cases(CONSTRAINT_TEXT
-                                               + "sg13g2_dfrbpq_1,0.1016,0.0186,rise\n")
+                                               + "sg13g2_dfrbpq_1,D,0.1016,0.0186,rise\n")
         self.assertEqual([p.cell for p in points], [FLOP, FLOP, Q_ONLY])
 
     def test_unknown_edge_fails(self):
         for edge in ("both", "Rise", ""):
             with self.subTest(edge=edge), self.assertRaises(unseen.GateError):
-                unseen.parse_constraint_cases(CONSTRAINT_TEXT + f"sg13g2_dfrbp_1,0.2,0.2,{edge}\n")
+                unseen.parse_constraint_cases(CONSTRAINT_TEXT
+                                              + f"sg13g2_dfrbp_1,D,0.2,0.2,{edge}\n")
 
     def test_non_positive_slew_or_load_fails(self):
-        for line in ("sg13g2_dfrbp_1,0,0.0186,rise", "sg13g2_dfrbp_1,0.1016,-0.0186,rise"):
+        for line in ("sg13g2_dfrbp_1,D,0,0.0186,rise", "sg13g2_dfrbp_1,D,0.1016,-0.0186,rise"):
             with self.subTest(line=line), self.assertRaises(unseen.GateError):
                 unseen.parse_constraint_cases(CONSTRAINT_TEXT + line + "\n")
         with self.assertRaises(unseen.GateError):
-            unseen.parse_delay_cases(DELAY_TEXT + "sg13g2_dfrbp_1,0.0576,0\n")
+            unseen.parse_delay_cases(DELAY_TEXT + "sg13g2_dfrbp_1,CLK,Q,0.0576,0\n")
 
     def test_empty_blank_or_repeated_fails(self):
-        cases = ["", "cell,data_slew_ns,clock_slew_ns,edge\n",
-                 CONSTRAINT_TEXT + "\nsg13g2_dfrbp_1,0.2,0.2,rise\n",
-                 CONSTRAINT_TEXT + "sg13g2_dfrbp_1,0.1016,0.0186,rise\n"]
+        cases = ["", "cell,pin,data_slew_ns,clock_slew_ns,edge\n",
+                 CONSTRAINT_TEXT + "\nsg13g2_dfrbp_1,D,0.2,0.2,rise\n",
+                 CONSTRAINT_TEXT + "sg13g2_dfrbp_1,D,0.1016,0.0186,rise\n"]
         for text in cases:
             with self.subTest(text=text), self.assertRaises(unseen.GateError):
                 unseen.parse_constraint_cases(text)
@@ -610,24 +905,27 @@ class PointFileTest(unittest.TestCase):
 # OpenSTA runs per cell
 # ----------------------------------------------------------------------------
 class PerCellTest(unittest.TestCase):
-    POINTS = [unseen.DelayPoint(FLOP, D("0.0576"), D("0.0648")),
-              unseen.DelayPoint(Q_ONLY, D("0.0576"), D("0.0122")),
-              unseen.DelayPoint(FLOP, D("0.3294"), D("0.0122"))]
+    POINTS = [unseen.DelayPoint(FLOP, "CLK", D("0.0576"), D("0.0648")),
+              unseen.DelayPoint(Q_ONLY, "CLK", D("0.0576"), D("0.0122")),
+              unseen.DelayPoint(FLOP, "CLK", D("0.3294"), D("0.0122"))]
 
-    def test_points_group_by_cell_in_order(self):
-        self.assertEqual(unseen.by_cell(self.POINTS), {FLOP: [0, 2], Q_ONLY: [1]})
-        self.assertEqual({cell: [p.load for p in mine]
-                          for cell, mine in unseen.cell_points(self.POINTS).items()},
-                         {FLOP: [D("0.0648"), D("0.0122")], Q_ONLY: [D("0.0122")]})
+    def test_points_group_by_cell_and_pin_in_order(self):
+        self.assertEqual(unseen.by_pin(self.POINTS),
+                         {(FLOP, "CLK"): [0, 2], (Q_ONLY, "CLK"): [1]})
+        self.assertEqual({key: [p.load for p in mine]
+                          for key, mine in unseen.pin_points(self.POINTS).items()},
+                         {(FLOP, "CLK"): [D("0.0648"), D("0.0122")],
+                          (Q_ONLY, "CLK"): [D("0.0122")]})
 
     def test_values_return_to_their_points(self):
-        spread = unseen.per_point(self.POINTS, {FLOP: finished(["first", "third"]),
-                                                Q_ONLY: finished(["second"])})
+        spread = unseen.per_point(self.POINTS, {(FLOP, "CLK"): finished(["first", "third"]),
+                                                (Q_ONLY, "CLK"): finished(["second"])})
         self.assertEqual(spread, [("first", None), ("second", None), ("third", None)])
 
     def test_failed_run_fails_its_cell_only(self):
-        spread = unseen.per_point(self.POINTS, {FLOP: finished(["first", "third"]),
-                                                Q_ONLY: finished(error="OpenSTA exit 1")})
+        spread = unseen.per_point(self.POINTS,
+                                  {(FLOP, "CLK"): finished(["first", "third"]),
+                                   (Q_ONLY, "CLK"): finished(error="OpenSTA exit 1")})
         self.assertEqual(spread, [("first", None), (None, "OpenSTA exit 1"), ("third", None)])
 
     def test_q_only_cell_gets_q_figures(self):
@@ -661,9 +959,10 @@ def middle(axis, index):
 class PlacementTest(unittest.TestCase):
     def test_constraint_points(self):
         points = unseen.parse_constraint_cases(unseen.CONSTRAINT_CASES.read_text())
-        self.assertEqual(len(points), 6)
-        first, second, last, fourth, fifth, sixth = points
-        self.assertEqual([point.cell for point in points], [FLOP] * 5 + [Q_ONLY])
+        self.assertEqual(len(points), 8)
+        first, second, last, fourth, fifth, sixth, scan_in, scan_enable = points
+        self.assertEqual([point.cell for point in points], [FLOP] * 5 + [Q_ONLY] + [SCAN] * 2)
+        self.assertEqual([point.pin for point in points], ["D"] * 6 + ["SCD", "SCE"])
 
         # The first two were the first interval's middles of the earlier
         # grid, where the falling setup missed; they stay, off the grid
@@ -687,11 +986,28 @@ class PlacementTest(unittest.TestCase):
         self.assertEqual(sixth.clock, CONSTRAINT_GRID[0])
         self.assertEqual(sixth.edge, "fall")
 
+        # The scan cell's pins outside the sample, at the middle of the first
+        # interval of its own axis on both axes
+        for point in (scan_in, scan_enable):
+            self.assertNotIn(point.cell, SAMPLE)
+            self.assertEqual((point.data, point.clock), (D("0.04625"), D("0.04625")))
+            self.assertEqual(point.data, middle(SCAN_GRID, 0))
+        self.assertEqual({scan_in.edge, scan_enable.edge}, {"rise", "fall"})
+
+    def test_scan_enable_point_runs_both_states(self):
+        points = unseen.parse_constraint_cases(unseen.CONSTRAINT_CASES.read_text())
+        cell = unseen.read_cell(SCAN)
+        point = next(point for point in points if point.pin == "SCE")
+        self.assertEqual([state.label for state in cell.states[point.pin]],
+                         ["SCE(D=1,SCD=0)", "SCE(D=0,SCD=1)"])
+        self.assertEqual([state.label for state in cell.states["SCD"]], ["SCD"])
+
     def test_delay_points(self):
         points = unseen.parse_delay_cases(unseen.DELAY_CASES.read_text())
-        self.assertEqual(len(points), 5)
-        first, second, last, fourth, fifth = points
-        self.assertEqual([point.cell for point in points], [FLOP] * 4 + [Q_ONLY])
+        self.assertEqual(len(points), 7)
+        first, second, last, fourth, fifth, clear, preset = points
+        self.assertEqual([point.cell for point in points], [FLOP] * 4 + [Q_ONLY] + [SCAN] * 2)
+        self.assertEqual([point.pin for point in points], ["CLK"] * 5 + ["RESET_B", "SET_B"])
         self.assertEqual(first.slew, middle(DELAY_SLEWS, 0))
         self.assertIn(first.load, DELAY_LOADS)
         self.assertIn(second.slew, DELAY_SLEWS)
@@ -711,6 +1027,16 @@ class PlacementTest(unittest.TestCase):
         self.assertEqual(fifth.slew, middle(DELAY_SLEWS, 0))
         self.assertEqual(interval_of(DELAY_LOADS, fifth.load), 1)
 
+        # One clear and one preset arc on cells outside the sample, between
+        # grid points on both axes
+        for point in (clear, preset):
+            self.assertNotIn(point.cell, SAMPLE)
+            self.assertIsNotNone(interval_of(DELAY_SLEWS, point.slew))
+            self.assertIsNotNone(interval_of(DELAY_LOADS, point.load))
+        types = [unseen.read_cell(point.cell).async_arc(point.pin, output).timing_type
+                 for point in (clear, preset) for output in point.outputs]
+        self.assertEqual(types, ["clear", "preset"])
+
 
 # ----------------------------------------------------------------------------
 # Whole gate with a stand-in slipcq
@@ -727,8 +1053,9 @@ def option(name):
     return arguments[arguments.index(name) + 1]
 
 
-# The key holds the cell and, for a delay run, every output asked for, so a
-# run that names an output the cell lacks finds no answer
+# The key holds the cell and, for a delay run, the related pin and every
+# output asked for, so a run that names an output the cell lacks finds no
+# answer
 cell = Path(option("--cell")).stem
 if arguments[0] == "point":
     key = " ".join(["point", cell, option("--pin"), option("--data-slew"),
@@ -739,7 +1066,8 @@ else:
         if word.startswith("--"):
             break
         outputs.append(word)
-    key = " ".join(["delay", cell, option("--slew"), option("--load"), *outputs])
+    related = option("--related") if "--related" in arguments else "CLK"
+    key = " ".join(["delay", cell, related, option("--slew"), option("--load"), *outputs])
 answer = json.loads((Path(__file__).parent / "answers.json").read_text())[key]
 sys.stdout.write(answer["stdout"])
 sys.stderr.write(answer["stderr"])
@@ -766,6 +1094,10 @@ class GateTest(unittest.TestCase):
                "pushout_setup": D("2.5"), "pushout_hold": D("-1.5")}
     DELAY_SCALE = D("1.04")
 
+    # Every state but the larger answers this much less, which would miss
+    # the bound if the gate took it
+    STATE_GAP = D("12")
+
     @classmethod
     def setUpClass(cls):
         cls.liberty = kit_library()
@@ -775,52 +1107,72 @@ class GateTest(unittest.TestCase):
         cls.cells = unseen.read_cells(cls.constraint_points + cls.delay_points)
         with tempfile.TemporaryDirectory() as folder:
             cls.sta_constraints = cls.lookups(cls.constraint_points, Path(folder),
-                                              lambda cell, points, work, name:
-                                              unseen.sta_constraints(cls.liberty, cell, "D",
+                                              lambda cell, pin, points, work, name:
+                                              unseen.sta_constraints(cls.liberty, cell, pin,
                                                                      points, work, name))
             cls.sta_delays = cls.lookups(cls.delay_points, Path(folder),
-                                         lambda cell, points, work, name:
+                                         lambda cell, pin, points, work, name:
                                          unseen.sta_delays(cls.liberty, cell, cell.outputs,
-                                                           points, work, name))
+                                                           points, work, name, pin))
 
     @classmethod
     def lookups(cls, points, work, query):
         found = [None] * len(points)
-        for cell, indices in unseen.by_cell(points).items():
-            values = query(cls.cells[cell], [points[index] for index in indices], work,
-                           f"sta_{cell}")
+        for (cell, pin), indices in unseen.by_pin(points).items():
+            values = query(cls.cells[cell], pin, [points[index] for index in indices], work,
+                           f"sta_{cell}_{pin}")
             for index, value in zip(indices, values):
                 found[index] = value
         return found
 
-    def answers(self, **offsets):
-        offsets = {**self.OFFSETS, **{name: D(value) for name, value in offsets.items()}}
+    def answers(self, larger=0, pins=None, scales=None, **offsets):
+        """Answers of every run. State number 'larger' of a pin with several
+        states answers OpenSTA's value plus the offset, and the others
+        STATE_GAP less. The offsets given apply to the pins given, or to every
+        pin, and scales to single delay tables by (related pin, output,
+        quantity)."""
+        given = {name: D(value) for name, value in offsets.items()}
         found = {}
         for point, sta in zip(self.constraint_points, self.sta_constraints):
-            text = (f"data_slew_ns = {point.data}\nclock_slew_ns = {point.clock}\n"
-                    f"edge = {point.edge}\n")
-            for search, _, check, _ in unseen.SEARCHES:
-                value = sta[f"{check}_{point.edge}"] + offsets[search]
-                text += (f"{search}_ps = {value:.3f}\n{search}_ok = 1\n"
-                         f"{search}_at_window_end = 0\n")
-            found[self.point_key(point)] = text + "runs = 60\n"
+            mine = {**self.OFFSETS, **(given if pins is None or point.pin in pins else {})}
+            states = self.cells[point.cell].states[point.pin]
+            for number_, state in enumerate(states):
+                text = (f"data_slew_ns = {point.data}\nclock_slew_ns = {point.clock}\n"
+                        f"edge = {point.edge}\n")
+                for search, _, check, _ in unseen.SEARCHES:
+                    value = sta[f"{check}_{point.edge}"] + mine[search]
+                    if len(states) > 1 and number_ != larger:
+                        value -= self.STATE_GAP
+                    text += (f"{search}_ps = {value:.3f}\n{search}_ok = 1\n"
+                             f"{search}_at_window_end = 0\n")
+                found[self.point_key(point, state.label)] = text + "runs = 60\n"
         for point, sta in zip(self.delay_points, self.sta_delays):
-            outputs = self.cells[point.cell].outputs
-            text = "".join(f"{output}_{quantity}_ps = "
-                           f"{sta[(output, quantity)] * self.DELAY_SCALE:.3f}\n"
-                           for output in outputs
-                           for quantity in unseen.DELAY_QUANTITIES)
-            found[self.delay_key(point)] = text
+            found[self.delay_key(point)] = self.delay_text(point, sta, scales or {})
         return {key: {"stdout": text, "stderr": "", "status": 0}
                 for key, text in found.items()}
 
+    def delay_text(self, point, sta, scales):
+        cell = self.cells[point.cell]
+        if point.pin == cell.clock:
+            return "".join(f"{output}_{quantity}_ps = "
+                           f"{sta[(output, quantity)] * self.DELAY_SCALE:.3f}\n"
+                           for output in cell.outputs
+                           for quantity in unseen.DELAY_QUANTITIES)
+        text = ""
+        for arc in unseen.async_arcs_of(cell, point.pin, point.outputs_of(cell)):
+            for quantity in arc.quantities:
+                scale = scales.get((point.pin, arc.output, quantity), self.DELAY_SCALE)
+                text += f"{arc.output}_{quantity}_ps = {sta[(arc.output, quantity)] * scale}\n"
+            text += f"{arc.output}_slowest_state = CLK=1 data=0\n"
+        return text
+
     @staticmethod
-    def point_key(point):
-        return f"point {point.cell} D {point.data} {point.clock} {point.edge}"
+    def point_key(point, label=None):
+        return f"point {point.cell} {label or point.pin} {point.data} {point.clock} {point.edge}"
 
     def delay_key(self, point):
-        outputs = " ".join(self.cells[point.cell].outputs)
-        return f"delay {point.cell} {point.slew} {point.load} {outputs}"
+        outputs = " ".join(point.outputs_of(self.cells[point.cell]))
+        return f"delay {point.cell} {point.pin} {point.slew} {point.load} {outputs}"
 
     def point_answer(self, answers, index):
         point = self.constraint_points[index]
@@ -848,8 +1200,17 @@ class GateTest(unittest.TestCase):
     def test_values_inside_bounds_pass(self):
         status, lines = self.run_gate(self.answers())
         self.assertEqual(status, 0, lines)
-        self.assertEqual(lines[-1], "60 passed, 0 failed")
-        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 60)
+
+        # One clear and one preset point, named by timing type
+        clear = [line for line in lines if f" {SCAN}/RESET_B:" in line]
+        preset = [line for line in lines if f" {SCAN}/SET_B:" in line]
+        self.assertEqual([line.split()[1] for line in clear + preset],
+                         ["clear_Q_cell_fall", "clear_Q_fall_transition",
+                          "preset_Q_cell_rise", "preset_Q_rise_transition"])
+        self.assertEqual([line.endswith(" [slowest CLK=1 data=0]") for line in clear + preset],
+                         [True, False, True, False])
+        self.assertEqual(lines[-1], "72 passed, 0 failed")
+        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 72)
         self.assertTrue(any(line.startswith("worst min_dq 4.0") for line in lines))
         self.assertTrue(any(line.startswith("worst glitch 3.0") for line in lines))
         self.assertTrue(any(line.startswith("worst pushout_setup 2.5") for line in lines))
@@ -859,7 +1220,7 @@ class GateTest(unittest.TestCase):
     def test_pushout_just_inside_bound_passes(self):
         status, lines = self.run_gate(self.answers(pushout_setup="4.99", pushout_hold="-4.99"))
         self.assertEqual(status, 0, lines)
-        self.assertEqual(lines[-1], "60 passed, 0 failed")
+        self.assertEqual(lines[-1], "72 passed, 0 failed")
         self.assertTrue(any(line.startswith("worst pushout_setup 4.99") for line in lines))
         self.assertTrue(any(line.startswith("worst pushout_hold 4.99") for line in lines))
 
@@ -869,7 +1230,7 @@ class GateTest(unittest.TestCase):
             with self.subTest(search=search, offset=offset):
                 status, lines = self.run_gate(self.answers(**{search: offset}))
                 self.assertEqual(status, 1)
-                self.assertEqual(lines[-1], "54 passed, 6 failed")
+                self.assertEqual(lines[-1], "64 passed, 8 failed")
                 failed = [line for line in lines if line.startswith("FAIL ")]
                 self.assertTrue(all(line.startswith(f"FAIL {search}_") for line in failed))
                 self.assertTrue(any(line.startswith(f"worst {search} 5.01") for line in lines))
@@ -881,7 +1242,7 @@ class GateTest(unittest.TestCase):
             "\nhold_at_window_end = 0", "\nhold_at_window_end = 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "59 passed, 1 failed")
+        self.assertEqual(lines[-1], "71 passed, 1 failed")
         self.assertFailLine(lines, f"hold_{point.edge}", point, "window end")
 
     def test_failed_or_flagged_pushout_search_fails_gate(self):
@@ -896,7 +1257,7 @@ class GateTest(unittest.TestCase):
                 answer["stdout"] = replaced(answer["stdout"], f"{search}_{field}", raw)
                 status, lines = self.run_gate(answers)
                 self.assertEqual(status, 1)
-                self.assertEqual(lines[-1], "59 passed, 1 failed")
+                self.assertEqual(lines[-1], "71 passed, 1 failed")
                 self.assertFailLine(lines, f"{search}_{point.edge}", point, reason)
 
     def test_missing_pushout_value_fails_gate(self):
@@ -906,9 +1267,9 @@ class GateTest(unittest.TestCase):
                                    if not line.startswith("pushout_setup_ps "))
         status, lines = self.run_gate(answers)
         self.assertEqual(status, 1)
-        self.assertEqual(lines[-1], "59 passed, 1 failed")
+        self.assertEqual(lines[-1], "71 passed, 1 failed")
         self.assertFailLine(lines, f"pushout_setup_{point.edge}", point, "no pushout_setup_ps")
-        self.assertIn("worst pushout_setup 2.500 ps (1 of 6 figures without a value)", lines)
+        self.assertIn("worst pushout_setup 2.500 ps (1 of 8 figures without a value)", lines)
 
     def test_garbled_pushout_value_fails_gate(self):
         answers = self.answers()
@@ -916,7 +1277,7 @@ class GateTest(unittest.TestCase):
         answer["stdout"] = replaced(answer["stdout"], "pushout_hold_ps", "-48.6.3")
         status, lines = self.run_gate(answers)
         self.assertEqual(status, 1)
-        self.assertEqual(lines[-1], "59 passed, 1 failed")
+        self.assertEqual(lines[-1], "71 passed, 1 failed")
         self.assertFailLine(lines, f"pushout_hold_{point.edge}", point, "not a number")
 
     def test_failed_slipcq_run_fails_gate(self):
@@ -926,7 +1287,7 @@ class GateTest(unittest.TestCase):
             "stdout": "", "stderr": "error: Q: timestep too small\n", "status": 1}
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "52 passed, 8 failed")
+        self.assertEqual(lines[-1], "64 passed, 8 failed")
         self.assertTrue(any("timestep too small" in line for line in lines))
 
     def test_garbled_slipcq_output_fails_gate(self):
@@ -935,25 +1296,25 @@ class GateTest(unittest.TestCase):
         answer["stdout"] = answer["stdout"].replace("\nsetup_ok = 1", "\nsetup_ok 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "56 passed, 4 failed")
+        self.assertEqual(lines[-1], "68 passed, 4 failed")
 
     def test_failing_sta_script_fails_gate(self):
         status, lines = self.run_gate(self.answers(), liberty=GARBLED, pushout_liberty=GARBLED)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "0 passed, 60 failed")
+        self.assertEqual(lines[-1], "0 passed, 72 failed")
 
     def test_failing_sta_on_pushout_library_only(self):
         status, lines = self.run_gate(self.answers(), pushout_liberty=GARBLED)
         self.assertEqual(status, 1)
-        self.assertEqual(lines[-1], "48 passed, 12 failed")
+        self.assertEqual(lines[-1], "56 passed, 16 failed")
         failed = [line for line in lines if line.startswith("FAIL ")]
-        self.assertEqual(len(failed), 12)
+        self.assertEqual(len(failed), 16)
         self.assertTrue(all(line.startswith("FAIL pushout_") and "pushout library: OpenSTA"
                             in line for line in failed), failed)
         self.assertTrue(any(line.startswith("worst min_dq 4.0") for line in lines))
         self.assertTrue(any(line.startswith("worst glitch 3.0") for line in lines))
-        self.assertIn("worst pushout_setup - ps (6 of 6 figures without a value)", lines)
-        self.assertIn("worst pushout_hold - ps (6 of 6 figures without a value)", lines)
+        self.assertIn("worst pushout_setup - ps (8 of 8 figures without a value)", lines)
+        self.assertIn("worst pushout_hold - ps (8 of 8 figures without a value)", lines)
 
     def test_chosen_checks_from_opensta(self):
         point = self.constraint_points[0]
@@ -992,7 +1353,7 @@ class GateTest(unittest.TestCase):
     def test_garbled_point_file_fails_gate(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "points.csv"
-            path.write_text(CONSTRAINT_TEXT + "sg13g2_dfrbp_1,0.1016,0.0186,sideways\n")
+            path.write_text(CONSTRAINT_TEXT + "sg13g2_dfrbp_1,D,0.1016,0.0186,sideways\n")
             status, lines = self.run_gate(self.answers(), extra=["--constraint-cases", str(path)])
         self.assertNotEqual(status, 0)
         self.assertEqual(lines[-1], "0 passed, 1 failed")
@@ -1007,8 +1368,9 @@ class GateTest(unittest.TestCase):
         self.assertEqual(lines, ["0 passed, 1 failed"])
 
     def test_unknown_cell_fails_gate(self):
-        for option, text in (("--constraint-cases", CONSTRAINT_TEXT + "nokit_dff,0.2,0.2,rise\n"),
-                             ("--delay-cases", DELAY_TEXT + "nokit_dff,0.0576,0.0122\n")):
+        for option, text in (("--constraint-cases",
+                              CONSTRAINT_TEXT + "nokit_dff,D,0.2,0.2,rise\n"),
+                             ("--delay-cases", DELAY_TEXT + "nokit_dff,CLK,Q,0.0576,0.0122\n")):
             with self.subTest(option=option), tempfile.TemporaryDirectory() as folder:
                 path = Path(folder) / "points.csv"
                 path.write_text(text)
@@ -1021,10 +1383,81 @@ class GateTest(unittest.TestCase):
     def test_q_only_cell_names_no_q_n(self):
         status, lines = self.run_gate(self.answers())
         self.assertEqual(status, 0, lines)
-        mine = [line for line in lines if f" {Q_ONLY}:" in line]
+        mine = [line for line in lines if f" {Q_ONLY}/" in line]
         self.assertEqual(len(mine), 8)
         self.assertFalse(any(" Q_N_" in line for line in mine), mine)
         self.assertEqual(sum(line.startswith("PASS Q_") for line in mine), 4)
+
+    def scan_enable_lines(self, lines):
+        point = next(point for point in self.constraint_points if point.pin == "SCE")
+        return point, [line for line in lines if f" {point.label()} " in line]
+
+    def test_scan_enable_in_both_state_orders(self):
+        # Either state is the larger, with its setup just past the bound and
+        # its hold just inside
+        for larger in (0, 1):
+            with self.subTest(larger=larger):
+                status, lines = self.run_gate(self.answers(larger, ("SCE",), setup="-5.01",
+                                                           hold="4.99"))
+                self.assertEqual(status, 1)
+                self.assertEqual(lines[-1], "71 passed, 1 failed")
+                point, mine = self.scan_enable_lines(lines)
+                self.assertEqual(len(mine), 4)
+                for line in mine:
+                    self.assertIn(f" [{STATE_A} ", line)
+                    self.assertIn(f", {STATE_B} ", line)
+                self.assertFailLine(lines, f"setup_{point.edge}", point, STATE_B)
+                hold = next(line for line in mine if line.startswith("PASS hold_"))
+                self.assertRegex(hold, r" \+4\.990 5\.000 \[")
+
+    def test_failed_state_and_async_output_without_state(self):
+        answers = self.answers()
+        point = next(point for point in self.constraint_points if point.pin == "SCE")
+        answers[self.point_key(point, STATE_B)] = {
+            "stdout": "", "stderr": f"error: no constrained pin or state {STATE_B}\n",
+            "status": 1}
+        preset = next(point for point in self.delay_points if point.pin == "SET_B")
+        answer = answers[self.delay_key(preset)]
+        answer["stdout"] = answer["stdout"].replace("Q_slowest_state = CLK=1 data=0\n", "")
+        status, lines = self.run_gate(answers)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "66 passed, 6 failed")
+        for search, _, _, _ in unseen.SEARCHES:
+            self.assertFailLine(lines, f"{search}_{point.edge}", point,
+                                f"{STATE_B}: slipcq exit 1: error: no constrained pin or state")
+        for quantity in ("cell_rise", "rise_transition"):
+            self.assertFailLine(lines, f"preset_Q_{quantity}", preset, "no Q_slowest_state")
+
+    def test_clear_and_preset_at_and_past_bound(self):
+        # 1.0526 and 0.9524 times OpenSTA's value are inside 5 % of the
+        # direct value, 1.0527 and 0.9523 times just past it
+        for scales, failed in (({("RESET_B", "Q", "cell_fall"): D("1.0526"),
+                                 ("SET_B", "Q", "cell_rise"): D("0.9523")},
+                                "preset_Q_cell_rise"),
+                               ({("RESET_B", "Q", "cell_fall"): D("1.0527"),
+                                 ("SET_B", "Q", "cell_rise"): D("0.9524")},
+                                "clear_Q_cell_fall")):
+            with self.subTest(failed=failed):
+                status, lines = self.run_gate(self.answers(scales=scales))
+                self.assertEqual(status, 1)
+                self.assertEqual(lines[-1], "71 passed, 1 failed")
+                self.assertEqual([line.split()[1] for line in lines if line.startswith("FAIL ")],
+                                 [failed])
+                self.assertIn("worst delay 5.006 %" if failed.startswith("clear")
+                              else "worst delay 5.009 %", lines)
+
+    def test_unknown_pin_in_point_file_fails_gate(self):
+        for option, row in (("--constraint-cases", f"{FLOP},SCE,0.2,0.2,rise"),
+                            ("--delay-cases", f"{FLOP},SET_B,Q,0.0576,0.0122"),
+                            ("--delay-cases", f"{SCAN},SCE,Q,0.0576,0.0122"),
+                            ("--delay-cases", f"{Q_ONLY},RESET_B,Q_N,0.0576,0.0122")):
+            text = (CONSTRAINT_TEXT if option == "--constraint-cases" else DELAY_TEXT) + row + "\n"
+            with self.subTest(text=text), tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / "points.csv"
+                path.write_text(text)
+                with contextlib.redirect_stderr(io.StringIO()):
+                    status, lines = self.run_gate(self.answers(), extra=[option, str(path)])
+                self.assertEqual((status, lines), (2, ["0 passed, 1 failed"]))
 
     def test_missing_slipcq_fails_gate(self):
         with tempfile.TemporaryDirectory() as folder:

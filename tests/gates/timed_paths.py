@@ -27,29 +27,37 @@ SCRIPT = ROOT / "sta" / "timed_path.tcl"
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
-# Ports in the order of the kit's subcircuits. The kit ships no clock buffer,
-# so a clock fanout uses one of its plain buffers too.
+# Ports in the order of the kit's subcircuits, output first. The kit ships
+# no clock buffer, so a clock fanout uses one of its plain buffers too.
 FLOPS = {
     "sg13g2_dfrbp_1":  ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
     "sg13g2_dfrbp_2":  ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
     "sg13g2_dfrbpq_1": ("Q", "CLK", "D", "RESET_B", "VDD", "VSS"),
+    "sg13g2_sdfbbp_1": ("Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B",
+                        "VDD", "VSS"),
 }
 BUFFERS = {
     "sg13g2_buf_1":  ("X", "A", "VDD", "VSS"),
     "sg13g2_buf_2":  ("X", "A", "VDD", "VSS"),
     "sg13g2_buf_4":  ("X", "A", "VDD", "VSS"),
 }
+GATES = dict(BUFFERS, sg13g2_inv_1=("Y", "A", "VDD", "VSS"))
+INVERTING = ("sg13g2_inv_1",)
 REFERENCE = "sg13g2_dfrbp_1"
 NO_BUFFER = "none"
 
-CLOCK_PIN     = "CLK"
-DATA_PIN      = "D"
-OUTPUT_PIN    = "Q"
-TIE_HIGH      = ("RESET_B",)
-BUFFER_INPUT  = "A"
-BUFFER_OUTPUT = "X"
-SUPPLIES      = {"VDD": "vdd", "VSS": "0"}
-FANOUT        = 4
+CLOCK_PIN       = "CLK"
+DATA_PIN        = "D"
+OUTPUT_PIN      = "Q"
+INVERTED_PIN    = "Q_N"
+SCAN_DATA_PIN   = "SCD"
+SCAN_ENABLE_PIN = "SCE"
+TIE_HIGH        = ("RESET_B", "SET_B")
+TIE_LOW         = (SCAN_DATA_PIN, SCAN_ENABLE_PIN)
+BUFFER_INPUT    = "A"
+INPUTS          = (CLOCK_PIN, DATA_PIN, BUFFER_INPUT) + TIE_HIGH + TIE_LOW
+SUPPLIES        = {"VDD": "vdd", "VSS": "0"}
+FANOUT          = 4
 
 # ----------------------------------------------------------------------------
 # Kit and corner
@@ -115,18 +123,43 @@ def close(seen, wanted, tolerance):
 # clock_fanout: the ideal clock drives the buffer, whose output 'tree' clocks
 #   the launch flop and three capture flops. The launch Q drives one capture D
 #   over 'stage'.
-# Every path ends at ff2's D pin, and the wire load sits on 'stage'.
-KINDS = ("flop", "data_fanout", "clock_fanout")
+# scan: launch Q drives the capture SCD over 'stage', with SCE high and D low
+#   on both scan flops.
+# reset_q to set_q_n: an ideal source asserts RESET_B or SET_B of the launch
+#   flop with the clock idle. The named output drives the gate over 'stage',
+#   and the gate drives the capture D over 'gated'.
+# Every path ends at ff2's D or SCD pin, and the wire load sits on 'stage'.
+ASYNC = {
+    "reset_q":   ("RESET_B", OUTPUT_PIN),
+    "reset_q_n": ("RESET_B", INVERTED_PIN),
+    "set_q":     ("SET_B", OUTPUT_PIN),
+    "set_q_n":   ("SET_B", INVERTED_PIN),
+}
+KINDS = ("flop", "data_fanout", "clock_fanout", "scan") + tuple(ASYNC)
 NETS = {
     "flop":         ("stage",),
     "data_fanout":  ("stage", "fanout"),
     "clock_fanout": ("stage", "tree"),
+    "scan":         ("stage",),
 }
 TEMPLATES = {
     "flop":         HERE / "timed_path.sp",
     "data_fanout":  HERE / "timed_path_data_fanout.sp",
     "clock_fanout": HERE / "timed_path_clock_fanout.sp",
+    "scan":         HERE / "timed_path_scan.sp",
 }
+NETS.update({kind: ("stage", "gated") for kind in ASYNC})
+TEMPLATES.update({kind: HERE / "timed_path_async.sp" for kind in ASYNC})
+
+# An asynchronous path has one report and one run, for the asserting edge.
+# Both pins are active low.
+ASSERT = "assert"
+
+
+def level_after(pin, output):
+    """Output level once the pin is asserted."""
+    cleared = pin == "RESET_B"
+    return 0.0 if cleared == (output == OUTPUT_PIN) else VDD
 
 
 def short(cell):
@@ -136,7 +169,7 @@ def short(cell):
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
-CASE_COLUMNS = ("path", "launch", "capture", "buffer", "clock_slew_ns", "wire_load_pf")
+CASE_COLUMNS = ("path", "launch", "capture", "buffer", "launch_slew_ns", "wire_load_pf")
 
 
 class Case:
@@ -148,6 +181,27 @@ class Case:
         self.launch = launch
         self.capture = capture
         self.buffer = buffer
+        self.pin, self.output = ASYNC.get(kind, (None, OUTPUT_PIN))
+
+    def asynchronous(self):
+        return self.pin is not None
+
+    def edges(self):
+        return (ASSERT,) if self.asynchronous() else EDGES
+
+    def launch_edge(self):
+        """Edge at the launch output of an asynchronous path."""
+        return "rise" if level_after(self.pin, self.output) == VDD else "fall"
+
+    def capture_edge(self, edge):
+        if not self.asynchronous():
+            return edge
+        flipped = {"rise": "fall", "fall": "rise"}
+        launched = self.launch_edge()
+        return flipped[launched] if self.buffer in INVERTING else launched
+
+    def capture_pin(self):
+        return SCAN_DATA_PIN if self.kind == "scan" else DATA_PIN
 
     def key(self):
         return (self.kind, self.launch, self.capture, self.buffer, self.slew, self.load)
@@ -161,6 +215,11 @@ class Case:
             return f"{short(self.launch)}-{short(self.capture)}"
         if self.kind == "data_fanout":
             return f"{short(self.launch)}-{short(self.buffer)}-{FANOUT}x{short(self.capture)}"
+        if self.kind == "scan":
+            return f"scan-{short(self.launch)}-{short(self.capture)}"
+        if self.asynchronous():
+            return (f"{self.pin}-{short(self.launch)}-{self.output}-{short(self.buffer)}"
+                    f"-{short(self.capture)}")
         if self.launch == self.capture:
             return f"clock-{short(self.buffer)}-{FANOUT}x{short(self.capture)}"
         return (f"clock-{short(self.buffer)}-{short(self.launch)}"
@@ -175,6 +234,8 @@ class Case:
         return f"{self.slew},{self.load}"
 
     def sta_path(self):
+        if self.asynchronous():
+            return f"async,{self.launch},{self.capture},{self.buffer},{self.pin},{self.output}"
         return f"{self.kind},{self.launch},{self.capture},{self.buffer}"
 
     def cells(self):
@@ -201,17 +262,26 @@ def parse_cases(text, source="cases"):
             if cell not in FLOPS:
                 raise GateError(f"{where}: {role} cell '{cell}' is not one of "
                                 f"{', '.join(FLOPS)}")
-        if kind == "flop" and buffer != NO_BUFFER:
-            raise GateError(f"{where}: a flop path has buffer '{NO_BUFFER}', not '{buffer}'")
-        if kind != "flop" and buffer not in BUFFERS:
+        if kind in ("flop", "scan") and buffer != NO_BUFFER:
+            raise GateError(f"{where}: a {kind} path has buffer '{NO_BUFFER}', not '{buffer}'")
+        if kind in ASYNC and buffer not in GATES:
+            raise GateError(f"{where}: gate '{buffer}' is not one of {', '.join(GATES)}")
+        if kind.endswith("_fanout") and buffer not in BUFFERS:
             raise GateError(f"{where}: buffer '{buffer}' is not one of {', '.join(BUFFERS)}")
-        slew = number(slew_text, f"{where}: clock slew")
+        slew = number(slew_text, f"{where}: launch slew")
         load = number(load_text, f"{where}: wire load")
         if slew <= 0:
-            raise GateError(f"{where}: clock slew '{slew_text}' is not positive")
+            raise GateError(f"{where}: launch slew '{slew_text}' is not positive")
         if load < 0:
             raise GateError(f"{where}: wire load '{load_text}' is negative")
         case = Case(slew, load, kind, launch, capture, buffer)
+        needed = [(launch, pin) for pin in (case.pin, case.output) if pin]
+        if kind == "scan":
+            needed += [(cell, pin) for cell in (launch, capture)
+                       for pin in (SCAN_DATA_PIN, SCAN_ENABLE_PIN)]
+        for cell, pin in needed:
+            if pin not in FLOPS[cell]:
+                raise GateError(f"{where}: {cell} has no pin {pin} for a {kind} path")
         if any(other.key() == case.key() for other in cases):
             raise GateError(f"{where}: case given twice")
         cases.append(case)
@@ -305,6 +375,8 @@ def cell_library(text, names):
 # ----------------------------------------------------------------------------
 MARKER = "=== "
 FLOP_LINE = "(rising edge-triggered flip-flop clocked by clock)"
+PORT_LINE = "(input port clocked by clock)"
+NO_PATHS  = "No paths found."
 COLUMNS = ("Cap", "Slew", "Delay", "Time")
 
 # Reported values carry six decimals, so equal quantities may differ by one
@@ -314,15 +386,17 @@ WIRE_TOLERANCE   = Decimal("1e-6")   # pF, OpenSTA keeps loads in single precisi
 
 
 class PathReport:
-    """Arrival and slew at ff2's D in ps, the clock arrival at the clock
-    pins in ps on a clock fanout, and the load each driver row was looked
-    up at by net."""
+    """Arrival and slew at ff2's D or SCD in ps, the clock arrival at the
+    clock pins in ps on a clock fanout, the arrival at the launch output in
+    ps on an asynchronous path, and the load each driver row was looked up
+    at by net."""
 
-    def __init__(self, arrival_ps, slew_ps, caps, clock_ps=None):
+    def __init__(self, arrival_ps, slew_ps, caps, clock_ps=None, output_ps=None):
         self.arrival_ps = arrival_ps
         self.slew_ps = slew_ps
         self.caps = caps
         self.clock_ps = clock_ps
+        self.output_ps = output_ps
 
 
 def split_sections(text, cases):
@@ -330,7 +404,7 @@ def split_sections(text, cases):
     net). The markers must come in the order the script writes them."""
     expected = []
     for index, case in enumerate(cases):
-        for edge in EDGES:
+        for edge in case.edges():
             expected.append((("path", index, edge),
                              ["path", str(index + 1), case.slew, case.load, edge]))
         for net in NETS[case.kind]:
@@ -400,16 +474,40 @@ PIN    = ("Slew", "Time")
 TIME   = ("Time",)
 
 
+def arrow_of(edge):
+    return "^" if edge == "rise" else "v"
+
+
+def async_rows(case):
+    """Rows of an asynchronous path, from the input port through the gate."""
+    port = case.pin.lower()
+    launched, captured = arrow_of(case.launch_edge()), arrow_of(case.capture_edge(ASSERT))
+    output = ports_of(case.buffer)[0]
+    return [
+        ("edge",     "clock clock (rise edge)",                     TIME),
+        ("latency",  "clock network delay (ideal)",                 TIME),
+        ("external", "v input external delay",                      TIME),
+        ("source",   f"v {port} (in)",                              DRIVER),
+        ("launch",   f"{launched} ff1/{case.output} ({case.launch})", DRIVER),
+        ("gate",     f"{captured} gate0/{output} ({case.buffer})",   DRIVER),
+        ("capture",  f"{captured} ff2/{DATA_PIN} ({case.capture})",  PIN),
+        ("arrival",  "data arrival time",                           TIME),
+    ]
+
+
 def path_rows(case, edge):
     """(role, description, needed columns) of the data path rows, in order."""
-    arrow = "^" if edge == "rise" else "v"
+    if case.asynchronous():
+        return async_rows(case)
+    arrow = arrow_of(edge)
     launch, capture, buffer = case.launch, case.capture, case.buffer
+    buffer_output = ports_of(buffer)[0] if buffer != NO_BUFFER else None
     if case.kind == "clock_fanout":
         rows = [
             ("edge",    "clock clock (rise edge)",           TIME),
             ("latency", "clock source latency",              TIME),
             ("source",  "^ clock (in)",                      PIN),
-            ("tree",    f"^ buf0/{BUFFER_OUTPUT} ({buffer})", DRIVER),
+            ("tree",    f"^ buf0/{buffer_output} ({buffer})", DRIVER),
         ]
     else:
         rows = [
@@ -421,9 +519,9 @@ def path_rows(case, edge):
         ("launch",    f"{arrow} ff1/{OUTPUT_PIN} ({launch})", DRIVER),
     ]
     if case.kind == "data_fanout":
-        rows.append(("buffer", f"{arrow} buf0/{BUFFER_OUTPUT} ({buffer})", DRIVER))
+        rows.append(("buffer", f"{arrow} buf0/{buffer_output} ({buffer})", DRIVER))
     rows += [
-        ("capture", f"{arrow} ff2/{DATA_PIN} ({capture})",   PIN),
+        ("capture", f"{arrow} ff2/{case.capture_pin()} ({capture})", PIN),
         ("arrival", "data arrival time",                     TIME),
     ]
     return rows
@@ -431,8 +529,13 @@ def path_rows(case, edge):
 
 def parse_path(text, case, edge):
     lines = text.splitlines()
+    if any(line.strip() == NO_PATHS for line in lines):
+        raise GateError(f"OpenSTA found no path for {case.label()} {edge}")
+    start = f"ff1 {FLOP_LINE}"
+    if case.asynchronous():
+        start = f"{case.pin.lower()} {PORT_LINE}"
     wanted_heads = {
-        "Startpoint": f"ff1 {FLOP_LINE}",
+        "Startpoint": start,
         "Endpoint":   f"ff2 {FLOP_LINE}",
         "Path Group": "clock",
         "Path Type":  "max",
@@ -475,15 +578,19 @@ def parse_path(text, case, edge):
                 raise GateError(f"OpenSTA path row '{line.strip()}' has no {column}")
         found[role] = values
 
-    # The clock edge, at its pin or at the clock port
-    for role, what in (("edge", "clock edge"), ("latency", "clock latency")):
+    # The launching edge, at the clock pin, the clock port or the input port
+    zero = [("edge", "clock edge"), ("latency", "clock latency")]
+    if case.asynchronous():
+        zero.append(("external", "input delay"))
+    for role, what in zero:
         if found[role]["Time"] != 0:
             raise GateError(f"OpenSTA {what} at {found[role]['Time']} ns, not at zero")
-    source = found["source" if case.kind == "clock_fanout" else "clock_pin"]
+    source = found["clock_pin" if case.kind in ("flop", "data_fanout", "scan") else "source"]
+    what = f"{case.pin} port" if case.asynchronous() else "clock"
     if source["Time"] != 0:
-        raise GateError(f"OpenSTA clock source at {source['Time']} ns, not at zero")
+        raise GateError(f"OpenSTA {what} source at {source['Time']} ns, not at zero")
     if not close(source["Slew"], case.slew, REPORT_TOLERANCE):
-        raise GateError(f"OpenSTA clock slew {source['Slew']} ns, not {case.slew} ns")
+        raise GateError(f"OpenSTA {what} slew {source['Slew']} ns, not {case.slew} ns")
 
     clock_ps = None
     if case.kind == "clock_fanout":
@@ -495,8 +602,20 @@ def parse_path(text, case, edge):
             raise GateError("OpenSTA clock arrival at the clock pins is not positive")
         clock_ps = pin["Time"] * PS_PER_NS
 
+    output_ps = None
+    if case.asynchronous():
+        output_ps = found["launch"]["Time"] * PS_PER_NS
+        if not 0 < found["launch"]["Time"] < found["gate"]["Time"]:
+            raise GateError("OpenSTA arrival at the launch output is not between zero and "
+                            "the gate output")
+
     # No wire delay between the last driver and the capture pin
-    last = found["buffer" if case.kind == "data_fanout" else "launch"]
+    if case.kind == "data_fanout":
+        last = found["buffer"]
+    elif case.asynchronous():
+        last = found["gate"]
+    else:
+        last = found["launch"]
     capture, arrival = found["capture"], found["arrival"]
     if not close(capture["Time"], last["Time"], REPORT_TOLERANCE) \
             or not close(arrival["Time"], capture["Time"], REPORT_TOLERANCE):
@@ -516,8 +635,10 @@ def parse_path(text, case, edge):
         caps["fanout"] = found["buffer"]["Cap"]
     if case.kind == "clock_fanout":
         caps["tree"] = found["tree"]["Cap"]
+    if case.asynchronous():
+        caps["gated"] = found["gate"]["Cap"]
     return PathReport(arrival["Time"] * PS_PER_NS, capture["Slew"] * PS_PER_NS, caps,
-                      clock_ps)
+                      clock_ps, output_ps)
 
 
 def capacitance_range(text, what):
@@ -532,12 +653,17 @@ def capacitance_range(text, what):
 def net_pins(case, net):
     """Driver pin and load pins of a net as report_net names them."""
     launch, capture, buffer = case.launch, case.capture, case.buffer
-    launch_q = f"ff1/{OUTPUT_PIN} output ({launch})"
+    launch_q = f"ff1/{case.output} output ({launch})"
     if net == "stage" and case.kind == "data_fanout":
         return launch_q, [f"buf0/{BUFFER_INPUT} input ({buffer})"]
+    if net == "stage" and case.asynchronous():
+        return launch_q, [f"gate0/{BUFFER_INPUT} input ({buffer})"]
     if net == "stage":
-        return launch_q, [f"ff2/{DATA_PIN} input ({capture})"]
-    driver = f"buf0/{BUFFER_OUTPUT} output ({buffer})"
+        return launch_q, [f"ff2/{case.capture_pin()} input ({capture})"]
+    if net == "gated":
+        return (f"gate0/{ports_of(buffer)[0]} output ({buffer})",
+                [f"ff2/{DATA_PIN} input ({capture})"])
+    driver = f"buf0/{ports_of(buffer)[0]} output ({buffer})"
     if net == "fanout":
         return driver, [f"ff{index}/{DATA_PIN} input ({capture})"
                         for index in range(2, FANOUT + 2)]
@@ -604,7 +730,7 @@ def parse_sta(text, cases):
     for index, case in enumerate(cases):
         ranges = {net: parse_net(sections[("net", index, net)], case, net)
                   for net in NETS[case.kind]}
-        for edge in EDGES:
+        for edge in case.edges():
             path = parse_path(sections[("path", index, edge)], case, edge)
             for net, cap in path.caps.items():
                 low, high = ranges[net]
@@ -633,8 +759,14 @@ MEASURES = {
                      "tree_start", "tree_end", "stage_start", "stage_end",
                      "ff2_start", "ff2_end"),
 }
+MEASURES["scan"] = MEASURES["flop"]
+MEASURES.update({kind: ("t_source", "t_stage", "t_gated", "stage_start", "stage_end",
+                        "gated_start", "gated_end") for kind in ASYNC})
+
 # Node whose crossing ends the timed path
-END_MEASURE = {"flop": "t_stage", "data_fanout": "t_fanout", "clock_fanout": "t_stage"}
+END_MEASURE = {"flop": "t_stage", "data_fanout": "t_fanout", "clock_fanout": "t_stage",
+               "scan": "t_stage"}
+END_MEASURE.update({kind: "t_gated" for kind in ASYNC})
 
 MEAS_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 TROUBLE_RE = re.compile(r"\berror\b|\bfailed\b|timestep too small|"
@@ -713,6 +845,35 @@ class Bench:
         self.stop = stop_time(self.end)
 
 
+class AsyncBench:
+    """Source points in ns for an asynchronous path. One fast clock rise
+    loads the level that the pin will change, the clock then stays low, and
+    only the pin's fall has the case's slew."""
+
+    def __init__(self, slew_ns, pin, output):
+        fast = ramp_of(FAST_SLEW_NS)
+        ramp = ramp_of(slew_ns)
+        fall_end = START_NS + 2 * fast + HIGH_NS
+        test_start = fall_end + SETTLE_NS
+
+        self.clock = [(0.0, 0.0), (START_NS, 0.0), (START_NS + fast, VDD),
+                      (START_NS + fast + HIGH_NS, VDD), (fall_end, 0.0)]
+        stored = VDD - level_after(pin, OUTPUT_PIN)
+        self.data = [(0.0, stored)]
+        self.source = [(0.0, VDD), (test_start, VDD), (test_start + ramp, 0.0)]
+        self.test_start = test_start
+        self.test_edge = test_start + ramp / 2
+
+        self.end = test_start + ramp + AFTER_NS
+        self.stop = stop_time(self.end)
+
+
+def bench_of(case, edge):
+    if case.asynchronous():
+        return AsyncBench(float(case.slew), case.pin, case.output)
+    return Bench(float(case.slew), edge)
+
+
 def pwl(points):
     return " ".join(f"{time:.6f}n {value:g}" for time, value in points)
 
@@ -723,33 +884,46 @@ def ns(value):
 
 def connections(case):
     """(instance, cell, pin to node) of every cell on the bench, as
-    timed_path.tcl builds the same path for OpenSTA. An output left out is
-    open."""
-    def flop(name, cell, clock, data, output):
-        pins = {CLOCK_PIN: clock, DATA_PIN: data}
-        pins.update({pin: "vdd" for pin in TIE_HIGH})
+    timed_path.tcl builds the same path for OpenSTA. Inputs not named are
+    tied, and an output left out is open."""
+    def flop(name, cell, clock, data, output, **named):
+        ports = FLOPS[cell]
+        pins = {pin: "vdd" for pin in TIE_HIGH if pin in ports}
+        pins.update({pin: "0" for pin in TIE_LOW if pin in ports})
+        pins.update({CLOCK_PIN: clock, DATA_PIN: data}, **named)
         if output:
             pins[OUTPUT_PIN] = output
         return (name, cell, pins)
+
+    def gate(name, cell, source, drain):
+        return (name, cell, {BUFFER_INPUT: source, ports_of(cell)[0]: drain})
 
     launch, capture, buffer = case.launch, case.capture, case.buffer
     if case.kind == "flop":
         return [flop("ff1", launch, "clk", "data", "stage"),
                 flop("ff2", capture, "clk", "stage", "ff2_q")]
+    if case.kind == "scan":
+        return [flop("ff1", launch, "clk", "0", "stage", SCD="data", SCE="vdd"),
+                flop("ff2", capture, "clk", "0", "ff2_q", SCD="stage", SCE="vdd")]
+    if case.asynchronous():
+        named = {case.pin: "async_pin", case.output: "stage"}
+        return [flop("ff1", launch, "clk", "data", None, **named),
+                gate("gate0", buffer, "stage", "gated"),
+                flop("ff2", capture, "clk", "gated", None)]
     if case.kind == "data_fanout":
         return [flop("ff1", launch, "clk", "data", "stage"),
-                ("buf0", buffer, {BUFFER_INPUT: "stage", BUFFER_OUTPUT: "fanout"}),
+                gate("buf0", buffer, "stage", "fanout"),
                 flop("ff2", capture, "clk", "fanout", "ff2_q")] + \
             [flop(f"ff{index}", capture, "clk", "fanout", None)
              for index in range(3, FANOUT + 2)]
-    return [("buf0", buffer, {BUFFER_INPUT: "clk", BUFFER_OUTPUT: "tree"}),
+    return [gate("buf0", buffer, "clk", "tree"),
             flop("ff1", launch, "tree", "data", "stage"),
             flop("ff2", capture, "tree", "stage", "ff2_q")] + \
         [flop(f"ff{index}", capture, "tree", "data", None) for index in range(3, FANOUT + 1)]
 
 
 def ports_of(cell):
-    return FLOPS.get(cell) or BUFFERS[cell]
+    return FLOPS.get(cell) or GATES[cell]
 
 
 def instance_line(name, cell, pins):
@@ -761,7 +935,7 @@ def instance_line(name, cell, pins):
             nodes.append(pins[port])
         elif port in SUPPLIES:
             nodes.append(SUPPLIES[port])
-        elif port in (CLOCK_PIN, DATA_PIN, BUFFER_INPUT) + TIE_HIGH:
+        elif port in INPUTS:
             raise GateError(f"input {port} of {name} ({cell}) is not connected")
         else:
             nodes.append(f"{name}_{port.lower()}")
@@ -772,7 +946,7 @@ def instance_line(name, cell, pins):
 
 
 def deck(template, pdk_root, case, edge):
-    bench = Bench(float(case.slew), edge)
+    bench = bench_of(case, edge)
     load_ff = float(case.load) * 1e3
     wire = f"cwire stage 0 {load_ff:g}f" if case.load > 0 else "* none"
     instances = "\n".join(instance_line(*item) for item in connections(case))
@@ -793,11 +967,15 @@ def deck(template, pdk_root, case, edge):
         "wire": wire,
         "step": ns(STEP_NS),
         "stop": ns(bench.stop),
-        "test_rise": bench.test_rise,
         "test_start": ns(bench.test_start),
         "end": ns(bench.end),
-        "cross": edge,
+        "cross": case.capture_edge(edge),
     }
+    if case.asynchronous():
+        fields.update(pin=case.pin, output=case.output, source=pwl(bench.source),
+                      stage_cross=case.launch_edge())
+    else:
+        fields.update(test_rise=bench.test_rise)
     try:
         text = template.format(**fields)
     except (KeyError, IndexError, ValueError) as error:
@@ -844,6 +1022,29 @@ def spice_result(found, bench, edge, kind="flop"):
         raise GateError(f"clock arrival {clock:.3f} ps at the clock pins is not between "
                         f"zero and the data arrival")
     return arrival, slew, clock
+
+
+def async_result(found, bench, case):
+    """Arrival at ff2's D and at the launch output in ps, both from the
+    pin's own 50 % crossing, from one run's measures."""
+    source_ns = float(found["t_source"]) * 1e9
+    if abs(source_ns - bench.test_edge) * 1e3 > PLAN_LIMIT_PS:
+        raise GateError(f"{case.pin} edge at {source_ns:.6f} ns, planned "
+                        f"{bench.test_edge:.6f} ns")
+    launched, captured = case.launch_edge(), case.capture_edge(ASSERT)
+    rails = [("stage_start", old_level(launched)), ("stage_end", new_level(launched)),
+             ("gated_start", old_level(captured)), ("gated_end", new_level(captured))]
+    for name, rail in rails:
+        if not settled(found[name], rail):
+            raise GateError(f"{name} is {float(found[name]):.4f} V, not near {rail:g} V")
+
+    to_ps = PS_PER_NS * Decimal("1e9")
+    output = (found["t_stage"] - found["t_source"]) * to_ps
+    arrival = (found["t_gated"] - found["t_source"]) * to_ps
+    if not 0 < output < arrival:
+        raise GateError(f"arrival {output:.3f} ps at {case.output} is not between zero and "
+                        f"the arrival at the capture flop")
+    return arrival, output
 
 
 # ----------------------------------------------------------------------------
@@ -963,9 +1164,11 @@ def later_clock(runs):
 
 
 def figures_of(cases, sta_values, sta_problem, spice_runs):
-    """spice_runs maps (case index, edge) to (arrival, slew, clock) or a
-    failure text. Flop paths compare arrival and slew at the capture pin,
-    fanout paths their arrivals only."""
+    """spice_runs maps (case index, edge) to (arrival, slew, clock), or on
+    an asynchronous path (arrival, launch output arrival), or a failure
+    text. Flop and scan paths compare arrival and slew at the capture pin,
+    fanout paths their arrivals only, and asynchronous paths the arrivals at
+    the launch output and at the capture pin."""
     def compared(name, spice_value, index, edge, attribute):
         figure = Figure(name)
         if isinstance(spice_value, str):
@@ -980,7 +1183,16 @@ def figures_of(cases, sta_values, sta_problem, spice_runs):
 
     figures = []
     for index, case in enumerate(cases):
-        quantities = QUANTITIES if case.kind == "flop" else ("arrival",)
+        if case.asynchronous():
+            spice = spice_runs[(index, ASSERT)]
+            for position, pin, edge, attribute in (
+                    (1, case.output, case.launch_edge(), "output_ps"),
+                    (0, DATA_PIN, case.capture_edge(ASSERT), "arrival_ps")):
+                value = spice if isinstance(spice, str) else spice[position]
+                figures.append(compared(f"arrival_{edge}/{case.label(pin)}", value,
+                                        index, ASSERT, attribute))
+            continue
+        quantities = QUANTITIES if case.kind in ("flop", "scan") else ("arrival",)
         pin = None
         if case.kind == "clock_fanout":
             clock = later_clock([spice_runs[(index, edge)] for edge in EDGES])
@@ -1002,13 +1214,15 @@ def figures_of(cases, sta_values, sta_problem, spice_runs):
 def run_sta(sta, liberty, cases, work, buffer_liberty=None):
     extra = {}
     if buffer_liberty:
-        extra = {"STA_BUFFER_LIBERTY": str(buffer_liberty),
-                 "STA_BUFFER_INPUT": BUFFER_INPUT, "STA_BUFFER_OUTPUT": BUFFER_OUTPUT}
+        extra = {"STA_BUFFER_LIBERTY": str(buffer_liberty)}
     env = sta_environment(liberty, cases[0].launch, CLOCK_PIN,
                           [case.point() for case in cases],
                           STA_PATHS=" ".join(case.sta_path() for case in cases),
                           STA_DATA_PIN=DATA_PIN, STA_OUTPUT_PIN=OUTPUT_PIN,
-                          STA_TIE_HIGH=" ".join(TIE_HIGH), **extra)
+                          STA_SCAN_DATA_PIN=SCAN_DATA_PIN,
+                          STA_SCAN_ENABLE_PIN=SCAN_ENABLE_PIN,
+                          STA_TIE_HIGH=" ".join(TIE_HIGH), STA_TIE_LOW=" ".join(TIE_LOW),
+                          **extra)
     try:
         done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
                               cwd=work, env=env, capture_output=True, text=True,
@@ -1045,7 +1259,10 @@ def run_spice(ngspice, pdk_root, template, case, edge, work, tag):
     if done.returncode != 0:
         raise GateError(f"{tag} exit status {done.returncode}{last_line(done.stderr)}")
     try:
-        return spice_result(parse_measures(log, MEASURES[case.kind]), bench, edge, case.kind)
+        found = parse_measures(log, MEASURES[case.kind])
+        if case.asynchronous():
+            return async_result(found, bench, case)
+        return spice_result(found, bench, edge, case.kind)
     except GateError as error:
         raise GateError(f"{tag}: {error}")
 
@@ -1124,7 +1341,7 @@ def prepare(options):
         check_subcircuit(netlist, cell)
     kit_text = read_text(pdk_root / KIT_LIBERTY, "kit Liberty") if buffers else None
 
-    # The buffer cells' extract of the kit's Liberty is a run-time copy, so it
+    # The gate cells' extract of the kit's Liberty is a run-time copy, so it
     # is written outside the project and removed after the run
     work = Path(options.work).resolve()
     buffer_liberty = None
@@ -1154,10 +1371,10 @@ def gate(options, out=None):
 def timed(setup, options, out):
     cases = setup.cases
 
-    # Largest benches first, so that the last runs to finish are short ones
-    runs = [(index, edge) for index in range(len(cases)) for edge in EDGES]
-    runs.sort(key=lambda run: (-len(connections(cases[run[0]])),
-                               -Bench(float(cases[run[0]].slew), run[1]).stop))
+    # Costliest benches first, so that the last runs to finish are short ones
+    runs = [(index, edge) for index, case in enumerate(cases) for edge in case.edges()]
+    runs.sort(key=lambda run: -len(connections(cases[run[0]]))
+              * bench_of(cases[run[0]], run[1]).stop)
 
     sta_values, sta_problem = None, None
     try:

@@ -49,10 +49,11 @@ CRITERIA  = (("min_dq", "ps"), ("glitch", "ps"), ("pushout_setup", "ps"),
 CHECK_NAMES      = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 DELAY_QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-CONSTRAINT_COLUMNS = ("cell", "data_slew_ns", "clock_slew_ns", "edge")
-DELAY_COLUMNS      = ("cell", "slew_ns", "load_pf")
+CONSTRAINT_COLUMNS = ("cell", "pin", "data_slew_ns", "clock_slew_ns", "edge")
+DELAY_COLUMNS      = ("cell", "related_pin", "outputs", "slew_ns", "load_pf")
 
 IDENTIFIER_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+ASYNC_PIN_RE  = re.compile(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*")
 
 
 # ----------------------------------------------------------------------------
@@ -66,13 +67,59 @@ def same_value(seen, wanted):
 # ----------------------------------------------------------------------------
 # Cell descriptions
 # ----------------------------------------------------------------------------
+class State:
+    """Side levels of one search of a constrained pin. The label is what
+    slipcq point takes as --pin."""
+
+    def __init__(self, label, pin, side):
+        self.label = label
+        self.pin = pin
+        self.side = side
+
+
+class AsyncArc:
+    """Clear or preset arc from an asynchronous pin to one output. The timing
+    type follows the output's new level."""
+
+    def __init__(self, pin, output, asserted_high, output_rises):
+        self.pin = pin
+        self.output = output
+        self.asserted_high = asserted_high
+        self.output_rises = output_rises
+
+    @property
+    def timing_type(self):
+        return "preset" if self.output_rises else "clear"
+
+    @property
+    def edge(self):
+        return "rise" if self.output_rises else "fall"
+
+    @property
+    def pin_edge(self):
+        return "rise" if self.asserted_high else "fall"
+
+    @property
+    def quantities(self):
+        return (f"cell_{self.edge}", f"{self.edge}_transition")
+
+
 class Cell:
-    def __init__(self, name, path, clock, constrained, outputs):
+    def __init__(self, name, path, clock, constrained, outputs, states=None, async_arcs=()):
         self.name = name
         self.path = path
         self.clock = clock
         self.constrained = constrained
         self.outputs = outputs
+        self.states = states or {pin: [State(pin, pin, {})] for pin in constrained}
+        self.async_arcs = tuple(async_arcs)
+
+    def arcs_from(self, pin):
+        return [arc for arc in self.async_arcs if arc.pin == pin]
+
+    def async_arc(self, pin, output):
+        found = [arc for arc in self.async_arcs if (arc.pin, arc.output) == (pin, output)]
+        return found[0] if found else None
 
 
 def cell_name(text, where):
@@ -81,8 +128,85 @@ def cell_name(text, where):
     return text
 
 
+def pin_name(text, where, what="pin"):
+    if not IDENTIFIER_RE.fullmatch(text):
+        raise GateError(f"{where}: {what} '{text}' is not a plain pin name")
+    return text
+
+
+def state_label(pin, side, several):
+    """slipcq's label of a state: the pin, or PIN(A=1,B=0) with the side
+    pins in name order where the pin has several states."""
+    if not several:
+        return pin
+    return f"{pin}({','.join(f'{name}={side[name]}' for name in sorted(side))})"
+
+
+def read_states(description, path, clock, constrained, inputs):
+    """States of every constrained pin from the [[state]] tables. A pin
+    without any has one state, labelled with its name."""
+    entries = description.get("state", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise GateError(f"{path}: [[state]] is not a list of tables")
+    listed = {pin: [] for pin in constrained}
+    for entry in entries:
+        unknown = sorted(set(entry) - {"pin", "side"})
+        if unknown:
+            raise GateError(f"{path}: [[state]] holds {', '.join(unknown)}")
+        pin = entry.get("pin")
+        if pin not in listed:
+            raise GateError(f"{path}: [[state]] of '{pin}', which is not a constrained pin")
+        side = entry.get("side")
+        if not isinstance(side, dict) or not side:
+            raise GateError(f"{path}: [[state]] of {pin} has no side table")
+        for name, level in side.items():
+            if name not in inputs or name in (pin, clock):
+                raise GateError(f"{path}: state of {pin} sets '{name}', which is not a side "
+                                "input")
+            if type(level) is not int or level not in (0, 1):
+                raise GateError(f"{path}: state of {pin} sets {name} to '{level}', not 0 or 1")
+        listed[pin].append(dict(side))
+
+    states = {}
+    for pin, sides in listed.items():
+        sides = sides or [{}]
+        mine = [State(state_label(pin, side, len(sides) > 1), pin, side) for side in sides]
+        labels = [state.label for state in mine]
+        if len(set(labels)) != len(labels):
+            raise GateError(f"{path}: two states of {pin} are the same")
+        states[pin] = mine
+    return states
+
+
+def read_async_arcs(description, path, inputs, functions):
+    """Clear and preset arcs from the [ff] table, to every output."""
+    ff = description.get("ff")
+    if ff is None:
+        return []
+    if not isinstance(ff, dict):
+        raise GateError(f"{path}: [ff] is not a table")
+    state, negated = ff.get("state"), ff.get("state_negated")
+    arcs = []
+    for key in ("clear", "preset"):
+        expression = ff.get(key)
+        if expression is None:
+            continue
+        match = ASYNC_PIN_RE.fullmatch(expression) if isinstance(expression, str) else None
+        if not match or match.group(2) not in inputs:
+            raise GateError(f"{path}: [ff] {key} '{expression}' is not one input or its "
+                            "negation")
+        for output, function in functions.items():
+            if function not in (state, negated) or not function:
+                raise GateError(f"{path}: output {output} is neither the ff state nor its "
+                                "negation")
+            arcs.append(AsyncArc(match.group(2), output, not match.group(1),
+                                 (key == "preset") != (function == negated)))
+    return arcs
+
+
 def read_cell(name, folder=None):
-    """Clock, constrained pins and outputs of cells/<name>.toml."""
+    """Clock, constrained pins with their states, outputs and clear and
+    preset arcs of cells/<name>.toml."""
     path = Path(folder or CELLS) / f"{name}.toml"
     if not path.is_file():
         raise GateError(f"cell {name} has no description {path.name} in {path.parent}")
@@ -104,36 +228,63 @@ def read_cell(name, folder=None):
         raise GateError(f"{path}: no constrained pin")
     if not isinstance(pins, list) or not all(isinstance(pin, dict) for pin in pins):
         raise GateError(f"{path}: no pin list")
-    outputs = []
+    inputs = []
+    functions = {}
     for pin in pins:
-        pin_name = pin.get("name")
-        if not isinstance(pin_name, str) or not IDENTIFIER_RE.fullmatch(pin_name):
+        own = pin.get("name")
+        if not isinstance(own, str) or not IDENTIFIER_RE.fullmatch(own):
             raise GateError(f"{path}: pin without a plain name")
         if pin.get("direction") == "output":
-            outputs.append(pin_name)
-    if not outputs:
+            functions[own] = pin.get("function")
+        elif pin.get("direction") == "input":
+            inputs.append(own)
+        else:
+            raise GateError(f"{path}: pin {own} is neither input nor output")
+    if not functions:
         raise GateError(f"{path}: no output pin")
-    return Cell(name, path, clock, tuple(constrained), tuple(outputs))
+    if clock not in inputs or not set(constrained) <= set(inputs):
+        raise GateError(f"{path}: the clock and constrained pins must be inputs")
+    states = read_states(description, path, clock, constrained, inputs)
+    arcs = read_async_arcs(description, path, inputs, functions)
+    return Cell(name, path, clock, tuple(constrained), tuple(functions), states, arcs)
 
 
 def read_cells(points, folder=None):
     return {name: read_cell(name, folder) for name in sorted({point.cell for point in points})}
 
 
-def data_pin(cell):
-    # The point files name no pin, so a cell must constrain exactly one
-    if len(cell.constrained) != 1:
-        raise GateError(f"cell {cell.name} constrains {', '.join(cell.constrained)}, "
-                        "and a point names no pin")
-    return cell.constrained[0]
+def check_pins(points, cells):
+    """Every constraint point names a constrained pin, and every delay point
+    the clock or a clear or preset pin of its cell."""
+    for point in points:
+        cell = cells[point.cell]
+        if isinstance(point, ConstraintPoint):
+            if point.pin not in cell.constrained:
+                raise GateError(f"{point.label()}: {point.pin} is not a constrained pin of "
+                                f"{cell.name}")
+        elif point.pin != cell.clock and not cell.arcs_from(point.pin):
+            raise GateError(f"{point.label()}: {point.pin} is neither the clock nor a clear "
+                            f"or preset pin of {cell.name}")
+        else:
+            for output in point.outputs or ():
+                if output not in cell.outputs:
+                    raise GateError(f"{point.label()}: {output} is not an output of "
+                                    f"{cell.name}")
+                if point.pin != cell.clock and not cell.async_arc(point.pin, output):
+                    raise GateError(f"{point.label()}: {cell.name} has no clear or preset arc "
+                                    f"from {point.pin} to {output}")
 
 
 # ----------------------------------------------------------------------------
 # Point files
 # ----------------------------------------------------------------------------
 class ConstraintPoint:
-    def __init__(self, cell, data, clock, edge):
+    """Data and clock slew of a constrained pin, searched in each of its
+    states."""
+
+    def __init__(self, cell, pin, data, clock, edge):
         self.cell = cell
+        self.pin = pin
         self.data = data
         self.clock = clock
         self.edge = edge
@@ -142,20 +293,28 @@ class ConstraintPoint:
         return f"{self.data},{self.clock}"
 
     def label(self):
-        return f"{self.cell}:{self.slews()}"
+        return f"{self.cell}/{self.pin}:{self.slews()}"
 
 
 class DelayPoint:
-    def __init__(self, cell, slew, load):
+    """Slew of the related pin (the clock, or a clear or preset pin) and
+    output load, for the outputs given or else every output of the cell."""
+
+    def __init__(self, cell, pin, slew, load, outputs=None):
         self.cell = cell
+        self.pin = pin
         self.slew = slew
         self.load = load
+        self.outputs = outputs
+
+    def outputs_of(self, cell):
+        return self.outputs or cell.outputs
 
     def slews(self):
         return f"{self.slew},{self.load}"
 
     def label(self):
-        return f"{self.cell}:{self.slews()}"
+        return f"{self.cell}/{self.pin}:{self.slews()}"
 
 
 def table_rows(text, columns, source):
@@ -181,12 +340,13 @@ def parse_constraint_cases(text, source="constraint points"):
     points = []
     for where, row in table_rows(text, CONSTRAINT_COLUMNS, source):
         cell = cell_name(row["cell"], where)
+        pin = pin_name(row["pin"], where)
         data = positive(row["data_slew_ns"], f"{where}: data slew")
         clock = positive(row["clock_slew_ns"], f"{where}: clock slew")
         if row["edge"] not in EDGES:
             raise GateError(f"{where}: edge '{row['edge']}' is not rise or fall")
-        point = ConstraintPoint(cell, data, clock, row["edge"])
-        if any((p.cell, p.data, p.clock, p.edge) == (cell, data, clock, point.edge)
+        point = ConstraintPoint(cell, pin, data, clock, row["edge"])
+        if any((p.cell, p.pin, p.data, p.clock, p.edge) == (cell, pin, data, clock, point.edge)
                for p in points):
             raise GateError(f"{where}: point given twice")
         points.append(point)
@@ -197,11 +357,15 @@ def parse_delay_cases(text, source="delay points"):
     points = []
     for where, row in table_rows(text, DELAY_COLUMNS, source):
         cell = cell_name(row["cell"], where)
+        pin = pin_name(row["related_pin"], where, "related pin")
+        outputs = tuple(pin_name(output, where, "output") for output in row["outputs"].split())
+        if not outputs or len(set(outputs)) != len(outputs):
+            raise GateError(f"{where}: outputs '{row['outputs']}' are not distinct pin names")
         slew = positive(row["slew_ns"], f"{where}: slew")
         load = positive(row["load_pf"], f"{where}: load")
-        if any((p.cell, p.slew, p.load) == (cell, slew, load) for p in points):
+        if any((p.cell, p.pin, p.slew, p.load) == (cell, pin, slew, load) for p in points):
             raise GateError(f"{where}: point given twice")
-        points.append(DelayPoint(cell, slew, load))
+        points.append(DelayPoint(cell, pin, slew, load, outputs))
     return points
 
 
@@ -209,12 +373,14 @@ def parse_delay_cases(text, source="delay points"):
 # slipcq output
 # ----------------------------------------------------------------------------
 VALUE_RE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)")
+STATE_RE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*_slowest_state) = (\S+(?: \S+)*)")
 
 
 def parse_values(text, source):
+    """Values by name. Only a slowest-state value may hold spaces."""
     values = {}
     for index, line in enumerate(text.splitlines(), 1):
-        match = VALUE_RE.fullmatch(line.strip())
+        match = STATE_RE.fullmatch(line.strip()) or VALUE_RE.fullmatch(line.strip())
         if not match:
             raise GateError(f"{source} line {index}: unparsed '{line}'")
         name, raw = match.groups()
@@ -268,6 +434,24 @@ def delay_values(values, outputs):
     return {wanted[key]: number(raw, key) for key, raw in values.items()}
 
 
+def async_values(values, arcs):
+    """The clear or preset tables of each arc in ps, keyed by (output,
+    quantity), and each output's slowest state as (output,
+    "slowest_state")."""
+    wanted = {f"{arc.output}_{quantity}_ps": (arc.output, quantity)
+              for arc in arcs for quantity in arc.quantities}
+    states = {f"{arc.output}_slowest_state": (arc.output, "slowest_state") for arc in arcs}
+    unknown = sorted(set(values) - set(wanted) - set(states))
+    if unknown:
+        raise GateError(f"unexpected {', '.join(unknown)}")
+    missing = [key for key in [*wanted, *states] if key not in values]
+    if missing:
+        raise GateError(f"no {', '.join(missing)}")
+    found = {wanted[key]: number(values[key], key) for key in wanted}
+    found.update({states[key]: values[key] for key in states})
+    return found
+
+
 # ----------------------------------------------------------------------------
 # OpenSTA output
 # ----------------------------------------------------------------------------
@@ -300,6 +484,35 @@ def parse_sta_constraints(text, points, checks=CHECK_NAMES):
     return results
 
 
+def parse_sta_async(text, points, arcs):
+    """Clear and preset delays and transitions in ps per point, keyed by
+    (output, quantity). Each arc must start on the edge at which its pin
+    asserts and end on the output's new level."""
+    lines = iter(report_lines(text, len(points) * len(arcs)))
+    results = []
+    for point in points:
+        found = {}
+        for arc in arcs:
+            line = next(lines)
+            words = line.split()
+            if len(words) < 7 or words[:3] != ["async", arc.output, arc.pin]:
+                raise GateError(f"unparsed OpenSTA line '{line}'")
+            echoed = (number(words[3], "slew"), number(words[4], "load"))
+            if echoed != (point.slew, point.load):
+                raise GateError(f"OpenSTA line '{line}' is not for point {point.label()}")
+            if words[5] != arc.pin_edge:
+                raise GateError(f"OpenSTA's arc from {arc.pin} to {arc.output} starts on its "
+                                f"{words[5]} edge, but {arc.pin} asserts "
+                                f"{'high' if arc.asserted_high else 'low'}")
+            if words[6] != arc.edge:
+                raise GateError(f"OpenSTA's arc from {arc.pin} to {arc.output} is a {words[6]} "
+                                f"arc, where the {arc.timing_type} arc is a {arc.edge} arc")
+            for quantity, value in named_fields(words[7:], arc.quantities, line).items():
+                found[(arc.output, quantity)] = value
+        results.append(found)
+    return results
+
+
 def parse_sta_delays(text, points, outputs):
     """Delays and transitions in ps per point, keyed by (output, quantity)."""
     lines = iter(report_lines(text, len(points) * len(outputs)))
@@ -327,13 +540,15 @@ class Figure:
     """One compared number. A figure with a problem, or without either
     value, fails."""
 
-    def __init__(self, criterion, name, point, direct=None, sta=None, problem=None):
+    def __init__(self, criterion, name, point, direct=None, sta=None, problem=None,
+                 detail=None):
         self.criterion = criterion
         self.name = name
         self.point = point
         self.direct = direct
         self.sta = sta
         self.problem = problem
+        self.detail = detail
 
 
 class Verdict:
@@ -381,6 +596,8 @@ def result_line(figure, verdict):
     line = (f"{'PASS' if verdict.passed else 'FAIL'} {figure.name} {figure.point} "
             f"{shown(figure.direct)} {shown(figure.sta)} {shown(verdict.error, True)} "
             f"{shown(verdict.bound)}")
+    if figure.detail:
+        line += f" [{figure.detail}]"
     if verdict.problem:
         line += f" ({verdict.problem})"
     return line
@@ -450,21 +667,41 @@ def sta_constraints(liberty, cell, pin, points, work, log_name, checks=CHECK_NAM
     return parse_sta_constraints(result.stdout, points, checks)
 
 
-def sta_delays(liberty, cell, outputs, points, work, log_name):
+def async_arcs_of(cell, pin, outputs):
+    """The clear or preset arcs from pin to each output, in output order."""
+    arcs = []
+    for output in outputs:
+        arc = cell.async_arc(pin, output)
+        if arc is None:
+            raise GateError(f"{cell.name} has no clear or preset arc from {pin} to {output}")
+        arcs.append(arc)
+    return arcs
+
+
+def sta_delays(liberty, cell, outputs, points, work, log_name, related=None):
+    """Clock arcs, or with a related pin other than the clock, that pin's
+    clear and preset arcs."""
+    extra = {"STA_OUTPUT_PINS": " ".join(outputs)}
+    arcs = None
+    if related is not None and related != cell.clock:
+        arcs = async_arcs_of(cell, related, outputs)
+        extra["STA_RELATED_PIN"] = related
     env = sta_environment(liberty, cell.name, cell.clock, [point.slews() for point in points],
-                          STA_OUTPUT_PINS=" ".join(outputs))
+                          **extra)
     result = run(["sta", "-no_init", "-no_splash", "-exit", QUERY_DELAYS],
                  work / log_name, STA_TIME_LIMIT, env)
     if result.returncode != 0:
         raise GateError(result.reason("OpenSTA"))
+    if arcs is not None:
+        return parse_sta_async(result.stdout, points, arcs)
     return parse_sta_delays(result.stdout, points, outputs)
 
 
-def slipcq_point(slipcq, cell, pin, point, folder):
-    """Search values in ps by slipcq search name; a failure becomes the
-    message in place of a value."""
+def slipcq_point(slipcq, cell, label, point, folder):
+    """Search values in ps by slipcq search name, for the state of the
+    given label; a failure becomes the message in place of a value."""
     result = run([slipcq, "point", "--corner", CORNER, "--cell", cell.path,
-                  "--pin", pin, "--edge", point.edge,
+                  "--pin", label, "--edge", point.edge,
                   "--data-slew", point.data, "--clock-slew", point.clock,
                   "--run-root", folder], folder, SLIPCQ_TIME_LIMIT)
     if result.returncode != 0:
@@ -481,12 +718,22 @@ def slipcq_point(slipcq, cell, pin, point, folder):
 
 
 def slipcq_delay(slipcq, cell, point, folder):
-    result = run([slipcq, "delay", "--corner", CORNER, "--cell", cell.path,
-                  "--slew", point.slew, "--load", point.load, "--run-root", folder,
-                  "--output", *cell.outputs], folder, SLIPCQ_TIME_LIMIT)
+    """Clock arcs of the point's outputs, or the clear and preset arcs from
+    its related pin to them, by (output, quantity)."""
+    outputs = point.outputs_of(cell)
+    command = [slipcq, "delay", "--corner", CORNER, "--cell", cell.path,
+               "--slew", point.slew, "--load", point.load, "--run-root", folder]
+    arcs = None
+    if point.pin != cell.clock:
+        arcs = async_arcs_of(cell, point.pin, outputs)
+        command += ["--related", point.pin]
+    result = run(command + ["--output", *outputs], folder, SLIPCQ_TIME_LIMIT)
     if result.returncode != 0:
         raise GateError(result.reason("slipcq"))
-    return delay_values(parse_values(result.stdout, "slipcq delay"), cell.outputs)
+    values = parse_values(result.stdout, "slipcq delay")
+    if arcs is not None:
+        return async_values(values, arcs)
+    return delay_values(values, outputs)
 
 
 # ----------------------------------------------------------------------------
@@ -500,44 +747,60 @@ def outcome(future):
         return None, str(error)
 
 
-def by_cell(points):
-    """Point indices per cell, in point order."""
+def by_pin(points):
+    """Point indices per cell and pin, in point order."""
     groups = {}
     for index, point in enumerate(points):
-        groups.setdefault(point.cell, []).append(index)
+        groups.setdefault((point.cell, point.pin), []).append(index)
     return groups
 
 
-def cell_points(points):
-    return {cell: [points[index] for index in indices]
-            for cell, indices in by_cell(points).items()}
+def pin_points(points):
+    return {key: [points[index] for index in indices]
+            for key, indices in by_pin(points).items()}
 
 
 def per_point(points, runs):
-    """Spreads one OpenSTA run per cell over the points, in point order, as
-    (values, problem) pairs. A failed run fails the points of its cell only."""
+    """Spreads one OpenSTA run per cell and pin over the points, in point
+    order, as (values, problem) pairs. A failed run fails its own points
+    only."""
     spread = [None] * len(points)
-    for cell, indices in by_cell(points).items():
-        values, problem = outcome(runs[cell])
+    for key, indices in by_pin(points).items():
+        values, problem = outcome(runs[key])
         for position, index in enumerate(indices):
             spread[index] = (None, problem) if problem else (values[position], None)
     return spread
 
 
+def larger_of(results, search):
+    """The larger result of one search over a pin's states, given as (label,
+    (values, problem)) pairs, as (value, detail, problem). The detail lists
+    every state's value where there are several, and a state without a value
+    leaves no value at all."""
+    several = len(results) > 1
+    found = []
+    for label, (values, problem) in results:
+        if not problem and not isinstance(values[search], Decimal):
+            problem = values[search]
+        if problem:
+            return None, None, f"{label}: {problem}" if several else problem
+        found.append((label, values[search]))
+    if not found:
+        return None, None, "no state"
+    detail = ", ".join(f"{label} {value:.3f}" for label, value in found) if several else None
+    return max(value for _, value in found), detail, None
+
+
 def constraint_figures(points, direct_runs, sta_values):
-    """Figures of every search at every point. sta_values holds, per
-    library, one (values, problem) pair per point."""
+    """Figures of every search at every point. direct_runs holds, per point,
+    one (label, run) pair per state, and sta_values, per library, one
+    (values, problem) pair per point."""
     figures = []
     for index, point in enumerate(points):
-        direct, direct_problem = outcome(direct_runs[index])
+        results = [(label, outcome(future)) for label, future in direct_runs[index]]
         for search, criterion, check, library in SEARCHES:
             figure = Figure(criterion, f"{search}_{point.edge}", point.label())
-            if direct_problem:
-                figure.problem = direct_problem
-            elif not isinstance(direct[search], Decimal):
-                figure.problem = direct[search]
-            else:
-                figure.direct = direct[search]
+            figure.direct, figure.detail, figure.problem = larger_of(results, search)
             values, sta_problem = sta_values[library][index]
             if sta_problem:
                 figure.problem = figure.problem or f"{library} library: {sta_problem}"
@@ -547,18 +810,41 @@ def constraint_figures(points, direct_runs, sta_values):
     return figures
 
 
+def delay_tables(cell, pin, outputs):
+    """(figure name prefix, output, quantities) of the arcs from pin to the
+    outputs: every table of the clock arcs, or the tables of each clear and
+    preset arc."""
+    if pin == cell.clock:
+        return [("", output, DELAY_QUANTITIES) for output in outputs]
+    return [(f"{arc.timing_type}_", arc.output, arc.quantities)
+            for arc in async_arcs_of(cell, pin, outputs)]
+
+
+def query_outputs(cell, points):
+    """Outputs that one OpenSTA run of a cell and pin looks up: those of
+    every point, in the cell's order."""
+    wanted = {output for point in points for output in point.outputs_of(cell)}
+    return tuple(output for output in cell.outputs if output in wanted)
+
+
 def delay_figures(points, cells, direct_runs, sta_values):
     figures = []
     for index, point in enumerate(points):
         direct, direct_problem = outcome(direct_runs[index])
         values, sta_problem = sta_values[index]
-        for output in cells[point.cell].outputs:
-            for quantity in DELAY_QUANTITIES:
-                figure = Figure("delay", f"{output}_{quantity}", point.label())
+        cell = cells[point.cell]
+        for prefix, output, quantities in delay_tables(cell, point.pin, point.outputs_of(cell)):
+            for quantity in quantities:
+                figure = Figure("delay", f"{prefix}{output}_{quantity}", point.label())
                 if direct_problem:
                     figure.problem = direct_problem
                 else:
                     figure.direct = direct[(output, quantity)]
+
+                    # slipcq names the state of the slowest delay, which need
+                    # not be that of the slowest transition
+                    if prefix and quantity.startswith("cell_"):
+                        figure.detail = f"slowest {direct[(output, 'slowest_state')]}"
                 if sta_problem:
                     figure.problem = figure.problem or sta_problem
                 else:
@@ -574,7 +860,8 @@ def arguments(argv):
     parser = argparse.ArgumentParser(
         description="Compares direct slipcq searches and transients with OpenSTA "
                     "lookups in the notes and pushout libraries at points between "
-                    "their grid points.")
+                    "their grid points. A pin with several side states is searched in "
+                    "each, and the larger value is compared.")
     parser.add_argument("--slipcq", required=True, help="slipcq binary")
     parser.add_argument("--liberty", required=True,
                         help="notes library (min_dq setup, glitch hold and delays)")
@@ -615,8 +902,7 @@ def prepare(options):
     delay_points = parse_delay_cases(
         read_text(options.delay_cases, "delay points"), str(options.delay_cases))
     cells = read_cells(constraint_points + delay_points)
-    for name in {point.cell for point in constraint_points}:
-        data_pin(cells[name])
+    check_pins(constraint_points + delay_points, cells)
 
     libraries = {"notes":   readable_library(options.liberty),
                  "pushout": readable_library(options.pushout_liberty)}
@@ -631,18 +917,21 @@ def gate(options, out=None):
     # Delays come from the notes library only, since both carry the same tables
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
         sta_constraint_runs = {
-            library: {name: pool.submit(sta_constraints, libraries[library], cells[name],
-                                        data_pin(cells[name]), mine, work,
-                                        f"sta_constraints_{library}_{name}")
-                      for name, mine in cell_points(constraint_points).items()}
+            library: {(name, pin): pool.submit(sta_constraints, libraries[library], cells[name],
+                                               pin, mine, work,
+                                               f"sta_constraints_{library}_{name}_{pin}")
+                      for (name, pin), mine in pin_points(constraint_points).items()}
             for library in LIBRARIES}
-        sta_delay_runs = {name: pool.submit(sta_delays, libraries["notes"], cells[name],
-                                            cells[name].outputs, mine, work,
-                                            f"sta_delays_{name}")
-                          for name, mine in cell_points(delay_points).items()}
-        point_runs = [pool.submit(slipcq_point, slipcq, cells[point.cell],
-                                  data_pin(cells[point.cell]), point,
-                                  work / f"constraint_{index}_{point.edge}")
+        sta_delay_runs = {(name, pin): pool.submit(sta_delays, libraries["notes"], cells[name],
+                                                   query_outputs(cells[name], mine), mine, work,
+                                                   f"sta_delays_{name}_{pin}", pin)
+                          for (name, pin), mine in pin_points(delay_points).items()}
+
+        # One search per state, each in its own folder
+        point_runs = [[(state.label,
+                        pool.submit(slipcq_point, slipcq, cells[point.cell], state.label, point,
+                                    work / f"constraint_{index}_{point.edge}_{number_}"))
+                       for number_, state in enumerate(cells[point.cell].states[point.pin], 1)]
                       for index, point in enumerate(constraint_points, 1)]
         delay_runs = [pool.submit(slipcq_delay, slipcq, cells[point.cell], point,
                                   work / f"delay_{index}")

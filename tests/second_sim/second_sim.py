@@ -156,25 +156,36 @@ DEFAULT_CELL = ROOT / "cells" / "sg13g2_dfrbp_1.toml"
 SUPPLY_NODES = {"VDD": "vdd", "VSS": "vss"}
 
 
+ROLE_NODES = ("clk", "d", "q")
+
+
 class Cell:
     """Nodes of one cell in the decks. The clock, the data pin and the output
     that follows it take the nodes clk, d and q that the measurements name,
-    every other pin its own name in lower case."""
+    every other pin its own name in lower case. A state of a constrained pin
+    names its follower and whether it moves against the pin (follower_inverted).
+    Pins in driven have a source of their own in the deck."""
 
-    def __init__(self, name, ports, clock, data, outputs, side):
+    def __init__(self, name, ports, clock, data, outputs, side, follower=None,
+                 follower_inverted=False, driven=()):
         self.name = name
         self.ports = list(ports)
         self.clock = clock
         self.data = data
         self.outputs = dict(outputs)
         self.side = dict(side)
+        self.follower_inverted = follower_inverted
 
-        followers = [pin for pin, follows in self.outputs.items() if follows == data]
-        if len(followers) != 1:
-            raise BenchError(f"{name}: {len(followers)} outputs follow {data}, one is needed")
-        self.follower = followers[0]
+        if follower is None:
+            followers = [pin for pin, follows in self.outputs.items() if follows == data]
+            if len(followers) != 1:
+                raise BenchError(f"{name}: {len(followers)} outputs follow {data}, one is needed")
+            follower = followers[0]
+        elif follower not in self.outputs:
+            raise BenchError(f"{name}: {follower} is not an output")
+        self.follower = follower
 
-        pins = [clock, data, *self.outputs, *self.side]
+        pins = [clock, data, *self.outputs, *self.side, *driven]
         if len(set(pins)) != len(pins):
             raise BenchError(f"{name}: a pin has two roles")
         missing = [pin for pin in pins if pin not in self.ports]
@@ -191,7 +202,15 @@ class Cell:
         if pin in SUPPLY_NODES:
             return SUPPLY_NODES[pin]
         roles = {self.clock: "clk", self.data: "d", self.follower: "q"}
-        return roles.get(pin, pin.lower())
+        if pin in roles:
+            return roles[pin]
+        # A side pin named like a role node (D in a scan state) is renamed
+        name = pin.lower()
+        return f"{name}_side" if name in ROLE_NODES else name
+
+    def q_edge(self, edge):
+        """The follower's edge for an edge of the data pin"""
+        return opposite(edge) if self.follower_inverted else edge
 
     def inverted(self, output):
         """Whether an output follows the data pin inverted"""
@@ -239,40 +258,143 @@ def subckt_ports(netlist_text, name):
     return [port for port in ports if "=" not in port]
 
 
+class Description:
+    """The parts of a Slipcq cell description that the decks need"""
+
+    def __init__(self, path):
+        try:
+            with open(path, "rb") as handle:
+                description = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise BenchError(f"cannot read cell description: {error}")
+        try:
+            self.name = description["name"]
+            self.clock = description["clock"]
+            self.constrained = list(description["constrained"])
+            pins = description["pin"]
+            self.side = dict(description.get("side", {}))
+            self.outputs = {pin["name"]: pin.get("follows") for pin in pins
+                            if pin.get("direction") == "output"}
+            self.functions = {pin["name"]: pin.get("function") for pin in pins
+                              if pin.get("direction") == "output"}
+            self.inputs = [pin["name"] for pin in pins if pin.get("direction") == "input"]
+            self.states = [(state["pin"], dict(state["side"]))
+                           for state in description.get("state", [])]
+            self.ff = dict(description.get("ff", {}))
+        except (KeyError, TypeError, ValueError) as error:
+            raise BenchError(f"{path}: incomplete cell description ({error!r})")
+        if description.get("kind") != "flip_flop":
+            raise BenchError(f"{path}: not a flip-flop")
+        levels = list(self.side.values()) + [level for _, side in self.states
+                                             for level in side.values()]
+        if any(level not in (0, 1) or isinstance(level, bool) for level in levels):
+            raise BenchError(f"{path}: side levels must be 0 or 1")
+        self.path = path
+
+    def unset(self, data, side):
+        return [pin for pin in self.inputs if pin not in (self.clock, data) and pin not in side]
+
+    def states_of(self, pin):
+        return [side for name, side in self.states if name == pin]
+
+    def cell(self, netlist_text, data, side, **follower):
+        unset = self.unset(data, side)
+        if unset:
+            raise BenchError(f"{self.path}: no side level for {', '.join(unset)}")
+        return Cell(self.name, subckt_ports(netlist_text, self.name), self.clock, data,
+                    self.outputs, side, **follower)
+
+
 def load_cell(path, netlist_text):
-    """The deck view of a Slipcq cell description."""
-    try:
-        with open(path, "rb") as handle:
-            description = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"cannot read cell description: {error}")
-    try:
-        name = description["name"]
-        clock = description["clock"]
-        (data,) = description["constrained"]
-        pins = description["pin"]
-        side = description.get("side", {})
-        outputs = {pin["name"]: pin.get("follows") for pin in pins
-                   if pin.get("direction") == "output"}
-        inputs = [pin["name"] for pin in pins if pin.get("direction") == "input"]
-    except (KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"{path}: incomplete cell description ({error!r})")
-    if description.get("kind") != "flip_flop":
-        raise BenchError(f"{path}: not a flip-flop")
-    unset = [pin for pin in inputs if pin not in (clock, data) and pin not in side]
+    """The deck view of a Slipcq cell description with one constrained pin."""
+    description = Description(path)
+    if len(description.constrained) != 1:
+        raise BenchError(f"{path}: {len(description.constrained)} constrained pins, one is needed")
+    return description.cell(netlist_text, description.constrained[0], description.side)
+
+
+def state_cell(path, netlist_text, pin, levels, inverted):
+    """The deck view of one state of a constrained pin. levels must be one
+    of the pin's [[state]] side tables, and the output of the flip-flop's
+    state follows the pin, inverted where the state says so."""
+    description = Description(path)
+    if pin not in description.constrained:
+        raise BenchError(f"{path}: {pin} is not constrained")
+    if levels not in description.states_of(pin):
+        shown = ", ".join(f"{name}={level}" for name, level in sorted(levels.items()))
+        raise BenchError(f"{path}: {pin} has no state {shown}")
+    state = description.ff.get("state")
+    outputs = [name for name, function in description.functions.items() if function == state]
+    if len(outputs) != 1:
+        raise BenchError(f"{path}: {len(outputs)} outputs carry the state '{state}'")
+    clash = sorted(set(levels) & set(description.side))
+    if clash:
+        raise BenchError(f"{path}: state of {pin} sets the side pin {', '.join(clash)}")
+    return description.cell(netlist_text, pin, {**description.side, **levels},
+                            follower=outputs[0], follower_inverted=inverted)
+
+
+class Arc:
+    """A clear or preset arc as the cell description defines it: the pin's
+    asserted level, and the output's new level after the flip-flop's state
+    is cleared or preset."""
+
+    def __init__(self, description, pin, output):
+        ff = description.ff
+        kinds = [kind for kind in ("clear", "preset") if ff.get(kind) in (pin, "!" + pin)]
+        if len(kinds) != 1:
+            raise BenchError(f"{description.path}: {pin} is neither the clear nor the preset pin")
+        if output not in description.outputs:
+            raise BenchError(f"{description.path}: {output} is not an output")
+        function = description.functions[output]
+        if function not in (ff.get("state"), ff.get("state_negated")):
+            raise BenchError(f"{description.path}: {output} carries neither the state nor its "
+                             f"negation")
+        negated = function == ff.get("state_negated")
+        self.pin = pin
+        self.output = output
+        self.asserted_high = ff[kinds[0]] == pin
+        self.output_rises = (kinds[0] == "preset") != negated
+        self.timing_type = "preset" if self.output_rises else "clear"
+        self.edge = "rise" if self.output_rises else "fall"
+
+        follows = description.outputs[output] or ""
+        self.data = follows.lstrip("!")
+        if self.data not in description.inputs:
+            raise BenchError(f"{description.path}: {output} follows no input")
+        # Data level that stores the output's old level
+        self.stored = int(self.output_rises == follows.startswith("!"))
+
+
+def async_cell(path, netlist_text, pin, output, levels):
+    """The deck view of a clear or preset arc, and the arc. levels holds the
+    inputs that the description leaves without a side level."""
+    description = Description(path)
+    arc = Arc(description, pin, output)
+    if description.side.get(pin) != (0 if arc.asserted_high else 1):
+        raise BenchError(f"{path}: [side] must hold {pin} released")
+    clash = sorted(set(levels) & (set(description.side) | {arc.data, description.clock}))
+    if clash:
+        raise BenchError(f"{path}: side levels of the arc set {', '.join(clash)}")
+    side = {name: level for name, level in description.side.items() if name != pin}
+    side.update(levels)
+    unset = [name for name in description.unset(arc.data, side) if name != pin]
     if unset:
         raise BenchError(f"{path}: no side level for {', '.join(unset)}")
-    if any(level not in (0, 1) for level in side.values()):
-        raise BenchError(f"{path}: side levels must be 0 or 1")
-    return Cell(name, subckt_ports(netlist_text, name), clock, data, outputs, side)
+    cell = Cell(description.name, subckt_ports(netlist_text, description.name),
+                description.clock, arc.data, description.outputs, side, driven=(pin,))
+    return cell, arc
+
+
+def kit_netlist(pdk_root):
+    try:
+        return (Path(pdk_root) / NETLIST).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the kit netlist: {error}")
 
 
 def kit_cell(pdk_root, path):
-    try:
-        netlist = (Path(pdk_root) / NETLIST).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the kit netlist: {error}")
-    return load_cell(path, netlist)
+    return load_cell(path, kit_netlist(pdk_root))
 
 
 # ----------------------------------------------------------------------------
@@ -815,7 +937,7 @@ def capture_deck(pdk_root, cell, edge, data_slew, clock_slew, setup_ns, end_ns):
     bench = Bench(clock_slew, old_level(edge), [(-setup_ns, ramp, new_level(edge))], end)
     fields = common_fields(pdk_root, cell)
     fields.update(clock=pwl(bench.clock), data=pwl(bench.data), stop=ns(bench.stop),
-                  data_cross=edge, q_cross=edge,
+                  data_cross=edge, q_cross=cell.q_edge(edge),
                   test_start=ns(bench.test_start), window_end=ns(bench.end))
     return fill(template("capture.sp"), fields), bench
 
@@ -841,7 +963,7 @@ def pulse_deck(pdk_root, cell, edge, data_slew, clock_slew, hold_ns, tccq_ns, wa
     bench = Bench(clock_slew, new_level(edge), ramps, end)
     fields = common_fields(pdk_root, cell)
     fields.update(clock=pwl(bench.clock), data=pwl(bench.data), stop=ns(bench.stop),
-                  data_cross=edge, q_cross=opposite(edge),
+                  data_cross=edge, q_cross=opposite(cell.q_edge(edge)),
                   test_start=ns(bench.test_start), wave=wave)
     return fill(template("pulse.sp"), fields), bench
 
@@ -882,6 +1004,64 @@ def delay_deck(pdk_root, cell, output, edge, slew, load_pf, other_pf):
                   output=cell.node(output), out_cross=edge, test_start=ns(bench.test_start),
                   first=f"{first * VDD:g}", second=f"{second * VDD:g}")
     return fill(template("delay.sp"), fields), bench
+
+
+class AsyncBench:
+    """Source points in ns of a clear or preset run: a fast store of the
+    output's old level, the clock left idle at clock_level, the data pin
+    moved to data_level, and then the asserting edge with the index ramp."""
+
+    def __init__(self, arc, clock_level, data_level, slew_ns, settle_ns, step_ns):
+        fast = ramp_of(FAST_SLEW_NS)
+        rise = PREP_START
+        high_end = rise + fast + HIGH_GAP_NS + settle_ns
+        self.clock = [(0.0, 0.0), (rise, 0.0), (rise + fast, VDD)]
+        quiet = high_end
+        if clock_level == 0:
+            self.clock += [(high_end, VDD), (high_end + fast, 0.0)]
+            quiet = high_end + fast
+
+        stored = VDD if arc.stored else 0.0
+        self.data = [(0.0, stored)]
+        if data_level != arc.stored:
+            move = quiet + SETTLE_NS
+            self.data += [(move, stored), (move + fast, VDD if data_level else 0.0)]
+            quiet = move + fast
+
+        ramp = ramp_of(slew_ns)
+        idle = 0.0 if arc.asserted_high else VDD
+        self.test_start = quiet + SETTLE_NS
+        self.test_edge = self.test_start + ramp / 2
+        self.asserted = [(0.0, idle), (self.test_start, idle),
+                         (self.test_start + ramp, VDD - idle)]
+        self.clock_level = VDD if clock_level else 0.0
+        self.data_level = VDD if data_level else 0.0
+        self.end = self.test_edge + ramp / 2 + AFTER_NS + DELAY_WAIT_NS + settle_ns
+        self.stop = stop_time(self.end, step_ns)
+
+        # Sources hold their last level, so each ends with a point at the stop
+        for points in (self.clock, self.data, self.asserted):
+            points.append((self.stop, points[-1][1]))
+            times = [t for t, _ in points]
+            if any(b <= a for a, b in zip(times, times[1:])):
+                raise BenchError("source times are not increasing")
+
+
+def async_deck(pdk_root, cell, arc, clock_level, data_level, slew, load_pf, other_pf):
+    """Every output but the arc's carries other_pf."""
+    settle = max(load_pf, other_pf) * OUTPUT_SETTLE_NS
+    step = delay_step_ns(load_pf)
+    bench = AsyncBench(arc, clock_level, data_level, slew, settle, step)
+    loads = {name: (load_pf if name == arc.output else other_pf) * 1e3 for name in cell.outputs}
+    edge = arc.edge
+    first, second = (SLEW_LOWER, SLEW_UPPER) if edge == "rise" else (SLEW_UPPER, SLEW_LOWER)
+    fields = common_fields(pdk_root, cell)
+    fields.update(loads=cell.loads(loads), step=ns(step), clock=pwl(bench.clock),
+                  data=pwl(bench.data), asserted=pwl(bench.asserted), pin=cell.node(arc.pin),
+                  pin_cross="rise" if arc.asserted_high else "fall", stop=ns(bench.stop),
+                  output=cell.node(arc.output), out_cross=edge, test_start=ns(bench.test_start),
+                  first=f"{first * VDD:g}", second=f"{second * VDD:g}")
+    return fill(template("async.sp"), fields), bench
 
 
 LOAD_INDEX_RE = re.compile(r'index_2\s*\(\s*"([^"]*)"')
@@ -975,12 +1155,12 @@ def capture_run(runner, tag, edge, data_slew, clock_slew, setup_ns, end_ns, may_
                                setup_ns, end_ns)
     optional = ("t_q",) if may_miss else ()
     found = runner.measure(tag, deck, ("t_clock", "t_data", "t_q", "q_end"), optional)
-    return capture_outcome(tag, edge, bench, found, may_miss)
+    return capture_outcome(tag, runner.cell.q_edge(edge), bench, found, may_miss)
 
 
 def capture_outcome(tag, edge, bench, found, may_miss=False):
     """found holds the measures in seconds and volts, t_q None where Q did
-    not cross."""
+    not cross. edge is Q's edge."""
     check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
     check_plan(tag, found["t_data"] * 1e9, bench.data_edges[0])
     if found["t_q"] is None:
@@ -1006,7 +1186,7 @@ def glitch_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
     found = runner.measure(tag, deck, ("t_clock", "t_data", "q_max", "q_min"))
     check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
     check_plan(tag, found["t_data"] * 1e9, bench.data_edges[0])
-    return excursion(found["q_max"], found["q_min"], old_level(edge))
+    return excursion(found["q_max"], found["q_min"], old_level(runner.cell.q_edge(edge)))
 
 
 def pulse_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
@@ -1023,11 +1203,12 @@ def pulse_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
     except OSError as error:
         raise SimError(f"{tag}: no Q samples: {error}")
     samples = [(time * 1e9, value) for time, value in parse_wave(text, wave_path.name)]
-    return pulse_outcome(tag, edge, bench, found, samples, tccq_ns)
+    return pulse_outcome(tag, runner.cell.q_edge(edge), bench, found, samples, tccq_ns)
 
 
 def pulse_outcome(tag, edge, bench, found, samples, tccq_ns):
-    """found holds the measures in seconds, samples Q in ns and volts."""
+    """found holds the measures in seconds, samples Q in ns and volts. edge
+    is Q's edge at the late data edge."""
     check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
     check_plan(tag, found["t_late"] * 1e9, bench.data_edges[1])
     rail = old_level(edge)
@@ -1082,6 +1263,32 @@ def delay_outcome(tag, edge, bench, found):
             "transition_ps": (found["t_second"] - found["t_first"]) * 1e12}
 
 
+ASYNC_MEASURES = ("t_pin", "v_clock", "v_data", "v_start", "t_out", "t_first", "t_second")
+
+
+def async_run(runner, tag, arc, clock_level, data_level, slew, load_pf, other_pf):
+    """Delay and transition in ps of the arc's output edge."""
+    deck, bench = async_deck(runner.pdk_root, runner.cell, arc, clock_level, data_level, slew,
+                             load_pf, other_pf)
+    found = runner.measure(tag, deck, ASYNC_MEASURES)
+    return async_outcome(tag, arc, bench, found)
+
+
+def async_outcome(tag, arc, bench, found):
+    """found holds the measures in seconds and volts."""
+    check_plan(tag, found["t_pin"] * 1e9, bench.test_edge)
+    for name, level, what in (("v_clock", bench.clock_level, "clock"),
+                              ("v_data", bench.data_level, "data pin")):
+        if abs(found[name] - level) > SETTLED_SHARE * VDD:
+            raise BenchError(f"{tag}: {what} at {found[name]:.4f} V when the test ramp starts, "
+                             f"planned {level:g} V")
+    if abs(found["v_start"] - old_level(arc.edge)) > SETTLED_SHARE * VDD:
+        raise SimError(f"{tag}: output at {found['v_start']:.4f} V when the test ramp starts, "
+                       f"not settled on its rail")
+    return {"cell_ps": (found["t_out"] - found["t_pin"]) * 1e12,
+            "transition_ps": (found["t_second"] - found["t_first"]) * 1e12}
+
+
 # ----------------------------------------------------------------------------
 # Checks of one point
 # ----------------------------------------------------------------------------
@@ -1114,10 +1321,11 @@ CASE_CHECKS = ("min_dq", "tpcq", "hold", "hold_clock_to_q", "pushout_setup",
                "pushout_setup_clock_to_q")
 
 
-def point_runs(runner, values, tccq_ps, pool, checks=CHECK_NAMES):
+def point_runs(runner, values, tccq_ps, pool, checks=CHECK_NAMES, every_may_miss=False):
     """Submits the decks of one point that the checks read. Gives the
     futures by deck. A deck whose figure Slipcq did not print fails in its
-    future."""
+    future. With every_may_miss, a capture deck without a capture gives
+    None where it would otherwise fail."""
     edge = values["edge"]
     data_slew = values["data_slew_ns"]
     clock_slew = values["clock_slew_ns"]
@@ -1129,7 +1337,7 @@ def point_runs(runner, values, tccq_ps, pool, checks=CHECK_NAMES):
     def capture(tag, name, shift_ns=0.0, may_miss=True):
         return lambda: capture_run(runner, f"{edge}_{tag}", edge, data_slew, clock_slew,
                                    figure(values, name) * 1e-3 + shift_ns, capture_end,
-                                   may_miss=may_miss)
+                                   may_miss=may_miss or every_may_miss)
 
     def glitch(tag, shift_ns=0.0):
         return lambda: glitch_run(runner, f"{edge}_{tag}", edge, data_slew, clock_slew,
@@ -1372,6 +1580,153 @@ def other_loads(cell, load_pf, least_pf):
 
 
 # ----------------------------------------------------------------------------
+# Checks of written constraints
+# ----------------------------------------------------------------------------
+# Every state must meet the written value, and the state that sets it must
+# sit on its own limit there, so the library holds the larger of the states.
+def written_verdict(name, passed, written_ps, shown):
+    return Result(name, passed, f"written {written_ps:.3f} ps; " + "; ".join(shown))
+
+
+def compare_written_min_dq(name, states, written_ps, noise_ps=NOISE_PS):
+    """states holds (label, below, centre, above): each state's D-to-Q in ps
+    NEIGHBOUR_PS before the written setup, at it and NEIGHBOUR_PS past it,
+    None without a capture. No state may have its least D-to-Q past the
+    written setup, and one state must have it there. A state that does not
+    capture at the written setup or past it fails."""
+    def shown(value):
+        return "no capture" if value is None else f"{value:.3f}"
+
+    bound = lambda value: math.inf if value is None else value
+    lines, here, later = [], [], []
+    for label, below, centre, above in states:
+        not_later = centre is not None and above is not None and centre <= above + noise_ps
+        least = not_later and centre <= bound(below) + noise_ps
+        if least:
+            here.append(label)
+        elif not not_later:
+            later.append(label)
+        if centre is None or above is None:
+            where = "no capture"
+        else:
+            where = "least here, written" if least else ("least earlier" if not_later else
+                                                         "least later")
+        lines.append(f"{label} D-to-Q {shown(below)} / {shown(centre)} / {shown(above)} ps "
+                     f"({where})")
+    lines.append(f"neighbours {NEIGHBOUR_PS:g} ps, noise {noise_ps:g} ps")
+    return written_verdict(name, bool(here) and not later, written_ps, lines)
+
+
+def compare_written_pushout(name, states, written_ps, slack_ps=PUSHOUT_SLACK_PS):
+    """states holds (label, at, back, tccq): each state's clock-to-Q in ps
+    at the written setup and BACK_PS before it (None without a capture) and
+    its own Tccq. Every state must keep within the pushout limit at the
+    written setup, and one state must miss or exceed it BACK_PS earlier."""
+    def shown(value):
+        return "no capture" if value is None else f"{value:.3f} ps"
+
+    lines, within, pushed = [], True, []
+    for label, at, back, tccq in states:
+        limit = PUSHOUT_RATIO * tccq
+        meets = at is not None and at <= limit + slack_ps
+        misses = back is None or back > limit
+        within = within and meets
+        if misses:
+            pushed.append(label)
+        where = ("past the limit" if not meets else "pushed out earlier, written" if misses
+                 else "within earlier too")
+        lines.append(f"{label} clock-to-Q {shown(at)} (at most {limit:.3f} + {slack_ps:g} ps, "
+                     f"{PUSHOUT_RATIO:.2f} x Tccq {tccq:.3f} ps), {shown(back)} "
+                     f"{BACK_PS:g} ps earlier ({where})")
+    return written_verdict(name, within and bool(pushed), written_ps, lines)
+
+
+def compare_written_hold(name, states, written_ps, limit_v=GLITCH_SHARE * VDD):
+    """states holds (label, held, other, held_back, other_back) as in
+    compare_hold. Every state must be undisturbed at the written hold, and
+    one state disturbed BACK_PS earlier."""
+    lines, undisturbed, disturbed = [], True, []
+    for label, held, other, held_back, other_back in states:
+        fine = held < limit_v and not other.disturbed(limit_v)
+        back = held_back >= limit_v or other_back.disturbed(limit_v)
+        undisturbed = undisturbed and fine
+        if back:
+            disturbed.append(label)
+        where = ("disturbed at the hold" if not fine else "disturbed earlier, written" if back
+                 else "undisturbed earlier too")
+        lines.append(f"{label} Q held {held * 1e3:.2f} mV, Q from the other level "
+                     f"{other.shown()}, {BACK_PS:g} ps earlier Q held {held_back * 1e3:.2f} mV, "
+                     f"Q from the other level {other_back.shown()} ({where})")
+    lines.append(f"band {limit_v * 1e3:.0f} mV")
+    return written_verdict(name, undisturbed and bool(disturbed), written_ps, lines)
+
+
+# ----------------------------------------------------------------------------
+# Checks of clear and preset delays
+# ----------------------------------------------------------------------------
+SLOWEST_RE = re.compile(r"^\s*([A-Za-z_]\w*)_slowest_state\s*=\s*CLK=([01]) data=([01])\s*$")
+
+
+def async_figures(output, name, tag, arc):
+    """Figures of a 'slipcq delay --related' run of one output, its slowest
+    state as (clock level, data level) or None, and its result."""
+    if isinstance(output, Exception):
+        return Figures(), None, slipcq_result(name, [str(output)], "")
+    text, status = output
+    source = f"{tag}.txt"
+    kept, states, problems = [], [], []
+    for number, line in value_lines(text):
+        if "_slowest_state" not in line:
+            kept.append(line)
+            continue
+        match = SLOWEST_RE.match(line)
+        if not match or match.group(1) != arc.output:
+            problems.append(f"{source}:{number}: unparsed line '{line}'")
+            continue
+        states.append((int(match.group(2)), int(match.group(3))))
+    figures, more = parse_output("\n".join(kept), source)
+    problems = ([status] if status else []) + problems + more
+    names = [f"{arc.output}_cell_{arc.edge}_ps", f"{arc.output}_{arc.edge}_transition_ps"]
+    problems += missing_names(figures, names, source)
+    extra = sorted(set(figures) - set(names))
+    if extra:
+        problems.append(f"{source}: other figures {', '.join(extra)}")
+    if len(states) != 1:
+        problems.append(f"{source}: {len(states)} slowest states of {arc.output}, one is needed")
+    state = states[0] if len(states) == 1 else None
+    return figures, state, slipcq_result(name, problems, f"{len(names)} figures, "
+                                                         f"slowest state {shown_state(state)}")
+
+
+def shown_state(state):
+    return "none" if state is None else f"CLK={state[0]} data={state[1]}"
+
+
+def async_checks(figures, arc, state, runs, other_loads_pf, say, prefix=""):
+    """Result lines of one clear or preset arc. runs holds the outcome of
+    each run in Slipcq's slowest state, one per load of other_loads_pf, each
+    possibly the exception that stopped it, or an exception for all."""
+    results = []
+    for quantity, key in ((f"cell_{arc.edge}", "cell_ps"), (f"{arc.edge}_transition",
+                                                            "transition_ps")):
+        name = f"{prefix}{arc.pin}.{arc.output}.{quantity}"
+        try:
+            if isinstance(runs, Exception):
+                raise runs
+            failed = [run for run in runs if isinstance(run, Exception)]
+            if failed:
+                raise failed[0]
+            result = compare_delay(name, [run[key] for run in runs],
+                                   figure(figures, f"{arc.output}_{quantity}_ps"), other_loads_pf)
+            result.detail += f", {arc.timing_type} in {shown_state(state)}"
+        except CHECK_ERRORS as error:
+            result = Result(name, False, f"error: {error}")
+        say(result.line())
+        results.append(result)
+    return results
+
+
+# ----------------------------------------------------------------------------
 # Slipcq runs
 # ----------------------------------------------------------------------------
 def parse_point(text):
@@ -1488,6 +1843,154 @@ def delay_figures(output, name, tag, pin):
 
 
 # ----------------------------------------------------------------------------
+# Written libraries
+# ----------------------------------------------------------------------------
+HEADER_RE    = re.compile(r"\b([A-Za-z_]\w*)\s*\(([^()]*)\)\s*\{")
+COMMENT_RE   = re.compile(r"/\*.*?\*/", re.S)
+SIMPLE_RE    = r"^\s*{name}\s*:\s*\"?([^\";]*?)\"?\s*;"
+COMPLEX_RE   = r"\b{name}\s*\(((?:\s*\"[^\"]*\"\s*,?)+)\)\s*;"
+LIBRARY_KINDS = ("notes", "pushout")
+
+# Criterion of each check, with the library and the timing group that write
+# it, and the offset step by which its decks tell one value from another
+WRITTEN = {
+    "min_dq":        ("notes",   "setup_rising", NEIGHBOUR_PS),
+    "pushout_setup": ("pushout", "setup_rising", BACK_PS),
+    "hold":          ("notes",   "hold_rising",  BACK_PS),
+}
+
+
+def closing_brace(text, start):
+    depth = 0
+    quoted = False
+    for at in range(start, len(text)):
+        char = text[at]
+        if char == '"':
+            quoted = not quoted
+        elif quoted:
+            continue
+        elif char == "{":
+            depth += 1
+        elif char == "}":
+            depth -= 1
+            if depth == 0:
+                return at
+    raise FigureError("unbalanced braces in the library")
+
+
+def child_groups(body, kind=None):
+    """(argument, body) of each group directly inside body, of one kind or
+    of every kind"""
+    groups, end = [], 0
+    for match in HEADER_RE.finditer(body):
+        if match.start() < end:
+            continue
+        close = closing_brace(body, match.end() - 1)
+        if kind is None or match.group(1) == kind:
+            groups.append((match.group(2).strip().strip('"'), body[match.end():close]))
+        end = close + 1
+    return groups
+
+
+def own_text(body):
+    """body without the groups inside it"""
+    parts, end = [], 0
+    for match in HEADER_RE.finditer(body):
+        if match.start() < end:
+            continue
+        parts.append(body[end:match.start()])
+        end = closing_brace(body, match.end() - 1) + 1
+    return "".join(parts) + body[end:]
+
+
+def attribute(body, name):
+    found = re.findall(SIMPLE_RE.format(name=re.escape(name)), own_text(body), re.M)
+    return found[0].strip() if len(found) == 1 else None
+
+
+def number_list(body, name, where):
+    found = re.findall(COMPLEX_RE.format(name=re.escape(name)), own_text(body.replace("\\", " ")))
+    if len(found) != 1:
+        raise FigureError(f"{where}: {len(found)} '{name}' lists, one is needed")
+    rows = []
+    for text in re.findall(r'"([^"]*)"', found[0]):
+        try:
+            row = [float(field) for field in text.split(",")]
+        except ValueError:
+            raise FigureError(f"{where}: unparsed {name} '{text}'")
+        if not all(math.isfinite(value) for value in row):
+            raise FigureError(f"{where}: {name} is not finite")
+        rows.append(row)
+    return rows
+
+
+class Library:
+    """One written Liberty file of a known kind, read once"""
+
+    def __init__(self, path, kind):
+        try:
+            text = COMMENT_RE.sub(" ", Path(path).read_text())
+        except (OSError, UnicodeDecodeError) as error:
+            raise FigureError(f"cannot read the {kind} library: {error}")
+        libraries = child_groups(text, "library")
+        if len(libraries) != 1:
+            raise FigureError(f"{path}: {len(libraries)} library groups, one is needed")
+        self.name, self.body = libraries[0]
+        if not self.name.endswith("_" + kind):
+            raise FigureError(f"{path}: library {self.name} is not the {kind} library")
+        if attribute(self.body, "time_unit") != "1ns":
+            raise FigureError(f"{path}: time unit is not 1ns")
+        self.path = path
+        self.kind = kind
+        self.templates = dict(child_groups(self.body, "lu_table_template"))
+
+    def constraint_ps(self, cell, pin, timing_type, edge, data_slew, clock_slew, clock="CLK"):
+        """The written constraint at a grid point of its table, in ps"""
+        where = f"{self.name} {cell}/{pin} {timing_type}"
+        cells = [body for name, body in child_groups(self.body, "cell") if name == cell]
+        if len(cells) != 1:
+            raise FigureError(f"{self.name}: {len(cells)} cells {cell}, one is needed")
+        pins = [body for name, body in child_groups(cells[0], "pin") if name == pin]
+        if len(pins) != 1:
+            raise FigureError(f"{self.name}: {len(pins)} pins {cell}/{pin}, one is needed")
+        timings = [body for _, body in child_groups(pins[0], "timing")
+                   if attribute(body, "timing_type") == timing_type and
+                   attribute(body, "related_pin") == clock]
+        if len(timings) != 1:
+            raise FigureError(f"{where}: {len(timings)} groups related to {clock}, one is needed")
+        table_name = f"{edge}_constraint"
+        tables = child_groups(timings[0], table_name)
+        if len(tables) != 1:
+            raise FigureError(f"{where}: {len(tables)} {table_name} tables, one is needed")
+        template, table = tables[0]
+
+        # Rows follow the constrained pin's slew only where the template says so
+        variables = self.templates.get(template)
+        if variables is None:
+            raise FigureError(f"{where}: no template {template}")
+        if (attribute(variables, "variable_1") != "constrained_pin_transition" or
+                attribute(variables, "variable_2") != "related_pin_transition"):
+            raise FigureError(f"{where}: template {template} is not constrained by related "
+                              f"pin transition")
+        where = f"{where} {table_name}"
+        (data_index,) = number_list(table, "index_1", where)
+        (clock_index,) = number_list(table, "index_2", where)
+        values = number_list(table, "values", where)
+        if len(values) != len(data_index) or any(len(row) != len(clock_index) for row in values):
+            raise FigureError(f"{where}: values are not {len(data_index)} by {len(clock_index)}")
+
+        def grid_index(index, slew, axis):
+            found = [k for k, value in enumerate(index) if math.isclose(value, slew, rel_tol=1e-9)]
+            if len(found) != 1:
+                raise FigureError(f"{where}: {slew:g} ns is not a point of the {axis} axis")
+            return found[0]
+
+        row = grid_index(data_index, data_slew, "data slew")
+        column = grid_index(clock_index, clock_slew, "clock slew")
+        return values[row][column] * 1e3
+
+
+# ----------------------------------------------------------------------------
 # Cases of other cells
 # ----------------------------------------------------------------------------
 class PointCase:
@@ -1524,20 +2027,98 @@ def case_cell(value, what):
     return value
 
 
-def read_cases(path):
-    """Point and delay cases of a cases file. Cell paths are relative to
-    the repository, as Slipcq takes them."""
+class WrittenCase:
+    """A constraint of a library at one point, simulated in every state of
+    its pin. Each state is its side levels and whether the flip-flop's
+    state moves against the pin."""
+    KEYS = ("cell", "pin", "constraint", "data_slew", "clock_slew", "edge", "states")
+    CHECKS = {"setup": ("min_dq", "pushout_setup"), "hold": ("hold",)}
+
+    def __init__(self, cell, pin, constraint, data_slew, clock_slew, edge, states):
+        self.cell = cell
+        self.pin = pin
+        self.constraint = constraint
+        self.checks = self.CHECKS[constraint]
+        self.request = {"data_slew_ns": data_slew, "clock_slew_ns": clock_slew, "edge": edge}
+        self.states = states
+        self.tag = f"{Path(cell).stem}_{pin}_{constraint}_{edge}"
+
+    def label(self, levels):
+        if len(self.states) == 1:
+            return self.pin
+        return self.pin + "(" + ",".join(f"{name}={level}" for name, level in
+                                         sorted(levels.items())) + ")"
+
+
+class AsyncCase:
+    KEYS = ("cell", "related", "output", "slew", "load", "side")
+
+    def __init__(self, cell, related, output, slew, load, side):
+        self.cell = cell
+        self.related = related
+        self.output = output
+        self.slew = slew
+        self.load = load
+        self.side = side
+        self.tag = f"{Path(cell).stem}_async_{related}_{output}"
+
+
+class Cases:
+    def __init__(self):
+        self.points, self.delays, self.written, self.asyncs = [], [], [], []
+
+    def all(self):
+        return self.points + self.delays + self.written + self.asyncs
+
+
+def case_pin(value, what):
+    if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z_]\w*", value):
+        raise ValuesError(f"{what} is not a pin name")
+    return value
+
+
+def case_levels(value, what):
+    if not isinstance(value, dict):
+        raise ValuesError(f"{what} is not a table of pin levels")
+    for pin, level in value.items():
+        case_pin(pin, f"{what}: {pin}")
+        if isinstance(level, bool) or level not in (0, 1):
+            raise ValuesError(f"{what}: {pin} is not 0 or 1")
+    return dict(value)
+
+
+def case_states(value, what):
+    if not isinstance(value, list) or not value:
+        raise ValuesError(f"{what}: states is not a list of states")
+    states = []
+    for number, state in enumerate(value, 1):
+        where = f"{what}: state {number}"
+        if not isinstance(state, dict) or sorted(state) != ["inverted", "side"]:
+            raise ValuesError(f"{where} needs exactly inverted, side")
+        if not isinstance(state["inverted"], bool):
+            raise ValuesError(f"{where}: inverted is not true or false")
+        states.append((case_levels(state["side"], f"{where}: side"), state["inverted"]))
+    if len({tuple(sorted(side.items())) for side, _ in states}) != len(states):
+        raise ValuesError(f"{what}: a state is given twice")
+    return states
+
+
+def read_cases(path, cases=None):
+    """Cases of a cases file, added to those of earlier files. Cell paths
+    are relative to the repository, as Slipcq takes them."""
+    cases = Cases() if cases is None else cases
+    before = len(cases.all())
     try:
         with open(path, "rb") as handle:
-            cases = tomllib.load(handle)
+            tables = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ValuesError(f"cannot read cases file: {error}")
-    unknown = sorted(set(cases) - {"point", "delay"})
+    unknown = sorted(set(tables) - {"point", "delay", "written", "async"})
     if unknown:
         raise ValuesError(f"{path}: unknown table {', '.join(unknown)}")
 
     def entries(kind, keys):
-        listed = cases.get(kind, [])
+        listed = tables.get(kind, [])
         if not isinstance(listed, list):
             raise ValuesError(f"{path}: '{kind}' is not an array of tables")
         for number, entry in enumerate(listed, 1):
@@ -1546,28 +2127,46 @@ def read_cases(path):
                 raise ValuesError(f"{what} needs exactly {', '.join(keys)}")
             yield what, entry
 
-    points = []
-    for what, entry in entries("point", PointCase.KEYS):
+    def edge(entry, what):
         if entry["edge"] not in EDGES:
             raise ValuesError(f"{what}: edge '{entry['edge']}' is not rise or fall")
-        points.append(PointCase(case_cell(entry["cell"], what),
-                                case_number(entry["data_slew"], f"{what}: data_slew"),
-                                case_number(entry["clock_slew"], f"{what}: clock_slew"),
-                                entry["edge"]))
-    delays = []
+        return entry["edge"]
+
+    for what, entry in entries("point", PointCase.KEYS):
+        cases.points.append(PointCase(case_cell(entry["cell"], what),
+                                      case_number(entry["data_slew"], f"{what}: data_slew"),
+                                      case_number(entry["clock_slew"], f"{what}: clock_slew"),
+                                      edge(entry, what)))
     for what, entry in entries("delay", DelayCase.KEYS):
         if not isinstance(entry["output"], str) or not entry["output"]:
             raise ValuesError(f"{what}: output is not a pin name")
-        delays.append(DelayCase(case_cell(entry["cell"], what), entry["output"],
-                                case_number(entry["slew"], f"{what}: slew"),
-                                case_number(entry["load"], f"{what}: load")))
+        cases.delays.append(DelayCase(case_cell(entry["cell"], what), entry["output"],
+                                      case_number(entry["slew"], f"{what}: slew"),
+                                      case_number(entry["load"], f"{what}: load")))
+    for what, entry in entries("written", WrittenCase.KEYS):
+        if entry["constraint"] not in WrittenCase.CHECKS:
+            raise ValuesError(f"{what}: constraint '{entry['constraint']}' is not "
+                              f"{' or '.join(WrittenCase.CHECKS)}")
+        cases.written.append(WrittenCase(case_cell(entry["cell"], what),
+                                         case_pin(entry["pin"], f"{what}: pin"),
+                                         entry["constraint"],
+                                         case_number(entry["data_slew"], f"{what}: data_slew"),
+                                         case_number(entry["clock_slew"], f"{what}: clock_slew"),
+                                         edge(entry, what), case_states(entry["states"], what)))
+    for what, entry in entries("async", AsyncCase.KEYS):
+        cases.asyncs.append(AsyncCase(case_cell(entry["cell"], what),
+                                      case_pin(entry["related"], f"{what}: related"),
+                                      case_pin(entry["output"], f"{what}: output"),
+                                      case_number(entry["slew"], f"{what}: slew"),
+                                      case_number(entry["load"], f"{what}: load"),
+                                      case_levels(entry["side"], f"{what}: side")))
 
-    if not points and not delays:
+    if len(cases.all()) == before:
         raise ValuesError(f"{path}: no case")
-    tags = [case.tag for case in points + delays]
+    tags = [case.tag for case in cases.all()]
     if len(set(tags)) != len(tags):
-        raise ValuesError(f"{path}: a cell's edge or output is given twice")
-    return points, delays
+        raise ValuesError(f"{path}: a case is given twice")
+    return cases
 
 
 # ----------------------------------------------------------------------------
@@ -1648,6 +2247,151 @@ class Point:
                             self.checks, self.prefix)
 
 
+# Value that each check's decks read
+WRITTEN_FIELDS = {"min_dq": "setup_ps", "pushout_setup": "pushout_setup_ps", "hold": "hold_ps"}
+
+
+class WrittenItem:
+    """A written constraint to check in every state of its pin: a runner,
+    a Tccq deck and the checks' decks for each state. written maps each
+    check to the library's value in ps or the error that stopped it."""
+
+    def __init__(self, case, runners, written):
+        self.case = case
+        self.runners = runners
+        self.written = written
+        self.prefix = f"{Path(case.cell).stem}.{case.pin}."
+        self.tccq = []
+        self.runs = {}
+
+    def usable(self):
+        return [check for check in self.case.checks
+                if not isinstance(self.written[check], Exception)]
+
+    def start_tccq(self, schedule):
+        if not self.usable():
+            return
+        request = self.case.request
+        self.tccq = [schedule.submit(tccq_run, runner, f"{request['edge']}_tccq", request["edge"],
+                                     request["data_slew_ns"], request["clock_slew_ns"])
+                     for runner in self.runners]
+
+    def start_decks(self, schedule):
+        values = dict(self.case.request)
+        for check in self.usable():
+            values[WRITTEN_FIELDS[check]] = self.written[check]
+        for index, (runner, future) in enumerate(zip(self.runners, self.tccq)):
+            tccq = outcome_of(future)
+            if not isinstance(tccq, Exception):
+                self.runs[index] = point_runs(runner, values, tccq, schedule.pool, self.usable(),
+                                              every_may_miss=True)
+
+    def needs(self):
+        return list(self.tccq)
+
+    def checks_of(self, say):
+        results = []
+        case = self.case
+        labels = [case.label(side) for side, _ in case.states]
+
+        def decks(index, *keys):
+            tccq = outcome_of(self.tccq[index])
+            if isinstance(tccq, Exception):
+                raise tccq
+            runs = self.runs.get(index, {})
+            found = []
+            for key in keys:
+                if key not in runs:
+                    raise SimError(f"{labels[index]}: deck '{key}' did not run")
+                outcome = outcome_of(runs[key])
+                if isinstance(outcome, Exception):
+                    raise outcome
+                found.append(outcome)
+            return tccq, found
+
+        def clock_to_q(run):
+            return None if run is None else run["clock_to_q_ps"]
+
+        def min_dq(written):
+            states = []
+            for index, label in enumerate(labels):
+                _, runs = decks(index, "below", "centre", "above")
+                states.append((label, *(run and run["d_to_q_ps"] for run in runs)))
+            return compare_written_min_dq(name, states, written)
+
+        def pushout_setup(written):
+            states = []
+            for index, label in enumerate(labels):
+                tccq, (at, back) = decks(index, "pushout_setup", "pushout_setup_back")
+                states.append((label, clock_to_q(at), clock_to_q(back), tccq))
+            return compare_written_pushout(name, states, written)
+
+        def hold(written):
+            states = []
+            for index, label in enumerate(labels):
+                _, (held, back, pulse, pulse_back) = decks(index, "held", "back", "pulse",
+                                                           "pulse_back")
+                states.append((label, held, pulse["settled"], back, pulse_back["settled"]))
+            return compare_written_hold(name, states, written)
+
+        work = {"min_dq": min_dq, "pushout_setup": pushout_setup, "hold": hold}
+        for check in case.checks:
+            name = f"{self.prefix}{check}.{case.request['edge']}"
+            try:
+                written = self.written[check]
+                if isinstance(written, Exception):
+                    raise written
+                result = work[check](written)
+            except CHECK_ERRORS as error:
+                result = Result(name, False, f"error: {error}")
+            say(result.line())
+            results.append(result)
+        return results
+
+
+class AsyncItem:
+    """A clear or preset arc: Slipcq's run, then one deck per load of the
+    other outputs in the slowest state that Slipcq reports. The runs of
+    that state also give Slipcq's slowest transition, which moved by 0.07
+    ps at most between clock and data levels (sg13g2_sdfbbp_1, 0.0186 ns,
+    0.0648 pF)."""
+
+    def __init__(self, case, runner, arc, loads):
+        self.case = case
+        self.runner = runner
+        self.arc = arc
+        self.loads = loads
+        self.tag = f"slipcq_{case.tag}"
+        self.name = f"slipcq.{Path(case.cell).stem}.async.{case.related}.{case.output}"
+        self.figures, self.state, self.slipcq = Figures(), None, None
+        self.runs = None
+
+    def arguments(self, work):
+        case = self.case
+        return ["delay", "--cell", case.cell, "--related", case.related, "--output", case.output,
+                "--slew", repr(case.slew), "--load", repr(case.load),
+                "--run-root", str((work / self.tag).resolve())]
+
+    def start_runs(self, schedule, outputs):
+        output = slipcq_output(outputs[self.tag])
+        self.figures, self.state, self.slipcq = async_figures(output, self.name, self.tag,
+                                                              self.arc)
+        if self.state is None:
+            return
+        clock, data = self.state
+        self.runs = [schedule.submit(async_run, self.runner, f"{self.case.tag}_{index}", self.arc,
+                                     clock, data, self.case.slew, self.case.load, other)
+                     for index, other in enumerate(self.loads)]
+
+    def checks_of(self, say):
+        if self.runs is None:
+            runs = FigureError("no slowest state from slipcq to simulate")
+        else:
+            runs = [outcome_of(future) for future in self.runs]
+        return async_checks(self.figures, self.arc, self.state, runs, self.loads, say,
+                            f"{Path(self.case.cell).stem}.")
+
+
 def point_arguments(work, tag, request, cell=None):
     arguments = ["point"]
     if cell is not None:
@@ -1668,6 +2412,63 @@ def case_runner(work, pdk_root, ngspice, cell_path):
     return runner
 
 
+def written_item(case, libraries, args):
+    """The runners and library values of a written constraint case. Its
+    states must be exactly the pin's states in the cell description."""
+    netlist = kit_netlist(args.pdk_root)
+    description = Description(ROOT / case.cell)
+    listed = sorted(tuple(sorted(side.items())) for side in description.states_of(case.pin))
+    given = sorted(tuple(sorted(side.items())) for side, _ in case.states)
+    if listed != given:
+        raise BenchError(f"{case.cell}: the states of {case.pin} are not those of the case")
+
+    runners = []
+    for index, (side, inverted) in enumerate(case.states):
+        cell = state_cell(ROOT / case.cell, netlist, case.pin, side, inverted)
+        runner = Runner(Path(args.work) / cell.name / f"{case.tag}_{index}", args.pdk_root,
+                        args.ngspice, cell)
+        runner.prepare()
+        runners.append(runner)
+
+    written = {}
+    request = case.request
+    for check in case.checks:
+        kind, timing_type, step_ps = WRITTEN[check]
+        try:
+            library = libraries[kind]
+            if isinstance(library, Exception):
+                raise library
+            value, other = (library.constraint_ps(description.name, case.pin, timing_type, edge,
+                                                  request["data_slew_ns"],
+                                                  request["clock_slew_ns"], description.clock)
+                            for edge in (request["edge"], opposite(request["edge"])))
+            written[check] = usable_point(value, other, step_ps)
+        except FigureError as error:
+            written[check] = error
+    return WrittenItem(case, runners, written)
+
+
+def usable_point(value_ps, other_ps, step_ps):
+    """The written value of a point that can catch a swapped edge and a
+    factor of 2: the other edge's value and half the value itself must lie
+    more than the decks' offset step away."""
+    if abs(value_ps - other_ps) <= step_ps:
+        raise FigureError(f"rise and fall written {value_ps:.3f} and {other_ps:.3f} ps, "
+                          f"within {step_ps:g} ps, so the point cannot catch a swapped edge")
+    if abs(value_ps) / 2 <= step_ps:
+        raise FigureError(f"written {value_ps:.3f} ps is within {2 * step_ps:g} ps of zero, so "
+                          f"the point cannot catch a factor of 2")
+    return value_ps
+
+
+def async_item(case, least_pf, args):
+    cell, arc = async_cell(ROOT / case.cell, kit_netlist(args.pdk_root), case.related,
+                           case.output, case.side)
+    runner = Runner(Path(args.work) / cell.name / case.tag, args.pdk_root, args.ngspice, cell)
+    runner.prepare()
+    return AsyncItem(case, runner, arc, other_loads(cell, case.load, least_pf))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Confirm Slipcq points and delays with plain ngspice decks.")
@@ -1678,8 +2479,12 @@ def main(argv=None):
     parser.add_argument("--slipcq", help="Slipcq binary that gives the values itself")
     parser.add_argument("--point", help="DATA,CLOCK slews in ns, with --slipcq")
     parser.add_argument("--edges", default="rise,fall", help="data edges, with --slipcq")
-    parser.add_argument("--cases", help="TOML file of points and delays of other cells, "
-                                        "with --slipcq")
+    parser.add_argument("--cases", action="append", default=[],
+                        help="TOML file of points, delays, written constraints and clear and "
+                             "preset arcs of other cells, with --slipcq")
+    parser.add_argument("--liberty", help="written notes library, for written constraints")
+    parser.add_argument("--pushout-liberty", help="written pushout library, for written "
+                                                  "constraints")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--jobs", type=int, default=4)
@@ -1700,7 +2505,7 @@ def main(argv=None):
 
     # Values source
     point = edges = None
-    case_points, case_delays = [], []
+    cases = Cases()
     if bool(args.values) == bool(args.slipcq):
         fail("arguments", "error: give either --values or --slipcq")
     elif args.slipcq:
@@ -1708,16 +2513,17 @@ def main(argv=None):
             if args.point is None:
                 raise ValuesError("--slipcq needs --point DATA,CLOCK")
             point, edges = parse_point(args.point), parse_edges(args.edges)
-            if args.cases is not None:
-                case_points, case_delays = read_cases(args.cases)
+            for path in args.cases:
+                read_cases(path, cases)
         except ValuesError as error:
             fail("arguments", f"error: {error}")
             point = edges = None
-            case_points, case_delays = [], []
+            cases = Cases()
     elif args.point is not None:
         fail("arguments", "error: --point needs --slipcq")
-    elif args.cases is not None:
+    elif args.cases:
         fail("arguments", "error: --cases needs --slipcq")
+    case_points, case_delays = cases.points, cases.delays
 
     # Runners, one per cell
     runner = None
@@ -1739,6 +2545,23 @@ def main(argv=None):
             except (SimError, BenchError, OSError) as error:
                 fail(f"setup.{Path(cell_path).stem}", f"error: {error}")
 
+    # Written constraints, read from the libraries that the step names
+    libraries = {}
+    for kind, path, option in (("notes", args.liberty, "--liberty"),
+                               ("pushout", args.pushout_liberty, "--pushout-liberty")):
+        try:
+            if path is None:
+                raise FigureError(f"no {kind} library given ({option})")
+            libraries[kind] = Library(path, kind)
+        except FigureError as error:
+            libraries[kind] = error
+    written_items = []
+    for case in cases.written if args.pdk_root else ():
+        try:
+            written_items.append(written_item(case, libraries, args))
+        except (SimError, BenchError, OSError) as error:
+            fail(f"setup.{case.tag}", f"error: {error}")
+
     # Values files, each edge once because decks are named by edge
     points = []
     points_left = []
@@ -1755,11 +2578,17 @@ def main(argv=None):
         points.append(Point(runner, request, values=values))
 
     least = None
-    if case_delays and args.pdk_root:
+    if (case_delays or cases.asyncs) and args.pdk_root:
         try:
             least = least_load_pf(args.pdk_root)
         except BenchError as error:
             fail("setup.delay", f"error: {error}")
+    async_items = []
+    for case in cases.asyncs if least is not None else ():
+        try:
+            async_items.append(async_item(case, least, args))
+        except (SimError, BenchError, OSError) as error:
+            fail(f"setup.{case.tag}", f"error: {error}")
 
     work = Path(args.work)
     binary = slipcq_binary(args.slipcq) if args.slipcq else None
@@ -1800,6 +2629,8 @@ def main(argv=None):
                     start_slipcq(tag, ["delay", "--cell", case.cell, "--output", case.output,
                                        "--slew", repr(case.slew), "--load", repr(case.load),
                                        "--run-root", str((work / tag).resolve())])
+                for item in async_items:
+                    start_slipcq(item.tag, item.arguments(work))
 
             # Decks that need no Slipcq figure
             if runner is not None and points:
@@ -1807,6 +2638,8 @@ def main(argv=None):
             for item in points + case_items:
                 if item.runner is not None:
                     item.start_tccq(schedule)
+            for item in written_items:
+                item.start_tccq(schedule)
             for case in case_delays:
                 if case.cell not in runners or least is None:
                     continue
@@ -1827,6 +2660,12 @@ def main(argv=None):
             for item in points + case_items:
                 schedule.after(item.needs(slipcq),
                                lambda item=item: item.start_decks(schedule, slipcq))
+            for item in written_items:
+                schedule.after(item.needs(), lambda item=item: item.start_decks(schedule))
+            for item in async_items:
+                if item.tag in slipcq:
+                    schedule.after([slipcq[item.tag]],
+                                   lambda item=item: item.start_runs(schedule, slipcq))
             schedule.run()
     except OSError as error:
         fail("slipcq", f"error: {error}")
@@ -1886,6 +2725,26 @@ def main(argv=None):
         outcomes = {edge: [outcome_of(future) for future in futures]
                     for edge, futures in runs.items()}
         results += delay_checks(figures, case.output, outcomes, loads, say, f"{stem}.")
+
+    # Written constraints of other cells
+    for item in written_items:
+        case = item.case
+        request = case.request
+        say(f"written: {Path(case.cell).stem} {case.pin} {case.constraint}, data slew "
+            f"{request['data_slew_ns']:g} ns, clock slew {request['clock_slew_ns']:g} ns, "
+            f"edge {request['edge']}")
+        results += item.checks_of(say)
+
+    # Clear and preset arcs of other cells
+    for item in async_items:
+        if item.slipcq is None:
+            fail(item.name, "error: slipcq did not run")
+        else:
+            record(item.slipcq)
+        case = item.case
+        say(f"{item.arc.timing_type}: {Path(case.cell).stem} {case.related} to {case.output}, "
+            f"slew {case.slew:g} ns, load {case.load:g} pF")
+        results += item.checks_of(say)
 
     passed = sum(1 for result in results if result.passed)
     failed = len(results) - passed

@@ -26,6 +26,8 @@ NETLIST = """\
 .ends
 .subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
 .ends
+.subckt sg13g2_sdfbbp_1 Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS
+.ends
 """
 
 # Delay template of the kit's Liberty header
@@ -1306,17 +1308,17 @@ class CasesTest(unittest.TestCase):
             return ss.read_cases(path)
 
     def test_committed_cases_parse(self):
-        points, delays = ss.read_cases(ROOT / "tests" / "cases" / "second_sim" /
-                                       "new_cells.toml")
-        self.assertEqual([case.cell for case in points], ["cells/sg13g2_dfrbpq_1.toml"])
-        self.assertEqual([(case.cell, case.output) for case in delays],
+        cases = ss.read_cases(ROOT / "tests" / "cases" / "second_sim" / "new_cells.toml")
+        self.assertEqual([case.cell for case in cases.points], ["cells/sg13g2_dfrbpq_1.toml"])
+        self.assertEqual([(case.cell, case.output) for case in cases.delays],
                          [("cells/sg13g2_dfrbp_2.toml", "Q")])
+        self.assertEqual(cases.written + cases.asyncs, [])
 
     def test_cases_parse(self):
-        points, delays = self.read(CASES)
-        self.assertEqual(points[0].request, {"data_slew_ns": 0.0186, "clock_slew_ns": 1.263,
-                                             "edge": "fall"})
-        self.assertEqual((delays[0].slew, delays[0].load), (0.3294, 0.216))
+        cases = self.read(CASES)
+        self.assertEqual(cases.points[0].request, {"data_slew_ns": 0.0186,
+                                                   "clock_slew_ns": 1.263, "edge": "fall"})
+        self.assertEqual((cases.delays[0].slew, cases.delays[0].load), (0.3294, 0.216))
 
     def test_bad_cases_fail(self):
         cases = {
@@ -1538,6 +1540,747 @@ class CaseTest(unittest.TestCase):
         self.assertNotEqual(status, 0)
         self.assertIn("FAIL arguments error: cannot read cases file", out)
         self.assertNotIn("slipcq.point", out)
+
+
+# ----------------------------------------------------------------------------
+# Scan cell states and clear and preset arcs
+# ----------------------------------------------------------------------------
+SCAN = ROOT / "cells" / "sg13g2_sdfbbp_1.toml"
+SCAN_CASES = ROOT / "tests" / "cases" / "second_sim" / "scan_cell.toml"
+SCE_FALLS = ss.state_cell(SCAN, NETLIST, "SCE", {"D": 1, "SCD": 0}, True)
+SCE_RISES = ss.state_cell(SCAN, NETLIST, "SCE", {"D": 0, "SCD": 1}, False)
+SCD_STATE = ss.state_cell(SCAN, NETLIST, "SCD", {"SCE": 1, "D": 0}, False)
+SCAN_SIDE = {"SCE": 0, "SCD": 0}
+
+
+class StateCellTest(unittest.TestCase):
+    def test_data_pin_named_like_a_role_node_is_renamed(self):
+        self.assertEqual(SCE_FALLS.dut(),
+                         "xdut q q_n clk d_side reset_b scd d set_b vdd vss sg13g2_sdfbbp_1")
+        self.assertEqual(SCD_STATE.dut(),
+                         "xdut q q_n clk d_side reset_b d sce set_b vdd vss sg13g2_sdfbbp_1")
+        self.assertIn("vd_side d_side 0 1.2", SCE_FALLS.side_sources())
+        self.assertIn("vscd scd 0 0", SCE_FALLS.side_sources())
+        self.assertIn("vd_side d_side 0 0", SCD_STATE.side_sources())
+        self.assertIn("vsce sce 0 1.2", SCD_STATE.side_sources())
+        self.assertIn("vset_b set_b 0 1.2", SCD_STATE.side_sources())
+
+    def test_inverted_state_measures_the_opposite_q_edge(self):
+        for cell, q_edge in ((SCE_FALLS, "fall"), (SCE_RISES, "rise")):
+            with self.subTest(cell=cell.side):
+                capture = ss.capture_deck("pdk", cell, "rise", 0.0186, 0.0186, 0.2, 1.5)[0]
+                self.assertIn("v(d)=0.6 rise=1", capture)
+                self.assertIn(f"v(q)=0.6 {q_edge}=1", capture)
+                pulse = ss.pulse_deck("pdk", cell, "rise", 0.0186, 0.0186, -0.1, 0.3, "p.wave")[0]
+                self.assertIn(f"v(q)=0.6 {ss.opposite(q_edge)}=1", pulse)
+        self.assertEqual(SCE_FALLS.q_edge("fall"), "rise")
+        self.assertEqual(FLOP.q_edge("fall"), "fall")
+
+    def test_inverted_capture_is_judged_on_q_falling(self):
+        _, bench = ss.capture_deck("pdk", SCE_FALLS, "rise", 0.0186, 0.0186, 0.2, 1.5)
+        found = {"t_clock": bench.test_edge * 1e-9, "t_data": bench.data_edges[0] * 1e-9,
+                 "t_q": (bench.test_edge + 0.3) * 1e-9, "q_end": 0.01}
+        outcome = ss.capture_outcome("c", SCE_FALLS.q_edge("rise"), bench, found)
+        self.assertAlmostEqual(outcome["clock_to_q_ps"], 300.0, places=6)
+        with self.assertRaises(ss.SimError):
+            ss.capture_outcome("c", "rise", bench, found)
+
+    def test_cell_with_several_constrained_pins_needs_a_state(self):
+        with self.assertRaises(ss.BenchError):
+            ss.load_cell(SCAN, NETLIST)
+
+    def test_state_must_be_one_of_the_description(self):
+        for pin, side in (("SCE", {"D": 1, "SCD": 1}), ("SCE", {"D": 1}), ("CLK", {}),
+                          ("SCD", {"SCE": 1, "D": 0, "RESET_B": 1})):
+            with self.subTest(pin=pin, side=side), self.assertRaises(ss.BenchError):
+                ss.state_cell(SCAN, NETLIST, pin, side, False)
+
+
+class ArcTest(unittest.TestCase):
+    def arc(self, pin, output):
+        return ss.Arc(ss.Description(SCAN), pin, output)
+
+    def test_arc_kinds_follow_the_output_level(self):
+        for pin, output, kind, edge, stored in (("RESET_B", "Q", "clear", "fall", 1),
+                                                ("RESET_B", "Q_N", "preset", "rise", 1),
+                                                ("SET_B", "Q", "preset", "rise", 0),
+                                                ("SET_B", "Q_N", "clear", "fall", 0)):
+            with self.subTest(pin=pin, output=output):
+                arc = self.arc(pin, output)
+                self.assertEqual((arc.timing_type, arc.edge, arc.stored, arc.asserted_high),
+                                 (kind, edge, stored, False))
+                self.assertEqual(arc.data, "D")
+
+    def test_pin_that_neither_clears_nor_presets_fails(self):
+        for pin, output in (("CLK", "Q"), ("SCE", "Q"), ("RESET_B", "QN")):
+            with self.subTest(pin=pin, output=output), self.assertRaises(ss.BenchError):
+                self.arc(pin, output)
+
+    def test_arc_cell_drives_the_pin_and_holds_the_rest(self):
+        cell, arc = ss.async_cell(SCAN, NETLIST, "RESET_B", "Q", SCAN_SIDE)
+        self.assertEqual(cell.dut(), "xdut q q_n clk d reset_b scd sce set_b vdd vss "
+                                     "sg13g2_sdfbbp_1")
+        self.assertNotIn("reset_b", cell.side_sources())
+        deck, _ = ss.async_deck("pdk", cell, arc, 1, 1, 0.0186, 0.0648, 0.001)
+        self.assertIn("vreset_b reset_b 0 pwl(", deck)
+        self.assertIn("vset_b set_b 0 1.2", deck)
+        self.assertIn("v(reset_b)=0.6 fall=1", deck)
+        self.assertIn("v(q)=0.6 fall=1", deck)
+        self.assertIn("v(q)=0.96 fall=1", deck)
+        self.assertIn("cq q 0 64.8f", deck)
+        self.assertIn("cq_n q_n 0 1f", deck)
+        cell, arc = ss.async_cell(SCAN, NETLIST, "SET_B", "Q_N", SCAN_SIDE)
+        deck, _ = ss.async_deck("pdk", cell, arc, 0, 0, 0.0186, 0.0648, 0.0)
+        self.assertIn("v(q_n)=0.6 fall=1", deck)
+        self.assertIn("vreset_b reset_b 0 1.2", deck)
+        self.assertNotIn("cq q 0", deck)
+
+    def test_arc_side_levels_must_cover_exactly_the_unset_inputs(self):
+        for side in ({"SCE": 0}, {"SCE": 0, "SCD": 0, "D": 1}, {"SCE": 0, "SCD": 0, "SET_B": 0},
+                     {"SCE": 0, "SCD": 0, "CLK": 0}):
+            with self.subTest(side=side), self.assertRaises(ss.BenchError):
+                ss.async_cell(SCAN, NETLIST, "RESET_B", "Q", side)
+
+    def bench(self, clock, data, pin="RESET_B", output="Q"):
+        return ss.AsyncBench(self.arc(pin, output), clock, data, 0.0186, 0.78, 0.005)
+
+    def test_timeline(self):
+        fast = 0.0186 / 0.6
+        idle_low, idle_high = self.bench(0, 1), self.bench(1, 1)
+        self.assertEqual([v for _, v in idle_low.clock], [0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+        self.assertEqual([v for _, v in idle_high.clock], [0.0, 0.0, 1.2, 1.2])
+        self.assertAlmostEqual(idle_low.clock[3][0], 0.2 + fast + 0.5 + 0.78)
+        self.assertAlmostEqual(idle_low.test_start, idle_low.clock[4][0] + 1.0)
+        self.assertEqual(idle_high.data, [(0.0, 1.2), (idle_high.stop, 1.2)])
+
+        moved = self.bench(1, 0)
+        self.assertAlmostEqual(moved.data[1][0], 0.2 + fast + 0.5 + 0.78 + 1.0)
+        self.assertEqual(moved.data[2][1], 0.0)
+        self.assertAlmostEqual(moved.test_start, moved.data[2][0] + 1.0)
+        self.assertEqual([v for _, v in moved.asserted], [1.2, 1.2, 0.0, 0.0])
+        self.assertAlmostEqual(moved.end - moved.test_edge, fast / 2 + 0.5 + 1.0 + 0.78)
+        self.assertGreater(moved.stop, moved.end)
+
+        preset = self.bench(0, 1, "SET_B")
+        self.assertEqual(preset.data[0][1], 0.0)
+        self.assertEqual(preset.data[2][1], 1.2)
+
+    def outcome(self, **changes):
+        arc = self.arc("RESET_B", "Q")
+        bench = ss.AsyncBench(arc, 1, 1, 0.0186, 0.78, 0.005)
+        found = {"t_pin": bench.test_edge * 1e-9, "v_clock": 1.2, "v_data": 1.2,
+                 "v_start": 1.2, "t_out": (bench.test_edge + 0.341) * 1e-9,
+                 "t_first": (bench.test_edge + 0.2) * 1e-9,
+                 "t_second": (bench.test_edge + 0.401) * 1e-9}
+        found.update(changes)
+        return ss.async_outcome("a", arc, bench, found)
+
+    def test_outcome(self):
+        outcome = self.outcome()
+        self.assertAlmostEqual(outcome["cell_ps"], 341.0, places=6)
+        self.assertAlmostEqual(outcome["transition_ps"], 201.0, places=6)
+
+    def test_outcome_off_its_plan_fails(self):
+        self.assertAlmostEqual(self.outcome(v_clock=1.1989)["cell_ps"], 341.0, places=6)
+        for changes, error in (({"v_clock": 1.1987}, ss.BenchError),
+                               ({"v_data": 0.0}, ss.BenchError),
+                               ({"v_start": 1.1987}, ss.SimError),
+                               ({"v_start": 0.0}, ss.SimError),
+                               ({"t_pin": 3.0e-9}, ss.BenchError)):
+            with self.subTest(changes=changes), self.assertRaises(error):
+                self.outcome(**changes)
+
+    def test_missing_or_garbled_measure_fails(self):
+        log = "\n".join(f"{name} = 1.0e-09" for name in ss.ASYNC_MEASURES)
+        self.assertEqual(len(ss.parse_measures(log, ss.ASYNC_MEASURES)), 7)
+        for text in (log.replace("t_pin = 1.0e-09", ""), log.replace("t_out = 1.0e-09",
+                                                                     "t_out = 1.0e-0x9"),
+                     log + "\n .meas tran t_second when v(q)=0.24 fall=1 failed!"):
+            with self.subTest(text=text[-40:]), self.assertRaises(ss.SimError):
+                ss.parse_measures(text, ss.ASYNC_MEASURES)
+
+
+# Slipcq's clear and preset figures of the stand-in benches of FakeAsync
+RESET_OUTPUT = """\
+Q_cell_fall_ps = 341.007
+Q_fall_transition_ps = 201.049
+Q_slowest_state = CLK=1 data=1
+"""
+SET_OUTPUT = """\
+Q_cell_rise_ps = 297.417
+Q_rise_transition_ps = 267.741
+Q_slowest_state = CLK=0 data=1
+"""
+SCAN_LOADS = (0.0648, 0.001, 0.0)
+
+
+class AsyncFiguresTest(unittest.TestCase):
+    def figures(self, text, status=None, pin="RESET_B"):
+        arc = ss.Arc(ss.Description(SCAN), pin, "Q")
+        return ss.async_figures((text, status), "slipcq.async", "a", arc)
+
+    def test_good_output(self):
+        figures, state, result = self.figures(RESET_OUTPUT)
+        self.assertTrue(result.passed, result.line())
+        self.assertEqual(state, (1, 1))
+        self.assertEqual(figures["Q_cell_fall_ps"], 341.007)
+
+    def test_bad_output_fails(self):
+        cases = {
+            "swapped sense": RESET_OUTPUT.replace("fall", "rise"),
+            "other edge too": RESET_OUTPUT + "Q_cell_rise_ps = 297.417\n",
+            "missing":       output_without("Q_fall_transition_ps", RESET_OUTPUT),
+            "garbled":       output_with("Q_cell_fall_ps", "341.0.07", RESET_OUTPUT),
+            "unparsed":      RESET_OUTPUT + "Q cell fall 341\n",
+            "state level":   RESET_OUTPUT.replace("CLK=1", "CLK=2"),
+            "state words":   RESET_OUTPUT.replace("CLK=1 data=1", "slowest"),
+            "state twice":   RESET_OUTPUT + "Q_slowest_state = CLK=0 data=0\n",
+            "no state":      output_without("Q_slowest_state", RESET_OUTPUT),
+            "other output":  RESET_OUTPUT.replace("Q_slowest", "Q_N_slowest"),
+            "empty":         "",
+        }
+        for name, text in cases.items():
+            with self.subTest(name=name):
+                _, state, result = self.figures(text)
+                self.assertFalse(result.passed)
+                if name.startswith("state") or name in ("no state", "other output", "empty"):
+                    self.assertIsNone(state)
+
+    def test_exit_status_fails_and_keeps_the_figures(self):
+        figures, state, result = self.figures(RESET_OUTPUT, "a: exit status 1")
+        self.assertFalse(result.passed)
+        self.assertEqual((figures["Q_cell_fall_ps"], state), (341.007, (1, 1)))
+
+    def checks(self, runs, text=RESET_OUTPUT):
+        figures, state, _ = self.figures(text)
+        arc = ss.Arc(ss.Description(SCAN), "RESET_B", "Q")
+        return ss.async_checks(figures, arc, state, runs, SCAN_LOADS, lambda line: None, "s.")
+
+    def runs(self, cell=341.007, transition=201.049):
+        return [{"cell_ps": cell - 100 * other, "transition_ps": transition - 10 * other}
+                for other in SCAN_LOADS]
+
+    def test_checks_compare_the_slowest_of_the_loads(self):
+        results = self.checks(self.runs())
+        self.assertEqual([result.name for result in results],
+                         ["s.RESET_B.Q.cell_fall", "s.RESET_B.Q.fall_transition"])
+        self.assertTrue(all(result.passed for result in results))
+        self.assertIn("clear in CLK=1 data=1", results[0].line())
+        self.assertTrue(all(result.passed for result in self.checks(self.runs()[::-1])))
+
+    def test_checks_just_past_the_limit_fail(self):
+        for cell, verdict in ((342.006, True), (342.008, False), (340.008, True),
+                              (340.006, False)):
+            with self.subTest(cell=cell):
+                self.assertEqual(self.checks(self.runs(cell=cell))[0].passed, verdict)
+
+    def test_factor_of_two_fails(self):
+        for cell in (2 * 341.007, 341.007 / 2):
+            with self.subTest(cell=cell):
+                self.assertFalse(self.checks(self.runs(cell=cell))[0].passed)
+
+    def test_failed_run_fails_the_checks(self):
+        runs = self.runs()
+        runs[1] = ss.SimError("a_1: no result for measure t_out")
+        self.assertTrue(all("t_out" in result.line() and not result.passed
+                            for result in self.checks(runs)))
+        results = self.checks(ss.FigureError("no slowest state from slipcq to simulate"))
+        self.assertTrue(all(not result.passed for result in results))
+        results = self.checks(self.runs(), output_without("Q_cell_fall_ps", RESET_OUTPUT))
+        self.assertEqual([result.passed for result in results], [False, True])
+
+
+# ----------------------------------------------------------------------------
+# Written libraries
+# ----------------------------------------------------------------------------
+SCAN_INDEX = "0.0186, 0.5, 2.5074"
+
+
+def library_text(kind, tables, name=None, unit="1ns",
+                 variables=("constrained_pin_transition", "related_pin_transition")):
+    """A library of sg13g2_sdfbbp_1 with 3 by 3 constraint tables. tables
+    maps pin, timing type and edge to the value in ps at the first index of
+    both axes, and every other point adds 10 ps per row and 1 ps per column."""
+    lines = [f"library ({name or 'slipcq_sg13g2_typ_1p20V_25C_' + kind}) {{",
+             "  /* tables of { the scan cell } */",
+             f'  time_unit : "{unit}";',
+             "  lu_table_template (c3) {",
+             f"    variable_1 : {variables[0]};",
+             f"    variable_2 : {variables[1]};",
+             f'    index_1 ("{SCAN_INDEX}");',
+             f'    index_2 ("{SCAN_INDEX}");',
+             "  }",
+             "  cell (sg13g2_sdfbbp_1) {"]
+    for pin, groups in tables.items():
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        for timing_type, edges in groups.items():
+            lines += ["      timing () {", '        related_pin : "CLK";',
+                      f"        timing_type : {timing_type};"]
+            for edge, value in edges.items():
+                rows = ", \\\n".join(
+                    '            "' + ", ".join(f"{(value + 10 * row + column) / 1e3:.6g}"
+                                                for column in range(3)) + '"'
+                    for row in range(3))
+                lines += [f"        {edge}_constraint (c3) {{",
+                          f'          index_1 ("{SCAN_INDEX}");',
+                          f'          index_2 ("{SCAN_INDEX}");',
+                          "          values ( \\", rows + " \\", "          );", "        }"]
+            lines.append("      }")
+        lines.append("    }")
+    lines += ["  }", "}"]
+    return "\n".join(lines) + "\n"
+
+
+NOTES_TABLES = {"SCE": {"setup_rising": {"rise": -25.0, "fall": 36.0}},
+                "SCD": {"hold_rising": {"rise": 48.12, "fall": 65.0}}}
+PUSHOUT_TABLES = {"SCE": {"setup_rising": {"rise": -39.0, "fall": 20.0}}}
+
+
+class LibraryTest(unittest.TestCase):
+    def library(self, text, kind="notes"):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "library.lib"
+            path.write_text(text)
+            return ss.Library(path, kind)
+
+    def value(self, text, *point, pin="SCE", timing_type="setup_rising", edge="rise"):
+        return self.library(text).constraint_ps("sg13g2_sdfbbp_1", pin, timing_type, edge,
+                                                *point)
+
+    def test_grid_points_in_both_axes(self):
+        text = library_text("notes", NOTES_TABLES)
+        for point, value in (((0.0186, 0.0186), -25.0), ((0.5, 0.0186), -15.0),
+                             ((0.0186, 0.5), -24.0), ((2.5074, 0.5), -4.0),
+                             ((0.5, 2.5074), -13.0)):
+            with self.subTest(point=point):
+                self.assertAlmostEqual(self.value(text, *point), value, places=6)
+        self.assertAlmostEqual(self.value(text, 0.0186, 0.0186, edge="fall"), 36.0, places=6)
+        self.assertAlmostEqual(self.value(text, 0.0186, 0.0186, pin="SCD",
+                                          timing_type="hold_rising"), 48.12, places=6)
+
+    def test_point_off_the_grid_fails(self):
+        text = library_text("notes", NOTES_TABLES)
+        for point in ((0.1, 0.0186), (0.0186, 0.1), (2.6, 2.5074)):
+            with self.subTest(point=point), self.assertRaises(ss.FigureError):
+                self.value(text, *point)
+
+    def test_missing_group_fails(self):
+        text = library_text("notes", NOTES_TABLES)
+        for pin, timing_type, edge, cell in (("SCE", "hold_rising", "rise", "sg13g2_sdfbbp_1"),
+                                             ("D", "setup_rising", "rise", "sg13g2_sdfbbp_1"),
+                                             ("SCE", "setup_rising", "rise", "sg13g2_dfrbp_1")):
+            with self.subTest(pin=pin, timing_type=timing_type, cell=cell), \
+                    self.assertRaises(ss.FigureError):
+                self.library(text).constraint_ps(cell, pin, timing_type, edge, 0.0186, 0.0186)
+        only_rise = library_text("notes", {"SCE": {"setup_rising": {"rise": -25.0}}})
+        with self.assertRaises(ss.FigureError):
+            self.value(only_rise, 0.0186, 0.0186, edge="fall")
+
+    def test_group_given_twice_fails(self):
+        text = library_text("notes", NOTES_TABLES)
+        start = text.index("      timing () {")
+        end = text.index("\n      }\n", start) + len("\n      }\n")
+        doubled = text[:end] + text[start:end] + text[end:]
+        self.assertEqual(doubled.count("setup_rising"), 2)
+        with self.assertRaises(ss.FigureError):
+            self.value(doubled, 0.0186, 0.0186)
+
+    def test_garbled_library_fails(self):
+        text = library_text("notes", NOTES_TABLES)
+        cases = {
+            "value":     text.replace("-0.025,", "-0.0x25,", 1),
+            "row":       text.replace('"-0.025, -0.024, -0.023"', '"-0.025, -0.024"', 1),
+            "index":     text.replace(f'index_2 ("{SCAN_INDEX}");', 'index_2 ("0.0186, 0.5");', 3),
+            "no values": text.replace("values (", "numbers (", 1),
+            "variables": library_text("notes", NOTES_TABLES,
+                                      variables=("related_pin_transition",
+                                                 "constrained_pin_transition")),
+            "unit":      library_text("notes", NOTES_TABLES, unit="1ps"),
+            "braces":    text[:-3],
+            "template":  text.replace("lu_table_template (c3)", "lu_table_template (c4)"),
+        }
+        for name, garbled in cases.items():
+            with self.subTest(name=name), self.assertRaises(ss.FigureError):
+                self.value(garbled, 0.0186, 0.0186)
+
+    def test_library_of_the_other_kind_fails(self):
+        with self.assertRaises(ss.FigureError):
+            self.library(library_text("notes", NOTES_TABLES), "pushout")
+        with self.assertRaises(ss.FigureError):
+            self.library(library_text("pushout", PUSHOUT_TABLES), "notes")
+        with self.assertRaises(ss.FigureError):
+            ss.Library("/nonexistent/slipcq_sg13g2_typ_1p20V_25C_notes.lib", "notes")
+
+
+# ----------------------------------------------------------------------------
+# Written constraints
+# ----------------------------------------------------------------------------
+class WrittenCompareTest(unittest.TestCase):
+    A = ("SCE(D=1,SCD=0)", 589.0, 559.0, 569.0)
+    B = ("SCE(D=0,SCD=1)", 549.0, 559.0, 569.0)
+
+    def min_dq(self, *states):
+        return ss.compare_written_min_dq("m", list(states), -25.0)
+
+    def test_min_dq_written_state_least_and_other_earlier_passes_in_both_orders(self):
+        for states in ((self.A, self.B), (self.B, self.A)):
+            with self.subTest(first=states[0][0]):
+                result = self.min_dq(*states)
+                self.assertTrue(result.passed, result.line())
+                self.assertIn("SCE(D=1,SCD=0) D-to-Q 589.000 / 559.000 / 569.000 ps "
+                              "(least here, written)", result.line())
+                self.assertIn("(least earlier)", result.line())
+
+    def test_min_dq_neighbours_at_the_noise_limit(self):
+        label = self.A[0]
+        self.assertTrue(self.min_dq((label, 558.7, 559.0, 558.7), self.B).passed)
+        self.assertFalse(self.min_dq((label, 589.0, 559.0, 558.69), self.B).passed)
+        self.assertFalse(self.min_dq((label, 558.69, 559.0, 569.0), self.B).passed)
+
+    def test_min_dq_other_state_least_later_fails_in_both_orders(self):
+        later = ("SCE(D=0,SCD=1)", 569.0, 559.0, 549.0)
+        for states in ((self.A, later), (later, self.A)):
+            with self.subTest(first=states[0][0]):
+                result = self.min_dq(*states)
+                self.assertFalse(result.passed)
+                self.assertIn("(least later)", result.line())
+
+    def test_min_dq_without_a_least_state_fails(self):
+        self.assertFalse(self.min_dq(self.B, ("SCE(D=1,SCD=0)", 540.0, 559.0, 569.0)).passed)
+
+    def test_min_dq_without_a_capture_fails(self):
+        label = self.A[0]
+        self.assertTrue(self.min_dq((label, None, 559.0, 569.0), self.B).passed)
+        self.assertFalse(self.min_dq((label, None, None, 569.0), self.B).passed)
+        self.assertFalse(self.min_dq((label, 589.0, 559.0, None), self.B).passed)
+        self.assertIn("no capture / no capture / 569.000 ps (no capture)",
+                      self.min_dq((label, None, None, 569.0), self.B).line())
+
+    def pushout(self, *states):
+        return ss.compare_written_pushout("p", list(states), -39.0)
+
+    def test_pushout_limits_in_both_orders(self):
+        limit = 1.10 * 584.0 + ss.PUSHOUT_SLACK_PS
+        written = ("SCE(D=1,SCD=0)", limit, None, 584.0)
+        other = ("SCE(D=0,SCD=1)", 584.0, 584.0, 584.0)
+        for states in ((written, other), (other, written)):
+            with self.subTest(first=states[0][0]):
+                result = self.pushout(*states)
+                self.assertTrue(result.passed, result.line())
+                self.assertIn("(pushed out earlier, written)", result.line())
+                self.assertIn("(within earlier too)", result.line())
+        past = ("SCE(D=1,SCD=0)", limit + 0.002, None, 584.0)
+        self.assertFalse(self.pushout(past, other).passed)
+        self.assertFalse(self.pushout(other, past).passed)
+
+    def test_pushout_back_run_at_the_limit(self):
+        other = ("SCE(D=0,SCD=1)", 584.0, 584.0, 584.0)
+        self.assertTrue(self.pushout(("A", 640.0, 642.401, 584.0), other).passed)
+        self.assertFalse(self.pushout(("A", 640.0, 642.399, 584.0), other).passed)
+
+    def test_pushout_without_capture_at_the_written_setup_fails(self):
+        self.assertFalse(self.pushout(("A", None, None, 584.0),
+                                      ("B", 640.0, 660.0, 584.0)).passed)
+
+    def hold(self, *states):
+        return ss.compare_written_hold("h", list(states), 48.12)
+
+    def test_hold_limits(self):
+        quiet, settled, unsettled = 0.001, ss.Settled(500.0, 0.001), ss.Settled(None, None)
+        limit = ss.GLITCH_SHARE * ss.VDD
+        self.assertTrue(self.hold(("SCD", quiet, settled, 1.2, settled)).passed)
+        self.assertTrue(self.hold(("SCD", quiet, settled, quiet, unsettled)).passed)
+        self.assertTrue(self.hold(("SCD", limit - 1e-6, settled, limit, settled)).passed)
+        self.assertFalse(self.hold(("SCD", limit, settled, 1.2, settled)).passed)
+        self.assertFalse(self.hold(("SCD", quiet, ss.Settled(500.0, limit), 1.2, settled)).passed)
+        self.assertFalse(self.hold(("SCD", quiet, settled, limit - 1e-6, settled)).passed)
+
+    def test_hold_of_several_states_in_both_orders(self):
+        quiet, settled = 0.001, ss.Settled(500.0, 0.001)
+        written = ("A", quiet, settled, 1.2, settled)
+        earlier = ("B", quiet, settled, quiet, settled)
+        late = ("B", 1.2, settled, 1.2, settled)
+        for states in ((written, earlier), (earlier, written)):
+            with self.subTest(first=states[0][0]):
+                self.assertTrue(self.hold(*states).passed)
+        for states in ((written, late), (late, written)):
+            with self.subTest(first=states[0][0]):
+                result = self.hold(*states)
+                self.assertFalse(result.passed)
+                self.assertIn("(disturbed at the hold)", result.line())
+
+
+SCAN_CASE_TEXT = (ROOT / "tests" / "cases" / "second_sim" / "scan_cell.toml").read_text()
+
+
+class ScanCasesTest(unittest.TestCase):
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cases.toml"
+            path.write_text(text)
+            return ss.read_cases(path)
+
+    def test_committed_scan_cases_parse(self):
+        cases = ss.read_cases(SCAN_CASES)
+        self.assertEqual([(case.pin, case.constraint, case.checks) for case in cases.written],
+                         [("SCE", "setup", ("min_dq", "pushout_setup")),
+                          ("SCD", "hold", ("hold",))])
+        sce = cases.written[0]
+        self.assertEqual(sce.states, [({"D": 1, "SCD": 0}, True), ({"D": 0, "SCD": 1}, False)])
+        self.assertEqual([sce.label(side) for side, _ in sce.states],
+                         ["SCE(D=1,SCD=0)", "SCE(D=0,SCD=1)"])
+        self.assertEqual(cases.written[1].label({"SCE": 1, "D": 0}), "SCD")
+        self.assertEqual([(case.related, case.output, case.side) for case in cases.asyncs],
+                         [("RESET_B", "Q", SCAN_SIDE), ("SET_B", "Q", SCAN_SIDE)])
+
+    def test_committed_states_are_those_of_the_cell(self):
+        description = ss.Description(SCAN)
+        for case in ss.read_cases(SCAN_CASES).written:
+            with self.subTest(pin=case.pin):
+                self.assertCountEqual([side for side, _ in case.states],
+                                      description.states_of(case.pin))
+
+    def test_bad_scan_cases_fail(self):
+        text = SCAN_CASE_TEXT
+        cases = {
+            "constraint":  text.replace('"hold"', '"removal"'),
+            "inverted":    text.replace("inverted = true", 'inverted = "yes"'),
+            "level":       text.replace("{ D = 1, SCD = 0 }", "{ D = 2, SCD = 0 }"),
+            "true level":  text.replace("{ D = 1, SCD = 0 }", "{ D = true, SCD = 0 }"),
+            "state twice": text.replace("{ D = 0, SCD = 1 }", "{ D = 1, SCD = 0 }"),
+            "no states":   text.replace("    { side = { SCE = 1, D = 0 }, inverted = false },\n",
+                                        ""),
+            "state key":   text.replace("inverted = false }", "inverted = false, pin = 1 }"),
+            "pin":         text.replace('pin        = "SCE"', 'pin        = "S CE"'),
+            "side":        text.replace("side    = { SCE = 0, SCD = 0 }", 'side    = "low"', 1),
+            "async key":   text.replace('related = "SET_B"', 'pin = "SET_B"'),
+            "load":        text.replace("0.0648", "0", 1),
+            "twice":       text + text[text.index("[[async]]"):],
+        }
+        for name, bad in cases.items():
+            with self.subTest(name=name), self.assertRaises(ss.ValuesError):
+                self.read(bad)
+
+
+class ScanBenches(FakeBenches):
+    """FakeBenches for the scan cell. The SCE state whose Q moves against
+    SCE sets the setups, and the other captures as the first does 50 ps
+    later, so every setup of it is 50 ps less."""
+    SHIFT_NS = 0.05
+
+    def capture(self, runner, tag, edge, data_slew, clock_slew, setup_ns, end_ns,
+                may_miss=False):
+        cell = runner.cell
+        shift = (self.SHIFT_NS if cell.name == "sg13g2_sdfbbp_1" and not cell.follower_inverted
+                 else 0.0)
+        run = super().capture(runner, tag, edge, data_slew, clock_slew, setup_ns + shift,
+                              end_ns, may_miss)
+        if run is not None:
+            run["d_to_q_ps"] -= shift * 1e3
+        return run
+
+
+class FakeAsync:
+    """Stand-in clear and preset bench with the figures of RESET_OUTPUT and
+    SET_OUTPUT with the other output unloaded, each less by 100 and 10 ps
+    per pF of it"""
+    BASE = {"RESET_B": (341.007, 201.049), "SET_B": (297.417, 267.741)}
+
+    def __init__(self):
+        self.runs = []
+
+    def run(self, runner, tag, arc, clock_level, data_level, slew, load_pf, other_pf):
+        self.runs.append((arc.pin, clock_level, data_level, other_pf))
+        cell, transition = self.BASE[arc.pin]
+        return {"cell_ps": cell - 100 * other_pf, "transition_ps": transition - 10 * other_pf}
+
+
+SCAN_PREFIX = "sg13g2_sdfbbp_1."
+
+
+def slipcq_stand_in(asyncs):
+    """Slipcq's outputs in place of its runs, so no process is started. A
+    run with --related prints the text of that pin in asyncs."""
+    def run(binary, arguments, work, tag, pdk_root):
+        if arguments[0] == "point":
+            return POINT_OUTPUT.format(edge=arguments[arguments.index("--edge") + 1]), None
+        if arguments[0] == "capacitance":
+            return CAP_OUTPUT, None
+        return asyncs[arguments[arguments.index("--related") + 1]], None
+    return run
+
+
+class ScanTest(unittest.TestCase):
+    """Stand-in Slipcq, libraries and decks, with the committed scan cases."""
+
+    def run_main(self, notes=NOTES_TABLES, pushout=PUSHOUT_TABLES, reset=RESET_OUTPUT,
+                 cases=SCAN_CASES, libraries=("notes", "pushout")):
+        self.benches, self.asyncs = ScanBenches(), FakeAsync()
+        slipcq = slipcq_stand_in({"RESET_B": reset, "SET_B": SET_OUTPUT})
+        with tempfile.TemporaryDirectory() as folder, contextlib.ExitStack() as stack:
+            fake_kit(folder)
+            for name, fake in (("capture_run", self.benches.capture),
+                               ("tccq_run", self.benches.tccq),
+                               ("glitch_run", self.benches.glitch),
+                               ("pulse_run", self.benches.pulse),
+                               ("cap_run", self.benches.cap), ("async_run", self.asyncs.run),
+                               ("run_slipcq", slipcq)):
+                stack.enter_context(mock.patch.object(ss, name, fake))
+            paths = {}
+            for kind, tables in (("notes", notes), ("pushout", pushout)):
+                paths[kind] = Path(folder) / f"{kind}.lib"
+                paths[kind].write_text(library_text(kind, tables))
+            options = []
+            for option, kind in zip(("--liberty", "--pushout-liberty"), libraries):
+                if kind is not None:
+                    options += [option, str(paths[kind])]
+            out = io.StringIO()
+            arguments = ["--work", str(Path(folder) / "run"), "--slipcq", "slipcq",
+                         "--point", "0.0186,2.5074", "--edges", "rise", "--cases", str(cases),
+                         *options, "--pdk-root", folder, "--ngspice", sys.executable,
+                         "--jobs", "2"]
+            with contextlib.redirect_stdout(out):
+                status = ss.main(arguments)
+            return status, out.getvalue()
+
+    def line(self, out, name):
+        lines = [line for line in out.splitlines() if line.split()[1:2] == [name]]
+        self.assertEqual(len(lines), 1, f"{name} in {out}")
+        return lines[0]
+
+    def passed(self, out, name):
+        return self.line(out, name).startswith("PASS")
+
+    def test_consistent_scan_cases_pass(self):
+        status, out = self.run_main()
+        self.assertEqual(status, 0, out)
+        min_dq = self.line(out, SCAN_PREFIX + "SCE.min_dq.rise")
+        self.assertTrue(min_dq.startswith("PASS"), min_dq)
+        self.assertIn("SCE(D=1,SCD=0) D-to-Q 589.000 / 559.000 / 569.000 ps (least here, "
+                      "written)", min_dq)
+        self.assertIn("SCE(D=0,SCD=1) D-to-Q 549.000 / 559.000 / 569.000 ps (least earlier)",
+                      min_dq)
+        pushout = self.line(out, SCAN_PREFIX + "SCE.pushout_setup.rise")
+        self.assertTrue(pushout.startswith("PASS"), pushout)
+        self.assertIn("SCE(D=1,SCD=0) clock-to-Q 640.000 ps", pushout)
+        self.assertTrue(self.passed(out, SCAN_PREFIX + "SCD.hold.rise"))
+        for name in ("slipcq.sg13g2_sdfbbp_1.async.RESET_B.Q",
+                     "slipcq.sg13g2_sdfbbp_1.async.SET_B.Q", SCAN_PREFIX + "RESET_B.Q.cell_fall",
+                     SCAN_PREFIX + "RESET_B.Q.fall_transition", SCAN_PREFIX + "SET_B.Q.cell_rise",
+                     SCAN_PREFIX + "SET_B.Q.rise_transition"):
+            self.assertTrue(self.passed(out, name), name)
+        self.assertCountEqual(self.asyncs.runs,
+                              [("RESET_B", 1, 1, load) for load in SCAN_LOADS] +
+                              [("SET_B", 0, 1, load) for load in SCAN_LOADS])
+
+    def test_setup_of_the_other_state_fails(self):
+        notes = {**NOTES_TABLES, "SCE": {"setup_rising": {"rise": -75.0, "fall": 36.0}}}
+        pushout = {"SCE": {"setup_rising": {"rise": -89.0, "fall": 20.0}}}
+        status, out = self.run_main(notes=notes, pushout=pushout)
+        self.assertNotEqual(status, 0)
+        min_dq = self.line(out, SCAN_PREFIX + "SCE.min_dq.rise")
+        self.assertTrue(min_dq.startswith("FAIL"), min_dq)
+        self.assertIn("SCE(D=1,SCD=0) D-to-Q no capture / no capture / no capture ps "
+                      "(no capture)", min_dq)
+        self.assertIn("SCE(D=0,SCD=1) D-to-Q 539.000 / 509.000 / 519.000 ps (least here, "
+                      "written)", min_dq)
+        self.assertFalse(self.passed(out, SCAN_PREFIX + "SCE.pushout_setup.rise"))
+        self.assertTrue(self.passed(out, SCAN_PREFIX + "SCD.hold.rise"))
+
+    def test_fall_values_in_the_rise_tables_fail(self):
+        swapped = lambda tables: {pin: {kind: {"rise": edges["fall"], "fall": edges["rise"]}
+                                        for kind, edges in groups.items()}
+                                  for pin, groups in tables.items()}
+        status, out = self.run_main(notes=swapped(NOTES_TABLES), pushout=swapped(PUSHOUT_TABLES))
+        self.assertNotEqual(status, 0)
+        for name in ("SCE.min_dq.rise", "SCE.pushout_setup.rise", "SCD.hold.rise"):
+            self.assertFalse(self.passed(out, SCAN_PREFIX + name), name)
+
+    def test_point_that_cannot_tell_the_edges_apart_fails(self):
+        for value, other, verdict in ((-25.0, -35.01, True), (-25.0, -35.0, False),
+                                      (-25.0, -14.99, True), (-25.0, -15.0, False)):
+            with self.subTest(value=value, other=other):
+                if verdict:
+                    self.assertEqual(ss.usable_point(value, other, 10.0), value)
+                else:
+                    with self.assertRaisesRegex(ss.FigureError, "cannot catch a swapped edge"):
+                        ss.usable_point(value, other, 10.0)
+
+    def test_point_that_cannot_tell_a_factor_of_two_fails(self):
+        for value, step in ((-20.01, 10.0), (20.01, 10.0), (6.01, 3.0)):
+            with self.subTest(value=value):
+                self.assertEqual(ss.usable_point(value, 60.0, step), value)
+        for value, step in ((-20.0, 10.0), (20.0, 10.0), (6.0, 3.0), (0.0, 3.0)):
+            with self.subTest(value=value), \
+                    self.assertRaisesRegex(ss.FigureError, "cannot catch a factor of 2"):
+                ss.usable_point(value, 60.0, step)
+
+    def test_points_that_cannot_tell_fail_their_checks(self):
+        notes = {"SCE": {"setup_rising": {"rise": -25.0, "fall": -15.0}},
+                 "SCD": {"hold_rising": {"rise": 5.9, "fall": 65.0}}}
+        pushout = {"SCE": {"setup_rising": {"rise": -39.0, "fall": -36.0}}}
+        status, out = self.run_main(notes=notes, pushout=pushout)
+        self.assertNotEqual(status, 0)
+        for name, reason in (("SCE.min_dq.rise", "swapped edge"),
+                             ("SCE.pushout_setup.rise", "swapped edge"),
+                             ("SCD.hold.rise", "factor of 2")):
+            line = self.line(out, SCAN_PREFIX + name)
+            self.assertTrue(line.startswith("FAIL"), line)
+            self.assertIn(f"cannot catch a {reason}", line)
+
+    def test_missing_library_fails_its_checks(self):
+        status, out = self.run_main(libraries=(None, "pushout"))
+        self.assertNotEqual(status, 0)
+        for name in ("SCE.min_dq.rise", "SCD.hold.rise"):
+            self.assertIn(f"FAIL {SCAN_PREFIX}{name} error: no notes library given (--liberty)",
+                          out)
+        self.assertTrue(self.passed(out, SCAN_PREFIX + "SCE.pushout_setup.rise"))
+
+    def test_swapped_libraries_fail(self):
+        status, out = self.run_main(libraries=("pushout", "notes"))
+        self.assertNotEqual(status, 0)
+        for name in ("SCE.min_dq.rise", "SCE.pushout_setup.rise", "SCD.hold.rise"):
+            line = self.line(out, SCAN_PREFIX + name)
+            self.assertTrue(line.startswith("FAIL"), line)
+            self.assertIn("library", line)
+
+    def test_library_without_the_table_fails(self):
+        status, out = self.run_main(notes={"SCE": NOTES_TABLES["SCE"]})
+        self.assertNotEqual(status, 0)
+        self.assertIn(f"FAIL {SCAN_PREFIX}SCD.hold.rise error:", out)
+        self.assertTrue(self.passed(out, SCAN_PREFIX + "SCE.min_dq.rise"))
+
+    def test_swapped_clear_sense_fails(self):
+        status, out = self.run_main(reset=RESET_OUTPUT.replace("fall", "rise"))
+        self.assertNotEqual(status, 0)
+        self.assertFalse(self.passed(out, "slipcq.sg13g2_sdfbbp_1.async.RESET_B.Q"))
+        for name in ("cell_fall", "fall_transition"):
+            self.assertIn(f"FAIL {SCAN_PREFIX}RESET_B.Q.{name} error: Q_{name}_ps not printed",
+                          out)
+        self.assertTrue(self.passed(out, SCAN_PREFIX + "SET_B.Q.cell_rise"))
+
+    def test_doubled_clear_delay_fails(self):
+        status, out = self.run_main(reset=output_with("Q_cell_fall_ps", "682.014", RESET_OUTPUT))
+        self.assertNotEqual(status, 0)
+        self.assertFalse(self.passed(out, SCAN_PREFIX + "RESET_B.Q.cell_fall"))
+        self.assertTrue(self.passed(out, SCAN_PREFIX + "RESET_B.Q.fall_transition"))
+
+    def test_clear_without_slowest_state_runs_no_deck(self):
+        status, out = self.run_main(reset=output_without("Q_slowest_state", RESET_OUTPUT))
+        self.assertNotEqual(status, 0)
+        self.assertIn("no slowest state", self.line(out, SCAN_PREFIX + "RESET_B.Q.cell_fall"))
+        self.assertEqual({run[0] for run in self.asyncs.runs}, {"SET_B"})
+
+    def test_case_states_other_than_the_cell_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cases.toml"
+            path.write_text(SCAN_CASE_TEXT.replace(
+                "    { side = { D = 0, SCD = 1 }, inverted = false },\n", ""))
+            status, out = self.run_main(cases=path)
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL setup.sg13g2_sdfbbp_1_SCE_setup_rise error:", out)
+        self.assertNotIn(SCAN_PREFIX + "SCE.min_dq", out)
+        self.assertTrue(self.passed(out, SCAN_PREFIX + "SCD.hold.rise"))
 
 
 def main():

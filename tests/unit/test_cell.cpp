@@ -228,8 +228,8 @@ TEST(CellRead, SideLevelLimits) {
     expect_named_failure(read_edited(replace_once(text, "RESET_B = 1", "RESET_B = -1")), "RESET_B");
     expect_named_failure(read_edited(replace_once(text, "RESET_B = 1", "RESET_B = \"1\"")), "RESET_B");
 
-    const std::string low = scratch_file(replace_once(text, "RESET_B = 1", "RESET_B = 0"), ".toml");
-    EXPECT_EQ(read_cell(low).side.at("RESET_B"), 0);
+    // A side level that asserts the clear leaves nothing to search
+    expect_named_failure(read_edited(replace_once(text, "RESET_B = 1", "RESET_B = 0")), "holds the cell in clear");
 }
 
 TEST(CellRead, ConstrainedPinMustExist) {
@@ -326,4 +326,148 @@ TEST(CellExpand, GarbledReferenceThrows) {
     EXPECT_THROW(expand("cost $"), std::runtime_error);
     EXPECT_THROW(expand("${}"), std::runtime_error);
     unsetenv("SLIPCQ_UNIT_ROOT");
+}
+
+// ============================================================================
+// Constraint states and asynchronous arcs
+// ============================================================================
+
+namespace {
+
+std::string scan_path() { return source_path("cells/sg13g2_sdfbbp_1.toml"); }
+
+const AsyncArc& async_arc(const CellDescription& cell, const std::string& pin, const std::string& output) {
+    for (const auto& arc : cell.async_arcs)
+        if (arc.pin == pin && arc.output == output) return arc;
+    throw std::logic_error("no arc " + pin + " to " + output);
+}
+
+}  // namespace
+
+TEST(CellFunction, OperatorsAndPrecedence) {
+    const std::map<std::string, int> levels = {{"A", 1}, {"B", 0}, {"C", 1}};
+    EXPECT_TRUE(evaluate("A", levels));
+    EXPECT_FALSE(evaluate("!A", levels));
+    EXPECT_TRUE(evaluate("B'", levels));
+    EXPECT_FALSE(evaluate("A*B", levels));
+    EXPECT_FALSE(evaluate("A&B", levels));
+    EXPECT_TRUE(evaluate("A+B", levels));
+    EXPECT_TRUE(evaluate("B|C", levels));
+    EXPECT_FALSE(evaluate("A^C", levels));
+    EXPECT_TRUE(evaluate("B + A * C", levels));     // * binds tighter than +
+    EXPECT_FALSE(evaluate("(B + A) * B", levels));
+    EXPECT_TRUE(evaluate("!(A*B)", levels));
+    EXPECT_TRUE(evaluate("1", levels));
+    EXPECT_FALSE(evaluate("0 + B", levels));
+}
+
+TEST(CellFunction, ScanMuxAtEveryLevel) {
+    const std::string mux = "(SCE*SCD)+(!SCE*D)";
+    for (int sce : {0, 1})
+        for (int scd : {0, 1})
+            for (int d : {0, 1})
+                EXPECT_EQ(evaluate(mux, {{"SCE", sce}, {"SCD", scd}, {"D", d}}), sce ? scd == 1 : d == 1)
+                    << sce << scd << d;
+}
+
+TEST(CellFunction, GarbledOrUnknownThrows) {
+    const std::map<std::string, int> levels = {{"A", 1}};
+    for (const char* garbled : {"", "A*", "(A", "A)", "A B", "*A", "A # A", "B"})
+        EXPECT_THROW(evaluate(garbled, levels), std::runtime_error) << "'" << garbled << "'";
+}
+
+TEST(CellStates, PlainFlopHasOneStatePerPin) {
+    const CellDescription cell = read_cell(description_path());
+    ASSERT_EQ(cell.states.size(), 1u);
+    EXPECT_EQ(cell.states[0].label, "D");
+    EXPECT_EQ(cell.states[0].output, "Q");
+    EXPECT_FALSE(cell.states[0].inverted);
+    EXPECT_EQ(cell.states[0].side, (std::map<std::string, int>{{"RESET_B", 1}}));
+}
+
+TEST(CellStates, ScanCellStatesAndSenses) {
+    const CellDescription cell = read_cell(scan_path());
+    ASSERT_EQ(cell.states.size(), 4u);
+    EXPECT_EQ(cell.state("D").side,
+              (std::map<std::string, int>{{"RESET_B", 1}, {"SCD", 0}, {"SCE", 0}, {"SET_B", 1}}));
+    EXPECT_EQ(cell.state("SCD").side,
+              (std::map<std::string, int>{{"D", 0}, {"RESET_B", 1}, {"SCE", 1}, {"SET_B", 1}}));
+    EXPECT_FALSE(cell.state("D").inverted);
+    EXPECT_FALSE(cell.state("SCD").inverted);
+
+    // SCE rising moves the mux from D to SCD, so Q falls where D is high
+    const auto& high_d = cell.state("SCE(D=1,SCD=0)");
+    const auto& high_scd = cell.state("SCE(D=0,SCD=1)");
+    EXPECT_TRUE(high_d.inverted);
+    EXPECT_FALSE(high_scd.inverted);
+    EXPECT_EQ(high_d.output, "Q");
+    EXPECT_EQ(cell.states_of("SCE").size(), 2u);
+    EXPECT_THROW(cell.state("SCE"), std::runtime_error);
+}
+
+TEST(CellStates, BadStatesAreNamed) {
+    const std::string text = file_text(scan_path());
+    const std::string d_state = "pin  = \"D\"\nside = { SCE = 0, SCD = 0 }";
+    expect_named_failure(read_edited(replace_once(text, d_state, "pin  = \"D\"\nside = { SCE = 0 }")),
+                         "leaves SCD without a level");
+    expect_named_failure(read_edited(replace_once(text, d_state, "pin  = \"D\"\nside = { SCE = 1, SCD = 0 }")),
+                         "does not follow D");
+    expect_named_failure(read_edited(replace_once(text, d_state, "pin  = \"D\"\nside = { SCE = 0, SCD = 2 }")),
+                         "must be 0 or 1");
+    expect_named_failure(read_edited(replace_once(text, d_state, "pin  = \"D\"\nside = { SCE = 0, D = 0, SCD = 0 }")),
+                         "sets D");
+    expect_named_failure(read_edited(replace_once(text, d_state, "pin  = \"CLK\"\nside = { SCE = 0, SCD = 0 }")),
+                         "not constrained");
+    expect_named_failure(read_edited(replace_once(text, d_state, "pin  = \"D\"\nside = { SCE = 0, SCD = 0, SET_B = 0 }")),
+                         "holds the cell in preset");
+    expect_named_failure(read_edited(replace_once(text, d_state, "pin  = \"D\"\nside = { SCE = 0, SCD = 0, Q = 1 }")),
+                         "sets output Q");
+    expect_named_failure(read_edited(replace_once(text, "side = { D = 0, SCD = 1 }", "side = { D = 1, SCD = 0 }")),
+                         "two states of SCE are the same");
+    expect_named_failure(read_edited(replace_once(text, "pin  = \"D\"\nside", "pine = \"D\"\nside")),
+                         "unknown key 'pine'");
+    expect_named_failure(read_edited(replace_once(text, "next_state        = \"(SCE*SCD)+(!SCE*D)\"",
+                                                  "next_state        = \"(SCE*SCD)+(!SCE*\"")),
+                         "next_state");
+    expect_named_failure(read_edited(drop_line(text, "next_state        =")), "next_state");
+}
+
+TEST(CellAsync, TimingTypeFollowsTheOutputsNewLevel) {
+    const CellDescription flop = read_cell(description_path());
+    ASSERT_EQ(flop.async_arcs.size(), 2u);
+    const auto& clear_q = async_arc(flop, "RESET_B", "Q");
+    EXPECT_EQ(clear_q.timing_type, "clear");
+    EXPECT_EQ(clear_q.timing_sense, "positive_unate");
+    EXPECT_FALSE(clear_q.output_rises);
+    EXPECT_FALSE(clear_q.asserted_high);
+    const auto& clear_qn = async_arc(flop, "RESET_B", "Q_N");
+    EXPECT_EQ(clear_qn.timing_type, "preset");
+    EXPECT_EQ(clear_qn.timing_sense, "negative_unate");
+    EXPECT_TRUE(clear_qn.output_rises);
+
+    const CellDescription scan = read_cell(scan_path());
+    ASSERT_EQ(scan.async_arcs.size(), 4u);
+    EXPECT_EQ(async_arc(scan, "SET_B", "Q").timing_type, "preset");
+    EXPECT_EQ(async_arc(scan, "SET_B", "Q").timing_sense, "negative_unate");
+    EXPECT_EQ(async_arc(scan, "SET_B", "Q_N").timing_type, "clear");
+    EXPECT_EQ(async_arc(scan, "SET_B", "Q_N").timing_sense, "positive_unate");
+    EXPECT_EQ(scan.ff_attribute("clear_preset_var1"), "H");
+
+    const CellDescription q_only = read_cell(source_path("cells/sg13g2_dfrbpq_1.toml"));
+    ASSERT_EQ(q_only.async_arcs.size(), 1u);
+    EXPECT_EQ(q_only.async_arcs[0].output, "Q");
+}
+
+TEST(CellAsync, ActiveHighClearAndBadPinAreRead) {
+    const std::string text = file_text(description_path());
+    const std::string path = scratch_file(replace_once(replace_once(text, "clear         = \"!RESET_B\"",
+                                                                    "clear         = \"RESET_B\""),
+                                                       "RESET_B = 1", "RESET_B = 0"),
+                                          ".toml");
+    const CellDescription cell = read_cell(path);
+    EXPECT_TRUE(cell.async_arcs.at(0).asserted_high);
+    EXPECT_EQ(async_arc(cell, "RESET_B", "Q").timing_sense, "negative_unate");
+    EXPECT_EQ(async_arc(cell, "RESET_B", "Q").timing_type, "clear");
+    expect_named_failure(read_edited(replace_once(text, "clear         = \"!RESET_B\"", "clear         = \"!Q\"")),
+                         "no level for Q");
 }

@@ -270,3 +270,33 @@ TEST(CornerRead, UnsetVariableThrows) {
         rejection(replace_once(text, "spiceinit  = \"nokit", "spiceinit  = \"$SLIPCQ_UNIT_UNSET"));
     EXPECT_NE(message.find("SLIPCQ_UNIT_UNSET"), std::string::npos) << message;
 }
+
+TEST(CornerRead, CellConstraintAxisAndAsyncArcs) {
+    const std::string text = file_text(case_path());
+    const std::string small = "delay_load = [0.001, 0.3]\n";
+    std::string path;
+    ASSERT_EQ(rejection(replace_once(text, small, small + "async_arcs = false\n\n[grid.small.cell_constraint]\n"
+                                                          "nokit_scan = [0.0186, 0.0739, 2.5074]\n"),
+                        &path),
+              "");
+    const auto corner = read_corner(path);
+    const GridSpec& grid = corner.grids.at("small");
+    EXPECT_FALSE(grid.async_arcs);
+    EXPECT_TRUE(corner.grids.at("shipped").async_arcs);
+    EXPECT_EQ(grid.constraint_axis("nokit_scan"), (std::vector<double>{0.0186, 0.0739, 2.5074}));
+    EXPECT_EQ(grid.constraint_axis("nokit_dff_1"), (std::vector<double>{0.0186, 2.5074}));
+
+    expect_rejected(replace_once(text, small, small + "async_arcs = 1\n"), "async_arcs must be true or false");
+    expect_rejected(replace_once(text, small, small + "cell_constraint = [0.0186]\n"), "not a table");
+    expect_rejected(replace_once(text, small, small + "\n[grid.small.cell_constraint]\nnokit_scan = [2.5, 0.0186]\n"),
+                    "not increasing");
+}
+
+TEST(CornerTyp, SampleLeavesOutAsyncArcsAndScanCellHasItsOwnAxis) {
+    const auto corner = read_corner(std::string(SLIPCQ_SOURCE_DIR) + "/corners/typ.toml");
+    EXPECT_FALSE(corner.grids.at("sample").async_arcs);
+    EXPECT_TRUE(corner.grids.at("refined").async_arcs);
+    const auto& axis = corner.grids.at("refined").constraint_axis("sg13g2_sdfbbp_1");
+    for (double shipped : {0.0186, 0.51636, 1.263, 2.5074})
+        EXPECT_NE(std::find(axis.begin(), axis.end(), shipped), axis.end()) << shipped;
+}

@@ -65,6 +65,11 @@ double delay_value(const std::string& table, const std::string& pin, size_t slew
     return (base + (pin == "Q_N" ? 1000 : 0) + 20 * slew + 3 * load) * ps;
 }
 
+double async_value(const std::string& table, const std::string& pin, size_t slew, size_t load) {
+    double base = table.rfind("cell_", 0) == 0 ? 250 : 60;
+    return (base + (pin == "Q_N" ? 500 : 0) + 30 * slew + 4 * load) * ps;
+}
+
 double capacitance_value(const std::string& pin, Edge edge) {
     double base = pin == "CLK" ? 2.0 : pin == "D" ? 1.5 : 1.0;
     return (base + (edge == Edge::fall ? 0.25 : 0.0)) * 1e-15;
@@ -103,6 +108,17 @@ Characterization synthetic() {
                 record.key = Job{JobKind::delay, pin, Edge::rise, grid.delay_slew[s], grid.delay_load[l]}.key();
                 for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
                     record.set(table, delay_value(table, pin, s, l));
+                cell.records[record.key] = record;
+            }
+    for (const auto& arc : cell.cell.async_arcs)
+        for (size_t s = 0; s < grid.delay_slew.size(); ++s)
+            for (size_t l = 0; l < grid.delay_load.size(); ++l) {
+                Record record;
+                record.key = Job{JobKind::async, arc.output, Edge::rise, grid.delay_slew[s], grid.delay_load[l],
+                                 arc.pin}.key();
+                std::string edge = arc.output_rises ? "rise" : "fall";
+                for (const std::string& table : {"cell_" + edge, edge + "_transition"})
+                    record.set(table, async_value(table, arc.output, s, l));
                 cell.records[record.key] = record;
             }
     for (const char* pin : {"CLK", "D", "RESET_B"}) {
@@ -448,8 +464,17 @@ TEST(LibraryTemplates, SameSizeOnOtherLoadsGetsVariantName) {
                                      cell.grid.delay_load[l]}.key();
                     records[record.key] = record;
                 }
+        for (const auto& arc : cell.cell.async_arcs)
+            for (size_t s = 0; s < from.delay_slew.size(); ++s)
+                for (size_t l = 0; l < from.delay_load.size(); ++l) {
+                    Record record = cell.records.at(Job{JobKind::async, arc.output, Edge::rise, from.delay_slew[s],
+                                                        from.delay_load[l], arc.pin}.key());
+                    record.key = Job{JobKind::async, arc.output, Edge::rise, cell.grid.delay_slew[s],
+                                     cell.grid.delay_load[l], arc.pin}.key();
+                    records[record.key] = record;
+                }
         for (const auto& [key, record] : cell.records)
-            if (key.rfind("delay", 0) != 0) records[key] = record;
+            if (key.rfind("delay", 0) != 0 && key.rfind("async", 0) != 0) records[key] = record;
         cell.records = records;
     };
     remap(second, first.grid);
@@ -596,4 +621,198 @@ TEST(LibraryDataTable, RowsFollowDataEdge) {
     EXPECT_NE(fall_row.find("200.0"), std::string::npos) << fall_row;
     EXPECT_NE(fall_row.find("-60.0"), std::string::npos) << fall_row;
     EXPECT_NE(fall_row.find(" - "), std::string::npos) << fall_row;
+}
+
+// ============================================================================
+// Side states and clear and preset arcs
+// ============================================================================
+
+namespace {
+
+// Scan cell with every job's record; the two SCE states take turns at
+// being the larger, by point and by edge
+double state_offset(const std::string& label, Edge edge, size_t data, size_t clock) {
+    if (label == "SCE(D=1,SCD=0)") return ((data + clock) % 2 ? 7 : -7) * ps * (edge == Edge::rise ? 1 : -1);
+    if (label == "SCE(D=0,SCD=1)") return 0;
+    return label == "SCD" ? 3 * ps : 0;
+}
+
+Characterization scan_synthetic() {
+    Characterization cell = synthetic();
+    cell.cell = read_cell(source_path("cells/sg13g2_sdfbbp_1.toml"));
+    cell.cell.area = 63.504;
+    cell.records.clear();
+    const Grid& grid = cell.grid;
+    for (const auto& state : cell.cell.states)
+        for (Edge edge : {Edge::rise, Edge::fall})
+            for (size_t i = 0; i < grid.constraint.size(); ++i)
+                for (size_t j = 0; j < grid.constraint.size(); ++j) {
+                    Record record;
+                    record.key = Job{JobKind::constraint, state.label, edge, grid.constraint[i], grid.constraint[j]}.key();
+                    double shift = state_offset(state.label, edge, i, j);
+                    for (const char* field : {"setup", "hold"}) {
+                        double base = std::string(field) == "setup" ? setup_value(edge, i, j) : hold_value(edge, i, j);
+                        record.set(std::string(field) + "_ok", "1");
+                        record.set(field, base + shift);
+                        record.set(std::string(field) + "_at_window_end", "0");
+                    }
+                    cell.records[record.key] = record;
+                }
+    for (const char* pin : {"Q", "Q_N"})
+        for (size_t s = 0; s < grid.delay_slew.size(); ++s)
+            for (size_t l = 0; l < grid.delay_load.size(); ++l) {
+                Record record;
+                record.key = Job{JobKind::delay, pin, Edge::rise, grid.delay_slew[s], grid.delay_load[l]}.key();
+                for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+                    record.set(table, delay_value(table, pin, s, l));
+                cell.records[record.key] = record;
+            }
+    for (const auto& arc : cell.cell.async_arcs)
+        for (size_t s = 0; s < grid.delay_slew.size(); ++s)
+            for (size_t l = 0; l < grid.delay_load.size(); ++l) {
+                Record record;
+                record.key =
+                    Job{JobKind::async, arc.output, Edge::rise, grid.delay_slew[s], grid.delay_load[l], arc.pin}.key();
+                std::string edge = arc.output_rises ? "rise" : "fall";
+                double shift = arc.pin == "SET_B" ? 100 * ps : 0;
+                for (const std::string& table : {"cell_" + edge, edge + "_transition"})
+                    record.set(table, async_value(table, arc.output, s, l) + shift);
+                cell.records[record.key] = record;
+            }
+    for (const auto* input : cell.cell.inputs()) {
+        Record record;
+        record.key = Job{JobKind::capacitance, input->name, Edge::rise, 0, 0}.key();
+        record.set("rise_capacitance", 1e-15);
+        record.set("fall_capacitance", 1.1e-15);
+        cell.records[record.key] = record;
+    }
+    return cell;
+}
+
+const liberty::TimingModel* find_related(const Built& built, const std::string& pin, const std::string& related) {
+    const auto* model = find_pin(built, pin);
+    if (!model) return nullptr;
+    for (const auto& timing : model->timings)
+        if (timing.related_pin == related) return &timing;
+    return nullptr;
+}
+
+}  // namespace
+
+TEST(LibraryStates, LargerOfTheStatesInBothOrders) {
+    const liberty::Header header = case_header();
+    const Characterization cell = scan_synthetic();
+    const Built built = build(header, cell);
+    EXPECT_TRUE(built.omitted.empty()) << omission_list(built);
+    for (const char* timing_type : {"setup_rising", "hold_rising"}) {
+        const auto* timing = find_timing(built, "SCE", timing_type);
+        ASSERT_NE(timing, nullptr) << timing_type;
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            const auto* table = find_table(*timing, edge == Edge::rise ? "rise_constraint" : "fall_constraint");
+            ASSERT_NE(table, nullptr);
+            for (size_t i = 0; i < cell.grid.constraint.size(); ++i)
+                for (size_t j = 0; j < cell.grid.constraint.size(); ++j) {
+                    double base = std::string(timing_type) == "setup_rising" ? setup_value(edge, i, j)
+                                                                             : hold_value(edge, i, j);
+                    double larger = base + std::max(0.0, state_offset("SCE(D=1,SCD=0)", edge, i, j));
+                    EXPECT_NEAR(table->values[i][j], larger / ns, tolerance) << timing_type << " " << i << j;
+                }
+        }
+    }
+    const auto* scd = find_timing(built, "SCD", "setup_rising");
+    ASSERT_NE(scd, nullptr);
+    EXPECT_NEAR(find_table(*scd, "rise_constraint")->values[1][2], (setup_value(Edge::rise, 1, 2) + 3 * ps) / ns,
+                tolerance);
+}
+
+TEST(LibraryStates, FailedStateLeavesThePinsTableOut) {
+    const liberty::Header header = case_header();
+    Characterization cell = scan_synthetic();
+    auto& record = cell.records.at(
+        Job{JobKind::constraint, "SCE(D=0,SCD=1)", Edge::fall, cell.grid.constraint[1], cell.grid.constraint[0]}.key());
+    record.set("hold_at_window_end", "1");
+    const Built built = build(header, cell);
+    const auto* omission = find_omission(built, "sg13g2_sdfbbp_1/SCE/hold_rising");
+    ASSERT_NE(omission, nullptr) << omission_list(built);
+    EXPECT_NE(omission->reason.find("SCE(D=0,SCD=1) fall"), std::string::npos) << omission->reason;
+    EXPECT_EQ(find_timing(built, "SCE", "hold_rising"), nullptr);
+    EXPECT_NE(find_timing(built, "SCE", "setup_rising"), nullptr);
+}
+
+TEST(LibraryAsync, ClearAndPresetGroupsByTheOutputsNewLevel) {
+    const liberty::Header header = case_header();
+    const Characterization cell = scan_synthetic();
+    const Built built = build(header, cell);
+    struct Expected {
+        const char* output;
+        const char* related;
+        const char* timing_type;
+        const char* sense;
+        const char* table;
+    };
+    for (const Expected& expected : {Expected{"Q", "RESET_B", "clear", "positive_unate", "cell_fall"},
+                                     Expected{"Q_N", "RESET_B", "preset", "negative_unate", "cell_rise"},
+                                     Expected{"Q", "SET_B", "preset", "negative_unate", "cell_rise"},
+                                     Expected{"Q_N", "SET_B", "clear", "positive_unate", "cell_fall"}}) {
+        const auto* timing = find_related(built, expected.output, expected.related);
+        ASSERT_NE(timing, nullptr) << expected.output << " " << expected.related;
+        EXPECT_EQ(timing->timing_type, expected.timing_type);
+        EXPECT_EQ(timing->timing_sense, expected.sense);
+        ASSERT_EQ(timing->tables.size(), 2u);
+        EXPECT_EQ(timing->tables[0].first, expected.table);
+        const auto& table = timing->tables[0].second;
+        EXPECT_EQ(table.template_name, "slipcq_delay_2x2");
+        double shift = std::string(expected.related) == "SET_B" ? 100 * ps : 0;
+        EXPECT_NEAR(table.values[1][0], (async_value(expected.table, expected.output, 1, 0) + shift) / ns, tolerance);
+        EXPECT_NEAR(table.values[0][1], (async_value(expected.table, expected.output, 0, 1) + shift) / ns, tolerance);
+    }
+}
+
+TEST(LibraryAsync, MissedOrMissingTablesAreLeftOut) {
+    const liberty::Header header = case_header();
+    Characterization cell = scan_synthetic();
+    const std::string arc = "sg13g2_sdfbbp_1/Q_N/SET_B/clear/fall_transition";
+    Built built = build_library(header, "nokit_built", notes_criteria(), {cell}, constraint_template,
+                                delay_template, {{arc + " delay", "unseen-point error 5.3 % over its bound"}});
+    const auto* timing = find_related(built, "Q_N", "SET_B");
+    ASSERT_NE(timing, nullptr);
+    EXPECT_EQ(timing->tables.size(), 1u);
+    ASSERT_NE(find_omission(built, arc), nullptr) << omission_list(built);
+    EXPECT_NE(find_related(built, "Q_N", "RESET_B"), nullptr);
+
+    cell.records.erase(Job{JobKind::async, "Q", Edge::rise, cell.grid.delay_slew[1], cell.grid.delay_load[1], "RESET_B"}.key());
+    built = build(header, cell);
+    EXPECT_EQ(find_related(built, "Q", "RESET_B"), nullptr);
+    ASSERT_NE(find_omission(built, "sg13g2_sdfbbp_1/Q/RESET_B/clear"), nullptr) << omission_list(built);
+
+    cell.grid.async_arcs = false;
+    built = build(header, cell);
+    EXPECT_EQ(find_related(built, "Q_N", "SET_B"), nullptr);
+    ASSERT_NE(find_omission(built, "sg13g2_sdfbbp_1/Q_N/SET_B/clear"), nullptr);
+    EXPECT_EQ(find_omission(built, "sg13g2_sdfbbp_1/Q_N/SET_B/clear")->reason, "not on this grid");
+}
+
+TEST(LibraryStates, TestCellOfTheScanCell) {
+    const liberty::Header header = case_header();
+    const Built built = build(header, scan_synthetic());
+    const auto& cell = built.model.cells.at(0);
+    ASSERT_TRUE(cell.test_cell.has_value());
+    const auto& attributes = cell.test_cell->sequential.attributes;
+    bool found = false;
+    for (const auto& [name, value] : attributes)
+        if (name == "next_state") {
+            EXPECT_EQ(value, "D");
+            found = true;
+        }
+    EXPECT_TRUE(found);
+    EXPECT_EQ(cell.sequential->attributes.size(), attributes.size());
+
+    const std::string text = liberty::write_library(built.model);
+    EXPECT_NE(text.find("test_cell () {"), std::string::npos);
+    EXPECT_NE(text.find("signal_type : test_scan_enable;"), std::string::npos);
+    EXPECT_NE(text.find("next_state : \"(SCE*SCD)+(!SCE*D)\";"), std::string::npos);
+    if (const char* dump = std::getenv("SLIPCQ_DUMP_LIBRARY")) std::ofstream(dump) << text;
+
+    // Plain flip-flops have none
+    EXPECT_FALSE(build(header, synthetic()).model.cells.at(0).test_cell.has_value());
 }

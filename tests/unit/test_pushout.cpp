@@ -149,3 +149,33 @@ TEST(CaptureHeld, CrossingThatFallsBackIsNoCapture) {
 TEST(CaptureHeld, EmptyWaveformThrows) {
     EXPECT_THROW(held_new_level({}, Edge::rise, 1.2), std::invalid_argument);
 }
+
+// ----------------------------------------------------------------------------
+// Side levels of a constrained state
+// ----------------------------------------------------------------------------
+
+TEST(SideLevels, WithinATenthOfAPercentPassesAndJustPastFails) {
+    const double vdd = 1.2;
+    ConstraintState state;
+    state.label = "SCE(D=1,SCD=0)";
+    state.side = {{"D", 1}, {"SCD", 0}};
+    auto flat = [](double level) { return measure::Waveform{{0, 1 * ns, 2 * ns}, {level, level, level}}; };
+    std::map<std::string, measure::Waveform> nodes = {{"D", flat(vdd * 0.9991)}, {"SCD", flat(vdd * 0.0009)}};
+    EXPECT_NO_THROW(check_side_levels(state, nodes, vdd, 0.0));
+
+    nodes["D"] = flat(vdd * 0.9989);
+    EXPECT_THROW(check_side_levels(state, nodes, vdd, 0.0), spice::SimulationError);
+    nodes["D"] = flat(vdd);
+    nodes["SCD"] = flat(vdd * 0.0011);
+    EXPECT_THROW(check_side_levels(state, nodes, vdd, 0.0), spice::SimulationError);
+
+    // A pulse on a side pin between the samples' ends fails, also where the
+    // pin is back at its level by the end
+    nodes["SCD"] = measure::Waveform{{0, 1 * ns, 1.5 * ns, 2 * ns}, {0.0, 0.6, 0.0, 0.0}};
+    EXPECT_THROW(check_side_levels(state, nodes, vdd, 0.0), spice::SimulationError);
+    EXPECT_NO_THROW(check_side_levels(state, nodes, vdd, 1.5 * ns));
+
+    // A pin that was not saved fails
+    nodes.erase("SCD");
+    EXPECT_THROW(check_side_levels(state, nodes, vdd, 0.0), spice::SimulationError);
+}

@@ -32,6 +32,7 @@ Grid sample_grid() {
     for (double value : {0.0186, 2.5074}) grid.constraint.push_back(value * ns);
     for (double value : {0.0186, 2.5074}) grid.delay_slew.push_back(value * ns);
     for (double value : {0.001, 0.3}) grid.delay_load.push_back(value * pf);
+    grid.async_arcs = false;
     return grid;
 }
 
@@ -307,4 +308,45 @@ TEST(JobsToRun, StoredRecordsAreKeptAndTheRestRun) {
     for (const auto& job : jobs) all[job.key()] = Record{job.key(), {}};
     EXPECT_TRUE(jobs_to_run(jobs, all, kept).empty());
     EXPECT_EQ(kept.size(), jobs.size());
+}
+
+// ============================================================================
+// Side states and clear and preset jobs
+// ============================================================================
+
+TEST(JobsList, StatesAndAsyncArcsOfTheScanCell) {
+    const CellDescription cell = read_cell(std::string(SLIPCQ_SOURCE_DIR) + "/cells/sg13g2_sdfbbp_1.toml");
+    Grid grid = sample_grid();
+    grid.async_arcs = true;
+    const auto jobs = job_list(cell, grid);
+
+    // 4 states x 2 edges x 4 points, 2 outputs x 4, 6 inputs, 4 arcs x 4
+    ASSERT_EQ(jobs.size(), 32u + 8u + 6u + 16u);
+    std::vector<std::string> labels;
+    for (const auto& job : jobs)
+        if (job.kind == JobKind::constraint && (labels.empty() || labels.back() != job.pin)) labels.push_back(job.pin);
+    EXPECT_EQ(labels, (std::vector<std::string>{"D", "SCD", "SCE(D=1,SCD=0)", "SCE(D=0,SCD=1)"}));
+    const Job& last = jobs.back();
+    EXPECT_EQ(last.kind, JobKind::async);
+    EXPECT_EQ(last.key(), "async Q_N SET_B 2.5074000000000003e-09 2.9999999999999998e-13");
+
+    grid.async_arcs = false;
+    EXPECT_EQ(job_list(cell, grid).size(), 32u + 8u + 6u);
+}
+
+TEST(PickJobs, AsyncAndStateLabels) {
+    Grid grid = sample_grid();
+    grid.async_arcs = true;
+    const CellDescription cell = read_cell(std::string(SLIPCQ_SOURCE_DIR) + "/cells/sg13g2_sdfbbp_1.toml");
+    std::istringstream in("async Q_N RESET_B 0.0186 0.3\nconstraint SCE(D=0,SCD=1) rise 0.0186 2.5074\n");
+    const auto jobs = pick_jobs(in, job_list(cell, grid), ns, pf, "case");
+    ASSERT_EQ(jobs.size(), 2u);
+    EXPECT_EQ(jobs[0].key(), (Job{JobKind::async, "Q_N", Edge::rise, 0.0186 * ns, 0.3 * pf, "RESET_B"}.key()));
+    EXPECT_EQ(jobs[1].pin, "SCE(D=0,SCD=1)");
+
+    for (const char* bad : {"async Q_N 0.0186 0.3\n", "async Q_N CLK 0.0186 0.3\n", "async Q_N RESET_B 0.0187 0.3\n",
+                            "constraint SCE rise 0.0186 0.0186\n"}) {
+        std::istringstream garbled(bad);
+        EXPECT_THROW(pick_jobs(garbled, job_list(cell, grid), ns, pf, "case"), std::runtime_error) << bad;
+    }
 }

@@ -807,18 +807,18 @@ TEST(ReportSummary, MediansOfAbsoluteErrors) {
     const std::string text = summary(synthetic());
 
     // Setup: 12.5 11 12 5 13 8.5 19 4, hold: 3 6 6 3 5 6 10 2
-    const MedianLine setup = median_line(text, "setup_rising min_dq (ps)");
+    const MedianLine setup = median_line(text, "D setup_rising min_dq (ps)");
     EXPECT_NEAR(setup.value, 11.5, 1e-9) << text;
     EXPECT_EQ(setup.count, 8) << text;
-    const MedianLine hold = median_line(text, "hold_rising glitch (ps)");
+    const MedianLine hold = median_line(text, "D hold_rising glitch (ps)");
     EXPECT_NEAR(hold.value, 5.5, 1e-9) << text;
     EXPECT_EQ(hold.count, 8) << text;
 
     // Pushout setup: 10.5 9 10 7 8.5 4 14.5 8.5, hold: 10 13 1 4 13 14 2 6
-    const MedianLine late_setup = median_line(text, "setup_rising pushout (ps)");
+    const MedianLine late_setup = median_line(text, "D setup_rising pushout (ps)");
     EXPECT_NEAR(late_setup.value, 8.75, 1e-9) << text;
     EXPECT_EQ(late_setup.count, 8) << text;
-    const MedianLine late_hold = median_line(text, "hold_rising pushout (ps)");
+    const MedianLine late_hold = median_line(text, "D hold_rising pushout (ps)");
     EXPECT_NEAR(late_hold.value, 8.0, 1e-9) << text;
     EXPECT_EQ(late_hold.count, 8) << text;
 
@@ -834,11 +834,11 @@ TEST(ReportSummary, FailedPointsLeaveTheMedians) {
     delay_at(cell, "Q", 1, 2).fields.erase("fall_transition");
     const std::string text = summary(cell);
 
-    const MedianLine setup = median_line(text, "setup_rising min_dq (ps)");
+    const MedianLine setup = median_line(text, "D setup_rising min_dq (ps)");
     EXPECT_NEAR(setup.value, 11.0, 1e-9) << text;
     EXPECT_EQ(setup.count, 7) << text;
-    EXPECT_EQ(median_line(text, "hold_rising glitch (ps)").count, 8) << text;
-    EXPECT_EQ(median_line(text, "setup_rising pushout (ps)").count, 8) << text;
+    EXPECT_EQ(median_line(text, "D hold_rising glitch (ps)").count, 8) << text;
+    EXPECT_EQ(median_line(text, "D setup_rising pushout (ps)").count, 8) << text;
     const MedianLine delay = median_line(text, "delays and slews (%)");
     EXPECT_NEAR(delay.value, 7.5, 1e-9) << text;
     EXPECT_EQ(delay.count, 14) << text;
@@ -855,10 +855,10 @@ TEST(ReportSummary, SwappedEdgeChangesMedians) {
             std::swap(record.fields["cell_rise"], record.fields["cell_fall"]);
         }
     const std::string text = summary(cell);
-    EXPECT_GT(median_line(text, "setup_rising min_dq (ps)").value, 50.0) << text;
-    EXPECT_GT(median_line(text, "hold_rising glitch (ps)").value, 20.0) << text;
-    EXPECT_GT(median_line(text, "setup_rising pushout (ps)").value, 50.0) << text;
-    EXPECT_GT(median_line(text, "hold_rising pushout (ps)").value, 20.0) << text;
+    EXPECT_GT(median_line(text, "D setup_rising min_dq (ps)").value, 50.0) << text;
+    EXPECT_GT(median_line(text, "D hold_rising glitch (ps)").value, 20.0) << text;
+    EXPECT_GT(median_line(text, "D setup_rising pushout (ps)").value, 50.0) << text;
+    EXPECT_GT(median_line(text, "D hold_rising pushout (ps)").value, 20.0) << text;
     EXPECT_NE(median_line(text, "delays and slews (%)").value, 8.0) << text;
 }
 
@@ -867,7 +867,8 @@ TEST(ReportSummary, HeadlineTablesAndRuns) {
     EXPECT_NE(text.find("Cell sg13g2_dfrbp_1, constraint load 5 fF on every output."), std::string::npos)
         << text;
     for (const char* pair : {"D 0.0186 ns, CLK 0.0186 ns", "D 0.0186 ns, CLK 2.5074 ns",
-                             "D 2.5074 ns, CLK 0.0186 ns", "D 2.5074 ns, CLK 2.5074 ns"})
+                             "D 2.5074 ns, CLK 0.0186 ns", "D 2.5074 ns, CLK 2.5074 ns",
+                             "RESET_B=1  (Q follows D)"})
         EXPECT_NE(text.find(pair), std::string::npos) << pair;
     EXPECT_EQ(text.find("0.1846 ns"), std::string::npos) << text;
 
@@ -877,11 +878,12 @@ TEST(ReportSummary, HeadlineTablesAndRuns) {
     int rise_rows = 0, fall_rows = 0;
     while (std::getline(lines, line)) {
         std::istringstream words(line);
-        std::string data, slash, clock, edge, tccq, boundary, setup, hold, late_setup, late_hold, total;
-        if (!(words >> data >> slash >> clock >> edge >> tccq >> boundary >> setup >> hold >> late_setup >>
-              late_hold >> total))
+        std::string state, data, slash, clock, edge, tccq, boundary, setup, hold, late_setup, late_hold, total;
+        if (!(words >> state >> data >> slash >> clock >> edge >> tccq >> boundary >> setup >> hold >>
+              late_setup >> late_hold >> total))
             continue;
         if (slash != "/") continue;
+        EXPECT_EQ(state, "D") << line;
         const std::string runs =
             boundary + " " + setup + " " + hold + " " + late_setup + " " + late_hold + " " + total;
         if (edge == "rise") {

@@ -22,15 +22,20 @@ The pushout library holds the industrial criterion, kept for comparison with the
 
 Each criterion also reports the clock-to-Q that it implies: Tpcq for min_dq, the clock-to-Q of a capture whose data window closes at the glitch hold, and the measured clock-to-Q at each pushout point. A capture counts only when Q crosses 50 % of VDD and ends the run within 5 % of VDD of the new level.
 
-Both libraries hold three flip-flops with active-low clear, listed below. Each has its setup and hold tables on the refined constraint grid, the clock-to-output delay and slew tables of every output, and every input pin's capacitance, and the delays and capacitances are the same in both libraries.
+Both libraries hold the four flip-flops listed below. Each has its setup and hold tables on its refined constraint axis, the clock-to-output delay and slew tables of every output, the clear and preset arcs of every output, and every input pin's capacitance. The delays, the clear and preset arcs and the capacitances are the same in both libraries.
 
-| Cell              | Outputs  | Load axis of the delay tables (pF)  |
-|-------------------|----------|-------------------------------------|
-| `sg13g2_dfrbp_1`  | Q, Q_N   | 0.001 to 0.3                        |
-| `sg13g2_dfrbp_2`  | Q, Q_N   | 0.001 to 0.6 (double drive)         |
-| `sg13g2_dfrbpq_1` | Q        | 0.001 to 0.3                        |
+| Cell              | Outputs  | Constrained pins (side levels)                                  | Constraint axis (ns)         | Load axis of the delay tables (pF) |
+|-------------------|----------|-----------------------------------------------------------------|------------------------------|------------------------------------|
+| `sg13g2_dfrbp_1`  | Q, Q_N   | D (RESET_B=1)                                                   | 9 points, 0.0186 to 2.5074   | 0.001 to 0.3                       |
+| `sg13g2_dfrbp_2`  | Q, Q_N   | D (RESET_B=1)                                                   | 9 points, 0.0186 to 2.5074   | 0.001 to 0.6 (double drive)        |
+| `sg13g2_dfrbpq_1` | Q        | D (RESET_B=1)                                                   | 9 points, 0.0186 to 2.5074   | 0.001 to 0.3                       |
+| `sg13g2_sdfbbp_1` | Q, Q_N   | D (SCE=0, SCD=0), SCD (SCE=1, D=0), SCE (D=1, SCD=0 and D=0, SCD=1) | 6 points, 0.0186 to 2.5074 | 0.001 to 0.3                    |
 
-The scan flip-flop and the latch of the plan, the asynchronous clear and preset arcs, recovery, removal, pulse width and the other corners are not built yet. They are listed, with every other open item, in `signoff/pending`.
+A pin with more than one side state (SCE of the scan cell) is searched in each, and the library holds the larger setup and the larger hold of the states at each point; the reports list both. The output sense of each state comes from the cell's next-state function, so SCE rising with D=1, SCD=0 is searched on a falling Q.
+
+The clear and preset arcs run from RESET_B (and SET_B on the scan cell) to each output, typed by the output's new level: RESET_B to Q is `clear` and RESET_B to Q_N is `preset`, and the reverse holds for SET_B. They are measured with the clock idle, from the state in which the output changes. At each point the slowest of four side states (clock idle low or high, data pin low or high) is taken with the other output at the same load, and that state is then run with the other output at the least load and unloaded. The written delay is the largest of those three runs, and the written slew the largest of all six.
+
+The latch of the plan, recovery, removal, pulse width, the scan cell's non-sequential SET_B and RESET_B checks and the other corners are not built yet. They are listed, with every other open item, in `signoff/pending`.
 
 ## 2 Outputs
 
@@ -45,7 +50,7 @@ The outputs listed below are committed. Each report names the run that made it.
 
 ## 3 Use
 
-Two commands set up a fresh machine (Debian packages, the build) and run everything. The first is the main job. It characterizes the three cells on the refined grid into `lib/typ/` with their reports in `reports/typ/`, checks every written arc at its unseen points against direct runs into `lib/typ/arc_record.tsv` and writes the libraries again with any arc that missed left out, rewrites the committed sample in `lib/sample/`, and runs sign-off on the full library.
+Two commands set up a fresh machine (Debian packages, the build) and run everything. The first is the main job. It characterizes the four cells on the refined grid into `lib/typ/` with their reports in `reports/typ/`, checks every written arc at its unseen points against direct runs into `lib/typ/arc_record.tsv` and writes the libraries again with any arc that missed left out, rewrites the committed sample in `lib/sample/`, and runs sign-off on the full library.
 
     bash tools/main_job.sh
 
@@ -77,7 +82,11 @@ Each search can be run alone at any slew pair, printed as `name = value`:
 
     build/main/slipcq point --data-slew 0.0186 --clock-slew 2.5074 --edge rise
     build/main/slipcq delay --slew 0.3294 --load 0.0648
+    build/main/slipcq delay --related RESET_B --slew 0.3294 --load 0.0648
+    build/main/slipcq point --cell cells/sg13g2_sdfbbp_1.toml --pin 'SCE(D=1,SCD=0)' --data-slew 0.0186 --clock-slew 0.0186 --edge rise
     build/main/slipcq capacitance
     build/main/slipcq curve --data-slew 0.0186 --clock-slew 0.0186 --from-ps 80 --to-ps 140 --count 40
 
-Every command takes `--cell cells/<name>.toml` (default `sg13g2_dfrbp_1`). A job list of a grid, one job a line as in `tests/cases/determinism/jobs.txt`, is run and printed as records by `slipcq rerun --grid sample --jobs FILE`. A characterization that was stopped, or whose grid gained points, is completed by `slipcq characterize --resume`, which keeps the stored records in `--run-root` and runs only the jobs they lack. It must only be used where the benches and searches have not changed since the stored records were made, because nothing in a record names the code that made it.
+Every command takes `--cell cells/<name>.toml` (default `sg13g2_dfrbp_1`). `slipcq jobs --grid refined` prints the job keys of a cell's grid. A job list of a grid, one job a line as in `tests/cases/determinism/jobs.txt`, is run and printed as records by `slipcq rerun --grid sample --jobs FILE`. A characterization that was stopped, or whose grid gained points, is completed by `slipcq characterize --resume`, which keeps the stored records in `--run-root` and runs only the jobs they lack. It must only be used where the benches and searches have not changed since the stored records were made, because nothing in a record names the code that made it.
+
+`tools/carry_records.py` rebuilds a cell's records from the committed libraries and per-point reports (each record marked `carried`), so that `--resume` can add jobs to a cell whose run folders are gone. The table values are read exactly from the libraries, and the other figures at the reports' 0.01 ps.

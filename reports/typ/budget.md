@@ -19,6 +19,17 @@ The mean over the 162 points of each cell (9 by 9 slew pairs, both data edges) i
 | `sg13g2_dfrbp_2`  | 1.0  | 14.3     | 26.0   | 29.2   | 14.3          | 14.6         | 102.5 (95 to 110)     |
 | `sg13g2_dfrbpq_1` | 1.0  | 14.3     | 26.0   | 29.2   | 14.3          | 14.6         | 102.5 (95 to 110)     |
 
+The scan flip-flop's constraint states were counted the same way over the 72 points of each state (its 6 by 6 axis, both data edges). Every state needs the same runs at each slew pair, the same as the other flip-flops at those pairs (the first table above).
+
+| `sg13g2_sdfbbp_1` state | Tccq | Boundary | min_dq | Glitch | Pushout setup | Pushout hold | Total (least to most) |
+|-------------------------|------|----------|--------|--------|---------------|--------------|-----------------------|
+| D (SCE=0, SCD=0)        | 1.0  | 14.2     | 26.0   | 29.1   | 14.2          | 14.6         | 102.1 (95 to 110)     |
+| SCD (SCE=1, D=0)        | 1.0  | 14.2     | 26.0   | 29.1   | 14.2          | 14.6         | 102.1 (95 to 110)     |
+| SCE (D=1, SCD=0)        | 1.0  | 14.2     | 26.0   | 29.1   | 14.2          | 14.6         | 102.1 (95 to 110)     |
+| SCE (D=0, SCD=1)        | 1.0  | 14.2     | 26.0   | 29.1   | 14.2          | 14.6         | 102.1 (95 to 110)     |
+
+A clear or preset point runs six transients (four side states at the same load on the other output, then the slowest state at the least load and unloaded), and four on sg13g2_dfrbpq_1, which has no other output.
+
 ## 2 Seconds per transient
 
 The figures below are the wall time of one `slipcq point` run, pinned to one core with `taskset` while CI ran on two others, divided by its transients (rising data edge, 5 ps maximum step, deck loading included, all three criteria).
@@ -38,16 +49,18 @@ The figures below are the wall time of one `slipcq point` run, pinned to one cor
 
 ## 5 Main job
 
-The main job's records of the refined grid were made in two parts on 6 workers of an 8-core machine that other runs shared. The first part ran the 8 by 8 constraint grid, and the second (`slipcq characterize --resume`) ran only the 34 constraint jobs per cell that the added 1.8852 ns index brought, keeping the stored records of the rest. The libraries and reports were then written from the stored records with `--reuse`. The README's first command, which makes all of it in one pass, was not run end to end in this form.
+The records of this build were made in parts on an 8-core machine whose cores were shared by all of them and by the project's other work, so the wall times below are those of shared runs. The three earlier flip-flops kept their constraint, clock-to-Q and capacitance records, rebuilt from the committed libraries and reports by `tools/carry_records.py`, and only their clear and preset jobs ran. The libraries and reports were then written from the stored records with `--reuse`. The README's first command, which makes all of it in one pass, was not run end to end.
 
-| Cell              | Jobs (constraint, delay, capacitance) | 8 by 8 grid (s) | Added 1.8852 ns index (s) | Sum (s) |
-|-------------------|----------------------------------------|-----------------|---------------------------|---------|
-| `sg13g2_dfrbp_1`  | 162, 126, 3                            | 1710            | 515                       | 2225    |
-| `sg13g2_dfrbp_2`  | 162, 126, 3                            | 1376            | 501                       | 1877    |
-| `sg13g2_dfrbpq_1` | 162, 63, 3                             | 1486            | 451                       | 1937    |
-| All three         |                                        | 4572            | 1467                      | 6039    |
+| Cell              | Jobs run (constraint, delay, capacitance, clear and preset) | Workers | Wall time (s) |
+|-------------------|--------------------------------------------------------------|---------|---------------|
+| `sg13g2_dfrbp_1`  | 0, 0, 0, 126                                                 | 2       | 2830 and 1167 (two parts, see below) |
+| `sg13g2_dfrbp_2`  | 0, 0, 0, 126                                                 | 2       | 1810          |
+| `sg13g2_dfrbpq_1` | 0, 0, 0, 63                                                  | 2       | 466           |
+| `sg13g2_sdfbbp_1` | 288, 126, 6, 0                                               | 6       | 8810          |
+| `sg13g2_sdfbbp_1` | 0, 0, 0, 126 (SET_B)                                         | 2       | 2359          |
+| `sg13g2_sdfbbp_1` | 0, 0, 0, 126 (RESET_B)                                       | 6       | 516           |
 
-The sg13g2_dfrbp_1 grid of 8 by 8 was run in the previous build with the same benches. A delay job of the Q-only cell runs each output edge once, because there is no other output whose load could slow it. The per-arc record (`tests/gates/arc_record.py record`, 44 arcs of the two libraries at 3 unseen points each, 18 constraint points and 9 delay points) took 193 s on 8 workers. The sample grid (109 jobs) took 335 s on 6 workers in the previous build and was not rerun, because its cell and benches did not change.
+sg13g2_dfrbp_1's clear and preset jobs ran in two parts: 57 points ran all four side states at all three loads of the other output (twelve runs), and the remaining 69 the six-run form above. On both earlier two-output cells the written slew is the one of the slowest-delay state, while the scan cell's is the largest of all six runs (design review row 42). The per-arc record (`tests/gates/arc_record.py record`) ran on 8 workers; its time is given in the closing note of the issue. The sample grid was characterized again with the new code on one worker, for lib/sample.
 
 ## 6 CI
 
