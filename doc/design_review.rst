@@ -339,7 +339,11 @@ row.
        constraint tables at the indices of the 9-point axis that it leaves
        out (0.1293, 0.3505 and 1.8852 ns on the diagonal), where its merged
        intervals would hide an interpolation error (third review, finding
-       1). A table that misses is left out and listed.
+       1). A table that misses is left out and listed. Five of the scan
+       cell's 32 constraint tables missed, at 0.3505 or 1.8852 ns (SCE
+       setup rise and fall, SCE glitch hold fall, SCD pushout hold rise),
+       and stand in signoff/pending with their errors until the axis gains
+       those indices.
      - arc_record.py omitted_points tests, and the scan cell's record rows.
    * - 36
      - SCE's output polarity depends on D and SCD, and "the later setup"
@@ -414,10 +418,14 @@ row.
      - The state of a clear or preset point was chosen by delay, so a larger
        slew of another state was thrown away (third review, finding 8).
      - low
-     - The written slew is the largest of every run of the point. The
-       earlier cells' clear and preset points run before this fix keep the
-       slew of the slowest-delay state (see the closing note of the issue).
-     - The scan cell's clear and preset records.
+     - The written slew is the largest of every run of the point. Most of
+       the earlier cells' clear and preset points were run before this fix
+       and keep the slew of the slowest-delay state. On sg13g2_dfrbp_1 that
+       mix made RESET_B to Q_N's rise_transition miss its unseen-point bound
+       (+15.1 % at 1 fF, where CLK low gives 35.5 ps and CLK high 24.8 ps),
+       so that group is left out and pending until the earlier cells' clear
+       and preset jobs run again.
+     - The scan cell's clear and preset records; the per-arc record.
    * - 43
      - A clear or preset point ran four side states at each of three other
        loads, twelve runs at the fine delay step, which did not fit the run

@@ -206,6 +206,27 @@ Built build_library(const liberty::Header& header, const std::string& name,
             return table;
         };
 
+        // Delay and slew tables of one output edge. OpenSTA reads a delay
+        // table only with its slew table, so a pair goes out together when
+        // either missed its unseen-point bound.
+        auto delay_pair = [&](const std::string& edge, JobKind kind, const std::string& output,
+                              const std::string& related, const std::string& timing_type, std::string& why) {
+            std::vector<std::pair<std::string, liberty::Table>> pair;
+            const std::string names[] = {"cell_" + edge, edge + "_transition"};
+            bool out[2];
+            for (int k = 0; k < 2; ++k) {
+                pair.emplace_back(names[k], delay_table(names[k], kind, output, related, why));
+                out[k] = missed(output, related, timing_type, names[k], "delay") != nullptr;
+            }
+            for (int k = 0; k < 2; ++k)
+                if (out[1 - k] && !out[k])
+                    built.omitted.push_back({cell.cell.name + "/" + output + "/" + related + "/" + timing_type + "/" +
+                                                 names[k],
+                                             "delay left out with " + names[1 - k] + ", which missed its bound"});
+            if (out[0] || out[1]) pair.clear();
+            return pair;
+        };
+
         liberty::CellModel model;
         model.name = cell.cell.name;
         model.area = cell.cell.area;
@@ -302,11 +323,10 @@ Built build_library(const liberty::Header& header, const std::string& name,
                 timing.timing_type = "rising_edge";
                 timing.timing_sense = "non_unate";
                 std::string why;
-                for (const char* table_name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
-                    auto table = delay_table(table_name, JobKind::delay, pin.name, "", why);
-                    if (!missed(pin.name, cell.cell.clock, "rising_edge", table_name, "delay"))
+                for (const std::string edge : {"rise", "fall"})
+                    for (auto& [table_name, table] :
+                         delay_pair(edge, JobKind::delay, pin.name, cell.cell.clock, "rising_edge", why))
                         timing.tables.emplace_back(table_name, table);
-                }
                 if (!why.empty())
                     built.omitted.push_back({cell.cell.name + "/" + pin.name + "/rising_edge", why});
                 else if (!timing.tables.empty())
@@ -322,11 +342,9 @@ Built build_library(const liberty::Header& header, const std::string& name,
                     timing.timing_sense = arc.timing_sense;
                     std::string edge = arc.output_rises ? "rise" : "fall";
                     std::string why;
-                    for (const std::string& table_name : {"cell_" + edge, edge + "_transition"}) {
-                        auto table = delay_table(table_name, JobKind::async, pin.name, arc.pin, why);
-                        if (!missed(pin.name, arc.pin, arc.timing_type, table_name, "delay"))
-                            timing.tables.emplace_back(table_name, table);
-                    }
+                    for (auto& [table_name, table] :
+                         delay_pair(edge, JobKind::async, pin.name, arc.pin, arc.timing_type, why))
+                        timing.tables.emplace_back(table_name, table);
                     std::string item = cell.cell.name + "/" + pin.name + "/" + arc.pin + "/" + arc.timing_type;
                     if (!cell.grid.async_arcs)
                         built.omitted.push_back({item, "not on this grid"});

@@ -774,11 +774,24 @@ TEST(LibraryAsync, MissedOrMissingTablesAreLeftOut) {
     const std::string arc = "sg13g2_sdfbbp_1/Q_N/SET_B/clear/fall_transition";
     Built built = build_library(header, "nokit_built", notes_criteria(), {cell}, constraint_template,
                                 delay_template, {{arc + " delay", "unseen-point error 5.3 % over its bound"}});
-    const auto* timing = find_related(built, "Q_N", "SET_B");
-    ASSERT_NE(timing, nullptr);
-    EXPECT_EQ(timing->tables.size(), 1u);
+    // A slew table goes out with its delay table, because OpenSTA reads
+    // one only with the other
+    EXPECT_EQ(find_related(built, "Q_N", "SET_B"), nullptr);
     ASSERT_NE(find_omission(built, arc), nullptr) << omission_list(built);
+    const auto* partner = find_omission(built, "sg13g2_sdfbbp_1/Q_N/SET_B/clear/cell_fall");
+    ASSERT_NE(partner, nullptr) << omission_list(built);
+    EXPECT_NE(partner->reason.find("with fall_transition"), std::string::npos) << partner->reason;
     EXPECT_NE(find_related(built, "Q_N", "RESET_B"), nullptr);
+
+    // The same holds for a clock-to-output pair, and the other edge stays
+    built = build_library(header, "nokit_built", notes_criteria(), {cell}, constraint_template, delay_template,
+                          {{"sg13g2_sdfbbp_1/Q/CLK/rising_edge/cell_fall delay", "miss"}});
+    const auto* clock_to_q = find_related(built, "Q", "CLK");
+    ASSERT_NE(clock_to_q, nullptr);
+    ASSERT_EQ(clock_to_q->tables.size(), 2u);
+    EXPECT_EQ(clock_to_q->tables[0].first, "cell_rise");
+    EXPECT_EQ(clock_to_q->tables[1].first, "rise_transition");
+    EXPECT_NE(find_omission(built, "sg13g2_sdfbbp_1/Q/CLK/rising_edge/fall_transition"), nullptr);
 
     cell.records.erase(Job{JobKind::async, "Q", Edge::rise, cell.grid.delay_slew[1], cell.grid.delay_load[1], "RESET_B"}.key());
     built = build(header, cell);

@@ -45,7 +45,7 @@ The outputs listed below are committed. Each report names the run that made it.
 |----------------------------|-----------------------------------------------------------------------|
 | `lib/typ/`                 | notes and pushout libraries on the refined grids (main job), and `arc_record.tsv`, the worst unseen-point error of every written arc |
 | `lib/sample/`              | both libraries on the CI sample grid (main job), a CI artifact on a 2 by 2 constraint sub-grid and not a library for timing |
-| `reports/typ/`             | per-point criteria, three-way comparison with histograms, kit comparison, data tables, sign-off, budget |
+| `reports/typ/`             | per-point criteria of every constrained state, three-way comparison with histograms, kit comparison of the delays and of the clear and preset arcs (`<cell>.async.csv`), data tables, sign-off, budget |
 | `doc/design_review.rst`    | design review table                                                   |
 
 ## 3 Use
