@@ -9,11 +9,11 @@ given only the requirements and the plan. Rows 23 to 26 are the cases of the
 second review of the plan, taken with the pushout criterion, and row 27 was
 found while the pushout library was signed off. Rows 28 to 31 are findings
 12 to 15 of that review, taken with sg13g2_dfrbp_2 and sg13g2_dfrbpq_1, and
-rows 32 and 33 were found while those cells were added. Rows 34 to 43 come
+rows 32 and 33 were found while those cells were added. Rows 34 to 44 come
 with the scan flip-flop and the clear and preset arcs: row 34 is finding 11
 of the second review, rows 35, 36 and 38 to 42 are findings of a review of this
-work by a reviewer given only the requirements and the plan, and rows 37 and
-43 were found while the build ran. Rows 23, 31 and 33 were updated. Each was
+work by a reviewer given only the requirements and the plan, and rows 37, 43
+and 44 were found while the build ran. Rows 23, 31 and 33 were updated. Each was
 checked against the plan and the code, and by the shortest run named in its
 row.
 
@@ -418,14 +418,15 @@ row.
      - The state of a clear or preset point was chosen by delay, so a larger
        slew of another state was thrown away (third review, finding 8).
      - low
-     - The written slew is the largest of every run of the point. Most of
-       the earlier cells' clear and preset points were run before this fix
-       and keep the slew of the slowest-delay state. On sg13g2_dfrbp_1 that
-       mix made RESET_B to Q_N's rise_transition miss its unseen-point bound
-       (+15.1 % at 1 fF, where CLK low gives 35.5 ps and CLK high 24.8 ps),
-       so that group is left out and pending until the earlier cells' clear
-       and preset jobs run again.
-     - The scan cell's clear and preset records; the per-arc record.
+     - The written slew is the largest of every run of the point. The first
+       records of sg13g2_dfrbp_1 mixed both forms, and RESET_B to Q_N's
+       rise_transition then missed its unseen-point bound (+15.1 % at 1 fF,
+       where CLK low gives 35.5 ps and CLK high 24.8 ps). Its 126 clear and
+       preset points were run again with the fix and pass (+1.4 % worst).
+       sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 keep the slew of the slowest-delay
+       state, which passed its record, and stand in signoff/pending until
+       they are run again.
+     - The per-arc record of the clear and preset arcs.
    * - 43
      - A clear or preset point ran four side states at each of three other
        loads, twelve runs at the fine delay step, which did not fit the run
@@ -435,3 +436,15 @@ row.
        load, and only that state is run at the other two loads (six runs).
      - The records' slowest_state field, and sign-off's arcs check of the
        clear and preset tables.
+   * - 44
+     - A table that the per-arc record leaves out (SCE's setup_rising
+       rise_constraint of the scan cell) made OpenSTA find no check at CI's
+       fixed point and the second simulation find no written value, so both
+       steps failed on a correct build.
+     - high
+     - The unseen step and the second simulation read which tables each
+       library writes. A left-out table whose pending row names it is
+       printed as listed, while its direct searches still run; one without a
+       row fails. The SCE setup of the second simulation is listed this way,
+       because both of its rising tables are left out.
+     - LeftOutTableTest of test_unseen.py, the LISTED lines of both steps.

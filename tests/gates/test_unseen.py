@@ -168,6 +168,57 @@ def library_values(notes=None, pushout=None):
 # ----------------------------------------------------------------------------
 # Bounds
 # ----------------------------------------------------------------------------
+class LeftOutTableTest(unittest.TestCase):
+    """A constraint table that a library leaves out is judged by its
+    pending row, and fails without one."""
+
+    CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "arc_record"
+
+    def cell(self):
+        return unseen.read_cell("case_sdff", self.CASES / "cells")
+
+    def test_written_checks_of_a_library(self):
+        cell = self.cell()
+        self.assertEqual(unseen.written_checks(self.CASES / "case_scan_notes.lib", cell, "SCE"),
+                         {"setup_rise", "setup_fall", "hold_rise", "hold_fall"})
+        with tempfile.TemporaryDirectory() as folder:
+            text = (self.CASES / "case_scan_notes.lib").read_text()
+            start = text.index("    pin (SCE) {")
+            table = text.index("        rise_constraint", start)
+            end = text.index("        fall_constraint", table)
+            path = Path(folder) / "left_out.lib"
+            path.write_text(text[:table] + text[end:])
+            self.assertEqual(unseen.written_checks(path, cell, "SCE"),
+                             {"setup_fall", "hold_rise", "hold_fall"})
+            with self.assertRaises(unseen.GateError):
+                unseen.written_checks(Path(folder) / "absent.lib", cell, "SCE")
+
+    def test_pending_row_by_table_and_criterion(self):
+        cell = self.cell()
+        key = "slipcq:arc:case_sdff/SCE/CLK/setup_rising/rise_constraint/pushout"
+        pending = {key: "left out: unseen-point error -8.6 ps"}
+        self.assertEqual(unseen.left_out_reason(pending, cell, "SCE", "setup_rise", "rise", "pushout_setup"),
+                         pending[key])
+        self.assertIsNone(unseen.left_out_reason(pending, cell, "SCE", "setup_rise", "rise", "min_dq"))
+        self.assertIsNone(unseen.left_out_reason(pending, cell, "SCE", "setup_fall", "fall", "pushout_setup"))
+        self.assertIsNone(unseen.left_out_reason(pending, cell, "SCD", "setup_rise", "rise", "pushout_setup"))
+
+    def test_listed_figure_neither_passes_nor_fails_but_a_problem_fails(self):
+        listed = unseen.Figure("min_dq", "setup_rise", "case_sdff/SCE:0.04,0.04", direct=D("216.6"),
+                               listed="left out")
+        broken = unseen.Figure("min_dq", "setup_fall", "case_sdff/SCE:0.04,0.04", listed="left out",
+                               problem="slipcq exit 1")
+        good = unseen.Figure("glitch", "hold_rise", "case_sdff/SCE:0.04,0.04", direct=D("-104.7"),
+                             sta=D("-103.0"))
+        out = io.StringIO()
+        self.assertEqual(unseen.report([listed, broken, good], out), (1, 1))
+        text = out.getvalue()
+        self.assertIn("LISTED setup_rise", text)
+        self.assertIn("FAIL setup_fall", text)
+        self.assertIn("1 listed as left out", text)
+        self.assertTrue(text.rstrip().endswith("1 passed, 1 failed"))
+
+
 class ConstraintBoundTest(unittest.TestCase):
     def test_error_at_bound_passes(self):
         for criterion in CONSTRAINT_CRITERIA:

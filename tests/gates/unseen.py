@@ -25,6 +25,7 @@ QUERY_CONSTRAINTS = ROOT / "sta" / "query_constraints.tcl"
 QUERY_DELAYS      = ROOT / "sta" / "query_delays.tcl"
 CORNER            = ROOT / "corners" / "typ.toml"
 CELLS             = ROOT / "cells"
+PENDING           = ROOT / "signoff" / "pending"
 
 # ----------------------------------------------------------------------------
 # Pass limits
@@ -541,7 +542,7 @@ class Figure:
     value, fails."""
 
     def __init__(self, criterion, name, point, direct=None, sta=None, problem=None,
-                 detail=None):
+                 detail=None, listed=None):
         self.criterion = criterion
         self.name = name
         self.point = point
@@ -549,6 +550,7 @@ class Figure:
         self.sta = sta
         self.problem = problem
         self.detail = detail
+        self.listed = listed
 
 
 class Verdict:
@@ -619,13 +621,19 @@ def worst_line(criterion, unit, judged):
 
 def report(figures, out=None):
     out = out or sys.stdout
-    judged = [(figure, judge(figure)) for figure in figures]
+    listed = [figure for figure in figures if figure.listed and not figure.problem]
+    judged = [(figure, judge(figure)) for figure in figures if figure not in listed]
     for figure, verdict in judged:
         print(result_line(figure, verdict), file=out)
+    for figure in listed:
+        print(f"LISTED {figure.name} {figure.point} {shown(figure.direct)} "
+              f"(left out of the library: {figure.listed})", file=out)
     for criterion, unit in CRITERIA:
         print(worst_line(criterion, unit, judged), file=out)
     passed = sum(1 for _, verdict in judged if verdict.passed)
     failed = len(judged) - passed
+    if listed:
+        print(f"{len(listed)} listed as left out, each with its pending row", file=out)
     print(f"{passed} passed, {failed} failed", file=out)
     return passed, failed
 
@@ -658,6 +666,8 @@ def run(command, log_base, time_limit, env=None):
 
 
 def sta_constraints(liberty, cell, pin, points, work, log_name, checks=CHECK_NAMES):
+    if not checks:
+        return [{} for _ in points]
     env = sta_environment(liberty, cell.name, cell.clock, [point.slews() for point in points],
                           STA_DATA_PIN=pin, STA_CHECKS=" ".join(checks))
     result = run(["sta", "-no_init", "-no_splash", "-exit", QUERY_CONSTRAINTS],
@@ -791,7 +801,41 @@ def larger_of(results, search):
     return max(value for _, value in found), detail, None
 
 
-def constraint_figures(points, direct_runs, sta_values):
+def written_checks(liberty, cell, pin):
+    """OpenSTA check names (setup_rise, ...) whose constraint table the
+    library writes for the pin, read with the per-arc record's parser."""
+    import arc_record  # the record imports this module
+    source = str(liberty)
+    top = arc_record.parse_liberty(read_text(Path(liberty), "library"), source)
+    found = set()
+    for group in top.children("cell"):
+        if group.args[:1] != [cell.name]:
+            continue
+        for pin_group in group.children("pin"):
+            if pin_group.args[:1] != [pin]:
+                continue
+            for timing in pin_group.children("timing"):
+                related = (timing.attribute("related_pin", source) or "").strip('"')
+                kind = {"setup_rising": "setup", "hold_rising": "hold"}.get(
+                    timing.attribute("timing_type", source))
+                if related != cell.clock or not kind:
+                    continue
+                for edge in ("rise", "fall"):
+                    if timing.children(f"{edge}_constraint"):
+                        found.add(f"{kind}_{edge}")
+    return found
+
+
+def left_out_reason(pending, cell, pin, check, edge, criterion):
+    """The pending reason of a constraint table that the library leaves out,
+    or None where no row names it."""
+    kind, table = check.split("_")[0], f"{edge}_constraint"
+    timing_type = "setup_rising" if kind == "setup" else "hold_rising"
+    name = "pushout" if criterion.startswith("pushout") else criterion
+    return pending.get(f"slipcq:arc:{cell.name}/{pin}/{cell.clock}/{timing_type}/{table}/{name}")
+
+
+def constraint_figures(points, direct_runs, sta_values, written=None, pending=None, cells=None):
     """Figures of every search at every point. direct_runs holds, per point,
     one (label, run) pair per state, and sta_values, per library, one
     (values, problem) pair per point."""
@@ -801,11 +845,23 @@ def constraint_figures(points, direct_runs, sta_values):
         for search, criterion, check, library in SEARCHES:
             figure = Figure(criterion, f"{search}_{point.edge}", point.label())
             figure.direct, figure.detail, figure.problem = larger_of(results, search)
+            name = f"{check}_{point.edge}"
+            if written is not None and name not in written[library][(point.cell, point.pin)]:
+                # A table left out of the library is judged by its pending
+                # row, while its searches still run
+                reason = left_out_reason(pending, cells[point.cell], point.pin, name, point.edge, criterion)
+                if reason is None:
+                    figure.problem = figure.problem or (f"{library} library leaves out {point.pin} {name} "
+                                                        "and no pending row names it")
+                else:
+                    figure.listed = reason
+                figures.append(figure)
+                continue
             values, sta_problem = sta_values[library][index]
             if sta_problem:
                 figure.problem = figure.problem or f"{library} library: {sta_problem}"
             else:
-                figure.sta = values[f"{check}_{point.edge}"]
+                figure.sta = values[name]
             figures.append(figure)
     return figures
 
@@ -872,6 +928,8 @@ def arguments(argv):
                         help="slipcq runs at a time")
     parser.add_argument("--constraint-cases", default=CONSTRAINT_CASES)
     parser.add_argument("--delay-cases", default=DELAY_CASES)
+    parser.add_argument("--pending", default=PENDING,
+                        help="pending list whose rows name the tables a library leaves out")
     return parser.parse_args(argv)
 
 
@@ -915,11 +973,24 @@ def gate(options, out=None):
     constraint_points, delay_points, cells, libraries, slipcq, work = prepare(options)
 
     # Delays come from the notes library only, since both carry the same tables
+    import arc_record  # the record imports this module
+    pending = arc_record.read_pending(options.pending)
+    written = {library: {} for library in LIBRARIES}
+    for library in LIBRARIES:
+        for (name, pin) in pin_points(constraint_points):
+            try:
+                written[library][(name, pin)] = written_checks(libraries[library], cells[name], pin)
+            except GateError:
+                # An unreadable library is queried in full, so its figures
+                # fail on OpenSTA's own complaint
+                written[library][(name, pin)] = set(CHECK_NAMES)
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
         sta_constraint_runs = {
             library: {(name, pin): pool.submit(sta_constraints, libraries[library], cells[name],
                                                pin, mine, work,
-                                               f"sta_constraints_{library}_{name}_{pin}")
+                                               f"sta_constraints_{library}_{name}_{pin}",
+                                               tuple(check for check in CHECK_NAMES
+                                                     if check in written[library][(name, pin)]))
                       for (name, pin), mine in pin_points(constraint_points).items()}
             for library in LIBRARIES}
         sta_delay_runs = {(name, pin): pool.submit(sta_delays, libraries["notes"], cells[name],
@@ -939,7 +1010,8 @@ def gate(options, out=None):
 
         sta_constraint_values = {library: per_point(constraint_points, runs)
                                  for library, runs in sta_constraint_runs.items()}
-        figures = (constraint_figures(constraint_points, point_runs, sta_constraint_values)
+        figures = (constraint_figures(constraint_points, point_runs, sta_constraint_values,
+                                      written, pending, cells)
                    + delay_figures(delay_points, cells, delay_runs,
                                    per_point(delay_points, sta_delay_runs)))
 

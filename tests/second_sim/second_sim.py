@@ -661,13 +661,15 @@ def settle(samples, rail, start, end, edge_time, limit_v=GLITCH_SHARE * VDD, ent
 # Comparisons
 # ----------------------------------------------------------------------------
 class Result:
-    def __init__(self, name, passed, detail):
+    def __init__(self, name, passed, detail, listed=False):
         self.name = name
         self.passed = passed
         self.detail = detail
+        self.listed = listed
 
     def line(self):
-        return f"{'PASS' if self.passed else 'FAIL'} {self.name} {self.detail}"
+        word = "LISTED" if self.listed else "PASS" if self.passed else "FAIL"
+        return f"{word} {self.name} {self.detail}"
 
 
 def flag_note(flagged):
@@ -1853,11 +1855,44 @@ LIBRARY_KINDS = ("notes", "pushout")
 
 # Criterion of each check, with the library and the timing group that write
 # it, and the offset step by which its decks tell one value from another
+# Criterion of each written check, as the pending list names it
+PENDING_CRITERION = {"min_dq": "min_dq", "pushout_setup": "pushout", "hold": "glitch"}
+
 WRITTEN = {
     "min_dq":        ("notes",   "setup_rising", NEIGHBOUR_PS),
     "pushout_setup": ("pushout", "setup_rising", BACK_PS),
     "hold":          ("notes",   "hold_rising",  BACK_PS),
 }
+
+
+class TableLeftOut(Exception):
+    """A constraint table that a written library does not hold"""
+
+    def __init__(self, arc, message):
+        super().__init__(message)
+        self.arc = arc
+
+
+class Listed(Exception):
+    """A check whose table the library leaves out, with its pending row"""
+
+
+def read_pending(path):
+    """Keys and reasons of the pending list; a garbled row fails."""
+    rows = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValuesError(f"cannot read pending list {path}: {error.strerror}")
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        parts = stripped.split(None, 1)
+        if len(parts) != 2:
+            raise ValuesError(f"{path}:{number}: not 'KEY reason'")
+        rows[parts[0]] = parts[1]
+    return rows
 
 
 def closing_brace(text, start):
@@ -1956,10 +1991,16 @@ class Library:
         timings = [body for _, body in child_groups(pins[0], "timing")
                    if attribute(body, "timing_type") == timing_type and
                    attribute(body, "related_pin") == clock]
+        table_name = f"{edge}_constraint"
+        if not timings:
+            raise TableLeftOut(f"{cell}/{pin}/{clock}/{timing_type}/{table_name}",
+                               f"{where}: no group related to {clock}")
         if len(timings) != 1:
             raise FigureError(f"{where}: {len(timings)} groups related to {clock}, one is needed")
-        table_name = f"{edge}_constraint"
         tables = child_groups(timings[0], table_name)
+        if not tables:
+            raise TableLeftOut(f"{cell}/{pin}/{clock}/{timing_type}/{table_name}",
+                               f"{where}: no {table_name} table")
         if len(tables) != 1:
             raise FigureError(f"{where}: {len(tables)} {table_name} tables, one is needed")
         template, table = tables[0]
@@ -2339,6 +2380,11 @@ class WrittenItem:
             name = f"{self.prefix}{check}.{case.request['edge']}"
             try:
                 written = self.written[check]
+                if isinstance(written, Listed):
+                    result = Result(name, False, str(written), listed=True)
+                    say(result.line())
+                    results.append(result)
+                    continue
                 if isinstance(written, Exception):
                     raise written
                 result = work[check](written)
@@ -2412,7 +2458,7 @@ def case_runner(work, pdk_root, ngspice, cell_path):
     return runner
 
 
-def written_item(case, libraries, args):
+def written_item(case, libraries, args, pending):
     """The runners and library values of a written constraint case. Its
     states must be exactly the pin's states in the cell description."""
     netlist = kit_netlist(args.pdk_root)
@@ -2443,6 +2489,11 @@ def written_item(case, libraries, args):
                                                   request["clock_slew_ns"], description.clock)
                             for edge in (request["edge"], opposite(request["edge"])))
             written[check] = usable_point(value, other, step_ps)
+        except TableLeftOut as error:
+            # A table left out of the library stands in the pending list
+            # with its error, and then there is no written value to check
+            reason = pending.get(f"slipcq:arc:{error.arc}/{PENDING_CRITERION[check]}")
+            written[check] = Listed(f"{error.arc}, {reason}") if reason else error
         except FigureError as error:
             written[check] = error
     return WrittenItem(case, runners, written)
@@ -2485,6 +2536,8 @@ def main(argv=None):
     parser.add_argument("--liberty", help="written notes library, for written constraints")
     parser.add_argument("--pushout-liberty", help="written pushout library, for written "
                                                   "constraints")
+    parser.add_argument("--pending", default=ROOT / "signoff" / "pending",
+                        help="pending list whose rows name the tables a library leaves out")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--jobs", type=int, default=4)
@@ -2556,9 +2609,10 @@ def main(argv=None):
         except FigureError as error:
             libraries[kind] = error
     written_items = []
+    pending = read_pending(args.pending) if cases.written else {}
     for case in cases.written if args.pdk_root else ():
         try:
-            written_items.append(written_item(case, libraries, args))
+            written_items.append(written_item(case, libraries, args, pending))
         except (SimError, BenchError, OSError) as error:
             fail(f"setup.{case.tag}", f"error: {error}")
 
@@ -2746,10 +2800,13 @@ def main(argv=None):
             f"slew {case.slew:g} ns, load {case.load:g} pF")
         results += item.checks_of(say)
 
+    listed = sum(1 for result in results if result.listed)
     passed = sum(1 for result in results if result.passed)
-    failed = len(results) - passed
+    failed = len(results) - passed - listed
     if not results:
         failed = 1
+    if listed:
+        print(f"{listed} listed as left out, each with its pending row")
     print(f"{passed} passed, {failed} failed")
     return 0 if failed == 0 else 1
 

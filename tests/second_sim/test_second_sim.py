@@ -1912,6 +1912,44 @@ class LibraryTest(unittest.TestCase):
             ss.Library("/nonexistent/slipcq_sg13g2_typ_1p20V_25C_notes.lib", "notes")
 
 
+class LeftOutTableTest(unittest.TestCase):
+    """A table or group that the library leaves out is told apart from a
+    garbled one, so that its pending row can list it."""
+
+    def library(self, tables):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "library.lib"
+            path.write_text(library_text("notes", tables))
+            return ss.Library(path, "notes")
+
+    def test_missing_table_and_missing_group_are_left_out(self):
+        library = self.library({"SCE": {"setup_rising": {"fall": 36.0}}})
+        with self.assertRaises(ss.TableLeftOut) as caught:
+            library.constraint_ps("sg13g2_sdfbbp_1", "SCE", "setup_rising", "rise", 0.0186, 0.0186)
+        self.assertEqual(caught.exception.arc, "sg13g2_sdfbbp_1/SCE/CLK/setup_rising/rise_constraint")
+        with self.assertRaises(ss.TableLeftOut) as caught:
+            library.constraint_ps("sg13g2_sdfbbp_1", "SCE", "hold_rising", "fall", 0.0186, 0.0186)
+        self.assertEqual(caught.exception.arc, "sg13g2_sdfbbp_1/SCE/CLK/hold_rising/fall_constraint")
+        self.assertAlmostEqual(library.constraint_ps("sg13g2_sdfbbp_1", "SCE", "setup_rising", "fall",
+                                                     0.0186, 0.0186), 36.0, places=6)
+
+    def test_pending_list_read_and_garbled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "pending"
+            path.write_text("# open items\nslipcq:arc:c/SCE/CLK/setup_rising/rise_constraint/min_dq  left out\n")
+            self.assertEqual(ss.read_pending(path),
+                             {"slipcq:arc:c/SCE/CLK/setup_rising/rise_constraint/min_dq": "left out"})
+            path.write_text("slipcq:arc:c/SCE\n")
+            with self.assertRaises(ss.ValuesError):
+                ss.read_pending(path)
+            with self.assertRaises(ss.ValuesError):
+                ss.read_pending(Path(folder) / "absent")
+
+    def test_listed_result_is_neither_passed_nor_failed(self):
+        result = ss.Result("sg13g2_sdfbbp_1.SCE.min_dq.rise", False, "left out", listed=True)
+        self.assertTrue(result.line().startswith("LISTED "))
+
+
 # ----------------------------------------------------------------------------
 # Written constraints
 # ----------------------------------------------------------------------------

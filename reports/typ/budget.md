@@ -60,7 +60,7 @@ The records of this build were made in parts on an 8-core machine whose cores we
 | `sg13g2_sdfbbp_1` | 0, 0, 0, 126 (SET_B)                                         | 2       | 2359          |
 | `sg13g2_sdfbbp_1` | 0, 0, 0, 126 (RESET_B)                                       | 6       | 516           |
 
-sg13g2_dfrbp_1's clear and preset jobs ran in two parts: 57 points ran all four side states at all three loads of the other output (twelve runs), and the remaining 69 the six-run form above. On both earlier two-output cells the written slew is the one of the slowest-delay state, while the scan cell's is the largest of all six runs (design review row 42). The per-arc record (`tests/gates/arc_record.py record`) ran on 8 workers; its time is given in the closing note of the issue. The sample grid was characterized again with the new code on one worker, for lib/sample.
+sg13g2_dfrbp_1's clear and preset jobs first ran in two parts (57 points with all four side states at all three loads of the other output, and 69 in the six-run form with the slew of the slowest-delay state). Because that mix made one slew table miss its unseen-point bound, all 126 were run again in the final six-run form on 8 workers, in 363 s, and its per-arc record rows were made again (20 arcs, 180 s on 6 workers). On sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 the written slew is that of the slowest-delay state, while on sg13g2_dfrbp_1 and the scan cell it is the largest of all runs of the point (design review row 42). The per-arc record (`tests/gates/arc_record.py record`) ran on 8 workers; its time is given in the closing note of the issue. The sample grid was characterized again with the new code on one worker, for lib/sample.
 
 ## 6 CI
 
