@@ -1865,7 +1865,7 @@ WRITTEN = {
 }
 
 
-class TableLeftOut(Exception):
+class TableLeftOut(FigureError):
     """A constraint table that a written library does not hold"""
 
     def __init__(self, arc, message):
