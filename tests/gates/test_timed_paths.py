@@ -148,6 +148,19 @@ def typed_by_pin(text):
 
 
 # ----------------------------------------------------------------------------
+# Run folder
+# ----------------------------------------------------------------------------
+class SpiceinitTest(unittest.TestCase):
+    def test_copy_asks_for_one_thread(self):
+        with tempfile.TemporaryDirectory() as folder:
+            kit = Path(folder) / "kit.spiceinit"
+            kit.write_text("osdi 'psp103.osdi'")
+            timed_paths.copy_spiceinit(kit, Path(folder))
+            self.assertEqual((Path(folder) / ".spiceinit").read_text().splitlines(),
+                             ["osdi 'psp103.osdi'", "set num_threads=1"])
+
+
+# ----------------------------------------------------------------------------
 # Bound
 # ----------------------------------------------------------------------------
 class BoundTest(unittest.TestCase):

@@ -65,6 +65,7 @@ FANOUT          = 4
 MODELS      = ".lib cornerMOSlv.lib mos_tt"
 NETLIST     = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICEINIT   = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+ONE_THREAD  = "\nset num_threads=1\n"
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 VDD         = 1.2      # V
 TEMP        = 25       # C
@@ -1238,6 +1239,14 @@ def run_sta(sta, liberty, cases, work, buffer_liberty=None):
     return parse_sta(done.stdout, cases)
 
 
+def copy_spiceinit(spiceinit, work):
+    """The kit's spiceinit in the run folder, asking for one thread, because
+    ngspice sets its own OpenMP thread count when it loads a circuit"""
+    shutil.copyfile(spiceinit, work / ".spiceinit")
+    with open(work / ".spiceinit", "a") as handle:
+        handle.write(ONE_THREAD)
+
+
 def run_spice(ngspice, pdk_root, template, case, edge, work, tag):
     text, bench = deck(template, pdk_root, case, edge)
     deck_path = work / f"{tag}.sp"
@@ -1347,7 +1356,7 @@ def prepare(options):
     buffer_liberty = None
     try:
         work.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(spiceinit, work / ".spiceinit")
+        copy_spiceinit(spiceinit, work)
         if buffers:
             buffer_liberty = Path(tempfile.mkdtemp(prefix="slipcq_kit_")) / "kit_buffers.lib"
             buffer_liberty.write_text(cell_library(kit_text, buffers))

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import concurrent.futures
+import functools
 import os
 import re
 import shutil
@@ -801,12 +802,18 @@ def larger_of(results, search):
     return max(value for _, value in found), detail, None
 
 
+@functools.lru_cache(maxsize=4)
+def parsed_library(text, source):
+    import arc_record  # the record imports this module
+    return arc_record.parse_liberty(text, source)
+
+
 def written_checks(liberty, cell, pin):
     """OpenSTA check names (setup_rise, ...) whose constraint table the
-    library writes for the pin, read with the per-arc record's parser."""
-    import arc_record  # the record imports this module
+    library writes for the pin, read with the per-arc record's parser.
+    Every pin of a run asks again, so each text is parsed once."""
     source = str(liberty)
-    top = arc_record.parse_liberty(read_text(Path(liberty), "library"), source)
+    top = parsed_library(read_text(Path(liberty), "library"), source)
     found = set()
     for group in top.children("cell"):
         if group.args[:1] != [cell.name]:

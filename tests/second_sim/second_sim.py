@@ -25,6 +25,12 @@ TEMP         = 25         # C
 MODELS       = ".lib cornerMOSlv.lib mos_tt"
 NETLIST      = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICEINIT    = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+# ngspice sets its OpenMP thread count when it loads a circuit, whatever
+# OMP_NUM_THREADS says. Two runs of two threads each on two cores took 15
+# times as long as two runs of one thread, so each run folder's copy of the
+# spiceinit asks for one.
+ONE_THREAD   = "\nset num_threads=1\n"
 LOAD_FF      = 23.4       # fF on Q and Q_N
 SLEW_SPAN    = 0.6        # 20-80 % share of a straight ramp
 FAST_SLEW_NS = 0.0186     # ns, preparatory clock edges
@@ -1112,6 +1118,8 @@ class Runner:
             raise SimError(f"ngspice not found ({self.ngspice})")
         self.work.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(spiceinit, self.work / ".spiceinit")
+        with open(self.work / ".spiceinit", "a") as handle:
+            handle.write(ONE_THREAD)
 
     def run(self, tag, deck, optional=()):
         deck_path = self.work / f"{tag}.sp"

@@ -743,6 +743,23 @@ class BenchTest(unittest.TestCase):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+class RunnerTest(unittest.TestCase):
+    def test_run_folder_spiceinit_asks_for_one_thread(self):
+        with tempfile.TemporaryDirectory() as folder:
+            fake_kit(folder)
+            (Path(folder) / ss.SPICEINIT).write_text("osdi 'psp103.osdi'")
+            runner = ss.Runner(Path(folder) / "run", folder, sys.executable, FLOP)
+            runner.prepare()
+            lines = (Path(folder) / "run" / ".spiceinit").read_text().splitlines()
+            self.assertEqual(lines, ["osdi 'psp103.osdi'", "set num_threads=1"])
+
+    def test_missing_kit_spiceinit_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runner = ss.Runner(Path(folder) / "run", folder, sys.executable, FLOP)
+            with self.assertRaisesRegex(ss.SimError, "kit spiceinit not found"):
+                runner.prepare()
+
+
 class MainTest(unittest.TestCase):
     def run_main(self, values_text, extra=()):
         with tempfile.TemporaryDirectory() as folder:
