@@ -82,7 +82,7 @@ void read_states(const toml::table& root, CellDescription& cell) {
 
     std::string output = output_of(cell, cell.ff_state);
     if (output.empty()) fail(path, "no output has the function " + cell.ff_state);
-    auto next_state = cell.ff_attribute("next_state");
+    auto next_state = cell.next_state();
     for (const auto& pin : cell.constrained) {
         auto& states = listed[pin];
         if (states.empty()) states.push_back({});
@@ -258,6 +258,10 @@ std::vector<const ConstraintState*> CellDescription::states_of(const std::string
     return list;
 }
 
+std::string CellDescription::next_state() const {
+    return ff_attribute(latch() ? "data_in" : "next_state");
+}
+
 std::string CellDescription::ff_attribute(const std::string& key) const {
     for (const auto& [name, value] : ff)
         if (name == key) return value;
@@ -293,7 +297,8 @@ CellDescription read_cell(const std::string& path) {
         text << path << ":" << error.source().begin.line << ": " << error.description();
         throw std::runtime_error(text.str());
     }
-    only_keys(root, {"name", "kind", "clock", "clock_edge", "constrained", "side", "state", "pin", "ff", "test_cell"},
+    only_keys(root, {"name", "kind", "clock", "clock_edge", "constrained", "side", "state", "pin", "ff", "latch",
+                     "test_cell"},
               path, "cell");
 
     CellDescription cell;
@@ -302,8 +307,13 @@ CellDescription read_cell(const std::string& path) {
     cell.kind = need_string(root, "kind", path, "cell");
     cell.clock = need_string(root, "clock", path, "cell");
     cell.clock_edge = need_string(root, "clock_edge", path, "cell");
-    if (cell.kind != "flip_flop") fail(path, "kind '" + cell.kind + "' is not built yet");
-    if (cell.clock_edge != "rise") fail(path, "clock_edge '" + cell.clock_edge + "' is not built yet");
+    if (cell.kind != "flip_flop" && cell.kind != "latch") fail(path, "kind '" + cell.kind + "' is not built yet");
+
+    // A flip-flop captures on the rising clock, a latch open while its
+    // enable is high on the enable's fall
+    const std::string capture_edge = cell.latch() ? "fall" : "rise";
+    if (cell.clock_edge != capture_edge)
+        fail(path, "clock_edge '" + cell.clock_edge + "' of a " + cell.kind + " is not built yet");
 
     auto* constrained = root["constrained"].as_array();
     if (!constrained || constrained->empty()) fail(path, "missing list 'constrained'");
@@ -347,24 +357,30 @@ CellDescription read_cell(const std::string& path) {
     }
 
     // Storage group
-    auto* ff = root["ff"].as_table();
-    if (!ff) fail(path, "missing [ff]");
-    for (const auto& [key, value] : *ff) {
+    const std::string group = std::string("[") + cell.storage() + "]";
+    const std::set<std::string> storage_keys =
+        cell.latch() ? std::set<std::string>{"enable", "data_in"}
+                     : std::set<std::string>{"clocked_on", "next_state", "clear", "preset", "clear_preset_var1",
+                                             "clear_preset_var2"};
+    if (root.contains(cell.latch() ? "ff" : "latch"))
+        fail(path, "a " + cell.kind + " takes " + group + ", not [" + (cell.latch() ? "ff" : "latch") + "]");
+    auto* storage = root[cell.storage()].as_table();
+    if (!storage) fail(path, "missing " + group);
+    for (const auto& [key, value] : *storage) {
         auto text = value.value<std::string>();
-        if (!text) fail(path, "[ff] " + std::string(key.str()) + " is not a string");
+        if (!text) fail(path, group + " " + std::string(key.str()) + " is not a string");
         std::string name(key.str());
         if (name == "state") cell.ff_state = *text;
         else if (name == "state_negated") cell.ff_state_negated = *text;
-        else if (name == "clocked_on" || name == "next_state" || name == "clear" || name == "preset" ||
-                 name == "clear_preset_var1" || name == "clear_preset_var2")
-            cell.ff.emplace_back(name, *text);
-        else fail(path, "unknown key '" + name + "' in [ff]");
+        else if (storage_keys.count(name)) cell.ff.emplace_back(name, *text);
+        else fail(path, "unknown key '" + name + "' in " + group);
     }
     if (cell.ff_state.empty() || cell.ff_state_negated.empty())
-        fail(path, "[ff] needs state and state_negated");
+        fail(path, group + " needs state and state_negated");
 
     // Non-scan view of a scan cell
     if (root.contains("test_cell")) {
+        if (cell.latch()) fail(path, "[test_cell] is for scan flip-flops");
         auto* test = root["test_cell"].as_table();
         if (!test) fail(path, "[test_cell] is not a table");
         only_keys(*test, {"next_state"}, path, "[test_cell]");
@@ -378,18 +394,22 @@ CellDescription read_cell(const std::string& path) {
         (void)level;
         cell.pin(name);
     }
-    if (cell.ff_attribute("next_state").empty()) fail(path, "[ff] needs next_state");
+    if (cell.next_state().empty()) fail(path, group + " needs " + (cell.latch() ? "data_in" : "next_state"));
+
+    // The latch is open while its enable is high, and only its clock opens it
+    if (cell.latch() && cell.ff_attribute("enable") != cell.clock)
+        fail(path, "[latch] enable must be the clock pin " + cell.clock + ", high while open");
 
     // Functions of the storage group must parse over the inputs alone
     std::map<std::string, int> inputs;
     for (const auto* input : cell.inputs()) inputs[input->name] = 0;
-    for (const char* key : {"next_state", "clear", "preset", "test_next_state"}) {
+    for (const char* key : {"next_state", "data_in", "clear", "preset", "test_next_state"}) {
         auto expression = std::string(key) == "test_next_state" ? cell.test_next_state : cell.ff_attribute(key);
         if (expression.empty()) continue;
         try {
             evaluate(expression, inputs);
         } catch (const std::runtime_error& error) {
-            fail(path, std::string("[ff] ") + key + ": " + error.what());
+            fail(path, group + " " + key + ": " + error.what());
         }
     }
     try {

@@ -42,13 +42,15 @@ struct AsyncArc {
 struct CellDescription {
     std::string file;
     std::string name;
-    std::string kind;            // flip_flop
-    std::string clock;
-    std::string clock_edge;      // rise
+    std::string kind;            // flip_flop, or latch
+    std::string clock;           // CLK, or the latch's enable
+    std::string clock_edge;      // capture edge: rise, or fall where a latch closes
     std::vector<std::string> constrained;
     std::map<std::string, int> side;   // held levels, 0 or 1
     std::vector<Pin> pins;
-    std::vector<std::pair<std::string, std::string>> ff;  // sorted by key, as TOML tables are read
+    // Storage group ([ff] or [latch]) less state and state_negated, sorted
+    // by key, as TOML tables are read
+    std::vector<std::pair<std::string, std::string>> ff;
     std::string ff_state;
     std::string ff_state_negated;
     std::string test_next_state;      // next_state of the test_cell group, empty for none
@@ -65,6 +67,11 @@ struct CellDescription {
     const ConstraintState& state(const std::string& label) const;
     std::vector<const ConstraintState*> states_of(const std::string& pin) const;
     std::string ff_attribute(const std::string& key) const;   // empty where absent
+    bool latch() const { return kind == "latch"; }
+    const char* storage() const { return latch() ? "latch" : "ff"; }
+
+    // next_state of the ff group, data_in of the latch group
+    std::string next_state() const;
 };
 
 // Value of a Liberty function ('!', postfix "'", '*', '&', '+', '|', '^',

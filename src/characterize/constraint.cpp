@@ -59,8 +59,124 @@ search::Result later_hold(const search::Result& held, const search::Result& othe
     return hold;
 }
 
+const double flat_tolerance = 1e-12;
+const double latch_pushout_fraction = 0.10;
+
+bool latch_pushout_disturbed(const GlitchRun& run, double vdd) {
+    if (!(vdd > 0) || !std::isfinite(run.height) || run.height < 0)
+        throw std::invalid_argument("latch pushout hold needs a positive supply and a glitch height");
+    return run.height >= latch_pushout_fraction * vdd;
+}
+
+namespace {
+
+// Latch forms of the three criteria. The reference is the transparent
+// D-to-Q with D in the middle of the open phase, and every implied delay is
+// a D-to-Q, because Q has followed D before the enable closes.
+ConstraintPoint characterize_latch_point(FlopBench& bench, const std::string& pin, Edge edge,
+                                         const SlewPair& slews) {
+    ConstraintPoint point;
+    point.pin = pin;
+    point.edge = edge;
+    point.slews = slews;
+    auto window = windows(bench.setup().frame, slews);
+    double vdd = bench.setup().frame.vdd;
+
+    auto note = [&](const std::string& what, const search::Result& result) {
+        if (!result.ok && point.error.empty()) point.error = what + ": " + result.error;
+    };
+
+    // Flat D-to-Q through the open latch
+    int before = bench.runs();
+    try {
+        point.tccq = bench.tccq(pin, edge, slews);
+    } catch (const std::exception& error) {
+        point.error = std::string("flat D-to-Q: ") + error.what();
+        return point;
+    }
+    point.tccq_runs = bench.runs() - before;
+    double flat = point.tccq;
+    auto capture = [&](double setup) { return bench.capture(pin, edge, slews, setup, flat); };
+
+    // Capture boundary seeds the plateau sweep
+    point.boundary = search::bisect([&](double setup) { return capture(setup).captured; }, window.setup_lo,
+                                    window.setup_hi);
+    note("capture boundary", point.boundary);
+
+    // Latest data edge whose D-to-Q is the flat value
+    if (point.boundary.ok) {
+        point.setup = search::latest_within_sweep(
+            [&](double setup) -> std::optional<double> {
+                auto run = capture(setup);
+                if (!run.captured) return std::nullopt;
+                return run.data_to_q;
+            },
+            point.boundary.offset, flat, flat_tolerance, {}, point.sweep);
+        note("min_dq setup", point.setup);
+    }
+    if (point.setup.ok) {
+        try {
+            auto run = capture(point.setup.offset);
+            if (run.captured) point.tpcq = run.data_to_q;
+            else if (point.error.empty()) point.error = "D-to-Q: no capture at the min_dq setup";
+        } catch (const std::exception& error) {
+            if (point.error.empty()) point.error = std::string("D-to-Q at the min_dq setup: ") + error.what();
+        }
+    }
+
+    // D-to-Q pushout setup against the flat value
+    std::map<double, double> data_to_q;
+    point.pushout_setup = search::bisect(
+        [&](double setup) {
+            auto run = capture(setup);
+            if (!run.captured) return false;
+            data_to_q[setup] = run.data_to_q;
+            return !pushed_out(run.data_to_q, flat);
+        },
+        window.setup_lo, window.setup_hi);
+    auto found = data_to_q.find(point.pushout_setup.offset);
+    if (found != data_to_q.end()) point.pushout_setup_clock_to_q = found->second;
+    note("pushout setup", point.pushout_setup);
+
+    // Glitch hold from both levels of Q, the later written
+    point.hold_held = search::bisect(
+        [&](double hold) { return !bench.glitch(pin, edge, slews, hold, flat).disturbed; }, window.hold_lo,
+        window.hold_hi);
+    note("glitch hold, Q held", point.hold_held);
+    point.hold_other = search::bisect(
+        [&](double hold) { return !bench.glitch_from_other(pin, edge, slews, hold, flat).disturbed; },
+        window.hold_lo, window.hold_hi);
+    note("glitch hold, Q from the other level", point.hold_other);
+    point.hold = later_hold(point.hold_held, point.hold_other);
+
+    // Pushout hold: Q held within the wider band of the latch's pushout library
+    point.pushout_hold = search::bisect(
+        [&](double hold) { return !latch_pushout_disturbed(bench.glitch(pin, edge, slews, hold, flat), vdd); },
+        window.hold_lo, window.hold_hi);
+    note("pushout hold", point.pushout_hold);
+
+    // D-to-Q of a capture whose data window closes at each hold, reported
+    // as missing where that capture fails
+    auto implied = [&](const search::Result& hold, std::optional<double>& delay) {
+        if (!hold.ok) return;
+        try {
+            auto run = bench.pulse(pin, edge, slews, hold.offset, flat);
+            if (run.captured) delay = run.data_to_q;
+        } catch (const std::exception& error) {
+            if (point.error.empty()) point.error = std::string("D-to-Q at the hold: ") + error.what();
+        }
+    };
+    implied(point.hold, point.hold_clock_to_q);
+    point.hold_clock_to_q_missing = point.hold.ok && !point.hold_clock_to_q;
+    implied(point.pushout_hold, point.pushout_hold_clock_to_q);
+    return point;
+}
+
+}  // namespace
+
 ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edge edge,
                                    const SlewPair& slews) {
+    if (bench.cell().latch()) return characterize_latch_point(bench, pin, edge, slews);
     ConstraintPoint point;
     point.pin = pin;
     point.edge = edge;

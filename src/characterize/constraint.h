@@ -69,6 +69,15 @@ Windows windows(const Frame& frame, const SlewPair& slews);
 // the optimistic one.
 search::Result later_hold(const search::Result& held, const search::Result& other);
 
+// A latch's min_dq setup is the latest data edge whose D-to-Q lies within
+// this of the flat D-to-Q, and its pushout hold keeps Q within this share of
+// VDD of the captured level
+extern const double flat_tolerance;
+extern const double latch_pushout_fraction;
+bool latch_pushout_disturbed(const GlitchRun& run, double vdd);
+
+// Every criterion at one slew point. On a latch, tccq holds the flat D-to-Q
+// and every implied delay (tpcq, the hold and pushout delays) is a D-to-Q.
 ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edge edge,
                                    const SlewPair& slews);
 

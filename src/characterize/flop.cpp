@@ -182,9 +182,22 @@ void FlopBench::select(const Circuit& circuit) {
     selected_ = circuit.number;
 }
 
+Stimulus FlopBench::timeline(double clock_slew, bool initial, const std::vector<DataEdge>& edges,
+                             double observe) const {
+    return cell_.latch() ? build_latch_stimulus(setup_.frame, clock_slew, initial, edges, observe)
+                         : build_stimulus(setup_.frame, clock_slew, initial, edges, observe);
+}
+
+double FlopBench::watch_from(const Stimulus& stimulus) const {
+    // An open latch passes D to Q ahead of the closing edge
+    if (!cell_.latch() || stimulus.data.size() < 2) return stimulus.test_start;
+    return std::min(stimulus.test_start, first_data_start(stimulus));
+}
+
 spice::Run FlopBench::run(const Stimulus& stimulus, const std::string& data_pin,
                           const std::vector<std::string>& nodes, double step) {
-    check_stimulus(setup_.frame, stimulus);
+    if (cell_.latch()) check_latch_stimulus(setup_.frame, stimulus);
+    else check_stimulus(setup_.frame, stimulus);
     drive(cell_.clock, stimulus.clock);
     drive(data_pin, stimulus.data);
     return session_.tran(step, stimulus.stop, nodes);
@@ -247,15 +260,13 @@ CaptureRun FlopBench::capture(const std::string& pin, Edge data_edge, const Slew
     const auto& state = cell_.state(pin);
     Edge q_edge = state.inverted ? measure::opposite(data_edge) : data_edge;
     double observe = tccq > 0 ? setup_.frame.after_edge + 3 * tccq : reference_observe(slews);
-    auto stimulus = build_stimulus(setup_.frame, slews.clock, data_edge == Edge::fall,
-                                   {{-setup, data_edge, slews.data}}, observe);
+    auto stimulus = timeline(slews.clock, data_edge == Edge::fall, {{-setup, data_edge, slews.data}}, observe);
     auto result = run_state(state, stimulus, setup_.max_step);
 
     measure::Waveform q{result.time, result.at(node(state.output))};
-    check_settled(q, q_edge == Edge::rise ? 0.0 : setup_.frame.vdd, setup_.frame.vdd,
-                  stimulus.test_start, state.output);
-    auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd, q_edge,
-                                      stimulus.test_start);
+    double from = watch_from(stimulus);
+    check_settled(q, q_edge == Edge::rise ? 0.0 : setup_.frame.vdd, setup_.frame.vdd, from, state.output);
+    auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd, q_edge, from);
     CaptureRun capture;
     if (!crossing || !held_new_level(q, q_edge, setup_.frame.vdd)) return capture;
     capture.captured = true;
@@ -265,12 +276,17 @@ CaptureRun FlopBench::capture(const std::string& pin, Edge data_edge, const Slew
 }
 
 double FlopBench::tccq(const std::string& pin, Edge data_edge, const SlewPair& slews) {
+    auto reference = early_capture(pin, data_edge, slews);
+    return cell_.latch() ? reference.data_to_q : reference.clock_to_q;
+}
+
+CaptureRun FlopBench::early_capture(const std::string& pin, Edge data_edge, const SlewPair& slews) {
     double early = setup_.frame.settle + setup_.frame.ramp(slews.data);
     auto reference = capture(pin, data_edge, slews, early, 0);
     if (!reference.captured)
         throw spice::SimulationError("no capture with D " + std::to_string(early * 1e12) +
                                      " ps ahead of the clock");
-    return reference.clock_to_q;
+    return reference;
 }
 
 // ----------------------------------------------------------------------------
@@ -287,13 +303,13 @@ measure::Waveform FlopBench::pulse_run(const std::string& pin, Edge late_edge, c
     select(hold_);
     const auto& state = cell_.state(pin);
     stimulus = characterize::pulse_stimulus(setup_.frame, slews.data, slews.clock, late_edge, hold,
-                                            setup_.frame.after_edge + 3 * tccq);
+                                            setup_.frame.after_edge + 3 * tccq, cell_.latch());
     auto result = run_state(state, stimulus, setup_.max_step);
 
     // Q starts at the level opposite to the one the pulse captures
     measure::Waveform q{result.time, result.at(node(state.output))};
     bool high = (late_edge == Edge::rise) != state.inverted;
-    check_settled(q, high ? setup_.frame.vdd : 0.0, setup_.frame.vdd, stimulus.test_start, state.output);
+    check_settled(q, high ? setup_.frame.vdd : 0.0, setup_.frame.vdd, watch_from(stimulus), state.output);
     return q;
 }
 
@@ -308,7 +324,7 @@ CaptureRun FlopBench::pulse(const std::string& pin, Edge late_edge, const SlewPa
     auto q = pulse_run(pin, late_edge, slews, hold, tccq, stimulus);
     Edge q_edge = cell_.state(pin).inverted ? late_edge : measure::opposite(late_edge);
     auto crossing = measure::crossing(q, setup_.delay_threshold * setup_.frame.vdd, q_edge,
-                                      stimulus.test_start);
+                                      watch_from(stimulus));
     CaptureRun capture;
     if (!crossing || !held_new_level(q, q_edge, setup_.frame.vdd)) return capture;
     double arrival = std::min(0.0, hold) - setup_.frame.settle - setup_.frame.ramp(slews.data);
@@ -324,14 +340,13 @@ BenchTrace FlopBench::glitch_trace(const std::string& pin, Edge late_edge, const
     const auto& state = cell_.state(pin);
     bool initial = late_edge == Edge::fall;
     BenchTrace trace;
-    trace.stimulus = build_stimulus(setup_.frame, slews.clock, initial,
-                                    {{hold, late_edge, slews.data}},
-                                    setup_.frame.after_edge + 3 * tccq);
+    trace.stimulus = timeline(slews.clock, initial, {{hold, late_edge, slews.data}},
+                              setup_.frame.after_edge + 3 * tccq);
     auto result = run_state(state, trace.stimulus, setup_.max_step);
 
     trace.q = {result.time, result.at(node(state.output))};
     double rail = initial != state.inverted ? setup_.frame.vdd : 0.0;
-    double start = trace.stimulus.test_start;
+    double start = watch_from(trace.stimulus);
     check_settled(trace.q, rail, setup_.frame.vdd, start, state.output);
     trace.glitch.height = measure::glitch_height(trace.q, rail, start, result.time.back());
     trace.glitch.disturbed =
@@ -349,7 +364,7 @@ BenchTrace FlopBench::glitch_from_other_trace(const std::string& pin, Edge late_
     // Q must be inside the band one Tccq before the window ends, so the
     // written hold does not sit where the capture only just completes
     trace.glitch.disturbed = measure::settled_glitch_disturbed(
-        trace.q, rail, setup_.frame.vdd, trace.stimulus.test_start, end, end - tccq);
+        trace.q, rail, setup_.frame.vdd, watch_from(trace.stimulus), end, end - tccq);
     return trace;
 }
 
@@ -360,6 +375,7 @@ BenchTrace FlopBench::glitch_from_other_trace(const std::string& pin, Edge late_
 DelayRun FlopBench::delay(const std::string& output, Edge output_edge, double clock_slew,
                           double load_value, double other_load) {
     select(delay_);
+    if (cell_.latch()) throw std::runtime_error(cell_.name + ": the latch's delay arcs are not built yet");
     const auto& pin = cell_.pin(output);
     if (pin.direction != "output") throw std::runtime_error(output + " is not an output");
     bool inverted = pin.follows.rfind("!", 0) == 0;

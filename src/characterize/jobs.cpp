@@ -66,6 +66,10 @@ std::string Job::key() const {
 }
 
 std::vector<Job> job_list(const CellDescription& cell, const Grid& grid) {
+    // Only single points run on a latch until its delay arcs and library
+    // views are built
+    if (cell.latch())
+        throw std::runtime_error(cell.file + ": a latch has no job list yet; its points run with 'slipcq point'");
     std::vector<Job> jobs;
     for (const auto& state : cell.states)
         for (Edge edge : {Edge::rise, Edge::fall})

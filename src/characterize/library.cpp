@@ -154,6 +154,8 @@ Built build_library(const liberty::Header& header, const std::string& name,
     double pf = header.capacitance_unit;
 
     for (const auto& cell : cells) {
+        if (cell.cell.latch()) throw std::runtime_error(cell.cell.name + ": latch library views are not built yet");
+
         // A grid of the same size on other indices gets a name of its own
         auto templates = grid_templates(header, cell.grid, constraint_template, delay_template);
         for (auto& candidate : templates) {

@@ -57,11 +57,22 @@ struct Stimulus {
 Stimulus build_stimulus(const Frame& frame, double clock_slew, bool initial,
                         const std::vector<DataEdge>& edges, double observe);
 
+// Latch timeline for a falling test edge of the enable: one fast opening
+// rise a settle time ahead of the first data edge and of the test ramp, so
+// that Q takes D's old level through the open latch, then the closing edge
+// with the given slew. 'clock' holds the enable's points.
+Stimulus build_latch_stimulus(const Frame& frame, double gate_slew, bool initial,
+                              const std::vector<DataEdge>& edges, double observe);
+
 // Pulse timeline keyed on the late edge: D takes the captured level a settle
 // time and one ramp ahead of the test edge, or of the late edge where that
-// comes first, and leaves it with the late edge at 'hold'
+// comes first, and leaves it with the late edge at 'hold'. A latch's pulse
+// runs on the latch timeline.
 Stimulus pulse_stimulus(const Frame& frame, double data_slew, double clock_slew, Edge late_edge,
-                        double hold, double observe);
+                        double hold, double observe, bool latch = false);
+
+// Start of the first data ramp, where a latch's Q must still hold D's old level
+double first_data_start(const Stimulus& stimulus);
 
 // Throws BenchError when source times are not increasing, when the clock
 // does not reach both rails before the test edge, when the clock's fall ends
@@ -69,5 +80,11 @@ Stimulus pulse_stimulus(const Frame& frame, double data_slew, double clock_slew,
 // for less than 'high_time', or when the preparatory edge is less than
 // 'settle' before the first data edge.
 void check_stimulus(const Frame& frame, const Stimulus& stimulus);
+
+// Throws BenchError when source times are not increasing, when the enable
+// is not low at the start and high before the test ramp, when it opens less
+// than 'settle' before the test ramp or the first data edge, or when the
+// run stops before the test edge
+void check_latch_stimulus(const Frame& frame, const Stimulus& stimulus);
 
 }  // namespace slipcq::characterize

@@ -79,4 +79,15 @@ struct SweepSample {
 Result narrowing_sweep(const ValueProbe& probe, double start, const SweepOptions& options,
                        std::vector<SweepSample>& samples);
 
+// Narrowing sweep for the least offset whose value lies within 'tolerance'
+// of 'target', the latest data edge on a plateau. Each round samples the
+// span as narrowing_sweep does. Where no point lies within the tolerance,
+// the span moves up by its own width; where the least such point is the low
+// end and its lower neighbour is not known to lie outside the tolerance, it
+// moves down. Moves are counted as in narrowing_sweep. Otherwise the next
+// span is one step either side of that point, and once the span is at most
+// stop_span, that point of the last round is the result.
+Result latest_within_sweep(const ValueProbe& probe, double start, double target, double tolerance,
+                           const SweepOptions& options, std::vector<SweepSample>& samples);
+
 }  // namespace slipcq::search

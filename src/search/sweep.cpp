@@ -47,6 +47,39 @@ double vertex(const Point& left, const Point& middle, const Point& right) {
     return x;
 }
 
+// Probe with a cache of earlier offsets, each sample tagged with its round
+class Sampler {
+public:
+    Sampler(const ValueProbe& probe, Result& result, std::vector<SweepSample>& samples)
+        : probe_(probe), result_(result), samples_(samples) {}
+
+    const SweepSample* known(double offset) const {
+        for (const SweepSample& sample : samples_)
+            if (std::fabs(sample.offset - offset) <= same_offset)
+                return &sample;
+        return nullptr;
+    }
+
+    std::optional<double> operator()(double offset) {
+        if (const SweepSample* sample = known(offset))
+            return sample->value;
+        ++result_.runs;
+        std::optional<double> value = probe_(offset);
+        if (value && (std::isnan(*value) || (std::isinf(*value) && *value < 0.0))) {
+            std::ostringstream text;
+            text << "probe returned " << *value << " at " << offset << " s";
+            throw std::runtime_error(text.str());
+        }
+        samples_.push_back({offset, value, result_.rounds});
+        return value;
+    }
+
+private:
+    const ValueProbe& probe_;
+    Result& result_;
+    std::vector<SweepSample>& samples_;
+};
+
 }  // namespace
 
 Result narrowing_sweep(const ValueProbe& probe, double start, const SweepOptions& options,
@@ -69,26 +102,8 @@ Result narrowing_sweep(const ValueProbe& probe, double start, const SweepOptions
     if (options.max_rounds < 1 || options.max_moves < 0)
         return failed(result, "sweep: need max_rounds of 1 or more and max_moves of 0 or more");
 
-    // Probe with a cache of earlier offsets
-    auto known = [&](double offset) -> const SweepSample* {
-        for (const SweepSample& sample : samples)
-            if (std::fabs(sample.offset - offset) <= same_offset)
-                return &sample;
-        return nullptr;
-    };
-    auto value_at = [&](double offset) -> std::optional<double> {
-        if (const SweepSample* sample = known(offset))
-            return sample->value;
-        ++result.runs;
-        std::optional<double> value = probe(offset);
-        if (value && (std::isnan(*value) || (std::isinf(*value) && *value < 0.0))) {
-            std::ostringstream text;
-            text << "probe returned " << *value << " at " << offset << " s";
-            throw std::runtime_error(text.str());
-        }
-        samples.push_back({offset, value, result.rounds});
-        return value;
-    };
+    Sampler value_at(probe, result, samples);
+    auto known = [&](double offset) { return value_at.known(offset); };
 
     double low = start;
     double span = options.span;
@@ -181,6 +196,94 @@ Result narrowing_sweep(const ValueProbe& probe, double start, const SweepOptions
         return failed(result, std::string("sweep: probe failed: ") + error.what());
     } catch (...) {
         return failed(result, "sweep: probe failed with an unknown exception");
+    }
+}
+
+Result latest_within_sweep(const ValueProbe& probe, double start, double target, double tolerance,
+                           const SweepOptions& options, std::vector<SweepSample>& samples) {
+    Result result;
+    result.offset = start;
+    samples.clear();
+
+    // Arguments
+    if (!probe)
+        return failed(result, "plateau sweep: no probe");
+    if (!std::isfinite(start) || !std::isfinite(target))
+        return failed(result, "plateau sweep: start and target must be finite");
+    if (!(tolerance >= 0.0) || !std::isfinite(tolerance))
+        return failed(result, "plateau sweep: tolerance must not be negative");
+    if (!(options.span > 0.0) || !std::isfinite(options.span) || !(options.stop_span > 0.0) ||
+        !std::isfinite(options.stop_span))
+        return failed(result, "plateau sweep: spans must be positive");
+    if (options.points < 3)
+        return failed(result, "plateau sweep: at least 3 points per round are needed");
+    if (options.max_rounds < 1 || options.max_moves < 0)
+        return failed(result, "plateau sweep: need max_rounds of 1 or more and max_moves of 0 or more");
+
+    Sampler value_at(probe, result, samples);
+    auto known = [&](double offset) { return value_at.known(offset); };
+    auto within = [&](const std::optional<double>& value) {
+        return value && std::isfinite(*value) && std::fabs(*value - target) <= tolerance;
+    };
+
+    double low = start;
+    double span = options.span;
+    const int last = options.points - 1;
+
+    try {
+        for (;;) {
+            if (result.rounds == options.max_rounds) {
+                std::ostringstream text;
+                text << "plateau sweep: no result within " << options.max_rounds << " rounds (span " << span
+                     << " s)";
+                return failed(result, text.str());
+            }
+            ++result.rounds;
+
+            // One round, and its least offset within the tolerance
+            const double step = span / last;
+            int first = -1;
+            for (int k = 0; k <= last; ++k)
+                if (within(value_at(low + k * step)) && first < 0)
+                    first = k;
+            if (first >= 0)
+                result.offset = low + first * step;
+
+            // Span move: up where the plateau was not reached, down where
+            // it may begin below the span
+            bool down = false;
+            if (first == 0) {
+                const SweepSample* below = known(low - step);
+                down = !below || within(below->value);
+            }
+            if (first < 0 || down) {
+                if (result.moves == options.max_moves) {
+                    result.at_window_end = true;
+                    std::ostringstream text;
+                    text << "plateau sweep: " << (first < 0 ? "no value within the tolerance up to "
+                                                            : "values within the tolerance down to ")
+                         << (first < 0 ? low + span : low) << " s after " << options.max_moves << " moves";
+                    return failed(result, text.str());
+                }
+                ++result.moves;
+                low += first < 0 ? span : -span;
+                continue;
+            }
+
+            // Final round
+            if (span <= options.stop_span) {
+                result.ok = true;
+                return result;
+            }
+
+            // Narrowing
+            low = result.offset - step;
+            span = 2 * step;
+        }
+    } catch (const std::exception& error) {
+        return failed(result, std::string("plateau sweep: probe failed: ") + error.what());
+    } catch (...) {
+        return failed(result, "plateau sweep: probe failed with an unknown exception");
     }
 }
 

@@ -247,6 +247,62 @@ TEST(CellRead, UnbuiltKindThrows) {
 }
 
 // ============================================================================
+// Latch description
+// ============================================================================
+
+std::string latch_path() { return source_path("cells/sg13g2_dlhq_1.toml"); }
+
+TEST(CellLatch, RealDescription) {
+    const CellDescription cell = read_cell(latch_path());
+    EXPECT_TRUE(cell.latch());
+    EXPECT_EQ(std::string(cell.storage()), "latch");
+    EXPECT_EQ(cell.clock, "GATE");
+    EXPECT_EQ(cell.clock_edge, "fall");
+    EXPECT_EQ(cell.next_state(), "D");
+    std::vector<std::pair<std::string, std::string>> latch = cell.ff;
+    std::sort(latch.begin(), latch.end());
+    const std::vector<std::pair<std::string, std::string>> expected = {{"data_in", "D"}, {"enable", "GATE"}};
+    EXPECT_EQ(latch, expected);
+
+    // One state, measured on Q, which follows D
+    ASSERT_EQ(cell.states.size(), 1u);
+    EXPECT_EQ(cell.states[0].label, "D");
+    EXPECT_EQ(cell.states[0].output, "Q");
+    EXPECT_FALSE(cell.states[0].inverted);
+    EXPECT_TRUE(cell.states[0].side.empty());
+    EXPECT_TRUE(cell.async_arcs.empty());
+}
+
+TEST(CellLatch, GarbledDescriptionThrows) {
+    const std::string text = file_text(latch_path());
+    expect_named_failure(read_edited(replace_once(text, "[latch]", "[ff]")), "a latch takes [latch], not [ff]");
+    expect_named_failure(read_edited(replace_once(text, "[latch]", "[ff]\nnext_state = \"D\"\n[latch]")),
+                         "a latch takes [latch], not [ff]");
+    expect_named_failure(read_edited(replace_once(text, "enable        = \"GATE\"", "enable        = \"D\"")),
+                         "enable must be the clock pin GATE");
+    expect_named_failure(read_edited(replace_once(text, "enable        = \"GATE\"", "enable        = \"!GATE\"")),
+                         "enable must be the clock pin GATE");
+    expect_named_failure(read_edited(drop_line(text, "enable        =")), "enable must be the clock pin");
+    expect_named_failure(read_edited(drop_line(text, "data_in       =")), "[latch] needs data_in");
+    expect_named_failure(read_edited(replace_once(text, "data_in       = \"D\"", "data_in       = \"D +\"")),
+                         "[latch] data_in");
+    expect_named_failure(read_edited(replace_once(text, "data_in       = \"D\"", "data_in       = \"GATE\"")),
+                         "next_state does not follow D");
+    expect_named_failure(read_edited(replace_once(text, "data_in       = \"D\"",
+                                                  "data_in       = \"D\"\nclear         = \"!D\"")),
+                         "unknown key 'clear' in [latch]");
+    expect_named_failure(read_edited(replace_once(text, "clock_edge  = \"fall\"", "clock_edge  = \"rise\"")),
+                         "clock_edge 'rise' of a latch");
+    expect_named_failure(read_edited(text + "\n[test_cell]\nnext_state = \"D\"\n"), "[test_cell]");
+    expect_named_failure(read_edited(drop_line(text, "state_negated =")), "[latch] needs state and state_negated");
+}
+
+TEST(CellLatch, FlipFlopRefusesLatchGroup) {
+    const std::string text = file_text(description_path());
+    expect_named_failure(read_edited(text + "\n[latch]\nenable = \"CLK\"\n"), "a flip_flop takes [ff], not [latch]");
+}
+
+// ============================================================================
 // Kit views
 // ============================================================================
 

@@ -151,6 +151,32 @@ TEST(CaptureHeld, EmptyWaveformThrows) {
 }
 
 // ----------------------------------------------------------------------------
+// Latch forms
+// ----------------------------------------------------------------------------
+
+TEST(LatchPushoutHold, TenPercentBandJustInsideAndJustPast) {
+    const double vdd = 1.2;
+    GlitchRun inside{false, 0.0999 * vdd};
+    GlitchRun at{false, 0.10 * vdd};
+    GlitchRun past{false, 0.1001 * vdd};
+    EXPECT_FALSE(latch_pushout_disturbed(inside, vdd));
+    EXPECT_TRUE(latch_pushout_disturbed(at, vdd));
+    EXPECT_TRUE(latch_pushout_disturbed(past, vdd));
+
+    // Wider than the notes library's 5 % glitch band
+    GlitchRun between{false, 0.07 * vdd};
+    EXPECT_GT(latch_pushout_fraction, measure::glitch_fraction);
+    EXPECT_FALSE(latch_pushout_disturbed(between, vdd));
+
+    EXPECT_THROW(latch_pushout_disturbed(inside, 0.0), std::invalid_argument);
+    EXPECT_THROW(latch_pushout_disturbed(GlitchRun{false, std::nan("")}, vdd), std::invalid_argument);
+}
+
+TEST(LatchMinDq, FlatToleranceIsOnePicosecond) {
+    EXPECT_DOUBLE_EQ(flat_tolerance, 1 * ps);
+}
+
+// ----------------------------------------------------------------------------
 // Side levels of a constrained state
 // ----------------------------------------------------------------------------
 

@@ -156,6 +156,11 @@ TEST(JobsList, KeysAreUnique) {
     EXPECT_EQ(keys.size(), jobs.size());
 }
 
+TEST(JobsList, LatchHasNoJobListYet) {
+    const auto latch = read_cell(std::string(SLIPCQ_SOURCE_DIR) + "/cells/sg13g2_dlhq_1.toml");
+    EXPECT_THROW(job_list(latch, sample_grid()), std::runtime_error);
+}
+
 TEST(JobsKey, RiseAndFallDiffer) {
     const double fast = 0.0186 * ns, slow = 2.5074 * ns;
     const Job rise{JobKind::constraint, "D", Edge::rise, fast, slow};

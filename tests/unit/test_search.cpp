@@ -397,3 +397,108 @@ TEST(SearchSweep, SamplesRecordEveryProbeOnce) {
     }
     EXPECT_EQ(round, 4);
 }
+
+// ============================================================================
+// Plateau sweep
+// ============================================================================
+
+namespace {
+
+constexpr double flat = 150 * ps;
+
+// Latch-like D-to-Q: no capture below the boundary, pushed out above it and
+// decaying to the flat value
+ValueProbe pushed_out_plateau(double boundary) {
+    return [boundary](double x) -> std::optional<double> {
+        if (x < boundary) return std::nullopt;
+        return flat + 50 * ps * std::exp(-(x - boundary) / (20 * ps));
+    };
+}
+
+// Value 'outside' below 'edge' and 'inside' from it on
+ValueProbe step_at(double edge, double outside, double inside) {
+    return [=](double x) -> std::optional<double> { return x < edge ? outside : inside; };
+}
+
+Result plateau(const ValueProbe& probe, double start, const SweepOptions& options = {}) {
+    std::vector<SweepSample> samples;
+    return latest_within_sweep(probe, start, flat, 1 * ps, options, samples);
+}
+
+}  // namespace
+
+TEST(SearchPlateau, FindsLatestPointWithinTolerance) {
+    // 50 exp(-u / 20) falls to 1 ps at u = 20 ln 50 = 78.24 ps
+    const double boundary = 40 * ps;
+    const Result result = plateau(pushed_out_plateau(boundary), boundary);
+    ASSERT_TRUE(result.ok) << result.error;
+    EXPECT_FALSE(result.at_window_end);
+    const double edge = boundary + 20 * ps * std::log(50.0);
+    EXPECT_GE(result.offset, edge - 1e-16);
+    EXPECT_LE(result.offset - edge, 50 * ps / 9);
+    EXPECT_EQ(result.moves, 0);
+}
+
+TEST(SearchPlateau, ToleranceJustInsideAndJustPast) {
+    // Points at exactly 1 ps above the target are inside, 1.001 ps outside
+    const double edge = 101 * ps;
+    const Result inside = plateau(step_at(edge, flat + 1.001 * ps, flat + 1.0 * ps), 0.0);
+    ASSERT_TRUE(inside.ok) << inside.error;
+    EXPECT_GE(inside.offset, edge);
+    EXPECT_LT(inside.offset - edge, 50 * ps / 9);
+
+    const Result below = plateau(step_at(edge, flat - 1.001 * ps, flat - 1.0 * ps), 0.0);
+    ASSERT_TRUE(below.ok) << below.error;
+    EXPECT_GE(below.offset, edge);
+
+    // Nothing inside the tolerance: the span moves up three times and fails
+    const Result none = plateau(step_at(edge, flat + 1.001 * ps, flat + 1.002 * ps), 0.0);
+    EXPECT_FALSE(none.ok);
+    EXPECT_TRUE(none.at_window_end);
+    EXPECT_EQ(none.moves, 3);
+}
+
+TEST(SearchPlateau, LatestOfTwoPointsInBothValueOrders) {
+    // Two plateau points with unequal values: the earlier offset is kept
+    // whichever of the two lies nearer the target
+    for (double sign : {1.0, -1.0}) {
+        auto probe = [sign](double x) -> std::optional<double> {
+            if (x < 100 * ps) return flat + 5 * ps;
+            return flat + sign * (x < 200 * ps ? 0.9 * ps : 0.1 * ps);
+        };
+        std::vector<SweepSample> samples;
+        const Result result = latest_within_sweep(probe, 0.0, flat, 1 * ps, {}, samples);
+        ASSERT_TRUE(result.ok) << result.error;
+        EXPECT_GE(result.offset, 100 * ps);
+        EXPECT_LT(result.offset - 100 * ps, 50 * ps / 9);
+    }
+}
+
+TEST(SearchPlateau, PlateauFromTheStartMovesDown) {
+    // Inside the tolerance from the first point: the span moves down once
+    // and finds the edge below the start
+    const double edge = -120 * ps;
+    std::vector<SweepSample> samples;
+    const Result result =
+        latest_within_sweep(step_at(edge, flat + 3 * ps, flat), 0.0, flat, 1 * ps, {}, samples);
+    ASSERT_TRUE(result.ok) << result.error;
+    EXPECT_EQ(result.moves, 1);
+    EXPECT_GE(result.offset, edge);
+    EXPECT_LT(result.offset - edge, 50 * ps / 9);
+}
+
+TEST(SearchPlateau, GarbledInputFails) {
+    std::vector<SweepSample> samples;
+    auto nan_probe = [](double) -> std::optional<double> { return std::nan(""); };
+    const Result nan_value = latest_within_sweep(nan_probe, 0.0, flat, 1 * ps, {}, samples);
+    EXPECT_FALSE(nan_value.ok);
+    EXPECT_NE(nan_value.error.find("probe returned"), std::string::npos) << nan_value.error;
+
+    auto throwing = [](double) -> std::optional<double> { throw std::runtime_error("simulator error"); };
+    EXPECT_FALSE(latest_within_sweep(throwing, 0.0, flat, 1 * ps, {}, samples).ok);
+    EXPECT_FALSE(latest_within_sweep(pushed_out_plateau(0.0), 0.0, flat, -1 * ps, {}, samples).ok);
+    EXPECT_FALSE(latest_within_sweep(nullptr, 0.0, flat, 1 * ps, {}, samples).ok);
+    SweepOptions two_points;
+    two_points.points = 2;
+    EXPECT_FALSE(latest_within_sweep(pushed_out_plateau(0.0), 0.0, flat, 1 * ps, two_points, samples).ok);
+}

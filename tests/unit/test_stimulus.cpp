@@ -355,3 +355,131 @@ TEST(StimulusCheck, RejectsStopNotAfterTestEdge) {
     stimulus.stop = stimulus.test_edge + 1e-12;
     EXPECT_NO_THROW(check_stimulus(frame, stimulus));
 }
+
+// ============================================================================
+// Latch timeline
+// ============================================================================
+
+namespace {
+
+std::string latch_error(const Stimulus& stimulus) {
+    try {
+        check_latch_stimulus(typical_frame(), stimulus);
+    } catch (const BenchError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+Stimulus latch_setup(double setup, double gate_slew = clock_slew) {
+    return build_latch_stimulus(typical_frame(), gate_slew, false, {{-setup, Edge::rise, data_slew}}, observe);
+}
+
+}  // namespace
+
+TEST(StimulusLatch, OpensOnceAndClosesAtTheTestEdge) {
+    const Stimulus stimulus = latch_setup(setup_time);
+    EXPECT_EQ(latch_error(stimulus), "");
+
+    // Closed at the start, a fast opening, then the closing ramp at the slew
+    const auto& gate = stimulus.clock;
+    ASSERT_EQ(gate.size(), 5u);
+    EXPECT_DOUBLE_EQ(gate[1].second, 0.0);
+    EXPECT_DOUBLE_EQ(gate[2].second, vdd);
+    EXPECT_NEAR(gate[2].first - gate[1].first, full_ramp(0.0186 * ns), tiny);
+    EXPECT_NEAR(gate[1].first, typical_frame().lead, tiny);
+    EXPECT_NEAR(gate[3].first, stimulus.test_start, tiny);
+    EXPECT_DOUBLE_EQ(gate[4].second, 0.0);
+    EXPECT_NEAR(gate[4].first - gate[3].first, full_ramp(clock_slew), tiny);
+    EXPECT_NEAR(0.5 * (gate[3].first + gate[4].first), stimulus.test_edge, tiny);
+
+    // D rises the setup ahead of the closing edge, a settle time after the opening
+    ASSERT_EQ(stimulus.data.size(), 3u);
+    EXPECT_NEAR(data_midpoint(stimulus.data, 0), stimulus.test_edge - setup_time, tiny);
+    EXPECT_GE(first_data_start(stimulus.data) - gate[2].first, 1 * ns - tiny);
+    EXPECT_GE(stimulus.test_start - gate[2].first, 1 * ns - tiny);
+    EXPECT_NEAR(stimulus.stop, stimulus.test_edge + observe, tiny);
+}
+
+TEST(StimulusLatch, EarlyDataOpensEarlier) {
+    // With a fast closing edge the test ramp no longer sets the opening,
+    // and the opening follows the data edge
+    const Stimulus near = latch_setup(0.5 * ns, 0.0186 * ns);
+    const Stimulus early = latch_setup(2.0 * ns, 0.0186 * ns);
+    EXPECT_EQ(latch_error(near), "");
+    EXPECT_EQ(latch_error(early), "");
+    for (const auto* stimulus : {&near, &early})
+        EXPECT_NEAR(first_data_start(stimulus->data) - stimulus->clock[2].first, 1 * ns, 1e-15);
+    EXPECT_NEAR((early.test_edge - early.clock[2].first) - (near.test_edge - near.clock[2].first), 1.5 * ns,
+                1e-15);
+}
+
+TEST(StimulusLatch, LateEdgeAfterTheClosingEdge) {
+    const Stimulus stimulus =
+        build_latch_stimulus(typical_frame(), clock_slew, true, {{hold_time, Edge::fall, data_slew}}, observe);
+    EXPECT_EQ(latch_error(stimulus), "");
+    EXPECT_NEAR(stimulus.test_start - stimulus.clock[2].first, 1 * ns, 1e-15);
+    EXPECT_NEAR(data_midpoint(stimulus.data, 0), stimulus.test_edge + hold_time, tiny);
+    EXPECT_NEAR(stimulus.stop, stimulus.test_edge + hold_time + observe, tiny);
+}
+
+TEST(StimulusLatch, PulseRunsOnTheLatchTimeline) {
+    const Frame frame = typical_frame();
+    const Stimulus stimulus = pulse_stimulus(frame, data_slew, clock_slew, Edge::rise, hold_time, observe, true);
+    EXPECT_EQ(latch_error(stimulus), "");
+    ASSERT_EQ(stimulus.data.size(), 5u);
+
+    // D is 1, falls a settle time and one ramp ahead of the closing edge, and rises at the hold
+    EXPECT_DOUBLE_EQ(stimulus.data[0].second, vdd);
+    EXPECT_NEAR(data_midpoint(stimulus.data, 0),
+                stimulus.test_edge - 1 * ns - full_ramp(data_slew), tiny);
+    EXPECT_NEAR(data_midpoint(stimulus.data, 1), stimulus.test_edge + hold_time, tiny);
+    EXPECT_NEAR(first_data_start(stimulus), stimulus.data[1].first, tiny);
+    EXPECT_NE(latch_error(pulse_stimulus(frame, data_slew, clock_slew, Edge::rise, hold_time, observe)), "");
+}
+
+TEST(StimulusLatch, OpeningSettleLimits) {
+    const Stimulus valid = latch_setup(setup_time);
+    const double limit = 1 * ns;
+
+    // Opening just inside and just past the settle time before the test ramp
+    Stimulus inside = valid;
+    Stimulus past = valid;
+    const double open_end = valid.test_start - limit;
+    inside.clock[2].first = open_end;
+    past.clock[2].first = open_end + 1e-12;
+    inside.clock[1].first = past.clock[1].first = open_end - full_ramp(0.0186 * ns);
+    inside.data[1].first = past.data[1].first = std::max(valid.data[1].first, open_end + limit + 1e-12);
+    inside.data[2].first = past.data[2].first = inside.data[1].first + full_ramp(data_slew);
+    EXPECT_EQ(latch_error(inside), "");
+    EXPECT_NE(latch_error(past).find("before the test ramp"), std::string::npos) << latch_error(past);
+
+    // Opening just past the settle time before the first data edge
+    Stimulus early_data = valid;
+    early_data.data[1].first = valid.clock[2].first + limit - 1e-12;
+    EXPECT_NE(latch_error(early_data).find("before the first data edge"), std::string::npos)
+        << latch_error(early_data);
+}
+
+TEST(StimulusLatch, MalformedEnableOrStopFails) {
+    const Stimulus valid = latch_setup(setup_time);
+
+    Stimulus never_closes = valid;
+    never_closes.clock[4].second = vdd;
+    EXPECT_NE(latch_error(never_closes).find("close at the test edge"), std::string::npos);
+
+    Stimulus open_at_start = valid;
+    open_at_start.clock[0].second = vdd;
+    EXPECT_NE(latch_error(open_at_start).find("open once"), std::string::npos);
+
+    Stimulus backwards = valid;
+    backwards.clock[3].first = backwards.clock[2].first;
+    EXPECT_NE(latch_error(backwards).find("not increasing"), std::string::npos);
+
+    Stimulus short_run = valid;
+    short_run.stop = valid.test_edge;
+    EXPECT_NE(latch_error(short_run).find("stops before the test edge"), std::string::npos);
+
+    // A flip-flop timeline is no latch timeline
+    EXPECT_NE(latch_error(setup_bench(Edge::rise)), "");
+}
