@@ -281,10 +281,18 @@ int delay_command(const std::string& corner_file, const std::string& cell_file, 
                   const std::vector<std::string>& outputs, double slew, double load_value,
                   const std::string& related) {
     Context context = load(corner_file, cell_file, run_root);
+    const auto& cell = context.worker.cell;
+    std::vector<std::string> chosen = outputs;
+    if (chosen.empty())
+        for (const auto* output : cell.outputs()) chosen.push_back(output->name);
     std::vector<Job> jobs;
-    for (const auto& output : outputs)
-        jobs.push_back({related.empty() ? JobKind::delay : JobKind::async, output, Edge::rise,
-                        slew * context.header.time_unit, load_value * context.header.capacitance_unit, related});
+    for (const auto& output : chosen) {
+        // A latch's arcs are delay arcs from D or its enable, the enable's by default
+        JobKind kind = cell.latch() || related.empty() ? JobKind::delay : JobKind::async;
+        std::string from = cell.latch() && related.empty() ? cell.clock : related;
+        jobs.push_back({kind, output, Edge::rise, slew * context.header.time_unit,
+                        load_value * context.header.capacitance_unit, from});
+    }
     auto records = run_here(context.worker, jobs, fs::path(run_root) / "delay");
     int status = 0;
     for (const auto& job : jobs) {
@@ -537,14 +545,15 @@ int main(int argc, char** argv) {
     jobs->add_option("--grid", grid);
 
     auto* delay = app.add_subcommand("delay", "clock-to-output, clear or preset delay and slew at one point");
-    std::vector<std::string> outputs = {"Q", "Q_N"};
+    std::vector<std::string> outputs;
     std::string related;
     double slew = 0, load_value = 0;
-    delay->add_option("--related", related, "clear or preset pin, for its arc to each output");
+    delay->add_option("--related", related,
+                      "clear or preset pin, for its arc to each output; D or the enable on a latch");
     delay->add_option("--corner", corner)->check(CLI::ExistingFile);
     delay->add_option("--cell", cell)->check(CLI::ExistingFile);
     delay->add_option("--run-root", run_root);
-    delay->add_option("--output", outputs);
+    delay->add_option("--output", outputs, "outputs measured (default: every output of the cell)");
     delay->add_option("--slew", slew, "ns")->required()->check(CLI::PositiveNumber);
     delay->add_option("--load", load_value, "pF")->required()->check(CLI::PositiveNumber);
 

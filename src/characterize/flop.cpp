@@ -415,6 +415,70 @@ DelayRun FlopBench::delay(const std::string& output, Edge output_edge, double cl
 }
 
 // ----------------------------------------------------------------------------
+// Latch delay bench
+// ----------------------------------------------------------------------------
+
+DelayRun FlopBench::latch_delay(const std::string& output, const std::string& related, Edge output_edge,
+                                double slew, double load_value) {
+    select(delay_);
+    if (!cell_.latch()) throw std::runtime_error(cell_.name + " is not a latch");
+    const auto& pin = cell_.pin(output);
+    if (pin.direction != "output") throw std::runtime_error(output + " is not an output");
+    bool inverted = pin.follows.rfind("!", 0) == 0;
+    std::string data = inverted ? pin.follows.substr(1) : pin.follows;
+    if (related != data && related != cell_.clock)
+        throw std::runtime_error(related + " has no delay arc to " + output + " on " + cell_.name);
+    Edge data_edge = inverted ? measure::opposite(output_edge) : output_edge;
+    session_.alter(load(output), load_value);
+
+    // The latch opens fast with D at its old level, and the output settles.
+    // Through the open latch D then moves with the slew. For the enable's
+    // arc the latch closes, D moves fast, and the enable opens with the slew.
+    const auto& frame = setup_.frame;
+    double vdd = frame.vdd;
+    double fast = frame.ramp(frame.fast_slew);
+    double ramp = frame.ramp(slew);
+    double settle = load_value * output_settle;
+    double old_level = data_edge == Edge::rise ? 0.0 : vdd;
+    double open_end = frame.lead + fast;
+    double quiet = open_end + frame.high_time + settle;
+    spice::Points gate = {{0.0, 0.0}, {frame.lead, 0.0}, {open_end, vdd}};
+    spice::Points data_points = {{0.0, old_level}};
+    double test_start = quiet + frame.settle;
+    if (related == data) {
+        data_points.emplace_back(test_start, old_level);
+        data_points.emplace_back(test_start + ramp, vdd - old_level);
+    } else {
+        gate.emplace_back(quiet, vdd);
+        gate.emplace_back(quiet + fast, 0.0);
+        double move = quiet + fast + frame.settle;
+        data_points.emplace_back(move, old_level);
+        data_points.emplace_back(move + fast, vdd - old_level);
+        test_start = move + fast + frame.settle;
+        gate.emplace_back(test_start, 0.0);
+        gate.emplace_back(test_start + ramp, vdd);
+    }
+    double test_edge = test_start + ramp / 2;
+    double stop = test_edge + ramp / 2 + frame.after_edge + 1e-9 + settle;
+
+    drive(cell_.clock, gate);
+    drive(data, data_points);
+    auto result = session_.tran(delay_step(load_value), stop, {node(output)});
+
+    measure::Waveform wave{result.time, result.at(node(output))};
+    check_settled(wave, output_edge == Edge::rise ? 0.0 : vdd, vdd, test_start, output);
+    auto crossing = measure::crossing(wave, setup_.delay_threshold * vdd, output_edge, test_start);
+    auto transition = measure::transition(wave, vdd, setup_.slew_lower, setup_.slew_upper, output_edge, test_start,
+                                          frame.slew_derate);
+    auto first = measure::crossing(wave, (output_edge == Edge::rise ? setup_.slew_lower : setup_.slew_upper) * vdd,
+                                   output_edge, test_start);
+    if (!crossing || !transition || !first)
+        throw spice::SimulationError(related + " to " + output + " " + measure::edge_name(output_edge) +
+                                     " incomplete by the end of the run");
+    return {*crossing - test_edge, *transition, *first - test_edge};
+}
+
+// ----------------------------------------------------------------------------
 // Clear and preset bench
 // ----------------------------------------------------------------------------
 

@@ -114,6 +114,11 @@ public:
     DelayRun delay(const std::string& output, Edge output_edge, double clock_slew, double load,
                    double other_load);
 
+    // Latch arcs to its output: from D through the open latch, and from the
+    // enable opening on a new D, at the related pin's slew and one load
+    DelayRun latch_delay(const std::string& output, const std::string& related, Edge output_edge, double slew,
+                         double load);
+
     // Clear or preset arc: the clock idle at 'clock_level', the output
     // stored at the level it leaves, the data pin of the output at
     // 'data_level', and the asynchronous pin asserted with 'slew'

@@ -59,7 +59,7 @@ void put(Record& record, const std::string& prefix, const search::Result& result
 std::string Job::key() const {
     std::ostringstream text;
     text << kind_name(kind) << ' ' << pin;
-    if (kind == JobKind::async) text << ' ' << related;
+    if (kind == JobKind::async || (kind == JobKind::delay && !related.empty())) text << ' ' << related;
     if (kind == JobKind::constraint) text << ' ' << measure::edge_name(edge);
     if (kind != JobKind::capacitance) text << ' ' << number17(x) << ' ' << number17(y);
     return text.str();
@@ -269,6 +269,13 @@ Record run_job(FlopBench& bench, const Job& job) {
                          std::to_string(sample.round);
             record.set("sweep", sweep);
             if (!point.error.empty()) record.set("error", point.error);
+        } else if (job.kind == JobKind::delay && bench.cell().latch()) {
+            for (Edge edge : {Edge::rise, Edge::fall}) {
+                auto run = bench.latch_delay(job.pin, job.related, edge, job.x, job.y);
+                std::string name = measure::edge_name(edge);
+                record.set("cell_" + name, run.delay);
+                record.set(name + "_transition", run.transition);
+            }
         } else if (job.kind == JobKind::delay) {
             // Slowest of the other outputs' loads that sign-off simulates:
             // the same load, the grid's least load, and none

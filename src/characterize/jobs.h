@@ -20,7 +20,8 @@ namespace slipcq::characterize {
 enum class JobKind { constraint, delay, capacitance, async };
 
 // One unit of work. Constraint: state label, data edge, x = data slew,
-// y = clock slew. Delay: output pin, both edges, x = clock slew, y = load.
+// y = clock slew. Delay: output pin, both edges, x = clock slew, y = load,
+// and on a latch the related pin (D or the enable) and its slew.
 // Capacitance: input pin, both edges. Async: output pin, related clear or
 // preset pin, x = its slew, y = load.
 struct Job {

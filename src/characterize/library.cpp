@@ -195,10 +195,12 @@ Built build_library(const liberty::Header& header, const std::string& name,
             liberty::Table table;
             table.template_name = delay.name;
             table.index = delay.index;
+            // A flip-flop's clock arcs are keyed without their related pin
+            std::string keyed = kind == JobKind::delay && !cell.cell.latch() ? "" : related;
             for (double slew : cell.grid.delay_slew) {
                 std::vector<double> row;
                 for (double load : cell.grid.delay_load) {
-                    const Record* record = lookup(cell, {kind, output, Edge::rise, slew, load, related});
+                    const Record* record = lookup(cell, {kind, output, Edge::rise, slew, load, keyed});
                     std::string trouble = problem(record, table_name);
                     if (!trouble.empty() && why.empty()) why = trouble;
                     row.push_back(trouble.empty() ? record->number(table_name) / ns : 0);

@@ -156,6 +156,16 @@ TEST(JobsList, KeysAreUnique) {
     EXPECT_EQ(keys.size(), jobs.size());
 }
 
+TEST(JobsKey, LatchDelayNamesItsRelatedPin) {
+    const Job flop{JobKind::delay, "Q", Edge::rise, 0.0186 * ns, 0.3 * pf};
+    const Job through{JobKind::delay, "Q", Edge::rise, 0.0186 * ns, 0.3 * pf, "D"};
+    const Job opening{JobKind::delay, "Q", Edge::rise, 0.0186 * ns, 0.3 * pf, "GATE"};
+    EXPECT_EQ(flop.key().rfind("delay Q 1.8", 0), 0u) << flop.key();
+    EXPECT_EQ(through.key().rfind("delay Q D 1.8", 0), 0u) << through.key();
+    EXPECT_NE(through.key(), opening.key());
+    EXPECT_NE(through.key(), flop.key());
+}
+
 TEST(JobsList, LatchHasNoJobListYet) {
     const auto latch = read_cell(std::string(SLIPCQ_SOURCE_DIR) + "/cells/sg13g2_dlhq_1.toml");
     EXPECT_THROW(job_list(latch, sample_grid()), std::runtime_error);
