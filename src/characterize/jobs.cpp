@@ -279,10 +279,14 @@ Record run_job(FlopBench& bench, const Job& job) {
         } else if (job.kind == JobKind::delay) {
             // Slowest of the other outputs' loads that sign-off simulates:
             // the same load, the grid's least load, and none
+            // At the least load the first two coincide and run once.
+            std::vector<double> others = {job.y};
+            if (bench.cell().outputs().size() > 1) {
+                if (bench.least_load() != job.y) others.push_back(bench.least_load());
+                others.push_back(0.0);
+            }
             for (Edge edge : {Edge::rise, Edge::fall}) {
                 DelayRun slowest;
-                std::vector<double> others = {job.y, bench.least_load(), 0.0};
-                if (bench.cell().outputs().size() == 1) others.resize(1);
                 for (double other : others) {
                     auto run = bench.delay(job.pin, edge, job.x, job.y, other);
                     slowest.delay = std::max(slowest.delay, run.delay);
@@ -317,8 +321,11 @@ Record run_job(FlopBench& bench, const Job& job) {
                     }
                 }
             slowest.transition = largest_transition;
-            std::vector<double> others = {bench.least_load(), 0.0};
-            if (bench.cell().outputs().size() == 1) others.clear();
+            std::vector<double> others;
+            if (bench.cell().outputs().size() > 1) {
+                if (bench.least_load() != job.y) others.push_back(bench.least_load());
+                others.push_back(0.0);
+            }
             for (double other : others) {
                 auto run = bench.async_delay(*arc, slowest_clock, slowest_data, job.x, job.y, other);
                 slowest.delay = std::max(slowest.delay, run.delay);
