@@ -66,20 +66,25 @@ std::string Job::key() const {
 }
 
 std::vector<Job> job_list(const CellDescription& cell, const Grid& grid) {
-    // Only single points run on a latch until its delay arcs and library
-    // views are built
-    if (cell.latch())
-        throw std::runtime_error(cell.file + ": a latch has no job list yet; its points run with 'slipcq point'");
     std::vector<Job> jobs;
     for (const auto& state : cell.states)
         for (Edge edge : {Edge::rise, Edge::fall})
             for (double data : grid.constraint)
                 for (double clock : grid.constraint)
                     jobs.push_back({JobKind::constraint, state.label, edge, data, clock});
-    for (const auto* output : cell.outputs())
-        for (double slew : grid.delay_slew)
-            for (double load : grid.delay_load)
-                jobs.push_back({JobKind::delay, output->name, Edge::rise, slew, load});
+
+    // A flip-flop's outputs from the clock; a latch's from D and from its enable
+    for (const auto* output : cell.outputs()) {
+        std::vector<std::string> related = {""};
+        if (cell.latch()) {
+            bool inverted = output->follows.rfind("!", 0) == 0;
+            related = {inverted ? output->follows.substr(1) : output->follows, cell.clock};
+        }
+        for (const auto& from : related)
+            for (double slew : grid.delay_slew)
+                for (double load : grid.delay_load)
+                    jobs.push_back({JobKind::delay, output->name, Edge::rise, slew, load, from});
+    }
     for (const auto* input : cell.inputs())
         jobs.push_back({JobKind::capacitance, input->name, Edge::rise, 0, 0});
     if (grid.async_arcs)
@@ -119,6 +124,9 @@ std::vector<Job> pick_jobs(std::istream& in, const std::vector<Job>& list, doubl
         } else if (words[0] == "delay" && words.size() == 4) {
             job = {JobKind::delay, words[1], Edge::rise, value(words[2], time_unit),
                    value(words[3], capacitance_unit)};
+        } else if (words[0] == "delay" && words.size() == 5) {
+            job = {JobKind::delay, words[1], Edge::rise, value(words[3], time_unit),
+                   value(words[4], capacitance_unit), words[2]};
         } else if (words[0] == "capacitance" && words.size() == 2) {
             job = {JobKind::capacitance, words[1], Edge::rise, 0, 0};
         } else if (words[0] == "async" && words.size() == 5) {

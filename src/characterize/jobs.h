@@ -50,6 +50,7 @@ std::vector<Job> job_list(const CellDescription& cell, const Grid& grid);
 // Jobs named one a line in a job list file, in the header's units:
 //   constraint PIN rise|fall DATA_SLEW CLOCK_SLEW
 //   delay OUTPUT CLOCK_SLEW LOAD
+//   delay OUTPUT RELATED SLEW LOAD      (a latch's arcs)
 //   capacitance PIN
 //   async OUTPUT PIN SLEW LOAD
 // Blank lines and lines from '#' are skipped. Each job must be one of 'list'

@@ -8,6 +8,7 @@
 #include <optional>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 namespace slipcq::characterize {
 
@@ -154,8 +155,6 @@ Built build_library(const liberty::Header& header, const std::string& name,
     double pf = header.capacitance_unit;
 
     for (const auto& cell : cells) {
-        if (cell.cell.latch()) throw std::runtime_error(cell.cell.name + ": latch library views are not built yet");
-
         // A grid of the same size on other indices gets a name of its own
         auto templates = grid_templates(header, cell.grid, constraint_template, delay_template);
         for (auto& candidate : templates) {
@@ -270,8 +269,11 @@ Built build_library(const liberty::Header& header, const std::string& name,
                     std::string field;
                     std::string criterion;
                 };
-                for (const Kind& kind : {Kind{"setup_rising", criteria.setup_field, criteria.setup_criterion},
-                                         Kind{"hold_rising", criteria.hold_field, criteria.hold_criterion}}) {
+                // A latch is checked against its enable's closing edge
+                const char* setup_type = cell.cell.latch() ? "setup_falling" : "setup_rising";
+                const char* hold_type = cell.cell.latch() ? "hold_falling" : "hold_rising";
+                for (const Kind& kind : {Kind{setup_type, criteria.setup_field, criteria.setup_criterion},
+                                         Kind{hold_type, criteria.hold_field, criteria.hold_criterion}}) {
                     liberty::TimingModel timing;
                     timing.related_pin = cell.cell.clock;
                     timing.timing_type = kind.timing_type;
@@ -320,21 +322,33 @@ Built build_library(const liberty::Header& header, const std::string& name,
                 }
             }
 
-            // Clock-to-output tables
+            // Clock-to-output tables, and a latch's arc from D through the
+            // open latch
             if (pin.direction == "output") {
-                liberty::TimingModel timing;
-                timing.related_pin = cell.cell.clock;
-                timing.timing_type = "rising_edge";
-                timing.timing_sense = "non_unate";
-                std::string why;
-                for (const std::string edge : {"rise", "fall"})
-                    for (auto& [table_name, table] :
-                         delay_pair(edge, JobKind::delay, pin.name, cell.cell.clock, "rising_edge", why))
-                        timing.tables.emplace_back(table_name, table);
-                if (!why.empty())
-                    built.omitted.push_back({cell.cell.name + "/" + pin.name + "/rising_edge", why});
-                else if (!timing.tables.empty())
-                    out.timings.push_back(timing);
+                std::vector<std::tuple<std::string, std::string, std::string>> arcs = {
+                    {cell.cell.clock, "rising_edge", "non_unate"}};
+                if (cell.cell.latch()) {
+                    bool inverted = pin.follows.rfind("!", 0) == 0;
+                    std::string data = inverted ? pin.follows.substr(1) : pin.follows;
+                    arcs.insert(arcs.begin(), {data, "combinational", inverted ? "negative_unate" : "positive_unate"});
+                }
+                for (const auto& [related, timing_type, sense] : arcs) {
+                    liberty::TimingModel timing;
+                    timing.related_pin = related;
+                    timing.timing_type = timing_type;
+                    timing.timing_sense = sense;
+                    std::string why;
+                    for (const std::string edge : {"rise", "fall"})
+                        for (auto& [table_name, table] :
+                             delay_pair(edge, JobKind::delay, pin.name, related, timing_type, why))
+                            timing.tables.emplace_back(table_name, table);
+                    std::string item = cell.cell.name + "/" + pin.name + "/" +
+                                       (cell.cell.latch() ? related + "/" : "") + timing_type;
+                    if (!why.empty())
+                        built.omitted.push_back({item, why});
+                    else if (!timing.tables.empty())
+                        out.timings.push_back(timing);
+                }
             }
             // Clear and preset arcs into this output
             if (pin.direction == "output") {
@@ -362,7 +376,7 @@ Built build_library(const liberty::Header& header, const std::string& name,
         }
 
         liberty::SequentialModel ff;
-        ff.group = "ff";
+        ff.group = cell.cell.storage();
         ff.state = cell.cell.ff_state;
         ff.state_negated = cell.cell.ff_state_negated;
         ff.attributes = cell.cell.ff;

@@ -168,11 +168,33 @@ std::string runs_text(std::optional<long> runs) {
     return runs ? std::to_string(*runs) : std::string("-");
 }
 
+// A latch's checks are against its enable's closing edge
+std::string constraint_type(const Characterization& cell, const std::string& timing_type) {
+    if (!cell.cell.latch()) return timing_type;
+    auto at = timing_type.rfind("_rising");
+    return at == std::string::npos ? timing_type : timing_type.substr(0, at) + "_falling";
+}
+
 std::optional<double> shipped_constraint(const Characterization& cell, const liberty::Group& shipped,
                                          const liberty::Header& header, const std::string& pin,
                                          const char* timing_type, Edge edge, double data, double clock) {
-    return shipped_value(shipped, header, cell.cell.name, pin, cell.cell.clock, timing_type, table_kind(edge),
-                         data, clock, header.time_unit);
+    return shipped_value(shipped, header, cell.cell.name, pin, cell.cell.clock, constraint_type(cell, timing_type),
+                         table_kind(edge), data, clock, header.time_unit);
+}
+
+// Delay arcs into an output: a flip-flop's from its clock, keyed without the
+// related pin, and a latch's from D and from its enable
+struct OutputArc {
+    std::string keyed;
+    std::string related;
+    std::string timing_type;
+};
+
+std::vector<OutputArc> output_arcs(const characterize::CellDescription& cell, const characterize::Pin& output) {
+    if (!cell.latch()) return {{"", cell.clock, "rising_edge"}};
+    bool inverted = output.follows.rfind("!", 0) == 0;
+    std::string data = inverted ? output.follows.substr(1) : output.follows;
+    return {{data, data, "combinational"}, {cell.clock, cell.clock, "rising_edge"}};
 }
 
 // Value a library writes at a point: the larger over the pin's states, with
@@ -311,17 +333,21 @@ void print_statistics(std::ostream& text, const std::vector<const Characterizati
     text << std::string(80, '=') << '\n'
          << "Error against the shipped tables, " << scope << '\n'
          << std::string(80, '=') << "\n\n";
+    bool latches = false;
+    for (const auto* cell : cells) latches |= cell->cell.latch();
     for (const Criterion* criterion : {&min_dq_setup, &pushout_setup, &glitch_hold, &pushout_hold}) {
+        std::string against = criterion->timing_type;
+        if (latches) against += " (" + constraint_type(*cells.front(), criterion->timing_type) + " on a latch)";
         Tally both;
         for (Edge edge : {Edge::rise, Edge::fall}) {
             Tally kind;
             for (const auto* cell : cells) kind.add(tally(*cell, shipped, header, *criterion, edge));
-            print_tally(text, criterion->name() + " against " + criterion->timing_type + " " + table_kind(edge) +
-                                  ", " + scope, kind);
+            print_tally(text, criterion->name() + " against " + against + " " + table_kind(edge) + ", " + scope,
+                        kind);
             both.add(kind);
         }
-        print_tally(text, criterion->name() + " against " + criterion->timing_type +
-                              " rise_constraint and fall_constraint, " + scope, both);
+        print_tally(text, criterion->name() + " against " + against + " rise_constraint and fall_constraint, " + scope,
+                    both);
     }
 }
 
@@ -519,17 +545,21 @@ std::string points_csv(const Characterization& cell, const liberty::Group& shipp
 std::string delays_csv(const Characterization& cell, const liberty::Group& shipped,
                        const liberty::Header& header) {
     std::ostringstream text;
-    text << "output,table,slew_ns,load_pf,slipcq_ps,shipped_ps,error_ps,error_pct\n";
+    // A latch has two arcs into its output, so its rows name the related pin
+    bool latch = cell.cell.latch();
+    text << (latch ? "related_pin," : "") << "output,table,slew_ns,load_pf,slipcq_ps,shipped_ps,error_ps,error_pct\n";
     const char* names[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
     for (const auto* output : cell.cell.outputs())
+        for (const auto& arc : output_arcs(cell.cell, *output))
         for (const char* name : names)
             for (double slew : cell.grid.delay_slew)
                 for (double load : cell.grid.delay_load) {
-                    const Record* record = find(cell, {JobKind::delay, output->name, Edge::rise, slew, load});
+                    const Record* record =
+                        find(cell, {JobKind::delay, output->name, Edge::rise, slew, load, arc.keyed});
                     auto value = field(record, name);
-                    auto kit = shipped_value(shipped, header, cell.cell.name, output->name,
-                                             cell.cell.clock, "rising_edge", name, slew, load,
-                                             header.capacitance_unit);
+                    auto kit = shipped_value(shipped, header, cell.cell.name, output->name, arc.related,
+                                             arc.timing_type, name, slew, load, header.capacitance_unit);
+                    if (latch) text << arc.related << ',';
                     text << output->name << ',' << name << ',' << slew * 1e9 << ',' << load * 1e12
                          << ',' << ps(value, 2) << ',' << ps(kit, 2) << ',';
                     if (value && kit) {
@@ -662,21 +692,25 @@ std::string summary(const Characterization& cell, const liberty::Group& shipped,
                         auto kit = shipped_constraint(cell, shipped, header, pin, criterion->timing_type, edge,
                                                       data, clock);
                         if (value && kit)
-                            errors[pin + " " + criterion->timing_type + " " + criterion->criterion + " (ps)"]
+                            errors[pin + " " + constraint_type(cell, criterion->timing_type) + " " +
+                                   criterion->criterion + " (ps)"]
                                 .push_back(std::fabs(*value - *kit) * 1e12);
                     }
     const char* names[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
     for (const auto* output : cell.cell.outputs())
+        for (const auto& arc : output_arcs(cell.cell, *output))
         for (const char* name : names)
             for (double slew : grid.delay_slew)
                 for (double load_value : grid.delay_load) {
-                    const Record* record = find(cell, {JobKind::delay, output->name, Edge::rise, slew, load_value});
+                    const Record* record =
+                        find(cell, {JobKind::delay, output->name, Edge::rise, slew, load_value, arc.keyed});
                     auto value = field(record, name);
-                    auto kit = shipped_value(shipped, header, cell.cell.name, output->name,
-                                             cell.cell.clock, "rising_edge", name, slew, load_value,
-                                             header.capacitance_unit);
+                    auto kit = shipped_value(shipped, header, cell.cell.name, output->name, arc.related,
+                                             arc.timing_type, name, slew, load_value, header.capacitance_unit);
+                    std::string key = cell.cell.latch() ? arc.related + " " + arc.timing_type + " delays and slews (%)"
+                                                        : "delays and slews (%)";
                     if (value && kit && std::fabs(*kit) >= relative_floor)
-                        errors["delays and slews (%)"].push_back(100 * std::fabs(*value - *kit) / std::fabs(*kit));
+                        errors[key].push_back(100 * std::fabs(*value - *kit) / std::fabs(*kit));
                 }
     for (const auto& arc : cell.cell.async_arcs)
         for (const auto& row : async_rows(cell, shipped, header, arc))

@@ -829,3 +829,102 @@ TEST(LibraryStates, TestCellOfTheScanCell) {
     // Plain flip-flops have none
     EXPECT_FALSE(build(header, synthetic()).model.cells.at(0).test_cell.has_value());
 }
+
+// ============================================================================
+// Latch views
+// ============================================================================
+
+namespace {
+
+// Arc from D unequal to the enable's, so a swapped arc shows
+double latch_delay_value(const std::string& table, const std::string& related, size_t slew, size_t load) {
+    return delay_value(table, "Q", slew, load) + (related == "D" ? 7 : 0) * ps;
+}
+
+Characterization synthetic_latch() {
+    Characterization cell;
+    cell.cell = read_cell(source_path("cells/sg13g2_dlhq_1.toml"));
+    cell.cell.area = 30.8448;
+    cell.grid = test_grid();
+    const Grid& grid = cell.grid;
+    for (Edge edge : {Edge::rise, Edge::fall})
+        for (size_t i = 0; i < grid.constraint.size(); ++i)
+            for (size_t j = 0; j < grid.constraint.size(); ++j) {
+                Record record = constraint_record(edge, i, j, grid);
+                cell.records[record.key] = record;
+            }
+    for (const char* related : {"D", "GATE"})
+        for (size_t s = 0; s < grid.delay_slew.size(); ++s)
+            for (size_t l = 0; l < grid.delay_load.size(); ++l) {
+                Record record;
+                record.key = Job{JobKind::delay, "Q", Edge::rise, grid.delay_slew[s], grid.delay_load[l], related}.key();
+                for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+                    record.set(table, latch_delay_value(table, related, s, l));
+                cell.records[record.key] = record;
+            }
+    for (const char* pin : {"D", "GATE"}) {
+        Record record;
+        record.key = Job{JobKind::capacitance, pin, Edge::rise, 0, 0}.key();
+        record.set("rise_capacitance", capacitance_value(pin, Edge::rise));
+        record.set("fall_capacitance", capacitance_value(pin, Edge::fall));
+        cell.records[record.key] = record;
+    }
+    return cell;
+}
+
+}  // namespace
+
+TEST(LibraryLatch, ChecksOnTheClosingEdgeAndArcsFromDataAndEnable) {
+    const liberty::Header header = case_header();
+    const Characterization cell = synthetic_latch();
+    const Built built = build(header, cell);
+    EXPECT_TRUE(built.omitted.empty()) << omission_list(built);
+
+    // Setup and hold against GATE falling
+    const size_t size = cell.grid.constraint.size();
+    EXPECT_EQ(find_timing(built, "D", "setup_rising"), nullptr);
+    const auto* setup = find_timing(built, "D", "setup_falling");
+    const auto* hold = find_timing(built, "D", "hold_falling");
+    ASSERT_NE(setup, nullptr);
+    ASSERT_NE(hold, nullptr);
+    EXPECT_EQ(setup->related_pin, "GATE");
+    expect_constraint_table(*setup, "rise_constraint", Edge::rise, setup_value, size);
+    expect_constraint_table(*hold, "fall_constraint", Edge::fall, hold_value, size);
+
+    // D to Q through the open latch, and GATE to Q on opening
+    const auto* through = find_timing(built, "Q", "combinational");
+    const auto* opening = find_timing(built, "Q", "rising_edge");
+    ASSERT_NE(through, nullptr);
+    ASSERT_NE(opening, nullptr);
+    EXPECT_EQ(through->related_pin, "D");
+    EXPECT_EQ(through->timing_sense, "positive_unate");
+    EXPECT_EQ(opening->related_pin, "GATE");
+    for (const auto* timing : {through, opening})
+        for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+            const liberty::Table* table = find_table(*timing, name);
+            ASSERT_NE(table, nullptr) << timing->related_pin << " " << name;
+            for (size_t s = 0; s < 2; ++s)
+                for (size_t l = 0; l < 2; ++l)
+                    EXPECT_NEAR(table->values.at(s).at(l), latch_delay_value(name, timing->related_pin, s, l) / ns,
+                                tolerance)
+                        << timing->related_pin << " " << name << " [" << s << "][" << l << "]";
+        }
+
+    // Latch group
+    ASSERT_TRUE(built.model.cells[0].sequential.has_value());
+    EXPECT_EQ(built.model.cells[0].sequential->group, "latch");
+    const std::string text = slipcq::liberty::write_library(built.model);
+    EXPECT_NE(text.find("latch (IQ,IQN) {"), std::string::npos);
+    EXPECT_NE(text.find("enable : \"GATE\";"), std::string::npos) << text;
+    EXPECT_NE(text.find("data_in : \"D\";"), std::string::npos);
+}
+
+TEST(LibraryLatch, MissingArcLeavesOnlyThatArcOut) {
+    const liberty::Header header = case_header();
+    Characterization cell = synthetic_latch();
+    cell.records.erase(Job{JobKind::delay, "Q", Edge::rise, cell.grid.delay_slew[1], cell.grid.delay_load[0], "D"}.key());
+    const Built built = build(header, cell);
+    EXPECT_EQ(find_timing(built, "Q", "combinational"), nullptr);
+    EXPECT_NE(find_timing(built, "Q", "rising_edge"), nullptr);
+    EXPECT_NE(find_omission(built, "sg13g2_dlhq_1/Q/D/combinational"), nullptr) << omission_list(built);
+}

@@ -166,9 +166,27 @@ TEST(JobsKey, LatchDelayNamesItsRelatedPin) {
     EXPECT_NE(through.key(), flop.key());
 }
 
-TEST(JobsList, LatchHasNoJobListYet) {
+TEST(JobsList, LatchArcsFromDataAndEnable) {
     const auto latch = read_cell(std::string(SLIPCQ_SOURCE_DIR) + "/cells/sg13g2_dlhq_1.toml");
-    EXPECT_THROW(job_list(latch, sample_grid()), std::runtime_error);
+    const Grid grid = sample_grid();
+    const std::vector<Job> jobs = job_list(latch, grid);
+    const size_t constraints = 2 * grid.constraint.size() * grid.constraint.size();
+    const size_t delays = grid.delay_slew.size() * grid.delay_load.size();
+    ASSERT_EQ(jobs.size(), constraints + 2 * delays + 2);
+    for (size_t n = 0; n < constraints; ++n) EXPECT_EQ(jobs[n].pin, "D");
+    EXPECT_EQ(jobs[constraints].related, "D");
+    EXPECT_EQ(jobs[constraints + delays].related, "GATE");
+    EXPECT_EQ(jobs[constraints].pin, "Q");
+    EXPECT_EQ(jobs.back().kind, JobKind::capacitance);
+
+    // Each latch arc is named in a job list by its related pin
+    std::istringstream in("delay Q GATE 0.0186 0.3\ndelay Q D 2.5074 0.001\n");
+    auto picked = pick_jobs(in, jobs, ns, pf, "case");
+    ASSERT_EQ(picked.size(), 2u);
+    EXPECT_EQ(picked[0].related, "GATE");
+    EXPECT_EQ(picked[1].related, "D");
+    std::istringstream unknown("delay Q CLK 0.0186 0.3\n");
+    EXPECT_THROW(pick_jobs(unknown, jobs, ns, pf, "case"), std::runtime_error);
 }
 
 TEST(JobsKey, RiseAndFallDiffer) {

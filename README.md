@@ -35,7 +35,17 @@ A pin with more than one side state (SCE of the scan cell) is searched in each, 
 
 The clear and preset arcs run from RESET_B (and SET_B on the scan cell) to each output, typed by the output's new level: RESET_B to Q is `clear` and RESET_B to Q_N is `preset`, and the reverse holds for SET_B. They are measured with the clock idle, from the state in which the output changes. At each point the slowest of four side states (clock idle low or high, data pin low or high) is taken with the other output at the same load, and that state is then run with the other output at the least load and unloaded. The written delay is the largest of those three runs, and the written slew the largest of all six.
 
-The latch of the plan, recovery, removal, pulse width, the scan cell's non-sequential SET_B and RESET_B checks and the other corners are not built yet. They are listed, with every other open item, in `signoff/pending`.
+The latch `sg13g2_dlhq_1` (transparent while GATE is high) has its benches, the latch forms of the three criteria, its D-to-Q and GATE-to-Q arcs and its Liberty view, and runs at single points and on a grid with `slipcq characterize`. It is not yet in the committed libraries, the CI sample or the gates. On the latch, the test edge is GATE falling, setup and hold are `setup_falling` and `hold_falling`, and every implied delay is a D-to-Q, because Q has followed D before GATE closes.
+
+| Latch figure   | Definition                                                                                     |
+|----------------|------------------------------------------------------------------------------------------------|
+| Flat D-to-Q    | D-to-Q with D a settle time and one ramp ahead of the closing edge (the Tccq column of the reports) |
+| Tsetup         | latest data edge whose D-to-Q lies within 1 ps of the flat value, by the narrowing sweep         |
+| Thold          | the glitch hold of the flip-flops, on the latch bench                                           |
+| Tsetup pushout | offset at which D-to-Q reaches 1.10 times the flat value                                         |
+| Thold pushout  | least offset at which Q stays within 10 % of VDD of the captured level after GATE falls          |
+
+Recovery, removal, pulse width, the scan cell's non-sequential SET_B and RESET_B checks and the other corners are not built yet. They are listed, with every other open item, in `signoff/pending`.
 
 ## 2 Outputs
 
@@ -84,6 +94,8 @@ Each search can be run alone at any slew pair, printed as `name = value`:
     build/main/slipcq delay --slew 0.3294 --load 0.0648
     build/main/slipcq delay --related RESET_B --slew 0.3294 --load 0.0648
     build/main/slipcq point --cell cells/sg13g2_sdfbbp_1.toml --pin 'SCE(D=1,SCD=0)' --data-slew 0.0186 --clock-slew 0.0186 --edge rise
+    build/main/slipcq point --cell cells/sg13g2_dlhq_1.toml --data-slew 0.0186 --clock-slew 0.0186 --edge rise
+    build/main/slipcq delay --cell cells/sg13g2_dlhq_1.toml --related D --slew 0.3294 --load 0.0648
     build/main/slipcq capacitance
     build/main/slipcq curve --data-slew 0.0186 --clock-slew 0.0186 --from-ps 80 --to-ps 140 --count 40
 
