@@ -13,7 +13,9 @@ rows 32 and 33 were found while those cells were added. Rows 34 to 44 come
 with the scan flip-flop and the clear and preset arcs: row 34 is finding 11
 of the second review, rows 35, 36 and 38 to 42 are findings of a review of this
 work by a reviewer given only the requirements and the plan, and rows 37, 43
-and 44 were found while the build ran. Rows 23, 31 and 33 were updated. Each was
+and 44 were found while the build ran. Rows 45, 46 and 48 were found while the
+CI budget was measured on 2 cores, and row 47 while the latch benches were
+built. Rows 2, 10, 23, 31 and 33 were updated. Each was
 checked against the plan and the code, and by the shortest run named in its
 row.
 
@@ -39,8 +41,18 @@ row.
    * - 2
      - Least D-to-Q on the latch falls on a random point of the plateau.
      - high
-     - Not built yet. The latch stands in signoff/pending.
-     - None yet.
+     - The flat D-to-Q is taken from one run with D a settle time and one
+       ramp ahead of the closing edge. The sweep keeps the latest data
+       edge whose D-to-Q lies within 1 ps of it, and that point of the last
+       round is the setup. The latch is not yet in the committed libraries
+       and stands in signoff/pending.
+     - SearchPlateau tests of test_search.cpp (tolerance just inside and
+       just past 1 ps, the later of two plateau points in both value
+       orders). One sign-off run of the latch's notes library on the sample
+       grid, made outside CI while the latch was built, found the cell
+       working 6.4 ps above the rising min_dq setup at D and GATE
+       0.0186 ns and disturbed 38.7 ps below it. CI does not run the latch
+       yet.
    * - 3
      - The two hold criteria constrained opposite D edges.
      - high
@@ -96,8 +108,15 @@ row.
    * - 10
      - The latch's pushout hold had nothing to measure.
      - high
-     - Not built yet (latch and pushout stand in signoff/pending).
-     - None yet.
+     - The latch's pushout hold is the least offset at which Q stays within
+       10 % of VDD of the captured level after GATE falls, on the glitch
+       bench. Its implied delay is the D-to-Q of the pulse capture that
+       closes there.
+     - LatchPushoutHold test of test_pushout.cpp (10 % band just inside and
+       just past). One sign-off run of the latch's pushout library on the
+       sample grid, made outside CI (hold items at D and GATE 0.0186 ns,
+       both passed). The second simulation of a latch hold is not built
+       yet.
    * - 11
      - The glitch hold searched only with Q already at the captured level.
        At D 0.0186 ns, CLK 0.0186 ns it gave -93.7 ps, and sign-off's own
@@ -448,3 +467,42 @@ row.
        row fails. The SCE setup of the second simulation is listed this way,
        because both of its rising tables are left out.
      - LeftOutTableTest of test_unseen.py, the LISTED lines of both steps.
+   * - 45
+     - The plain ngspice runs of the second simulation and the timed paths
+       ran with as many OpenMP threads as the process could use, because
+       ngspice sets its thread count when it loads a circuit and ignores
+       OMP_NUM_THREADS. Two such runs on two cores took 37.5 s against
+       2.5 s with one thread each (delay deck of sg13g2_dfrbp_2 at 216 fF),
+       and .ci/run took 66 min on 2 cores at 14e2669.
+     - high
+     - Each run folder's copy of the kit's spiceinit ends with
+       ``set num_threads=1``, as the library session already asks. The
+       second-simulation step fell from 16 min 12 s to 4 min 36 s on two
+       cores.
+     - RunnerTest of test_second_sim.py, SpiceinitTest of
+       test_timed_paths.py, and the CI run of reports/typ/budget.md
+       section 6.
+   * - 46
+     - The unseen gate's own test parsed the kit's 1.7 MB Liberty file
+       eight times per gate run, 171 s of the unit step on one core.
+     - medium
+     - Each library text is parsed once per process.
+     - The unit step time of reports/typ/budget.md section 6.
+   * - 47
+     - A latch bench on the flip-flop timeline would change D while the
+       latch is closed, so Q would follow the opening edge instead of D,
+       and Q's old level would be checked at the closing edge, after Q has
+       already followed D.
+     - high
+     - The latch timeline opens GATE once with a fast edge, a settle time
+       ahead of the first data edge and of the closing ramp, and Q's old
+       level and its crossing are taken from the start of the first data
+       ramp. A bench that breaks these rules is an error before any run.
+     - StimulusLatch tests of test_stimulus.cpp (opening just inside and
+       just past the settle time, a flip-flop timeline refused).
+   * - 48
+     - With the other output's least load equal to the point's own load,
+       the delay and clear and preset jobs ran the same transient twice.
+     - low
+     - The coinciding load runs once; every written value is the same.
+     - The CI sample, rebuilt byte for byte against lib/sample.
