@@ -8,5 +8,5 @@ build=build/search_case
 
 . tools/cache.sh
 cmake -S . -B "$build" -DCMAKE_BUILD_TYPE=RelWithDebInfo $SLIPCQ_CMAKE_CACHE >/dev/null
-cmake --build "$build" --target slipcq_tests -j"$(nproc)" >/dev/null
-"$build/slipcq_tests" --gtest_filter='SearchBisect.FindsKnownRoot:PushoutSearch.FindsKnownRoot*:PushoutSearch.HoldSideRootBelowZero'
+cmake --build "$build" --target slipcq_search_case -j"$(nproc)" >/dev/null
+"$build/slipcq_search_case" --gtest_filter='SearchBisect.FindsKnownRoot:PushoutSearch.FindsKnownRoot*:PushoutSearch.HoldSideRootBelowZero'
