@@ -13,8 +13,8 @@ rows 32 and 33 were found while those cells were added. Rows 34 to 44 come
 with the scan flip-flop and the clear and preset arcs: row 34 is finding 11
 of the second review, rows 35, 36 and 38 to 42 are findings of a review of this
 work by a reviewer given only the requirements and the plan, and rows 37, 43
-and 44 were found while the build ran. Rows 45, 46 and 48 were found while the
-CI budget was measured on 2 cores, and row 47 while the latch benches were
+and 44 were found while the build ran. Rows 45, 46, 48 and 49 were found while
+the CI budget was measured on 2 cores, and row 47 while the latch benches were
 built. Rows 2, 10, 23, 31 and 33 were updated. Each was
 checked against the plan and the code, and by the shortest run named in its
 row.
@@ -506,3 +506,15 @@ row.
      - low
      - The coinciding load runs once; every written value is the same.
      - The CI sample, rebuilt byte for byte against lib/sample.
+   * - 49
+     - The planted bisection fault's probe check built the whole unit-test
+       program in each copy of the project on one core. Every test source
+       names the source folder, so the compiler cache served none of them,
+       and the clean copy's check alone took 326 s of the sample's sign-off
+       on 2 cores.
+     - medium
+     - The check builds a program of its own from the search and pushout
+       tests, which name no folder, so the main build leaves their objects
+       in the cache. The check in a copy with the fault applied took 10.5 s
+       and still failed on the two pushout roots and the bisection root.
+     - The faults check of signoff run signoff/sample.toml in CI.

@@ -70,38 +70,46 @@ bool latch_pushout_disturbed(const GlitchRun& run, double vdd) {
 
 namespace {
 
+// First failure of a point's searches
+void note(ConstraintPoint& point, const std::string& what, const search::Result& result) {
+    if (!result.ok && point.error.empty()) point.error = what + ": " + result.error;
+}
+
+// A point with its reference delay, or with the error that stopped it
+ConstraintPoint reference_point(FlopBench& bench, const std::string& pin, Edge edge, const SlewPair& slews,
+                                const std::string& reference) {
+    ConstraintPoint point;
+    point.pin = pin;
+    point.edge = edge;
+    point.slews = slews;
+    int before = bench.runs();
+    try {
+        point.tccq = bench.tccq(pin, edge, slews);
+    } catch (const std::exception& error) {
+        point.error = reference + ": " + error.what();
+        return point;
+    }
+    point.tccq_runs = bench.runs() - before;
+    return point;
+}
+
 // Latch forms of the three criteria. The reference is the transparent
 // D-to-Q with D in the middle of the open phase, and every implied delay is
 // a D-to-Q, because Q has followed D before the enable closes.
 ConstraintPoint characterize_latch_point(FlopBench& bench, const std::string& pin, Edge edge,
                                          const SlewPair& slews) {
-    ConstraintPoint point;
-    point.pin = pin;
-    point.edge = edge;
-    point.slews = slews;
+    // Flat D-to-Q through the open latch
+    ConstraintPoint point = reference_point(bench, pin, edge, slews, "flat D-to-Q");
+    if (!point.error.empty()) return point;
     auto window = windows(bench.setup().frame, slews);
     double vdd = bench.setup().frame.vdd;
-
-    auto note = [&](const std::string& what, const search::Result& result) {
-        if (!result.ok && point.error.empty()) point.error = what + ": " + result.error;
-    };
-
-    // Flat D-to-Q through the open latch
-    int before = bench.runs();
-    try {
-        point.tccq = bench.tccq(pin, edge, slews);
-    } catch (const std::exception& error) {
-        point.error = std::string("flat D-to-Q: ") + error.what();
-        return point;
-    }
-    point.tccq_runs = bench.runs() - before;
     double flat = point.tccq;
     auto capture = [&](double setup) { return bench.capture(pin, edge, slews, setup, flat); };
 
     // Capture boundary seeds the plateau sweep
     point.boundary = search::bisect([&](double setup) { return capture(setup).captured; }, window.setup_lo,
                                     window.setup_hi);
-    note("capture boundary", point.boundary);
+    note(point, "capture boundary", point.boundary);
 
     // Latest data edge whose D-to-Q is the flat value
     if (point.boundary.ok) {
@@ -112,7 +120,7 @@ ConstraintPoint characterize_latch_point(FlopBench& bench, const std::string& pi
                 return run.data_to_q;
             },
             point.boundary.offset, flat, flat_tolerance, {}, point.sweep);
-        note("min_dq setup", point.setup);
+        note(point, "min_dq setup", point.setup);
     }
     if (point.setup.ok) {
         try {
@@ -136,24 +144,24 @@ ConstraintPoint characterize_latch_point(FlopBench& bench, const std::string& pi
         window.setup_lo, window.setup_hi);
     auto found = data_to_q.find(point.pushout_setup.offset);
     if (found != data_to_q.end()) point.pushout_setup_clock_to_q = found->second;
-    note("pushout setup", point.pushout_setup);
+    note(point, "pushout setup", point.pushout_setup);
 
     // Glitch hold from both levels of Q, the later written
     point.hold_held = search::bisect(
         [&](double hold) { return !bench.glitch(pin, edge, slews, hold, flat).disturbed; }, window.hold_lo,
         window.hold_hi);
-    note("glitch hold, Q held", point.hold_held);
+    note(point, "glitch hold, Q held", point.hold_held);
     point.hold_other = search::bisect(
         [&](double hold) { return !bench.glitch_from_other(pin, edge, slews, hold, flat).disturbed; },
         window.hold_lo, window.hold_hi);
-    note("glitch hold, Q from the other level", point.hold_other);
+    note(point, "glitch hold, Q from the other level", point.hold_other);
     point.hold = later_hold(point.hold_held, point.hold_other);
 
     // Pushout hold: Q held within the wider band of the latch's pushout library
     point.pushout_hold = search::bisect(
         [&](double hold) { return !latch_pushout_disturbed(bench.glitch(pin, edge, slews, hold, flat), vdd); },
         window.hold_lo, window.hold_hi);
-    note("pushout hold", point.pushout_hold);
+    note(point, "pushout hold", point.pushout_hold);
 
     // D-to-Q of a capture whose data window closes at each hold, reported
     // as missing where that capture fails
@@ -177,32 +185,18 @@ ConstraintPoint characterize_latch_point(FlopBench& bench, const std::string& pi
 ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edge edge,
                                    const SlewPair& slews) {
     if (bench.cell().latch()) return characterize_latch_point(bench, pin, edge, slews);
-    ConstraintPoint point;
-    point.pin = pin;
-    point.edge = edge;
-    point.slews = slews;
-    auto window = windows(bench.setup().frame, slews);
-
-    auto note = [&](const std::string& what, const search::Result& result) {
-        if (!result.ok && point.error.empty()) point.error = what + ": " + result.error;
-    };
 
     // Reference clock-to-Q
-    int before = bench.runs();
-    try {
-        point.tccq = bench.tccq(pin, edge, slews);
-    } catch (const std::exception& error) {
-        point.error = std::string("tccq: ") + error.what();
-        return point;
-    }
-    point.tccq_runs = bench.runs() - before;
+    ConstraintPoint point = reference_point(bench, pin, edge, slews, "tccq");
+    if (!point.error.empty()) return point;
+    auto window = windows(bench.setup().frame, slews);
     double tccq = point.tccq;
 
     // Capture boundary seeds the sweep
     point.boundary = search::bisect(
         [&](double setup) { return bench.capture(pin, edge, slews, setup, tccq).captured; },
         window.setup_lo, window.setup_hi);
-    note("capture boundary", point.boundary);
+    note(point, "capture boundary", point.boundary);
 
     // Least D-to-Q delay
     if (point.boundary.ok) {
@@ -213,7 +207,7 @@ ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edg
                 return run.data_to_q;
             },
             point.boundary.offset, {}, point.sweep);
-        note("min_dq setup", point.setup);
+        note(point, "min_dq setup", point.setup);
     }
     if (point.setup.ok) {
         try {
@@ -231,7 +225,7 @@ ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edg
         window.setup_lo, window.setup_hi);
     point.pushout_setup = setup_pushout.search;
     point.pushout_setup_clock_to_q = setup_pushout.clock_to_q;
-    note("pushout setup", point.pushout_setup);
+    note(point, "pushout setup", point.pushout_setup);
 
     // Glitch hold from both levels of Q. With Q already at the captured level
     // the slave's charge helps a marginal master, so that search alone can
@@ -239,11 +233,11 @@ ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edg
     point.hold_held = search::bisect(
         [&](double hold) { return !bench.glitch(pin, edge, slews, hold, tccq).disturbed; },
         window.hold_lo, window.hold_hi);
-    note("glitch hold, Q held", point.hold_held);
+    note(point, "glitch hold, Q held", point.hold_held);
     point.hold_other = search::bisect(
         [&](double hold) { return !bench.glitch_from_other(pin, edge, slews, hold, tccq).disturbed; },
         window.hold_lo, window.hold_hi);
-    note("glitch hold, Q from the other level", point.hold_other);
+    note(point, "glitch hold, Q from the other level", point.hold_other);
     point.hold = later_hold(point.hold_held, point.hold_other);
     if (point.hold.ok) {
         try {
@@ -274,7 +268,7 @@ ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edg
             *point.hold_reference, window.hold_lo, window.hold_hi);
         point.pushout_hold = hold_pushout.search;
         point.pushout_hold_clock_to_q = hold_pushout.clock_to_q;
-        note("pushout hold", point.pushout_hold);
+        note(point, "pushout hold", point.pushout_hold);
     } else {
         point.pushout_hold.error = "no hold reference clock-to-Q";
     }
