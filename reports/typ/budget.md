@@ -64,22 +64,35 @@ sg13g2_dfrbp_1's clear and preset jobs first ran in two parts (57 points with al
 
 ## 6 CI
 
-The table below gives the steps of one run of `.ci/run` in a clean clone of commit 696ef26, pinned to 2 cores with `taskset -c 0,1`, with an empty HOME and CI=true, while other runs used the other six cores. The whole run took 48 min 49 s (2929 s), against the 60 min limit. Set-up and the build took the remaining 95 s.
+The table below gives the steps of three runs of `.ci/run` in a clean clone on the same 8-core machine. Each was pinned to 2 cores with `taskset`, with an empty HOME and CI=true. The 60-minute limit holds for the whole run, including set-up and the build.
 
-| Step                                                  | Seconds |
-|-------------------------------------------------------|---------|
-| Unit and script tests (ctest)                         | 36      |
-| Sample characterization, 2 workers                    | 716     |
-| Determinism, 4 jobs on 1 worker                       | 69      |
-| Hold bracket case                                     | 1       |
-| Per-arc record against lib/typ                        | 0       |
-| Unseen points, 6 constraint and 5 delay points        | 221     |
-| Timed paths, 8 paths                                  | 77      |
-| Yosys mapping, each flip-flop of each library         | 2       |
-| Second simulation, 3 points and 1 delay               | 931     |
-| `signoff run` on the sample, notes, 4 faults          | 760     |
-| `signoff run` on the sample, pushout                  | 18      |
-| `signoff run --only liberty,reference`, both          | 3       |
-| Pending list                                          | 0       |
+| Commit    | Machine load on the other six cores                                    | Whole run          | Set-up and build |
+|-----------|------------------------------------------------------------------------|--------------------|------------------|
+| `14e2669` | second-simulation and ngspice trials, then the run of 37cb96f           | 4886 s (81 min 26 s) | 197 s          |
+| `37cb96f` | latch characterization on 4 workers, sign-off and unit-test runs        | 3655 s (60 min 55 s) | 191 s          |
+| `a8bae61` | none                                                                   | 3092 s (51 min 32 s) | 204 s          |
 
-Against the run of commit 8861dc0 (2350 s, sg13g2_dfrbp_1 alone), the second simulation took 441 s more with the point of sg13g2_dfrbpq_1 and the delay of sg13g2_dfrbp_2 in the same pool of 2 workers, and the unseen step 65 s more with its point of sg13g2_dfrbpq_1 and the later last-interval point. Determinism added 69 s and the new timed paths none, because their benches were shortened. Earlier runs showed the same step varying by up to 200 s between runs, so the margin to 60 min is about 11 min.
+The steps of each run are given below, in seconds.
+
+| Step                                                 | 14e2669 | 37cb96f | a8bae61 |
+|------------------------------------------------------|---------|---------|---------|
+| Unit and script tests (ctest)                        |     208 |     116 |     111 |
+| Sample characterization, 2 workers                   |    1497 |    1347 |    1234 |
+| Determinism, 4 jobs on 1 worker                      |     123 |     113 |      92 |
+| Hold bracket case                                    |       0 |       0 |       0 |
+| Per-arc record against lib/typ                       |       1 |       1 |       1 |
+| Unseen points against lib/typ                        |     464 |     571 |     512 |
+| Timed paths                                          |     194 |     155 |     148 |
+| Yosys mapping                                        |       4 |       3 |       3 |
+| Second simulation                                    |     903 |     261 |     173 |
+| `signoff run` on the sample, notes, 4 faults         |    1257 |     866 |     590 |
+| `signoff run` on the sample, pushout                 |      33 |      27 |      19 |
+| `signoff run --only liberty,reference`, notes        |       3 |       2 |       2 |
+| `signoff run --only liberty,reference`, pushout      |       2 |       2 |       3 |
+| Pending list                                         |       0 |       0 |       0 |
+
+The first and second runs shared the machine with other work, so they show the direction of each change rather than its size. The run of a8bae61 had the machine to itself and is the figure against the limit, with 8 min 28 s of margin.
+
+The plain ngspice decks of the second simulation and of the timed paths now run one thread each (design review row 45), which took the second simulation from 903 s to 173 s. The same decks serve the planted faults' one-point checks. The bisection fault's probe check now builds only its own tests (row 49), and together the two changes took the sample's sign-off from 1257 s to 590 s. The unit step lost 97 s when the unseen gate's test parsed each library once (row 46).
+
+The same commit 14e2669 took 3973 s on the machine that measured the plan's CI budget (architecture, section 11), against 4886 s here under load. This machine is the slower of the two: its sample step took 1234 s unloaded, against 1018 s there. Sample characterization is now the largest step. Single points timed on this machine (about 80 s per constraint point on one core, 51 s for both outputs of one delay point at 1 fF) put about three quarters of its 2468 core-seconds in the 98 delay jobs of the 7 by 7 grid. Each of those runs with the other output at two or three loads, and the 1 fF column runs at the least step of 0.5 ps.
