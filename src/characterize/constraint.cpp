@@ -133,17 +133,15 @@ ConstraintPoint characterize_latch_point(FlopBench& bench, const std::string& pi
     }
 
     // D-to-Q pushout setup against the flat value
-    std::map<double, double> data_to_q;
-    point.pushout_setup = search::bisect(
+    auto setup_pushout = pushout_search(
         [&](double setup) {
             auto run = capture(setup);
-            if (!run.captured) return false;
-            data_to_q[setup] = run.data_to_q;
-            return !pushed_out(run.data_to_q, flat);
+            run.clock_to_q = run.data_to_q;
+            return run;
         },
-        window.setup_lo, window.setup_hi);
-    auto found = data_to_q.find(point.pushout_setup.offset);
-    if (found != data_to_q.end()) point.pushout_setup_clock_to_q = found->second;
+        flat, window.setup_lo, window.setup_hi);
+    point.pushout_setup = setup_pushout.search;
+    point.pushout_setup_clock_to_q = setup_pushout.clock_to_q;
     note(point, "pushout setup", point.pushout_setup);
 
     // Glitch hold from both levels of Q, the later written
