@@ -375,7 +375,7 @@ BenchTrace FlopBench::glitch_from_other_trace(const std::string& pin, Edge late_
 DelayRun FlopBench::delay(const std::string& output, Edge output_edge, double clock_slew,
                           double load_value, double other_load) {
     select(delay_);
-    if (cell_.latch()) throw std::runtime_error(cell_.name + ": the latch's delay arcs are not built yet");
+    if (cell_.latch()) throw std::runtime_error(cell_.name + ": a latch's arcs run on the latch delay bench");
     const auto& pin = cell_.pin(output);
     if (pin.direction != "output") throw std::runtime_error(output + " is not an output");
     bool inverted = pin.follows.rfind("!", 0) == 0;

@@ -92,7 +92,6 @@ public:
     // On a latch, D then changes in the middle of the open phase, and the
     // transparent D-to-Q is returned in its place.
     double tccq(const std::string& pin, Edge data_edge, const SlewPair& slews);
-    CaptureRun early_capture(const std::string& pin, Edge data_edge, const SlewPair& slews);
 
     // Glitch bench: D holds its old level across the test edge and makes its
     // late edge 'hold' after it. Q must stay within the glitch threshold.
@@ -154,6 +153,7 @@ private:
     void select(const Circuit& circuit);
     Stimulus timeline(double clock_slew, bool initial, const std::vector<DataEdge>& edges, double observe) const;
     double watch_from(const Stimulus& stimulus) const;
+    CaptureRun early_capture(const std::string& pin, Edge data_edge, const SlewPair& slews);
     spice::Run run(const Stimulus& stimulus, const std::string& data_pin,
                    const std::vector<std::string>& nodes, double step);
     spice::Run run_state(const ConstraintState& state, const Stimulus& stimulus, double step);
