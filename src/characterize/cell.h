@@ -17,6 +17,10 @@ struct Pin {
     std::string function;        // outputs
     std::string follows;         // outputs: "D" or "!D"
     std::string signal_type;     // test_scan_in, test_scan_enable, ... of the test_cell group
+
+    // Outputs: the input that the output follows, and whether it moves against it
+    bool inverted() const { return follows.rfind("!", 0) == 0; }
+    std::string followed() const { return inverted() ? follows.substr(1) : follows; }
 };
 
 // Side levels of one constrained pin's searches. A pin with several states

@@ -93,6 +93,22 @@ ConstraintPoint reference_point(FlopBench& bench, const std::string& pin, Edge e
     return point;
 }
 
+// Glitch holds of a point from both levels of Q, and the later of the two
+void glitch_holds(FlopBench& bench, ConstraintPoint& point, const Windows& window, double reference) {
+    const auto& pin = point.pin;
+    point.hold_held = search::bisect(
+        [&](double hold) { return !bench.glitch(pin, point.edge, point.slews, hold, reference).disturbed; },
+        window.hold_lo, window.hold_hi);
+    note(point, "glitch hold, Q held", point.hold_held);
+    point.hold_other = search::bisect(
+        [&](double hold) {
+            return !bench.glitch_from_other(pin, point.edge, point.slews, hold, reference).disturbed;
+        },
+        window.hold_lo, window.hold_hi);
+    note(point, "glitch hold, Q from the other level", point.hold_other);
+    point.hold = later_hold(point.hold_held, point.hold_other);
+}
+
 // Latch forms of the three criteria. The reference is the transparent
 // D-to-Q with D in the middle of the open phase, and every implied delay is
 // a D-to-Q, because Q has followed D before the enable closes.
@@ -145,15 +161,7 @@ ConstraintPoint characterize_latch_point(FlopBench& bench, const std::string& pi
     note(point, "pushout setup", point.pushout_setup);
 
     // Glitch hold from both levels of Q, the later written
-    point.hold_held = search::bisect(
-        [&](double hold) { return !bench.glitch(pin, edge, slews, hold, flat).disturbed; }, window.hold_lo,
-        window.hold_hi);
-    note(point, "glitch hold, Q held", point.hold_held);
-    point.hold_other = search::bisect(
-        [&](double hold) { return !bench.glitch_from_other(pin, edge, slews, hold, flat).disturbed; },
-        window.hold_lo, window.hold_hi);
-    note(point, "glitch hold, Q from the other level", point.hold_other);
-    point.hold = later_hold(point.hold_held, point.hold_other);
+    glitch_holds(bench, point, window, flat);
 
     // Pushout hold: Q held within the wider band of the latch's pushout library
     point.pushout_hold = search::bisect(
@@ -228,15 +236,7 @@ ConstraintPoint characterize_point(FlopBench& bench, const std::string& pin, Edg
     // Glitch hold from both levels of Q. With Q already at the captured level
     // the slave's charge helps a marginal master, so that search alone can
     // return a hold at which a capture of the other level still fails.
-    point.hold_held = search::bisect(
-        [&](double hold) { return !bench.glitch(pin, edge, slews, hold, tccq).disturbed; },
-        window.hold_lo, window.hold_hi);
-    note(point, "glitch hold, Q held", point.hold_held);
-    point.hold_other = search::bisect(
-        [&](double hold) { return !bench.glitch_from_other(pin, edge, slews, hold, tccq).disturbed; },
-        window.hold_lo, window.hold_hi);
-    note(point, "glitch hold, Q from the other level", point.hold_other);
-    point.hold = later_hold(point.hold_held, point.hold_other);
+    glitch_holds(bench, point, window, tccq);
     if (point.hold.ok) {
         try {
             // A capture of the opposite level can fail at the glitch hold, because

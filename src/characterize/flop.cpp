@@ -378,8 +378,8 @@ DelayRun FlopBench::delay(const std::string& output, Edge output_edge, double cl
     if (cell_.latch()) throw std::runtime_error(cell_.name + ": a latch's arcs run on the latch delay bench");
     const auto& pin = cell_.pin(output);
     if (pin.direction != "output") throw std::runtime_error(output + " is not an output");
-    bool inverted = pin.follows.rfind("!", 0) == 0;
-    std::string data = inverted ? pin.follows.substr(1) : pin.follows;
+    bool inverted = pin.inverted();
+    std::string data = pin.followed();
     Edge data_edge = inverted ? measure::opposite(output_edge) : output_edge;
 
     for (const auto* other : cell_.outputs())
@@ -424,8 +424,8 @@ DelayRun FlopBench::latch_delay(const std::string& output, const std::string& re
     if (!cell_.latch()) throw std::runtime_error(cell_.name + " is not a latch");
     const auto& pin = cell_.pin(output);
     if (pin.direction != "output") throw std::runtime_error(output + " is not an output");
-    bool inverted = pin.follows.rfind("!", 0) == 0;
-    std::string data = inverted ? pin.follows.substr(1) : pin.follows;
+    bool inverted = pin.inverted();
+    std::string data = pin.followed();
     if (related != data && related != cell_.clock)
         throw std::runtime_error(related + " has no delay arc to " + output + " on " + cell_.name);
     Edge data_edge = inverted ? measure::opposite(output_edge) : output_edge;
@@ -486,8 +486,8 @@ DelayRun FlopBench::async_delay(const AsyncArc& arc, int clock_level, int data_l
                                 double load_value, double other_load) {
     select(async_);
     const auto& pin = cell_.pin(arc.output);
-    bool inverted = pin.follows.rfind("!", 0) == 0;
-    std::string data = inverted ? pin.follows.substr(1) : pin.follows;
+    bool inverted = pin.inverted();
+    std::string data = pin.followed();
     bool before = !arc.output_rises;
     int stored = before != inverted ? 1 : 0;
 

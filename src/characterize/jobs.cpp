@@ -50,6 +50,16 @@ void put(Record& record, const std::string& prefix, const search::Result& result
     if (!result.error.empty()) record.set(prefix + "_error", result.error);
 }
 
+// Loads of the other outputs besides the point's own: the grid's least load
+// and none. At the least load the two coincide, so that run is made once.
+std::vector<double> other_loads(const FlopBench& bench, double load) {
+    std::vector<double> others;
+    if (bench.cell().outputs().size() < 2) return others;
+    if (bench.least_load() != load) others.push_back(bench.least_load());
+    others.push_back(0.0);
+    return others;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -76,10 +86,7 @@ std::vector<Job> job_list(const CellDescription& cell, const Grid& grid) {
     // A flip-flop's outputs from the clock; a latch's from D and from its enable
     for (const auto* output : cell.outputs()) {
         std::vector<std::string> related = {""};
-        if (cell.latch()) {
-            bool inverted = output->follows.rfind("!", 0) == 0;
-            related = {inverted ? output->follows.substr(1) : output->follows, cell.clock};
-        }
+        if (cell.latch()) related = {output->followed(), cell.clock};
         for (const auto& from : related)
             for (double slew : grid.delay_slew)
                 for (double load : grid.delay_load)
@@ -287,12 +294,8 @@ Record run_job(FlopBench& bench, const Job& job) {
         } else if (job.kind == JobKind::delay) {
             // Slowest of the other outputs' loads that sign-off simulates:
             // the same load, the grid's least load, and none
-            // At the least load the first two coincide and run once.
             std::vector<double> others = {job.y};
-            if (bench.cell().outputs().size() > 1) {
-                if (bench.least_load() != job.y) others.push_back(bench.least_load());
-                others.push_back(0.0);
-            }
+            for (double other : other_loads(bench, job.y)) others.push_back(other);
             for (Edge edge : {Edge::rise, Edge::fall}) {
                 DelayRun slowest;
                 for (double other : others) {
@@ -329,12 +332,7 @@ Record run_job(FlopBench& bench, const Job& job) {
                     }
                 }
             slowest.transition = largest_transition;
-            std::vector<double> others;
-            if (bench.cell().outputs().size() > 1) {
-                if (bench.least_load() != job.y) others.push_back(bench.least_load());
-                others.push_back(0.0);
-            }
-            for (double other : others) {
+            for (double other : other_loads(bench, job.y)) {
                 auto run = bench.async_delay(*arc, slowest_clock, slowest_data, job.x, job.y, other);
                 slowest.delay = std::max(slowest.delay, run.delay);
                 slowest.transition = std::max(slowest.transition, run.transition);

@@ -327,11 +327,9 @@ Built build_library(const liberty::Header& header, const std::string& name,
             if (pin.direction == "output") {
                 std::vector<std::tuple<std::string, std::string, std::string>> arcs = {
                     {cell.cell.clock, "rising_edge", "non_unate"}};
-                if (cell.cell.latch()) {
-                    bool inverted = pin.follows.rfind("!", 0) == 0;
-                    std::string data = inverted ? pin.follows.substr(1) : pin.follows;
-                    arcs.insert(arcs.begin(), {data, "combinational", inverted ? "negative_unate" : "positive_unate"});
-                }
+                if (cell.cell.latch())
+                    arcs.insert(arcs.begin(), {pin.followed(), "combinational",
+                                               pin.inverted() ? "negative_unate" : "positive_unate"});
                 for (const auto& [related, timing_type, sense] : arcs) {
                     liberty::TimingModel timing;
                     timing.related_pin = related;

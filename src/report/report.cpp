@@ -192,8 +192,7 @@ struct OutputArc {
 
 std::vector<OutputArc> output_arcs(const characterize::CellDescription& cell, const characterize::Pin& output) {
     if (!cell.latch()) return {{"", cell.clock, "rising_edge"}};
-    bool inverted = output.follows.rfind("!", 0) == 0;
-    std::string data = inverted ? output.follows.substr(1) : output.follows;
+    std::string data = output.followed();
     return {{data, data, "combinational"}, {cell.clock, cell.clock, "rising_edge"}};
 }
 

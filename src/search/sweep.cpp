@@ -47,6 +47,19 @@ double vertex(const Point& left, const Point& middle, const Point& right) {
     return x;
 }
 
+// Text of the first bad sweep option, empty where all are good
+std::string options_error(const SweepOptions& options, const std::string& search) {
+    if (!(options.span > 0.0) || !std::isfinite(options.span))
+        return search + ": span must be positive";
+    if (!(options.stop_span > 0.0) || !std::isfinite(options.stop_span))
+        return search + ": stop span must be positive";
+    if (options.points < 3)
+        return search + ": at least 3 points per round are needed";
+    if (options.max_rounds < 1 || options.max_moves < 0)
+        return search + ": need max_rounds of 1 or more and max_moves of 0 or more";
+    return "";
+}
+
 // Probe with a cache of earlier offsets, each sample tagged with its round
 class Sampler {
 public:
@@ -93,14 +106,8 @@ Result narrowing_sweep(const ValueProbe& probe, double start, const SweepOptions
         return failed(result, "sweep: no probe");
     if (!std::isfinite(start))
         return failed(result, "sweep: start must be finite");
-    if (!(options.span > 0.0) || !std::isfinite(options.span))
-        return failed(result, "sweep: span must be positive");
-    if (!(options.stop_span > 0.0) || !std::isfinite(options.stop_span))
-        return failed(result, "sweep: stop span must be positive");
-    if (options.points < 3)
-        return failed(result, "sweep: at least 3 points per round are needed");
-    if (options.max_rounds < 1 || options.max_moves < 0)
-        return failed(result, "sweep: need max_rounds of 1 or more and max_moves of 0 or more");
+    if (auto error = options_error(options, "sweep"); !error.empty())
+        return failed(result, error);
 
     Sampler value_at(probe, result, samples);
     auto known = [&](double offset) { return value_at.known(offset); };
@@ -212,13 +219,8 @@ Result latest_within_sweep(const ValueProbe& probe, double start, double target,
         return failed(result, "plateau sweep: start and target must be finite");
     if (!(tolerance >= 0.0) || !std::isfinite(tolerance))
         return failed(result, "plateau sweep: tolerance must not be negative");
-    if (!(options.span > 0.0) || !std::isfinite(options.span) || !(options.stop_span > 0.0) ||
-        !std::isfinite(options.stop_span))
-        return failed(result, "plateau sweep: spans must be positive");
-    if (options.points < 3)
-        return failed(result, "plateau sweep: at least 3 points per round are needed");
-    if (options.max_rounds < 1 || options.max_moves < 0)
-        return failed(result, "plateau sweep: need max_rounds of 1 or more and max_moves of 0 or more");
+    if (auto error = options_error(options, "plateau sweep"); !error.empty())
+        return failed(result, error);
 
     Sampler value_at(probe, result, samples);
     auto known = [&](double offset) { return value_at.known(offset); };
