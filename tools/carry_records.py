@@ -40,6 +40,14 @@ POINT_COLUMNS = (
     "pushout_hold_clock_to_q_ps", "runs_pushout_setup", "runs_pushout_hold",
     "pushout_setup_error_ps", "pushout_hold_error_ps", "error")
 
+# Tables of each asynchronous timing type, which follows the output's new level
+ASYNC_TABLES = {"clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
+
+ASYNC_COLUMNS = ("related_pin", "output", "timing_type", "table", "slew_ns", "load_pf", "slipcq_ps",
+                 "shipped_ps", "error_ps", "error_pct", "slowest_state")
+
+SLOWEST_STATE_RE = re.compile(r"CLK=[01] data=[01]")
+
 DELAY_COLUMNS = ("output", "table", "slew_ns", "load_pf", "slipcq_ps", "shipped_ps", "error_ps",
                  "error_pct")
 
@@ -209,12 +217,16 @@ class Library:
                              f"{', '.join(table.variables)}, not {', '.join(axes)}")
         return table
 
-    def timings(self, pin, timing_type):
+    def timings(self, pin, timing_type, related_pin=None):
         found = []
         for timing in self.pins[pin].children("timing"):
             if self.attribute(timing, "timing_type") != timing_type:
                 continue
             related = self.attribute(timing, "related_pin")
+            if related_pin is not None:
+                if related == related_pin:
+                    found.append(timing)
+                continue
             if related != self.clock:
                 raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} is related "
                                  f"to '{related}', not the clock {self.clock}")
@@ -228,8 +240,11 @@ class Library:
         for pin in self.pins:
             for timing in self.timings(pin, timing_type):
                 for edge in EDGES:
+                    # A table that missed its bound is left out of the group
                     groups = timing.children(CONSTRAINT_TABLES[edge])
-                    if len(groups) != 1:
+                    if not groups:
+                        continue
+                    if len(groups) > 1:
                         raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} has "
                                          f"{len(groups)} {CONSTRAINT_TABLES[edge]} tables")
                     table = self.table(pin, timing_type, groups[0], CONSTRAINT_AXES)
@@ -253,6 +268,36 @@ class Library:
                     for i, slew in enumerate(table.index[0]):
                         for j, load in enumerate(table.index[1]):
                             points[(pin, name, slew, load)] = (table.values[i][j], table.line)
+        return points
+
+    def async_points(self):
+        """Clear and preset tables of the outputs, by (output, related pin,
+        table, slew, load)."""
+        points = {}
+        for pin, group in self.pins.items():
+            if self.attribute(group, "direction") != "output":
+                continue
+            for timing in group.children("timing"):
+                timing_type = self.attribute(timing, "timing_type")
+                if timing_type not in ASYNC_TABLES:
+                    continue
+                related = self.attribute(timing, "related_pin")
+                if not related or related not in self.pins:
+                    raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} is related "
+                                     f"to '{related}', which is no pin of the cell")
+                for name in ASYNC_TABLES[timing_type]:
+                    groups = timing.children(name)
+                    if len(groups) != 1:
+                        raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} has "
+                                         f"{len(groups)} {name} tables")
+                    table = self.table(pin, timing_type, groups[0], DELAY_AXES)
+                    for i, slew in enumerate(table.index[0]):
+                        for j, load in enumerate(table.index[1]):
+                            point = (pin, related, name, slew, load)
+                            if point in points:
+                                raise CarryError(f"{self.where(groups[0].line)}: {' '.join(point)} "
+                                                 f"given twice")
+                            points[point] = (table.values[i][j], table.line, timing_type)
         return points
 
     def capacitances(self):
@@ -336,6 +381,10 @@ def delay_key(output, slew, load):
     return f"delay {output} {number17(float(slew) * NS)} {number17(float(load) * PF)}"
 
 
+def async_key(output, related, slew, load):
+    return f"async {output} {related} {number17(float(slew) * NS)} {number17(float(load) * PF)}"
+
+
 def capacitance_key(pin):
     return f"capacitance {pin}"
 
@@ -347,48 +396,38 @@ def record_line(key, fields):
     return key + "".join(f"\t{name}={fields[name]}" for name in sorted(fields))
 
 
+def state_pin(label):
+    # A side-state label names its pin first, as in SCE(D=1,SCD=0)
+    return label.split("(", 1)[0]
+
+
+def report_value(text, where, what):
+    return number17(float(decimal(text, where, what).scaleb(-12)))
+
+
 def constraint_records(notes, pushout, points_path, carried):
     tables = {}
     for field, kind, timing_type in TABLE_FIELDS:
         library = notes if kind == "notes" else pushout
         for point, entry in library.constraint_points(timing_type).items():
             tables.setdefault(point, {})[field] = (entry[0], library.where(entry[1]))
-    for point, entry in tables.items():
-        for field, _, _ in TABLE_FIELDS:
-            if field not in entry:
-                raise CarryError(f"no {field} for {' '.join(point)} ns in the libraries")
     data_axis = sorted({point[2] for point in tables}, key=float)
     clock_axis = sorted({point[3] for point in tables}, key=float)
 
     records = {}
+    states = {}
     for where, row in csv_rows(points_path, POINT_COLUMNS):
         if row["edge"] not in EDGES:
             raise CarryError(f"{where}: edge '{row['edge']}' is not rise or fall")
-        point = (row["pin"], row["edge"], index_text(data_axis, row["data_slew_ns"], where),
+        label = row["pin"]
+        point = (state_pin(label), row["edge"], index_text(data_axis, row["data_slew_ns"], where),
                  index_text(clock_axis, row["clock_slew_ns"], where))
         if point not in tables:
             raise CarryError(f"{where}: {' '.join(point)} ns is not a point of the libraries")
-        key = constraint_key(*point)
+        key = constraint_key(label, *point[1:])
         if key in records:
-            raise CarryError(f"{where}: {' '.join(point)} ns given twice")
+            raise CarryError(f"{where}: {label} {' '.join(point[1:])} ns given twice")
         fields = {"carried": carried}
-
-        # Table searches
-        for field, (value_column, flag_column, runs_column) in SEARCH_COLUMNS.items():
-            library_text, library_where = tables[point][field]
-            if row[value_column] == "-":
-                raise CarryError(f"{where}: no {value_column} where {library_where} has one")
-            flag = row[flag_column]
-            if flag != "0":
-                raise CarryError(f"{where}: {flag_column} is '{flag}', but the library holds the table")
-            runs = optional_count(row, runs_column, where)
-            if runs is None:
-                raise CarryError(f"{where}: no {runs_column}")
-            fields[field] = table_value(row[value_column], library_text, where, library_where,
-                                        value_column)
-            fields[field + "_ok"] = "1"
-            fields[field + "_at_window_end"] = flag
-            fields[field + "_runs"] = runs
 
         # Searches without a window-end flag in the report
         for field, (value_column, runs_column) in PARTIAL_SEARCHES.items():
@@ -424,12 +463,98 @@ def constraint_records(notes, pushout, points_path, carried):
             fields["runs"] = runs
         if row["error"]:
             fields["error"] = row["error"]
-        records[key] = record_line(key, fields)
+        records[key] = fields
+        states.setdefault(point, []).append((where, row, fields))
 
-    for point in tables:
-        if constraint_key(*point) not in records:
-            raise CarryError(f"{points_path}: no row for {' '.join(point)} ns, which the libraries hold")
-    return records
+    # Table searches. Where the library holds the table, its entry is the
+    # larger value of the pin's side states, so the largest report figure
+    # takes the library's digits and the others stay at or below it. A table
+    # left out of the library is carried from the report alone.
+    for point, rows in states.items():
+        for field, (value_column, flag_column, runs_column) in SEARCH_COLUMNS.items():
+            in_library = field in tables[point]
+            for where, row, fields in rows:
+                if row[value_column] == "-":
+                    if in_library:
+                        raise CarryError(f"{where}: no {value_column} where "
+                                         f"{tables[point][field][1]} has one")
+                    continue
+                flag = row[flag_column]
+                if flag not in ("0", "1"):
+                    raise CarryError(f"{where}: {flag_column} '{flag}' is not 0 or 1")
+                if in_library and flag != "0":
+                    raise CarryError(f"{where}: {flag_column} is '{flag}', but the library holds the table")
+                runs = optional_count(row, runs_column, where)
+                if runs is None:
+                    raise CarryError(f"{where}: no {runs_column}")
+                fields[field] = report_value(row[value_column], where, value_column)
+                fields[field + "_ok"] = "1"
+                fields[field + "_at_window_end"] = flag
+                fields[field + "_runs"] = runs
+            if not in_library:
+                continue
+
+            library_text, library_where = tables[point][field]
+            where, row, fields = max(rows, key=lambda entry: decimal(entry[1][value_column], entry[0],
+                                                                     value_column))
+            largest = table_value(row[value_column], library_text, where, library_where, value_column)
+            fields[field] = largest
+            for other_where, other_row, other_fields in rows:
+                if other_fields is fields:
+                    continue
+                value = min(float(other_fields[field]), float(largest))
+                if report_number(value) != other_row[value_column]:
+                    raise CarryError(f"{other_where}: {value_column} {other_row[value_column]} ps lies "
+                                     f"above {library_text} ns at {library_where}, the larger value of "
+                                     f"the side states")
+                other_fields[field] = number17(value)
+
+    for point, entry in tables.items():
+        if point not in states:
+            field = sorted(entry)[0]
+            raise CarryError(f"{points_path}: no row for {' '.join(point)} ns, which "
+                             f"{entry[field][1]} holds")
+    return {key: record_line(key, fields) for key, fields in records.items()}
+
+
+def async_records(notes, async_path, carried):
+    points = notes.async_points()
+    slews = sorted({point[3] for point in points}, key=float)
+    loads = sorted({point[4] for point in points}, key=float)
+
+    fields_of = {}
+    seen = set()
+    for where, row in csv_rows(async_path, ASYNC_COLUMNS):
+        table = row["table"]
+        timing_type = row["timing_type"]
+        if timing_type not in ASYNC_TABLES or table not in ASYNC_TABLES[timing_type]:
+            raise CarryError(f"{where}: table '{table}' is not one of a {timing_type} arc")
+        point = (row["output"], row["related_pin"], table, index_text(slews, row["slew_ns"], where),
+                 index_text(loads, row["load_pf"], where))
+        if point not in points:
+            raise CarryError(f"{where}: {' '.join(point)} is not a point of {notes.path}")
+        if point in seen:
+            raise CarryError(f"{where}: {' '.join(point)} given twice")
+        seen.add(point)
+        library_text, line, library_type = points[point]
+        if library_type != timing_type:
+            raise CarryError(f"{where}: {timing_type} where {notes.where(line)} has {library_type}")
+        if row["slipcq_ps"] == "-":
+            raise CarryError(f"{where}: no slipcq_ps where {notes.where(line)} has one")
+        if not SLOWEST_STATE_RE.fullmatch(row["slowest_state"]):
+            raise CarryError(f"{where}: slowest_state '{row['slowest_state']}' is not a side state")
+        key = async_key(point[0], point[1], point[3], point[4])
+        fields = fields_of.setdefault(key, {"carried": carried, "slowest_state": row["slowest_state"]})
+        if fields["slowest_state"] != row["slowest_state"]:
+            raise CarryError(f"{where}: slowest_state '{row['slowest_state']}' differs from "
+                             f"'{fields['slowest_state']}' of the same point")
+        fields[table] = table_value(row["slipcq_ps"], library_text, where, notes.where(line), table)
+
+    for point, (_, line, _) in points.items():
+        if point not in seen:
+            raise CarryError(f"{async_path}: no row for {' '.join(point)}, which "
+                             f"{notes.where(line)} holds")
+    return {key: record_line(key, fields) for key, fields in fields_of.items()}
 
 
 def delay_records(notes, pushout, delays_path, carried):
@@ -482,7 +607,7 @@ def capacitance_records(notes, pushout, carried):
     return records
 
 
-def carry(cell, notes_path, pushout_path, points_path, delays_path):
+def carry(cell, notes_path, pushout_path, points_path, delays_path, async_path=None):
     try:
         notes = Library(notes_path, cell)
         pushout = Library(pushout_path, cell)
@@ -490,18 +615,26 @@ def carry(cell, notes_path, pushout_path, points_path, delays_path):
                                          f"{notes_path},{pushout_path},{points_path}")
         delays = delay_records(notes, pushout, delays_path, f"{notes_path},{delays_path}")
         capacitances = capacitance_records(notes, pushout, f"{notes_path}")
+        async_arcs = notes.async_points()
+        values = {point: (entry[0], entry[2]) for point, entry in async_arcs.items()}
+        if values != {point: (entry[0], entry[2]) for point, entry in pushout.async_points().items()}:
+            raise CarryError(f"clear and preset tables of {notes_path} and {pushout_path} differ")
+        if async_arcs and not async_path:
+            raise CarryError(f"{notes_path} holds clear or preset arcs of {cell}, and no report of "
+                             f"them was given")
+        asynchronous = async_records(notes, async_path, f"{notes_path},{async_path}") if async_path else {}
     except GateError as error:
         raise CarryError(str(error)) from error
-    records = {**constraints, **delays, **capacitances}
-    counts = {"constraint": len(constraints), "delay": len(delays), "capacitance": len(capacitances)}
+    records = {**constraints, **delays, **capacitances, **asynchronous}
+    counts = {"constraint": len(constraints), "delay": len(delays), "capacitance": len(capacitances),
+              "async": len(asynchronous)}
     return records, counts
 
 
 def check_job_list(records, jobs_path):
-    # Clear and preset arcs are new jobs, so they have no record to carry
     listed = set()
     for line in read_text(jobs_path, "job list").splitlines():
-        if line.strip() and not line.startswith("async "):
+        if line.strip():
             listed.add(line.strip())
     if not listed:
         raise CarryError(f"{jobs_path}: no job")
@@ -524,13 +657,14 @@ def main(argv):
     parser.add_argument("--pushout", required=True, help="pushout setup and hold library")
     parser.add_argument("--points", required=True, help="points.csv of the cell")
     parser.add_argument("--delays", required=True, help="delays.csv of the cell")
+    parser.add_argument("--async", dest="async_report", help="async.csv of the cell, for its clear and preset arcs")
     parser.add_argument("--out", required=True, help="records file to write")
     parser.add_argument("--jobs", help="job keys of the grid, as slipcq jobs prints them")
     options = parser.parse_args(argv)
 
     try:
         records, counts = carry(options.cell, options.notes, options.pushout, options.points,
-                                options.delays)
+                                options.delays, options.async_report)
         if options.jobs:
             check_job_list(records, options.jobs)
         out = Path(options.out)
@@ -540,7 +674,8 @@ def main(argv):
         print(f"carry_records: {error}", file=sys.stderr)
         return 1
     print(f"{options.cell}: {len(records)} records ({counts['constraint']} constraint, "
-          f"{counts['delay']} delay, {counts['capacitance']} capacitance) in {options.out}")
+          f"{counts['delay']} delay, {counts['capacitance']} capacitance, {counts['async']} clear and "
+          f"preset) in {options.out}")
     return 0
 
 

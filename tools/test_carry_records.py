@@ -106,6 +106,132 @@ class CarryRecords(unittest.TestCase):
                 else:
                     self.assertFails("case_dff.points.csv:2", "117.07", library)
 
+    # Side states: the library holds the larger value
+    def side_states(self, first, second):
+        text = self.paths["points"].read_text().splitlines(keepends=True)
+        row = text[1]
+        states = [row.replace("D,rise,", f'"D(S={state})",rise,', 1).replace(",117.07,", f",{value},", 1)
+                  for state, value in ((0, first), (1, second))]
+        self.paths["points"].write_text("".join([text[0]] + states + text[2:]))
+        records = self.carry()
+        return [self.fields(records, carry_records.constraint_key(f"D(S={state})", "rise", "0.0186",
+                                                                   "0.0186"))
+                for state in (0, 1)]
+
+    def test_larger_side_state_takes_library_digits_in_both_orders(self):
+        for first, second in (("117.07", "110.50"), ("110.50", "117.07")):
+            with self.subTest(first=first, second=second):
+                self.restore("points")
+                fields = self.side_states(first, second)
+                values = [float(entry["setup"]) / NS for entry in fields]
+                self.assertEqual(carry_records.liberty_number(max(values)), "0.117074")
+                self.assertEqual(sorted(carry_records.report_number(float(entry["setup"]))
+                                        for entry in fields), ["110.50", "117.07"])
+
+    def test_side_state_above_library_fails(self):
+        with self.assertRaises(CarryError) as caught:
+            self.side_states("117.07", "117.20")
+        self.assertIn("117.074", str(caught.exception).replace("0.117074", "117.074"))
+
+    # A table left out of the library comes from the report alone
+    def test_left_out_table_from_report(self):
+        notes = self.paths["notes"].read_text()
+        start = notes.index("        rise_constraint (case_constraint_2x2)")
+        end = notes.index("        fall_constraint (case_constraint_2x2)")
+        self.paths["notes"].write_text(notes[:start] + notes[end:])
+        fields = self.fields(self.carry(), carry_records.constraint_key("D", "rise", "0.0186", "0.0186"))
+        self.assertEqual(fields["setup"], carry_records.number17(117.07e-12))
+        self.assertEqual(fields["setup_at_window_end"], "0")
+
+    def test_left_out_table_needs_a_flag(self):
+        notes = self.paths["notes"].read_text()
+        start = notes.index("        rise_constraint (case_constraint_2x2)")
+        end = notes.index("        fall_constraint (case_constraint_2x2)")
+        self.paths["notes"].write_text(notes[:start] + notes[end:])
+        self.edit("points", "117.07,0,", "117.07,x,")
+        self.assertFails("case_dff.points.csv:2", "setup_at_window_end")
+
+    # Clear arcs
+    CLEAR = """      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (case_delay_2x2) {
+          index_1 ("0.0186, 2.5074");
+          index_2 ("0.001, 0.3");
+          values ( \\
+            "0.239341, 1.2016", \\
+            "0.431202, 1.55873" \\
+          );
+        }
+        fall_transition (case_delay_2x2) {
+          index_1 ("0.0186, 2.5074");
+          index_2 ("0.001, 0.3");
+          values ( \\
+            "0.0201573, 1.3974", \\
+            "0.0512698, 1.40012" \\
+          );
+        }
+      }
+"""
+    RESET_PIN = """    pin (RESET_B) {
+      direction : input;
+      capacitance : 0.00213;
+      rise_capacitance : 0.00211;
+      fall_capacitance : 0.00215;
+    }
+"""
+    ASYNC_ROWS = [("0.0186", "0.001", "239.34", "20.16", "CLK=0 data=0"),
+                  ("0.0186", "0.3", "1201.60", "1397.40", "CLK=1 data=0"),
+                  ("2.5074", "0.001", "431.20", "51.27", "CLK=0 data=1"),
+                  ("2.5074", "0.3", "1558.73", "1400.12", "CLK=1 data=1")]
+
+    def add_clear(self, rows=None):
+        for role in ("notes", "pushout"):
+            text = self.paths[role].read_text()
+            anchor = "    pin (Q) {\n      direction : output;\n      function : \"IQ\";\n      max_capacitance : 0.3;\n"
+            self.assertEqual(text.count(anchor), 1)
+            self.paths[role].write_text(text.replace(anchor, self.RESET_PIN + anchor + self.CLEAR))
+        lines = [",".join(carry_records.ASYNC_COLUMNS)]
+        for slew, load, delay, slew_value, state in (self.ASYNC_ROWS if rows is None else rows):
+            for table, value in (("cell_fall", delay), ("fall_transition", slew_value)):
+                lines.append(f"RESET_B,Q,clear,{table},{slew},{load},{value},-,-,,{state}")
+        path = self.folder / "case_dff.async.csv"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def carry_async(self, path):
+        records, counts = carry_records.carry("case_dff", *(str(self.paths[role]) for role in FILES),
+                                              str(path))
+        return records, counts
+
+    def test_clear_arc_carried(self):
+        records, counts = self.carry_async(self.add_clear())
+        self.assertEqual(counts["async"], 4)
+        fields = self.fields(records, carry_records.async_key("Q", "RESET_B", "2.5074", "0.3"))
+        self.assertEqual(carry_records.liberty_number(float(fields["cell_fall"]) / NS), "1.55873")
+        self.assertEqual(carry_records.liberty_number(float(fields["fall_transition"]) / NS), "1.40012")
+        self.assertEqual(fields["slowest_state"], "CLK=1 data=1")
+        self.assertEqual(carry_records.async_key("Q", "RESET_B", "0.0186", "0.001"),
+                         "async Q RESET_B 1.8599999999999999e-11 1.0000000000000001e-15")
+
+    def test_clear_arc_without_report_fails(self):
+        self.add_clear()
+        self.assertFails("clear or preset arcs")
+
+    def test_clear_report_garbled_or_short(self):
+        rows = list(self.ASYNC_ROWS)
+        for broken, words in (([rows[0][:4] + ("CLK=2 data=0",)] + rows[1:], ("slowest_state",)),
+                              ([rows[0][:2] + ("239.99",) + rows[0][3:]] + rows[1:], ("239.99",)),
+                              (rows[1:], ("no row for Q RESET_B cell_fall 0.0186 0.001",))):
+            with self.subTest(words=words):
+                for role in ("notes", "pushout"):
+                    self.restore(role)
+                with self.assertRaises(CarryError) as caught:
+                    self.carry_async(self.add_clear(broken))
+                for word in words:
+                    self.assertIn(word, str(caught.exception))
+
     # Garbled and missing input
     def test_garbled_row(self):
         self.edit("points", "D,rise,0.0186,0.0739,245.38,", "D,rise,0.0186,0.0739,24S.38,")
