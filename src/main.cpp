@@ -171,7 +171,7 @@ int characterize_command(const std::string& corner_file, const std::vector<std::
     std::vector<std::string> written;
     const auto& note = context.corner.grids.at(grid_name).note;
     for (auto criteria : {notes_criteria(), pushout_criteria()}) {
-        if (!note.empty()) criteria.comment += " " + note;
+        criteria.comment = library_comment(criteria, cells, note);
         std::string name = context.corner.library + "_" + criteria.suffix;
         auto built = build_library(context.header, name, criteria, cells,
                                    context.corner.constraint_template, context.corner.delay_template,

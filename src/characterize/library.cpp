@@ -59,7 +59,10 @@ Criteria notes_criteria() {
             "Setup by least D-to-Q delay (narrowing sweep to a span of 50 ps or less); hold by "
             "5 % Q glitch, the later of Q held at the captured level and Q captured from the "
             "other level. Characterized by Slipcq on plain netlists with ngspice.",
-            "min_dq", "glitch"};
+            "min_dq", "glitch",
+            "On a latch, setup and hold are checked against the enable's closing edge; setup is "
+            "the latest data edge whose D-to-Q lies at most 1 ps above the flat D-to-Q through "
+            "the open latch, and hold is the same 5 % Q glitch."};
 }
 
 Criteria pushout_criteria() {
@@ -69,7 +72,21 @@ Criteria pushout_criteria() {
             "for setup; the data pulse's clock-to-Q with the late edge 1 ns plus one data ramp "
             "after the clock for hold), bisected to 1 ps. Characterized by Slipcq on plain "
             "netlists with ngspice.",
-            "pushout", "pushout"};
+            "pushout", "pushout",
+            "On a latch, setup and hold are checked against the enable's closing edge; setup is "
+            "the offset at which D-to-Q reaches 1.10 times the flat D-to-Q through the open latch, "
+            "and hold is the least offset at which Q stays within 10 % of VDD of the captured "
+            "level."};
+}
+
+std::string library_comment(const Criteria& criteria, const std::vector<Characterization>& cells,
+                            const std::string& note) {
+    std::string comment = criteria.comment;
+    bool latch = false;
+    for (const auto& cell : cells) latch |= cell.cell.latch();
+    if (latch) comment += " " + criteria.latch_comment;
+    if (!note.empty()) comment += " " + note;
+    return comment;
 }
 
 LeftOutArcs read_arc_misses(const std::string& path) {

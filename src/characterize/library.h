@@ -21,6 +21,7 @@ struct Criteria {
     std::string comment;
     std::string setup_criterion; // criterion name in the per-arc record
     std::string hold_criterion;
+    std::string latch_comment;   // added where the library holds a latch
 };
 
 // Arcs left out because they missed their unseen-point bound, keyed by
@@ -34,6 +35,7 @@ using LeftOutArcs = std::map<std::string, std::string>;
 LeftOutArcs read_arc_misses(const std::string& path);
 
 Criteria notes_criteria();
+
 Criteria pushout_criteria();
 
 // One characterized cell at one grid
@@ -59,6 +61,11 @@ struct Built {
 std::vector<liberty::Template> grid_templates(const liberty::Header& header, const Grid& grid,
                                               const std::string& constraint_template,
                                               const std::string& delay_template);
+
+// Library comment: the criteria, the latch forms where a cell is a latch,
+// and the grid's note
+std::string library_comment(const Criteria& criteria, const std::vector<Characterization>& cells,
+                            const std::string& note);
 
 // Builds the library. A table with any failed or window-end point is left
 // out and listed in 'omitted', and so is every table named in 'left_out'.

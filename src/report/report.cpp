@@ -137,9 +137,14 @@ const Criterion glitch_hold   = {"glitch",  "hold",  "hold",          "hold_cloc
 const Criterion pushout_setup = {"pushout", "setup", "pushout_setup", "pushout_setup_clock_to_q", "setup_rising"};
 const Criterion pushout_hold  = {"pushout", "hold",  "pushout_hold",  "pushout_hold_clock_to_q",  "hold_rising"};
 
-// Implied clock-to-Q, none where the glitch hold's pulse did not capture
+// Implied clock-to-Q, none where the pulse closing at a hold did not
+// capture. A latch's pushout hold is a band search, so its implied run can
+// fail the capture as the glitch hold's can.
 std::string implied_ps(const Record* record, const Criterion& criterion, int digits) {
-    if (record && std::string(criterion.implied) == "hold_clock_to_q" && record->has("hold_clock_to_q_missing"))
+    const std::string implied = criterion.implied;
+    if (record && implied == "hold_clock_to_q" && record->has("hold_clock_to_q_missing")) return "none";
+    if (record && implied == "pushout_hold_clock_to_q" && ok(record, "pushout_hold") &&
+        !record->has("pushout_hold_clock_to_q"))
         return "none";
     return ps(field(record, criterion.implied), digits);
 }
@@ -647,8 +652,8 @@ std::string summary(const Characterization& cell, const liberty::Group& shipped,
     text << '\n';
 
     // Data tables at the fastest and slowest slew pairs
-    text << "Tcq is the clock-to-Q at the offset of the criterion named above it, and none marks a glitch\n"
-            "hold whose pulse did not capture.\n\n";
+    text << "Tcq is the clock-to-Q at the offset of the criterion named above it, and none marks a hold\n"
+            "whose pulse did not capture.\n\n";
     for (const auto& state : cell.cell.states)
         for (double data : {grid.constraint.front(), grid.constraint.back()})
             for (double clock : {grid.constraint.front(), grid.constraint.back()})

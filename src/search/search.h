@@ -79,8 +79,11 @@ struct SweepSample {
 Result narrowing_sweep(const ValueProbe& probe, double start, const SweepOptions& options,
                        std::vector<SweepSample>& samples);
 
-// Narrowing sweep for the least offset whose value lies within 'tolerance'
-// of 'target', the latest data edge on a plateau. Each round samples the
+// Narrowing sweep for the least offset whose value lies no more than
+// 'tolerance' above 'target', the latest data edge on a plateau. A value
+// below the target counts as inside, because a D-to-Q that dips under the
+// flat value before it rises is no degradation, and a two-sided band made
+// the result depend on whether a sample fell into the dip. Each round samples the
 // span as narrowing_sweep does. Where no point lies within the tolerance,
 // the span moves up by its own width; where the least such point is the low
 // end and its lower neighbour is not known to lie outside the tolerance, it

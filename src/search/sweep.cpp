@@ -225,7 +225,7 @@ Result latest_within_sweep(const ValueProbe& probe, double start, double target,
     Sampler value_at(probe, result, samples);
     auto known = [&](double offset) { return value_at.known(offset); };
     auto within = [&](const std::optional<double>& value) {
-        return value && std::isfinite(*value) && std::fabs(*value - target) <= tolerance;
+        return value && std::isfinite(*value) && *value - target <= tolerance;
     };
 
     double low = start;

@@ -118,6 +118,10 @@ TEST(CornerRead, TypicalCorner) {
         EXPECT_DOUBLE_EQ(grid.constraint.back(), 2.5074) << name;
     }
     EXPECT_EQ(corner.grids.at("sample").constraint, (std::vector<double>{0.0186, 2.5074}));
+
+    // The sample's delays keep every other shipped slew and every load
+    EXPECT_EQ(corner.grids.at("sample").delay_slew, (std::vector<double>{0.0186, 0.174, 0.6408, 2.5074}));
+    EXPECT_TRUE(corner.grids.at("sample").delay_load.empty());
 }
 
 // ============================================================================

@@ -919,6 +919,18 @@ TEST(LibraryLatch, ChecksOnTheClosingEdgeAndArcsFromDataAndEnable) {
     EXPECT_NE(text.find("data_in : \"D\";"), std::string::npos);
 }
 
+TEST(LibraryLatch, CommentNamesTheLatchFormsOnlyWhereALatchIsWritten) {
+    const Characterization latch = synthetic_latch();
+    for (const Criteria& criteria : {notes_criteria(), pushout_criteria()}) {
+        const std::string with = library_comment(criteria, {latch}, "CI note.");
+        EXPECT_EQ(with, criteria.comment + " " + criteria.latch_comment + " CI note.");
+        EXPECT_EQ(library_comment(criteria, {}, ""), criteria.comment);
+    }
+    EXPECT_NE(notes_criteria().latch_comment.find("at most 1 ps above the flat D-to-Q"), std::string::npos);
+    EXPECT_NE(pushout_criteria().latch_comment.find("within 10 % of VDD"), std::string::npos);
+    EXPECT_NE(pushout_criteria().latch_comment.find("1.10 times the flat D-to-Q"), std::string::npos);
+}
+
 TEST(LibraryLatch, MissingArcLeavesOnlyThatArcOut) {
     const liberty::Header header = case_header();
     Characterization cell = synthetic_latch();

@@ -546,6 +546,18 @@ TEST(ReportPoints, MissingClockToQPrintsNone) {
     EXPECT_EQ(point_row(csv, "fall", 0.0186, 2.5074).at("hold_clock_to_q_ps"), "184.00");
 }
 
+TEST(ReportPoints, PushoutHoldWithoutCapturePrintsNone) {
+    Characterization cell = synthetic();
+    constraint_at(cell, Edge::fall, 2, 2).fields.erase("pushout_hold_clock_to_q");
+    Record& failed = constraint_at(cell, Edge::rise, 2, 2);
+    failed.fields.erase("pushout_hold_clock_to_q");
+    failed.set("pushout_hold_ok", "0");
+    const Csv csv = parse_csv(points(cell));
+    EXPECT_EQ(point_row(csv, "fall", 2.5074, 2.5074).at("pushout_hold_clock_to_q_ps"), "none");
+    EXPECT_EQ(point_row(csv, "rise", 2.5074, 2.5074).at("pushout_hold_clock_to_q_ps"), "-");
+    EXPECT_NE(point_row(csv, "fall", 0.0186, 2.5074).at("pushout_hold_clock_to_q_ps"), "none");
+}
+
 TEST(ReportPoints, MissingRecordPrintsDash) {
     Characterization cell = synthetic();
     cell.records.erase(constraint_at(cell, Edge::rise, 0, 0).key);

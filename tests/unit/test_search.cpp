@@ -447,9 +447,11 @@ TEST(SearchPlateau, ToleranceJustInsideAndJustPast) {
     EXPECT_GE(inside.offset, edge);
     EXPECT_LT(inside.offset - edge, 50 * ps / 9);
 
-    const Result below = plateau(step_at(edge, flat - 1.001 * ps, flat - 1.0 * ps), 0.0);
+    // Below the target is inside, however far
+    const Result below = plateau(step_at(edge, flat + 1.001 * ps, flat - 25 * ps), 0.0);
     ASSERT_TRUE(below.ok) << below.error;
     EXPECT_GE(below.offset, edge);
+    EXPECT_LT(below.offset - edge, 50 * ps / 9);
 
     // Nothing inside the tolerance: the span moves up three times and fails
     const Result none = plateau(step_at(edge, flat + 1.001 * ps, flat + 1.002 * ps), 0.0);
@@ -471,6 +473,24 @@ TEST(SearchPlateau, LatestOfTwoPointsInBothValueOrders) {
         ASSERT_TRUE(result.ok) << result.error;
         EXPECT_GE(result.offset, 100 * ps);
         EXPECT_LT(result.offset - 100 * ps, 50 * ps / 9);
+    }
+}
+
+TEST(SearchPlateau, DipUnderTheFlatValueDoesNotMoveTheResult) {
+    // The rising D-to-Q of sg13g2_dlhq_1 at D and GATE 0.0186 ns: pushed out
+    // below 110.6 ps, 1.9 ps under the flat value from 110.6 to 128 ps, flat
+    // above. The result is the upper end of the pushed-out region, whichever
+    // samples fall into the dip.
+    for (double start : {89.1 * ps, 95 * ps, 104 * ps}) {
+        auto probe = [](double x) -> std::optional<double> {
+            if (x < 110.6 * ps) return flat + 3 * ps;
+            return x < 128 * ps ? flat - 1.9 * ps : flat;
+        };
+        std::vector<SweepSample> samples;
+        const Result result = latest_within_sweep(probe, start, flat, 1 * ps, {}, samples);
+        ASSERT_TRUE(result.ok) << result.error;
+        EXPECT_GE(result.offset, 110.6 * ps);
+        EXPECT_LT(result.offset - 110.6 * ps, 50 * ps / 9);
     }
 }
 
