@@ -11,6 +11,9 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Reads one check out of a report_checks path report and returns it with the
 # sign of the Liberty table (setup is shown negated, as a required time step).
+# A latch's setup is checked against its closing enable edge, which OpenSTA
+# shows only in the time borrowing section of a path that ends at the opening
+# edge. Its hold is an ordinary path to the closing edge.
 proc check_value {report kind path_type edge data_pin data_slew clock_slew} {
     if {![regexp -line "^Path Type: $path_type\\s*\$" $report]} {
         fail "no $path_type path in report:\n$report"
@@ -18,6 +21,8 @@ proc check_value {report kind path_type edge data_pin data_slew clock_slew} {
     if {![regexp -line {^Endpoint: dut\M} $report]} {
         fail "endpoint is not dut in report:\n$report"
     }
+    set latch [regexp -line {^Endpoint: dut \((positive|negative) level-sensitive latch} \
+                   $report -> level]
 
     set arrow [expr {$edge eq "rise" ? "^" : "v"}]
     set arrivals [regexp -all -inline -line \
@@ -34,18 +39,35 @@ proc check_value {report kind path_type edge data_pin data_slew clock_slew} {
     }
 
     set edges [regexp -all -inline -line \
-        {^\s*(\S+)\s+\S+\s+\S+\s+clock \S+ \((?:rise|fall) edge\)} $report]
-    if {[llength $edges] != 4} {
+        {^\s*(\S+)\s+\S+\s+\S+\s+clock \S+ \((rise|fall) edge\)} $report]
+    if {[llength $edges] != 6} {
         fail "no launch and capture clock edge in report:\n$report"
     }
-    set capture_slew [lindex $edges 3]
+    lassign [lrange $edges 4 5] capture_slew capture_edge
     if {![string is double -strict $capture_slew]
         || ![same_value $capture_slew $clock_slew]} {
         fail "capture clock slew $capture_slew differs from $clock_slew"
     }
 
-    set lines [regexp -all -inline -line \
-        "^\\s*(\\S+)\\s+\\S+\\s+library $kind time\\s*\$" $report]
+    if {$latch} {
+        set opening [expr {$level eq "positive" ? "rise" : "fall"}]
+        set closing [expr {$level eq "positive" ? "fall" : "rise"}]
+        set wanted  [expr {$kind eq "setup" ? $opening : $closing}]
+        if {$capture_edge ne $wanted} {
+            fail "latch $kind path ends at the $capture_edge edge, not $wanted:\n$report"
+        }
+    }
+    if {$latch && $kind eq "setup"} {
+        set borrowing [string first "\nTime Borrowing Information" $report]
+        if {$borrowing < 0} {
+            fail "no time borrowing section in latch setup report:\n$report"
+        }
+        set lines [regexp -all -inline -line {^library setup time\s+(\S+)\s*$} \
+                       [string range $report $borrowing end]]
+    } else {
+        set lines [regexp -all -inline -line \
+            "^\\s*(\\S+)\\s+\\S+\\s+library $kind time\\s*\$" $report]
+    }
     if {[llength $lines] != 2} {
         fail "no single 'library $kind time' line in report:\n$report"
     }

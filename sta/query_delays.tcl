@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# query_delays.tcl -- clock, clear and preset delays and slews from OpenSTA
+# query_delays.tcl -- clock, clear, preset and latch delays from OpenSTA
 # ----------------------------------------------------------------------------
 
 set script_name "query_delays"
@@ -10,10 +10,11 @@ source [file join [file dirname [info script]] common.tcl]
 # ----------------------------------------------------------------------------
 
 # Splits a report_dcalc report into its arcs and returns a dictionary from
-# output edge (rise, fall) to {delay slew}. Only clock-to-output arcs of the
-# rising clock edge are taken, and each table lookup must have used the
-# requested slew and load.
-proc clock_arcs {report clock_pin output slew load} {
+# output edge (rise, fall) to {delay slew}. Only arcs of the given roles are
+# taken, each lookup must have used the requested slew and load, and every
+# arc must start on the rising edge of the pin, or with through set, on the
+# edge of the output (the D-to-Q arc of an open latch).
+proc edge_arcs {report from_pin output slew load roles through} {
     set arcs     [dict create]
     set arc_type ""
     set edge     ""
@@ -24,10 +25,11 @@ proc clock_arcs {report clock_pin output slew load} {
         if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$} $line \
                  -> from from_arrow to to_arrow]} {
             set edge ""
-            if {$arc_type ne "Reg Clk to Q"} {
+            if {[lsearch -exact $roles $arc_type] < 0} {
                 continue
             }
-            if {$from ne $clock_pin || $to ne $output || $from_arrow ne "^"} {
+            set start [expr {$through ? $to_arrow : "^"}]
+            if {$from ne $from_pin || $to ne $output || $from_arrow ne $start} {
                 fail "unexpected arc '$line' in report:\n$report"
             }
             set edge [expr {$to_arrow eq "^" ? "rise" : "fall"}]
@@ -139,6 +141,19 @@ proc async_arc {report related output slew load} {
                 [dict get $found Delay] [dict get $found Slew]]
 }
 
+proc delay_line {output slew load arcs} {
+    set line "delay $output $slew $load"
+    foreach {label edge quantity} {
+        cell_rise        rise  Delay
+        cell_fall        fall  Delay
+        rise_transition  rise  Slew
+        fall_transition  fall  Slew
+    } {
+        append line " $label [format %.10g [dict get $arcs $edge $quantity]]"
+    }
+    return $line
+}
+
 # ----------------------------------------------------------------------------
 # Arguments
 # ----------------------------------------------------------------------------
@@ -147,7 +162,8 @@ proc async_arc {report related output slew load} {
 # STA_OUTPUT_PINS is a list of output pins, and STA_POINTS holds slew,
 # output load pairs in ns and pF, such as "0.25,0.05 2,0.25". With
 # STA_RELATED_PIN set, the arcs are the clear or preset arcs from that pin,
-# whose slew is its input transition, in place of the clock arcs.
+# or the D-to-Q arcs of a latch, whose slew is its input transition, in place
+# of the clock arcs.
 set liberty      [require_env STA_LIBERTY]
 set cell_name    [require_env STA_CELL]
 set clock_pin    [require_env STA_CLOCK_PIN]
@@ -203,6 +219,15 @@ foreach point $points {
                 report_dcalc -from [get_pins dut/$related_pin] \
                     -to [get_pins dut/$output] -max -digits 12
             }]
+
+            # The data input of a latch has D-to-Q arcs in place of clear or
+            # preset arcs, and they print as clock arcs do
+            if {[regexp -line {^Arc type: Latch D to Q\s*$} $report]} {
+                puts [delay_line $output $slew $load \
+                          [edge_arcs $report $related_pin $output $slew $load \
+                               {{Latch D to Q}} 1]]
+                continue
+            }
             lassign [async_arc $report $related_pin $output $slew $load] \
                 pin_edge output_edge delay transition
             puts [format "async %s %s %s %s %s %s cell_%s %.10g %s_transition %.10g" \
@@ -222,17 +247,8 @@ foreach point $points {
             report_dcalc -from [get_pins dut/$clock_pin] \
                 -to [get_pins dut/$output] -max -digits 12
         }]
-        set arcs [clock_arcs $report $clock_pin $output $slew $load]
-
-        set line "delay $output $slew $load"
-        foreach {label edge quantity} {
-            cell_rise        rise  Delay
-            cell_fall        fall  Delay
-            rise_transition  rise  Slew
-            fall_transition  fall  Slew
-        } {
-            append line " $label [format %.10g [dict get $arcs $edge $quantity]]"
-        }
-        puts $line
+        puts [delay_line $output $slew $load \
+                  [edge_arcs $report $clock_pin $output $slew $load \
+                       {{Reg Clk to Q} {Latch En to Q}} 0]]
     }
 }

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# timed_path.tcl -- timed flip-flop paths from OpenSTA
+# timed_path.tcl -- timed flip-flop and latch paths from OpenSTA
 # ----------------------------------------------------------------------------
 
 set script_name "timed_path"
@@ -17,7 +17,9 @@ source [file join [file dirname [info script]] common.tcl]
 # "async,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_inv_1,RESET_B,Q_N".
 # STA_TIE_HIGH and STA_TIE_LOW list inputs tied to logic 1 and 0 wherever a
 # cell has them, and may be left out. STA_BUFFER_LIBERTY is needed only when
-# a path holds a buffer or gate, and the scan pins only on a scan path.
+# a path holds a buffer or gate, the scan pins only on a scan path, and
+# STA_GATE_PIN only on a latch path, such as
+# "latch,sg13g2_dfrbp_1,sg13g2_dlhq_1,none".
 set liberty     [require_env STA_LIBERTY]
 set cell_name   [require_env STA_CELL]
 set clock_pin   [require_env STA_CLOCK_PIN]
@@ -38,6 +40,7 @@ foreach pin $tied_high {
 
 set paths   {}
 set flops   [list $cell_name]
+set latches {}
 set buffers {}
 foreach token [regexp -all -inline {\S+} [require_env STA_PATHS]] {
     set fields [split $token ","]
@@ -50,7 +53,8 @@ foreach token [regexp -all -inline {\S+} [require_env STA_PATHS]] {
     lassign $fields kind launch capture buffer
     switch -- $kind {
         flop -
-        scan {
+        scan -
+        latch {
             if {$buffer ne "none"} {
                 fail "path '$token' is a $kind path with a buffer"
             }
@@ -69,13 +73,19 @@ foreach token [regexp -all -inline {\S+} [require_env STA_PATHS]] {
         }
     }
     require_identifiers [list $launch $capture]
-    lappend flops $launch $capture
+    if {$kind eq "latch"} {
+        lappend flops $launch
+        lappend latches $capture
+    } else {
+        lappend flops $launch $capture
+    }
     lappend paths $fields
 }
 if {[llength $paths] != [llength $points]} {
     fail "STA_PATHS holds [llength $paths] paths for [llength $points] points"
 }
 set flops   [lsort -unique $flops]
+set latches [lsort -unique $latches]
 set buffers [lsort -unique $buffers]
 
 require_identifiers [concat [list $cell_name $clock_pin $data_pin $output_pin] \
@@ -84,6 +94,10 @@ if {[lsearch -exact -index 0 $paths scan] >= 0} {
     set scan_data_pin   [require_env STA_SCAN_DATA_PIN]
     set scan_enable_pin [require_env STA_SCAN_ENABLE_PIN]
     require_identifiers [list $scan_data_pin $scan_enable_pin]
+}
+if {[llength $latches] > 0} {
+    set gate_pin [require_env STA_GATE_PIN]
+    require_identifiers [list $gate_pin]
 }
 
 # Without this, OpenSTA times no path through a clear or preset arc and
@@ -132,6 +146,16 @@ foreach flop $flops {
     require_pins $flop output [list $output_pin] $outputs
     set flop_inputs($flop)  $inputs
     set flop_outputs($flop) $outputs
+}
+foreach latch $latches {
+    lassign [cell_pins $latch] inputs outputs
+    if {[library_of $latch] ne $library} {
+        fail "cell $latch is not in $liberty"
+    }
+    require_pins $latch input  [list $gate_pin $data_pin] $inputs
+    require_pins $latch output [list $output_pin] $outputs
+    set flop_inputs($latch)  $inputs
+    set flop_outputs($latch) $outputs
 }
 foreach buffer $buffers {
     lassign [cell_pins $buffer] inputs outputs
@@ -193,11 +217,13 @@ proc buffer_connections {cell input output} {
 # ff1 launches over the net 'stage' and ff2 captures. A data fanout puts the
 # buffer on 'stage' and ff2 to ff5 on its output 'fanout'. A clock fanout
 # drives the clock pins of ff1 to ff4 from the buffer's output 'tree'. A scan
-# path shifts through SCD with SCE high and D low. An asynchronous path
+# path shifts through SCD with SCE high and D low. A latch path puts the
+# latch latch0 on 'stage', with GATE on the clock, and a flop of the launch
+# cell, ff2, on its Q over 'latched'. An asynchronous path
 # drives the set or clear pin of ff1 from an input port of the pin's name,
 # and the named output into gate0, whose output 'gated' feeds ff2's D.
 proc path_netlist {top path} {
-    global clock_pin data_pin output_pin scan_data_pin scan_enable_pin
+    global clock_pin data_pin output_pin scan_data_pin scan_enable_pin gate_pin
     lassign $path kind launch capture buffer pin output
     set ports "clock, data"
     if {$kind eq "async"} {
@@ -220,6 +246,13 @@ proc path_netlist {top path} {
                     [list $scan_data_pin data $output_pin stage]]]);" \
                 "  $capture ff2 ([flop_connections $capture [concat $shift \
                     [list $scan_data_pin stage $output_pin captured]]]);"
+        }
+        latch {
+            set named [list $gate_pin clock $data_pin stage $output_pin latched]
+            lappend lines "  wire stage, latched;" \
+                "  $launch ff1 ([clocked $launch clock data stage]);" \
+                "  $capture latch0 ([flop_connections $capture $named]);" \
+                "  $launch ff2 ([clocked $launch clock latched captured]);"
         }
         async {
             set named [list $clock_pin clock $data_pin data $pin $port $output stage]
@@ -283,9 +316,10 @@ foreach point $points path $paths {
         set_load $load [get_nets stage]
     }
 
-    set format full
-    set nets   {stage}
-    set end    $data_pin
+    set format   full
+    set nets     {stage}
+    set end      $data_pin
+    set instance ff2
     if {$kind eq "data_fanout"} {
         lappend nets fanout
     } elseif {$kind eq "clock_fanout"} {
@@ -295,6 +329,9 @@ foreach point $points path $paths {
         lappend nets gated
     } elseif {$kind eq "scan"} {
         set end $scan_data_pin
+    } elseif {$kind eq "latch"} {
+        set instance latch0
+        lappend nets latched
     }
 
     # Both asynchronous pins are active low, so their paths start on a fall
@@ -310,11 +347,23 @@ foreach point $points path $paths {
     } else {
         foreach edge {rise fall} {
             set report [captured "report_checks" {
-                report_checks -path_delay max -${edge}_to [get_pins ff2/$end] \
+                report_checks -path_delay max -${edge}_to [get_pins $instance/$end] \
                     -format $format -fields {slew cap} -digits 6
             }]
             puts "=== path $number $slew $load $edge"
             puts -nonewline $report
+
+            # D reaches the open latch, so OpenSTA borrows time and goes on
+            # from D through the D-to-Q arc into ff2.
+            if {$kind eq "latch"} {
+                set report [captured "report_checks" {
+                    report_checks -path_delay max -through [get_pins latch0/$output_pin] \
+                        -${edge}_to [get_pins ff2/$data_pin] \
+                        -format $format -fields {slew cap} -digits 6
+                }]
+                puts "=== through $number $slew $load $edge"
+                puts -nonewline $report
+            }
         }
     }
 

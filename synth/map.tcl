@@ -15,7 +15,7 @@ set top         $::env(SLIPCQ_TOP)
 set liberty     $::env(SLIPCQ_LIBERTY)
 set map_liberty $::env(SLIPCQ_MAP_LIBERTY)
 
-# Barred flip-flop cells and tied pins, each of which may be empty
+# Barred storage cells and tied pins, each of which may be empty
 foreach name {SLIPCQ_DONT_USE SLIPCQ_TIE_CELL SLIPCQ_TIE} {
     if {![info exists ::env($name)]} {
         error "map.tcl: $name is not set"
@@ -41,8 +41,9 @@ read_verilog $design
 synth -top $top -flatten -noabc
 write_json $::env(SLIPCQ_GENERIC)
 
-# Flip-flops onto the library, logic onto abc gates. The ports of the cells
-# come from the written library even when dfflibmap reads a view of it.
+# Flip-flops and latches onto the library, logic onto abc gates. The ports of
+# the cells come from the written library even when dfflibmap reads a view
+# of it.
 read_liberty -lib $liberty
 dfflibmap {*}$barred -liberty $map_liberty
 

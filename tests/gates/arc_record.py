@@ -40,8 +40,8 @@ NOTES = (
     "# points are index_1,index_2 pairs. reason says why a row misses, and is '-' for "
     "a pass.",
     "# A pin with several side states is searched in each, and the larger value is "
-    "compared, as the library holds it. Clear and preset rows come from slipcq delay "
-    "--related.",
+    "compared, as the library holds it. Clear and preset rows, and a latch's rows from "
+    "its data input and its enable, come from slipcq delay --related.",
     "# hash is the first 16 hex digits of the sha256 of the arc's table group "
     "(template, indices and values as written, criterion). A left-out arc stands in "
     "the pending list as slipcq:arc:<arc>/<criterion> with its worst error quoted.",
@@ -76,7 +76,7 @@ ROLES = {
     "falling_edge":  ({"Reg Clk to Q", "Latch En to Q"}, "fall"),
     "clear":         ({"Reg Set/Clr"}, None),
     "preset":        ({"Reg Set/Clr"}, None),
-    "combinational": ({"combinational"}, None),
+    "combinational": ({"combinational", "Latch D to Q"}, None),
 }
 TABLE_EDGES = {"rise_constraint": "rise", "cell_rise": "rise", "rise_transition": "rise",
                "fall_constraint": "fall", "cell_fall": "fall", "fall_transition": "fall"}
@@ -693,17 +693,35 @@ def async_support(table, cell):
     return None
 
 
+def through_support(table, cell):
+    """Why a latch's combinational table has no direct run, or None."""
+    if table.name not in DELAY_TABLES:
+        return f"no direct value for {table.name} of combinational"
+    if table.pin not in cell.outputs:
+        return f"{table.pin} is not an output of {table.cell}"
+    if not cell.latch:
+        return f"{table.cell} is not a latch, so it has no combinational arc"
+    if cell.through.get(table.pin) != table.related_pin:
+        return (f"{table.pin} of {table.cell} does not follow {table.related_pin} through "
+                "the open latch")
+    return None
+
+
 def direct_support(table, cells):
     """Why a table has no direct run, or None."""
     cell = cells.get(table.cell)
     if isinstance(cell, str):
         return cell
-    if table.timing_type in ("setup_rising", "hold_rising"):
+    checks = (cell.constraint_type("setup"), cell.constraint_type("hold"))
+    if table.timing_type in checks:
         if table.name not in CONSTRAINT_TABLES:
             return f"no direct value for {table.name} of {table.timing_type}"
         if table.pin not in cell.constrained:
             return f"{table.pin} is not a constrained pin of {table.cell}"
         axes = CONSTRAINT_AXES
+    elif table.timing_type.startswith(("setup_", "hold_")):
+        return (f"{table.cell} captures on the {cell.clock_edge} edge of {cell.clock}, so its "
+                f"checks are {' and '.join(checks)}, not {table.timing_type}")
     elif table.timing_type == "rising_edge":
         if table.name not in DELAY_TABLES:
             return f"no direct value for {table.name} of rising_edge"
@@ -715,9 +733,15 @@ def direct_support(table, cells):
         if why:
             return why
         axes = DELAY_AXES
+    elif table.timing_type == "combinational":
+        why = through_support(table, cell)
+        if why:
+            return why
+        axes = DELAY_AXES
     else:
         return f"no direct run for timing type {table.timing_type}"
-    if table.timing_type not in ("clear", "preset") and table.related_pin != cell.clock:
+    if (table.timing_type not in ("clear", "preset", "combinational")
+            and table.related_pin != cell.clock):
         return f"related pin {table.related_pin} is not the clock {cell.clock} of {table.cell}"
     if sorted(table.variables) != sorted(axes) or len(table.index) != 2:
         return f"template {table.template} is not a two-axis table of {', '.join(sorted(axes))}"

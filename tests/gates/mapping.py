@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# mapping.py -- flip-flop mapping of the test designs with Yosys
+# mapping.py -- flip-flop and latch mapping of the test designs with Yosys
 # ----------------------------------------------------------------------------
 import argparse
 import json
@@ -21,18 +21,25 @@ YOSYS_TIME_LIMIT = 300   # s for one run
 
 
 class Design:
-    def __init__(self, file_name, top, needs=()):
+    def __init__(self, file_name, top, storage="ff", needs=()):
         self.path = ROOT / "synth" / file_name
         self.top = top
+        self.storage = storage
         self.needs = needs
 
 
-# Test designs, each mapped onto every flip-flop whose ff group has the
-# attributes it needs
+# Test designs, each mapped onto every cell whose storage group is of the
+# design's kind and has the attributes it needs
 DESIGNS = (
-    Design("counter.v",   "counter"),
-    Design("set_clear.v", "set_clear", needs=("clear", "preset")),
+    Design("counter.v",    "counter"),
+    Design("set_clear.v",  "set_clear", needs=("clear", "preset")),
+    Design("latch_bank.v", "latch_bank", storage="latch"),
 )
+STORAGE_GROUPS = ("ff", "latch")
+
+# Cells, with their storage group, that every library given must hold,
+# unless the pending list leaves them out of the library's folder
+REQUIRED_CELLS = {"sg13g2_dlhq_1": "latch"}
 
 # Yosys refusal that makes a cell miss rather than fail
 LEGALIZE_RE = re.compile(r"^ERROR: .* cannot be legalized")
@@ -61,7 +68,7 @@ class GateError(Exception):
 
 
 class Miss(Exception):
-    """Yosys ran and could not put the design's flip-flops on the cell."""
+    """Yosys ran and could not put the design's storage on the cell."""
 
 
 # ----------------------------------------------------------------------------
@@ -178,12 +185,12 @@ def count_mapped(text, top, ties=None, what="mapped netlist"):
     return unmapped, instances
 
 
-def judge(design_flops, unmapped, instances, cell):
-    """Every flip-flop of the design on the chosen cell, and no other
-    library cell used."""
-    if design_flops <= 0:
-        raise GateError("the design holds no flip-flops")
-    return unmapped == 0 and instances == {cell: design_flops}
+def judge(design_bits, unmapped, instances, cell):
+    """Every flip-flop or latch of the design on the chosen cell, and no
+    other library cell used."""
+    if design_bits <= 0:
+        raise GateError("the design holds no flip-flops or latches")
+    return unmapped == 0 and instances == {cell: design_bits}
 
 
 # ----------------------------------------------------------------------------
@@ -289,21 +296,31 @@ def parse_liberty(text, what="library"):
     return libraries[0]
 
 
-def flip_flop_cells(text, what="library"):
-    """Cell groups with an ff group, and the reason each other clocked cell
-    cannot hold a flip-flop."""
+def storage_group(cell):
+    """The cell's one ff or latch group, or None"""
+    groups = [group for kind in STORAGE_GROUPS for group in cell.children(kind)]
+    return groups[0] if len(groups) == 1 else None
+
+
+def storage_cells(text, what="library"):
+    """Cell groups with one ff or latch group, and the reason each other
+    clocked or storing cell cannot be mapped."""
     library = parse_liberty(text, what)
     cells, broken = [], {}
     for cell in library.children("cell"):
         if len(cell.names) != 1:
             raise GateError(f"{what}: cell group without one name")
         name = cell.names[0]
-        if cell.children("ff"):
+        groups = sum(len(cell.children(kind)) for kind in STORAGE_GROUPS)
+        if groups > 1:
+            broken[name] = f"{groups} ff and latch groups where one is expected"
+            continue
+        if groups == 1:
             cells.append(cell)
             continue
         # Clock gates keep their state in a statetable
         clocked = any(pin.attributes.get("clock") == "true" for pin in cell.children("pin"))
-        other_state = (cell.children("latch") or cell.children("statetable") or
+        other_state = (cell.children("statetable") or
                        "clock_gating_integrated_cell" in cell.attributes)
         if clocked and not other_state:
             broken[name] = "clock pin without an ff or latch group"
@@ -595,9 +612,9 @@ def first_error(output):
 
 
 def map_library(yosys, liberty, design, dont_use=(), view=None):
-    """Flip-flops of the design, generic storage bits left and library cell
-    instances by type, with the cells in dont_use barred. With a scan view,
-    dfflibmap reads the view and the view's scan pins are tied."""
+    """Storage bits of the design, generic storage bits left and library
+    cell instances by type, with the cells in dont_use barred. With a scan
+    view, dfflibmap reads the view and the view's scan pins are tied."""
     if not liberty.is_file():
         raise GateError("library not found")
     for needed in (design.path, MAP_SCRIPT):
@@ -630,10 +647,10 @@ def map_library(yosys, liberty, design, dont_use=(), view=None):
             if not written.is_file():
                 raise GateError(f"yosys wrote no {written.name}")
 
-        design_flops = count_generic(generic.read_text(), design.top)
+        design_bits = count_generic(generic.read_text(), design.top)
         ties = {view.cell: view.ties} if view else {}
         unmapped, instances = count_mapped(mapped.read_text(), design.top, ties)
-    return design_flops, unmapped, instances
+    return design_bits, unmapped, instances
 
 
 def shown(instances):
@@ -642,12 +659,12 @@ def shown(instances):
 
 def map_cell(yosys, liberty, cell, design, others, view=None):
     """Outcome of one design on one cell, the library's other flip-flops
-    barred: pass, miss (Yosys left flip-flops off the cell) or fail, with
-    the counts of the result line."""
+    and latches barred: pass, miss (Yosys left storage off the cell) or
+    fail, with the counts of the result line."""
     where = f"mapping: {liberty}: {cell}: {design.top}"
     try:
-        design_flops, unmapped, instances = map_library(yosys, liberty, design, others, view)
-        verdict = judge(design_flops, unmapped, instances, cell)
+        design_bits, unmapped, instances = map_library(yosys, liberty, design, others, view)
+        verdict = judge(design_bits, unmapped, instances, cell)
     except Miss as error:
         print(f"{where}: {error}", file=sys.stderr)
         return "miss", "unmapped=- mapped=-"
@@ -657,8 +674,8 @@ def map_cell(yosys, liberty, cell, design, others, view=None):
     counts = f"unmapped={unmapped} mapped={instances.get(cell, 0)}"
     if verdict:
         return "pass", counts
-    print(f"{where}: design holds {design_flops} flip-flops, {unmapped} left unmapped, "
-          f"library cells used {shown(instances)}", file=sys.stderr)
+    print(f"{where}: design holds {design_bits} {design.storage} bits, {unmapped} left "
+          f"unmapped, library cells used {shown(instances)}", file=sys.stderr)
     return ("miss" if unmapped else "fail"), counts
 
 
@@ -669,9 +686,11 @@ CELL_NAME_RE = re.compile(r"[A-Za-z0-9_]+")
 
 
 def read_pending(text, what="pending list"):
-    """Cells whose miss is listed, from rows keyed slipcq:mapping:<cell>.
-    Every other line must still read as 'KEY reason' or as a comment."""
-    listed = {}
+    """Cells whose miss is listed, from rows keyed slipcq:mapping:<cell>,
+    and (folder, cell) pairs of a required cell left out of the libraries
+    in a folder, from rows keyed slipcq:mapping:<folder>/<cell>. Every other
+    line must still read as 'KEY reason' or as a comment."""
+    misses, left_out = {}, {}
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         if not stripped or stripped.startswith("#"):
@@ -682,36 +701,54 @@ def read_pending(text, what="pending list"):
         key = parts[0]
         if not key.startswith(PENDING_PREFIX):
             continue
-        cell = key[len(PENDING_PREFIX):]
-        if not CELL_NAME_RE.fullmatch(cell):
+        folder, slash, cell = key[len(PENDING_PREFIX):].rpartition("/")
+        if not CELL_NAME_RE.fullmatch(cell) or (slash and not folder.strip("/")):
             raise GateError(f"{what}:{number}: '{key}' does not name one cell")
-        if cell in listed:
+        if slash and cell not in REQUIRED_CELLS:
+            raise GateError(f"{what}:{number}: {key} leaves out {cell}, which no library "
+                            f"must hold")
+        rows, entry = (left_out, (folder, cell)) if slash else (misses, cell)
+        if entry in rows:
             raise GateError(f"{what}:{number}: {key} is given twice")
-        listed[cell] = parts[1]
-    return listed
+        rows[entry] = parts[1]
+    return misses, left_out
+
+
+def folder_key(liberty):
+    """Folder of a library as a pending row names it, from the project root
+    when the library lies inside the project"""
+    folder = Path(liberty).resolve().parent
+    try:
+        return folder.relative_to(ROOT).as_posix()
+    except ValueError:
+        return folder.as_posix()
 
 
 # ----------------------------------------------------------------------------
 # Gate
 # ----------------------------------------------------------------------------
-def designs_for(ff):
+def designs_for(group):
     return [design for design in DESIGNS
-            if all(key in ff.attributes for key in design.needs)]
+            if design.storage == group.kind and
+            all(key in group.attributes for key in design.needs)]
 
 
 class Gate:
-    """Result lines over every library, and the cells seen, missing and
-    failing, which decide whether each pending row stands."""
+    """Result lines over every library, and the cells seen, missing, failing
+    and left out, which decide whether each pending row stands."""
 
-    def __init__(self, yosys, listed):
+    def __init__(self, yosys, listed, left_out=None):
         self.yosys = yosys
         self.listed = listed
+        self.left_out = left_out or {}
         self.passed = 0
         self.failed = 0
         self.missed = 0
         self.seen = set()
         self.missing = set()
         self.failing = set()
+        self.folders = set()
+        self.absent = set()
 
     def line(self, status, text):
         print(f"{status} mapping {text}")
@@ -726,9 +763,9 @@ class Gate:
 
     def library(self, liberty):
         try:
-            cells, broken = flip_flop_cells(liberty.read_text(), str(liberty))
+            cells, broken = storage_cells(liberty.read_text(), str(liberty))
             if not cells and not broken:
-                raise GateError("no cell with an ff group")
+                raise GateError("no cell with an ff or latch group")
         except (OSError, UnicodeDecodeError, GateError) as error:
             print(f"mapping: {liberty}: {error}", file=sys.stderr)
             self.line("FAIL", f"{liberty} - - unmapped=- mapped=-")
@@ -748,7 +785,7 @@ class Gate:
                 continue
             others = [other for other in names if other != name]
             tied = f" tied={view.shown()}" if view else ""
-            for design in designs_for(view.ff if view else cell.children("ff")[0]):
+            for design in designs_for(view.ff if view else storage_group(cell)):
                 outcome, counts = map_cell(self.yosys, liberty, name, design, others, view)
                 if outcome == "pass":
                     status = "PASS"
@@ -760,8 +797,38 @@ class Gate:
                     status = "FAIL"
                 self.line(status, f"{liberty} {name} {design.top} {counts}{tied}")
 
+        kinds = {name: storage_group(cell).kind for cell, name in zip(cells, names)}
+        self.required(liberty, kinds, broken)
+
+    def required(self, liberty, kinds, broken):
+        """A required cell that the library lacks fails, unless a row leaves
+        it out of the library's folder. kinds gives the storage group of each
+        cell that can be mapped."""
+        folder = folder_key(liberty)
+        self.folders.add(folder)
+        for name, kind in REQUIRED_CELLS.items():
+            if name in broken:
+                continue
+            if name in kinds:
+                if kinds[name] != kind:
+                    self.fail_cell(liberty, name, f"{name} has a storage group of kind "
+                                                  f"{kinds[name]}, not {kind}")
+                continue
+            self.absent.add((folder, name))
+            key = f"{PENDING_PREFIX}{folder}/{name}"
+            if (folder, name) in self.left_out:
+                print(f"mapping: {liberty}: {name} is left out of {folder} by {key}",
+                      file=sys.stderr)
+                self.line("MISS", f"{liberty} {name} - unmapped=- mapped=-")
+            else:
+                print(f"mapping: {liberty}: no cell {name} with a {kind} group, and no {key} "
+                      f"row leaves it out", file=sys.stderr)
+                self.line("FAIL", f"{liberty} {name} - unmapped=- mapped=-")
+
     def stale_rows(self, pending):
-        """A row stands only while its cell misses somewhere."""
+        """A miss row stands only while its cell misses somewhere, and a
+        left-out row only while a library of its folder lacks its cell."""
+        stale = []
         for cell in sorted(set(self.listed) - self.missing):
             if cell not in self.seen:
                 reason = "is in none of the libraries"
@@ -769,40 +836,53 @@ class Gate:
                 reason = "fails where it does not map, and a row covers only a miss"
             else:
                 reason = "maps in every library, so its row must be removed"
-            print(f"mapping: {pending}: {PENDING_PREFIX}{cell}: {cell} {reason}",
-                  file=sys.stderr)
+            stale.append((f"{PENDING_PREFIX}{cell}", cell, f"{cell} {reason}"))
+        for folder, cell in sorted(set(self.left_out) - self.absent):
+            if folder in self.folders:
+                reason = f"every library read from {folder} holds {cell}, so the row must go"
+            else:
+                reason = f"no library was read from {folder}"
+            stale.append((f"{PENDING_PREFIX}{folder}/{cell}", cell, reason))
+        for key, cell, reason in stale:
+            print(f"mapping: {pending}: {key}: {reason}", file=sys.stderr)
             self.line("FAIL", f"{pending} {cell} - unmapped=- mapped=-")
+
+    def covering_rows(self):
+        """Keys of the rows that cover a miss in this run"""
+        keys = [f"{PENDING_PREFIX}{cell}" for cell in sorted(self.missing & set(self.listed))]
+        keys += [f"{PENDING_PREFIX}{folder}/{cell}"
+                 for folder, cell in sorted(self.absent & set(self.left_out))]
+        return keys
 
 
 def arguments(argv):
     parser = argparse.ArgumentParser(
-        description="Map the test designs onto each flip-flop cell of each library.")
+        description="Map the test designs onto each flip-flop and latch cell of each library.")
     parser.add_argument("libraries", nargs="+", type=Path)
     parser.add_argument("--yosys", default="yosys")
     parser.add_argument("--pending", type=Path, default=PENDING,
-                        help="pending list, whose slipcq:mapping rows list the cells that miss")
+                        help="pending list, whose slipcq:mapping rows list the cells that miss "
+                             "and the required cells left out of a folder's libraries")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     options = arguments(argv)
     try:
-        listed = read_pending(options.pending.read_text(), str(options.pending))
+        listed, left_out = read_pending(options.pending.read_text(), str(options.pending))
     except (OSError, UnicodeDecodeError, GateError) as error:
         print(f"mapping: {options.pending}: {error}", file=sys.stderr)
         print(f"FAIL mapping {options.pending} - - unmapped=- mapped=-")
         print("0 passed, 1 failed")
         return 2
 
-    gate = Gate(options.yosys, listed)
+    gate = Gate(options.yosys, listed, left_out)
     for liberty in options.libraries:
         gate.library(liberty)
     gate.stale_rows(options.pending)
 
     if gate.missed:
-        keys = ", ".join(f"{PENDING_PREFIX}{cell}"
-                         for cell in sorted(gate.missing & set(listed)))
-        print(f"{gate.missed} listed misses ({keys})")
+        print(f"{gate.missed} listed misses ({', '.join(gate.covering_rows())})")
     print(f"{gate.passed} passed, {gate.failed} failed")
     return 0 if gate.failed == 0 and gate.passed > 0 else 1
 

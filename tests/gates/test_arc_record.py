@@ -30,6 +30,9 @@ GARBLED = ROOT / "tests" / "cases" / "sta" / "garbled.lib"
 SCAN_NOTES   = CASES / "case_scan_notes.lib"
 SCAN_PUSHOUT = CASES / "case_scan_pushout.lib"
 
+LATCH_NOTES   = CASES / "case_latch_notes.lib"
+LATCH_PUSHOUT = CASES / "case_latch_pushout.lib"
+
 SETUP_RISE = "case_dff/D/CLK/setup_rising/rise_constraint"
 HOLD_FALL  = "case_dff/D/CLK/hold_rising/fall_constraint"
 CELL_RISE  = "case_dff/Q/CLK/rising_edge/cell_rise"
@@ -39,6 +42,11 @@ RESET_Q        = "case_sdff/Q/RESET_B/clear"
 RESET_Q_N      = "case_sdff/Q_N/RESET_B/preset"
 SET_Q          = "case_sdff/Q/SET_B/preset"
 SET_Q_N        = "case_sdff/Q_N/SET_B/clear"
+
+LATCH_SETUP_RISE = "case_latch/D/GATE/setup_falling/rise_constraint"
+LATCH_HOLD_FALL  = "case_latch/D/GATE/hold_falling/fall_constraint"
+THROUGH          = "case_latch/Q/D/combinational"
+ENABLE           = "case_latch/Q/GATE/rising_edge"
 
 # The RESET_B groups of the scan case, as written
 RESET_Q_GROUP   = ('related_pin : "RESET_B";\n        timing_type : clear;\n'
@@ -296,6 +304,19 @@ class LibertyTest(unittest.TestCase):
             self.assertEqual(len(arcs[(f"{arc}/{table}", "delay")]), 2)
         self.assertEqual(notes.asserting, {("case_sdff", "RESET_B"): "fall",
                                            ("case_sdff", "SET_B"): "fall"})
+
+    def test_latch_case_arcs(self):
+        notes, pushout = libraries_of(LATCH_NOTES, LATCH_PUSHOUT)
+        self.assertEqual(len(notes.tables), 12)
+        arcs = arc_record.written_arcs([notes, pushout])
+        self.assertEqual(len(arcs), 16)
+        for key in ((LATCH_SETUP_RISE, "min_dq"), (LATCH_SETUP_RISE, "pushout"),
+                    (LATCH_HOLD_FALL, "glitch"), (LATCH_HOLD_FALL, "pushout")):
+            self.assertEqual(len(arcs[key]), 1)
+        for table in unseen.DELAY_QUANTITIES:
+            self.assertEqual(len(arcs[(f"{THROUGH}/{table}", "delay")]), 2)
+            self.assertEqual(len(arcs[(f"{ENABLE}/{table}", "delay")]), 2)
+        self.assertEqual(notes.asserting, {})
 
     def test_own_constraint_index_gives_the_points(self):
         notes, = libraries_of(SCAN_NOTES)
@@ -762,6 +783,43 @@ class ScanCheckTest(unittest.TestCase):
                          "edge at which it asserts is unknown")
 
 
+class LatchCheckTest(unittest.TestCase):
+    """Check on the latch case, whose D-to-Q arc OpenSTA builds as a latch
+    arc and whose checks start on the falling GATE edge."""
+
+    assertFails = CheckTest.assertFails
+
+    def test_latch_case_passes(self):
+        status, lines = run_check([LATCH_NOTES, LATCH_PUSHOUT])
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines, ["16 arcs, 0 failed"])
+
+    def test_latch_arc_without_row_fails(self):
+        for key in ((f"{THROUGH}/cell_fall", "delay"), (LATCH_HOLD_FALL, "pushout")):
+            with self.subTest(key=key):
+                rows = [row for row in passing_rows(libraries_of(LATCH_NOTES, LATCH_PUSHOUT))
+                        if row.key != key]
+                status, lines = run_check([LATCH_NOTES, LATCH_PUSHOUT], rows)
+                self.assertEqual(status, 1)
+                self.assertFails(lines, *key, "written arc has no row")
+                self.assertEqual(lines[-1], "16 arcs, 1 failed")
+
+    def test_d_to_q_group_of_another_pin_fails(self):
+        # The combinational group moved to GATE leaves no arc from D, and
+        # its tables' rows no longer match a written arc
+        group = 'related_pin : "D";\n        timing_type : combinational;'
+        moved = [(path.name, edited(path.read_text(), group, group.replace('"D"', '"GATE"')))
+                 for path in (LATCH_NOTES, LATCH_PUSHOUT)]
+        rows = passing_rows(libraries_of(LATCH_NOTES, LATCH_PUSHOUT))
+        status, lines = run_check(moved, rows)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "20 arcs, 8 failed")
+        for table in unseen.DELAY_QUANTITIES:
+            self.assertFails(lines, f"{THROUGH}/{table}", "delay", "arc is not written")
+            self.assertFails(lines, f"case_latch/Q/GATE/combinational/{table}", "delay",
+                             "OpenSTA builds no arc from GATE to Q for the combinational group")
+
+
 # ----------------------------------------------------------------------------
 # Record with a stand-in slipcq
 # ----------------------------------------------------------------------------
@@ -1196,6 +1254,219 @@ class ScanRecordTest(unittest.TestCase):
         self.assertEqual(len(set_pin), 4, lines)
         self.assertTrue(all("arc from SET_B to Q starts on its rise edge" in line
                             for line in set_pin), set_pin)
+
+
+class LatchRecordTest(unittest.TestCase):
+    """Record on the latch case. The checks are setup_falling and
+    hold_falling of D against GATE, and the delay rows come from slipcq
+    delay --related D and --related GATE."""
+
+    OFFSETS = RecordTest.OFFSETS
+    DELAY_SCALE = D("1.02")
+
+    @classmethod
+    def setUpClass(cls):
+        cls.libraries = libraries_of(LATCH_NOTES, LATCH_PUSHOUT)
+        cls.cell = unseen.read_cell("case_latch", CELLS)
+        cls.plan, cls.jobs = arc_record.plan_rows(arc_record.written_arcs(cls.libraries),
+                                                  {"case_latch": cls.cell})
+        cls.point_runs = sorted(cls.plan.point_runs)
+        cls.delay_runs = sorted(cls.plan.delay_runs)
+        pairs = sorted({(data, clock) for *_, data, clock in cls.point_runs})
+        with tempfile.TemporaryDirectory() as folder:
+            cls.constraints = {
+                library.kind: dict(zip(pairs, unseen.sta_constraints(
+                    library.path, cls.cell, "D",
+                    [unseen.ConstraintPoint("case_latch", "D", data, clock, None)
+                     for data, clock in pairs], Path(folder), f"c_{library.kind}")))
+                for library in cls.libraries}
+            cls.delays = {}
+            for related in ("D", "GATE"):
+                loads = [(slew, load) for _, mine, slew, load in cls.delay_runs if mine == related]
+                cls.delays[related] = dict(zip(loads, unseen.sta_delays(
+                    LATCH_NOTES, cls.cell, ("Q",),
+                    [unseen.DelayPoint("case_latch", related, slew, load) for slew, load in loads],
+                    Path(folder), f"d_{related}", related)))
+
+    def answers(self, extra=None, scales=None):
+        """OpenSTA's values plus the offsets, and any extra by (search, point);
+        delays times DELAY_SCALE, or their own scale by (related pin,
+        quantity, point). Points are given as text, such as "0.01,0.035"."""
+        extra = extra or {}
+        scales = scales or {}
+        found = {}
+        for cell, pin, label, edge, data, clock in self.point_runs:
+            point = f"{data},{clock}"
+            text = f"data_slew_ns = {data}\nclock_slew_ns = {clock}\nedge = {edge}\n"
+            for search, kind, check in (("setup", "notes", "setup"), ("hold", "notes", "hold"),
+                                        ("pushout_setup", "pushout", "setup"),
+                                        ("pushout_hold", "pushout", "hold")):
+                value = (self.constraints[kind][(data, clock)][f"{check}_{edge}"]
+                         + self.OFFSETS[search] + extra.get((search, point), 0))
+                text += (f"{search}_ps = {value}\n{search}_ok = 1\n"
+                         f"{search}_at_window_end = 0\n")
+            found[f"point {cell} {label} {edge} {data} {clock}"] = text
+        for cell, related, slew, load in self.delay_runs:
+            point = f"{slew},{load}"
+            values = self.delays[related][(slew, load)]
+            found[f"delay {cell} {related} {slew} {load} Q"] = "".join(
+                f"Q_{quantity}_ps = "
+                f"{values[('Q', quantity)] * scales.get((related, quantity, point), self.DELAY_SCALE)}\n"
+                for quantity in unseen.DELAY_QUANTITIES)
+        return {key: {"stdout": text, "status": 0} for key, text in found.items()}
+
+    def record(self, answers, libraries=(LATCH_NOTES, LATCH_PUSHOUT), cells=CELLS):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            fake = folder / "slipcq"
+            fake.write_text(f"#!{sys.executable}\n" + FAKE_SLIPCQ)
+            fake.chmod(0o755)
+            (folder / "answers.json").write_text(json.dumps(answers))
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+                status = arc_record.main(["record", "--slipcq", str(fake),
+                                          "--liberty", *map(str, libraries),
+                                          "--work", str(folder / "work"), "--jobs", "2",
+                                          "--out", str(folder / "record.tsv"),
+                                          "--cells", str(cells), "--corner", str(CASE_CORNER)])
+            record = folder / "record.tsv"
+            text = record.read_text() if record.exists() else None
+            return status, out.getvalue().splitlines(), text
+
+    def test_runs_and_queries(self):
+        self.assertFalse(any(job.problems for job in self.jobs))
+        self.assertEqual({(pin, label, edge) for _, pin, label, edge, _, _ in self.point_runs},
+                         {("D", "D", "rise"), ("D", "D", "fall")})
+        self.assertEqual(len(self.point_runs), 6)
+        self.assertEqual(sorted({related for _, related, _, _ in self.delay_runs}),
+                         ["D", "GATE"])
+        self.assertEqual(len(self.delay_runs), 6)
+        for kind in ("arc_latch_typ_notes", "arc_latch_typ_pushout"):
+            checks, pairs = self.plan.constraint_queries[(kind, "case_latch", "D")]
+            self.assertEqual(sorted(checks), sorted(unseen.CHECK_NAMES))
+            self.assertEqual(len(pairs), 3)
+            for related in ("D", "GATE"):
+                outputs, pairs = self.plan.delay_queries[(kind, "case_latch", related)]
+                self.assertEqual((outputs, len(pairs)), (["Q"], 3))
+
+    def test_record_passes_and_checks(self):
+        status, lines, text = self.record(self.answers())
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines[-1], "16 arcs, 0 missed")
+        self.assertIn(f"PASS {LATCH_SETUP_RISE} min_dq +2.000 ps bound 5.000", lines)
+        self.assertIn(f"PASS {LATCH_HOLD_FALL} pushout -1.000 ps bound 5.000", lines)
+        self.assertTrue(any(line.startswith(f"PASS {THROUGH}/cell_rise delay +1.961 % ")
+                            for line in lines), lines)
+        self.assertTrue(any(line.startswith(f"PASS {ENABLE}/fall_transition delay +1.961 % ")
+                            for line in lines), lines)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "record.tsv"
+            path.write_text(text)
+            rows = arc_record.read_record(path)
+        self.assertEqual(rows[(LATCH_SETUP_RISE, "min_dq")].points,
+                         "0.025,0.02;0.01,0.035;0.12,0.175")
+        self.assertEqual(rows[(f"{THROUGH}/cell_fall", "delay")].points,
+                         "0.03,0.001;0.01,0.0055;0.15,0.055")
+        status, lines = run_check([LATCH_NOTES, LATCH_PUSHOUT], record=text)
+        self.assertEqual(status, 0, lines)
+
+    def test_worst_point_in_both_orders(self):
+        # The row's first and last points each carry the larger error once,
+        # the middle one 2 ps and 1.961 %
+        for first, last, first_scale, last_scale in ((D("-2.5"), D("1.5"), D("1.049"), D("1.01")),
+                                                     (D("-0.5"), D("-2.5"), D("1.01"), D("1.049"))):
+            extra = {("setup", "0.025,0.02"): first - self.OFFSETS["setup"],
+                     ("setup", "0.12,0.175"): last - self.OFFSETS["setup"]}
+            scales = {("D", "cell_rise", "0.03,0.001"): first_scale,
+                      ("D", "cell_rise", "0.15,0.055"): last_scale}
+            with self.subTest(first=first, last=last):
+                status, lines, text = self.record(self.answers(extra, scales))
+                self.assertEqual(status, 0, lines)
+                self.assertIn(f"PASS {LATCH_SETUP_RISE} min_dq -2.500 ps bound 5.000", lines)
+                self.assertTrue(any(line.startswith(f"PASS {THROUGH}/cell_rise delay +4.672 % ")
+                                    for line in lines), lines)
+
+    def test_past_bound_misses(self):
+        extra = {("hold", "0.01,0.035"): D("8.001")}
+        scales = {("GATE", "cell_fall", "0.15,0.055"): D("0.9523")}
+        status, lines, text = self.record(self.answers(extra, scales))
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "16 arcs, 3 missed")
+        missed = [line for line in lines if line.startswith("MISS ")]
+        for edge in ("rise", "fall"):
+            self.assertTrue(any(line.startswith(f"MISS case_latch/D/GATE/hold_falling/{edge}_"
+                                                "constraint glitch +5.001 ps ")
+                                and "at 0.01,0.035" in line for line in missed), missed)
+        self.assertTrue(any(line.startswith(f"MISS {ENABLE}/cell_fall delay -5.009 % ")
+                            for line in missed), missed)
+
+    def test_garbled_or_missing_latch_answer_misses(self):
+        answers = self.answers()
+        through = next(key for key in sorted(answers) if key.startswith("delay case_latch D "))
+        answers[through]["stdout"] = answers[through]["stdout"].replace(
+            "Q_cell_rise_ps = ", "Q_cell_rise_ps = x")
+        enable = next(key for key in sorted(answers) if key.startswith("delay case_latch GATE "))
+        answers[enable]["stdout"] = "".join(
+            line + "\n" for line in answers[enable]["stdout"].splitlines()
+            if not line.startswith("Q_fall_transition_ps"))
+        falling = next(key for key in sorted(answers) if key.startswith("point case_latch D fall "))
+        answers[falling] = {"stdout": "", "status": 1}
+        status, lines, text = self.record(answers)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "16 arcs, 12 missed")
+        missed = [line for line in lines if line.startswith("MISS ")]
+        self.assertEqual(sum(f"MISS {THROUGH}/" in line and "is not a number" in line
+                             for line in missed), 4)
+        self.assertEqual(sum(f"MISS {ENABLE}/" in line and "no Q_fall_transition_ps" in line
+                             for line in missed), 4)
+        self.assertEqual(sum("/fall_constraint " in line and "slipcq exit 1" in line
+                             for line in missed), 4)
+
+    def test_missing_or_garbled_description_misses_every_row(self):
+        good = (CELLS / "case_latch.toml").read_text()
+        cases = {
+            "missing": None,
+            "enable": good.replace('enable        = "GATE"', 'enable        = "D"'),
+            "clock_edge": good.replace('clock_edge  = "fall"\n', ""),
+        }
+        for what, description in cases.items():
+            with self.subTest(what=what), tempfile.TemporaryDirectory() as folder:
+                if description is not None:
+                    (Path(folder) / "case_latch.toml").write_text(description)
+                status, lines, text = self.record(self.answers(), cells=folder)
+                self.assertEqual(status, 1)
+                self.assertEqual(lines[-1], "16 arcs, 16 missed")
+
+    def test_types_that_do_not_fit_the_cell_miss(self):
+        # A latch check typed as a flip-flop's, and a D-to-Q arc on a cell
+        # whose description holds no latch
+        libraries = []
+        with tempfile.TemporaryDirectory() as folder:
+            for path in (LATCH_NOTES, LATCH_PUSHOUT):
+                changed = edited(path.read_text(), "timing_type : hold_falling;",
+                                 "timing_type : hold_rising;")
+                libraries.append(Path(folder) / path.name)
+                libraries[-1].write_text(changed)
+            status, lines, text = self.record(self.answers(), libraries)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "16 arcs, 4 missed")
+        self.assertIn("MISS case_latch/D/GATE/hold_rising/rise_constraint glitch - ps bound - "
+                      "(case_latch captures on the fall edge of GATE, so its checks are "
+                      "setup_falling and hold_falling, not hold_rising)", lines)
+
+        flop = unseen.read_cell("case_dff", CELLS)
+        table = arc_record.Table(None, "case_dff", "Q", "D", "combinational", "cell_rise", 1)
+        self.assertEqual(arc_record.direct_support(table, {"case_dff": flop}),
+                         "case_dff is not a latch, so it has no combinational arc")
+        table = arc_record.Table(None, "case_latch", "Q", "GATE", "combinational", "cell_rise", 1)
+        self.assertEqual(arc_record.direct_support(table, {"case_latch": self.cell}),
+                         "Q of case_latch does not follow GATE through the open latch")
+        table = arc_record.Table(None, "case_dff", "D", "CLK", "setup_falling",
+                                 "rise_constraint", 1)
+        self.assertEqual(arc_record.direct_support(table, {"case_dff": flop}),
+                         "case_dff captures on the rise edge of CLK, so its checks are "
+                         "setup_rising and hold_rising, not setup_falling")
+
 
 def main():
     return run_tests(sys.modules[__name__])

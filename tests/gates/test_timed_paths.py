@@ -29,6 +29,7 @@ REFERENCE = "sg13g2_dfrbp_1"
 DOUBLE    = "sg13g2_dfrbp_2"
 Q_ONLY    = "sg13g2_dfrbpq_1"
 SCAN      = "sg13g2_sdfbbp_1"
+LATCH     = "sg13g2_dlhq_1"
 BUFFER    = "sg13g2_buf_1"
 INVERTER  = "sg13g2_inv_1"
 
@@ -52,6 +53,12 @@ ASYNC_CASES = [
     case("0.25", "0.01", "reset_q", buffer=INVERTER),
     case("0.25", "0", "reset_q_n", buffer=INVERTER),
     case("0.5", "0", "set_q_n", SCAN, REFERENCE, BUFFER),
+]
+
+# Latch paths timed live on the kit's own cells
+LATCH_CASES = [
+    case("0.25", "0", "latch", REFERENCE, LATCH),
+    case("0.25", "0.05", "latch", DOUBLE, LATCH),
 ]
 
 CASES_TEXT = """\
@@ -118,10 +125,10 @@ def kit_extract(cells):
 
 
 def kit_flop_library(folder, edit=None):
-    """The kit's four flip-flops alone, renamed so that they stand beside
-    the kit's buffer library. It serves as a library under test, and edit
-    may change its text."""
-    text = kit_extract(tuple(timed_paths.FLOPS))
+    """The kit's four flip-flops and its latch alone, renamed so that they
+    stand beside the kit's buffer library. It serves as a library under
+    test, and edit may change its text."""
+    text = kit_extract(tuple(timed_paths.FLOPS) + tuple(timed_paths.LATCHES))
     text = re.sub(r"^library \(\w+\)", "library (kit_flops)", text, count=1, flags=re.M)
     if edit:
         text = edit(text)
@@ -134,6 +141,28 @@ def kit_buffer_library(folder):
     path = Path(folder) / "kit_buffers.lib"
     path.write_text(kit_extract((BUFFER, INVERTER)))
     return path
+
+
+def group_end(text, start):
+    """Index just past the group whose head starts at start"""
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return index + 1
+    raise AssertionError("group is not closed")
+
+
+def latch_without(timing_type):
+    """Edit that removes the latch's timing group of the given type"""
+    def edit(text):
+        start = re.search(r'cell \("?sg13g2_dlhq_1"?\)', text).end()
+        found = re.compile(rf'timing_type : "?{timing_type}"?;').search(text, start)
+        if not found:
+            raise AssertionError(f"no {timing_type} group on sg13g2_dlhq_1 in the kit library")
+        head = text.rindex("timing ()", start, found.start())
+        return text[:head] + text[group_end(text, head):]
+    return edit
 
 
 def typed_by_pin(text):
@@ -256,6 +285,44 @@ class WorstTest(unittest.TestCase):
                                                   figure("110.001", "100", name)])
         self.assertEqual((passed, failed), (1, 1))
         self.assertIn(f"worst arrival +10.00 % {name}", lines)
+
+    def test_latch_arrivals_just_past_bound_fail(self):
+        data = "arrival_rise/dfrbp_1-dlhq_1-dfrbp_1/D/0.25ns/0fF"
+        output = "arrival_rise/dfrbp_1-dlhq_1-dfrbp_1/Q/0.25ns/0fF"
+        for sta in ("110.001", "89.999"):
+            with self.subTest(sta=sta):
+                (passed, failed), lines = self.report_of([figure("110", "100", data),
+                                                          figure(sta, "100", output)])
+                self.assertEqual((passed, failed), (1, 1))
+                self.assertTrue(lines[0].startswith(f"PASS {data} "))
+                self.assertTrue(lines[1].startswith(f"FAIL {output} {sta} 100.000 "))
+
+    def test_worst_arrival_spans_latch_paths_in_both_orders(self):
+        data = figure("266", "264", "arrival_rise/dfrbp_1-dlhq_1-dfrbp_1/D/0.25ns/0fF")
+        output = figure("420", "436", "arrival_rise/dfrbp_1-dlhq_1-dfrbp_1/Q/0.25ns/0fF")
+        for figures in ([data, output], [output, data]):
+            (passed, failed), lines = self.report_of(figures)
+            self.assertIn("worst arrival -3.67 % "
+                          "arrival_rise/dfrbp_1-dlhq_1-dfrbp_1/Q/0.25ns/0fF", lines)
+            self.assertEqual((passed, failed), (2, 0))
+
+    def test_latch_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sta = timed_paths.run_sta("sta", kit_flop_library(folder), LATCH_CASES[:1],
+                                      Path(folder))
+        runs = {(0, "rise"): (D("270"), D("440")), (0, "fall"): "path_1_fall: failed"}
+        figures = timed_paths.figures_of(LATCH_CASES[:1], sta, None, runs)
+        self.assertEqual([item.name for item in figures], [
+            "arrival_rise/dfrbp_1-dlhq_1-dfrbp_1/D/0.25ns/0fF",
+            "arrival_rise/dfrbp_1-dlhq_1-dfrbp_1/Q/0.25ns/0fF",
+            "arrival_fall/dfrbp_1-dlhq_1-dfrbp_1/D/0.25ns/0fF",
+            "arrival_fall/dfrbp_1-dlhq_1-dfrbp_1/Q/0.25ns/0fF",
+        ])
+        self.assertEqual([(item.sta, item.spice) for item in figures[:2]],
+                         [(sta[(0, "rise")].arrival_ps, D("270")),
+                          (sta[(0, "rise")].latched_ps, D("440"))])
+        self.assertEqual([item.name for item in figures if item.problem],
+                         [item.name for item in figures[2:]])
 
     def test_worst_arrival_spans_asynchronous_paths_in_both_orders(self):
         reference = figure("263", "262", "arrival_rise/0.25ns/0fF")
@@ -620,6 +687,128 @@ class AsyncReportTest(unittest.TestCase):
         self.fails(self.garbled("0.390113 ^ ff2/SCD", "0.390113 ^ ff2/D"), "ff2/SCD")
 
 
+class LatchReportTest(unittest.TestCase):
+    """Reports of LATCH_CASES that the script writes from the kit's cells"""
+
+    @classmethod
+    def setUpClass(cls):
+        with tempfile.TemporaryDirectory() as folder:
+            timed_paths.run_sta("sta", kit_flop_library(folder), LATCH_CASES, Path(folder))
+            cls.text = (Path(folder) / "sta.out").read_text()
+
+    def parsed(self, text):
+        return timed_paths.parse_sta(text, LATCH_CASES)
+
+    def fails(self, text, pattern=""):
+        with self.assertRaisesRegex(timed_paths.GateError, pattern):
+            self.parsed(text)
+
+    def section(self, marker):
+        """Text ahead of a marker, its section and the text from the next
+        marker on"""
+        first = self.text.index(marker)
+        last = self.text.index("=== ", first + len(marker))
+        return self.text[:first], self.text[first:last], self.text[last:]
+
+    def edited(self, marker, edit):
+        head, section, tail = self.section(marker)
+        changed = edit(section)
+        self.assertNotEqual(changed, section)
+        return head + changed + tail
+
+    def test_reports_parse(self):
+        found = self.parsed(self.text)
+        self.assertEqual(sorted(found), [(0, "fall"), (0, "rise"), (1, "fall"), (1, "rise")])
+        for key, path in found.items():
+            with self.subTest(key=key):
+                self.assertGreater(path.arrival_ps, 0)
+                self.assertGreater(path.latched_ps, path.arrival_ps)
+                self.assertEqual(sorted(path.caps), ["latched", "stage"])
+        self.assertGreater(found[(1, "rise")].arrival_ps, found[(0, "rise")].arrival_ps)
+
+    def test_endpoint_other_than_the_latch_fails(self):
+        text = self.edited("=== path 1 0.25 0 rise", lambda section: section.replace(
+            "positive level-sensitive latch", "negative level-sensitive latch"))
+        self.fails(text, "Endpoint")
+
+    def test_missing_borrow_block_fails(self):
+        def edit(section):
+            return section[:section.index(timed_paths.BORROW_TITLE)]
+        self.fails(self.edited("=== path 1 0.25 0 fall", edit), "time borrowing block")
+
+    def test_borrow_other_than_the_arrival_fails(self):
+        def edit(section):
+            return re.sub(r"(actual time borrow\s+)\S+", r"\g<1>0.100000", section)
+        self.fails(self.edited("=== path 2 0.25 0.05 rise", edit), "not the arrival")
+
+    def test_borrow_beyond_its_limit_fails(self):
+        def edit(section):
+            return re.sub(r"(max time borrow\s+)\S+", r"\g<1>0.010000", section)
+        self.fails(self.edited("=== path 1 0.25 0 rise", edit), "at most")
+
+    def test_unknown_borrow_line_fails(self):
+        def edit(section):
+            return section.replace("library setup time", "clock latency difference  0.0\n"
+                                   "library setup time")
+        self.fails(self.edited("=== path 1 0.25 0 rise", edit), "borrowing block")
+
+    def test_garbled_borrow_number_fails(self):
+        def edit(section):
+            return re.sub(r"(actual time borrow\s+)\S+", r"\g<1>0.2x", section)
+        self.fails(self.edited("=== path 1 0.25 0 rise", edit), "unparsed OpenSTA line")
+
+    def test_line_after_flop_slack_fails(self):
+        def edit(section):
+            return section.rstrip() + "\nTime Borrowing Information\n"
+        self.fails(self.edited("=== through 1 0.25 0 rise", edit), "unparsed OpenSTA line")
+
+    def test_no_path_into_latch_fails(self):
+        head, section, tail = self.section("=== path 1 0.25 0 rise")
+        self.fails(head + section.splitlines()[0] + "\nNo paths found.\n\n" + tail,
+                   "found no path for dfrbp_1-dlhq_1-dfrbp_1/0.25ns/0fF rise")
+
+    def test_no_path_through_latch_fails(self):
+        head, section, tail = self.section("=== through 2 0.25 0.05 fall")
+        self.fails(head + section.splitlines()[0] + "\nNo paths found.\n\n" + tail,
+                   "found no path through the latch")
+
+    def test_missing_through_section_fails(self):
+        head, _, tail = self.section("=== through 1 0.25 0 fall")
+        self.fails(head + tail, "marker")
+
+    def test_path_from_gate_opening_fails(self):
+        def edit(section):
+            return re.sub(r".*time given to startpoint\n",
+                          "                                       0.000000 ^ latch0/GATE "
+                          "(sg13g2_dlhq_1)\n", section)
+        self.fails(self.edited("=== through 1 0.25 0 rise", edit), "time given to startpoint")
+
+    def test_given_time_other_than_the_arrival_fails(self):
+        def edit(section):
+            return re.sub(r"(\s+)(\d+\.\d+)(\s+)(\d+\.\d+)(   time given)",
+                          r"\g<1>0.300000\g<3>0.300000\g<5>", section)
+        self.fails(self.edited("=== through 1 0.25 0 rise", edit), "gives")
+
+    def test_missing_latch_output_row_fails(self):
+        def edit(section):
+            return re.sub(r".*\^ latch0/Q \(sg13g2_dlhq_1\)\n", "", section)
+        self.fails(self.edited("=== through 1 0.25 0 rise", edit), "latch0/Q")
+
+    def test_flop_after_latch_off_its_driver_fails(self):
+        def edit(section):
+            return re.sub(r"(\d+\.\d+)( v ff2/D)", r"0.900000\g<2>", section)
+        self.fails(self.edited("=== through 2 0.25 0.05 fall", edit), "differs from the latch")
+
+    def test_latched_net_load_pins_must_match(self):
+        def edit(section):
+            return section.replace(" ff2/D input", " ff2/CLK input")
+        self.fails(self.edited("=== net 1 latched", edit), "loads")
+
+    def test_missing_latched_net_fails(self):
+        head, _, tail = self.section("=== net 2 latched")
+        self.fails(head + tail, "marker")
+
+
 # ----------------------------------------------------------------------------
 # ngspice measures
 # ----------------------------------------------------------------------------
@@ -767,6 +956,80 @@ stage_end           =  7.233693e-08
 gated_start         =  6.467486e-08
 gated_end           =  1.200000e+00
 """
+
+
+# sg13g2_dfrbp_1 into sg13g2_dlhq_1 and a second sg13g2_dfrbp_1, 0.25 ns, no
+# wire
+LATCH_MEASURES = """\
+t_clock             =   5.199000000000e-09
+t_stage             =   5.465083175278e-09
+t_latched           =   5.635899026218e-09
+stage_start         =  6.729772e-08
+stage_end           =  1.200000e+00
+latched_start       =  6.015408e-08
+latched_end         =  1.200000e+00
+ff2_start           =  5.430467e-08
+ff2_end             =  5.430548e-08
+"""
+
+
+class LatchMeasureTest(unittest.TestCase):
+    def result(self, text, edge="rise", slew=0.25):
+        found = timed_paths.parse_measures(text, timed_paths.MEASURES["latch"])
+        return timed_paths.latch_result(found, timed_paths.Bench(slew, edge), edge)
+
+    def garbled(self, old, new):
+        self.assertIn(old, LATCH_MEASURES)
+        return LATCH_MEASURES.replace(old, new)
+
+    def test_good_measures(self):
+        arrival, latched = self.result(LATCH_MEASURES)
+        self.assertEqual(round(arrival, 6), D("266.083175"))
+        self.assertEqual(round(latched, 6), D("436.899026"))
+
+    def test_flop_measures_are_not_enough(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "t_latched, latched_start"):
+            self.result(GOOD_MEASURES)
+
+    def test_missing_latch_measure_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "no result for measure t_latched"):
+            self.result(self.garbled("t_latched           =   5.635899026218e-09\n", ""))
+
+    def test_latch_that_did_not_follow_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "latched_end"):
+            self.result(self.garbled("latched_end         =  1.200000e+00",
+                                     "latched_end         =  6.0e-02"))
+
+    def test_flop_after_latch_taking_new_value_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "ff2_end"):
+            self.result(self.garbled("ff2_end             =  5.430548e-08",
+                                     "ff2_end             =  1.19e+00"))
+
+    def test_edge_in_wrong_direction_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "stage_start"):
+            self.result(LATCH_MEASURES, "fall")
+
+    def test_output_ahead_of_data_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "not after"):
+            self.result(self.garbled("5.635899026218e-09", "5.455899026218e-09"))
+
+    def test_data_ahead_of_open_gate_fails(self):
+        # GATE reaches VDD at 5.407333 ns
+        with self.assertRaisesRegex(timed_paths.GateError, "before GATE reaches VDD"):
+            self.result(self.garbled("5.465083175278e-09", "5.407333000000e-09"))
+        self.result(self.garbled("5.465083175278e-09", "5.407334000000e-09"))
+
+    def test_slow_gate_still_rising_fails(self):
+        # A 1 ns GATE ramp ends 0.833 ns after its 50 % crossing
+        text = LATCH_MEASURES.replace("5.199000000000e-09", "5.824000000000e-09") \
+            .replace("5.465083175278e-09", "6.094000000000e-09") \
+            .replace("5.635899026218e-09", "6.264000000000e-09")
+        with self.assertRaisesRegex(timed_paths.GateError, "before GATE reaches VDD"):
+            self.result(text, slew=1.0)
+
+    def test_clock_off_plan_fails(self):
+        with self.assertRaisesRegex(timed_paths.GateError, "planned"):
+            self.result(self.garbled("5.199000000000e-09", "5.199100000000e-09"))
 
 
 class AsyncMeasureTest(unittest.TestCase):
@@ -924,6 +1187,18 @@ class BenchTest(unittest.TestCase):
             "xff4 ff4_q ff4_q_n tree data vdd vdd 0 sg13g2_dfrbp_2".split(),
         ])
 
+    def test_latch_deck(self):
+        text = self.deck_of(case("0.25", "0.05", "latch", DOUBLE, LATCH), "fall")
+        self.assertTrue(text.startswith("Timed path bench: sg13g2_dfrbp_2 launching into "
+                                        "sg13g2_dlhq_1 while GATE is high\n"))
+        self.assertIn("cwire stage 0 50f", text)
+        self.assertIn("v(latched)=0.6 fall=1", text)
+        self.assertEqual(self.instances(text), [
+            "xff1 stage ff1_q_n clk data vdd vdd 0 sg13g2_dfrbp_2".split(),
+            "xlatch0 latched stage clk vdd 0 sg13g2_dlhq_1".split(),
+            "xff2 ff2_q ff2_q_n clk latched vdd vdd 0 sg13g2_dfrbp_2".split(),
+        ])
+
     def test_async_timeline(self):
         fast = timed_paths.FAST_SLEW_NS / 0.6
         for slew in (0.25, 1.0):
@@ -1019,10 +1294,13 @@ class BenchTest(unittest.TestCase):
         good = (".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n"
                 ".subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS\n"
                 ".subckt sg13g2_sdfbbp_1 Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS\n"
+                ".subckt sg13g2_dlhq_1 Q D GATE VDD VSS\n"
                 ".subckt sg13g2_buf_1 X A VDD VSS\n"
                 ".subckt sg13g2_inv_1 Y A VDD VSS\n")
-        for cell in (REFERENCE, Q_ONLY, SCAN, BUFFER, INVERTER):
+        for cell in (REFERENCE, Q_ONLY, SCAN, LATCH, BUFFER, INVERTER):
             timed_paths.check_subcircuit(good, cell)
+        with self.assertRaisesRegex(timed_paths.GateError, "ports"):
+            timed_paths.check_subcircuit(".subckt sg13g2_dlhq_1 Q GATE D VDD VSS\n", LATCH)
         with self.assertRaisesRegex(timed_paths.GateError, "ports"):
             timed_paths.check_subcircuit(
                 ".subckt sg13g2_sdfbbp_1 Q Q_N CLK D RESET_B SCE SCD SET_B VDD VSS\n", SCAN)
@@ -1037,7 +1315,8 @@ class BenchTest(unittest.TestCase):
 
     def test_kit_netlist_ports(self):
         netlist = (kit_root() / timed_paths.NETLIST).read_text()
-        for cell in list(timed_paths.FLOPS) + list(timed_paths.GATES):
+        for cell in list(timed_paths.FLOPS) + list(timed_paths.LATCHES) + \
+                list(timed_paths.GATES):
             timed_paths.check_subcircuit(netlist, cell)
 
 
@@ -1076,6 +1355,16 @@ class CaseFileTest(unittest.TestCase):
                 item = case("0.25", "0", kind, SCAN, REFERENCE, gate)
                 self.assertEqual((item.launch_edge(), item.capture_edge("assert")), edges)
 
+    def test_latch_capture_where_gate_is_open(self):
+        head = CASES_TEXT.splitlines()[0] + "\n"
+        cases = timed_paths.parse_cases(head + "latch,sg13g2_dfrbp_2,sg13g2_dlhq_1,none,0.25,0\n")
+        self.assertEqual(len(cases), 1)
+        self.assertEqual((cases[0].launch, cases[0].capture), (DOUBLE, LATCH))
+        self.assertEqual(cases[0].label("Q"), "dfrbp_2-dlhq_1-dfrbp_2/Q/0.25ns/0fF")
+        self.assertEqual(cases[0].sta_path(), "latch,sg13g2_dfrbp_2,sg13g2_dlhq_1,none")
+        self.assertEqual(cases[0].edges(), ("rise", "fall"))
+        self.assertEqual(cases[0].capture_instance(), "latch0")
+
     def test_committed_file(self):
         cases = timed_paths.parse_cases(timed_paths.CASES.read_text())
         reference = [(item.slew, item.load) for item in cases if item.path_name() is None]
@@ -1098,6 +1387,11 @@ class CaseFileTest(unittest.TestCase):
         scan = [item for item in cases if item.kind == "scan"]
         self.assertTrue(all(item.capture == SCAN for item in scan))
 
+        # The latch behind the reference flop, with and without a wire load
+        latch = [(item.launch, item.capture, item.load) for item in cases
+                 if item.kind == "latch"]
+        self.assertEqual(latch, [(REFERENCE, LATCH, D("0")), (REFERENCE, LATCH, D("0.05"))])
+
     def test_bad_files_fail(self):
         head = CASES_TEXT.splitlines()[0] + "\n"
         for text in ("", "clock_slew_ns,wire_load_pf\n0.25,0\n", head,
@@ -1108,6 +1402,13 @@ class CaseFileTest(unittest.TestCase):
                      CASES_TEXT + "flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.5,x\n",
                      head + "chain,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.25,0\n",
                      head + "flop,sg13g2_dlhq_1,sg13g2_dfrbp_1,none,0.25,0\n",
+                     head + "flop,sg13g2_dfrbp_1,sg13g2_dlhq_1,none,0.25,0\n",
+                     head + "latch,sg13g2_dlhq_1,sg13g2_dlhq_1,none,0.25,0\n",
+                     head + "latch,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.25,0\n",
+                     head + "latch,sg13g2_dfrbp_1,nokit_latch,none,0.25,0\n",
+                     head + "latch,sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_buf_1,0.25,0\n",
+                     head + "latch,sg13g2_dfrbp_1,sg13g2_dlhq_1,none,0.25\n",
+                     head + "scan,sg13g2_sdfbbp_1,sg13g2_dlhq_1,none,0.25,0\n",
                      head + "flop,sg13g2_dfrbp_1,nokit_dff,none,0.25,0\n",
                      head + "flop,sg13g2_dfrbp_1,sg13g2_dfrbp_1,sg13g2_buf_1,0.25,0\n",
                      head + "data_fanout,sg13g2_dfrbp_1,sg13g2_dfrbp_1,none,0.25,0\n",
@@ -1230,7 +1531,8 @@ class StaScriptTest(unittest.TestCase):
         self.assertGreater(found[(2, "fall")].clock_ps, 0)
 
     SCAN_SETTINGS = {"STA_TIE_HIGH": "RESET_B SET_B", "STA_TIE_LOW": "SCD SCE",
-                     "STA_SCAN_DATA_PIN": "SCD", "STA_SCAN_ENABLE_PIN": "SCE"}
+                     "STA_SCAN_DATA_PIN": "SCD", "STA_SCAN_ENABLE_PIN": "SCE",
+                     "STA_GATE_PIN": "GATE"}
 
     def run_kit(self, cases, edit=None, **settings):
         with tempfile.TemporaryDirectory() as folder:
@@ -1295,6 +1597,42 @@ class StaScriptTest(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("sg13g2_dfrbp_1 has no pin SET_B", done.stderr)
 
+    def test_latch_without_setup_gives_no_path(self):
+        done = self.run_kit(LATCH_CASES[:1], latch_without("setup_falling"))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        with self.assertRaisesRegex(timed_paths.GateError, "found no path for dfrbp_1-dlhq_1"):
+            timed_paths.parse_sta(done.stdout, LATCH_CASES[:1])
+
+    def test_latch_without_d_to_q_arc_borrows_nothing(self):
+        # OpenSTA then checks D against the closing edge, and Q's path starts
+        # at GATE
+        done = self.run_kit(LATCH_CASES[:1], latch_without("combinational"))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("latch0/GATE", done.stdout)
+        with self.assertRaisesRegex(timed_paths.GateError, "no time borrowing block"):
+            timed_paths.parse_sta(done.stdout, LATCH_CASES[:1])
+
+    def test_latch_path_without_gate_pin_fails(self):
+        done = self.run_kit(LATCH_CASES[:1])
+        self.assertEqual(done.returncode, 0, done.stderr)
+        done = self.run_kit(LATCH_CASES[:1], STA_GATE_PIN=None)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("STA_GATE_PIN", done.stderr)
+
+    def test_latch_path_with_buffer_fails(self):
+        done = self.run_kit(LATCH_CASES[:1],
+                            STA_PATHS="latch,sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_buf_1")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("latch path with a buffer", done.stderr)
+
+    def test_latch_missing_from_library_fails(self):
+        def edit(text):
+            head = re.search(r'cell \("?sg13g2_dlhq_1"?\)', text).start()
+            return text[:head] + text[group_end(text, head):]
+        done = self.run_kit(LATCH_CASES[:1], edit)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("cell sg13g2_dlhq_1 is in no library read", done.stderr)
+
     def test_fanout_without_buffer_library_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             done = self.run_script(kit_flop_library(folder),
@@ -1344,7 +1682,7 @@ class GateTest(unittest.TestCase):
         work = Path(cls.folder.name)
         cls.sta = timed_paths.run_sta("sta", cls.liberty, cls.cases, work,
                                       kit_buffer_library(work))
-        per_case = {"flop": 4, "scan": 4, "data_fanout": 2, "clock_fanout": 3}
+        per_case = {"flop": 4, "scan": 4, "latch": 4, "data_fanout": 2, "clock_fanout": 3}
         cls.figures = sum(per_case.get(item.kind, 2) for item in cls.cases)
 
     @classmethod
@@ -1363,6 +1701,10 @@ class GateTest(unittest.TestCase):
                 bench = timed_paths.Bench(float(test_case.slew), edge)
                 path = self.sta[(index, edge)]
                 factor = scale.get(index, self.SCALE)
+                if test_case.kind == "latch":
+                    found[f"path_{index + 1}_{edge}.sp"] = self.latch_answer(bench, edge, path,
+                                                                             factor)
+                    continue
                 clock = D(f"{bench.test_edge:.9f}") * D("1e-9")
                 arrival = path.arrival_ps / factor * D("1e-12")
                 slew = path.slew_ps / factor * D("1e-12")
@@ -1386,6 +1728,22 @@ class GateTest(unittest.TestCase):
                                for name in timed_paths.MEASURES[test_case.kind])
                 found[f"path_{index + 1}_{edge}.sp"] = {"stdout": text, "status": 0}
         return found
+
+    @staticmethod
+    def latch_answer(bench, edge, path, factor):
+        clock = D(f"{bench.test_edge:.9f}") * D("1e-9")
+        old, new = timed_paths.old_level(edge), timed_paths.new_level(edge)
+        values = {
+            "t_clock": clock,
+            "t_stage": clock + path.arrival_ps / factor * D("1e-12"),
+            "t_latched": clock + path.latched_ps / factor * D("1e-12"),
+            "stage_start": old, "stage_end": new,
+            "latched_start": old, "latched_end": new,
+            "ff2_start": old, "ff2_end": old,
+        }
+        text = "".join(f"{name} = {values[name]:.6e}\n"
+                       for name in timed_paths.MEASURES["latch"])
+        return {"stdout": text, "status": 0}
 
     @staticmethod
     def async_answer(test_case, path, factor):
@@ -1456,6 +1814,26 @@ class GateTest(unittest.TestCase):
         for index in indexes:
             name = self.cases[index].path_name()
             self.assertEqual(sum(1 for line in failed if f"/{name}/" in line), 2, name)
+
+    def test_latch_arrival_just_past_bound_fails_gate(self):
+        indexes = [index for index, item in enumerate(self.cases) if item.kind == "latch"]
+        self.assertEqual(len(indexes), 2)
+        for factor, sign in ((D("1.1001"), "+"), (D("0.8999"), "-")):
+            with self.subTest(factor=factor):
+                status, lines = self.run_gate(self.answers({indexes[1]: factor}))
+                self.assertEqual(status, 1)
+                failed = [line for line in lines if line.startswith("FAIL ")]
+                self.assertEqual(len(failed), 4, lines)
+                self.assertTrue(all(f" {sign}1" in line and "/dfrbp_1-dlhq_1-dfrbp_1/" in line
+                                    and "/0.25ns/50fF" in line for line in failed), failed)
+                self.assertEqual({line.split("/")[2] for line in failed}, {"D", "Q"})
+
+    def test_latch_arrival_just_inside_bound_passes_gate(self):
+        index = [index for index, item in enumerate(self.cases) if item.kind == "latch"][0]
+        status, lines = self.run_gate(self.answers({index: D("1.0999")}))
+        self.assertEqual(status, 0, lines)
+        self.assertTrue(any(line.startswith("worst arrival +9.99 %") and "dlhq_1" in line
+                            for line in lines), lines)
 
     def test_arrival_just_inside_bound_passes_gate(self):
         index = self.index_of("reset_q_n")

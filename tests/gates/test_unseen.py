@@ -22,6 +22,7 @@ from gate_common import run_tests  # noqa: E402
 ROOT       = Path(__file__).resolve().parents[2]
 GARBLED    = ROOT / "tests" / "cases" / "sta" / "garbled.lib"
 SCAN_CASE  = ROOT / "tests" / "cases" / "arc_record" / "case_scan_notes.lib"
+LATCH_CASE = ROOT / "tests" / "cases" / "arc_record" / "case_latch_notes.lib"
 CASE_CELLS = ROOT / "tests" / "cases" / "arc_record" / "cells"
 KIT_LIB = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
                "sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -44,9 +45,10 @@ SHIPPED_LOADS   = [D("0.001"), D("0.0234"), D("0.039"), D("0.0648"), D("0.108"),
 FLOP    = "sg13g2_dfrbp_1"
 Q_ONLY  = "sg13g2_dfrbpq_1"
 SCAN    = "sg13g2_sdfbbp_1"
-SAMPLE  = (FLOP,)
+LATCH   = "sg13g2_dlhq_1"
+SAMPLE  = (FLOP, LATCH)
 OUTPUTS = ("Q", "Q_N")
-CELLS   = {name: unseen.read_cell(name) for name in (FLOP, Q_ONLY, SCAN)}
+CELLS   = {name: unseen.read_cell(name) for name in (FLOP, Q_ONLY, SCAN, LATCH)}
 
 CONSTRAINT_TEXT = """\
 cell,pin,data_slew_ns,clock_slew_ns,edge
@@ -756,6 +758,168 @@ async Q_N RESET_B 0.01 0.001 fall rise cell_rise 0.167 rise_transition 0.0227
 
 
 # ----------------------------------------------------------------------------
+# Latch
+# ----------------------------------------------------------------------------
+class LatchTest(unittest.TestCase):
+    """The latch record case: setup_falling and hold_falling of D against
+    GATE, a combinational arc from D to Q and a rising_edge arc from GATE,
+    with tables whose corners all differ."""
+
+    CELL = unseen.read_cell("case_latch", CASE_CELLS)
+    CONSTRAINTS = [unseen.ConstraintPoint("case_latch", "D", D("0.025"), D("0.02"), None),
+                   unseen.ConstraintPoint("case_latch", "D", D("0.12"), D("0.175"), None)]
+    DELAYS = [unseen.DelayPoint("case_latch", "D", D("0.03"), D("0.001")),
+              unseen.DelayPoint("case_latch", "D", D("0.15"), D("0.055"))]
+
+    def test_description(self):
+        for cell in (self.CELL, CELLS[LATCH]):
+            self.assertTrue(cell.latch)
+            self.assertEqual((cell.clock, cell.clock_edge), ("GATE", "fall"))
+            self.assertEqual(cell.through, {"Q": "D"})
+            self.assertEqual(cell.through_from("D"), ["Q"])
+            self.assertEqual(cell.through_from("GATE"), [])
+            self.assertEqual((cell.constraint_type("setup"), cell.constraint_type("hold")),
+                             ("setup_falling", "hold_falling"))
+            self.assertEqual(cell.async_arcs, ())
+        self.assertFalse(CELLS[FLOP].latch)
+        self.assertEqual(CELLS[FLOP].through, {})
+        self.assertEqual(CELLS[FLOP].constraint_type("hold"), "hold_rising")
+
+    def test_garbled_description_fails(self):
+        good = (CASE_CELLS / "case_latch.toml").read_text().replace("case_latch", "nokit_latch")
+        cases = {
+            "enable": good.replace('enable        = "GATE"', 'enable        = "D"'),
+            "no enable": good.replace('enable        = "GATE"\n', ""),
+            "data_in": good.replace('data_in       = "D"', 'data_in       = "NOKIT_PIN"'),
+            "data_in is the clock": good.replace('data_in       = "D"', 'data_in       = "GATE"'),
+            "no data_in": good.replace('data_in       = "D"\n', ""),
+            "not a table": good.replace("[latch]\n", "[nokit]\n").replace(
+                'constrained = ["D"]\n', 'constrained = ["D"]\nlatch       = 1\n'),
+            "ff and latch": good + '\n[ff]\nstate = "IQ"\nstate_negated = "IQN"\n',
+            "nothing follows": good.replace('follows        = "D"', 'follows        = "!D"'),
+            "clock_edge": good.replace('clock_edge  = "fall"', 'clock_edge  = "falling"'),
+            "no clock_edge": good.replace('clock_edge  = "fall"\n', ""),
+        }
+        for what, text in cases.items():
+            self.assertNotEqual(text, good, what)
+            with self.subTest(what=what), tempfile.TemporaryDirectory() as folder:
+                (Path(folder) / "nokit_latch.toml").write_text(text)
+                with self.assertRaises(unseen.GateError):
+                    unseen.read_cell("nokit_latch", folder)
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "nokit_latch.toml").write_text(good)
+            self.assertEqual(unseen.read_cell("nokit_latch", folder).through, {"Q": "D"})
+
+    def test_falling_checks_are_the_written_checks(self):
+        self.assertEqual(unseen.written_checks(LATCH_CASE, self.CELL, "D"),
+                         {"setup_rise", "setup_fall", "hold_rise", "hold_fall"})
+
+        # Groups typed as a flip-flop's are not the latch's checks
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "rising.lib"
+            path.write_text(LATCH_CASE.read_text().replace("timing_type : setup_falling",
+                                                           "timing_type : setup_rising"))
+            self.assertEqual(unseen.written_checks(path, self.CELL, "D"),
+                             {"hold_rise", "hold_fall"})
+            self.assertEqual(unseen.written_checks(path, CELLS[FLOP], "D"), set())
+
+    def test_pending_row_names_the_falling_type(self):
+        key = "slipcq:arc:case_latch/D/GATE/hold_falling/fall_constraint/glitch"
+        pending = {key: "left out: unseen-point error 7.2 ps"}
+        self.assertEqual(unseen.left_out_reason(pending, self.CELL, "D", "hold_fall", "fall",
+                                                "glitch"), pending[key])
+        self.assertIsNone(unseen.left_out_reason(pending, self.CELL, "D", "hold_rise", "rise",
+                                                 "glitch"))
+        self.assertIsNone(unseen.left_out_reason(
+            {key.replace("falling", "rising"): "left out"}, self.CELL, "D", "hold_fall", "fall",
+            "glitch"))
+
+    def test_constraints_from_opensta(self):
+        # The middle of each axis's first interval, and of the last interval
+        # of both, each the mean of the corners around it
+        with tempfile.TemporaryDirectory() as folder:
+            found = unseen.sta_constraints(LATCH_CASE, self.CELL, "D", self.CONSTRAINTS,
+                                           Path(folder), "latch")
+        expected = ({"setup_rise": "135", "setup_fall": "115", "hold_rise": "-95",
+                     "hold_fall": "-35"},
+                    {"setup_rise": "212.5", "setup_fall": "120", "hold_rise": "-85",
+                     "hold_fall": "-30"})
+        for values, wanted in zip(found, expected):
+            self.assertEqual(set(values), set(unseen.CHECK_NAMES))
+            for name, value in wanted.items():
+                self.assertAlmostEqual(values[name], D(value), places=4)
+
+    def test_delays_from_opensta(self):
+        with tempfile.TemporaryDirectory() as folder:
+            through = unseen.sta_delays(LATCH_CASE, self.CELL, ("Q",), self.DELAYS,
+                                        Path(folder), "through", "D")
+            enable = unseen.sta_delays(LATCH_CASE, self.CELL, ("Q",), self.DELAYS,
+                                       Path(folder), "enable", "GATE")
+        self.assertAlmostEqual(through[0][("Q", "cell_rise")], D("220"), places=4)
+        self.assertAlmostEqual(through[0][("Q", "fall_transition")], D("17.5"), places=4)
+        self.assertAlmostEqual(through[1][("Q", "cell_fall")], D("410"), places=4)
+        self.assertAlmostEqual(enable[0][("Q", "cell_rise")], D("210"), places=4)
+        self.assertAlmostEqual(enable[0][("Q", "cell_fall")], D("200"), places=4)
+        self.assertAlmostEqual(enable[1][("Q", "rise_transition")], D("228"), places=4)
+        self.assertEqual(set(through[1]), {("Q", quantity) for quantity in unseen.DELAY_QUANTITIES})
+
+    def test_retyped_or_missing_arc_from_opensta_fails(self):
+        # A D-to-Q group typed clear prints as a clear arc, which is not the
+        # line the latch asks for
+        text = LATCH_CASE.read_text()
+        group = 'related_pin : "D";\n        timing_type : combinational;'
+        cases = {
+            "unparsed OpenSTA line 'async Q D ": edited_text(
+                text, group, group.replace("combinational", "clear")),
+            "OpenSTA exit 1: query_delays: no clear or preset arc from D to Q": edited_text(
+                text, group, group.replace('"D"', '"GATE"')),
+        }
+        for reason, changed in cases.items():
+            with self.subTest(reason=reason), tempfile.TemporaryDirectory() as folder:
+                liberty = Path(folder) / "case_latch_notes.lib"
+                liberty.write_text(changed)
+                with self.assertRaisesRegex(unseen.GateError, reason):
+                    unseen.sta_delays(liberty, self.CELL, ("Q",), self.DELAYS, Path(folder),
+                                      "retyped", "D")
+
+    def test_delay_tables(self):
+        self.assertEqual(unseen.delay_tables(self.CELL, "D", ("Q",)),
+                         [("combinational_", "Q", unseen.DELAY_QUANTITIES, False)])
+        self.assertEqual(unseen.delay_tables(self.CELL, "GATE", ("Q",)),
+                         [("", "Q", unseen.DELAY_QUANTITIES, False)])
+        self.assertEqual(unseen.delay_tables(CELLS[Q_ONLY], "RESET_B", ("Q",)),
+                         [("clear_", "Q", ("cell_fall", "fall_transition"), True)])
+        with self.assertRaisesRegex(unseen.GateError, "does not follow"):
+            unseen.delay_tables(self.CELL, "NOKIT_PIN", ("Q",))
+
+    def test_point_pins(self):
+        cells = {"case_latch": self.CELL}
+        unseen.check_pins([unseen.ConstraintPoint("case_latch", "D", D("0.1"), D("0.1"), "fall"),
+                           unseen.DelayPoint("case_latch", "D", D("0.1"), D("0.01"), ("Q",)),
+                           unseen.DelayPoint("case_latch", "GATE", D("0.1"), D("0.01"))], cells)
+        for point in (unseen.ConstraintPoint("case_latch", "GATE", D("0.1"), D("0.1"), "rise"),
+                      unseen.DelayPoint("case_latch", "NOKIT_PIN", D("0.1"), D("0.01")),
+                      unseen.DelayPoint("case_latch", "D", D("0.1"), D("0.01"), ("QX",))):
+            with self.subTest(point=point.label()), self.assertRaises(unseen.GateError):
+                unseen.check_pins([point], cells)
+
+        # An output that does not follow D has no arc from it
+        cell = unseen.Cell("case_latch", None, "GATE", ("D",), ("Q", "Q_N"), clock_edge="fall",
+                           latch=True, through={"Q": "D"})
+        unseen.check_pins([unseen.DelayPoint("case_latch", "GATE", D("0.1"), D("0.01"))],
+                          {"case_latch": cell})
+        with self.assertRaisesRegex(unseen.GateError, "Q_N of case_latch does not follow D"):
+            unseen.check_pins([unseen.DelayPoint("case_latch", "D", D("0.1"), D("0.01"),
+                                                 ("Q", "Q_N"))], {"case_latch": cell})
+
+
+def edited_text(text, old, new):
+    if text.count(old) != 1:
+        raise AssertionError(f"'{old}' is not in the case text exactly once")
+    return text.replace(old, new)
+
+
+# ----------------------------------------------------------------------------
 # Point files
 # ----------------------------------------------------------------------------
 class PointFileTest(unittest.TestCase):
@@ -1010,10 +1174,12 @@ def middle(axis, index):
 class PlacementTest(unittest.TestCase):
     def test_constraint_points(self):
         points = unseen.parse_constraint_cases(unseen.CONSTRAINT_CASES.read_text())
-        self.assertEqual(len(points), 8)
-        first, second, last, fourth, fifth, sixth, scan_in, scan_enable = points
-        self.assertEqual([point.cell for point in points], [FLOP] * 5 + [Q_ONLY] + [SCAN] * 2)
-        self.assertEqual([point.pin for point in points], ["D"] * 6 + ["SCD", "SCE"])
+        self.assertEqual(len(points), 10)
+        (first, second, last, fourth, fifth, sixth, scan_in, scan_enable, latch_rise,
+         latch_fall) = points
+        self.assertEqual([point.cell for point in points],
+                         [FLOP] * 5 + [Q_ONLY] + [SCAN] * 2 + [LATCH] * 2)
+        self.assertEqual([point.pin for point in points], ["D"] * 6 + ["SCD", "SCE"] + ["D"] * 2)
 
         # The first two were the first interval's middles of the earlier
         # grid, where the falling setup missed; they stay, off the grid
@@ -1045,6 +1211,13 @@ class PlacementTest(unittest.TestCase):
             self.assertEqual(point.data, middle(SCAN_GRID, 0))
         self.assertEqual({scan_in.edge, scan_enable.edge}, {"rise", "fall"})
 
+        # The latch at the middle of the first interval on both axes, once
+        # for each data edge, so that both of its constraint tables are read
+        for point in (latch_rise, latch_fall):
+            self.assertEqual((point.data, point.clock), (D("0.04625"), D("0.04625")))
+            self.assertEqual(point.data, middle(CONSTRAINT_GRID, 0))
+        self.assertEqual([latch_rise.edge, latch_fall.edge], ["rise", "fall"])
+
     def test_scan_enable_point_runs_both_states(self):
         points = unseen.parse_constraint_cases(unseen.CONSTRAINT_CASES.read_text())
         cell = unseen.read_cell(SCAN)
@@ -1055,10 +1228,12 @@ class PlacementTest(unittest.TestCase):
 
     def test_delay_points(self):
         points = unseen.parse_delay_cases(unseen.DELAY_CASES.read_text())
-        self.assertEqual(len(points), 7)
-        first, second, last, fourth, fifth, clear, preset = points
-        self.assertEqual([point.cell for point in points], [FLOP] * 4 + [Q_ONLY] + [SCAN] * 2)
-        self.assertEqual([point.pin for point in points], ["CLK"] * 5 + ["RESET_B", "SET_B"])
+        self.assertEqual(len(points), 9)
+        first, second, last, fourth, fifth, clear, preset, through, enable = points
+        self.assertEqual([point.cell for point in points],
+                         [FLOP] * 4 + [Q_ONLY] + [SCAN] * 2 + [LATCH] * 2)
+        self.assertEqual([point.pin for point in points],
+                         ["CLK"] * 5 + ["RESET_B", "SET_B", "D", "GATE"])
         self.assertEqual(first.slew, middle(DELAY_SLEWS, 0))
         self.assertIn(first.load, DELAY_LOADS)
         self.assertIn(second.slew, DELAY_SLEWS)
@@ -1087,6 +1262,15 @@ class PlacementTest(unittest.TestCase):
         types = [unseen.read_cell(point.cell).async_arc(point.pin, output).timing_type
                  for point in (clear, preset) for output in point.outputs]
         self.assertEqual(types, ["clear", "preset"])
+
+        # The latch's arcs from D and from GATE, between grid points on both
+        # axes, in the first and second slew intervals
+        self.assertEqual(interval_of(DELAY_SLEWS, through.slew), 0)
+        self.assertEqual(interval_of(DELAY_SLEWS, enable.slew), 1)
+        for point in (through, enable):
+            self.assertEqual(point.outputs, ("Q",))
+            self.assertIsNotNone(interval_of(DELAY_LOADS, point.load))
+        unseen.check_pins([through, enable], {LATCH: CELLS[LATCH]})
 
 
 # ----------------------------------------------------------------------------
@@ -1176,16 +1360,18 @@ class GateTest(unittest.TestCase):
                 found[index] = value
         return found
 
-    def answers(self, larger=0, pins=None, scales=None, **offsets):
+    def answers(self, larger=0, pins=None, scales=None, cells=None, **offsets):
         """Answers of every run. State number 'larger' of a pin with several
         states answers OpenSTA's value plus the offset, and the others
-        STATE_GAP less. The offsets given apply to the pins given, or to every
-        pin, and scales to single delay tables by (related pin, output,
-        quantity)."""
+        STATE_GAP less. The offsets given apply to the pins and cells given,
+        or to every one, and scales to single delay tables by (related pin,
+        output, quantity)."""
         given = {name: D(value) for name, value in offsets.items()}
         found = {}
         for point, sta in zip(self.constraint_points, self.sta_constraints):
-            mine = {**self.OFFSETS, **(given if pins is None or point.pin in pins else {})}
+            chosen = ((pins is None or point.pin in pins)
+                      and (cells is None or point.cell in cells))
+            mine = {**self.OFFSETS, **(given if chosen else {})}
             states = self.cells[point.cell].states[point.pin]
             for number_, state in enumerate(states):
                 text = (f"data_slew_ns = {point.data}\nclock_slew_ns = {point.clock}\n"
@@ -1204,10 +1390,10 @@ class GateTest(unittest.TestCase):
 
     def delay_text(self, point, sta, scales):
         cell = self.cells[point.cell]
-        if point.pin == cell.clock:
+        if point.pin == cell.clock or cell.latch:
             return "".join(f"{output}_{quantity}_ps = "
-                           f"{sta[(output, quantity)] * self.DELAY_SCALE:.3f}\n"
-                           for output in cell.outputs
+                           f"{sta[(output, quantity)] * scales.get((point.pin, output, quantity), self.DELAY_SCALE):.3f}\n"
+                           for output in point.outputs_of(cell)
                            for quantity in unseen.DELAY_QUANTITIES)
         text = ""
         for arc in unseen.async_arcs_of(cell, point.pin, point.outputs_of(cell)):
@@ -1260,18 +1446,19 @@ class GateTest(unittest.TestCase):
                           "preset_Q_cell_rise", "preset_Q_rise_transition"])
         self.assertEqual([line.endswith(" [slowest CLK=1 data=0]") for line in clear + preset],
                          [True, False, True, False])
-        self.assertEqual(lines[-1], "72 passed, 0 failed")
-        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 72)
+        self.assertEqual(lines[-1], "88 passed, 0 failed")
+        self.assertEqual(sum(line.startswith("PASS ") for line in lines), 88)
         self.assertTrue(any(line.startswith("worst min_dq 4.0") for line in lines))
         self.assertTrue(any(line.startswith("worst glitch 3.0") for line in lines))
         self.assertTrue(any(line.startswith("worst pushout_setup 2.5") for line in lines))
         self.assertTrue(any(line.startswith("worst pushout_hold 1.5") for line in lines))
         self.assertTrue(any(line.startswith("worst delay 3.84") for line in lines))
+        self.check_latch_figures(lines)
 
     def test_pushout_just_inside_bound_passes(self):
         status, lines = self.run_gate(self.answers(pushout_setup="4.99", pushout_hold="-4.99"))
         self.assertEqual(status, 0, lines)
-        self.assertEqual(lines[-1], "72 passed, 0 failed")
+        self.assertEqual(lines[-1], "88 passed, 0 failed")
         self.assertTrue(any(line.startswith("worst pushout_setup 4.99") for line in lines))
         self.assertTrue(any(line.startswith("worst pushout_hold 4.99") for line in lines))
 
@@ -1281,7 +1468,7 @@ class GateTest(unittest.TestCase):
             with self.subTest(search=search, offset=offset):
                 status, lines = self.run_gate(self.answers(**{search: offset}))
                 self.assertEqual(status, 1)
-                self.assertEqual(lines[-1], "64 passed, 8 failed")
+                self.assertEqual(lines[-1], "78 passed, 10 failed")
                 failed = [line for line in lines if line.startswith("FAIL ")]
                 self.assertTrue(all(line.startswith(f"FAIL {search}_") for line in failed))
                 self.assertTrue(any(line.startswith(f"worst {search} 5.01") for line in lines))
@@ -1293,7 +1480,7 @@ class GateTest(unittest.TestCase):
             "\nhold_at_window_end = 0", "\nhold_at_window_end = 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "71 passed, 1 failed")
+        self.assertEqual(lines[-1], "87 passed, 1 failed")
         self.assertFailLine(lines, f"hold_{point.edge}", point, "window end")
 
     def test_failed_or_flagged_pushout_search_fails_gate(self):
@@ -1308,7 +1495,7 @@ class GateTest(unittest.TestCase):
                 answer["stdout"] = replaced(answer["stdout"], f"{search}_{field}", raw)
                 status, lines = self.run_gate(answers)
                 self.assertEqual(status, 1)
-                self.assertEqual(lines[-1], "71 passed, 1 failed")
+                self.assertEqual(lines[-1], "87 passed, 1 failed")
                 self.assertFailLine(lines, f"{search}_{point.edge}", point, reason)
 
     def test_missing_pushout_value_fails_gate(self):
@@ -1318,9 +1505,9 @@ class GateTest(unittest.TestCase):
                                    if not line.startswith("pushout_setup_ps "))
         status, lines = self.run_gate(answers)
         self.assertEqual(status, 1)
-        self.assertEqual(lines[-1], "71 passed, 1 failed")
+        self.assertEqual(lines[-1], "87 passed, 1 failed")
         self.assertFailLine(lines, f"pushout_setup_{point.edge}", point, "no pushout_setup_ps")
-        self.assertIn("worst pushout_setup 2.500 ps (1 of 8 figures without a value)", lines)
+        self.assertIn("worst pushout_setup 2.500 ps (1 of 10 figures without a value)", lines)
 
     def test_garbled_pushout_value_fails_gate(self):
         answers = self.answers()
@@ -1328,7 +1515,7 @@ class GateTest(unittest.TestCase):
         answer["stdout"] = replaced(answer["stdout"], "pushout_hold_ps", "-48.6.3")
         status, lines = self.run_gate(answers)
         self.assertEqual(status, 1)
-        self.assertEqual(lines[-1], "71 passed, 1 failed")
+        self.assertEqual(lines[-1], "87 passed, 1 failed")
         self.assertFailLine(lines, f"pushout_hold_{point.edge}", point, "not a number")
 
     def test_failed_slipcq_run_fails_gate(self):
@@ -1338,7 +1525,7 @@ class GateTest(unittest.TestCase):
             "stdout": "", "stderr": "error: Q: timestep too small\n", "status": 1}
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "64 passed, 8 failed")
+        self.assertEqual(lines[-1], "80 passed, 8 failed")
         self.assertTrue(any("timestep too small" in line for line in lines))
 
     def test_garbled_slipcq_output_fails_gate(self):
@@ -1347,25 +1534,25 @@ class GateTest(unittest.TestCase):
         answer["stdout"] = answer["stdout"].replace("\nsetup_ok = 1", "\nsetup_ok 1")
         status, lines = self.run_gate(answers)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "68 passed, 4 failed")
+        self.assertEqual(lines[-1], "84 passed, 4 failed")
 
     def test_failing_sta_script_fails_gate(self):
         status, lines = self.run_gate(self.answers(), liberty=GARBLED, pushout_liberty=GARBLED)
         self.assertNotEqual(status, 0)
-        self.assertEqual(lines[-1], "0 passed, 72 failed")
+        self.assertEqual(lines[-1], "0 passed, 88 failed")
 
     def test_failing_sta_on_pushout_library_only(self):
         status, lines = self.run_gate(self.answers(), pushout_liberty=GARBLED)
         self.assertEqual(status, 1)
-        self.assertEqual(lines[-1], "56 passed, 16 failed")
+        self.assertEqual(lines[-1], "68 passed, 20 failed")
         failed = [line for line in lines if line.startswith("FAIL ")]
-        self.assertEqual(len(failed), 16)
+        self.assertEqual(len(failed), 20)
         self.assertTrue(all(line.startswith("FAIL pushout_") and "pushout library: OpenSTA"
                             in line for line in failed), failed)
         self.assertTrue(any(line.startswith("worst min_dq 4.0") for line in lines))
         self.assertTrue(any(line.startswith("worst glitch 3.0") for line in lines))
-        self.assertIn("worst pushout_setup - ps (8 of 8 figures without a value)", lines)
-        self.assertIn("worst pushout_hold - ps (8 of 8 figures without a value)", lines)
+        self.assertIn("worst pushout_setup - ps (10 of 10 figures without a value)", lines)
+        self.assertIn("worst pushout_hold - ps (10 of 10 figures without a value)", lines)
 
     def test_chosen_checks_from_opensta(self):
         point = self.constraint_points[0]
@@ -1451,7 +1638,7 @@ class GateTest(unittest.TestCase):
                 status, lines = self.run_gate(self.answers(larger, ("SCE",), setup="-5.01",
                                                            hold="4.99"))
                 self.assertEqual(status, 1)
-                self.assertEqual(lines[-1], "71 passed, 1 failed")
+                self.assertEqual(lines[-1], "87 passed, 1 failed")
                 point, mine = self.scan_enable_lines(lines)
                 self.assertEqual(len(mine), 4)
                 for line in mine:
@@ -1472,7 +1659,7 @@ class GateTest(unittest.TestCase):
         answer["stdout"] = answer["stdout"].replace("Q_slowest_state = CLK=1 data=0\n", "")
         status, lines = self.run_gate(answers)
         self.assertEqual(status, 1)
-        self.assertEqual(lines[-1], "66 passed, 6 failed")
+        self.assertEqual(lines[-1], "82 passed, 6 failed")
         for search, _, _, _ in unseen.SEARCHES:
             self.assertFailLine(lines, f"{search}_{point.edge}", point,
                                 f"{STATE_B}: slipcq exit 1: error: no constrained pin or state")
@@ -1491,17 +1678,86 @@ class GateTest(unittest.TestCase):
             with self.subTest(failed=failed):
                 status, lines = self.run_gate(self.answers(scales=scales))
                 self.assertEqual(status, 1)
-                self.assertEqual(lines[-1], "71 passed, 1 failed")
+                self.assertEqual(lines[-1], "87 passed, 1 failed")
                 self.assertEqual([line.split()[1] for line in lines if line.startswith("FAIL ")],
                                  [failed])
                 self.assertIn("worst delay 5.006 %" if failed.startswith("clear")
                               else "worst delay 5.009 %", lines)
 
+    def latch_lines(self, lines):
+        return [line for line in lines if f" {LATCH}/" in line]
+
+    def check_latch_figures(self, lines):
+        mine = self.latch_lines(lines)
+        constraints = [f"{search}_{edge}" for edge in ("rise", "fall")
+                       for search, _, _, _ in unseen.SEARCHES]
+        delays = [f"{prefix}Q_{quantity}" for prefix in ("combinational_", "")
+                  for quantity in unseen.DELAY_QUANTITIES]
+        self.assertEqual([line.split()[1] for line in mine], constraints + delays)
+        self.assertTrue(all(line.startswith("PASS ") for line in mine), mine)
+        self.assertFalse(any("[slowest" in line for line in mine), mine)
+        self.assertTrue(all(f" {LATCH}/D:0.0576,0.0312 " in line
+                            for line in mine if " combinational_" in line))
+        self.assertTrue(all(f" {LATCH}/GATE:0.1353,0.0122 " in line
+                            for line in mine if line.split()[1].startswith("Q_")))
+
+    def test_latch_worst_in_both_orders(self):
+        # The latch's points come last, so its errors are the worst in one
+        # run, each just inside its bound, and the flip-flops' earlier ones
+        # in the other
+        runs = ((("4.9", "4.99", "1.0526", "0.9524"), ("4.900", "4.990", "4.998")),
+                (("3.5", "-2.0", "1.02", "1.02"), ("4.000", "3.000", "3.84")))
+        for (setup, hold, through, enable), worst in runs:
+            with self.subTest(setup=setup):
+                status, lines = self.run_gate(self.answers(
+                    cells=(LATCH,), setup=setup, hold=hold,
+                    scales={("D", "Q", "cell_rise"): D(through),
+                            ("GATE", "Q", "cell_fall"): D(enable)}))
+                self.assertEqual((status, lines[-1]), (0, "88 passed, 0 failed"), lines)
+                for criterion, value in zip(("min_dq", "glitch", "delay"), worst):
+                    self.assertTrue(any(line.startswith(f"worst {criterion} {value}")
+                                        for line in lines), lines)
+
+    def test_latch_past_bound_fails(self):
+        past = self.answers(cells=(LATCH,), hold="-5.01",
+                            scales={("D", "Q", "cell_rise"): D("1.0527"),
+                                    ("GATE", "Q", "cell_fall"): D("0.9523")})
+        status, lines = self.run_gate(past)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "84 passed, 4 failed")
+        self.assertEqual([line.split()[1] for line in lines if line.startswith("FAIL ")],
+                         ["hold_rise", "hold_fall", "combinational_Q_cell_rise", "Q_cell_fall"])
+        self.assertTrue(all(f" {LATCH}/" in line for line in lines if line.startswith("FAIL ")))
+
+    def test_garbled_or_missing_latch_answer_fails(self):
+        answers = self.answers()
+        through, enable = [point for point in self.delay_points if point.cell == LATCH]
+        answer = answers[self.delay_key(through)]
+        answer["stdout"] = "".join(line + "\n" for line in answer["stdout"].splitlines()
+                                   if not line.startswith("Q_cell_fall_ps "))
+        answer = answers[self.delay_key(enable)]
+        answer["stdout"] = replaced(answer["stdout"], "Q_rise_transition_ps", "fast")
+        falling = next(point for point in self.constraint_points
+                       if point.cell == LATCH and point.edge == "fall")
+        answers[self.point_key(falling)] = {"stdout": "", "stderr": "error: timestep too small\n",
+                                            "status": 1}
+        status, lines = self.run_gate(answers)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "76 passed, 12 failed")
+        failed = [line for line in lines if line.startswith("FAIL ")]
+        self.assertTrue(all(f" {LATCH}/" in line for line in failed), failed)
+        self.assertEqual(sum("no Q_cell_fall_ps" in line for line in failed), 4)
+        self.assertEqual(sum("is not a number" in line for line in failed), 4)
+        self.assertEqual(sum("timestep too small" in line for line in failed), 4)
+
     def test_unknown_pin_in_point_file_fails_gate(self):
         for option, row in (("--constraint-cases", f"{FLOP},SCE,0.2,0.2,rise"),
+                            ("--constraint-cases", f"{LATCH},GATE,0.2,0.2,fall"),
                             ("--delay-cases", f"{FLOP},SET_B,Q,0.0576,0.0122"),
                             ("--delay-cases", f"{SCAN},SCE,Q,0.0576,0.0122"),
-                            ("--delay-cases", f"{Q_ONLY},RESET_B,Q_N,0.0576,0.0122")):
+                            ("--delay-cases", f"{Q_ONLY},RESET_B,Q_N,0.0576,0.0122"),
+                            ("--delay-cases", f"{LATCH},CLK,Q,0.0576,0.0122"),
+                            ("--delay-cases", f"{LATCH},D,Q_N,0.0576,0.0122")):
             text = (CONSTRAINT_TEXT if option == "--constraint-cases" else DELAY_TEXT) + row + "\n"
             with self.subTest(text=text), tempfile.TemporaryDirectory() as folder:
                 path = Path(folder) / "points.csv"

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# timed_paths.py -- timed flip-flop paths in OpenSTA against ngspice
+# timed_paths.py -- timed flip-flop and latch paths in OpenSTA against ngspice
 # ----------------------------------------------------------------------------
 import argparse
 import concurrent.futures
@@ -36,6 +36,9 @@ FLOPS = {
     "sg13g2_sdfbbp_1": ("Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B",
                         "VDD", "VSS"),
 }
+LATCHES = {
+    "sg13g2_dlhq_1":   ("Q", "D", "GATE", "VDD", "VSS"),
+}
 BUFFERS = {
     "sg13g2_buf_1":  ("X", "A", "VDD", "VSS"),
     "sg13g2_buf_2":  ("X", "A", "VDD", "VSS"),
@@ -47,6 +50,7 @@ REFERENCE = "sg13g2_dfrbp_1"
 NO_BUFFER = "none"
 
 CLOCK_PIN       = "CLK"
+GATE_PIN        = "GATE"
 DATA_PIN        = "D"
 OUTPUT_PIN      = "Q"
 INVERTED_PIN    = "Q_N"
@@ -55,7 +59,7 @@ SCAN_ENABLE_PIN = "SCE"
 TIE_HIGH        = ("RESET_B", "SET_B")
 TIE_LOW         = (SCAN_DATA_PIN, SCAN_ENABLE_PIN)
 BUFFER_INPUT    = "A"
-INPUTS          = (CLOCK_PIN, DATA_PIN, BUFFER_INPUT) + TIE_HIGH + TIE_LOW
+INPUTS          = (CLOCK_PIN, GATE_PIN, DATA_PIN, BUFFER_INPUT) + TIE_HIGH + TIE_LOW
 SUPPLIES        = {"VDD": "vdd", "VSS": "0"}
 FANOUT          = 4
 
@@ -129,25 +133,31 @@ def close(seen, wanted, tolerance):
 # reset_q to set_q_n: an ideal source asserts RESET_B or SET_B of the launch
 #   flop with the clock idle. The named output drives the gate over 'stage',
 #   and the gate drives the capture D over 'gated'.
-# Every path ends at ff2's D or SCD pin, and the wire load sits on 'stage'.
+# latch: launch Q drives the D pin of the latch latch0 over 'stage'. The
+#   clock drives GATE, so the latch opens at the launch edge, and its Q
+#   drives a flop of the launch cell, ff2, over 'latched'.
+# Every other path ends at ff2's D or SCD pin, and the wire load sits on
+# 'stage'.
 ASYNC = {
     "reset_q":   ("RESET_B", OUTPUT_PIN),
     "reset_q_n": ("RESET_B", INVERTED_PIN),
     "set_q":     ("SET_B", OUTPUT_PIN),
     "set_q_n":   ("SET_B", INVERTED_PIN),
 }
-KINDS = ("flop", "data_fanout", "clock_fanout", "scan") + tuple(ASYNC)
+KINDS = ("flop", "data_fanout", "clock_fanout", "scan", "latch") + tuple(ASYNC)
 NETS = {
     "flop":         ("stage",),
     "data_fanout":  ("stage", "fanout"),
     "clock_fanout": ("stage", "tree"),
     "scan":         ("stage",),
+    "latch":        ("stage", "latched"),
 }
 TEMPLATES = {
     "flop":         HERE / "timed_path.sp",
     "data_fanout":  HERE / "timed_path_data_fanout.sp",
     "clock_fanout": HERE / "timed_path_clock_fanout.sp",
     "scan":         HERE / "timed_path_scan.sp",
+    "latch":        HERE / "timed_path_latch.sp",
 }
 NETS.update({kind: ("stage", "gated") for kind in ASYNC})
 TEMPLATES.update({kind: HERE / "timed_path_async.sp" for kind in ASYNC})
@@ -204,6 +214,9 @@ class Case:
     def capture_pin(self):
         return SCAN_DATA_PIN if self.kind == "scan" else DATA_PIN
 
+    def capture_instance(self):
+        return "latch0" if self.kind == "latch" else "ff2"
+
     def key(self):
         return (self.kind, self.launch, self.capture, self.buffer, self.slew, self.load)
 
@@ -218,6 +231,8 @@ class Case:
             return f"{short(self.launch)}-{short(self.buffer)}-{FANOUT}x{short(self.capture)}"
         if self.kind == "scan":
             return f"scan-{short(self.launch)}-{short(self.capture)}"
+        if self.kind == "latch":
+            return f"{short(self.launch)}-{short(self.capture)}-{short(self.launch)}"
         if self.asynchronous():
             return (f"{self.pin}-{short(self.launch)}-{self.output}-{short(self.buffer)}"
                     f"-{short(self.capture)}")
@@ -259,11 +274,12 @@ def parse_cases(text, source="cases"):
             row_fields(line, CASE_COLUMNS, where)
         if kind not in KINDS:
             raise GateError(f"{where}: path '{kind}' is not one of {', '.join(KINDS)}")
-        for role, cell in (("launch", launch), ("capture", capture)):
-            if cell not in FLOPS:
-                raise GateError(f"{where}: {role} cell '{cell}' is not one of "
-                                f"{', '.join(FLOPS)}")
-        if kind in ("flop", "scan") and buffer != NO_BUFFER:
+        captures = LATCHES if kind == "latch" else FLOPS
+        for role, cell, known in (("launch", launch, FLOPS), ("capture", capture, captures)):
+            if cell not in known:
+                raise GateError(f"{where}: {role} cell '{cell}' of a {kind} path is not one "
+                                f"of {', '.join(known)}")
+        if kind in ("flop", "scan", "latch") and buffer != NO_BUFFER:
             raise GateError(f"{where}: a {kind} path has buffer '{NO_BUFFER}', not '{buffer}'")
         if kind in ASYNC and buffer not in GATES:
             raise GateError(f"{where}: gate '{buffer}' is not one of {', '.join(GATES)}")
@@ -375,8 +391,9 @@ def cell_library(text, names):
 # OpenSTA output
 # ----------------------------------------------------------------------------
 MARKER = "=== "
-FLOP_LINE = "(rising edge-triggered flip-flop clocked by clock)"
-PORT_LINE = "(input port clocked by clock)"
+FLOP_LINE  = "(rising edge-triggered flip-flop clocked by clock)"
+LATCH_LINE = "(positive level-sensitive latch clocked by clock)"
+PORT_LINE  = "(input port clocked by clock)"
 NO_PATHS  = "No paths found."
 COLUMNS = ("Cap", "Slew", "Delay", "Time")
 
@@ -387,27 +404,32 @@ WIRE_TOLERANCE   = Decimal("1e-6")   # pF, OpenSTA keeps loads in single precisi
 
 
 class PathReport:
-    """Arrival and slew at ff2's D or SCD in ps, the clock arrival at the
+    """Arrival and slew at the capture pin in ps, the clock arrival at the
     clock pins in ps on a clock fanout, the arrival at the launch output in
-    ps on an asynchronous path, and the load each driver row was looked up
-    at by net."""
+    ps on an asynchronous path, the arrival at the latch's Q in ps on a
+    latch path, and the load each driver row was looked up at by net."""
 
-    def __init__(self, arrival_ps, slew_ps, caps, clock_ps=None, output_ps=None):
+    def __init__(self, arrival_ps, slew_ps, caps, clock_ps=None, output_ps=None,
+                 latched_ps=None):
         self.arrival_ps = arrival_ps
         self.slew_ps = slew_ps
         self.caps = caps
         self.clock_ps = clock_ps
         self.output_ps = output_ps
+        self.latched_ps = latched_ps
 
 
 def split_sections(text, cases):
-    """Report text by ('path', case index, edge) and ('net', case index,
-    net). The markers must come in the order the script writes them."""
+    """Report text by ('path', case index, edge), ('through', case index,
+    edge) on a latch path, and ('net', case index, net). The markers must
+    come in the order the script writes them."""
     expected = []
     for index, case in enumerate(cases):
         for edge in case.edges():
-            expected.append((("path", index, edge),
-                             ["path", str(index + 1), case.slew, case.load, edge]))
+            sections = ("path", "through") if case.kind == "latch" else ("path",)
+            for section in sections:
+                expected.append(((section, index, edge),
+                                 [section, str(index + 1), case.slew, case.load, edge]))
         for net in NETS[case.kind]:
             expected.append((("net", index, net), ["net", str(index + 1), net]))
     expected.append((("end",), ["end"]))
@@ -425,7 +447,7 @@ def split_sections(text, cases):
             if len(seen) != len(words) or seen[0] != words[0] or seen[1:2] != words[1:2] \
                     or seen[-1] != words[-1]:
                 raise GateError(f"OpenSTA marker '{line}' where '{wanted}' is expected")
-            if words[0] == "path":
+            if words[0] in ("path", "through"):
                 echoed = (number(seen[2], "slew"), number(seen[3], "load"))
                 if echoed != (words[2], words[3]):
                     raise GateError(f"OpenSTA marker '{line}' is not for "
@@ -522,26 +544,31 @@ def path_rows(case, edge):
     if case.kind == "data_fanout":
         rows.append(("buffer", f"{arrow} buf0/{buffer_output} ({buffer})", DRIVER))
     rows += [
-        ("capture", f"{arrow} ff2/{case.capture_pin()} ({capture})", PIN),
+        ("capture", f"{arrow} {case.capture_instance()}/{case.capture_pin()} ({capture})", PIN),
         ("arrival", "data arrival time",                     TIME),
     ]
     return rows
 
 
-def parse_path(text, case, edge):
-    lines = text.splitlines()
-    if any(line.strip() == NO_PATHS for line in lines):
-        raise GateError(f"OpenSTA found no path for {case.label()} {edge}")
-    start = f"ff1 {FLOP_LINE}"
-    if case.asynchronous():
-        start = f"{case.pin.lower()} {PORT_LINE}"
-    wanted_heads = {
-        "Startpoint": start,
-        "Endpoint":   f"ff2 {FLOP_LINE}",
-        "Path Group": "clock",
-        "Path Type":  "max",
-    }
+def through_rows(case, edge):
+    """Rows of the path that starts at the open latch's D pin and ends at
+    ff2's D pin."""
+    arrow = arrow_of(edge)
+    latch, flop = case.capture, case.launch
+    return [
+        ("edge",    "clock clock (rise edge)",               TIME),
+        ("latency", "clock network delay (ideal)",           TIME),
+        ("given",   "time given to startpoint",              ("Delay", "Time")),
+        ("data",    f"{arrow} latch0/{DATA_PIN} ({latch})",   PIN),
+        ("output",  f"{arrow} latch0/{OUTPUT_PIN} ({latch})", DRIVER),
+        ("capture", f"{arrow} ff2/{DATA_PIN} ({flop})",       PIN),
+        ("arrival", "data arrival time",                     TIME),
+    ]
 
+
+def read_head(lines, wanted_heads):
+    """Column spans, description start and first row index of a path
+    report whose head lines must be exactly those wanted."""
     index = 0
     heads = {}
     while index < len(lines) and lines[index].split()[:1] != ["Cap"]:
@@ -561,11 +588,14 @@ def parse_path(text, case, edge):
     spans, description_start = header_columns(lines[index])
     if index + 1 >= len(lines) or set(lines[index + 1].strip()) != {"-"}:
         raise GateError("OpenSTA path report has no rule under its header")
-    index += 2
+    return spans, description_start, index + 2
 
-    # Data path rows, in order
+
+def read_rows(lines, index, rows, spans, description_start):
+    """Values by role of the data path rows, which must come in order, and
+    the index of the line after them."""
     found = {}
-    for role, description, needed in path_rows(case, edge):
+    for role, description, needed in rows:
         if index >= len(lines):
             raise GateError(f"OpenSTA path report ends before '{description}'")
         line = lines[index]
@@ -578,6 +608,76 @@ def parse_path(text, case, edge):
             if values[column] is None:
                 raise GateError(f"OpenSTA path row '{line.strip()}' has no {column}")
         found[role] = values
+    return found, index
+
+
+SLACK_RE = re.compile(r"\S+\s+slack \((MET|VIOLATED)\)")
+
+# Borrow block that OpenSTA prints under a path into an open latch
+BORROW_TITLE = "Time Borrowing Information"
+BORROW_ROWS  = ("clock pulse width", "library setup time", None,
+                "max time borrow", "actual time borrow", None)
+
+
+def read_borrow(lines, what):
+    """Greatest and actual time borrowed in ns, from the block that must
+    follow the slack line and end the report."""
+    lines = [line.strip() for line in lines if line.strip()]
+    if not lines or lines[0] != BORROW_TITLE:
+        raise GateError(f"OpenSTA path into {what} has no time borrowing block")
+    if len(lines) != len(BORROW_ROWS) + 2 or set(lines[1]) != {"-"}:
+        raise GateError(f"OpenSTA time borrowing block of {what} is not the one expected")
+    values = {}
+    for line, label in zip(lines[2:], BORROW_ROWS):
+        if label is None:
+            if set(line) != {"-"}:
+                raise GateError(f"unparsed OpenSTA line '{line}'")
+            continue
+        name, _, value = line.rpartition(" ")
+        if name.strip() != label or not NUMBER_RE.fullmatch(value):
+            raise GateError(f"unparsed OpenSTA line '{line}'")
+        values[label] = Decimal(value)
+    return values["max time borrow"], values["actual time borrow"]
+
+
+def required_side(lines, index, latch=None, arrival=None):
+    """Checks the lines after the data path, read up to the slack line. A
+    path into a latch must go on with the borrow block, whose actual borrow
+    is the whole arrival in ns, because GATE opens at the launch edge."""
+    rest = [line.strip() for line in lines[index:] if line.strip()]
+    slack = [position for position, line in enumerate(rest) if SLACK_RE.fullmatch(line)]
+    if len(slack) != 1:
+        raise GateError("OpenSTA path report has no slack line")
+    after = rest[slack[0] + 1:]
+    if latch is None:
+        if after:
+            raise GateError(f"unparsed OpenSTA line '{after[0]}'")
+        return
+    greatest, borrowed = read_borrow(after, latch)
+    if not close(borrowed, arrival, REPORT_TOLERANCE):
+        raise GateError(f"OpenSTA borrows {borrowed} ns at {latch}, not the arrival "
+                        f"{arrival} ns, so GATE is not open when D arrives")
+    if not 0 < borrowed <= greatest:
+        raise GateError(f"OpenSTA borrows {borrowed} ns at {latch} against at most "
+                        f"{greatest} ns")
+
+
+def parse_path(text, case, edge):
+    lines = text.splitlines()
+    if any(line.strip() == NO_PATHS for line in lines):
+        raise GateError(f"OpenSTA found no path for {case.label()} {edge}")
+    start = f"ff1 {FLOP_LINE}"
+    if case.asynchronous():
+        start = f"{case.pin.lower()} {PORT_LINE}"
+    end = f"latch0 {LATCH_LINE}" if case.kind == "latch" else f"ff2 {FLOP_LINE}"
+    wanted_heads = {
+        "Startpoint": start,
+        "Endpoint":   end,
+        "Path Group": "clock",
+        "Path Type":  "max",
+    }
+    spans, description_start, index = read_head(lines, wanted_heads)
+    found, index = read_rows(lines, index, path_rows(case, edge), spans, description_start)
 
     # The launching edge, at the clock pin, the clock port or the input port
     zero = [("edge", "clock edge"), ("latency", "clock latency")]
@@ -586,7 +686,8 @@ def parse_path(text, case, edge):
     for role, what in zero:
         if found[role]["Time"] != 0:
             raise GateError(f"OpenSTA {what} at {found[role]['Time']} ns, not at zero")
-    source = found["clock_pin" if case.kind in ("flop", "data_fanout", "scan") else "source"]
+    clocked = ("flop", "data_fanout", "scan", "latch")
+    source = found["clock_pin" if case.kind in clocked else "source"]
     what = f"{case.pin} port" if case.asynchronous() else "clock"
     if source["Time"] != 0:
         raise GateError(f"OpenSTA {what} source at {source['Time']} ns, not at zero")
@@ -626,10 +727,10 @@ def parse_path(text, case, edge):
     if last["Time"] <= 0 or capture["Slew"] <= 0:
         raise GateError("OpenSTA arrival or slew is not positive")
 
-    # Required side, read up to its slack only
-    rest = [line.strip() for line in lines[index:] if line.strip()]
-    if not rest or not re.fullmatch(r"\S+\s+slack \((MET|VIOLATED)\)", rest[-1]):
-        raise GateError("OpenSTA path report has no slack line")
+    if case.kind == "latch":
+        required_side(lines, index, case.capture, arrival["Time"])
+    else:
+        required_side(lines, index)
 
     caps = {"stage": found["launch"]["Cap"]}
     if case.kind == "data_fanout":
@@ -640,6 +741,48 @@ def parse_path(text, case, edge):
         caps["gated"] = found["gate"]["Cap"]
     return PathReport(arrival["Time"] * PS_PER_NS, capture["Slew"] * PS_PER_NS, caps,
                       clock_ps, output_ps)
+
+
+def parse_through(text, case, edge, into):
+    """Arrival at the latch's Q in ps and the load of its row, from the
+    path that starts with the time given to the open latch. into is the
+    report of the path into the latch's D pin, whose arrival and slew the
+    given time and the D row must repeat."""
+    lines = text.splitlines()
+    if any(line.strip() == NO_PATHS for line in lines):
+        raise GateError(f"OpenSTA found no path through the latch for {case.label()} {edge}")
+    wanted_heads = {
+        "Startpoint": f"latch0 {LATCH_LINE}",
+        "Endpoint":   f"ff2 {FLOP_LINE}",
+        "Path Group": "clock",
+        "Path Type":  "max",
+    }
+    spans, description_start, index = read_head(lines, wanted_heads)
+    found, index = read_rows(lines, index, through_rows(case, edge), spans, description_start)
+
+    for role, what in (("edge", "clock edge"), ("latency", "clock latency")):
+        if found[role]["Time"] != 0:
+            raise GateError(f"OpenSTA {what} at {found[role]['Time']} ns, not at zero")
+    arrival = into.arrival_ps / PS_PER_NS
+    given, data = found["given"], found["data"]
+    if not close(given["Time"], arrival, REPORT_TOLERANCE) \
+            or not close(given["Delay"], arrival, REPORT_TOLERANCE) \
+            or not close(data["Time"], arrival, REPORT_TOLERANCE):
+        raise GateError(f"OpenSTA gives {given['Time']} ns to the latch, not the arrival "
+                        f"{arrival} ns at its D pin")
+    if not close(data["Slew"], into.slew_ps / PS_PER_NS, REPORT_TOLERANCE):
+        raise GateError("OpenSTA slew at the latch's D pin differs between its two reports")
+
+    output, capture = found["output"], found["capture"]
+    if not close(capture["Time"], output["Time"], REPORT_TOLERANCE) \
+            or not close(found["arrival"]["Time"], capture["Time"], REPORT_TOLERANCE) \
+            or not close(capture["Slew"], output["Slew"], REPORT_TOLERANCE):
+        raise GateError("OpenSTA arrival at the flop after the latch differs from the latch's Q")
+    if output["Time"] <= data["Time"]:
+        raise GateError("OpenSTA arrival at the latch's Q is not after its D pin")
+
+    required_side(lines, index)
+    return output["Time"] * PS_PER_NS, output["Cap"]
 
 
 def capacitance_range(text, what):
@@ -660,7 +803,10 @@ def net_pins(case, net):
     if net == "stage" and case.asynchronous():
         return launch_q, [f"gate0/{BUFFER_INPUT} input ({buffer})"]
     if net == "stage":
-        return launch_q, [f"ff2/{case.capture_pin()} input ({capture})"]
+        return launch_q, [f"{case.capture_instance()}/{case.capture_pin()} input ({capture})"]
+    if net == "latched":
+        return (f"latch0/{OUTPUT_PIN} output ({capture})",
+                [f"ff2/{DATA_PIN} input ({launch})"])
     if net == "gated":
         return (f"gate0/{ports_of(buffer)[0]} output ({buffer})",
                 [f"ff2/{DATA_PIN} input ({capture})"])
@@ -733,6 +879,9 @@ def parse_sta(text, cases):
                   for net in NETS[case.kind]}
         for edge in case.edges():
             path = parse_path(sections[("path", index, edge)], case, edge)
+            if case.kind == "latch":
+                path.latched_ps, path.caps["latched"] = parse_through(
+                    sections[("through", index, edge)], case, edge, path)
             for net, cap in path.caps.items():
                 low, high = ranges[net]
                 if not low - REPORT_TOLERANCE <= cap <= high + REPORT_TOLERANCE:
@@ -761,6 +910,8 @@ MEASURES = {
                      "ff2_start", "ff2_end"),
 }
 MEASURES["scan"] = MEASURES["flop"]
+MEASURES["latch"] = ("t_clock", "t_stage", "t_latched", "stage_start", "stage_end",
+                     "latched_start", "latched_end", "ff2_start", "ff2_end")
 MEASURES.update({kind: ("t_source", "t_stage", "t_gated", "stage_start", "stage_end",
                         "gated_start", "gated_end") for kind in ASYNC})
 
@@ -906,6 +1057,11 @@ def connections(case):
     if case.kind == "scan":
         return [flop("ff1", launch, "clk", "0", "stage", SCD="data", SCE="vdd"),
                 flop("ff2", capture, "clk", "0", "ff2_q", SCD="stage", SCE="vdd")]
+    if case.kind == "latch":
+        return [flop("ff1", launch, "clk", "data", "stage"),
+                ("latch0", capture, {GATE_PIN: "clk", DATA_PIN: "stage",
+                                     OUTPUT_PIN: "latched"}),
+                flop("ff2", launch, "clk", "latched", "ff2_q")]
     if case.asynchronous():
         named = {case.pin: "async_pin", case.output: "stage"}
         return [flop("ff1", launch, "clk", "data", None, **named),
@@ -924,7 +1080,7 @@ def connections(case):
 
 
 def ports_of(cell):
-    return FLOPS.get(cell) or GATES[cell]
+    return FLOPS.get(cell) or LATCHES.get(cell) or GATES[cell]
 
 
 def instance_line(name, cell, pins):
@@ -1048,6 +1204,36 @@ def async_result(found, bench, case):
     return arrival, output
 
 
+def latch_result(found, bench, edge):
+    """Arrival at the latch's D and at its Q in ps, from one run's
+    measures. D must change after GATE has reached VDD, so that the latch
+    is open and D alone moves Q."""
+    clock_ns = float(found["t_clock"]) * 1e9
+    if abs(clock_ns - bench.test_edge) * 1e3 > PLAN_LIMIT_PS:
+        raise GateError(f"test clock edge at {clock_ns:.6f} ns, planned "
+                        f"{bench.test_edge:.6f} ns")
+    rails = [("stage_start", old_level(edge)), ("stage_end", new_level(edge)),
+             ("latched_start", old_level(edge)), ("latched_end", new_level(edge)),
+             ("ff2_start", old_level(edge)), ("ff2_end", old_level(edge))]
+    for name, rail in rails:
+        if not settled(found[name], rail):
+            raise GateError(f"{name} is {float(found[name]):.4f} V, not near {rail:g} V")
+
+    open_ns = bench.clock[-1][0]
+    stage_ns = float(found["t_stage"]) * 1e9
+    if stage_ns <= open_ns:
+        raise GateError(f"D crosses at {stage_ns:.6f} ns, before GATE reaches VDD at "
+                        f"{open_ns:.6f} ns")
+
+    to_ps = PS_PER_NS * Decimal("1e9")
+    arrival = (found["t_stage"] - found["t_clock"]) * to_ps
+    latched = (found["t_latched"] - found["t_clock"]) * to_ps
+    if not 0 < arrival < latched:
+        raise GateError(f"arrival {latched:.3f} ps at the latch's Q is not after the arrival "
+                        f"{arrival:.3f} ps at its D")
+    return arrival, latched
+
+
 # ----------------------------------------------------------------------------
 # Comparisons
 # ----------------------------------------------------------------------------
@@ -1166,10 +1352,12 @@ def later_clock(runs):
 
 def figures_of(cases, sta_values, sta_problem, spice_runs):
     """spice_runs maps (case index, edge) to (arrival, slew, clock), or on
-    an asynchronous path (arrival, launch output arrival), or a failure
-    text. Flop and scan paths compare arrival and slew at the capture pin,
-    fanout paths their arrivals only, and asynchronous paths the arrivals at
-    the launch output and at the capture pin."""
+    an asynchronous path (arrival, launch output arrival), or on a latch
+    path (arrival at D, arrival at Q), or a failure text. Flop and scan
+    paths compare arrival and slew at the capture pin, fanout paths their
+    arrivals only, asynchronous paths the arrivals at the launch output and
+    at the capture pin, and latch paths the arrivals at the latch's D and
+    Q."""
     def compared(name, spice_value, index, edge, attribute):
         figure = Figure(name)
         if isinstance(spice_value, str):
@@ -1192,6 +1380,15 @@ def figures_of(cases, sta_values, sta_problem, spice_runs):
                 value = spice if isinstance(spice, str) else spice[position]
                 figures.append(compared(f"arrival_{edge}/{case.label(pin)}", value,
                                         index, ASSERT, attribute))
+            continue
+        if case.kind == "latch":
+            for edge in EDGES:
+                spice = spice_runs[(index, edge)]
+                for position, pin, attribute in ((0, DATA_PIN, "arrival_ps"),
+                                                 (1, OUTPUT_PIN, "latched_ps")):
+                    value = spice if isinstance(spice, str) else spice[position]
+                    figures.append(compared(f"arrival_{edge}/{case.label(pin)}", value,
+                                            index, edge, attribute))
             continue
         quantities = QUANTITIES if case.kind in ("flop", "scan") else ("arrival",)
         pin = None
@@ -1221,7 +1418,7 @@ def run_sta(sta, liberty, cases, work, buffer_liberty=None):
                           STA_PATHS=" ".join(case.sta_path() for case in cases),
                           STA_DATA_PIN=DATA_PIN, STA_OUTPUT_PIN=OUTPUT_PIN,
                           STA_SCAN_DATA_PIN=SCAN_DATA_PIN,
-                          STA_SCAN_ENABLE_PIN=SCAN_ENABLE_PIN,
+                          STA_SCAN_ENABLE_PIN=SCAN_ENABLE_PIN, STA_GATE_PIN=GATE_PIN,
                           STA_TIE_HIGH=" ".join(TIE_HIGH), STA_TIE_LOW=" ".join(TIE_LOW),
                           **extra)
     try:
@@ -1271,6 +1468,8 @@ def run_spice(ngspice, pdk_root, template, case, edge, work, tag):
         found = parse_measures(log, MEASURES[case.kind])
         if case.asynchronous():
             return async_result(found, bench, case)
+        if case.kind == "latch":
+            return latch_result(found, bench, edge)
         return spice_result(found, bench, edge, case.kind)
     except GateError as error:
         raise GateError(f"{tag}: {error}")
@@ -1296,7 +1495,7 @@ def check_subcircuit(netlist_text, cell):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(
-        description="Times flip-flop paths in OpenSTA with a library under test "
+        description="Times flip-flop and latch paths in OpenSTA with a library under test "
                     "and compares them with ngspice of the same paths.")
     parser.add_argument("--liberty", required=True, help="library under test")
     parser.add_argument("--work", required=True, help="folder for decks and logs")

@@ -54,6 +54,8 @@ DELAY_QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transitio
 CONSTRAINT_COLUMNS = ("cell", "pin", "data_slew_ns", "clock_slew_ns", "edge")
 DELAY_COLUMNS      = ("cell", "related_pin", "outputs", "slew_ns", "load_pf")
 
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
+
 IDENTIFIER_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 ASYNC_PIN_RE  = re.compile(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*")
 
@@ -107,7 +109,12 @@ class AsyncArc:
 
 
 class Cell:
-    def __init__(self, name, path, clock, constrained, outputs, states=None, async_arcs=()):
+    """A flip-flop, or with a [latch] group a latch. A latch's outputs that
+    follow its data input have a combinational arc from it, kept in through
+    by output."""
+
+    def __init__(self, name, path, clock, constrained, outputs, states=None, async_arcs=(),
+                 clock_edge="rise", latch=False, through=None):
         self.name = name
         self.path = path
         self.clock = clock
@@ -115,6 +122,9 @@ class Cell:
         self.outputs = outputs
         self.states = states or {pin: [State(pin, pin, {})] for pin in constrained}
         self.async_arcs = tuple(async_arcs)
+        self.clock_edge = clock_edge
+        self.latch = latch
+        self.through = dict(through or {})
 
     def arcs_from(self, pin):
         return [arc for arc in self.async_arcs if arc.pin == pin]
@@ -122,6 +132,15 @@ class Cell:
     def async_arc(self, pin, output):
         found = [arc for arc in self.async_arcs if (arc.pin, arc.output) == (pin, output)]
         return found[0] if found else None
+
+    def through_from(self, pin):
+        return [output for output in self.outputs if self.through.get(output) == pin]
+
+    def constraint_type(self, check):
+        """Liberty timing type of a setup or hold check, which names the
+        capture edge (setup_rising on a flip-flop, setup_falling on a latch
+        that closes on the falling enable)."""
+        return f"{check}_{EDGE_WORDS[self.clock_edge]}"
 
 
 def cell_name(text, where):
@@ -206,9 +225,31 @@ def read_async_arcs(description, path, inputs, functions):
     return arcs
 
 
+def read_through_arcs(description, path, clock, inputs, follows):
+    """Whether the cell is a latch, and the data input of its [latch] group
+    by each output that follows it. An inverted output has no arc here."""
+    latch = description.get("latch")
+    if latch is None:
+        return False, {}
+    if not isinstance(latch, dict):
+        raise GateError(f"{path}: [latch] is not a table")
+    if "ff" in description:
+        raise GateError(f"{path}: a cell holds [ff] or [latch], not both")
+    enable, data = latch.get("enable"), latch.get("data_in")
+    if enable != clock:
+        raise GateError(f"{path}: [latch] enable '{enable}' is not the clock {clock}")
+    if not isinstance(data, str) or data not in inputs or data == clock:
+        raise GateError(f"{path}: [latch] data_in '{data}' is not a data input")
+    through = {output: data for output, followed in follows.items() if followed == data}
+    if not through:
+        raise GateError(f"{path}: no output follows the latch's data input {data}")
+    return True, through
+
+
 def read_cell(name, folder=None):
-    """Clock, constrained pins with their states, outputs and clear and
-    preset arcs of cells/<name>.toml."""
+    """Clock and its capture edge, constrained pins with their states,
+    outputs, clear and preset arcs, and a latch's arcs from its data input,
+    of cells/<name>.toml."""
     path = Path(folder or CELLS) / f"{name}.toml"
     if not path.is_file():
         raise GateError(f"cell {name} has no description {path.name} in {path.parent}")
@@ -220,10 +261,13 @@ def read_cell(name, folder=None):
     if description.get("name") != name:
         raise GateError(f"{path} describes '{description.get('name')}', not {name}")
     clock = description.get("clock")
+    clock_edge = description.get("clock_edge")
     constrained = description.get("constrained")
     pins = description.get("pin")
     if not isinstance(clock, str) or not IDENTIFIER_RE.fullmatch(clock):
         raise GateError(f"{path}: no clock pin")
+    if clock_edge not in EDGES:
+        raise GateError(f"{path}: clock_edge '{clock_edge}' is not rise or fall")
     if (not isinstance(constrained, list) or not constrained
             or not all(isinstance(pin, str) and IDENTIFIER_RE.fullmatch(pin)
                        for pin in constrained)):
@@ -232,12 +276,14 @@ def read_cell(name, folder=None):
         raise GateError(f"{path}: no pin list")
     inputs = []
     functions = {}
+    follows = {}
     for pin in pins:
         own = pin.get("name")
         if not isinstance(own, str) or not IDENTIFIER_RE.fullmatch(own):
             raise GateError(f"{path}: pin without a plain name")
         if pin.get("direction") == "output":
             functions[own] = pin.get("function")
+            follows[own] = pin.get("follows")
         elif pin.get("direction") == "input":
             inputs.append(own)
         else:
@@ -248,7 +294,9 @@ def read_cell(name, folder=None):
         raise GateError(f"{path}: the clock and constrained pins must be inputs")
     states = read_states(description, path, clock, constrained, inputs)
     arcs = read_async_arcs(description, path, inputs, functions)
-    return Cell(name, path, clock, tuple(constrained), tuple(functions), states, arcs)
+    latch, through = read_through_arcs(description, path, clock, inputs, follows)
+    return Cell(name, path, clock, tuple(constrained), tuple(functions), states, arcs,
+                clock_edge, latch, through)
 
 
 def read_cells(points, folder=None):
@@ -257,22 +305,29 @@ def read_cells(points, folder=None):
 
 def check_pins(points, cells):
     """Every constraint point names a constrained pin, and every delay point
-    the clock or a clear or preset pin of its cell."""
+    the clock, a clear or preset pin, or a latch's data input of its cell."""
     for point in points:
         cell = cells[point.cell]
         if isinstance(point, ConstraintPoint):
             if point.pin not in cell.constrained:
                 raise GateError(f"{point.label()}: {point.pin} is not a constrained pin of "
                                 f"{cell.name}")
-        elif point.pin != cell.clock and not cell.arcs_from(point.pin):
+        elif (point.pin != cell.clock and not cell.arcs_from(point.pin)
+              and not cell.through_from(point.pin)):
             raise GateError(f"{point.label()}: {point.pin} is neither the clock nor a clear "
-                            f"or preset pin of {cell.name}")
+                            f"or preset pin nor the latch data input of {cell.name}")
         else:
             for output in point.outputs or ():
                 if output not in cell.outputs:
                     raise GateError(f"{point.label()}: {output} is not an output of "
                                     f"{cell.name}")
-                if point.pin != cell.clock and not cell.async_arc(point.pin, output):
+                if point.pin == cell.clock:
+                    continue
+                if cell.through_from(point.pin):
+                    if cell.through.get(output) != point.pin:
+                        raise GateError(f"{point.label()}: {output} of {cell.name} does not "
+                                        f"follow {point.pin}")
+                elif not cell.async_arc(point.pin, output):
                     raise GateError(f"{point.label()}: {cell.name} has no clear or preset arc "
                                     f"from {point.pin} to {output}")
 
@@ -299,8 +354,9 @@ class ConstraintPoint:
 
 
 class DelayPoint:
-    """Slew of the related pin (the clock, or a clear or preset pin) and
-    output load, for the outputs given or else every output of the cell."""
+    """Slew of the related pin (the clock, a clear or preset pin, or a
+    latch's data input) and output load, for the outputs given or else every
+    output of the cell."""
 
     def __init__(self, cell, pin, slew, load, outputs=None):
         self.cell = cell
@@ -689,13 +745,28 @@ def async_arcs_of(cell, pin, outputs):
     return arcs
 
 
+def through_outputs_of(cell, pin, outputs):
+    """Outputs of a latch's arcs from pin: every output for the enable, and
+    for the data input, those that follow it."""
+    if pin == cell.clock:
+        return outputs
+    for output in outputs:
+        if cell.through.get(output) != pin:
+            raise GateError(f"{output} of {cell.name} does not follow {pin} through the "
+                            "open latch")
+    return outputs
+
+
 def sta_delays(liberty, cell, outputs, points, work, log_name, related=None):
     """Clock arcs, or with a related pin other than the clock, that pin's
-    clear and preset arcs."""
+    clear and preset arcs or a latch's arcs from its data input."""
     extra = {"STA_OUTPUT_PINS": " ".join(outputs)}
     arcs = None
     if related is not None and related != cell.clock:
-        arcs = async_arcs_of(cell, related, outputs)
+        if cell.latch:
+            through_outputs_of(cell, related, outputs)
+        else:
+            arcs = async_arcs_of(cell, related, outputs)
         extra["STA_RELATED_PIN"] = related
     env = sta_environment(liberty, cell.name, cell.clock, [point.slews() for point in points],
                           **extra)
@@ -729,13 +800,17 @@ def slipcq_point(slipcq, cell, label, point, folder):
 
 
 def slipcq_delay(slipcq, cell, point, folder):
-    """Clock arcs of the point's outputs, or the clear and preset arcs from
-    its related pin to them, by (output, quantity)."""
+    """Clock arcs of the point's outputs, a latch's arcs from its data input,
+    or the clear and preset arcs from the related pin, by (output,
+    quantity)."""
     outputs = point.outputs_of(cell)
     command = [slipcq, "delay", "--corner", CORNER, "--cell", cell.path,
                "--slew", point.slew, "--load", point.load, "--run-root", folder]
     arcs = None
-    if point.pin != cell.clock:
+    if cell.latch:
+        through_outputs_of(cell, point.pin, outputs)
+        command += ["--related", point.pin]
+    elif point.pin != cell.clock:
         arcs = async_arcs_of(cell, point.pin, outputs)
         command += ["--related", point.pin]
     result = run(command + ["--output", *outputs], folder, SLIPCQ_TIME_LIMIT)
@@ -823,7 +898,8 @@ def written_checks(liberty, cell, pin):
                 continue
             for timing in pin_group.children("timing"):
                 related = (timing.attribute("related_pin", source) or "").strip('"')
-                kind = {"setup_rising": "setup", "hold_rising": "hold"}.get(
+                kind = {cell.constraint_type("setup"): "setup",
+                        cell.constraint_type("hold"): "hold"}.get(
                     timing.attribute("timing_type", source))
                 if related != cell.clock or not kind:
                     continue
@@ -837,7 +913,7 @@ def left_out_reason(pending, cell, pin, check, edge, criterion):
     """The pending reason of a constraint table that the library leaves out,
     or None where no row names it."""
     kind, table = check.split("_")[0], f"{edge}_constraint"
-    timing_type = "setup_rising" if kind == "setup" else "hold_rising"
+    timing_type = cell.constraint_type(kind)
     name = "pushout" if criterion.startswith("pushout") else criterion
     return pending.get(f"slipcq:arc:{cell.name}/{pin}/{cell.clock}/{timing_type}/{table}/{name}")
 
@@ -874,12 +950,16 @@ def constraint_figures(points, direct_runs, sta_values, written=None, pending=No
 
 
 def delay_tables(cell, pin, outputs):
-    """(figure name prefix, output, quantities) of the arcs from pin to the
-    outputs: every table of the clock arcs, or the tables of each clear and
-    preset arc."""
+    """(figure name prefix, output, quantities, slowest state named) of the
+    arcs from pin to the outputs: every table of the clock arcs and of a
+    latch's arcs from its data input, or the tables of each clear and preset
+    arc."""
     if pin == cell.clock:
-        return [("", output, DELAY_QUANTITIES) for output in outputs]
-    return [(f"{arc.timing_type}_", arc.output, arc.quantities)
+        return [("", output, DELAY_QUANTITIES, False) for output in outputs]
+    if cell.latch:
+        return [("combinational_", output, DELAY_QUANTITIES, False)
+                for output in through_outputs_of(cell, pin, outputs)]
+    return [(f"{arc.timing_type}_", arc.output, arc.quantities, True)
             for arc in async_arcs_of(cell, pin, outputs)]
 
 
@@ -896,7 +976,8 @@ def delay_figures(points, cells, direct_runs, sta_values):
         direct, direct_problem = outcome(direct_runs[index])
         values, sta_problem = sta_values[index]
         cell = cells[point.cell]
-        for prefix, output, quantities in delay_tables(cell, point.pin, point.outputs_of(cell)):
+        for prefix, output, quantities, slowest in delay_tables(cell, point.pin,
+                                                                 point.outputs_of(cell)):
             for quantity in quantities:
                 figure = Figure("delay", f"{prefix}{output}_{quantity}", point.label())
                 if direct_problem:
@@ -906,7 +987,7 @@ def delay_figures(points, cells, direct_runs, sta_values):
 
                     # slipcq names the state of the slowest delay, which need
                     # not be that of the slowest transition
-                    if prefix and quantity.startswith("cell_"):
+                    if slowest and quantity.startswith("cell_"):
                         figure.detail = f"slowest {direct[(output, 'slowest_state')]}"
                 if sta_problem:
                     figure.problem = figure.problem or sta_problem

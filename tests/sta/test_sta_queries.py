@@ -21,6 +21,8 @@ CELL        = "sg13g2_dfrbp_1"
 CLOCK_PIN   = "CLK"
 DATA_PIN    = "D"
 OUTPUT_PINS = ["Q", "Q_N"]
+LATCH       = "sg13g2_dlhq_1"
+ENABLE_PIN  = "GATE"
 BOUND       = 1e-5     # ns
 TIME_LIMIT  = 300      # s for one OpenSTA run
 
@@ -222,15 +224,15 @@ def kit_library():
     return _library
 
 
-def timing_tables(pin_name, timing_type):
+def timing_tables(pin_name, timing_type, cell_name=CELL, related=CLOCK_PIN):
     library = kit_library()
-    cell = library.child("cell", CELL)
+    cell = library.child("cell", cell_name)
     pin = cell.child("pin", pin_name)
     found = [timing for timing in pin.children("timing")
-             if timing.attributes.get("related_pin") == CLOCK_PIN
+             if timing.attributes.get("related_pin") == related
              and timing.attributes.get("timing_type") == timing_type]
     if len(found) != 1:
-        raise AssertionError(f"{len(found)} {timing_type} groups on {CELL}/{pin_name}")
+        raise AssertionError(f"{len(found)} {timing_type} groups on {cell_name}/{pin_name}")
     return {table.kind: Table(library, table) for table in found[0].groups}
 
 
@@ -387,6 +389,95 @@ def delay_test(name):
     return test
 
 
+# The latch's checks start on the closing GATE edge. OpenSTA reports its
+# setup in the time borrowing section of a path to the opening edge.
+def latch_constraint_test(name):
+    data, clock = CONSTRAINT_POINTS[name]
+
+    def test():
+        setup = timing_tables(DATA_PIN, "setup_falling", LATCH, ENABLE_PIN)
+        hold = timing_tables(DATA_PIN, "hold_falling", LATCH, ENABLE_PIN)
+        check_placement(name, setup["rise_constraint"].axes, (data, clock))
+        result = run_constraints(kit_library_path(), LATCH, [(data, clock)],
+                                 STA_CLOCK_PIN=ENABLE_PIN)
+        lines = expect_success(result)
+        if len(lines) != 1 or not lines[0].startswith("point "):
+            raise AssertionError(f"expected one point line, got {lines}")
+        fields = report_fields(" ".join(lines[0].split()[3:]),
+                               ["setup_rise", "setup_fall", "hold_rise", "hold_fall"])
+        for label, tables in (("setup", setup), ("hold", hold)):
+            for edge in ("rise", "fall"):
+                want = tables[f"{edge}_constraint"].lookup(
+                    constrained_pin_transition=data, related_pin_transition=clock)
+                close_enough(f"latch {label}_{edge}", fields[f"{label}_{edge}"], want)
+
+    test.__name__ = f"test_latch_constraints_{name}"
+    return test
+
+
+# GATE's arcs are clock arcs, and D's arcs through the open latch print in
+# the same form when D is the related pin
+def latch_delay_test(name):
+    slew, load = DELAY_POINTS[name]
+
+    def test():
+        for related, timing_type, extra in (
+                (ENABLE_PIN, "rising_edge", {}),
+                (DATA_PIN, "combinational", {"STA_RELATED_PIN": DATA_PIN})):
+            result = run_delays(kit_library_path(), LATCH, [(slew, load)],
+                                STA_CLOCK_PIN=ENABLE_PIN, STA_OUTPUT_PINS="Q", **extra)
+            lines = expect_success(result)
+            if len(lines) != 1:
+                raise AssertionError(f"expected one delay line from {related}, got {lines}")
+            words = lines[0].split()
+            if words[:2] != ["delay", "Q"] or [float(w) for w in words[2:4]] != [slew, load]:
+                raise AssertionError(f"unexpected line: {lines[0]}")
+            tables = timing_tables("Q", timing_type, LATCH, related)
+            keys = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+            fields = report_fields(" ".join(words[4:]), keys)
+            for key in keys:
+                want = tables[key].lookup(input_net_transition=slew,
+                                          total_output_net_capacitance=load)
+                close_enough(f"{related} to Q {key}", fields[key], want)
+
+    test.__name__ = f"test_latch_delays_{name}"
+    return test
+
+
+def test_latch_garbled_arcs_fail():
+    # A setup typed as a flip-flop's is refused by OpenSTA's reader, a hold
+    # so typed ends at the opening edge, and a D-to-Q group typed clear
+    # prints no latch line
+    with open(kit_library_path(), encoding="utf-8") as handle:
+        text = handle.read()
+    start = text.index(f"cell ({LATCH})")
+    end = text.index("\n  cell (", start + 1)
+    cell = text[start:end]
+    cases = (
+        (cell.replace("timing_type : setup_falling", "timing_type : setup_rising"),
+         run_constraints, {"STA_CLOCK_PIN": ENABLE_PIN}, "is inconsistent with"),
+        (cell.replace("timing_type : hold_falling", "timing_type : hold_rising"),
+         run_constraints, {"STA_CLOCK_PIN": ENABLE_PIN}, "ends at the rise edge, not fall"),
+        (cell.replace("timing_type : combinational", "timing_type : clear"),
+         run_delays, {"STA_CLOCK_PIN": ENABLE_PIN, "STA_OUTPUT_PINS": "Q",
+                      "STA_RELATED_PIN": DATA_PIN}, None),
+    )
+    with tempfile.TemporaryDirectory() as folder:
+        for number, (changed, run, extra, reason) in enumerate(cases):
+            if changed == cell:
+                raise AssertionError(f"case {number} changes nothing")
+            path = os.path.join(folder, f"latch_{number}.lib")
+            with open(path, "w", encoding="utf-8") as handle:
+                handle.write(text[:start] + changed + text[end:])
+            point = CONSTRAINT_POINTS["off_grid"] if run is run_constraints \
+                else DELAY_POINTS["off_grid"]
+            result = run(path, LATCH, [point], **extra)
+            if reason is not None:
+                expect_failure(result, reason)
+            elif any(line.startswith("delay ") for line in result.stdout.splitlines()):
+                raise AssertionError(f"a clear group printed a latch line: {result.stdout}")
+
+
 def test_points_keep_order():
     points = [CONSTRAINT_POINTS["last_interval"], CONSTRAINT_POINTS["off_grid"]]
     lines = expect_success(run_constraints(kit_library_path(), CELL, points))
@@ -482,6 +573,9 @@ def test_bad_arguments_fail():
 TESTS = ([test_reference_bilinear]
          + [constraint_test(name) for name in CONSTRAINT_POINTS]
          + [delay_test(name) for name in DELAY_POINTS]
+         + [latch_constraint_test(name) for name in CONSTRAINT_POINTS]
+         + [latch_delay_test(name) for name in DELAY_POINTS]
+         + [test_latch_garbled_arcs_fail]
          + [test_points_keep_order,
             test_garbled_library_fails,
             test_missing_library_fails,
