@@ -82,9 +82,23 @@ CAPTURED_SHARE = 0.05      # of VDD, Q's distance from the captured rail at the 
 PUSHOUT_RATIO  = 1.10      # clock-to-Q over its reference at a pushout
 DELAY_LIMIT_PS = 1.0       # delay and transition against Slipcq
 
+# Latch criteria
+FLAT_TOLERANCE_PS = 1.0    # D-to-Q against the flat value at a min_dq setup
+LATCH_BACK_PS     = 5.0    # step below a min_dq setup that must leave that tolerance
+PUSHOUT_SHARE     = 0.10   # of VDD, Q excursion that ends a latch's pushout hold
+BRACKET_PS        = 20.0   # bisection bracket either side of a written hold
+RESOLUTION_PS     = 0.1    # bracket width that ends a bisection, finer than Slipcq's 1 ps
+
+# The written min_dq setup is the latest sweep point no more than the
+# tolerance above the flat D-to-Q, and the point one step earlier was swept
+# and found outside it. Slipcq's spans of 300, 66.7 and 14.8 ps at 10
+# points leave a last step of 1.65 ps, so LATCH_BACK_PS lies past that
+# earlier point. A larger last step would need a larger LATCH_BACK_PS, not a
+# wider tolerance.
+
 # The pushout limit is 1.10 times a reference that the two simulations may
-# give TIME_LIMIT_PS apart, so a clock-to-Q at the pushout may pass the
-# second simulation's limit by 1.10 times that.
+# give TIME_LIMIT_PS apart, so a clock-to-Q at the pushout (a D-to-Q on the
+# latch) may pass the second simulation's limit by 1.10 times that.
 PUSHOUT_SLACK_PS = PUSHOUT_RATIO * TIME_LIMIT_PS
 
 # Hold reference: late edge this far past the clock, plus one data ramp
@@ -152,7 +166,11 @@ class FigureError(Exception):
     pass
 
 
-CHECK_ERRORS = (SimError, BenchError, FigureError)
+class RootError(Exception):
+    pass
+
+
+CHECK_ERRORS = (SimError, BenchError, FigureError, RootError)
 
 
 # ----------------------------------------------------------------------------
@@ -265,9 +283,10 @@ def subckt_ports(netlist_text, name):
 
 
 class Description:
-    """The parts of a Slipcq cell description that the decks need"""
+    """The parts of a Slipcq cell description that the decks need. A
+    latch's [latch] group stands in the place of the [ff] group."""
 
-    def __init__(self, path):
+    def __init__(self, path, kind="flip_flop"):
         try:
             with open(path, "rb") as handle:
                 description = tomllib.load(handle)
@@ -286,11 +305,12 @@ class Description:
             self.inputs = [pin["name"] for pin in pins if pin.get("direction") == "input"]
             self.states = [(state["pin"], dict(state["side"]))
                            for state in description.get("state", [])]
-            self.ff = dict(description.get("ff", {}))
+            self.ff = dict(description.get("ff" if kind == "flip_flop" else "latch", {}))
+            self.clock_edge = description.get("clock_edge", "rise")
         except (KeyError, TypeError, ValueError) as error:
             raise BenchError(f"{path}: incomplete cell description ({error!r})")
-        if description.get("kind") != "flip_flop":
-            raise BenchError(f"{path}: not a flip-flop")
+        if description.get("kind") != kind:
+            raise BenchError(f"{path}: not a {kind.replace('_', '-')}")
         levels = list(self.side.values()) + [level for _, side in self.states
                                              for level in side.values()]
         if any(level not in (0, 1) or isinstance(level, bool) for level in levels):
@@ -317,6 +337,22 @@ def load_cell(path, netlist_text):
     if len(description.constrained) != 1:
         raise BenchError(f"{path}: {len(description.constrained)} constrained pins, one is needed")
     return description.cell(netlist_text, description.constrained[0], description.side)
+
+
+def latch_cell(path, netlist_text):
+    """The deck view of a latch that is open while its enable is high, with
+    one constrained pin and an output that follows it."""
+    description = Description(path, "latch")
+    if len(description.constrained) != 1:
+        raise BenchError(f"{path}: {len(description.constrained)} constrained pins, one is needed")
+    if description.clock_edge != "fall" or description.ff.get("enable") != description.clock:
+        raise BenchError(f"{path}: the latch must be open while {description.clock} is high")
+    data = description.constrained[0]
+    if description.ff.get("data_in") != data:
+        raise BenchError(f"{path}: [latch] data_in is not {data}")
+    cell = description.cell(netlist_text, data, description.side)
+    cell.inverted(cell.follower)
+    return cell
 
 
 def state_cell(path, netlist_text, pin, levels, inverted):
@@ -814,6 +850,99 @@ def compare_cap(name, measured_ff, rise_ff, fall_ff, limit=CAP_LIMIT):
                   f"limit {limit:.0%}")
 
 
+def compare_latch_min_dq(name, flat_ps, at_ps, back_ps, setup_ps,
+                         tolerance_ps=FLAT_TOLERANCE_PS):
+    """at_ps and back_ps are the D-to-Q at the setup and LATCH_BACK_PS
+    before it, None without a capture. The first must lie no more than the
+    tolerance above the flat D-to-Q and the second must not. A D-to-Q
+    below the flat value counts as inside, as in Slipcq's sweep."""
+    def within(value):
+        return value is not None and value - flat_ps <= tolerance_ps
+
+    def shown(value):
+        return ("no capture" if value is None else
+                f"{value:.3f} ps ({value - flat_ps:+.3f})")
+
+    return Result(name, within(at_ps) and not within(back_ps),
+                  f"flat D-to-Q {flat_ps:.3f} ps, D-to-Q {shown(at_ps)} at setup "
+                  f"{setup_ps:.3f} ps (must be at most {tolerance_ps:g} ps above), "
+                  f"{shown(back_ps)} at {setup_ps - LATCH_BACK_PS:.3f} ps (must not)")
+
+
+def compare_latch_hold(name, bracket, written_ps, limit_ps=BACK_PS):
+    """bracket is the last (failing, passing) pair of a bisection, and its
+    passing end is the second simulation's hold."""
+    low, high = bracket
+    result = compare_time(name, high, written_ps, limit_ps)
+    result.detail += f", last bracket {low:.3f} to {high:.3f} ps"
+    return result
+
+
+def compare_latch_pushout(name, flat_ps, at_ps, back_ps, setup_ps, implied_ps=None,
+                          implied_missing=None, slack_ps=PUSHOUT_SLACK_PS):
+    """at_ps and back_ps are the D-to-Q at the pushout setup and BACK_PS
+    before it, None without a capture. The first must keep within 1.10
+    times the flat D-to-Q plus slack_ps, and the second must miss or pass
+    that limit. Slipcq's own D-to-Q (implied_ps) must keep within it too
+    where it is reported, and one not printed (implied_missing, the
+    reason) fails the check."""
+    def shown(value):
+        return "no capture" if value is None else f"D-to-Q {value:.3f} ps"
+
+    limit = PUSHOUT_RATIO * flat_ps
+    within = at_ps is not None and at_ps <= limit + slack_ps
+    implied = ""
+    if implied_missing is not None:
+        within = False
+        implied = f", slipcq D-to-Q {implied_missing}"
+    elif implied_ps is not None:
+        within = within and implied_ps <= limit + slack_ps
+        implied = f", slipcq {implied_ps:.3f} ps"
+    pushed = back_ps is None or back_ps > limit
+    return Result(name, within and pushed,
+                  f"{shown(at_ps)} at setup {setup_ps:.3f} ps{implied} (at most {limit:.3f} + "
+                  f"{slack_ps:g} ps, {PUSHOUT_RATIO:.2f} x second flat D-to-Q {flat_ps:.3f} ps), "
+                  f"{shown(back_ps)} at {setup_ps - BACK_PS:.3f} ps (must miss or exceed "
+                  f"{limit:.3f} ps)")
+
+
+def compare_latch_implied(name, second_ps, slipcq_ps, where, limit_ps=TIME_LIMIT_PS,
+                          flagged=False):
+    """D-to-Q of the plain deck and Slipcq's at the same offset, each None
+    where its capture failed. Both must miss the capture, or lie within the
+    limit of each other."""
+    if second_ps is not None and slipcq_ps is not None:
+        result = compare_time(name, second_ps, slipcq_ps, limit_ps)
+        result.detail += f", at {where}{flag_note(flagged)}"
+        return result
+
+    second = "no capture" if second_ps is None else f"{second_ps:.3f} ps"
+    slipcq = "none" if slipcq_ps is None else f"{slipcq_ps:.3f} ps"
+    return Result(name, second_ps is None and slipcq_ps is None,
+                  f"second {second}, slipcq {slipcq}, at {where}{flag_note(flagged)}")
+
+
+def bracketed_root(passes, written_ps, half_ps=BRACKET_PS, resolution_ps=RESOLUTION_PS):
+    """Least offset in ps at which passes(offset) holds, by bisection from a
+    bracket half_ps either side of the written value. Both ends are run and
+    must disagree, the earlier end failing. Gives the last bracket as
+    (failing end, passing end)."""
+    low, high = written_ps - half_ps, written_ps + half_ps
+    low_passes, high_passes = passes(low), passes(high)
+    if low_passes or not high_passes:
+        words = {True: "passes", False: "fails"}
+        raise RootError(f"{words[low_passes]} at {low:.3f} ps and {words[high_passes]} at "
+                        f"{high:.3f} ps, {half_ps:g} ps either side of the written "
+                        f"{written_ps:.3f} ps")
+    while high - low > resolution_ps:
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
 def trapezoid_average(points):
     if len(points) < 2:
         raise SimError("capacitance average needs two bias points")
@@ -1072,6 +1201,95 @@ def async_deck(pdk_root, cell, arc, clock_level, data_level, slew, load_pf, othe
     return fill(template("async.sp"), fields), bench
 
 
+# ----------------------------------------------------------------------------
+# Latch benches
+# ----------------------------------------------------------------------------
+class LatchBench:
+    """Enable and data source points in ns of a latch run. The enable opens
+    once with the fastest ramp, a settle time ahead of the first data ramp
+    and of the closing ramp, so that Q takes D's old level, and its closing
+    edge with the index ramp is the test edge. Ramps are given relative to
+    the closing edge's 50 % point, and the opening starts at PREP_START."""
+
+    def __init__(self, gate_slew_ns, initial, ramps, observe_ns, step_ns=STEP_NS):
+        fast = ramp_of(FAST_SLEW_NS)
+        gate_ramp = ramp_of(gate_slew_ns)
+        ramps = sorted(ramps)
+
+        test_start = -gate_ramp / 2
+        open_end = min([test_start - SETTLE_NS] +
+                       [centre - ramp / 2 - SETTLE_NS for centre, ramp, _ in ramps])
+        open_start = open_end - fast
+        shift = PREP_START - open_start
+
+        self.test_edge = shift
+        self.test_start = shift + test_start
+        self.gate = [(0.0, 0.0), (open_start + shift, 0.0), (open_end + shift, VDD),
+                     (test_start + shift, VDD), (gate_ramp / 2 + shift, 0.0)]
+
+        self.data = [(0.0, initial)]
+        self.data_edges = []
+        level = initial
+        for centre, ramp, target in ramps:
+            start = centre - ramp / 2 + shift
+            if start <= self.data[-1][0]:
+                raise BenchError("data ramps overlap or start before time zero")
+            self.data += [(start, level), (start + ramp, target)]
+            self.data_edges.append(centre + shift)
+            level = target
+
+        # An open latch passes D to Q ahead of the closing edge, so Q is
+        # watched from the first data ramp where that comes first
+        first_data = self.data[1][0] if len(self.data) > 1 else self.test_start
+        self.watch = min(self.test_start, first_data)
+        last = max([0.0] + [centre for centre, _, _ in ramps])
+        self.end = shift + last + observe_ns
+        self.stop = stop_time(self.end, step_ns)
+        for points in (self.gate, self.data):
+            times = [t for t, _ in points]
+            if any(b <= a for a, b in zip(times, times[1:])):
+                raise BenchError("source times are not increasing")
+        if self.data[-1][0] >= self.end:
+            raise BenchError("the last data ramp ends after the observation window")
+
+
+def latch_fields(pdk_root, cell, bench, data_cross):
+    fields = common_fields(pdk_root, cell)
+    fields.update(gate=pwl(bench.gate), data=pwl(bench.data), stop=ns(bench.stop),
+                  data_cross=data_cross, watch=ns(bench.watch), window_end=ns(bench.end))
+    return fields
+
+
+def latch_capture_deck(pdk_root, cell, edge, data_slew, gate_slew, setup_ns, observe_ns):
+    """observe_ns counts from the closing edge, or from a data edge that
+    comes later."""
+    ramp = ramp_of(data_slew)
+    bench = LatchBench(gate_slew, old_level(edge), [(-setup_ns, ramp, new_level(edge))],
+                       observe_ns)
+    fields = latch_fields(pdk_root, cell, bench, edge)
+    fields.update(q_cross=cell.q_edge(edge))
+    return fill(template("latch_capture.sp"), fields), bench
+
+
+def latch_glitch_deck(pdk_root, cell, edge, data_slew, gate_slew, hold_ns, flat_ns):
+    ramp = ramp_of(data_slew)
+    bench = LatchBench(gate_slew, old_level(edge), [(hold_ns, ramp, new_level(edge))],
+                       AFTER_NS + 3 * flat_ns)
+    return fill(template("latch_glitch.sp"), latch_fields(pdk_root, cell, bench, edge)), bench
+
+
+def latch_pulse_deck(pdk_root, cell, edge, data_slew, gate_slew, hold_ns, flat_ns, wave):
+    # D takes the stored level a settle time and one ramp ahead of the
+    # closing edge, or of a late edge that comes first
+    ramp = ramp_of(data_slew)
+    ramps = [(min(0.0, hold_ns) - (SETTLE_NS + ramp), ramp, old_level(edge)),
+             (hold_ns, ramp, new_level(edge))]
+    bench = LatchBench(gate_slew, new_level(edge), ramps, AFTER_NS + 3 * flat_ns)
+    fields = latch_fields(pdk_root, cell, bench, edge)
+    fields.update(wave=wave, first_cross=opposite(edge), q_cross=opposite(cell.q_edge(edge)))
+    return fill(template("latch_pulse.sp"), fields), bench
+
+
 LOAD_INDEX_RE = re.compile(r'index_2\s*\(\s*"([^"]*)"')
 CAP_VARIABLE_RE = re.compile(r"variable_2\s*:\s*total_output_net_capacitance\s*;")
 
@@ -1241,6 +1459,101 @@ def tccq_run(runner, tag, edge, data_slew, clock_slew):
     setup = TCCQ_SETUP + ramp_of(data_slew)
     end = AFTER_NS + TCCQ_WAIT_NS + ramp_of(clock_slew) / 2
     return capture_run(runner, tag, edge, data_slew, clock_slew, setup, end)["clock_to_q_ps"]
+
+
+def check_start(tag, q_start, rail):
+    if abs(q_start - rail) > SETTLED_SHARE * VDD:
+        raise SimError(f"{tag}: Q at {q_start:.4f} V when it is first watched, not settled "
+                       f"on its {rail:g} V rail")
+
+
+def latch_capture_run(runner, tag, edge, data_slew, gate_slew, setup_ns, observe_ns):
+    """D-to-Q in ps, None without a capture."""
+    deck, bench = latch_capture_deck(runner.pdk_root, runner.cell, edge, data_slew, gate_slew,
+                                     setup_ns, observe_ns)
+    found = runner.measure(tag, deck, ("t_gate", "t_data", "q_start", "t_q", "q_end"), ("t_q",))
+    return latch_capture_outcome(tag, runner.cell.q_edge(edge), bench, found)
+
+
+def latch_capture_outcome(tag, edge, bench, found):
+    """found holds the measures in seconds and volts, t_q None where Q did
+    not cross. edge is Q's edge."""
+    check_plan(tag, found["t_gate"] * 1e9, bench.test_edge)
+    check_plan(tag, found["t_data"] * 1e9, bench.data_edges[0])
+    check_start(tag, found["q_start"], old_level(edge))
+    if found["t_q"] is None or not stays_captured(found["q_end"], new_level(edge)):
+        return None
+    return (found["t_q"] - found["t_data"]) * 1e12
+
+
+def flat_run(runner, tag, edge, data_slew, gate_slew):
+    """Transparent D-to-Q in ps, with D in the middle of the open phase."""
+    setup = SETTLE_NS + ramp_of(data_slew)
+    observe = AFTER_NS + TCCQ_WAIT_NS + ramp_of(gate_slew) / 2
+    d_to_q = latch_capture_run(runner, tag, edge, data_slew, gate_slew, setup, observe)
+    if d_to_q is None:
+        raise SimError(f"{tag}: no capture with D {setup * 1e3:.1f} ps ahead of the closing edge")
+    return d_to_q
+
+
+def latch_glitch_run(runner, tag, edge, data_slew, gate_slew, hold_ns, flat_ns):
+    """Q's largest distance from the stored rail, in V."""
+    deck, bench = latch_glitch_deck(runner.pdk_root, runner.cell, edge, data_slew, gate_slew,
+                                    hold_ns, flat_ns)
+    found = runner.measure(tag, deck, ("t_gate", "t_data", "q_start", "q_max", "q_min"))
+    return latch_glitch_outcome(tag, runner.cell.q_edge(edge), bench, found)
+
+
+def latch_glitch_outcome(tag, edge, bench, found):
+    """edge is Q's edge at the late data edge."""
+    check_plan(tag, found["t_gate"] * 1e9, bench.test_edge)
+    check_plan(tag, found["t_data"] * 1e9, bench.data_edges[0])
+    rail = old_level(edge)
+    check_start(tag, found["q_start"], rail)
+    return excursion(found["q_max"], found["q_min"], rail)
+
+
+def latch_pulse_run(runner, tag, edge, data_slew, gate_slew, hold_ns, flat_ns):
+    """Q's settling into the band around the stored rail, Q starting from
+    the other level, and the D-to-Q in ps of the first D edge (None without
+    a capture)."""
+    wave_path = runner.work / f"{tag}.wave"
+    if wave_path.exists():
+        wave_path.unlink()
+    deck, bench = latch_pulse_deck(runner.pdk_root, runner.cell, edge, data_slew, gate_slew,
+                                   hold_ns, flat_ns, wave_path.name)
+    found = runner.measure(tag, deck, ("t_gate", "t_first", "t_late", "q_start", "t_q"),
+                           ("t_q",))
+    try:
+        text = wave_path.read_text()
+    except OSError as error:
+        raise SimError(f"{tag}: no Q samples: {error}")
+    samples = [(time * 1e9, value) for time, value in parse_wave(text, wave_path.name)]
+    return latch_pulse_outcome(tag, runner.cell.q_edge(edge), bench, found, samples, flat_ns)
+
+
+def latch_pulse_outcome(tag, edge, bench, found, samples, flat_ns):
+    """found holds the measures in seconds and volts, t_q None where Q did
+    not cross, and samples Q in ns and volts. edge is Q's edge at the late
+    data edge."""
+    check_plan(tag, found["t_gate"] * 1e9, bench.test_edge)
+    check_plan(tag, found["t_first"] * 1e9, bench.data_edges[0])
+    check_plan(tag, found["t_late"] * 1e9, bench.data_edges[1])
+    rail = old_level(edge)
+    check_start(tag, found["q_start"], new_level(edge))
+    try:
+        # Entry one flat D-to-Q before the window end, as Slipcq requires
+        settled = settle(samples, rail, bench.watch, bench.end, bench.test_edge,
+                         enter_by=bench.end - flat_ns)
+        end_v = value_at(samples, bench.end)
+    except SimError as error:
+        raise SimError(f"{tag}: {error}")
+
+    # Q that follows the first edge and is pulled back has not captured
+    d_to_q = None
+    if found["t_q"] is not None and stays_captured(end_v, rail):
+        d_to_q = (found["t_q"] - found["t_first"]) * 1e12
+    return {"settled": settled, "d_to_q_ps": d_to_q}
 
 
 def cap_run(runner, tag="cap_D"):
@@ -1814,16 +2127,16 @@ def capacitance_figures(output, tag="slipcq_capacitance"):
                                      f"{len(CAP_NAMES)} capacitances")
 
 
-def point_figures(output, name, tag, request):
+def point_figures(output, name, tag, request, names=POINT_NAMES):
     """Figures of a 'slipcq point' run, None where it did not print the
     requested point, with its result. A run that exits non-zero or leaves a
-    figure out fails here, and what it did print is still checked."""
+    figure of names out fails here, and what it did print is still checked."""
     if isinstance(output, Exception):
         return None, slipcq_result(name, [str(output)], "")
     text, status = output
     values, problems = parse_output(text, f"{tag}.txt")
     problems = ([status] if status else []) + problems
-    problems += missing_names(values, POINT_NAMES, f"{tag}.txt")
+    problems += missing_names(values, names, f"{tag}.txt")
 
     # Without the requested point nothing printed can be checked
     wrong = [key for key, value in request.items()
@@ -2112,12 +2425,30 @@ class AsyncCase:
         self.tag = f"{Path(cell).stem}_async_{related}_{output}"
 
 
+class LatchCase:
+    """Both data edges of a latch at one point. Its values come from
+    'slipcq point' (point) or from the written libraries (library)."""
+    KEYS = ("cell", "values", "data_slew", "clock_slew")
+    SOURCES = ("point", "library")
+
+    def __init__(self, cell, values, data_slew, clock_slew):
+        self.cell = cell
+        self.values = values
+        self.data_slew = data_slew
+        self.clock_slew = clock_slew
+        self.tag = f"{Path(cell).stem}_latch_{values}"
+
+    def request(self, edge):
+        return {"data_slew_ns": self.data_slew, "clock_slew_ns": self.clock_slew, "edge": edge}
+
+
 class Cases:
     def __init__(self):
         self.points, self.delays, self.written, self.asyncs = [], [], [], []
+        self.latches = []
 
     def all(self):
-        return self.points + self.delays + self.written + self.asyncs
+        return self.points + self.delays + self.written + self.asyncs + self.latches
 
 
 def case_pin(value, what):
@@ -2162,7 +2493,7 @@ def read_cases(path, cases=None):
             tables = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ValuesError(f"cannot read cases file: {error}")
-    unknown = sorted(set(tables) - {"point", "delay", "written", "async"})
+    unknown = sorted(set(tables) - {"point", "delay", "written", "async", "latch"})
     if unknown:
         raise ValuesError(f"{path}: unknown table {', '.join(unknown)}")
 
@@ -2209,6 +2540,13 @@ def read_cases(path, cases=None):
                                       case_number(entry["slew"], f"{what}: slew"),
                                       case_number(entry["load"], f"{what}: load"),
                                       case_levels(entry["side"], f"{what}: side")))
+    for what, entry in entries("latch", LatchCase.KEYS):
+        if entry["values"] not in LatchCase.SOURCES:
+            raise ValuesError(f"{what}: values '{entry['values']}' is not "
+                              f"{' or '.join(LatchCase.SOURCES)}")
+        cases.latches.append(LatchCase(case_cell(entry["cell"], what), entry["values"],
+                                       case_number(entry["data_slew"], f"{what}: data_slew"),
+                                       case_number(entry["clock_slew"], f"{what}: clock_slew")))
 
     if len(cases.all()) == before:
         raise ValuesError(f"{path}: no case")
@@ -2446,6 +2784,356 @@ class AsyncItem:
                             f"{Path(self.case.cell).stem}.")
 
 
+# ----------------------------------------------------------------------------
+# Latch points
+# ----------------------------------------------------------------------------
+# Each latch check with the figure of 'slipcq point' and its search, the
+# library and timing group that write it, and the offset step by which its
+# decks tell one value from another
+LATCH_CHECKS = {
+    "min_dq":        ("setup_ps",         "setup",         "notes",   "setup_falling",
+                      LATCH_BACK_PS),
+    "pushout_setup": ("pushout_setup_ps", "pushout_setup", "pushout", "setup_falling", BACK_PS),
+    "hold":          ("hold_ps",          "hold",          "notes",   "hold_falling",  BACK_PS),
+    "pushout_hold":  ("pushout_hold_ps",  "pushout_hold",  "pushout", "hold_falling",  BACK_PS),
+}
+
+# D-to-Q that 'slipcq point' reports for each check, and the deck that
+# gives the second simulation's at the same offset
+LATCH_IMPLIED = {
+    "min_dq":        ("tpcq",                     "min_dq_at"),
+    "pushout_setup": ("pushout_setup_clock_to_q", "pushout_setup_at"),
+    "hold":          ("hold_clock_to_q",          "hold_pulse"),
+    "pushout_hold":  ("pushout_hold_clock_to_q",  "pushout_hold_pulse"),
+}
+LATCH_POINT_NAMES = ("data_slew_ns", "clock_slew_ns", "edge", "tccq_ps", "tpcq_ps",
+                     "pushout_setup_clock_to_q_ps") + tuple(
+    f"{search}{suffix}" for _, search, _, _, _ in LATCH_CHECKS.values()
+    for suffix in ("_ps", "_ok", "_at_window_end"))
+
+
+class LatchValue:
+    """A latch figure of one edge, and what Slipcq reports against it"""
+
+    def __init__(self, value_ps, problems=()):
+        self.value_ps = value_ps
+        self.problems = list(problems)
+
+
+def latch_point_value(figures, check):
+    """The figure of a 'slipcq point' run for one check. A search that
+    Slipcq reports as failed or at a window end is kept as a problem, so
+    the figure is still simulated and the check fails."""
+    name, search, _, _, _ = LATCH_CHECKS[check]
+    if figures is None:
+        raise FigureError("no figures of 'slipcq point' for this edge")
+    value = figure(figures, name)
+    problems = []
+    for flag, bad in ((f"{search}_ok", 0.0), (f"{search}_at_window_end", 1.0)):
+        try:
+            if figure(figures, flag) == bad:
+                problems.append(f"slipcq reports {flag} = {bad:g}")
+        except FigureError as error:
+            problems.append(str(error))
+    return LatchValue(value, problems)
+
+
+def latch_implied(figures, implied):
+    """Slipcq's D-to-Q in ps of one implied figure, None where Slipcq reports
+    that the capture closing at its hold failed."""
+    if figures is None:
+        raise FigureError("no figures of 'slipcq point' for this edge")
+    name = f"{implied}_ps"
+    given = name in figures or name in figures.garbled
+    if implied == "hold_clock_to_q":
+        flag = "hold_clock_to_q_missing"
+        if flag in figures.garbled:
+            raise FigureError(figures.garbled[flag])
+        if figures.get(flag) == 1.0:
+            if given:
+                raise FigureError(f"slipcq gives both {name} and {flag} = 1")
+            return None
+
+    # Slipcq prints no D-to-Q at a pushout hold found without a capture there
+    if implied == "pushout_hold_clock_to_q" and not given:
+        if figure(figures, "pushout_hold_ok") != 1.0:
+            raise FigureError(f"{name} not printed, and pushout_hold_ok is not 1")
+        return None
+    return figure(figures, name)
+
+
+def latch_values(case, cell, figures, libraries):
+    """Each check's value by edge, or the error that stops it. figures maps
+    each edge to its 'slipcq point' figures (None where the run printed
+    none), for a case whose values come from Slipcq. Both edges' values
+    must be usable, so that the point can catch a swapped edge."""
+    found = {}
+    for check, (_, _, kind, timing_type, _) in LATCH_CHECKS.items():
+        found[check] = {}
+        for edge in EDGES:
+            try:
+                if case.values == "point":
+                    found[check][edge] = latch_point_value(figures.get(edge), check)
+                    continue
+                library = libraries[kind]
+                if isinstance(library, Exception):
+                    raise library
+                found[check][edge] = LatchValue(library.constraint_ps(
+                    cell.name, cell.data, timing_type, edge, case.data_slew, case.clock_slew,
+                    cell.clock))
+            except FigureError as error:
+                found[check][edge] = error
+
+    values = {}
+    for check, by_edge in found.items():
+        values[check] = {}
+        for edge, value in by_edge.items():
+            other = by_edge[opposite(edge)]
+            try:
+                if isinstance(value, Exception):
+                    raise value
+                if isinstance(other, Exception):
+                    raise FigureError(f"no {opposite(edge)} value to tell the edges apart "
+                                      f"({other})")
+                usable_point(value.value_ps, other.value_ps, LATCH_CHECKS[check][4])
+                values[check][edge] = value
+            except FigureError as error:
+                values[check][edge] = error
+    return values
+
+
+def latch_hold_search(runner, edge, data_slew, gate_slew, flat_ps, glitch, pushout):
+    """Bisected glitch and pushout holds of one edge, each as its last
+    bracket or the error that stopped it. glitch and pushout are the
+    written values in ps or the errors that stop their searches. The glitch
+    hold passes where Q stays in the band from both starting levels, so it
+    is the later of Slipcq's two glitch searches. Runs of the held bench
+    serve both searches."""
+    flat_ns = flat_ps * 1e-3
+    held = {}
+
+    def excursion_at(offset_ps):
+        key = round(offset_ps, 6)
+        if key not in held:
+            held[key] = latch_glitch_run(runner, f"{edge}_held_{offset_ps:+.4f}", edge, data_slew,
+                                         gate_slew, offset_ps * 1e-3, flat_ns)
+        return held[key]
+
+    def glitch_passes(offset_ps):
+        if excursion_at(offset_ps) >= GLITCH_SHARE * VDD:
+            return False
+        other = latch_pulse_run(runner, f"{edge}_other_{offset_ps:+.4f}", edge, data_slew,
+                                gate_slew, offset_ps * 1e-3, flat_ns)
+        return not other["settled"].disturbed(GLITCH_SHARE * VDD)
+
+    def pushout_passes(offset_ps):
+        return excursion_at(offset_ps) < PUSHOUT_SHARE * VDD
+
+    brackets = {}
+    for check, written, passes in (("hold", glitch, glitch_passes),
+                                   ("pushout_hold", pushout, pushout_passes)):
+        try:
+            if isinstance(written, Exception):
+                raise written
+            brackets[check] = bracketed_root(passes, written)
+        except CHECK_ERRORS as error:
+            brackets[check] = error
+    return brackets
+
+
+class LatchItem:
+    """A latch case: Slipcq's runs where the values come from them, then
+    for each data edge the flat D-to-Q deck, the capture decks at each setup
+    and a step before it, the hold bisections and, where Slipcq reports
+    the implied D-to-Q, a pulse deck at each hold."""
+
+    def __init__(self, case, runner, libraries):
+        self.case = case
+        self.runner = runner
+        self.cell = runner.cell
+        self.libraries = libraries
+        self.prefix = f"{Path(case.cell).stem}.{self.cell.data}."
+        self.tags = ({edge: f"slipcq_{case.tag}_{edge}" for edge in EDGES}
+                     if case.values == "point" else {})
+        self.slipcq = []
+        self.figures = {}
+        self.values = {check: {edge: FigureError("the latch decks did not start")
+                               for edge in EDGES} for check in LATCH_CHECKS}
+        self.flat = {}
+        self.runs = {}
+
+    def arguments(self, work, edge):
+        case = self.case
+        return ["point", "--cell", case.cell, "--pin", self.cell.data, "--edge", edge,
+                "--data-slew", repr(case.data_slew), "--clock-slew", repr(case.clock_slew),
+                "--run-root", str((work / self.tags[edge]).resolve())]
+
+    def start_flat(self, schedule):
+        case = self.case
+        self.flat = {edge: schedule.submit(flat_run, self.runner, f"{edge}_flat", edge,
+                                           case.data_slew, case.clock_slew)
+                     for edge in EDGES}
+
+    def needs(self, outputs):
+        return [outputs[tag] for tag in self.tags.values()] + list(self.flat.values())
+
+    def start_decks(self, schedule, outputs):
+        case = self.case
+        stem = Path(case.cell).stem
+        for edge, tag in self.tags.items():
+            self.figures[edge], result = point_figures(
+                slipcq_output(outputs[tag]), f"slipcq.{stem}.latch.{edge}", tag,
+                case.request(edge), LATCH_POINT_NAMES)
+            self.slipcq.append(result)
+        self.values = latch_values(case, self.cell, self.figures, self.libraries)
+
+        def written(check, edge):
+            value = self.values[check][edge]
+            return value if isinstance(value, Exception) else value.value_ps
+
+        for edge in EDGES:
+            flat = outcome_of(self.flat[edge])
+            if isinstance(flat, Exception):
+                continue
+            runs = {}
+            observe = AFTER_NS + 3 * flat * 1e-3
+
+            # Captures at each setup and one step earlier
+            for check in ("min_dq", "pushout_setup"):
+                setup = written(check, edge)
+                if isinstance(setup, Exception):
+                    continue
+                for key, offset in (("at", setup), ("back", setup - LATCH_CHECKS[check][4])):
+                    runs[f"{check}_{key}"] = schedule.submit(
+                        latch_capture_run, self.runner, f"{edge}_{check}_{key}", edge,
+                        case.data_slew, case.clock_slew, offset * 1e-3, observe)
+
+            runs["holds"] = schedule.submit(latch_hold_search, self.runner, edge,
+                                            case.data_slew, case.clock_slew, flat,
+                                            written("hold", edge), written("pushout_hold", edge))
+
+            # Pulses closing at each hold, once for holds that coincide
+            pulses = {}
+            for check in ("hold", "pushout_hold") if case.values == "point" else ():
+                hold = written(check, edge)
+                if isinstance(hold, Exception):
+                    continue
+                if hold not in pulses:
+                    pulses[hold] = schedule.submit(latch_pulse_run, self.runner,
+                                                   f"{edge}_{check}_pulse", edge, case.data_slew,
+                                                   case.clock_slew, hold * 1e-3, flat * 1e-3)
+                runs[f"{check}_pulse"] = pulses[hold]
+            self.runs[edge] = runs
+
+    def checks_of(self, say):
+        results = []
+
+        def record(result):
+            say(result.line())
+            results.append(result)
+
+        for result in self.slipcq:
+            record(result)
+        for edge in EDGES:
+            runs = {key: outcome_of(future) for key, future in self.runs.get(edge, {}).items()}
+
+            def flat():
+                if edge not in self.flat:
+                    raise SimError("the flat D-to-Q deck did not run")
+                outcome = outcome_of(self.flat[edge])
+                if isinstance(outcome, Exception):
+                    raise outcome
+                return outcome
+
+            def need(key):
+                flat()
+                if key not in runs:
+                    raise SimError(f"deck '{key}' did not run")
+                if isinstance(runs[key], Exception):
+                    raise runs[key]
+                return runs[key]
+
+            def min_dq(name, value):
+                return compare_latch_min_dq(name, flat(), need("min_dq_at"), need("min_dq_back"),
+                                            value.value_ps)
+
+            def pushout_setup(name, value):
+                implied = {}
+                if self.case.values == "point":
+                    try:
+                        implied["implied_ps"] = figure(self.figures.get(edge) or Figures(),
+                                                       "pushout_setup_clock_to_q_ps")
+                    except FigureError as error:
+                        implied["implied_missing"] = str(error)
+                return compare_latch_pushout(name, flat(), need("pushout_setup_at"),
+                                             need("pushout_setup_back"), value.value_ps,
+                                             **implied)
+
+            def hold(check):
+                def compare(name, value):
+                    bracket = need("holds")[check]
+                    if isinstance(bracket, Exception):
+                        raise bracket
+                    return compare_latch_hold(name, bracket, value.value_ps)
+                return compare
+
+            def implied(name, check):
+                figures = self.figures.get(edge)
+                value = self.values[check][edge]
+                if isinstance(value, Exception):
+                    raise value
+                run = need(LATCH_IMPLIED[check][1])
+                second = run["d_to_q_ps"] if isinstance(run, dict) else run
+                search = LATCH_CHECKS[check][1]
+                flagged = figures is not None and figures.get(f"{search}_at_window_end") == 1.0
+                return compare_latch_implied(name, second,
+                                             latch_implied(figures, LATCH_IMPLIED[check][0]),
+                                             f"{check} {value.value_ps:.3f} ps", flagged=flagged)
+
+            # Slipcq's flat D-to-Q is printed by 'slipcq point' only
+            if self.case.values == "point":
+                name = f"{self.prefix}flat.{edge}"
+                try:
+                    result = compare_time(name, flat(), figure(self.figures.get(edge) or Figures(),
+                                                               "tccq_ps"))
+                except CHECK_ERRORS as error:
+                    result = Result(name, False, f"error: {error}")
+                record(result)
+
+            for check, work in (("min_dq", min_dq), ("pushout_setup", pushout_setup),
+                                ("hold", hold("hold")), ("pushout_hold", hold("pushout_hold"))):
+                name = f"{self.prefix}{check}.{edge}"
+                try:
+                    value = self.values[check][edge]
+                    if isinstance(value, Exception):
+                        raise value
+                    result = work(name, value)
+                    if value.problems:
+                        result.passed = False
+                        result.detail += ", " + ", ".join(value.problems)
+                except CHECK_ERRORS as error:
+                    result = Result(name, False, f"error: {error}")
+                record(result)
+
+                # The libraries hold no implied D-to-Q
+                if self.case.values != "point":
+                    continue
+                name = f"{self.prefix}{LATCH_IMPLIED[check][0]}.{edge}"
+                try:
+                    result = implied(name, check)
+                except CHECK_ERRORS as error:
+                    result = Result(name, False, f"error: {error}")
+                record(result)
+        return results
+
+
+def latch_item(case, libraries, args):
+    cell = latch_cell(ROOT / case.cell, kit_netlist(args.pdk_root))
+    runner = Runner(Path(args.work) / cell.name / case.tag, args.pdk_root, args.ngspice, cell)
+    runner.prepare()
+    return LatchItem(case, runner, libraries)
+
+
 def point_arguments(work, tag, request, cell=None):
     arguments = ["point"]
     if cell is not None:
@@ -2539,8 +3227,8 @@ def main(argv=None):
     parser.add_argument("--point", help="DATA,CLOCK slews in ns, with --slipcq")
     parser.add_argument("--edges", default="rise,fall", help="data edges, with --slipcq")
     parser.add_argument("--cases", action="append", default=[],
-                        help="TOML file of points, delays, written constraints and clear and "
-                             "preset arcs of other cells, with --slipcq")
+                        help="TOML file of points, delays, written constraints, clear and "
+                             "preset arcs and latch points of other cells, with --slipcq")
     parser.add_argument("--liberty", help="written notes library, for written constraints")
     parser.add_argument("--pushout-liberty", help="written pushout library, for written "
                                                   "constraints")
@@ -2623,6 +3311,12 @@ def main(argv=None):
             written_items.append(written_item(case, libraries, args, pending))
         except (SimError, BenchError, OSError) as error:
             fail(f"setup.{case.tag}", f"error: {error}")
+    latch_items = []
+    for case in cases.latches if args.pdk_root else ():
+        try:
+            latch_items.append(latch_item(case, libraries, args))
+        except (SimError, BenchError, OSError) as error:
+            fail(f"setup.{case.tag}", f"error: {error}")
 
     # Values files, each edge once because decks are named by edge
     points = []
@@ -2693,6 +3387,9 @@ def main(argv=None):
                                        "--run-root", str((work / tag).resolve())])
                 for item in async_items:
                     start_slipcq(item.tag, item.arguments(work))
+                for item in latch_items:
+                    for edge, tag in item.tags.items():
+                        start_slipcq(tag, item.arguments(work, edge))
 
             # Decks that need no Slipcq figure
             if runner is not None and points:
@@ -2702,6 +3399,8 @@ def main(argv=None):
                     item.start_tccq(schedule)
             for item in written_items:
                 item.start_tccq(schedule)
+            for item in latch_items:
+                item.start_flat(schedule)
             for case in case_delays:
                 if case.cell not in runners or least is None:
                     continue
@@ -2724,6 +3423,9 @@ def main(argv=None):
                                lambda item=item: item.start_decks(schedule, slipcq))
             for item in written_items:
                 schedule.after(item.needs(), lambda item=item: item.start_decks(schedule))
+            for item in latch_items:
+                schedule.after(item.needs(slipcq),
+                               lambda item=item: item.start_decks(schedule, slipcq))
             for item in async_items:
                 if item.tag in slipcq:
                     schedule.after([slipcq[item.tag]],
@@ -2806,6 +3508,14 @@ def main(argv=None):
         case = item.case
         say(f"{item.arc.timing_type}: {Path(case.cell).stem} {case.related} to {case.output}, "
             f"slew {case.slew:g} ns, load {case.load:g} pF")
+        results += item.checks_of(say)
+
+    # Latch points
+    for item in latch_items:
+        case = item.case
+        say(f"latch: {Path(case.cell).stem} {item.cell.data} against {item.cell.clock} falling, "
+            f"data slew {case.data_slew:g} ns, clock slew {case.clock_slew:g} ns, values from "
+            f"the {case.values}")
         results += item.checks_of(say)
 
     listed = sum(1 for result in results if result.listed)

@@ -28,6 +28,8 @@ NETLIST = """\
 .ends
 .subckt sg13g2_sdfbbp_1 Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS
 .ends
+.subckt sg13g2_dlhq_1 Q D GATE VDD VSS
+.ends
 """
 
 # Delay template of the kit's Liberty header
@@ -1329,7 +1331,7 @@ class CasesTest(unittest.TestCase):
         self.assertEqual([case.cell for case in cases.points], ["cells/sg13g2_dfrbpq_1.toml"])
         self.assertEqual([(case.cell, case.output) for case in cases.delays],
                          [("cells/sg13g2_dfrbp_2.toml", "Q")])
-        self.assertEqual(cases.written + cases.asyncs, [])
+        self.assertEqual(cases.written + cases.asyncs + cases.latches, [])
 
     def test_cases_parse(self):
         cases = self.read(CASES)
@@ -1346,7 +1348,8 @@ class CasesTest(unittest.TestCase):
             "cell":       CASES.replace("sg13g2_dfrbp_2.toml", "sg13g2_dfrbp_4.toml"),
             "extra key":  CASES + 'corner = "typ"\n',
             "missing":    CASES.replace('output = "Q"\n', ""),
-            "table":      CASES + "[[latch]]\n",
+            "table":      CASES + "[[flop]]\n",
+            "latch keys": CASES + "[[latch]]\n",
             "twice":      CASES + CASES.split("[[delay]]")[1].join(["[[delay]]", ""]),
             "garbled":    CASES.replace("[[delay]]", "[[delay]"),
             "empty":      "",
@@ -2336,6 +2339,901 @@ class ScanTest(unittest.TestCase):
         self.assertIn("FAIL setup.sg13g2_sdfbbp_1_SCE_setup_rise error:", out)
         self.assertNotIn(SCAN_PREFIX + "SCE.min_dq", out)
         self.assertTrue(self.passed(out, SCAN_PREFIX + "SCD.hold.rise"))
+
+
+# ----------------------------------------------------------------------------
+# Latch
+# ----------------------------------------------------------------------------
+LATCH_PATH = ROOT / "cells" / "sg13g2_dlhq_1.toml"
+LATCH = ss.latch_cell(LATCH_PATH, NETLIST)
+LATCH_CASES = ROOT / "tests" / "cases" / "second_sim" / "latch.toml"
+LATCH_CASE_TEXT = """\
+[[latch]]
+cell       = "cells/sg13g2_dlhq_1.toml"
+values     = "library"
+data_slew  = 0.0186   # ns
+clock_slew = 0.0186   # ns
+"""
+LATCH_PREFIX = "sg13g2_dlhq_1.D."
+FAST_RAMP = 0.0186 / 0.6
+
+# Figures of the stand-in latch of FakeLatch below, by data edge
+LATCH_FIGURES = {
+    "rise": {"flat": 229.924, "setup": 128.989, "pushout_setup": 96.698, "hold": -88.300,
+             "pushout": -88.700},
+    "fall": {"flat": 198.936, "setup": 111.523, "pushout_setup": 41.784, "hold": -33.074,
+             "pushout": -33.074},
+}
+
+
+def latch_output(edge, flat, setup, pushout_setup, hold, pushout):
+    """'slipcq point' output of the latch at D and GATE 0.0186 ns. A pulse
+    closing at a hold passes the other edge's flat D-to-Q, and none at a
+    hold more than 0.2 ps before the glitch hold, as in FakeLatch."""
+    other = LATCH_FIGURES[ss.opposite(edge)]["flat"]
+    pushout_implied = (f"pushout_hold_clock_to_q_ps = {other:.3f}\n"
+                       if pushout >= hold - 0.2 - 1e-9 else "")
+    return f"""\
+data_slew_ns = 0.0186
+clock_slew_ns = 0.0186
+edge = {edge}
+tccq_ps = {flat:.3f}
+boundary_ps = 89.071
+boundary_ok = 1
+boundary_at_window_end = 0
+boundary_runs = 13
+setup_ps = {setup:.3f}
+setup_ok = 1
+setup_at_window_end = 0
+setup_runs = 26
+tpcq_ps = {flat + 0.5:.3f}
+hold_ps = {hold:.3f}
+hold_ok = 1
+hold_at_window_end = 0
+hold_runs = 26
+hold_clock_to_q_ps = {other:.3f}
+pushout_setup_ps = {pushout_setup:.3f}
+pushout_setup_ok = 1
+pushout_setup_at_window_end = 0
+pushout_setup_runs = 13
+pushout_setup_clock_to_q_ps = {flat + 2.6:.3f}
+pushout_hold_ps = {pushout:.3f}
+pushout_hold_ok = 1
+pushout_hold_at_window_end = 0
+pushout_hold_runs = 13
+{pushout_implied}runs = 95
+"""
+
+
+LATCH_POINTS = {edge: latch_output(edge, **figures) for edge, figures in LATCH_FIGURES.items()}
+LATCH_INDEX = "0.0186, 2.5074"
+
+
+def latch_library_text(kind, tables):
+    """A library of sg13g2_dlhq_1 with 2 by 2 constraint tables. tables
+    maps timing type and edge to the value in ps at the first index of both
+    axes, and every other point adds 10 ps per row and 1 ps per column."""
+    lines = [f"library (slipcq_sg13g2_typ_1p20V_25C_{kind}) {{", '  time_unit : "1ns";',
+             "  lu_table_template (c2) {", "    variable_1 : constrained_pin_transition;",
+             "    variable_2 : related_pin_transition;", f'    index_1 ("{LATCH_INDEX}");',
+             f'    index_2 ("{LATCH_INDEX}");', "  }", "  cell (sg13g2_dlhq_1) {",
+             "    pin (D) {", "      direction : input;"]
+    for timing_type, edges in tables.items():
+        lines += ["      timing () {", '        related_pin : "GATE";',
+                  f"        timing_type : {timing_type};"]
+        for edge, value in edges.items():
+            rows = ", \\\n".join('            "' + ", ".join(
+                f"{(value + 10 * row + column) / 1e3:.7g}" for column in range(2)) + '"'
+                for row in range(2))
+            lines += [f"        {edge}_constraint (c2) {{", f'          index_1 ("{LATCH_INDEX}");',
+                      f'          index_2 ("{LATCH_INDEX}");', "          values ( \\",
+                      rows + " \\", "          );", "        }"]
+        lines.append("      }")
+    lines += ["    }", "  }", "}"]
+    return "\n".join(lines) + "\n"
+
+
+def latch_tables(figures=LATCH_FIGURES):
+    notes = {"setup_falling": {edge: values["setup"] for edge, values in figures.items()},
+             "hold_falling": {edge: values["hold"] for edge, values in figures.items()}}
+    pushout = {"setup_falling": {edge: values["pushout_setup"]
+                                 for edge, values in figures.items()},
+               "hold_falling": {edge: values["pushout"] for edge, values in figures.items()}}
+    return notes, pushout
+
+
+class FakeLatch:
+    """Stand-in latch in place of the ngspice decks, times in ps. D-to-Q is
+    the flat value from the setup of LATCH_FIGURES on, 2 ps more down to
+    the pushout setup, 1.2 times the flat value 4 ps below that, and there
+    is no capture further down. Q held moves by 'quiet' from the glitch hold
+    on, by 'near' from the pushout hold on and fully below that, and Q from
+    the other level settles from 'other' (by edge) on, where the pulse
+    passes the other edge's flat D-to-Q."""
+
+    def __init__(self, figures=LATCH_FIGURES, quiet=0.001, near=0.08, other=None):
+        self.figures = figures
+        self.quiet = quiet
+        self.near = near
+        self.other = other or {edge: values["hold"] - 0.2 for edge, values in figures.items()}
+        self.runs = []
+
+    def capture(self, runner, tag, edge, data_slew, gate_slew, setup_ns, observe_ns):
+        self.runs.append(tag)
+        figures = self.figures[edge]
+        setup = setup_ns * 1e3 + 1e-9
+        if setup >= figures["setup"]:
+            return figures["flat"]
+        if setup >= figures["pushout_setup"]:
+            return figures["flat"] + 2.0
+        if setup >= figures["pushout_setup"] - 4.0:
+            return 1.2 * figures["flat"]
+        return None
+
+    def glitch(self, runner, tag, edge, data_slew, gate_slew, hold_ns, flat_ns):
+        self.runs.append(tag)
+        hold = hold_ns * 1e3
+        if hold >= self.figures[edge]["hold"] - 1e-9:
+            return self.quiet
+        return self.near if hold >= self.figures[edge]["pushout"] - 1e-9 else 1.2
+
+    def pulse(self, runner, tag, edge, data_slew, gate_slew, hold_ns, flat_ns):
+        self.runs.append(tag)
+        if hold_ns * 1e3 >= self.other[edge] - 1e-9:
+            return {"settled": ss.Settled(150.0, 0.001),
+                    "d_to_q_ps": LATCH_FIGURES[ss.opposite(edge)]["flat"]}
+        return {"settled": ss.Settled(None, None), "d_to_q_ps": None}
+
+    def patches(self):
+        return (("latch_capture_run", self.capture), ("latch_glitch_run", self.glitch),
+                ("latch_pulse_run", self.pulse))
+
+
+class LatchCellTest(unittest.TestCase):
+    def test_latch_nodes(self):
+        self.assertEqual(LATCH.dut(), "xdut q d clk vdd vss sg13g2_dlhq_1")
+        self.assertEqual((LATCH.clock, LATCH.data, LATCH.follower), ("GATE", "D", "Q"))
+        self.assertEqual(LATCH.loads(ss.LOAD_FF), "cq q 0 23.4f")
+        self.assertEqual(LATCH.side_sources(), "")
+
+    def test_other_cells_and_senses_fail(self):
+        text = LATCH_PATH.read_text()
+        bad = {
+            "flip-flop": (ROOT / "cells" / "sg13g2_dfrbp_1.toml").read_text(),
+            "open low":  text.replace('clock_edge  = "fall"', 'clock_edge  = "rise"'),
+            "enable":    text.replace('enable        = "GATE"', 'enable        = "D"'),
+            "data_in":   text.replace('data_in       = "D"', 'data_in       = "GATE"'),
+            "inverted":  text.replace('follows        = "D"', 'follows        = "!D"'),
+            "garbled":   text.replace("[latch]", "[latch"),
+        }
+        for name, changed in bad.items():
+            with self.subTest(name=name), tempfile.TemporaryDirectory() as folder:
+                self.assertNotEqual(changed, text)
+                path = Path(folder) / "latch.toml"
+                path.write_text(changed)
+                with self.assertRaises(ss.BenchError):
+                    ss.latch_cell(path, NETLIST)
+        with self.assertRaises(ss.BenchError):
+            ss.load_cell(LATCH_PATH, NETLIST)
+        with self.assertRaises(ss.BenchError):
+            ss.latch_cell(LATCH_PATH, NETLIST.replace("sg13g2_dlhq_1", "other"))
+
+
+class LatchBenchTest(unittest.TestCase):
+    def check_gate(self, bench, gate_slew):
+        gate_ramp = gate_slew / 0.6
+        times = [t for t, _ in bench.gate]
+        self.assertEqual([v for _, v in bench.gate], [0.0, 0.0, 1.2, 1.2, 0.0])
+        self.assertAlmostEqual(times[1], ss.PREP_START)
+        self.assertAlmostEqual(times[2] - times[1], FAST_RAMP)
+        self.assertAlmostEqual(times[3], bench.test_start)
+        self.assertAlmostEqual(times[4] - times[3], gate_ramp)
+        self.assertAlmostEqual(bench.test_edge, bench.test_start + gate_ramp / 2)
+
+    def test_open_a_settle_time_before_the_closing_ramp(self):
+        bench = ss.LatchBench(2.5074, 0.0, [(-0.129, FAST_RAMP, 1.2)], 1.19)
+        self.check_gate(bench, 2.5074)
+        self.assertAlmostEqual(bench.test_start - bench.gate[2][0], 1.0)
+        self.assertAlmostEqual(bench.data_edges[0], bench.test_edge - 0.129)
+        self.assertAlmostEqual(bench.watch, bench.test_start)
+        self.assertAlmostEqual(bench.end, bench.test_edge + 1.19)
+        self.assertGreater(bench.stop, bench.end)
+
+    def test_open_a_settle_time_before_the_first_data_ramp(self):
+        setup = 1.0 + FAST_RAMP
+        bench = ss.LatchBench(0.0186, 0.0, [(-setup, FAST_RAMP, 1.2)], 1.19)
+        self.check_gate(bench, 0.0186)
+        self.assertAlmostEqual(bench.data[1][0] - bench.gate[2][0], 1.0)
+        self.assertAlmostEqual(bench.watch, bench.data[1][0])
+        self.assertEqual([v for _, v in bench.data], [0.0, 0.0, 1.2])
+
+    def test_late_edge_after_the_closing_edge(self):
+        bench = ss.LatchBench(0.0186, 1.2, [(0.05, FAST_RAMP, 0.0)], 1.19)
+        self.assertAlmostEqual(bench.test_start - bench.gate[2][0], 1.0)
+        self.assertAlmostEqual(bench.watch, bench.test_start)
+        self.assertAlmostEqual(bench.end, bench.test_edge + 0.05 + 1.19)
+
+    def test_pulse_keyed_on_the_late_edge(self):
+        for hold, first in ((-0.088, -0.088 - 1.0 - FAST_RAMP), (0.05, -1.0 - FAST_RAMP)):
+            with self.subTest(hold=hold):
+                _, bench = ss.latch_pulse_deck("pdk", LATCH, "rise", 0.0186, 0.0186, hold, 0.23,
+                                               "p.wave")
+                self.assertEqual([v for _, v in bench.data], [1.2, 1.2, 0.0, 0.0, 1.2])
+                self.assertAlmostEqual(bench.data_edges[0], bench.test_edge + first)
+                self.assertAlmostEqual(bench.data_edges[1], bench.test_edge + hold)
+                self.assertAlmostEqual(bench.data[1][0] - bench.gate[2][0], 1.0)
+                self.assertAlmostEqual(bench.end, bench.test_edge + max(0.0, hold) + 0.5 + 0.69)
+
+    def test_bad_timelines_fail(self):
+        with self.assertRaises(ss.BenchError):
+            ss.LatchBench(0.0186, 0.0, [(0.0, 0.1, 1.2), (0.05, 0.1, 0.0)], 1.0)
+        with self.assertRaises(ss.BenchError):
+            ss.LatchBench(0.0186, 0.0, [(0.5, FAST_RAMP, 1.2)], 0.01)
+
+    def test_decks_measure_the_closing_edge_and_q(self):
+        capture, bench = ss.latch_capture_deck("pdk", LATCH, "fall", 0.0186, 0.0186, 0.111, 1.1)
+        for text in ("vclk clk 0 pwl(", "v(clk)=0.6 fall=1", "v(d)=0.6 fall=1",
+                     f"v(q)=0.6 fall=1 td={bench.watch:.6f}n",
+                     f"find v(q) at={bench.watch:.6f}n", f"find v(q) at={bench.end:.6f}n",
+                     "cq q 0 23.4f", "xdut q d clk vdd vss sg13g2_dlhq_1"):
+            self.assertIn(text, capture)
+        glitch, bench = ss.latch_glitch_deck("pdk", LATCH, "rise", 0.0186, 0.0186, -0.088, 0.23)
+        self.assertIn(f"max v(q) from={bench.watch:.6f}n to={bench.end:.6f}n", glitch)
+        self.assertIn("v(d)=0.6 rise=1", glitch)
+        pulse, bench = ss.latch_pulse_deck("pdk", LATCH, "rise", 0.0186, 0.0186, -0.088, 0.23,
+                                           "p.wave")
+        self.assertIn("t_late  when v(d)=0.6 rise=1", pulse)
+        self.assertIn("t_first when v(d)=0.6 fall=1", pulse)
+        self.assertIn(f"t_q     when v(q)=0.6 fall=1 td={bench.watch:.6f}n", pulse)
+        self.assertIn("wrdata p.wave v(q)", pulse)
+
+
+class LatchOutcomeTest(unittest.TestCase):
+    def capture(self, edge="rise", **changes):
+        _, bench = ss.latch_capture_deck("pdk", LATCH, edge, 0.0186, 0.0186, 0.129, 1.19)
+        found = {"t_gate": bench.test_edge * 1e-9, "t_data": bench.data_edges[0] * 1e-9,
+                 "q_start": ss.old_level(edge), "t_q": (bench.data_edges[0] + 0.229) * 1e-9,
+                 "q_end": ss.new_level(edge)}
+        found.update(changes)
+        return ss.latch_capture_outcome("c", edge, bench, found)
+
+    def test_capture(self):
+        for edge in ss.EDGES:
+            with self.subTest(edge=edge):
+                self.assertAlmostEqual(self.capture(edge), 229.0, places=6)
+        self.assertIsNone(self.capture(t_q=None))
+        self.assertIsNone(self.capture(q_end=1.2 - 0.061))
+        self.assertAlmostEqual(self.capture(q_end=1.2 - 0.059), 229.0, places=6)
+        self.assertAlmostEqual(self.capture(q_start=0.0011), 229.0, places=6)
+
+    def test_capture_off_its_plan_or_unsettled_fails(self):
+        _, bench = ss.latch_capture_deck("pdk", LATCH, "rise", 0.0186, 0.0186, 0.129, 1.19)
+        for changes, error in (({"t_gate": (bench.test_edge + 1e-4) * 1e-9}, ss.BenchError),
+                               ({"t_data": (bench.data_edges[0] - 1e-4) * 1e-9}, ss.BenchError),
+                               ({"q_start": 0.0013}, ss.SimError)):
+            with self.subTest(changes=changes), self.assertRaises(error):
+                self.capture(**changes)
+
+    def test_glitch_is_the_larger_excursion_from_the_stored_rail(self):
+        _, bench = ss.latch_glitch_deck("pdk", LATCH, "fall", 0.0186, 0.0186, -0.03, 0.2)
+        found = {"t_gate": bench.test_edge * 1e-9, "t_data": bench.data_edges[0] * 1e-9,
+                 "q_start": 1.2, "q_max": 1.25, "q_min": 1.13}
+        self.assertAlmostEqual(ss.latch_glitch_outcome("g", "fall", bench, found), 0.07)
+        found.update(q_max=1.27, q_min=1.15)
+        self.assertAlmostEqual(ss.latch_glitch_outcome("g", "fall", bench, found), 0.07)
+        with self.assertRaises(ss.SimError):
+            ss.latch_glitch_outcome("g", "fall", bench, dict(found, q_start=0.0))
+
+    def pulse(self, samples=None, **changes):
+        """Outcome of a rise pulse whose first D edge reaches Q 198.9 ps later"""
+        _, bench = ss.latch_pulse_deck("pdk", LATCH, "rise", 0.0186, 0.0186, -0.088, 0.23,
+                                       "p.wave")
+        crossing = bench.data_edges[0] + 0.1989
+        found = {"t_gate": bench.test_edge * 1e-9, "t_first": bench.data_edges[0] * 1e-9,
+                 "t_late": bench.data_edges[1] * 1e-9, "q_start": 1.2, "t_q": crossing * 1e-9}
+        found.update(changes)
+        if samples is None:
+            samples = [(0.0, 1.2), (crossing - 0.01, 1.2), (crossing + 0.05, 0.001),
+                       (bench.stop, 0.001)]
+        return ss.latch_pulse_outcome("p", "rise", bench, found, samples, 0.23), bench
+
+    def test_pulse_settles_from_the_other_level(self):
+        outcome, bench = self.pulse()
+        self.assertFalse(outcome["settled"].disturbed(0.06))
+        self.assertAlmostEqual(outcome["d_to_q_ps"], 198.9, places=6)
+        late = [(0.0, 1.2), (bench.end - 0.2, 1.2), (bench.end - 0.19, 0.0), (bench.stop, 0.0)]
+        self.assertTrue(self.pulse(late)[0]["settled"].disturbed(0.06))
+        with self.assertRaises(ss.SimError):
+            self.pulse(q_start=0.0)
+
+    def test_pulse_d_to_q_only_where_q_keeps_the_first_level(self):
+        self.assertIsNone(self.pulse(t_q=None)[0]["d_to_q_ps"])
+        _, bench = self.pulse()
+        crossing = bench.data_edges[0] + 0.1989
+        for end, captured in ((0.059, True), (0.061, False)):
+            with self.subTest(end=end):
+                samples = [(0.0, 1.2), (crossing - 0.01, 1.2), (crossing + 0.05, 0.0),
+                           (bench.end - 0.1, 0.0), (bench.end, end), (bench.stop, end)]
+                outcome, _ = self.pulse(samples)
+                self.assertEqual(outcome["d_to_q_ps"] is not None, captured)
+
+    def test_pulse_off_its_plan_fails(self):
+        _, bench = self.pulse()
+        with self.assertRaises(ss.BenchError):
+            self.pulse(t_first=(bench.data_edges[0] + 1e-4) * 1e-9)
+
+    def test_flat_run_places_d_in_the_open_phase(self):
+        calls = []
+
+        def capture(runner, tag, edge, data_slew, gate_slew, setup_ns, observe_ns):
+            calls.append((setup_ns, observe_ns))
+            return 229.9 if len(calls) == 1 else None
+
+        with mock.patch.object(ss, "latch_capture_run", capture):
+            self.assertEqual(ss.flat_run(None, "f", "rise", 0.0186, 2.5074), 229.9)
+            with self.assertRaisesRegex(ss.SimError, "no capture"):
+                ss.flat_run(None, "f", "rise", 0.0186, 2.5074)
+        self.assertAlmostEqual(calls[0][0], 1.0 + FAST_RAMP)
+        self.assertAlmostEqual(calls[0][1], 0.5 + 3.0 + 2.5074 / 1.2)
+
+
+class LatchCompareTest(unittest.TestCase):
+    FLAT = 229.5
+
+    def min_dq(self, at, back):
+        return ss.compare_latch_min_dq("m", self.FLAT, at, back, 128.989)
+
+    def test_min_dq_just_past_the_tolerance(self):
+        flat = self.FLAT
+        for at, back, verdict in ((flat + 1.0, flat + 1.001, True),
+                                  (flat - 1.9, flat + 1.001, True),
+                                  (flat + 1.001, flat + 2.0, False),
+                                  (flat, flat + 0.999, False), (flat, flat - 2.0, False),
+                                  (flat, None, True), (None, None, False)):
+            with self.subTest(at=at, back=back):
+                self.assertEqual(self.min_dq(at, back).passed, verdict)
+        line = self.min_dq(flat - 1.0, None).line()
+        self.assertIn("D-to-Q 228.500 ps (-1.000) at setup 128.989 ps (must be at most 1 ps "
+                      "above)", line)
+        self.assertIn("no capture at 123.989 ps (must not)", line)
+
+    def test_hold_just_past_the_limit_in_both_directions(self):
+        for second, verdict in ((-85.5, True), (-85.499, False), (-91.5, True), (-91.501, False)):
+            with self.subTest(second=second):
+                result = ss.compare_latch_hold("h", (second - 0.08, second), -88.5)
+                self.assertEqual(result.passed, verdict)
+        self.assertIn("last bracket -88.580 to -88.500 ps",
+                      ss.compare_latch_hold("h", (-88.58, -88.5), -88.5).line())
+
+    def pushout(self, at, back, **implied):
+        return ss.compare_latch_pushout("p", 230.0, at, back, 96.698, **implied)
+
+    def test_pushout_just_past_the_factor_and_slack(self):
+        limit = 253.0
+        for at, back, verdict in ((limit + 1.1, limit + 0.001, True), (250.0, None, True),
+                                  (limit + 1.101, limit + 5.0, False), (None, None, False),
+                                  (250.0, limit, False), (250.0, 240.0, False)):
+            with self.subTest(at=at, back=back):
+                self.assertEqual(self.pushout(at, back).passed, verdict)
+        line = self.pushout(250.0, None).line()
+        self.assertIn("D-to-Q 250.000 ps at setup 96.698 ps (at most 253.000 + 1.1 ps, 1.10 x "
+                      "second flat D-to-Q 230.000 ps)", line)
+        self.assertIn("no capture at 93.698 ps (must miss or exceed 253.000 ps)", line)
+
+    def test_pushout_with_slipcq_d_to_q(self):
+        for implied, verdict in ((254.1, True), (254.101, False)):
+            with self.subTest(implied=implied):
+                self.assertEqual(self.pushout(250.0, None, implied_ps=implied).passed, verdict)
+        result = self.pushout(250.0, None, implied_missing="pushout_setup_clock_to_q_ps not "
+                                                            "printed")
+        self.assertFalse(result.passed)
+        self.assertIn("slipcq D-to-Q pushout_setup_clock_to_q_ps not printed", result.line())
+
+    def test_implied_just_past_the_limit_in_both_orders(self):
+        for second, slipcq, verdict in ((200.0, 201.0, True), (201.0, 200.0, True),
+                                        (200.0, 201.001, False), (201.001, 200.0, False),
+                                        (None, None, True), (None, 200.0, False),
+                                        (200.0, None, False)):
+            with self.subTest(second=second, slipcq=slipcq):
+                result = ss.compare_latch_implied("i", second, slipcq, "hold -88.300 ps")
+                self.assertEqual(result.passed, verdict)
+        self.assertIn("second no capture, slipcq none, at hold -88.300 ps",
+                      ss.compare_latch_implied("i", None, None, "hold -88.300 ps").line())
+        self.assertIn("second 200.000 ps, slipcq none",
+                      ss.compare_latch_implied("i", 200.0, None, "hold -88.300 ps").line())
+        self.assertIn("(at window end)", ss.compare_latch_implied("i", 200.0, 200.5, "hold",
+                                                                  flagged=True).line())
+
+    def test_root_is_bisected_after_both_ends(self):
+        calls = []
+
+        def passes(offset):
+            calls.append(offset)
+            return offset >= -91.234
+
+        low, high = ss.bracketed_root(passes, -88.3)
+        self.assertAlmostEqual(calls[0], -108.3)
+        self.assertAlmostEqual(calls[1], -68.3)
+        self.assertLessEqual(high - low, ss.RESOLUTION_PS)
+        self.assertTrue(low < -91.234 <= high)
+
+    def test_bracket_ends_that_agree_or_reverse_fail(self):
+        for passes, words in ((lambda offset: True, "passes at -108.300 ps and passes at -68.300"),
+                              (lambda offset: False, "fails at -108.300 ps and fails at -68.300"),
+                              (lambda offset: offset < -88.3, "passes at -108.300 ps and fails")):
+            with self.subTest(words=words), self.assertRaisesRegex(ss.RootError, words):
+                ss.bracketed_root(passes, -88.3)
+
+    def test_root_just_inside_and_outside_the_bracket(self):
+        for root, found in ((-108.29, True), (-108.3, False), (-68.31, True), (-68.29, False)):
+            with self.subTest(root=root):
+                passes = lambda offset: offset >= root - 1e-9
+                if found:
+                    low, high = ss.bracketed_root(passes, -88.3)
+                    self.assertTrue(low < root <= high + 1e-9)
+                else:
+                    with self.assertRaises(ss.RootError):
+                        ss.bracketed_root(passes, -88.3)
+
+
+class LatchHoldSearchTest(unittest.TestCase):
+    def search(self, latch, edge="rise", glitch=None, pushout=None):
+        figures = latch.figures[edge]
+        with contextlib.ExitStack() as stack:
+            for name, fake in latch.patches():
+                stack.enter_context(mock.patch.object(ss, name, fake))
+            return ss.latch_hold_search(None, edge, 0.0186, 0.0186, figures["flat"],
+                                        figures["hold"] if glitch is None else glitch,
+                                        figures["pushout"] if pushout is None else pushout)
+
+    def test_glitch_band_just_past_five_percent(self):
+        limit = ss.GLITCH_SHARE * ss.VDD
+        low, high = self.search(FakeLatch(quiet=limit - 1e-4))["hold"]
+        self.assertAlmostEqual(high, -88.3)
+        result = self.search(FakeLatch(quiet=limit))["hold"]
+        self.assertIsInstance(result, ss.RootError)
+        self.assertIn("fails at -108.300 ps and fails at -68.300 ps", str(result))
+
+    def test_pushout_band_just_past_ten_percent(self):
+        limit = ss.PUSHOUT_SHARE * ss.VDD
+        low, high = self.search(FakeLatch(near=limit - 1e-4))["pushout_hold"]
+        self.assertTrue(low < -88.7 <= high + 1e-9 and high - low <= ss.RESOLUTION_PS)
+        low, high = self.search(FakeLatch(near=limit))["pushout_hold"]
+        self.assertTrue(low < -88.3 <= high + 1e-9)
+
+    def test_glitch_hold_is_the_later_level_in_both_orders(self):
+        for other, later in ((-89.5, -88.3), (-87.1, -87.1)):
+            with self.subTest(other=other):
+                low, high = self.search(FakeLatch(other={"rise": other}))["hold"]
+                self.assertTrue(low < later <= high + 1e-9, (low, high))
+                self.assertLessEqual(high - low, ss.RESOLUTION_PS)
+
+    def test_runs_of_q_held_serve_both_searches(self):
+        latch = FakeLatch(figures={"rise": dict(LATCH_FIGURES["rise"], pushout=-88.3)})
+        self.search(latch)
+        # Both ends and 9 halvings of 40 ps down to 0.1 ps, once for both searches
+        held = [tag for tag in latch.runs if "_held_" in tag]
+        self.assertEqual(len(held), 11)
+        self.assertEqual(len(set(held)), 11)
+
+    def test_missing_written_value_stops_only_its_search(self):
+        result = self.search(FakeLatch(), glitch=ss.FigureError("hold_ps not printed"))
+        self.assertIsInstance(result["hold"], ss.FigureError)
+        self.assertIsInstance(result["pushout_hold"], tuple)
+
+
+class LatchValuesTest(unittest.TestCase):
+    CASE = ss.LatchCase("cells/sg13g2_dlhq_1.toml", "point", 0.0186, 0.0186)
+
+    def values(self, points=LATCH_POINTS):
+        figures = {edge: ss.parse_output(text, "p.txt")[0] for edge, text in points.items()}
+        return ss.latch_values(self.CASE, LATCH, figures, {})
+
+    def test_point_values(self):
+        values = self.values()
+        self.assertEqual(values["min_dq"]["rise"].value_ps, 128.989)
+        self.assertEqual(values["pushout_hold"]["fall"].value_ps, -33.074)
+        self.assertEqual(values["hold"]["rise"].problems, [])
+
+    def test_flagged_or_failed_search_is_a_problem(self):
+        for name, raw, problem in (("setup_at_window_end", "1", "setup_at_window_end = 1"),
+                                   ("setup_ok", "0", "setup_ok = 0"),
+                                   ("setup_ok", "yes", "'setup_ok' has no number")):
+            with self.subTest(name=name, raw=raw):
+                points = dict(LATCH_POINTS, rise=output_with(name, raw, LATCH_POINTS["rise"]))
+                value = self.values(points)["min_dq"]["rise"]
+                self.assertEqual(value.value_ps, 128.989)
+                self.assertTrue(any(problem in text for text in value.problems), value.problems)
+        points = dict(LATCH_POINTS, rise=output_without("hold_at_window_end", LATCH_POINTS["rise"]))
+        self.assertIn("hold_at_window_end not printed",
+                      self.values(points)["hold"]["rise"].problems)
+
+    def test_missing_value_fails_both_edges(self):
+        points = dict(LATCH_POINTS, fall=output_without("hold_ps", LATCH_POINTS["fall"]))
+        values = self.values(points)
+        self.assertIn("hold_ps not printed", str(values["hold"]["fall"]))
+        self.assertIn("no fall value", str(values["hold"]["rise"]))
+        self.assertEqual(values["min_dq"]["fall"].value_ps, 111.523)
+        figures = {"rise": ss.parse_output(LATCH_POINTS["rise"], "p.txt")[0], "fall": None}
+        values = ss.latch_values(self.CASE, LATCH, figures, {})
+        self.assertIsInstance(values["min_dq"]["fall"], ss.FigureError)
+        self.assertIsInstance(values["min_dq"]["rise"], ss.FigureError)
+
+    def implied(self, text, name):
+        return ss.latch_implied(ss.parse_output(text, "p.txt")[0], name)
+
+    def test_implied_figures(self):
+        rise = LATCH_POINTS["rise"]
+        self.assertEqual(self.implied(rise, "tpcq"), 230.424)
+        self.assertEqual(self.implied(rise, "pushout_setup_clock_to_q"), 232.524)
+        self.assertEqual(self.implied(rise, "hold_clock_to_q"), 198.936)
+        self.assertIsNone(self.implied(rise, "pushout_hold_clock_to_q"))
+        self.assertEqual(self.implied(LATCH_POINTS["fall"], "pushout_hold_clock_to_q"), 229.924)
+        none = output_with("hold_clock_to_q_ps", "x", rise).replace(
+            "hold_clock_to_q_ps = x", "hold_clock_to_q_missing = 1")
+        self.assertIsNone(self.implied(none, "hold_clock_to_q"))
+
+    def test_missing_garbled_or_contradicting_implied_figures_fail(self):
+        rise = LATCH_POINTS["rise"]
+        both = rise + "hold_clock_to_q_missing = 1\n"
+        bad = (
+            (output_without("tpcq_ps", rise), "tpcq", "tpcq_ps not printed"),
+            (output_with("pushout_setup_clock_to_q_ps", "25x", rise), "pushout_setup_clock_to_q",
+             "has no number"),
+            (output_without("hold_clock_to_q_ps", rise), "hold_clock_to_q",
+             "hold_clock_to_q_ps not printed"),
+            (both, "hold_clock_to_q", "gives both"),
+            (both.replace("missing = 1", "missing = 2"), "hold_clock_to_q", "is not 0 or 1"),
+            (output_with("pushout_hold_ok", "0", rise), "pushout_hold_clock_to_q",
+             "pushout_hold_ok is not 1"),
+            (output_with("pushout_hold_ok", "1x", rise), "pushout_hold_clock_to_q",
+             "has no number"),
+            (output_with("pushout_hold_clock_to_q_ps", "1x", LATCH_POINTS["fall"]),
+             "pushout_hold_clock_to_q", "has no number"),
+        )
+        for text, name, message in bad:
+            with self.subTest(name=name, message=message):
+                with self.assertRaisesRegex(ss.FigureError, message):
+                    self.implied(text, name)
+        with self.assertRaisesRegex(ss.FigureError, "no figures"):
+            ss.latch_implied(None, "tpcq")
+
+    def test_edges_too_close_to_tell_apart_fail(self):
+        for setup, verdict in ((123.989, False), (123.988, True), (133.989, False),
+                               (133.99, True)):
+            with self.subTest(setup=setup):
+                points = dict(LATCH_POINTS, fall=output_with("setup_ps", f"{setup:.3f}",
+                                                             LATCH_POINTS["fall"]))
+                value = self.values(points)["min_dq"]["rise"]
+                self.assertEqual(isinstance(value, ss.LatchValue), verdict)
+
+    def library_values(self, notes, pushout):
+        case = ss.LatchCase("cells/sg13g2_dlhq_1.toml", "library", 0.0186, 0.0186)
+        with tempfile.TemporaryDirectory() as folder:
+            libraries = {}
+            for kind, tables in (("notes", notes), ("pushout", pushout)):
+                path = Path(folder) / f"{kind}.lib"
+                path.write_text(latch_library_text(kind, tables))
+                libraries[kind] = ss.Library(path, kind)
+            return ss.latch_values(case, LATCH, {}, libraries)
+
+    def test_library_values(self):
+        values = self.library_values(*latch_tables())
+        self.assertAlmostEqual(values["min_dq"]["fall"].value_ps, 111.523, places=6)
+        self.assertAlmostEqual(values["hold"]["rise"].value_ps, -88.3, places=6)
+        self.assertAlmostEqual(values["pushout_hold"]["rise"].value_ps, -88.7, places=6)
+
+    def test_left_out_table_fails_and_is_not_listed(self):
+        notes, pushout = latch_tables()
+        notes["hold_falling"] = {"rise": -88.3}
+        values = self.library_values(notes, pushout)
+        self.assertIsInstance(values["hold"]["fall"], ss.TableLeftOut)
+        self.assertNotIsInstance(values["hold"]["fall"], ss.Listed)
+        self.assertIn("no fall value", str(values["hold"]["rise"]))
+        self.assertIsInstance(values["min_dq"]["rise"], ss.LatchValue)
+
+
+def latch_stand_in(points):
+    """Slipcq's outputs in place of its runs: the latch's from points by
+    edge, the flip-flop's and its capacitances as for the first cell."""
+    def run(binary, arguments, work, tag, pdk_root):
+        if arguments[0] == "capacitance":
+            return CAP_OUTPUT, None
+        edge = arguments[arguments.index("--edge") + 1]
+        if "--cell" in arguments and "dlhq" in arguments[arguments.index("--cell") + 1]:
+            return points[edge], None
+        return POINT_OUTPUT.format(edge=edge), None
+    return run
+
+
+class LatchTest(unittest.TestCase):
+    """Stand-in Slipcq, libraries and decks, with the committed latch case
+    or one whose values come from 'slipcq point'."""
+
+    def run_main(self, tables=None, points=LATCH_POINTS, cases=None, latch=None,
+                 values="library"):
+        self.latch = latch or FakeLatch()
+        notes, pushout = tables or latch_tables()
+        with tempfile.TemporaryDirectory() as folder, contextlib.ExitStack() as stack:
+            fake_kit(folder)
+            benches = FakeBenches()
+            for name, fake in (("capture_run", benches.capture), ("tccq_run", benches.tccq),
+                               ("glitch_run", benches.glitch), ("pulse_run", benches.pulse),
+                               ("cap_run", benches.cap), ("run_slipcq", latch_stand_in(points)),
+                               *self.latch.patches()):
+                stack.enter_context(mock.patch.object(ss, name, fake))
+            paths = {}
+            for kind, tables in (("notes", notes), ("pushout", pushout)):
+                paths[kind] = Path(folder) / f"{kind}.lib"
+                paths[kind].write_text(latch_library_text(kind, tables))
+            if cases is None:
+                cases = Path(folder) / "latch.toml"
+                cases.write_text(LATCH_CASE_TEXT.replace('"library"', f'"{values}"'))
+            out = io.StringIO()
+            arguments = ["--work", str(Path(folder) / "run"), "--slipcq", "slipcq",
+                         "--point", "0.0186,2.5074", "--edges", "rise", "--cases", str(cases),
+                         "--liberty", str(paths["notes"]), "--pushout-liberty",
+                         str(paths["pushout"]), "--pdk-root", folder, "--ngspice",
+                         sys.executable, "--jobs", "2"]
+            with contextlib.redirect_stdout(out):
+                status = ss.main(arguments)
+            return status, out.getvalue()
+
+    def line(self, out, name):
+        lines = [line for line in out.splitlines() if line.split()[1:2] == [name]]
+        self.assertEqual(len(lines), 1, f"{name} in {out}")
+        return lines[0]
+
+    def passed(self, out, name):
+        return self.line(out, name).startswith("PASS")
+
+    def names(self, flat=False, implied=False):
+        checks = (("flat",) * flat + tuple(ss.LATCH_CHECKS) +
+                  tuple(name for name, _ in ss.LATCH_IMPLIED.values()) * implied)
+        return [f"{LATCH_PREFIX}{check}.{edge}" for edge in ss.EDGES for check in checks]
+
+    def test_committed_cases_parse(self):
+        cases = ss.read_cases(LATCH_CASES)
+        self.assertEqual([(case.cell, case.values, case.data_slew, case.clock_slew)
+                          for case in cases.latches],
+                         [("cells/sg13g2_dlhq_1.toml", "library", 0.0186, 0.3505),
+                          ("cells/sg13g2_dlhq_1.toml", "point", 0.0186, 0.3505)])
+        self.assertEqual(cases.points + cases.delays + cases.written + cases.asyncs, [])
+
+    def test_bad_latch_cases_fail(self):
+        text = LATCH_CASE_TEXT
+        bad = {
+            "values":  text.replace('"library"', '"kit"'),
+            "missing": text.replace('values     = "library"\n', ""),
+            "extra":   text + 'edge = "rise"\n',
+            "slew":    text.replace("clock_slew = 0.0186", "clock_slew = -0.0186"),
+            "text":    text.replace("data_slew  = 0.0186", 'data_slew  = "fast"'),
+            "cell":    text.replace("sg13g2_dlhq_1.toml", "sg13g2_dlhq_2.toml"),
+            "garbled": text.replace("[[latch]]", "[[latch]"),
+            "twice":   text + text[text.index("[[latch]]"):],
+        }
+        for name, changed in bad.items():
+            with self.subTest(name=name), tempfile.TemporaryDirectory() as folder:
+                self.assertNotEqual(changed, text)
+                path = Path(folder) / "cases.toml"
+                path.write_text(changed)
+                with self.assertRaises(ss.ValuesError):
+                    ss.read_cases(path)
+
+    def test_consistent_library_case_passes(self):
+        status, out = self.run_main()
+        self.assertEqual(status, 0, out)
+        for name in self.names():
+            self.assertTrue(self.passed(out, name), name)
+        self.assertNotIn(LATCH_PREFIX + "flat", out)
+        for name, _ in ss.LATCH_IMPLIED.values():
+            self.assertNotIn(f"{LATCH_PREFIX}{name}.", out)
+        self.assertIn("D-to-Q 229.924 ps (+0.000) at setup 128.989 ps", out)
+        self.assertIn("second -88.300 ps, slipcq -88.300 ps", out)
+        self.assertIn("D-to-Q 231.924 ps at setup 96.698 ps (at most 252.916 + 1.1 ps", out)
+        self.assertIn("D-to-Q 275.909 ps at 93.698 ps (must miss or exceed 252.916 ps)", out)
+
+    def test_consistent_point_case_passes(self):
+        status, out = self.run_main(values="point")
+        self.assertEqual(status, 0, out)
+        for name in self.names(flat=True, implied=True) + ["slipcq.sg13g2_dlhq_1.latch.rise",
+                                                           "slipcq.sg13g2_dlhq_1.latch.fall"]:
+            self.assertTrue(self.passed(out, name), name)
+        self.assertIn("slipcq 232.524 ps (at most 252.916 + 1.1 ps",
+                      self.line(out, LATCH_PREFIX + "pushout_setup.rise"))
+        self.assertIn("second no capture, slipcq none, at pushout_hold -88.700 ps",
+                      self.line(out, LATCH_PREFIX + "pushout_hold_clock_to_q.rise"))
+        self.assertIn("second 229.924 ps, slipcq 229.924 ps",
+                      self.line(out, LATCH_PREFIX + "pushout_hold_clock_to_q.fall"))
+
+        # One pulse serves a glitch and a pushout hold that coincide
+        pulses = [tag for tag in self.latch.runs if tag.endswith("_pulse")]
+        self.assertEqual(sorted(pulses), ["fall_hold_pulse", "rise_hold_pulse",
+                                          "rise_pushout_hold_pulse"])
+
+    def test_swapped_edges_fail(self):
+        swapped = {"rise": LATCH_FIGURES["fall"], "fall": LATCH_FIGURES["rise"]}
+        status, out = self.run_main(tables=latch_tables(swapped))
+        self.assertNotEqual(status, 0)
+        for name in self.names():
+            self.assertFalse(self.passed(out, name), name)
+        status, out = self.run_main(points={"rise": LATCH_POINTS["fall"].replace("fall", "rise"),
+                                            "fall": LATCH_POINTS["rise"].replace("rise", "fall")},
+                                    values="point")
+        self.assertNotEqual(status, 0)
+        for name in self.names():
+            self.assertFalse(self.passed(out, name), name)
+
+    def test_doubled_values_fail(self):
+        for check, key in (("min_dq", "setup"), ("pushout_setup", "pushout_setup"),
+                           ("hold", "hold"), ("pushout_hold", "pushout")):
+            with self.subTest(check=check):
+                figures = {edge: dict(values) for edge, values in LATCH_FIGURES.items()}
+                figures["rise"][key] *= 2
+                status, out = self.run_main(tables=latch_tables(figures))
+                self.assertNotEqual(status, 0)
+                self.assertFalse(self.passed(out, f"{LATCH_PREFIX}{check}.rise"))
+                self.assertTrue(self.passed(out, f"{LATCH_PREFIX}{check}.fall"))
+
+    def test_setup_off_the_plateau_edge_fails_in_both_directions(self):
+        for shift in (-1.0, 5.1):
+            with self.subTest(shift=shift):
+                figures = {edge: dict(values) for edge, values in LATCH_FIGURES.items()}
+                figures["fall"]["setup"] += shift
+                status, out = self.run_main(tables=latch_tables(figures))
+                self.assertNotEqual(status, 0)
+                self.assertFalse(self.passed(out, f"{LATCH_PREFIX}min_dq.fall"))
+
+    def test_pushout_setup_off_its_limit_fails_in_both_directions(self):
+        for shift, words in ((-1.0, "D-to-Q 238.723 ps at setup 40.784 ps"),
+                             (3.5, "D-to-Q 200.936 ps at 42.284 ps")):
+            with self.subTest(shift=shift):
+                figures = {edge: dict(values) for edge, values in LATCH_FIGURES.items()}
+                figures["fall"]["pushout_setup"] += shift
+                status, out = self.run_main(tables=latch_tables(figures))
+                self.assertNotEqual(status, 0)
+                line = self.line(out, LATCH_PREFIX + "pushout_setup.fall")
+                self.assertTrue(line.startswith("FAIL"), line)
+                self.assertIn(words, line)
+                self.assertTrue(self.passed(out, LATCH_PREFIX + "pushout_setup.rise"))
+
+    def point_line(self, out, name, edge="rise"):
+        return self.line(out, f"{LATCH_PREFIX}{name}.{edge}")
+
+    def test_implied_d_to_q_just_past_one_ps(self):
+        for name, second in (("tpcq", 229.924), ("pushout_setup_clock_to_q", 231.924),
+                             ("hold_clock_to_q", 198.936)):
+            for shift, verdict in ((0.999, True), (-0.999, True), (1.001, False),
+                                   (-1.001, False)):
+                with self.subTest(name=name, shift=shift):
+                    points = dict(LATCH_POINTS, rise=output_with(
+                        f"{name}_ps", f"{second + shift:.3f}", LATCH_POINTS["rise"]))
+                    status, out = self.run_main(points=points, values="point")
+                    self.assertEqual(status == 0, verdict, out)
+                    self.assertEqual(self.passed(out, f"{LATCH_PREFIX}{name}.rise"), verdict)
+
+    def test_flagged_pushout_setup_fails(self):
+        points = dict(LATCH_POINTS, fall=output_with("pushout_setup_at_window_end", "1",
+                                                     LATCH_POINTS["fall"]))
+        status, out = self.run_main(points=points, values="point")
+        self.assertNotEqual(status, 0)
+        line = self.point_line(out, "pushout_setup", "fall")
+        self.assertTrue(line.startswith("FAIL"), line)
+        self.assertIn("slipcq reports pushout_setup_at_window_end = 1", line)
+        self.assertIn("(at window end)", self.point_line(out, "pushout_setup_clock_to_q", "fall"))
+
+    def test_none_against_a_capture_fails(self):
+        rise = LATCH_POINTS["rise"].replace("hold_clock_to_q_ps = 198.936",
+                                            "hold_clock_to_q_missing = 1")
+        status, out = self.run_main(points=dict(LATCH_POINTS, rise=rise), values="point")
+        self.assertNotEqual(status, 0)
+        line = self.point_line(out, "hold_clock_to_q")
+        self.assertTrue(line.startswith("FAIL"), line)
+        self.assertIn("second 198.936 ps, slipcq none, at hold -88.300 ps", line)
+        self.assertTrue(self.passed(out, LATCH_PREFIX + "hold.rise"))
+
+    def test_d_to_q_where_the_deck_does_not_capture_fails(self):
+        rise = LATCH_POINTS["rise"].replace("runs = 95", "pushout_hold_clock_to_q_ps = 198.936\n"
+                                                         "runs = 95")
+        status, out = self.run_main(points=dict(LATCH_POINTS, rise=rise), values="point")
+        self.assertNotEqual(status, 0)
+        line = self.point_line(out, "pushout_hold_clock_to_q")
+        self.assertTrue(line.startswith("FAIL"), line)
+        self.assertIn("second no capture, slipcq 198.936 ps", line)
+
+    def test_missing_or_garbled_implied_d_to_q_fails(self):
+        for text, name, words in (
+                (output_without("hold_clock_to_q_ps", LATCH_POINTS["rise"]), "hold_clock_to_q",
+                 "hold_clock_to_q_ps not printed"),
+                (output_with("pushout_hold_ok", "0", LATCH_POINTS["rise"]),
+                 "pushout_hold_clock_to_q", "pushout_hold_ok is not 1"),
+                (output_with("tpcq_ps", "230,4", LATCH_POINTS["rise"]), "tpcq",
+                 "'tpcq_ps' has no number"),
+                (output_without("pushout_setup_clock_to_q_ps", LATCH_POINTS["rise"]),
+                 "pushout_setup_clock_to_q", "pushout_setup_clock_to_q_ps not printed")):
+            with self.subTest(name=name, words=words):
+                status, out = self.run_main(points=dict(LATCH_POINTS, rise=text), values="point")
+                self.assertNotEqual(status, 0)
+                line = self.point_line(out, name)
+                self.assertTrue(line.startswith("FAIL"), line)
+                self.assertIn(words, line)
+        self.assertIn("slipcq D-to-Q pushout_setup_clock_to_q_ps not printed",
+                      self.point_line(out, "pushout_setup"))
+        self.assertFalse(self.passed(out, "slipcq.sg13g2_dlhq_1.latch.rise"))
+
+    def test_flagged_point_fails(self):
+        points = dict(LATCH_POINTS, rise=output_with("setup_at_window_end", "1",
+                                                     LATCH_POINTS["rise"]))
+        status, out = self.run_main(points=points, values="point")
+        self.assertNotEqual(status, 0)
+        line = self.line(out, LATCH_PREFIX + "min_dq.rise")
+        self.assertTrue(line.startswith("FAIL"), line)
+        self.assertIn("D-to-Q 229.924 ps (+0.000) at setup 128.989 ps", line)
+        self.assertIn("slipcq reports setup_at_window_end = 1", line)
+        self.assertTrue(self.passed(out, LATCH_PREFIX + "hold.rise"))
+
+    def test_missing_point_value_fails(self):
+        points = dict(LATCH_POINTS, fall=output_without("pushout_hold_ps", LATCH_POINTS["fall"]))
+        status, out = self.run_main(points=points, values="point")
+        self.assertNotEqual(status, 0)
+        self.assertFalse(self.passed(out, "slipcq.sg13g2_dlhq_1.latch.fall"))
+        self.assertIn("pushout_hold_ps not printed",
+                      self.line(out, LATCH_PREFIX + "pushout_hold.fall"))
+        self.assertIn("no fall value", self.line(out, LATCH_PREFIX + "pushout_hold.rise"))
+        self.assertTrue(self.passed(out, LATCH_PREFIX + "hold.fall"))
+
+    def test_point_of_the_other_edge_fails(self):
+        status, out = self.run_main(points=dict(LATCH_POINTS, fall=LATCH_POINTS["rise"]),
+                                    values="point")
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL slipcq.sg13g2_dlhq_1.latch.fall error: edge differ", out)
+        for check in ("flat",) + tuple(ss.LATCH_CHECKS):
+            self.assertFalse(self.passed(out, f"{LATCH_PREFIX}{check}.fall"), check)
+
+    def test_missing_table_fails(self):
+        notes, pushout = latch_tables()
+        del notes["hold_falling"]["fall"]
+        status, out = self.run_main(tables=(notes, pushout))
+        self.assertNotEqual(status, 0)
+        self.assertNotIn("LISTED", out)
+        self.assertIn("no fall_constraint table", self.line(out, LATCH_PREFIX + "hold.fall"))
+        self.assertFalse(self.passed(out, LATCH_PREFIX + "hold.rise"))
+        self.assertTrue(self.passed(out, LATCH_PREFIX + "pushout_hold.fall"))
+
+    def test_failed_flat_deck_fails_every_check_of_its_edge(self):
+        latch = FakeLatch()
+        capture = latch.capture
+        latch.capture = lambda runner, tag, edge, *rest: (
+            None if tag == "fall_flat" else capture(runner, tag, edge, *rest))
+        status, out = self.run_main(latch=latch)
+        self.assertNotEqual(status, 0)
+        for check in ss.LATCH_CHECKS:
+            self.assertIn("no capture", self.line(out, f"{LATCH_PREFIX}{check}.fall"))
+            self.assertTrue(self.passed(out, f"{LATCH_PREFIX}{check}.rise"), check)
+
+    def test_flip_flop_given_as_latch_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cases.toml"
+            path.write_text(LATCH_CASE_TEXT.replace("sg13g2_dlhq_1", "sg13g2_dfrbp_1"))
+            status, out = self.run_main(cases=path)
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL setup.sg13g2_dfrbp_1_latch_library error:", out)
+        self.assertIn("not a latch", out)
+
+    def test_missing_cases_file_fails(self):
+        status, out = self.run_main(cases=Path("/nonexistent/latch.toml"))
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL arguments error: cannot read cases file", out)
+        self.assertNotIn(LATCH_PREFIX, out)
+
+    def test_garbled_latch_case_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cases.toml"
+            path.write_text(LATCH_CASE_TEXT.replace('"library"', "library"))
+            status, out = self.run_main(cases=path)
+        self.assertNotEqual(status, 0)
+        self.assertIn("FAIL arguments error: cannot read cases file", out)
+        self.assertNotIn(LATCH_PREFIX, out)
 
 
 def main():
