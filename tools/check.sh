@@ -30,9 +30,10 @@ step() {
 # Unit tests and script tests
 step unit ctest --test-dir build/main -j "$jobs" --output-on-failure
 
-# CI sample, characterized afresh
-step sample build/main/slipcq characterize --grid sample --out build/sample \
-    --report build/sample/reports --run-root build/run --workers "$jobs"
+# CI sample of one flip-flop and one latch, characterized afresh
+step sample build/main/slipcq characterize --grid sample --cell cells/sg13g2_dfrbp_1.toml \
+    --cell cells/sg13g2_dlhq_1.toml --out build/sample --report build/sample/reports \
+    --run-root build/run --workers "$jobs"
 
 # Fixed jobs on one worker against the two-worker sample, byte for byte
 step determinism python3 tests/gates/determinism.py --slipcq build/main/slipcq \
@@ -52,8 +53,8 @@ step unseen python3 tests/gates/unseen.py --slipcq build/main/slipcq \
     --work build/unseen --jobs "$jobs"
 
 # Timed paths between the flip-flops, through kit buffer fanouts, from
-# RESET_B and SET_B through clear and preset arcs, and along a scan chain,
-# against ngspice of the same path
+# RESET_B and SET_B through clear and preset arcs, along a scan chain and
+# through an open latch, against ngspice of the same path
 step timed_paths python3 tests/gates/timed_paths.py --liberty "lib/typ/$library" \
     --work build/timed_paths --jobs "$jobs"
 
@@ -63,7 +64,8 @@ step mapping python3 tests/gates/mapping.py --pending signoff/pending build/samp
 # Second simulation of each figure that sign-off does not simulate
 step second_simulation python3 tests/second_sim/second_sim.py --slipcq build/main/slipcq \
     --point 0.0186,2.5074 --edges rise,fall --cases tests/cases/second_sim/new_cells.toml \
-    --cases tests/cases/second_sim/scan_cell.toml --liberty "lib/typ/$library" \
+    --cases tests/cases/second_sim/scan_cell.toml --cases tests/cases/second_sim/latch.toml \
+    --liberty "lib/typ/$library" \
     --pushout-liberty lib/typ/slipcq_sg13g2_typ_1p20V_25C_pushout.lib \
     --work build/second_sim --jobs "$jobs"
 

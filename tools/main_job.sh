@@ -7,7 +7,8 @@ cd "$(dirname "$0")/.."
 bash tools/setup.sh
 jobs=$(nproc)
 cells=(--cell cells/sg13g2_dfrbp_1.toml --cell cells/sg13g2_dfrbp_2.toml --cell cells/sg13g2_dfrbpq_1.toml
-       --cell cells/sg13g2_sdfbbp_1.toml)
+       --cell cells/sg13g2_sdfbbp_1.toml --cell cells/sg13g2_dlhq_1.toml)
+sample=(--cell cells/sg13g2_dfrbp_1.toml --cell cells/sg13g2_dlhq_1.toml)
 
 # Refined grid, committed in lib/typ
 build/main/slipcq characterize --grid refined "${cells[@]}" --out lib/typ --report reports/typ \
@@ -25,7 +26,7 @@ build/main/slipcq characterize --grid refined "${cells[@]}" --out lib/typ --repo
     --run-root build/run --reuse --leave-out-misses lib/typ/arc_record.tsv
 
 # Sample grid, committed in lib/sample for the rebuilt comparison
-build/main/slipcq characterize --grid sample --out lib/sample --report reports/sample \
+build/main/slipcq characterize --grid sample "${sample[@]}" --out lib/sample --report reports/sample \
     --run-root build/run --workers "$jobs"
 
 # Session memory after a fixed count of runs
