@@ -15,7 +15,9 @@ of the second review, rows 35, 36 and 38 to 42 are findings of a review of this
 work by a reviewer given only the requirements and the plan, and rows 37, 43
 and 44 were found while the build ran. Rows 45, 46, 48 and 49 were found while
 the CI budget was measured on 2 cores, and row 47 while the latch benches were
-built. Rows 2, 10, 23, 31 and 33 were updated. Each was
+built. Rows 50 to 55 were found while the latch joined the libraries, the CI
+sample and the gates, and rows 56 to 59 come from a review of those changes
+by a reviewer given only the requirements and the plan. Rows 2, 10, 23, 24, 31 and 33 were updated. Each was
 checked against the plan and the code, and by the shortest run named in its
 row.
 
@@ -43,16 +45,15 @@ row.
      - high
      - The flat D-to-Q is taken from one run with D a settle time and one
        ramp ahead of the closing edge. The sweep keeps the latest data
-       edge whose D-to-Q lies within 1 ps of it, and that point of the last
-       round is the setup. The latch is not yet in the committed libraries
-       and stands in signoff/pending.
-     - SearchPlateau tests of test_search.cpp (tolerance just inside and
-       just past 1 ps, the later of two plateau points in both value
-       orders). One sign-off run of the latch's notes library on the sample
-       grid, made outside CI while the latch was built, found the cell
-       working 6.4 ps above the rising min_dq setup at D and GATE
-       0.0186 ns and disturbed 38.7 ps below it. CI does not run the latch
-       yet.
+       edge whose D-to-Q lies at most 1 ps above it, and that point of the
+       last round is the setup. A D-to-Q under the flat value counts as
+       inside (row 52).
+     - SearchPlateau tests of test_search.cpp (1 ps just inside and just
+       past, a dip under the flat value, the later of two plateau points in
+       both value orders). The second simulation of the latch at D and GATE
+       0.0186 ns, at the written setup and 5 ps before it, both data edges.
+       The latch points of the unseen step and the latch rows of the
+       per-arc record.
    * - 3
      - The two hold criteria constrained opposite D edges.
      - high
@@ -113,10 +114,9 @@ row.
        bench. Its implied delay is the D-to-Q of the pulse capture that
        closes there.
      - LatchPushoutHold test of test_pushout.cpp (10 % band just inside and
-       just past). One sign-off run of the latch's pushout library on the
-       sample grid, made outside CI (hold items at D and GATE 0.0186 ns,
-       both passed). The second simulation of a latch hold is not built
-       yet.
+       just past). The second simulation of the latch's pushout hold at D
+       and GATE 0.0186 ns, both data edges, and the hold items of sign-off
+       on the sample's and the full pushout library.
    * - 11
      - The glitch hold searched only with Q already at the captured level.
        At D 0.0186 ns, CLK 0.0186 ns it gave -93.7 ps, and sign-off's own
@@ -239,7 +239,7 @@ row.
        also needs Q to end the run within 5 % of VDD of the new level. On
        sg13g2_dfrbp_1 no written value moved: the notes libraries of the
        refined grid and the sample are byte-identical to the earlier build's.
-       The latch itself is not built yet.
+       The latch's capture, plateau and pulse runs use the same rule.
      - CaptureHeld tests (4.9 % and 5.1 %, both edges, a crossing that falls
        back), and the stays-captured check of the second simulation.
    * - 25
@@ -518,3 +518,119 @@ row.
        in the cache. The check in a copy with the fault applied took 10.5 s
        and still failed on the two pushout roots and the bisection root.
      - The faults check of signoff run signoff/sample.toml in CI.
+   * - 50
+     - With the latch in the CI sample at the shipped 7 by 7 delay grid,
+       the 2-core CI run was estimated above 60 minutes. The latch's sample
+       took a quarter of sg13g2_dfrbp_1's (270.6 s against 1087.6 s on 3
+       workers), and the run of a8bae61 had 8 min 28 s of margin.
+     - high
+     - The sample's delay tables keep every shipped load and every other
+       shipped slew (0.0186, 0.174, 0.6408 and 2.5074 ns), which removes
+       three of the seven costly 1 fF points per arc. Sign-off's check
+       between grid points passed with a worst 2.2 % on that grid, and
+       failed at 5.4 % on 4 by 4 (CLK to Q_N rising of sg13g2_dfrbp_1). No
+       check was dropped. The full library keeps its refined grids.
+     - signoff run signoff/sample.toml (arcs, between items) and the CI run
+       of reports/typ/budget.md section 6.
+   * - 51
+     - The committed libraries could not be written again with the latch
+       added. Their run folders were gone, and the carried records lacked
+       the clear and preset arcs, the scan cell's two SCE side states (the
+       library holds only the larger) and the tables that the per-arc
+       record left out.
+     - medium
+     - tools/carry_records.py carries all three. The largest side-state
+       figure of the report takes the library's digits and the others stay
+       at or below it, and a left-out table comes from its report alone.
+       Written from the carried records, the four flip-flops' libraries came
+       out byte-identical, and report error columns moved by 0.01 ps at
+       most.
+     - test_carry_records.py (larger state in both orders, a state above the
+       library, a left-out table, a clear arc carried, a garbled or short
+       clear report).
+   * - 52
+     - The latch's min_dq band was two-sided. At D and GATE 0.0186 ns,
+       rising, D-to-Q dips 1.9 ps under the flat value and comes back into
+       the band between 106.8 and 110.6 ps, so the written setup (129.0 ps)
+       depended on whether a sweep sample fell into that window. Sign-off's
+       own simulation of the full notes library failed the falling setup at
+       D 0.1293 ns, GATE 0.0186 ns (152.7 ps written, the cell working at
+       106.9 ps).
+     - high
+     - The band is one-sided: a D-to-Q under the flat value counts as
+       inside, because a faster D-to-Q is no degradation. On the sample the
+       rising setup at D and GATE 0.0186 ns went from 129.0 to 107.2 ps
+       (kit 102.7 ps), and the falling setup at D and GATE 2.5074 ns from
+       276.5 to -7.0 ps (kit -11.8 ps). Every latch constraint job was run
+       again.
+     - SearchPlateau.DipUnderTheFlatValueDoesNotMoveTheResult, the one-sided
+       min_dq check of the second simulation, and signoff run
+       signoff/typ.toml.
+   * - 53
+     - The latch's pushout hold has no implied D-to-Q where a pulse closing
+       at that offset does not capture (26 of 162 points, at slow GATE),
+       and the reports printed it as a missing record.
+     - low
+     - The reports print none there, as for the glitch hold.
+     - ReportPoints.PushoutHoldWithoutCapturePrintsNone.
+   * - 54
+     - The library comments named only the flip-flop criteria, though
+       finding 10 puts the latch's 10 % hold into the comment.
+     - medium
+     - A library that holds a latch names the latch forms of its setup and
+       hold in its comment.
+     - LibraryLatch.CommentNamesTheLatchFormsOnlyWhereALatchIsWritten.
+   * - 55
+     - OpenSTA reports a latch's setup only in the time borrowing section of
+       a path that ends at the opening GATE edge, and builds D to Q as a
+       latch arc, so the query scripts found neither and the unseen step
+       and the per-arc record could not check the latch.
+     - high
+     - The constraint query reads the latch setup from the time borrowing
+       section and checks that the path ends at the opening edge for setup
+       and the closing edge for hold. The delay query takes the GATE to Q
+       arc and, with D as the related pin, the latch's D to Q arc.
+     - Latch tests of test_sta_queries.py against the kit's sg13g2_dlhq_1
+       tables, and LatchTest of test_unseen.py.
+   * - 56
+     - A hump of D-to-Q above the flat value on the falling edge, mirroring
+       the rising dip, could reopen a gap in the one-sided band, so that
+       the setup would again depend on where the sweep samples fell.
+     - medium
+     - No change. Dense sweeps of D-to-Q in 2 ps steps (slipcq curve, 101
+       offsets each) at D and GATE 0.0186 ns and at D 2.5074 ns, GATE
+       0.0186 ns found the falling hump (up to 2.4 ps and 3.0 ps above the
+       flat value) but never back under 1 ps above it, so every offset
+       below the written setup lies outside the band. The rising dips
+       (1.9 ps and 1.8 ps under the flat value) lie inside it.
+     - SearchPlateau.DipUnderTheFlatValueDoesNotMoveTheResult, and the
+       unseen-point latch rows of the per-arc record.
+   * - 57
+     - With the one-sided band, a flat value that reads high would move the
+       setup toward the capture boundary without a flag.
+     - medium
+     - No change. The same dense sweeps show D-to-Q within 0.3 ps of the
+       flat value over at least 80 ps of offsets above the band's end at
+       both slew pairs, so the flat run sits on the plateau. The second
+       simulation's point mode checks Slipcq's flat D-to-Q within 1 ps.
+     - The latch point of the second simulation.
+   * - 58
+     - On the sample's delay sub-grid the kit's own tables would miss 5 %
+       at 1.263 ns and 1 fF (CLK to Q_N rising of sg13g2_dfrbp_1), a point
+       that sign-off's between-point check does not probe.
+     - low
+     - The sample stays a CI artifact, and its note says that its delays
+       keep every other shipped slew. The full library keeps every shipped
+       slew.
+     - The sample's note, LibraryLatch and CornerTyp tests.
+   * - 59
+     - The four flip-flops of the full library come from carried records,
+       so nothing showed that the current code still gives their values.
+     - high
+     - CI compares every value of the fresh sample with the committed full
+       library at the same points, and fails on any difference. The other
+       three flip-flops were run again once at the four corner slew pairs
+       (see the closing figures of reports/typ/budget.md section 5). Record
+       versions that refuse carried records belong to the next issue of the
+       plan (architecture section 12).
+     - tests/gates/sample_agrees.py in CI, test_sample_agrees.py.

@@ -35,6 +35,11 @@ step sample build/main/slipcq characterize --grid sample --cell cells/sg13g2_dfr
     --cell cells/sg13g2_dlhq_1.toml --out build/sample --report build/sample/reports \
     --run-root build/run --workers "$jobs"
 
+# Fresh sample against the committed full libraries, value by value
+step sample_agrees python3 tests/gates/sample_agrees.py \
+    --sample "build/sample/$library" build/sample/slipcq_sg13g2_typ_1p20V_25C_pushout.lib \
+    --full "lib/typ/$library" lib/typ/slipcq_sg13g2_typ_1p20V_25C_pushout.lib --pending signoff/pending
+
 # Fixed jobs on one worker against the two-worker sample, byte for byte
 step determinism python3 tests/gates/determinism.py --slipcq build/main/slipcq \
     --records build/run/sg13g2_dfrbp_1.sample.records.tsv --work build/determinism

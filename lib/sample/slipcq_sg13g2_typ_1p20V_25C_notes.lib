@@ -1,5 +1,5 @@
 library (slipcq_sg13g2_typ_1p20V_25C_notes) {
-  comment : "Setup by least D-to-Q delay (narrowing sweep to a span of 50 ps or less); hold by 5 % Q glitch, the later of Q held at the captured level and Q captured from the other level. Characterized by Slipcq on plain netlists with ngspice. On a latch, setup and hold are checked against the enable's closing edge; setup is the latest data edge whose D-to-Q lies at most 1 ps above the flat D-to-Q through the open latch, and hold is the same 5 % Q glitch. This library is a CI artifact on a 2 by 2 constraint sub-grid, not a library for timing.";
+  comment : "Setup by least D-to-Q delay (narrowing sweep to a span of 50 ps or less); hold by 5 % Q glitch, the later of Q held at the captured level and Q captured from the other level. Characterized by Slipcq on plain netlists with ngspice. On a latch, setup and hold are checked against the enable's closing edge; setup is the latest data edge whose D-to-Q lies at most 1 ps above the flat D-to-Q through the open latch, and hold is the same 5 % Q glitch. This library is a CI artifact on a 2 by 2 constraint sub-grid with delays on every other shipped slew, not a library for timing.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";

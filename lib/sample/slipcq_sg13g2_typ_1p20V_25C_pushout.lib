@@ -1,5 +1,5 @@
 library (slipcq_sg13g2_typ_1p20V_25C_pushout) {
-  comment : "Setup and hold by clock-to-Q pushout: the offset at which clock-to-Q reaches 1.10 times its reference (Tccq with D 1 ns plus one data ramp ahead of the clock for setup; the data pulse's clock-to-Q with the late edge 1 ns plus one data ramp after the clock for hold), bisected to 1 ps. Characterized by Slipcq on plain netlists with ngspice. On a latch, setup and hold are checked against the enable's closing edge; setup is the offset at which D-to-Q reaches 1.10 times the flat D-to-Q through the open latch, and hold is the least offset at which Q stays within 10 % of VDD of the captured level. This library is a CI artifact on a 2 by 2 constraint sub-grid, not a library for timing.";
+  comment : "Setup and hold by clock-to-Q pushout: the offset at which clock-to-Q reaches 1.10 times its reference (Tccq with D 1 ns plus one data ramp ahead of the clock for setup; the data pulse's clock-to-Q with the late edge 1 ns plus one data ramp after the clock for hold), bisected to 1 ps. Characterized by Slipcq on plain netlists with ngspice. On a latch, setup and hold are checked against the enable's closing edge; setup is the offset at which D-to-Q reaches 1.10 times the flat D-to-Q through the open latch, and hold is the least offset at which Q stays within 10 % of VDD of the captured level. This library is a CI artifact on a 2 by 2 constraint sub-grid with delays on every other shipped slew, not a library for timing.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";

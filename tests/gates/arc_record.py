@@ -951,6 +951,23 @@ def record(options, out=None):
     return report_rows(rows, out)
 
 
+def merge(options, out=None):
+    """Rows of several records in one, as when a cell's arcs were recorded
+    on a library of their own. An arc and criterion in two records fails,
+    so a merge never picks between two rows."""
+    out = out or sys.stdout
+    rows = {}
+    for path in options.record:
+        for key, row in read_record(path).items():
+            if key in rows:
+                raise GateError(f"{row.line}: {row.arc} {row.criterion} is also in {rows[key].line}")
+            rows[key] = row
+    if not rows:
+        raise GateError("the records hold no row")
+    write_record(options.out, record_text(rows.values()))
+    return report_rows(rows.values(), out)
+
+
 def report_rows(rows, out):
     for row in sorted(rows, key=lambda row: row.key):
         print(f"{row.verdict.upper()} {row.arc} {row.criterion} {row.worst_error} "
@@ -1161,6 +1178,11 @@ def arguments(argv):
     making.add_argument("--corner", default=ROOT / "corners" / "typ.toml",
                         help="corner whose refined constraint axis names the points a coarser axis leaves out")
 
+    merging = commands.add_parser(
+        "merge", help="rows of several records in one record, without simulation")
+    merging.add_argument("--record", required=True, nargs="+", help="records merged")
+    merging.add_argument("--out", default=RECORD, help="record file written")
+
     checking = commands.add_parser(
         "check", help="compare written libraries with the record, without simulation")
     checking.add_argument("--liberty", required=True, nargs="+",
@@ -1174,7 +1196,7 @@ def arguments(argv):
 
 def main(argv=None):
     options = arguments(argv)
-    action = record if options.command == "record" else check
+    action = {"record": record, "merge": merge, "check": check}[options.command]
     return run_gate(f"arc_record {options.command}", action, options, "0 arcs, 1 failed")
 
 

@@ -2,10 +2,12 @@
 # ----------------------------------------------------------------------------
 # test_arc_record.py -- tests of the per-arc record and its check
 # ----------------------------------------------------------------------------
+import argparse
 import contextlib
 import io
 import json
 import os
+import shutil
 import sys
 import tempfile
 import unittest
@@ -525,6 +527,52 @@ def run_check(libraries, rows=None, record=None, pending=None, extra=()):
                                       "--pending", str(folder / "pending"),
                                       "--work", str(folder / "work"), *extra])
         return status, out.getvalue().splitlines()
+
+
+class MergeTest(unittest.TestCase):
+    def setUp(self):
+        self.rows = passing_rows(libraries_of(NOTES, PUSHOUT))
+        self.folder = Path(tempfile.mkdtemp(prefix="merge_"))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, name, rows):
+        path = self.folder / name
+        path.write_text(arc_record.record_text(rows))
+        return path
+
+    def merge(self, *paths):
+        out = self.folder / "merged.tsv"
+        options = argparse.Namespace(record=[str(path) for path in paths], out=str(out))
+        with contextlib.redirect_stdout(io.StringIO()):
+            counts = arc_record.merge(options)
+        return counts, out
+
+    def test_disjoint_records_in_both_orders(self):
+        first = self.write("first.tsv", self.rows[:5])
+        second = self.write("second.tsv", self.rows[5:])
+        for order in ((first, second), (second, first)):
+            counts, out = self.merge(*order)
+            self.assertEqual(counts, (12, 0))
+            self.assertEqual(out.read_text(), arc_record.record_text(self.rows))
+
+    def test_row_in_two_records_fails(self):
+        first = self.write("first.tsv", self.rows[:6])
+        second = self.write("second.tsv", self.rows[5:])
+        with self.assertRaisesRegex(arc_record.GateError, "also in"):
+            self.merge(first, second)
+
+    def test_missing_garbled_or_empty_record_fails(self):
+        good = self.write("good.tsv", self.rows)
+        garbled = self.folder / "garbled.tsv"
+        garbled.write_text(arc_record.record_text(self.rows).replace("\tpass\t", "\tpassed\t", 1))
+        empty = self.write("empty.tsv", [])
+        for paths, words in (((good, self.folder / "none.tsv"), "cannot read"),
+                             ((good, garbled), "verdict"),
+                             ((empty,), "no row")):
+            with self.subTest(words=words), self.assertRaisesRegex(arc_record.GateError, words):
+                self.merge(*paths)
 
 
 class CheckTest(unittest.TestCase):

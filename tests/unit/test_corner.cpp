@@ -186,7 +186,7 @@ TEST(CornerRead, GridNote) {
 TEST(CornerTyp, SampleSaysItIsNoLibraryForTiming) {
     ASSERT_TRUE(kit_set()) << "PDK_ROOT is not set";
     const auto note = read_corner(corner_path()).grids.at("sample").note;
-    EXPECT_NE(note.find("CI artifact on a 2 by 2 constraint sub-grid, not a library for timing"), std::string::npos);
+    EXPECT_NE(note.find("CI artifact on a 2 by 2 constraint sub-grid with delays on every other shipped slew, not a library for timing"), std::string::npos);
 }
 
 TEST(CornerRead, UnknownKeyThrows) {

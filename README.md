@@ -22,7 +22,7 @@ The pushout library holds the industrial criterion, kept for comparison with the
 
 Each criterion also reports the clock-to-Q that it implies: Tpcq for min_dq, the clock-to-Q of a capture whose data window closes at the glitch hold, and the measured clock-to-Q at each pushout point. A capture counts only when Q crosses 50 % of VDD and ends the run within 5 % of VDD of the new level.
 
-Both libraries hold the four flip-flops listed below. Each has its setup and hold tables on its refined constraint axis, the clock-to-output delay and slew tables of every output, the clear and preset arcs of every output, and every input pin's capacitance. The delays, the clear and preset arcs and the capacitances are the same in both libraries.
+Both libraries hold the four flip-flops and the latch listed below. Each has its setup and hold tables on its refined constraint axis, the clock-to-output delay and slew tables of every output (and the latch's D-to-Q tables), the clear and preset arcs of every output, and every input pin's capacitance. The delays, the clear and preset arcs and the capacitances are the same in both libraries.
 
 | Cell              | Outputs  | Constrained pins (side levels)                                  | Constraint axis (ns)         | Load axis of the delay tables (pF) |
 |-------------------|----------|-----------------------------------------------------------------|------------------------------|------------------------------------|
@@ -30,17 +30,18 @@ Both libraries hold the four flip-flops listed below. Each has its setup and hol
 | `sg13g2_dfrbp_2`  | Q, Q_N   | D (RESET_B=1)                                                   | 9 points, 0.0186 to 2.5074   | 0.001 to 0.6 (double drive)        |
 | `sg13g2_dfrbpq_1` | Q        | D (RESET_B=1)                                                   | 9 points, 0.0186 to 2.5074   | 0.001 to 0.3                       |
 | `sg13g2_sdfbbp_1` | Q, Q_N   | D (SCE=0, SCD=0), SCD (SCE=1, D=0), SCE (D=1, SCD=0 and D=0, SCD=1) | 6 points, 0.0186 to 2.5074 | 0.001 to 0.3                    |
+| `sg13g2_dlhq_1`   | Q        | D (none)                                                        | 9 points, 0.0186 to 2.5074   | 0.001 to 0.3                       |
 
 A pin with more than one side state (SCE of the scan cell) is searched in each, and the library holds the larger setup and the larger hold of the states at each point; the reports list both. The output sense of each state comes from the cell's next-state function, so SCE rising with D=1, SCD=0 is searched on a falling Q.
 
 The clear and preset arcs run from RESET_B (and SET_B on the scan cell) to each output, typed by the output's new level: RESET_B to Q is `clear` and RESET_B to Q_N is `preset`, and the reverse holds for SET_B. They are measured with the clock idle, from the state in which the output changes. At each point the slowest of four side states (clock idle low or high, data pin low or high) is taken with the other output at the same load, and that state is then run with the other output at the least load and unloaded. The written delay is the largest of those three runs, and the written slew the largest of all six.
 
-The latch `sg13g2_dlhq_1` (transparent while GATE is high) has its benches, the latch forms of the three criteria, its D-to-Q and GATE-to-Q arcs and its Liberty view, and runs at single points and on a grid with `slipcq characterize`. It is not yet in the committed libraries, the CI sample or the gates. On the latch, the test edge is GATE falling, setup and hold are `setup_falling` and `hold_falling`, and every implied delay is a D-to-Q, because Q has followed D before GATE closes.
+The latch `sg13g2_dlhq_1` is transparent while GATE is high. Its test edge is GATE falling, setup and hold are `setup_falling` and `hold_falling`, and every implied delay is a D-to-Q, because Q has followed D before GATE closes. Its delay arcs are D to Q (`combinational`, positive unate, through the open latch) and GATE to Q (`rising_edge`). The three criteria take the latch forms listed below.
 
 | Latch figure   | Definition                                                                                     |
 |----------------|------------------------------------------------------------------------------------------------|
 | Flat D-to-Q    | D-to-Q with D a settle time and one ramp ahead of the closing edge (the Tccq column of the reports) |
-| Tsetup         | latest data edge whose D-to-Q lies within 1 ps of the flat value, by the narrowing sweep         |
+| Tsetup         | latest data edge whose D-to-Q lies at most 1 ps above the flat value, by the narrowing sweep     |
 | Thold          | the glitch hold of the flip-flops, on the latch bench                                           |
 | Tsetup pushout | offset at which D-to-Q reaches 1.10 times the flat value                                         |
 | Thold pushout  | least offset at which Q stays within 10 % of VDD of the captured level after GATE falls          |
@@ -54,17 +55,17 @@ The outputs listed below are committed. Each report names the run that made it.
 | Path                       | Contents                                                              |
 |----------------------------|-----------------------------------------------------------------------|
 | `lib/typ/`                 | notes and pushout libraries on the refined grids (main job), and `arc_record.tsv`, the worst unseen-point error of every written arc |
-| `lib/sample/`              | both libraries on the CI sample grid (main job), a CI artifact on a 2 by 2 constraint sub-grid and not a library for timing |
+| `lib/sample/`              | both libraries on the CI sample grid (main job), a CI artifact on a 2 by 2 constraint sub-grid with delays on every other shipped slew, and not a library for timing |
 | `reports/typ/`             | per-point criteria of every constrained state, three-way comparison with histograms, kit comparison of the delays and of the clear and preset arcs (`<cell>.async.csv`), data tables, sign-off, budget |
 | `doc/design_review.rst`    | design review table                                                   |
 
 ## 3 Use
 
-Two commands set up a fresh machine (Debian packages, the build) and run everything. The first is the main job. It characterizes the four cells on the refined grid into `lib/typ/` with their reports in `reports/typ/`, checks every written arc at its unseen points against direct runs into `lib/typ/arc_record.tsv` and writes the libraries again with any arc that missed left out, rewrites the committed sample in `lib/sample/`, and runs sign-off on the full library.
+Two commands set up a fresh machine (Debian packages, the build) and run everything. The first is the main job. It characterizes the five cells on the refined grid into `lib/typ/` with their reports in `reports/typ/`, checks every written arc at its unseen points against direct runs into `lib/typ/arc_record.tsv` and writes the libraries again with any arc that missed left out, rewrites the committed sample of `sg13g2_dfrbp_1` and `sg13g2_dlhq_1` in `lib/sample/`, and runs sign-off on the full library.
 
     bash tools/main_job.sh
 
-The second runs the tests, as CI does. It builds, runs the unit and script tests, characterizes the 2 by 2 sample afresh into `build/sample/`, reruns a fixed job list on one worker against it byte for byte, checks the per-arc record against the committed libraries, runs the unseen-point gates, the timed paths, the Yosys mapping and the second simulation, runs sign-off, and prints the pending list. The per-arc record check fails when a written arc has no row, when a row's hash differs from the written arc, when a row is over its bound, or when OpenSTA builds no arc for a written timing group.
+The second runs the tests, as CI does. It builds, runs the unit and script tests, characterizes the 2 by 2 sample of one flip-flop and the latch afresh into `build/sample/`, reruns a fixed job list on one worker against it byte for byte, checks the per-arc record against the committed libraries, runs the unseen-point gates, the timed paths, the Yosys mapping and the second simulation, runs sign-off, and prints the pending list. The per-arc record check fails when a written arc has no row, when a row's hash differs from the written arc, when a row is over its bound, or when OpenSTA builds no arc for a written timing group.
 
     bash tools/check.sh
 
@@ -101,4 +102,4 @@ Each search can be run alone at any slew pair, printed as `name = value`:
 
 Every command takes `--cell cells/<name>.toml` (default `sg13g2_dfrbp_1`). `slipcq jobs --grid refined` prints the job keys of a cell's grid. A job list of a grid, one job a line as in `tests/cases/determinism/jobs.txt`, is run and printed as records by `slipcq rerun --grid sample --jobs FILE`. A characterization that was stopped, or whose grid gained points, is completed by `slipcq characterize --resume`, which keeps the stored records in `--run-root` and runs only the jobs they lack. It must only be used where the benches and searches have not changed since the stored records were made, because nothing in a record names the code that made it.
 
-`tools/carry_records.py` rebuilds a cell's records from the committed libraries and per-point reports (each record marked `carried`), so that `--resume` can add jobs to a cell whose run folders are gone. The table values are read exactly from the libraries, and the other figures at the reports' 0.01 ps.
+`tools/carry_records.py` rebuilds a cell's records from the committed libraries and per-point reports (each record marked `carried`), so that `--resume` can add jobs or cells to a library whose run folders are gone. It carries the constraint, delay, capacitance and, with `--async`, the clear and preset records. The table values are read exactly from the libraries, and the other figures at the reports' 0.01 ps. Where a pin has several side states, the largest report figure takes the library's digits. A table that the per-arc record left out of the library is carried from its report alone. Error columns of the reports written from carried records can differ by 0.01 ps in the last digit from the run that made them.
