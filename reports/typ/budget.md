@@ -49,18 +49,33 @@ The figures below are the wall time of one `slipcq point` run, pinned to one cor
 
 ## 5 Main job
 
-The records of this build were made in parts on an 8-core machine whose cores were shared by all of them and by the project's other work, so the wall times below are those of shared runs. The three earlier flip-flops kept their constraint, clock-to-Q and capacitance records, rebuilt from the committed libraries and reports by `tools/carry_records.py`, and only their clear and preset jobs ran. The libraries and reports were then written from the stored records with `--reuse`. The README's first command, which makes all of it in one pass, was not run end to end.
+The records of the committed libraries were made in parts on an 8-core machine whose cores were shared by all of them and by the project's other work, so the wall times below are those of shared runs. The README's first command, which makes all of it in one pass, was not run end to end.
+
+The latch was characterized on its refined grid with the current code. The four flip-flops kept their records, rebuilt from the committed libraries and reports by `tools/carry_records.py` (constraint, delay, capacitance, and clear and preset records, with the scan cell's two SCE states and its left-out tables), because their run folders were gone. The libraries and reports were then written from the stored records of all five cells with `--reuse`. The four flip-flops' cell groups came out byte-identical to the earlier libraries, and the error columns of their reports moved by 0.01 ps at most, because the carried figures other than the table values hold the reports' two decimals.
+
+| Run                                               | Jobs (constraint, delay, capacitance, clear and preset) | Workers | Wall time (s) |
+|---------------------------------------------------|----------------------------------------------------------|---------|---------------|
+| `sg13g2_dlhq_1`, refined grid, first pass         | 162, 126, 2, 0                                           | 5       | 2161          |
+| `sg13g2_dlhq_1`, constraint jobs again (one-sided band, design review row 52) | 162, 0, 0, 0                 | 6       | 1497          |
+| Sample grid, `sg13g2_dfrbp_1` and `sg13g2_dlhq_1` | 8 and 8, 98 and 98, 3 and 2, 0                           | 3       | 1088 and 271  |
+| Sample latch constraint jobs again                | 8, 0, 0, 0                                               | 2       | 290           |
+| Per-arc record of the latch's 16 arcs             | 6 constraint and 6 delay points                          | 3       | 174           |
+| Sign-off of the full notes and pushout libraries  |                                                          | 8       | about 150 each |
+
+The sample's records hold the full 7 by 7 delay grid, of which the committed sample writes every other slew (design review row 50). The latch's record rows were merged into `lib/typ/arc_record.tsv` with `arc_record.py merge`, and `arc_record.py check` passed on all 110 arcs of the five cells.
+
+The carried flip-flops were run again once at the four corner slew pairs with both data edges (`slipcq rerun`), against their carried records. On `sg13g2_dfrbp_2` and `sg13g2_dfrbpq_1` every written setup, hold, delay and slew printed as before, and only the reports' Tccq moved, by at most 0.005 ps. The clear fall transition of `sg13g2_dfrbpq_1` at 0.0186 ns and 1 fF came out 15.102 ps against the carried 13.716 ps, because its carried slew is that of the slowest-delay state (signoff/pending). On `sg13g2_sdfbbp_1` (D at the four pairs, SCD and both SCE states at 0.0186 ns, both edges) every value lay within 0.005 ps of its carried record, which holds the reports' two decimals wherever the library holds the larger side state. These reruns took 10, 10 and 14 jobs on 2 workers each.
+
+Earlier builds of the flip-flops are listed below, as the records were made.
 
 | Cell              | Jobs run (constraint, delay, capacitance, clear and preset) | Workers | Wall time (s) |
 |-------------------|--------------------------------------------------------------|---------|---------------|
-| `sg13g2_dfrbp_1`  | 0, 0, 0, 126                                                 | 2       | 2830 and 1167 (two parts, see below) |
+| `sg13g2_dfrbp_1`  | 0, 0, 0, 126                                                 | 8       | 363           |
 | `sg13g2_dfrbp_2`  | 0, 0, 0, 126                                                 | 2       | 1810          |
 | `sg13g2_dfrbpq_1` | 0, 0, 0, 63                                                  | 2       | 466           |
 | `sg13g2_sdfbbp_1` | 288, 126, 6, 0                                               | 6       | 8810          |
 | `sg13g2_sdfbbp_1` | 0, 0, 0, 126 (SET_B)                                         | 2       | 2359          |
 | `sg13g2_sdfbbp_1` | 0, 0, 0, 126 (RESET_B)                                       | 6       | 516           |
-
-sg13g2_dfrbp_1's clear and preset jobs first ran in two parts (57 points with all four side states at all three loads of the other output, and 69 in the six-run form with the slew of the slowest-delay state). Because that mix made one slew table miss its unseen-point bound, all 126 were run again in the final six-run form on 8 workers, in 363 s, and its per-arc record rows were made again (20 arcs, 180 s on 6 workers). On sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 the written slew is that of the slowest-delay state, while on sg13g2_dfrbp_1 and the scan cell it is the largest of all runs of the point (design review row 42). The per-arc record (`tests/gates/arc_record.py record`) ran on 8 workers; its time is given in the closing note of the issue. The sample grid was characterized again with the new code on one worker, for lib/sample.
 
 ## 6 CI
 
