@@ -2,24 +2,24 @@ Design review
 =============
 
 The plan was reviewed before the first build. The table below holds each
-finding, its severity, the fix, and the test or run that covers it. Rows 11
-to 15 were found during the first characterization and changed the design.
-Rows 16 to 22 come from a review of those changes by a reviewer who was
-given only the requirements and the plan. Rows 23 to 26 are the cases of the
-second review of the plan, taken with the pushout criterion, and row 27 was
-found while the pushout library was signed off. Rows 28 to 31 are findings
-12 to 15 of that review, taken with sg13g2_dfrbp_2 and sg13g2_dfrbpq_1, and
-rows 32 and 33 were found while those cells were added. Rows 34 to 44 come
-with the scan flip-flop and the clear and preset arcs: row 34 is finding 11
-of the second review, rows 35, 36 and 38 to 42 are findings of a review of this
-work by a reviewer given only the requirements and the plan, and rows 37, 43
-and 44 were found while the build ran. Rows 45, 46, 48 and 49 were found while
-the CI budget was measured on 2 cores, and row 47 while the latch benches were
-built. Rows 50 to 55 were found while the latch joined the libraries, the CI
-sample and the gates, and rows 56 to 59 come from a review of those changes
-by a reviewer given only the requirements and the plan. Rows 2, 10, 23, 24, 31 and 33 were updated. Each was
-checked against the plan and the code, and by the shortest run named in its
-row.
+finding, its severity, the fix, and the test or run that covers it. Rows 11 to
+15 were found during the first characterization and changed the design. Rows
+16 to 22 come from a review of those changes by a reviewer who was given only
+the requirements and the plan. Rows 23 to 26 are the cases of the second
+review of the plan, taken with the pushout criterion, and row 27 was found
+while the pushout library was signed off. Rows 28 to 31 are findings 12 to 15
+of that review, taken with sg13g2_dfrbp_2 and sg13g2_dfrbpq_1, and rows 32 and
+33 were found while those cells were added. Rows 34 to 44 come with the scan
+flip-flop and the clear and preset arcs: row 34 is finding 11 of the second
+review, rows 35, 36 and 38 to 42 are findings of a review of this work by a
+reviewer given only the requirements and the plan, and rows 37, 43 and 44 were
+found while the build ran. Rows 45, 46, 48 and 49 were found while the CI
+budget was measured on 2 cores, and row 47 while the latch benches were built.
+Rows 50 to 55 and 60 were found while the latch joined the libraries, the CI
+sample and the gates, and rows 56 to 59 come from a review of those changes by
+a reviewer given only the requirements and the plan. Rows 2, 10, 23, 24, 31,
+33 and 42 were updated. Each was checked against the plan and the code, and by
+the shortest run named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,9 @@ row.
        inside (row 52).
      - SearchPlateau tests of test_search.cpp (1 ps just inside and just
        past, a dip under the flat value, the later of two plateau points in
-       both value orders). The second simulation of the latch at D and GATE
-       0.0186 ns, at the written setup and 5 ps before it, both data edges.
+       both value orders). The second simulation of the latch at D 0.0186 ns,
+       GATE 0.3505 ns, at the written setup and 5 ps before it, both data
+       edges.
        The latch points of the unseen step and the latch rows of the
        per-arc record.
    * - 3
@@ -115,7 +116,7 @@ row.
        closes there.
      - LatchPushoutHold test of test_pushout.cpp (10 % band just inside and
        just past). The second simulation of the latch's pushout hold at D
-       and GATE 0.0186 ns, both data edges, and the hold items of sign-off
+       0.0186 ns, GATE 0.3505 ns, both data edges, and the hold items of sign-off
        on the sample's and the full pushout library.
    * - 11
      - The glitch hold searched only with Q already at the captured level.
@@ -442,9 +443,10 @@ row.
        rise_transition then missed its unseen-point bound (+15.1 % at 1 fF,
        where CLK low gives 35.5 ps and CLK high 24.8 ps). Its 126 clear and
        preset points were run again with the fix and pass (+1.4 % worst).
-       sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 keep the slew of the slowest-delay
-       state, which passed its record, and stand in signoff/pending until
-       they are run again.
+       The 189 clear and preset points of sg13g2_dfrbp_2 and
+       sg13g2_dfrbpq_1 were run again in the same form. Every delay printed
+       as before, and 137 slews grew, by up to 16.8 ps (RESET_B to Q_N
+       rising of sg13g2_dfrbp_2 at 0.3294 ns and 17 fF, 56.2 to 72.9 ps).
      - The per-arc record of the clear and preset arcs.
    * - 43
      - A clear or preset point ran four side states at each of three other
@@ -634,3 +636,15 @@ row.
        versions that refuse carried records belong to the next issue of the
        plan (architecture section 12).
      - tests/gates/sample_agrees.py in CI, test_sample_agrees.py.
+   * - 60
+     - On the latch the implied D-to-Q of each hold is taken from the pulse's
+       first data edge, which passes the open latch a settle time before
+       GATE closes, so it always equals the other edge's flat D-to-Q (198.9
+       and 229.9 ps at D and GATE 0.0186 ns). Only whether the pulse still
+       captures depends on the hold.
+     - low
+     - No change, because the latch's implied delay is defined as a
+       D-to-Q. The reports print none where the pulse does not capture
+       (row 53).
+     - The implied D-to-Q checks of the second simulation's latch point
+       (point mode), which match Slipcq within 0.006 ps.

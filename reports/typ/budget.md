@@ -60,11 +60,13 @@ The latch was characterized on its refined grid with the current code. The four 
 | Sample grid, `sg13g2_dfrbp_1` and `sg13g2_dlhq_1` | 8 and 8, 98 and 98, 3 and 2, 0                           | 3       | 1088 and 271  |
 | Sample latch constraint jobs again                | 8, 0, 0, 0                                               | 2       | 290           |
 | Per-arc record of the latch's 16 arcs             | 6 constraint and 6 delay points                          | 3       | 174           |
+| `sg13g2_dfrbp_2` and `sg13g2_dfrbpq_1`, clear and preset jobs again (largest slew of every run) | 0, 0, 0, 126 and 63 | 8 | 259 and 95 |
+| Per-arc record of those two cells' 34 arcs        | every arc of both cells                                  | 8       | 190           |
 | Sign-off of the full notes and pushout libraries  |                                                          | 8       | about 150 each |
 
-The sample's records hold the full 7 by 7 delay grid, of which the committed sample writes every other slew (design review row 50). The latch's record rows were merged into `lib/typ/arc_record.tsv` with `arc_record.py merge`, and `arc_record.py check` passed on all 110 arcs of the five cells.
+The sample's records hold the full 7 by 7 delay grid, of which the committed sample writes every other slew (design review row 50). The latch's record rows, and the rows of the two cells whose clear and preset jobs ran again, were merged into `lib/typ/arc_record.tsv` with `arc_record.py merge`, and `arc_record.py check` passed on all 110 arcs of the five cells. A row's hash covers its template's name, so those two cells were recorded on a library that lists them in the order that gives their templates the names of the full library (a first record in the other order was discarded). Only their three slew rows changed: the clear fall transition of `sg13g2_dfrbpq_1` went from +9.162 % to -0.478 % at its worst unseen point.
 
-The carried flip-flops were run again once at the four corner slew pairs with both data edges (`slipcq rerun`), against their carried records. On `sg13g2_dfrbp_2` and `sg13g2_dfrbpq_1` every written setup, hold, delay and slew printed as before, and only the reports' Tccq moved, by at most 0.005 ps. The clear fall transition of `sg13g2_dfrbpq_1` at 0.0186 ns and 1 fF came out 15.102 ps against the carried 13.716 ps, because its carried slew is that of the slowest-delay state (signoff/pending). On `sg13g2_sdfbbp_1` (D at the four pairs, SCD and both SCE states at 0.0186 ns, both edges) every value lay within 0.005 ps of its carried record, which holds the reports' two decimals wherever the library holds the larger side state. These reruns took 10, 10 and 14 jobs on 2 workers each.
+The carried flip-flops were run again once at the four corner slew pairs with both data edges (`slipcq rerun`), against their carried records. On `sg13g2_dfrbp_2` and `sg13g2_dfrbpq_1` every written setup, hold, delay and slew printed as before, and only the reports' Tccq moved, by at most 0.005 ps. The clear fall transition of `sg13g2_dfrbpq_1` at 0.0186 ns and 1 fF came out 15.102 ps against the carried 13.716 ps, because the carried slew was that of the slowest-delay state. The clear and preset jobs of both cells were therefore run again in the current form: every delay printed as before, and 137 of their slew entries grew, by up to 16.8 ps (design review row 42). On `sg13g2_sdfbbp_1` (D at the four pairs, SCD and both SCE states at 0.0186 ns, both edges) every value lay within 0.005 ps of its carried record, which holds the reports' two decimals wherever the library holds the larger side state. These reruns took 10, 10 and 14 jobs on 2 workers each.
 
 Earlier builds of the flip-flops are listed below, as the records were made.
 
@@ -79,34 +81,38 @@ Earlier builds of the flip-flops are listed below, as the records were made.
 
 ## 6 CI
 
-The table below gives the steps of three runs of `.ci/run` in a clean clone on the same 8-core machine. Each was pinned to 2 cores with `taskset`, with an empty HOME and CI=true. The 60-minute limit holds for the whole run, including set-up and the build.
+The table below gives the steps of four runs of `.ci/run` in a clean clone on the same 8-core machine. Each was pinned to 2 cores with `taskset`, with an empty HOME and CI=true. The 60-minute limit holds for the whole run, including set-up and the build.
 
 | Commit    | Machine load on the other six cores                                    | Whole run          | Set-up and build |
 |-----------|------------------------------------------------------------------------|--------------------|------------------|
 | `14e2669` | second-simulation and ngspice trials, then the run of 37cb96f           | 4886 s (81 min 26 s) | 197 s          |
 | `37cb96f` | latch characterization on 4 workers, sign-off and unit-test runs        | 3655 s (60 min 55 s) | 191 s          |
 | `a8bae61` | none                                                                   | 3092 s (51 min 32 s) | 204 s          |
+| `d7e7452` | none                                                                   | 2873 s (47 min 53 s) | 170 s          |
 
 The steps of each run are given below, in seconds.
 
-| Step                                                 | 14e2669 | 37cb96f | a8bae61 |
-|------------------------------------------------------|---------|---------|---------|
-| Unit and script tests (ctest)                        |     208 |     116 |     111 |
-| Sample characterization, 2 workers                   |    1497 |    1347 |    1234 |
-| Determinism, 4 jobs on 1 worker                      |     123 |     113 |      92 |
-| Hold bracket case                                    |       0 |       0 |       0 |
-| Per-arc record against lib/typ                       |       1 |       1 |       1 |
-| Unseen points against lib/typ                        |     464 |     571 |     512 |
-| Timed paths                                          |     194 |     155 |     148 |
-| Yosys mapping                                        |       4 |       3 |       3 |
-| Second simulation                                    |     903 |     261 |     173 |
-| `signoff run` on the sample, notes, 4 faults         |    1257 |     866 |     590 |
-| `signoff run` on the sample, pushout                 |      33 |      27 |      19 |
-| `signoff run --only liberty,reference`, notes        |       3 |       2 |       2 |
-| `signoff run --only liberty,reference`, pushout      |       2 |       2 |       3 |
-| Pending list                                         |       0 |       0 |       0 |
+| Step                                                 | 14e2669 | 37cb96f | a8bae61 | d7e7452 |
+|------------------------------------------------------|---------|---------|---------|---------|
+| Unit and script tests (ctest)                        |     208 |     116 |     111 |     164 |
+| Sample characterization, 2 workers                   |    1497 |    1347 |    1234 |    1062 |
+| Sample against lib/typ, value by value               |       - |       - |       - |       1 |
+| Determinism, 4 jobs on 1 worker                      |     123 |     113 |      92 |      85 |
+| Hold bracket case                                    |       0 |       0 |       0 |       0 |
+| Per-arc record against lib/typ                       |       1 |       1 |       1 |       1 |
+| Unseen points against lib/typ                        |     464 |     571 |     512 |     479 |
+| Timed paths                                          |     194 |     155 |     148 |     137 |
+| Yosys mapping                                        |       4 |       3 |       3 |       3 |
+| Second simulation                                    |     903 |     261 |     173 |     243 |
+| `signoff run` on the sample, notes, 4 faults         |    1257 |     866 |     590 |     497 |
+| `signoff run` on the sample, pushout                 |      33 |      27 |      19 |      27 |
+| `signoff run --only liberty,reference`, notes        |       3 |       2 |       2 |       2 |
+| `signoff run --only liberty,reference`, pushout      |       2 |       2 |       3 |       2 |
+| Pending list                                         |       0 |       0 |       0 |       0 |
 
-The first and second runs shared the machine with other work, so they show the direction of each change rather than its size. The run of a8bae61 had the machine to itself and is the figure against the limit, with 8 min 28 s of margin.
+The first and second runs shared the machine with other work, so they show the direction of each change rather than its size. The runs of a8bae61 and d7e7452 had the machine to itself. The run of d7e7452, with sg13g2_dlhq_1 in the sample and in every gate, is the figure against the limit, with 12 min 7 s of margin. All four ended "14 passed, 0 failed" or, at d7e7452, "15 passed, 0 failed", with SIGNOFF PASS on the sample and its pushout library.
+
+At d7e7452 the sample writes its delay tables on every other shipped slew (design review row 50), so each arc runs 28 delay points instead of 49, and the sample step fell by 172 s although it gained the latch. The latch added its unseen points (about 34 s), its timed paths, its mapping, and its second simulation (70 s, most of it the two `slipcq point` runs of the point case, which alone print the implied D-to-Q). The unit step grew by 53 s with the latch's gate tests.
 
 The plain ngspice decks of the second simulation and of the timed paths now run one thread each (design review row 45), which took the second simulation from 903 s to 173 s. The same decks serve the planted faults' one-point checks. The bisection fault's probe check now builds only its own tests (row 49), and together the two changes took the sample's sign-off from 1257 s to 590 s. The unit step lost 97 s when the unseen gate's test parsed each library once (row 46).
 
