@@ -137,25 +137,23 @@ if {[llength $buffers] > 0} {
     captured "read_liberty" {read_liberty $buffer_liberty}
 }
 
+# Storage cells with the pin that clocks each: CLK on a flop, GATE on a latch
+set storage {}
 foreach flop $flops {
-    lassign [cell_pins $flop] inputs outputs
-    if {[library_of $flop] ne $library} {
-        fail "cell $flop is not in $liberty"
-    }
-    require_pins $flop input  [list $clock_pin $data_pin] $inputs
-    require_pins $flop output [list $output_pin] $outputs
-    set flop_inputs($flop)  $inputs
-    set flop_outputs($flop) $outputs
+    lappend storage $flop $clock_pin
 }
 foreach latch $latches {
-    lassign [cell_pins $latch] inputs outputs
-    if {[library_of $latch] ne $library} {
-        fail "cell $latch is not in $liberty"
+    lappend storage $latch $gate_pin
+}
+foreach {cell enable_pin} $storage {
+    lassign [cell_pins $cell] inputs outputs
+    if {[library_of $cell] ne $library} {
+        fail "cell $cell is not in $liberty"
     }
-    require_pins $latch input  [list $gate_pin $data_pin] $inputs
-    require_pins $latch output [list $output_pin] $outputs
-    set flop_inputs($latch)  $inputs
-    set flop_outputs($latch) $outputs
+    require_pins $cell input  [list $enable_pin $data_pin] $inputs
+    require_pins $cell output [list $output_pin] $outputs
+    set flop_inputs($cell)  $inputs
+    set flop_outputs($cell) $outputs
 }
 foreach buffer $buffers {
     lassign [cell_pins $buffer] inputs outputs

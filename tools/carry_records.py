@@ -217,16 +217,12 @@ class Library:
                              f"{', '.join(table.variables)}, not {', '.join(axes)}")
         return table
 
-    def timings(self, pin, timing_type, related_pin=None):
+    def timings(self, pin, timing_type):
         found = []
         for timing in self.pins[pin].children("timing"):
             if self.attribute(timing, "timing_type") != timing_type:
                 continue
             related = self.attribute(timing, "related_pin")
-            if related_pin is not None:
-                if related == related_pin:
-                    found.append(timing)
-                continue
             if related != self.clock:
                 raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} is related "
                                  f"to '{related}', not the clock {self.clock}")
@@ -253,6 +249,17 @@ class Library:
                             points[(pin, edge, data, clock)] = (table.values[i][j], table.line)
         return points
 
+    def delay_entries(self, pin, timing, timing_type, name):
+        """(slew, load, value, line) of the one delay or slew table 'name'."""
+        groups = timing.children(name)
+        if len(groups) != 1:
+            raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} has "
+                             f"{len(groups)} {name} tables")
+        table = self.table(pin, timing_type, groups[0], DELAY_AXES)
+        for i, slew in enumerate(table.index[0]):
+            for j, load in enumerate(table.index[1]):
+                yield slew, load, table.values[i][j], table.line
+
     def delay_points(self):
         points = {}
         for pin, group in self.pins.items():
@@ -260,14 +267,8 @@ class Library:
                 continue
             for timing in self.timings(pin, "rising_edge"):
                 for name in DELAY_TABLES:
-                    groups = timing.children(name)
-                    if len(groups) != 1:
-                        raise CarryError(f"{self.where(timing.line)}: rising_edge of {pin} has "
-                                         f"{len(groups)} {name} tables")
-                    table = self.table(pin, "rising_edge", groups[0], DELAY_AXES)
-                    for i, slew in enumerate(table.index[0]):
-                        for j, load in enumerate(table.index[1]):
-                            points[(pin, name, slew, load)] = (table.values[i][j], table.line)
+                    for slew, load, value, line in self.delay_entries(pin, timing, "rising_edge", name):
+                        points[(pin, name, slew, load)] = (value, line)
         return points
 
     def async_points(self):
@@ -286,18 +287,11 @@ class Library:
                     raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} is related "
                                      f"to '{related}', which is no pin of the cell")
                 for name in ASYNC_TABLES[timing_type]:
-                    groups = timing.children(name)
-                    if len(groups) != 1:
-                        raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} has "
-                                         f"{len(groups)} {name} tables")
-                    table = self.table(pin, timing_type, groups[0], DELAY_AXES)
-                    for i, slew in enumerate(table.index[0]):
-                        for j, load in enumerate(table.index[1]):
-                            point = (pin, related, name, slew, load)
-                            if point in points:
-                                raise CarryError(f"{self.where(groups[0].line)}: {' '.join(point)} "
-                                                 f"given twice")
-                            points[point] = (table.values[i][j], table.line, timing_type)
+                    for slew, load, value, line in self.delay_entries(pin, timing, timing_type, name):
+                        point = (pin, related, name, slew, load)
+                        if point in points:
+                            raise CarryError(f"{self.where(line)}: {' '.join(point)} given twice")
+                        points[point] = (value, line, timing_type)
         return points
 
     def capacitances(self):

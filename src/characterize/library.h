@@ -35,7 +35,6 @@ using LeftOutArcs = std::map<std::string, std::string>;
 LeftOutArcs read_arc_misses(const std::string& path);
 
 Criteria notes_criteria();
-
 Criteria pushout_criteria();
 
 // One characterized cell at one grid

@@ -83,8 +83,8 @@ Result narrowing_sweep(const ValueProbe& probe, double start, const SweepOptions
 // 'tolerance' above 'target', the latest data edge on a plateau. A value
 // below the target counts as inside, because a D-to-Q that dips under the
 // flat value before it rises is no degradation, and a two-sided band made
-// the result depend on whether a sample fell into the dip. Each round samples the
-// span as narrowing_sweep does. Where no point lies within the tolerance,
+// the result depend on whether a sample fell into the dip. Each round
+// samples the span as narrowing_sweep does. Where no point lies within the tolerance,
 // the span moves up by its own width; where the least such point is the low
 // end and its lower neighbour is not known to lie outside the tolerance, it
 // moves down. Moves are counted as in narrowing_sweep. Otherwise the next

@@ -1417,20 +1417,47 @@ def glitch_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
     return excursion(found["q_max"], found["q_min"], old_level(runner.cell.q_edge(edge)))
 
 
-def pulse_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
-    """Clock-to-Q in ps (None without a capture) and Q's settling into the
-    band around the captured rail."""
+def fresh_wave(runner, tag):
+    """Path of a run's Q samples, with any file of an earlier run removed."""
     wave_path = runner.work / f"{tag}.wave"
     if wave_path.exists():
         wave_path.unlink()
-    deck, bench = pulse_deck(runner.pdk_root, runner.cell, edge, data_slew, clock_slew,
-                             hold_ns, tccq_ns, wave_path.name)
-    found = runner.measure(tag, deck, ("t_clock", "t_late", "t_q"), ("t_q",))
+    return wave_path
+
+
+def wave_samples(tag, wave_path):
+    """Q samples of a finished run, in ns and volts."""
     try:
         text = wave_path.read_text()
     except OSError as error:
         raise SimError(f"{tag}: no Q samples: {error}")
-    samples = [(time * 1e9, value) for time, value in parse_wave(text, wave_path.name)]
+    return [(time * 1e9, value) for time, value in parse_wave(text, wave_path.name)]
+
+
+def pulse_capture(tag, samples, rail, start_ns, bench, enter_ns, t_q, t_from):
+    """Q's settling into the band around 'rail' from start_ns, which it must
+    enter enter_ns before the window end as Slipcq requires, and the delay in
+    ps from t_from to Q's crossing, None where Q crosses and falls back or
+    never crosses. t_q and t_from are in seconds."""
+    try:
+        settled = settle(samples, rail, start_ns, bench.end, bench.test_edge,
+                         enter_by=bench.end - enter_ns)
+        end_v = value_at(samples, bench.end)
+    except SimError as error:
+        raise SimError(f"{tag}: {error}")
+    if t_q is None or not stays_captured(end_v, rail):
+        return settled, None
+    return settled, (t_q - t_from) * 1e12
+
+
+def pulse_run(runner, tag, edge, data_slew, clock_slew, hold_ns, tccq_ns):
+    """Clock-to-Q in ps (None without a capture) and Q's settling into the
+    band around the captured rail."""
+    wave_path = fresh_wave(runner, tag)
+    deck, bench = pulse_deck(runner.pdk_root, runner.cell, edge, data_slew, clock_slew,
+                             hold_ns, tccq_ns, wave_path.name)
+    found = runner.measure(tag, deck, ("t_clock", "t_late", "t_q"), ("t_q",))
+    samples = wave_samples(tag, wave_path)
     return pulse_outcome(tag, runner.cell.q_edge(edge), bench, found, samples, tccq_ns)
 
 
@@ -1439,19 +1466,8 @@ def pulse_outcome(tag, edge, bench, found, samples, tccq_ns):
     is Q's edge at the late data edge."""
     check_plan(tag, found["t_clock"] * 1e9, bench.test_edge)
     check_plan(tag, found["t_late"] * 1e9, bench.data_edges[1])
-    rail = old_level(edge)
-    try:
-        # Entry one Tccq before the window end, as Slipcq requires
-        settled = settle(samples, rail, bench.test_start, bench.end, bench.test_edge,
-                         enter_by=bench.end - tccq_ns)
-        end_v = value_at(samples, bench.end)
-    except SimError as error:
-        raise SimError(f"{tag}: {error}")
-
-    # Q that crosses and falls back has not captured
-    clock_to_q = None
-    if found["t_q"] is not None and stays_captured(end_v, rail):
-        clock_to_q = (found["t_q"] - found["t_clock"]) * 1e12
+    settled, clock_to_q = pulse_capture(tag, samples, old_level(edge), bench.test_start, bench,
+                                        tccq_ns, found["t_q"], found["t_clock"])
     return {"clock_to_q_ps": clock_to_q, "settled": settled}
 
 
@@ -1517,18 +1533,12 @@ def latch_pulse_run(runner, tag, edge, data_slew, gate_slew, hold_ns, flat_ns):
     """Q's settling into the band around the stored rail, Q starting from
     the other level, and the D-to-Q in ps of the first D edge (None without
     a capture)."""
-    wave_path = runner.work / f"{tag}.wave"
-    if wave_path.exists():
-        wave_path.unlink()
+    wave_path = fresh_wave(runner, tag)
     deck, bench = latch_pulse_deck(runner.pdk_root, runner.cell, edge, data_slew, gate_slew,
                                    hold_ns, flat_ns, wave_path.name)
     found = runner.measure(tag, deck, ("t_gate", "t_first", "t_late", "q_start", "t_q"),
                            ("t_q",))
-    try:
-        text = wave_path.read_text()
-    except OSError as error:
-        raise SimError(f"{tag}: no Q samples: {error}")
-    samples = [(time * 1e9, value) for time, value in parse_wave(text, wave_path.name)]
+    samples = wave_samples(tag, wave_path)
     return latch_pulse_outcome(tag, runner.cell.q_edge(edge), bench, found, samples, flat_ns)
 
 
@@ -1539,20 +1549,9 @@ def latch_pulse_outcome(tag, edge, bench, found, samples, flat_ns):
     check_plan(tag, found["t_gate"] * 1e9, bench.test_edge)
     check_plan(tag, found["t_first"] * 1e9, bench.data_edges[0])
     check_plan(tag, found["t_late"] * 1e9, bench.data_edges[1])
-    rail = old_level(edge)
     check_start(tag, found["q_start"], new_level(edge))
-    try:
-        # Entry one flat D-to-Q before the window end, as Slipcq requires
-        settled = settle(samples, rail, bench.watch, bench.end, bench.test_edge,
-                         enter_by=bench.end - flat_ns)
-        end_v = value_at(samples, bench.end)
-    except SimError as error:
-        raise SimError(f"{tag}: {error}")
-
-    # Q that follows the first edge and is pulled back has not captured
-    d_to_q = None
-    if found["t_q"] is not None and stays_captured(end_v, rail):
-        d_to_q = (found["t_q"] - found["t_first"]) * 1e12
+    settled, d_to_q = pulse_capture(tag, samples, old_level(edge), bench.watch, bench, flat_ns,
+                                    found["t_q"], found["t_first"])
     return {"settled": settled, "d_to_q_ps": d_to_q}
 
 
