@@ -1144,23 +1144,32 @@ def settled(value, rail):
     return abs(float(value) - rail) < SETTLED_SHARE * VDD
 
 
-def spice_result(found, bench, edge, kind="flop"):
-    """Arrival and slew at ff2's D in ps, and on a clock fanout the clock
-    arrival at the clock pins in ps, from one run's measures. A bench that
-    did not behave as planned raises."""
+def check_rails(found, rails):
+    """Each measured node of (name, rail) must sit near its rail."""
+    for name, rail in rails:
+        if not settled(found[name], rail):
+            raise GateError(f"{name} is {float(found[name]):.4f} V, not near {rail:g} V")
+
+
+def check_test_clock(found, bench):
     clock_ns = float(found["t_clock"]) * 1e9
     if abs(clock_ns - bench.test_edge) * 1e3 > PLAN_LIMIT_PS:
         raise GateError(f"test clock edge at {clock_ns:.6f} ns, planned "
                         f"{bench.test_edge:.6f} ns")
+
+
+def spice_result(found, bench, edge, kind="flop"):
+    """Arrival and slew at ff2's D in ps, and on a clock fanout the clock
+    arrival at the clock pins in ps, from one run's measures. A bench that
+    did not behave as planned raises."""
+    check_test_clock(found, bench)
     rails = [("stage_start", old_level(edge)), ("stage_end", new_level(edge)),
              ("ff2_start", old_level(edge)), ("ff2_end", old_level(edge))]
     if kind == "data_fanout":
         rails += [("fanout_start", old_level(edge)), ("fanout_end", new_level(edge))]
     if kind == "clock_fanout":
         rails += [("tree_start", 0.0), ("tree_end", VDD)]
-    for name, rail in rails:
-        if not settled(found[name], rail):
-            raise GateError(f"{name} is {float(found[name]):.4f} V, not near {rail:g} V")
+    check_rails(found, rails)
 
     to_ps = PS_PER_NS * Decimal("1e9")
     arrival = (found[END_MEASURE[kind]] - found["t_clock"]) * to_ps
@@ -1191,9 +1200,7 @@ def async_result(found, bench, case):
     launched, captured = case.launch_edge(), case.capture_edge(ASSERT)
     rails = [("stage_start", old_level(launched)), ("stage_end", new_level(launched)),
              ("gated_start", old_level(captured)), ("gated_end", new_level(captured))]
-    for name, rail in rails:
-        if not settled(found[name], rail):
-            raise GateError(f"{name} is {float(found[name]):.4f} V, not near {rail:g} V")
+    check_rails(found, rails)
 
     to_ps = PS_PER_NS * Decimal("1e9")
     output = (found["t_stage"] - found["t_source"]) * to_ps
@@ -1208,16 +1215,11 @@ def latch_result(found, bench, edge):
     """Arrival at the latch's D and at its Q in ps, from one run's
     measures. D must change after GATE has reached VDD, so that the latch
     is open and D alone moves Q."""
-    clock_ns = float(found["t_clock"]) * 1e9
-    if abs(clock_ns - bench.test_edge) * 1e3 > PLAN_LIMIT_PS:
-        raise GateError(f"test clock edge at {clock_ns:.6f} ns, planned "
-                        f"{bench.test_edge:.6f} ns")
+    check_test_clock(found, bench)
     rails = [("stage_start", old_level(edge)), ("stage_end", new_level(edge)),
              ("latched_start", old_level(edge)), ("latched_end", new_level(edge)),
              ("ff2_start", old_level(edge)), ("ff2_end", old_level(edge))]
-    for name, rail in rails:
-        if not settled(found[name], rail):
-            raise GateError(f"{name} is {float(found[name]):.4f} V, not near {rail:g} V")
+    check_rails(found, rails)
 
     open_ns = bench.clock[-1][0]
     stage_ns = float(found["t_stage"]) * 1e9
