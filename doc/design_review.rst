@@ -17,8 +17,9 @@ found while the build ran. Rows 45, 46, 48 and 49 were found while the CI
 budget was measured on 2 cores, and row 47 while the latch benches were built.
 Rows 50 to 55 and 60 were found while the latch joined the libraries, the CI
 sample and the gates, and rows 56 to 59 come from a review of those changes by
-a reviewer given only the requirements and the plan. Rows 2, 10, 23, 24, 31,
-33 and 42 were updated. Each was checked against the plan and the code, and by
+a reviewer given only the requirements and the plan. Row 61 was found by
+unseen points off the diagonal of the scan cell's intervals. Rows 2, 10, 23,
+24, 31, 33, 35, 36, 42 and 51 were updated. Each was checked against the plan and the code, and by
 the shortest run named in its row.
 
 .. list-table::
@@ -354,16 +355,11 @@ the shortest run named in its row.
        searches at about 1.6 times its transient cost, which did not fit the
        main job's run time on the corner's 9-point axis.
      - medium
-     - sg13g2_sdfbbp_1 has its own 6-point axis (every shipped index, and
-       0.0739 and 0.1846 ns). The per-arc record also judges each of its
-       constraint tables at the indices of the 9-point axis that it leaves
-       out (0.1293, 0.3505 and 1.8852 ns on the diagonal), where its merged
-       intervals would hide an interpolation error (third review, finding
-       1). A table that misses is left out and listed. Five of the scan
-       cell's 32 constraint tables missed, at 0.3505 or 1.8852 ns (SCE
-       setup rise and fall, SCE glitch hold fall, SCD pushout hold rise),
-       and stand in signoff/pending with their errors until the axis gains
-       those indices.
+     - A cell may have a coarser axis of its own, and the per-arc record
+       then also judges its constraint tables at the corner indices that the
+       axis leaves out, on the diagonal (third review, finding 1). A table
+       that misses is left out and listed. sg13g2_sdfbbp_1 has the
+       corner's 9-point axis (row 61), so every cell does.
      - arc_record.py omitted_points tests, and the scan cell's record rows.
    * - 36
      - SCE's output polarity depends on D and SCD, and "the later setup"
@@ -371,11 +367,11 @@ the shortest run named in its row.
        point per state compared alone with OpenSTA would fail a correct
        build or pass a build that writes the smaller state.
      - medium
-     - The library writes the larger setup and the larger hold of the two
-       states at each point; a failed or flagged state leaves the table out.
-       The unseen step and the record run both states and compare the
-       larger with OpenSTA, printing both.
-     - LibraryStates tests (either state larger), the both-orders tests of
+     - Each state has its own setup and hold groups under a `when`, and
+       OpenSTA checks the larger (row 61). A failed or flagged state leaves
+       the timing type out for both states. The unseen step and the record
+       run both states and compare the larger with OpenSTA, printing both.
+     - LibraryStates tests (each state's own group), the both-orders tests of
        test_unseen.py and test_arc_record.py, and the SCE point of the
        unseen step.
    * - 37
@@ -537,19 +533,18 @@ the shortest run named in its row.
    * - 51
      - The committed libraries could not be written again with the latch
        added. Their run folders were gone, and the carried records lacked
-       the clear and preset arcs, the scan cell's two SCE side states (the
-       library holds only the larger) and the tables that the per-arc
-       record left out.
+       the clear and preset arcs, the scan cell's two SCE side states and
+       the tables that the per-arc record left out.
      - medium
-     - tools/carry_records.py carries all three. The largest side-state
-       figure of the report takes the library's digits and the others stay
-       at or below it, and a left-out table comes from its report alone.
+     - tools/carry_records.py carries all three. Each side state comes from
+       its own `when` group (row 61), and a left-out table comes from its
+       report alone.
        Written from the carried records, the four flip-flops' libraries came
        out byte-identical, and report error columns moved by 0.01 ps at
        most.
-     - test_carry_records.py (larger state in both orders, a state above the
-       library, a left-out table, a clear arc carried, a garbled or short
-       clear report).
+     - test_carry_records.py (both orders of the state groups, a report
+       figure off its own state's table, a left-out table, a clear arc
+       carried, a garbled or short clear report).
    * - 52
      - The latch's min_dq band was two-sided. At D and GATE 0.0186 ns,
        rising, D-to-Q dips 1.9 ps under the flat value and comes back into
@@ -648,3 +643,10 @@ the shortest run named in its row.
        (row 53).
      - The implied D-to-Q checks of the second simulation's latch point
        (point mode), which match Slipcq within 0.006 ps.
+   * - 61
+     - SCE tables held the larger state per point, not bilinear where it
+       changes (13.7 ps at D 2.2, CLK 1.6 ns, unseen gate on 15766d9).
+     - high
+     - Per-state `when` groups, OpenSTA taking the larger, on the 9-point
+       axis.
+     - arc_record_points.tsv, LibraryStates.

@@ -24,11 +24,14 @@ DELAY_TABLES      = ("cell_rise", "rise_transition", "cell_fall", "fall_transiti
 CONSTRAINT_AXES   = ("constrained_pin_transition", "related_pin_transition")
 DELAY_AXES        = ("input_net_transition", "total_output_net_capacitance")
 
-# Record field, library and timing type of each constraint table
+# Record field, library and timing type of each constraint table. A latch
+# is checked against its enable's closing edge, so its tables are the
+# _falling ones (Library.checked_type).
 TABLE_FIELDS = (("setup",         "notes",   "setup_rising"),
                 ("hold",          "notes",   "hold_rising"),
                 ("pushout_setup", "pushout", "setup_rising"),
                 ("pushout_hold",  "pushout", "hold_rising"))
+LATCH_TYPES = {"setup_rising": "setup_falling", "hold_rising": "hold_falling"}
 
 POINT_COLUMNS = (
     "pin", "edge", "data_slew_ns", "clock_slew_ns", "tccq_ps", "boundary_ps", "min_dq_setup_ps",
@@ -50,6 +53,9 @@ SLOWEST_STATE_RE = re.compile(r"CLK=[01] data=[01]")
 
 DELAY_COLUMNS = ("output", "table", "slew_ns", "load_pf", "slipcq_ps", "shipped_ps", "error_ps",
                  "error_pct")
+
+# A latch has two arcs into its output, so its delay rows name the related pin
+LATCH_DELAY_COLUMNS = ("related_pin",) + DELAY_COLUMNS
 
 # Value, window-end flag and run count columns of each table search
 SEARCH_COLUMNS = {
@@ -78,6 +84,13 @@ REPORT_HALF_STEP = Decimal("0.005")
 
 NUMBER_RE  = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 INTEGER_RE = re.compile(r"\d+")
+
+# Side states, as in SCE(D=1,SCD=0), when "D & !SCD" and
+# sdf_cond "D == 1'b1 && SCD == 1'b0"
+STATE_RE    = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)(?:\((.*)\))?")
+LEVEL_RE    = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([01])")
+WHEN_RE     = re.compile(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*")
+SDF_COND_RE = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*==\s*1'b([01])\s*")
 
 
 class CarryError(Exception):
@@ -202,73 +215,161 @@ class Library:
             raise CarryError(f"{self.path}:{self.cell.line}: {len(clocks)} clock pins in {cell_name}")
         self.clock = clocks[0]
 
+        # A latch group in place of the ff group
+        latches = self.cell.children("latch")
+        if len(latches) > 1 or (latches and self.cell.children("ff")):
+            raise CarryError(f"{self.where(self.cell.line)}: {cell_name} has {len(latches)} latch and "
+                             f"{len(self.cell.children('ff'))} ff groups")
+        self.latch = bool(latches)
+        if self.latch:
+            for pin, group in self.pins.items():
+                for timing in group.children("timing"):
+                    timing_type = self.attribute(timing, "timing_type")
+                    if timing_type in LATCH_TYPES:
+                        raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} on the latch "
+                                         f"{cell_name}, which is checked against its enable's closing edge")
+
+    def checked_type(self, timing_type):
+        """The library's timing type of a constraint table named by its
+        flip-flop type."""
+        return LATCH_TYPES[timing_type] if self.latch else timing_type
+
     def where(self, line):
         return f"{self.path}:{line}"
 
     def attribute(self, group, name):
         return group.attribute(name, self.path, "")
 
-    def table(self, pin, timing_type, group, axes):
-        table = arc_record.Table(None, self.cell.args[0], pin, self.clock, timing_type, group.kind,
-                                 group.line)
+    def table(self, pin, timing_type, group, axes, related=None):
+        table = arc_record.Table(None, self.cell.args[0], pin, related or self.clock, timing_type,
+                                 group.kind, group.line)
         arc_record.read_table(table, group, self.templates, self.path)
         if table.variables != axes:
             raise CarryError(f"{self.where(group.line)}: template {table.template} has axes "
                              f"{', '.join(table.variables)}, not {', '.join(axes)}")
         return table
 
-    def timings(self, pin, timing_type):
+    def timings(self, pin, timing_type, through=False, conditional=False):
+        """Timing groups of one type on a pin, related to the clock, or with
+        'through' to an input pin other than the clock (a latch's D-to-Q).
+        With 'conditional' the type can be given under several whens."""
         found = []
         for timing in self.pins[pin].children("timing"):
             if self.attribute(timing, "timing_type") != timing_type:
                 continue
             related = self.attribute(timing, "related_pin")
-            if related != self.clock:
+            if through:
+                if (related not in self.pins or related == self.clock
+                        or self.attribute(self.pins[related], "direction") != "input"):
+                    raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} is related "
+                                     f"to '{related}', which is no data input of the cell")
+            elif related != self.clock:
                 raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} is related "
                                  f"to '{related}', not the clock {self.clock}")
             found.append(timing)
-        if len(found) > 1:
+        if len(found) > 1 and not conditional:
             raise CarryError(f"{self.where(found[1].line)}: {timing_type} given twice on {pin}")
         return found
 
-    def constraint_points(self, timing_type):
+    def state_groups(self, pin, timing_type, states):
+        """The timing group of each side state of a pin, by label. A pin
+        with one state labelled by its own name has one group without a
+        when. Every other state has its own group under a when that names
+        exactly the state's side levels."""
+        groups = self.timings(pin, timing_type, conditional=True)
+        if not groups:
+            return {}
+        labels = ", ".join(states)
+        found = {}
+        for timing in groups:
+            where = self.where(timing.line)
+            when = self.attribute(timing, "when")
+            levels = condition_levels(when, "&", WHEN_RE, where, "when") if when else {}
+            matches = [label for label, state in states.items() if state == levels]
+            if not matches and not when:
+                raise CarryError(f"{where}: {timing_type} of {pin} has no when, but {pin} has the side "
+                                 f"states {labels}")
+            if not matches:
+                raise CarryError(f"{where}: when '{when}' of {timing_type} on {pin} names none of its "
+                                 f"side states {labels}")
+            if matches[0] in found:
+                state = f" for {matches[0]}" if when else ""
+                raise CarryError(f"{where}: {timing_type} given twice on {pin}{state}")
+            sdf_cond = self.attribute(timing, "sdf_cond")
+            if sdf_cond and condition_levels(sdf_cond, "&&", SDF_COND_RE, where, "sdf_cond") != levels:
+                raise CarryError(f"{where}: sdf_cond '{sdf_cond}' of {timing_type} on {pin} names other "
+                                 f"levels than its when '{when}'")
+            found[matches[0]] = timing
+
+        missing = [label for label in states if label not in found]
+        if missing:
+            raise CarryError(f"{self.where(self.pins[pin].line)}: {timing_type} of {pin} has no group "
+                             f"for {missing[0]}, but has one for {next(iter(found))}")
+        return found
+
+    def constraint_points(self, timing_type, states=None):
+        """Constraint tables of one type by (state label, edge, data slew,
+        clock slew). 'states' gives the side levels of each state label by
+        pin, and a pin left out of it has the one state named by the pin."""
         points = {}
         for pin in self.pins:
-            for timing in self.timings(pin, timing_type):
-                for edge in EDGES:
-                    # A table that missed its bound is left out of the group
-                    groups = timing.children(CONSTRAINT_TABLES[edge])
-                    if not groups:
-                        continue
-                    if len(groups) > 1:
-                        raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} has "
-                                         f"{len(groups)} {CONSTRAINT_TABLES[edge]} tables")
-                    table = self.table(pin, timing_type, groups[0], CONSTRAINT_AXES)
+            labels = (states or {}).get(pin, {pin: {}})
+            groups = self.state_groups(pin, timing_type, labels)
+            for edge in EDGES:
+                name = CONSTRAINT_TABLES[edge]
+                held = {}
+                for label, timing in groups.items():
+                    tables = timing.children(name)
+                    if len(tables) > 1:
+                        raise CarryError(f"{self.where(timing.line)}: {timing_type} of {label} has "
+                                         f"{len(tables)} {name} tables")
+                    held[label] = tables
+
+                # A table that missed its bound is left out of every state's group
+                holding = [label for label, tables in held.items() if tables]
+                lacking = [label for label, tables in held.items() if not tables]
+                if holding and lacking:
+                    raise CarryError(f"{self.where(groups[lacking[0]].line)}: {timing_type} of "
+                                     f"{lacking[0]} has no {name}, but {holding[0]} has one")
+
+                for label in holding:
+                    table = self.table(pin, timing_type, held[label][0], CONSTRAINT_AXES)
                     for i, data in enumerate(table.index[0]):
                         for j, clock in enumerate(table.index[1]):
-                            points[(pin, edge, data, clock)] = (table.values[i][j], table.line)
+                            points[(label, edge, data, clock)] = (table.values[i][j], table.line)
         return points
 
-    def delay_entries(self, pin, timing, timing_type, name):
+    def delay_entries(self, pin, timing, timing_type, name, related=None):
         """(slew, load, value, line) of the one delay or slew table 'name'."""
         groups = timing.children(name)
         if len(groups) != 1:
             raise CarryError(f"{self.where(timing.line)}: {timing_type} of {pin} has "
                              f"{len(groups)} {name} tables")
-        table = self.table(pin, timing_type, groups[0], DELAY_AXES)
+        table = self.table(pin, timing_type, groups[0], DELAY_AXES, related)
         for i, slew in enumerate(table.index[0]):
             for j, load in enumerate(table.index[1]):
                 yield slew, load, table.values[i][j], table.line
 
     def delay_points(self):
+        """Delay and slew tables of the outputs, by (output, keyed pin,
+        table, slew, load). A flip-flop's arcs from its clock are keyed
+        without their related pin, a latch's from D (combinational) and from
+        its enable (rising_edge) with it."""
         points = {}
         for pin, group in self.pins.items():
             if self.attribute(group, "direction") != "output":
                 continue
-            for timing in self.timings(pin, "rising_edge"):
+            arcs = [(timing, self.clock if self.latch else "", "rising_edge")
+                    for timing in self.timings(pin, "rising_edge")]
+            if self.latch:
+                arcs = [(timing, self.attribute(timing, "related_pin"), "combinational")
+                        for timing in self.timings(pin, "combinational", through=True)] + arcs
+            for timing, keyed, timing_type in arcs:
+                related = self.attribute(timing, "related_pin")
                 for name in DELAY_TABLES:
-                    for slew, load, value, line in self.delay_entries(pin, timing, "rising_edge", name):
-                        points[(pin, name, slew, load)] = (value, line)
+                    for slew, load, value, line in self.delay_entries(pin, timing, timing_type, name,
+                                                                      related):
+                        points[(pin, keyed, name, slew, load)] = (value, line)
         return points
 
     def async_points(self):
@@ -371,8 +472,10 @@ def constraint_key(label, edge, data, clock):
     return f"constraint {label} {edge} {number17(float(data) * NS)} {number17(float(clock) * NS)}"
 
 
-def delay_key(output, slew, load):
-    return f"delay {output} {number17(float(slew) * NS)} {number17(float(load) * PF)}"
+def delay_key(output, slew, load, related=""):
+    # A latch's arcs are keyed with their related pin, a flip-flop's without
+    pin = f" {related}" if related else ""
+    return f"delay {output}{pin} {number17(float(slew) * NS)} {number17(float(load) * PF)}"
 
 
 def async_key(output, related, slew, load):
@@ -390,37 +493,91 @@ def record_line(key, fields):
     return key + "".join(f"\t{name}={fields[name]}" for name in sorted(fields))
 
 
-def state_pin(label):
-    # A side-state label names its pin first, as in SCE(D=1,SCD=0)
-    return label.split("(", 1)[0]
+def condition_levels(text, separator, pattern, where, what):
+    """Side levels of a conjunction in a when or an sdf_cond."""
+    levels = {}
+    for term in text.split(separator):
+        match = pattern.fullmatch(term)
+        if not match:
+            raise CarryError(f"{where}: {what} '{text}' is not a conjunction of side pin levels")
+        if pattern is WHEN_RE:
+            pin, level = match[2], "0" if match[1] else "1"
+        else:
+            pin, level = match[1], match[2]
+        if pin in levels:
+            raise CarryError(f"{where}: {what} '{text}' names {pin} twice")
+        levels[pin] = level
+    return levels
+
+
+def state_levels(label, where):
+    """Pin and side levels of a report's pin column. A pin with one state
+    is labelled by its name alone, and with several as in SCE(D=1,SCD=0)."""
+    match = STATE_RE.fullmatch(label)
+    if not match or match[2] == "":
+        raise CarryError(f"{where}: pin '{label}' is not a pin or a side state")
+    levels = {}
+    for term in (match[2].split(",") if match[2] is not None else []):
+        level = LEVEL_RE.fullmatch(term)
+        if not level:
+            raise CarryError(f"{where}: pin '{label}' is not a pin or a side state")
+        if level[1] in levels:
+            raise CarryError(f"{where}: side state {label} names {level[1]} twice")
+        levels[level[1]] = level[2]
+    return match[1], levels
 
 
 def report_value(text, where, what):
     return number17(float(decimal(text, where, what).scaleb(-12)))
 
 
+def side_states(rows):
+    """Side levels of each state label in the report, by pin."""
+    states = {}
+    for where, row in rows:
+        label = row["pin"]
+        pin, levels = state_levels(label, where)
+        labels = states.setdefault(pin, {})
+        if label in labels:
+            continue
+        for other, other_levels in labels.items():
+            if not levels or not other_levels:
+                raise CarryError(f"{where}: {label} and {other} are states of one pin, and both must "
+                                 f"name their side levels")
+            if levels == other_levels:
+                raise CarryError(f"{where}: {label} names the same side levels as {other}")
+        labels[label] = levels
+    return states
+
+
 def constraint_records(notes, pushout, points_path, carried):
+    if notes.latch != pushout.latch:
+        raise CarryError(f"{notes.path} and {pushout.path} differ on whether {notes.cell.args[0]} "
+                         f"is a latch")
+    rows = csv_rows(points_path, POINT_COLUMNS)
+    states = side_states(rows)
     tables = {}
     for field, kind, timing_type in TABLE_FIELDS:
         library = notes if kind == "notes" else pushout
-        for point, entry in library.constraint_points(timing_type).items():
+        for point, entry in library.constraint_points(library.checked_type(timing_type), states).items():
             tables.setdefault(point, {})[field] = (entry[0], library.where(entry[1]))
     data_axis = sorted({point[2] for point in tables}, key=float)
     clock_axis = sorted({point[3] for point in tables}, key=float)
 
     records = {}
-    states = {}
-    for where, row in csv_rows(points_path, POINT_COLUMNS):
+    seen = set()
+    for where, row in rows:
         if row["edge"] not in EDGES:
             raise CarryError(f"{where}: edge '{row['edge']}' is not rise or fall")
         label = row["pin"]
-        point = (state_pin(label), row["edge"], index_text(data_axis, row["data_slew_ns"], where),
+        point = (label, row["edge"], index_text(data_axis, row["data_slew_ns"], where),
                  index_text(clock_axis, row["clock_slew_ns"], where))
         if point not in tables:
             raise CarryError(f"{where}: {' '.join(point)} ns is not a point of the libraries")
-        key = constraint_key(label, *point[1:])
+        key = constraint_key(*point)
         if key in records:
-            raise CarryError(f"{where}: {label} {' '.join(point[1:])} ns given twice")
+            raise CarryError(f"{where}: {' '.join(point)} ns given twice")
+        seen.add(point)
         fields = {"carried": carried}
 
         # Searches without a window-end flag in the report
@@ -441,7 +598,17 @@ def constraint_records(notes, pushout, points_path, carried):
             fields["tccq"] = seconds(tccq)
             fields["tccq_runs"] = tccq_runs
 
+        # A latch runs no hold reference, and its pushout hold is a band
+        # search whose closing pulse can fail to capture: the report prints
+        # none where the search stands and its record has no D-to-Q
+        if notes.latch and row["hold_reference_ps"] != "-":
+            raise CarryError(f"{where}: hold_reference_ps '{row['hold_reference_ps']}' on a latch, "
+                             f"which has none")
         for field, column in PLAIN_COLUMNS.items():
+            if notes.latch and field == "pushout_hold_clock_to_q" and row[column] == "none":
+                if row["pushout_hold_ps"] == "-":
+                    raise CarryError(f"{where}: {column} is none, but pushout_hold_ps is '-'")
+                continue
             value = optional_ps(row, column, where)
             if value is not None:
                 fields[field] = seconds(value)
@@ -457,54 +624,35 @@ def constraint_records(notes, pushout, points_path, carried):
             fields["runs"] = runs
         if row["error"]:
             fields["error"] = row["error"]
-        records[key] = fields
-        states.setdefault(point, []).append((where, row, fields))
 
-    # Table searches. Where the library holds the table, its entry is the
-    # larger value of the pin's side states, so the largest report figure
-    # takes the library's digits and the others stay at or below it. A table
-    # left out of the library is carried from the report alone.
-    for point, rows in states.items():
+        # Table searches, exactly from the state's own table where the
+        # library holds one and from the report alone where it was left out
         for field, (value_column, flag_column, runs_column) in SEARCH_COLUMNS.items():
-            in_library = field in tables[point]
-            for where, row, fields in rows:
-                if row[value_column] == "-":
-                    if in_library:
-                        raise CarryError(f"{where}: no {value_column} where "
-                                         f"{tables[point][field][1]} has one")
-                    continue
-                flag = row[flag_column]
-                if flag not in ("0", "1"):
-                    raise CarryError(f"{where}: {flag_column} '{flag}' is not 0 or 1")
-                if in_library and flag != "0":
-                    raise CarryError(f"{where}: {flag_column} is '{flag}', but the library holds the table")
-                runs = optional_count(row, runs_column, where)
-                if runs is None:
-                    raise CarryError(f"{where}: no {runs_column}")
-                fields[field] = report_value(row[value_column], where, value_column)
-                fields[field + "_ok"] = "1"
-                fields[field + "_at_window_end"] = flag
-                fields[field + "_runs"] = runs
-            if not in_library:
+            library_entry = tables[point].get(field)
+            if row[value_column] == "-":
+                if library_entry:
+                    raise CarryError(f"{where}: no {value_column} where {library_entry[1]} has one")
                 continue
-
-            library_text, library_where = tables[point][field]
-            where, row, fields = max(rows, key=lambda entry: decimal(entry[1][value_column], entry[0],
-                                                                     value_column))
-            largest = table_value(row[value_column], library_text, where, library_where, value_column)
-            fields[field] = largest
-            for other_where, other_row, other_fields in rows:
-                if other_fields is fields:
-                    continue
-                value = min(float(other_fields[field]), float(largest))
-                if report_number(value) != other_row[value_column]:
-                    raise CarryError(f"{other_where}: {value_column} {other_row[value_column]} ps lies "
-                                     f"above {library_text} ns at {library_where}, the larger value of "
-                                     f"the side states")
-                other_fields[field] = number17(value)
+            flag = row[flag_column]
+            if flag not in ("0", "1"):
+                raise CarryError(f"{where}: {flag_column} '{flag}' is not 0 or 1")
+            if library_entry and flag != "0":
+                raise CarryError(f"{where}: {flag_column} is '{flag}', but the library holds the table")
+            runs = optional_count(row, runs_column, where)
+            if runs is None:
+                raise CarryError(f"{where}: no {runs_column}")
+            if library_entry:
+                fields[field] = table_value(row[value_column], library_entry[0], where, library_entry[1],
+                                            value_column)
+            else:
+                fields[field] = report_value(row[value_column], where, value_column)
+            fields[field + "_ok"] = "1"
+            fields[field + "_at_window_end"] = flag
+            fields[field + "_runs"] = runs
+        records[key] = fields
 
     for point, entry in tables.items():
-        if point not in states:
+        if point not in seen:
             field = sorted(entry)[0]
             raise CarryError(f"{points_path}: no row for {' '.join(point)} ns, which "
                              f"{entry[field][1]} holds")
@@ -551,38 +699,43 @@ def async_records(notes, async_path, carried):
     return {key: record_line(key, fields) for key, fields in fields_of.items()}
 
 
+def point_text(point):
+    # A flip-flop's delay points are keyed without a related pin
+    return " ".join(part for part in point if part)
+
+
 def delay_records(notes, pushout, delays_path, carried):
     points = notes.delay_points()
     others = pushout.delay_points()
     for point in sorted(set(points) | set(others)):
         if point not in points or point not in others or points[point][0] != others[point][0]:
-            raise CarryError(f"{' '.join(point)}: {notes.path} and {pushout.path} differ")
-    slews = sorted({point[2] for point in points}, key=float)
-    loads = sorted({point[3] for point in points}, key=float)
+            raise CarryError(f"{point_text(point)}: {notes.path} and {pushout.path} differ")
+    slews = sorted({point[3] for point in points}, key=float)
+    loads = sorted({point[4] for point in points}, key=float)
 
     fields_of = {}
     seen = set()
-    for where, row in csv_rows(delays_path, DELAY_COLUMNS):
+    for where, row in csv_rows(delays_path, LATCH_DELAY_COLUMNS if notes.latch else DELAY_COLUMNS):
         if row["table"] not in DELAY_TABLES:
             raise CarryError(f"{where}: table '{row['table']}' is not a delay or slew table")
-        point = (row["output"], row["table"], index_text(slews, row["slew_ns"], where),
-                 index_text(loads, row["load_pf"], where))
+        point = (row["output"], row.get("related_pin", ""), row["table"],
+                 index_text(slews, row["slew_ns"], where), index_text(loads, row["load_pf"], where))
         if point not in points:
-            raise CarryError(f"{where}: {' '.join(point)} is not a point of {notes.path}")
+            raise CarryError(f"{where}: {point_text(point)} is not a point of {notes.path}")
         if point in seen:
-            raise CarryError(f"{where}: {' '.join(point)} given twice")
+            raise CarryError(f"{where}: {point_text(point)} given twice")
         seen.add(point)
         library_text, line = points[point]
         if row["slipcq_ps"] == "-":
             raise CarryError(f"{where}: no slipcq_ps where {notes.where(line)} has one")
-        key = delay_key(point[0], point[2], point[3])
+        key = delay_key(point[0], point[3], point[4], point[1])
         fields = fields_of.setdefault(key, {"carried": carried})
-        fields[point[1]] = table_value(row["slipcq_ps"], library_text, where, notes.where(line),
+        fields[point[2]] = table_value(row["slipcq_ps"], library_text, where, notes.where(line),
                                        row["table"])
 
     for point, (_, line) in points.items():
         if point not in seen:
-            raise CarryError(f"{delays_path}: no row for {' '.join(point)}, which "
+            raise CarryError(f"{delays_path}: no row for {point_text(point)}, which "
                              f"{notes.where(line)} holds")
     return {key: record_line(key, fields) for key, fields in fields_of.items()}
 

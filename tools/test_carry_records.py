@@ -19,28 +19,42 @@ from carry_records import NS, PF, CarryError  # noqa: E402
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases" / "carry"
 FILES = {"notes": "case_notes.lib", "pushout": "case_pushout.lib",
          "points": "case_dff.points.csv", "delays": "case_dff.delays.csv"}
+LATCH_FILES = {"notes": "case_latch_notes.lib", "pushout": "case_latch_pushout.lib",
+               "points": "case_dlatch.points.csv", "delays": "case_dlatch.delays.csv"}
+SCAN_FILES = {"notes": "case_scan_notes.lib", "pushout": "case_scan_pushout.lib",
+              "points": "case_sdff.points.csv", "delays": "case_sdff.delays.csv"}
+
+# Side states of the scan case's SCE and their conditions
+DATA_HIGH = "SCE(D=1,SCD=0)"
+SCAN_HIGH = "SCE(D=0,SCD=1)"
+WHENS     = {DATA_HIGH: "D & !SCD", SCAN_HIGH: "!D & SCD"}
+SDF_CONDS = {DATA_HIGH: "D == 1'b1 && SCD == 1'b0", SCAN_HIGH: "D == 1'b0 && SCD == 1'b1"}
 
 
-class CarryRecords(unittest.TestCase):
+class CaseFiles:
+    """Scratch copies of one case's libraries and reports."""
+    CELL = "case_dff"
+    FILES = FILES
+
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp(prefix="carry_"))
-        self.paths = {role: self.folder / name for role, name in FILES.items()}
-        for role in FILES:
+        self.paths = {role: self.folder / name for role, name in self.FILES.items()}
+        for role in self.FILES:
             self.restore(role)
 
     def tearDown(self):
         shutil.rmtree(self.folder)
 
     def restore(self, role):
-        shutil.copy(CASES / FILES[role], self.paths[role])
+        shutil.copy(CASES / self.FILES[role], self.paths[role])
 
     def edit(self, role, old, new):
         text = self.paths[role].read_text()
-        self.assertEqual(text.count(old), 1, f"'{old}' is not once in {FILES[role]}")
+        self.assertEqual(text.count(old), 1, f"'{old}' is not once in {self.FILES[role]}")
         self.paths[role].write_text(text.replace(old, new))
 
     def carry(self):
-        records, _ = carry_records.carry("case_dff", *(str(self.paths[role]) for role in FILES))
+        records, _ = carry_records.carry(self.CELL, *(str(self.paths[role]) for role in self.FILES))
         return records
 
     def fields(self, records, key):
@@ -53,6 +67,9 @@ class CarryRecords(unittest.TestCase):
             self.carry()
         for word in words:
             self.assertIn(word, str(caught.exception))
+
+
+class CarryRecords(CaseFiles, unittest.TestCase):
 
     # Keys
     def test_key_format(self):
@@ -76,7 +93,8 @@ class CarryRecords(unittest.TestCase):
                 fields = self.fields(records, carry_records.constraint_key(pin, edge, data, clock))
                 self.assertEqual(carry_records.liberty_number(float(fields[field]) / NS), text)
                 self.assertEqual(fields[field + "_ok"], "1")
-        for (output, table, slew, load), (text, _) in notes.delay_points().items():
+        for (output, keyed, table, slew, load), (text, _) in notes.delay_points().items():
+            self.assertEqual(keyed, "")
             fields = self.fields(records, carry_records.delay_key(output, slew, load))
             self.assertEqual(carry_records.liberty_number(float(fields[table]) / NS), text)
 
@@ -106,32 +124,15 @@ class CarryRecords(unittest.TestCase):
                 else:
                     self.assertFails("case_dff.points.csv:2", "117.07", library)
 
-    # Side states: the library holds the larger value
-    def side_states(self, first, second):
-        text = self.paths["points"].read_text().splitlines(keepends=True)
-        row = text[1]
-        states = [row.replace("D,rise,", f'"D(S={state})",rise,', 1).replace(",117.07,", f",{value},", 1)
-                  for state, value in ((0, first), (1, second))]
-        self.paths["points"].write_text("".join([text[0]] + states + text[2:]))
-        records = self.carry()
-        return [self.fields(records, carry_records.constraint_key(f"D(S={state})", "rise", "0.0186",
-                                                                   "0.0186"))
-                for state in (0, 1)]
+    # Several side states under one group without a when
+    def test_one_group_for_several_states_fails(self):
+        rows = self.paths["points"].read_text().splitlines(keepends=True)
+        states = [row.replace("D,", f'"D(S={level})",', 1) for row in rows[1:] for level in (0, 1)]
+        self.paths["points"].write_text("".join(rows[:1] + states))
+        self.assertFails("case_notes.lib:", "setup_rising of D has no when", "D(S=0), D(S=1)")
 
-    def test_larger_side_state_takes_library_digits_in_both_orders(self):
-        for first, second in (("117.07", "110.50"), ("110.50", "117.07")):
-            with self.subTest(first=first, second=second):
-                self.restore("points")
-                fields = self.side_states(first, second)
-                values = [float(entry["setup"]) / NS for entry in fields]
-                self.assertEqual(carry_records.liberty_number(max(values)), "0.117074")
-                self.assertEqual(sorted(carry_records.report_number(float(entry["setup"]))
-                                        for entry in fields), ["110.50", "117.07"])
-
-    def test_side_state_above_library_fails(self):
-        with self.assertRaises(CarryError) as caught:
-            self.side_states("117.07", "117.20")
-        self.assertIn("117.074", str(caught.exception).replace("0.117074", "117.074"))
+        self.paths["points"].write_text("".join(rows[:1] + states[:2] + rows[2:]))
+        self.assertFails("case_dff.points.csv:4", "D and D(S=0)", "both must name their side levels")
 
     # A table left out of the library comes from the report alone
     def test_left_out_table_from_report(self):
@@ -263,6 +264,10 @@ class CarryRecords(unittest.TestCase):
         self.paths["pushout"].unlink()
         self.assertFails("cannot read library", "case_pushout.lib")
 
+    def test_pushout_hold_none_only_on_a_latch(self):
+        self.edit("points", ",232.44,", ",none,")
+        self.assertFails("case_dff.points.csv:2", "'none' is not a number")
+
     def test_command_fails(self):
         self.paths["delays"].unlink()
         arguments = ["--cell", "case_dff", "--out", str(self.folder / "out.tsv")]
@@ -272,6 +277,331 @@ class CarryRecords(unittest.TestCase):
             self.assertNotEqual(carry_records.main(arguments), 0)
         self.assertIn("case_dff.delays.csv", error.getvalue())
         self.assertFalse((self.folder / "out.tsv").exists())
+
+
+
+class CarryLatchRecords(CaseFiles, unittest.TestCase):
+    """A latch: checks against GATE's closing edge, Q from D and from GATE."""
+    CELL = "case_dlatch"
+    FILES = LATCH_FILES
+
+    # Keys, checked against the case's job list in slipcq's words
+    def test_records_are_the_job_list(self):
+        out = self.folder / "out.tsv"
+        arguments = ["--cell", self.CELL, "--out", str(out), "--jobs", str(CASES / "case_dlatch.jobs.txt")]
+        for role in self.FILES:
+            arguments += [f"--{role}", str(self.paths[role])]
+        with contextlib.redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(carry_records.main(arguments), 0)
+        self.assertIn("18 records (8 constraint, 8 delay, 2 capacitance, 0 clear and preset)",
+                      printed.getvalue())
+        keys = [line.split("\t", 1)[0] for line in out.read_text().splitlines()]
+        self.assertEqual(keys, sorted((CASES / "case_dlatch.jobs.txt").read_text().split("\n")[:-1]))
+        self.assertEqual(carry_records.delay_key("Q", "0.0186", "0.001", "GATE"),
+                         "delay Q GATE 1.8599999999999999e-11 1.0000000000000001e-15")
+
+    # Round trip of the falling-edge checks and of both delay arcs
+    def test_tables_print_back(self):
+        records = self.carry()
+        notes = carry_records.Library(self.paths["notes"], self.CELL)
+        pushout = carry_records.Library(self.paths["pushout"], self.CELL)
+        self.assertTrue(notes.latch and pushout.latch)
+        for field, kind, timing_type in carry_records.TABLE_FIELDS:
+            library = notes if kind == "notes" else pushout
+            self.assertTrue(library.checked_type(timing_type).endswith("_falling"))
+            points = library.constraint_points(library.checked_type(timing_type))
+            self.assertEqual(len(points), 8)
+            for (pin, edge, data, clock), (text, _) in points.items():
+                fields = self.fields(records, carry_records.constraint_key(pin, edge, data, clock))
+                self.assertEqual(carry_records.liberty_number(float(fields[field]) / NS), text)
+        points = notes.delay_points()
+        self.assertEqual({point[1] for point in points}, {"D", "GATE"})
+        self.assertEqual(len(points), 2 * 4 * 4)
+        for (output, related, table, slew, load), (text, _) in points.items():
+            fields = self.fields(records, carry_records.delay_key(output, slew, load, related))
+            self.assertEqual(carry_records.liberty_number(float(fields[table]) / NS), text)
+        through = self.fields(records, carry_records.delay_key("Q", "0.0186", "0.001", "D"))
+        enable = self.fields(records, carry_records.delay_key("Q", "0.0186", "0.001", "GATE"))
+        self.assertEqual([carry_records.report_number(float(entry["cell_rise"]))
+                          for entry in (through, enable)], ["164.42", "206.72"])
+        gate = self.fields(records, "capacitance GATE")
+        self.assertEqual(carry_records.liberty_number(float(gate["fall_capacitance"]) / PF), "0.00241517")
+
+    # Latch-only fields: flat D-to-Q as tccq, no hold reference, a pushout
+    # hold whose pulse did not capture
+    def test_latch_fields(self):
+        records = self.carry()
+        point = self.fields(records, carry_records.constraint_key("D", "rise", "0.0186", "0.0739"))
+        self.assertEqual(carry_records.report_number(float(point["tccq"])), "229.92")
+        self.assertEqual(point["tccq_runs"], "1")
+        self.assertNotIn("hold_reference", point)
+        self.assertEqual(point["pushout_hold_ok"], "1")
+        self.assertNotIn("pushout_hold_clock_to_q", point)
+        self.assertEqual(carry_records.report_number(float(point["hold_clock_to_q"])), "198.90")
+        other = self.fields(records, carry_records.constraint_key("D", "rise", "0.0739", "0.0186"))
+        self.assertEqual(other["hold_clock_to_q_missing"], "1")
+        self.assertEqual(carry_records.report_number(float(other["pushout_hold_clock_to_q"])), "201.33")
+        self.assertEqual(carry_records.liberty_number(float(other["pushout_setup"]) / NS), "0.118457")
+
+    # Side states of a latch pin, each under its own when
+    def split_states(self, swapped):
+        for role in ("notes", "pushout"):
+            text = self.paths[role].read_text()
+            for timing_type in ("setup_falling", "hold_falling"):
+                head = (f'      timing () {{\n        related_pin : "GATE";\n'
+                        f'        timing_type : {timing_type};\n')
+                start = text.index(head)
+                end = text.index("\n      }\n", start) + len("\n      }\n")
+                high, low = (text[start:end].replace(head, head + f'        when : "{when}";\n')
+                             for when in ("S", "!S"))
+                if role == "notes" and timing_type == "setup_falling":
+                    low = low.replace('"0.107178,', '"0.101024,')
+                text = text[:start] + (low + high if swapped else high + low) + text[end:]
+            self.paths[role].write_text(text)
+        rows = self.paths["points"].read_text().splitlines(keepends=True)
+        states = [row.replace("D,", f'"D(S={level})",', 1) for row in rows[1:] for level in (1, 0)]
+        states[1] = states[1].replace(",107.18,", ",101.02,", 1)
+        self.paths["points"].write_text("".join(rows[:1] + states))
+
+    def test_side_states_in_both_group_orders(self):
+        for swapped in (False, True):
+            with self.subTest(swapped=swapped):
+                for role in ("notes", "pushout", "points"):
+                    self.restore(role)
+                self.split_states(swapped)
+                records = self.carry()
+                self.assertEqual(len(records), 18 + 8)
+                setups = [self.fields(records, carry_records.constraint_key(
+                    f"D(S={level})", "rise", "0.0186", "0.0186"))["setup"] for level in (1, 0)]
+                self.assertEqual([carry_records.liberty_number(float(value) / NS) for value in setups],
+                                 ["0.107178", "0.101024"])
+
+    # Garbled and missing input
+    def test_garbled_or_missing_input_fails(self):
+        header = ",".join(carry_records.LATCH_DELAY_COLUMNS)
+        cases = (
+            ("delays", header, ",".join(carry_records.DELAY_COLUMNS),
+             ("case_dlatch.delays.csv:1", "related_pin")),
+            ("delays", "GATE,Q,cell_fall,2.5074,0.001,", "CLK,Q,cell_fall,2.5074,0.001,",
+             ("case_dlatch.delays.csv:28", "Q CLK cell_fall 2.5074 0.001 is not a point")),
+            ("delays", "GATE,Q,cell_rise,0.0186,0.3,", "D,Q,cell_rise,0.0186,0.3,",
+             ("case_dlatch.delays.csv:19", "given twice")),
+            ("delays", "GATE,Q,fall_transition,2.5074,0.3,694.19,-,-,\n", "",
+             ("no row for Q GATE fall_transition 2.5074 0.3",)),
+            ("delays", "D,Q,cell_rise,2.5074,0.001,445.61,", "D,Q,cell_rise,2.5074,0.001,445.67,",
+             ("case_dlatch.delays.csv:4", "445.67", "0.445613")),
+            ("points", ",-74.44,0,none,", ",-,0,none,", ("case_dlatch.points.csv:3", "none")),
+            ("points", ",-74.44,0,none,", ",-74.44,0,nome,", ("case_dlatch.points.csv:3", "nome")),
+            ("points", "252.76,-,-87.15,", "252.76,211.96,-87.15,",
+             ("case_dlatch.points.csv:2", "hold_reference_ps")),
+            ("notes", "timing_type : setup_falling;", "timing_type : setup_rising;",
+             ("case_latch_notes.lib:", "setup_rising of D on the latch")),
+            ("notes", 'related_pin : "D";', 'related_pin : "GATE";',
+             ("case_latch_notes.lib:", "no data input")),
+            ("pushout", "    latch (IQ,IQN) {", "    ff (IQ,IQN) {",
+             ("differ on whether case_dlatch is a latch",)),
+        )
+        for role, old, new, words in cases:
+            with self.subTest(role=role, new=new):
+                self.restore(role)
+                self.edit(role, old, new)
+                self.assertFails(*words)
+                self.restore(role)
+        self.paths["delays"].unlink()
+        self.assertFails("cannot read report table", "case_dlatch.delays.csv")
+
+class CarryScanRecords(CaseFiles, unittest.TestCase):
+    """A scan flip-flop whose SCE holds one group per side state."""
+    CELL = "case_sdff"
+    FILES = SCAN_FILES
+
+    def group_span(self, text, timing_type, state):
+        head = f'        timing_type : {timing_type};\n        when : "{WHENS[state]}";\n'
+        start = text.rindex("      timing () {\n", 0, text.index(head))
+        return start, text.index("\n      }\n", start) + len("\n      }\n")
+
+    def edit_group(self, role, timing_type, state, old, new):
+        text = self.paths[role].read_text()
+        start, end = self.group_span(text, timing_type, state)
+        group = text[start:end]
+        self.assertEqual(group.count(old), 1, f"'{old}' is not once in the {timing_type} group of {state}")
+        self.paths[role].write_text(text[:start] + group.replace(old, new) + text[end:])
+
+    def remove_table(self, role, timing_type, state, name):
+        text = self.paths[role].read_text()
+        start, end = self.group_span(text, timing_type, state)
+        table = text.index(f"        {name} (", start, end)
+        close = text.index("          );\n        }\n", table) + len("          );\n        }\n")
+        self.paths[role].write_text(text[:table] + text[close:])
+
+    def remove_group(self, role, timing_type, state):
+        text = self.paths[role].read_text()
+        start, end = self.group_span(text, timing_type, state)
+        self.paths[role].write_text(text[:start] + text[end:])
+
+    def swap_groups(self, role, timing_type):
+        text = self.paths[role].read_text()
+        first = self.group_span(text, timing_type, DATA_HIGH)
+        second = self.group_span(text, timing_type, SCAN_HIGH)
+        self.assertEqual(first[1], second[0])
+        self.paths[role].write_text(text[:first[0]] + text[second[0]:second[1]] + text[first[0]:first[1]]
+                                    + text[second[1]:])
+
+    def key(self, state, edge="rise", data="0.0186", clock="0.0186"):
+        return carry_records.constraint_key(state, edge, data, clock)
+
+    # Each state from its own tables
+    def test_states_take_own_digits(self):
+        records = self.carry()
+        self.assertEqual(len(records), 16 + 4 + 4)
+        rows = carry_records.csv_rows(self.paths["points"], carry_records.POINT_COLUMNS)
+        states = carry_records.side_states(rows)
+        self.assertEqual(states, {"SCE": {DATA_HIGH: {"D": "1", "SCD": "0"},
+                                          SCAN_HIGH: {"D": "0", "SCD": "1"}}})
+        for field, kind, timing_type in carry_records.TABLE_FIELDS:
+            library = carry_records.Library(self.paths[kind], self.CELL)
+            points = library.constraint_points(timing_type, states)
+            self.assertEqual(len(points), 16)
+            for (label, edge, data, clock), (text, _) in points.items():
+                fields = self.fields(records, self.key(label, edge, data, clock))
+                self.assertEqual(carry_records.liberty_number(float(fields[field]) / NS), text)
+                self.assertEqual(fields[field + "_ok"], "1")
+
+            # The states differ at every point, and neither is the larger throughout
+            pairs = [(float(points[point][0]), float(points[(SCAN_HIGH,) + point[1:]][0]))
+                     for point in points if point[0] == DATA_HIGH]
+            self.assertEqual(len(pairs), 8)
+            self.assertTrue(all(first != second for first, second in pairs))
+            self.assertTrue(any(first > second for first, second in pairs))
+            self.assertTrue(any(first < second for first, second in pairs))
+
+        setups = [self.fields(records, self.key(state))["setup"] for state in (DATA_HIGH, SCAN_HIGH)]
+        self.assertEqual([carry_records.liberty_number(float(value) / NS) for value in setups],
+                         ["0.131846", "0.124517"])
+
+    def test_group_order(self):
+        records = self.carry()
+        for role in ("notes", "pushout"):
+            for timing_type in ("setup_rising", "hold_rising"):
+                self.swap_groups(role, timing_type)
+            text = self.paths[role].read_text()
+            self.assertLess(text.index(f'when : "{WHENS[SCAN_HIGH]}"'),
+                            text.index(f'when : "{WHENS[DATA_HIGH]}"'))
+        self.assertEqual(self.carry(), records)
+
+    # Rounding limits against the state's own table, whose neighbour state
+    # holds 0.131846 at the same point
+    def test_state_just_past_report_rounding(self):
+        for library, agrees in (("0.124525", True), ("0.124526", False),
+                                ("0.124515", True), ("0.124514", False)):
+            with self.subTest(library=library):
+                self.restore("notes")
+                self.edit_group("notes", "setup_rising", SCAN_HIGH, '"0.124517,', f'"{library},')
+                if agrees:
+                    self.carry()
+                else:
+                    self.assertFails("case_sdff.points.csv:10", "124.52", library)
+
+    def test_other_state_digits_fail(self):
+        self.edit("points", f'"{SCAN_HIGH}",rise,0.0186,0.0186,291.74,99.95,124.52,',
+                  f'"{SCAN_HIGH}",rise,0.0186,0.0186,291.74,99.95,131.85,')
+        self.assertFails("case_sdff.points.csv:10", "131.85", "0.124517")
+
+    # A table left out of every state comes from the report alone
+    def test_left_out_table_of_every_state(self):
+        for state in WHENS:
+            self.remove_table("notes", "setup_rising", state, "rise_constraint")
+        records = self.carry()
+        for state, value in ((DATA_HIGH, "131.85"), (SCAN_HIGH, "124.52")):
+            fields = self.fields(records, self.key(state))
+            self.assertEqual(fields["setup"], carry_records.number17(float(f"{value}e-12")))
+            self.assertEqual(fields["setup_at_window_end"], "0")
+        fields = self.fields(records, self.key(SCAN_HIGH, "fall"))
+        self.assertEqual(carry_records.liberty_number(float(fields["setup"]) / NS), "0.129604")
+
+    # Conditions that name no state, or one state twice
+    def test_conditions_fail(self):
+        lacking = ("setup_rising of SCE has no when", f"side states {DATA_HIGH}, {SCAN_HIGH}")
+        twice = ("setup_rising given twice on SCE for " + DATA_HIGH,)
+        cases = (
+            ((DATA_HIGH, SCAN_HIGH), '        when : "{when}";\n        sdf_cond : "{sdf_cond}";\n', "",
+             lacking),
+            ((SCAN_HIGH,), '        when : "!D & SCD";\n', "", lacking),
+            ((SCAN_HIGH,), '"!D & SCD";\n        sdf_cond : "D == 1\'b0 && SCD == 1\'b1"',
+             '"D & !SCD";\n        sdf_cond : "D == 1\'b1 && SCD == 1\'b0"', twice),
+            ((SCAN_HIGH,), '"!D & SCD";\n        sdf_cond : "D == 1\'b0 && SCD == 1\'b1"',
+             '"!SCD & D";\n        sdf_cond : "SCD == 1\'b0 && D == 1\'b1"', twice),
+            ((SCAN_HIGH,), '"!D & SCD";\n        sdf_cond : "D == 1\'b0 && SCD == 1\'b1"',
+             '"D & SCD";\n        sdf_cond : "D == 1\'b1 && SCD == 1\'b1"',
+             ("when 'D & SCD' of setup_rising on SCE names none of its side states",)),
+            ((SCAN_HIGH,), '"!D & SCD";\n        sdf_cond : "D == 1\'b0 && SCD == 1\'b1"',
+             '"!D";\n        sdf_cond : "D == 1\'b0"', ("when '!D'", "names none")),
+            ((SCAN_HIGH,), '"!D & SCD";\n        sdf_cond : "D == 1\'b0 && SCD == 1\'b1"',
+             '"!D & SCD & CLK";\n        sdf_cond : "D == 1\'b0 && SCD == 1\'b1 && CLK == 1\'b1"',
+             ("when '!D & SCD & CLK'", "names none")),
+            ((SCAN_HIGH,), '"!D & SCD"', '"!D | SCD"', ("when '!D | SCD' is not a conjunction",)),
+            ((SCAN_HIGH,), '"!D & SCD"', '"!D & SCD & D"', ("when '!D & SCD & D' names D twice",)),
+            ((SCAN_HIGH,), "D == 1'b0 && SCD == 1'b1", "D == 1'b1 && SCD == 1'b1",
+             ("sdf_cond 'D == 1'b1 && SCD == 1'b1'", "other levels than its when '!D & SCD'")),
+            ((SCAN_HIGH,), "D == 1'b0 && SCD == 1'b1", "D = 1'b0 && SCD == 1'b1", ("is not a conjunction",)),
+        )
+        for states, old, new, words in cases:
+            with self.subTest(new=new or old):
+                self.restore("notes")
+                for state in states:
+                    self.edit_group("notes", "setup_rising", state,
+                                    old.format(when=WHENS[state], sdf_cond=SDF_CONDS[state]), new)
+                self.assertFails("case_scan_notes.lib:", *words)
+
+    # A state or one state's table missing from the library
+    def test_missing_group_or_table_fails(self):
+        for state, other in ((SCAN_HIGH, DATA_HIGH), (DATA_HIGH, SCAN_HIGH)):
+            with self.subTest(state=state):
+                self.restore("pushout")
+                self.remove_group("pushout", "hold_rising", state)
+                self.assertFails("case_scan_pushout.lib:", f"hold_rising of SCE has no group for {state}, "
+                                 f"but has one for {other}")
+        self.restore("pushout")
+        self.remove_table("notes", "hold_rising", DATA_HIGH, "fall_constraint")
+        self.assertFails("case_scan_notes.lib:", f"hold_rising of {DATA_HIGH} has no fall_constraint, "
+                         f"but {SCAN_HIGH} has one")
+
+    # Garbled and missing input
+    def test_garbled_or_missing_input_fails(self):
+        row = f'"{DATA_HIGH}",rise,0.0186,0.0186,'
+        for new, words in ((row.replace("D=1", "D=2"),
+                            ("case_sdff.points.csv:2", "not a pin or a side state")),
+                           (row.replace("SCD=0", "D=0"), ("case_sdff.points.csv:2", "names D twice")),
+                           ('"SCE()",rise,0.0186,0.0186,', ("case_sdff.points.csv:2", "'SCE()'")),
+                           (row.replace("D=1,SCD=0", "SCD=0,D=1"),
+                            ("case_sdff.points.csv:3", "the same side levels as SCE(SCD=0,D=1)"))):
+            with self.subTest(new=new):
+                self.restore("points")
+                self.edit("points", row, new)
+                self.assertFails(*words)
+
+        self.restore("points")
+        rows = self.paths["points"].read_text().splitlines(keepends=True)
+        self.paths["points"].write_text("".join(rows[:9]))
+        self.assertFails("case_scan_notes.lib:", "when '!D & SCD'",
+                         f"names none of its side states {DATA_HIGH}")
+
+        self.restore("points")
+        self.edit_group("notes", "setup_rising", SCAN_HIGH, '"0.124517, 0.118264"', '"0.124517"')
+        self.assertFails("case_scan_notes.lib:", "values")
+        self.paths["notes"].unlink()
+        self.assertFails("cannot read library", "case_scan_notes.lib")
+
+    def test_command(self):
+        out = self.folder / "out.tsv"
+        arguments = ["--cell", self.CELL, "--out", str(out)]
+        for role in self.FILES:
+            arguments += [f"--{role}", str(self.paths[role])]
+        with contextlib.redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(carry_records.main(arguments), 0)
+        self.assertIn("24 records (16 constraint, 4 delay, 4 capacitance, 0 clear and preset)",
+                      printed.getvalue())
+        self.assertEqual(len(out.read_text().splitlines()), 24)
 
 
 if __name__ == "__main__":

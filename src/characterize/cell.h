@@ -24,7 +24,7 @@ struct Pin {
 };
 
 // Side levels of one constrained pin's searches. A pin with several states
-// is searched in each, and the larger setup and hold are written.
+// is searched in each, and each state's tables are written under a when.
 struct ConstraintState {
     std::string label;           // the pin, or PIN(A=1,B=0) where the pin has several states
     std::string pin;

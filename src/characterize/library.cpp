@@ -52,6 +52,31 @@ std::string problem(const Record* record, const std::string& field) {
     return "";
 }
 
+std::string constraint_table(Edge edge) {
+    return edge == Edge::rise ? "rise_constraint" : "fall_constraint";
+}
+
+// when and sdf_cond of one side state: the side levels in which the pin's
+// states differ, in the order of the side map
+std::pair<std::string, std::string> state_condition(const ConstraintState& state,
+                                                    const std::vector<const ConstraintState*>& states) {
+    std::string when;
+    std::string sdf_cond;
+    for (const auto& [pin, level] : state.side) {
+        bool differs = false;
+        for (const auto* other : states) {
+            auto found = other->side.find(pin);
+            differs |= found == other->side.end() || found->second != level;
+        }
+        if (!differs) continue;
+        when += (when.empty() ? "" : " & ") + std::string(level ? "" : "!") + pin;
+        sdf_cond += (sdf_cond.empty() ? "" : " && ") + pin + " == 1'b" + std::to_string(level);
+    }
+    if (when.empty())
+        throw std::runtime_error(state.label + ": side levels equal to another state's of " + state.pin);
+    return {when, sdf_cond};
+}
+
 }  // namespace
 
 Criteria notes_criteria() {
@@ -289,53 +314,60 @@ Built build_library(const liberty::Header& header, const std::string& name,
                 // A latch is checked against its enable's closing edge
                 const char* setup_type = cell.cell.latch() ? "setup_falling" : "setup_rising";
                 const char* hold_type = cell.cell.latch() ? "hold_falling" : "hold_rising";
+                const auto states = cell.cell.states_of(pin.name);
                 for (const Kind& kind : {Kind{setup_type, criteria.setup_field, criteria.setup_criterion},
                                          Kind{hold_type, criteria.hold_field, criteria.hold_criterion}}) {
-                    liberty::TimingModel timing;
-                    timing.related_pin = cell.cell.clock;
-                    timing.timing_type = kind.timing_type;
+                    std::map<Edge, bool> left;
+                    for (Edge edge : {Edge::rise, Edge::fall})
+                        left[edge] = missed(pin.name, cell.cell.clock, kind.timing_type, constraint_table(edge),
+                                            kind.criterion) != nullptr;
+
+                    // Each side state keeps its own group under a when, and
+                    // OpenSTA checks the larger after interpolating each. The
+                    // larger taken point by point is not bilinear where the
+                    // larger state changes inside an interval.
+                    std::vector<liberty::TimingModel> groups;
                     std::string why;
-                    for (Edge edge : {Edge::rise, Edge::fall}) {
-                        liberty::Table table;
-                        table.template_name = constraint.name;
-                        table.index = constraint.index;
-                        // The larger value of the pin's side states
-                        for (double data : cell.grid.constraint) {
-                            std::vector<double> row;
-                            for (double clock : cell.grid.constraint) {
-                                double larger = 0;
-                                bool complete = true;
-                                bool first = true;
-                                for (const auto* state : cell.cell.states_of(pin.name)) {
+                    for (const auto* state : states) {
+                        liberty::TimingModel timing;
+                        timing.related_pin = cell.cell.clock;
+                        timing.timing_type = kind.timing_type;
+                        if (states.size() > 1) {
+                            auto [when, sdf_cond] = state_condition(*state, states);
+                            timing.when = when;
+                            timing.sdf_cond = sdf_cond;
+                        }
+                        for (Edge edge : {Edge::rise, Edge::fall}) {
+                            liberty::Table table;
+                            table.template_name = constraint.name;
+                            table.index = constraint.index;
+                            for (double data : cell.grid.constraint) {
+                                std::vector<double> row;
+                                for (double clock : cell.grid.constraint) {
                                     const Record* record =
                                         lookup(cell, {JobKind::constraint, state->label, edge, data, clock});
                                     std::string trouble = problem(record, kind.field);
-                                    if (!trouble.empty()) {
-                                        if (why.empty()) {
-                                            std::ostringstream text;
-                                            text << state->label << " " << measure::edge_name(edge) << " at "
-                                                 << data / ns << "/" << clock / ns << " ns: " << trouble;
-                                            why = text.str();
-                                        }
-                                        complete = false;
-                                        break;
+                                    if (!trouble.empty() && why.empty()) {
+                                        std::ostringstream text;
+                                        text << state->label << " " << measure::edge_name(edge) << " at "
+                                             << data / ns << "/" << clock / ns << " ns: " << trouble;
+                                        why = text.str();
                                     }
-                                    double value = record->number(kind.field);
-                                    larger = first ? value : std::max(larger, value);
-                                    first = false;
+                                    row.push_back(trouble.empty() ? record->number(kind.field) / ns : 0);
                                 }
-                                row.push_back(complete ? larger / ns : 0);
+                                table.values.push_back(row);
                             }
-                            table.values.push_back(row);
+                            if (!left[edge]) timing.tables.emplace_back(constraint_table(edge), table);
                         }
-                        std::string table_name = edge == Edge::rise ? "rise_constraint" : "fall_constraint";
-                        if (!missed(pin.name, cell.cell.clock, kind.timing_type, table_name, kind.criterion))
-                            timing.tables.emplace_back(table_name, table);
+                        groups.push_back(timing);
                     }
+
+                    // A state without a value leaves every state's group out
                     if (!why.empty())
                         built.omitted.push_back({cell.cell.name + "/" + pin.name + "/" + kind.timing_type, why});
-                    else if (!timing.tables.empty())
-                        out.timings.push_back(timing);
+                    else
+                        for (const auto& timing : groups)
+                            if (!timing.tables.empty()) out.timings.push_back(timing);
                 }
             }
 

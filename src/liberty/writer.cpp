@@ -388,6 +388,11 @@ private:
         }
         if (!timing.when.empty())
             simple(4, "when", quoted(timing.when, what + " when"));
+        if (!timing.sdf_cond.empty()) {
+            if (timing.when.empty())
+                throw std::invalid_argument(what + " has an sdf_cond without a when");
+            simple(4, "sdf_cond", quoted(timing.sdf_cond, what + " sdf_cond"));
+        }
 
         std::set<std::string> seen;
         for (const auto& [name, table] : timing.tables) {

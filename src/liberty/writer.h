@@ -17,6 +17,7 @@ struct TimingModel {
     std::string timing_type;     // rising_edge, setup_rising, hold_rising, ...
     std::string timing_sense;    // empty where Liberty leaves it out
     std::string when;            // empty for none
+    std::string sdf_cond;        // written only with a when
     std::vector<std::pair<std::string, Table>> tables;  // cell_rise, rise_constraint, ...
 };
 

@@ -201,8 +201,9 @@ std::vector<OutputArc> output_arcs(const characterize::CellDescription& cell, co
     return {{data, data, "combinational"}, {cell.clock, cell.clock, "rising_edge"}};
 }
 
-// Value a library writes at a point: the larger over the pin's states, with
-// the window-end flag of any state. Empty where a state has no value.
+// Value that OpenSTA checks at a grid point: the larger over the pin's
+// states, with the window-end flag of any state. Empty where a state has no
+// value.
 struct Written {
     std::optional<double> value;
     bool flagged = false;

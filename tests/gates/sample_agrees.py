@@ -69,6 +69,30 @@ def positions(mine, theirs, axis):
 
 
 def compare(sample, full):
+    """Every state group of a sample table against the full table's group
+    under the same when, point by point."""
+    whens = [group.when for group in sample.groups]
+    theirs = [group.when for group in full.groups]
+    if whens != theirs:
+        return Outcome(problem=f"groups when {shown_whens(whens)} of the sample are when "
+                               f"{shown_whens(theirs)} in the full library")
+    total = Outcome()
+    for mine, written in zip(sample.groups, full.groups):
+        outcome = compare_group(mine, written)
+        if outcome.problem:
+            return outcome
+        total.points += outcome.points
+        total.differ += outcome.differ
+        if outcome.first and not total.first:
+            total.first = outcome.first + (f' when "{mine.when}"' if mine.when else "")
+    return total
+
+
+def shown_whens(whens):
+    return ", ".join("-" if when is None else f'"{when}"' for when in whens)
+
+
+def compare_group(sample, full):
     """Every point of a sample table against the same point of the full
     table, value by value as printed."""
     if sample.variables != full.variables:

@@ -32,6 +32,12 @@ GARBLED = ROOT / "tests" / "cases" / "sta" / "garbled.lib"
 SCAN_NOTES   = CASES / "case_scan_notes.lib"
 SCAN_PUSHOUT = CASES / "case_scan_pushout.lib"
 
+WHEN_NOTES   = CASES / "case_scan_when_notes.lib"
+WHEN_PUSHOUT = CASES / "case_scan_when_pushout.lib"
+
+COMMITTED_NOTES  = ROOT / "lib" / "typ" / "slipcq_sg13g2_typ_1p20V_25C_notes.lib"
+COMMITTED_RECORD = ROOT / "lib" / "typ" / "arc_record.tsv"
+
 LATCH_NOTES   = CASES / "case_latch_notes.lib"
 LATCH_PUSHOUT = CASES / "case_latch_pushout.lib"
 
@@ -40,6 +46,7 @@ HOLD_FALL  = "case_dff/D/CLK/hold_rising/fall_constraint"
 CELL_RISE  = "case_dff/Q/CLK/rising_edge/cell_rise"
 
 SCE_SETUP_RISE = "case_sdff/SCE/CLK/setup_rising/rise_constraint"
+SCE_HOLD_FALL  = "case_sdff/SCE/CLK/hold_rising/fall_constraint"
 RESET_Q        = "case_sdff/Q/RESET_B/clear"
 RESET_Q_N      = "case_sdff/Q_N/RESET_B/preset"
 SET_Q          = "case_sdff/Q/SET_B/preset"
@@ -84,6 +91,27 @@ def without_group(text, timing_type):
     indent = lines[first][:len(lines[first]) - len(lines[first].lstrip())]
     last = next(index for index in range(marker, len(lines)) if lines[index] == indent + "}\n")
     return "".join(lines[:first] + lines[last + 1:])
+
+
+def state_groups_reversed(text):
+    """Case text with the timing groups of SCE in the reverse order."""
+    lines = text.splitlines(keepends=True)
+    start = lines.index("    pin (SCE) {\n")
+    end = lines.index("    }\n", start)
+    firsts = [index for index in range(start, end) if lines[index] == "      timing () {\n"]
+    groups = ["".join(lines[first:lines.index("      }\n", first) + 1]) for first in firsts]
+    last = lines.index("      }\n", firsts[-1]) + 1
+    return "".join(lines[:firsts[0]]) + "".join(reversed(groups)) + "".join(lines[last:])
+
+
+def in_state_group(text, timing_type, when, old, new):
+    """Case text with an edit of every table in the SCE group of one
+    timing type under one when."""
+    marker = text.index(f"timing_type : {timing_type};\n        when : \"{when}\";")
+    end = text.index("\n      }\n", marker)
+    if old not in text[marker:end]:
+        raise AssertionError(f"'{old}' is not in the group when {when}")
+    return text[:marker] + text[marker:end].replace(old, new) + text[end:]
 
 
 def passing_rows(libraries, errors=None):
@@ -184,6 +212,77 @@ class UnseenPointTest(unittest.TestCase):
                     arc_record.reference_axis(path)
             with self.assertRaises(arc_record.GateError):
                 arc_record.reference_axis(Path(folder) / "absent.toml")
+
+
+class ExtraPointTest(unittest.TestCase):
+    AXES = [[D("0.01"), D("0.06"), D("0.4")], [D("0.02"), D("0.08"), D("0.5")]]
+
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "points.tsv"
+            path.write_text(text)
+            return arc_record.read_extra_points(path)
+
+    def test_rows_and_comments(self):
+        extra = self.read("# arc pattern  points\n\ncase_sdff/SCE/CLK/*/*  0.3,0.07;0.05,0.03  # off diagonal\n")
+        self.assertEqual([(pattern, points) for pattern, points, _ in extra],
+                         [("case_sdff/SCE/CLK/*/*", [(D("0.3"), D("0.07")), (D("0.05"), D("0.03"))])])
+
+    def test_garbled_or_missing_file_fails(self):
+        for text in ("case_sdff/SCE/CLK/*/*\n", "case_sdff/SCE/CLK/*/* 0.3,0.07 more\n",
+                     "case_sdff/SCE/* 0.3,0.07\n", "case_sdff/SCE/CLK/*/* 0.3\n",
+                     "case_sdff/SCE/CLK/*/* 0.3,x\n", "case_sdff/SCE/CLK/*/* 0.3,0\n",
+                     "case_sdff/SCE/CLK/*/* 0.3,0.07;0.30,0.070\n", "# comment only\n", ""):
+            with self.subTest(text=text), self.assertRaises(arc_record.GateError):
+                self.read(text)
+        with self.assertRaises(arc_record.GateError):
+            arc_record.read_extra_points(Path("/nonexistent/points.tsv"))
+
+    def test_points_must_fall_between_grid_points(self):
+        arc = "case_sdff/SCE/CLK/setup_rising/rise_constraint"
+        inside = self.read("case_sdff/SCE/CLK/*/* 0.399,0.021\n")
+        self.assertEqual(arc_record.extra_points_of(arc, self.AXES, inside), [(D("0.399"), D("0.021"))])
+        for text in ("case_sdff/SCE/CLK/*/* 0.41,0.07\n", "case_sdff/SCE/CLK/*/* 0.3,0.019\n",
+                     "case_sdff/SCE/CLK/*/* 0.06,0.07\n", "case_sdff/SCE/CLK/*/* 0.3,0.08\n"):
+            with self.subTest(text=text), self.assertRaises(arc_record.GateError):
+                arc_record.extra_points_of(arc, self.AXES, self.read(text))
+
+    def test_points_of_matching_patterns_once(self):
+        extra = self.read("case_sdff/SCE/CLK/*/* 0.3,0.07\ncase_sdff/*/CLK/setup_rising/* 0.3,0.07;0.05,0.03\n")
+        self.assertEqual(arc_record.extra_points_of("case_sdff/SCE/CLK/setup_rising/rise_constraint",
+                                                    self.AXES, extra),
+                         [(D("0.3"), D("0.07")), (D("0.05"), D("0.03"))])
+        self.assertEqual(arc_record.extra_points_of("case_sdff/SCE/CLK/hold_rising/rise_constraint",
+                                                    self.AXES, extra), [(D("0.3"), D("0.07"))])
+        self.assertEqual(arc_record.extra_points_of("case_sdff/D/CLK/hold_rising/rise_constraint",
+                                                    self.AXES, extra), [])
+
+    def test_plan_adds_the_points_to_matching_arcs_only(self):
+        libraries = libraries_of(SCAN_NOTES, SCAN_PUSHOUT)
+        arcs = arc_record.written_arcs(libraries)
+        cells = {"case_sdff": unseen.read_cell("case_sdff", CELLS)}
+        extra = self.read("case_sdff/SCE/CLK/setup_rising/* 0.3,0.07\n")
+        _, jobs = arc_record.plan_rows(arcs, cells, (), extra)
+        by_arc = {job.first.arc: job.points for job in jobs}
+        self.assertEqual(by_arc[SCE_SETUP_RISE][-1], (D("0.3"), D("0.07")))
+        self.assertEqual(len(by_arc[SCE_SETUP_RISE]), 4)
+        self.assertEqual(len(by_arc["case_sdff/SCE/CLK/hold_rising/rise_constraint"]), 3)
+
+    def test_record_of_no_matching_arc_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+                status = arc_record.main(["record", "--slipcq", "/bin/true", "--liberty", str(NOTES),
+                                          str(PUSHOUT), "--work", folder, "--out", f"{folder}/r.tsv",
+                                          "--arc", "case_dff/SCE/*"])
+            self.assertEqual(status, 2)
+            self.assertFalse(Path(folder, "r.tsv").exists())
+
+    def test_pattern_of_a_held_cell_must_name_an_arc(self):
+        extra = self.read("case_sdff/SCE/CLK/recovery_rising/* 0.3,0.07\nnokit_cell/*/*/*/* 0.3,0.07\n")
+        problems = arc_record.unmatched_patterns({SCE_SETUP_RISE, RESET_Q + "/cell_fall"}, extra)
+        self.assertEqual(len(problems), 1)
+        self.assertIn("recovery_rising", problems[0])
 
 
 # ----------------------------------------------------------------------------
@@ -342,6 +441,187 @@ class LibertyTest(unittest.TestCase):
             with self.subTest(expression=expression):
                 library = self.read_text_as_library(case, "case_scan_notes.lib")
                 self.assertNotIn(("case_sdff", "RESET_B"), library.asserting)
+
+
+class StateGroupTest(unittest.TestCase):
+    """SCE of the when case holds one setup and one hold group per side
+    state, each under its own when."""
+
+    read = LibertyTest.read_text_as_library
+
+    def tables_of(self, text, name="case_scan_when_notes.lib"):
+        return {table.key: table for table in self.read(text, name).tables}
+
+    def test_state_groups_form_one_table(self):
+        notes, pushout = libraries_of(WHEN_NOTES, WHEN_PUSHOUT)
+        plain, _ = libraries_of(SCAN_NOTES, SCAN_PUSHOUT)
+        self.assertEqual(len(notes.tables), 28)
+        self.assertEqual(len(arc_record.written_arcs([notes, pushout])), 40)
+        table = next(table for table in notes.tables if table.arc == SCE_SETUP_RISE)
+        self.assertEqual([group.when for group in table.groups], ["!D & SCD", "D & !SCD"])
+        self.assertIs(table.groups[0], table)
+        self.assertEqual(table.values[0], ["0.121", "0.126", "0.101"])
+        self.assertIsNone(table.axes_problem())
+
+        # Only SCE's tables hash otherwise than in the plain scan case
+        hashes = {table.key: table.hash for table in plain.tables}
+        changed = {table.arc for table in notes.tables if hashes[table.key] != table.hash}
+        self.assertEqual(changed, {f"case_sdff/SCE/CLK/{timing_type}/{edge}_constraint"
+                                   for timing_type in ("setup_rising", "hold_rising")
+                                   for edge in ("rise", "fall")})
+
+    def test_hash_does_not_follow_group_order(self):
+        for path in (WHEN_NOTES, WHEN_PUSHOUT):
+            text = path.read_text()
+            reversed_ = state_groups_reversed(text)
+            self.assertNotEqual(reversed_, text)
+            self.assertLess(reversed_.index('"!D & SCD"'), reversed_.index('"D & !SCD"'))
+            first, second = self.tables_of(text, path.name), self.tables_of(reversed_, path.name)
+            with self.subTest(path=path.name):
+                self.assertEqual({key: table.hash for key, table in first.items()},
+                                 {key: table.hash for key, table in second.items()})
+
+    def test_value_or_when_of_one_state_changes_the_hash(self):
+        text = WHEN_NOTES.read_text()
+        base = self.tables_of(text)
+        cases = {
+            "first state": in_state_group(text, "setup_rising", "D & !SCD",
+                                          '"0.133, 0.12, 0.107"', '"0.133, 0.121, 0.107"'),
+            "second state": in_state_group(text, "setup_rising", "!D & SCD",
+                                           '"0.121, 0.126, 0.101"', '"0.121, 0.126, 0.1010"'),
+            "when": in_state_group(text, "setup_rising", "!D & SCD",
+                                   'when : "!D & SCD"', 'when : "!D & SCD & SCE"'),
+        }
+        setup_fall = "case_sdff/SCE/CLK/setup_rising/fall_constraint"
+        for what, case in cases.items():
+            tables = self.tables_of(case)
+            with self.subTest(what=what):
+                self.assertEqual({key for key in base if base[key].hash != tables[key].hash},
+                                 {(SCE_SETUP_RISE, "min_dq")} | (
+                                     {(setup_fall, "min_dq")} if what == "when" else set()))
+
+    def test_plain_table_hashes_as_its_group(self):
+        # Hashes of plain tables are those that the committed rows hold
+        notes, = libraries_of(NOTES)
+        table = next(table for table in notes.tables if table.arc == SETUP_RISE)
+        self.assertEqual(table.hash, "a3a7324c6fafcca7")
+        self.assertEqual(table.hash, arc_record.group_hash(table.criterion, table.template,
+                                                           table.index, table.values))
+
+        arc = "sg13g2_dfrbp_1/D/CLK/setup_rising/rise_constraint"
+        committed = next(table for table in arc_record.read_library(str(COMMITTED_NOTES)).tables
+                         if table.key == (arc, "min_dq"))
+        self.assertIsNone(committed.when)
+        self.assertEqual(committed.hash, arc_record.read_record(COMMITTED_RECORD)[(arc, "min_dq")].hash)
+
+    def test_repeated_missing_or_empty_when_fails(self):
+        text = WHEN_NOTES.read_text()
+        cases = {
+            "repeated": (text.replace('when : "!D & SCD";', 'when : "D & !SCD";'),
+                         'written twice when "D & !SCD"'),
+            "repeated apart from spaces": (text.replace('when : "!D & SCD";',
+                                                        'when : " D &  !SCD";'),
+                                           'written twice when "D & !SCD"'),
+            "missing": (text.replace('        when : "!D & SCD";\n', "", 1),
+                        "written under a when and without one"),
+            "empty": (text.replace('when : "!D & SCD";', 'when : "";', 1), "empty when"),
+            "blank": (text.replace('when : "!D & SCD";', 'when : " ";', 1), "empty when"),
+            "twice in one group": (text.replace('when : "!D & SCD";',
+                                                'when : "!D & SCD";\n        when : "!D";', 1),
+                                   "when given twice"),
+            "plain": (text.replace('        when : "!D & SCD";\n', "").replace(
+                          '        when : "D & !SCD";\n', ""),
+                      "written twice, and a row names one table"),
+        }
+        for what, (case, message) in cases.items():
+            with self.subTest(what=what), self.assertRaisesRegex(arc_record.GateError, message):
+                self.read(case, "case_scan_when_notes.lib")
+
+    def test_axes_that_differ_fail(self):
+        moved = in_state_group(WHEN_NOTES.read_text(), "hold_rising", "!D & SCD",
+                               'index_2 ("0.02, 0.08, 0.5")', 'index_2 ("0.02, 0.09, 0.5")')
+        pushout = in_state_group(WHEN_PUSHOUT.read_text(), "hold_rising", "!D & SCD",
+                                 'index_2 ("0.02, 0.08, 0.5")', 'index_2 ("0.02, 0.09, 0.5")')
+        tables = self.tables_of(moved)
+        self.assertIn('axes of the group when "D & !SCD" differ from those of the group '
+                      'when "!D & SCD"', tables[(SCE_HOLD_FALL, "glitch")].axes_problem())
+        self.assertIsNone(tables[(SCE_SETUP_RISE, "min_dq")].axes_problem())
+
+        # Written as a number otherwise, the axis is the same
+        same = in_state_group(WHEN_NOTES.read_text(), "hold_rising", "!D & SCD",
+                              'index_2 ("0.02, 0.08, 0.5")', 'index_2 ("0.020, 0.08, 0.50")')
+        self.assertIsNone(self.tables_of(same)[(SCE_HOLD_FALL, "glitch")].axes_problem())
+
+        with tempfile.TemporaryDirectory() as folder:
+            paths = [Path(folder) / WHEN_NOTES.name, Path(folder) / WHEN_PUSHOUT.name]
+            paths[0].write_text(moved)
+            paths[1].write_text(pushout)
+            libraries = libraries_of(*paths)
+        cells = {"case_sdff": unseen.read_cell("case_sdff", CELLS)}
+        _, jobs = arc_record.plan_rows(arc_record.written_arcs(libraries), cells)
+        split = {job.first.key: job for job in jobs if job.problems}
+        self.assertEqual(set(split), {(f"case_sdff/SCE/CLK/hold_rising/{edge}_constraint", criterion)
+                                      for edge in ("rise", "fall")
+                                      for criterion in ("glitch", "pushout")})
+        self.assertTrue(all(job.points == [] and "differ from those" in job.problems[0]
+                            for job in split.values()))
+
+        rows = passing_rows(libraries)
+        status, lines = run_check([(WHEN_NOTES.name, moved), (WHEN_PUSHOUT.name, pushout)], rows)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "40 arcs, 4 failed")
+        CheckTest.assertFails(self, lines, SCE_HOLD_FALL, "glitch", "axes of the group when")
+
+    def test_opensta_arc_for_every_state_group(self):
+        notes, = libraries_of(WHEN_NOTES)
+        table = next(table for table in notes.tables if table.arc == SCE_SETUP_RISE)
+        one = arc_record.parse_sta_arcs("cell case_sdff\narc case_sdff CLK SCE rise rise setup\n",
+                                        "case")
+        self.assertEqual(arc_record.missing_arc(table, one),
+                         "OpenSTA builds 1 arcs for rise_constraint of the 2 setup_rising groups "
+                         "in arc_case_scan_when_notes")
+        two = arc_record.parse_sta_arcs("cell case_sdff\n" + 2 * "arc case_sdff CLK SCE rise rise setup\n",
+                                        "case")
+        self.assertIsNone(arc_record.missing_arc(table, two))
+
+    def test_opensta_checks_the_larger_state_in_both_orders(self):
+        cell = unseen.read_cell("case_sdff", CELLS)
+        notes, = libraries_of(WHEN_NOTES)
+        tables = {table.arc: table for table in notes.tables}
+        table = tables[SCE_SETUP_RISE]
+        points = arc_record.unseen_points(*table.axes())
+
+        def interpolated(group, data, clock):
+            (data_axis, clock_axis), values = group.axes(), group.values
+            row = max(index for index in range(len(data_axis) - 1) if data_axis[index] <= data)
+            column = max(index for index in range(len(clock_axis) - 1) if clock_axis[index] <= clock)
+            across = (data - data_axis[row]) / (data_axis[row + 1] - data_axis[row])
+            down = (clock - clock_axis[column]) / (clock_axis[column + 1] - clock_axis[column])
+            corner = [[D(values[row + i][column + j]) for j in (0, 1)] for i in (0, 1)]
+            return 1000 * ((1 - across) * ((1 - down) * corner[0][0] + down * corner[0][1])
+                           + across * ((1 - down) * corner[1][0] + down * corner[1][1]))
+
+        # The larger state changes between the points
+        wanted = {}
+        for edge in ("rise", "fall"):
+            groups = tables[f"case_sdff/SCE/CLK/setup_rising/{edge}_constraint"].groups
+            each = [[interpolated(group, *point) for group in groups] for point in points]
+            self.assertEqual(len({values.index(max(values)) for values in each}), 2, each)
+            wanted[edge] = [max(values) for values in each]
+
+        query = [unseen.ConstraintPoint("case_sdff", "SCE", data, clock, None)
+                 for data, clock in points]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / WHEN_NOTES.name
+            path.write_text(state_groups_reversed(WHEN_NOTES.read_text()))
+            for library in (WHEN_NOTES, path):
+                found = unseen.sta_constraints(library, cell, "SCE", query, Path(folder),
+                                               f"c_{library.parent.name}")
+                for edge in ("rise", "fall"):
+                    with self.subTest(library=library, edge=edge):
+                        for value, expected in zip((values[f"setup_{edge}"] for values in found),
+                                                   wanted[edge]):
+                            self.assertLess(abs(value - expected), D("0.001"), (value, expected))
 
 
 # ----------------------------------------------------------------------------
@@ -785,6 +1065,44 @@ class ScanCheckTest(unittest.TestCase):
         self.assertEqual(status, 0, lines)
         self.assertEqual(lines, ["40 arcs, 0 failed"])
 
+    def test_state_groups_pass_and_their_rows_are_new(self):
+        status, lines = run_check([WHEN_NOTES, WHEN_PUSHOUT])
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines, ["40 arcs, 0 failed"])
+
+        # The rows of the plain scan case fit every arc but SCE's
+        rows = passing_rows(libraries_of(SCAN_NOTES, SCAN_PUSHOUT))
+        status, lines = run_check([WHEN_NOTES, WHEN_PUSHOUT], rows)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "40 arcs, 8 failed")
+        self.assertFails(lines, SCE_SETUP_RISE, "pushout", "in arc_case_scan_when_pushout differs")
+        self.assertTrue(all(line.startswith("FAIL case_sdff/SCE/") for line in lines[:-1]), lines)
+
+    def test_row_must_hold_the_extra_points(self):
+        libraries = libraries_of(SCAN_NOTES, SCAN_PUSHOUT)
+        rows = passing_rows(libraries)
+        with tempfile.TemporaryDirectory() as folder:
+            points = Path(folder) / "points.tsv"
+            points.write_text("case_sdff/SCE/CLK/setup_rising/* 0.3,0.07\n")
+            status, lines = run_check([SCAN_NOTES, SCAN_PUSHOUT], rows,
+                                      extra=("--extra-points", str(points)))
+            self.assertEqual(status, 1)
+            self.assertFails(lines, SCE_SETUP_RISE, "min_dq", "lacks the extra points 0.3,0.07")
+            self.assertEqual(lines[-1], "40 arcs, 4 failed")
+
+            for row in rows:
+                if row.arc.startswith("case_sdff/SCE/CLK/setup_rising/"):
+                    row.points += ";0.3,0.07"
+            status, lines = run_check([SCAN_NOTES, SCAN_PUSHOUT], rows,
+                                      extra=("--extra-points", str(points)))
+            self.assertEqual(status, 0, lines)
+
+            points.write_text("case_sdff/SCE/CLK/recovery_rising/* 0.3,0.07\n")
+            status, lines = run_check([SCAN_NOTES, SCAN_PUSHOUT], rows,
+                                      extra=("--extra-points", str(points)))
+            self.assertEqual(status, 2)
+            self.assertEqual(lines, ["0 arcs, 1 failed"])
+
     def test_clear_group_on_rising_output_fails(self):
         # RESET_B to Q_N typed clear, as by pin, beside a right RESET_B to Q
         status, lines = self.run_edited(RESET_Q_N_GROUP, RESET_Q_N_GROUP.replace(
@@ -1079,10 +1397,11 @@ class ScanRecordTest(unittest.TestCase):
     STATE_GAP = D("12")
 
     run_record = RecordTest.run_record
+    LIBRARIES = (SCAN_NOTES, SCAN_PUSHOUT)
 
     @classmethod
     def setUpClass(cls):
-        cls.libraries = libraries_of(SCAN_NOTES, SCAN_PUSHOUT)
+        cls.libraries = libraries_of(*cls.LIBRARIES)
         cls.cell = unseen.read_cell("case_sdff", CELLS)
         plan, _ = arc_record.plan_rows(arc_record.written_arcs(cls.libraries),
                                        {"case_sdff": cls.cell})
@@ -1145,8 +1464,8 @@ class ScanRecordTest(unittest.TestCase):
             found[f"delay {cell} {name} {slew} {load} Q Q_N"] = text
         return {key: {"stdout": text, "status": 0} for key, text in found.items()}
 
-    def record(self, answers, libraries=(SCAN_NOTES, SCAN_PUSHOUT)):
-        return self.run_record(answers, libraries)
+    def record(self, answers, libraries=None):
+        return self.run_record(answers, libraries or self.LIBRARIES)
 
     def test_runs_per_state_and_related_pin(self):
         labels = {label for _, pin, label, *_ in self.point_runs if pin == "SCE"}
@@ -1302,6 +1621,41 @@ class ScanRecordTest(unittest.TestCase):
         self.assertEqual(len(set_pin), 4, lines)
         self.assertTrue(all("arc from SET_B to Q starts on its rise edge" in line
                             for line in set_pin), set_pin)
+
+
+class StateGroupRecordTest(unittest.TestCase):
+    """Record on the when case, where OpenSTA checks the larger of SCE's two
+    state groups and the direct value is the larger state."""
+
+    OFFSETS     = ScanRecordTest.OFFSETS
+    DELAY_SCALE = ScanRecordTest.DELAY_SCALE
+    STATE_GAP   = ScanRecordTest.STATE_GAP
+    LIBRARIES   = (WHEN_NOTES, WHEN_PUSHOUT)
+
+    setUpClass = ScanRecordTest.__dict__["setUpClass"]
+    answers    = ScanRecordTest.answers
+    record     = ScanRecordTest.record
+    run_record = RecordTest.run_record
+
+    def test_larger_state_in_both_orders(self):
+        status, lines, text = self.record(self.answers(0, {"setup": D("3")}))
+        self.assertEqual(status, 0, lines)
+        self.assertEqual(lines[-1], "40 arcs, 0 missed")
+        self.assertIn(f"PASS {SCE_SETUP_RISE} min_dq +5.000 ps bound 5.000", lines)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "record.tsv"
+            path.write_text(text)
+            rows = arc_record.read_record(path)
+        table = next(table for table in self.libraries[0].tables if table.arc == SCE_SETUP_RISE)
+        self.assertEqual(rows[(SCE_SETUP_RISE, "min_dq")].hash, table.hash)
+        status, lines = run_check(self.LIBRARIES, record=text)
+        self.assertEqual(status, 0, lines)
+
+        status, lines, text = self.record(self.answers(1, {"setup": D("3.001")}))
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[-1], "40 arcs, 2 missed")
+        self.assertTrue(all("/SCE/CLK/setup_rising/" in line and " min_dq +5.001 ps " in line
+                            for line in lines if line.startswith("MISS ")), lines)
 
 
 class LatchRecordTest(unittest.TestCase):

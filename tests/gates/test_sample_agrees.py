@@ -74,6 +74,25 @@ def without_group(text, timing_type):
     return "".join(lines[:first] + lines[last + 1:])
 
 
+def in_states(text, order=(0, 1), edit=None):
+    """Case text whose setup_rising group is written once under when "Q"
+    and once under when "!Q", in the order given. edit changes the group
+    under when "Q"."""
+    lines = text.splitlines(keepends=True)
+    marker = next(index for index, line in enumerate(lines)
+                  if "timing_type : setup_rising;" in line)
+    first = max(index for index in range(marker) if lines[index].strip() == "timing () {")
+    indent = lines[first][:len(lines[first]) - len(lines[first].lstrip())]
+    last = next(index for index in range(marker, len(lines)) if lines[index] == indent + "}\n")
+    group = "".join(lines[first:last + 1])
+    groups = [group.replace("setup_rising;\n", f'setup_rising;\n        when : "{when}";\n')
+              for when in ("Q", "!Q")]
+    if edit:
+        groups[0] = edited(groups[0], *edit)
+    return ("".join(lines[:first]) + "".join(groups[number] for number in order)
+            + "".join(lines[last + 1:]))
+
+
 def without_cells(text):
     """Case text of a library that holds no cell."""
     lines = text.splitlines(keepends=True)
@@ -187,6 +206,38 @@ class AgreementTest(GateTest):
         self.assertIn("cell (case_spare)", FULL_NOTES)
         status, lines, _ = run_gate()
         self.assertFalse(any("case_spare" in line for line in lines), lines)
+
+
+class StateGroupTest(GateTest):
+    """A pin's state groups, each under its own when, are compared group by
+    group, paired by when."""
+
+    def test_state_groups_pass_in_both_orders(self):
+        for order in ((0, 1), (1, 0)):
+            with self.subTest(order=order):
+                status, lines, _ = run_gate(sample=(in_states(SAMPLE_NOTES), SAMPLE_PUSHOUT),
+                                            full=(in_states(FULL_NOTES, order), FULL_PUSHOUT))
+                self.assertEqual(status, 0, lines)
+                self.assertIn(f"PASS notes {SETUP_RISE} min_dq 8 points", lines)
+                self.assertEqual(lines[-1], "16 tables, 88 values, 0 differ, 0 failed")
+
+    def test_value_in_one_state_fails(self):
+        for order in ((0, 1), (1, 0)):
+            notes = in_states(SAMPLE_NOTES, order, ('"0.1682, 0.137"', '"0.1682, 0.1371"'))
+            with self.subTest(order=order):
+                status, lines, _ = run_gate(sample=(notes, SAMPLE_PUSHOUT),
+                                            full=(in_states(FULL_NOTES), FULL_PUSHOUT))
+                self.assertEqual(status, 1)
+                self.assertIn(f"FAIL notes {SETUP_RISE} min_dq 8 points, 1 differ, first at "
+                              '0.2,0.3 sample 0.1371 full 0.137 when "Q"', lines)
+                self.assertEqual(lines[-1], "16 tables, 88 values, 1 differ, 1 failed")
+
+    def test_other_whens_fail(self):
+        status, lines, _ = run_gate(sample=(in_states(SAMPLE_NOTES), SAMPLE_PUSHOUT))
+        self.assertEqual(status, 1)
+        self.assertIn(f'FAIL notes {SETUP_RISE} min_dq 0 points: groups when "!Q", "Q" of the '
+                      "sample are when - in the full library", lines)
+        self.assertEqual(lines[-1], "16 tables, 72 values, 0 differ, 2 failed")
 
 
 # ----------------------------------------------------------------------------

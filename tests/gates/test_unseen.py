@@ -33,7 +33,6 @@ KIT_LIB = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
 with open(ROOT / "corners" / "typ.toml", "rb") as corner:
     REFINED = tomllib.load(corner, parse_float=str)["grid"]["refined"]
 CONSTRAINT_GRID = [D(str(value)) for value in REFINED["constraint"]]
-SCAN_GRID       = [D(str(value)) for value in REFINED["cell_constraint"]["sg13g2_sdfbbp_1"]]
 EARLIER_GRID    = [D("0.0186"), D("0.1846"), D("0.3505"), D("0.51636"), D("1.263"), D("2.5074")]
 DELAY_SLEWS     = [D("0.0186"), D("0.0966"), D("0.174"), D("0.3294"), D("0.6408"),
                    D("1.263"), D("2.5074")]
@@ -1204,11 +1203,11 @@ class PlacementTest(unittest.TestCase):
         self.assertEqual(sixth.edge, "fall")
 
         # The scan cell's pins outside the sample, at the middle of the first
-        # interval of its own axis on both axes
+        # interval on both axes
         for point in (scan_in, scan_enable):
             self.assertNotIn(point.cell, SAMPLE)
             self.assertEqual((point.data, point.clock), (D("0.04625"), D("0.04625")))
-            self.assertEqual(point.data, middle(SCAN_GRID, 0))
+            self.assertEqual(point.data, middle(CONSTRAINT_GRID, 0))
         self.assertEqual({scan_in.edge, scan_enable.edge}, {"rise", "fall"})
 
         # The latch at the middle of the first interval on both axes, once

@@ -2300,7 +2300,9 @@ class Library:
         self.templates = dict(child_groups(self.body, "lu_table_template"))
 
     def constraint_ps(self, cell, pin, timing_type, edge, data_slew, clock_slew, clock="CLK"):
-        """The written constraint at a grid point of its table, in ps"""
+        """The written constraint at a grid point of its table, in ps. A pin
+        with one group per side state, each under its own when, is checked
+        at the larger of its groups' values, as OpenSTA checks it."""
         where = f"{self.name} {cell}/{pin} {timing_type}"
         cells = [body for name, body in child_groups(self.body, "cell") if name == cell]
         if len(cells) != 1:
@@ -2315,15 +2317,23 @@ class Library:
         if not timings:
             raise TableLeftOut(f"{cell}/{pin}/{clock}/{timing_type}/{table_name}",
                                f"{where}: no group related to {clock}")
-        if len(timings) != 1:
-            raise FigureError(f"{where}: {len(timings)} groups related to {clock}, one is needed")
-        tables = child_groups(timings[0], table_name)
-        if not tables:
+        whens = [attribute(body, "when") for body in timings]
+        if len(timings) > 1 and (not all(whens) or len(set(whens)) != len(whens)):
+            raise FigureError(f"{where}: {len(timings)} groups related to {clock}, and not "
+                              "each under a when of its own")
+        groups = [child_groups(body, table_name) for body in timings]
+        if not any(groups):
             raise TableLeftOut(f"{cell}/{pin}/{clock}/{timing_type}/{table_name}",
                                f"{where}: no {table_name} table")
-        if len(tables) != 1:
-            raise FigureError(f"{where}: {len(tables)} {table_name} tables, one is needed")
-        template, table = tables[0]
+        for tables in groups:
+            if len(tables) != 1:
+                raise FigureError(f"{where}: {len(tables)} {table_name} tables in a group, "
+                                  "one is needed")
+        return max(self.point_ps(where, *tables[0], table_name, data_slew, clock_slew)
+                   for tables in groups)
+
+    def point_ps(self, where, template, table, table_name, data_slew, clock_slew):
+        """One table's value at a grid point, in ps"""
 
         # Rows follow the constrained pin's slew only where the template says so
         variables = self.templates.get(template)

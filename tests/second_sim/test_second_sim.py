@@ -1851,6 +1851,25 @@ def library_text(kind, tables, name=None, unit="1ns",
     return "\n".join(lines) + "\n"
 
 
+def state_groups(first, second, order=(0, 1), edit=None, whens=("D & !SCD", "!D & SCD")):
+    """A library whose SCE setup_rising group is written once per side
+    state: that of the tables first under the first when and that of
+    second under the second, in the order given. edit changes the second
+    group."""
+    groups = []
+    for tables, when in ((first, whens[0]), (second, whens[1])):
+        text = library_text("notes", tables)
+        start = text.index("      timing () {")
+        end = text.index("\n      }\n", start) + len("\n      }\n")
+        group = text[start:end]
+        if when is not None:
+            group = group.replace("setup_rising;\n", f'setup_rising;\n        when : "{when}";\n')
+        groups.append(group)
+    if edit:
+        groups[1] = groups[1].replace(*edit)
+    return text[:start] + "".join(groups[number] for number in order) + text[end:]
+
+
 NOTES_TABLES = {"SCE": {"setup_rising": {"rise": -25.0, "fall": 36.0}},
                 "SCD": {"hold_rising": {"rise": 48.12, "fall": 65.0}}}
 PUSHOUT_TABLES = {"SCE": {"setup_rising": {"rise": -39.0, "fall": 20.0}}}
@@ -1904,6 +1923,37 @@ class LibraryTest(unittest.TestCase):
         self.assertEqual(doubled.count("setup_rising"), 2)
         with self.assertRaises(ss.FigureError):
             self.value(doubled, 0.0186, 0.0186)
+
+    def test_state_groups_give_the_larger_value_in_both_orders(self):
+        # The second state is below the first at the first point and above
+        # it at the last column of the first row
+        first = {"SCE": {"setup_rising": {"rise": -25.0, "fall": 36.0}}}
+        second = {"SCE": {"setup_rising": {"rise": -30.0, "fall": 30.0}}}
+        crossed = ('"-0.03, -0.029, -0.028"', '"-0.03, -0.029, -0.01"')
+        for order in ((0, 1), (1, 0)):
+            text = state_groups(first, second, order, crossed)
+            with self.subTest(order=order):
+                self.assertAlmostEqual(self.value(text, 0.0186, 0.0186), -25.0, places=6)
+                self.assertAlmostEqual(self.value(text, 0.0186, 2.5074), -10.0, places=6)
+                self.assertAlmostEqual(self.value(text, 0.5, 0.5, edge="fall"), 47.0, places=6)
+
+    def test_state_groups_without_a_when_of_their_own_fail(self):
+        first = {"SCE": {"setup_rising": {"rise": -25.0, "fall": 36.0}}}
+        for whens in (("D & !SCD", "D & !SCD"), ("D & !SCD", None), ("D & !SCD", "")):
+            text = state_groups(first, first, whens=whens)
+            with self.subTest(whens=whens), self.assertRaises(ss.FigureError) as caught:
+                self.value(text, 0.0186, 0.0186)
+            self.assertNotIsInstance(caught.exception, ss.TableLeftOut)
+
+    def test_state_group_without_the_table_fails(self):
+        both = {"SCE": {"setup_rising": {"rise": -25.0, "fall": 36.0}}}
+        fall = {"SCE": {"setup_rising": {"fall": 30.0}}}
+        for order in ((0, 1), (1, 0)):
+            with self.subTest(order=order), self.assertRaises(ss.FigureError) as caught:
+                self.value(state_groups(both, fall, order), 0.0186, 0.0186)
+            self.assertNotIsInstance(caught.exception, ss.TableLeftOut)
+        with self.assertRaises(ss.TableLeftOut):
+            self.value(state_groups(fall, fall), 0.0186, 0.0186)
 
     def test_garbled_library_fails(self):
         text = library_text("notes", NOTES_TABLES)

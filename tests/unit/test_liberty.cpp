@@ -1179,6 +1179,8 @@ TEST(LibertyWriter, RefusesMalformedModel) {
         [](LibraryModel& m) { m.cells[0].pins[0].timings[0].related_pin = "CK"; },
         [](LibraryModel& m) { m.cells[0].pins[0].timings[0].timing_type = ""; },
         [](LibraryModel& m) { m.cells[0].pins[0].timings[0].tables.clear(); },
+        [](LibraryModel& m) { m.cells[0].pins[0].timings[0].sdf_cond = "D == 1'b1"; },
+        [](LibraryModel& m) { m.cells[0].pins[0].timings[0].when = "say \"D\""; },
         [](LibraryModel& m) { q_tables(m)[1].first = "cell_rise"; },
         [](LibraryModel& m) { q_tables(m)[1].first = "cell_sideways"; },
         [](LibraryModel& m) { m.cells[0].sequential->group = "flop"; },

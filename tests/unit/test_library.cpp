@@ -699,30 +699,80 @@ const liberty::TimingModel* find_related(const Built& built, const std::string& 
 
 }  // namespace
 
-TEST(LibraryStates, LargerOfTheStatesInBothOrders) {
+// Timing groups of one type on a pin, in written order
+std::vector<const liberty::TimingModel*> timings_of(const Built& built, const std::string& pin,
+                                                     const std::string& timing_type) {
+    std::vector<const liberty::TimingModel*> found;
+    if (const auto* model = find_pin(built, pin))
+        for (const auto& timing : model->timings)
+            if (timing.timing_type == timing_type) found.push_back(&timing);
+    return found;
+}
+
+TEST(LibraryStates, EachStateKeepsItsOwnGroup) {
     const liberty::Header header = case_header();
     const Characterization cell = scan_synthetic();
     const Built built = build(header, cell);
     EXPECT_TRUE(built.omitted.empty()) << omission_list(built);
+    struct State {
+        const char* label;
+        const char* when;
+        const char* sdf_cond;
+    };
+    const State states[] = {{"SCE(D=1,SCD=0)", "D & !SCD", "D == 1'b1 && SCD == 1'b0"},
+                            {"SCE(D=0,SCD=1)", "!D & SCD", "D == 1'b0 && SCD == 1'b1"}};
     for (const char* timing_type : {"setup_rising", "hold_rising"}) {
-        const auto* timing = find_timing(built, "SCE", timing_type);
-        ASSERT_NE(timing, nullptr) << timing_type;
-        for (Edge edge : {Edge::rise, Edge::fall}) {
-            const auto* table = find_table(*timing, edge == Edge::rise ? "rise_constraint" : "fall_constraint");
-            ASSERT_NE(table, nullptr);
-            for (size_t i = 0; i < cell.grid.constraint.size(); ++i)
-                for (size_t j = 0; j < cell.grid.constraint.size(); ++j) {
-                    double base = std::string(timing_type) == "setup_rising" ? setup_value(edge, i, j)
-                                                                             : hold_value(edge, i, j);
-                    double larger = base + std::max(0.0, state_offset("SCE(D=1,SCD=0)", edge, i, j));
-                    EXPECT_NEAR(table->values[i][j], larger / ns, tolerance) << timing_type << " " << i << j;
-                }
+        const auto groups = timings_of(built, "SCE", timing_type);
+        ASSERT_EQ(groups.size(), 2u) << timing_type;
+        for (size_t k = 0; k < 2; ++k) {
+            EXPECT_EQ(groups[k]->when, states[k].when);
+            EXPECT_EQ(groups[k]->sdf_cond, states[k].sdf_cond);
+            EXPECT_EQ(groups[k]->related_pin, "CLK");
+            for (Edge edge : {Edge::rise, Edge::fall}) {
+                const auto* table = find_table(*groups[k], edge == Edge::rise ? "rise_constraint" : "fall_constraint");
+                ASSERT_NE(table, nullptr);
+                for (size_t i = 0; i < cell.grid.constraint.size(); ++i)
+                    for (size_t j = 0; j < cell.grid.constraint.size(); ++j) {
+                        double base = std::string(timing_type) == "setup_rising" ? setup_value(edge, i, j)
+                                                                                 : hold_value(edge, i, j);
+                        double own = base + state_offset(states[k].label, edge, i, j);
+                        EXPECT_NEAR(table->values[i][j], own / ns, tolerance) << timing_type << " " << i << j;
+                    }
+            }
         }
     }
-    const auto* scd = find_timing(built, "SCD", "setup_rising");
-    ASSERT_NE(scd, nullptr);
-    EXPECT_NEAR(find_table(*scd, "rise_constraint")->values[1][2], (setup_value(Edge::rise, 1, 2) + 3 * ps) / ns,
+
+    // A pin with one state keeps one group without a condition
+    const auto scd = timings_of(built, "SCD", "setup_rising");
+    ASSERT_EQ(scd.size(), 1u);
+    EXPECT_TRUE(scd[0]->when.empty());
+    EXPECT_TRUE(scd[0]->sdf_cond.empty());
+    EXPECT_NEAR(find_table(*scd[0], "rise_constraint")->values[1][2], (setup_value(Edge::rise, 1, 2) + 3 * ps) / ns,
                 tolerance);
+
+    // Written with both conditions, and read back as two groups
+    const std::string text = liberty::write_library(built.model);
+    EXPECT_NE(text.find("when : \"D & !SCD\";\n        sdf_cond : \"D == 1'b1 && SCD == 1'b0\";"),
+              std::string::npos);
+    EXPECT_NE(text.find("when : \"!D & SCD\";\n        sdf_cond : \"D == 1'b0 && SCD == 1'b1\";"),
+              std::string::npos);
+}
+
+TEST(LibraryStates, LeftOutTableLeavesEveryStatesGroup) {
+    const liberty::Header header = case_header();
+    const Characterization cell = scan_synthetic();
+    LeftOutArcs left_out = {{"sg13g2_sdfbbp_1/SCE/CLK/setup_rising/fall_constraint min_dq", "-6.000 ps"}};
+    const Built built = build_library(header, "nokit_built", notes_criteria(), {cell}, constraint_template,
+                                      delay_template, left_out);
+    const auto groups = timings_of(built, "SCE", "setup_rising");
+    ASSERT_EQ(groups.size(), 2u);
+    for (const auto* group : groups) {
+        EXPECT_NE(find_table(*group, "rise_constraint"), nullptr);
+        EXPECT_EQ(find_table(*group, "fall_constraint"), nullptr);
+    }
+    size_t listed = 0;
+    for (const auto& item : built.omitted) listed += item.item == "sg13g2_sdfbbp_1/SCE/CLK/setup_rising/fall_constraint";
+    EXPECT_EQ(listed, 1u) << omission_list(built);
 }
 
 TEST(LibraryStates, FailedStateLeavesThePinsTableOut) {
@@ -735,8 +785,8 @@ TEST(LibraryStates, FailedStateLeavesThePinsTableOut) {
     const auto* omission = find_omission(built, "sg13g2_sdfbbp_1/SCE/hold_rising");
     ASSERT_NE(omission, nullptr) << omission_list(built);
     EXPECT_NE(omission->reason.find("SCE(D=0,SCD=1) fall"), std::string::npos) << omission->reason;
-    EXPECT_EQ(find_timing(built, "SCE", "hold_rising"), nullptr);
-    EXPECT_NE(find_timing(built, "SCE", "setup_rising"), nullptr);
+    EXPECT_TRUE(timings_of(built, "SCE", "hold_rising").empty());
+    EXPECT_EQ(timings_of(built, "SCE", "setup_rising").size(), 2u);
 }
 
 TEST(LibraryAsync, ClearAndPresetGroupsByTheOutputsNewLevel) {

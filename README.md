@@ -29,10 +29,10 @@ Both libraries hold the four flip-flops and the latch listed below. Each has its
 | `sg13g2_dfrbp_1`  | Q, Q_N   | D (RESET_B=1)                                                   | 9 points, 0.0186 to 2.5074   | 0.001 to 0.3                       |
 | `sg13g2_dfrbp_2`  | Q, Q_N   | D (RESET_B=1)                                                   | 9 points, 0.0186 to 2.5074   | 0.001 to 0.6 (double drive)        |
 | `sg13g2_dfrbpq_1` | Q        | D (RESET_B=1)                                                   | 9 points, 0.0186 to 2.5074   | 0.001 to 0.3                       |
-| `sg13g2_sdfbbp_1` | Q, Q_N   | D (SCE=0, SCD=0), SCD (SCE=1, D=0), SCE (D=1, SCD=0 and D=0, SCD=1) | 6 points, 0.0186 to 2.5074 | 0.001 to 0.3                    |
+| `sg13g2_sdfbbp_1` | Q, Q_N   | D (SCE=0, SCD=0), SCD (SCE=1, D=0), SCE (D=1, SCD=0 and D=0, SCD=1) | 9 points, 0.0186 to 2.5074 | 0.001 to 0.3                    |
 | `sg13g2_dlhq_1`   | Q        | D (none)                                                        | 9 points, 0.0186 to 2.5074   | 0.001 to 0.3                       |
 
-A pin with more than one side state (SCE of the scan cell) is searched in each, and the library holds the larger setup and the larger hold of the states at each point; the reports list both. The output sense of each state comes from the cell's next-state function, so SCE rising with D=1, SCD=0 is searched on a falling Q.
+A pin with more than one side state (SCE of the scan cell) is searched in each, and each state has its own setup and hold groups, conditioned by `when` on the levels that tell the states apart (`D & !SCD` and `!D & SCD`, with the matching `sdf_cond`). OpenSTA checks both and uses the larger after interpolating each. The larger of the states taken at each grid point would not interpolate as one table, because the larger state changes inside some intervals. The reports list both states. An SDF file written from these groups holds conditional SCE checks, which do not annotate a simulation model whose SCE check is unconditional. The output sense of each state comes from the cell's next-state function, so SCE rising with D=1, SCD=0 is searched on a falling Q.
 
 The clear and preset arcs run from RESET_B (and SET_B on the scan cell) to each output, typed by the output's new level: RESET_B to Q is `clear` and RESET_B to Q_N is `preset`, and the reverse holds for SET_B. They are measured with the clock idle, from the state in which the output changes. At each point the slowest of four side states (clock idle low or high, data pin low or high) is taken with the other output at the same load, and that state is then run with the other output at the least load and unloaded. The written delay is the largest of those three runs, and the written slew the largest of all six.
 
@@ -102,4 +102,4 @@ Each search can be run alone at any slew pair, printed as `name = value`:
 
 Every command takes `--cell cells/<name>.toml` (default `sg13g2_dfrbp_1`). `slipcq jobs --grid refined` prints the job keys of a cell's grid. A job list of a grid, one job a line as in `tests/cases/determinism/jobs.txt`, is run and printed as records by `slipcq rerun --grid sample --jobs FILE`. A characterization that was stopped, or whose grid gained points, is completed by `slipcq characterize --resume`, which keeps the stored records in `--run-root` and runs only the jobs they lack. It must only be used where the benches and searches have not changed since the stored records were made, because nothing in a record names the code that made it.
 
-`tools/carry_records.py` rebuilds a cell's records from the committed libraries and per-point reports (each record marked `carried`), so that `--resume` can add jobs or cells to a library whose run folders are gone. It carries the constraint, delay, capacitance and, with `--async`, the clear and preset records. The table values are read exactly from the libraries, and the other figures at the reports' 0.01 ps. Where a pin has several side states, the largest report figure takes the library's digits. A table that the per-arc record left out of the library is carried from its report alone. Error columns of the reports written from carried records can differ by 0.01 ps in the last digit from the run that made them.
+`tools/carry_records.py` rebuilds a cell's records from the committed libraries and per-point reports (each record marked `carried`), so that `--resume` can add jobs or cells to a library whose run folders are gone. It carries the constraint, delay, capacitance and, with `--async`, the clear and preset records. The table values are read exactly from the libraries, and the other figures at the reports' 0.01 ps. A pin with several side states (SCE of sg13g2_sdfbbp_1) is carried state by state from the timing group whose `when` names the levels of the state's label (`D & !SCD` for `SCE(D=1,SCD=0)`), and a library that holds one group for several states is refused. A table that the per-arc record left out of the library is carried from its report alone. A latch is carried from its `setup_falling` and `hold_falling` tables and its D-to-Q and GATE-to-Q arcs. Error columns of the reports written from carried records, and the error medians taken from them, can differ by 0.01 in the last digit from the run that made them.

@@ -19,14 +19,14 @@ The mean over the 162 points of each cell (9 by 9 slew pairs, both data edges) i
 | `sg13g2_dfrbp_2`  | 1.0  | 14.3     | 26.0   | 29.2   | 14.3          | 14.6         | 102.5 (95 to 110)     |
 | `sg13g2_dfrbpq_1` | 1.0  | 14.3     | 26.0   | 29.2   | 14.3          | 14.6         | 102.5 (95 to 110)     |
 
-The scan flip-flop's constraint states were counted the same way over the 72 points of each state (its 6 by 6 axis, both data edges). Every state needs the same runs at each slew pair, the same as the other flip-flops at those pairs (the first table above).
+The scan flip-flop's constraint states were counted the same way over the 162 points of each state. Every state needs the same runs at each slew pair, the same as the other flip-flops at those pairs (the first table above).
 
 | `sg13g2_sdfbbp_1` state | Tccq | Boundary | min_dq | Glitch | Pushout setup | Pushout hold | Total (least to most) |
 |-------------------------|------|----------|--------|--------|---------------|--------------|-----------------------|
-| D (SCE=0, SCD=0)        | 1.0  | 14.2     | 26.0   | 29.1   | 14.2          | 14.6         | 102.1 (95 to 110)     |
-| SCD (SCE=1, D=0)        | 1.0  | 14.2     | 26.0   | 29.1   | 14.2          | 14.6         | 102.1 (95 to 110)     |
-| SCE (D=1, SCD=0)        | 1.0  | 14.2     | 26.0   | 29.1   | 14.2          | 14.6         | 102.1 (95 to 110)     |
-| SCE (D=0, SCD=1)        | 1.0  | 14.2     | 26.0   | 29.1   | 14.2          | 14.6         | 102.1 (95 to 110)     |
+| D (SCE=0, SCD=0)        | 1.0  | 14.3     | 26.0   | 29.2   | 14.3          | 14.6         | 102.5 (95 to 110)     |
+| SCD (SCE=1, D=0)        | 1.0  | 14.3     | 26.0   | 29.2   | 14.3          | 14.6         | 102.5 (95 to 110)     |
+| SCE (D=1, SCD=0)        | 1.0  | 14.3     | 26.0   | 29.2   | 14.3          | 14.6         | 102.5 (95 to 110)     |
+| SCE (D=0, SCD=1)        | 1.0  | 14.3     | 26.0   | 29.2   | 14.3          | 14.6         | 102.5 (95 to 110)     |
 
 A clear or preset point runs six transients (four side states at the same load on the other output, then the slowest state at the least load and unloaded), and four on sg13g2_dfrbpq_1, which has no other output.
 
@@ -53,6 +53,8 @@ The records of the committed libraries were made in parts on an 8-core machine w
 
 The latch was characterized on its refined grid with the current code. The four flip-flops kept their records, rebuilt from the committed libraries and reports by `tools/carry_records.py` (constraint, delay, capacitance, and clear and preset records, with the scan cell's two SCE states and its left-out tables), because their run folders were gone. The libraries and reports were then written from the stored records of all five cells with `--reuse`. The four flip-flops' cell groups came out byte-identical to the earlier libraries, and the error columns of their reports moved by 0.01 ps at most, because the carried figures other than the table values hold the reports' two decimals.
 
+The scan cell's axis then gained 0.1293, 0.3505 and 1.8852 ns (design review row 61). Its 288 earlier constraint records and the records of the other four cells were carried again from the committed files, and the 360 new constraint jobs ran with `slipcq rerun` in two parts, the two SCE states first. The libraries and reports were written from the stored records of all five cells with `--reuse`. The other four cells' groups came out byte-identical, and their reports moved by 0.01 in the last digit at most. The eight SCE arcs were recorded on a library written before the D and SCD jobs had ended, with those pins' groups left out. Its SCE groups are byte-identical to those of the final library in both files, so their hashes hold.
+
 | Run                                               | Jobs (constraint, delay, capacitance, clear and preset) | Workers | Wall time (s) |
 |---------------------------------------------------|----------------------------------------------------------|---------|---------------|
 | `sg13g2_dlhq_1`, refined grid, first pass         | 162, 126, 2, 0                                           | 5       | 2161          |
@@ -63,6 +65,10 @@ The latch was characterized on its refined grid with the current code. The four 
 | `sg13g2_dfrbp_2` and `sg13g2_dfrbpq_1`, clear and preset jobs again (largest slew of every run) | 0, 0, 0, 126 and 63 | 8 | 259 and 95 |
 | Per-arc record of those two cells' 34 arcs        | every arc of both cells                                  | 8       | 190           |
 | Sign-off of the full notes and pushout libraries  |                                                          | 8       | about 150 each |
+| `sg13g2_sdfbbp_1`, new points of the 9-point axis, both SCE states | 180, 0, 0, 0                            | 7       | 4472          |
+| `sg13g2_sdfbbp_1`, new points of the 9-point axis, D and SCD       | 180, 0, 0, 0                            | 7       | 3702          |
+| Per-arc record of the 8 SCE arcs (5 points each)  | 20 constraint points                                     | 3       | about 1380    |
+| Per-arc record of the 16 D and SCD arcs           | 12 constraint points                                     | 8       | 333           |
 
 The sample's records hold the full 7 by 7 delay grid, of which the committed sample writes every other slew (design review row 50). The latch's record rows, and the rows of the two cells whose clear and preset jobs ran again, were merged into `lib/typ/arc_record.tsv` with `arc_record.py merge`, and `arc_record.py check` passed on all 110 arcs of the five cells. A row's hash covers its template's name, so those two cells were recorded on a library that lists them in the order that gives their templates the names of the full library (a first record in the other order was discarded). Only their three slew rows changed: the clear fall transition of `sg13g2_dfrbpq_1` went from +9.162 % to -0.478 % at its worst unseen point.
 
