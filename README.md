@@ -20,6 +20,8 @@ The pushout library holds the industrial criterion, kept for comparison with the
 | Tsetup pushout | D-to-clock offset at which clock-to-Q reaches 1.10 times Tccq                                | bisection to 1 ps    |
 | Thold pushout  | clock-to-D offset of the late D edge at which the data pulse's clock-to-Q reaches 1.10 times its clock-to-Q with the late edge 1 ns plus one data ramp after the clock | bisection to 1 ps |
 
+Every flip-flop run raises the clock with a fast preparatory edge that ends at least 1 ns before the first data ramp, and keeps it high until a fast fall that ends 1 ns before the test edge's ramp starts. At slow data slews the hold from the other level and the pushout hold depend on this 1 ns low phase, and a longer one gives an earlier hold. The latch bench opens GATE once with a fast edge that ends 1 ns before the first data ramp or the closing ramp, whichever starts first.
+
 Each criterion also reports the clock-to-Q that it implies: Tpcq for min_dq, the clock-to-Q of a capture whose data window closes at the glitch hold, and the measured clock-to-Q at each pushout point. A capture counts only when Q crosses 50 % of VDD and ends the run within 5 % of VDD of the new level.
 
 Both libraries hold the four flip-flops and the latch listed below. Each has its setup and hold tables on its refined constraint axis, the clock-to-output delay and slew tables of every output (and the latch's D-to-Q tables), the clear and preset arcs of every output, and every input pin's capacitance. The delays, the clear and preset arcs and the capacitances are the same in both libraries.
