@@ -53,6 +53,13 @@ class CaseFiles:
         self.assertEqual(text.count(old), 1, f"'{old}' is not once in {self.FILES[role]}")
         self.paths[role].write_text(text.replace(old, new))
 
+    def arguments(self, out, *extra):
+        """Command line of the case, with its files by role."""
+        arguments = ["--cell", self.CELL, "--out", str(out), *extra]
+        for role in self.FILES:
+            arguments += [f"--{role}", str(self.paths[role])]
+        return arguments
+
     def carry(self):
         records, _ = carry_records.carry(self.CELL, *(str(self.paths[role]) for role in self.FILES))
         return records
@@ -270,11 +277,8 @@ class CarryRecords(CaseFiles, unittest.TestCase):
 
     def test_command_fails(self):
         self.paths["delays"].unlink()
-        arguments = ["--cell", "case_dff", "--out", str(self.folder / "out.tsv")]
-        for role in FILES:
-            arguments += [f"--{role}", str(self.paths[role])]
         with contextlib.redirect_stderr(io.StringIO()) as error:
-            self.assertNotEqual(carry_records.main(arguments), 0)
+            self.assertNotEqual(carry_records.main(self.arguments(self.folder / "out.tsv")), 0)
         self.assertIn("case_dff.delays.csv", error.getvalue())
         self.assertFalse((self.folder / "out.tsv").exists())
 
@@ -288,9 +292,7 @@ class CarryLatchRecords(CaseFiles, unittest.TestCase):
     # Keys, checked against the case's job list in slipcq's words
     def test_records_are_the_job_list(self):
         out = self.folder / "out.tsv"
-        arguments = ["--cell", self.CELL, "--out", str(out), "--jobs", str(CASES / "case_dlatch.jobs.txt")]
-        for role in self.FILES:
-            arguments += [f"--{role}", str(self.paths[role])]
+        arguments = self.arguments(out, "--jobs", str(CASES / "case_dlatch.jobs.txt"))
         with contextlib.redirect_stdout(io.StringIO()) as printed:
             self.assertEqual(carry_records.main(arguments), 0)
         self.assertIn("18 records (8 constraint, 8 delay, 2 capacitance, 0 clear and preset)",
@@ -594,11 +596,8 @@ class CarryScanRecords(CaseFiles, unittest.TestCase):
 
     def test_command(self):
         out = self.folder / "out.tsv"
-        arguments = ["--cell", self.CELL, "--out", str(out)]
-        for role in self.FILES:
-            arguments += [f"--{role}", str(self.paths[role])]
         with contextlib.redirect_stdout(io.StringIO()) as printed:
-            self.assertEqual(carry_records.main(arguments), 0)
+            self.assertEqual(carry_records.main(self.arguments(out)), 0)
         self.assertIn("24 records (16 constraint, 4 delay, 4 capacitance, 0 clear and preset)",
                       printed.getvalue())
         self.assertEqual(len(out.read_text().splitlines()), 24)

@@ -52,10 +52,6 @@ std::string problem(const Record* record, const std::string& field) {
     return "";
 }
 
-std::string constraint_table(Edge edge) {
-    return edge == Edge::rise ? "rise_constraint" : "fall_constraint";
-}
-
 // when and sdf_cond of one side state: the side levels in which the pin's
 // states differ, in the order of the side map
 std::pair<std::string, std::string> state_condition(const ConstraintState& state,
@@ -78,6 +74,10 @@ std::pair<std::string, std::string> state_condition(const ConstraintState& state
 }
 
 }  // namespace
+
+const char* constraint_table(Edge edge) {
+    return edge == Edge::rise ? "rise_constraint" : "fall_constraint";
+}
 
 Criteria notes_criteria() {
     return {"notes", "setup", "hold",

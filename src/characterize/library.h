@@ -34,6 +34,9 @@ using LeftOutArcs = std::map<std::string, std::string>;
 // file, a garbled row or an unknown verdict throws.
 LeftOutArcs read_arc_misses(const std::string& path);
 
+// rise_constraint or fall_constraint, by the constrained edge
+const char* constraint_table(Edge edge);
+
 Criteria notes_criteria();
 Criteria pushout_criteria();
 

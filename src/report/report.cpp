@@ -115,10 +115,6 @@ std::optional<double> shipped_value(const liberty::Group& shipped, const liberty
     return liberty::interpolate(*table, xs, ys) * header.time_unit;
 }
 
-const char* table_kind(Edge edge) {
-    return edge == Edge::rise ? "rise_constraint" : "fall_constraint";
-}
-
 // ============================================================================
 // Criteria
 // ============================================================================
@@ -184,7 +180,7 @@ std::optional<double> shipped_constraint(const Characterization& cell, const lib
                                          const liberty::Header& header, const std::string& pin,
                                          const char* timing_type, Edge edge, double data, double clock) {
     return shipped_value(shipped, header, cell.cell.name, pin, cell.cell.clock, constraint_type(cell, timing_type),
-                         table_kind(edge), data, clock, header.time_unit);
+                         characterize::constraint_table(edge), data, clock, header.time_unit);
 }
 
 // Delay arcs into an output: a flip-flop's from its clock, keyed without the
@@ -347,7 +343,7 @@ void print_statistics(std::ostream& text, const std::vector<const Characterizati
         for (Edge edge : {Edge::rise, Edge::fall}) {
             Tally kind;
             for (const auto* cell : cells) kind.add(tally(*cell, shipped, header, *criterion, edge));
-            print_tally(text, criterion->name() + " against " + against + " " + table_kind(edge) + ", " + scope,
+            print_tally(text, criterion->name() + " against " + against + " " + characterize::constraint_table(edge) + ", " + scope,
                         kind);
             both.add(kind);
         }

@@ -128,6 +128,14 @@ def passing_rows(libraries, errors=None):
     return rows
 
 
+def read_written(reader, name, text):
+    """reader's result on text written to a scratch file"""
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / name
+        path.write_text(text)
+        return reader(path)
+
+
 def libraries_of(*paths):
     return arc_record.read_libraries([str(path) for path in paths])
 
@@ -218,10 +226,7 @@ class ExtraPointTest(unittest.TestCase):
     AXES = [[D("0.01"), D("0.06"), D("0.4")], [D("0.02"), D("0.08"), D("0.5")]]
 
     def read(self, text):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "points.tsv"
-            path.write_text(text)
-            return arc_record.read_extra_points(path)
+        return read_written(arc_record.read_extra_points, "points.tsv", text)
 
     def test_rows_and_comments(self):
         extra = self.read("# arc pattern  points\n\ncase_sdff/SCE/CLK/*/*  0.3,0.07;0.05,0.03  # off diagonal\n")
@@ -718,10 +723,7 @@ class RecordFileTest(unittest.TestCase):
         self.text = arc_record.record_text(self.rows)
 
     def read(self, text):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "record.tsv"
-            path.write_text(text)
-            return arc_record.read_record(path)
+        return read_written(arc_record.read_record, "record.tsv", text)
 
     def test_round_trip(self):
         rows = self.read(self.text)
